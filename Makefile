@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# Makefile  raiclk netlists, benches, loop run and tests
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+CORNER  ?= tt
+BLOCK   ?= ring
+XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
+
+.PHONY: all netlist bench loop test clean
+
+all: netlist
+
+# leaf netlists
+netlist: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p build/cells $(HOME)/.xschem
+	$(XSCHEM) -o build/cells $< > build/cells/$*.log 2>&1 || { cat build/cells/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# one block bench at one corner
+bench: netlist
+	PYTHONPATH=. $(PYTHON) -m model.benchrun $(BLOCK) $(CORNER)
+
+# whole loop on transistors
+loop: netlist
+	PYTHONPATH=. $(PYTHON) -m model.benchrun loop $(CORNER)
+
+test: netlist
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+	signoff run signoff/raiclk.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# benchrun.py  one block bench at one corner, outside signoff
+# ------------------------------------------------------------------------------
+"""Lay out a run folder as signoff does and run bench/BLOCK.py or bench/BLOCK.spice.
+
+The folder gets header.spice (models, temperature and vdd of the corner) and
+cells.spice (every built leaf cell), and the bench sees them through the same
+SIGNOFF_* variables that signoff sets for a command bench.
+"""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from model.corner import header
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def prepare(block, corner, seed=1):
+    folder = ROOT / "build" / "bench" / block / corner
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    text, entry = header(corner, seed)
+    (folder / "header.spice").write_text(text)
+
+    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    if not cells:
+        raise SystemExit("no built cells in build/cells: run make netlist")
+    netlist = [f"* leaf cells for bench {block}"]
+    netlist += [path.read_text() for path in cells]
+    (folder / "cells.spice").write_text("\n".join(netlist))
+
+    env = dict(os.environ)
+    env.update({
+        "SIGNOFF_HEADER": str(folder / "header.spice"),
+        "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+        "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_CORNER": corner,
+        "SIGNOFF_PROCESS": entry["process"],
+        "SIGNOFF_VDD": str(entry["vdd"]),
+        "SIGNOFF_TEMP": str(entry["temp"]),
+        "SIGNOFF_SEED": str(seed),
+        "SIGNOFF_RES": entry.get("res", "typ"),
+        "SIGNOFF_CAP": entry.get("cap", "typ"),
+        "PYTHONPATH": str(ROOT),
+    })
+    return folder, env
+
+
+def main(block, corner):
+    folder, env = prepare(block, corner)
+    script = ROOT / "bench" / f"{block}.py"
+    deck = ROOT / "bench" / f"{block}.spice"
+    if script.is_file():
+        command = [sys.executable, str(script)]
+    elif deck.is_file():
+        text = deck.read_text()
+        text = text.replace("$SIGNOFF_HEADER", str(folder / "header.spice"))
+        text = text.replace("$SIGNOFF_NETLIST", str(folder / "cells.spice"))
+        text = text.replace("$ROOT", str(ROOT))
+        (folder / deck.name).write_text(text)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        command = ["ngspice", "-b", deck.name]
+    else:
+        raise SystemExit(f"no bench for block {block!r} in bench/")
+    result = subprocess.run(command, cwd=ROOT if script.is_file() else folder, env=env)
+    return result.returncode
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: python3 -m model.benchrun BLOCK CORNER")
+    sys.exit(main(sys.argv[1], sys.argv[2]))
