@@ -9,7 +9,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist bench loop test clean
+.PHONY: all netlist bench loop loop-behavioural test clean
 
 all: netlist
 
@@ -28,6 +28,10 @@ bench: netlist
 # whole loop on transistors
 loop: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun loop $(CORNER)
+
+# behavioural blocks in the same loop
+loop-behavioural:
+	PYTHONPATH=. $(PYTHON) -m model.loop_behavioural
 
 test: netlist
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# loopcheck.py  lock, spur, jitter and power of a loop run
+# ------------------------------------------------------------------------------
+import numpy as np
+
+from model import measure, rawfile
+
+OUTPUTS = ("clk0", "clk90", "clk180", "clk270")
+RATIO = 8
+
+
+def edges(plot, node, vdd, edge="rise"):
+    return measure.crossings(plot.time, plot[f"v({node})"], vdd / 2, edge)
+
+
+def analyse(raw_path, window_start, window_end, vdd, names=None, supply=None):
+    """Figures of one loop run over [window_start, window_end].
+
+    names maps the roles ref, vctrl and clk0 to clk270 onto saved vectors, for
+    decks whose nodes sit inside a subcircuit. supply names the vdd source,
+    whose current gives the power.
+    """
+    names = {"ref": "refclk", "vctrl": "vctrl"} | {name: name for name in OUTPUTS} | (names or {})
+    plot = rawfile.last(raw_path)
+    t = plot.time
+    if t[-1] < window_end:
+        raise ValueError(f"{raw_path}: run ends at {t[-1]:.4g} s, before the window closes")
+
+    ref = edges(plot, names["ref"], vdd)
+    streams = {}
+    for output in OUTPUTS:
+        for sense in ("rise", "fall"):
+            found = edges(plot, names[output], vdd, sense)
+            streams[f"{output}_{sense}"] = measure.window(found, window_start, window_end)
+    if any(stream.size < RATIO for stream in streams.values()):
+        raise ValueError(f"{raw_path}: an output has too few edges in the window")
+
+    report = measure.lock_report(ref, edges(plot, names["clk0"], vdd), RATIO,
+                                 t, plot[f"v({names['vctrl']})"], window_start, window_end)
+    spanning = ref[(ref >= window_start - 1.5 * np.mean(np.diff(ref))) & (ref <= window_end + 1e-9)]
+    jitter = measure.dj_pp(spanning, streams, RATIO)
+    spur = measure.spur_dbc(spanning, streams, RATIO)
+
+    figures = {
+        "locked": report["locked"],
+        "spur_dbc": spur.value,
+        "dj_pp_ps": jitter.value * 1e12,
+        "slips": report["slips"],
+        "phase_settle_ps": report["phase_settle_s"] * 1e12,
+        "phase_hold_ps": report["phase_hold_s"] * 1e12,
+        "vctrl_v": report["vctrl_mean_v"],
+        "vctrl_settle_mv": report["vctrl_settle_v"] * 1e3,
+        "vctrl_drift_mv": report["vctrl_drift_v"] * 1e3,
+    }
+    if supply:
+        figures["power_mw"] = measure.power_mw(t, plot[f"i({supply})"], vdd, window_start, window_end)
+    details = {"report": report, "dj_stream": jitter.stream, "spur_stream": spur.stream}
+    return figures, details
+
+
+def print_figures(figures):
+    width = max(len(name) for name in figures)
+    for name, value in figures.items():
+        print(f"{name:<{width}} = {value:.6g}")
