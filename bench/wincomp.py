@@ -1,0 +1,215 @@
+# ------------------------------------------------------------------------------
+# wincomp.py  window and centring comparator testbench
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import ngspice, rawfile
+
+SOURCE_OHM = 25e3
+RAMP_TIME  = 60e-6
+RAMP_LOW   = 0.2
+RAMP_HIGH  = 0.8
+CODES      = (32, 0, 63)
+OVERDRIVE  = 10e-3
+STEP_HOLD  = 200e-9
+STEP_EDGE  = 1e-9
+OUTPUTS    = ("ctrl_lo", "ctrl_hi", "ctrl_up")
+STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+# ------------------------------------------------------------------------------
+# decks
+# ------------------------------------------------------------------------------
+def circuit(env, vctrl_source, code):
+    """Comparators with the real bias cell and DAC, each output loading a standard cell."""
+    vdd = env["vdd"]
+    codes = []
+    for bit in range(6):
+        level = 0 if (code >> bit) & 1 else vdd
+        codes.append(f"vb{bit} bn{bit} 0 {level}")
+        codes.append(f"xd{bit} bn{bit} vss vss vddl vddl c{bit} sky130_fd_sc_hd__inv_1")
+    codes = "\n".join(codes)
+    loads = "\n".join(f"xl_{name} {name} vss vss vddl vddl {name}_b sky130_fd_sc_hd__inv_1"
+                      for name in OUTPUTS)
+    return f""".include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {STDCELLS}
+.options method=trap
+
+* supplies
+vdd    vdd    0 {{vdd}}
+vbias  vddb   0 {{vdd}}
+vlogic vddl   0 {{vdd}}
+vss    vss    0 0
+
+* bias cell and DAC at code {code}
+ven    en_n   0 0
+xen    en_n vss vss vddl vddl bias_en sky130_fd_sc_hd__inv_1
+xbias  vddb vss bias_en nbias ntail vlo vhi bias
+{codes}
+xdac   vddb vss c0 c1 c2 c3 c4 c5 vref vref_dac
+
+* vctrl through the loop filter impedance
+vsrc   src    0 {vctrl_source}
+rsrc   src    vctrl {SOURCE_OHM:.4g}
+
+* comparators and their logic loads
+xcmp   vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up wincomp
+{loads}
+"""
+
+
+def ramp_deck(env, code):
+    vdd = env["vdd"]
+    low, high = RAMP_LOW * vdd, RAMP_HIGH * vdd
+    source = f"pwl(0 {low} 2u {low} {2e-6 + RAMP_TIME:.4e} {high} {2e-6 + 2 * RAMP_TIME:.4e} {low})"
+    stop = 2e-6 + 2 * RAMP_TIME
+    return f"""wincomp trip points on a slow vctrl triangle, code {code}
+{circuit(env, source, code)}
+.control
+set filetype=binary
+tran 5n {stop:.4e} 0 10n
+write wincomp_ramp.raw v(vctrl) v(vlo) v(vhi) v(vref) v(ctrl_lo) v(ctrl_hi) v(ctrl_up) i(vdd)
+.endc
+.end
+"""
+
+
+def step_deck(env, centre, code):
+    low, high = centre - OVERDRIVE, centre + OVERDRIVE
+    points = [f"0 {low:.5f}"]
+    level = low
+    for index in range(1, 4):
+        start = index * STEP_HOLD
+        target = high if level == low else low
+        points.append(f"{start:.4e} {level:.5f} {start + STEP_EDGE:.4e} {target:.5f}")
+        level = target
+    stop = 4 * STEP_HOLD
+    return f"""wincomp ctrl_up decision time at {OVERDRIVE * 1e3:.0f} mV overdrive, code {code}
+{circuit(env, 'pwl(' + ' '.join(points) + ')', code)}
+.control
+set filetype=binary
+tran 0.1n {stop:.4e} 0 0.2n
+write wincomp_step.raw v(vctrl) v(src) v(vref) v(ctrl_up)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# waveform helpers
+# ------------------------------------------------------------------------------
+def crossings(time, value, level, rising):
+    above = value > level
+    index = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising))[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def single(times, what):
+    if len(times) != 1:
+        raise ngspice.SimulationError(f"{what}: expected one edge, found {len(times)}")
+    return times[0]
+
+
+# ------------------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------------------
+def trip_points(env, folder, code):
+    """Trip points of every output on the triangle, the ladder levels, vref and power."""
+    vdd = env["vdd"]
+    _, cpu = ngspice.run(ramp_deck(env, code), f"wincomp_ramp_{code}", folder)
+    plot = rawfile.last(folder / "wincomp_ramp.raw")
+    (folder / "wincomp_ramp.raw").rename(folder / f"wincomp_ramp_{code}.raw")
+    time = plot.time
+    vctrl = plot["v(vctrl)"]
+    turn = 2e-6 + RAMP_TIME
+    trips = {}
+    for name in OUTPUTS:
+        output = plot[f"v({name})"]
+        up = crossings(time, output, vdd / 2, True)
+        down = crossings(time, output, vdd / 2, False)
+        # ctrl_lo falls on the rising ramp, the others rise on it
+        if name == "ctrl_lo":
+            on_rise, on_fall = single(down[down < turn], name), single(up[up > turn], name)
+        else:
+            on_rise, on_fall = single(up[up < turn], name), single(down[down > turn], name)
+        trips[name] = (float(np.interp(on_rise, time, vctrl)), float(np.interp(on_fall, time, vctrl)))
+    levels = {name: float(np.interp(turn, time, plot[f"v({name})"])) for name in ("vlo", "vhi", "vref")}
+
+    supply = -plot["i(vdd)"]
+    powers = []
+    for when in (1.5e-6, 2e-6 + RAMP_TIME / 2, turn):
+        window = (time > when - 0.2e-6) & (time < when)
+        powers.append(supply[window].mean() * vdd)
+    return trips, levels, max(powers), cpu
+
+
+def decision(env, folder, centre, code):
+    """Delays of ctrl_up after steps to 10 mV above and below centre."""
+    vdd = env["vdd"]
+    _, cpu = ngspice.run(step_deck(env, centre, code), f"wincomp_step_{code}", folder)
+    plot = rawfile.last(folder / "wincomp_step.raw")
+    (folder / "wincomp_step.raw").rename(folder / f"wincomp_step_{code}.raw")
+    time = plot.time
+    output = plot["v(ctrl_up)"]
+    delays = []
+    for index in range(1, 4):
+        edge = index * STEP_HOLD + STEP_EDGE / 2
+        rising = index % 2 == 1
+        found = crossings(time, output, vdd / 2, rising)
+        found = found[(found > edge) & (found < edge + STEP_HOLD)]
+        if not found.size:
+            raise ngspice.SimulationError(f"ctrl_up does not decide after the step at {edge * 1e9:.0f} ns")
+        delays.append(found[0] - edge)
+    return delays[0], delays[1], cpu
+
+
+def main():
+    env = ngspice.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    results = {}
+    total = 0.0
+
+    for code in CODES:
+        trips, levels, power, cpu = trip_points(env, folder, code)
+        total += cpu
+        vref = levels["vref"]
+        offset = (sum(trips["ctrl_up"]) / 2 - vref) * 1e3
+        rise, fall, cpu = decision(env, folder, vref, code)
+        total += cpu
+        if code != CODES[0]:
+            results[f"offset_up_mv_code{code}"] = offset
+            results[f"decide_up_ns_code{code}"] = max(rise, fall) * 1e9
+            continue
+
+        for name, short in zip(OUTPUTS, ("lo", "hi", "up")):
+            upper, lower = trips[name]
+            results[f"trip_{short}_rising_v"] = upper
+            results[f"trip_{short}_falling_v"] = lower
+            results[f"hyst_{short}_mv"] = (upper - lower) * 1e3
+        results.update(levels)
+        results["offset_lo_mv"] = (trips["ctrl_lo"][1] - levels["vlo"]) * 1e3
+        results["offset_hi_mv"] = (trips["ctrl_hi"][0] - levels["vhi"]) * 1e3
+        results["offset_up_mv"] = offset
+        results["power_uw"] = power * 1e6
+        results["decide_up_rise_ns"] = rise * 1e9
+        results["decide_up_fall_ns"] = fall * 1e9
+
+    for key, value in results.items():
+        print(f"{key} = {value:.5g}")
+    print(f"cpu_s = {total:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, rawfile.RawFileError, KeyError) as error:
+        print(f"wincomp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

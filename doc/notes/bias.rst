@@ -1,0 +1,266 @@
+Bias, centring DAC and window comparator
+========================================
+
+1 Bias cell
+-----------
+
+The bias cell (``cells/bias.sch``) is a beta multiplier with a ratio of four.
+A unit nfet_01v8 (W=2, L=1) is its diode, so nbias is by construction the gate
+voltage at which a unit device sinks the multiplier current, set to 10 uA at
+typical by a 9.9 kohm res_high_po in the source of the wide device. The PMOS
+mirror uses pfet_01v8_lvt (W=4, L=1), which keeps the drain of the wide device
+near 1.05 V.
+
+A res_high_po ladder of 36 units from vdd gives vhi at 25/36 and vlo at 11/36
+of vdd and draws 5.5 uA. Its foot returns to vss through an NMOS switch gated
+by bias_en. The tail reference forces vlo across R_t (res_high_po, W=1.41,
+55 kohm at typical) whose lower end returns to the same foot, so
+I_t = (11/36) vdd / R_t. A PMOS-input amplifier (pfet_01v8_lvt pair, resistor
+tail of about 5 uA) drives two equal pfet_01v8 devices, one passing I_t into
+R_t and one copying it into the unit diode that defines ntail. A 0.5 pF MIM
+capacitor from vdd to the pass gates sets the dominant pole, and the enable
+step settles with about 1% overshoot.
+
+When bias_en is low, the ladder foot rises to vdd through the ladder. This
+foot acts as the complement of bias_en and gates the NMOS pull-downs on nbias
+and ntail, while a PMOS pulls the pass gates to vdd. No transistor is needed
+for an inverter, and no current path remains. The start-up device is an NMOS
+from bias_en to nbias with its gate on vhi. It conducts only while nbias is
+more than a threshold below vhi, and it draws its charge from the bias_en
+driver, so it can pass no current while the cell is disabled. The start-up
+device alone lets the multiplier regenerate from a few nanoamperes, which took
+0.7 us at slow and cold, so a 0.2 pF MIM capacitor from pbias to the ladder
+foot adds a kick. The foot falls by vdd at enable and stays at vss while the
+supply ramps, and in both cases the capacitor pulls pbias down and turns the
+PMOS mirror on.
+
+The cell contains 16 transistors, six resistors and two capacitors. Its ports
+are listed in the following table.
+
+======= ========= ===================================================================
+Port    Direction Description
+======= ========= ===================================================================
+vdd     supply    1.71 to 1.89 V
+vss     supply
+bias_en input     CMOS level, high enables the cell and supplies the start-up charge
+nbias   output    gate of a unit device sinking 10 uA, drives about 24 unit gates
+ntail   output    gate of a unit device sinking I_t = (11/36) vdd / R_t
+vlo     output    11/36 vdd (0.55 V at 1.8 V), about 69 kohm source, gates only
+vhi     output    25/36 vdd (1.25 V at 1.8 V), about 69 kohm source, gates only
+======= ========= ===================================================================
+
+The multiplier current goes as 1/(mu R^2). It stays within 5% over the three
+corners, where mobility and resistance move together, but spreads from 6.5 to
+15.4 uA at the crossings of section 4. I_t follows R_t by design, so the
+Gilbert load made of the same resistor keeps I_t R_L constant.
+
+2 Centring DAC
+--------------
+
+The DAC (``cells/vref_dac.sch``) is an R-2R ladder of res_high_po (W=0.69,
+R = 75 kohm) whose six legs are driven by inverters between vdd and vss. Each
+code bit passes through a minimum inverter first, so the leg inverter puts a
+high leg on a high bit. The ladder output, with its constant source resistance
+R, feeds vref through a further R, and vref also has equal resistors to vdd
+and vss. The three conductances are in the ratio 14 : 11 : 11, so
+vref = (11/36) vdd + (14/36) vdd code / 64, which is 0.55 V plus 10.94 mV a
+code at 1.8 V. The legs are 2.5 um shorter than 2R to take up the on
+resistance of their switches, and the termination returns to vss through an
+NMOS that is always on, so it matches the legs.
+
+The R-2R ladder was switched between the rails rather than between two taps
+of a divider. A tap would have to supply a current that changes with the code,
+and would have needed a source resistance of a few hundred ohms to hold the
+DNL, which costs hundreds of microamperes. The rails are stiff, so the mapping
+onto the control window is done by the passive network at the output, which is
+linear in the ladder voltage. The cell contains 25 transistors and 15
+resistors. Its output resistance is about 58 kohm, so vref must be loaded by
+gates only.
+
+3 Window comparator
+-------------------
+
+The comparator cell (``cells/wincomp.sch``) holds three comparators, each a
+five-transistor amplifier followed by a common-source stage whose output
+swings rail to rail. The second stage is twice the size of the amplifier load
+and carries twice its current, so the output trips at balance with no
+systematic offset. ctrl_lo and ctrl_up use pfet_01v8_lvt input pairs. The
+ctrl_up pair (W=16, L=0.35) has a low enough source-gate voltage to keep its
+tail saturated from 0.55 V up to 1.25 V of input common mode, while ctrl_lo
+only works near vlo and keeps W=8, L=0.5. ctrl_hi, which only sees
+about 1.25 V, uses an nfet_01v8 pair. Every current is mirrored from nbias,
+and the PMOS currents come from one local nbias mirror into a pfet_01v8_lvt
+diode.
+
+ctrl_lo and ctrl_hi get their hysteresis from a small current (nfet_01v8,
+W=0.42, L=3, gate on nbias) that is switched onto the amplifier output while
+the comparator output is high. The hysteresis lies above vlo for ctrl_lo and
+below vhi for ctrl_hi. The cell contains 27 transistors, and every input is a
+gate.
+
+4 Results
+---------
+
+The figures below are from the schematic, with the kit's junction areas and no
+wire loads. They were produced by ``make bench BLOCK=bias``,
+``make bench BLOCK=vref_dac`` and ``make bench BLOCK=wincomp`` at the corner
+named in each column. Start-up is counted until the nbias and ntail unit
+currents stay within 2% of their final values, from bias_en crossing vdd/2,
+from vdd crossing 90% of a 100 ns ramp, and from a state with nbias and ntail
+at vdd and the pass gates and ladder at 0 V.
+
+The bias cell results are listed in the following table.
+
+==================================== ======= ======= =======
+Figure                               tt      ss      ff
+==================================== ======= ======= =======
+nbias unit current (uA)              10.00   9.85    10.46
+ntail unit current (uA)              9.96    7.95    12.56
+vlo (V)                              0.5510  0.5236  0.5783
+vhi (V)                              1.2504  1.1880  1.3128
+Supply current, enabled (uA)         48.8    43.0    56.8
+Supply current, disabled (nA)        0.8     27.7    0.07
+Start-up from bias_en (ns)           82      92      63
+Start-up after the supply ramp (ns)  61      71      48
+Start-up from the wrong state (ns)   85      117     63
+Bench CPU time (s)                   4.3     4.1     4.2
+==================================== ======= ======= =======
+
+The DAC results are listed in the following table. The load is 100 fF, and
+settling is the worst of the jumps 63 to 0, 0 to 63, 31 to 32 and back, to half
+an LSB.
+
+==================================== ======= ======= =======
+Figure                               tt      ss      ff
+==================================== ======= ======= =======
+vref at code 0 (V)                   0.5499  0.5225  0.5774
+vref at code 1 (V)                   0.5608  0.5329  0.5888
+vref at code 31 (V)                  0.8888  0.8447  0.9330
+vref at code 32 (V)                  0.8998  0.8549  0.9447
+vref at code 62 (V)                  1.2280  1.1667  1.2894
+vref at code 63 (V)                  1.2390  1.1771  1.3009
+Worst DNL (LSB)                      0.007   0.013   0.018
+Worst INL (LSB)                      0.023   0.008   0.036
+Settling (ns)                        44      57      34
+Supply current, worst code (uA)      23.6    18.9    29.5
+Bench CPU time (s)                   6.1     6.3     7.1
+==================================== ======= ======= =======
+
+The comparator results are listed in the following table. vctrl is driven
+through 25 kohm on a triangle of 60 us a side, vlo and vhi come from the bias
+cell, and vref comes from the DAC at code 32 unless a code is named. Each
+output drives a sky130_fd_sc_hd__inv_1. The ctrl_up offset is the mean of its
+two trip points less vref, and its decision time is from a step of vctrl from
+10 mV on one side of vref to 10 mV on the other.
+
+==================================== ======= ======= =======
+Figure                               tt      ss      ff
+==================================== ======= ======= =======
+ctrl_lo set, vctrl falling (V)       0.5506  0.5236  0.5780
+ctrl_lo cleared, vctrl rising (V)    0.5743  0.5470  0.6008
+ctrl_lo hysteresis (mV)              23.7    23.3    22.8
+ctrl_hi set, vctrl rising (V)        1.2511  1.1886  1.3134
+ctrl_hi cleared, vctrl falling (V)   1.2293  1.1656  1.2918
+ctrl_hi hysteresis (mV)              21.8    23.0    21.5
+ctrl_up offset, code 32 (mV)         0.38    0.13    0.38
+ctrl_up offset, code 0 (mV)          1.12    0.79    1.06
+ctrl_up offset, code 63 (mV)         -0.06   -0.30   0.01
+ctrl_up decision, code 32 (ns)       10.2    10.5    9.3
+ctrl_up decision, code 63 (ns)       12.2    12.2    11.5
+Static power, worst input (uW)       52.0    50.3    57.1
+Bench CPU time (s)                   40      40      44
+==================================== ======= ======= =======
+
+The same three testbenches were also run once outside CI at two crossings of
+the specification's ranges, with the ss models at 1.71 V and -40 C (high
+resistors and capacitors) and the ff models at 1.71 V and 125 C (low resistors
+and capacitors). The results that differ from the corners are listed in the
+following table. Every other figure stayed inside its target.
+
+==================================== ========= =========
+Figure                               ss, -40 C ff, 125 C
+==================================== ========= =========
+nbias unit current (uA)              6.51      15.38
+ntail unit current (uA)              8.39      10.44
+Supply current, enabled (uA)         37.0      61.7
+Supply current, disabled (nA)        0.03      505
+Start-up after the supply ramp (ns)  131       50
+ctrl_lo offset (mV)                  -1.2      3.1
+ctrl_up offset, code 0 (mV)          1.35      -2.33
+ctrl_up decision, code 63 (ns)       25.5      6.8
+Comparator static power (uW)         26.6      85.4
+DAC worst DNL (LSB)                  0.013     0.018
+==================================== ========= =========
+
+The bias cell misses its 60 uA at fast and hot, because both mobility and
+resistance are low there. Its
+disabled current of 0.5 uA there is junction and subthreshold leakage.
+
+5 Design failures
+-----------------
+
+Tail reference drew current when disabled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tail reference had R_t from vdd to the drain of an NMOS pass device
+and an NMOS-input amplifier holding that drain at vhi, with an NMOS pulling
+the pass gate to vss when disabled. ``make bench BLOCK=bias CORNER=tt`` gave
+127 uA with bias_en low. With the ladder off, vhi and the sense node sit at
+vdd, so both input devices were on and carried the load current backwards
+through the input pair into the gate pull-down. R_t now returns to the ladder
+foot, the pass device is a PMOS, and its gate is pulled to vdd, so every path
+is open when the foot floats. The disabled current is now 0.8 nA at tt.
+
+Start-up time read from trap ringing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make bench BLOCK=bias CORNER=ff`` reported 840 ns of start-up from the
+wrong initial state, although the currents had settled in 100 ns. The
+unit-device ammeter current alternated by 2.7% between neighbouring time
+points, which is the two-step ringing of the trapezoidal method after the
+forced initial state. The testbench now averages neighbouring samples before
+it looks for the 2% band, and reads 63 ns.
+
+Supply current near its limit at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With an 8 uA ladder the cell drew 59.9 uA in ``make bench BLOCK=bias
+CORNER=ff``, against 60 uA. The ladder was lengthened to 5.5 uA, which gives
+56.8 uA.
+
+Hysteresis three times too large
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With L=1 hysteresis sources, ``make bench BLOCK=wincomp CORNER=tt`` gave 62 mV
+on ctrl_lo and 55 mV on ctrl_hi. The input pairs run in weak inversion at
+2.5 uA a side, where their transconductance is lower than estimated. The
+sources were lengthened to L=3, which gives 24 mV and 22 mV.
+
+DAC step at mid-scale and slow settling at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first DAC had 2R legs of exactly 200 kohm, and ``make bench
+BLOCK=vref_dac CORNER=tt`` gave a DNL of 0.11 LSB at the 31 to 32 step,
+because the switch resistance lengthens every leg. The legs were shortened by
+2.5 um, which gives 0.007 LSB. The
+same ladder settled in 86 ns at ss, close to the 100 ns limit, so R was lowered
+from 100 to 75 kohm, which gives 57 ns at ss for 24 uA at tt.
+
+Slow start-up at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias testbench run at the ss, 1.71 V, -40 C crossing took 695 ns to start
+after the supply ramp. The start-up device turned off with nbias near 0.45 V,
+where the multiplier carries a few nanoamperes and regenerates slowly into the
+nbias load. The 0.2 pF capacitor from pbias to the ladder foot was added,
+which gives 131 ns there and 61 ns at tt.
+
+ctrl_up slow at the top of the window when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator testbench at the same crossing gave a ctrl_up decision time of
+77 ns and an offset of -2.7 mV at code 63 (vref 1.18 V), because the input pair
+(W=8, L=0.5) left its tail in triode. The ctrl_up pair was changed to W=16,
+L=0.35, which gives 25 ns and -0.3 mV. The same change on ctrl_lo moved its
+trip 14 mV above vlo at the ff, 1.71 V, 125 C crossing, so ctrl_lo keeps the
+smaller pair.
