@@ -1,0 +1,195 @@
+Frequency-tracking loop: detector, amplifier and filter
+=======================================================
+
+The leaf cells gilbert, loopamp and loopfilt turn the phase of div8 against
+pdref into the ring control voltage vctrl. They set K_PD, K_AMP F(0), the ripple
+pole and the lag-lead time constants of the raiclk architecture, section 3
+(Frequency-tracking loop). Every figure here is from the schematic, with the
+PDK's junction areas and without wire loads.
+
+Phase detector
+--------------
+
+gilbert is a Gilbert cell whose inputs are full CMOS squares, so its six
+switches act as hard switches and the mean differential output is a triangle
+in phase. The pdref pair (M5, M6) steers the tail current to node a or b, and
+the div8 quad (M1 to M4) steers each node to one load. Where pdref and div8 are
+equal the current flows in the outp load, so outp - outn rises with the lag of
+div8 behind pdref. A slow ring (div8 late) therefore drives vctrl up.
+
+The tail M7 is 16 ntail units (I_t = 160 uA at tt), and each load is a
+res_high_po of width 1.41 um and 3.35 kohm. ntail sinks V_lad / R_t with R_t of
+the same width, so the full scale I_t x R_L is a resistor ratio and holds over
+the resistor corners. A 1.6 pF MIM capacitor across the loads places the ripple
+pole at 15 MHz.
+
+A 17th ntail unit (M8) sinks I_t/16 from outp and moves the null from 90 to
+95.625 degrees, the phase of one ring stage. M9 (W/L = 0.42/2, gate at vdd) is
+placed in series with it so that the M8 drain sits near the tail voltage and
+the two mirror outputs see about the same drain voltage.
+
+The pdref pair steers 14 to 20 ps later than the div8 quad, because nodes a and
+b swing by about 0.8 V at every pdref edge. The null is therefore 95.625 degrees
+plus that delay of div8. This is a fixed time, and it must be taken out of the
+replica delay of pdref (pdref earlier by the figure null_excess_ps below).
+
+Loop amplifier
+--------------
+
+loopamp is a two-stage Miller amplifier inside a four-resistor difference
+network, so out = vref + A (inp - inn). The inp arm runs through RA1 (100 kohm)
+and RA2 (289 kohm) to vref, and the inn arm through RB1 to the inverting input
+with RB2 from the output. R2/R1 is 2.89, and the series switches MS1 and MS2
+(a few kohm each) bring A to 2.81 at the Gilbert outputs. The common mode
+currents of the two arms are equal at zero input, so the loading of the
+Gilbert outputs causes no offset. K_PD is measured with this load in place.
+
+The input pair (M1, M2, W/L = 4/0.5) runs at 20 uA each from four nbias units,
+at an input common mode of 1.2 to 1.5 V. The mirror load M3, M4 and the output
+device M6 are lvt PMOS, which holds the first-stage drains near 1.2 V and keeps
+the input pair saturated. M6 is three times M3 and M7 is six nbias units, so
+the output stage runs at 60 uA with no systematic offset. CC (0.66 pF) and RZ
+(1.7 kohm) compensate it.
+
+Note that vref is loaded. The RA arm draws (V_cm - vref) / 391 kohm into the
+vref node, where V_cm is the Gilbert output common mode (1.45 to 1.62 V),
+which is 0.7 to 2.6 uA over the control window. A DAC of 20 kohm output
+resistance moves by about 33 mV at mid code near lock. The window comparator
+sees the same node, so the centring loop compares vctrl with the loaded level
+and no static phase error results, but the DAC span shrinks by R_dac / 391
+kohm.
+
+When ftl_hold is asserted MS1 opens the inp arm and MS3 ties RA1 to inn. MS3
+has the size of MS2, which is always on in the inn arm, so both R1 ends sit at
+the same voltage and the output follows vref. The output then drives the 20 pF
+of the filter through the precharge gates.
+
+Loop filter
+-----------
+
+loopfilt holds R1 = 475 kohm (L = 2080 um, folded in layout), R2 = 25 kohm and
+C = 20 pF (16 MIM units of 24.85 um square), so that tau1 = 10 us, tau2 = 0.5 us
+and F(inf)/F(0) = 0.05. The cell contains 0.3 pF of resistor parasitics. Two
+transmission gates with their own inverter connect 'in' to vctrl and to the
+R2-C node x while ftl_hold is asserted. The gate to x (nfet 4/0.15, lvt pfet
+8/0.35) is sized for the 20 pF. The lvt PMOS conducts at the top of the window
+where the NMOS is off.
+
+Devices
+-------
+
+The device counts of the three cells are given in the following table.
+
+========  ===========  =========  ==========
+Cell      Transistors  Resistors  Capacitors
+========  ===========  =========  ==========
+gilbert   9            2          1
+loopamp   12           5          1
+loopfilt  6            2          1
+========  ===========  =========  ==========
+
+Results
+-------
+
+The testbenches drive pdref and div8 as complementary squares at 100 MHz from
+sky130_fd_sc_hd inverters and load the Gilbert cell with the amplifier and the
+filter. Bias comes from a stand-in (10 uA into a unit device for nbias, and the
+current of 0.5 V across a 50 kohm res_high_po into a unit device for ntail),
+and vref from an ideal divider point behind 20 kohm. K_PD is the slope of the
+mean of outp - outn against the lag of div8 over 84 to 108 degrees, and
+K_PD x A is the slope of the mean of out - vref over the same points, each
+from transient runs with the amplifier and filter attached. The figures of
+``make bench BLOCK=gilbert``, ``make bench BLOCK=loopamp`` and
+``make bench BLOCK=precharge`` at each corner are given in the following
+table.
+
+===============================  ======  ======  ======  =========
+Figure                           tt      ss      ff      Bench
+===============================  ======  ======  ======  =========
+K_PD (V/rad)                     0.301   0.296   0.305   gilbert
+Full scale (V)                   0.474   0.464   0.482   gilbert
+Null at the Gilbert (deg)        96.25   96.34   96.15   gilbert
+Null excess over 95.625 (ps)     17.5    19.8    14.5    gilbert
+Null at the amplifier (deg)      96.15   96.40   96.09   gilbert
+K_PD x A (V/rad)                 0.845   0.816   0.858   gilbert
+Gilbert output common mode (V)   1.535   1.450   1.621   gilbert
+Gilbert ripple at 2 fref (Vpp)   0.121   0.089   0.164   gilbert
+Amplifier ripple (mVpp)          2.1     3.4     4.5     gilbert
+vctrl ripple (mVpp)              0.13    0.11    0.08    gilbert
+Gilbert current (uA)             168     138     203     gilbert
+Amplifier current (uA)           98      98      98      gilbert
+Gilbert and amplifier (mW)       0.48    0.40    0.57    gilbert
+A at vref mid                    2.813   2.810   2.813   loopamp
+Offset at vref low (mV)          1.07    1.11    1.14    loopamp
+Offset at vref mid (mV)          0.24    0.20    0.34    loopamp
+Offset at vref high (mV)         -0.75   -1.01   -0.57   loopamp
+Output range (V)                 0.01    0.01    0.01    loopamp
+                                 1.74    1.64    1.85
+Closed-loop bandwidth (MHz)      18.8    13.6    26.3    loopamp
+Peaking (dB)                     2.0     2.0     1.9     loopamp
+Error in hold, 0.3 V input (mV)  1.0     1.1     1.3     loopamp
+Bandwidth in hold (MHz)          8.6     6.4     11.3    loopamp
+Peaking in hold (dB)             2.2     1.7     3.2     loopamp
+Precharge from 0 V (us)          0.226   0.232   0.233   precharge
+Precharge from vdd (us)          0.462   0.500   0.401   precharge
+K_PD x A (V/rad)                 0.844   0.816   0.857   precharge
+===============================  ======  ======  ======  =========
+
+The offsets are referred to the Gilbert output. Precharge is the time until
+vctrl and x are both within 5 mV of vref, against the 0.64 us of the BIAS
+state. The precharge from 0 V overshoots by about 75 mV at 80 ns and settles
+by 0.23 us. The vctrl ripple is the span over five cycles after a straight
+line is removed, and it includes no wire coupling.
+
+Loads on other blocks
+---------------------
+
+The loads that these cells put on other blocks are given in the following
+table.
+
+==========  ==================================================
+Net         Load
+==========  ==================================================
+pdref       gate of one nfet W/L = 2/0.15 (M5)
+pdref_b     gate of one nfet W/L = 2/0.15 (M6)
+div8        gates of two nfets W/L = 2/0.15 (M1, M4)
+div8_b      gates of two nfets W/L = 2/0.15 (M2, M3)
+ntail       17 unit gates (W/L = 2/1)
+nbias       10 unit gates (W/L = 2/1)
+vref        391 kohm to the Gilbert output common mode
+ftl_hold    two minimum inverters and the gate of MS1
+==========  ==================================================
+
+Design failures
+---------------
+
+Null at 97.1 degrees
+~~~~~~~~~~~~~~~~~~~~
+
+The first run of the gilbert testbench at tt put the null at 97.08 degrees
+instead of 95.625. Two causes were found. M8 sank the offset current straight
+from outp at 1.3 V while the tail sat at 0.53 V, and channel-length modulation
+raised the ratio to 1/15.0 (0.38 degree). The pdref pair was W = 4, and the
+steering lagged the div8 quad by about 30 ps (1.1 degree), against 18 ps at
+W = 2. Runs at 50 and 100 MHz separated the fixed phase from the fixed time.
+M9 was added in series with M8 and the pair was made W = 2. The null is now 96.25 degrees at tt, and the rest is
+the fixed steering delay above.
+
+Error of 10.6 mV in hold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the loopamp testbench at tt gave out - vref up to 10.6 mV in
+hold. MS3 then joined the two R1 ends, so it carried the RA arm current of
+about 1.7 uA through a few kohm, and the difference network amplified that
+drop. MS3 now runs from the inn pin to RA1, with the size of MS2, so each arm
+has one equal switch with an equal current. The error is now 1.0 mV.
+
+Apparent amplifier offset in the phase sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first gilbert runs put the amplifier null 1 degree from the Gilbert null
+(an offset of -14 mV at tt and +18 mV at ss at the output). The static clocks of
+the operating point drove the Gilbert to full scale and the amplifier to its
+rail, and it had not recovered when the averaging window began at 100 ns. The
+Gilbert outputs now start at their common mode, and the two nulls agree within
+0.11 degree.
