@@ -58,6 +58,42 @@ def analyse(raw_path, window_start, window_end, vdd, names=None, supply=None):
     return figures, details
 
 
+def detector_phase(pdref_edges, div8_edges, period, since, cycles=3):
+    """Lag of div8 behind pdref in degrees, mean of the last cycles after since."""
+    pdref = measure._rising(pdref_edges, "pdref_edges")
+    div8 = measure._rising(div8_edges, "div8_edges")
+    angles = []
+    for edge in pdref[pdref > since]:
+        later = div8[div8 > edge]
+        if later.size:
+            angles.append((later[0] - edge) / period * 360.0)
+    if len(angles) < cycles:
+        raise ValueError(f"{len(angles)} pdref edges with a div8 edge after {since:.4g} s, "
+                         f"{cycles} needed")
+    return float(np.mean(angles[-cycles:]))
+
+
+def average(t, v, start, stop):
+    """Time average of v over [start, stop] on a non-uniform grid."""
+    t, v = measure._waveform(t, v, "t", "v")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"average over [{start:.4g}, {stop:.4g}] s lies outside "
+                         f"[{t[0]:.4g}, {t[-1]:.4g}] s")
+    return float(measure._integral(t, v, start, stop) / (stop - start))
+
+
+def dac_code(voltage, vdd, low=0.55, step=0.70 / 64, nominal=1.8):
+    """Nominal vref_dac code nearest a voltage."""
+    code = round((voltage * nominal / vdd - low) / step)
+    return int(min(63, max(0, code)))
+
+
+def centred(code, vref, vctrl, vdd, step=0.70 / 64, nominal=1.8):
+    """The code that centring reaches from code: vref stepped towards vctrl."""
+    lsb = step * vdd / nominal
+    return int(min(63, max(0, code + round((vctrl - vref) / lsb))))
+
+
 def print_figures(figures):
     width = max(len(name) for name in figures)
     for name, value in figures.items():

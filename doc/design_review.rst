@@ -1,0 +1,172 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  design review findings and their cover
+.. ----------------------------------------------------------------------------
+
+=====================
+raiclk design review
+=====================
+
+1 First review of the plan
+==========================
+
+The plan was reviewed by reading it against the requirements, with concrete
+cases worked through step by step and small phase-domain models, before any
+circuit existed. Each finding below has a failing case, a severity, the fix
+that the plan and the circuits carry, and the run or test that covers it. A
+run that is not built yet is listed in signoff/pending.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The FTL has finite DC gain, so a band-search residual of 2.4% needs
+       304 ps of static phase error (tt, 120 MHz/V), which gives 58 ps of DJ
+       and -26.7 dBc with injection on.
+     - Critical
+     - vref_dac sets the amplifier's DC reference and wincomp gives ctrl_up
+       (vctrl above vref), so the logic can centre vref on vctrl. The loop run
+       picks the vref code nearest the equilibrium vctrl, as centring would.
+     - Loop run (vref code and residual printed). Offset bench rows
+       spur_mismatch and jitter_mismatch and the centring cases of the logic
+       bench are pending.
+   * - R2
+     - With the filter capacitor at 0 V the band search counts at a vctrl far
+       below the window, so each bit is decided at another voltage.
+     - Critical
+     - ftl_hold closes switches in loopfilt that short R1 and R2, so the
+       amplifier, forced to vref, precharges vctrl and the capacitor node.
+     - Precharge bench of loopamp and loopfilt at tt (precharge time). The ss
+       run and the model's cold start from 0 V are pending.
+   * - R3
+     - A binary search compared with 256 stops a whole top step from the
+       target, beyond pull-in, and TRACK cannot fail.
+     - Critical
+     - Six-bit bank with a neighbour count, TRACK timeout to FAIL with
+       track_fail.
+     - Circuit: six-bit band_bank. Logic and its bench cases are pending.
+   * - R4
+     - A capacitance ratio of 2.2 cannot cover 500 to 800 MHz at both ss and
+       ff once resistor and capacitor corners spread RC by 1.6.
+     - Critical
+     - Six-bit MIM bank with a ratio near 2.9.
+     - Ring bench rows range_low, range_high and band_overlap.
+   * - R5
+     - The multiplier null follows pdref's duty while the pulse fires on the
+       rising edge, so 1% of duty error is 50 ps of null error at 100 MHz.
+     - Major
+     - pdref makes its own falling edge from its rising edge through a delay
+       servoed to 50% duty (see S2), so the reference's duty never reaches the
+       detector.
+     - refbuf bench: refbuf and pdref driven with 45% and 55% squares with
+       200 ps edges and a 0.4 V sine at 62.5 and 100 MHz.
+   * - R6
+     - A Gilbert gain that goes as 1/(mu R) spreads K_DC past the bandwidth
+       and pull-in rows at ss and ff.
+     - Major
+     - The Gilbert tail is a ladder voltage across res_high_po of the load's
+       width (ntail from the bias cell).
+     - Gilbert bench (K_PD at each corner). Model rows noise_bandwidth and
+       pull_in are pending.
+   * - R7
+     - Settling, window, step and ripple in one transistor run need 2.2
+       million steps, hours a corner.
+     - Major
+     - The loop run starts from presets found in short coarse runs and keeps
+       200 steps a cycle for the 0.8 us window only.
+     - Loop run CPU time, printed as loop.cpu_s.
+   * - R8
+     - Only clk0 carries the divider, which delays it by about 8 ps against
+       the other phases.
+     - Major
+     - A tspc_div2 dummy clock input on clk90, clk180 and clk270.
+     - Circuit: raiclk_core. Quadrature rows are pending.
+   * - R9
+     - A jitter window opened before the slow mode settles reads low.
+     - Minor
+     - The lock criterion requires phase error and vctrl to have settled
+       before the window opens.
+     - Lock criterion of the loop run and its tests (tests/test_measure.py).
+   * - R10
+     - Outputs taken from the injected stage sit at the buffer's trip point
+       for the pulse, so their edge moves with buffer offset.
+     - Major
+     - Outputs from stages 2 and 4, dummies on stages 1 and 3, divider from
+       clk0 (stage 2).
+     - Loop run DJ on every edge of all four outputs.
+   * - R11
+     - The divider sees the ring one stage after the injected stage, a fixed
+       phase of T0/8 that a fixed-delay replica cannot follow.
+     - Major
+     - Gilbert null offset of 1/16 of full scale by a current ratio.
+     - Gilbert bench (null angle). Offset bench at 62.5 and 100 MHz is
+       pending.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the requirements gave six more cases. Each
+was checked against the circuits as built, and the status below says whether
+the case held.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 64-cycle count reads 129 for a ring 1% fast, so lock can rise while
+       the ring keeps slipping under injection, and loss of lock goes
+       unreported below 1%.
+     - Major
+     - Rule for the logic: sample div8 on every reference edge, require no
+       change through the count windows before INJECT and before lock, and
+       clear lock on any later change.
+     - Not built: the logic and its bench are pending, with this rule.
+   * - S2
+     - A self-bias servo on refbuf cannot correct a 55% square with 200 ps
+       edges; at least 300 ps of duty error is left, 37 ps of DJ.
+     - Major
+     - pdref's falling edge is made from its rising edge by a ramp delay
+       servoed to 50% duty, instead of servoing refbuf.
+     - refbuf bench with fast-edged 45% and 55% squares.
+   * - S3
+     - The filter settles in about 2.8 us with injection on, so a 0.8 us run
+       from an imperfect preset measures a jitter that the settled circuit
+       does not have.
+     - Major
+     - The loop run finds its preset in short runs until the mean current
+       into the filter capacitor is near zero with vref at the nearest code,
+       and reads not locked otherwise.
+     - Loop run (settle_residual_mv and the lock criterion).
+   * - S4
+     - The offset bench's jitter holds only the static part to the full
+       limit, and leaves out the comparator offset and the DAC step.
+     - Major
+     - Rule for the offset bench: each sample's dt holds the wincomp offset
+       and the DAC step, and the pulse disturbance, ripple and supply
+       coupling are added before comparing with the limits.
+     - Not built: the offset bench is pending, with this rule.
+   * - S5
+     - A band chosen at one temperature may not hold lock at another, and the
+       sequencer never restarts.
+     - Major
+     - Rule for the ring bench: pick the band at each temperature and supply
+       extreme and require 8 fref inside the control window at the others.
+     - Not built: the drift row is pending, with this rule.
+   * - S6
+     - When the reference stops, the logic clocked from it freezes with lock
+       high.
+     - Major
+     - Rule for the logic: a watchdog clocked by div4 clears lock and sets
+       st_fail when refclk has had no edge for several reference periods.
+     - Not built: the logic and its stopped-reference case are pending.

@@ -1,0 +1,64 @@
+* ------------------------------------------------------------------------------
+* raiclk_core.spice  analog core of the clock multiplier
+* ------------------------------------------------------------------------------
+* Outputs come from stages 2 and 4 of the ring, never from the injected stage 1.
+* The buffers on stages 1 and 3 are dummies, and tspc_div2 dummies load clk90,
+* clk180 and clk270 as the divider loads clk0. Wire loads are estimates for a
+* compact floorplan and sit on the nets between blocks.
+
+.subckt raiclk_core vdd vss ref_in
++ band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5
++ bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk
++ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8
+
+* reference path
+xrefbuf   vdd vss ref_in refclk                          refbuf
+xpulse    vdd vss refclk inj_en inj                      pulsegen
+xpdref    vdd vss refclk pdref pdref_b                   pdref
+
+* bias and centring
+xbias     vdd vss bias_en nbias ntail vlo vhi            bias
+xdac      vdd vss code0 code1 code2 code3 code4 code5 vref  vref_dac
+xwin      vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up  wincomp
+
+* ring and output buffers
+xring     vdd vss vctrl nbias inj band0 band1 band2 band3 band4 band5
++         s1p s1n s2p s2n s3p s3n s4p s4n                ring
+xout0     vdd vss s2p s2n clk0                           outbuf
+xout90    vdd vss s4p s4n clk90                          outbuf
+xout180   vdd vss s2n s2p clk180                         outbuf
+xout270   vdd vss s4n s4p clk270                         outbuf
+xdummy1p  vdd vss s1p s1n dummy1p                        outbuf
+xdummy1n  vdd vss s1n s1p dummy1n                        outbuf
+xdummy3p  vdd vss s3p s3n dummy3p                        outbuf
+xdummy3n  vdd vss s3n s3p dummy3n                        outbuf
+
+* divider and its dummy clock loads
+xdiv      vdd vss clk0 div4 div8 div8_b                  div8
+xdummy90  vdd vss clk90 dummy90                          tspc_div2
+xdummy180 vdd vss clk180 dummy180                        tspc_div2
+xdummy270 vdd vss clk270 dummy270                        tspc_div2
+
+* frequency-tracking loop
+xgilbert  vdd vss pdref pdref_b div8 div8_b ntail pd_p pd_n  gilbert
+xamp      vdd vss pd_p pd_n vref ftl_hold nbias amp_out  loopamp
+xfilt     vdd vss amp_out vctrl ftl_hold                 loopfilt
+
+* wire loads
+cw_refclk  refclk  vss 6f
+cw_inj     inj     vss 3f
+cw_pdref   pdref   vss 4f
+cw_pdrefb  pdref_b vss 4f
+cw_div8    div8    vss 4f
+cw_div8b   div8_b  vss 4f
+cw_clk0    clk0    vss 6f
+cw_clk90   clk90   vss 6f
+cw_clk180  clk180  vss 6f
+cw_clk270  clk270  vss 6f
+cw_pdp     pd_p    vss 3f
+cw_pdn     pd_n    vss 3f
+cw_vctrl   vctrl   vss 10f
+cw_vref    vref    vss 5f
+cw_nbias   nbias   vss 10f
+cw_ntail   ntail   vss 3f
+.ends raiclk_core

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# test_loopcheck.py  loop-run figures on signals with known answers
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from model import loopcheck, rawfile
+
+VDD = 1.8
+TREF = 10e-9
+TOUT = TREF / 8
+
+
+# ------------------------------------------------------------------------------
+# synthetic raw files
+# ------------------------------------------------------------------------------
+def write_raw(path, t, vectors, cut=None):
+    """A binary ngspice raw file of a transient with the vectors given."""
+    names = ["time", *vectors]
+    header = [
+        "Title: synthetic loop run",
+        "Date: none",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(t)}",
+        "Variables:",
+    ]
+    for index, name in enumerate(names):
+        kind = "time" if index == 0 else ("current" if name.startswith("i(") else "voltage")
+        header.append(f"\t{index}\t{name}\t{kind}")
+    header.append("Binary:")
+    data = np.column_stack([t, *vectors.values()]).astype("<f8").tobytes()
+    blob = ("\n".join(header) + "\n").encode() + data
+    path.write_bytes(blob[:cut] if cut else blob)
+
+
+def clock(t, edges_rise, period):
+    """A square wave with rising edges at edges_rise and 50% duty, with 20 ps ramps."""
+    ramp = 20e-12
+    knots, levels = [t[0]], [0.0]
+    for edge in edges_rise:
+        fall = edge + period / 2
+        knots += [edge - ramp / 2, edge + ramp / 2, fall - ramp / 2, fall + ramp / 2]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(t, knots, levels)
+
+
+def loop_run(path, sawtooth, cycles=60, current=-2e-3, slip_at=None):
+    """Ideal loop run: 8 edges a reference cycle, a sawtooth TIE of sawtooth pp."""
+    ref = np.arange(cycles) * TREF + 1e-9
+    grid = np.concatenate([[ref[0] - 1e-9], np.arange(0, cycles * TREF + 2e-9, 4e-12)])
+    t = np.unique(grid[grid >= 0])
+    vectors = {"v(refclk)": clock(t, ref, TREF)}
+    for phase, name in enumerate(loopcheck.OUTPUTS):
+        rises = []
+        for k, edge in enumerate(ref):
+            for i in range(8):
+                error = sawtooth * (i / 7 - 0.5)
+                rises.append(edge + 0.3e-9 + i * TOUT + phase * TOUT / 4 + error)
+        rises = np.array(rises)
+        if slip_at is not None:
+            rises = np.delete(rises, slip_at)
+        vectors[f"v({name})"] = clock(t, rises, TOUT)
+    vectors["v(vctrl)"] = np.full_like(t, 0.9)
+    vectors["i(vvdd)"] = np.full_like(t, current)
+    write_raw(path, t, vectors)
+    return ref
+
+
+def test_analyse_known_sawtooth(tmp_path):
+    path = tmp_path / "loop.raw"
+    loop_run(path, 20e-12)
+    figures, _ = loopcheck.analyse(path, 150e-9, 550e-9, VDD, supply="vvdd")
+    assert figures["locked"] == 1
+    assert figures["dj_pp_ps"] == pytest.approx(20.0, abs=0.5)
+    # eight-edge sawtooth of 20 ps: fundamental amplitude by hand
+    edges = 20e-12 * (np.arange(8) / 7 - 0.5)
+    amplitude = 2 * abs(np.sum(edges * np.exp(-2j * np.pi * np.arange(8) / 8))) / 8
+    expected = 20 * math.log10(2 * math.pi * 800e6 * amplitude / 2)
+    assert figures["spur_dbc"] == pytest.approx(expected, abs=0.3)
+    assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
+
+
+def test_analyse_doubled_sawtooth_reads_double(tmp_path):
+    path = tmp_path / "loop.raw"
+    loop_run(path, 40e-12)
+    figures, _ = loopcheck.analyse(path, 150e-9, 550e-9, VDD)
+    assert figures["dj_pp_ps"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_analyse_slip_reads_unlocked(tmp_path):
+    path = tmp_path / "loop.raw"
+    loop_run(path, 10e-12, slip_at=300)
+    figures, _ = loopcheck.analyse(path, 150e-9, 550e-9, VDD)
+    assert figures["locked"] == 0
+    assert figures["slips"] >= 1
+
+
+def test_analyse_power_sign(tmp_path):
+    path = tmp_path / "loop.raw"
+    loop_run(path, 10e-12, current=+1e-3)
+    figures, _ = loopcheck.analyse(path, 150e-9, 550e-9, VDD, supply="vvdd")
+    assert figures["power_mw"] == pytest.approx(-1.8, rel=1e-3)
+
+
+def test_analyse_window_past_end_fails(tmp_path):
+    path = tmp_path / "loop.raw"
+    loop_run(path, 10e-12, cycles=30)
+    with pytest.raises(ValueError, match="before the window closes"):
+        loopcheck.analyse(path, 150e-9, 550e-9, VDD)
+
+
+def test_analyse_truncated_raw_fails(tmp_path):
+    path = tmp_path / "loop.raw"
+    loop_run(path, 10e-12, cycles=30)
+    blob = path.read_bytes()
+    path.write_bytes(blob[: len(blob) - 1000])
+    with pytest.raises(rawfile.RawFileError, match="truncated"):
+        loopcheck.analyse(path, 100e-9, 250e-9, VDD)
+
+
+def test_analyse_missing_raw_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError, match="no such raw file"):
+        loopcheck.analyse(tmp_path / "none.raw", 100e-9, 250e-9, VDD)
+
+
+# ------------------------------------------------------------------------------
+# detector phase, averages and centring
+# ------------------------------------------------------------------------------
+def test_detector_phase_known_lag():
+    pdref = np.arange(10) * TREF
+    div8 = pdref + 2.65625e-9
+    assert loopcheck.detector_phase(pdref, div8, TREF, 0.0) == pytest.approx(95.625)
+
+
+def test_detector_phase_swapped_edges_differ():
+    pdref = np.arange(10) * TREF
+    div8 = pdref + 2.5e-9
+    lag = loopcheck.detector_phase(pdref, div8, TREF, 0.0)
+    lead = loopcheck.detector_phase(div8, pdref + TREF, TREF, 0.0)
+    assert lag == pytest.approx(90.0)
+    assert lead == pytest.approx(270.0)
+
+
+def test_detector_phase_too_few_edges_fails():
+    with pytest.raises(ValueError, match="needed"):
+        loopcheck.detector_phase([0.0, TREF], [5e-9], TREF, 0.0)
+
+
+def test_average_non_uniform_grid():
+    t = np.array([0.0, 1e-9, 1.5e-9, 4e-9])
+    v = np.array([0.0, 1.0, 1.0, 1.0])
+    # ramp to 1 V over the first ns, then flat: mean over 4 ns is 3.5/4
+    assert loopcheck.average(t, v, 0.0, 4e-9) == pytest.approx(0.875)
+
+
+def test_average_outside_fails():
+    with pytest.raises(ValueError, match="outside"):
+        loopcheck.average([0.0, 1e-9], [0.0, 1.0], 0.0, 2e-9)
+
+
+def test_centring_moves_towards_vctrl_both_ways():
+    lsb = 0.70 / 64
+    assert loopcheck.centred(30, 0.90, 0.90 + 3 * lsb, 1.8) == 33
+    assert loopcheck.centred(30, 0.90, 0.90 - 3 * lsb, 1.8) == 27
+    assert loopcheck.centred(62, 1.20, 1.30, 1.8) == 63
+    assert loopcheck.centred(1, 0.56, 0.40, 1.8) == 0
+
+
+def test_dac_code_nominal_transfer():
+    assert loopcheck.dac_code(0.55, 1.8) == 0
+    assert loopcheck.dac_code(0.55 + 32 * 0.70 / 64, 1.8) == 32
+    assert loopcheck.dac_code(0.55 * 1.71 / 1.8 + 10 * 0.70 / 64 * 1.71 / 1.8, 1.71) == 10
