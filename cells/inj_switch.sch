@@ -4,7 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {inj_switch  NMOS injection switch across a ring stage} 0 -200 0 0 0.3 0.3 {}
+T {inj_switch  NMOS injection switch across a ring stage} -400 -420 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=p}
+C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=n}
+C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=g}
+C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=2
 L=0.15
@@ -19,12 +23,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W=2: about 1 kohm on, pulls the pair together within the pulse} 60 -10 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=p}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=n}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=p}
-C {devices/iopin.sym} -200 -80 0 0 {name=p2 lab=n}
-C {devices/ipin.sym} -200 -60 0 0 {name=p3 lab=g}
-C {devices/iopin.sym} -200 -40 0 0 {name=p4 lab=vss}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=p}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l6 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {W=2: about 1 kohm on, pulls the pair together within the pulse} 70 -10 0 0 0.2 0.2 {}

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# ring.py  ring bands, overlap and gain at 800 MHz
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.ngspice import SimulationError, environment
+from model.ring_tune import band_table, overlap, step_response, tune, window_limits
+
+TARGET = 800e6
+
+
+def main():
+    env = environment()
+    header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+    vdd = env["vdd"]
+
+    # band table
+    table, cpu_bands = band_table(header, netlist, folder, vdd)
+    for code, f_low, f_high in table:
+        print(f"band {code:2d}  {f_low / 1e6:8.1f}  {f_high / 1e6:8.1f} MHz", file=sys.stderr)
+    fmin = min(min(f_low, f_high) for _, f_low, f_high in table)
+    fmax = max(max(f_low, f_high) for _, f_low, f_high in table)
+    spans = [(f_high - f_low) / f_low for _, f_low, f_high in table]
+    top_step = (table[0][1] - table[1][1]) / table[0][1]
+    ratio = table[0][1] / table[-1][1]
+
+    # 800 MHz point
+    point = tune(header, netlist, folder, TARGET, vdd, table=table)
+
+    print(f"fmin_mhz = {fmin / 1e6:.2f}")
+    print(f"fmax_mhz = {fmax / 1e6:.2f}")
+    print(f"overlap_pct = {100 * overlap(table):.2f}")
+    print(f"kvco_mhz_v = {point['kvco'] / 1e6:.2f}")
+    print(f"band800 = {point['code']}")
+    print(f"vctrl800 = {point['vctrl']:.4f}")
+    print(f"span_min_pct = {100 * min(spans):.2f}")
+    print(f"span_max_pct = {100 * max(spans):.2f}")
+    print(f"top_step_pct = {100 * top_step:.2f}")
+    print(f"frequency_ratio = {ratio:.3f}")
+    print(f"current800_ma = {point['current'] * 1e3:.3f}")
+    print(f"power800_mw = {point['current'] * vdd * 1e3:.3f}")
+    for node, phase in sorted(point["phases"].items(), key=lambda item: item[1]):
+        print(f"phase_{node}_deg = {phase:.1f}")
+
+    # control step across the window in the 800 MHz band
+    low, high = window_limits(vdd)
+    step = step_response(header, netlist, folder, point["code"], low, high, vdd)
+    print(f"step_settle_ns = {step['settle'] * 1e9:.2f}")
+    print(f"step_residual_pct = {step['residual'] * 100:.2f}")
+    print(f"step_from_mhz = {step['initial'] / 1e6:.2f}")
+    print(f"step_to_mhz = {step['final'] / 1e6:.2f}")
+    print(f"cpu_s = {cpu_bands + point['cpu'] + step['cpu']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
