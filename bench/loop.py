@@ -102,8 +102,8 @@ def deck(env, band, code, preset, start, stop, step, carry=None, hold=0, save_al
     for net in ("div4", "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up"):
         lines.append(f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1")
 
-    initial = {"vctrl": preset, "xcore.xfilt.x": preset, "xcore.xring.s1p": 0.6 * vdd,
-               "xcore.xring.s1n": 0.4 * vdd}
+    initial = {"vctrl": preset, "xcore.xfilt.x": preset, "xcore.s1p": 0.6 * vdd,
+               "xcore.s1n": 0.4 * vdd}
     initial |= carry or {}
     lines += ["", "* preset", ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
 
@@ -155,15 +155,16 @@ def carried(plot):
 # ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
-def main():
+def main(tuned=None):
     env = environment()
     vdd = env["vdd"]
     folder = Path(env["SIGNOFF_DIR"])
     cpu_total = 0.0
 
     # band and vctrl of the free ring
-    tuned = ring_tune.tune(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "ring",
-                           TARGET, vdd)
+    if tuned is None:
+        tuned = ring_tune.tune(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "ring",
+                               TARGET, vdd)
     band, preset = tuned["code"], tuned["vctrl"]
     cpu_total += tuned.get("cpu", 0.0)
     code = loopcheck.dac_code(preset, vdd)

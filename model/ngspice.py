@@ -15,7 +15,9 @@ ERROR_PATTERNS = [
     re.compile(r"singular matrix", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"unknown (subckt|model|device)", re.IGNORECASE),
-    re.compile(r"failed", re.IGNORECASE),
+    re.compile(r"^(?!\s*warning).*failed", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"aborted", re.IGNORECASE),
+    re.compile(r"non-existent node", re.IGNORECASE),
 ]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# test_ngspice.py  deck runner and corner header
+# ------------------------------------------------------------------------------
+import pytest
+
+from model import corner, ngspice
+
+RC = """rc step
+v1 in 0 pulse(0 1 0 1p 1p 10n 20n)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 3n
+.control
+run
+meas tran vtau find v(out) at=1n
+.endc
+.end
+"""
+
+
+def test_run_reads_measure(tmp_path):
+    text, cpu = ngspice.run(RC, "rc", tmp_path)
+    found = ngspice.figures(text)
+    assert found["vtau"] == pytest.approx(1 - 0.36788, abs=2e-3)
+    assert cpu >= 0
+
+
+def test_failed_measure_raises(tmp_path):
+    deck = RC.replace("at=1n", "at=9n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, "rc", tmp_path)
+
+
+def test_unknown_subcircuit_raises(tmp_path):
+    deck = RC.replace("r1 in out 1k", "x1 in out nosuchcell")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, "rc", tmp_path)
+
+
+def test_initial_condition_on_missing_node_raises(tmp_path):
+    deck = RC.replace(".tran", ".ic v(nowhere)=1\n.tran")
+    with pytest.raises(ngspice.SimulationError, match="non-existent"):
+        ngspice.run(deck, "rc", tmp_path)
+
+
+def test_gmin_warning_alone_passes():
+    pattern = [p for p in ngspice.ERROR_PATTERNS if "failed" in p.pattern][0]
+    assert not pattern.search("Warning: Dynamic gmin stepping failed\nNote: completed")
+    assert pattern.search("meas tran vtau failed!")
+
+
+def test_require_names_missing_figure():
+    with pytest.raises(ngspice.SimulationError, match="fmax"):
+        ngspice.require({"fmin": 1.0}, "fmin", "fmax")
+
+
+def test_header_follows_corner_table():
+    text, entry = corner.header("ss")
+    assert "parameters_fet_ss.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert ".temp 125" in text and ".param vdd=1.71" in text
+    text, entry = corner.header("ff")
+    assert "parameters_res_low.spice" in text and ".temp -40" in text
+
+
+def test_header_unknown_corner_fails():
+    with pytest.raises(KeyError, match="nokit"):
+        corner.header("nokit")
