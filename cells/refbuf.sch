@@ -1,0 +1,177 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {refbuf  AC-coupled self-biased reference buffer} -200 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cin model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {20x20: about 0.8 pF, high-pass corner far below 62.5 MHz} 40 -60 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=ref_in}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=x}
+C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=Rfb
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {L=200: about 200 kohm self-bias, light load on the input node} 460 -60 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l3 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l4 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MP1
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {L=0.5: more gain and about 10 uA crowbar at the trip point} 880 -60 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l7 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l8 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {L=0.5: more gain and about 10 uA crowbar at the trip point} 1300 -60 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l10 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l11 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MP2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {small: light load on the self-biased stage} 40 160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l15 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l16 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=MN2
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {small: light load on the self-biased stage} 460 160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 190 0 1 {name=l18 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 400 220 0 0 {name=l19 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 440 250 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 220 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MP3
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {taper of two} 880 160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 860 190 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l23 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 860 250 0 1 {name=l24 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 860 220 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=MN3
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {taper of two} 1300 160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1280 190 0 1 {name=l26 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 1240 220 0 0 {name=l27 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1280 250 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 220 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MP4
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {W=4/2: drives pulsegen, pdref and one logic input} 40 380 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l31 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l32 sig_type=std_logic lab=refclk}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MN4
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W=4/2: drives pulsegen, pdref and one logic input} 460 380 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 410 0 1 {name=l34 sig_type=std_logic lab=refclk}
+C {devices/lab_pin.sym} 400 440 0 0 {name=l35 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 440 470 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 440 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} -400 -280 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=ref_in}
+C {devices/opin.sym} -400 -220 0 0 {name=p4 lab=refclk}
