@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
 # loop.py  closed loop on transistors at one corner
 # ------------------------------------------------------------------------------
-"""Whole raiclk core on transistors, preset near equilibrium, then measured.
+"""Whole raiclk core on transistors, settled from presets, then measured.
 
-Run by signoff as the loop bench and by `make loop CORNER=...`.
+Run by signoff as the loop bench and by `make loop CORNER=...`. Settling runs
+use coarse steps and hand their whole state (every node voltage) to the next
+run, so the chain is one continuous simulation whose filter presets can be
+corrected between links. The last link is the measured run at 200 steps a
+cycle.
 """
-import math
 import os
 import sys
 from pathlib import Path
@@ -22,7 +25,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # ------------------------------------------------------------------------------
-# operating point
+# operating point and run plan
 # ------------------------------------------------------------------------------
 FREF = 100e6
 TREF = 1 / FREF
@@ -31,38 +34,55 @@ TARGET = RATIO * FREF
 SOURCE_VPP = 1.0
 SOURCE_EDGE = 200e-12
 LOAD = 50e-15
-
 NULL_DEG = 90 + 360 / (2 * RATIO * 4)
 
-# preset runs, coarse steps
-PRESET_STEP = 25e-12
-PHASE_RUN = 160e-9
-PRESET_RUN = 400e-9
-PRESET_AVERAGE = 200e-9
-PRESET_TRIES = 5
+REFERENCE_RUN = 2.5e-6
+COARSE_STEP = 25e-12
+START = 2e-9
+CORNERS = ["tt"]
+TRACK_LINKS = 5
+TRACK_TOL_DEG = 10
+LINK_CYCLES = 30
+LINK_AVERAGE = 12
+LINKS = 6
 RESIDUAL_TOL = 2e-3
 
-# final run
-SETTLE = 300e-9
-WINDOW = 800e-9
+STRETCH_CYCLES = 10
+WINDOW_CYCLES = 80
 WINDOW_STEP = TREF / RATIO / 200
 
-# Slow internal nodes whose end values are carried from one preset run into the next
-CARRY = ["xcore.xpdref.vservo"]
+# Slow nodes of pdref's duty servo
+SERVO = ["xcore.xpdref.vservo", "xcore.xpdref.avgp", "xcore.xpdref.avgn"]
+PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
+          *loopcheck.OUTPUTS, *SERVO]
 
 
 # ------------------------------------------------------------------------------
-# deck
+# decks
 # ------------------------------------------------------------------------------
-def tie(name, level, vdd_net="vdd"):
-    """A sky130_fd_sc_hd inverter whose input is tied to the opposite rail."""
-    rail = "vss" if level else vdd_net
-    return f"xtie_{name} {rail} vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1"
+def tie(name, level):
+    """A sky130_fd_sc_hd tie cell driving one code bit or enable."""
+    high, low = (name, f"{name}_unused") if level else (f"{name}_unused", name)
+    return f"xtie_{name} vss vss vdd vdd {high} {low} sky130_fd_sc_hd__conb_1"
 
 
-def deck(env, band, code, preset, start, stop, step, carry=None, hold=0, save_all=False,
-         operating_point=False):
-    vdd = env["vdd"]
+def source(start):
+    """The reference, whose first rising edge starts at start (mod Tref).
+
+    A source whose next rising edge is more than half a period away starts
+    high, as it would be in steady state.
+    """
+    start %= TREF
+    width = TREF / 2 - SOURCE_EDGE
+    if start <= TREF / 2:
+        return (f"vsource source 0 pulse(0 {SOURCE_VPP} {start:.6g} {SOURCE_EDGE} "
+                f"{SOURCE_EDGE} {width:.6g} {TREF:.6g})")
+    return (f"vsource source 0 pulse({SOURCE_VPP} 0 {start - TREF / 2:.6g} {SOURCE_EDGE} "
+            f"{SOURCE_EDGE} {width:.6g} {TREF:.6g})")
+
+
+def deck(env, band, code, initial, start, stop, step, hold=0, inject=1, snapshot=False,
+         record=0.0):
     lines = [
         "raiclk closed loop on transistors",
         f".include {env['SIGNOFF_HEADER']}",
@@ -77,17 +97,14 @@ def deck(env, band, code, preset, start, stop, step, carry=None, hold=0, save_al
         "vvss vss 0 0",
         "",
         "* reference from 50 ohm",
-        f"vsource source 0 pulse(0 {SOURCE_VPP} {start:.6g} {SOURCE_EDGE} {SOURCE_EDGE} "
-        f"{TREF / 2 - SOURCE_EDGE:.6g} {TREF:.6g})",
+        source(start),
         "rsource source ref_in 50",
         "",
         "* codes and enables from tie-off inverters",
     ]
-    for bit in range(6):
-        lines.append(tie(f"band{bit}", (band >> bit) & 1))
-    for bit in range(6):
-        lines.append(tie(f"code{bit}", (code >> bit) & 1))
-    lines += [tie("bias_en", 1), tie("ftl_hold", hold), tie("inj_en", 1), ""]
+    lines += [tie(f"band{bit}", (band >> bit) & 1) for bit in range(6)]
+    lines += [tie(f"code{bit}", (code >> bit) & 1) for bit in range(6)]
+    lines += [tie("bias_en", 1), tie("ftl_hold", hold), tie("inj_en", inject), ""]
 
     lines += [
         "* core",
@@ -97,49 +114,137 @@ def deck(env, band, code, preset, start, stop, step, carry=None, hold=0, save_al
         "",
         "* loads",
     ]
-    for output in loopcheck.OUTPUTS:
-        lines.append(f"cload_{output} {output} 0 {LOAD}")
-    for net in ("div4", "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up"):
-        lines.append(f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1")
+    lines += [f"cload_{output} {output} 0 {LOAD}" for output in loopcheck.OUTPUTS]
+    lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1"
+              for net in ("div4", "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up")]
 
-    initial = {"vctrl": preset, "xcore.xfilt.x": preset, "xcore.s1p": 0.6 * vdd,
-               "xcore.s1n": 0.4 * vdd}
-    initial |= carry or {}
-    lines += ["", "* preset", ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())]
+    lines += ["", "* preset"]
+    items = [f"v({node})={value:.9g}" for node, value in initial.items()]
+    lines += [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
-    saved = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", *loopcheck.OUTPUTS, *initial]
-    if operating_point:
-        lines += ["", ".control", "op", "print v(xcore.vref)", ".endc", ".end"]
-        return "\n".join(lines) + "\n", vdd
+    probes = " ".join(f"v({node})" for node in PROBES)
     lines += [
         "",
-        ".options method=trap",
-        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        ".options method=trap klu",
+        f".tran {step:.6g} {stop:.6g} {record:.6g} {step:.6g}",
         ".control",
-        "save all" if save_all else "save " + " ".join(f"v({node})" for node in saved) + " i(vvdd)",
+        "save all" if snapshot else f"save {probes} i(vvdd)",
         "run",
         "set filetype=binary",
-        "write loop.raw",
+        f"write loop.raw {probes} i(vvdd)",
+    ]
+    if snapshot:
+        lines += ["write state.raw all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reference_deck(env):
+    """refbuf, pulsegen and pdref alone, to settle pdref's duty servo."""
+    lines = [
+        "raiclk reference path preset",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {STDCELLS}",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        source(0.0),
+        "rsource source ref_in 50",
+        "xrefbuf vdd vss ref_in refclk refbuf",
+        "xpulse vdd vss refclk vdd inj pulsegen",
+        "xswitch s1p s1n inj vss inj_switch",
+        "cs1p s1p 0 30f",
+        "cs1n s1n 0 30f",
+        "xpdref vdd vss refclk pdref pdref_b pdref",
+        "xload refclk vss vss vdd vdd load sky130_fd_sc_hd__inv_1",
+        "cpdref pdref 0 8f",
+        "cpdrefb pdref_b 0 8f",
+        ".options method=trap klu",
+        f".tran 50p {REFERENCE_RUN:.6g} {REFERENCE_RUN - 2 * TREF:.6g} 50p",
+        ".control",
+        "save all",
+        "run",
+        "set filetype=binary",
+        "write state.raw all",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", vdd
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
-# preset helpers
+# runs
 # ------------------------------------------------------------------------------
-def simulate(env, name, **settings):
-    text, vdd = deck(env, **settings)
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    _, cpu = run(text, "loop", folder)
-    return rawfile.last(folder / "loop.raw"), folder / "loop.raw", cpu
+class Runner:
+    def __init__(self, env):
+        self.env = env
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.cpu = 0.0
+
+    def run(self, name, text):
+        folder = self.folder / name
+        log, cpu = run(text, "loop", folder)
+        self.cpu += cpu
+        return folder, log
+
+    def link(self, name, **settings):
+        folder, _ = self.run(name, deck(self.env, **settings))
+        plot = rawfile.last(folder / "loop.raw")
+        state = None
+        if settings.get("snapshot"):
+            state = snapshot(folder / "state.raw")
+            if "vctrl" not in state:
+                raise SimulationError(f"{folder}: snapshot holds no vctrl")
+        return plot, state
 
 
-def residual(plot, start, stop):
-    """Mean of amp_out less vctrl: the current into the filter capacitor times R1."""
-    return (loopcheck.average(plot.time, plot["v(amp_out)"], start, stop)
-            - loopcheck.average(plot.time, plot["v(vctrl)"], start, stop))
+def node_name(vector):
+    """The node of a saved vector; None for currents and device-internal nodes."""
+    if vector.startswith("i(") or vector == "time":
+        return None
+    if vector.startswith("v(") and vector.endswith(")"):
+        vector = vector[2:-1]
+    return None if "#" in vector else vector
+
+
+def snapshot(path, time=None):
+    """Every node voltage at time (the last point by default), as .ic entries."""
+    plot = rawfile.last(path)
+    t = plot.time
+    if time is None:
+        time = t[-1]
+    if not t[0] <= time <= t[-1]:
+        raise SimulationError(f"{path}: no state at {time:.4g} s")
+    state = {}
+    for vector in plot.names[1:]:
+        node = node_name(vector)
+        if node:
+            state[node] = float(np.interp(time, t, plot[vector]))
+    return state
+
+
+# Reference-path nodes of the stand-alone deck and their names in the loop
+REFERENCE_NAMES = {"xrefbuf.": "xcore.xrefbuf.", "xpulse.": "xcore.xpulse.",
+                   "xpdref.": "xcore.xpdref.", "refclk": "refclk", "ref_in": "ref_in",
+                   "source": "source", "pdref": "pdref", "pdref_b": "xcore.pdref_b",
+                   "inj": "xcore.inj"}
+
+
+def reference_state(path, start):
+    """The settled reference path at the instant its next rising edge is start away."""
+    cycles = int(round(REFERENCE_RUN / TREF))
+    found = snapshot(path, cycles * TREF - start % TREF)
+    state = {}
+    for node, value in found.items():
+        for prefix, name in REFERENCE_NAMES.items():
+            if prefix.endswith("."):
+                if node.startswith(prefix):
+                    state[name + node[len(prefix):]] = value
+            elif node == prefix:
+                state[name] = value
+    if not all(node in state for node in SERVO):
+        raise SimulationError(f"{path}: reference run holds no servo state")
+    return state
 
 
 def pd_phase(plot, vdd, since):
@@ -148,8 +253,9 @@ def pd_phase(plot, vdd, since):
     return loopcheck.detector_phase(pdref, div8, TREF, since)
 
 
-def carried(plot):
-    return {node: float(plot[f"v({node})"][-1]) for node in CARRY if f"v({node})" in plot}
+def tail_average(plot, vector, cycles):
+    stop = plot.time[-1]
+    return loopcheck.average(plot.time, plot[vector], stop - cycles * TREF, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -158,85 +264,94 @@ def carried(plot):
 def main(tuned=None):
     env = environment()
     vdd = env["vdd"]
-    folder = Path(env["SIGNOFF_DIR"])
-    cpu_total = 0.0
+    if env["SIGNOFF_CORNER"] not in CORNERS:
+        raise SimulationError(f"the loop run is brought up at {', '.join(CORNERS)} only, "
+                              f"not at {env['SIGNOFF_CORNER']}")
+    runner = Runner(env)
 
     # band and vctrl of the free ring
     if tuned is None:
-        tuned = ring_tune.tune(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "ring",
-                               TARGET, vdd)
-    band, preset = tuned["code"], tuned["vctrl"]
-    cpu_total += tuned.get("cpu", 0.0)
-    code = loopcheck.dac_code(preset, vdd)
-    period = 1 / TARGET
-
-    # vref as loaded in the core, then the code that centring would pick
-    text, _ = deck(env, band=band, code=code, preset=preset, start=0, stop=0, step=0,
-                   hold=1, operating_point=True)
-    log, cpu = run(text, "vref", folder / "vref")
-    cpu_total += cpu
-    found = [line.split("=")[-1] for line in log.splitlines() if line.strip().startswith("v(xcore.vref)")]
-    if not found:
-        raise SimulationError("operating point gave no vref")
-    code = loopcheck.centred(code, float(found[0]), preset, vdd)
+        tuned = ring_tune.tune(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                               runner.folder / "ring", TARGET, vdd)
+    band, free = tuned["code"], tuned["vctrl"]
+    runner.cpu += tuned.get("cpu", 0.0)
+    code = loopcheck.dac_code(free, vdd)
     print(f"band_code = {band}")
-    print(f"vctrl_free_v = {preset:.6g}")
+    print(f"vctrl_free_v = {free:.6g}")
 
-    # divider state: shift the reference by whole ring periods towards the null
-    # The tracking loop is held here, so that vctrl sits at vref while the
-    # injection alone pins the ring and the detector phase can be read.
-    start = 2e-9
-    plot, _, cpu = simulate(env, "phase", band=band, code=code, preset=preset, start=start,
-                            stop=PHASE_RUN, step=PRESET_STEP, hold=1)
-    cpu_total += cpu
-    phase = pd_phase(plot, vdd, PHASE_RUN - 4 * TREF)
-    shift = round((phase - NULL_DEG) / (360 / RATIO)) % RATIO
-    start += shift * period
-    print(f"pd_phase_first_deg = {phase:.6g}")
+    # reference path settled on its own: coupling, duty servo and averages
+    reference, _ = runner.run("reference", reference_deck(env))
+    core = {"vctrl": free, "xcore.xfilt.x": free, "xcore.s1p": 0.6 * vdd, "xcore.s1n": 0.4 * vdd}
 
-    # equilibrium of the filter: zero mean capacitor current, vref at the nearest code
-    carry = carried(plot)
+    # Tracking, as in the start-up sequence: the injection is off while the
+    # frequency-tracking loop pulls the ring to 8 fref and div8 to the
+    # detector null, and vref is recentred on vctrl between links as the
+    # centring loop would. Each link ends on a rising reference edge and hands
+    # its whole state to the next.
+    state = reference_state(reference / "state.raw", START) | core
+    offset = START
+    for index in range(TRACK_LINKS):
+        stop = offset + LINK_CYCLES * TREF
+        plot, state = runner.link(f"track{index}", band=band, code=code, initial=state,
+                                  start=offset, stop=stop, step=COARSE_STEP, inject=0,
+                                  snapshot=True, record=stop - (LINK_AVERAGE + 1) * TREF)
+        offset = 0.0
+        phase = pd_phase(plot, vdd, plot.time[-1] - 4 * TREF)
+        vref = tail_average(plot, "v(xcore.vref)", LINK_AVERAGE)
+        vctrl = tail_average(plot, "v(vctrl)", LINK_AVERAGE)
+        print(f"track_{index}_phase_deg = {phase:.5g}")
+        print(f"track_{index}_vctrl_v = {vctrl:.5g}")
+        target = loopcheck.centred(code, vref, vctrl, vdd)
+        if abs(phase - NULL_DEG) < TRACK_TOL_DEG and target == code:
+            break
+        code = target
+
+    # Injection on. Between links the filter capacitor and vctrl are moved by
+    # a secant step towards zero mean capacitor current, and vref is recentred
+    # on vctrl as the centring loop would.
     points = []
-    value = preset
     converged = False
-    for attempt in range(PRESET_TRIES):
-        plot, _, cpu = simulate(env, f"preset{attempt}", band=band, code=code, preset=value,
-                                start=start, stop=PRESET_RUN, step=PRESET_STEP, carry=carry)
-        cpu_total += cpu
-        carry = carried(plot)
-        error = residual(plot, PRESET_RUN - PRESET_AVERAGE, PRESET_RUN)
-        vref = loopcheck.average(plot.time, plot["v(xcore.vref)"], PRESET_RUN - PRESET_AVERAGE, PRESET_RUN)
-        points.append((value, error, code))
-        print(f"preset_{attempt}_v = {value:.6g}")
-        print(f"preset_{attempt}_code = {code}")
-        print(f"preset_{attempt}_residual_mv = {error * 1e3:.4g}")
+    error = float("nan")
+    for index in range(LINKS):
+        stop = LINK_CYCLES * TREF
+        plot, state = runner.link(f"inject{index}", band=band, code=code, initial=state,
+                                  start=0.0, stop=stop, step=COARSE_STEP, snapshot=True,
+                                  record=stop - (LINK_AVERAGE + 1) * TREF)
+        error = tail_average(plot, "v(amp_out)", LINK_AVERAGE) - tail_average(plot, "v(vctrl)", LINK_AVERAGE)
+        vref = tail_average(plot, "v(xcore.vref)", LINK_AVERAGE)
+        level = tail_average(plot, "v(xcore.xfilt.x)", LINK_AVERAGE)
+        points.append((level, error, code))
+        print(f"link_{index}_x_v = {level:.6g}")
+        print(f"link_{index}_code = {code}")
+        print(f"link_{index}_residual_mv = {error * 1e3:.4g}")
 
-        # secant on the preset for this code, then recentre vref
         same = [(v, e) for v, e, c in points if c == code]
         if len(same) >= 2 and same[-1][1] != same[-2][1]:
             (v0, e0), (v1, e1) = same[-2], same[-1]
             estimate = v1 - e1 * (v1 - v0) / (e1 - e0)
         else:
-            estimate = value + error / 4
+            estimate = level + error / 4
         target = loopcheck.centred(code, vref, estimate, vdd)
         if abs(error) < RESIDUAL_TOL and target == code:
             converged = True
             break
-        value, code = estimate, target
+        move = estimate - level
+        state["xcore.xfilt.x"] += move
+        state["vctrl"] += move
+        code = target
     print(f"settle_residual_mv = {error * 1e3:.4g}")
     print(f"vref_code = {code}")
 
-    # final run: settle, then the window at 200 steps a cycle
-    stop = SETTLE + WINDOW
-    text, _ = deck(env, band=band, code=code, preset=value, start=start, stop=stop,
-                   step=WINDOW_STEP, carry=carry)
-    final = folder / "final"
-    _, cpu = run(text, "loop", final)
-    cpu_total += cpu
-    figures, details = loopcheck.analyse(final / "loop.raw", SETTLE, stop, vdd, supply="vvdd")
+    # measured run from the settled state
+    window_start = STRETCH_CYCLES * TREF
+    stop = (STRETCH_CYCLES + WINDOW_CYCLES) * TREF + 1e-9
+    folder, _ = runner.run("final", deck(env, band=band, code=code, initial=state, start=0.0,
+                                         stop=stop, step=WINDOW_STEP))
+    figures, _ = loopcheck.analyse(folder / "loop.raw", window_start,
+                                   window_start + WINDOW_CYCLES * TREF, vdd, supply="vvdd")
     if not converged:
         figures["locked"] = 0
-    figures["cpu_s"] = cpu_total
+    figures["cpu_s"] = runner.cpu
     loopcheck.print_figures(figures)
     return 0
 

@@ -42,3 +42,34 @@ pulled the ring out of injection lock, which then slipped one state at a time
 towards the null. The loop run now reads the detector phase in a short run
 with the tracking loop held, and delays the reference by whole ring periods so
 that div8 starts at the state nearest the null.
+
+The reference path drifted for hundreds of nanoseconds
+------------------------------------------------------
+
+In the first transistor loop runs pdref's high time moved from 4.9 to 5.3 ns
+over the first 150 ns, so the detector null moved by 150 ps while the loop
+settled. refbuf's AC coupling (200 kohm and 0.8 pF) and pdref's averaging
+nodes started from their DC state with the reference at rest, and the duty
+servo took about 1 us to recover. The loop run now settles the reference path
+alone for 2.5 us and starts the core from its node voltages, taken at the
+phase of the reference at which the loop run starts. pdref's high time then
+reads 5.015 ns from the first cycle.
+
+The ring in the core did not run at the ring bench's frequency
+--------------------------------------------------------------
+
+With vref set to the vctrl that the ring bench gives for 800 MHz, the ring in
+the core ran 1 to 2% away from 8 fref, beyond what the injection can hold, and
+recentring vref from the measured frequency with the tracking loop held did
+not converge, because vctrl follows a code step through the 20 pF precharge
+in about 100 ns. The loop run now starts as the sequencer does: tracking with
+the injection off until div8 sits at the detector null and vref is centred on
+vctrl, then injection.
+
+Bypass moved the edges
+----------------------
+
+With ``.options klu bypass=1`` a 40 ns stretch of the loop ran 2.3 times
+faster, but clk0 drifted 320 ps from the run without options. With ``klu``
+alone the edges were identical to the default solver and the speed-up the
+same, so the loop decks use ``klu`` only.
