@@ -40,12 +40,13 @@ REFERENCE_RUN = 2.5e-6
 COARSE_STEP = 25e-12
 START = 2e-9
 CORNERS = ["tt"]
-TRACK_LINKS = 5
-TRACK_TOL_DEG = 10
+TRACK_LINKS = 8
+TRACK_TOL_DEG = 8
 LINK_CYCLES = 30
 LINK_AVERAGE = 12
 LINKS = 6
-RESIDUAL_TOL = 2e-3
+RESIDUAL_TOL = 5e-3
+MOVE_LIMIT = 10e-3
 
 STRETCH_CYCLES = 10
 WINDOW_CYCLES = 80
@@ -335,7 +336,8 @@ def main(tuned=None):
         if abs(error) < RESIDUAL_TOL and target == code:
             converged = True
             break
-        move = estimate - level
+        # A larger jump of vctrl than about 0.15% of frequency slips the injection
+        move = float(np.clip(estimate - level, -MOVE_LIMIT, MOVE_LIMIT))
         state["xcore.xfilt.x"] += move
         state["vctrl"] += move
         code = target

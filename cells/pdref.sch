@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=refclk}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Ctrep model=cap_mim_m3_1 W=3.45 L=3.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Ctrep model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
 T {replica delay trim: about 7 ps per fF at tt} 880 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 840 -30 0 1 {name=l9 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 840 30 0 1 {name=l10 sig_type=std_logic lab=vss}
