@@ -41,8 +41,9 @@ run that is not built yet is listed in signoff/pending.
      - Critical
      - ftl_hold closes switches in loopfilt that short R1 and R2, so the
        amplifier, forced to vref, precharges vctrl and the capacitor node.
-     - Precharge bench of loopamp and loopfilt at tt (precharge time). The ss
-       run and the model's cold start from 0 V are pending.
+     - Precharge bench of loopamp and loopfilt (``make bench BLOCK=precharge``,
+       schematic): 0.226 us at tt and 0.232 us at ss from 0 V, against the
+       0.64 us BIAS state. The model's cold start from 0 V is pending.
    * - R3
      - A binary search compared with 256 stops a whole top step from the
        target, beyond pull-in, and TRACK cannot fail.
@@ -55,7 +56,8 @@ run that is not built yet is listed in signoff/pending.
        ff once resistor and capacitor corners spread RC by 1.6.
      - Critical
      - Six-bit MIM bank with a ratio near 2.9.
-     - Ring bench rows range_low, range_high and band_overlap.
+     - Ring bench rows range_low, range_high and band_overlap (signoff, every
+       corner).
    * - R5
      - The multiplier null follows pdref's duty while the pulse fires on the
        rising edge, so 1% of duty error is 50 ps of null error at 100 MHz.
@@ -63,16 +65,19 @@ run that is not built yet is listed in signoff/pending.
      - pdref makes its own falling edge from its rising edge through a delay
        servoed to 50% duty (see S2), so the reference's duty never reaches the
        detector.
-     - refbuf bench: refbuf and pdref driven with 45% and 55% squares with
-       200 ps edges and a 0.4 V sine at 62.5 and 100 MHz.
+     - refbuf bench (``make bench BLOCK=refbuf``, schematic): refbuf and pdref
+       driven with 45% and 55% squares with 200 ps edges and a 0.4 V sine at
+       62.5 and 100 MHz give pdref duty of 50.02 to 50.06% at tt (49.99 to
+       50.08% over tt, ss and ff).
    * - R6
      - A Gilbert gain that goes as 1/(mu R) spreads K_DC past the bandwidth
        and pull-in rows at ss and ff.
      - Major
      - The Gilbert tail is a ladder voltage across res_high_po of the load's
        width (ntail from the bias cell).
-     - Gilbert bench (K_PD at each corner). Model rows noise_bandwidth and
-       pull_in are pending.
+     - Gilbert bench (``make bench BLOCK=gilbert``, schematic): K_PD 0.301,
+       0.296 and 0.305 V/rad at tt, ss and ff. Model rows noise_bandwidth
+       and pull_in are pending.
    * - R7
      - Settling, window, step and ripple in one transistor run need 2.2
        million steps, hours a corner.
@@ -104,8 +109,8 @@ run that is not built yet is listed in signoff/pending.
        phase of T0/8 that a fixed-delay replica cannot follow.
      - Major
      - Gilbert null offset of 1/16 of full scale by a current ratio.
-     - Gilbert bench (null angle). Offset bench at 62.5 and 100 MHz is
-       pending.
+     - Gilbert bench (``make bench BLOCK=gilbert``, schematic): null at 96.25
+       degrees at tt. Offset bench at 62.5 and 100 MHz is pending.
 
 2 Second review of the plan
 ===========================

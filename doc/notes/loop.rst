@@ -73,3 +73,25 @@ With ``.options klu bypass=1`` a 40 ns stretch of the loop ran 2.3 times
 faster, but clk0 drifted 320 ps from the run without options. With ``klu``
 alone the edges were identical to the default solver and the speed-up the
 same, so the loop decks use ``klu`` only.
+
+The detector null sat 312 ps before the injection lock point
+------------------------------------------------------------
+
+The first loop run that reached injection lock (tt, after tracking) held div8
+at 107.5 degrees behind pdref against a detector null of 96.25 degrees, so the
+tracking loop pulled against the injection with 165 mV at the amplifier. The
+replica delay of pdref had been set to 457 ps from the plan's estimate, while
+the pulse centre, the ring's lock point, the output buffer and the divider
+add up to about 770 ps. Ctrep in pdref was enlarged from 3.45 to 5.7 um,
+which moved the replica delay from 474 to 767 ps in the reference-path run at
+tt (2.5 us, 100 MHz).
+
+pdref holds high for about 1 us after power-up
+----------------------------------------------
+
+Started from its operating point, pdref stayed high for the first 0.94 us at
+tt while its duty servo came down from 0.74 V, and an 0.8 us run showed no
+pdref edge at all. The loop run's reference-path run lasts 2.5 us, so it
+covers this. The start-up sequence spends 0.64 us in BIAS before the first
+count, so the servo start must be made faster before the sequencer relies on
+pdref; this is listed with the logic.

@@ -218,3 +218,12 @@ With the 0.4 V sine at ff the duty changed by up to 0.1% from cycle to cycle
 (refbuf bench, ff), which kept a settling band of 0.1% on the duty from ever
 closing. Settling is now taken on vservo, with a 10 mV band that corresponds
 to about 0.04% of duty.
+
+Replica delay retuned in the loop
+---------------------------------
+
+The closed loop at tt showed that the replica delay must be about 770 ps, not
+the 450 ps first estimated, for the detector null to fall on the ring's
+injection lock point. Ctrep is now a 5.7 um square, which gives 767 ps in the
+loop's reference-path run at tt. The corner figures of the refbuf bench above
+were taken with the 3.45 um Ctrep and have not been rerun.
