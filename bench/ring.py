@@ -20,8 +20,11 @@ def main():
 
     # band table
     table, cpu_bands = band_table(header, netlist, folder, vdd)
+    rows = ["code,f_vlo_mhz,f_vhi_mhz"]
     for code, f_low, f_high in table:
         print(f"band {code:2d}  {f_low / 1e6:8.1f}  {f_high / 1e6:8.1f} MHz", file=sys.stderr)
+        rows.append(f"{code},{f_low / 1e6:.3f},{f_high / 1e6:.3f}")
+    (Path(folder) / "band_table.csv").write_text("\n".join(rows) + "\n")
     fmin = min(min(f_low, f_high) for _, f_low, f_high in table)
     fmax = max(max(f_low, f_high) for _, f_low, f_high in table)
     spans = [(f_high - f_low) / f_low for _, f_low, f_high in table]
