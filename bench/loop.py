@@ -42,6 +42,7 @@ START = 2e-9
 CORNERS = ["tt"]
 TRACK_LINKS = 8
 TRACK_TOL_DEG = 8
+CODE_STEP = 3
 LINK_CYCLES = 30
 LINK_AVERAGE = 12
 LINKS = 6
@@ -298,12 +299,28 @@ def main(tuned=None):
                                   snapshot=True, record=stop - (LINK_AVERAGE + 1) * TREF)
         offset = 0.0
         phase = pd_phase(plot, vdd, plot.time[-1] - 4 * TREF)
+        error = (phase - NULL_DEG + 180) % 360 - 180
         vref = tail_average(plot, "v(xcore.vref)", LINK_AVERAGE)
         vctrl = tail_average(plot, "v(vctrl)", LINK_AVERAGE)
         print(f"track_{index}_phase_deg = {phase:.5g}")
         print(f"track_{index}_vctrl_v = {vctrl:.5g}")
+
+        # Far from the null, div8 is moved by whole clk0 counts instead: the
+        # divider's nodes are taken from the same link a whole number of
+        # ring periods earlier, where the ring had about the same phase.
+        counts = round(error / (360 / RATIO)) % RATIO
+        if counts:
+            earlier = snapshot(runner.folder / f"track{index}" / "state.raw",
+                               plot.time[-1] - (RATIO - counts) * TREF / RATIO)
+            for node, value in earlier.items():
+                if node.startswith("xcore.xdiv.") or node in ("div4", "div8", "xcore.div8_b"):
+                    state[node] = value
+            continue
+
+        # centring only once the detector sits near its null
         target = loopcheck.centred(code, vref, vctrl, vdd)
-        if abs(phase - NULL_DEG) < TRACK_TOL_DEG and target == code:
+        target = int(np.clip(target, code - CODE_STEP, code + CODE_STEP))
+        if abs(error) < TRACK_TOL_DEG and target == code:
             break
         code = target
 
