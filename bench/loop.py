@@ -350,6 +350,7 @@ def main(tuned=None):
         else:
             estimate = level + error / 4
         target = loopcheck.centred(code, vref, estimate, vdd)
+        target = int(np.clip(target, code - 1, code + 1))
         if abs(error) < RESIDUAL_TOL and target == code:
             converged = True
             break
