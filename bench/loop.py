@@ -272,9 +272,13 @@ def main(tuned=None):
     runner = Runner(env)
 
     # band and vctrl of the free ring
+    # The band is picked from the whole band table, as the band search would,
+    # so that vctrl sits near mid-window where K_VCO is steady.
     if tuned is None:
-        tuned = ring_tune.tune(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                               runner.folder / "ring", TARGET, vdd)
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        table, spent = ring_tune.band_table(header, netlist, runner.folder / "ring", vdd)
+        tuned = ring_tune.tune(header, netlist, runner.folder / "ring", TARGET, vdd, table=table)
+        tuned["cpu"] = tuned.get("cpu", 0.0) + spent
     band, free = tuned["code"], tuned["vctrl"]
     runner.cpu += tuned.get("cpu", 0.0)
     code = loopcheck.dac_code(free, vdd)
