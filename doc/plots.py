@@ -54,7 +54,7 @@ def lock(folder):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot(times * 1e9, errors * 1e12, ".", markersize=1.5)
     top.set_ylabel("clk0 TIE (ps)")
-    top.set_title("Loop run at tt, final link, schematic", fontsize=10)
+    top.set_title("Loop run at tt, measured link, schematic (not settled)", fontsize=10)
     top.grid(alpha=0.3)
     bottom.plot(t * 1e9, plot["v(vctrl)"] * 1e3, linewidth=0.6, label="vctrl")
     bottom.set_ylabel("vctrl (mV)")

@@ -95,3 +95,15 @@ pdref edge at all. The loop run's reference-path run lasts 2.5 us, so it
 covers this. The start-up sequence spends 0.64 us in BIAS before the first
 count, so the servo start must be made faster before the sequencer relies on
 pdref; this is listed with the logic.
+
+Presets found at 50 steps a cycle did not hold at 200
+-----------------------------------------------------
+
+The settling links at 25 ps steps converged at tt with div8 at 96.6 degrees,
+a residual of 1.5 mV and clk0 503 ps after each reference edge. The measured
+run, started from exactly that state at 6.25 ps steps, moved within 180 ns to
+clk0 at about 1140 ps and div8 at 74 degrees, and vctrl then drifted by 23 mV
+across the window (bench/loop.py at tt, outside CI). The ring's phase per
+cycle and so the injection lock point depend on the time step, so the
+injection links must run at the window's step. This is not fixed yet and
+lock_typical stays pending.

@@ -41,7 +41,32 @@ Every figure below names the run that made it and whether it comes from the
 schematic, the model or an extracted layout. A row not yet run is shown as
 pending and stands in signoff/pending.
 
-The table is filled from the runs named in it.
+| Row | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| range_low, lowest band (MHz) | 500 or less | 353 | 281 | 433 | ring bench (signoff, `make bench BLOCK=ring`) | schematic |
+| range_high, highest band (MHz) | 800 or more | 1266 | 1090 | 1545 | ring bench | schematic |
+| band_overlap, least overlap (%) | 30 or more | 75.4 | 31.0 | 90.1 | ring bench | schematic |
+| lock_typical, lock (1 = locked) | 1 | 0 (not met) | pending | pending | loop run (signoff, `make loop`) | schematic |
+| spur at fref (dBc) | -32 or less | -34.0 | pending | pending | loop run | schematic |
+| deterministic_jitter (ps pp) | 25 or less | 323 | pending | pending | loop run | schematic |
+| power at 800 MHz (mW) | 12 or less | 4.74 | | | loop run (logic not included) | schematic |
+| quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
+| spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
+| noise_bandwidth, pull_in, random_jitter, cold_start | 0.7 to 1.4 MHz, 3%, 8 ps, 20 us | pending | pending | pending | model, not built | |
+| model_agreement (%) | 20 or less | pending | pending | pending | step bench, not built | |
+| logic and flow rows | | pending | | | logic and flow, not built | |
+
+The loop figures come from bench/loop.py at tt, run outside CI from the ring
+bench's 800 MHz point (band 15, vctrl 0.9706 V), on the schematic. Its
+settling links converged (div8 at 96.6 degrees against a null of 96.25,
+residual 1.5 mV, vref code 38), but the measured window at 200 steps a cycle
+moved to another injection lock point 22 degrees away, so the window is not
+settled and the jitter and spur figures are those of a drifting phase, not of
+the sawtooth. No cycle slipped. The run took 2429 s of CPU after the band
+table (loop.cpu_s), against the 15 minutes a run that the plan budgets.
+doc/plots/lock.png shows the measured window, and doc/attempts/ records the
+three attempts at lock. Block figures at every corner are in
+doc/datasheet.rst, section 3.
 
 ## 3 Set-up and use
 
