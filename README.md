@@ -125,5 +125,9 @@ source over the window. The run prints its CPU time as cpu_s.
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the design review: failing cases, fixes and the runs that cover them |
+| doc/datasheet.rst | ports, block figures at every corner and the loop run |
 | doc/notes/ | one note per block: design failures met, with cause and fix |
+| doc/attempts/ | each recorded attempt at a missed limit: the change, the figure and the run |
+| doc/plots/ | band table and loop window, written by doc/plots.py from the runs in build/ |
+| cells/drafting/ | the generators of the leaf schematics |
 | signoff/pending | every row, bench, cell and fault not yet met or built, with its reason |
