@@ -85,11 +85,12 @@ python3 -m pip install -r requirements.txt && make loop CORNER=tt
 and the tests pass with:
 
 ```
-bash .ci/run
+python3 -m pip install -r requirements.txt && make test
 ```
 
-which installs the packages, builds every netlist from source, runs pytest and
-then `make test`, whose last step is `signoff run signoff/raiclk.toml`.
+`make test` builds every netlist from source, runs pytest and then
+`signoff run signoff/raiclk.toml`. CI runs the same through .ci/run, which
+first installs the system and Python packages into a fresh environment.
 
 | Target | What it does |
 |---|---|
