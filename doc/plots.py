@@ -23,7 +23,6 @@ from model import loopcheck, measure, rawfile  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss", "ff")
-TREF = 10e-9
 
 
 def tuning():

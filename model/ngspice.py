@@ -4,10 +4,7 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
 
 ERROR_PATTERNS = [
     re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
@@ -47,7 +44,6 @@ def run(deck_text, name, folder, timeout=3600):
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
-    start = time.process_time()
     begin = os.times()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
@@ -56,7 +52,6 @@ def run(deck_text, name, folder, timeout=3600):
         raise SimulationError(f"{deck}: no result in {timeout} s") from None
     end = os.times()
     cpu = (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
-    del start
 
     text = result.stdout + "\n" + result.stderr
     log.write_text(text)
