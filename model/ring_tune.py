@@ -18,6 +18,10 @@ WINDOW_LOW = 0.55
 WINDOW_HIGH = 1.25
 NOMINAL_VDD = 1.8
 
+# Maximum step of every run that feeds the closed loop: 200 steps of an
+# 800 MHz cycle. The ring runs up to 0.3% slow at 25 ps.
+LOOP_STEP = 6.25e-12
+
 # ------------------------------------------------------------------------------
 # Window timing
 # ------------------------------------------------------------------------------

@@ -130,5 +130,4 @@ source over the window. The run prints its CPU time as cpu_s.
 | doc/notes/ | one note per block: design failures met, with cause and fix |
 | doc/attempts/ | each recorded attempt at a missed limit: the change, the figure and the run |
 | doc/plots/ | band table and loop window, written by doc/plots.py from the runs in build/ |
-| cells/drafting/ | the generators of the leaf schematics |
 | signoff/pending | every row, bench, cell and fault not yet met or built, with its reason |
