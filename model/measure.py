@@ -259,7 +259,10 @@ def lock_report(ref_edges, clk_edges, n, vctrl_t, vctrl, window_start, window_en
     ============= =============================================================
     no_slip       every cycle of the stretch and the window holds exactly n
                   clock edges, the cycles being moved earlier so that their
-                  bounds fall half an output period from the clock edges
+                  bounds fall half an output period from the clock edges, and
+                  the per-cycle mean TIE stays on one lock point (a move of a
+                  quarter output period or more from the first cycle of the
+                  stretch is a half-period slip)
     phase_settled the mean TIE over the stretch is within phase_tol (5 ps) of
                   the window mean, and its linear trend across the stretch is
                   below phase_tol
@@ -320,6 +323,20 @@ def lock_report(ref_edges, clk_edges, n, vctrl_t, vctrl, window_start, window_en
     for cycle in np.unique(owner[(owner >= 0) & (owner < span.size - 1)]):
         phase[cycle] = errors[owner == cycle].mean()
 
+    # Half-period slips
+    # The short across stage 1 has two lock points a ring period, so the ring
+    # can slip by half a period with every cycle still holding n edges.
+    lock_point = np.round((phase - phase[0]) / (output_period / 2))
+    moves = np.abs(np.diff(lock_point))
+    moves[~np.isfinite(moves)] = 1
+
+    # An even move is a whole-period slip, already counted above
+    moves = moves % 2
+    half_slips = int(np.count_nonzero(moves))
+    window_half_slips = int(np.count_nonzero(moves[settle_cycles - 1:]))
+    slips += half_slips
+    window_slips += window_half_slips
+
     # A cycle without edges leaves NaN, which fails every comparison below
     stretch_phase, window_phase = phase[:settle_cycles], phase[settle_cycles:]
     phase_mean = float(window_phase.mean())
@@ -344,6 +361,7 @@ def lock_report(ref_edges, clk_edges, n, vctrl_t, vctrl, window_start, window_en
         **flags,
         "cycles":         cycles,
         "slips":          slips,
+        "half_slips":     half_slips,
         "count_min":      int(counts.min()),
         "count_max":      int(counts.max()),
         "phase_mean_s":   phase_mean,

@@ -403,6 +403,29 @@ def test_lock_clock_edge_on_reference_edge_is_no_slip():
     assert result["locked"] == 1
 
 
+@pytest.mark.parametrize("cycle, held", [(150, 0), (115, 1)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_half_period_slip_is_a_slip(cycle, held, sign):
+    # The ring moves to the next lock point, half an output period away. The
+    # edges then sit near the cycle bounds, so the counts alone may not see it.
+    phase = np.full(CYCLES, 50 * PS)
+    phase[cycle:] += sign * T_OUT / 2
+    result = report(loop_run(phase=phase))
+    assert result["half_slips"] == 1
+    assert result["slips"] >= 1
+    assert (result["no_slip"], result["held"]) == (0, held)
+    assert result["locked"] == 0
+
+
+def test_lock_slow_walk_to_next_lock_point_is_a_slip():
+    # 4 ps a cycle over the stretch and window crosses a quarter period once
+    phase = 50 * PS + 4 * PS * np.clip(np.arange(CYCLES) - 110, 0, None)
+    result = report(loop_run(phase=phase), hold_tol=1.0, phase_tol=1.0)
+    assert result["half_slips"] == 1
+    assert result["no_slip"] == 0
+    assert result["locked"] == 0
+
+
 def test_lock_ignores_slip_before_stretch():
     assert report(loop_run(extra=[50]))["locked"] == 1
 
