@@ -1,13 +1,15 @@
 # ------------------------------------------------------------------------------
 # loop.py  closed loop on transistors at one corner
 # ------------------------------------------------------------------------------
-"""Whole raiclk core on transistors, settled from presets, then measured.
+"""Whole raiclk core on transistors, started from the model's equilibrium.
 
-Run by signoff as the loop bench and by `make loop CORNER=...`. Settling runs
-use coarse steps and hand their whole state (every node voltage) to the next
-run, so the chain is one continuous simulation whose filter presets can be
-corrected between links. The last link is the measured run at 200 steps a
-cycle.
+Run by signoff as the loop bench and by `make loop CORNER=...`. The fitted
+model predicts the equilibrium. A capture run puts the ring on an injection
+lock point and the divider in its running state, and the preset is built from
+it so that div8 sits where the model puts it. Ten reference cycles from that
+preset read the ring's free-running error, which corrects the filter presets.
+The measured run then starts once from the corrected preset with a phase
+error and runs to its end at the loop's step with nothing changed.
 """
 import os
 import sys
@@ -18,8 +20,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loopcheck, measure, rawfile, ring_tune  # noqa: E402
+from model import loopcheck, measure, rawfile  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
+from model.ring_tune import LOOP_STEP  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -31,32 +34,32 @@ FREF = 100e6
 TREF = 1 / FREF
 RATIO = 8
 TARGET = RATIO * FREF
+T0 = TREF / RATIO
 SOURCE_VPP = 1.0
 SOURCE_EDGE = 200e-12
 LOAD = 50e-15
-NULL_DEG = 90 + 360 / (2 * RATIO * 4)
-
-REFERENCE_RUN = 2.5e-6
-COARSE_STEP = 25e-12
-START = 2e-9
 CORNERS = ["tt"]
-TRACK_LINKS = 8
-TRACK_TOL_DEG = 8
-CODE_STEP = 3
-LINK_CYCLES = 30
-LINK_AVERAGE = 12
-LINKS = 6
-RESIDUAL_TOL = 5e-3
-MOVE_LIMIT = 10e-3
 
+REFERENCE_RUN = 2.0e-6
+START = 2e-9
+CAPTURE_CYCLES = 6
+CHECK_CYCLES = 10
+CHECK_SKIP = 2
+PHASE_ERROR = 50e-12
+SETTLE_CYCLES = 16
 STRETCH_CYCLES = 10
-WINDOW_CYCLES = 80
-WINDOW_STEP = TREF / RATIO / 200
+WINDOW_CYCLES = 20
+START_CYCLES = (2, 8)
+START_ERROR_LIMIT = 0.05
 
-# Slow nodes of pdref's duty servo
-SERVO = ["xcore.xpdref.vservo", "xcore.xpdref.avgp", "xcore.xpdref.avgn"]
 PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
-          *loopcheck.OUTPUTS, *SERVO]
+          "xcore.inj", *loopcheck.OUTPUTS]
+DIVIDER = ("xcore.xdiv.", "div4", "div8", "xcore.div8_b")
+
+# Left out of a preset, so that the initial operating point solves them: the
+# amplifier and the centring DAC are held in a capture run, and their released
+# state follows from the detector output and the code.
+SOLVED = ("xcore.xamp.", "amp_out", "xcore.xdac.", "xcore.vref")
 
 
 # ------------------------------------------------------------------------------
@@ -83,8 +86,12 @@ def source(start):
             f"{SOURCE_EDGE} {width:.6g} {TREF:.6g})")
 
 
-def deck(env, band, code, initial, start, stop, step, hold=0, inject=1, snapshot=False,
-         record=0.0):
+def preset_lines(initial):
+    items = [f"v({node})={value:.9g}" for node, value in sorted(initial.items())]
+    return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def deck(env, band, code, initial, start, stop, hold=0, inject=1, snapshot=False, record=0.0):
     lines = [
         "raiclk closed loop on transistors",
         f".include {env['SIGNOFF_HEADER']}",
@@ -102,7 +109,7 @@ def deck(env, band, code, initial, start, stop, step, hold=0, inject=1, snapshot
         source(start),
         "rsource source ref_in 50",
         "",
-        "* codes and enables from tie-off inverters",
+        "* codes and enables from tie-off cells",
     ]
     lines += [tie(f"band{bit}", (band >> bit) & 1) for bit in range(6)]
     lines += [tie(f"code{bit}", (code >> bit) & 1) for bit in range(6)]
@@ -119,16 +126,15 @@ def deck(env, band, code, initial, start, stop, step, hold=0, inject=1, snapshot
     lines += [f"cload_{output} {output} 0 {LOAD}" for output in loopcheck.OUTPUTS]
     lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1"
               for net in ("div4", "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up")]
+    lines += ["", "* preset", *preset_lines(initial)]
 
-    lines += ["", "* preset"]
-    items = [f"v({node})={value:.9g}" for node, value in initial.items()]
-    lines += [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
-
+    # A snapshot run keeps every node over its last stretch, from which the
+    # next preset is taken.
     probes = " ".join(f"v({node})" for node in PROBES)
     lines += [
         "",
         ".options method=trap klu",
-        f".tran {step:.6g} {stop:.6g} {record:.6g} {step:.6g}",
+        f".tran {LOOP_STEP:.6g} {stop:.6g} {record:.6g} {LOOP_STEP:.6g}",
         ".control",
         "save all" if snapshot else f"save {probes} i(vvdd)",
         "run",
@@ -162,7 +168,7 @@ def reference_deck(env):
         "cpdref pdref 0 8f",
         "cpdrefb pdref_b 0 8f",
         ".options method=trap klu",
-        f".tran 50p {REFERENCE_RUN:.6g} {REFERENCE_RUN - 2 * TREF:.6g} 50p",
+        f".tran {LOOP_STEP:.6g} {REFERENCE_RUN:.6g} {REFERENCE_RUN - 2 * TREF:.6g} {LOOP_STEP:.6g}",
         ".control",
         "save all",
         "run",
@@ -175,31 +181,8 @@ def reference_deck(env):
 
 
 # ------------------------------------------------------------------------------
-# runs
+# states
 # ------------------------------------------------------------------------------
-class Runner:
-    def __init__(self, env):
-        self.env = env
-        self.folder = Path(env["SIGNOFF_DIR"])
-        self.cpu = 0.0
-
-    def run(self, name, text):
-        folder = self.folder / name
-        log, cpu = run(text, "loop", folder)
-        self.cpu += cpu
-        return folder, log
-
-    def link(self, name, **settings):
-        folder, _ = self.run(name, deck(self.env, **settings))
-        plot = rawfile.last(folder / "loop.raw")
-        state = None
-        if settings.get("snapshot"):
-            state = snapshot(folder / "state.raw")
-            if "vctrl" not in state:
-                raise SimulationError(f"{folder}: snapshot holds no vctrl")
-        return plot, state
-
-
 def node_name(vector):
     """The node of a saved vector; None for currents and device-internal nodes."""
     if vector.startswith("i(") or vector == "time":
@@ -215,6 +198,8 @@ def snapshot(path, time=None):
     t = plot.time
     if time is None:
         time = t[-1]
+    resolution = 1e-15
+    time = min(max(time, t[0]), t[-1]) if t[0] - resolution <= time <= t[-1] + resolution else time
     if not t[0] <= time <= t[-1]:
         raise SimulationError(f"{path}: no state at {time:.4g} s")
     state = {}
@@ -244,26 +229,89 @@ def reference_state(path, start):
                     state[name + node[len(prefix):]] = value
             elif node == prefix:
                 state[name] = value
-    if not all(node in state for node in SERVO):
-        raise SimulationError(f"{path}: reference run holds no servo state")
+    if not any(node.startswith("xcore.xpdref.") for node in state):
+        raise SimulationError(f"{path}: reference run holds no pdref state")
     return state
 
 
-def pd_phase(plot, vdd, since):
-    pdref = measure.crossings(plot.time, plot["v(pdref)"], vdd / 2, "rise")
-    div8 = measure.crossings(plot.time, plot["v(div8)"], vdd / 2, "rise")
-    return loopcheck.detector_phase(pdref, div8, TREF, since)
+def divider_nodes(state):
+    return {node: value for node, value in state.items() if node.startswith(DIVIDER)}
 
 
-def tail_average(plot, vector, cycles):
-    stop = plot.time[-1]
-    return loopcheck.average(plot.time, plot[vector], stop - cycles * TREF, stop)
+def placement(angle, target):
+    """Divider counts k and half-period flip h that bring div8 nearest target.
+
+    Divider nodes taken k ring periods earlier delay div8 by k T0 (45 degrees
+    at the detector), and a reference moved T0/2 later moves pdref and the
+    pulse with it, so div8 lags by 22.5 degrees less while the pulse falls on
+    the other lock point of the same ring period.
+    """
+    best = None
+    for counts in range(RATIO):
+        for flip in (0, 1):
+            moved = angle + counts * 360 / RATIO - flip * 180 / RATIO
+            error = (moved - target + 180) % 360 - 180
+            if best is None or abs(error) < abs(best[2]):
+                best = (counts, flip, error)
+    return best
+
+
+# ------------------------------------------------------------------------------
+# runs
+# ------------------------------------------------------------------------------
+class Runner:
+    def __init__(self, env):
+        self.env = env
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.cpu = 0.0
+
+    def run(self, name, text):
+        folder = self.folder / name
+        _, cpu = run(text, "loop", folder)
+        self.cpu += cpu
+        print(f"{name}_cpu_s = {cpu:.1f}")
+        return folder
+
+
+def edges(plot, node, vdd, sense="rise"):
+    return measure.crossings(plot.time, plot[f"v({node})"], vdd / 2, sense)
+
+
+def pulse_centres(plot, vdd):
+    rise = edges(plot, "xcore.inj", vdd, "rise")
+    fall = edges(plot, "xcore.inj", vdd, "fall")
+    fall = fall[fall > rise[0]]
+    count = min(rise.size, fall.size)
+    if count < 2:
+        raise SimulationError("fewer than two injection pulses in the run")
+    return 0.5 * (rise[:count] + fall[:count])
+
+
+def detector_angle(plot, vdd, since):
+    return loopcheck.detector_phase(edges(plot, "pdref", vdd), edges(plot, "div8", vdd),
+                                    TREF, since, cycles=2)
+
+
+def cycle_means(plot, vector, bounds):
+    return np.array([loopcheck.average(plot.time, plot[vector], low, high)
+                     for low, high in zip(bounds[:-1], bounds[1:])])
+
+
+def free_error(plot, vdd, cycles):
+    """Free-running error and mean vctrl of the given pulse intervals."""
+    pulses = pulse_centres(plot, vdd)
+    errors = loopcheck.free_running_error(pulses, edges(plot, "clk0", vdd))
+    levels = cycle_means(plot, "v(vctrl)", pulses)
+    first, last = cycles
+    if errors.size < last:
+        raise SimulationError(f"{errors.size} pulse intervals in the run, {last} needed")
+    return errors[first:last], levels[first:last]
 
 
 # ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
-def main(tuned=None):
+def main():
     env = environment()
     vdd = env["vdd"]
     if env["SIGNOFF_CORNER"] not in CORNERS:
@@ -271,109 +319,81 @@ def main(tuned=None):
                               f"not at {env['SIGNOFF_CORNER']}")
     runner = Runner(env)
 
-    # band and vctrl of the free ring
-    # The band is picked from the whole band table, as the band search would,
-    # so that vctrl sits near mid-window where K_VCO is steady.
-    if tuned is None:
-        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        table, spent = ring_tune.band_table(header, netlist, runner.folder / "ring", vdd)
-        tuned = ring_tune.tune(header, netlist, runner.folder / "ring", TARGET, vdd, table=table)
-        tuned["cpu"] = tuned.get("cpu", 0.0) + spent
-    band, free = tuned["code"], tuned["vctrl"]
-    runner.cpu += tuned.get("cpu", 0.0)
-    code = loopcheck.dac_code(free, vdd)
+    # model equilibrium
+    from model import fit
+    model = fit.fit(env, runner.folder / "fit")
+    runner.cpu += model.cpu
+    plan = model.equilibrium(FREF)
+    band, code = plan["band"], plan["code"]
     print(f"band_code = {band}")
-    print(f"vctrl_free_v = {free:.6g}")
+    print(f"vref_code = {code}")
+    print(f"vctrl_model_v = {plan['vctrl']:.6g}")
+    print(f"detector_model_deg = {plan['detector_deg']:.5g}")
+    print(f"eps_model_pct = {100 * plan['eps']:.4g}")
 
     # reference path settled on its own: coupling, duty servo and averages
-    reference, _ = runner.run("reference", reference_deck(env))
-    core = {"vctrl": free, "xcore.xfilt.x": free, "xcore.s1p": 0.6 * vdd, "xcore.s1n": 0.4 * vdd}
+    reference = runner.run("reference", reference_deck(env)) / "state.raw"
 
-    # Tracking, as in the start-up sequence: the injection is off while the
-    # frequency-tracking loop pulls the ring to 8 fref and div8 to the
-    # detector null, and vref is recentred on vctrl between links as the
-    # centring loop would. Each link ends on a rising reference edge and hands
-    # its whole state to the next.
-    state = reference_state(reference / "state.raw", START) | core
-    offset = START
-    for index in range(TRACK_LINKS):
-        stop = offset + LINK_CYCLES * TREF
-        plot, state = runner.link(f"track{index}", band=band, code=code, initial=state,
-                                  start=offset, stop=stop, step=COARSE_STEP, inject=0,
-                                  snapshot=True, record=stop - (LINK_AVERAGE + 1) * TREF)
-        offset = 0.0
-        phase = pd_phase(plot, vdd, plot.time[-1] - 4 * TREF)
-        error = (phase - NULL_DEG + 180) % 360 - 180
-        vref = tail_average(plot, "v(xcore.vref)", LINK_AVERAGE)
-        vctrl = tail_average(plot, "v(vctrl)", LINK_AVERAGE)
-        print(f"track_{index}_phase_deg = {phase:.5g}")
-        print(f"track_{index}_vctrl_v = {vctrl:.5g}")
+    # Capture: the filter held at vref, injection on, the ring started by a
+    # kick. It ends on a rising reference edge with the ring on a lock point
+    # and the divider running.
+    capture_end = START + CAPTURE_CYCLES * TREF
+    preset = reference_state(reference, START) | {
+        "vctrl": plan["vctrl"], "xcore.xfilt.x": plan["vctrl"],
+        "xcore.s1p": 0.6 * vdd, "xcore.s1n": 0.4 * vdd}
+    folder = runner.run("capture", deck(env, band, code, preset, START, capture_end, hold=1,
+                                        snapshot=True, record=capture_end - 2.2 * TREF))
+    plot = rawfile.last(folder / "loop.raw")
+    angle = detector_angle(plot, vdd, capture_end - 2.2 * TREF)
+    counts, flip, error = placement(angle, plan["detector_deg"])
+    print(f"capture_detector_deg = {angle:.5g}")
+    print(f"placement_counts = {counts}")
+    print(f"placement_flip = {flip}")
+    print(f"placement_error_deg = {error:.4g}")
 
-        # Far from the null, div8 is moved by whole clk0 counts instead: the
-        # divider's nodes are taken from the same link a whole number of
-        # ring periods earlier, where the ring had about the same phase.
-        counts = round(error / (360 / RATIO)) % RATIO
-        if counts:
-            earlier = snapshot(runner.folder / f"track{index}" / "state.raw",
-                               plot.time[-1] - (RATIO - counts) * TREF / RATIO)
-            for node, value in earlier.items():
-                if node.startswith("xcore.xdiv.") or node in ("div4", "div8", "xcore.div8_b"):
-                    state[node] = value
-            continue
+    # preset from the capture, the divider moved and the reference shifted
+    def build(start, vctrl, node):
+        state = snapshot(folder / "state.raw", capture_end)
+        state = {node: value for node, value in state.items() if not node.startswith(SOLVED)}
+        state |= divider_nodes(snapshot(folder / "state.raw", capture_end - counts * T0))
+        state |= reference_state(reference, start)
+        state |= {"vctrl": vctrl, "xcore.xfilt.x": node}
+        return state
 
-        # centring only once the detector sits near its null
-        target = loopcheck.centred(code, vref, vctrl, vdd)
-        target = int(np.clip(target, code - CODE_STEP, code + CODE_STEP))
-        if abs(error) < TRACK_TOL_DEG and target == code:
-            break
-        code = target
+    # ten cycles started in lock read the free-running error
+    start = flip * T0 / 2
+    check = runner.run("check", deck(env, band, code, build(start, plan["vctrl"], plan["node"]),
+                                     start, start + CHECK_CYCLES * TREF + T0))
+    plot = rawfile.last(check / "loop.raw")
+    errors, levels = free_error(plot, vdd, (CHECK_SKIP, CHECK_CYCLES - 1))
+    print(f"check_eps_pct = {100 * errors.mean():.4g}")
+    print(f"check_vctrl_v = {levels.mean():.6g}")
+    print(f"check_detector_deg = {detector_angle(plot, vdd, plot.time[-1] - 3 * TREF):.5g}")
 
-    # Injection on. Between links the filter capacitor and vctrl are moved by
-    # a secant step towards zero mean capacitor current, and vref is recentred
-    # on vctrl as the centring loop would.
-    points = []
-    converged = False
-    error = float("nan")
-    for index in range(LINKS):
-        stop = LINK_CYCLES * TREF
-        plot, state = runner.link(f"inject{index}", band=band, code=code, initial=state,
-                                  start=0.0, stop=stop, step=COARSE_STEP, snapshot=True,
-                                  record=stop - (LINK_AVERAGE + 1) * TREF)
-        error = tail_average(plot, "v(amp_out)", LINK_AVERAGE) - tail_average(plot, "v(vctrl)", LINK_AVERAGE)
-        vref = tail_average(plot, "v(xcore.vref)", LINK_AVERAGE)
-        level = tail_average(plot, "v(xcore.xfilt.x)", LINK_AVERAGE)
-        points.append((level, error, code))
-        print(f"link_{index}_x_v = {level:.6g}")
-        print(f"link_{index}_code = {code}")
-        print(f"link_{index}_residual_mv = {error * 1e3:.4g}")
+    # corrected equilibrium
+    plan = model.corrected(FREF, errors.mean(), levels.mean())
+    code = plan["code"]
+    print(f"vctrl_preset_v = {plan['vctrl']:.6g}")
+    print(f"node_preset_v = {plan['node']:.6g}")
+    print(f"vref_code_final = {code}")
 
-        same = [(v, e) for v, e, c in points if c == code]
-        if len(same) >= 2 and same[-1][1] != same[-2][1]:
-            (v0, e0), (v1, e1) = same[-2], same[-1]
-            estimate = v1 - e1 * (v1 - v0) / (e1 - e0)
-        else:
-            estimate = level + error / 4
-        target = loopcheck.centred(code, vref, estimate, vdd)
-        target = int(np.clip(target, code - 1, code + 1))
-        if abs(error) < RESIDUAL_TOL and target == code:
-            converged = True
-            break
-        # A larger jump of vctrl than about 0.15% of frequency slips the injection
-        move = float(np.clip(estimate - level, -MOVE_LIMIT, MOVE_LIMIT))
-        state["xcore.xfilt.x"] += move
-        state["vctrl"] += move
-        code = target
-    print(f"settle_residual_mv = {error * 1e3:.4g}")
-    print(f"vref_code = {code}")
-
-    # measured run from the settled state
-    window_start = STRETCH_CYCLES * TREF
-    stop = (STRETCH_CYCLES + WINDOW_CYCLES) * TREF + 1e-9
-    folder, _ = runner.run("final", deck(env, band=band, code=code, initial=state, start=0.0,
-                                         stop=stop, step=WINDOW_STEP))
-    figures, _ = loopcheck.analyse(folder / "loop.raw", window_start,
-                                   window_start + WINDOW_CYCLES * TREF, vdd, supply="vvdd")
-    if not converged:
+    # measured run: one deck from the corrected preset with a phase error
+    start = flip * T0 / 2 + PHASE_ERROR
+    window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * TREF - T0
+    window_end = window_start + WINDOW_CYCLES * TREF
+    final = runner.run("final", deck(env, band, code, build(start, plan["vctrl"], plan["node"]),
+                                     start, window_end + 2 * T0))
+    figures, details = loopcheck.analyse(final / "loop.raw", window_start, window_end, vdd,
+                                         supply="vvdd")
+    plot = rawfile.last(final / "loop.raw")
+    first, _ = free_error(plot, vdd, START_CYCLES)
+    start_error = 100 * abs(first.mean() - plan["eps"])
+    figures["start_error_pct"] = start_error
+    figures["vctrl_kick_mv"] = 1e3 * loopcheck.kick(plot.time, plot["v(vctrl)"],
+                                                    edges(plot, "refclk", vdd),
+                                                    window_start, window_end)
+    figures["dj_model_ps"] = plan["dj"] * 1e12
+    if start_error > START_ERROR_LIMIT:
         figures["locked"] = 0
     figures["cpu_s"] = runner.cpu
     loopcheck.print_figures(figures)

@@ -73,6 +73,50 @@ def detector_phase(pdref_edges, div8_edges, period, since, cycles=3):
     return float(np.mean(angles[-cycles:]))
 
 
+def free_running_error(pulses, clk_edges, n=RATIO, skip=1.0, guard=0.2):
+    """Free-running error of the ring between injection pulses, one a pulse.
+
+    pulses are the pulse centres (one a reference cycle) and clk_edges the
+    rising edges of one output. The edges from skip output periods after a
+    pulse to guard output periods before the next give the ring's own period
+    T by a straight-line fit, and the error is (cycle / n) / T - 1 for a cycle
+    of the pulse spacing: positive for a ring that runs fast, whose pulse must
+    retard it by n T eps each cycle.
+    """
+    pulses = measure._rising(pulses, "pulses", minimum=2)
+    clk = measure._rising(clk_edges, "clk_edges")
+    n = measure._ratio(n, minimum=2)
+    errors = []
+    for first, second in zip(pulses[:-1], pulses[1:]):
+        output = (second - first) / n
+        inside = clk[(clk > first + skip * output) & (clk < second - guard * output)]
+        if inside.size < 3:
+            raise ValueError(f"{inside.size} clock edges between the pulses at {first:.6g} "
+                             f"and {second:.6g} s, 3 needed")
+        period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+        errors.append(output / period - 1.0)
+    return np.array(errors)
+
+
+def kick(t, v, ref_edges, start, stop):
+    """Largest excursion of v from its own cycle mean, over the whole
+    reference cycles between start and stop."""
+    t, v = measure._waveform(t, v, "t", "v")
+    ref = measure._rising(ref_edges, "ref_edges", minimum=2)
+    bounds = ref[(ref >= start) & (ref <= stop)]
+    if bounds.size < 2:
+        raise ValueError(f"no whole reference cycle between {start:.6g} and {stop:.6g} s")
+    if t[0] > bounds[0] or t[-1] < bounds[-1]:
+        raise ValueError(f"waveform [{t[0]:.6g}, {t[-1]:.6g}] s does not cover "
+                         f"[{bounds[0]:.6g}, {bounds[-1]:.6g}] s")
+    worst = 0.0
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        mean = measure._integral(t, v, low, high) / (high - low)
+        inside = (t >= low) & (t <= high)
+        worst = max(worst, float(np.max(np.abs(v[inside] - mean))))
+    return worst
+
+
 def average(t, v, start, stop):
     """Time average of v over [start, stop] on a non-uniform grid."""
     t, v = measure._waveform(t, v, "t", "v")

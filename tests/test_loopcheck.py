@@ -174,3 +174,63 @@ def test_dac_code_nominal_transfer():
     assert loopcheck.dac_code(0.55, 1.8) == 0
     assert loopcheck.dac_code(0.55 + 32 * 0.70 / 64, 1.8) == 32
     assert loopcheck.dac_code(0.55 * 1.71 / 1.8 + 10 * 0.70 / 64 * 1.71 / 1.8, 1.71) == 10
+
+
+# ------------------------------------------------------------------------------
+# free-running error and vctrl kick
+# ------------------------------------------------------------------------------
+def injected_ring(eps, cycles=12, pulse_delay=0.45e-9):
+    """Pulse centres and clk0 edges of a ring running (1 + eps) 8 fref between
+    pulses, pulled back by each pulse to the same phase."""
+    pulses = np.arange(cycles) * TREF + pulse_delay
+    period = TOUT / (1 + eps)
+    edges = [pulse + 0.3e-9 + i * period for pulse in pulses for i in range(8)]
+    return pulses, np.array(edges)
+
+
+@pytest.mark.parametrize("eps", [0.002, -0.001, 0.0])
+def test_free_running_error_known(eps):
+    pulses, edges = injected_ring(eps)
+    found = loopcheck.free_running_error(pulses, edges)
+    assert found.size == pulses.size - 1
+    assert found == pytest.approx(np.full(found.size, eps), abs=1e-7)
+
+
+def test_free_running_error_sign_and_scale():
+    # A fast ring reads positive, and twice the error reads twice
+    one = loopcheck.free_running_error(*injected_ring(0.001)).mean()
+    two = loopcheck.free_running_error(*injected_ring(0.002)).mean()
+    assert one > 0
+    assert two == pytest.approx(2 * one, rel=1e-4)
+
+
+def test_free_running_error_rejects_too_few_edges():
+    pulses, edges = injected_ring(0.001)
+    with pytest.raises(ValueError, match="3 needed"):
+        loopcheck.free_running_error(pulses, edges[::4])
+    with pytest.raises(ValueError, match="pulses"):
+        loopcheck.free_running_error(pulses[:1], edges)
+
+
+def kicked_vctrl(heights):
+    """0.9 V with one 0.3 ns triangular spike a reference cycle, of the heights given."""
+    t = np.arange(0, len(heights) * TREF + 1e-12, 10e-12)
+    v = np.full_like(t, 0.9)
+    for k, height in enumerate(heights):
+        v += height * np.clip(1 - np.abs(t - (k * TREF + 2e-9)) / 0.15e-9, 0, None)
+    return t, v, np.arange(len(heights) + 1) * TREF
+
+
+@pytest.mark.parametrize("heights", [[1e-3, 6e-3, 2e-3, 2e-3], [2e-3, 2e-3, 1e-3, 6e-3]])
+def test_kick_worst_cycle_in_both_orders(heights):
+    t, v, ref = kicked_vctrl(heights)
+    found = loopcheck.kick(t, v, ref, 0.0, ref[-1])
+    # a triangle of 0.15 ns half width moves its 10 ns cycle mean by 1.5%
+    assert found == pytest.approx(6e-3 * (1 - 0.015), rel=2e-3)
+
+
+def test_kick_rejects_short_waveform():
+    t, v, ref = kicked_vctrl([1e-3, 2e-3, 3e-3])
+    keep = t < 2.5 * TREF
+    with pytest.raises(ValueError, match="does not cover"):
+        loopcheck.kick(t[keep], v[keep], ref, 0.0, ref[-1])
