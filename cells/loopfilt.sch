@@ -31,6 +31,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C1 model=cap_mim_m3_1 W=24.85
 T {16 x 24.85x24.85: 20 pF, R2 C = 0.5 us} 1860 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l7 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {14x14: 0.4 pF, pole with R2 near 15 MHz holds the injection kicks off vctrl} 2760 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2700 -30 0 1 {name=l33 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 2700 30 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN1
 W=1
 L=0.15
