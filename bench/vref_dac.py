@@ -8,13 +8,15 @@ from pathlib import Path
 import numpy as np
 
 from model import ngspice, rawfile
+from gilbert import GILBERT_DROP
 
 BITS       = 6
+LEAD       = 300e-9
 RAMP_STEP  = 200e-9
 JUMP_STEP  = 300e-9
 JUMPS      = (63, 0, 63, 31, 32, 31, 0)
 EDGE       = 50e-12
-LOAD_F     = 100e-15
+LOAD_LENGTH = 12.49
 REPORTED   = (0, 1, 31, 32, 62, 63)
 STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -25,8 +27,8 @@ STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 # ------------------------------------------------------------------------------
 def schedule():
     """Start time and code of every step: a ramp over all codes, then large jumps."""
-    steps = [(code * RAMP_STEP, code) for code in range(2 ** BITS)]
-    start = 2 ** BITS * RAMP_STEP
+    steps = [(LEAD + code * RAMP_STEP, code) for code in range(2 ** BITS)]
+    start = LEAD + 2 ** BITS * RAMP_STEP
     for index, code in enumerate(JUMPS):
         steps.append((start + index * JUMP_STEP, code))
     stop = start + len(JUMPS) * JUMP_STEP
@@ -57,28 +59,44 @@ def deck(env, steps, stop):
         drivers.append(f"vb{bit} bn{bit} 0 pwl({bit_source(bit, steps, vdd)})")
         drivers.append(f"xd{bit} bn{bit} vss vss vddl vddl c{bit} sky130_fd_sc_hd__inv_1")
     drivers = "\n".join(drivers)
-    return f"""vref_dac code ramp and code jumps
+    load = f"sky130_fd_pr__res_high_po W=1.41 L={LOAD_LENGTH} mult=1 m=1"
+    return f"""vref_dac code ramp and code jumps into the loop amplifier
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {STDCELLS}
 .options method=trap
 
-* supplies
+* supplies, DAC on its own
 vdd    vdd    0 {{vdd}}
+vdac   vdda   0 {{vdd}}
 vlogic vddl   0 {{vdd}}
 vss    vss    0 0
 
 * code from standard cells
 {drivers}
 
-* DAC into the amplifier reference input
-xdac   vdd vss c0 c1 c2 c3 c4 c5 vref vref_dac
-cload  vref   0 {LOAD_F:.3e}
+* bias cell for nbias and the window ladder
+ven    en_n   0 0
+xen    en_n   vss vss vddl vddl bias_en sky130_fd_sc_hd__inv_1
+xbias  vdd vss bias_en nbias ntail vlo vhi bias
+
+* Gilbert outputs at their null: common mode behind the load resistance
+vcm    cm     0 {{vdd-{GILBERT_DROP}}}
+xrp    cm     pd_p 0 {load}
+xrn    cm     pd_n 0 {load}
+
+* DAC into the amplifier reference input and the centring comparator
+vhold  hold_n 0 {{vdd}}
+xhold  hold_n vss vss vddl vddl ftl_hold sky130_fd_sc_hd__inv_1
+xdac   vdda vss c0 c1 c2 c3 c4 c5 vref vref_dac
+xamp   vdd vss pd_p pd_n vref ftl_hold nbias amp loopamp
+xlf    vdd vss amp vctrl ftl_hold loopfilt
+xwin   vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up wincomp
 
 .control
 set filetype=binary
 tran 0.5n {stop:.5e} 0 1n
-write vref_dac.raw v(vref) v(c5) i(vdd)
+write vref_dac.raw v(vref) v(vlo) v(vhi) v(c5) i(vdac)
 .endc
 .end
 """
@@ -105,7 +123,7 @@ def main():
     plot = rawfile.last(folder / "vref_dac.raw")
     time = plot.time
     vref = plot["v(vref)"]
-    supply = -plot["i(vdd)"]
+    supply = -plot["i(vdac)"]
 
     # static value and current at the end of every ramp step
     levels = np.empty(2 ** BITS)
@@ -119,7 +137,8 @@ def main():
     lsb = (levels[-1] - levels[0]) / (2 ** BITS - 1)
     if lsb <= 0:
         raise ngspice.SimulationError("vref does not rise with the code")
-    dnl = np.diff(levels) / lsb - 1
+    steps_v = np.diff(levels)
+    dnl = steps_v / lsb - 1
     line = levels[0] + lsb * np.arange(2 ** BITS)
     inl = (levels - line) / lsb
 
@@ -130,9 +149,20 @@ def main():
         end = start + JUMP_STEP
         worst = max(worst, settling(time, vref, start, end - 1e-9, lsb / 2))
 
+    # window ends from the bias ladder over the ramp
+    ramp = (time > LEAD) & (time < LEAD + 2 ** BITS * RAMP_STEP)
+    vlo = plot["v(vlo)"][ramp].mean()
+    vhi = plot["v(vhi)"][ramp].mean()
+
     for code in REPORTED:
         print(f"vref_{code} = {levels[code]:.5g}")
+    print(f"vlo = {vlo:.5g}")
+    print(f"vhi = {vhi:.5g}")
+    print(f"error_low_mv = {(levels[0] - vlo) * 1e3:.4g}")
+    print(f"error_high_mv = {(levels[-1] - vhi) * 1e3:.4g}")
     print(f"lsb_mv = {lsb * 1e3:.5g}")
+    print(f"step_max_mv = {steps_v.max() * 1e3:.5g}")
+    print(f"step_min_mv = {steps_v.min() * 1e3:.5g}")
     print(f"dnl_worst_lsb = {np.abs(dnl).max():.4g}")
     print(f"inl_worst_lsb = {np.abs(inl).max():.4g}")
     print(f"monotonic = {int((np.diff(levels) > 0).all())}")

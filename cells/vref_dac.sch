@@ -606,27 +606,27 @@ L=157.88
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {with the ladder R: 14/36 of the output conductance} 670 1240 0 0 0.15 0.15 {}
+T {with the ladder R: 0.395 of the output conductance, span vhi - vlo} 670 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l137 sig_type=std_logic lab=node5}
 C {devices/lab_pin.sym} 620 1230 0 1 {name=l138 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 600 1200 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1040 1200 0 0 {name=R14
 W=0.69
-L=403.5981
+L=700.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {11/36 of the conductance: 0.55 V offset} 1090 1240 0 0 0.15 0.15 {}
+T {334 kohm: with the amplifier arm to its common mode, code 0 at vlo} 1090 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1040 1170 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1040 1230 0 1 {name=l141 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l142 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1460 1200 0 0 {name=R15
 W=0.69
-L=403.5981
+L=452.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {11/36 of the conductance to vss} 1510 1240 0 0 0.15 0.15 {}
+T {214 kohm: code 63 at vhi with the amplifier load} 1510 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1460 1170 0 1 {name=l143 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1460 1230 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1440 1200 0 0 {name=l145 sig_type=std_logic lab=vss}
