@@ -13,6 +13,10 @@ from model import measure, ngspice, rawfile
 ROOT        = Path(__file__).resolve().parent.parent
 MAIN        = 800e6
 FREQUENCIES = (500e6, 400e6, 1100e6)
+SWEEP       = (150e6, 200e6, 250e6, 300e6, 400e6, 500e6, 800e6, 1100e6,
+               1400e6, 1600e6, 1800e6, 2000e6, 2200e6)
+RANGE       = (250e6, 1600e6)
+STARTS      = (250e6, 800e6, 1600e6)
 EDGE        = 150e-12
 SOURCE_OHM  = 1000
 PAD_F       = 50e-15
@@ -52,6 +56,9 @@ def deck(env, frequency, pattern):
     period = 1 / frequency
     width = period / 2 - EDGE
     step = period / 200
+
+    # The maximum step sits just under the output step. At exactly period/200 the
+    # 250 MHz run at tt stopped on a time step too small at the clock probe.
     return f"""div8 testbench at {frequency / 1e6:.0f} MHz
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -85,7 +92,7 @@ cn     div8_b 0   {GILBERT_F:.3e}
 
 .control
 set filetype=binary
-tran {step:.4e} {CYCLES * period:.6e} 0 {step:.4e}
+tran {step:.4e} {CYCLES * period:.6e} 0 {0.95 * step:.4e}
 write div8.raw v(inp) v(inn) v(clk) v(xdiv.q1) v(div4) v(div8) v(div8_b) i(vdiv) i(vsense)
 .endc
 .end
@@ -177,6 +184,29 @@ def characterise(plot, frequency, vdd):
     return result
 
 
+def divides(plot, frequency, vdd):
+    """True where div8 and div4 count exactly 8 and 4 input cycles."""
+    try:
+        result = characterise(plot, frequency, vdd)
+    except ngspice.SimulationError:
+        return False
+    return round(result["ratio8"], 3) == 8 and round(result["ratio4"], 3) == 4
+
+
+def span(frequencies, correct, centre):
+    """Lowest and highest frequency of the unbroken correct run about centre."""
+    order = sorted(frequencies)
+    index = order.index(centre)
+    if not correct[centre]:
+        raise ngspice.SimulationError(f"div8 does not divide at {centre / 1e6:.0f} MHz")
+    low = high = index
+    while low > 0 and correct[order[low - 1]]:
+        low -= 1
+    while high < len(order) - 1 and correct[order[high + 1]]:
+        high += 1
+    return order[low], order[high]
+
+
 def report(result, suffix="", keys=None):
     for key, value in result.items():
         if keys is None or key in keys:
@@ -192,14 +222,25 @@ def main():
     total += cpu
     report(characterise(plot, MAIN, vdd))
 
-    for frequency in FREQUENCIES:
+    # input frequency sweep
+    correct = {MAIN: divides(plot, MAIN, vdd)}
+    for frequency in SWEEP:
+        if frequency == MAIN:
+            continue
         plot, cpu = simulate(env, frequency)
         total += cpu
-        report(characterise(plot, frequency, vdd), f"_{frequency / 1e6:.0f}",
-               ("ratio8", "ratio4", "delay_clk_div8_ps", "skew_ps", "power_uw"))
+        correct[frequency] = divides(plot, frequency, vdd)
+        print(f"# {frequency / 1e6:6.0f} MHz  {'divides' if correct[frequency] else 'fails'}")
+        if frequency in FREQUENCIES and correct[frequency]:
+            report(characterise(plot, frequency, vdd), f"_{frequency / 1e6:.0f}",
+                   ("ratio8", "ratio4", "delay_clk_div8_ps", "skew_ps", "power_uw"))
+    lowest, highest = span(SWEEP, correct, MAIN)
+    print(f"f_lowest_mhz = {lowest / 1e6:.0f}")
+    print(f"f_highest_mhz = {highest / 1e6:.0f}")
+    print(f"covers_range = {int(lowest <= RANGE[0] and highest >= RANGE[1])}")
 
     # start-up from forced internal states at both ends of the range
-    for frequency in (MAIN, 1100e6):
+    for frequency in STARTS:
         for pattern in ("low", "high", "random"):
             plot, cpu = simulate(env, frequency, pattern)
             total += cpu
