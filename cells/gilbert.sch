@@ -7,21 +7,21 @@ E {}
 T {gilbert  Gilbert-cell phase detector with null offset} 0 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RLP
 W=1.41
-L=12.49
+L=81.0
 model=res_high_po
 spiceprefix=X
-mult=1
+mult=6
 }
-T {L=12.49: 3.35 kohm, I_t x R_L = 0.47 V full scale} 60 -10 0 0 0.2 0.2 {}
+T {6 strips of L=81: 3.35 kohm, 0.08% sigma, I_t x R_L = 0.47 V} 60 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RLN
 W=1.41
-L=12.49
+L=81.0
 model=res_high_po
 spiceprefix=X
-mult=1
+mult=6
 }
 T {matched to RLP} 960 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l4 sig_type=std_logic lab=vdd}
@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 880 440 0 0 {name=l30 sig_type=std_logic lab=pdref_b}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 440 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M7
-W=2
-L=1
+W=5.3
+L=4
 nf=1
 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,14 +159,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {16 ntail units set I_t = 160 uA} 60 650 0 0 0.2 0.2 {}
+T {16 tail units of 5.3/4 at 10 uA each, matched to M8} 60 650 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l34 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=M8
-W=2
-L=1
+W=5.3
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -178,7 +178,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {one ntail unit sinks I_t/16 from outp, null at 95.625 deg} 960 650 0 0 0.2 0.2 {}
+T {one tail unit sinks I_t/16 from outp, 0.6% sigma at 5.3/4} 960 650 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l37 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 880 660 0 0 {name=l38 sig_type=std_logic lab=ntail}
 C {devices/lab_pin.sym} 920 690 0 1 {name=l39 sig_type=std_logic lab=vss}
