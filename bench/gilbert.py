@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ngspice, rawfile
+from model import mismatch, ngspice, rawfile
 
 PERIOD      = 10e-9
 EDGE        = 50e-12
@@ -20,6 +20,16 @@ VREF_MID    = 0.5
 DAC_OHM     = 20e3
 NULL_TARGET = 95.625
 GILBERT_DROP = 0.265
+SEEDS       = range(1, 11)
+SAMPLE_AT   = 96
+
+# loads, tail and offset units, switch pairs
+LOAD        = (1.41, 81.0, 6)
+TAIL_UNIT   = (5.3, 4)
+TAIL_UNITS  = 16
+SWITCH      = (2, 0.15)
+TAIL        = "xpd.xm7.msky130_fd_pr__nfet_01v8"
+OFFSET      = "xpd.xm8.msky130_fd_pr__nfet_01v8"
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -124,12 +134,12 @@ def slope_per_radian(phases, values, centre, span):
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def deck(env, phase, keep):
+def deck(env, phase, keep, header=None, analysis=None):
     stop = (SETTLE + AVERAGE) * PERIOD
     start = SETTLE * PERIOD
-    write = f"write point.raw v(outp) v(outn) v(amp) v(vctrl) v(vref)" if keep else ""
+    write = f"write point.raw v(outp) v(outn) v(amp) v(vctrl) v(vref) v(div8) v(pdref)" if keep else ""
     return f"""gilbert phase characteristic at {phase} degrees
-.include {env['SIGNOFF_HEADER']}
+.include {header or env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .options method=trap
 {standard_cells('sky130_fd_sc_hd__inv_1', 'sky130_fd_sc_hd__inv_2')}
@@ -143,6 +153,7 @@ vdd vdd 0 {{vdd}}
 .ic v(outp)={{vdd-{GILBERT_DROP}}} v(outn)={{vdd-{GILBERT_DROP}}}
 
 .control
+{analysis or ""}
 set filetype=binary
 tran 5p {stop:.4e} 0 {MAX_STEP:.3e}
 let diff = v(outp) - v(outn)
@@ -183,6 +194,64 @@ def sweep(env, phases, keep_at=None):
     return np.array(table), cpu, kept
 
 
+# ------------------------------------------------------------------------------
+# offset
+# ------------------------------------------------------------------------------
+def tail_point(env):
+    """gm/id of the tail and offset units from the operating point."""
+    values = [f"@m.{device}[{key}]" for device in (TAIL, OFFSET) for key in ("gm", "id")]
+    analysis = f'op\necho "tail {" ".join("$&" + value for value in values)}"\nquit'
+    log, cpu = ngspice.run(deck(env, SAMPLE_AT, False, analysis=analysis), "gilbert_op", env["SIGNOFF_DIR"])
+    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("tail ")]
+    if len(rows) != 1 or len(rows[0]) != 4:
+        raise ngspice.SimulationError("no operating point line in the log")
+    gm_tail, id_tail, gm_offset, id_offset = (float(value) for value in rows[0])
+    return abs(gm_tail / id_tail), abs(gm_offset / id_offset), cpu
+
+
+def edge_slope(time, value, vdd):
+    """Steepest slope of a clock at its crossings of vdd/2, in V/s."""
+    rate = np.abs(np.diff(value) / np.diff(time))
+    middle = np.abs((value[1:] + value[:-1]) / 2 - vdd / 2) < 0.25 * vdd
+    if not middle.any():
+        raise ngspice.SimulationError("clock never crosses vdd/2")
+    return float(rate[middle].max())
+
+
+def pelgrom(env, gm_id, drop, fullscale, kpd, slope):
+    """3-sigma terms of the null offset at the Gilbert output, in volts."""
+    table = mismatch.coefficients()
+    nfet = mismatch.coefficient(table, "vth0_sky130_fd_pr__nfet_01v8")
+    resistor = mismatch.coefficient(table, "sky130_fd_pr__res_high_po")
+    width, length = TAIL_UNIT
+    scale = mismatch.nfet_01v8_scale(width, length)
+    tail = gm_id[0] * mismatch.single_sigma(nfet, width, length, TAIL_UNITS, scale)
+    offset = gm_id[1] * mismatch.single_sigma(nfet, width, length, 1, scale)
+    switch = mismatch.pair_sigma(nfet, *SWITCH, scale=mismatch.nfet_01v8_scale(*SWITCH))
+
+    # a threshold step moves a switching edge by half of it over the slope of the clock
+    timing = kpd * 2 * np.pi / PERIOD * switch / (2 * slope)
+    return {"loads": 3 * mismatch.pair_sigma(resistor, *LOAD) * drop,
+            "ratio": 3 * fullscale / 16 * np.hypot(tail, offset),
+            "switches": 3 * np.sqrt(3) * timing}
+
+
+def offset_samples(env, nominal):
+    """Gilbert and Gilbert-with-amplifier offsets at the Gilbert output, one per seed."""
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    folder = Path(env["SIGNOFF_DIR"])
+    detector, together, cpu = [], [], 0.0
+    for seed in SEEDS:
+        header = folder / f"header_seed{seed}.spice"
+        header.write_text(mismatch.sample_header(text, seed))
+        log, seconds = ngspice.run(deck(env, SAMPLE_AT, False, header), f"gilbert_seed{seed}", folder)
+        cpu += seconds
+        vd, _, vamp, _, _ = points(log)
+        detector.append(vd - nominal[0])
+        together.append((vamp - nominal[1]) / nominal[2])
+    return np.array(detector), np.array(together), cpu
+
+
 def main():
     env = ngspice.environment()
     table, cpu, plot = sweep(env, PHASES, keep_at=96)
@@ -219,12 +288,31 @@ def main():
     print(f"gilbert_ua = {-ipd[at_null][0] * 1e6:.1f}")
     print(f"loopamp_ua = {-iamp[at_null][0] * 1e6:.1f}")
     print(f"power_mw = {-(ipd[at_null][0] + iamp[at_null][0]) * env['vdd'] * 1e3:.3f}")
+
+    # offset referred to the Gilbert output
+    gm_tail, gm_offset, seconds = tail_point(env)
+    cpu += seconds
+    slope = min(edge_slope(time, plot["v(div8)"], env["vdd"]), edge_slope(time, plot["v(pdref)"], env["vdd"]))
+    drop = env["vdd"] - vcm[at_null][0]
+    terms = pelgrom(env, (gm_tail, gm_offset), drop, fullscale, kpd, slope)
+    for name, value in terms.items():
+        print(f"pelgrom_{name}_mv = {value * 1e3:.4f}")
+    print(f"pelgrom_3sigma_mv = {mismatch.combine(terms) * 1e3:.4f}")
+    if env["SIGNOFF_CORNER"] == "tt":
+        nominal = (vd[at_null][0], vamp[at_null][0], kpd_amp / kpd)
+        detector, together, seconds = offset_samples(env, nominal)
+        cpu += seconds
+        print(f"mc_samples = {len(detector)}")
+        print(f"mc_3sigma_mv = {3 * mismatch.sample_sigma(detector) * 1e3:.4f}")
+        print(f"mc_worst_mv = {np.abs(detector).max() * 1e3:.4f}")
+        print(f"mc_with_amp_3sigma_mv = {3 * mismatch.sample_sigma(together) * 1e3:.4f}")
+        print(f"mc_with_amp_worst_mv = {np.abs(together).max() * 1e3:.4f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, rawfile.RawFileError, KeyError) as error:
+    except (ngspice.SimulationError, rawfile.RawFileError, mismatch.MismatchError, KeyError) as error:
         print(f"gilbert bench failed: {error}", file=sys.stderr)
         sys.exit(1)

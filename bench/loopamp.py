@@ -2,10 +2,11 @@
 # loopamp.py  loop amplifier testbench
 # ------------------------------------------------------------------------------
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from model import ngspice, rawfile
+from model import mismatch, ngspice, rawfile
 from gilbert import GILBERT_DROP, bias, level, reference, standard_cells
 
 LOAD_LENGTH  = 12.49
@@ -14,16 +15,28 @@ SMALL        = 0.1
 LARGE        = 0.6
 STEP         = 0.005
 HOLD_INPUT   = 0.3
+SEEDS        = range(1, 11)
+
+# input pair, mirror load, difference network and arm switches
+PAIR     = ("nfet_01v8", 4, 0.5)
+MIRROR   = ("pfet_01v8_lvt", 4, 0.5)
+ARM_R1   = (1.41, 436.2)
+ARM_R2   = (1.41, 1264.0)
+ARM_R1_OHM = 100e3
+SWITCH   = ("pfet_01v8", 2, 0.15)
+DEVICES  = {"pair": "xamp.xm1.msky130_fd_pr__nfet_01v8",
+            "mirror": "xamp.xm3.msky130_fd_pr__pfet_01v8_lvt",
+            "switch": "xamp.xms2.msky130_fd_pr__pfet_01v8"}
 
 
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def deck(env, name, fraction, hold, analysis):
+def deck(env, name, fraction, hold, analysis, header=None):
     """Amplifier fed through the Gilbert load resistance at the Gilbert common mode."""
     load = f"sky130_fd_pr__res_high_po W=1.41 L={LOAD_LENGTH} mult=1 m=1"
     return f"""loopamp {name}
-.include {env['SIGNOFF_HEADER']}
+.include {header or env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .options method=trap
 {standard_cells('sky130_fd_sc_hd__inv_1')}
@@ -52,9 +65,17 @@ xlf  vdd 0 out vctrl ftl_hold loopfilt
 """
 
 
-def run(env, name, fraction, hold, analysis):
-    log, cpu = ngspice.run(deck(env, name, fraction, hold, analysis), f"loopamp_{name}", env["SIGNOFF_DIR"])
+def run(env, name, fraction, hold, analysis, header=None):
+    log, cpu = ngspice.run(deck(env, name, fraction, hold, analysis, header), f"loopamp_{name}",
+                           env["SIGNOFF_DIR"])
     return log, cpu
+
+
+def result_line(log, name, count):
+    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("result ")]
+    if len(rows) != 1 or len(rows[0]) != count:
+        raise ngspice.SimulationError(f"{name}: no result line")
+    return [float(value) for value in rows[0]]
 
 
 def dc_sweep(env, code, span, hold=False):
@@ -95,11 +116,68 @@ echo "result $&peak $&dc0 $&f3db"
     if hold:
         analysis = "alter @vdf[acmag] = 0\n" + analysis
     log, cpu = run(env, name, VREF_CODES["mid"], hold, analysis)
-    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("result ")]
-    if len(rows) != 1 or len(rows[0]) != 3:
-        raise ngspice.SimulationError(f"{name}: no result line")
-    peak, base, f3db = (float(value) for value in rows[0])
+    peak, base, f3db = result_line(log, name, 3)
     return peak - base, f3db, cpu
+
+
+# ------------------------------------------------------------------------------
+# offset
+# ------------------------------------------------------------------------------
+def operating_point(env, code):
+    """gm/id of the matched devices and the common mode across the arms."""
+    values = []
+    for device in DEVICES.values():
+        values += [f"@m.{device}[{key}]" for key in ("gm", "id", "vgs", "vth", "gds")]
+    analysis = f"""op
+echo "result {' '.join('$&' + value for value in values)} $&v(inp) $&v(vref)"
+"""
+    log, cpu = run(env, f"op_{code}", VREF_CODES[code], False, analysis)
+    found = result_line(log, "operating point", 5 * len(DEVICES) + 2)
+    point = {}
+    for index, name in enumerate(DEVICES):
+        gm, current, vgs, vth, gds = found[5 * index:5 * index + 5]
+        point[name] = {"gm_id": abs(gm / current), "overdrive": abs(vgs) - abs(vth), "ohm": 1 / gds}
+    point["arm_v"] = abs(found[-2] - found[-1])
+    return point, cpu
+
+
+def pelgrom(point, gain):
+    """3-sigma terms of the offset referred to the Gilbert output, in volts."""
+    table = mismatch.coefficients()
+    model, width, length = PAIR
+    pair = mismatch.pair_sigma(mismatch.coefficient(table, f"vth0_sky130_fd_pr__{model}"), width, length,
+                               scale=mismatch.nfet_01v8_scale(width, length))
+    model, width, length = MIRROR
+    mirror = mismatch.pair_sigma(mismatch.coefficient(table, f"vth0_sky130_fd_pr__{model}"), width, length)
+    mirror *= point["mirror"]["gm_id"] / point["pair"]["gm_id"]
+    noise_gain = (1 + gain) / gain
+
+    # arm ratio mismatch turns the common mode across the arms into an output error
+    constant = mismatch.coefficient(table, "sky130_fd_pr__res_high_po")
+    ratio = np.hypot(mismatch.pair_sigma(constant, *ARM_R1), mismatch.pair_sigma(constant, *ARM_R2))
+    model, width, length = SWITCH
+    switch_vth = mismatch.pair_sigma(mismatch.coefficient(table, f"vth0_sky130_fd_pr__{model}"), width, length)
+    switch = switch_vth / point["switch"]["overdrive"] * point["switch"]["ohm"] / ARM_R1_OHM
+    arm = point["arm_v"] / (1 + gain)
+    return {"pair": 3 * pair * noise_gain, "mirror": 3 * mirror * noise_gain,
+            "arm_resistors": 3 * ratio * arm, "arm_switches": 3 * switch * arm}
+
+
+def offset_samples(env, gain):
+    """Offset referred to the Gilbert output for each seed, at vref mid."""
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    folder = Path(env["SIGNOFF_DIR"])
+    analysis = 'op\necho "result $&v(out) $&v(vref)"\n'
+    values, cpu = [], 0.0
+    for seed in (0, *SEEDS):
+        header = folder / f"header_seed{seed}.spice"
+        header.write_text(text if seed == 0 else mismatch.sample_header(text, seed))
+        log, seconds = run(env, f"seed{seed}", VREF_CODES["mid"], False, analysis, header)
+        cpu += seconds
+        out, vref = result_line(log, f"seed {seed}", 2)
+        values.append((out - vref) / gain)
+    nominal, samples = values[0], np.array(values[1:]) - values[0]
+    return samples, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -139,6 +217,19 @@ def main():
     results["hold_bandwidth_mhz"] = f3db / 1e6
     results["hold_peaking_db"] = peaking
 
+    point, seconds = operating_point(env, "mid")
+    cpu += seconds
+    terms = pelgrom(point, results["gain_mid"])
+    for name, value in terms.items():
+        results[f"pelgrom_{name}_mv"] = value * 1e3
+    results["pelgrom_3sigma_mv"] = mismatch.combine(terms) * 1e3
+    if env["SIGNOFF_CORNER"] == "tt":
+        samples, seconds = offset_samples(env, results["gain_mid"])
+        cpu += seconds
+        results["mc_samples"] = len(samples)
+        results["mc_3sigma_mv"] = 3 * mismatch.sample_sigma(samples) * 1e3
+        results["mc_worst_mv"] = float(np.abs(samples).max() * 1e3)
+
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s = {cpu:.1f}")
@@ -147,6 +238,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, rawfile.RawFileError, KeyError) as error:
+    except (ngspice.SimulationError, rawfile.RawFileError, mismatch.MismatchError, KeyError) as error:
         print(f"loopamp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ngspice, rawfile
+from model import mismatch, ngspice, rawfile
+from gilbert import GILBERT_DROP
 
 SOURCE_OHM = 25e3
 RAMP_TIME  = 60e-6
@@ -18,6 +19,16 @@ OVERDRIVE  = 10e-3
 STEP_HOLD  = 200e-9
 STEP_EDGE  = 1e-9
 OUTPUTS    = ("ctrl_lo", "ctrl_hi", "ctrl_up")
+LOAD_LENGTH = 12.49
+SEEDS      = range(1, 11)
+SWEEP_MV   = 40
+SWEEP_STEP = 0.4e-3
+
+# ctrl_up input pair and load
+UP_PAIR    = ("pfet_01v8_lvt", 16, 0.35)
+UP_LOAD    = ("nfet_01v8", 1, 1)
+UP_DEVICES = {"pair": "xcmp.xmu3.msky130_fd_pr__pfet_01v8_lvt",
+              "load": "xcmp.xmu4.msky130_fd_pr__nfet_01v8"}
 STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -25,9 +36,13 @@ STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 # ------------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------------
-def circuit(env, vctrl_source, code):
+def circuit(env, vctrl_source, code, header=None, held=False):
     """Comparators with the real bias cell and DAC, each output loading a standard cell."""
     vdd = env["vdd"]
+    load = f"sky130_fd_pr__res_high_po W=1.41 L={LOAD_LENGTH} mult=1 m=1"
+    source = f"vsrc   src    0 {vctrl_source}"
+    if held:
+        source = "esrc   src    mid vref 0 1\nvdelta mid    0 0"
     codes = []
     for bit in range(6):
         level = 0 if (code >> bit) & 1 else vdd
@@ -36,7 +51,7 @@ def circuit(env, vctrl_source, code):
     codes = "\n".join(codes)
     loads = "\n".join(f"xl_{name} {name} vss vss vddl vddl {name}_b sky130_fd_sc_hd__inv_1"
                       for name in OUTPUTS)
-    return f""".include {env['SIGNOFF_HEADER']}
+    return f""".include {header or env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {STDCELLS}
 .options method=trap
@@ -54,8 +69,16 @@ xbias  vddb vss bias_en nbias ntail vlo vhi bias
 {codes}
 xdac   vddb vss c0 c1 c2 c3 c4 c5 vref vref_dac
 
+* amplifier on vref, its inputs at the Gilbert null behind the load resistance
+vcm    cm     0 {{vdd-{GILBERT_DROP}}}
+xrp    cm     pd_p 0 {load}
+xrn    cm     pd_n 0 {load}
+vhold  hold_n 0 {{vdd}}
+xhold  hold_n vss vss vddl vddl ftl_hold sky130_fd_sc_hd__inv_1
+xamp   vddb vss pd_p pd_n vref ftl_hold nbias amp loopamp
+
 * vctrl through the loop filter impedance
-vsrc   src    0 {vctrl_source}
+{source}
 rsrc   src    vctrl {SOURCE_OHM:.4g}
 
 * comparators and their logic loads
@@ -170,6 +193,48 @@ def decision(env, folder, centre, code):
     return delays[0], delays[1], cpu
 
 
+# ------------------------------------------------------------------------------
+# ctrl_up offset
+# ------------------------------------------------------------------------------
+def offset_deck(env, header, code):
+    """vctrl held at vref plus a swept difference, with the operating point first."""
+    values = [f"@m.{device}[{key}]" for device in UP_DEVICES.values() for key in ("gm", "id")]
+    span = SWEEP_MV * 1e-3
+    return f"""wincomp ctrl_up offset, code {code}
+{circuit(env, '', code, header, held=True)}
+.control
+op
+echo "point {' '.join('$&' + value for value in values)}"
+dc vdelta {-span} {span + SWEEP_STEP / 2} {SWEEP_STEP}
+let trip = vdd / 2
+meas dc up when v(ctrl_up)=trip rise=1
+echo "trip $&up"
+.endc
+.end
+"""
+
+
+def up_offset(env, folder, header, name, code=32):
+    log, cpu = ngspice.run(offset_deck(env, header, code), name, folder)
+    rows = {line.split()[0]: line.split()[1:] for line in log.splitlines()
+            if line.startswith(("point ", "trip "))}
+    if len(rows.get("point", [])) != 4 or len(rows.get("trip", [])) != 1:
+        raise ngspice.SimulationError(f"{name}: no operating point or trip line")
+    gm_pair, id_pair, gm_load, id_load = (float(value) for value in rows["point"])
+    return float(rows["trip"][0]), abs(gm_load / id_load) / abs(gm_pair / id_pair), cpu
+
+
+def pelgrom(ratio):
+    """3-sigma terms of the ctrl_up offset at its input, in volts."""
+    table = mismatch.coefficients()
+    model, width, length = UP_PAIR
+    pair = mismatch.pair_sigma(mismatch.coefficient(table, f"vth0_sky130_fd_pr__{model}"), width, length)
+    model, width, length = UP_LOAD
+    load = mismatch.pair_sigma(mismatch.coefficient(table, f"vth0_sky130_fd_pr__{model}"), width, length,
+                               scale=mismatch.nfet_01v8_scale(width, length))
+    return {"pair": 3 * pair, "load": 3 * load * ratio}
+
+
 def main():
     env = ngspice.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -201,6 +266,26 @@ def main():
         results["decide_up_rise_ns"] = rise * 1e9
         results["decide_up_fall_ns"] = fall * 1e9
 
+    # ctrl_up offset by Pelgrom and by seeded samples
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    nominal, ratio, cpu = up_offset(env, folder, env["SIGNOFF_HEADER"], "wincomp_offset")
+    total += cpu
+    terms = pelgrom(ratio)
+    for name, value in terms.items():
+        results[f"pelgrom_up_{name}_mv"] = value * 1e3
+    results["pelgrom_up_3sigma_mv"] = mismatch.combine(terms) * 1e3
+    if env["SIGNOFF_CORNER"] == "tt":
+        samples = []
+        for seed in SEEDS:
+            header = folder / f"header_seed{seed}.spice"
+            header.write_text(mismatch.sample_header(text, seed))
+            trip, _, cpu = up_offset(env, folder, header, f"wincomp_seed{seed}")
+            total += cpu
+            samples.append(trip - nominal)
+        results["mc_samples"] = len(samples)
+        results["mc_up_3sigma_mv"] = 3 * mismatch.sample_sigma(samples) * 1e3
+        results["mc_up_worst_mv"] = float(np.abs(samples).max() * 1e3)
+
     for key, value in results.items():
         print(f"{key} = {value:.5g}")
     print(f"cpu_s = {total:.3g}")
@@ -210,6 +295,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, rawfile.RawFileError, KeyError) as error:
+    except (ngspice.SimulationError, rawfile.RawFileError, mismatch.MismatchError, KeyError) as error:
         print(f"wincomp bench failed: {error}", file=sys.stderr)
         sys.exit(1)
