@@ -13,8 +13,8 @@ from model import measure, ngspice, rawfile
 ROOT        = Path(__file__).resolve().parent.parent
 MAIN        = 800e6
 FREQUENCIES = (500e6, 400e6, 1100e6)
-SWEEP       = (150e6, 200e6, 250e6, 300e6, 400e6, 500e6, 800e6, 1100e6,
-               1400e6, 1600e6, 1800e6, 2000e6, 2200e6)
+SWEEP       = (100e6, 150e6, 200e6, 250e6, 300e6, 400e6, 500e6, 800e6, 1100e6,
+               1400e6, 1600e6, 1800e6, 2000e6, 2200e6, 2600e6, 3000e6)
 RANGE       = (250e6, 1600e6)
 STARTS      = (250e6, 800e6, 1600e6)
 EDGE        = 150e-12
@@ -57,7 +57,7 @@ def deck(env, frequency, pattern):
     width = period / 2 - EDGE
     step = period / 200
 
-    # The maximum step sits just under the output step. At exactly period/200 the
+    # The maximum step is 5% under the print step. At exactly period/200 the
     # 250 MHz run at tt stopped on a time step too small at the clock probe.
     return f"""div8 testbench at {frequency / 1e6:.0f} MHz
 .include {env['SIGNOFF_HEADER']}

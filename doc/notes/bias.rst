@@ -61,12 +61,21 @@ The DAC (``cells/vref_dac.sch``) is an R-2R ladder of res_high_po (W=0.69,
 R = 75 kohm) whose six legs are driven by inverters between vdd and vss. Each
 code bit passes through a minimum inverter first, so the leg inverter puts a
 high leg on a high bit. The ladder output, with its constant source resistance
-R, feeds vref through a further R, and vref also has equal resistors to vdd
-and vss. The three conductances are in the ratio 14 : 11 : 11, so
-vref = (11/36) vdd + (14/36) vdd code / 64, which is 0.55 V plus 10.94 mV a
-code at 1.8 V. The legs are 2.5 um shorter than 2R to take up the on
+R, feeds vref through a further R, and vref also has 330 kohm (R14) to vdd and
+214 kohm (R15) to vss. The legs are 2.5 um shorter than 2R to take up the on
 resistance of their switches, and the termination returns to vss through an
 NMOS that is always on, so it matches the legs.
+
+vref drives the reference input of the loop amplifier, whose inp arm (RA2,
+RA1 and MS1, about 392 kohm) returns to the Gilbert output common mode, near
+0.85 vdd. R14 and R15 were set with that arm in place, so that code 0 gives
+vlo and code 63 gives vhi, and a step is (vhi - vlo)/63, which is 11.1 mV at
+1.8 V. The arm, the Gilbert common mode and the bias ladder all scale with vdd
+and with the res_high_po sheet resistance, so the two ends follow vlo and vhi
+over the corners. The output resistance is 59 kohm. A change of the Gilbert
+output moves vref by 0.15 of that change, which is about 18 mV at full scale
+while the tracking loop pulls in. The comparator sees the same vref, so
+centring is not affected.
 
 The R-2R ladder was switched between the rails rather than between two taps
 of a divider. A tap would have to supply a current that changes with the code,
@@ -74,8 +83,8 @@ and would have needed a source resistance of a few hundred ohms to hold the
 DNL, which costs hundreds of microamperes. The rails are stiff, so the mapping
 onto the control window is done by the passive network at the output, which is
 linear in the ladder voltage. The cell contains 25 transistors and 15
-resistors. Its output resistance is about 58 kohm, so vref must be loaded by
-gates only.
+resistors. Apart from the amplifier arm, vref must be loaded by gates only,
+and any other load needs R14 and R15 set again.
 
 3 Window comparator
 -------------------
@@ -126,50 +135,71 @@ Start-up from the wrong state (ns)   85      117     63
 Bench CPU time (s)                   4.3     4.1     4.2
 ==================================== ======= ======= =======
 
-The DAC results are listed in the following table. The load is 100 fF, and
-settling is the worst of the jumps 63 to 0, 0 to 63, 31 to 32 and back, to half
-an LSB.
+The DAC results are listed in the following table. vref is loaded by the
+loop amplifier, whose inputs sit at the Gilbert output common mode behind the
+Gilbert load resistance, and by the comparator cell, and vlo and vhi come from
+the bias cell in the same run. Settling is the worst of the jumps 63 to 0, 0
+to 63, 31 to 32 and back, to half an LSB.
 
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
-vref at code 0 (V)                   0.5499  0.5225  0.5774
-vref at code 1 (V)                   0.5608  0.5329  0.5888
-vref at code 31 (V)                  0.8888  0.8447  0.9330
-vref at code 32 (V)                  0.8998  0.8549  0.9447
-vref at code 62 (V)                  1.2280  1.1667  1.2894
-vref at code 63 (V)                  1.2390  1.1771  1.3009
+vref at code 0 (V)                   0.5506  0.5201  0.5814
+vref at code 1 (V)                   0.5617  0.5307  0.5930
+vref at code 31 (V)                  0.8948  0.8477  0.9421
+vref at code 32 (V)                  0.9060  0.8581  0.9540
+vref at code 62 (V)                  1.2393  1.1751  1.3036
+vref at code 63 (V)                  1.2505  1.1857  1.3153
+vlo from the bias cell (V)           0.5510  0.5236  0.5783
+vhi from the bias cell (V)           1.2504  1.1880  1.3128
+Code 0 less vlo (mV)                 -0.38   -3.49   3.08
+Code 63 less vhi (mV)                0.05    -2.25   2.47
+Mean step (mV)                       11.11   10.57   11.65
+Largest step (mV)                    11.19   10.58   11.86
+Smallest step (mV)                   11.07   10.43   11.59
 Worst DNL (LSB)                      0.007   0.013   0.018
 Worst INL (LSB)                      0.023   0.008   0.036
-Settling (ns)                        44      57      34
-Supply current, worst code (uA)      23.6    18.9    29.5
-Bench CPU time (s)                   6.1     6.3     7.1
+Settling (ns)                        56      79      38
+Supply current, worst code (uA)      21.8    17.5    27.2
+Bench CPU time (s)                   12.2    12.1    12.5
 ==================================== ======= ======= =======
 
 The comparator results are listed in the following table. vctrl is driven
 through 25 kohm on a triangle of 60 us a side, vlo and vhi come from the bias
-cell, and vref comes from the DAC at code 32 unless a code is named. Each
-output drives a sky130_fd_sc_hd__inv_1. The ctrl_up offset is the mean of its
-two trip points less vref, and its decision time is from a step of vctrl from
-10 mV on one side of vref to 10 mV on the other.
+cell, and vref comes from the DAC at code 32 unless a code is named, loaded by
+the loop amplifier as in the DAC testbench. Each output drives a
+sky130_fd_sc_hd__inv_1. The ctrl_up offset is the mean of its two trip points
+less vref, and its decision time is from a step of vctrl from 10 mV on one
+side of vref to 10 mV on the other. The random ctrl_up offset is given at the
+comparator input, as a Pelgrom estimate from the matching constants of the
+PDK's model files with the gm/id of each pair from the operating point, and at
+tt from ten mismatch samples (seeds 1 to 10), each the trip of a DC sweep of
+vctrl about vref.
 
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
-ctrl_lo set, vctrl falling (V)       0.5506  0.5236  0.5780
+ctrl_lo set, vctrl falling (V)       0.5507  0.5236  0.5779
 ctrl_lo cleared, vctrl rising (V)    0.5743  0.5470  0.6008
-ctrl_lo hysteresis (mV)              23.7    23.3    22.8
-ctrl_hi set, vctrl rising (V)        1.2511  1.1886  1.3134
-ctrl_hi cleared, vctrl falling (V)   1.2293  1.1656  1.2918
-ctrl_hi hysteresis (mV)              21.8    23.0    21.5
-ctrl_up offset, code 32 (mV)         0.38    0.13    0.38
-ctrl_up offset, code 0 (mV)          1.12    0.79    1.06
-ctrl_up offset, code 63 (mV)         -0.06   -0.30   0.01
+ctrl_lo hysteresis (mV)              23.6    23.4    22.9
+ctrl_hi set, vctrl rising (V)        1.2512  1.1889  1.3134
+ctrl_hi cleared, vctrl falling (V)   1.2291  1.1656  1.2918
+ctrl_hi hysteresis (mV)              22.0    23.3    21.5
+ctrl_up offset, code 32 (mV)         0.37    0.12    0.37
+ctrl_up offset, code 0 (mV)          1.12    0.86    1.05
+ctrl_up offset, code 63 (mV)         -0.08   -0.32   0.06
 ctrl_up decision, code 32 (ns)       10.2    10.5    9.3
-ctrl_up decision, code 63 (ns)       12.2    12.2    11.5
-Static power, worst input (uW)       52.0    50.3    57.1
-Bench CPU time (s)                   40      40      44
+ctrl_up decision, code 63 (ns)       12.9    12.4    12.6
+Static power, worst input (uW)       52.1    50.5    57.3
+ctrl_up input pair, Pelgrom (mV)     19.5    19.5    19.5
+ctrl_up load pair, Pelgrom (mV)      13.5    12.7    14.6
+ctrl_up random offset, Pelgrom (mV)  23.7    23.3    24.4
+ctrl_up random offset, samples (mV)  16.8
+Bench CPU time (s)                   208     35      61
 ==================================== ======= ======= =======
+
+The random offsets are 3-sigma figures. The largest of the ten samples was
+10.5 mV. The CPU time at tt includes the samples.
 
 The same three testbenches were also run once outside CI at two crossings of
 the specification's ranges, with the ss models at 1.71 V and -40 C (high
@@ -190,6 +220,8 @@ ctrl_up offset, code 0 (mV)          1.35      -2.33
 ctrl_up decision, code 63 (ns)       25.5      6.8
 Comparator static power (uW)         26.6      85.4
 DAC worst DNL (LSB)                  0.013     0.018
+DAC code 0 less vlo (mV)             -3.5      -1.3
+DAC code 63 less vhi (mV)            -2.3      -1.8
 ==================================== ========= =========
 
 The bias cell misses its 60 uA at fast and hot, because both mobility and
@@ -264,3 +296,29 @@ The comparator testbench at the same crossing gave a ctrl_up decision time of
 L=0.35, which gives 25 ns and -0.3 mV. The same change on ctrl_lo moved its
 trip 14 mV above vlo at the ff, 1.71 V, 125 C crossing, so ctrl_lo keeps the
 smaller pair.
+
+DAC range moved by the loop amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first output network (R14 and R15 equal, conductances 14 : 11 : 11) was
+set for a DAC loaded by gates only. With the loop amplifier on vref, the
+present DAC testbench at tt gave 0.676 V at code 0, 0.981 V at code 32 and
+1.277 V at code 63, because the amplifier's inp arm pulls vref towards the
+Gilbert output common mode. The top codes lay above vhi and the middle code
+81 mV high. R14 and R15 were set again with the arm in the testbench, which
+gives ends within 3.5 mV of vlo and vhi at every corner.
+
+6 Open points
+-------------
+
+The ctrl_up offset misses its 2 mV (3 sigma) at the comparator input by a
+factor of about ten. ``make bench BLOCK=wincomp CORNER=tt`` gives 23.7 mV by
+Pelgrom with the matching constants of the PDK's model files (19.5 mV from
+the input pair, 13.5 mV from the load pair) and 16.8 mV from ten seeded
+mismatch samples. The lvt input pair would need about 800 um2 a device, which
+is more than 6 pF on vctrl, so the sizes were not changed. Another input stage
+is needed.
+
+The comparator rows of the crossing table were made before vref carried the
+amplifier load, and they were not repeated. The DAC rows come from the present
+DAC testbench with the amplifier load.

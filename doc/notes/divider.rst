@@ -79,11 +79,27 @@ tspc_div2 clock input capacitance (fF)         3.36  3.34  3.42
 clock capacitance, odd against even edges (fF) 0.16  0.08  0.22
 ============================================== ===== ===== =====
 
-The division ratio is exactly 8 and 4 at 400, 500, 800 and 1100 MHz at every
-corner. It is also exact at 800 and 1100 MHz when every node of the three
-stages starts low, high or in a seeded random pattern. The clock-to-div8
-delay is the same within 1 ps from 400 to 1100 MHz. A copy of the div8
-testbench run at 1.6 GHz at ss, at 125 C and at -40 C, still divided by 8.
+The div8 testbench also sweeps the input over 100, 150, 200, 250, 300, 400,
+500, 800, 1100, 1400, 1600, 1800, 2000, 2200, 2600 and 3000 MHz, and reports
+the lowest and highest frequency of the unbroken run of correct points about
+800 MHz. A point is correct where div8 and div4 count exactly 8 and 4 input
+cycles. The band search visits about 250 MHz at ss and the highest band runs
+at about 1.6 GHz at ff, so the divider must work from 250 MHz to 1.6 GHz at
+every corner. The sweep results are given in the following table.
+
+============================================== ===== ===== =====
+Quantity                                       tt    ss    ff
+============================================== ===== ===== =====
+Lowest frequency divided (MHz)                 100   100   100
+Highest frequency divided (MHz)                3000  3000  3000
+250 MHz to 1.6 GHz covered                     yes   yes   yes
+Bench CPU time (s)                             152   147   157
+============================================== ===== ===== =====
+
+Both ends are the ends of the sweep, so the true limits lie beyond them. The
+division is also exact at 250, 800 and 1600 MHz when every node of the three
+stages starts low, high or in a seeded random pattern. The clock-to-div8 delay
+is the same within 1 ps from 400 to 1100 MHz.
 
 The two testbenches were also run once, outside the make targets, at two
 crossings of the specification's ranges, with the corner header changed to
@@ -137,6 +153,14 @@ at most 18.1 ps at tt, ss and ff and 20.5 ps at ss and -40 C. Every
 standard-cell split leaves one stage more on one side, so its skew follows
 the PMOS to NMOS strength ratio. A split of one inverter against one
 transmission gate would need a leaf cell of its own.
+
+4.3 Time step too small at 250 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sweep stopped at 250 MHz at tt with a time step too small at the
+clock probe source, 133 ns into the run, with the maximum step equal to the
+print step (period/200). With the maximum step 5% below the print step the
+run completes, and the testbench uses that at every frequency.
 
 5 Open points
 -------------

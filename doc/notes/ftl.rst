@@ -17,13 +17,16 @@ the div8 quad (M1 to M4) steers each node to one load. Where pdref and div8 are
 equal the current flows in the outp load, so outp - outn rises with the lag of
 div8 behind pdref. A slow ring (div8 late) therefore drives vctrl up.
 
-The tail M7 is 16 ntail units (I_t = 160 uA at tt), and each load is a
-res_high_po of width 1.41 um and 3.35 kohm. ntail sinks V_lad / R_t with R_t of
-the same width, so the full scale I_t x R_L is a resistor ratio and holds over
-the resistor corners. A 1.6 pF MIM capacitor across the loads places the ripple
-pole at 15 MHz.
+The tail M7 is 16 tail units (nfet_01v8, W/L = 5.3/4, I_t = 160 uA at tt), and
+each load is six parallel res_high_po strips of width 1.41 um and length 81 um,
+3.35 kohm together. The units copy ntail, which the bias cell sets to
+V_lad / R_t with R_t of the same width, so the full scale I_t x R_L is a
+resistor ratio and holds over the resistor corners. The units are longer than
+the 2/1 diode of the bias cell for matching (see Offset), and at 5.3/4 a unit
+carries about 2% less than the diode, which K_PD absorbs. A 1.6 pF MIM
+capacitor across the loads places the ripple pole at 15 MHz.
 
-A 17th ntail unit (M8) sinks I_t/16 from outp and moves the null from 90 to
+A 17th unit (M8) sinks I_t/16 from outp and moves the null from 90 to
 95.625 degrees, the phase of one ring stage. M9 (W/L = 0.42/2, gate at vdd) is
 placed in series with it so that the M8 drain sits near the tail voltage and
 the two mirror outputs see about the same drain voltage.
@@ -52,12 +55,11 @@ the output stage runs at 60 uA with no systematic offset. CC (0.66 pF) and RZ
 (1.7 kohm) compensate it.
 
 Note that vref is loaded. The RA arm draws (V_cm - vref) / 391 kohm into the
-vref node, where V_cm is the Gilbert output common mode (1.45 to 1.62 V),
-which is 0.7 to 2.6 uA over the control window. A DAC of 20 kohm output
-resistance moves by about 33 mV at mid code near lock. The window comparator
-sees the same node, so the centring loop compares vctrl with the loaded level
-and no static phase error results, but the DAC span shrinks by R_dac / 391
-kohm.
+vref node, where V_cm is the Gilbert output common mode (1.44 to 1.63 V over
+the corners), which is 0.7 to 2.6 uA over the control window. The centring DAC
+was set with this arm on its output, so that its codes span vlo to vhi with
+the load in place. The window comparator sees the same node, so the centring
+loop compares vctrl with the loaded level and no static phase error results.
 
 When ftl_hold is asserted MS1 opens the inp arm and MS3 ties RA1 to inn. MS3
 has the size of MS2, which is always on in the inn arm, so both R1 ends sit at
@@ -69,23 +71,29 @@ Loop filter
 
 loopfilt holds R1 = 475 kohm (L = 2080 um, folded in layout), R2 = 25 kohm and
 C = 20 pF (16 MIM units of 24.85 um square), so that tau1 = 10 us, tau2 = 0.5 us
-and F(inf)/F(0) = 0.05. The cell contains 0.3 pF of resistor parasitics. Two
+and F(inf)/F(0) = 0.05. C3 (0.4 pF, one MIM of 14 um square) is placed from
+vctrl to vss. Its pole with R2 and R1 in parallel is at 17 MHz, and near 14 MHz
+with the gates of the ring and the comparator on vctrl (about 0.1 pF). It keeps
+the kick that each injection pulse couples onto vctrl off the ring control
+above that frequency. The cell contains 0.3 pF of resistor parasitics. Two
 transmission gates with their own inverter connect 'in' to vctrl and to the
 R2-C node x while ftl_hold is asserted. The gate to x (nfet 4/0.15, lvt pfet
 8/0.35) is sized for the 20 pF. The lvt PMOS conducts at the top of the window
-where the NMOS is off.
+where the NMOS is off. C3 is charged through the gate to vctrl, and it adds
+about 10 ns to the precharge.
 
 Devices
 -------
 
-The device counts of the three cells are given in the following table.
+The device counts of the three cells are given in the following table. Each
+Gilbert load counts as six strips.
 
 ========  ===========  =========  ==========
 Cell      Transistors  Resistors  Capacitors
 ========  ===========  =========  ==========
-gilbert   9            2          1
+gilbert   9            12         1
 loopamp   12           5          1
-loopfilt  6            2          1
+loopfilt  6            2          2
 ========  ===========  =========  ==========
 
 Results
@@ -106,19 +114,20 @@ table.
 ===============================  ======  ======  ======  =========
 Figure                           tt      ss      ff      Bench
 ===============================  ======  ======  ======  =========
-K_PD (V/rad)                     0.301   0.296   0.305   gilbert
-Full scale (V)                   0.474   0.464   0.482   gilbert
-Null at the Gilbert (deg)        96.25   96.34   96.15   gilbert
-Null excess over 95.625 (ps)     17.5    19.8    14.5    gilbert
-Null at the amplifier (deg)      96.15   96.40   96.09   gilbert
-K_PD x A (V/rad)                 0.845   0.816   0.858   gilbert
-Gilbert output common mode (V)   1.535   1.450   1.621   gilbert
-Gilbert ripple at 2 fref (Vpp)   0.121   0.089   0.164   gilbert
-Amplifier ripple (mVpp)          2.1     3.4     4.5     gilbert
-vctrl ripple (mVpp)              0.13    0.11    0.08    gilbert
-Gilbert current (uA)             168     138     203     gilbert
+K_PD (V/rad)                     0.303   0.304   0.300   gilbert
+Full scale (V)                   0.478   0.479   0.473   gilbert
+Null at the Gilbert (deg)        96.29   96.38   96.16   gilbert
+Null excess over 95.625 (ps)     18.6    20.8    14.9    gilbert
+Null at the amplifier (deg)      96.19   96.44   96.11   gilbert
+K_PD x A (V/rad)                 0.850   0.840   0.844   gilbert
+Gilbert output common mode (V)   1.533   1.442   1.626   gilbert
+Gilbert ripple at 2 fref (Vpp)   0.120   0.090   0.160   gilbert
+Amplifier ripple (mVpp)          2.1     3.4     4.4     gilbert
+vctrl ripple (mVpp)              0.13    0.16    0.05    gilbert
+Gilbert current (uA)             169     142     201     gilbert
 Amplifier current (uA)           98      98      98      gilbert
-Gilbert and amplifier (mW)       0.48    0.40    0.57    gilbert
+Gilbert and amplifier (mW)       0.48    0.41    0.57    gilbert
+Bench CPU time (s)               75      38      35      gilbert
 A at vref mid                    2.813   2.810   2.813   loopamp
 Offset at vref low (mV)          1.07    1.11    1.14    loopamp
 Offset at vref mid (mV)          0.24    0.20    0.34    loopamp
@@ -128,18 +137,65 @@ Output range (V)                 0.01    0.01    0.01    loopamp
 Closed-loop bandwidth (MHz)      18.8    13.6    26.3    loopamp
 Peaking (dB)                     2.0     2.0     1.9     loopamp
 Error in hold, 0.3 V input (mV)  1.0     1.1     1.3     loopamp
-Bandwidth in hold (MHz)          8.6     6.4     11.3    loopamp
+Bandwidth in hold (MHz)          8.5     6.4     11.2    loopamp
 Peaking in hold (dB)             2.2     1.7     3.2     loopamp
-Precharge from 0 V (us)          0.226   0.232   0.233   precharge
-Precharge from vdd (us)          0.462   0.500   0.401   precharge
-K_PD x A (V/rad)                 0.844   0.816   0.857   precharge
+Bench CPU time (s)               8.9     4.1     5.2     loopamp
+Precharge from 0 V (us)          0.228   0.235   0.235   precharge
+Precharge from vdd (us)          0.469   0.511   0.407   precharge
+K_PD x A (V/rad)                 0.850   0.839   0.845   precharge
+Bench CPU time (s)               29      33      31      precharge
 ===============================  ======  ======  ======  =========
 
-The offsets are referred to the Gilbert output. Precharge is the time until
-vctrl and x are both within 5 mV of vref, against the 0.64 us of the BIAS
-state. The precharge from 0 V overshoots by about 75 mV at 80 ns and settles
-by 0.23 us. The vctrl ripple is the span over five cycles after a straight
-line is removed, and it includes no wire coupling.
+The offsets in this table are the systematic ones, referred to the Gilbert
+output. Precharge is the time until vctrl and x are both within 5 mV of vref,
+against the 0.64 us of the BIAS state. The precharge from vdd is set by the
+60 uA that the amplifier output can sink into the 20 pF. The vctrl ripple is
+the span over five cycles after a straight line is removed, and it includes no
+wire coupling. The gilbert CPU time at tt includes ten mismatch samples.
+
+Offset
+------
+
+Random offset is referred to the Gilbert output, where the detector and the
+amplifier together are allowed 2 mV (3 sigma). The gilbert and loopamp
+testbenches print a Pelgrom estimate, A / sqrt(W L), with the matching
+constants read from the PDK's model files and the gm/id of each device from
+the operating point. At tt they also run ten mismatch samples (seeds 1 to 10)
+with the models' mismatch switch on, against the same deck without mismatch.
+
+The Gilbert terms are the two loads (their difference times the drop across a
+load), the ratio of the offset unit to the tail (times the offset current
+through a load, one sixteenth of full scale) and the three switch pairs
+(threshold difference over the clock slope, as a shift of the switching
+instant). The amplifier terms are its input pair and its mirror (times the
+gm/id ratio of mirror to pair), both times (1 + A)/A, and the ratio error of
+its two arms (resistors and series switches) times the common mode across an
+arm at vref mid, over 1 + A. The 3-sigma figures of ``make bench
+BLOCK=gilbert`` and ``make bench BLOCK=loopamp`` are given in the following
+table.
+
+==================================  ======  ======  ======
+Figure (mV, 3 sigma)                tt      ss      ff
+==================================  ======  ======  ======
+Gilbert loads                       0.89    0.89    0.88
+Gilbert tail ratio                  0.54    0.47    0.60
+Gilbert switches                    0.09    0.10    0.11
+Gilbert, Pelgrom                    1.05    1.01    1.07
+Gilbert, ten samples                1.79
+Amplifier input pair                16.1    16.1    16.1
+Amplifier mirror                    21.8    22.4    20.9
+Amplifier arm resistors             0.64    0.60    0.68
+Amplifier arm switches              0.21    0.22    0.18
+Amplifier, Pelgrom                  27.1    27.6    26.4
+Amplifier, ten samples              28.8
+Gilbert and amplifier, ten samples  24.2
+==================================  ======  ======  ======
+
+The largest sample offset was 1.22 mV for the Gilbert cell alone, 16.4 mV for
+the amplifier alone and 18.1 mV for the two together. With ten samples the
+sample sigma is known only to within about 30%, so the Gilbert figures of
+1.05 and 1.79 mV agree. The Gilbert cell meets its share. The amplifier
+misses the limit by more than ten times (see Open points).
 
 Loads on other blocks
 ---------------------
@@ -154,7 +210,7 @@ pdref       gate of one nfet W/L = 2/0.15 (M5)
 pdref_b     gate of one nfet W/L = 2/0.15 (M6)
 div8        gates of two nfets W/L = 2/0.15 (M1, M4)
 div8_b      gates of two nfets W/L = 2/0.15 (M2, M3)
-ntail       17 unit gates (W/L = 2/1)
+ntail       17 unit gates (W/L = 5.3/4, 360 um2 in all)
 nbias       10 unit gates (W/L = 2/1)
 vref        391 kohm to the Gilbert output common mode
 ftl_hold    two minimum inverters and the gate of MS1
@@ -193,3 +249,32 @@ the operating point drove the Gilbert to full scale and the amplifier to its
 rail, and it had not recovered when the averaging window began at 100 ns. The
 Gilbert outputs now start at their common mode, and the two nulls agree within
 0.11 degree.
+
+Gilbert offset from the loads and the offset unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first Gilbert cell had single loads of 1.41/12.49 and tail and offset
+units of 2/1. With the PDK's matching constants the loads alone come to about
+6.8 mV (3 sigma) at the Gilbert output, because each load differs by 0.6%
+(sigma) across a drop of 0.27 V, and the offset unit to about 2.3 mV. This is
+a hand estimate from the same constants, not a run. Longer units at the same
+W/L did not keep the current: an 8/4 unit carried 15.2 uA from the 10 uA diode
+in an operating point at tt, and a 5.2/4 unit 9.59 uA. The loads were made six
+strips of 1.41/81, and the units 5.3/4. ``make bench BLOCK=gilbert CORNER=tt``
+now gives 1.05 mV by Pelgrom.
+
+Open points
+-----------
+
+The amplifier offset misses the 2 mV (3 sigma) at the Gilbert output by more
+than ten times, at 27.1 mV by Pelgrom and 28.8 mV from ten samples. The input
+offset of the amplifier reaches the Gilbert output multiplied by
+(1 + R2/R1)/A, or 1.38, and the lvt mirror contributes more than the pair. To
+meet the limit in the present topology the input pair would need about
+360 um2 a device and the mirror several hundred, which puts about 2 pF on each
+input behind 74 kohm, a pole near 1 MHz inside both the amplifier's feedback
+loop and the tracking loop. The sizes were therefore left as they are, and the
+amplifier needs another first stage (resistor loads ahead of a second gain
+stage, or chopping) before the limit can be met. The offset of 24.2 mV
+(3 sigma) from the samples of the two cells together is a static phase error
+of about 130 ps at 100 MHz.
