@@ -13,6 +13,8 @@ seeded mismatch samples, against 2 mV.
 Run: ``make bench BLOCK=wincomp CORNER=tt``, schematic, seeds 1 to 10.
 
 With the lvt matching constant, 2 mV needs about 800 um2 in each input device,
-which is more than 6 pF on vctrl, where C3 is 0.4 pF. An nfet_01v8 pair would
-need a tenth of that area but cannot keep its tail saturated at vlo (0.52 V
-at ss). The comparator needs another input stage before this limit can be met.
+about 6 pF of gate on vctrl, where C3 is 0.4 pF, so the sizes were not placed.
+An nfet_01v8 pair would need about a tenth of that area, but at vlo (0.52 V at
+ss) its gate-source voltage leaves almost nothing for its tail. That pair was
+estimated by hand and not simulated. The comparator needs another input stage
+before this limit can be met.

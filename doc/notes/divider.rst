@@ -103,8 +103,12 @@ is the same within 1 ps from 400 to 1100 MHz.
 
 The two testbenches were also run once, outside the make targets, at two
 crossings of the specification's ranges, with the corner header changed to
-ss at -40 C and to ff at 125 C, both at 1.71 V. The divider divided correctly
-at every frequency and start state in both runs.
+ss at -40 C and to ff at 125 C, both at 1.71 V. The div8 runs were repeated
+with the present sweep. The divider covers 250 MHz to 1.6 GHz and divides
+correctly from every start state in both runs. At ff and 125 C it fails at
+100 MHz, where the third stage is clocked at 25 MHz and its dynamic nodes must
+hold for 20 ns, and at ss and -40 C it fails at 3 GHz. The cause of the
+failure at 100 MHz was not examined, because it lies outside the range.
 
 ===================================== ============ ============
 Quantity                              ss, -40 C    ff, 125 C
@@ -114,6 +118,8 @@ outbuf output duty (%)                49.01        51.04
 clk0 to div8 rising (ps)              550.7        392.5
 div8 rise to div8_b fall (ps)         20.5         -4.1
 div8 fall to div8_b rise (ps)         11.6         8.4
+Lowest frequency divided (MHz)        100          150
+Highest frequency divided (MHz)       2600         3000
 ===================================== ============ ============
 
 At 800 MHz and tt an outbuf with no load draws 53 uW, and a tspc_div2 placed
