@@ -148,8 +148,8 @@ Bench CPU time (s)               29      33      31      precharge
 
 The offsets in this table are the systematic ones, referred to the Gilbert
 output. Precharge is the time until vctrl and x are both within 5 mV of vref,
-against the 0.64 us of the BIAS state. The precharge from vdd is set by the
-60 uA that the amplifier output can sink into the 20 pF. The vctrl ripple is
+against the 0.64 us of the BIAS state. The precharge from vdd is the slower
+one because the amplifier output sinks only 60 uA into the 20 pF. The vctrl ripple is
 the span over five cycles after a straight line is removed, and it includes no
 wire coupling. The gilbert CPU time at tt includes ten mismatch samples.
 
@@ -193,9 +193,11 @@ Gilbert and amplifier, ten samples  24.2
 
 The largest sample offset was 1.22 mV for the Gilbert cell alone, 16.4 mV for
 the amplifier alone and 18.1 mV for the two together. With ten samples the
-sample sigma is known only to within about 30%, so the Gilbert figures of
-1.05 and 1.79 mV agree. The Gilbert cell meets its share. The amplifier
-misses the limit by more than ten times (see Open points).
+95% interval of a sigma is about 0.7 to 1.8 times the sample value, so the
+Gilbert samples allow a true figure from about 1.2 mV upwards, and the Pelgrom
+estimate of 1.05 mV lies just below that and may leave out a term. The
+Gilbert cell is inside 2 mV by either figure. The amplifier misses the limit
+by more than ten times (see Open points).
 
 Loads on other blocks
 ---------------------
@@ -275,6 +277,8 @@ meet the limit in the present topology the input pair would need about
 input behind 74 kohm, a pole near 1 MHz inside both the amplifier's feedback
 loop and the tracking loop. The sizes were therefore left as they are, and the
 amplifier needs another first stage (resistor loads ahead of a second gain
-stage, or chopping) before the limit can be met. The offset of 24.2 mV
+stage, or chopping) before the limit can be met. A pair, mirror and output
+device of 16/2 with a 77 fF capacitor across RB2 gave 6.4 mV, but it rang in
+hold and took the precharge from vdd beyond 0.64 us, so it was not kept. The offset of 24.2 mV
 (3 sigma) from the samples of the two cells together is a static phase error
 of about 130 ps at 100 MHz.
