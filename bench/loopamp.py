@@ -18,8 +18,8 @@ HOLD_INPUT   = 0.3
 SEEDS        = range(1, 11)
 
 # input pair, mirror load, difference network and arm switches
-PAIR     = ("nfet_01v8", 4, 0.5)
-MIRROR   = ("pfet_01v8_lvt", 4, 0.5)
+PAIR     = ("nfet_01v8", 16, 2)
+MIRROR   = ("pfet_01v8_lvt", 16, 2)
 ARM_R1   = (1.41, 436.2)
 ARM_R2   = (1.41, 1264.0)
 ARM_R1_OHM = 100e3

@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} 900 410 0 1 {name=l30 sig_type=std_logic lab=vm}
 C {devices/lab_pin.sym} 900 470 0 1 {name=l31 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M1
-W=4
-L=0.5
+W=16
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -158,14 +158,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W/L=4/0.5: 20 uA at an input common mode of 1.2 to 1.5 V} 60 870 0 0 0.2 0.2 {}
+T {W/L=16/2: 32 um2, 3.4 mV (3 sigma) at the Gilbert output} 60 870 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l33 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l34 sig_type=std_logic lab=vm}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l35 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M2
-W=4
-L=0.5
+W=16
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -183,8 +183,8 @@ C {devices/lab_pin.sym} 880 880 0 0 {name=l38 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 920 910 0 1 {name=l39 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 880 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 660 0 0 {name=M3
-W=4
-L=0.5
+W=16
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,14 +196,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt: holds d1 and o1 near 1.2 V, input pair stays saturated} 60 650 0 0 0.2 0.2 {}
+T {lvt 16/2: holds d1 and o1 near 1.2 V, 16 times the old area for matching} 60 650 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l42 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l43 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 660 0 0 {name=M4
-W=4
-L=0.5
+W=16
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -240,10 +240,10 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l50 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 660 0 0 {name=M6
-W=4
-L=0.5
+W=16
+L=2
 nf=1
-mult=3
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -253,7 +253,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {3 x M3: 60 uA with no systematic offset, sources the precharge} 1860 650 0 0 0.2 0.2 {}
+T {5 x M3: 100 uA with no systematic offset, sources the precharge} 1860 650 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 660 0 0 {name=l54 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 1820 690 0 1 {name=l55 sig_type=std_logic lab=out}
@@ -262,7 +262,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M7
 W=2
 L=1
 nf=1
-mult=6
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -272,15 +272,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {6 nbias units, 60 uA sink} 1860 1090 0 0 0.2 0.2 {}
+T {10 nbias units, 100 uA: damps the 20 pF in hold and sinks the precharge from vdd} 1860 1090 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 1070 0 1 {name=l57 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1780 1100 0 0 {name=l58 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1820 1130 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 1100 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 660 0 0 {name=CC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
-T {18x18: 0.66 pF Miller capacitor, 19 MHz closed loop} 2760 650 0 0 0.2 0.2 {}
+T {18x18: 0.66 pF Miller capacitor} 2760 650 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2700 630 0 1 {name=l61 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2700 690 0 1 {name=l62 sig_type=std_logic lab=cz}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1100 0 0 {name=CF model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {6x6: 77 fF across RB2 cancels the input gates on vm, 9 MHz closed loop} 2760 1090 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2700 1070 0 1 {name=l70 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 2700 1130 0 1 {name=l71 sig_type=std_logic lab=vm}
 C {sky130_fd_pr/res_high_po.sym} 2700 880 0 0 {name=RZ
 W=1.41
 L=5.5
