@@ -176,7 +176,7 @@ def offset_samples(env, gain):
         cpu += seconds
         out, vref = result_line(log, f"seed {seed}", 2)
         values.append((out - vref) / gain)
-    nominal, samples = values[0], np.array(values[1:]) - values[0]
+    samples = np.array(values[1:]) - values[0]
     return samples, cpu
 
 

@@ -8,7 +8,8 @@ mismatch samples.
 Figure: at the comparator input, 23.7 mV (3 sigma) by Pelgrom from the
 PDK's matching constants at tt (19.5 mV from the input pair, pfet_01v8_lvt
 16/0.35, and 13.5 mV from the load pair, nfet_01v8 1/1), and 16.8 mV from ten
-seeded mismatch samples, against 2 mV.
+seeded mismatch samples, against 2 mV. With the resized loop amplifier in the
+same deck the ten samples gave 31.2 mV.
 
 Run: ``make bench BLOCK=wincomp CORNER=tt``, schematic, seeds 1 to 10.
 

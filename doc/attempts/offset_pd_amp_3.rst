@@ -12,7 +12,7 @@ at ss and ff), and the Gilbert cell with the amplifier gave 5.5 mV from ten
 samples, against 2 mV. The closed-loop bandwidth fell from 18.8 to 9.3 MHz at
 tt (6.3 MHz at ss), and in hold the amplifier rang near 5 MHz into the 20 pF
 of the filter. The precharge from vdd took 0.643 us at ss and 0.642 us at tt,
-beyond the 0.64 us of the BIAS state, so the change was not kept.
+beyond the 0.64 us of the BIAS state.
 
 Run: ``make bench BLOCK=loopamp``, ``make bench BLOCK=gilbert`` and ``make
 bench BLOCK=precharge`` at tt, ss and ff with the changed schematic,

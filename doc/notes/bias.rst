@@ -43,7 +43,7 @@ Port    Direction Description
 vdd     supply    1.71 to 1.89 V
 vss     supply
 bias_en input     CMOS level, high enables the cell and supplies the start-up charge
-nbias   output    gate of a unit device sinking 10 uA, drives about 24 unit gates
+nbias   output    gate of a unit device sinking 10 uA, drives about 28 unit gates
 ntail   output    gate of a unit device sinking I_t = (11/36) vdd / R_t
 vlo     output    11/36 vdd (0.55 V at 1.8 V), about 69 kohm source, gates only
 vhi     output    25/36 vdd (1.25 V at 1.8 V), about 69 kohm source, gates only
@@ -159,9 +159,9 @@ Largest step (mV)                    11.19   10.58   11.86
 Smallest step (mV)                   11.07   10.43   11.59
 Worst DNL (LSB)                      0.007   0.013   0.018
 Worst INL (LSB)                      0.023   0.008   0.036
-Settling (ns)                        56      79      38
+Settling (ns)                        58      82      41
 Supply current, worst code (uA)      21.8    17.5    27.2
-Bench CPU time (s)                   12.2    12.1    12.5
+Bench CPU time (s)                   10.1    10.5    12.2
 ==================================== ======= ======= =======
 
 The comparator results are listed in the following table. vctrl is driven
@@ -179,27 +179,30 @@ vctrl about vref.
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
-ctrl_lo set, vctrl falling (V)       0.5507  0.5236  0.5779
+ctrl_lo set, vctrl falling (V)       0.5506  0.5235  0.5779
 ctrl_lo cleared, vctrl rising (V)    0.5743  0.5470  0.6008
-ctrl_lo hysteresis (mV)              23.6    23.4    22.9
-ctrl_hi set, vctrl rising (V)        1.2512  1.1889  1.3134
+ctrl_lo hysteresis (mV)              23.7    23.5    22.9
+ctrl_hi set, vctrl rising (V)        1.2512  1.1889  1.3131
 ctrl_hi cleared, vctrl falling (V)   1.2291  1.1656  1.2918
-ctrl_hi hysteresis (mV)              22.0    23.3    21.5
+ctrl_hi hysteresis (mV)              22.0    23.3    21.3
 ctrl_up offset, code 32 (mV)         0.37    0.12    0.37
 ctrl_up offset, code 0 (mV)          1.12    0.86    1.05
 ctrl_up offset, code 63 (mV)         -0.08   -0.32   0.06
 ctrl_up decision, code 32 (ns)       10.2    10.5    9.3
-ctrl_up decision, code 63 (ns)       12.9    12.4    12.6
+ctrl_up decision, code 63 (ns)       12.9    12.3    11.9
 Static power, worst input (uW)       52.1    50.5    57.3
 ctrl_up input pair, Pelgrom (mV)     19.5    19.5    19.5
 ctrl_up load pair, Pelgrom (mV)      13.5    12.7    14.6
 ctrl_up random offset, Pelgrom (mV)  23.7    23.3    24.4
-ctrl_up random offset, samples (mV)  16.8
-Bench CPU time (s)                   208     35      61
+ctrl_up random offset, samples (mV)  31.2
+Bench CPU time (s)                   173     30      49
 ==================================== ======= ======= =======
 
 The random offsets are 3-sigma figures. The largest of the ten samples was
-10.5 mV. The CPU time at tt includes the samples.
+14.9 mV. The same ten seeds gave 16.8 mV before the loop amplifier in the deck
+was resized, because every device of the deck draws from the one seeded
+sequence, so ten samples fix this figure only to within a factor of about two.
+The CPU time at tt includes the samples.
 
 The same three testbenches were also run once outside CI at two crossings of
 the specification's ranges, with the ss models at 1.71 V and -40 C (high
@@ -314,7 +317,7 @@ gives ends within 3.5 mV of vlo and vhi at every corner.
 The ctrl_up offset misses its 2 mV (3 sigma) at the comparator input by a
 factor of about ten. ``make bench BLOCK=wincomp CORNER=tt`` gives 23.7 mV by
 Pelgrom with the matching constants of the PDK's model files (19.5 mV from
-the input pair, 13.5 mV from the load pair) and 16.8 mV from ten seeded
+the input pair, 13.5 mV from the load pair) and 31.2 mV from ten seeded
 mismatch samples. The lvt input pair would need about 800 um2 a device, which
 is more than 6 pF on vctrl, so the sizes were not changed. Another input stage
 is needed.

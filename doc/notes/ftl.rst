@@ -47,12 +47,16 @@ with RB2 from the output. R2/R1 is 2.89, and the series switches MS1 and MS2
 currents of the two arms are equal at zero input, so the loading of the
 Gilbert outputs causes no offset. K_PD is measured with this load in place.
 
-The input pair (M1, M2, W/L = 4/0.5) runs at 20 uA each from four nbias units,
+The input pair (M1, M2, W/L = 16/2) runs at 20 uA each from four nbias units,
 at an input common mode of 1.2 to 1.5 V. The mirror load M3, M4 and the output
-device M6 are lvt PMOS, which holds the first-stage drains near 1.2 V and keeps
-the input pair saturated. M6 is three times M3 and M7 is six nbias units, so
-the output stage runs at 60 uA with no systematic offset. CC (0.66 pF) and RZ
-(1.7 kohm) compensate it.
+device M6 are lvt PMOS of 16/2, which holds the first-stage drains near 1.2 V
+and keeps the input pair saturated. The pair and the mirror are sized for
+offset (see Offset). M6 is five times M3 and M7 is ten nbias units, so the
+output stage runs at 100 uA with no systematic offset. CC (0.66 pF) and RZ
+(1.7 kohm) compensate it. The input gates put about 0.2 pF on vm behind RB1
+and RB2, which places a pole in the feedback factor, and CF (77 fF across RB2)
+takes it out. CF also sets the closed-loop bandwidth, 6 to 13 MHz over the
+corners.
 
 Note that vref is loaded. The RA arm draws (V_cm - vref) / 391 kohm into the
 vref node, where V_cm is the Gilbert output common mode (1.44 to 1.63 V over
@@ -92,7 +96,7 @@ Gilbert load counts as six strips.
 Cell      Transistors  Resistors  Capacitors
 ========  ===========  =========  ==========
 gilbert   9            12         1
-loopamp   12           5          1
+loopamp   12           5          2
 loopfilt  6            2          2
 ========  ===========  =========  ==========
 
@@ -115,41 +119,41 @@ table.
 Figure                           tt      ss      ff      Bench
 ===============================  ======  ======  ======  =========
 K_PD (V/rad)                     0.303   0.304   0.300   gilbert
-Full scale (V)                   0.478   0.479   0.473   gilbert
+Full scale (V)                   0.477   0.478   0.473   gilbert
 Null at the Gilbert (deg)        96.29   96.38   96.16   gilbert
-Null excess over 95.625 (ps)     18.6    20.8    14.9    gilbert
-Null at the amplifier (deg)      96.19   96.44   96.11   gilbert
-K_PD x A (V/rad)                 0.850   0.840   0.844   gilbert
+Null excess over 95.625 (ps)     18.6    21.0    14.9    gilbert
+Null at the amplifier (deg)      96.29   96.28   96.16   gilbert
+K_PD x A (V/rad)                 0.856   0.840   0.850   gilbert
 Gilbert output common mode (V)   1.533   1.442   1.626   gilbert
 Gilbert ripple at 2 fref (Vpp)   0.120   0.090   0.160   gilbert
-Amplifier ripple (mVpp)          2.1     3.4     4.4     gilbert
-vctrl ripple (mVpp)              0.13    0.16    0.05    gilbert
+Amplifier ripple (mVpp)          0.6     1.3     0.7     gilbert
+vctrl ripple (mVpp)              0.06    0.08    0.01    gilbert
 Gilbert current (uA)             169     142     201     gilbert
-Amplifier current (uA)           98      98      98      gilbert
-Gilbert and amplifier (mW)       0.48    0.41    0.57    gilbert
-Bench CPU time (s)               75      38      35      gilbert
-A at vref mid                    2.813   2.810   2.813   loopamp
-Offset at vref low (mV)          1.07    1.11    1.14    loopamp
-Offset at vref mid (mV)          0.24    0.20    0.34    loopamp
-Offset at vref high (mV)         -0.75   -1.01   -0.57   loopamp
-Output range (V)                 0.01    0.01    0.01    loopamp
+Amplifier current (uA)           139     138     139     gilbert
+Gilbert and amplifier (mW)       0.55    0.48    0.64    gilbert
+Bench CPU time (s)               67      37      29      gilbert
+A at vref mid                    2.832   2.832   2.831   loopamp
+Offset at vref low (mV)          0.06    0.05    0.07    loopamp
+Offset at vref mid (mV)          -0.03   -0.06   -0.02   loopamp
+Offset at vref high (mV)         -0.14   -0.21   -0.11   loopamp
+Output range (V)                 0.005   0.005   0.005   loopamp
                                  1.74    1.64    1.85
-Closed-loop bandwidth (MHz)      18.8    13.6    26.3    loopamp
-Peaking (dB)                     2.0     2.0     1.9     loopamp
-Error in hold, 0.3 V input (mV)  1.0     1.1     1.3     loopamp
-Bandwidth in hold (MHz)          8.5     6.4     11.2    loopamp
-Peaking in hold (dB)             2.2     1.7     3.2     loopamp
-Bench CPU time (s)               8.9     4.1     5.2     loopamp
-Precharge from 0 V (us)          0.228   0.235   0.235   precharge
-Precharge from vdd (us)          0.469   0.511   0.407   precharge
-K_PD x A (V/rad)                 0.850   0.839   0.845   precharge
-Bench CPU time (s)               29      33      31      precharge
+Closed-loop bandwidth (MHz)      8.7     6.0     12.9    loopamp
+Peaking (dB)                     0.0     0.0     0.0     loopamp
+Error in hold, 0.3 V input (mV)  0.16    0.26    0.11    loopamp
+Bandwidth in hold (MHz)          7.1     5.3     9.2     loopamp
+Peaking in hold (dB)             2.6     1.6     5.0     loopamp
+Bench CPU time (s)               10.8    3.9     5.1     loopamp
+Precharge from 0 V (us)          0.374   0.384   0.421   precharge
+Precharge from vdd (us)          0.492   0.485   0.487   precharge
+K_PD x A (V/rad)                 0.856   0.840   0.850   precharge
+Bench CPU time (s)               30      28      27      precharge
 ===============================  ======  ======  ======  =========
 
 The offsets in this table are the systematic ones, referred to the Gilbert
 output. Precharge is the time until vctrl and x are both within 5 mV of vref,
 against the 0.64 us of the BIAS state. The precharge from vdd is the slower
-one because the amplifier output sinks only 60 uA into the 20 pF. The vctrl ripple is
+one because the amplifier output sinks only 100 uA into the 20 pF. The vctrl ripple is
 the span over five cycles after a straight line is removed, and it includes no
 wire coupling. The gilbert CPU time at tt includes ten mismatch samples.
 
@@ -181,23 +185,23 @@ Gilbert loads                       0.89    0.89    0.88
 Gilbert tail ratio                  0.54    0.47    0.60
 Gilbert switches                    0.09    0.10    0.11
 Gilbert, Pelgrom                    1.05    1.01    1.07
-Gilbert, ten samples                1.79
-Amplifier input pair                16.1    16.1    16.1
-Amplifier mirror                    21.8    22.4    20.9
+Gilbert, ten samples                1.67
+Amplifier input pair                3.42    3.42    3.42
+Amplifier mirror                    5.37    5.68    5.10
 Amplifier arm resistors             0.64    0.60    0.68
 Amplifier arm switches              0.21    0.22    0.18
-Amplifier, Pelgrom                  27.1    27.6    26.4
-Amplifier, ten samples              28.8
-Gilbert and amplifier, ten samples  24.2
+Amplifier, Pelgrom                  6.40    6.66    6.18
+Amplifier, ten samples              6.70
+Gilbert and amplifier, ten samples  5.55
 ==================================  ======  ======  ======
 
-The largest sample offset was 1.22 mV for the Gilbert cell alone, 16.4 mV for
-the amplifier alone and 18.1 mV for the two together. With ten samples the
+The largest sample offset was 1.05 mV for the Gilbert cell alone, 3.97 mV for
+the amplifier alone and 3.95 mV for the two together. With ten samples the
 95% interval of a sigma is about 0.7 to 1.8 times the sample value, so the
-Gilbert samples allow a true figure from about 1.2 mV upwards, and the Pelgrom
+Gilbert samples allow a true figure from about 1.1 mV upwards, and the Pelgrom
 estimate of 1.05 mV lies just below that and may leave out a term. The
 Gilbert cell is inside 2 mV by either figure. The amplifier misses the limit
-by more than ten times (see Open points).
+by about three times (see Open points).
 
 Loads on other blocks
 ---------------------
@@ -213,7 +217,7 @@ pdref_b     gate of one nfet W/L = 2/0.15 (M6)
 div8        gates of two nfets W/L = 2/0.15 (M1, M4)
 div8_b      gates of two nfets W/L = 2/0.15 (M2, M3)
 ntail       17 unit gates (W/L = 5.3/4, 360 um2 in all)
-nbias       10 unit gates (W/L = 2/1)
+nbias       14 unit gates (W/L = 2/1)
 vref        391 kohm to the Gilbert output common mode
 ftl_hold    two minimum inverters and the gate of MS1
 ==========  ==================================================
@@ -265,20 +269,29 @@ in an operating point at tt, and a 5.2/4 unit 9.59 uA. The loads were made six
 strips of 1.41/81, and the units 5.3/4. ``make bench BLOCK=gilbert CORNER=tt``
 now gives 1.05 mV by Pelgrom.
 
+Peaking and slow precharge after the amplifier was enlarged
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the input pair, mirror and output device at 16/2 and nothing else
+changed, the loopamp testbench at tt (run on an edited netlist) gave 9.0 dB of
+peaking and 11.9 dB in hold, because the input gates on vm put a pole in the feedback
+factor. CF (77 fF across RB2) removed the peaking, but with the 60 uA output
+stage the amplifier rang near 5 MHz in hold into the 20 pF of the filter, and
+``make bench BLOCK=precharge`` took 0.643 us from vdd at ss, beyond the
+0.64 us of the BIAS state. The output stage was raised to 100 uA (M6 five
+times M3, M7 ten nbias units), which gives 0.485 us at ss and at most
+0.492 us over the corners.
+
 Open points
 -----------
 
-The amplifier offset misses the 2 mV (3 sigma) at the Gilbert output by more
-than ten times, at 27.1 mV by Pelgrom and 28.8 mV from ten samples. The input
-offset of the amplifier reaches the Gilbert output multiplied by
-(1 + R2/R1)/A, or 1.38, and the lvt mirror contributes more than the pair. To
-meet the limit in the present topology the input pair would need about
-360 um2 a device and the mirror several hundred, which puts about 2 pF on each
-input behind 74 kohm, a pole near 1 MHz inside both the amplifier's feedback
-loop and the tracking loop. The sizes were therefore left as they are, and the
-amplifier needs another first stage (resistor loads ahead of a second gain
-stage, or chopping) before the limit can be met. A pair, mirror and output
-device of 16/2 with a 77 fF capacitor across RB2 gave 6.4 mV, but it rang in
-hold and took the precharge from vdd beyond 0.64 us, so it was not kept. The offset of 24.2 mV
-(3 sigma) from the samples of the two cells together is a static phase error
-of about 130 ps at 100 MHz.
+The amplifier offset misses the 2 mV (3 sigma) at the Gilbert output by about
+three times, at 6.4 mV by Pelgrom and 6.7 mV from ten samples, and the two
+cells together give 5.5 mV from ten samples, a static phase error of about
+29 ps at 100 MHz. The input offset of the amplifier reaches the Gilbert output
+multiplied by (1 + R2/R1)/A, or 1.38, and the lvt mirror contributes more
+than the pair. Another factor of three in the present topology needs about
+nine times the area again, about 2 pF on each input behind 74 kohm, which
+puts the input pole near 1 MHz. The amplifier needs another first stage
+(resistor loads ahead of a second gain stage, or chopping) before the limit
+can be met. The runs are recorded as Amplifier and PD offset, attempts 1 to 4.
