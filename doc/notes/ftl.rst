@@ -22,8 +22,9 @@ each load is six parallel res_high_po strips of width 1.41 um and length 81 um,
 3.35 kohm together. The units copy ntail, which the bias cell sets to
 V_lad / R_t with R_t of the same width, so the full scale I_t x R_L is a
 resistor ratio and holds over the resistor corners. The units are longer than
-the 2/1 diode of the bias cell for matching (see Offset), and at 5.3/4 a unit
-carries about 2% less than the diode, which K_PD absorbs. A 1.6 pF MIM
+the 2/1 diode of the bias cell for matching (see Offset). A 5.3/4 unit carries
+close to the diode current, and the Gilbert cell draws 169 uA at tt against
+168 uA with 2/1 units. A 1.6 pF MIM
 capacitor across the loads places the ripple pole at 15 MHz.
 
 A 17th unit (M8) sinks I_t/16 from outp and moves the null from 90 to
@@ -76,15 +77,15 @@ Loop filter
 loopfilt holds R1 = 475 kohm (L = 2080 um, folded in layout), R2 = 25 kohm and
 C = 20 pF (16 MIM units of 24.85 um square), so that tau1 = 10 us, tau2 = 0.5 us
 and F(inf)/F(0) = 0.05. C3 (0.4 pF, one MIM of 14 um square) is placed from
-vctrl to vss. Its pole with R2 and R1 in parallel is at 17 MHz, and near 14 MHz
-with the gates of the ring and the comparator on vctrl (about 0.1 pF). It keeps
-the kick that each injection pulse couples onto vctrl off the ring control
-above that frequency. The cell contains 0.3 pF of resistor parasitics. Two
+vctrl to vss. Its pole with R2 and R1 in parallel is calculated at 17 MHz,
+and near 14 MHz with the gates of the ring and the comparator on vctrl (about
+0.1 pF). It keeps the kick that each injection pulse couples onto vctrl off
+the ring control above that frequency. The cell contains 0.3 pF of resistor parasitics. Two
 transmission gates with their own inverter connect 'in' to vctrl and to the
 R2-C node x while ftl_hold is asserted. The gate to x (nfet 4/0.15, lvt pfet
 8/0.35) is sized for the 20 pF. The lvt PMOS conducts at the top of the window
-where the NMOS is off. C3 is charged through the gate to vctrl, and it adds
-about 10 ns to the precharge.
+where the NMOS is off. C3 is charged through the gate to vctrl. With the
+first amplifier it added 7 ns at tt and 11 ns at ss to the precharge from vdd.
 
 Devices
 -------
