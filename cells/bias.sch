@@ -58,7 +58,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=M2
 W=2
 L=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -68,7 +68,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {unit device: defines nbias at 10 uA} 1930 40 0 0 0.15 0.15 {}
+T {eight units at 10 uA each: stiff nbias for the ring tails} 1930 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1900 -30 0 1 {name=l14 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1860 0 0 0 {name=l15 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l16 sig_type=std_logic lab=vss}
@@ -125,7 +125,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 200 0 0 {name=M5
 W=4
 L=1
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -135,7 +135,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {matches M4} 1090 240 0 0 0.15 0.15 {}
+T {eight copies of M4 feed the eight nbias units} 1090 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1060 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l31 sig_type=std_logic lab=nbias}

@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l35 sig_type=std_logic lab=nlocal}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {34 x W=2 L=0.5: about 410 uA, half the gate area of L=1} 70 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M10
-W=3.8
+W=10
 L=1
 nf=1
 mult=1
@@ -199,13 +199,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 220 0 1 {name=l37 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 420 280 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 280 0 1 {name=l38 sig_type=std_logic lab=vdeg}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l39 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {W=3.8 L=1: band span 13 to 19% over the window at tt} 470 240 0 0 0.2 0.2 {}
+T {W=10 L=1: strong enough that R2 sets most of its gain} 470 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=R1
 W=0.35
-L=12
+L=1.2
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -213,8 +213,15 @@ mult=1
 C {devices/lab_pin.sym} 800 220 0 1 {name=l41 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 800 280 0 1 {name=l42 sig_type=std_logic lab=nlocal}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {L=12: about 10 kohm, isolates nbias from tail kicks} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 220 0 1 {name=l44 sig_type=std_logic lab=nlocal}
+T {L=1.2: about 1 kohm, with the tail gates the bias settles in 2.5 ns} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=R2
+W=1.41
+L=22
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1200 220 0 1 {name=l44 sig_type=std_logic lab=vdeg}
 C {devices/lab_pin.sym} 1200 280 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {12x12: about 0.3 pF, filters the kick locally} 1240 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {L=22: about 5 kohm, K_VCO spread 3 to 1.4 over corners} 1260 240 0 0 0.2 0.2 {}
