@@ -8,7 +8,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.ngspice import SimulationError, environment
-from model.ring_tune import band_table, overlap, step_response, tune, window_limits
+from model.rawfile import RawFileError
+from model.ring_tune import (BIAS_TAU_MAX, band_table, overlap, step_response, tune,
+                             window_limits, worst)
 
 TARGET = 800e6
 
@@ -19,7 +21,8 @@ def main():
     vdd = env["vdd"]
 
     # band table
-    table, cpu_bands = band_table(header, netlist, folder, vdd)
+    details = []
+    table, cpu_bands = band_table(header, netlist, folder, vdd, details)
     rows = ["code,f_vlo_mhz,f_vhi_mhz"]
     for code, f_low, f_high in table:
         print(f"band {code:2d}  {f_low / 1e6:8.1f}  {f_high / 1e6:8.1f} MHz", file=sys.stderr)
@@ -31,15 +34,25 @@ def main():
     top_step = (table[0][1] - table[1][1]) / table[0][1]
     ratio = table[0][1] / table[-1][1]
 
-    # 800 MHz point
+    # 800 MHz point at the loop step
     point = tune(header, netlist, folder, TARGET, vdd, table=table)
+
+    # bias filter after a control step across the window
+    low, high = window_limits(vdd)
+    step = step_response(header, netlist, folder, point["code"], low, high, vdd)
+
+    drift = worst([entry["drift"] for entry in details] + [point["drift"]])
+    extended = sum(1 for entry in details if entry["extensions"])
+    steps = sorted({entry["step"] for entry in details})
 
     print(f"fmin_mhz = {fmin / 1e6:.2f}")
     print(f"fmax_mhz = {fmax / 1e6:.2f}")
     print(f"overlap_pct = {100 * overlap(table):.2f}")
     print(f"kvco_mhz_v = {point['kvco'] / 1e6:.2f}")
+    print(f"kvdd_mhz_v = {point['kvdd'] / 1e6:.2f}")
     print(f"band800 = {point['code']}")
     print(f"vctrl800 = {point['vctrl']:.4f}")
+    print(f"f800_mhz = {point['frequency'] / 1e6:.3f}")
     print(f"span_min_pct = {100 * min(spans):.2f}")
     print(f"span_max_pct = {100 * max(spans):.2f}")
     print(f"top_step_pct = {100 * top_step:.2f}")
@@ -48,20 +61,28 @@ def main():
     print(f"power800_mw = {point['current'] * vdd * 1e3:.3f}")
     for node, phase in sorted(point["phases"].items(), key=lambda item: item[1]):
         print(f"phase_{node}_deg = {phase:.1f}")
-
-    # control step across the window in the 800 MHz band
-    low, high = window_limits(vdd)
-    step = step_response(header, netlist, folder, point["code"], low, high, vdd)
+    print(f"step_ps = {point['step'] * 1e12:.3f}")
+    print(f"table_step_min_ps = {steps[0] * 1e12:.2f}")
+    print(f"table_step_max_ps = {steps[-1] * 1e12:.2f}")
+    print(f"drift_max_pct = {100 * abs(drift):.4f}")
+    print(f"extended_points = {extended}")
+    print(f"settle_tau_ns = {step['tau'] * 1e9:.3f}")
     print(f"step_settle_ns = {step['settle'] * 1e9:.2f}")
     print(f"step_residual_pct = {step['residual'] * 100:.2f}")
     print(f"step_from_mhz = {step['initial'] / 1e6:.2f}")
     print(f"step_to_mhz = {step['final'] / 1e6:.2f}")
     print(f"cpu_s = {cpu_bands + point['cpu'] + step['cpu']:.1f}")
 
+    # Every point waits five of the largest accepted time constant, so a slower
+    # filter would leave the table unsettled even where the drift check passes.
+    if step["tau"] > BIAS_TAU_MAX:
+        raise SimulationError(f"bias filter time constant {step['tau'] * 1e9:.2f} ns is above "
+                              f"the {BIAS_TAU_MAX * 1e9:.1f} ns that the waits assume")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
+    except (SimulationError, RawFileError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)

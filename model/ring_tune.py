@@ -2,6 +2,7 @@
 # ring_tune.py  band table and tuning of the transistor ring
 # ------------------------------------------------------------------------------
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +13,9 @@ from model.ngspice import SimulationError, run
 ROOT = Path(__file__).resolve().parent.parent
 RING = ROOT / "spice" / "ring.spice"
 
-NODES = ["s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"]
-CODES = 64
-WINDOW_LOW = 0.55
+NODES       = ["s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "s4p", "s4n"]
+CODES       = 64
+WINDOW_LOW  = 0.55
 WINDOW_HIGH = 1.25
 NOMINAL_VDD = 1.8
 
@@ -23,19 +24,41 @@ NOMINAL_VDD = 1.8
 LOOP_STEP = 6.25e-12
 
 # ------------------------------------------------------------------------------
-# Window timing
+# Settling and timing
 # ------------------------------------------------------------------------------
-# Window lengths follow a period estimate that covers the slow corner, so that
-# every window holds at least one whole period after its settling time.
-PERIOD_TOP = 1.25e-9
-PERIOD_GROWTH = 0.04
-SETTLE_PERIODS = 1.0
-MEASURE_PERIODS = 2.2
-SETTLE_FIXED = 0.3e-9
-START_SETTLE = 4e-9
-VCTRL_SETTLE = 3e-9
-EDGE = 50e-12
-MAX_STEP = 25e-12
+# The local bias filter settles with a time constant near 3 ns, and 3.5 ns is
+# the most the ring bench accepts, so every point waits five of those before
+# its two measurement windows. A point that still drifts is run again with a
+# doubled wait, at most EXTENSIONS times.
+BIAS_TAU_MAX = 3.5e-9
+SETTLE_TIME  = 5 * BIAS_TAU_MAX
+START_SETTLE = 20e-9
+START_FIT    = 4e-9
+DRIFT_LIMIT  = 5e-4
+EXTENSIONS   = 2
+
+# band table
+TABLE_STEPS   = 50
+TABLE_CHUNK   = 16
+TABLE_PERIODS = 2.5
+PROBE_TIME    = 30e-9
+FASTEST       = 2.0e9
+
+# period bounds, which size the measurement windows
+PERIOD_TOP          = 1.25e-9
+PERIOD_GROWTH       = 0.04
+PERIOD_BOUND_GROWTH = 0.05
+SPAN_BOUND          = 0.3
+
+# tuning point
+TUNE_PERIODS = 6
+TUNE_DELTA   = 0.05
+SUPPLY_DELTA = 0.02
+EDGE         = 50e-12
+
+# nbias as the bias cell makes it, 10 uA a unit into eight unit diodes
+BIAS_UNITS        = 8
+BIAS_UNIT_CURRENT = 10e-6
 
 
 def window_limits(vdd):
@@ -44,25 +67,19 @@ def window_limits(vdd):
 
 
 def period_estimate(code):
+    """Upper bound of the ring period at a code, over corners."""
     return PERIOD_TOP * (1.0 + PERIOD_GROWTH * code)
 
 
-def schedule(windows, measure_periods=MEASURE_PERIODS):
-    """Start, settle end and stop of every (code, vctrl) window."""
+def schedule(windows, periods=TABLE_PERIODS, settle=SETTLE_TIME, period=period_estimate):
+    """Start, settle end, middle and stop of every (code, vctrl) window."""
     rows = []
     time = 0.0
-    previous = windows[0][1]
-    for index, (code, vctrl) in enumerate(windows):
-        period = period_estimate(code)
-        settle = SETTLE_FIXED + SETTLE_PERIODS * period
-        if vctrl != previous:
-            settle += VCTRL_SETTLE
-        if index == 0:
-            settle += START_SETTLE
-        previous = vctrl
-        stop = time + settle + measure_periods * period
-        rows.append((time, time + settle, stop))
-        time = stop
+    for index, (code, _) in enumerate(windows):
+        wait = settle + (START_SETTLE if index == 0 else 0.0)
+        half = periods * period(code)
+        rows.append((time, time + wait, time + wait + half, time + wait + 2 * half))
+        time = rows[-1][3]
     return rows
 
 
@@ -81,7 +98,8 @@ def _steps(values, starts):
     return points
 
 
-def deck(header, netlist, windows, rows, vdd, name, saved):
+def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
+    supply = vdd if supply is None else supply
     starts = [row[0] for row in rows]
     codes = [code for code, _ in windows]
     lines = [
@@ -91,13 +109,14 @@ def deck(header, netlist, windows, rows, vdd, name, saved):
         f".include {RING}",
         "",
         "* supplies",
-        "vsupply  vdd    0  {vdd}",
-        "vbuffer  vddbuf 0  {vdd}",
+        f"vsupply  vdd     0  {supply:.6g}",
+        f"vbuffer  vddbuf  0  {supply:.6g}",
+        f"vbias    vddbias 0  {supply:.6g}",
         "",
-        "* nbias as the bias cell makes it, 10 uA into one unit device",
-        "ibias    vdd nbias 10u",
+        "* nbias as the bias cell makes it",
+        f"ibias    vddbias nbias {BIAS_UNITS * BIAS_UNIT_CURRENT:.6g}",
         "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
-        " pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1",
+        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={BIAS_UNITS} m={BIAS_UNITS}",
         "",
         "* control and band bits through 1 kohm",
         f"vcontrol vctrl_src 0 pwl({_pwl(_steps([v for _, v in windows], starts))})",
@@ -121,14 +140,16 @@ def deck(header, netlist, windows, rows, vdd, name, saved):
             lines.append(f"xbuf{node} vddbuf 0 {node} s{stage}{other} out_{node} outbuf")
             if stage in (2, 4):
                 lines.append(f"cout_{node} out_{node} 0 50f")
+    write = f"write {name}.raw" if saved == "all" else f"write {name}.raw {saved} i(vsupply)"
     lines += [
         "",
         ".ic v(s1p)=1.0 v(s1n)=0.8",
         ".options method=trap",
-        f".tran {MAX_STEP:.3g} {rows[-1][2]:.6g} 0 {MAX_STEP:.3g}",
+        f".tran {step:.4g} {rows[-1][3] + 2 * step:.9g} 0 {step:.4g}",
         ".control",
+        "set filetype=binary",
         "run",
-        f"write {name}.raw {saved} i(vsupply)",
+        write,
         ".endc",
         ".end",
     ]
@@ -147,65 +168,195 @@ def rising_crossings(time, signal, level=0.0):
     return t0 - v0 * (t1 - t0) / (v1 - v0)
 
 
-def window_figures(time, difference, current, start, stop):
-    """Frequency and mean supply current over the whole periods in a window."""
-    crossings = rising_crossings(time, difference)
+def _checked(time, signal, stop):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.size < 2 or signal.shape != time.shape:
+        raise SimulationError(f"waveform holds {time.size} times and {signal.size} values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise SimulationError("waveform holds a value that is not finite")
+    if time[-1] < stop:
+        raise SimulationError(f"waveform ends at {time[-1]:.4e} s, before the window "
+                              f"ends at {stop:.4e} s")
+    return time, signal
+
+
+def window_frequency(time, signal, start, stop):
+    """Frequency over the whole periods of signal between start and stop."""
+    time, signal = _checked(time, signal, stop)
+    crossings = rising_crossings(time, signal)
     crossings = crossings[(crossings >= start) & (crossings <= stop)]
     if len(crossings) < 2:
-        raise SimulationError(f"no whole period between {start:.3e} and {stop:.3e} s")
-    first, last = crossings[0], crossings[-1]
-    frequency = (len(crossings) - 1) / (last - first)
-    inside = (time >= first) & (time <= last)
+        raise SimulationError(f"no whole period between {start:.4e} and {stop:.4e} s")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def window_drift(time, signal, start, middle, stop):
+    """Frequencies of two consecutive windows and the relative change between them."""
+    first = window_frequency(time, signal, start, middle)
+    second = window_frequency(time, signal, middle, stop)
+    return first, second, second / first - 1.0
+
+
+def settled(drift, limit=DRIFT_LIMIT):
+    return abs(drift) <= limit
+
+
+def worst(values):
+    """Value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise SimulationError("no value to pick a worst from")
+    return max(values, key=abs)
+
+
+def supply_current(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise SimulationError(f"no current samples between {start:.4e} and {stop:.4e} s")
     charge = np.trapezoid(current[inside], time[inside])
-    return frequency, -charge / (time[inside][-1] - time[inside][0])
+    return -charge / (time[inside][-1] - time[inside][0])
 
 
-def sweep(header, netlist, folder, windows, vdd, name, save_all=False,
-          measure_periods=MEASURE_PERIODS):
-    """Frequency (Hz) and ring supply current (A) of every (code, vctrl) window."""
-    rows = schedule(windows, measure_periods)
-    saved = " ".join(f"v({node})" for node in NODES) if save_all else "v(s2p) v(s2n)"
-    log, cpu = run(deck(header, netlist, windows, rows, vdd, name, saved), name, folder)
-    plot = rawfile.read(Path(folder) / f"{name}.raw")[0]
+def time_constant(time, error, floor=2e-4):
+    """Time constant of an exponential decay, from its samples above floor.
+
+    The fit runs from the largest sample to the first one below floor, on the
+    logarithm of the magnitude.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.abs(np.asarray(error, dtype=float))
+    if time.size < 3 or error.shape != time.shape:
+        raise SimulationError("too few samples for a time constant")
+    begin = int(np.argmax(error))
+    below = np.nonzero(error[begin:] < floor)[0]
+    end = begin + (below[0] if below.size else error.size - begin)
+    if end - begin < 3:
+        raise SimulationError(f"fewer than 3 samples above {floor:.1e} to fit a time constant")
+    slope = np.polyfit(time[begin:end], np.log(error[begin:end]), 1)[0]
+    if slope >= 0:
+        raise SimulationError("the error does not decay")
+    return -1.0 / slope
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def _read(folder, name):
+    return rawfile.read(Path(folder) / f"{name}.raw")[0]
+
+
+def sweep(header, netlist, folder, windows, vdd, name, step, periods=TABLE_PERIODS,
+          settle=SETTLE_TIME, saved="v(s2p) v(s2n)", supply=None, period=period_estimate):
+    """Frequency, drift and ring current of every (code, vctrl) window."""
+    rows = schedule(windows, periods, settle, period)
+    text = deck(header, netlist, windows, rows, vdd, name, saved, step, supply)
+    _, cpu = run(text, name, folder)
+    plot = _read(folder, name)
     difference = plot["v(s2p)"] - plot["v(s2n)"]
-    current = plot["i(vsupply)"]
-    results = [window_figures(plot.time, difference, current, settle, stop)
-               for _, settle, stop in rows]
+    results = []
+    for _, begin, middle, stop in rows:
+        _, value, drift = window_drift(plot.time, difference, begin, middle, stop)
+        current = supply_current(plot.time, plot["i(vsupply)"], begin, stop)
+        results.append({"frequency": value, "drift": drift, "current": current})
     return results, cpu, plot, rows
 
 
-def frequency(header, netlist, folder, code, vctrl, vdd=1.8, periods=6):
-    """Free-running frequency and ring current at one code and vctrl."""
-    results, cpu, _, _ = sweep(header, netlist, folder, [(code, vctrl)], vdd,
-                               f"ring_point_{code}", measure_periods=periods)
-    value, current = results[0]
-    return {"frequency": value, "current": current, "cpu": cpu}
+def settled_sweep(header, netlist, folder, windows, vdd, name, step, periods=TABLE_PERIODS,
+                  saved="v(s2p) v(s2n)", supply=None, period=period_estimate):
+    """sweep, with every drifting point run again after a doubled wait."""
+    results, cpu, plot, rows = sweep(header, netlist, folder, windows, vdd, name, step,
+                                     periods, SETTLE_TIME, saved, supply, period)
+    for result in results:
+        result["extensions"] = 0
+    for extension in range(1, EXTENSIONS + 1):
+        drifting = [index for index, result in enumerate(results)
+                    if not settled(result["drift"])]
+        if not drifting:
+            break
+        again, spent, _, _ = sweep(header, netlist, folder, [windows[i] for i in drifting],
+                                   vdd, f"{name}_again{extension}", step, periods,
+                                   SETTLE_TIME * 2 ** extension, "v(s2p) v(s2n)", supply,
+                                   period)
+        cpu += spent
+        for index, result in zip(drifting, again):
+            results[index] = result | {"extensions": extension}
+    for (code, vctrl), result in zip(windows, results):
+        if not settled(result["drift"]):
+            raise SimulationError(f"code {code} at vctrl {vctrl:.3f} V still drifts by "
+                                  f"{100 * result['drift']:.3f}% after {EXTENSIONS} extensions")
+    return results, cpu, plot, rows
+
+
+def frequency(header, netlist, folder, code, vctrl, vdd=1.8, step=LOOP_STEP):
+    """Settled free-running frequency and ring current at one code and vctrl."""
+    results, cpu, _, _ = settled_sweep(header, netlist, folder, [(code, vctrl)], vdd,
+                                       f"ring_point_{code}", step, TUNE_PERIODS)
+    return results[0] | {"cpu": cpu}
 
 
 # ------------------------------------------------------------------------------
-# Band table and tuning
+# Band table
 # ------------------------------------------------------------------------------
-def band_table(header, netlist, folder, vdd):
-    """Frequency of every code at both ends of the control window."""
+def _probe(header, netlist, folder, vdd):
+    """Frequency of the fastest point, which sets the first chunk's step."""
+    _, high = window_limits(vdd)
+    windows = [(0, high)]
+    rows = [(0.0, PROBE_TIME - 4 * PERIOD_TOP, PROBE_TIME - 2 * PERIOD_TOP, PROBE_TIME)]
+    name = "ring_probe"
+    _, cpu = run(deck(header, netlist, windows, rows, vdd, name, "v(s2p) v(s2n)",
+                      1 / (TABLE_STEPS * FASTEST)), name, folder)
+    plot = _read(folder, name)
+    value = window_frequency(plot.time, plot["v(s2p)"] - plot["v(s2n)"], rows[0][1], PROBE_TIME)
+    return value, cpu
+
+
+def band_table(header, netlist, folder, vdd, details=None):
+    """Frequency of every code at both ends of the control window, in chunks of codes.
+
+    Each chunk runs at 50 steps of its fastest cycle, taken from the chunk
+    before it (bands fall with the code at a fixed vctrl). details, where
+    given, is filled with the drift and extensions of every point.
+    """
     low, high = window_limits(vdd)
-    windows = [(code, low) for code in range(CODES)]
-    windows += [(code, high) for code in reversed(range(CODES))]
-    results, cpu, _, _ = sweep(header, netlist, folder, windows, vdd, "ring_bands")
-    table = {}
-    for (code, vctrl), (value, _) in zip(windows, results):
-        table.setdefault(code, {})["low" if vctrl == low else "high"] = value
-    return [(code, table[code]["low"], table[code]["high"]) for code in range(CODES)], cpu
+    fastest, cpu = _probe(header, netlist, folder, vdd)
+    slowest, known = fastest / (1 + SPAN_BOUND), 0
+    table = []
+    for first in range(0, CODES, TABLE_CHUNK):
+        codes = list(range(first, min(first + TABLE_CHUNK, CODES)))
+        windows = [(code, low) for code in codes] + [(code, high) for code in reversed(codes)]
+        step = 1 / (TABLE_STEPS * fastest * 1.02)
+        period = partial(_period_bound, slowest, known)
+        results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
+                                             f"ring_bands_{first}", step, period=period)
+        cpu += spent
+        found = {}
+        for (code, vctrl), result in zip(windows, results):
+            found.setdefault(code, {})["low" if vctrl == low else "high"] = result
+            if details is not None:
+                details.append({"code": code, "vctrl": vctrl, "step": step} | result)
+        table += [(code, found[code]["low"]["frequency"], found[code]["high"]["frequency"])
+                  for code in codes]
+        fastest = max(found[codes[-1]]["low"]["frequency"], found[codes[-1]]["high"]["frequency"])
+        slowest = min(found[codes[-1]]["low"]["frequency"], found[codes[-1]]["high"]["frequency"])
+        known = codes[-1]
+    return table, cpu
+
+
+def _period_bound(frequency, known, code):
+    """Upper bound of the period at code from the slowest frequency measured at known."""
+    return (1 + PERIOD_BOUND_GROWTH) ** (code - known) / frequency
 
 
 def overlap(table):
     """Least shared range of adjacent bands, as a share of the narrower band."""
-    worst = None
+    worst_share = None
     for (_, low_a, high_a), (_, low_b, high_b) in zip(table[:-1], table[1:]):
         shared = min(high_a, high_b) - max(low_a, low_b)
         narrower = min(high_a - low_a, high_b - low_b)
         share = max(shared, 0.0) / narrower if narrower > 0 else 0.0
-        worst = share if worst is None else min(worst, share)
-    return worst
+        worst_share = share if worst_share is None else min(worst_share, share)
+    return worst_share
 
 
 def pick_band(table, target, vdd):
@@ -225,14 +376,19 @@ def pick_band(table, target, vdd):
 
 
 def coarse_table(header, netlist, folder, vdd):
-    """Frequency of every code at mid-window."""
+    """Frequency of every code at mid-window, at 50 steps of the fastest cycle."""
     low, high = window_limits(vdd)
     middle = 0.5 * (low + high)
+    fastest, cpu = _probe(header, netlist, folder, vdd)
     windows = [(code, middle) for code in range(CODES)]
-    results, cpu, _, _ = sweep(header, netlist, folder, windows, vdd, "ring_coarse")
-    return [(code, value) for code, (value, _) in zip(range(CODES), results)], cpu
+    results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd, "ring_coarse",
+                                         1 / (TABLE_STEPS * fastest * 1.02))
+    return [(code, result["frequency"]) for code, result in zip(range(CODES), results)], cpu + spent
 
 
+# ------------------------------------------------------------------------------
+# Tuning point
+# ------------------------------------------------------------------------------
 def node_phases(plot, start, stop, value):
     """Phase of every ring node's rising mid-supply crossing after s1p, degrees."""
     time = plot.time
@@ -247,43 +403,105 @@ def node_phases(plot, start, stop, value):
     return phases
 
 
+def ring_state(plot, instance="xring"):
+    """Every node voltage of the ring at the last time point, as its parent names them."""
+    prefix = f"v({instance}."
+    state = {}
+    for name in plot.names:
+        key = name.lower()
+        if key.startswith(prefix) and key.endswith(")"):
+            state[key[len(prefix):-1]] = float(plot[name][-1])
+    for node in NODES:
+        state[node] = float(plot[f"v({node})"][-1])
+    if len(state) <= len(NODES):
+        raise SimulationError("the tuned run saved no node inside the ring")
+    return state
+
+
+def _quadratic_root(f_minus, f_centre, f_plus, delta, target):
+    """Offset from the centre where a parabola through three points reaches target.
+
+    Returns the offset and the slope there. The root nearest the linear
+    estimate is kept.
+    """
+    slope = (f_plus - f_minus) / (2 * delta)
+    curve = (f_plus + f_minus - 2 * f_centre) / (2 * delta ** 2)
+    if slope == 0:
+        raise SimulationError("the ring frequency does not move with vctrl")
+    linear = (target - f_centre) / slope
+    if curve == 0:
+        return linear, slope
+    roots = np.roots([curve, slope, f_centre - target])
+    roots = roots[np.isreal(roots)].real
+    if not roots.size:
+        return linear, slope
+    offset = roots[np.argmin(np.abs(roots - linear))]
+    return offset, slope + 2 * curve * offset
+
+
 def tune(header, netlist, folder, target=800e6, vdd=1.8, table=None):
-    """Band code and vctrl that put the ring at target, with K_VCO there.
+    """Band code and vctrl that put the ring at target, with K_VCO and supply gain there.
 
     Without a band table the code comes from a mid-window sweep of every code.
+    Every run here is at LOOP_STEP.
     """
     low, high = window_limits(vdd)
     cpu = 0.0
     if table is None:
         coarse, cpu = coarse_table(header, netlist, folder, vdd)
         code = min(coarse, key=lambda row: abs(row[1] - target))[0]
-        f_middle = dict(coarse)[code]
         vctrl = 0.5 * (low + high)
     else:
         code, vctrl = pick_band(table, target, vdd)
 
     # slope from 50 mV either side of the estimate
-    delta = 0.05
-    windows = [(code, vctrl - delta), (code, vctrl), (code, vctrl + delta)]
-    results, spent, plot, rows = sweep(header, netlist, folder, windows, vdd,
-                                       "ring_target", save_all=True)
+    windows = [(code, vctrl - TUNE_DELTA), (code, vctrl), (code, vctrl + TUNE_DELTA)]
+    results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd, "ring_target",
+                                         LOOP_STEP, TUNE_PERIODS)
     cpu += spent
-    (f_minus, _), (f_centre, current), (f_plus, _) = results
-    slope = (f_plus - f_minus) / (2 * delta)
-    vctrl_target = vctrl + (target - f_centre) / slope
+    minus, centre, plus = results
+    offset, slope = _quadratic_root(minus["frequency"], centre["frequency"], plus["frequency"],
+                                    TUNE_DELTA, target)
+    vctrl_target = vctrl + offset
     if not low <= vctrl_target <= high:
         raise SimulationError(f"code {code} needs vctrl {vctrl_target:.3f} V for "
                               f"{target / 1e6:.1f} MHz, outside the window")
-    _, settle, stop = rows[1]
+
+    # tuned point, whole ring state at its last time point
+    results, spent, plot, rows = settled_sweep(header, netlist, folder, [(code, vctrl_target)],
+                                               vdd, "ring_tuned", LOOP_STEP, TUNE_PERIODS,
+                                               saved="all")
+    cpu += spent
+    tuned = results[0]
+    if tuned["extensions"]:
+        raise SimulationError("the tuned point needed a longer wait, so its state is not settled")
+    crossings = rising_crossings(plot.time, plot["v(s2p)"] - plot["v(s2n)"])
+    period = 1.0 / tuned["frequency"]
+    state_phase = (plot.time[-1] - crossings[-1]) / period
+
+    # same point 20 mV higher on both supplies
+    results, spent, _, _ = settled_sweep(header, netlist, folder, [(code, vctrl_target)], vdd,
+                                         "ring_supply", LOOP_STEP, TUNE_PERIODS,
+                                         supply=vdd + SUPPLY_DELTA)
+    cpu += spent
+    kvdd = (results[0]["frequency"] - tuned["frequency"]) / SUPPLY_DELTA
+
+    _, begin, _, stop = rows[0]
     return {
         "code": code,
         "vctrl": vctrl_target,
         "kvco": slope,
-        "frequency": f_centre,
+        "kvdd": kvdd,
+        "frequency": tuned["frequency"],
         "vctrl_checked": vctrl,
-        "current": current,
-        "phases": node_phases(plot, settle, stop, f_centre),
+        "current": tuned["current"],
+        "phases": node_phases(plot, begin, stop, tuned["frequency"]),
         "cpu": cpu,
+        "step": LOOP_STEP,
+        "drift": worst([r["drift"] for r in (minus, centre, plus, tuned, results[0])]),
+        "state": ring_state(plot),
+        "state_phase": state_phase,
+        "period": period,
     }
 
 
@@ -291,33 +509,50 @@ def tune(header, netlist, folder, target=800e6, vdd=1.8, table=None):
 # Control step
 # ------------------------------------------------------------------------------
 def step_response(header, netlist, folder, code, before, after, vdd=1.8, periods=40):
-    """Period-by-period frequency after a vctrl step, and its settling time.
+    """Settling of the local bias filter from the start, and a vctrl step after it.
 
-    The settling time is the end of the last period more than 1% away from
-    the mean of the final ten periods, counted from the step. The residual is
-    the error of the second period after the step.
+    The time constant is fitted to the period-by-period frequency error from
+    START_FIT on, where the tail nodes have left their DC operating point and
+    kick the local bias hardest, and the ring has finished its own start. The
+    settling time is the end of the last period more than 1% away from the
+    mean of the final ten periods after the step. The residual is the error
+    of the second period after the step.
     """
     windows = [(code, before), (code, after)]
-    rows = schedule(windows, periods)
-    rows[0] = (rows[0][0], rows[0][1], rows[0][1] + 4 * period_estimate(code))
-    rows[1] = (rows[0][2], rows[0][2], rows[0][2] + periods * period_estimate(code))
+    period = period_estimate(code)
+    begin = START_SETTLE + SETTLE_TIME
+    moment = begin + 4 * period
+    rows = [(0.0, begin, begin + 2 * period, moment),
+            (moment, moment, moment, moment + periods * period)]
     name = "ring_step"
-    saved = "v(s2p) v(s2n) v(xring.xstage1.nlocal) v(nbias)"
-    log, cpu = run(deck(header, netlist, windows, rows, vdd, name, saved), name, folder)
-    plot = rawfile.read(Path(folder) / f"{name}.raw")[0]
+    step = period_estimate(0) / TABLE_STEPS
+    _, cpu = run(deck(header, netlist, windows, rows, vdd, name, "v(s2p) v(s2n)", step),
+                 name, folder)
+    plot = _read(folder, name)
     crossings = rising_crossings(plot.time, plot["v(s2p)"] - plot["v(s2n)"])
-    step = rows[1][0]
-    after_step = crossings[crossings > step]
+
+    # start
+    before_step = crossings[crossings < moment]
+    if len(before_step) < 14:
+        raise SimulationError("too few periods before the control step")
+    values = 1.0 / np.diff(before_step)
+    initial = (len(before_step[before_step > begin]) - 1) / \
+        (before_step[-1] - before_step[before_step > begin][0])
+    ends = before_step[1:]
+    fitted = ends > START_FIT
+    tau = time_constant(ends[fitted], values[fitted] / initial - 1.0)
+
+    # control step
+    after_step = crossings[crossings > moment]
     if len(after_step) < 14:
         raise SimulationError("too few periods after the control step")
     values = 1.0 / np.diff(after_step)
     final = values[-10:].mean()
-    outside = np.nonzero(np.abs(values / final - 1.0) > 0.01)[0]
-    settle = after_step[outside[-1] + 1] - step if len(outside) else 0.0
-    before_step = crossings[(crossings > rows[0][1]) & (crossings < step)]
-    initial = (len(before_step) - 1) / (before_step[-1] - before_step[0])
-    return {"initial": initial, "final": final, "settle": settle,
-            "residual": values[1] / final - 1.0, "cpu": cpu}
+    error = values / final - 1.0
+    outside = np.nonzero(np.abs(error) > 0.01)[0]
+    settle = after_step[outside[-1] + 1] - moment if len(outside) else 0.0
+    return {"initial": initial, "final": final, "settle": settle, "tau": tau,
+            "residual": error[1], "cpu": cpu}
 
 
 if __name__ == "__main__":
@@ -329,4 +564,5 @@ if __name__ == "__main__":
                       float(arguments[4]), float(arguments[5]) if len(arguments) == 6 else 1.8)
     print(f"frequency_mhz = {point['frequency'] / 1e6:.3f}")
     print(f"current_ma = {point['current'] * 1e3:.4f}")
+    print(f"drift_pct = {100 * point['drift']:.4f}")
     print(f"cpu_s = {point['cpu']:.1f}")

@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------
+# test_ring_tune.py  ring settling, drift and band table checks
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from model import ring_tune
+from model.ngspice import SimulationError
+from model.rawfile import Plot
+
+F0 = 800e6
+STEPS = 50
+
+
+def ring_signal(stop, frequency):
+    """Sine of instantaneous frequency frequency(t), 50 samples a cycle."""
+    time = np.arange(0.0, stop, 1 / (STEPS * F0 * 1.1))
+    phase = 2 * np.pi * np.cumsum(frequency(time)) * (time[1] - time[0])
+    return time, np.sin(phase)
+
+
+# ------------------------------------------------------------------------------
+# drift between windows
+# ------------------------------------------------------------------------------
+def test_steady_ring_passes():
+    time, signal = ring_signal(40e-9, lambda t: np.full_like(t, F0))
+    first, second, drift = ring_tune.window_drift(time, signal, 10e-9, 20e-9, 30e-9)
+    assert first == pytest.approx(F0, rel=1e-4)
+    assert second == pytest.approx(F0, rel=1e-4)
+    assert ring_tune.settled(drift)
+
+
+def test_drifting_ring_is_flagged():
+    # 1% fast at start, decaying with 20 ns: the second window is about 0.4% slower
+    tau = 20e-9
+    time, signal = ring_signal(60e-9, lambda t: F0 * (1 + 0.01 * np.exp(-t / tau)))
+    first, second, drift = ring_tune.window_drift(time, signal, 10e-9, 20e-9, 30e-9)
+    expected = (1 + 0.01 * tau / 10e-9 * (np.exp(-1.0) - np.exp(-1.5))) / \
+               (1 + 0.01 * tau / 10e-9 * (np.exp(-0.5) - np.exp(-1.0))) - 1
+    assert drift < 0
+    assert drift == pytest.approx(expected, rel=0.15)
+    assert not ring_tune.settled(drift)
+
+
+def test_drift_limit_is_five_hundredths_of_a_percent():
+    assert ring_tune.settled(4.9e-4)
+    assert ring_tune.settled(-4.9e-4)
+    assert not ring_tune.settled(5.1e-4)
+    assert not ring_tune.settled(-5.1e-4)
+
+
+def test_truncated_waveform_fails():
+    time, signal = ring_signal(25e-9, lambda t: np.full_like(t, F0))
+    with pytest.raises(SimulationError, match="before the window ends"):
+        ring_tune.window_drift(time, signal, 10e-9, 20e-9, 30e-9)
+
+
+def test_missing_waveform_fails():
+    with pytest.raises(SimulationError, match="waveform holds 0 times"):
+        ring_tune.window_drift(np.array([]), np.array([]), 0.0, 1e-9, 2e-9)
+
+
+def test_stopped_ring_fails():
+    time = np.linspace(0.0, 40e-9, 4000)
+    with pytest.raises(SimulationError, match="no whole period"):
+        ring_tune.window_drift(time, np.full_like(time, 0.3), 10e-9, 20e-9, 30e-9)
+
+
+def test_worst_drift_in_both_orders():
+    assert ring_tune.worst([1e-4, -3e-4, 2e-4]) == -3e-4
+    assert ring_tune.worst([2e-4, -3e-4, 1e-4][::-1]) == -3e-4
+    assert ring_tune.worst([3e-4, -1e-4]) == 3e-4
+    assert ring_tune.worst([-1e-4, 3e-4]) == 3e-4
+    with pytest.raises(SimulationError):
+        ring_tune.worst([])
+
+
+# ------------------------------------------------------------------------------
+# bias filter time constant and waits
+# ------------------------------------------------------------------------------
+def test_time_constant_of_decay():
+    time = np.arange(0.0, 40e-9, 1.25e-9)
+    error = -0.012 * np.exp(-time / 2.5e-9) + 3e-5 * np.cos(7 * time / 1e-9)
+    assert ring_tune.time_constant(time, error) == pytest.approx(2.5e-9, rel=0.05)
+
+
+def test_time_constant_needs_a_decay():
+    time = np.arange(0.0, 40e-9, 1.25e-9)
+    with pytest.raises(SimulationError, match="fewer than 3 samples"):
+        ring_tune.time_constant(time, np.full_like(time, 1e-5))
+
+
+def test_every_point_waits_five_time_constants():
+    windows = [(0, 0.55), (20, 0.55), (63, 1.25)]
+    for start, begin, middle, stop in ring_tune.schedule(windows):
+        assert begin - start >= 5 * ring_tune.BIAS_TAU_MAX * (1 - 1e-9)
+        assert start < begin < middle < stop
+
+
+# ------------------------------------------------------------------------------
+# band table
+# ------------------------------------------------------------------------------
+def test_overlap_picks_the_least_in_both_orders():
+    # codes 0-1 share 60% of the narrower band, codes 1-2 share 20%
+    table = [(0, 100.0, 110.0), (1, 96.0, 106.0), (2, 88.0, 98.0)]
+    assert ring_tune.overlap(table) == pytest.approx(0.2)
+    table = [(0, 100.0, 110.0), (1, 92.0, 102.0), (2, 90.0, 100.0)]
+    assert ring_tune.overlap(table) == pytest.approx(0.2)
+
+
+def test_pick_band_prefers_mid_window():
+    table = [(0, 820e6, 900e6), (1, 760e6, 840e6), (2, 700e6, 810e6)]
+    code, vctrl = ring_tune.pick_band(table, 800e6, 1.8)
+    assert code == 1
+    assert vctrl == pytest.approx(0.55 + 40 / 80 * 0.7)
+    with pytest.raises(SimulationError, match="no band holds"):
+        ring_tune.pick_band(table, 1e9, 1.8)
+
+
+def test_ring_state_names_nodes_as_the_parent_does():
+    names = ["time", "v(s1p)", "v(s1n)", "v(s2p)", "v(s2n)", "v(s3p)", "v(s3n)",
+             "v(s4p)", "v(s4n)", "v(xring.xstage1.tail)", "v(nbias)",
+             "v(m.xring.xstage1.xm1.msky130_fd_pr__nfet_01v8#body)"]
+    data = np.arange(2 * len(names), dtype=float).reshape(2, len(names))
+    state = ring_tune.ring_state(Plot("tran", names, data))
+    assert state["xstage1.tail"] == data[-1, 9]
+    assert state["s2n"] == data[-1, 4]
+    assert "nbias" not in state
+    assert not any("#" in name for name in state)
+
+
+def test_tuning_root_on_a_curved_characteristic():
+    # f = 800 MHz + 150 MHz/V x + 100 MHz/V2 x2 around the centre
+    def f(x):
+        return 780e6 + 150e6 * x + 100e6 * x ** 2
+    offset, slope = ring_tune._quadratic_root(f(-0.05), f(0.0), f(0.05), 0.05, 800e6)
+    assert f(offset) == pytest.approx(800e6, rel=1e-9)
+    assert slope == pytest.approx(150e6 + 200e6 * offset, rel=1e-9)
+    offset, slope = ring_tune._quadratic_root(f(0.05), f(0.0), f(-0.05), 0.05, 800e6)
+    assert offset < 0 and slope < 0
+
+
+def test_period_bound_covers_the_bands():
+    # codes 0, 15, 16, 31 at both ends of the window (ring bench, tt, schematic)
+    bands = {0: (1165.4e6, 1319.8e6), 15: (806.4e6, 897.2e6),
+             16: (779.5e6, 865.1e6), 31: (600.7e6, 657.7e6)}
+    fastest = bands[0][1]
+    first = fastest / (1 + ring_tune.SPAN_BOUND)
+    for code in (0, 15):
+        assert ring_tune._period_bound(first, 0, code) >= 1 / min(bands[code])
+    for code in (16, 31):
+        assert ring_tune._period_bound(min(bands[15]), 15, code) >= 1 / min(bands[code])
+    assert ring_tune._period_bound(min(bands[15]), 15, 31) < 2.5 / min(bands[31])
