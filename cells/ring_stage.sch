@@ -169,7 +169,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M9
 W=2
 L=0.5
 nf=1
-mult=34
+mult=30
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 20 220 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l35 sig_type=std_logic lab=nlocal}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {34 x W=2 L=0.5: about 410 uA, half the gate area of L=1} 70 240 0 0 0.2 0.2 {}
+T {30 x W=2 L=0.5: about 360 uA, lowest band at ff under 460 MHz} 70 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M10
 W=10
 L=1
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 780 250 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {L=1.2: about 1 kohm, with the tail gates the bias settles in 2.5 ns} 860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=R2
 W=1.41
-L=22
+L=25
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -224,4 +224,4 @@ mult=1
 C {devices/lab_pin.sym} 1200 220 0 1 {name=l44 sig_type=std_logic lab=vdeg}
 C {devices/lab_pin.sym} 1200 280 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {L=22: about 5 kohm, K_VCO spread 3 to 1.4 over corners} 1260 240 0 0 0.2 0.2 {}
+T {L=25: about 5.7 kohm, K_VCO spread 1.4 over corners instead of 3} 1260 240 0 0 0.2 0.2 {}

@@ -26,11 +26,11 @@ LOOP_STEP = 6.25e-12
 # ------------------------------------------------------------------------------
 # Settling and timing
 # ------------------------------------------------------------------------------
-# The local bias filter settles with a time constant near 3 ns, and 3.5 ns is
-# the most the ring bench accepts, so every point waits five of those before
-# its two measurement windows. A point that still drifts is run again with a
-# doubled wait, at most EXTENSIONS times.
-BIAS_TAU_MAX = 3.5e-9
+# The local bias filter settles with a time constant of 2.3 to 2.9 ns, and
+# the ring bench accepts at most 3.2 ns, so every point waits five of those
+# before its two measurement windows. A point that still drifts is run again
+# with a doubled wait, at most EXTENSIONS times.
+BIAS_TAU_MAX = 3.2e-9
 SETTLE_TIME  = 5 * BIAS_TAU_MAX
 START_SETTLE = 20e-9
 START_FIT    = 4e-9
