@@ -26,7 +26,7 @@ LOOP_STEP = 6.25e-12
 # ------------------------------------------------------------------------------
 # Settling and timing
 # ------------------------------------------------------------------------------
-# The local bias filter settles with a time constant of 2.3 to 2.9 ns, and
+# The local bias filter settles with a time constant of 2.0 to 2.5 ns, and
 # the ring bench accepts at most 3.2 ns, so every point waits five of those
 # before its two measurement windows. A point that still drifts is run again
 # with a doubled wait, at most EXTENSIONS times.

@@ -4,20 +4,26 @@ Ring design notes
 The ring has four pseudo-differential stages. Each stage is a pair of CMOS
 inverters (P W=12, N W=6, L=0.15) with a cross-coupled inverter pair at one
 third of their size, and the four NMOS sources meet at a tail node. The tail
-is 34 units of W=2 L=0.5 mirrored from nbias (about 410 uA) in parallel with
-one vctrl device (W=3.8, L=1). The mirror gates are fed from nbias through a
-res_high_po of about 10 kohm and decoupled by a 12 um cap_mim_m3_1 inside
-each stage. Each output pair carries a six-bit band bank with NMOS switches
-to vss, PMOS keepers and a 2 um fixed MIM capacitor per node. The b0 unit is
-1.1 um, and b1 to b5 use 1 um units. All figures below are from the schematic
-with 5 fF of estimated wire load per ring node and the output buffer cell on
-every node.
+is 30 units of W=2 L=0.5 mirrored from nbias (about 360 uA) in parallel with
+one vctrl device (W=10, L=1) whose source returns to vss through a
+res_high_po of W=1.41, L=25 (about 5.7 kohm). The mirror gates are fed from
+nbias through a res_high_po of about 1 kohm (W=0.35, L=1.2), and the gate
+capacitance of the tail units is the only capacitance of this local filter.
+The bias cell drives nbias from eight unit diodes at 10 uA each, and the ring
+bench stands in for it with 80 uA into eight unit devices.
+
+Each output pair carries a six-bit band bank with NMOS switches to vss, PMOS
+keepers and a 2 um fixed MIM capacitor per node. The b0 unit is 1.1 um, and
+b1 to b5 use 1 um units. All figures below are from the schematic with 5 fF
+of estimated wire load per ring node and the output buffer cell on every
+node.
 
 Device count
 ------------
 
 The ring holds 204 devices (140 transistors), above the budget of 130. The
-excess is the 48 keepers of the four band banks.
+excess is the 48 keepers of the four band banks. The devices per cell are
+listed in the following table.
 
 .. list-table:: Devices per cell
    :header-rows: 1
@@ -28,8 +34,8 @@ excess is the 48 keepers of the four band banks.
      - Capacitors
    * - ring_stage
      - 10
-     - 1
-     - 1
+     - 2
+     - 0
    * - band_bank
      - 24
      - 0
@@ -38,6 +44,28 @@ excess is the 48 keepers of the four band banks.
      - 1
      - 0
      - 0
+
+Ring bench
+----------
+
+Every point of the ring bench is read after at least five time constants of
+the local bias filter. Each run waits 20 ns after its start and 16 ns after
+every change of code or vctrl, which is five times the 3.2 ns that the bench
+accepts. The bench then measures the frequency over whole periods in two
+consecutive windows of 2.5 periods each and takes the second. A point whose
+two windows differ by more than 0.05% is run again with twice the wait, at
+most twice, and the run fails if it still drifts. The largest difference is
+printed as drift_max_pct.
+
+The band table is read in four runs of 16 codes, each at a maximum step of
+one fiftieth of the fastest period in its codes. The 800 MHz point, K_VCO and
+the supply gain are read at the loop's maximum step of 6.25 ps (step_ps).
+K_VCO is the slope, at the tuned vctrl, of a parabola through three settled
+points 50 mV apart, and kvdd_mhz_v is the frequency change between two
+settled runs at that vctrl with both supplies 20 mV apart. The time constant
+of the local bias filter (settle_tau_ns) is fitted to the period-by-period
+frequency error from 4 ns after the start of a run, where the tail nodes
+leave their DC operating point. The bench fails when it is above 3.2 ns.
 
 Results
 -------
@@ -53,70 +81,186 @@ the schematic.
      - ss
      - ff
    * - Lowest frequency, MHz
-     - 353
-     - 281
-     - 433
-   * - Highest frequency, MHz
-     - 1266
-     - 1090
-     - 1545
-   * - Least band overlap, %
-     - 75.4
-     - 31.0
-     - 90.1
-   * - Band span in the window, %
-     - 13.3 to 19.2
-     - 5.3 to 10.8
-     - 29.5 to 47.4
-   * - Top step, %
-     - 3.22
-     - 3.70
-     - 5.55
-   * - Frequency ratio, code 0 to 63
-     - 3.16
-     - 3.68
-     - 2.76
-   * - 800 MHz band
-     - 15
-     - 8
-     - 26
-   * - vctrl at 800 MHz, V
-     - 0.971
-     - 0.682
-     - 0.803
-   * - K_VCO at 800 MHz, MHz/V
-     - 121
-     - 46
-     - 96
-   * - Ring power at 800 MHz, mW
-     - 2.79
-     - 2.49
-     - 3.27
-   * - CPU time, s
+     - 359
      - 285
-     - 189
-     - 375
+     - 451
+   * - Highest frequency, MHz
+     - 1223
+     - 1090
+     - 1358
+   * - Least band overlap, %
+     - 71.7
+     - 53.6
+     - 81.5
+   * - Band span in the window, %
+     - 9.3 to 15.1
+     - 6.3 to 10.1
+     - 13.7 to 20.9
+   * - Top step, %
+     - 2.83
+     - 3.45
+     - 2.10
+   * - Frequency ratio, code 0 to 63
+     - 2.96
+     - 3.47
+     - 2.49
+   * - 800 MHz band
+     - 14
+     - 8
+     - 22
+   * - vctrl at 800 MHz, V
+     - 0.939
+     - 0.858
+     - 0.977
+   * - K_VCO at 800 MHz, MHz/V
+     - 177
+     - 149
+     - 195
+   * - Supply gain at 800 MHz, MHz/V
+     - 1.6
+     - 124
+     - -57
+   * - Ring power at 800 MHz, mW
+     - 2.67
+     - 2.39
+     - 2.87
+   * - Bias filter time constant, ns
+     - 2.19
+     - 2.52
+     - 1.98
+   * - Largest drift between windows, %
+     - 0.011
+     - 0.007
+     - 0.011
+   * - CPU time, s
+     - 441
+     - 369
+     - 719
 
-The ring nodes are spaced by 45 to 47 degrees at every corner. The output
-buffer loads each ring node with about 2.3 fF (4.1 fC for a 1.8 V swing,
-measured on the outbuf cell alone with complementary 100 ps input ramps).
+The ring nodes are spaced by 45 degrees at every corner. No point needed a
+longer wait. The output buffer loads each ring node with about 2.3 fF (4.1 fC
+for a 1.8 V swing, measured on the outbuf cell alone with complementary
+100 ps input ramps).
 
-Bias kick after a control step
-------------------------------
+Bias kick after a start or a code step
+--------------------------------------
 
-The first full band sweep (ring bench, tt) drifted by up to 20% within a
-window after every vctrl step. The 136 L=1 tail devices loaded nbias with
-about 2.3 pF, so a step of the mean tail voltage kicked nbias through their
-overlap capacitance, and nbias recovered through the 10 kohm of its diode
-with a time constant near 20 ns. The tail now uses L=0.5 units, which halves
-the gate area for the current, and each stage filters its own mirror gate
-with the local resistor and MIM capacitor.
+Each transition swings the tail node between about 0 and 0.6 V, and the
+change of its mean at a start, a code step or a vctrl step kicks the mirror
+gates through the gate-drain capacitance of the tail units. With 10 kohm and a
+0.3 pF MIM capacitor in every stage and one 10 uA diode on nbias, the four
+local filters and nbias recovered with a time constant of about 26 ns. A
+vctrl step across the window in band 15 left an error of 0.5% five
+nanoseconds after the step and 0.2% after 30 ns (ring explore runs, tt,
+25 ps step, outside the bench). The first-cut band table, its overlap at ss
+and the K_VCO figures had been read 0.3 to 4 ns after such steps.
 
-A step of vctrl across the whole window in the 800 MHz band (ring bench)
-moves the frequency within the first period after the step. A residual error
-of 0.9% (tt), 1.6% (ss) and 1.2% (ff) then decays with a time constant near
-25 ns, because the kick still reaches nbias through the four local filters.
-The residual is far faster than the loop and is left as it is.
+The diode impedance and the local filter set the time constant, so both were
+reduced. The bias cell now drives nbias from eight unit diodes fed by eight
+copies of its PMOS mirror, which keeps the nbias voltage and divides the
+diode impedance by eight for 70 uA more. The local resistor is now about
+1 kohm and the MIM capacitor was removed. The explore runs gave 13 ns with
+the stiff nbias alone, 7 ns with a 6 um MIM and a 5 kohm resistor added, and
+2.6 ns with the present filter. The kick itself was not reduced. The tail
+node reaches vss in every cycle, so a cascode would have no headroom, and
+narrower tail units of the same current gave only 15% less overlap
+capacitance because of the narrow-width effect.
+
+The time constant measured by the ring bench is 2.0 to 2.5 ns over the three
+corners. A vctrl step across the window now leaves 0.3% or less in the
+second period after it (step_residual_pct).
+
+nbias from the bias cell
+------------------------
+
+The eight nbias units of the bias cell draw 70 uA more than the single unit
+did and leave the nbias voltage and the start-up unchanged. The bias bench
+results with the eight units are listed in the following table. They were
+produced by ``make bench BLOCK=bias CORNER=<corner>`` on the schematic.
+
+==================================== ======= ======= =======
+Figure                               tt      ss      ff
+==================================== ======= ======= =======
+nbias unit current (uA)              10.00   9.85    10.46
+Supply current, enabled (uA)         117.8   111.3   128.6
+Supply current, disabled (nA)        1.2     39.2    0.2
+Start-up from bias_en (ns)           81      93      62
+Start-up after the supply ramp (ns)  61      72      48
+Start-up from the wrong state (ns)   86      117     63
+Bench CPU time (s)                   2.4     2.8     3.1
+==================================== ======= ======= =======
+
+Control gain over corners
+-------------------------
+
+Once settled, the first vctrl device (W=4.3, L=1, source on vss) gave a
+K_VCO of 125 to 152 MHz/V at ss but 264 to 480 MHz/V at ff over the upper
+part of the window (ring explore runs, 25 ns settling, 25 ps step). The device
+works near its threshold at mid-window, so its gain follows mobility and
+threshold from 125 C at ss to -40 C at ff. A res_high_po in its source makes
+the gain depend more on the resistor. The same runs gave the following
+slopes, 0.1 V either side of mid-window in the band nearest 800 MHz, with a
+resistor of W=1.41 (L=22 is about 5 kohm) and the tail at 34 units.
+
+.. list-table:: K_VCO of degenerated vctrl devices, ring explore runs
+   :header-rows: 1
+
+   * - Device
+     - Resistor L
+     - ss, MHz/V
+     - ff, MHz/V
+   * - nfet_01v8 W=10
+     - 22
+     - 126 to 137
+     - 164 to 177
+   * - nfet_01v8 W=20
+     - 22
+     - 178 to 208
+     - 234 to 264
+   * - nfet_01v8 W=20
+     - 33
+     -
+     - 195 to 222
+   * - nfet_01v8_lvt W=10
+     - 30
+     - 74 to 102
+     - 147 to 149
+
+The gain also falls with vctrl at ss, where the PMOS pull-up rather than the
+tail limits the ring, and rises with vctrl at ff. The ratio of the ff gain to
+the ss gain stays near 1.4 at the 800 MHz points, against 1.42 for the plan's
+range of 120 to 170 MHz/V, so the degenerated device leaves no margin.
+The ring bench gives 149 MHz/V at ss, 177 MHz/V at tt and 195 MHz/V at ff
+with W=10, so the plan's range is missed at tt and ff. The same bench, run at
+ss and ff on a copy of the schematic with W=7.2, gave 109 MHz/V at ss and 170.3 MHz/V at ff, and cut the least overlap
+at ss to 42.3%, so no width of this device meets the range at every corner.
+W=10 was kept because it also holds the 50% overlap at ss. A gain that stays
+in the range needs a control path whose gain is set by a resistor at every
+corner rather than by a device near its threshold.
+
+Lowest band at ff
+-----------------
+
+The faster bias filter and the degenerated vctrl device moved every band up.
+With the tail kept at 34 units, the lowest band at ff came to 501.6 MHz
+(ring bench, ff), above the specification's 500 MHz, while the highest band
+at ss was 1158 MHz against the 880 MHz that the plan asks for. The tail was
+cut to 30 units to move every band down by about 10%, and the degeneration
+resistor was lengthened from L=22 to L=25 so that the vctrl device keeps its
+share of the gain. The lowest band at ff is now 451 MHz and the highest band
+at ss 1090 MHz (ring bench).
+
+Supply sensitivity
+------------------
+
+The ring bench prints the frequency change per volt of supply at the
+800 MHz point (kvdd_mhz_v), from two settled runs 20 mV apart on the ring and
+buffer supplies with vctrl and nbias held. The plan asks for 100 MHz/V or
+less. The ring bench gives 1.6 MHz/V at tt, 124 MHz/V at ss and -57 MHz/V
+at ff, so ss misses the plan's figure. The sign changes between the corners,
+and its cause has not been separated. The PMOS pull-ups are not controlled,
+so the ring stage still needs control of both edges or a regulated supply
+before it is drawn.
 
 Common-mode latch
 -----------------
@@ -128,29 +272,13 @@ common-mode path around the ring has an even number of inversions and the
 PMOS pull-ups are not starved. The latch is now one third of the inverters
 (P 4, N 2), and the ring has run in differential mode at every corner since.
 
-Control span over corners
--------------------------
-
-The vctrl device works near its threshold at the bottom of the window, so the
-band span depends strongly on the corner (5% at ss against 26% at ff for the
-same device). The device is sized so that the top bands still overlap by more
-than 30% at ss (ring bench, ss). The least overlap there is 31.0%, between
-codes 0 and 1, with a top step of 3.7%, which leaves little margin. A wider
-vctrl device (about W=4.3) would raise the ss overlap to near 38% and the tt
-K_VCO to near 140 MHz/V, and has not been run yet.
-
-A degenerated lvt device with a PMOS and NMOS mirror into the tail was also
-tried (ring explore runs, tt). It spread less over corners in a DC test, but
-the ring frequency hardly moved with it, and it was removed.
-
 Binary weight of the LSB
 ------------------------
 
 With 1 um units on every bit, the off-state junction capacitance of the
 minimum-width b0 switch and keeper took a larger share of the b0 unit than of
 the b1 units. The step from code 1 to 2 was then 3.6% against 2.5% from code
-0 to 1 (ring explore run, tt). The b0 unit is now 1.1 um, which gives top
-steps of 3.0 to 3.3% at tt.
+0 to 1 (ring explore run, tt). The b0 unit is now 1.1 um.
 
 Floating plates in the band bank
 --------------------------------
@@ -161,9 +289,19 @@ node swung about 0.8 V below ground. A PMOS keeper across each capacitor,
 with its gate on the band bit, holds an off plate on its ring node, so the
 plate stays inside the rails. One keeper is needed per plate.
 
+Settling check of the bench
+---------------------------
+
+The first settled run at ss fitted the time constant to the frequency error
+after a vctrl step. The degenerated vctrl device moves the tail so little
+that the error was 0.01% one period after the step, so no decay was left to
+fit and the bench stopped. The fit now uses the start of the run, where the
+error falls from about 5% with a clean exponential.
+
 Open items
 ----------
 
-The ss overlap is close to the 30% row, as described above. The ff bench takes
-375 s of CPU time against a target of 300 s. The phase response of the
-injection switch has not been measured, and the switch keeps its W=2 size.
+K_VCO at 800 MHz is above 170 MHz/V at tt and ff, and the supply gain at ss
+is above 100 MHz/V, as described above. The ff bench takes 719 s of CPU time
+against an aim of 600 s, most of it in the band table at steps of 13 to
+32 ps. The band banks keep the ring above its device budget.
