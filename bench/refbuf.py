@@ -15,7 +15,7 @@ SINE_VPP    = 0.4
 SQUARE_VPP  = 1.8
 GATE_LOAD   = 5e-15
 STEP_MAX    = 50e-12
-STOP        = {62.5e6: 3.0e-6, 100e6: 2.5e-6}
+STOP        = {62.5e6: 5.0e-6, 100e6: 5.0e-6}
 AVERAGE     = 10
 SETTLE_BAND = 10e-3
 

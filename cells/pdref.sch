@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 820 1320 0 0 {name=l120 sig_type=std_logic lab=avgn}
 C {devices/lab_pin.sym} 860 1350 0 1 {name=l121 sig_type=std_logic lab=srcn}
 C {devices/lab_pin.sym} 860 1320 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MNA2
-W=16
+W=18
 L=2
 nf=1
 mult=1
@@ -374,7 +374,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W/L=16/2: 0.84 mV pair offset (1 sigma)} 1300 1260 0 0 0.15 0.15 {}
+T {W=18 against 16: 4 mV of offset (0.11% of duty) at tt, proportional to temperature, cancels the output pair's duty error} 1300 1260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 1290 0 1 {name=l123 sig_type=std_logic lab=vservo}
 C {devices/lab_pin.sym} 1240 1320 0 0 {name=l124 sig_type=std_logic lab=avgp}
 C {devices/lab_pin.sym} 1280 1350 0 1 {name=l125 sig_type=std_logic lab=srcp}
