@@ -4,8 +4,8 @@ Reference path design notes
 The reference path turns the pad reference into three signals: refclk for the
 logic and the other two cells, the injection pulse on the stage-1 switch gate,
 and the complementary phase detector reference pdref and pdref_b. Every figure
-below is from the schematic, run with ``make bench BLOCK=refbuf`` and ``make
-bench BLOCK=pulsegen`` at the corner named.
+below is from the schematic, run with ``make bench BLOCK=refbuf``,
+``BLOCK=pulsegen`` or ``BLOCK=pdref`` at the corner named.
 
 1 Reference buffer
 ------------------
@@ -33,31 +33,83 @@ cell contains 10 transistors, one resistor and one capacitor.
 3 PD reference
 --------------
 
-The rising edge of pdref is refclk's rising edge delayed by a weak inverter
-loaded with Ctrep, then squared. The squared edge (set) sets a reset-dominant
-set-reset gate. While pdref is high, a PMOS current source (MPS, gate vservo)
-charges the 0.1 pF ramp capacitor Cramp from vss, and the ramp crossing an
-inverter threshold resets the gate. The ramp is cleared only while both set
-and pdref are low, so pdref keeps its full high time for a 45% reference, and
-for a 55% reference the reset is held until set falls.
+pdref delays refclk by copies of the cells that lie between a reference edge
+and the div8 edge that the Gilbert cell compares with it, so the replica
+follows those cells over corners. The one ring stage between the injected
+stage and stage 2 is a fixed phase (T0/8) and is taken up by the Gilbert
+cell's null offset, not by pdref. The chain is listed in the following table.
 
-The servo compares the averages of pdref and pdref_b (100 kohm and 0.5 pF
-each) in an NMOS pair with 110 kohm degeneration and a 150 kohm tail resistor,
-and its mirror output integrates on the 4 pF capacitor Cservo. The state node
-is vservo. A duty above 50% lowers vservo and shortens the ramp. MPS has the
-length of the mirror devices (L=2), so vservo sits near the mirror gate voltage
-and the systematic offset of the servo stays small.
+================== ========================================= =====================================
+Replica stage      Devices                                   Copy of
+================== ========================================= =====================================
+Delay inverter     MNL1, MNL3 (W=3 each, in series)          pulsegen MND, inside the latch
+Pulse end          RGW1 and RGW2 in parallel, CGW,           pulsegen Rwidth, Cwidth, NAND and
+                   MNGA to MPGC, MPGO, MNGO                  output inverter
+Switch gate load   MNGS (W=2)                                inj_switch M1
+Output buffer      MNB1 to MPB8, MNPAD and MPPAD             outbuf M1 to M8, clk0 pad load
+Divider stages     two stages of M7 to M11 with M1 to M4,    tspc_div2 M8 to M11 and the loads
+                   M6 as loads                               of M1 to M4, M6
+Output pair        MPX1 to MNX4, MNGP, MNGN                  clkinv_1, clkinv_2, clkinvlp_2 and
+                                                             one Gilbert switch gate each
+================== ========================================= =====================================
 
-pdref is taken from the latch through a pass gate and one inverter, and
-pdref_b through the latch feedback inverter and one inverter, so both paths
-have the same number of stages. The duty is measured on pdref minus pdref_b,
-which is what the Gilbert switching pair responds to. The cell contains 30
-transistors, five resistors and five capacitors.
+The set-reset latch of the duty servo is placed first, and its pull-down is
+the replica of pulsegen's delay inverter, so refclk sets the latch and the
+latch output (early) starts the replica edge. The NAND copy holds its refclk
+and inj_en inputs at vdd, as they are at the end of the real pulse, so
+inj_copy falls through the same devices as the end of the pulse. Two Rwidth
+copies in parallel halve the resistance and move that edge toward the pulse
+centre. pulse_b and inj_copy drive the output buffer copy as a node pair.
 
-Ctrep is the only device that sets the replica delay t_rep. In two refbuf
-bench runs at tt, t_rep moved from 408.8 ps to 492.2 ps when Ctrep went from
-20.3 fF to 31.8 fF, which is about 7.3 ps per fF or about 105 ps per
-micrometre of its side near the present 3.45 um square.
+A TSPC stage can only toggle, so it cannot pass one edge a cycle at fref. Each
+divider stage of the replica keeps the devices of the rising path of
+tspc_div2 (the clocked M8, M9 with its gate at vdd as n2 is at the rising
+clock, and the output inverter M10, M11) and the gate loads of M1 to M4 and
+M6. A PMOS of the size of M2 resets qb while the clock is low. The divider has
+three stages and the replica two, because the end of the pulse copy comes
+about half a pulse width after the pulse centre, and that excess (about
+100 ps at tt) stands for the third stage (about 107 ps at tt).
+
+The output pair is built as div8 builds it: clkinv_1 and clkinv_2 to pdref and
+clkinvlp_2 to pdref_b, at the standard-cell sizes and without junction areas,
+as in the cells' own netlist. MNGP and MNGN add the second Gilbert switch gate
+that div8 and div8_b each drive. The gate capacitors MNPAD and MPPAD
+(W=4.85, L=1) stand for the 50 fF pad load on clk0, and their width is the only
+trim of the replica, at about 18 ps per micrometre at tt.
+
+The duty servo works as before. MPS charges the 0.1 pF ramp Cramp while pdref
+is high, and the ramp crossing the MPK and MNK inverter resets the latch. The
+ramp is cleared while refclk and pdref are low, and MND3 restarts it on every
+rising refclk edge. The averages of pdref and pdref_b (100 kohm and 0.5 pF
+each) are compared in an NMOS pair with 200 kohm source resistors, fed from a
+300 kohm tail, into a PMOS mirror with 200 kohm source resistors, and the
+output current is integrated on the 8 pF capacitor Cservo at vservo. A duty
+above 50% lowers vservo and shortens the ramp. MNA2 is W=18 against 16 for
+MNA1, which offsets the servo by about 4 mV to cancel the duty error of the
+output pair (see Duty error of the output pair).
+
+The servo's input devices are sized for a duty error of 0.2% at 3 sigma. A
+duty error d moves the two averages apart by 2 d vdd, so 0.2% allows 7.2 mV of
+input offset at 3 sigma. The mismatch coefficients are those of the PDK's
+continuous models: 3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8 and
+2.06% um for res_high_po, each for one device. Both pairs run in weak
+inversion with equal source resistors, so the mirror offset reaches the input
+at about unit gain. The Pelgrom estimate is given in the following table.
+
+================================ ============= ===============
+Term                             Devices       sigma (mV)
+================================ ============= ===============
+Input pair, W/L = 16/2 and 18/2  MNA1, MNA2    0.82
+Mirror, W/L = 16/4               MPA1, MPA2    1.04
+Source resistors, W/L = 0.35/200 Rdeg, Rmir    0.41
+Total                                          1.38
+================================ ============= ===============
+
+The total is 4.1 mV at 3 sigma, or 0.12% of duty. The averaging resistors carry
+no DC current and add no offset.
+
+The cell contains 66 transistor instances (71 devices with the multiplied
+standard-cell copies), 9 resistors and 5 capacitors.
 
 4 Ports
 -------
@@ -100,35 +152,112 @@ off_level_mv, inj_en low     2.8     2.6     2.8
 power_uw                     8.9     8.7     9.2
 ============================ ======= ======= =======
 
+The pulse generator figures were taken with the weak-inverter replica as the
+pdref load on refclk and have not been rerun with the present pdref.
+
 The results of the reference buffer bench are listed in the following table.
 The bench drives refbuf, pdref and pulsegen from 50 ohm with a 45% and a 55%
 square (1.8 V peak-to-peak, 200 ps edges) and a 0.4 V peak-to-peak sine, each
 at 62.5 MHz and 100 MHz, with 5 fF on pdref and pdref_b and two inj_switch
-cells on inj. vservo starts at vdd/2 in every case. Duty is the mean of the
-last ten cycles of pdref minus pdref_b, t_rep is the mean delay from refclk to
-pdref at vdd/2, and settling is the time after which vservo stays within 10 mV
-of its final value. Power is the worst of the three 100 MHz cases.
+cells on inj. vservo starts at vdd/2 in every case and each run lasts 5 us.
+Duty is the mean of the last ten cycles of pdref minus pdref_b, t_rep is the
+mean delay from refclk to pdref at vdd/2, and settling is the time after which
+vservo stays within 10 mV of its final value. Power is the worst of the three
+100 MHz cases.
 
-============================ ======= ======= =======
-Figure                       tt      ss      ff
-============================ ======= ======= =======
-duty_min_pct                 50.021  50.036  49.990
-duty_max_pct                 50.056  50.078  50.069
-t_rep_ps                     457.2   672.1   323.4
-t_rep_spread_ps              7.6     2.2     5.8
-skew_max_ps                  11.7    13.8    13.7
-settle_us                    0.94    1.00    0.70
-vservo_v, 62.5 MHz           0.565   0.576   0.594
-vservo_v, 100 MHz            0.500   0.494   0.541
-power_refbuf_uw              20.2    17.8    23.0
-power_pdref_uw               100.0   98.7    103.3
-power_pulsegen_uw            10.3    9.3     10.1
-power_uw                     130.5   125.8   136.4
-============================ ======= ======= =======
+================================ ======= ======= =======
+Figure                           tt      ss      ff
+================================ ======= ======= =======
+duty_min_pct                     49.996  50.048  49.973
+duty_max_pct                     50.013  50.096  50.019
+t_rep_ps                         774.0   993.2   617.8
+t_rep_spread_ps                  5.8     3.6     13.9
+skew_max_ps                      12.4    25.1    14.0
+settle_us                        1.50    1.48    1.50
+vservo_v, 62.5 MHz               0.705   0.744   0.711
+vservo_v, 100 MHz                0.665   0.695   0.679
+power_refbuf_uw                  22.5    19.8    26.4
+power_pdref_uw                   131.0   126.7   136.9
+power_pulsegen_uw                9.7     9.6     10.1
+power_uw                         163.2   156.0   173.4
+cpu_s                            475     456     598
+================================ ======= ======= =======
 
-The worst duty error, 0.078% at ss, moves the multiplier null by about 4 ps at
-100 MHz. One refbuf run at one corner takes 200 to 290 s of CPU time and one
-pulsegen run about 16 s.
+Every case stays within 0.1% of 50% duty, the worst being 50.096% (ss, 100 MHz
+sine). t_rep is taken single-ended on pdref with 5 fF loads, so it is not the
+replica delay of the pdref bench. skew_max compares pdref with pdref_b
+single-ended, and the pair now has the edges of the div8 output pair, whose
+pdref_b side is the slower clkinvlp_2.
+
+The results of the replica bench (``make bench BLOCK=pdref``) are listed in
+the following table. The bench runs the path and the replica from one refbuf
+driven through 50 ohm with 200 ps edges. pulsegen drives one inj_switch gate
+whose drain and source sit at vdd/2. The output buffer is driven by a ring node
+pair at 8 fref (1 kohm, 150 ps edges between 5% and 95% of vdd) into 50 fF,
+and clocks div8, whose div4 drives a sky130_fd_sc_hd__inv_1. One gilbert cell
+is loaded by both pdref and div8, as in the core. Each rate first runs 4 us at
+a 50 ps maximum step from vservo at vdd/2, which gives the duty, and then 14
+reference cycles at 10 ps from the settled servo nodes, which give the edges.
+
+The path is the sum of three delays: refclk rising to the centre of the pulse
+on the switch gate (pulse), the rising zero crossing of the ring pair to the
+rising clk0 (outbuf), and clk0 rising to the rising zero crossing of div8 minus
+div8_b, traced back through div4 and the first stage (divider). All single
+ended edges are taken at vdd/2. The replica delay runs from refclk rising to
+the rising zero crossing of pdref minus pdref_b. At the detector null the
+rising div8 edge sits at the centre of the high time of pdref, because the
+outputs steer the tail current into outp where pdref and div8 are equal and
+outp minus outn rises with the lag of div8. The rising edges of the two are
+therefore compared, and a quarter period is left to the null itself. dt is the
+replica minus the path, so a positive dt is a late pdref. A duty error moves
+the centre of the high time by (duty - 50%) T/2, which is given separately as
+the centre shift.
+
+================================ ======= ======= =======
+Figure                           tt      ss      ff
+================================ ======= ======= =======
+dt_ps, 62.5 MHz                  -3.37   6.94    -3.49
+replica_ps, 62.5 MHz             740.8   963.9   586.8
+path_ps, 62.5 MHz                744.2   957.0   590.2
+  pulse_ps                       173.9   224.6   133.1
+  outbuf_ps                      161.6   194.7   132.1
+  divider_ps                     408.8   537.8   325.0
+duty_pct, 62.5 MHz               50.0025 50.0333 50.0007
+centre_shift_ps, 62.5 MHz        0.20    2.66    0.06
+div8_duty_pct, 62.5 MHz          50.2251 50.3077 50.1542
+vservo_v, 62.5 MHz               0.705   0.744   0.711
+dt_ps, 100 MHz                   -3.14   6.59    -3.21
+replica_ps, 100 MHz              740.8   963.8   587.0
+path_ps, 100 MHz                 744.0   957.2   590.3
+  pulse_ps                       173.8   224.6   133.1
+  outbuf_ps                      161.6   194.7   132.1
+  divider_ps                     408.6   537.9   325.1
+duty_pct, 100 MHz                50.0270 50.0734 50.0100
+centre_shift_ps, 100 MHz         1.35    3.67    0.50
+div8_duty_pct, 100 MHz           50.3600 50.4881 50.2456
+vservo_v, 100 MHz                0.665   0.694   0.679
+cpu_s                            950     205     238
+================================ ======= ======= =======
+
+dt stays within 10 ps at every corner and at both rates. The path grows by
+1.29 times at ss and shrinks to 0.79 times at ff, and the replica follows it
+within about 10 ps. One pdref bench run takes about 200 s of CPU time at ss
+and ff, and 950 s at tt with the ten mismatch samples.
+
+The servo was checked with ten mismatch samples at tt and 100 MHz (seeds 1 to
+10, device mismatch switched on in the corner's header), each from a 4 us run.
+
+======================== =========
+Figure                   tt
+======================== =========
+duty_mm_mean_pct         50.0094
+duty_mm_sigma_pct        0.0302
+duty_mm_worst_pct        50.0719
+======================== =========
+
+The ten samples read 50.003, 50.044, 49.988, 49.992, 49.978, 50.072, 50.015,
+50.014, 49.974 and 50.015%. Their standard deviation, 0.030%, agrees with the
+0.038% that the Pelgrom estimate gives for 1 sigma.
 
 6 Notes for the neighbouring blocks
 -----------------------------------
@@ -140,18 +269,31 @@ must be added to the refbuf bench.
 The pulse generator was sized for the enlarged switch. With two W=2 switches
 on inj the edges stay below 62 ps at ss and the width moves by less than 1 ps.
 
-t_rep is 457 ps at tt. It scales with the gate delay of the corner (1.47 times
-at ss and 0.71 times at ff), like the pulse centre, the output buffer and the
-divider that it replicates. To retune it, Ctrep is changed at about 7.3 ps per
-fF. Reaching exactly 450 ps at tt needs about 0.9 fF less (a 3.39 um square).
+The replica holds copies of pulsegen (MND, Rwidth, Cwidth, MNA to MPC, MPO and
+MNO), of inj_switch M1, of outbuf M1 to M8, of tspc_div2 M1 to M4, M6 and M8 to
+M11, and of the div8 output cells. A change to any of these devices must be
+made in pdref too, and the pdref bench rerun. The pulse copy drives one switch
+gate of W=2, as the ring does now.
+
+dt compares pdref and div8 at the Gilbert inputs. The pdref pair of the
+Gilbert cell steers about 17.5 ps later than the div8 quad at tt, which the
+detector notes give as the null excess. That time is a property of the
+detector and is not in dt. The path at tt (744 ps) plus this excess is 762 ps,
+close to the 767 ps that the closed loop at tt asked of the first replica.
+
+div8 itself does not have 50% duty at the Gilbert gates. In the pdref bench
+its differential duty was 50.15 to 50.49%, a high time 25 ps (ff), 36 ps (tt) and
+49 ps (ss) longer than its low time at both rates, because the divider's
+falling path is slower. With pdref at 50% this moves the null by half that
+time (12 to 25 ps), which the DJ budget does not yet carry.
 
 pdref and pdref_b each see a 100 kohm averaging resistor inside the cell in
 addition to the Gilbert gate. Any unequal load on the two outputs adds skew.
 
-The closed-loop run can preset vservo (node ``vservo`` inside pdref) with .ic
-to the settled values in the results table. Started at vdd/2, the servo
-settles within 1 us. Before settling, pdref can stay high through whole
-reference periods, which the Gilbert cell reads as a large phase error.
+The closed-loop run can preset vservo, avgp and avgn inside pdref with .ic to
+settled values. Started at vdd/2, the servo settles to within 10 mV in
+1.5 us or less (refbuf bench), so the loop bench's 2.5 us reference-path run
+still suffices.
 
 7 Design issues met
 -------------------
@@ -172,28 +314,26 @@ Servo offset from the source headroom
 
 In the same trial MPS (W=2, L=1) needed 1.33 V of gate drive, so vservo sat at
 0.47 V, far from the mirror gate voltage. The systematic offset of the servo
-amplifier, 4 mV between the two averages, left 50.125% duty. MPS now has the
-mirror length (L=2, W=19), and the offset fell to 1.5 mV.
+amplifier, 4 mV between the two averages, left 50.125% duty. MPS was given the
+mirror length (L=2, W=19), and the offset fell to 1.5 mV. The servo has since
+been resized for mismatch (see Servo sized for 0.2% duty).
 
 Single-ended duty against the averages
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In a later trial transient at tt, measured at vdd/2 on pdref alone, the duty
-read 50.25% while the averages of pdref and pdref_b agreed, because the rising and falling edges of each output
-differed. The servo equalizes averages, so the duty is now measured on pdref
-minus pdref_b, where it read 50.02%, and the output inverters were set to
-W=3/2 to make the two edges alike.
+read 50.25% while the averages of pdref and pdref_b agreed, because the rising
+and falling edges of each output differed. The servo equalizes averages, so
+the duty is measured on pdref minus pdref_b, where the Gilbert pair switches.
 
 Output skew over corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The refbuf bench gave 26.2 ps of skew at ff with the feedback inverter at
-W=2/1, and 25.4 ps at ss and 20.8 ps at tt once it was widened to W=2/1.4. The
-reset edge comes from a slow ramp through a short-channel detector, and the
-slow edge of the latch node reached the pass gate path and the inverter path
-at different thresholds. The detector now has L=0.5 for more gain, MPL1 is
-W=2 and the feedback inverter is W=1.6/1.3. The skew is now 14 ps or less at
-every corner.
+The first output stage (a pass gate and an inverter from the latch) gave
+26.2 ps of skew at ff in the refbuf bench, because the slow reset edge of the
+latch node reached the two paths at different thresholds. The detector was
+given L=0.5 for more gain, which still holds. The output stage itself has since
+been replaced by copies of the divider's output cells.
 
 Pulse width over corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -219,11 +359,86 @@ With the 0.4 V sine at ff the duty changed by up to 0.1% from cycle to cycle
 closing. Settling is now taken on vservo, with a 10 mV band that corresponds
 to about 0.04% of duty.
 
-Replica delay retuned in the loop
----------------------------------
+Replica that did not follow the path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The closed loop at tt showed that the replica delay must be about 770 ps, not
-the 450 ps first estimated, for the detector null to fall on the ring's
-injection lock point. Ctrep is now a 5.7 um square, which gives 767 ps in the
-loop's reference-path run at tt. The corner figures of the refbuf bench above
-were taken with the 3.45 um Ctrep and have not been rerun.
+The first replica was a weak inverter into a 70 fF MIM, retuned to 767 ps at
+tt in the loop's reference-path run. Against the path it stands for it moved by
++173 ps at ss and -86 ps at ff relative to tt, because a weak inverter into a
+capacitor scales by 1.52 and 0.68 while the gates of the path scale by 1.29 and
+0.80. The replica is now built from copies of those gates.
+
+Latch as the third divider stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first copy-built replica used the set path of the servo latch as the third
+divider stage, with MNL1 and MNL3 at the sizes of tspc_div2 M8 and M9. The
+latch stage took 180 ps against 107 ps for a divider stage at tt, because its
+input also carries the ramp gates and its output the latch feedback, and the
+pdref bench gave dt of +174 ps at tt (100 MHz). The latch was moved to the front, where
+its pull-down replaces the delay inverter of the pulse copy.
+
+Junction areas of the standard-cell copies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The copies of clkinv_1, clkinv_2 and clkinvlp_2 first carried the junction
+areas that the PDK symbols compute, while the cells' own netlist has none. The
+two output stages of the replica took 112 ps against 85 ps in div8 (pdref bench
+probe at tt, 100 MHz). The copies now have no junction areas, like the cells
+that they copy. An extracted layout will add junctions to both.
+
+Pad load on a MIM capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 4.85 um MIM square as the pad load of the output buffer copy, the pdref
+bench gave dt of -12.3, +8.5 and -19.5 ps at tt, ss and ff (100 MHz), a spread
+of 28 ps, because the MIM follows the capacitor corner (about 16% high at ss)
+while the pad load is fixed. Gate capacitors of W=3 gave -37.5, -34.9 and
+-30.5 ps (62.5 MHz), a spread of 7 ps. They stay, and W=4.85 centres dt.
+
+Servo headroom with long mirror devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mirror of W/L = 2/8, sized for low gain in the offset, needed 1.5 V of gate
+drive, and with MPS at L=8 vservo settled at 0.37 V, below the source of the
+input pair. The pair left its saturation region and the pdref bench read 56.6%
+duty at 62.5 MHz (tt). Both pairs now run in weak inversion at W/L = 16/2 and
+16/4, and MPS is W/L = 40/1, so vservo sits near 0.7 V.
+
+Servo loop oscillation
+~~~~~~~~~~~~~~~~~~~~~~
+
+Without source resistors, and with MPS at W=80, vservo swung by about 20 mV at
+about 3 MHz and the duty by 1.5% from cycle to cycle (pdref bench settling run
+at tt, 100 MHz), because the loop crossed over near the 3.2 MHz pole of the
+averages. 200 kohm source resistors in both pairs, MPS at W=40 and an 8 pF
+integrator now place the crossover well below that pole. The resistors of the
+mirror make its offset reach the input at about unit gain, as the table above
+assumes.
+
+Duty read from a short run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first pdref bench read the duty from its 14-cycle run, which was preset at
+vservo only. The averages started from the operating point and moved the
+servo, and the bench read 52.0% at 62.5 MHz (tt) where the settling run ended at
+50.1%. The duty is now read from the settling run, and the short run is preset
+at vservo, avgp and avgn.
+
+Servo sized for 0.2% duty
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the input pair at W/L = 2/2 and the mirror at 1/2, the Pelgrom estimate of
+the servo offset was about 13 mV at 1 sigma, mostly the mirror multiplied by
+the 110 kohm degeneration, which is about 1.1% of duty at 3 sigma. The pairs
+were resized as described in section 3.
+
+Duty error of the output pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With equal input devices the servo held the averages of pdref and pdref_b
+equal within 0.3 mV, but the differential duty read 50.12% and 50.15% at tt
+and 50.23% and 50.27% at ss (62.5 and 100 MHz, pdref bench), because the two
+outputs of the copied div8 pair have unlike edges. MNA2 is now W=18 against 16
+for MNA1, an offset of about 4 mV in weak inversion that grows with absolute
+temperature like the error.
