@@ -142,18 +142,20 @@ runs from the rising refclk edge at vdd/2 to the centre of the pulse. Edges are
 ============================ ======= ======= =======
 Figure                       tt      ss      ff
 ============================ ======= ======= =======
-width_ps, one switch         199.6   249.0   157.3
-delay_ps, one switch         170.4   218.9   132.4
-rise_ps / fall_ps            42 / 46 52 / 56 36 / 39
-width_x2_ps, two switches    200.2   249.6   157.9
-delay_x2_ps, two switches    176.4   225.9   137.4
-rise_x2_ps / fall_x2_ps      49 / 49 60 / 61 42 / 43
-off_level_mv, inj_en low     2.8     2.6     2.8
-power_uw                     8.9     8.7     9.2
+width_ps, one switch         192.7   243.9   149.8
+delay_ps, one switch         174.5   224.8   133.9
+rise_ps / fall_ps            43 / 46 53 / 56 38 / 39
+width_x2_ps, two switches    193.1   244.5   150.7
+delay_x2_ps, two switches    180.4   231.9   139.0
+rise_x2_ps / fall_x2_ps      50 / 50 61 / 61 43 / 42
+off_level_mv, inj_en low     1.7     1.7     2.0
+power_uw                     8.7     8.6     9.0
+cpu_s                        25      29      25
 ============================ ======= ======= =======
 
-The pulse generator figures were taken with the weak-inverter replica as the
-pdref load on refclk and have not been rerun with the present pdref.
+With the present pdref on refclk the rising refclk edge is slower than with the
+first replica, and the pulse is about 7 ps narrower and its centre about 4 ps later
+at every corner.
 
 The results of the reference buffer bench are listed in the following table.
 The bench drives refbuf, pdref and pulsegen from 50 ohm with a 45% and a 55%
