@@ -154,8 +154,8 @@ cpu_s                        25      29      25
 ============================ ======= ======= =======
 
 With the present pdref on refclk the rising refclk edge is slower than with the
-first replica, and the pulse is about 7 ps narrower and its centre about 4 ps later
-at every corner.
+first replica, and the pulse is about 7 ps narrower and its centre about 4 ps
+later at every corner.
 
 The results of the reference buffer bench are listed in the following table.
 The bench drives refbuf, pdref and pulsegen from 50 ohm with a 45% and a 55%
