@@ -53,8 +53,8 @@ T {about 10 kohm: with Cwidth sets the pulse width over corners} 880 -60 0 0 0.1
 C {devices/lab_pin.sym} 840 -30 0 1 {name=l9 sig_type=std_logic lab=early}
 C {devices/lab_pin.sym} 840 30 0 1 {name=l10 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=Cwidth model=cap_mim_m3_1 W=1.63 L=1.63 MF=1 spiceprefix=X}
-T {about 7 fF: 200 ps pulse at tt, about 20 ps per fF} 1300 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=Cwidth model=cap_mim_m3_1 W=1.98 L=1.98 MF=1 spiceprefix=X}
+T {about 10 fF: 250 ps pulse at tt; the longer short adds retard and lowers beta} 1300 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l12 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNA
@@ -185,7 +185,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {W=3/1.5: 50 ps edges into a W=4 switch gate} 880 380 0 0 0.15 0.15 {}
+T {W=3/1.5: 50 ps edges into a W=2.5 switch gate} 880 380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 860 410 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 440 0 0 {name=l39 sig_type=std_logic lab=pulse_b}
 C {devices/lab_pin.sym} 860 470 0 1 {name=l40 sig_type=std_logic lab=inj}
@@ -204,7 +204,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W=3/1.5: 50 ps edges into a W=4 switch gate} 1300 380 0 0 0.15 0.15 {}
+T {W=3/1.5: 50 ps edges into a W=2.5 switch gate} 1300 380 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 410 0 1 {name=l42 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 1240 440 0 0 {name=l43 sig_type=std_logic lab=pulse_b}
 C {devices/lab_pin.sym} 1280 470 0 1 {name=l44 sig_type=std_logic lab=vss}

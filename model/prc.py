@@ -31,10 +31,10 @@ PREVIEW_SPREAD = 6e-9       # seeded random part of that time
 PREVIEW_SEED   = 1
 WARM_TIME      = 50e-9      # loop-step run ahead of the measured pulses
 FREE_CYCLES    = 10         # free-running cycles ahead of the first pulse
-PULSES         = 17
+PULSES         = 18
 SPACING_TIME   = 25e-9      # about 20 ring cycles at 800 MHz
 SPACING_MIN    = 10         # ring cycles
-OVERLAP        = 1          # sweep step is T0 / 2 / (PULSES - OVERLAP)
+OVERLAP        = 2          # sweep step is T0 / 2 / (PULSES - OVERLAP)
 SKIP           = 1.5        # ring cycles after a pulse centre left out of the fit
 CHECK_FROM     = 5          # slow-way window, ring cycles after the pulse
 CHECK_TO       = 25
@@ -44,6 +44,7 @@ MIN_PHASES     = 8          # distinct folded phases that hold() accepts
 HALF           = 0.5        # period of the response, in ring periods
 MERGE          = 0.002      # folded phases closer than this share of T0 are averaged
 GRID           = 4000       # points of the interpolated response over HALF
+SLOPE_POINTS   = 5          # measured points in the local fit for beta
 
 
 # ------------------------------------------------------------------------------
@@ -496,7 +497,13 @@ def hold(phases, advances, period, ratio=RATIO):
             return HALF
         return np.min(np.mod(unstable - z, HALF)) + np.min(np.mod(z - unstable, HALF))
 
-    zero, beta = max(stable_zeros, key=lambda item: basin(item[0]))
+    zero, _ = max(stable_zeros, key=lambda item: basin(item[0]))
+
+    # local slope at the zero
+    x, y = table(phases, advances)
+    offset = (np.mod(x - zero + HALF / 2, HALF) - HALF / 2) * T0
+    nearest = np.argsort(np.abs(offset))[:SLOPE_POINTS]
+    beta = -np.polyfit(offset[nearest], y[nearest], 2)[1]
     return {
         "hold_slow_pct": 100.0 * hold_slow,
         "hold_fast_pct": 100.0 * hold_fast,
