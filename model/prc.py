@@ -35,6 +35,7 @@ PULSES         = 18
 SPACING_TIME   = 25e-9      # about 20 ring cycles at 800 MHz
 SPACING_MIN    = 10         # ring cycles
 OVERLAP        = 2          # sweep step is T0 / 2 / (PULSES - OVERLAP)
+COMPENSATION   = 0.75       # share of the predicted advance taken off each gap
 SKIP           = 1.5        # ring cycles after a pulse centre left out of the fit
 CHECK_FROM     = 5          # slow-way window, ring cycles after the pulse
 CHECK_TO       = 25
@@ -315,6 +316,10 @@ def plan(period, last, rough, delay, pulses=PULSES):
     Each gap is a whole number of ring cycles plus the sweep step, less the
     advance that the rough response predicts for the pulse before it. The
     sweep starts at the largest advance.
+
+    Only COMPENSATION of the predicted advance is taken off. Where the rough
+    response overstates a steep rise, the sweep then slows down there
+    instead of turning back and sitting on it.
     """
     cycles = max(SPACING_MIN, int(round(SPACING_TIME / period)))
     step = HALF / (pulses - OVERLAP)
@@ -322,10 +327,13 @@ def plan(period, last, rough, delay, pulses=PULSES):
     start = grid[np.argmax(rough(grid))]
 
     centre = last + (FREE_CYCLES + start) * period
+    phase = start
     edges = []
     for k in range(pulses):
         edges.append(centre - delay)
-        centre += (cycles + step) * period - rough(np.mod(start + k * step, HALF))
+        predicted = rough(np.mod(phase, HALF))
+        centre += (cycles + step) * period - COMPENSATION * predicted
+        phase += step + (1.0 - COMPENSATION) * predicted / period
     return edges, cycles, centre - delay + SKIP * period
 
 

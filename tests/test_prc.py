@@ -199,19 +199,23 @@ def test_response_fails_without_pulses():
 # ------------------------------------------------------------------------------
 # sweep plan
 # ------------------------------------------------------------------------------
-def test_plan_sweeps_evenly_through_the_response():
+def test_plan_sweeps_through_the_response():
     response = lopsided
     rough = prc.curve(spread_phases(30), response(spread_phases(30)))
     delay, last = 400e-12, 0.3e-9
-    edges, cycles, _ = prc.plan(T0, last, rough, delay, pulses=16)
+    edges, cycles, _ = prc.plan(T0, last, rough, delay, pulses=18)
 
     # ring crossings move earlier by each pulse's own advance
-    shift, folded = 0.0, []
+    shift, folded, advances = 0.0, [], []
     for edge in edges:
         centre = edge + delay
         phase = np.mod((centre - last + shift) / T0, 1.0)
         folded.append(np.mod(phase, 0.5))
-        shift += response(phase)
+        advances.append(response(phase))
+        shift += advances[-1]
     steps = np.diff(np.unwrap(np.array(folded) * 4 * np.pi)) / (4 * np.pi)
-    assert steps == pytest.approx(np.full(15, 0.5 / (16 - prc.OVERLAP)), abs=2e-3)
+    expected = 0.5 / (18 - prc.OVERLAP) + (1 - prc.COMPENSATION) * np.array(advances[:-1]) / T0
+    assert steps == pytest.approx(expected, abs=2e-3)
+    assert np.all(steps > 0)
+    assert np.sum(steps) > 0.5
     assert response(folded[0]) == pytest.approx(response(np.linspace(0, 0.5, 500)).max(), rel=0.01)

@@ -1,0 +1,10 @@
+injection beta, attempt 6
+=========================
+
+Change: nfet_01v8_lvt at W=2 with the 250 ps pulse.
+
+Figure: beta 0.553 with 0.69% slow and 0.45% fast, at 1274 ps and a 197 ps
+pulse.
+
+Run: model/prc.py measure() at ff, band 26, vctrl 0.956 V, 6.25 ps step,
+schematic, on the ring before its bias rework.

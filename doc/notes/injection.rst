@@ -1,0 +1,163 @@
+Injection design notes
+======================
+
+1 Design
+--------
+
+The ring is injection locked by one NMOS switch (inj_switch) across the
+outputs of stage 1. pulsegen drives its gate with one pulse per rising refclk
+edge, and refbuf makes refclk from the pad reference. Stages 2 to 4 carry the
+same cell with its gate on vss, so that every stage sees the same load. The
+switch is a low-threshold device (nfet_01v8_lvt). The short holds the pair
+together best near full swing, where its gate-source voltage is largest, and
+worst near the crossing, where the stage drives hardest. The lower threshold
+raises its drive near mid-supply, which is where the retard comes from.
+
+The phase response g is the advance of the ring (positive when later
+crossings come earlier) against the time of the pulse centre after the
+preceding rising crossing of s2p - s2n. It repeats every half ring period,
+because the switch shorts a differential pair. Each reference cycle the
+phase of the ring moves as
+
+.. code-block:: text
+
+   phi(k+1) = phi(k) + N eps T0 + g(phi(k))
+
+where N = 8, T0 is the free-running period and eps the free-running
+frequency error, positive when the ring is fast. A steady eps is held where
+g(phi) = -N eps T0 has a solution with -2 < g'(phi) < 0. The slow hold range
+is the largest advance over N T0, the fast hold range the largest retard
+over N T0, and beta is -g' at the stable zero. The limits are a hold range
+of at least 0.3% on each side at the 800 MHz point and 0.2% at the band used
+for 500 MHz, with beta between 0.2 and 0.55, at every corner.
+
+2 Sizes
+-------
+
+The sizes of the two cells are listed in the following table.
+
+=========== ======== ======================== ==================================
+Cell        Device   Size                     Reason
+=========== ======== ======================== ==================================
+inj_switch  M1       nfet_01v8_lvt W=2.5      retard near the crossing, beta
+                     L=0.15                   near its limit at ff
+pulsegen    Cwidth   cap_mim_m3_1 1.98 um     250 ps pulse at tt (320 ps at ss,
+                     square, about 10 fF      197 ps at ff)
+pulsegen    Rwidth   res_high_po 0.35 x 10    unchanged, sets the width with
+                                              Cwidth
+pulsegen    MPO, MNO W=3 and W=1.5            unchanged, about 50 ps edges on
+                                              the switch gate
+=========== ======== ======================== ==================================
+
+The switch was W=2 (nfet_01v8) and the pulse 200 ps at tt in the first cut.
+The larger Cwidth also moves the pulse centre about 26 ps later at tt, which
+the pulse generator copies in pdref must follow.
+
+3 Measurement
+-------------
+
+``model/prc.py`` measures the response on the ring deck of the ring bench
+(ring, band banks, switches, an outbuf on every node with 50 fF on the
+stage 2 and 4 outputs, nbias from the bias unit devices), with pulsegen on
+the stage-1 switch gate and refbuf, pdref and one logic input on refclk. The
+reference source has 200 ps edges and 50 ohm. Every run has a 50% reference
+duty, because the delay of refbuf follows its AC-coupled input level and
+moved the pulses by tens of picoseconds after a change of duty.
+
+Three runs are made at one band code and vctrl.
+
+============ ============ ===================================================
+Run          Step         Content
+============ ============ ===================================================
+preview      4 x 6.25 ps  settling with the pulse off, then 16 pulses 12 to
+                          18 ns apart at seeded random times, read as a
+                          rough response
+warm         6.25 ps      50 ns with the pulse off, read for the period
+sweep        6.25 ps      18 pulses about 20 ring cycles apart (12 at
+                          500 MHz), each placed T0/32 later in phase than
+                          the one before, less the advance that the rough
+                          response predicts for it
+============ ============ ===================================================
+
+Every run starts from the node voltages at the end of the one before. The
+sweep starts at the largest advance and covers half a ring period, so its
+phases are spread evenly whatever the response. Every rising crossing n of
+s2p - s2n in the sweep is fitted at once as
+
+.. code-block:: text
+
+   t(n) = a + T0 n + d u(n)^2 - (sum of g(k) over the pulses before n)
+
+with u running from -1 to 1 over the run. T0 is therefore measured in the
+same run, and d takes out a slow drift of the period. Crossings from the
+rising gate edge of a pulse to 1.5 cycles after its centre are left out.
+The response is interpolated with a periodic shape-preserving cubic over the
+folded phase, and beta is the slope of a quadratic through the five measured
+points nearest the zero.
+
+The first pulse of a sweep is checked the slow way by ``prc.check``: the
+sweep deck is run again from the same state with that pulse alone and with
+no pulse, and the crossings 5 to 25 cycles after the pulse are compared.
+
+4 Results
+---------
+
+RESULTS
+
+5 Design failures
+-----------------
+
+Pulse train locked the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sweep placed the pulses a fixed 20 cycles and 0.19 T0 apart. With
+the mean advance added, the step came to about 2/5 of half a period, the
+pulse train locked the ring onto that ratio, and the 16 pulses fell on five
+phases (first-cut switch, tt, 800 MHz point). Any fixed step has such ratios
+near it once the advance is added. The preview run now gives a rough
+response, and the sweep subtracts the predicted advance from every gap.
+
+Reference buffer delay followed the duty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a short reference high time in the settling run and a 50% duty in the
+sweep, the pulses drifted against their planned phases by about 25 ps a
+pulse, and the first pulse came 57 ps off. refbuf is AC coupled through a
+160 ns time constant, and its switching point moves with the duty. Every run
+now uses a 50% duty and keeps the reference running while the pulse is off.
+
+Interpolation beyond the measured extremes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A periodic cubic spline through the folded first-cut response of the design
+review swung 3.7 ps below its deepest measured retard, because two points
+0.35 ps apart in phase differed by 0.2 ps. The response is now interpolated
+with a shape-preserving cubic, and folded points closer than 0.2% of T0 are
+averaged.
+
+Beta from two close points
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss two sweep points 3.5 ps apart in phase lay on either side of the zero,
+and the interpolant gave beta 0.99 from 3 ps of advance, against 0.44 from
+the neighbouring points (W=2 lvt switch, 320 ps pulse). The residual of the
+fit is 0.5 to 0.7 ps rms, so beta is now the slope of a local quadratic.
+
+Lopsided response
+~~~~~~~~~~~~~~~~~
+
+The sizing runs were made with ``prc.measure`` on the ring before its bias
+rework, at the 800 MHz points of the ring bench (band 15 at tt, 8 at ss and
+26 at ff), on the schematic. The first-cut switch (W=2, nfet_01v8, 200 ps
+pulse) advanced the ring by up to 54.6 ps and retarded it by only 20.2 ps at
+tt, which held 0.54% slow and 0.20% fast with beta 0.41. The NMOS short has
+its largest gate-source voltage while one node is near vss, so it collapses
+a stage at full swing easily but holds a crossing stage only weakly. A wider
+switch raised beta together with the fast range (W=3, 0.30% fast and beta
+0.50, and W=3.5 with a 230 ps pulse, 0.40% and 0.56). A longer pulse added
+retard but little advance, and a slower gate fall (MNO at W=0.5) took retard
+away. The low-threshold switch at W=2.5 with the 250 ps pulse held 0.34%
+fast with beta 0.48 at ss, and 0.59% fast with beta 0.58 at ff. Beta at ff
+stayed between 0.55 and 0.58 from W=2 to W=3, because the pulse there is
+only 197 ps, and W=2 missed the fast range at ss (0.27%). Each run is kept
+as an attempt record of the injection hold range or beta.
