@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 from model import rawfile
 from model.measure import crossings
 from model.ngspice import SimulationError, run
-from model.ring_tune import LOOP_STEP, RING, rising_crossings
+from model.ring_tune import BIAS_UNIT_CURRENT, BIAS_UNITS, LOOP_STEP, RING, rising_crossings
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -21,7 +21,7 @@ RATIO = 8
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
-SETTLE_TIME    = 150e-9     # coarse-step lead-in with the pulse off
+SETTLE_TIME    = 50e-9      # coarse-step lead-in with the pulse off
 SETTLE_FACTOR  = 4          # coarse step as a multiple of the loop step
 REFERENCE_IDLE = 25e-9      # reference period while the pulse is off
 DUTY           = 0.5
@@ -85,14 +85,15 @@ def deck(header, netlist, code, vctrl, vdd, name, step, stop, edges, high_time,
         f".include {RING}",
         "",
         "* supplies",
-        f"vsupply  vdd    0  {vdd}",
-        f"vbuffer  vddbuf 0  {vdd}",
-        f"vrefpath vddref 0  {vdd}",
+        f"vsupply  vdd     0  {vdd}",
+        f"vbuffer  vddbuf  0  {vdd}",
+        f"vbias    vddbias 0  {vdd}",
+        f"vrefpath vddref  0  {vdd}",
         "",
-        "* nbias as the bias cell makes it, 10 uA into one unit device",
-        "ibias    vdd nbias 10u",
+        "* nbias as the bias cell makes it",
+        f"ibias    vddbias nbias {BIAS_UNITS * BIAS_UNIT_CURRENT:.6g}",
         "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
-        " pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1",
+        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={BIAS_UNITS} m={BIAS_UNITS}",
         "",
         "* control and band bits through 1 kohm",
         f"vcontrol vctrl_src 0 {vctrl:.6f}",
