@@ -158,13 +158,20 @@ def deck(header, netlist, code, vctrl, vdd, name, step, stop, edges, high_time,
 # ------------------------------------------------------------------------------
 # State handover
 # ------------------------------------------------------------------------------
+# Nodes set by sources are left out, because KLU cannot put an initial
+# condition on a node that has no conductance of its own (vddbias).
+SOURCE_NODES = {"vdd", "vddbuf", "vddbias", "vddref", "vctrl_src", "gen", "inj_en_b"} | \
+    {f"b{bit}_src" for bit in range(6)}
+
+
 def snapshot(path):
     """Every node voltage at the end of a run, as .ic entries; the file is removed."""
     plot = rawfile.last(path)
     state = {}
     for vector in plot.names[1:]:
         if vector.startswith("v(") and vector.endswith(")") and "#" not in vector:
-            state[vector[2:-1]] = float(plot[vector][-1])
+            if vector[2:-1] not in SOURCE_NODES:
+                state[vector[2:-1]] = float(plot[vector][-1])
     if "s1p" not in state:
         raise SimulationError(f"{path}: holds no ring state")
     Path(path).unlink()
