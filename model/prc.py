@@ -37,6 +37,7 @@ SPACING_MIN    = 10         # ring cycles
 OVERLAP        = 2          # sweep step is T0 / 2 / (PULSES - OVERLAP)
 COMPENSATION   = 0.75       # share of the predicted advance taken off each gap
 SKIP           = 1.5        # ring cycles after a pulse centre left out of the fit
+SKIP_TIME      = 12e-9      # and at least this long, for the ring bias to recover
 CHECK_FROM     = 5          # slow-way window, ring cycles after the pulse
 CHECK_TO       = 25
 SOURCE_OHM     = 50
@@ -202,15 +203,15 @@ def gate_pulses(time, gate, vdd):
     return rises, ends
 
 
-def response(time, difference, gate, vdd, skip=SKIP):
+def response(time, difference, gate, vdd, skip=SKIP, skip_time=SKIP_TIME):
     """Free-running period, phase and advance of every pulse in one run.
 
     Every rising crossing n of s2p - s2n is fitted as
         t(n) = a + T0 n + d u(n)^2 - sum of g(k) over the pulses before it
     with u running from -1 to 1 over the run, so that a slow drift of the
     free-running period is taken apart from the steps g(k). Crossings from
-    the rising gate edge of a pulse to skip cycles after its centre are left
-    out. The phase of pulse k is its centre after the preceding crossing of
+    the rising gate edge of a pulse to skip cycles or skip_time after its
+    centre, whichever is longer, are left out. The phase of pulse k is its centre after the preceding crossing of
     the undisturbed fit, as a fraction of that cycle.
     """
     edges = crossings(time, difference, 0.0, "rise")
@@ -228,7 +229,7 @@ def response(time, difference, gate, vdd, skip=SKIP):
     # segments between pulses
     segment = np.searchsorted(centres, edges)
     after = np.full(edges.size, -np.inf)
-    after[segment > 0] = centres[segment[segment > 0] - 1] + skip * estimate
+    after[segment > 0] = centres[segment[segment > 0] - 1] + max(skip * estimate, skip_time)
     before = np.append(rises, np.inf)[segment]
     used = (edges > after) & (edges < before)
     counts = np.bincount(segment[used], minlength=centres.size + 1)
@@ -295,7 +296,7 @@ def preview(header, netlist, folder, code, vctrl, vdd, step, name):
     plot = rawfile.last(folder / f"{name}_preview.raw")
     window = plot.time >= idle[-1] + 0.55 * REFERENCE_IDLE
     result = response(plot.time[window], (plot["v(s2p)"] - plot["v(s2n)"])[window],
-                      plot["v(inj)"][window], vdd)
+                      plot["v(inj)"][window], vdd, skip_time=0.0)
     if result["centres"].size != PREVIEW_PULSES:
         raise SimulationError(f"{result['centres'].size} preview pulses seen, "
                               f"{PREVIEW_PULSES} applied")

@@ -130,17 +130,19 @@ def test_response_without_stable_zero_fails():
 # ------------------------------------------------------------------------------
 # reading the response from a run
 # ------------------------------------------------------------------------------
-def synthetic_run(centres, advances, drift=0.0, width=200e-12, stop=None):
+def synthetic_run(centres, advances, drift=0.0, width=200e-12, stop=None, kick=0.0):
     """Ring difference and switch gate of a ring whose phase steps at each centre.
 
     Later crossings come advances[k] earlier after pulse k. drift is the
-    relative change of the period per second.
+    relative change of the period per second. kick is an extra advance that
+    dies away with a 3 ns time constant, as the ring bias recovers.
     """
     stop = stop if stop is not None else centres[-1] + 20 * T0
     time = np.arange(0.0, stop, 2e-12)
     shift = np.zeros_like(time)
     for centre, advance in zip(centres, advances):
-        shift += np.where(time > centre, advance, 0.0)
+        after = time > centre
+        shift += np.where(after, advance + kick * np.exp(-(time - centre) / 3e-9), 0.0)
     phase = (time + shift - 0.5 * drift * time ** 2) / T0
     difference = np.sin(2 * np.pi * phase)
 
@@ -162,7 +164,8 @@ def test_response_reads_known_steps():
     assert result["advances"] == pytest.approx(advances, abs=0.02 * PS)
     assert result["widths"] == pytest.approx(np.full(5, 200e-12), abs=1e-13)
     expected = np.mod((centres + np.concatenate(([0.0], np.cumsum(advances)[:-1]))) / T0, 1.0)
-    assert result["phases"] == pytest.approx(expected, abs=1e-4)
+    wrapped = np.mod(result["phases"] - expected + 0.5, 1.0) - 0.5
+    assert wrapped == pytest.approx(np.zeros(5), abs=1e-4)
     assert result["residual_rms"] < 0.05 * PS
 
 
@@ -173,6 +176,16 @@ def test_response_takes_out_a_drifting_period():
     result = prc.response(time, difference, gate, VDD)
     assert result["advances"] == pytest.approx(advances, abs=0.05 * PS)
     assert result["drift"] > 0
+
+
+def test_response_waits_for_the_bias_to_recover():
+    advances = np.array([30.0, -10.0, 20.0]) * PS
+    centres = 15 * T0 + 20.3 * T0 * np.arange(advances.size)
+    time, difference, gate = synthetic_run(centres, advances, kick=10 * PS)
+    assert prc.response(time, difference, gate, VDD)["advances"] == \
+        pytest.approx(advances, abs=0.4 * PS)
+    early = prc.response(time, difference, gate, VDD, skip_time=0.0)["advances"]
+    assert np.all(early - advances > 0.5 * PS)
 
 
 def test_response_fails_on_a_cut_run():
