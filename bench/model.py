@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# model.py  fitted edge-by-edge loop model at one corner
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import edge_model, fit, rawfile  # noqa: E402
+from model.ngspice import SimulationError, environment  # noqa: E402
+
+RESIDUAL   = 0.019
+PHASE_STEP = 50e-12
+
+
+def figures(result):
+    loop = result["loop"]
+    prediction = loop.predict()
+    zero, beta = loop.zero
+    slow, fast = loop.injection.hold_pct(loop.ratio)
+
+    captures = [loop.capture(sign * RESIDUAL) for sign in (1, -1)]
+    tracked = [capture["track_cycles"] for capture in captures]
+    slips = sum(capture["lock_point"] != 0 or not capture["settled"] for capture in captures)
+
+    errors = loop.phase_step(PHASE_STEP, prediction=prediction) * loop.t0
+    settle = edge_model.settling_time(errors, loop.tref)
+
+    # block fit
+    rows = {
+        "k_pd_v_rad":        loop.detector.slope,
+        "null_deg":          np.degrees(loop.detector.null),
+        "k_amp":             loop.amplifier.gain_at(loop.ring.vctrl),
+        "amp_offset_mv":     loop.amplifier.offset_at(prediction["vref"]) * 1e3,
+        "kvco_mhz_v":        loop.ring.kvco / 1e6,
+        "kvdd_mhz_v":        loop.ring.kvdd / 1e6,
+        "r1_kohm":           loop.loop_filter.r1 / 1e3,
+        "r2_kohm":           loop.loop_filter.r2 / 1e3,
+        "c_pf":              loop.loop_filter.c * 1e12,
+        "c3_pf":             loop.loop_filter.c3 * 1e12,
+        "filter_fit_error":  result["filter_residual"],
+        "pdref_duty_error_pct": result["gilbert"]["duty_error"] * 100,
+        "dt_ps":             loop.dt * 1e12,
+        "hold_slow_pct":     slow,
+        "hold_fast_pct":     fast,
+        "beta":              beta,
+        "zero_t0":           zero,
+    }
+
+    # closed-form loop
+    rows |= {
+        "a":                 loop.a,
+        "kdc":               loop.kdc,
+        "bl_mhz":            loop.bl_mhz,
+        "pull_in_pct":       loop.pull_in_pct,
+    }
+
+    # equilibrium
+    rows |= {
+        "band":              prediction["band"],
+        "vref_code":         prediction["code"],
+        "track_code":        prediction["track_code"],
+        "vref_v":            prediction["vref"],
+        "vctrl_v":           prediction["vctrl"],
+        "node_v":            prediction["node"],
+        "ring_phase_t0":     prediction["phase"],
+        "lock_point":        prediction["lock_point"],
+        "divider_state":     prediction["divider"],
+        "error_pct":         prediction["error"] * 100,
+        "dj_pp_ps":          prediction["dj"] * 1e12,
+        "spur_dbc":          prediction["spur"],
+    }
+
+    # capture and phase step
+    rows |= {
+        "capture_track_us":  (max(tracked) if None not in tracked else np.nan) / loop.fref * 1e6,
+        "capture_slips":     slips,
+        "step_settle_us":    settle * 1e6,
+    }
+    return rows
+
+
+def main():
+    env = environment()
+    result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"])
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.6g}")
+    for block, seconds in result["cpu"].items():
+        print(f"cpu_{block}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(result['cpu'].values()):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, rawfile.RawFileError, ValueError, KeyError, ImportError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,448 @@
+# ------------------------------------------------------------------------------
+# edge_model.py  edge-by-edge model of the injection-locked loop
+# ------------------------------------------------------------------------------
+from dataclasses import dataclass, field, replace
+from functools import cached_property
+
+import numpy as np
+from scipy.linalg import expm
+
+TWO_PI = 2 * np.pi
+
+
+# ------------------------------------------------------------------------------
+# Closed-form loop figures
+# ------------------------------------------------------------------------------
+def k_dc(k_pd, k_amp, f_zero, k_vco, ratio):
+    """DC loop gain at the detector (1/s), with K_VCO in Hz/V at the output."""
+    return k_pd * k_amp * f_zero * TWO_PI * k_vco / ratio
+
+
+def attenuation(r1, r2):
+    """F(inf)/F(0) of the lag-lead filter."""
+    return r2 / (r1 + r2)
+
+
+def bl_mhz(kdc, a):
+    """Noise bandwidth B_L = K_DC a / 4."""
+    return kdc * a / 4 / 1e6
+
+
+def pull_in_pct(kdc, a, fref):
+    """Pull-in range K_DC sqrt(2a) as a share of the reference frequency."""
+    return 100 * kdc * np.sqrt(2 * a) / (TWO_PI * fref)
+
+
+def static_phase_error(offset, k_pd, dw, kdc):
+    """Offset over K_PD plus dw over K_DC (rad)."""
+    return offset / k_pd + dw / kdc
+
+
+def sawtooth_dj(error, ratio, t0):
+    """Peak-to-peak of the injection sawtooth, N eps T0 (s)."""
+    return abs(ratio * error * t0)
+
+
+def spur_dbc(dj_pp, f0):
+    """First sideband of a carrier whose phase is a sawtooth of dj_pp peak-to-peak.
+
+    With x = f0 dj_pp the sideband is x / (1 - x) of the carrier, exactly for
+    a linear ramp, which is 20 log10(x) for small x.
+    """
+    x = f0 * dj_pp
+    return 20 * np.log10(x / (1 - x))
+
+
+def wrap(angle):
+    return (angle + np.pi) % TWO_PI - np.pi
+
+
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+@dataclass
+class Detector:
+    """Gilbert cycle-average output against div8 lag from its null (rad)."""
+    phases: np.ndarray
+    volts: np.ndarray
+    null: float
+    slope: float
+
+    def __post_init__(self):
+        order = np.argsort(wrap(np.asarray(self.phases, float)))
+        self.phases = wrap(np.asarray(self.phases, float))[order]
+        self.volts = np.asarray(self.volts, float)[order]
+
+    def output(self, lag):
+        return np.interp(wrap(lag), self.phases, self.volts, period=TWO_PI)
+
+
+@dataclass
+class Amplifier:
+    """Gain and input offset about vref, at the DAC levels measured."""
+    vref: np.ndarray
+    gain: np.ndarray
+    offset: np.ndarray
+    low: float
+    high: float
+
+    def gain_at(self, vref):
+        return float(np.interp(vref, self.vref, self.gain))
+
+    def offset_at(self, vref):
+        return float(np.interp(vref, self.vref, self.offset))
+
+    def output(self, vd, vref):
+        out = vref + self.gain_at(vref) * (vd + self.offset_at(vref))
+        return np.clip(out, self.low, self.high)
+
+
+@dataclass
+class Filter:
+    """R1 in series, R2 and C to ground, C3 on vctrl."""
+    r1: float
+    r2: float
+    c: float
+    c3: float
+    _cache: dict = field(default_factory=dict, repr=False, compare=False)
+
+    @property
+    def a(self):
+        return attenuation(self.r1, self.r2)
+
+    def matrices(self, period):
+        if period not in self._cache:
+            r1, r2, c, c3 = self.r1, self.r2, self.c, self.c3
+            A = np.array([[-(1 / r1 + 1 / r2) / c3, 1 / (r2 * c3)],
+                          [1 / (r2 * c), -1 / (r2 * c)]])
+            B = np.array([1 / (r1 * c3), 0.0])
+            block = np.zeros((3, 3))
+            block[:2, :2], block[:2, 2] = A, B
+            E = expm(block * period)
+            self._cache[period] = (A, B, E[:2, :2], E[:2, 2])
+        return self._cache[period]
+
+    def step(self, vctrl, node, u, period):
+        """Exact RC solution over one cycle at constant input u.
+
+        Returns vctrl and the R2-C node at the end, and the mean of vctrl.
+        """
+        if self.c3 <= 0:
+            tau = (self.r1 + self.r2) * self.c
+            decay = np.exp(-period / tau)
+            node_end = u + (node - u) * decay
+            node_mean = u + (node - u) * tau / period * (1 - decay)
+            share = self.r2 / (self.r1 + self.r2)
+            return (share * u + (1 - share) * node_end, node_end,
+                    share * u + (1 - share) * node_mean)
+        A, B, Phi, Gamma = self.matrices(period)
+        z = np.array([vctrl, node])
+        z_end = Phi @ z + Gamma * u
+        z_mean = np.linalg.solve(A, z_end - z - B * u * period) / period
+        return z_end[0], z_end[1], z_mean[0]
+
+
+@dataclass
+class Ring:
+    """Free-running ring about its tuning point (Hz, Hz/V)."""
+    code: int
+    vctrl: float
+    frequency: float
+    kvco: float
+    kvdd: float
+    vdd: float
+
+    def frequency_at(self, vctrl, vdd=None):
+        vdd = self.vdd if vdd is None else vdd
+        return self.frequency + self.kvco * (vctrl - self.vctrl) + self.kvdd * (vdd - self.vdd)
+
+    def vctrl_for(self, frequency, vdd=None):
+        vdd = self.vdd if vdd is None else vdd
+        return self.vctrl + (frequency - self.frequency - self.kvdd * (vdd - self.vdd)) / self.kvco
+
+
+@dataclass
+class Injection:
+    """Advance of the ring (s, positive earlier) against the pulse phase (T0)."""
+    phases: np.ndarray
+    advances: np.ndarray
+    period: float
+
+    def __post_init__(self):
+        folded = np.asarray(self.phases, float) % 0.5
+        order = np.argsort(folded)
+        self.phases = folded[order]
+        self.advances = np.asarray(self.advances, float)[order]
+        if len(self.phases) < 8:
+            raise ValueError(f"phase response has {len(self.phases)} points, 8 or more needed")
+
+    def advance(self, phase):
+        return np.interp(np.mod(phase, 0.5), self.phases, self.advances, period=0.5)
+
+    def stable_zeros(self, samples=4000):
+        """Phases in one half period where the advance falls through zero, with beta."""
+        grid = np.arange(samples) / samples * 0.5
+        values = np.interp(grid, self.phases, self.advances, period=0.5)
+        ahead = np.roll(values, -1)
+        found = []
+        for index in np.flatnonzero((values > 0) & (ahead <= 0)):
+            here, next_value = values[index], ahead[index]
+            zero = grid[index] + (0.5 / samples) * here / (here - next_value)
+            slope = (next_value - here) / (0.5 / samples)
+            found.append((float(zero % 0.5), float(-slope / self.period)))
+        return found
+
+    def hold_pct(self, ratio):
+        """Free-running error that one pulse a cycle can hold, slow and fast."""
+        scale = 100 / (ratio * self.period)
+        return max(self.advances.max(), 0) * scale, max(-self.advances.min(), 0) * scale
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+@dataclass
+class State:
+    psi: float
+    vctrl: float
+    node: float
+    code: int
+
+
+@dataclass
+class Loop:
+    detector: Detector
+    amplifier: Amplifier
+    loop_filter: Filter
+    ring: Ring
+    injection: Injection
+    dac: np.ndarray
+    fref: float
+    ratio: int = 8
+    dt: float = 0.0
+    comparator_offset: float = 0.0
+
+    # derived constants
+    @property
+    def tref(self):
+        return 1 / self.fref
+
+    @property
+    def t0(self):
+        return 1 / (self.ratio * self.fref)
+
+    @property
+    def kdc(self):
+        k_amp = self.amplifier.gain_at(self.ring.vctrl)
+        return k_dc(self.detector.slope, k_amp, 1.0, self.ring.kvco, self.ratio)
+
+    @property
+    def a(self):
+        return self.loop_filter.a
+
+    @property
+    def bl_mhz(self):
+        return bl_mhz(self.kdc, self.a)
+
+    @property
+    def pull_in_pct(self):
+        return pull_in_pct(self.kdc, self.a, self.fref)
+
+    @cached_property
+    def zero(self):
+        zeros = self.injection.stable_zeros()
+        if not zeros:
+            raise ValueError("phase response has no stable zero")
+        return max(zeros, key=lambda item: item[1])
+
+    @cached_property
+    def psi_null(self):
+        """Ring phase at the pulse (T0) where div8 sits on the Gilbert null."""
+        return self.zero[0] + self.dt / self.t0
+
+    def with_offset(self, error, vctrl):
+        """Copy whose free-running error at vctrl is error."""
+        shift = self.ratio * self.fref * (1 + error) - self.ring.frequency_at(vctrl)
+        return replace(self, ring=replace(self.ring, frequency=self.ring.frequency + shift))
+
+    # one reference cycle
+    def lag(self, psi):
+        """Lag of div8 behind its null at the detector (rad)."""
+        return wrap(TWO_PI * (self.psi_null - psi) / self.ratio)
+
+    def error(self, vctrl):
+        return self.ring.frequency_at(vctrl) / (self.ratio * self.fref) - 1
+
+    def cycle(self, state, inject=True):
+        psi = state.psi
+        if inject:
+            psi += float(self.injection.advance(psi)) / self.t0
+        vref = self.dac[state.code]
+        vd = float(self.detector.output(self.lag(psi)))
+        u = float(self.amplifier.output(vd, vref))
+        vctrl, node, mean = self.loop_filter.step(state.vctrl, state.node, u, self.tref)
+        psi += self.ring.frequency_at(mean) * self.tref - self.ratio
+        return State(psi, vctrl, node, state.code)
+
+    # equilibrium
+    def drift(self, psi, vref, inject):
+        """Ring phase gained per cycle, in T0, with vctrl at its DC value."""
+        vd = self.detector.output(self.lag(psi))
+        vctrl = self.amplifier.output(vd, vref)
+        gained = self.ring.frequency_at(vctrl) * self.tref - self.ratio
+        if inject:
+            gained += self.injection.advance(psi) / self.t0
+        return gained, vctrl
+
+    def equilibrium(self, code, inject=True, samples=4001):
+        """Stable fixed point nearest the null, at one vref code."""
+        vref = self.dac[code]
+        grid = self.psi_null + np.linspace(-0.5, 0.5, samples)
+        values = self.drift(grid, vref, inject)[0]
+        spacing = grid[1] - grid[0]
+        points = []
+        for index in range(samples - 1):
+            here, ahead = values[index], values[index + 1]
+            if here > 0 >= ahead:
+                psi = grid[index] + spacing * here / (here - ahead)
+                slope = (ahead - here) / spacing
+                if -2 < slope < 0:
+                    points.append(psi)
+        if not points:
+            return None
+        psi = min(points, key=lambda value: abs(value - self.psi_null))
+        _, vctrl = self.drift(psi, vref, inject)
+        return State(float(psi), float(vctrl), float(vctrl), code)
+
+    def centre(self, code, inject, steps=None):
+        """Step vref one code at a time toward vctrl until ctrl_up changes sign."""
+        steps = len(self.dac) if steps is None else steps
+        direction = None
+        for _ in range(steps):
+            state = self.equilibrium(code, inject)
+            if state is None:
+                raise ValueError(f"no equilibrium at vref code {code}")
+            up = state.vctrl > self.dac[code] + self.comparator_offset
+            if direction is not None and up != direction:
+                return state
+            direction = up
+            following = code + (1 if up else -1)
+            if not 0 <= following < len(self.dac):
+                return state
+            code = following
+        raise ValueError(f"centring did not settle in {steps} steps")
+
+    def predict(self, start_code=None):
+        start_code = len(self.dac) // 2 if start_code is None else start_code
+        track = self.centre(start_code, inject=False)
+        locked = self.centre(track.code, inject=True)
+        error = self.error(locked.vctrl)
+        dj = sawtooth_dj(error, self.ratio, self.t0)
+        zero, beta = self.zero
+        return {
+            "band": self.ring.code,
+            "code": locked.code,
+            "track_code": track.code,
+            "vref": float(self.dac[locked.code]),
+            "vctrl": locked.vctrl,
+            "node": locked.node,
+            "psi": locked.psi,
+            "phase": locked.psi % 1.0,
+            "lock_point": self.lock_point(locked.psi),
+            "divider": self.divider_state(locked.psi),
+            "error": error,
+            "dj": dj,
+            "spur": spur_dbc(dj, self.ratio * self.fref) if dj > 0 else -np.inf,
+            "zero": zero,
+            "beta": beta,
+            "state": locked,
+        }
+
+    def lock_point(self, psi):
+        """Which of the 16 lock points a reference period holds, 0 at the null."""
+        return int(np.floor(2 * (psi - self.psi_null) + 0.5)) % (2 * self.ratio)
+
+    def divider_state(self, psi):
+        """Ring cycles since the div8 edge at the null, modulo N."""
+        return int(np.floor(psi - self.psi_null + 0.5)) % self.ratio
+
+    # runs
+    def run(self, state, cycles, inject=True, centring=0, hold=1):
+        """Cycle by cycle from state; centring every centring cycles once ctrl_up has held hold cycles."""
+        trace = np.zeros((cycles, 4))
+        run_length, last = 0, None
+        for index in range(cycles):
+            state = self.cycle(state, inject)
+            if centring:
+                up = state.vctrl > self.dac[state.code] + self.comparator_offset
+                run_length = run_length + 1 if up == last else 1
+                last = up
+                if index % centring == centring - 1 and run_length >= hold:
+                    code = min(max(state.code + (1 if up else -1), 0), len(self.dac) - 1)
+                    state = replace(state, code=code)
+            trace[index] = state.psi, state.vctrl, state.node, state.code
+        return state, trace
+
+    def capture(self, error, psi=None, track_cycles=3000, inject_cycles=2000, centring=8,
+                window=64, seed=1):
+        """Cold capture from a precharged filter at vref mid.
+
+        The ring runs error away from 8 fref at vref mid. TRACK centres vref
+        every centring cycles and ends once ctrl_up has changed sign and the
+        lock point and count have held for window cycles. Injection then
+        runs for inject_cycles.
+        """
+        code = len(self.dac) // 2
+        vref = float(self.dac[code])
+        loop = self.with_offset(error, vref)
+        if psi is None:
+            psi = loop.psi_null + np.random.default_rng(seed).uniform(0, loop.ratio)
+        state = State(psi, vref, vref, code)
+        points, track_end, direction, reversed_once = [], None, None, False
+        for index in range(track_cycles):
+            state = loop.cycle(state, inject=False)
+            points.append((state.psi, state.vctrl, state.node, state.code))
+            if index % centring == centring - 1:
+                up = state.vctrl > loop.dac[state.code] + loop.comparator_offset
+                reversed_once |= direction is not None and up != direction
+                direction = up
+                code = min(max(state.code + (1 if up else -1), 0), len(loop.dac) - 1)
+                state = replace(state, code=code)
+            if reversed_once and index >= window:
+                recent = np.array(points[-window:])
+                held = len({loop.lock_point(value) for value in recent[:, 0]}) == 1
+                count_error = (recent[-1, 0] - recent[0, 0]) / ((window - 1) * loop.ratio)
+                if held and abs(count_error) < 1 / 128:
+                    track_end = index + 1
+                    break
+        state, locked = loop.run(state, inject_cycles, inject=True)
+        final = loop.equilibrium(state.code, inject=True)
+        half = loop.ratio / 2
+        return {
+            "track_cycles": track_end,
+            "trace": np.vstack([np.array(points), locked]),
+            "final": state,
+            "lock_point": loop.lock_point(state.psi),
+            "settled": final is not None and
+                       abs((state.psi - final.psi + half) % loop.ratio - half) < 0.01,
+            "loop": loop,
+        }
+
+    def phase_step(self, step, cycles=3000, prediction=None):
+        """Reference phase step of step (s) from lock; phase error per cycle in T0."""
+        prediction = self.predict() if prediction is None else prediction
+        locked = prediction["state"]
+        state = replace(locked, psi=locked.psi + step / self.t0)
+        _, trace = self.run(state, cycles, inject=True)
+        return trace[:, 0] - locked.psi
+
+
+def settling_time(errors, tref, fraction=0.05):
+    """Time after which the error stays within fraction of its first value (s)."""
+    errors = np.asarray(errors, float)
+    if not len(errors) or errors[0] == 0:
+        raise ValueError("step response is empty or starts at zero")
+    outside = np.flatnonzero(np.abs(errors) > fraction * abs(errors[0]))
+    if len(outside) and outside[-1] == len(errors) - 1:
+        raise ValueError(f"step response has not settled within {len(errors)} cycles")
+    return (outside[-1] + 1 if len(outside) else 0) * tref

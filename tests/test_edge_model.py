@@ -1,0 +1,244 @@
+# ------------------------------------------------------------------------------
+# test_edge_model.py  closed forms, phase map and lock points
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+from scipy import signal
+
+from model import edge_model
+from model.edge_model import (Amplifier, Detector, Filter, Injection, Loop, Ring, State,
+                              TWO_PI)
+
+FREF  = 100e6
+RATIO = 8
+T0    = 1 / (RATIO * FREF)
+
+
+# ------------------------------------------------------------------------------
+# Synthetic loop
+# ------------------------------------------------------------------------------
+def triangle_detector(k_pd=0.3, points=64):
+    """Triangular characteristic of slope k_pd, null at zero lag."""
+    phases = np.linspace(-np.pi, np.pi, points, endpoint=False)
+    volts = k_pd * (np.pi / 2 - np.abs(np.abs(phases) - np.pi / 2)) * np.sign(phases)
+    return Detector(phases=phases, volts=volts, null=np.radians(95.625), slope=k_pd)
+
+
+def sine_injection(peak=40e-12, zero=0.4, points=32):
+    """Half-period response falling through zero at zero (T0)."""
+    phases = np.arange(points) / points * 0.5
+    advances = -peak * np.sin(4 * np.pi * (phases - zero))
+    return Injection(phases=phases, advances=advances, period=T0)
+
+
+def synthetic_loop(k_pd=0.3, gain=2.8, kvco=140e6, r1=475e3, r2=25e3, c=20e-12, c3=0.4e-12,
+                   offset=0.0, dt=0.0, injection=None, limits=(0.0, 1.8)):
+    dac = np.linspace(0.55, 1.25, 64)
+    amplifier = Amplifier(vref=dac[[0, 63]], gain=np.array([gain, gain]),
+                          offset=np.array([offset, offset]), low=limits[0], high=limits[1])
+    ring = Ring(code=15, vctrl=0.9, frequency=RATIO * FREF, kvco=kvco, kvdd=0.0, vdd=1.8)
+    return Loop(detector=triangle_detector(k_pd), amplifier=amplifier,
+                loop_filter=Filter(r1=r1, r2=r2, c=c, c3=c3), ring=ring,
+                injection=injection or sine_injection(), dac=dac, fref=FREF,
+                ratio=RATIO, dt=dt)
+
+
+# ------------------------------------------------------------------------------
+# Closed forms
+# ------------------------------------------------------------------------------
+def test_plan_figures():
+    assert edge_model.bl_mhz(7.9e7, 0.05) == pytest.approx(0.9875, rel=1e-6)
+    assert edge_model.pull_in_pct(7.9e7, 0.05, 100e6) == pytest.approx(3.976, rel=1e-3)
+
+
+def test_k_dc_of_a_linear_loop():
+    kdc = edge_model.k_dc(0.3, 2.8, 1.0, 140e6, 8)
+    assert kdc == pytest.approx(0.84 * 2 * np.pi * 140e6 / 8, rel=1e-9)
+    assert kdc == pytest.approx(9.236e7, rel=1e-3)
+    assert edge_model.bl_mhz(kdc, 0.05) == pytest.approx(1.1545, rel=1e-3)
+    assert edge_model.pull_in_pct(kdc, 0.05, 100e6) == pytest.approx(4.648, rel=1e-3)
+
+
+def test_loop_figures_follow_its_blocks():
+    loop = synthetic_loop()
+    assert loop.a == pytest.approx(0.05, rel=1e-9)
+    assert loop.kdc == pytest.approx(9.236e7, rel=1e-3)
+    assert loop.bl_mhz == pytest.approx(1.1545, rel=1e-3)
+    doubled = synthetic_loop(gain=5.6)
+    assert doubled.kdc == pytest.approx(2 * loop.kdc, rel=1e-9)
+
+
+def test_spur_of_the_plan():
+    assert edge_model.spur_dbc(23e-12, 800e6) == pytest.approx(-34.7, abs=0.2)
+    assert edge_model.spur_dbc(46e-12, 800e6) == pytest.approx(-28.3, abs=0.2)
+
+
+def test_spur_from_a_sampled_sawtooth():
+    f0, fref, dj = 800e6, 100e6, 23e-12
+    samples = 4096 * 16
+    time = np.arange(samples) / (fref * 4096)
+    phase = TWO_PI * f0 * dj * ((time * fref) % 1.0 - 0.5)
+    carrier = np.exp(1j * phase)
+    spectrum = np.abs(np.fft.fft(carrier)) / samples
+    sideband = spectrum[16] / spectrum[0]
+    assert 20 * np.log10(sideband) == pytest.approx(edge_model.spur_dbc(dj, f0), abs=0.01)
+
+
+def test_sawtooth_dj():
+    assert edge_model.sawtooth_dj(-0.0005, 8, 1.25e-9) == pytest.approx(5e-12, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Time-domain loop against the closed forms
+# ------------------------------------------------------------------------------
+def test_static_phase_error_is_dw_over_kdc():
+    """Without injection a frequency offset settles at dw / K_DC (eq. 2.2.1)."""
+    loop = synthetic_loop()
+    error = 2e-3
+    shifted = loop.with_offset(error, loop.dac[32])
+    state = State(shifted.psi_null, loop.dac[32], loop.dac[32], 32)
+    state, _ = shifted.run(state, 20000, inject=False)
+    lag = shifted.lag(state.psi)
+    expected = edge_model.static_phase_error(0.0, 0.3, TWO_PI * FREF * error, shifted.kdc)
+    assert -lag == pytest.approx(expected, rel=0.01)
+
+
+def test_wrong_sign_diverges():
+    loop = synthetic_loop(kvco=-140e6)
+    loop = loop.with_offset(1e-4, loop.dac[32])
+    state = State(loop.psi_null, loop.dac[32], loop.dac[32], 32)
+    state, trace = loop.run(state, 5000, inject=False)
+    assert abs(loop.lag(state.psi)) > 0.1
+
+
+def test_phase_step_follows_second_order_loop():
+    """Without injection a phase step decays as (1 + s tau1) / (tau1 s^2 + (1 + K tau2) s + K)."""
+    loop = synthetic_loop()
+    loop = loop.with_offset(0.0, loop.dac[32])
+    step = 0.05
+    state = State(loop.psi_null + step, loop.dac[32], loop.dac[32], 32)
+    _, trace = loop.run(state, 1500, inject=False)
+    errors = (trace[:, 0] - loop.psi_null) / step
+
+    tau1 = (loop.loop_filter.r1 + loop.loop_filter.r2) * loop.loop_filter.c
+    tau2 = loop.loop_filter.r2 * loop.loop_filter.c
+    system = signal.lti([tau1, 1], [tau1, 1 + loop.kdc * tau2, loop.kdc])
+    # The model samples the phase once a cycle, about half a cycle of delay.
+    time = (np.arange(1500) + 0.5) * loop.tref
+    _, expected = signal.impulse(system, T=time)
+    assert np.max(np.abs(errors - expected)) < 0.04
+    assert np.min(expected) < -0.02
+    assert edge_model.settling_time(errors, loop.tref) == pytest.approx(
+        edge_model.settling_time(expected, loop.tref), rel=0.1)
+
+
+def test_settling_time_needs_a_settled_tail():
+    with pytest.raises(ValueError, match="not settled"):
+        edge_model.settling_time(np.ones(10), 1e-8)
+    assert edge_model.settling_time([1.0, 0.5, 0.04, 0.01], 1e-8) == pytest.approx(2e-8)
+
+
+# ------------------------------------------------------------------------------
+# Phase map and lock points
+# ------------------------------------------------------------------------------
+def test_phase_map_fixed_point_and_slope():
+    injection = sine_injection(peak=40e-12, zero=0.4, points=400)
+    zeros = injection.stable_zeros()
+    assert len(zeros) == 1
+    zero, beta = zeros[0]
+    assert zero == pytest.approx(0.4, abs=1e-3)
+    assert beta == pytest.approx(40e-12 * 4 * np.pi / T0, rel=0.01)
+
+    # iterate the map with a residual error: fixed point where g = -N eps T0
+    error = -5e-4
+    psi = 0.38
+    for _ in range(200):
+        psi += injection.advance(psi) / T0 + RATIO * error
+    expected = 0.4 + np.arcsin(RATIO * error * T0 / 40e-12) / (4 * np.pi)
+    assert psi % 0.5 == pytest.approx(expected, abs=1e-3)
+
+
+def test_two_lock_points_per_ring_period():
+    loop = synthetic_loop()
+    starts = np.linspace(0, 1, 64, endpoint=False)
+    ends = []
+    for start in starts:
+        psi = start
+        for _ in range(400):
+            psi += loop.injection.advance(psi) / T0
+        ends.append(round(psi % 1.0, 4))
+    assert sorted(set(ends)) == pytest.approx([0.4, 0.9], abs=1e-3)
+
+
+def test_sixteen_lock_points_per_reference_period():
+    loop = synthetic_loop()
+    points = {loop.lock_point(loop.psi_null + k / 2) for k in range(16)}
+    assert points == set(range(16))
+    assert loop.lock_point(loop.psi_null + 0.5) == 1
+    assert loop.lock_point(loop.psi_null - 0.5) == 15
+
+
+def test_hold_range_both_sides():
+    period = 1.2626e-9
+    phases = np.arange(64) / 128
+    wave = np.sin(4 * np.pi * phases)
+    advances = 58.2e-12 * np.maximum(wave, 0) - 13.6e-12 * np.maximum(-wave, 0)
+    slow, fast = Injection(phases=phases, advances=advances, period=period).hold_pct(8)
+    assert slow == pytest.approx(0.576, abs=0.002)
+    assert fast == pytest.approx(0.135, abs=0.002)
+    slow, fast = Injection(phases=phases, advances=-advances, period=period).hold_pct(8)
+    assert (slow, fast) == pytest.approx((0.135, 0.576), abs=0.002)
+
+
+# ------------------------------------------------------------------------------
+# Equilibrium and centring
+# ------------------------------------------------------------------------------
+def test_equilibrium_with_offset_and_centring():
+    loop = synthetic_loop(offset=0.0)
+    shifted = loop.with_offset(0.019, loop.dac[32])
+    prediction = shifted.predict()
+    target = shifted.ring.vctrl_for(RATIO * FREF)
+    step = shifted.dac[1] - shifted.dac[0]
+    assert abs(prediction["vref"] - target) <= step
+    assert prediction["vctrl"] == pytest.approx(target, abs=0.5 * step + 1e-3)
+    assert prediction["lock_point"] == 0
+    assert abs(prediction["error"]) < 1e-3
+    assert prediction["dj"] == pytest.approx(abs(prediction["error"]) / FREF, rel=1e-9)
+
+
+def test_equilibrium_follows_vctrl_error():
+    loop = synthetic_loop()
+    at_mid = loop.equilibrium(32, inject=True)
+    higher = loop.equilibrium(40, inject=True)
+    assert higher.vctrl > at_mid.vctrl
+    # ring fast at higher vctrl: the pulse must retard it
+    assert loop.injection.advance(higher.psi) < 0
+
+
+def test_filter_exact_step_against_fine_integration():
+    loop_filter = Filter(r1=475e3, r2=25e3, c=20e-12, c3=0.4e-12)
+    vctrl, node, mean = loop_filter.step(0.9, 0.85, 1.1, 10e-9)
+    steps = 200000
+    h = 10e-9 / steps
+    v, x, total = 0.9, 0.85, 0.0
+    for _ in range(steps):
+        dv = ((1.1 - v) / 475e3 - (v - x) / 25e3) / 0.4e-12
+        dx = (v - x) / 25e3 / 20e-12
+        total += v * h
+        v, x = v + dv * h, x + dx * h
+    assert vctrl == pytest.approx(v, abs=2e-5)
+    assert node == pytest.approx(x, abs=1e-7)
+    assert mean == pytest.approx(total / 10e-9, abs=2e-5)
+
+
+def test_filter_without_c3():
+    loop_filter = Filter(r1=475e3, r2=25e3, c=20e-12, c3=0.0)
+    vctrl, node, _ = loop_filter.step(1.0, 1.0, 1.0, 10e-9)
+    assert (vctrl, node) == pytest.approx((1.0, 1.0))
+    _, node, _ = loop_filter.step(0.9, 0.9, 1.0, 10e-6)
+    assert node == pytest.approx(1.0 - 0.1 * np.exp(-1.0), rel=1e-6)
+
+
+def test_short_phase_response_fails():
+    with pytest.raises(ValueError, match="8 or more"):
+        Injection(phases=np.arange(4) / 8, advances=np.zeros(4), period=T0)
