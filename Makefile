@@ -9,7 +9,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist bench loop loop-behavioural test clean
+.PHONY: all netlist bench model loop loop-behavioural test clean
 
 all: netlist
 
@@ -24,6 +24,10 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 # one block bench at one corner
 bench: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun $(BLOCK) $(CORNER)
+
+# fitted loop model at one corner
+model: netlist
+	PYTHONPATH=. $(PYTHON) -m model.benchrun model $(CORNER)
 
 # whole loop on transistors
 loop: netlist

@@ -416,13 +416,18 @@ def fit_filter(frequency, transfer_values, admittance):
     return Filter(r1=r1, r2=r2, c=c, c3=c3), worst
 
 
+def read_filter(path):
+    """Frequency, vctrl/in and input admittance from the filter deck's raw file."""
+    plot = rawfile.read(path)[0]
+    if len(plot) < 20:
+        raise SimulationError(f"{path}: {len(plot)} frequencies, 20 or more needed")
+    # ngspice's source current flows into the + terminal
+    return np.real(plot.time), plot["v(vctrl)"], -plot["i(vin)"]
+
+
 def measure_filter(header, netlist, folder):
     _, cpu = run(filter_deck(header, netlist), "fit_filter", folder)
-    plot = rawfile.read(Path(folder) / "filter.raw")[0]
-    frequency = np.real(plot.time)
-    transfer_values = plot["v(vctrl)"]
-    # ngspice's source current flows into the + terminal
-    admittance = -plot["i(vin)"]
+    frequency, transfer_values, admittance = read_filter(Path(folder) / "filter.raw")
     loop_filter, worst = fit_filter(frequency, transfer_values, admittance)
     return {"filter": loop_filter, "residual": worst, "cpu": cpu}
 

@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------------------
+# test_fit.py  block fit readers on synthetic inputs
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+from scipy import signal
+
+from model import fit
+from model.ngspice import SimulationError
+from model.rawfile import Plot, RawFileError
+
+FREF = 100e6
+TREF = 1 / FREF
+
+
+# ------------------------------------------------------------------------------
+# Gilbert characteristic
+# ------------------------------------------------------------------------------
+def multiplier_plot(full_scale=0.47, tau=10e-9, step=2e-12, duty=0.5):
+    """Ideal multiplier of pdref and div8 into an RC load, on the fit's schedule.
+
+    outp - outn rises with the lag of div8, so the null sits at 90 degrees and
+    the slope is 2 full_scale / pi per radian.
+    """
+    _, holds = fit.gilbert_deck("header", "netlist")
+    stop = holds[-1][1] + TREF
+    time = np.arange(0, stop, step)
+    pdref_delay = 0.5 * TREF
+    reference = np.where(((time - pdref_delay) / TREF) % 1.0 < duty, 1.0, -1.0)
+
+    divider = np.empty_like(time)
+    lag_of_hold = np.arange(len(holds)) / len(holds)
+    starts = np.array([begin for begin, _ in holds])
+    index = np.clip(np.searchsorted(starts, time, side="right") - 1, 0, len(holds) - 1)
+    divider = np.where(((time - pdref_delay) / TREF - lag_of_hold[index]) % 1.0 < 0.5, 1.0, -1.0)
+
+    drive = -full_scale * reference * divider
+    decay = np.exp(-step / tau)
+    output = signal.lfilter([1 - decay], [1, -decay], drive)
+    names = ["time", "v(pdref)", "v(pdref_b)", "v(div8)", "v(div8_b)", "v(pd_p)", "v(pd_n)"]
+    data = np.column_stack([time, reference, -reference, divider, -divider,
+                            1.5 + output / 2, 1.5 - output / 2])
+    return Plot("Transient Analysis", names, data), holds
+
+
+@pytest.fixture(scope="module")
+def ideal():
+    return multiplier_plot()
+
+
+def test_ideal_multiplier_null_and_slope(ideal):
+    plot, holds = ideal
+    phases, volts, tau, duty_error = fit.gilbert_characteristic(plot, holds)
+    detector = fit.detector_from_table(phases, volts)
+    assert np.degrees(detector.null) == pytest.approx(90.0, abs=0.3)
+    assert detector.slope == pytest.approx(2 * 0.47 / np.pi, rel=0.01)
+    assert tau == pytest.approx(10e-9, rel=0.05)
+    assert duty_error < 0.002
+    assert len(phases) == 16
+
+
+def test_characteristic_is_read_at_steady_state(ideal):
+    plot, holds = ideal
+    phases, volts, _, _ = fit.gilbert_characteristic(plot, holds)
+    lag = (phases + np.pi) % (2 * np.pi) - np.pi
+    expected = 0.47 * (2 * np.abs(lag) / np.pi - 1)
+    assert np.max(np.abs(volts - expected)) < 0.01
+
+
+def test_swapped_detector_inputs_move_the_null(ideal):
+    plot, holds = ideal
+    swapped = Plot(plot.name, plot.names, plot.data.copy())
+    swapped.data[:, 5], swapped.data[:, 6] = plot.data[:, 6], plot.data[:, 5]
+    phases, volts, _, _ = fit.gilbert_characteristic(swapped, holds)
+    detector = fit.detector_from_table(phases, volts)
+    assert np.degrees(detector.null) == pytest.approx(270.0, abs=0.3)
+
+
+def test_pdref_duty_error_is_reported():
+    plot, holds = multiplier_plot(duty=0.49)
+    _, _, _, duty_error = fit.gilbert_characteristic(plot, holds)
+    assert duty_error == pytest.approx(0.01, abs=0.001)
+
+
+def test_truncated_gilbert_run_fails(ideal):
+    plot, holds = ideal
+    cut = Plot(plot.name, plot.names, plot.data[: len(plot) // 2])
+    with pytest.raises(SimulationError, match="pdref edges"):
+        fit.gilbert_characteristic(cut, holds)
+
+
+def test_missing_gilbert_vector_fails(ideal):
+    plot, holds = ideal
+    names = plot.names[:-1]
+    partial = Plot(plot.name, names, plot.data[:, :-1])
+    with pytest.raises(KeyError, match="v\\(pd_n\\)"):
+        fit.gilbert_characteristic(partial, holds)
+
+
+def test_short_or_flat_characteristic_fails():
+    phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+    with pytest.raises(SimulationError, match="16 needed"):
+        fit.detector_from_table(phases, np.sin(phases))
+    phases = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    with pytest.raises(SimulationError, match="no rising zero"):
+        fit.detector_from_table(phases, np.full(16, 0.1))
+
+
+# ------------------------------------------------------------------------------
+# Amplifier and DAC
+# ------------------------------------------------------------------------------
+def dac_log(codes=fit.DAC_CODES):
+    return "\n".join(f"dac {code} {0.55 + code * 0.7 / 63:.6f}" for code in codes) + "\n"
+
+
+def test_dac_levels_between_codes():
+    levels = fit.read_dac("Note: run\n" + dac_log())
+    assert len(levels) == 64
+    assert levels[0] == pytest.approx(0.55, abs=1e-6)
+    assert levels[63] == pytest.approx(1.25, abs=1e-6)
+    assert levels[37] == pytest.approx(0.55 + 37 * 0.7 / 63, abs=1e-5)
+
+
+def test_dac_log_missing_or_truncated_fails():
+    with pytest.raises(SimulationError, match="missing"):
+        fit.read_dac("")
+    text = dac_log()
+    with pytest.raises(SimulationError, match="missing"):
+        fit.read_dac(text[: len(text) // 2])
+
+
+def test_dac_falling_levels_fail():
+    text = "\n".join(f"dac {code} {1.25 - code * 0.01:.4f}" for code in fit.DAC_CODES)
+    with pytest.raises(SimulationError, match="do not rise"):
+        fit.read_dac(text)
+
+
+def test_amplifier_gain_and_offset_sign():
+    pins = np.arange(-0.6, 0.6001, 0.01)
+    output = np.clip(2.8 * (pins + 1.5e-3), -0.9, 0.8)
+    gain, offset = fit.transfer(pins, output)
+    assert gain == pytest.approx(2.8, rel=1e-6)
+    assert offset == pytest.approx(1.5e-3, rel=1e-4)
+    gain, offset = fit.transfer(pins, np.clip(2.8 * (pins - 1.5e-3), -0.9, 0.8))
+    assert offset == pytest.approx(-1.5e-3, rel=1e-4)
+
+
+def test_amplifier_inverted_or_short_sweep_fails():
+    pins = np.arange(-0.1, 0.1001, 0.01)
+    with pytest.raises(SimulationError, match="not positive"):
+        fit.transfer(pins, -2.8 * pins)
+    with pytest.raises(SimulationError, match="too few"):
+        fit.transfer(np.array([0.0, 0.1]), np.array([0.0, 0.28]))
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+VALUES = (475e3, 25e3, 20e-12, 0.4e-12, 0.15e-12)
+
+
+def synthetic_filter():
+    frequency = np.logspace(3, 9, 121)
+    transfer_values, admittance = fit.filter_response(VALUES, frequency)
+    return frequency, transfer_values, admittance
+
+
+def test_filter_values_recovered():
+    loop_filter, worst = fit.fit_filter(*synthetic_filter())
+    assert loop_filter.r1 == pytest.approx(475e3, rel=1e-3)
+    assert loop_filter.r2 == pytest.approx(25e3, rel=1e-3)
+    assert loop_filter.c == pytest.approx(20e-12, rel=1e-3)
+    assert loop_filter.c3 == pytest.approx(0.4e-12, rel=1e-3)
+    assert loop_filter.a == pytest.approx(0.05, rel=1e-3)
+    assert worst < 1e-6
+
+
+def test_filter_r1_r2_not_swapped():
+    frequency = np.logspace(3, 9, 121)
+    data = fit.filter_response((25e3, 475e3, 20e-12, 0.4e-12, 0.15e-12), frequency)
+    loop_filter, _ = fit.fit_filter(frequency, *data)
+    assert loop_filter.r1 == pytest.approx(25e3, rel=1e-2)
+    assert loop_filter.a == pytest.approx(0.95, rel=1e-2)
+
+
+def write_ac_raw(path, frequency, transfer_values, admittance, points=None):
+    points = len(frequency) if points is None else points
+    lines = ["Title: loop filter small-signal response", "Date: none",
+             "Plotname: AC Analysis", "Flags: complex", "No. Variables: 3",
+             f"No. Points: {points}", "Variables:", "\t0\tfrequency\tfrequency grid=3",
+             "\t1\tv(vctrl)\tvoltage", "\t2\ti(vin)\tcurrent", "Values:"]
+    for index, (f, h, y) in enumerate(zip(frequency, transfer_values, -admittance)):
+        lines.append(f" {index}\t{f:.15e},{0.0:.15e}")
+        lines.append(f"\t{h.real:.15e},{h.imag:.15e}")
+        lines.append(f"\t{y.real:.15e},{y.imag:.15e}")
+    path.write_text("\n".join(lines) + "\n\n")
+
+
+def test_filter_raw_round_trip(tmp_path):
+    frequency, transfer_values, admittance = synthetic_filter()
+    write_ac_raw(tmp_path / "filter.raw", frequency, transfer_values, admittance)
+    read = fit.read_filter(tmp_path / "filter.raw")
+    np.testing.assert_allclose(read[0], frequency, rtol=1e-12)
+    np.testing.assert_allclose(read[2], admittance, rtol=1e-12)
+    loop_filter, _ = fit.fit_filter(*read)
+    assert loop_filter.c3 == pytest.approx(0.4e-12, rel=1e-3)
+
+
+def test_filter_raw_missing_or_truncated_fails(tmp_path):
+    with pytest.raises(RawFileError):
+        fit.read_filter(tmp_path / "absent.raw")
+    frequency, transfer_values, admittance = synthetic_filter()
+    path = tmp_path / "filter.raw"
+    write_ac_raw(path, frequency, transfer_values, admittance)
+    text = path.read_text()
+    path.write_text(text[: len(text) * 2 // 3])
+    with pytest.raises(RawFileError):
+        fit.read_filter(path)
+
+
+def test_filter_raw_too_short_fails(tmp_path):
+    frequency, transfer_values, admittance = synthetic_filter()
+    path = tmp_path / "filter.raw"
+    write_ac_raw(path, frequency[:5], transfer_values[:5], admittance[:5])
+    with pytest.raises(SimulationError, match="20 or more"):
+        fit.read_filter(path)
