@@ -26,7 +26,12 @@ CODES        = 64
 PHASES       = 16
 SETTLE       = 8
 HOLD         = 3
-PDREF_SERVO  = 0.5
+SERVO_NODES  = ("vservo", "avgp", "avgn")
+SERVO_START  = 0.5
+SERVO_RUN    = 1.2e-6
+SERVO_STEP   = 50e-12
+SERVO_CHECK  = 0.2e-6
+SERVO_DRIFT  = 3e-3
 
 # The Gilbert deck holds no ring, and its null and slope at 25 ps agree with
 # a run at the loop step within 0.04 degree and 0.1% at tt, for a quarter of
@@ -113,18 +118,10 @@ def gilbert_schedule(fref=FREF, phases=PHASES):
     return edges, holds, tclock
 
 
-def gilbert_deck(header, netlist, fref=FREF, phases=PHASES, servo=True, step=GILBERT_STEP):
-    edges, holds, tclock = gilbert_schedule(fref, phases)
+def reference_path(fref):
     tref = 1.0 / fref
-    stop = edges[-1] + tclock
     width = tref / 2 - EDGE
-    lines = [
-        "gilbert characteristic with its pdref and div8 drive and loop load",
-        *include_lines(header, netlist),
-        "",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "",
+    return [
         "* reference through 50 ohm and a buffer",
         f"vref_src ref_src 0 pulse(0 {{vdd}} {0.5 * tref:.6e} {EDGE:.3e} {EDGE:.3e} "
         f"{width:.6e} {tref:.6e})",
@@ -133,6 +130,66 @@ def gilbert_deck(header, netlist, fref=FREF, phases=PHASES, servo=True, step=GIL
         "xrefb ref_b  vss vss vdd vdd refclk sky130_fd_sc_hd__inv_2",
         "xpdref vdd vss refclk pdref pdref_b pdref",
         "cw_refclk refclk vss 6f",
+        "cw_pdref pdref vss 4f", "cw_pdrefb pdref_b vss 4f",
+    ]
+
+
+def servo_deck(header, netlist, fref=FREF):
+    """pdref settling into the Gilbert gates with div8 held, at a coarse step."""
+    probes = " ".join(f"v(xpdref.{node})" for node in SERVO_NODES)
+    lines = [
+        "pdref duty servo settling",
+        *include_lines(header, netlist),
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "",
+        *reference_path(fref),
+        "",
+        "* detector with div8 held",
+        tie("div8", 1), tie("div8_b", 0),
+        *bias_and_dac(CODES // 2),
+        "xgilbert vdd vss pdref pdref_b div8 div8_b ntail pd_p pd_n gilbert",
+        "",
+        "* From its operating point pdref sticks high for over 1 us, so the",
+        "* servo starts near its 100 MHz level with the averages at mid-supply.",
+        f".ic v(xpdref.vservo)={SERVO_START} v(xpdref.avgp)={{vdd/2}} v(xpdref.avgn)={{vdd/2}}",
+        "",
+        ".options method=trap",
+        ".control",
+        "set filetype=binary",
+        f"tran 10p {SERVO_RUN:.4e} 0 {SERVO_STEP:.4e}",
+        f"write servo.raw {probes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def servo_state(plot):
+    """Final servo node voltages, after checking that vservo has stopped."""
+    time = plot.time
+    if not len(time) or time[-1] < SERVO_RUN * 0.999:
+        raise SimulationError("pdref servo run ended early")
+    vservo = plot["v(xpdref.vservo)"]
+    drift = abs(vservo[-1] - np.interp(time[-1] - SERVO_CHECK, time, vservo))
+    if drift > SERVO_DRIFT:
+        raise SimulationError(f"pdref servo still moving: {drift * 1e3:.1f} mV "
+                              f"in the last {SERVO_CHECK * 1e9:.0f} ns")
+    return {node: float(plot[f"v(xpdref.{node})"][-1]) for node in SERVO_NODES}
+
+
+def gilbert_deck(header, netlist, fref=FREF, phases=PHASES, servo=None, step=GILBERT_STEP):
+    edges, holds, tclock = gilbert_schedule(fref, phases)
+    stop = edges[-1] + tclock
+    lines = [
+        "gilbert characteristic with its pdref and div8 drive and loop load",
+        *include_lines(header, netlist),
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "",
+        *reference_path(fref),
         "",
         "* ring clock through 50 ohm and an output buffer stand-in",
         f"vclk_src clk_src 0 pwl({clock_points(edges, tclock / 2 - EDGE, tclock)})",
@@ -146,14 +203,13 @@ def gilbert_deck(header, netlist, fref=FREF, phases=PHASES, servo=True, step=GIL
         *bias_and_dac(CODES // 2),
         "xgilbert vdd vss pdref pdref_b div8 div8_b ntail pd_p pd_n gilbert",
         *loop_load(),
-        "cw_pdref pdref vss 4f", "cw_pdrefb pdref_b vss 4f",
         "cw_div8 div8 vss 4f", "cw_div8b div8_b vss 4f",
     ]
     if servo:
-        # The pdref duty servo settles in about 1 us from its operating point.
-        # Its averages start at mid-supply and vservo near its 100 MHz level.
-        lines.append(f".ic v(xpdref.vservo)={PDREF_SERVO} v(xpdref.avgp)={{vdd/2}} "
-                     "v(xpdref.avgn)={vdd/2}")
+        # The pdref duty servo takes about 1 us to settle, so it starts from
+        # the state of a coarse run of the reference path alone.
+        lines.append(".ic " + " ".join(f"v(xpdref.{node})={value:.6g}"
+                                       for node, value in servo.items()))
     lines += [
         "",
         ".options method=trap",
@@ -255,9 +311,13 @@ def detector_from_table(phases, volts):
 
 def measure_gilbert(header, netlist, folder, fref=FREF, step=GILBERT_STEP):
     netlist_text = Path(netlist).read_text() if Path(netlist).is_file() else ""
-    servo = all(node in netlist_text for node in ("vservo", "avgp", "avgn"))
+    servo, cpu = None, 0.0
+    if all(node in netlist_text for node in SERVO_NODES):
+        _, cpu = run(servo_deck(header, netlist, fref), "fit_servo", folder)
+        servo = servo_state(rawfile.read(Path(folder) / "servo.raw")[0])
     text, holds = gilbert_deck(header, netlist, fref, servo=servo, step=step)
-    _, cpu = run(text, "fit_gilbert", folder)
+    _, spent = run(text, "fit_gilbert", folder)
+    cpu += spent
     plot = rawfile.read(Path(folder) / "gilbert.raw")[0]
     phases, volts, tau, duty_error = gilbert_characteristic(plot, holds, fref)
     detector = detector_from_table(phases, volts)

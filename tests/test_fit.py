@@ -224,3 +224,28 @@ def test_filter_raw_too_short_fails(tmp_path):
     write_ac_raw(path, frequency[:5], transfer_values[:5], admittance[:5])
     with pytest.raises(SimulationError, match="20 or more"):
         fit.read_filter(path)
+
+
+# ------------------------------------------------------------------------------
+# pdref servo preset
+# ------------------------------------------------------------------------------
+def servo_plot(stop=fit.SERVO_RUN, slope=0.0):
+    time = np.linspace(0, stop, 2001)
+    vservo = 0.52 + slope * (time - stop)
+    names = ["time", "v(xpdref.vservo)", "v(xpdref.avgp)", "v(xpdref.avgn)"]
+    data = np.column_stack([time, vservo, np.full_like(time, 0.9), np.full_like(time, 0.91)])
+    return Plot("Transient Analysis", names, data)
+
+
+def test_servo_state_of_a_settled_run():
+    state = fit.servo_state(servo_plot(slope=1e3))
+    assert state == pytest.approx({"vservo": 0.52, "avgp": 0.9, "avgn": 0.91})
+
+
+def test_servo_run_cut_short_or_moving_fails():
+    with pytest.raises(SimulationError, match="ended early"):
+        fit.servo_state(servo_plot(stop=0.5 * fit.SERVO_RUN))
+    with pytest.raises(SimulationError, match="still moving"):
+        fit.servo_state(servo_plot(slope=2e4))
+    with pytest.raises(SimulationError, match="still moving"):
+        fit.servo_state(servo_plot(slope=-2e4))
