@@ -286,13 +286,14 @@ class Loop:
 
     # equilibrium
     def drift(self, psi, vref, inject):
-        """Ring phase gained per cycle, in T0, with vctrl at its DC value."""
-        vd = self.detector.output(self.lag(psi))
+        """Ring phase gained per cycle, in T0, with vctrl at its DC value.
+
+        The detector sees the phase after the pulse, as in cycle().
+        """
+        kick = self.injection.advance(psi) / self.t0 if inject else 0.0
+        vd = self.detector.output(self.lag(psi + kick))
         vctrl = self.amplifier.output(vd, vref)
-        gained = self.ring.frequency_at(vctrl) * self.tref - self.ratio
-        if inject:
-            gained += self.injection.advance(psi) / self.t0
-        return gained, vctrl
+        return kick + self.ring.frequency_at(vctrl) * self.tref - self.ratio, vctrl
 
     def equilibrium(self, code, inject=True, samples=4001):
         """Stable fixed point nearest the null, at one vref code."""

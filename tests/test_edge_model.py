@@ -206,6 +206,17 @@ def test_equilibrium_with_offset_and_centring():
     assert prediction["dj"] == pytest.approx(abs(prediction["error"]) / FREF, rel=1e-9)
 
 
+def test_equilibrium_is_a_fixed_point_of_the_cycle():
+    loop = synthetic_loop(offset=1e-3, dt=20e-12)
+    loop = loop.with_offset(0.004, loop.dac[32])
+    for code in (20, 32, 44):
+        state = loop.equilibrium(code, inject=True)
+        following = loop.cycle(state, inject=True)
+        assert following.psi == pytest.approx(state.psi, abs=1e-9)
+        assert following.vctrl == pytest.approx(state.vctrl, abs=1e-9)
+        assert following.node == pytest.approx(state.node, abs=1e-9)
+
+
 def test_equilibrium_follows_vctrl_error():
     loop = synthetic_loop()
     at_mid = loop.equilibrium(32, inject=True)
