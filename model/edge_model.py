@@ -6,6 +6,7 @@ from functools import cached_property
 
 import numpy as np
 from scipy.linalg import expm
+from scipy.optimize import brentq
 
 TWO_PI = 2 * np.pi
 
@@ -305,10 +306,10 @@ class Loop:
         for index in range(samples - 1):
             here, ahead = values[index], values[index + 1]
             if here > 0 >= ahead:
-                psi = grid[index] + spacing * here / (here - ahead)
                 slope = (ahead - here) / spacing
                 if -2 < slope < 0:
-                    points.append(psi)
+                    points.append(brentq(lambda value: self.drift(value, vref, inject)[0],
+                                         grid[index], grid[index + 1], xtol=1e-13))
         if not points:
             return None
         psi = min(points, key=lambda value: abs(value - self.psi_null))
