@@ -9,6 +9,7 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 
 TWO_PI = 2 * np.pi
+STAGES = 4
 
 
 # ------------------------------------------------------------------------------
@@ -256,10 +257,22 @@ class Loop:
             raise ValueError("phase response has no stable zero")
         return max(zeros, key=lambda item: item[1])
 
+    @property
+    def design_null(self):
+        """Gilbert null of the design, 90 degrees plus one ring stage (rad)."""
+        return np.pi / 2 + TWO_PI / (STAGES * 2 * self.ratio)
+
     @cached_property
     def psi_null(self):
-        """Ring phase at the pulse (T0) where div8 sits on the Gilbert null."""
-        return self.zero[0] + self.dt / self.t0
+        """Ring phase at the pulse (T0 after an s2p crossing) that puts div8 on the null.
+
+        With pdref matched to the injection path and the null at its design
+        value, the pulse centre falls on the stage-1 crossing, one stage
+        before s2p. A late pdref (dt > 0) or a late null moves the ring later
+        against the pulse.
+        """
+        excess = (self.detector.null - self.design_null) / TWO_PI * self.tref
+        return 1 - 1 / (2 * STAGES) - (self.dt + excess) / self.t0
 
     def with_offset(self, error, vctrl):
         """Copy whose free-running error at vctrl is error."""
@@ -275,24 +288,28 @@ class Loop:
         return self.ring.frequency_at(vctrl) / (self.ratio * self.fref) - 1
 
     def cycle(self, state, inject=True):
-        psi = state.psi
-        if inject:
-            psi += float(self.injection.advance(psi)) / self.t0
-        vref = self.dac[state.code]
-        vd = float(self.detector.output(self.lag(psi)))
-        u = float(self.amplifier.output(vd, vref))
+        """One reference cycle: pulse, detector, amplifier, filter, ring.
+
+        The detector sees the ring at mid-cycle, after the kick of the pulse
+        and half of the walk that the ring makes over the cycle.
+        """
+        kick = float(self.injection.advance(state.psi)) / self.t0 if inject else 0.0
+        walk = self.ring.frequency_at(state.vctrl) * self.tref - self.ratio
+        vd = float(self.detector.output(self.lag(state.psi + kick + walk / 2)))
+        u = float(self.amplifier.output(vd, self.dac[state.code]))
         vctrl, node, mean = self.loop_filter.step(state.vctrl, state.node, u, self.tref)
-        psi += self.ring.frequency_at(mean) * self.tref - self.ratio
+        psi = state.psi + kick + self.ring.frequency_at(mean) * self.tref - self.ratio
         return State(psi, vctrl, node, state.code)
 
     # equilibrium
     def drift(self, psi, vref, inject):
         """Ring phase gained per cycle, in T0, with vctrl at its DC value.
 
-        The detector sees the phase after the pulse, as in cycle().
+        At a fixed point the walk over the cycle cancels the kick, so the
+        detector sees the ring half a kick after psi, as in cycle().
         """
         kick = self.injection.advance(psi) / self.t0 if inject else 0.0
-        vd = self.detector.output(self.lag(psi + kick))
+        vd = self.detector.output(self.lag(psi + kick / 2))
         vctrl = self.amplifier.output(vd, vref)
         return kick + self.ring.frequency_at(vctrl) * self.tref - self.ratio, vctrl
 

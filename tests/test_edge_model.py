@@ -24,7 +24,7 @@ def triangle_detector(k_pd=0.3, points=64):
     return Detector(phases=phases, volts=volts, null=np.radians(95.625), slope=k_pd)
 
 
-def sine_injection(peak=40e-12, zero=0.4, points=32):
+def sine_injection(peak=40e-12, zero=0.375, points=32):
     """Half-period response falling through zero at zero (T0)."""
     phases = np.arange(points) / points * 0.5
     advances = -peak * np.sin(4 * np.pi * (phases - zero))
@@ -123,10 +123,10 @@ def test_phase_step_follows_second_order_loop():
     tau1 = (loop.loop_filter.r1 + loop.loop_filter.r2) * loop.loop_filter.c
     tau2 = loop.loop_filter.r2 * loop.loop_filter.c
     system = signal.lti([tau1, 1], [tau1, 1 + loop.kdc * tau2, loop.kdc])
-    # The model samples the phase once a cycle, about half a cycle of delay.
+    # Cycle k ends at (k + 1) Tref; the sampled loop leads the continuous one by about half a cycle.
     time = (np.arange(1500) + 0.5) * loop.tref
     _, expected = signal.impulse(system, T=time)
-    assert np.max(np.abs(errors - expected)) < 0.04
+    assert np.max(np.abs(errors - expected)) < 0.03
     assert np.min(expected) < -0.02
     assert edge_model.settling_time(errors, loop.tref) == pytest.approx(
         edge_model.settling_time(expected, loop.tref), rel=0.1)
@@ -160,14 +160,18 @@ def test_phase_map_fixed_point_and_slope():
 
 def test_two_lock_points_per_ring_period():
     loop = synthetic_loop()
-    starts = np.linspace(0, 1, 64, endpoint=False)
+    starts = np.linspace(0, 1, 64, endpoint=False) + 0.004
     ends = []
     for start in starts:
         psi = start
         for _ in range(400):
             psi += loop.injection.advance(psi) / T0
-        ends.append(round(psi % 1.0, 4))
-    assert sorted(set(ends)) == pytest.approx([0.4, 0.9], abs=1e-3)
+        ends.append(psi % 1.0)
+    ends = np.array(ends)
+    near_first = np.abs(ends - 0.375) < 1e-3
+    near_second = np.abs(ends - 0.875) < 1e-3
+    assert np.all(near_first | near_second)
+    assert 20 < np.count_nonzero(near_first) < 44
 
 
 def test_sixteen_lock_points_per_reference_period():
@@ -204,6 +208,27 @@ def test_equilibrium_with_offset_and_centring():
     assert prediction["lock_point"] == 0
     assert abs(prediction["error"]) < 1e-3
     assert prediction["dj"] == pytest.approx(abs(prediction["error"]) / FREF, rel=1e-9)
+
+
+def test_null_sits_one_stage_before_s2p():
+    loop = synthetic_loop()
+    assert np.degrees(loop.design_null) == pytest.approx(95.625, abs=1e-9)
+    assert loop.psi_null == pytest.approx(0.875, abs=1e-12)
+    late = synthetic_loop(dt=25e-12)
+    assert late.psi_null == pytest.approx(0.875 - 0.02, abs=1e-12)
+
+
+def test_dj_is_beta_dt():
+    """A pdref late by dt leaves a sawtooth of about beta dt once centred."""
+    dt = 10e-12
+    loop = synthetic_loop(dt=dt)
+    loop = loop.with_offset(0.0, loop.dac[32])
+    prediction = loop.predict()
+    beta = loop.zero[1]
+    assert beta == pytest.approx(40e-12 * 4 * np.pi / T0, rel=0.01)
+    assert prediction["dj"] == pytest.approx(beta * dt, rel=0.15)
+    # pdref late puts the ring behind the zero, where the pulse advances it: slow ring
+    assert prediction["error"] < 0
 
 
 def test_equilibrium_is_a_fixed_point_of_the_cycle():
