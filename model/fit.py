@@ -366,9 +366,10 @@ def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES):
                   for bit in range(6)]
         lines += ["op", f"echo \"dac {code} $&v(vref)\""]
     for code in codes:
+        span = SWEEP_SPAN if code == CODES // 2 else 2 * LINEAR_SPAN
         lines += [f"alter vbit{bit} dc = {0.0 if (code >> bit) & 1 else '$&vdd_level'}"
                   for bit in range(6)]
-        lines += [f"dc vdf {-SWEEP_SPAN} {SWEEP_SPAN + SWEEP_STEP / 2} {SWEEP_STEP}",
+        lines += [f"dc vdf {-span:g} {span + SWEEP_STEP / 2:g} {SWEEP_STEP}",
                   f"write amp_{code}.raw v(pd_p) v(pd_n) v(amp_out) v(vref)"]
     lines += [".endc", ".end"]
     return "\n".join(lines).replace("$&vdd_level", f"{vdd:g}") + "\n"
@@ -408,7 +409,7 @@ def measure_amplifier(header, netlist, folder, common, vdd):
     text = amplifier_deck(header, netlist, common, vdd)
     log, cpu = run(text, "fit_amplifier", folder)
     levels = read_dac(log)
-    gains, offsets, lows, highs = [], [], [], []
+    gains, offsets = [], []
     for code in AMP_CODES:
         plot = rawfile.read(Path(folder) / f"amp_{code}.raw")[0]
         pins = plot["v(pd_p)"] - plot["v(pd_n)"]
@@ -416,10 +417,10 @@ def measure_amplifier(header, netlist, folder, common, vdd):
         gain, offset = transfer(pins, output)
         gains.append(gain)
         offsets.append(offset)
-        lows.append(float(plot["v(amp_out)"].min()))
-        highs.append(float(plot["v(amp_out)"].max()))
+        if code == CODES // 2:
+            low, high = float(plot["v(amp_out)"].min()), float(plot["v(amp_out)"].max())
     amplifier = Amplifier(vref=levels[list(AMP_CODES)], gain=np.array(gains),
-                          offset=np.array(offsets), low=max(lows), high=min(highs))
+                          offset=np.array(offsets), low=low, high=high)
     return {"amplifier": amplifier, "dac": levels, "cpu": cpu}
 
 

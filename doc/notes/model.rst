@@ -21,28 +21,38 @@ x          R2-C node of the filter                                     V
 code       vref code of the centring DAC                               LSB
 =========  ==========================================================  ======
 
-psi is the phase of the ring when the pulse arrives, so a positive advance of
-the ring (its edges earlier) raises psi. The divider state is the integer
-part of psi taken modulo N, and the 16 lock points of a reference period lie
-half a ring period apart. One reference cycle k runs as follows:
+psi is the phase of the ring when the pulse arrives, counted from the
+preceding s2p - s2n rising crossing, so a positive advance of the ring (its
+edges earlier) raises psi. The divider state is the integer part of psi taken
+modulo N, and the 16 lock points of a reference period lie half a ring period
+apart. One reference cycle k runs as follows:
 
-1. The pulse adds the measured phase response, psi += g(psi) / T0, where g is
-   the advance in seconds, periodic in half a ring period.
-2. div8 lags its null by theta = 2 pi (psi_null - psi) / N at the detector,
-   wrapped to one reference period.
-3. The Gilbert cell gives the cycle average v_d(theta) from its measured
-   characteristic.
+1. The pulse kicks the ring by g(psi) / T0, where g is the measured advance in
+   seconds, periodic in half a ring period.
+2. The detector sees the ring at mid-cycle, psi + g / T0 + w / 2, where
+   w = f(vctrl) T_ref - N is the walk of the ring over the cycle.
+3. div8 lags its null by theta = 2 pi (psi_null - psi_mid) / N, wrapped to
+   one reference period, and the Gilbert cell gives the cycle average
+   v_d(theta) from its measured characteristic.
 4. The amplifier gives u = vref + A (v_d + v_os), clipped to its output range.
 5. The filter advances by the exact solution of its two RC states over one
    reference period with u constant, which also gives the mean of vctrl.
-6. The ring advances by psi += f(mean vctrl) T_ref - N, with
+6. The ring advances, psi += g / T0 + f(mean vctrl) T_ref - N, with
    f = f_t + K_VCO (vctrl - vctrl_t) + K_VDD (vdd - vdd_t).
 
-The null lies at psi_null = z + dt / T0, where z is the stable zero of g
-(g falling through zero) and dt is the time from the zero to the null that
-the pdref match gives. With K_VCO positive, a ring ahead of the null makes
-theta negative, the detector output falls and vctrl falls, so the loop is
-negative feedback.
+The design places the pulse centre on the stage-1 crossing, one ring stage
+(T0 / 8) before the s2p crossing, when pdref matches the injection path and
+the Gilbert null sits at 95.625 degrees. The null therefore lies at
+
+   psi_null = 7/8 - (dt + t_null) / T0
+
+where dt is pdref's replica delay minus the path it replicates (positive when
+pdref is late) and t_null is the measured null beyond 95.625 degrees, in
+seconds of the reference. The model makes no assumption that psi_null meets
+the stable zero of g, so any mismatch between the two shows up as a
+free-running error and as deterministic jitter. With K_VCO positive, a ring
+ahead of the null makes theta negative, the detector output falls and vctrl
+falls, so the loop is negative feedback.
 
 2 Closed-form figures
 ---------------------
@@ -75,8 +85,9 @@ vctrl at its DC value u. It is the root of
 
    g(psi) / T0 + f(u(psi)) T_ref - N = 0
 
-where the left side falls through zero with a slope between -2 and 0, nearest
-psi_null. Without injection the same equation without g gives the tracking
+with the detector at psi + g / 2T0, since the walk cancels the kick at a fixed
+point. The root taken is the one nearest psi_null where the left side falls
+through zero with a slope between -2 and 0. Without injection the same equation without g gives the tracking
 point. The centring loop starts at the middle code and steps vref by one code
 toward vctrl until ctrl_up changes sign, first without injection (TRACK) and
 then with it (LOCKED). The free-running error at the final point is
@@ -110,7 +121,7 @@ ring        band table and tuning point at 800 MHz (K_VCO, K_VDD)        6.25 ps
 injection   phase response of one pulse over the ring period             6.25 ps
 pdref       dt from the pdref match                                      own
 gilbert     cycle average at 16 phases in one run                        25 ps
-loopamp     DC sweep at three vref codes, DAC levels at nine codes        DC
+loopamp     DC sweep at three vref codes, DAC levels at nine codes       DC
 loopfilt    small-signal response, fitted to R1, R2, C and C3             AC
 ==========  ============================================================  ==========
 
