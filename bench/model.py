@@ -48,7 +48,10 @@ def figures(result):
         "hold_fast_pct":     fast,
         "beta":              beta,
         "zero_t0":           zero,
+        "null_t0":           loop.psi_null % 1.0,
     }
+    rows |= {f"prc_{name}": value for name, value in result["hold"].items()
+             if isinstance(value, (int, float))}
 
     # closed-form loop
     rows |= {

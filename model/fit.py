@@ -134,7 +134,7 @@ def reference_path(fref):
     ]
 
 
-def servo_deck(header, netlist, fref=FREF):
+def servo_deck(header, netlist, fref=FREF, start=SERVO_START):
     """pdref settling into the Gilbert gates with div8 held, at a coarse step."""
     probes = " ".join(f"v(xpdref.{node})" for node in SERVO_NODES)
     lines = [
@@ -152,8 +152,8 @@ def servo_deck(header, netlist, fref=FREF):
         "xgilbert vdd vss pdref pdref_b div8 div8_b ntail pd_p pd_n gilbert",
         "",
         "* From its operating point pdref sticks high for over 1 us, so the",
-        "* servo starts near its 100 MHz level with the averages at mid-supply.",
-        f".ic v(xpdref.vservo)={SERVO_START} v(xpdref.avgp)={{vdd/2}} v(xpdref.avgn)={{vdd/2}}",
+        "* servo starts near its settled level with the averages at mid-supply.",
+        f".ic v(xpdref.vservo)={start:.6g} v(xpdref.avgp)={{vdd/2}} v(xpdref.avgn)={{vdd/2}}",
         "",
         ".options method=trap",
         ".control",
@@ -309,11 +309,11 @@ def detector_from_table(phases, volts):
     return Detector(phases=relative, volts=np.asarray(volts, float), null=null, slope=slope)
 
 
-def measure_gilbert(header, netlist, folder, fref=FREF, step=GILBERT_STEP):
+def measure_gilbert(header, netlist, folder, fref=FREF, step=GILBERT_STEP, vservo=SERVO_START):
     netlist_text = Path(netlist).read_text() if Path(netlist).is_file() else ""
     servo, cpu = None, 0.0
     if all(node in netlist_text for node in SERVO_NODES):
-        _, cpu = run(servo_deck(header, netlist, fref), "fit_servo", folder)
+        _, cpu = run(servo_deck(header, netlist, fref, vservo), "fit_servo", folder)
         servo = servo_state(rawfile.read(Path(folder) / "servo.raw")[0])
     text, holds = gilbert_deck(header, netlist, fref, servo=servo, step=step)
     _, spent = run(text, "fit_gilbert", folder)
@@ -520,7 +520,9 @@ def fit(header, netlist, folder, vdd, fref=FREF):
     match = pdref_match.dt(header, netlist, folder, vdd, fref)
     cpu["pdref"] = match["cpu"]
 
-    gilbert = measure_gilbert(header, netlist, folder, fref)
+    # pdref's settled servo level starts the Gilbert deck's own servo run
+    gilbert = measure_gilbert(header, netlist, folder, fref,
+                              vservo=match.get("vservo", SERVO_START))
     cpu["gilbert"] = gilbert["cpu"]
     amplifier = measure_amplifier(header, netlist, folder, gilbert["common"], vdd)
     cpu["amplifier"] = amplifier["cpu"]
