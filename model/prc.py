@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 from model import rawfile
 from model.measure import crossings
 from model.ngspice import SimulationError, run
-from model.ring_tune import LOOP_STEP, RING, rising_crossings
+from model.ring_tune import BIAS_UNIT_CURRENT, BIAS_UNITS, LOOP_STEP, RING, rising_crossings
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -21,7 +21,7 @@ RATIO = 8
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
-SETTLE_TIME    = 150e-9     # coarse-step lead-in with the pulse off
+SETTLE_TIME    = 50e-9      # coarse-step lead-in with the pulse off
 SETTLE_FACTOR  = 4          # coarse step as a multiple of the loop step
 REFERENCE_IDLE = 25e-9      # reference period while the pulse is off
 DUTY           = 0.5
@@ -35,6 +35,7 @@ PULSES         = 18
 SPACING_TIME   = 25e-9      # about 20 ring cycles at 800 MHz
 SPACING_MIN    = 10         # ring cycles
 OVERLAP        = 2          # sweep step is T0 / 2 / (PULSES - OVERLAP)
+COMPENSATION   = 0.75       # share of the predicted advance taken off each gap
 SKIP           = 1.5        # ring cycles after a pulse centre left out of the fit
 CHECK_FROM     = 5          # slow-way window, ring cycles after the pulse
 CHECK_TO       = 25
@@ -84,14 +85,15 @@ def deck(header, netlist, code, vctrl, vdd, name, step, stop, edges, high_time,
         f".include {RING}",
         "",
         "* supplies",
-        f"vsupply  vdd    0  {vdd}",
-        f"vbuffer  vddbuf 0  {vdd}",
-        f"vrefpath vddref 0  {vdd}",
+        f"vsupply  vdd     0  {vdd}",
+        f"vbuffer  vddbuf  0  {vdd}",
+        f"vbias    vddbias 0  {vdd}",
+        f"vrefpath vddref  0  {vdd}",
         "",
-        "* nbias as the bias cell makes it, 10 uA into one unit device",
-        "ibias    vdd nbias 10u",
+        "* nbias as the bias cell makes it",
+        f"ibias    vddbias nbias {BIAS_UNITS * BIAS_UNIT_CURRENT:.6g}",
         "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
-        " pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1",
+        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={BIAS_UNITS} m={BIAS_UNITS}",
         "",
         "* control and band bits through 1 kohm",
         f"vcontrol vctrl_src 0 {vctrl:.6f}",
@@ -156,13 +158,20 @@ def deck(header, netlist, code, vctrl, vdd, name, step, stop, edges, high_time,
 # ------------------------------------------------------------------------------
 # State handover
 # ------------------------------------------------------------------------------
+# Nodes set by sources are left out, because KLU cannot put an initial
+# condition on a node that has no conductance of its own (vddbias).
+SOURCE_NODES = {"vdd", "vddbuf", "vddbias", "vddref", "vctrl_src", "gen", "inj_en_b"} | \
+    {f"b{bit}_src" for bit in range(6)}
+
+
 def snapshot(path):
     """Every node voltage at the end of a run, as .ic entries; the file is removed."""
     plot = rawfile.last(path)
     state = {}
     for vector in plot.names[1:]:
         if vector.startswith("v(") and vector.endswith(")") and "#" not in vector:
-            state[vector[2:-1]] = float(plot[vector][-1])
+            if vector[2:-1] not in SOURCE_NODES:
+                state[vector[2:-1]] = float(plot[vector][-1])
     if "s1p" not in state:
         raise SimulationError(f"{path}: holds no ring state")
     Path(path).unlink()
@@ -315,6 +324,10 @@ def plan(period, last, rough, delay, pulses=PULSES):
     Each gap is a whole number of ring cycles plus the sweep step, less the
     advance that the rough response predicts for the pulse before it. The
     sweep starts at the largest advance.
+
+    Only COMPENSATION of the predicted advance is taken off. Where the rough
+    response overstates a steep rise, the sweep then slows down there
+    instead of turning back and sitting on it.
     """
     cycles = max(SPACING_MIN, int(round(SPACING_TIME / period)))
     step = HALF / (pulses - OVERLAP)
@@ -322,10 +335,13 @@ def plan(period, last, rough, delay, pulses=PULSES):
     start = grid[np.argmax(rough(grid))]
 
     centre = last + (FREE_CYCLES + start) * period
+    phase = start
     edges = []
     for k in range(pulses):
         edges.append(centre - delay)
-        centre += (cycles + step) * period - rough(np.mod(start + k * step, HALF))
+        predicted = rough(np.mod(phase, HALF))
+        centre += (cycles + step) * period - COMPENSATION * predicted
+        phase += step + (1.0 - COMPENSATION) * predicted / period
     return edges, cycles, centre - delay + SKIP * period
 
 
