@@ -27,4 +27,4 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l6 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {lvt W=2.5: low threshold keeps drive near mid-supply for retard; beta near 0.55 at ff} 70 -10 0 0 0.2 0.2 {}
+T {lvt W=2.5: low threshold keeps drive near mid-supply for retard; beta 0.40 to 0.48 over corners at 800 MHz} 70 -10 0 0 0.2 0.2 {}

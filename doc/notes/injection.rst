@@ -40,7 +40,7 @@ The sizes of the two cells are listed in the following table.
 Cell        Device   Size                     Reason
 =========== ======== ======================== ==================================
 inj_switch  M1       nfet_01v8_lvt W=2.5      retard near the crossing, beta
-                     L=0.15                   near its limit at ff
+                     L=0.15                   0.40 to 0.48 at 800 MHz
 pulsegen    Cwidth   cap_mim_m3_1 1.98 um     250 ps pulse at tt (320 ps at ss,
                      square, about 10 fF      197 ps at ff)
 pulsegen    Rwidth   res_high_po 0.35 x 10    unchanged, sets the width with
@@ -75,13 +75,13 @@ preview      4 x 6.25 ps  settling with the pulse off, then 16 pulses 12 to
 warm         6.25 ps      50 ns with the pulse off, read for the period
 sweep        6.25 ps      18 pulses about 20 ring cycles apart (12 at
                           500 MHz), each placed T0/32 later in phase than
-                          the one before, less the advance that the rough
-                          response predicts for it
+                          the one before, less three quarters of the
+                          advance that the rough response predicts for it
 ============ ============ ===================================================
 
-Every run starts from the node voltages at the end of the one before. The
-sweep starts at the largest advance and covers half a ring period, so its
-phases are spread evenly whatever the response. Every rising crossing n of
+Every run starts from the node voltages at the end of the one before, less
+the nodes that sources set. The sweep starts at the largest advance and is
+planned to cover half a ring period. Every rising crossing n of
 s2p - s2n in the sweep is fitted at once as
 
 .. code-block:: text
@@ -90,7 +90,8 @@ s2p - s2n in the sweep is fitted at once as
 
 with u running from -1 to 1 over the run. T0 is therefore measured in the
 same run, and d takes out a slow drift of the period. Crossings from the
-rising gate edge of a pulse to 1.5 cycles after its centre are left out.
+rising gate edge of a pulse to 12 ns after its centre are left out, because
+the shift settles with the ring bias over about ten cycles.
 The response is interpolated with a periodic shape-preserving cubic over the
 folded phase, and beta is the slope of a quadratic through the five measured
 points nearest the zero.
@@ -102,7 +103,44 @@ no pulse, and the crossings 5 to 25 cycles after the pulse are compared.
 4 Results
 ---------
 
-RESULTS
+All figures are from the schematic of the reworked ring, at the loop step
+of 6.25 ps. The tt figures come from ``make bench BLOCK=prc CORNER=tt``,
+whose band table and tuning put the 800 MHz point at band 14 and 0.946 V
+and the 500 MHz point at band 40 and 0.957 V. The ss and ff
+figures come from ``prc.measure`` at the 800 MHz points of the ring bench
+(band 8 at 0.858 V and band 22 at 0.977 V). The prc bench itself has not
+been run at ss and ff, and the 500 MHz points there have not been measured.
+The sweep runs were made before the 12 ns wait of section 3 was added, and
+their raw files were read again with it. The results are listed in the
+following table.
+
+========================= ========= ========= ========= =========
+Figure                    tt 800    tt 500    ss 800    ff 800
+========================= ========= ========= ========= =========
+period_ps                 1250.0    2000.0    1252.2    1251.6
+pulse_ps                  253.9     253.6     320.3     197.3
+advance_max_ps            51.9      79.2      46.9      44.2
+retard_max_ps             80.3      82.5      50.9      111.8
+hold_slow_pct             0.52      0.49      0.47      0.44
+hold_fast_pct             0.80      0.52      0.51      1.12
+beta                      0.48      0.50      0.40      0.41
+zero_frac                 0.359     0.371     0.380     0.351
+phase_gap (share of T0)   0.20      0.10      0.14      0.21
+fit residual, ps rms      0.05      0.02      0.02      0.01
+========================= ========= ========= ========= =========
+
+Every figure meets its limit where it was measured. The first pulse of the
+tt and ss sweeps was read the slow way (section 3). The sweep gave 51.88 ps
+against 51.05 ps at tt and 46.93 ps against 46.91 ps at ss. One measurement
+took 193 s of CPU time at the tt 800 MHz point, 244 s at 500 MHz, 236 s at
+ss and 293 s at ff. The whole tt bench, with its band table, the two tuned
+points and the slow-way check, took 1123 s.
+
+The sweeps left a hole of 0.10 to 0.21 of a ring period on the rising side
+of the response, and the ff sweep fell on 15 distinct phases, against the 16
+that ``prc.measure`` requires, so that run would now stop with an error. The
+interpolated response never exceeds the measured points, so a peak inside a
+hole can only make the true hold range larger than the figure.
 
 5 Design failures
 -----------------
@@ -142,6 +180,36 @@ At ss two sweep points 3.5 ps apart in phase lay on either side of the zero,
 and the interpolant gave beta 0.99 from 3 ps of advance, against 0.44 from
 the neighbouring points (W=2 lvt switch, 320 ps pulse). The residual of the
 fit is 0.5 to 0.7 ps rms, so beta is now the slope of a local quadratic.
+
+Shift read before the ring bias had recovered
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the reworked ring the first sweep pulse read 2.4 ps more than the slow
+way (49.30 ps against 46.91 ps, ss 800 MHz point). The slow way showed the
+shift falling from 57.9 ps one cycle after the pulse to 46.8 ps after about
+ten cycles, with a time constant near 2.5 ns, because the pulse kicks the
+local bias of the ring stages. The fit now leaves out 12 ns after each pulse,
+and the residual of the fit fell from 0.8 ps to 0.02 ps rms.
+
+Initial condition on a source node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With nbias fed from its own supply node (vddbias), the warm run stopped at
+its initial solution, because KLU cannot place an initial condition on a node
+that has only a source on it. Nodes that sources set are no longer handed
+over.
+
+Uneven sweep on a lopsided response
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Taking the whole predicted advance off each gap turned the tt 500 MHz sweep
+back where the preview overstated a steep rise, and it sat there for five
+pulses (ring before its rework). Three quarters of it is now taken off, which
+keeps the sweep moving but leaves the phase step larger at the peak and
+smaller in the trough. On the reworked ring the retard reaches 112 ps at ff,
+the sweep spent most of its pulses in the trough, and it did not reach the
+rising side. The step should be scaled so that the predicted phases span the
+half period.
 
 Lopsided response
 ~~~~~~~~~~~~~~~~~
