@@ -309,6 +309,34 @@ def free_error(plot, vdd, cycles):
 
 
 # ------------------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------------------
+class Plan:
+    """The fitted model's equilibrium, in the terms of the transistor deck."""
+
+    def __init__(self, env, folder):
+        from model import fit
+        result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, env["vdd"])
+        self.loop = result["loop"]
+        self.cpu = sum(result["cpu"].values())
+        self.prediction = self.loop.predict()
+
+    def equilibrium(self):
+        found = self.prediction
+        lag = self.loop.detector.null + self.loop.lag(found["psi"])
+        return {"band": found["band"], "code": found["code"], "vctrl": found["vctrl"],
+                "node": found["node"], "detector_deg": np.degrees(lag) % 360,
+                "eps": found["error"], "dj": found["dj"]}
+
+    def correct(self, error, vctrl):
+        """Equilibrium of the model whose ring shows error at vctrl."""
+        code = self.prediction["code"]
+        self.loop = self.loop.with_offset(error, vctrl)
+        self.prediction = self.loop.predict(start_code=code)
+        return self.equilibrium()
+
+
+# ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
 def main():
@@ -320,10 +348,10 @@ def main():
     runner = Runner(env)
 
     # model equilibrium
-    from model import fit
-    model = fit.fit(env, runner.folder / "fit")
+    model = Plan(env, runner.folder / "fit")
     runner.cpu += model.cpu
-    plan = model.equilibrium(FREF)
+    print(f"fit_cpu_s = {model.cpu:.1f}")
+    plan = model.equilibrium()
     band, code = plan["band"], plan["code"]
     print(f"band_code = {band}")
     print(f"vref_code = {code}")
@@ -371,7 +399,7 @@ def main():
     print(f"check_detector_deg = {detector_angle(plot, vdd, plot.time[-1] - 3 * TREF):.5g}")
 
     # corrected equilibrium
-    plan = model.corrected(FREF, errors.mean(), levels.mean())
+    plan = model.correct(errors.mean(), levels.mean())
     code = plan["code"]
     print(f"vctrl_preset_v = {plan['vctrl']:.6g}")
     print(f"node_preset_v = {plan['node']:.6g}")

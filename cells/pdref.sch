@@ -451,7 +451,7 @@ T {Rwidth copy in parallel with RGW1: half the RC moves the edge toward the puls
 C {devices/lab_pin.sym} 1260 1770 0 1 {name=l211 sig_type=std_logic lab=early}
 C {devices/lab_pin.sym} 1260 1830 0 1 {name=l212 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1240 1800 0 0 {name=l213 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1800 0 0 {name=CGW model=cap_mim_m3_1 W=1.63 L=1.63 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1800 0 0 {name=CGW model=cap_mim_m3_1 W=1.98 L=1.98 MF=1 spiceprefix=X}
 T {Cwidth copy} 1720 1740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1680 1770 0 1 {name=l214 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1680 1830 0 1 {name=l215 sig_type=std_logic lab=vss}
@@ -559,12 +559,12 @@ C {devices/lab_pin.sym} 860 2210 0 1 {name=l244 sig_type=std_logic lab=inj_copy}
 C {devices/lab_pin.sym} 820 2240 0 0 {name=l245 sig_type=std_logic lab=pulse_b}
 C {devices/lab_pin.sym} 860 2270 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 2240 0 1 {name=l247 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2240 0 0 {name=MNGS
-W=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 2240 0 0 {name=MNGS
+W=2.5
 L=0.15
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {inj_switch M1 copy: gate load; drain and source at vdd, no channel below vdd/2 as in the ring} 1300 2180 0 0 0.15 0.15 {}
