@@ -27,7 +27,7 @@ bench: netlist
 
 # fitted loop model at one corner
 model: netlist
-	PYTHONPATH=. $(PYTHON) -m model.benchrun model $(CORNER)
+	PYTHONPATH=. $(PYTHON) -m model.benchrun model_fit $(CORNER)
 
 # whole loop on transistors
 loop: netlist

@@ -175,3 +175,142 @@ the case held.
      - Rule for the logic: a watchdog clocked by div4 clears lock and sets
        st_fail when refclk has had no edge for several reference periods.
      - Not built: the logic and its stopped-reference case are pending.
+
+3 Review of the first closed loop
+=================================
+
+The first transistor loop did not lock, and its netlists, benches and
+waveforms were read again, with short runs of its own cells at tt, ss and ff.
+The findings and the runs that now cover them are listed in the following
+table. Every figure comes from the schematic.
+
+.. list-table:: Review of the first closed loop
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The ring bench read each point 0.3 to 4 ns after a start or code
+       step, while the stage's local bias recovered with 25 to 40 ns, so
+       every band figure and preset was 1 to 2% off.
+     - Critical
+     - nbias from eight unit diodes, a 1 kohm local bias resistor without
+       MIM (2.0 to 2.5 ns), and every point read after five time constants
+       in two windows that must agree within 0.05%.
+     - Ring bench (settle_tau_ns 2.19, 2.52, 1.98 ns and drift_max_pct 0.011,
+       0.007, 0.011 at tt, ss, ff) and the drift tests of the ring tuning code.
+   * - R13
+     - The ring ran 0.3% slower at a 25 ps step than at 3.125 ps, more than
+       the injection held on its fast side.
+     - Critical
+     - One maximum step, 6.25 ps, for the tuning point, the phase response,
+       the model fit and the loop deck.
+     - Ring and prc benches print step_ps; the loop deck runs at the same step.
+   * - R14
+     - One pulse advanced the ring by up to 58 ps but retarded it by 14 ps,
+       so the fast-side hold range was 0.13%.
+     - Critical
+     - Low-threshold injection switch (W=2.5) and a pulse of about 250 ps at
+       tt, whose drive near the crossing adds retard.
+     - prc bench at tt: hold 0.52% slow, 0.80% fast, beta 0.48 at 800 MHz.
+       prc measurement at ss and ff, 800 MHz: 0.47 and 0.51%, beta 0.40 (ss),
+       0.44 and 1.12%, beta 0.41 (ff). The prc bench at ss and ff is in
+       signoff.
+   * - R15
+     - The short has two lock points per ring period, and the lock criterion
+       did not see a half-period slip.
+     - Major
+     - The lock criterion counts a move of the mean TIE to the other lock
+       point as a slip, and the model and the phase-response map hold the
+       half-period response.
+     - Measurement tests of a synthetic half-period slip (both signs, in the
+       stretch and in the window) and of a slow walk, which read locked 0;
+       tests of two lock points per ring period in the phase map and the model.
+   * - R16
+     - pdref's weak inverter and MIM drifted +173 ps at ss and -86 ps at ff
+       from the path that it stands for.
+     - Critical
+     - pdref is built from copies of the pulse generator, the switch gate,
+       an output buffer, divider stages and the divider's output cells, with
+       the pad gate capacitor as the only trim.
+     - pdref bench: dt -3.4, +6.9, -3.5 ps at 62.5 MHz and -3.1, +6.6, -3.2 ps
+       at 100 MHz (tt, ss, ff), before the pulse generator's last width
+       change; the rerun is in signoff.
+   * - R17
+     - The injection kick reached vctrl as a 3 to 9 mV spike, because vctrl
+       had only about 0.1 pF of its own above the filter zero.
+     - Major
+     - C3 of 0.4 pF MIM on vctrl, a pole of about 14 MHz with R2 and the
+       gates on vctrl.
+     - Precharge bench (0.374 to 0.421 us from 0 V, 0.485 to 0.492 us from
+       vdd, against 0.64 us) and the loop run's vctrl_kick_mv.
+   * - R18
+     - The ring follows its supply at about 230 MHz/V, and the DJ budget had
+       no term for it.
+     - Major
+     - The ring bench prints the supply gain at the 800 MHz point.
+     - Ring bench kvdd_mhz_v: 1.6, 124, -57 MHz/V at tt, ss, ff. The ss
+       figure is above the plan's 100 MHz/V and is listed as pending.
+   * - R19
+     - The loop amplifier's feedback arm pulled vref towards its input common
+       mode, so vref spanned 0.68 to 1.28 V.
+     - Major
+     - The DAC's range and source resistance are set with the amplifier,
+       comparator and ladder as its load.
+     - vref_dac bench: both ends within 3.5 mV of v_lo and v_hi at tt, ss, ff
+       and at both crossings, steps of 10.4 to 11.9 mV.
+   * - R20
+     - The divider was tested only from 400 MHz.
+     - Major
+     - The div8 bench sweeps 100 MHz to 3 GHz.
+     - div8 bench: divides from 100 to 3000 MHz at tt, ss and ff.
+   * - R21
+     - The loop bench moved vctrl and the filter node between its links.
+     - Major
+     - The fitted model gives the preset, a ten-cycle run corrects it, and
+       the measured deck runs once at one step with nothing changed.
+     - Loop run (start_error_pct, cpu_s).
+   * - R22
+     - The leaf schematics were written by scripts.
+     - Minor
+     - The generators were removed. The .sch files are the only source.
+     - cells/ holds the schematics alone.
+   * - R23
+     - A preset error of 8 mV on vctrl adds 5 ps of sawtooth to a short window.
+     - Critical
+     - The ten-cycle check reads the free-running error from the ring period
+       between pulses, the model is corrected by it, and a measured run whose
+       first cycles stray more than 0.05% from the corrected equilibrium
+       reads locked 0.
+     - Loop run (check_eps_pct, start_error_pct) and the tests of the
+       free-running error measurement.
+   * - R24
+     - One fine step everywhere breaks the run budgets.
+     - Critical
+     - Band table at 50 steps a cycle, only the loop's points at 6.25 ps, a
+       window of 20 reference cycles.
+     - CPU time of every bench: ring 441, 369, 719 s (tt, ss, ff), prc 1123 s
+       at tt, loop run at tt (cpu_s).
+   * - R25
+     - A count cannot see the 16 lock points.
+     - Major
+     - The logic samples a lock-point code on every reference edge.
+     - Not built: the logic is pending.
+   * - R26
+     - The DJ budget had no supply term, and centring in LOCKED dithers.
+     - Major
+     - Supply gain held to 100 MHz/V. Centring in LOCKED after 256 cycles of
+       one sign.
+     - Ring bench kvdd_mhz_v (ss above the target, pending). The logic is
+       pending.
+   * - R27
+     - The hold range and beta were set at 800 MHz only.
+     - Major
+     - The phase response is measured at the 800 MHz point and at the band
+       used for 500 MHz.
+     - prc bench at tt, 500 MHz band: hold 0.49% slow, 0.52% fast, beta 0.50.
+       The ten-cycle run at 62.5 MHz is pending.

@@ -9,7 +9,10 @@ A unit nfet_01v8 (W=2, L=1) is its diode, so nbias is by construction the gate
 voltage at which a unit device sinks the multiplier current, set to 10 uA at
 typical by a 9.9 kohm res_high_po in the source of the wide device. The PMOS
 mirror uses pfet_01v8_lvt (W=4, L=1), which keeps the drain of the wide device
-near 1.05 V.
+near 1.05 V. nbias itself is defined by eight unit diodes fed by eight copies
+of the mirror output (80 uA), which keeps its voltage and divides its
+impedance by eight, so the ring's tail mirrors recover from their switching
+kick in about 2 ns (ring bench, settle_tau_ns).
 
 A res_high_po ladder of 36 units from vdd gives vhi at 25/36 and vlo at 11/36
 of vdd and draws 5.5 uA. Its foot returns to vss through an NMOS switch gated
@@ -43,7 +46,7 @@ Port    Direction Description
 vdd     supply    1.71 to 1.89 V
 vss     supply
 bias_en input     CMOS level, high enables the cell and supplies the start-up charge
-nbias   output    gate of a unit device sinking 10 uA, drives about 28 unit gates
+nbias   output    gate of a unit device sinking 10 uA, eight diodes, drives the ring tails
 ntail   output    gate of a unit device sinking I_t = (11/36) vdd / R_t
 vlo     output    11/36 vdd (0.55 V at 1.8 V), about 69 kohm source, gates only
 vhi     output    25/36 vdd (1.25 V at 1.8 V), about 69 kohm source, gates only

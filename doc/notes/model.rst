@@ -3,7 +3,7 @@ Edge-by-edge loop model
 
 The model advances the locked loop one reference cycle at a time. It is
 fitted at each corner to block simulations of the schematic, and the model
-bench (``make model CORNER=tt``, bench/model.py) prints the loop figures,
+bench (``make model CORNER=tt``, bench/model_fit.py) prints the loop figures,
 the predicted equilibrium and the jitter that it implies. The loop, step and
 ripple decks take their presets from it.
 
@@ -110,7 +110,7 @@ step.
 5 Fit
 -----
 
-bench/model.py measures every block at its own corner through the header and
+bench/model_fit.py measures every block at its own corner through the header and
 netlist of the command bench, since benches share no results. The
 measurements are listed in the following table.
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# model.py  fitted edge-by-edge loop model at one corner
+# model_fit.py  fitted edge-by-edge loop model at one corner
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
