@@ -7,32 +7,32 @@ E {}
 T {loopfilt  lag-lead loop filter with precharge} 0 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1
 W=1.41
-L=2080
+L=2108
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-T {L=2080: 475 kohm series arm, folded in layout} 60 -10 0 0 0.2 0.2 {}
+T {L=2108: 481 kohm series arm, folded in layout} 60 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R2
 W=1.41
-L=107.4
+L=80
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-T {L=107.4: 25 kohm, F(inf)/F(0) = 0.05} 960 -10 0 0 0.2 0.2 {}
+T {L=80: 18.6 kohm, F(inf)/F(0) = 0.037 holds B_L under 1.4 MHz at K_VCO 195 MHz/V} 960 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l4 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l5 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C1 model=cap_mim_m3_1 W=24.85 L=24.85 MF=16 spiceprefix=X}
-T {16 x 24.85x24.85: 20 pF, R2 C = 0.5 us} 1860 -10 0 0 0.2 0.2 {}
+T {16 x 24.85x24.85: 20 pF, R2 C = 0.37 us} 1860 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l7 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-T {14x14: 0.4 pF, pole with R2 near 15 MHz holds the injection kicks off vctrl} 2760 -10 0 0 0.2 0.2 {}
+T {14x14: 0.4 pF, pole with R2 near 17 MHz holds the injection kicks off vctrl} 2760 -10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2700 -30 0 1 {name=l33 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 2700 30 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN1

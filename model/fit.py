@@ -503,8 +503,8 @@ def fit(header, netlist, folder, vdd, fref=FREF):
     folder = Path(folder)
     cpu = {}
 
-    table, cpu["band_table"] = ring_tune.band_table(header, netlist, folder, vdd)
-    point = ring_tune.tune(header, netlist, folder, target=RATIO * fref, vdd=vdd, table=table)
+    code, cpu["band_search"] = ring_tune.search_band(header, netlist, folder, RATIO * fref, vdd)
+    point = ring_tune.tune(header, netlist, folder, target=RATIO * fref, vdd=vdd, code=code)
     cpu["ring"] = point["cpu"]
     ring = Ring(code=point["code"], vctrl=point["vctrl"], frequency=point["frequency"],
                 kvco=point["kvco"], kvdd=point["kvdd"], vdd=vdd)

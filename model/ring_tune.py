@@ -386,6 +386,40 @@ def coarse_table(header, netlist, folder, vdd):
     return [(code, result["frequency"]) for code, result in zip(range(CODES), results)], cpu + spent
 
 
+def search_band(header, netlist, folder, target, vdd, bits=6):
+    """Band that the sequencer's search picks for target, at mid-window.
+
+    Binary search from the top bit, keeping a bit while the ring still runs
+    at or above target (bands fall with the code), then one count of the
+    next slower code, keeping the nearer of the two.
+    """
+    low, high = window_limits(vdd)
+    middle = 0.5 * (low + high)
+    step = 1 / (TABLE_STEPS * FASTEST)
+    cpu, measured = 0.0, {}
+
+    def value(code):
+        nonlocal cpu
+        if code not in measured:
+            point = settled_sweep(header, netlist, folder, [(code, middle)], vdd,
+                                  f"ring_search_{code}", step)
+            measured[code] = point[0][0]["frequency"]
+            cpu += point[1]
+        return measured[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if value(trial) >= target:
+            code = trial
+    if value(code) < target:
+        return code, cpu
+    neighbour = min(code + 1, CODES - 1)
+    if abs(value(neighbour) - target) < abs(value(code) - target):
+        code = neighbour
+    return code, cpu
+
+
 # ------------------------------------------------------------------------------
 # Tuning point
 # ------------------------------------------------------------------------------
@@ -439,15 +473,18 @@ def _quadratic_root(f_minus, f_centre, f_plus, delta, target):
     return offset, slope + 2 * curve * offset
 
 
-def tune(header, netlist, folder, target=800e6, vdd=1.8, table=None):
+def tune(header, netlist, folder, target=800e6, vdd=1.8, table=None, code=None):
     """Band code and vctrl that put the ring at target, with K_VCO and supply gain there.
 
-    Without a band table the code comes from a mid-window sweep of every code.
-    Every run here is at LOOP_STEP.
+    With a code, the search starts from that band at mid-window. Without a
+    band table or a code, the code comes from a mid-window sweep of every
+    code. Every run here is at LOOP_STEP.
     """
     low, high = window_limits(vdd)
     cpu = 0.0
-    if table is None:
+    if code is not None:
+        vctrl = 0.5 * (low + high)
+    elif table is None:
         coarse, cpu = coarse_table(header, netlist, folder, vdd)
         code = min(coarse, key=lambda row: abs(row[1] - target))[0]
         vctrl = 0.5 * (low + high)

@@ -151,3 +151,41 @@ def test_period_bound_covers_the_bands():
     for code in (16, 31):
         assert ring_tune._period_bound(min(bands[15]), 15, code) >= 1 / min(bands[code])
     assert ring_tune._period_bound(min(bands[15]), 15, 31) < 2.5 / min(bands[31])
+
+
+# ------------------------------------------------------------------------------
+# band search
+# ------------------------------------------------------------------------------
+def search_with(monkeypatch, law, target):
+    runs = []
+
+    def sweep(header, netlist, folder, windows, vdd, name, step, *args, **kwargs):
+        (code, _), = windows
+        runs.append(code)
+        return [{"frequency": law(code)}], 1.0, None, None
+
+    monkeypatch.setattr(ring_tune, "settled_sweep", sweep)
+    code, cpu = ring_tune.search_band("h", "n", "f", target, 1.8)
+    return code, cpu, runs
+
+
+def falling(code):
+    return 1.2e9 / (1 + 0.02 * code)
+
+
+@pytest.mark.parametrize("target", [800e6, 640e6, 1.0e9, 1.19e9])
+def test_search_band_keeps_the_nearer_code(monkeypatch, target):
+    code, _, runs = search_with(monkeypatch, falling, target)
+    expected = min(range(64), key=lambda c: abs(falling(c) - target))
+    assert code == expected
+    assert len(set(runs)) <= 7
+
+
+def test_search_band_ends_of_the_range(monkeypatch):
+    assert search_with(monkeypatch, falling, 2e9)[0] == 0
+    assert search_with(monkeypatch, falling, 100e6)[0] == 63
+
+
+def test_search_band_counts_cpu(monkeypatch):
+    _, cpu, runs = search_with(monkeypatch, falling, 800e6)
+    assert cpu == pytest.approx(len(set(runs)))
