@@ -31,7 +31,8 @@ PREVIEW_SPREAD = 6e-9       # seeded random part of that time
 PREVIEW_SEED   = 1
 WARM_TIME      = 50e-9      # loop-step run ahead of the measured pulses
 FREE_CYCLES    = 10         # free-running cycles ahead of the first pulse
-PULSES         = 18
+PULSES         = 22
+DISTINCT       = 16         # distinct phases a sweep must reach
 SPACING_TIME   = 25e-9      # about 20 ring cycles at 800 MHz
 SPACING_MIN    = 10         # ring cycles
 OVERLAP        = 2          # sweep step is T0 / 2 / (PULSES - OVERLAP)
@@ -372,9 +373,9 @@ def measure(header, netlist, folder, code, vctrl, vdd, step=LOOP_STEP, pulses=PU
         raise SimulationError(f"{result['centres'].size} pulses seen, {pulses} applied")
 
     x, _ = table(result["phases"], result["advances"])
-    if x.size < pulses - OVERLAP:
+    if x.size < DISTINCT:
         raise SimulationError(f"the pulses fell on {x.size} distinct phases, "
-                              f"{pulses - OVERLAP} needed")
+                              f"{DISTINCT} needed")
     result.update(cpu=cpu_preview + cpu_warm + cpu, cycles=cycles, edges=edges,
                   gap=float(np.max(np.diff(np.append(x, x[0] + HALF)))),
                   state=state, rough=rough, name=name)
