@@ -40,7 +40,7 @@ SOURCE_EDGE = 200e-12
 LOAD = 50e-15
 CORNERS = ["tt"]
 
-REFERENCE_RUN = 2.0e-6
+REFERENCE_RUN = 1.2e-6
 START = 2e-9
 CAPTURE_CYCLES = 6
 CHECK_CYCLES = 10
@@ -147,8 +147,12 @@ def deck(env, band, code, initial, start, stop, hold=0, inject=1, snapshot=False
     return "\n".join(lines) + "\n"
 
 
-def reference_deck(env):
-    """refbuf, pulsegen and pdref alone, to settle pdref's duty servo."""
+def reference_deck(env, vservo):
+    """refbuf, pulsegen and pdref alone, to settle pdref's duty servo.
+
+    From its operating point pdref sticks high for over 1 us, so the servo
+    starts from the level that the model fit found settled.
+    """
     lines = [
         "raiclk reference path preset",
         f".include {env['SIGNOFF_HEADER']}",
@@ -167,6 +171,7 @@ def reference_deck(env):
         "xload refclk vss vss vdd vdd load sky130_fd_sc_hd__inv_1",
         "cpdref pdref 0 8f",
         "cpdrefb pdref_b 0 8f",
+        f".ic v(xpdref.vservo)={vservo:.6g} v(xpdref.avgp)={{vdd/2}} v(xpdref.avgn)={{vdd/2}}",
         ".options method=trap klu",
         f".tran {LOOP_STEP:.6g} {REFERENCE_RUN:.6g} {REFERENCE_RUN - 2 * TREF:.6g} {LOOP_STEP:.6g}",
         ".control",
@@ -319,6 +324,7 @@ class Plan:
         result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, env["vdd"])
         self.loop = result["loop"]
         self.cpu = sum(result["cpu"].values())
+        self.vservo = result["vservo"]
         self.prediction = self.loop.predict()
 
     def equilibrium(self):
@@ -360,7 +366,10 @@ def main():
     print(f"eps_model_pct = {100 * plan['eps']:.4g}")
 
     # reference path settled on its own: coupling, duty servo and averages
-    reference = runner.run("reference", reference_deck(env)) / "state.raw"
+    reference = runner.run("reference", reference_deck(env, model.vservo)) / "state.raw"
+    plot = rawfile.last(reference)
+    if np.ptp(plot["v(pdref)"]) < vdd / 2:
+        raise SimulationError("pdref does not toggle at the end of the reference run")
 
     # Capture: the filter held at vref, injection on, the ring started by a
     # kick. It ends on a rising reference edge with the ring on a lock point

@@ -533,5 +533,5 @@ def fit(header, netlist, folder, vdd, fref=FREF):
                 loop_filter=loop_filter["filter"], ring=ring, injection=injection,
                 dac=amplifier["dac"], fref=fref, ratio=RATIO, dt=match["dt"])
     return {"loop": loop, "hold": summary, "gilbert": gilbert, "filter_residual":
-            loop_filter["residual"], "cpu": cpu}
+            loop_filter["residual"], "vservo": match.get("vservo", SERVO_START), "cpu": cpu}
 
