@@ -42,6 +42,8 @@ CORNERS = ["tt"]
 
 REFERENCE_RUN = 1.2e-6
 START = 2e-9
+FREE_CYCLES = 5
+FREE_AVERAGE = 2
 CAPTURE_CYCLES = 6
 CHECK_CYCLES = 10
 CHECK_SKIP = 2
@@ -53,7 +55,7 @@ START_CYCLES = (2, 8)
 START_ERROR_LIMIT = 0.05
 
 PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
-          "xcore.inj", *loopcheck.OUTPUTS]
+          "xcore.inj", "xcore.s2p", "xcore.s2n", *loopcheck.OUTPUTS]
 DIVIDER = ("xcore.xdiv.", "div4", "div8", "xcore.div8_b")
 
 # Left out of a preset, so that the initial operating point solves them: the
@@ -302,15 +304,34 @@ def cycle_means(plot, vector, bounds):
                      for low, high in zip(bounds[:-1], bounds[1:])])
 
 
-def free_error(plot, vdd, cycles):
-    """Free-running error and mean vctrl of the given pulse intervals."""
+def free_error(plot, vdd, cycles, injection):
+    """Free-running error and mean vctrl of the given reference cycles, read
+    from the correction of each pulse: the ring phase at the pulse on the
+    measured phase response gives the advance, and a steady lock holds
+    advance = -N eps T0."""
+    ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
     pulses = pulse_centres(plot, vdd)
-    errors = loopcheck.free_running_error(pulses, edges(plot, "clk0", vdd))
+    pulses = pulses[pulses > ring[0]]
+    phases = loopcheck.pulse_phases(pulses, ring, T0)
+    errors = -injection.advance(phases) / (RATIO * T0)
     levels = cycle_means(plot, "v(vctrl)", pulses)
     first, last = cycles
-    if errors.size < last:
-        raise SimulationError(f"{errors.size} pulse intervals in the run, {last} needed")
-    return errors[first:last], levels[first:last]
+    if levels.size < last:
+        raise SimulationError(f"{levels.size} pulse intervals in the run, {last} needed")
+    return errors[first:last], levels[first:last], phases[first:last]
+
+
+def ring_error(plot, cycles):
+    """Free-running error and mean vctrl over the last cycles of a run
+    without injection."""
+    ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
+    start = plot.time[-1] - cycles * TREF
+    inside = ring[ring >= start]
+    if inside.size < RATIO:
+        raise SimulationError(f"{inside.size} ring periods in the last {cycles} cycles")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    level = loopcheck.average(plot.time, plot["v(vctrl)"], inside[0], inside[-1])
+    return T0 / period - 1.0, level
 
 
 # ------------------------------------------------------------------------------
@@ -371,6 +392,22 @@ def main():
     if np.ptp(plot["v(pdref)"]) < vdd / 2:
         raise SimulationError("pdref does not toggle at the end of the reference run")
 
+    # The ring in the core, free-running with the filter held at vref,
+    # corrects the model's ring before any preset is taken from it.
+    preset = reference_state(reference, START) | {
+        "vctrl": plan["vctrl"], "xcore.xfilt.x": plan["vctrl"],
+        "xcore.s1p": 0.6 * vdd, "xcore.s1n": 0.4 * vdd}
+    free = runner.run("ring", deck(env, band, code, preset, START, START + FREE_CYCLES * TREF,
+                                   hold=1, inject=0))
+    error, level = ring_error(rawfile.last(free / "loop.raw"), FREE_AVERAGE)
+    print(f"ring_eps_pct = {100 * error:.4g}")
+    print(f"ring_vctrl_v = {level:.6g}")
+    plan = model.correct(error, level)
+    band, code = plan["band"], plan["code"]
+    print(f"vref_code_ring = {code}")
+    print(f"vctrl_ring_v = {plan['vctrl']:.6g}")
+    print(f"eps_ring_pct = {100 * plan['eps']:.4g}")
+
     # Capture: the filter held at vref, injection on, the ring started by a
     # kick. It ends on a rising reference edge with the ring on a lock point
     # and the divider running.
@@ -402,7 +439,9 @@ def main():
     check = runner.run("check", deck(env, band, code, build(start, plan["vctrl"], plan["node"]),
                                      start, start + CHECK_CYCLES * TREF + T0))
     plot = rawfile.last(check / "loop.raw")
-    errors, levels = free_error(plot, vdd, (CHECK_SKIP, CHECK_CYCLES - 1))
+    errors, levels, phases = free_error(plot, vdd, (CHECK_SKIP, CHECK_CYCLES - 1),
+                                        model.loop.injection)
+    print(f"check_phase_t0 = {phases.mean():.4g}")
     print(f"check_eps_pct = {100 * errors.mean():.4g}")
     print(f"check_vctrl_v = {levels.mean():.6g}")
     print(f"check_detector_deg = {detector_angle(plot, vdd, plot.time[-1] - 3 * TREF):.5g}")
@@ -423,7 +462,7 @@ def main():
     figures, details = loopcheck.analyse(final / "loop.raw", window_start, window_end, vdd,
                                          supply="vvdd")
     plot = rawfile.last(final / "loop.raw")
-    first, _ = free_error(plot, vdd, START_CYCLES)
+    first, _, _ = free_error(plot, vdd, START_CYCLES, model.loop.injection)
     start_error = 100 * abs(first.mean() - plan["eps"])
     figures["start_error_pct"] = start_error
     figures["vctrl_kick_mv"] = 1e3 * loopcheck.kick(plot.time, plot["v(vctrl)"],

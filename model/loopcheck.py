@@ -98,6 +98,22 @@ def free_running_error(pulses, clk_edges, n=RATIO, skip=1.0, guard=0.2):
     return np.array(errors)
 
 
+def pulse_phases(pulses, ring_edges, period):
+    """Phase of every pulse centre after the preceding ring crossing, in periods.
+
+    ring_edges are the rising crossings of the stage-2 difference, the phase
+    reference of the measured phase response.
+    """
+    pulses = measure._rising(pulses, "pulses")
+    ring = measure._rising(ring_edges, "ring_edges", minimum=2)
+    if not period > 0:
+        raise ValueError(f"ring period {period!r} is not positive")
+    before = np.searchsorted(ring, pulses, side="right") - 1
+    if np.any(before < 0):
+        raise ValueError("a pulse comes before the first ring crossing")
+    return (pulses - ring[before]) / period
+
+
 def kick(t, v, ref_edges, start, stop):
     """Largest excursion of v from its own cycle mean, over the whole
     reference cycles between start and stop."""

@@ -234,3 +234,19 @@ def test_kick_rejects_short_waveform():
     keep = t < 2.5 * TREF
     with pytest.raises(ValueError, match="does not cover"):
         loopcheck.kick(t[keep], v[keep], ref, 0.0, ref[-1])
+
+
+@pytest.mark.parametrize("phase", [0.12, 0.86])
+def test_pulse_phases_known(phase):
+    ring = np.arange(40) * TOUT + 0.2e-9
+    pulses = ring[[5, 13, 21]] + phase * TOUT
+    found = loopcheck.pulse_phases(pulses, ring, TOUT)
+    assert found == pytest.approx(np.full(3, phase), abs=1e-9)
+
+
+def test_pulse_phases_rejects_early_pulse_and_bad_period():
+    ring = np.arange(10) * TOUT + 1e-9
+    with pytest.raises(ValueError, match="before the first ring crossing"):
+        loopcheck.pulse_phases([0.5e-9], ring, TOUT)
+    with pytest.raises(ValueError, match="not positive"):
+        loopcheck.pulse_phases([2e-9], ring, 0.0)
