@@ -306,18 +306,22 @@ def cycle_means(plot, vector, bounds):
 
 def free_error(plot, vdd, cycles, injection):
     """Free-running error and mean vctrl of the given reference cycles, read
-    from the correction of each pulse: the ring phase at the pulse on the
-    measured phase response gives the advance, and a steady lock holds
-    advance = -N eps T0."""
+    from the correction of each pulse.
+
+    The ring phase at the pulse follows psi(k+1) = psi(k) + N eps + g(psi(k)) / T0,
+    so the step of psi and the measured phase response g at psi give eps in
+    every cycle, also while a phase error is still being pulled in.
+    """
     ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
     pulses = pulse_centres(plot, vdd)
     pulses = pulses[pulses > ring[0]]
     phases = loopcheck.pulse_phases(pulses, ring, T0)
-    errors = -injection.advance(phases) / (RATIO * T0)
+    steps = (np.diff(phases) + 0.5) % 1.0 - 0.5
+    errors = (steps - injection.advance(phases[:-1]) / T0) / RATIO
     levels = cycle_means(plot, "v(vctrl)", pulses)
     first, last = cycles
-    if levels.size < last:
-        raise SimulationError(f"{levels.size} pulse intervals in the run, {last} needed")
+    if errors.size < last:
+        raise SimulationError(f"{errors.size} pulse intervals in the run, {last} needed")
     return errors[first:last], levels[first:last], phases[first:last]
 
 
@@ -351,9 +355,10 @@ class Plan:
     def equilibrium(self):
         found = self.prediction
         lag = self.loop.detector.null + self.loop.lag(found["psi"])
+        output = float(self.loop.detector.output(self.loop.lag(found["psi"])))
         return {"band": found["band"], "code": found["code"], "vctrl": found["vctrl"],
                 "node": found["node"], "detector_deg": np.degrees(lag) % 360,
-                "eps": found["error"], "dj": found["dj"]}
+                "detector_v": output, "eps": found["error"], "dj": found["dj"]}
 
     def correct(self, error, vctrl):
         """Equilibrium of the model whose ring shows error at vctrl."""
@@ -426,18 +431,23 @@ def main():
     print(f"placement_error_deg = {error:.4g}")
 
     # preset from the capture, the divider moved and the reference shifted
-    def build(start, vctrl, node):
+    # The detector output of the capture belongs to another divider state,
+    # so its cycle average is set to the model's at the planned lag.
+    def build(start, plan):
         state = snapshot(folder / "state.raw", capture_end)
         state = {node: value for node, value in state.items() if not node.startswith(SOLVED)}
         state |= divider_nodes(snapshot(folder / "state.raw", capture_end - counts * T0))
         state |= reference_state(reference, start)
-        state |= {"vctrl": vctrl, "xcore.xfilt.x": node}
+        common = 0.5 * (state["xcore.pd_p"] + state["xcore.pd_n"])
+        state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"],
+                  "xcore.pd_p": common + plan["detector_v"] / 2,
+                  "xcore.pd_n": common - plan["detector_v"] / 2}
         return state
 
     # ten cycles started in lock read the free-running error
     start = flip * T0 / 2
-    check = runner.run("check", deck(env, band, code, build(start, plan["vctrl"], plan["node"]),
-                                     start, start + CHECK_CYCLES * TREF + T0))
+    check = runner.run("check", deck(env, band, code, build(start, plan), start,
+                                     start + CHECK_CYCLES * TREF + T0))
     plot = rawfile.last(check / "loop.raw")
     errors, levels, phases = free_error(plot, vdd, (CHECK_SKIP, CHECK_CYCLES - 1),
                                         model.loop.injection)
@@ -457,8 +467,8 @@ def main():
     start = flip * T0 / 2 + PHASE_ERROR
     window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * TREF - T0
     window_end = window_start + WINDOW_CYCLES * TREF
-    final = runner.run("final", deck(env, band, code, build(start, plan["vctrl"], plan["node"]),
-                                     start, window_end + 2 * T0))
+    final = runner.run("final", deck(env, band, code, build(start, plan), start,
+                                     window_end + 2 * T0))
     figures, details = loopcheck.analyse(final / "loop.raw", window_start, window_end, vdd,
                                          supply="vvdd")
     plot = rawfile.last(final / "loop.raw")
