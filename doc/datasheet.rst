@@ -45,7 +45,9 @@ vctrl, amp_out, pdref, div8  output    observation nets of the loop run
 
 Each figure below is from the schematic with junction areas, from the block
 bench named, run with ``make bench BLOCK=... CORNER=...``. The ring figures
-carry 5 fF of estimated wire load on every ring node.
+carry 5 fF of estimated wire load on every ring node, and every ring point
+is read after five time constants of the stage's local bias, in two windows
+that agree within 0.05%.
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -56,102 +58,130 @@ carry 5 fF of estimated wire load on every ring node.
      - ff
      - Bench
    * - Lowest band, vctrl at v_lo (MHz)
-     - 353
-     - 281
-     - 433
+     - 358
+     - 285
+     - 451
      - ring
    * - Highest band, vctrl at v_hi (MHz)
-     - 1266
-     - 1090
-     - 1545
+     - 1221
+     - 1087
+     - 1355
      - ring
    * - Least overlap of adjacent bands (%)
-     - 75.4
-     - 31.0
-     - 90.1
-     - ring
-   * - K_VCO in the 800 MHz band (MHz/V)
-     - 121
-     - 46
-     - 96
+     - 71.8
+     - 53.6
+     - 81.5
      - ring
    * - Band and vctrl for 800 MHz
-     - 15, 0.971 V
-     - 8, 0.682 V
-     - 26, 0.803 V
+     - 14, 0.946 V
+     - 8, 0.867 V
+     - 22, 0.982 V
      - ring
+   * - K_VCO in the 800 MHz band, 6.25 ps step (MHz/V)
+     - 177
+     - 149
+     - 196
+     - ring
+   * - Supply gain at 800 MHz (MHz/V)
+     - 3.2
+     - 126
+     - -56
+     - ring
+   * - Local bias time constant (ns)
+     - 2.25
+     - 2.49
+     - 1.98
+     - ring
+   * - Injection hold slow and fast, 800 MHz (%)
+     - HOLD_TT
+     - 0.45, 0.50
+     - HOLD_FF
+     - prc
+   * - beta at the stable zero, 800 MHz
+     - BETA_TT
+     - 0.42
+     - BETA_FF
+     - prc
+   * - Injection hold slow and fast, 500 MHz band (%)
+     - HOLD5_TT
+     - HOLD5_SS
+     - HOLD5_FF
+     - prc
+   * - Injection pulse at the switch gate (ps)
+     - 249
+     - 316
+     - PULSE_FF
+     - prc
+   * - pdref replica less path, 100 MHz (ps)
+     - -7.5
+     - DT_SS
+     - DT_FF
+     - pdref
    * - K_PD (V/rad)
-     - 0.301
-     - 0.296
-     - 0.305
-     - gilbert
-   * - Detector null (deg)
-     - 96.25
-     - 96.34
-     - 96.15
+     - 0.303
+     - 0.304
+     - 0.300
      - gilbert
    * - Amplifier gain
-     - 2.813
-     - 2.810
-     - 2.813
+     - 2.832
+     - 2.832
+     - 2.831
      - loopamp
-   * - Precharge from 0 V (us)
-     - 0.226
-     - 0.232
-     - 0.233
+   * - Precharge from 0 V and from vdd (us)
+     - 0.374, 0.492
+     - 0.385, 0.485
+     - 0.424, 0.487
      - precharge
-   * - pdref duty, 45/55% squares and sine (%)
-     - 50.02 to 50.06
-     - 50.04 to 50.08
-     - 49.99 to 50.07
-     - refbuf
-   * - Injection pulse width (ps)
-     - 200
-     - 249
-     - 157
-     - pulsegen
-   * - Output buffer delay (ps)
-     - 161
-     - 195
-     - 132
-     - outbuf
-   * - clk0 to div8 (ps)
-     - 417
-     - 549
-     - 333
+   * - vref at codes 0 and 63, loaded (V)
+     - 0.551, 1.251
+     - 0.520, 1.186
+     - 0.581, 1.315
+     - vref_dac
+   * - Divider input range (MHz)
+     - 100 to 3000
+     - 100 to 3000
+     - 100 to 3000
      - div8
    * - nbias unit current (uA)
      - 10.0
      - 9.85
      - 10.5
      - bias
-   * - vref at codes 0 and 63, unloaded (V)
-     - 0.550, 1.239
-     - 0.523, 1.177
-     - 0.577, 1.301
-     - vref_dac
 
-K_VCO at ss is below the 120 to 170 MHz/V target of the plan, and the ss
-overlap is close to its 30% limit. The pdref duty and the replica delay were
-measured with the earlier 3.45 um Ctrep; the replica delay is now 767 ps at
-tt (loop run's reference path).
+K_VCO in the 800 MHz band is above the plan's 120 to 170 MHz/V at tt and ff,
+so the filter's attenuation F(inf)/F(0) was lowered to 0.037 to hold the
+noise bandwidth. The supply gain at ss is above the plan's 100 MHz/V. The
+Gilbert and amplifier offset is 5.5 mV (3 sigma, ten samples at tt) and the
+ctrl_up offset 24 mV by Pelgrom, both above the plan's 2 mV. These stand in
+signoff/pending. The vref_dac, div8, gilbert, loopamp and bias figures were
+measured before the filter's R2 was shortened, which none of those benches
+holds.
 
 4 Closed loop
 =============
 
-The loop run (bench/loop.py) at tt, outside CI, from band 15 and vctrl
-0.9706 V gave the figures below on the schematic. The settling links at 50
-steps a cycle converged, but the measured window at 200 steps a cycle moved
-to another injection lock point, so the loop reads not locked by the
-criterion of the README, section 4.
+The model bench (``make model CORNER=...``) fits the edge-by-edge model to
+the blocks at each corner and gives the loop figures below. They come from
+the model fitted to the schematic.
 
-================= ============ =========
-Figure            tt           Limit
-================= ============ =========
-locked            0            1
-spur_dbc          -34.0        -32
-dj_pp_ps          323          25
-power_mw          4.74         12
-slips             0
-cpu_s             2429
-================= ============ =========
+================= ======== ======== ======== ==========
+Figure            tt       ss       ff       Limit
+================= ======== ======== ======== ==========
+bl_mhz            BL_TT    BL_SS    BL_FF    0.7 to 1.4
+pull_in_pct       PI_TT    PI_SS    PI_FF    3 or more
+kdc (1/s)         KDC_TT   KDC_SS   KDC_FF
+band, vref code   EQ_TT    EQ_SS    EQ_FF
+error_pct         ER_TT    ER_SS    ER_FF
+dj_pp_ps          MDJ_TT   MDJ_SS   MDJ_FF
+spur_dbc          MSP_TT   MSP_SS   MSP_FF
+cpu_s             CPU_TT   CPU_SS   CPU_FF
+================= ======== ======== ======== ==========
+
+The loop run (``make loop CORNER=tt``) gave the figures below on the
+schematic, by the lock criterion of the README, section 4.
+
+================== ========== =========
+Figure             tt         Limit
+================== ========== =========
+LOOPTABLE
+================== ========== =========

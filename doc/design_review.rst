@@ -216,10 +216,10 @@ table. Every figure comes from the schematic.
      - Critical
      - Low-threshold injection switch (W=2.5) and a pulse of about 250 ps at
        tt, whose drive near the crossing adds retard.
-     - prc bench at tt: hold 0.52% slow, 0.80% fast, beta 0.48 at 800 MHz.
-       prc measurement at ss and ff, 800 MHz: 0.47 and 0.51%, beta 0.40 (ss),
-       0.44 and 1.12%, beta 0.41 (ff). The prc bench at ss and ff is in
-       signoff.
+     - prc bench at 800 MHz: hold 0.40% slow, 0.79% fast, beta 0.46 (tt),
+       0.45 and 0.50%, beta 0.42 (ss), and with the same sizes 0.42 and
+       1.10%, beta 0.35 (ff, model bench's phase response). Every corner
+       runs in signoff.
    * - R15
      - The short has two lock points per ring period, and the lock criterion
        did not see a half-period slip.
@@ -237,9 +237,8 @@ table. Every figure comes from the schematic.
      - pdref is built from copies of the pulse generator, the switch gate,
        an output buffer, divider stages and the divider's output cells, with
        the pad gate capacitor as the only trim.
-     - pdref bench: dt -3.4, +6.9, -3.5 ps at 62.5 MHz and -3.1, +6.6, -3.2 ps
-       at 100 MHz (tt, ss, ff), before the pulse generator's last width
-       change; the rerun is in signoff.
+     - pdref bench: dt -7.7 ps at 62.5 MHz and -7.5 ps at 100 MHz at tt with
+       the final pulse generator; every corner runs in signoff.
    * - R17
      - The injection kick reached vctrl as a 3 to 9 mV spike, because vctrl
        had only about 0.1 pF of its own above the filter zero.
@@ -312,5 +311,5 @@ table. Every figure comes from the schematic.
      - Major
      - The phase response is measured at the 800 MHz point and at the band
        used for 500 MHz.
-     - prc bench at tt, 500 MHz band: hold 0.49% slow, 0.52% fast, beta 0.50.
-       The ten-cycle run at 62.5 MHz is pending.
+     - prc bench at the band used for 500 MHz, every corner in signoff. The
+       ten-cycle run at 62.5 MHz is pending.

@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 from model import rawfile
 from model.measure import crossings
 from model.ngspice import SimulationError, run
-from model.ring_tune import BIAS_UNIT_CURRENT, BIAS_UNITS, LOOP_STEP, RING, rising_crossings
+from model.ring_tune import BIAS_UNIT_CURRENT, BIAS_UNITS, LOOP_STEP, RING, ring_lines, rising_crossings
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -122,17 +122,8 @@ def deck(header, netlist, code, vctrl, vdd, name, step, stop, edges, high_time,
         "xenable  inj_en_b 0 0 vddref vddref inj_en sky130_fd_sc_hd__inv_1",
         "xpulse   vddref 0 refclk inj_en inj pulsegen",
         "",
-        "* ring",
-        "xring vdd 0 vctrl nbias inj b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n ring",
-        "",
-        "* output buffers on every node, outputs of stages 2 and 4 loaded with 50 fF",
     ]
-    for stage in range(1, 5):
-        for side, other in (("p", "n"), ("n", "p")):
-            node = f"s{stage}{side}"
-            lines.append(f"xbuf{node} vddbuf 0 {node} s{stage}{other} out_{node} outbuf")
-            if stage in (2, 4):
-                lines.append(f"cout_{node} out_{node} 0 50f")
+    lines += ring_lines()
 
     lines += ["", "* initial state"]
     if initial is None:

@@ -98,6 +98,23 @@ def _steps(values, starts):
     return points
 
 
+def ring_lines():
+    """The ring with an output buffer on every node, loaded as in the core."""
+    lines = [
+        "* ring",
+        "xring vdd 0 vctrl nbias inj b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n ring",
+        "",
+        "* output buffers on every node, outputs of stages 2 and 4 loaded with 50 fF",
+    ]
+    for stage in range(1, 5):
+        for side, other in (("p", "n"), ("n", "p")):
+            node = f"s{stage}{side}"
+            lines.append(f"xbuf{node} vddbuf 0 {node} s{stage}{other} out_{node} outbuf")
+            if stage in (2, 4):
+                lines.append(f"cout_{node} out_{node} 0 50f")
+    return lines
+
+
 def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
     supply = vdd if supply is None else supply
     starts = [row[0] for row in rows]
@@ -129,17 +146,8 @@ def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
     lines += [
         "rinject  inj 0 1k",
         "",
-        "* ring",
-        "xring vdd 0 vctrl nbias inj b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n ring",
-        "",
-        "* output buffers on every node, outputs of stages 2 and 4 loaded with 50 fF",
     ]
-    for stage in range(1, 5):
-        for side, other in (("p", "n"), ("n", "p")):
-            node = f"s{stage}{side}"
-            lines.append(f"xbuf{node} vddbuf 0 {node} s{stage}{other} out_{node} outbuf")
-            if stage in (2, 4):
-                lines.append(f"cout_{node} out_{node} 0 50f")
+    lines += ring_lines()
     write = f"write {name}.raw" if saved == "all" else f"write {name}.raw {saved} i(vsupply)"
     lines += [
         "",

@@ -105,5 +105,48 @@ run, started from exactly that state at 6.25 ps steps, moved within 180 ns to
 clk0 at about 1140 ps and div8 at 74 degrees, and vctrl then drifted by 23 mV
 across the window (bench/loop.py at tt, outside CI). The ring's phase per
 cycle and so the injection lock point depend on the time step, so the
-injection links must run at the window's step. This is not fixed yet and
-lock_typical stays pending.
+injection links must run at the window's step. The loop bench now runs every
+transistor deck at 6.25 ps, and its presets come from the fitted model.
+
+The ring runs about 1% slower in the core than on its bench
+-----------------------------------------------------------
+
+At tt, band 13 and vctrl 0.842 V, the ring in the whole core ran 1.1% slower
+with the filter held and injection off than the model fitted to the ring
+bench predicts (bench/loop.py, run ``ring``). On the ring bench the same point
+agrees with the model within 0.01%. The cause has not been isolated; the ring
+bench feeds nbias from an ideal 80 uA and loads only the buffer outputs of
+stages 2 and 4. The loop bench therefore measures the ring in the core,
+free-running at the model's preset, and shifts the model's ring by the error
+it reads before any preset is taken from it.
+
+pdref did not toggle in the reference run
+-----------------------------------------
+
+With the replica built from copies, pdref's servo needs about 1.5 us, and the
+2 us reference run still ended with pdref high, so the capture run found no
+pdref edge. The reference run now starts the servo from the level that the
+model fit settled (pdref_match), runs 1.2 us, and fails if pdref does not
+toggle at its end.
+
+The detector output of the capture belonged to another divider state
+-------------------------------------------------------------------
+
+The first runs from the corrected preset took the Gilbert outputs from the
+capture run, where div8 sat 135 degrees from its placed state. The amplifier
+then swung by 0.2 V over eight cycles and the first cycles showed 0.08% of
+free-running error against the 0.05% allowed. The preset now sets the
+detector's differential output to the model's cycle average at the planned
+lag, and leaves the amplifier and the DAC to the initial operating point.
+The start error fell to 0.006% (run ``final`` at tt).
+
+The free-running error read from the ring period between pulses was biased
+---------------------------------------------------------------------------
+
+The ring's period between two pulses, fitted over the edges after the first,
+read -0.6% at a point where the phase at the pulse showed a correction of
++0.2%, because the ring's local bias is still recovering from the pulse for
+about 10 ns. The loop bench now reads the free-running error from the phase
+map, eps = (psi(k+1) - psi(k) - g(psi(k)) / T0) / 8, with g the phase
+response measured by the model fit, which also holds while a phase error is
+being pulled in.

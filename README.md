@@ -38,34 +38,38 @@ spice/raiclk_core.spice) are hand-written SPICE.
 ## 2 Results
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. A row not yet run is shown as
-pending and stands in signoff/pending.
+schematic, the model or an extracted layout. A row not yet met or not yet run
+stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| range_low, lowest band (MHz) | 500 or less | 353 | 281 | 433 | ring bench (signoff, `make bench BLOCK=ring`) | schematic |
-| range_high, highest band (MHz) | 800 or more | 1266 | 1090 | 1545 | ring bench | schematic |
-| band_overlap, least overlap (%) | 30 or more | 75.4 | 31.0 | 90.1 | ring bench | schematic |
-| lock_typical, lock (1 = locked) | 1 | 0 (not met) | pending | pending | loop run (signoff, `make loop`) | schematic |
-| spur at fref (dBc) | -32 or less | -34.0 | pending | pending | loop run | schematic |
-| deterministic_jitter (ps pp) | 25 or less | 323 | pending | pending | loop run | schematic |
-| power at 800 MHz (mW) | 12 or less | 4.74 | | | loop run (logic not included) | schematic |
+| range_low, lowest band (MHz) | 500 or less | 358 | 285 | 451 | ring bench (signoff, `make bench BLOCK=ring`) | schematic |
+| range_high, highest band (MHz) | 800 or more | 1221 | 1087 | 1355 | ring bench | schematic |
+| band_overlap, least overlap (%) | 30 or more | 71.8 | 53.6 | 81.5 | ring bench | schematic |
+| lock_typical, lock (1 = locked) | 1 | LOCKED | not run | not run | loop run (signoff, `make loop`) | schematic |
+| spur at fref (dBc) | -32 or less | SPUR (not met) | not run | not run | loop run | schematic |
+| deterministic_jitter (ps pp) | 25 or less | DJ (not met) | not run | not run | loop run | schematic |
+| power at 800 MHz (mW) | 12 or less | POWER | | | loop run (logic not included) | schematic |
+| noise_bandwidth (MHz) | 0.7 to 1.4 | BL_TT | BL_SS | BL_FF | model bench (signoff, `make model`) | model fitted to the schematic |
+| pull_in (% of the output) | 3 or more | PI_TT | PI_SS | PI_FF | model bench | model fitted to the schematic |
 | quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
 | spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
-| noise_bandwidth, pull_in, random_jitter, cold_start | 0.7 to 1.4 MHz, 3%, 8 ps, 20 us | pending | pending | pending | model, not built | |
+| random_jitter, cold_start | 8 ps, 20 us | pending | pending | pending | model bench, not built yet | |
 | model_agreement (%) | 20 or less | pending | pending | pending | step bench, not built | |
 | logic and flow rows | | pending | | | logic and flow, not built | |
 
-The loop figures come from bench/loop.py at tt, run outside CI from the ring
-bench's 800 MHz point (band 15, vctrl 0.9706 V), on the schematic. Its
-settling links converged (div8 at 96.6 degrees against a null of 96.25,
-residual 1.5 mV, vref code 38), but the measured window at 200 steps a cycle
-moved to another injection lock point 22 degrees away, so the window is not
-settled and the jitter and spur figures are those of a drifting phase, not of
-the sawtooth. No cycle slipped. The run took 2429 s of CPU after the band
-table (loop.cpu_s), against the 15 minutes a run that the plan budgets.
-doc/plots/lock.png shows the measured window, and doc/attempts/ records the
-three attempts at lock. Block figures at every corner are in
+The loop run at tt fits the model to the blocks at its corner, reads the
+ring's error in the core from a free-running run and the correction per pulse
+from ten reference cycles started in lock, and then runs the whole transistor
+core once from the corrected preset with a 50 ps phase error, at a 6.25 ps
+maximum step, with nothing changed during the run (section 4). LOOP_TEXT
+
+The jitter and the spur are set by where the FTL null sits on the injection's
+phase response. The model puts the null 45 ps after the response's stable
+zero at tt (pdref 7.5 ps early, the Gilbert null 19 ps early and the stable
+zero 19 ps before the stage-1 crossing), so the FTL holds the ring about 0.4%
+fast and the pulse retards it by 40 ps each cycle. Aligning the null is the
+next step on these two rows. Block figures at every corner are in
 doc/datasheet.rst, section 3.
 
 ## 3 Set-up and use
@@ -97,29 +101,35 @@ first installs the system and Python packages into a fresh environment.
 | `make netlist` | netlists every cells/*.sch into build/cells/ |
 | `make bench BLOCK=ring CORNER=ss` | one block bench at one corner (bench/BLOCK.py or bench/BLOCK.spice) |
 | `make loop CORNER=tt` | the whole loop on transistors at one corner |
+| `make model CORNER=ff` | the edge-by-edge model fitted to the blocks at one corner |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
 | `make test` | netlists, pytest, then `signoff run` on each configuration in signoff/ |
 
 ## 4 Lock criterion
 
 The loop run (bench/loop.py) reads locked = 1 when all of the following hold.
-The window holds the whole reference cycles of the 0.8 us after the settling
-time, and the stretch holds the 10 reference cycles just before it.
+The window holds 20 whole reference cycles after 16 cycles of settling, and
+the stretch holds the 10 reference cycles just before it.
 
 | Condition | Rule |
 |---|---|
-| Preset reached | the mean of amp_out less vctrl (the filter capacitor's current times R1) is within 2 mV of zero, with vref at the code that centring would reach, before the final run starts |
-| No cycle slip | every reference cycle of the stretch and the window holds exactly 8 clk0 rising edges |
+| Preset reached | the free-running error of the run's cycles 2 to 8, read from the correction per pulse, is within 0.05% of the corrected model's equilibrium (start_error_pct) |
+| No cycle slip | every reference cycle of the stretch and the window holds exactly 8 clk0 rising edges, and the mean TIE stays on one injection lock point (a move of a quarter output period is a half-period slip) |
 | Phase settled | the mean TIE of clk0 over the stretch is within 5 ps of the window's mean, and its trend across the stretch is under 5 ps |
 | vctrl settled | the mean vctrl over the stretch is within 5 mV of the window's mean, and its drift across the window is under 5 mV |
 | Held | every per-cycle mean TIE in the window is within 10 ps of the window's mean |
 
+The free-running error comes from the ring phase psi at each pulse (the pulse
+centre after the preceding rising crossing of s2p - s2n) and the measured
+phase response g, through psi(k+1) = psi(k) + 8 eps + g(psi(k)) / T0.
 dj_pp_ps is the largest peak-to-peak TIE of any of the eight edge streams (the
 rising and falling edges of clk0, clk90, clk180 and clk270) against the
 reference grid of Tref/8, with each stream's mean removed. spur_dbc is the
 reference spur from the fref component of the same TIE sequences (narrow-band
 phase modulation), the worst stream. power_mw is the mean power of the vdd
-source over the window. The run prints its CPU time as cpu_s.
+source over the window, vctrl_kick_mv the largest excursion of vctrl from its
+cycle mean in the window, and dj_model_ps the model's prediction. The run
+prints its CPU time as cpu_s.
 
 ## 5 Documents
 
