@@ -93,29 +93,29 @@ that agree within 0.05%.
      - 1.98
      - ring
    * - Injection hold slow and fast, 800 MHz (%)
-     - HOLD_TT
+     - 0.40, 0.79
      - 0.45, 0.50
-     - HOLD_FF
+     - 0.43, 1.08
      - prc
    * - beta at the stable zero, 800 MHz
-     - BETA_TT
+     - 0.46
      - 0.42
-     - BETA_FF
+     - 0.38
      - prc
    * - Injection hold slow and fast, 500 MHz band (%)
-     - HOLD5_TT
-     - HOLD5_SS
-     - HOLD5_FF
+     - 0.51, 0.50
+     - 0.51, 0.36
+     - 0.32, 0.64
      - prc
    * - Injection pulse at the switch gate (ps)
      - 249
      - 316
-     - PULSE_FF
+     - 192
      - prc
    * - pdref replica less path, 100 MHz (ps)
      - -7.5
-     - DT_SS
-     - DT_FF
+     - +1.4
+     - -7.4
      - pdref
    * - K_PD (V/rad)
      - 0.303
@@ -167,14 +167,14 @@ the model fitted to the schematic.
 ================= ======== ======== ======== ==========
 Figure            tt       ss       ff       Limit
 ================= ======== ======== ======== ==========
-bl_mhz            BL_TT    BL_SS    BL_FF    0.7 to 1.4
-pull_in_pct       PI_TT    PI_SS    PI_FF    3 or more
-kdc (1/s)         KDC_TT   KDC_SS   KDC_FF
-band, vref code   EQ_TT    EQ_SS    EQ_FF
-error_pct         ER_TT    ER_SS    ER_FF
-dj_pp_ps          MDJ_TT   MDJ_SS   MDJ_FF
-spur_dbc          MSP_TT   MSP_SS   MSP_FF
-cpu_s             CPU_TT   CPU_SS   CPU_FF
+bl_mhz            1.066    0.897    1.221    0.7 to 1.4
+pull_in_pct       4.98     4.20     5.71     3 or more
+kdc (1/s)         1.15e8   9.69e7   1.32e8
+band, vref code   13, 30   8, 32    21, 31
+error_pct         0.430    -0.027   0.192
+dj_pp_ps          43.0     2.7      19.2     25 or less
+spur_dbc          -29.0    -53.2    -36.1    -32 or less
+cpu_s             812      760      980
 ================= ======== ======== ======== ==========
 
 The loop run (``make loop CORNER=tt``) gave the figures below on the
@@ -183,5 +183,22 @@ schematic, by the lock criterion of the README, section 4.
 ================== ========== =========
 Figure             tt         Limit
 ================== ========== =========
-LOOPTABLE
+locked             1          1
+spur_dbc           -28.9      -32
+dj_pp_ps           39.8       25
+dj_model_ps        41.4
+power_mw           4.81       12
+start_error_pct    0.006      0.05
+vctrl_kick_mv      4.03
+phase_settle_ps    0.51       5
+phase_hold_ps      0.34       10
+vctrl_drift_mv     0.22       5
+band, vref code    13, 34
+cpu_s              1550
 ================== ========== =========
+
+The run at tt reads the ring 1.1% slow in the core against the model (run
+``ring``), and the check run's correction per pulse gives 0.18% at vctrl
+0.913 V, from which the preset is corrected to vref code 34 and vctrl
+0.924 V. The DJ misses its limit because the FTL null sits 45 ps after the
+injection's stable zero, which the model predicts to within 2 ps of DJ.

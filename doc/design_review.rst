@@ -245,8 +245,9 @@ table. Every figure comes from the schematic.
      - Major
      - C3 of 0.4 pF MIM on vctrl, a pole of about 14 MHz with R2 and the
        gates on vctrl.
-     - Precharge bench (0.374 to 0.421 us from 0 V, 0.485 to 0.492 us from
-       vdd, against 0.64 us) and the loop run's vctrl_kick_mv.
+     - Precharge bench (0.374 to 0.424 us from 0 V, 0.485 to 0.492 us from
+       vdd, against 0.64 us) and the loop run's vctrl_kick_mv (4.0 mV at tt,
+       the largest excursion from the cycle mean).
    * - R18
      - The ring follows its supply at about 230 MHz/V, and the DJ budget had
        no term for it.
@@ -272,7 +273,8 @@ table. Every figure comes from the schematic.
      - Major
      - The fitted model gives the preset, a ten-cycle run corrects it, and
        the measured deck runs once at one step with nothing changed.
-     - Loop run (start_error_pct, cpu_s).
+     - Loop run at tt: locked 1 from one run of 36 reference cycles at
+       6.25 ps, start_error_pct 0.006, cpu_s 1550.
    * - R22
      - The leaf schematics were written by scripts.
      - Minor
@@ -285,15 +287,17 @@ table. Every figure comes from the schematic.
        between pulses, the model is corrected by it, and a measured run whose
        first cycles stray more than 0.05% from the corrected equilibrium
        reads locked 0.
-     - Loop run (check_eps_pct, start_error_pct) and the tests of the
-       free-running error measurement.
+     - Loop run at tt (check_eps_pct 0.18, start_error_pct 0.006) and the
+       tests of the free-running error and pulse phase measurements.
    * - R24
      - One fine step everywhere breaks the run budgets.
      - Critical
      - Band table at 50 steps a cycle, only the loop's points at 6.25 ps, a
        window of 20 reference cycles.
-     - CPU time of every bench: ring 441, 369, 719 s (tt, ss, ff), prc 1123 s
-       at tt, loop run at tt (cpu_s).
+     - CPU time of every bench, printed as cpu_s: ring 598, 542, 951 s and
+       prc 1508, 1360, 1925 s (tt, ss, ff, run in parallel on a loaded
+       machine), model 812, 760, 980 s, loop run 1550 s at tt. The fit and
+       the loop run are over their budgets and stand in signoff/pending.
    * - R25
      - A count cannot see the 16 lock points.
      - Major

@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 """Write doc/plots/*.png from the runs left in build/.
 
-tuning.png comes from the ring bench (make bench BLOCK=ring CORNER=...), and
-lock.png from the final run of the loop bench (make loop CORNER=tt). Each plot
-names its run in its title.
+tuning.png comes from the ring bench (make bench BLOCK=ring CORNER=...),
+response.png from the prc bench (make bench BLOCK=prc CORNER=...), and
+lock.png from the measured run of the loop bench (make loop CORNER=tt). Each
+plot names its run in its title.
 """
 import sys
 from pathlib import Path
@@ -43,6 +44,25 @@ def tuning():
     figure.savefig(OUT / "tuning.png")
 
 
+def response():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        for point, style in (("800", "-o"), ("500", "--s")):
+            path = ROOT / "build" / "bench" / "prc" / corner / f"prc_{point}.csv"
+            table = np.loadtxt(path, delimiter=",", skiprows=1)
+            order = np.argsort(table[:, 0] % 0.5)
+            axis.plot(table[order, 0] % 0.5, table[order, 2], style, markersize=3,
+                      label=f"{corner}, {point} MHz point")
+    axis.axhline(0, color="0.5", linewidth=0.8)
+    axis.set_xlabel("pulse centre after the s2p - s2n crossing (ring periods, folded)")
+    axis.set_ylabel("advance per pulse (ps)")
+    axis.set_title("Injection phase response, prc bench, schematic", fontsize=10)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "response.png")
+
+
 def lock(folder):
     plot = rawfile.last(folder / "loop.raw")
     t = plot.time
@@ -53,11 +73,11 @@ def lock(folder):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot(times * 1e9, errors * 1e12, ".", markersize=1.5)
     top.set_ylabel("clk0 TIE (ps)")
-    top.set_title("Loop run at tt, measured link, schematic (not settled)", fontsize=10)
+    top.set_title("Loop run at tt, measured run, schematic (locked)", fontsize=10)
     top.grid(alpha=0.3)
     bottom.plot(t * 1e9, plot["v(vctrl)"] * 1e3, linewidth=0.6, label="vctrl")
     bottom.set_ylabel("vctrl (mV)")
-    bottom.set_xlabel("time in the final link (ns)")
+    bottom.set_xlabel("time in the measured run (ns)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "lock.png")
@@ -66,6 +86,7 @@ def lock(folder):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     tuning()
+    response()
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "bench" / "loop" / "tt" / "final"
     lock(folder)
 
