@@ -144,5 +144,5 @@ prints its CPU time as cpu_s.
 | doc/datasheet.rst | ports, block figures at every corner and the loop run |
 | doc/notes/ | one note per block: design failures met, with cause and fix |
 | doc/attempts/ | each recorded attempt at a missed limit: the change, the figure and the run |
-| doc/plots/ | band table and loop window, written by doc/plots.py from the runs in build/ |
+| doc/plots/ | band table, injection phase response and lock transient, written by doc/plots.py from the runs in build/ |
 | signoff/pending | every row, bench, cell and fault not yet met or built, with its reason |
