@@ -151,7 +151,74 @@ Gilbert deck.
 ---------
 
 Every figure below is from the model fitted to schematic simulations at the
-corner named.
+corner named, run with ``make model CORNER=tt`` (and ss, ff) on the merged
+blocks, before the last phase-response and ring changes were merged. The rows
+noise_bandwidth (0.7 to 1.4 MHz) and pull_in (3% or more) are judged on
+bl_mhz and pull_in_pct.
+
+The figures of the three corners are given in the following table.
+
+========================  =========  =========  =========
+Figure                    tt         ss         ff       
+========================  =========  =========  =========
+K_VCO (MHz/V)             176.6      148.5      195.5    
+K_PD (V/rad)              0.2973     0.2931     0.3098   
+K_AMP                     2.832      2.833      2.831    
+Gilbert null (deg)        94.96      95.08      96.24    
+R1 (kohm)                 479.3      574.7      400.0    
+R2 (kohm)                 25.01      29.97      20.88    
+C (pF)                    20.01      22.49      17.68    
+C3 (pF)                   0.565      0.650      0.484    
+a                         0.0496     0.0496     0.0496   
+K_DC (1/s)                1.168e+08  9.687e+07  1.347e+08
+bl_mhz                    1.448      1.200      1.671    
+pull_in_pct               5.85       4.85       6.75     
+pdref dt (ps)             -31.3      -29.9      -24.4    
+Hold, slow (%)            0.649      0.593      0.571    
+Hold, fast (%)            0.732      0.432      1.030    
+beta                      0.532      0.463      0.562    
+Stable zero (T0)          0.372      0.391      0.366    
+Null (T0)                 0.915      0.911      0.881    
+Band                      14         8          22       
+vref code                 38         34         36       
+vctrl (V)                 0.9681     0.8772     0.9928   
+R2-C node (V)             0.9681     0.8772     0.9928   
+Ring phase (T0)           0.942      0.923      0.900    
+Lock point                0          0          0        
+Divider state             0          0          0        
+Free-running error (%)    0.496      0.185      0.253    
+dj_pp_ps                  49.6       18.5       25.3     
+spur_dbc                  -27.7      -36.5      -33.7    
+TRACK from 1.9% (us)      3.34       5.33       2.33     
+Capture slips             0          0          0        
+50 ps step, 5% (us)       0.04       0.05       0.03     
+pdref duty error (%)      1.18       0.24       2.29     
+Fit CPU (s)               968        900        1435     
+========================  =========  =========  =========
+
+The equilibrium columns are the model's prediction of the lock at 800 MHz.
+The ring phase is where the pulse sits on g, in T0 after the s2p crossing,
+and the null is psi_null taken modulo one ring period.
+
+At tt the null falls 0.043 T0 (53 ps) after the stable zero of g. pdref is
+31 ps early against the injection path (dt = -31.3 ps), and the Gilbert null
+with its real pdref and div8 drive lies at 94.96 degrees, 18 ps before its
+design value, so the two errors add. The pulse must then hold a ring that runs
+0.50% fast, which is a sawtooth of 49.6 ps and a spur of -27.7 dBc, against
+the 25 ps and -32 dBc of the specification. The Gilbert testbench, whose
+inverter drive gives a null of 96.25 degrees, does not show this.
+
+bl_mhz misses its limit at tt (1.448 MHz) and ff (1.671 MHz), because K_VCO
+at the 800 MHz point is 176.6 and 195.5 MHz/V, above the 120 to 170 MHz/V of
+the plan. pull_in_pct meets its row at every corner. At ff the null lies
+0.015 T0 (19 ps) after the zero, and the pulse holds a ring that runs 0.25%
+fast (25.3 ps, -33.7 dBc).
+
+The fit costs 900 to 1,435 s of CPU time a corner against the 5 minutes of
+the plan. The band table (335 to 738 s) and the phase response (258 to 341 s)
+take most of it, and the Gilbert, amplifier and filter decks take 93 to 118 s.
+The worst pdref duty error during the Gilbert sweep is 2.3% at ff, so the
+servo had not fully settled in every hold of that run.
 
 7 Design failures
 -----------------
