@@ -196,6 +196,12 @@ pdref duty error (%)      1.18       0.24       2.29
 Fit CPU (s)               968        900        1435     
 ========================  =========  =========  =========
 
+A rerun at tt after the last merge, with the reworked phase response, gave
+the same loop figures (bl_mhz 1.448, pull_in_pct 5.85) and a stable zero at
+0.361 T0 with beta 0.475, a hold range of 0.416% slow and 0.754% fast, and a
+predicted sawtooth of 55.2 ps (-26.7 dBc) from a 0.55% fast ring, in 980 s
+of CPU time.
+
 The equilibrium columns are the model's prediction of the lock at 800 MHz.
 The ring phase is where the pulse sits on g, in T0 after the s2p crossing,
 and the null is psi_null taken modulo one ring period.
