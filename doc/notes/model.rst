@@ -158,28 +158,28 @@ pulse generator's width, the band picked by the sequencer's binary search and
 pull_in (3% or more) are judged on bl_mhz and pull_in_pct, and both are met
 at every corner.
 
-========================  =========  =========  =========
-Figure                    tt         ss         ff
-========================  =========  =========  =========
-K_VCO (MHz/V)             173.8      148.5      191.0
-K_PD (V/rad)              0.2972     0.2932     0.3100
-Gilbert null (deg)        94.95      95.10      96.22
-R1, R2 (kohm)             485.8, 18.7  582.5, 22.4  405.4, 15.6
-a                         0.0371     0.0370     0.0371
-K_DC (1/s)                1.150e+08  9.689e+07  1.317e+08
-bl_mhz                    1.066      0.897      1.221
-pull_in_pct               4.98       4.20       5.71
-pdref dt (ps)             -7.5       1.4        -7.4
-Hold slow, fast (%)       0.41, 0.79  0.46, 0.50  0.42, 1.10
-beta                      0.419      0.430      0.351
-Stable zero, null (T0)    0.360, 0.896  0.380, 0.886  0.353, 0.868
-Band, vref code           13, 30     8, 32      21, 31
-Free-running error (%)    0.430      -0.027     0.192
-dj_pp_ps                  43.0       2.7        19.2
-spur_dbc                  -29.0      -53.2      -36.1
-TRACK from 1.9% (us)      5.91       10.77      3.87
-Fit CPU (s)               812        760        980
-========================  =========  =========  =========
+======================  ============  ============  ============
+Figure                  tt            ss            ff
+======================  ============  ============  ============
+K_VCO (MHz/V)           173.8         148.5         191.0
+K_PD (V/rad)            0.2972        0.2932        0.3100
+Gilbert null (deg)      94.95         95.10         96.22
+R1, R2 (kohm)           485.8, 18.7   582.5, 22.4   405.4, 15.6
+a                       0.0371        0.0370        0.0371
+K_DC (1/s)              1.150e+08     9.689e+07     1.317e+08
+bl_mhz                  1.066         0.897         1.221
+pull_in_pct             4.98          4.20          5.71
+pdref dt (ps)           -7.5          1.4           -7.4
+Hold slow, fast (%)     0.41, 0.79    0.46, 0.50    0.42, 1.10
+beta                    0.419         0.430         0.351
+Stable zero, null (T0)  0.360, 0.896  0.380, 0.886  0.353, 0.868
+Band, vref code         13, 30        8, 32         21, 31
+Free-running error (%)  0.430         -0.027        0.192
+dj_pp_ps                43.0          2.7           19.2
+spur_dbc                -29.0         -53.2         -36.1
+TRACK from 1.9% (us)    5.91          10.77         3.87
+Fit CPU (s)             812           760           980
+======================  ============  ============  ============
 
 With a = 0.037 the loop's slow mode is slower, and TRACK from a 1.9%
 residual takes 10.8 us at ss against the 6 us of the plan's start-up budget.
