@@ -23,6 +23,18 @@ MODEL_FILES = [
     "continuous/models_capacitors.spice",
 ]
 
+# Crossings of the specification's ranges, run once outside CI
+CROSSINGS = {
+    "slow_cold":        {"name": "slow_cold",        "process": "ss", "vdd": 1.71, "temp": -40,
+                         "res": "high", "cap": "high"},
+    "fast_hot_low":     {"name": "fast_hot_low",     "process": "ff", "vdd": 1.71, "temp": 125,
+                         "res": "low",  "cap": "low"},
+    "ss_low_passives":  {"name": "ss_low_passives",  "process": "ss", "vdd": 1.71, "temp": 125,
+                         "res": "low",  "cap": "low"},
+    "ff_high_passives": {"name": "ff_high_passives", "process": "ff", "vdd": 1.89, "temp": -40,
+                         "res": "high", "cap": "high"},
+}
+
 RESCAP = {"typ": "typical", "high": "high", "low": "low"}
 PARAMS = {"typ": "nom", "high": "high", "low": "low"}
 
@@ -34,9 +46,9 @@ def corners(path=LIMITS):
 
 
 def header(name, seed=1, path=LIMITS):
-    table = corners(path)
+    table = corners(path) | CROSSINGS
     if name not in table:
-        raise KeyError(f"corner {name!r} is not in {path.name}")
+        raise KeyError(f"corner {name!r} is neither in {path.name} nor a crossing")
     corner = table[name]
     process = corner["process"]
     res = corner.get("res", "typ")

@@ -66,3 +66,11 @@ def test_header_follows_corner_table():
 def test_header_unknown_corner_fails():
     with pytest.raises(KeyError, match="nokit"):
         corner.header("nokit")
+
+
+def test_header_reads_crossing():
+    text, entry = corner.header("fast_hot_low")
+    assert "parameters_fet_ff.spice" in text
+    assert "res_low__cap_low.spice" in text
+    assert ".temp 125" in text and ".param vdd=1.71" in text
+    assert entry["process"] == "ff"
