@@ -677,27 +677,27 @@ C {devices/lab_pin.sym} 820 2680 0 0 {name=l281 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 860 2710 0 1 {name=l282 sig_type=std_logic lab=clk_copy}
 C {devices/lab_pin.sym} 860 2680 0 1 {name=l283 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2680 0 0 {name=MNPAD
-W=4.85
+W=6.5
 L=1
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {clk0 pad load as a gate capacitor, free of the MIM corner; W sets dt at tt (18 ps per um)} 1300 2620 0 0 0.15 0.15 {}
+T {clk0 pad load as a gate capacitor, free of the MIM corner; W=6.5 makes pdref 29 ps later than the path so the FTL null meets the stable zero of the injection (17.5 ps per um at tt)} 1300 2620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1280 2650 0 1 {name=l284 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1240 2680 0 0 {name=l285 sig_type=std_logic lab=clk_copy}
 C {devices/lab_pin.sym} 1280 2710 0 1 {name=l286 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 2680 0 1 {name=l287 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 2680 0 0 {name=MPPAD
-W=4.85
+W=6.5
 L=1
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {gate capacitor, high while clk_copy is low} 1720 2620 0 0 0.15 0.15 {}
+T {gate capacitor, high while clk_copy is low, W as MNPAD} 1720 2620 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1700 2650 0 1 {name=l288 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 2680 0 0 {name=l289 sig_type=std_logic lab=clk_copy}
 C {devices/lab_pin.sym} 1700 2710 0 1 {name=l290 sig_type=std_logic lab=vdd}
