@@ -113,9 +113,9 @@ that agree within 0.05%.
      - 192
      - prc
    * - pdref replica less path, 100 MHz (ps)
-     - -7.5
-     - +1.4
-     - -7.4
+     - +21.4
+     - +36.6
+     - +15.7
      - pdref
    * - K_PD (V/rad)
      - 0.303
@@ -167,14 +167,14 @@ the model fitted to the schematic.
 ================= ======== ======== ======== ==========
 Figure            tt       ss       ff       Limit
 ================= ======== ======== ======== ==========
-bl_mhz            1.066    0.897    1.221    0.7 to 1.4
+bl_mhz            1.065    0.898    1.221    0.7 to 1.4
 pull_in_pct       4.98     4.20     5.71     3 or more
-kdc (1/s)         1.15e8   9.69e7   1.32e8
-band, vref code   13, 30   8, 32    21, 31
-error_pct         0.430    -0.027   0.192
-dj_pp_ps          43.0     2.7      19.2     25 or less
-spur_dbc          -29.0    -53.2    -36.1    -32 or less
-cpu_s             812      760      980
+kdc (1/s)         1.15e8   9.70e7   1.32e8
+band, vref code   13, 29   8, 32    21, 30
+error_pct         0.171    -0.137   0.010
+dj_pp_ps          17.1     13.7     1.0      25 or less
+spur_dbc          -37.2    -39.1    -61.7    -32 or less
+cpu_s             991      680      798
 ================= ======== ======== ======== ==========
 
 The loop run (``make loop CORNER=tt``) gave the figures below on the
@@ -184,21 +184,21 @@ schematic, by the lock criterion of the README, section 4.
 Figure             tt         Limit
 ================== ========== =========
 locked             1          1
-spur_dbc           -28.9      -32
-dj_pp_ps           39.8       25
-dj_model_ps        41.4
+spur_dbc           -37.8      -32
+dj_pp_ps           15.2       25
+dj_model_ps        16.1
 power_mw           4.81       12
-start_error_pct    0.006      0.05
-vctrl_kick_mv      4.03
-phase_settle_ps    0.51       5
-phase_hold_ps      0.34       10
-vctrl_drift_mv     0.22       5
-band, vref code    13, 34
-cpu_s              1550
+start_error_pct    0.003      0.05
+vctrl_kick_mv      2.89
+phase_settle_ps    0.63       5
+phase_hold_ps      0.38       10
+vctrl_drift_mv     0.26       5
+band, vref code    13, 33
+cpu_s              1687
 ================== ========== =========
 
-The run at tt reads the ring 1.1% slow in the core against the model (run
-``ring``), and the check run's correction per pulse gives 0.18% at vctrl
-0.913 V, from which the preset is corrected to vref code 34 and vctrl
-0.924 V. The DJ misses its limit because the FTL null sits 45 ps after the
-injection's stable zero, which the model predicts to within 2 ps of DJ.
+The run at tt reads the ring 1.3% slow in the core against the model (run
+``ring``), and the check run's correction per pulse gives -0.06% at vctrl
+0.902 V, from which the preset is corrected to vref code 33 and vctrl
+0.912 V. The figures are those of the final pdref, whose pad load copies
+place the FTL null 13 ps after the injection's stable zero at tt.

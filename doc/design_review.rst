@@ -237,8 +237,9 @@ table. Every figure comes from the schematic.
      - pdref is built from copies of the pulse generator, the switch gate,
        an output buffer, divider stages and the divider's output cells, with
        the pad gate capacitor as the only trim.
-     - pdref bench: dt -7.7 ps at 62.5 MHz and -7.5 ps at 100 MHz at tt with
-       the final pulse generator; every corner runs in signoff.
+     - pdref bench: dt +21.3 ps at 62.5 MHz and +21.4 ps at 100 MHz at tt,
+       of which about 29 ps is the pad load trim that puts the FTL null near
+       the injection's stable zero; every corner runs in signoff.
    * - R17
      - The injection kick reached vctrl as a 3 to 9 mV spike, because vctrl
        had only about 0.1 pF of its own above the filter zero.
@@ -274,7 +275,7 @@ table. Every figure comes from the schematic.
      - The fitted model gives the preset, a ten-cycle run corrects it, and
        the measured deck runs once at one step with nothing changed.
      - Loop run at tt: locked 1 from one run of 36 reference cycles at
-       6.25 ps, start_error_pct 0.006, cpu_s 1550.
+       6.25 ps, start_error_pct 0.003, cpu_s 1687.
    * - R22
      - The leaf schematics were written by scripts.
      - Minor
@@ -287,7 +288,7 @@ table. Every figure comes from the schematic.
        between pulses, the model is corrected by it, and a measured run whose
        first cycles stray more than 0.05% from the corrected equilibrium
        reads locked 0.
-     - Loop run at tt (check_eps_pct 0.18, start_error_pct 0.006) and the
+     - Loop run at tt (check_eps_pct -0.06, start_error_pct 0.003) and the
        tests of the free-running error and pulse phase measurements.
    * - R24
      - One fine step everywhere breaks the run budgets.
@@ -296,7 +297,7 @@ table. Every figure comes from the schematic.
        window of 20 reference cycles.
      - CPU time of every bench, printed as cpu_s: ring 598, 542, 951 s and
        prc 1508, 1360, 1925 s (tt, ss, ff, run in parallel on a loaded
-       machine), model 812, 760, 980 s, loop run 1550 s at tt. The fit and
+       machine), model 991, 680, 798 s, loop run 1687 s at tt. The fit and
        the loop run are over their budgets and stand in signoff/pending.
    * - R25
      - A count cannot see the 16 lock points.

@@ -37,6 +37,15 @@ b swing by about 0.8 V at every pdref edge. The null is therefore 95.625 degrees
 plus that delay of div8. This is a fixed time, and it must be taken out of the
 replica delay of pdref (pdref earlier by the figure null_excess_ps below).
 
+Driven by the real pdref and div8, the null moves the other way. The model
+bench puts it at 94.95 to 95.04 degrees at tt, 16 to 19 ps before 95.625.
+About half of the difference from the testbench is div8's high time, which is
+37 ps longer than its low time. Together with the injection's stable
+zero, which lies 19 ps before the stage-1 crossing at tt, this called for a
+later pdref, and pdref's pad load copies now carry that offset (reference
+path notes, Null after the stable zero). The Gilbert cell itself was not
+changed.
+
 Loop amplifier
 --------------
 

@@ -136,6 +136,15 @@ every hold agree. pdref's duty servo starts from vservo = 0.5 V with its
 averages at mid-supply, and the worst duty during the sweep is printed as
 pdref_duty_error_pct.
 
+Note that the servo is still moving during the sweep, and only the duty at
+the holds next to the null matters. In the final runs, read from the Gilbert
+deck's waveforms, pdref's duty there was
+50.01 to 50.09% at tt, 50.23% at ss and 50.47 to 50.57% at ff, against 50.02,
+50.08 and 50.03% settled in the pdref match. The measured null is therefore
+about 8 ps late at ss and 25 ps late at ff against a settled pdref, and the
+model's null at those corners carries that error. The results below are not
+corrected for it.
+
 The Gilbert deck contains no ring, so it runs at a 25 ps step instead of the
 loop step. At tt the null and slope at 25 ps (95.79 degrees, 0.2966 V/rad)
 agreed with a run at 6.25 ps (95.76 degrees, 0.2967 V/rad), which cost
@@ -153,39 +162,54 @@ Gilbert deck.
 The final figures below are from the model fitted to schematic simulations,
 run with ``make model CORNER=tt`` (and ss, ff) on the final blocks: the
 filter's R2 shortened to 18.6 kohm (a = 0.037), pdref's copies following the
-pulse generator's width, the band picked by the sequencer's binary search and
-24 phase-response pulses. The rows noise_bandwidth (0.7 to 1.4 MHz) and
-pull_in (3% or more) are judged on bl_mhz and pull_in_pct, and both are met
-at every corner.
+pulse generator's width and its pad load copies at W=6.5, the band picked by
+the sequencer's binary search and 24 phase-response pulses. The rows
+noise_bandwidth (0.7 to 1.4 MHz) and pull_in (3% or more) are judged on
+bl_mhz and pull_in_pct, and both are met at every corner.
 
 ======================  ============  ============  ============
 Figure                  tt            ss            ff
 ======================  ============  ============  ============
 K_VCO (MHz/V)           173.8         148.5         191.0
-K_PD (V/rad)            0.2972        0.2932        0.3100
-Gilbert null (deg)      94.95         95.10         96.22
+K_PD (V/rad)            0.2969        0.2935        0.3100
+Gilbert null (deg)      95.04         95.10         96.17
 R1, R2 (kohm)           485.8, 18.7   582.5, 22.4   405.4, 15.6
 a                       0.0371        0.0370        0.0371
-K_DC (1/s)              1.150e+08     9.689e+07     1.317e+08
-bl_mhz                  1.066         0.897         1.221
+K_DC (1/s)              1.149e+08     9.696e+07     1.317e+08
+bl_mhz                  1.065         0.898         1.221
 pull_in_pct             4.98          4.20          5.71
-pdref dt (ps)           -7.5          1.4           -7.4
+pdref dt (ps)           21.4          36.6          15.7
 Hold slow, fast (%)     0.41, 0.79    0.46, 0.50    0.42, 1.10
-beta                    0.419         0.430         0.351
-Stable zero, null (T0)  0.360, 0.896  0.380, 0.886  0.353, 0.868
-Band, vref code         13, 30        8, 32         21, 31
-Free-running error (%)  0.430         -0.027        0.192
-dj_pp_ps                43.0          2.7           19.2
-spur_dbc                -29.0         -53.2         -36.1
-TRACK from 1.9% (us)    5.91          10.77         3.87
-Fit CPU (s)             812           760           980
+beta                    0.420         0.430         0.351
+Stable zero, null (T0)  0.360, 0.871  0.380, 0.857  0.353, 0.850
+Band, vref code         13, 29        8, 32         21, 30
+Free-running error (%)  0.171         -0.137        0.010
+dj_pp_ps                17.1          13.7          1.0
+spur_dbc                -37.2         -39.1         -61.7
+TRACK from 1.9% (us)    5.93          10.76         3.83
+Fit CPU (s)             991           680           798
 ======================  ============  ============  ============
+
+The null now falls 13 ps after the stable zero of g at tt, 28 ps before it at
+ss and 3 ps before it at ff, and the predicted deterministic jitter meets the
+specification's 25 ps at every corner. The transistor loop run at tt
+(``make loop CORNER=tt``, schematic) measured 15.2 ps of DJ and -37.8 dBc
+against the model's 16.1 ps. With the pad load copies at W=4.85 the same runs
+had given dt of -7.5, 1.4 and -7.4 ps, the null at 0.896, 0.886 and 0.868 T0,
+and 43.0, 2.7 and 19.2 ps of DJ (-29.0, -53.2 and -36.1 dBc).
+
+The DJ does not follow the null offset smoothly. Each point of the table is
+the end of the centring loop, which stops on a whole vref code, so the
+free-running error jumps by 0.06 to 0.13% where the final code changes. The
+models fitted at W=4.85 were evaluated with dt alone moved in 1 ps steps,
+in a one-off script outside the benches that is not part of the repository.
+Such a jump lies about 7 ps above the final trim at tt (DJ from 15.9 to
+5.9 ps) and about 4 ps above it at ss (14.4 to 20.4 ps), so the width was
+chosen below both rather than on the zero at tt.
 
 With a = 0.037 the loop's slow mode is slower, and TRACK from a 1.9%
 residual takes 10.8 us at ss against the 6 us of the plan's start-up budget.
-The cold start row waits on the logic and will carry this. At tt the null
-still falls 45 ps after the stable zero of g, and the transistor loop run at
-tt measured 39.8 ps of DJ against the model's 41.4 ps.
+The cold start row waits on the logic and will carry this.
 
 The first run of the model bench, on the blocks as first merged (a = 0.05,
 pdref not yet following the pulse generator's width), gave the figures of

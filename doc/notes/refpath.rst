@@ -74,8 +74,14 @@ The output pair is built as div8 builds it: clkinv_1 and clkinv_2 to pdref and
 clkinvlp_2 to pdref_b, at the standard-cell sizes and without junction areas,
 as in the cells' own netlist. MNGP and MNGN add the second Gilbert switch gate
 that div8 and div8_b each drive. The gate capacitors MNPAD and MPPAD
-(W=4.85, L=1) stand for the 50 fF pad load on clk0, and their width is the only
-trim of the replica, at about 18 ps per micrometre at tt.
+(L=1) stand for the 50 fF pad load on clk0, and their width is the only
+trim of the replica, at about 17.5 ps per micrometre at tt.
+
+The trim does more than match the path. At W=4.85 the replica matched the path
+within 8 ps, but the FTL null then sat 45 ps after the stable zero of the
+injection's phase response at tt (model bench). W=6.5 makes pdref 29 ps later
+at tt, 35 ps at ss and 23 ps at ff, so dt has a design value of about +21 ps
+at tt and 100 MHz, not zero (see Null after the stable zero).
 
 The duty servo works as before. MPS charges the 0.1 pF ramp Cramp while pdref
 is high, and the ramp crossing the MPK and MNK inverter resets the latch. The
@@ -218,33 +224,37 @@ the centre shift.
 ================================ ======= ======= =======
 Figure                           tt      ss      ff
 ================================ ======= ======= =======
-dt_ps, 62.5 MHz                  -3.37   6.94    -3.49
-replica_ps, 62.5 MHz             740.8   963.9   586.8
-path_ps, 62.5 MHz                744.2   957.0   590.2
-  pulse_ps                       173.9   224.6   133.1
+dt_ps, 62.5 MHz                  21.30   36.96   15.54
+replica_ps, 62.5 MHz             793.6   1030.6  627.0
+path_ps, 62.5 MHz                772.3   993.6   611.5
+  pulse_ps                       202.3   261.5   154.5
   outbuf_ps                      161.6   194.7   132.1
-  divider_ps                     408.8   537.8   325.0
-duty_pct, 62.5 MHz               50.0025 50.0333 50.0007
-centre_shift_ps, 62.5 MHz        0.20    2.66    0.06
-div8_duty_pct, 62.5 MHz          50.2251 50.3077 50.1542
+  divider_ps                     408.5   537.5   324.8
+duty_pct, 62.5 MHz               50.0239 50.0489 50.0070
+centre_shift_ps, 62.5 MHz        1.91    3.92    0.56
+div8_duty_pct, 62.5 MHz          50.2269 50.3099 50.1554
 vservo_v, 62.5 MHz               0.705   0.744   0.711
-dt_ps, 100 MHz                   -3.14   6.59    -3.21
-replica_ps, 100 MHz              740.8   963.8   587.0
-path_ps, 100 MHz                 744.0   957.2   590.3
-  pulse_ps                       173.8   224.6   133.1
+dt_ps, 100 MHz                   21.36   36.60   15.73
+replica_ps, 100 MHz              793.5   1030.4  627.2
+path_ps, 100 MHz                 772.1   993.8   611.5
+  pulse_ps                       202.2   261.5   154.4
   outbuf_ps                      161.6   194.7   132.1
-  divider_ps                     408.6   537.9   325.1
-duty_pct, 100 MHz                50.0270 50.0734 50.0100
-centre_shift_ps, 100 MHz         1.35    3.67    0.50
-div8_duty_pct, 100 MHz           50.3600 50.4881 50.2456
+  divider_ps                     408.4   537.6   324.9
+duty_pct, 100 MHz                50.0150 50.0845 50.0306
+centre_shift_ps, 100 MHz         0.75    4.23    1.53
+div8_duty_pct, 100 MHz           50.3627 50.4916 50.2476
 vservo_v, 100 MHz                0.665   0.694   0.679
-cpu_s                            950     205     238
+cpu_s                            1022    208     268
 ================================ ======= ======= =======
 
-dt stays within 10 ps at every corner and at both rates. The path grows by
-1.29 times at ss and shrinks to 0.79 times at ff, and the replica follows it
-within about 10 ps. One pdref bench run takes about 200 s of CPU time at ss
-and ff, and 950 s at tt with the ten mismatch samples.
+dt is the replica's design offset of the pad load copies (see Null after the
+stable zero) plus its match to the path, and it differs by less than 0.4 ps
+between the two rates at every corner. The path grows by 1.29 times at ss
+and shrinks to 0.79 times at ff, and the replica follows it, with dt
+growing from 21 ps at tt to 37 ps at ss and falling to 16 ps at ff. At
+W=4.85 dt was -7.5, +1.4 and -7.4 ps at 100 MHz. One pdref bench run takes
+about 210 to 270 s of CPU time at ss and ff, and 1020 s at tt with the ten
+mismatch samples.
 
 The servo was checked with ten mismatch samples at tt and 100 MHz (seeds 1 to
 10, device mismatch switched on in the corner's header), each from a 4 us run.
@@ -252,13 +262,13 @@ The servo was checked with ten mismatch samples at tt and 100 MHz (seeds 1 to
 ======================== =========
 Figure                   tt
 ======================== =========
-duty_mm_mean_pct         50.0094
-duty_mm_sigma_pct        0.0302
-duty_mm_worst_pct        50.0719
+duty_mm_mean_pct         50.0333
+duty_mm_sigma_pct        0.0300
+duty_mm_worst_pct        50.0712
 ======================== =========
 
-The ten samples read 50.003, 50.044, 49.988, 49.992, 49.978, 50.072, 50.015,
-50.014, 49.974 and 50.015%. Their standard deviation, 0.030%, agrees with the
+The ten samples read 50.034, 49.976, 50.032, 50.009, 50.050, 50.071, 50.031,
+50.056, 50.069 and 50.006%. Their standard deviation, 0.030%, agrees with the
 0.038% that the Pelgrom estimate gives for 1 sigma.
 
 6 Notes for the neighbouring blocks
@@ -444,3 +454,32 @@ and 50.23% and 50.27% at ss (62.5 and 100 MHz, pdref bench), because the two
 outputs of the copied div8 pair have unlike edges. MNA2 is now W=18 against 16
 for MNA1, an offset of about 4 mV in weak inversion that grows with absolute
 temperature like the error.
+
+Null after the stable zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pad load copies at W=4.85 the replica matched the path (dt of -7.5,
++1.4 and -7.4 ps at tt, ss and ff, model bench), but the transistor loop at
+tt held a ring 0.42% fast and read 39.8 ps of deterministic jitter and a spur
+of -28.9 dBc. The FTL null sat 45 ps after the stable zero of the injection's
+phase response at tt, 7 ps at ss and 19 ps at ff. The stable zero lies about
+19 ps before the stage-1 crossing at tt, and the Gilbert null with its real
+drive lies about 19 ps before 95.625 degrees, where the Gilbert testbench
+with its inverter drive puts it 19 ps after. About half of that difference
+is div8's high time, which is 37 ps longer than its low time, because the
+null follows the centre of the high time. Both offsets call for a later
+pdref, and the replica, which matches the path, carries neither.
+
+The pad load copies were widened to W=6.5, which makes pdref 29 ps later at
+tt, 35 ps at ss and 23 ps at ff. The delay follows the gate corner, while the
+offsets it must cover were 45, 7 and 19 ps, so one width cannot align the
+null at every corner. The width splits the difference. The model bench now
+puts the null 13 ps after the zero at tt, 28 ps before it at ss and 3 ps
+before it at ff, and predicts 17.1, 13.7 and 1.0 ps of DJ. The transistor
+loop at tt reads 15.2 ps and -37.8 dBc.
+
+A replica that followed the pulse width, as the stable zero does, was
+considered and not built. The pulse width scales over the corners by 1.26 at
+ss and 0.78 at ff, about as the gate delays of the replica do (1.22 and 0.80),
+so it cannot separate ss from tt either. Taking the width out of the replica
+would also move the null 21 ps further from the zero at ff than at tt.

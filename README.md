@@ -47,10 +47,10 @@ stands in signoff/pending with its reason.
 | range_high, highest band (MHz) | 800 or more | 1221 | 1087 | 1355 | ring bench | schematic |
 | band_overlap, least overlap (%) | 30 or more | 71.8 | 53.6 | 81.5 | ring bench | schematic |
 | lock_typical, lock (1 = locked) | 1 | 1 | not run | not run | loop run (signoff, `make loop`) | schematic |
-| spur at fref (dBc) | -32 or less | -28.9 (not met) | not run | not run | loop run | schematic |
-| deterministic_jitter (ps pp) | 25 or less | 39.8 (not met) | not run | not run | loop run | schematic |
+| spur at fref (dBc) | -32 or less | -37.8 | not run (model -39.1) | not run (model -61.7) | loop run | schematic |
+| deterministic_jitter (ps pp) | 25 or less | 15.2 | not run (model 13.7) | not run (model 1.0) | loop run | schematic |
 | power at 800 MHz (mW) | 12 or less | 4.81 | | | loop run (logic not included) | schematic |
-| noise_bandwidth (MHz) | 0.7 to 1.4 | 1.07 | 0.90 | 1.22 | model bench (signoff, `make model`) | model fitted to the schematic |
+| noise_bandwidth (MHz) | 0.7 to 1.4 | 1.06 | 0.90 | 1.22 | model bench (signoff, `make model`) | model fitted to the schematic |
 | pull_in (% of the output) | 3 or more | 4.98 | 4.20 | 5.71 | model bench | model fitted to the schematic |
 | quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
 | spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
@@ -62,20 +62,21 @@ The loop run at tt fits the model to the blocks at its corner, reads the
 ring's error in the core from a free-running run and the correction per pulse
 from ten reference cycles started in lock, and then runs the whole transistor
 core once from the corrected preset with a 50 ps phase error, at a 6.25 ps
-maximum step, with nothing changed during the run (section 4). At tt it read locked = 1 with no slip, the phase
-settled within 0.5 ps and held within 0.3 ps, and a start error of 0.006%,
-with 39.8 ps of DJ against the model's 41.4 ps, a spur of -28.9 dBc, 4.81 mW
-and a vctrl kick of 4.0 mV, in 1550 s of CPU (`make loop CORNER=tt`,
-schematic). The loop bench is brought up at tt only, so lock, spur and jitter
-at ss and ff are not run yet.
+maximum step, with nothing changed during the run (section 4). At tt it read
+locked = 1 with no slip, the phase settled within 0.7 ps and held within
+0.4 ps, and a start error of 0.003%, with 15.2 ps of DJ against the model's
+16.1 ps, a spur of -37.8 dBc, 4.81 mW and a vctrl kick of 2.9 mV, in 1687 s
+of CPU (`make loop CORNER=tt`, schematic). The loop bench is brought up at tt
+only, so lock, spur and jitter at ss and ff are not run yet. The model bench
+predicts 13.7 ps and -39.1 dBc at ss and 1.0 ps and -61.7 dBc at ff.
 
 The jitter and the spur are set by where the FTL null sits on the injection's
-phase response. The model puts the null 45 ps after the response's stable
-zero at tt (pdref 7.5 ps early, the Gilbert null 19 ps early and the stable
-zero 19 ps before the stage-1 crossing), so the FTL holds the ring about 0.4%
-fast and the pulse retards it by 40 ps each cycle. Aligning the null is the
-next step on these two rows. Block figures at every corner are in
-doc/datasheet.rst, section 3.
+phase response. The pad load copies in pdref make pdref 29 ps later than the
+path it replicates at tt, which moves the null from 45 ps after the
+response's stable zero to 13 ps after it. The same width puts the null 28 ps
+before the zero at ss and 3 ps before it at ff, because the delay of the
+copies follows the gate corner while the offsets it covers do not. Block
+figures at every corner are in the datasheet, section 3 (Block figures).
 
 ## 3 Set-up and use
 
