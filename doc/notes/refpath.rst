@@ -406,7 +406,8 @@ With a 4.85 um MIM square as the pad load of the output buffer copy, the pdref
 bench gave dt of -12.3, +8.5 and -19.5 ps at tt, ss and ff (100 MHz), a spread
 of 28 ps, because the MIM follows the capacitor corner (about 16% high at ss)
 while the pad load is fixed. Gate capacitors of W=3 gave -37.5, -34.9 and
--30.5 ps (62.5 MHz), a spread of 7 ps. They stay, and W=4.85 centres dt.
+-30.5 ps (62.5 MHz), a spread of 7 ps. They stay. W=4.85 centred dt, and the
+null alignment later widened them to 6.5.
 
 Servo headroom with long mirror devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
