@@ -40,8 +40,9 @@ print v(vring)
 def ring_level(env, vdd):
     """Top of the ring swing: the regulated supply at the corner, without load.
 
-    The load moves it by well under a millivolt, so the operating point of
-    the regulator alone stands for the running ring.
+    The running ring pulls vring 10 to 20 mV lower (ring_supply bench), which
+    is small against the swing, so the operating point of the regulator alone
+    stands for it.
     """
     text, cpu = ngspice.run(supply_deck(env, vdd), "ring_supply_level", env["SIGNOFF_DIR"])
     return regulator.operating_level(text), cpu

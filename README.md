@@ -43,9 +43,9 @@ stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| range_low, lowest band (MHz) | 500 or less | 358 | 285 | 451 | ring bench (signoff, `make bench BLOCK=ring`) | schematic |
-| range_high, highest band (MHz) | 800 or more | 1221 | 1087 | 1355 | ring bench | schematic |
-| band_overlap, least overlap (%) | 30 or more | 71.8 | 53.6 | 81.5 | ring bench | schematic |
+| range_low, lowest band (MHz) | 500 or less | 333 | 267 | 429 | ring bench (signoff, `make bench BLOCK=ring`) | schematic |
+| range_high, highest band (MHz) | 800 or more | 1099 | 987 | 1252 | ring bench | schematic |
+| band_overlap, least overlap (%) | 30 or more | 58.8 | 35.1 | 72.6 | ring bench | schematic |
 | lock_typical, lock (1 = locked) | 1 | 1 | not run | not run | loop run (signoff, `make loop`) | schematic |
 | spur at fref (dBc) | -32 or less | -28.9 (not met) | not run | not run | loop run | schematic |
 | deterministic_jitter (ps pp) | 25 or less | 39.8 (not met) | not run | not run | loop run | schematic |
@@ -67,7 +67,8 @@ settled within 0.5 ps and held within 0.3 ps, and a start error of 0.006%,
 with 39.8 ps of DJ against the model's 41.4 ps, a spur of -28.9 dBc, 4.81 mW
 and a vctrl kick of 4.0 mV, in 1550 s of CPU (`make loop CORNER=tt`,
 schematic). The loop bench is brought up at tt only, so lock, spur and jitter
-at ss and ff are not run yet.
+at ss and ff are not run yet. The loop run and the model figures predate the
+ring's regulated supply and have not been run again since.
 
 The jitter and the spur are set by where the FTL null sits on the injection's
 phase response. The model puts the null 45 ps after the response's stable
