@@ -13,6 +13,7 @@ error and runs to its end at the loop's step with nothing changed.
 """
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -371,13 +372,13 @@ class Plan:
 # ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
-def main():
-    env = environment()
+Preset = namedtuple("Preset", "model plan band code flip build")
+
+
+def lock_in(env, runner):
+    """Fit, reference path, free ring, capture and check, up to the corrected
+    equilibrium. build(start, plan) gives the preset of a run started there."""
     vdd = env["vdd"]
-    if env["SIGNOFF_CORNER"] not in CORNERS:
-        raise SimulationError(f"the loop run is brought up at {', '.join(CORNERS)} only, "
-                              f"not at {env['SIGNOFF_CORNER']}")
-    runner = Runner(env)
 
     # model equilibrium
     model = Plan(env, runner.folder / "fit")
@@ -462,6 +463,17 @@ def main():
     print(f"vctrl_preset_v = {plan['vctrl']:.6g}")
     print(f"node_preset_v = {plan['node']:.6g}")
     print(f"vref_code_final = {code}")
+    return Preset(model, plan, band, code, flip, build)
+
+
+def main():
+    env = environment()
+    vdd = env["vdd"]
+    if env["SIGNOFF_CORNER"] not in CORNERS:
+        raise SimulationError(f"the loop run is brought up at {', '.join(CORNERS)} only, "
+                              f"not at {env['SIGNOFF_CORNER']}")
+    runner = Runner(env)
+    model, plan, band, code, flip, build = lock_in(env, runner)
 
     # measured run: one deck from the corrected preset with a phase error
     start = flip * T0 / 2 + PHASE_ERROR
