@@ -288,7 +288,11 @@ class Loop:
         return self.ring.frequency_at(vctrl) / (self.ratio * self.fref) - 1
 
     def cycle(self, state, inject=True):
+        return self.advance(state, inject)[0]
+
+    def advance(self, state, inject=True):
         """One reference cycle: pulse, detector, amplifier, filter, ring.
+        Returns the next state and the mean of vctrl over the cycle.
 
         The detector sees the ring at mid-cycle, after the kick of the pulse
         and half of the walk that the ring makes over the cycle.
@@ -299,7 +303,7 @@ class Loop:
         u = float(self.amplifier.output(vd, self.dac[state.code]))
         vctrl, node, mean = self.loop_filter.step(state.vctrl, state.node, u, self.tref)
         psi = state.psi + kick + self.ring.frequency_at(mean) * self.tref - self.ratio
-        return State(psi, vctrl, node, state.code)
+        return State(psi, vctrl, node, state.code), mean
 
     # equilibrium
     def drift(self, psi, vref, inject):
@@ -454,6 +458,18 @@ class Loop:
         state = replace(locked, psi=locked.psi + step / self.t0)
         _, trace = self.run(state, cycles, inject=True)
         return trace[:, 0] - locked.psi
+
+    def step_trace(self, step, cycles, prediction=None):
+        """Reference phase step of step (s) from lock, cycle by cycle from
+        the first moved pulse: psi at each pulse before its kick (T0) and the
+        mean vctrl of the cycle that the pulse starts (V)."""
+        prediction = self.predict() if prediction is None else prediction
+        state = replace(prediction["state"], psi=prediction["state"].psi + step / self.t0)
+        psi, vctrl = np.zeros(cycles), np.zeros(cycles)
+        for index in range(cycles):
+            psi[index] = state.psi
+            state, vctrl[index] = self.advance(state)
+        return psi, vctrl
 
 
 def settling_time(errors, tref, fraction=0.05):
