@@ -9,7 +9,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist bench model loop loop-behavioural test clean
+.PHONY: all netlist bench model step loop loop-behavioural test clean
 
 all: netlist
 
@@ -28,6 +28,10 @@ bench: netlist
 # fitted loop model at one corner
 model: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun model_fit $(CORNER)
+
+# model against the transistors on a phase step
+step: netlist
+	PYTHONPATH=. $(PYTHON) -m model.benchrun step $(CORNER)
 
 # whole loop on transistors
 loop: netlist

@@ -8,9 +8,11 @@ cells.spice (every built leaf cell), and the bench sees them through the same
 SIGNOFF_* variables that signoff sets for a command bench.
 """
 import os
+import shlex
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from model.corner import header
@@ -51,13 +53,27 @@ def prepare(block, corner, seed=1):
     return folder, env
 
 
+def configured(block):
+    """Command of a bench that signoff/raiclk.toml runs under another script's name."""
+    config = tomllib.loads((ROOT / "signoff" / "raiclk.toml").read_text())
+    for bench in config.get("bench", []):
+        if bench.get("name") == block:
+            words = shlex.split(bench["command"])
+            if words[0].startswith("python"):
+                words[0] = sys.executable
+            return words
+    return None
+
+
 def main(block, corner):
     folder, env = prepare(block, corner)
     script = ROOT / "bench" / f"{block}.py"
     deck = ROOT / "bench" / f"{block}.spice"
-    if script.is_file():
+    command = None if script.is_file() or deck.is_file() else configured(block)
+    cwd = ROOT
+    if command is None and script.is_file():
         command = [sys.executable, str(script)]
-    elif deck.is_file():
+    elif command is None and deck.is_file():
         text = deck.read_text()
         text = text.replace("$SIGNOFF_HEADER", str(folder / "header.spice"))
         text = text.replace("$SIGNOFF_NETLIST", str(folder / "cells.spice"))
@@ -65,9 +81,10 @@ def main(block, corner):
         (folder / deck.name).write_text(text)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         command = ["ngspice", "-b", deck.name]
-    else:
-        raise SystemExit(f"no bench for block {block!r} in bench/")
-    result = subprocess.run(command, cwd=ROOT if script.is_file() else folder, env=env)
+        cwd = folder
+    elif command is None:
+        raise SystemExit(f"no bench for block {block!r} in bench/ or signoff/raiclk.toml")
+    result = subprocess.run(command, cwd=cwd, env=env)
     return result.returncode
 
 
