@@ -4,9 +4,10 @@
 """Write doc/plots/*.png from the runs left in build/.
 
 tuning.png comes from the ring bench (make bench BLOCK=ring CORNER=...),
-response.png from the prc bench (make bench BLOCK=prc CORNER=...), and
-lock.png from the measured run of the loop bench (make loop CORNER=tt). Each
-plot names its run in its title.
+response.png from the prc bench (make bench BLOCK=prc CORNER=...), lock.png
+from the measured run of the loop bench (make loop CORNER=tt) and step.png
+from the step bench (make step CORNER=tt). Each plot names its run in its
+title. Plot names given on the command line write those plots only.
 """
 import sys
 from pathlib import Path
@@ -83,12 +84,47 @@ def lock(folder):
     figure.savefig(OUT / "lock.png")
 
 
+def step(path):
+    table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if table.shape[0] < 30 or table.shape[1] != 5:
+        raise SystemExit(f"{path}: {table.shape[0]} cycles of {table.shape[1]} columns, "
+                         "30 cycles of 5 needed")
+    cycle = table[:, 0]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    top.plot(cycle, table[:, 1], "o", markersize=3, label="transistors")
+    top.plot(cycle, table[:, 2], "-", linewidth=1.0, label="model")
+    top.set_ylabel("ring delay (ps)")
+    top.set_title("Reference phase step at tt, step bench, schematic and fitted model",
+                  fontsize=10)
+    top.legend(fontsize=7)
+    top.grid(alpha=0.3)
+    bottom.plot(cycle, table[:, 3], "o", markersize=3, label="transistors")
+    bottom.plot(cycle, table[:, 4], "-", linewidth=1.0, label="model")
+    bottom.set_ylabel("vctrl change (mV)")
+    bottom.set_xlabel("reference cycles after the step")
+    bottom.legend(fontsize=7)
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "step.png")
+
+
+PLOTS = {
+    "tuning":   tuning,
+    "response": response,
+    "lock":     lambda: lock(ROOT / "build" / "bench" / "loop" / "tt" / "final"),
+    "step":     lambda: step(ROOT / "build" / "bench" / "step" / "tt" / "step_response.csv"),
+}
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning()
-    response()
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "bench" / "loop" / "tt" / "final"
-    lock(folder)
+    names = sys.argv[1:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise SystemExit(f"no plot named {', '.join(unknown)}; plots: {', '.join(PLOTS)}")
+    for name in names:
+        PLOTS[name]()
 
 
 if __name__ == "__main__":
