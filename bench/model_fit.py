@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import edge_model, fit, measure, rawfile, stepcheck  # noqa: E402
+from model import edge_model, fit, loopcheck, measure, rawfile, stepcheck  # noqa: E402
 from model.ngspice import SimulationError, environment  # noqa: E402
 
 RESIDUAL   = 0.019
@@ -130,17 +130,22 @@ def step_bench(env):
     expected = stepcheck.modelled(psi, vctrl, locked.psi, locked.vctrl, STEP, t0)
 
     swing = stepcheck.excursion(found.vctrl)
+    tail = step_time + (STEP_AFTER - 10) * tref, step_time + STEP_AFTER * tref
+    above = loopcheck.average(plot.time, plot["v(amp_out)"] - plot["v(vctrl)"], *tail)
     rows = {
-        "step_ps":             STEP * 1e12,
-        "cycles":              STEP_AFTER,
-        "start_error_pct":     100 * abs(first.mean() - plan["eps"]),
-        "pre_step_delay_ps":   found.delay_scatter * 1e12,
-        "pre_step_vctrl_mv":   found.vctrl_scatter * 1e3,
-        "vctrl_swing_mv":      swing * 1e3,
+        "step_ps":              STEP * 1e12,
+        "cycles":               STEP_AFTER,
+        "start_error_pct":      100 * abs(first.mean() - plan["eps"]),
+        "pre_step_delay_ps":    found.delay_scatter * 1e12,
+        "pre_step_vctrl_mv":    found.vctrl_scatter * 1e3,
+        "vctrl_swing_mv":       swing * 1e3,
         "vctrl_swing_model_mv": stepcheck.excursion(expected.vctrl) * 1e3,
-        "model_err_pct":       stepcheck.error_pct(found.delay, expected.delay, STEP),
-        "vctrl_err_pct":       stepcheck.error_pct(found.vctrl, expected.vctrl, swing),
-        "cpu_s":               runner.cpu,
+        "model_err_pct":        stepcheck.error_pct(found.delay, expected.delay, STEP),
+        "vctrl_err_pct":        stepcheck.error_pct(found.vctrl, expected.vctrl, swing),
+        "vctrl_drift_uv":       stepcheck.drift(found.vctrl) * 1e6,
+        "vctrl_drift_model_uv": stepcheck.drift(expected.vctrl) * 1e6,
+        "amp_above_vctrl_mv":   above * 1e3,
+        "cpu_s":                runner.cpu,
     }
 
     table = np.column_stack([np.arange(STEP_AFTER), found.delay * 1e12, expected.delay * 1e12,

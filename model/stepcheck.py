@@ -134,3 +134,9 @@ def excursion(values):
     """The largest change of a response, either sign."""
     values = measure._series(values, "response")
     return float(values[np.argmax(np.abs(values))])
+
+
+def drift(values, cycles=10):
+    """Slope of a response over its last cycles, per cycle, by a straight-line fit."""
+    values = measure._series(values, "response", minimum=max(cycles, 2))
+    return float(np.polyfit(np.arange(cycles), values[-cycles:], 1)[0])

@@ -127,6 +127,14 @@ def test_excursion_keeps_its_sign():
     assert stepcheck.excursion([0.0, 3.0, -2.0]) == 3.0
 
 
+def test_drift_of_the_tail():
+    tail = np.r_[np.full(20, 5.0), 1.0 + 0.25 * np.arange(10)]
+    assert stepcheck.drift(tail) == pytest.approx(0.25)
+    assert stepcheck.drift(-tail) == pytest.approx(-0.25)
+    with pytest.raises(ValueError, match="at least 10"):
+        stepcheck.drift(np.arange(9.0))
+
+
 def test_truncated_run_fails():
     pulses, crossings, t, vctrl, step_time = run(after=20)
     with pytest.raises(ValueError, match="after the step"):
