@@ -95,7 +95,7 @@ def step(path):
     top.plot(cycle, table[:, 1], "o", markersize=3, label="transistors")
     top.plot(cycle, table[:, 2], "-", linewidth=1.0, label="model")
     top.set_ylabel("ring delay (ps)")
-    top.set_title("Reference phase step at tt, step bench, schematic and fitted model",
+    top.set_title("Reference 60 ps earlier, make step CORNER=tt, schematic and fitted model",
                   fontsize=10)
     top.legend(fontsize=7)
     top.grid(alpha=0.3)
