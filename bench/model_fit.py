@@ -15,10 +15,9 @@ from model.ngspice import SimulationError, environment  # noqa: E402
 RESIDUAL   = 0.019
 PHASE_STEP = 50e-12
 
-# The reference moves 60 ps earlier, above the 40 ps sawtooth at tt so that
-# the response stands clear of the per-cycle scatter. The first pulse then
-# retards the ring about 25 ps less, which keeps it inside the hold range on
-# the side where the ring runs fast (tt, ff) and well inside it at ss.
+# The reference moves 60 ps earlier. The step stands above the 40 ps sawtooth
+# at tt, and a step earlier lowers the retard asked of the pulse, which keeps
+# the pulse inside its hold range where the ring runs fast (tt, ff).
 STEP        = -60e-12
 STEP_BEFORE = 12
 BASELINE    = 6

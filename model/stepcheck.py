@@ -1,15 +1,14 @@
 # ------------------------------------------------------------------------------
 # stepcheck.py  phase-step response of the model and the transistors
 # ------------------------------------------------------------------------------
-"""The ring's response to a reference phase step, cycle by cycle.
+"""Delay of the ring against the undisturbed reference, read at every
+injection pulse after a reference phase step.
 
-The response is read at every injection pulse as the delay of the ring
-against the undisturbed reference: the step moved into the pulse, less the
-change of psi (the ring phase at the pulse, after the preceding s2p - s2n
-crossing). Before the first moved pulse kicks the ring the delay is zero, and
-a loop that follows the step brings it to the step. vctrl is compared by its
-mean over each cycle from one pulse to the next, which takes out the ripple
-at the reference and ring frequencies.
+The delay is the step moved into the pulse less the change of psi, the ring
+phase at the pulse after the preceding s2p - s2n crossing. It is zero until
+the first moved pulse kicks the ring and reaches the step once the loop has
+followed. vctrl is compared by its mean over each cycle from one pulse to the
+next, which takes out the ripple at the reference and ring frequencies.
 """
 from collections import namedtuple
 
