@@ -156,8 +156,11 @@ def step_bench(env):
 
 
 def main():
+    options = sys.argv[1:]
+    if options not in ([], ["--step"]):
+        raise SystemExit(f"usage: model_fit.py [--step], not {' '.join(options)}")
     env = environment()
-    if "--step" in sys.argv[1:]:
+    if options:
         step_bench(env)
         return
     result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"])
