@@ -202,3 +202,18 @@ The run at tt reads the ring 1.1% slow in the core against the model (run
 0.913 V, from which the preset is corrected to vref code 34 and vctrl
 0.924 V. The DJ misses its limit because the FTL null sits 45 ps after the
 injection's stable zero, which the model predicts to within 2 ps of DJ.
+
+The step bench (``make step CORNER=...``) runs the core once from the same
+preset with every reference edge 60 ps earlier after 11.5 cycles, and
+compares the ring's delay over the next 32 cycles with the model's. The
+figures below come from the schematic against the model fitted at the same
+corner.
+
+================== ========== ========== ========== =========
+Figure             tt         ss         ff         Limit
+================== ========== ========== ========== =========
+model_err_pct      1.94       2.24       7.07       20
+vctrl_err_pct      96.2       96.1       96.7
+vctrl_drift_uv     12.0       11.6       33.9
+cpu_s              2075       1670       2050
+================== ========== ========== ========== =========

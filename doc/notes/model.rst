@@ -259,7 +259,99 @@ take most of it, and the Gilbert, amplifier and filter decks take 93 to 118 s.
 The worst pdref duty error during the Gilbert sweep is 2.3% at ff, so the
 servo had not fully settled in every hold of that run.
 
-7 Design failures
+7 Phase step against the transistors
+------------------------------------
+
+The step bench (``make step CORNER=tt``, bench/model_fit.py run with
+``--step``) compares the fitted model with the transistor core on a step of
+the reference phase in lock. It fits the model and brings the core into lock
+with the loop bench's own runs (reference path, free ring in the core,
+capture and divider placement, ten-cycle check and correction). It then runs
+one deck from the corrected preset at the 6.25 ps step. The reference of that
+deck is a piecewise-linear source that repeats the loop bench's pulse source
+for 11.5 reference cycles and moves every later edge 60 ps earlier, so the
+step is part of the source from the start of the run. The deck runs on for
+32 reference cycles after the step.
+
+The step of 60 ps stands above the 40 ps sawtooth at tt. Taken earlier, it
+lowers the retard asked of the first pulse by 22 to 35 ps, which keeps the
+pulse inside its hold range at every corner.
+
+The response is read at every pulse as the delay of the ring against the
+undisturbed reference. That delay is the step moved into the pulse less the
+change of psi, in seconds. It is zero until the first moved pulse kicks the
+ring and reaches the step once the loop has followed. The baseline of psi is
+the mean of the six pulses before the step. vctrl is compared by its mean
+over each cycle from one pulse to the next, which removes the ripple, less
+the mean of the five cycles before the step. The model runs the same step from
+the corrected equilibrium, which is also the preset of the deck. The bench
+prints the figures of the following table.
+
+======================  ========================================================
+Figure                  Meaning
+======================  ========================================================
+model_err_pct           largest difference of the two ring delays over the 32
+                        cycles, in % of the step (row model_agreement)
+vctrl_err_pct           largest difference of the two vctrl changes over the
+                        32 cycles, in % of the largest change in the
+                        transistors
+vctrl_swing_mv          largest vctrl change in the transistors
+vctrl_swing_model_mv    largest vctrl change in the model
+vctrl_drift_uv          slope of the vctrl change over the last ten cycles in
+                        the transistors, per cycle
+vctrl_drift_model_uv    the same slope in the model
+amp_above_vctrl_mv      mean of amp_out less vctrl over the last ten cycles
+pre_step_delay_ps       largest departure of the ring delay from its baseline
+                        before the step
+pre_step_vctrl_mv       largest departure of vctrl from its baseline before
+                        the step
+start_error_pct         start error as in the loop run, cycles 2 to 8
+======================  ========================================================
+
+The results are given in the following table, from ``make step`` at each
+corner (schematic against the model fitted at the same corner). Other runs
+shared the machine, so the CPU times are high. doc/plots/step.png shows the
+two responses at tt.
+
+======================  ==========  ==========  ==========
+Figure                  tt          ss          ff
+======================  ==========  ==========  ==========
+model_err_pct           1.94        2.24        7.07
+vctrl_err_pct           96.2        96.1        96.7
+vctrl_swing_mv          0.455       0.736       1.448
+vctrl_swing_model_mv    0.263       0.401       0.544
+vctrl_drift_uv          12.0        11.6        33.9
+vctrl_drift_model_uv    -0.04       -0.05       -0.16
+amp_above_vctrl_mv      9.47        16.4        24.5
+pre_step_delay_ps       0.22        0.16        0.54
+pre_step_vctrl_mv       0.050       0.207       0.302
+start_error_pct         0.003       0.011       0.009
+Step deck CPU (s)       764         370         743
+Bench CPU (s)           2075        1670        2050
+======================  ==========  ==========  ==========
+
+The ring delay follows the model to within 1.2 ps at tt, 1.4 ps at ss and
+4.2 ps at ff, so the row model_agreement (20% or less) is met at every
+corner. The first moved pulse takes back 59% of the step at tt and 37 to 38%
+at ss, in the model and in the transistors. At ff it takes back 41% in the
+transistors and 36% in the model. At tt and ff the largest difference builds
+up over the last 20 cycles, while vctrl drifts.
+
+The step moves vctrl by less than 1 mV. In the model the change is largest
+in the first cycle after the step, and in the transistors it grows for four
+to eight cycles. The model holds no pole between the Gilbert cell and the
+filter, while the transistors have the Gilbert load (about 10 ns) and the
+amplifier there, which agrees with the delay seen. After the step vctrl keeps rising in the
+transistors by 12 to 34 uV a cycle, with amp_out 9 to 25 mV above vctrl.
+This is the FTL's slow mode, still settling from the model's equilibrium
+towards the transistors' own. The model starts at its own equilibrium and
+shows no drift, so the drift of vctrl over the last ten cycles is the
+comparison of the slow mode. At tt, 9.5 mV at the amplifier output is
+3.3 mV at its input, or about 18 ps of detector null. The drift, not the
+step, sets vctrl_err_pct near 100%. A run of 32 cycles cannot separate the
+two.
+
+8 Design failures
 -----------------
 
 The pdref servo rang through the first Gilbert sweep

@@ -55,7 +55,7 @@ stands in signoff/pending with its reason.
 | quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
 | spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
 | random_jitter, cold_start | 8 ps, 20 us | pending | pending | pending | model bench, not built yet | |
-| model_agreement (%) | 20 or less | pending | pending | pending | step bench, not built | |
+| model_agreement (%) | 20 or less | 1.94 | 2.24 | 7.07 | step bench (signoff, `make step`) | model against the schematic |
 | logic and flow rows | | pending | | | logic and flow, not built | |
 
 The loop run at tt fits the model to the blocks at its corner, reads the
@@ -76,6 +76,19 @@ zero 19 ps before the stage-1 crossing), so the FTL holds the ring about 0.4%
 fast and the pulse retards it by 40 ps each cycle. Aligning the null is the
 next step on these two rows. Block figures at every corner are in
 doc/datasheet.rst, section 3.
+
+The step bench brings the core into lock with the loop run's own runs and
+then runs one deck whose reference moves 60 ps earlier after 11.5 cycles.
+Over the 32 cycles after the step, the ring's delay against the undisturbed
+reference followed the model within 1.2 ps at tt, 1.4 ps at ss and 4.2 ps
+at ff, which is 1.9 to 7.1% of the step (`make step CORNER=tt`, ss and ff,
+schematic against the model fitted at each corner). The model's vctrl
+response comes several cycles earlier than the transistors', and in the
+transistors vctrl still drifts by 12 to 34 uV a cycle in the FTL's slow mode
+(Edge-by-edge loop model, section 7). In these runs the loop run's preset
+sequence brought the core into injection lock at ss and ff as well, with a
+start error of 0.011% and 0.009%, although the loop run itself is brought up
+at tt only.
 
 ## 3 Set-up and use
 
@@ -109,6 +122,7 @@ first installs the system and Python packages into a fresh environment.
 | `make bench BLOCK=ring CORNER=ss` | one block bench at one corner (bench/BLOCK.py or bench/BLOCK.spice) |
 | `make loop CORNER=tt` | the whole loop on transistors at one corner |
 | `make model CORNER=ff` | the edge-by-edge model fitted to the blocks at one corner |
+| `make step CORNER=tt` | the fitted model against the transistor core on a 60 ps reference step |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
 | `make test` | netlists, pytest, then `signoff run` on each configuration in signoff/ |
 
@@ -146,5 +160,5 @@ prints its CPU time as cpu_s.
 | doc/datasheet.rst | ports, block figures at every corner and the loop run |
 | doc/notes/ | one note per block: design failures met, with cause and fix |
 | doc/attempts/ | each recorded attempt at a missed limit: the change, the figure and the run |
-| doc/plots/ | band table, injection phase response and lock transient, written by doc/plots.py from the runs in build/ |
+| doc/plots/ | band table, injection phase response, lock transient and step response, written by doc/plots.py from the runs in build/ |
 | signoff/pending | every row, bench, cell and fault not yet met or built, with its reason |
