@@ -206,3 +206,18 @@ The run at tt reads the ring 1.3% slow in the core against the model (run
 0.902 V, from which the preset is corrected to vref code 33 and vctrl
 0.912 V. The figures are those of the final pdref, whose pad load copies
 place the FTL null 13 ps after the injection's stable zero at tt.
+
+The step bench (``make step CORNER=...``) runs the core once from the same
+preset with every reference edge 60 ps earlier after 11.5 cycles, and
+compares the ring's delay over the next 32 cycles with the model's. The
+figures below come from the schematic against the model fitted at the same
+corner.
+
+================== ========== ========== ========== =========
+Figure             tt         ss         ff         Limit
+================== ========== ========== ========== =========
+model_err_pct      1.94       2.24       7.07       20
+vctrl_err_pct      96.2       96.1       96.7
+vctrl_drift_uv     12.0       11.6       33.9
+cpu_s              2075       1670       2050
+================== ========== ========== ========== =========
