@@ -10,6 +10,10 @@ it so that div8 sits where the model puts it. Ten reference cycles from that
 preset read the ring's free-running error, which corrects the filter presets.
 The measured run then starts once from the corrected preset with a phase
 error and runs to its end at the loop's step with nothing changed.
+
+The same lock, up to the ten-cycle check, is then put on the core at a
+62.5 MHz reference from a fit at the band used for 500 MHz. Its figures carry
+the prefix lock500_.
 """
 import os
 import sys
@@ -31,19 +35,18 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 # operating point and run plan
 # ------------------------------------------------------------------------------
 FREF = 100e6
-TREF = 1 / FREF
+LOW_FREF = 62.5e6
+LOW_PULSES = 16
 RATIO = 8
-TARGET = RATIO * FREF
-T0 = TREF / RATIO
 SOURCE_VPP = 1.0
 SOURCE_EDGE = 200e-12
 LOAD = 50e-15
-CORNERS = ["tt"]
+CORNERS = ["tt", "ss", "ff"]
 
 REFERENCE_RUN = 1.2e-6
 START = 2e-9
-FREE_CYCLES = 5
-FREE_AVERAGE = 2
+FREE_RUN = 50e-9
+FREE_AVERAGE = 20e-9
 CAPTURE_CYCLES = 6
 CHECK_CYCLES = 10
 CHECK_SKIP = 2
@@ -64,6 +67,19 @@ DIVIDER = ("xcore.xdiv.", "div4", "div8", "xcore.div8_b")
 SOLVED = ("xcore.xamp.", "amp_out", "xcore.xdac.", "xcore.vref")
 
 
+class Rate:
+    """Reference rate of one set of runs."""
+
+    def __init__(self, fref):
+        self.fref = fref
+        self.tref = 1 / fref
+        self.t0 = self.tref / RATIO
+
+    def whole(self, time):
+        """The least whole number of reference cycles that lasts time."""
+        return int(np.ceil(time / self.tref - 1e-9)) * self.tref
+
+
 # ------------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------------
@@ -73,19 +89,20 @@ def tie(name, level):
     return f"xtie_{name} vss vss vdd vdd {high} {low} sky130_fd_sc_hd__conb_1"
 
 
-def source(start):
+def source(start, rate):
     """The reference, whose first rising edge starts at start (mod Tref).
 
     A source whose next rising edge is more than half a period away starts
     high, as it would be in steady state.
     """
-    start %= TREF
-    width = TREF / 2 - SOURCE_EDGE
-    if start <= TREF / 2:
+    tref = rate.tref
+    start %= tref
+    width = tref / 2 - SOURCE_EDGE
+    if start <= tref / 2:
         return (f"vsource source 0 pulse(0 {SOURCE_VPP} {start:.6g} {SOURCE_EDGE} "
-                f"{SOURCE_EDGE} {width:.6g} {TREF:.6g})")
-    return (f"vsource source 0 pulse({SOURCE_VPP} 0 {start - TREF / 2:.6g} {SOURCE_EDGE} "
-            f"{SOURCE_EDGE} {width:.6g} {TREF:.6g})")
+                f"{SOURCE_EDGE} {width:.6g} {tref:.6g})")
+    return (f"vsource source 0 pulse({SOURCE_VPP} 0 {start - tref / 2:.6g} {SOURCE_EDGE} "
+            f"{SOURCE_EDGE} {width:.6g} {tref:.6g})")
 
 
 def preset_lines(initial):
@@ -93,9 +110,10 @@ def preset_lines(initial):
     return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
-def deck(env, band, code, initial, start, stop, hold=0, inject=1, snapshot=False, record=0.0):
+def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot=False,
+         record=0.0):
     lines = [
-        "raiclk closed loop on transistors",
+        f"raiclk closed loop on transistors at {rate.fref / 1e6:g} MHz",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {STDCELLS}",
@@ -108,7 +126,7 @@ def deck(env, band, code, initial, start, stop, hold=0, inject=1, snapshot=False
         "vvss vss 0 0",
         "",
         "* reference from 50 ohm",
-        source(start),
+        source(start, rate),
         "rsource source ref_in 50",
         "",
         "* codes and enables from tie-off cells",
@@ -149,20 +167,21 @@ def deck(env, band, code, initial, start, stop, hold=0, inject=1, snapshot=False
     return "\n".join(lines) + "\n"
 
 
-def reference_deck(env, vservo):
+def reference_deck(env, rate, vservo):
     """refbuf, pulsegen and pdref alone, to settle pdref's duty servo.
 
     From its operating point pdref sticks high for over 1 us, so the servo
     starts from the level that the model fit found settled.
     """
+    stop = rate.whole(REFERENCE_RUN)
     lines = [
-        "raiclk reference path preset",
+        f"raiclk reference path preset at {rate.fref / 1e6:g} MHz",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {STDCELLS}",
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
-        source(0.0),
+        source(0.0, rate),
         "rsource source ref_in 50",
         "xrefbuf vdd vss ref_in refclk refbuf",
         "xpulse vdd vss refclk vdd inj pulsegen",
@@ -175,7 +194,7 @@ def reference_deck(env, vservo):
         "cpdrefb pdref_b 0 8f",
         f".ic v(xpdref.vservo)={vservo:.6g} v(xpdref.avgp)={{vdd/2}} v(xpdref.avgn)={{vdd/2}}",
         ".options method=trap klu",
-        f".tran {LOOP_STEP:.6g} {REFERENCE_RUN:.6g} {REFERENCE_RUN - 2 * TREF:.6g} {LOOP_STEP:.6g}",
+        f".tran {LOOP_STEP:.6g} {stop:.6g} {stop - 2 * rate.tref:.6g} {LOOP_STEP:.6g}",
         ".control",
         "save all",
         "run",
@@ -224,10 +243,9 @@ REFERENCE_NAMES = {"xrefbuf.": "xcore.xrefbuf.", "xpulse.": "xcore.xpulse.",
                    "inj": "xcore.inj"}
 
 
-def reference_state(path, start):
+def reference_state(path, start, rate):
     """The settled reference path at the instant its next rising edge is start away."""
-    cycles = int(round(REFERENCE_RUN / TREF))
-    found = snapshot(path, cycles * TREF - start % TREF)
+    found = snapshot(path, rate.whole(REFERENCE_RUN) - start % rate.tref)
     state = {}
     for node, value in found.items():
         for prefix, name in REFERENCE_NAMES.items():
@@ -294,9 +312,9 @@ def pulse_centres(plot, vdd):
     return 0.5 * (rise[:count] + fall[:count])
 
 
-def detector_angle(plot, vdd, since):
+def detector_angle(plot, vdd, since, rate):
     return loopcheck.detector_phase(edges(plot, "pdref", vdd), edges(plot, "div8", vdd),
-                                    TREF, since, cycles=2)
+                                    rate.tref, since, cycles=2)
 
 
 def cycle_means(plot, vector, bounds):
@@ -304,7 +322,7 @@ def cycle_means(plot, vector, bounds):
                      for low, high in zip(bounds[:-1], bounds[1:])])
 
 
-def free_error(plot, vdd, cycles, injection):
+def free_error(plot, vdd, cycles, injection, rate):
     """Free-running error and mean vctrl of the given reference cycles, read
     from the correction of each pulse.
 
@@ -315,9 +333,9 @@ def free_error(plot, vdd, cycles, injection):
     ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
     pulses = pulse_centres(plot, vdd)
     pulses = pulses[pulses > ring[0]]
-    phases = loopcheck.pulse_phases(pulses, ring, T0)
+    phases = loopcheck.pulse_phases(pulses, ring, rate.t0)
     steps = (np.diff(phases) + 0.5) % 1.0 - 0.5
-    errors = (steps - injection.advance(phases[:-1]) / T0) / RATIO
+    errors = (steps - injection.advance(phases[:-1]) / rate.t0) / RATIO
     levels = cycle_means(plot, "v(vctrl)", pulses)
     first, last = cycles
     if errors.size < last:
@@ -325,17 +343,16 @@ def free_error(plot, vdd, cycles, injection):
     return errors[first:last], levels[first:last], phases[first:last]
 
 
-def ring_error(plot, cycles):
-    """Free-running error and mean vctrl over the last cycles of a run
+def ring_error(plot, span, rate):
+    """Free-running error and mean vctrl over the last span (s) of a run
     without injection."""
     ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
-    start = plot.time[-1] - cycles * TREF
-    inside = ring[ring >= start]
+    inside = ring[ring >= plot.time[-1] - span]
     if inside.size < RATIO:
-        raise SimulationError(f"{inside.size} ring periods in the last {cycles} cycles")
+        raise SimulationError(f"{inside.size} ring periods in the last {span * 1e9:.0f} ns")
     period = np.polyfit(np.arange(inside.size), inside, 1)[0]
     level = loopcheck.average(plot.time, plot["v(vctrl)"], inside[0], inside[-1])
-    return T0 / period - 1.0, level
+    return rate.t0 / period - 1.0, level
 
 
 # ------------------------------------------------------------------------------
@@ -344,12 +361,13 @@ def ring_error(plot, cycles):
 class Plan:
     """The fitted model's equilibrium, in the terms of the transistor deck."""
 
-    def __init__(self, env, folder):
+    def __init__(self, env, folder, fref=FREF, shared=None, pulses=None):
         from model import fit
-        result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, env["vdd"])
-        self.loop = result["loop"]
-        self.cpu = sum(result["cpu"].values())
-        self.vservo = result["vservo"]
+        self.result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, env["vdd"],
+                              fref=fref, shared=shared, pulses=pulses)
+        self.loop = self.result["loop"]
+        self.cpu = sum(self.result["cpu"].values())
+        self.vservo = self.result["vservo"]
         self.prediction = self.loop.predict()
 
     def equilibrium(self):
@@ -369,6 +387,115 @@ class Plan:
 
 
 # ------------------------------------------------------------------------------
+# lock from the model
+# ------------------------------------------------------------------------------
+class Lock:
+    """The model's lock put on the transistor core at one reference rate.
+
+    The ring in the core, free-running with the filter held at vref, corrects
+    the model's ring before any preset is taken from it. A capture run then
+    puts the ring on an injection lock point and the divider in its running
+    state, and ten cycles from the placed preset read the free-running error.
+    """
+
+    def __init__(self, env, runner, model, rate, prefix=""):
+        self.env, self.runner, self.model, self.rate = env, runner, model, rate
+        self.prefix = prefix
+        self.vdd = env["vdd"]
+
+    def say(self, name, value, form=".6g"):
+        print(f"{self.prefix}{name} = {value:{form}}")
+
+    def run(self, name, text):
+        return self.runner.run(self.prefix + name, text)
+
+    def settle(self):
+        plan = self.model.equilibrium()
+        self.say("band_code", plan["band"], "d")
+        self.say("vref_code", plan["code"], "d")
+        self.say("vctrl_model_v", plan["vctrl"])
+        self.say("detector_model_deg", plan["detector_deg"], ".5g")
+        self.say("eps_model_pct", 100 * plan["eps"], ".4g")
+
+        # reference path settled on its own: coupling, duty servo and averages
+        folder = self.run("reference", reference_deck(self.env, self.rate, self.model.vservo))
+        self.reference = folder / "state.raw"
+        plot = rawfile.last(self.reference)
+        if np.ptp(plot["v(pdref)"]) < self.vdd / 2:
+            raise SimulationError("pdref does not toggle at the end of the reference run")
+
+        # ring in the core, free-running
+        band, code = plan["band"], plan["code"]
+        free = self.run("ring", deck(self.env, self.rate, band, code, self.kicked(plan), START,
+                                     START + FREE_RUN, hold=1, inject=0))
+        error, level = ring_error(rawfile.last(free / "loop.raw"), FREE_AVERAGE, self.rate)
+        self.say("ring_eps_pct", 100 * error, ".4g")
+        self.say("ring_vctrl_v", level)
+        plan = self.model.correct(error, level)
+        self.say("vref_code_ring", plan["code"], "d")
+        self.say("vctrl_ring_v", plan["vctrl"])
+        self.say("eps_ring_pct", 100 * plan["eps"], ".4g")
+        self.plan = plan
+
+        # Capture: the filter held at vref, injection on, the ring started by
+        # a kick. It ends on a rising reference edge with the ring on a lock
+        # point and the divider running.
+        self.capture_end = START + CAPTURE_CYCLES * self.rate.tref
+        record = self.capture_end - 2.2 * self.rate.tref
+        self.capture = self.run("capture", deck(self.env, self.rate, band, plan["code"],
+                                                self.kicked(plan), START, self.capture_end,
+                                                hold=1, snapshot=True, record=record))
+        plot = rawfile.last(self.capture / "loop.raw")
+        angle = detector_angle(plot, self.vdd, record, self.rate)
+        self.counts, self.flip, error = placement(angle, plan["detector_deg"])
+        self.say("capture_detector_deg", angle, ".5g")
+        self.say("placement_counts", self.counts, "d")
+        self.say("placement_flip", self.flip, "d")
+        self.say("placement_error_deg", error, ".4g")
+        return plan
+
+    def kicked(self, plan):
+        return reference_state(self.reference, START, self.rate) | {
+            "vctrl": plan["vctrl"], "xcore.xfilt.x": plan["vctrl"],
+            "xcore.s1p": 0.6 * self.vdd, "xcore.s1n": 0.4 * self.vdd}
+
+    def preset(self, start, plan):
+        """Capture state with the divider moved and the reference shifted.
+
+        The detector output of the capture belongs to another divider state,
+        so its cycle average is set to the model's at the planned lag.
+        """
+        state = snapshot(self.capture / "state.raw", self.capture_end)
+        state = {node: value for node, value in state.items() if not node.startswith(SOLVED)}
+        state |= divider_nodes(snapshot(self.capture / "state.raw",
+                                        self.capture_end - self.counts * self.rate.t0))
+        state |= reference_state(self.reference, start, self.rate)
+        common = 0.5 * (state["xcore.pd_p"] + state["xcore.pd_n"])
+        state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"],
+                  "xcore.pd_p": common + plan["detector_v"] / 2,
+                  "xcore.pd_n": common - plan["detector_v"] / 2}
+        return state
+
+    def check(self):
+        """Ten cycles started in lock: count, free-running error and vctrl."""
+        start = self.flip * self.rate.t0 / 2
+        folder = self.run("check", deck(self.env, self.rate, self.plan["band"],
+                                        self.plan["code"], self.preset(start, self.plan), start,
+                                        start + CHECK_CYCLES * self.rate.tref + self.rate.t0))
+        plot = rawfile.last(folder / "loop.raw")
+        errors, levels, phases = free_error(plot, self.vdd, (CHECK_SKIP, CHECK_CYCLES - 1),
+                                            self.model.loop.injection, self.rate)
+        step = loopcheck.in_step(edges(plot, "refclk", self.vdd), edges(plot, "clk0", self.vdd),
+                                 edges(plot, "div8", self.vdd), RATIO)
+        self.say("check_phase_t0", phases.mean(), ".4g")
+        self.say("check_eps_pct", 100 * errors.mean(), ".4g")
+        self.say("check_vctrl_v", levels.mean())
+        self.say("check_detector_deg", detector_angle(plot, self.vdd, plot.time[-1]
+                                                      - 3 * self.rate.tref, self.rate), ".5g")
+        return errors.mean(), levels.mean(), step
+
+
+# ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
 def main():
@@ -383,96 +510,27 @@ def main():
     model = Plan(env, runner.folder / "fit")
     runner.cpu += model.cpu
     print(f"fit_cpu_s = {model.cpu:.1f}")
-    plan = model.equilibrium()
-    band, code = plan["band"], plan["code"]
-    print(f"band_code = {band}")
-    print(f"vref_code = {code}")
-    print(f"vctrl_model_v = {plan['vctrl']:.6g}")
-    print(f"detector_model_deg = {plan['detector_deg']:.5g}")
-    print(f"eps_model_pct = {100 * plan['eps']:.4g}")
+    rate = Rate(FREF)
+    lock = Lock(env, runner, model, rate)
+    lock.settle()
 
-    # reference path settled on its own: coupling, duty servo and averages
-    reference = runner.run("reference", reference_deck(env, model.vservo)) / "state.raw"
-    plot = rawfile.last(reference)
-    if np.ptp(plot["v(pdref)"]) < vdd / 2:
-        raise SimulationError("pdref does not toggle at the end of the reference run")
-
-    # The ring in the core, free-running with the filter held at vref,
-    # corrects the model's ring before any preset is taken from it.
-    preset = reference_state(reference, START) | {
-        "vctrl": plan["vctrl"], "xcore.xfilt.x": plan["vctrl"],
-        "xcore.s1p": 0.6 * vdd, "xcore.s1n": 0.4 * vdd}
-    free = runner.run("ring", deck(env, band, code, preset, START, START + FREE_CYCLES * TREF,
-                                   hold=1, inject=0))
-    error, level = ring_error(rawfile.last(free / "loop.raw"), FREE_AVERAGE)
-    print(f"ring_eps_pct = {100 * error:.4g}")
-    print(f"ring_vctrl_v = {level:.6g}")
+    # ten cycles in lock read the free-running error, which corrects the model
+    error, level, _ = lock.check()
     plan = model.correct(error, level)
-    band, code = plan["band"], plan["code"]
-    print(f"vref_code_ring = {code}")
-    print(f"vctrl_ring_v = {plan['vctrl']:.6g}")
-    print(f"eps_ring_pct = {100 * plan['eps']:.4g}")
-
-    # Capture: the filter held at vref, injection on, the ring started by a
-    # kick. It ends on a rising reference edge with the ring on a lock point
-    # and the divider running.
-    capture_end = START + CAPTURE_CYCLES * TREF
-    preset = reference_state(reference, START) | {
-        "vctrl": plan["vctrl"], "xcore.xfilt.x": plan["vctrl"],
-        "xcore.s1p": 0.6 * vdd, "xcore.s1n": 0.4 * vdd}
-    folder = runner.run("capture", deck(env, band, code, preset, START, capture_end, hold=1,
-                                        snapshot=True, record=capture_end - 2.2 * TREF))
-    plot = rawfile.last(folder / "loop.raw")
-    angle = detector_angle(plot, vdd, capture_end - 2.2 * TREF)
-    counts, flip, error = placement(angle, plan["detector_deg"])
-    print(f"capture_detector_deg = {angle:.5g}")
-    print(f"placement_counts = {counts}")
-    print(f"placement_flip = {flip}")
-    print(f"placement_error_deg = {error:.4g}")
-
-    # preset from the capture, the divider moved and the reference shifted
-    # The detector output of the capture belongs to another divider state,
-    # so its cycle average is set to the model's at the planned lag.
-    def build(start, plan):
-        state = snapshot(folder / "state.raw", capture_end)
-        state = {node: value for node, value in state.items() if not node.startswith(SOLVED)}
-        state |= divider_nodes(snapshot(folder / "state.raw", capture_end - counts * T0))
-        state |= reference_state(reference, start)
-        common = 0.5 * (state["xcore.pd_p"] + state["xcore.pd_n"])
-        state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"],
-                  "xcore.pd_p": common + plan["detector_v"] / 2,
-                  "xcore.pd_n": common - plan["detector_v"] / 2}
-        return state
-
-    # ten cycles started in lock read the free-running error
-    start = flip * T0 / 2
-    check = runner.run("check", deck(env, band, code, build(start, plan), start,
-                                     start + CHECK_CYCLES * TREF + T0))
-    plot = rawfile.last(check / "loop.raw")
-    errors, levels, phases = free_error(plot, vdd, (CHECK_SKIP, CHECK_CYCLES - 1),
-                                        model.loop.injection)
-    print(f"check_phase_t0 = {phases.mean():.4g}")
-    print(f"check_eps_pct = {100 * errors.mean():.4g}")
-    print(f"check_vctrl_v = {levels.mean():.6g}")
-    print(f"check_detector_deg = {detector_angle(plot, vdd, plot.time[-1] - 3 * TREF):.5g}")
-
-    # corrected equilibrium
-    plan = model.correct(errors.mean(), levels.mean())
-    code = plan["code"]
     print(f"vctrl_preset_v = {plan['vctrl']:.6g}")
     print(f"node_preset_v = {plan['node']:.6g}")
-    print(f"vref_code_final = {code}")
+    print(f"vref_code_final = {plan['code']}")
 
     # measured run: one deck from the corrected preset with a phase error
-    start = flip * T0 / 2 + PHASE_ERROR
-    window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * TREF - T0
-    window_end = window_start + WINDOW_CYCLES * TREF
-    final = runner.run("final", deck(env, band, code, build(start, plan), start,
-                                     window_end + 2 * T0))
+    start = lock.flip * rate.t0 / 2 + PHASE_ERROR
+    window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * rate.tref - rate.t0
+    window_end = window_start + WINDOW_CYCLES * rate.tref
+    final = runner.run("final", deck(env, rate, plan["band"], plan["code"],
+                                     lock.preset(start, plan), start, window_end + 2 * rate.t0))
     figures, details = loopcheck.analyse(final / "loop.raw", window_start, window_end, vdd,
                                          supply="vvdd")
     plot = rawfile.last(final / "loop.raw")
-    first, _, _ = free_error(plot, vdd, START_CYCLES, model.loop.injection)
+    first, _, _ = free_error(plot, vdd, START_CYCLES, model.loop.injection, rate)
     start_error = 100 * abs(first.mean() - plan["eps"])
     figures["start_error_pct"] = start_error
     figures["vctrl_kick_mv"] = 1e3 * loopcheck.kick(plot.time, plot["v(vctrl)"],
@@ -481,8 +539,26 @@ def main():
     figures["dj_model_ps"] = plan["dj"] * 1e12
     if start_error > START_ERROR_LIMIT:
         figures["locked"] = 0
-    figures["cpu_s"] = runner.cpu
     loopcheck.print_figures(figures)
+
+    # The 500 MHz band gets its own fit of the ring, the phase response and
+    # pdref, with a shorter sweep to keep the bench inside its time limit.
+    low = Plan(env, runner.folder / "fit500", LOW_FREF, shared=model.result, pulses=LOW_PULSES)
+    runner.cpu += low.cpu
+    print(f"lock500_fit_cpu_s = {low.cpu:.1f}")
+    low_lock = Lock(env, runner, low, Rate(LOW_FREF), prefix="lock500_")
+    preset = low_lock.settle()
+    error, _, step = low_lock.check()
+    low_figures = {
+        "lock500_count_ok": step["in_step"],
+        "lock500_clock_slips": step["clock_slips"],
+        "lock500_divider_move_deg": step["divider_move"] * 360 / low_lock.rate.tref,
+        "lock500_eps_pct": 100 * error,
+        "lock500_preset_eps_pct": 100 * preset["eps"],
+        "lock500_sign_ok": int(np.sign(error) == np.sign(preset["eps"]) != 0),
+        "cpu_s": runner.cpu,
+    }
+    loopcheck.print_figures(low_figures)
     return 0
 
 

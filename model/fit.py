@@ -496,8 +496,13 @@ def measure_filter(header, netlist, folder):
 # ------------------------------------------------------------------------------
 # Whole fit
 # ------------------------------------------------------------------------------
-def fit(header, netlist, folder, vdd, fref=FREF):
-    """Every block at one corner, and the loop model built from them."""
+def fit(header, netlist, folder, vdd, fref=FREF, shared=None, pulses=None):
+    """Every block at one corner, and the loop model built from them.
+
+    With shared, an earlier fit at the same corner, the amplifier, DAC, filter
+    and Gilbert characteristic are taken from it. pulses sets the length of
+    the phase-response sweep.
+    """
     from model import pdref_match, prc, ring_tune
 
     folder = Path(folder)
@@ -509,8 +514,10 @@ def fit(header, netlist, folder, vdd, fref=FREF):
     ring = Ring(code=point["code"], vctrl=point["vctrl"], frequency=point["frequency"],
                 kvco=point["kvco"], kvdd=point["kvdd"], vdd=vdd)
 
+    pulses = pulses or prc.PULSES
     response = prc.measure(header, netlist, folder, point["code"], point["vctrl"], vdd,
-                           ring_tune.LOOP_STEP)
+                           ring_tune.LOOP_STEP, pulses=pulses,
+                           distinct=pulses * prc.DISTINCT // prc.PULSES)
     cpu["prc"] = response["cpu"]
     summary = prc.hold(response["phases"], response["advances"], response["period"], RATIO)
     injection = Injection(phases=np.asarray(response["phases"], float),
@@ -520,14 +527,23 @@ def fit(header, netlist, folder, vdd, fref=FREF):
     match = pdref_match.dt(header, netlist, folder, vdd, fref)
     cpu["pdref"] = match["cpu"]
 
-    # pdref's settled servo level starts the Gilbert deck's own servo run
-    gilbert = measure_gilbert(header, netlist, folder, fref,
-                              vservo=match.get("vservo", SERVO_START))
-    cpu["gilbert"] = gilbert["cpu"]
-    amplifier = measure_amplifier(header, netlist, folder, gilbert["common"], vdd)
-    cpu["amplifier"] = amplifier["cpu"]
-    loop_filter = measure_filter(header, netlist, folder)
-    cpu["filter"] = loop_filter["cpu"]
+    # The Gilbert null at 62.5 MHz lay within 0.15 degree of its 100 MHz value
+    # at ss, so a second rate takes the characteristic from shared to save
+    # about 150 s.
+    if shared is None:
+        # pdref's settled servo level starts the Gilbert deck's own servo run
+        gilbert = measure_gilbert(header, netlist, folder, fref,
+                                  vservo=match.get("vservo", SERVO_START))
+        cpu["gilbert"] = gilbert["cpu"]
+        amplifier = measure_amplifier(header, netlist, folder, gilbert["common"], vdd)
+        cpu["amplifier"] = amplifier["cpu"]
+        loop_filter = measure_filter(header, netlist, folder)
+        cpu["filter"] = loop_filter["cpu"]
+    else:
+        gilbert = shared["gilbert"]
+        amplifier = {"amplifier": shared["loop"].amplifier, "dac": shared["loop"].dac}
+        loop_filter = {"filter": shared["loop"].loop_filter,
+                       "residual": shared["filter_residual"]}
 
     loop = Loop(detector=gilbert["detector"], amplifier=amplifier["amplifier"],
                 loop_filter=loop_filter["filter"], ring=ring, injection=injection,

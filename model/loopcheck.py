@@ -73,6 +73,49 @@ def detector_phase(pdref_edges, div8_edges, period, since, cycles=3):
     return float(np.mean(angles[-cycles:]))
 
 
+def in_step(ref_edges, clk_edges, div_edges, n=RATIO):
+    """Whether the ring and div8 keep step with the reference.
+
+    Every whole reference cycle must hold n clock edges and one divider edge,
+    and no divider edge may move a quarter output period or more from the
+    first (half a ring period is a slip with every count still right). The
+    clock's cycle bounds sit half an output period from the clock edges, as
+    in lock_report, and the divider's half a reference period from its own.
+    """
+    ref = measure._rising(ref_edges, "ref_edges", minimum=3)
+    clk = measure._rising(clk_edges, "clk_edges")
+    div = measure._rising(div_edges, "div_edges")
+    n = measure._ratio(n)
+    period = float(np.mean(np.diff(ref)))
+    output = period / n
+
+    # clock edges a cycle
+    _, errors, _ = measure._tie(ref, clk, n)
+    offset = np.angle(np.mean(np.exp(2j * np.pi * errors / output)))
+    shift = (offset / (2 * np.pi) + 0.5) % 1.0 * output - output
+    clock = measure.cycle_counts(ref + shift, clk)
+
+    # divider edges a cycle and their lag
+    inside = div[(div >= ref[0]) & (div < ref[-1])]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} divider edges inside the reference edges, 2 needed")
+    lags = inside - ref[np.searchsorted(ref, inside, side="right") - 1]
+    centre = np.angle(np.mean(np.exp(2j * np.pi * lags / period))) / (2 * np.pi) * period
+    bounds = ref + centre - period / 2
+    bounds = bounds[(bounds >= ref[0]) & (bounds <= ref[-1])]
+    if bounds.size < 2:
+        raise ValueError("no whole divider cycle inside the reference edges")
+    divider = measure.cycle_counts(bounds, div)
+    moves = (lags - lags[0] + period / 2) % period - period / 2
+
+    clock_slips = int(np.count_nonzero(clock != n))
+    divider_slips = int(np.count_nonzero(divider != 1))
+    move = float(np.max(np.abs(moves)))
+    return {"in_step": int(clock_slips == 0 and divider_slips == 0 and move < output / 4),
+            "clock_slips": clock_slips, "divider_slips": divider_slips,
+            "divider_move": move, "cycles": int(clock.size)}
+
+
 def free_running_error(pulses, clk_edges, n=RATIO, skip=1.0, guard=0.2):
     """Free-running error of the ring between injection pulses, one a pulse.
 

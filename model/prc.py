@@ -339,7 +339,7 @@ def plan(period, last, rough, delay, pulses=PULSES):
 
 
 def measure(header, netlist, folder, code, vctrl, vdd, step=LOOP_STEP, pulses=PULSES,
-            name=None):
+            name=None, distinct=DISTINCT):
     """Phase response of the ring at one band code and vctrl.
 
     Returns the free-running period (s), the phase of every pulse (fraction
@@ -364,9 +364,9 @@ def measure(header, netlist, folder, code, vctrl, vdd, step=LOOP_STEP, pulses=PU
         raise SimulationError(f"{result['centres'].size} pulses seen, {pulses} applied")
 
     x, _ = table(result["phases"], result["advances"])
-    if x.size < DISTINCT:
+    if x.size < distinct:
         raise SimulationError(f"the pulses fell on {x.size} distinct phases, "
-                              f"{DISTINCT} needed")
+                              f"{distinct} needed")
     result.update(cpu=cpu_preview + cpu_warm + cpu, cycles=cycles, edges=edges,
                   gap=float(np.max(np.diff(np.append(x, x[0] + HALF)))),
                   state=state, rough=rough, name=name)

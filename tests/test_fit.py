@@ -249,3 +249,80 @@ def test_servo_run_cut_short_or_moving_fails():
         fit.servo_state(servo_plot(slope=2e4))
     with pytest.raises(SimulationError, match="still moving"):
         fit.servo_state(servo_plot(slope=-2e4))
+
+
+# ------------------------------------------------------------------------------
+# fit at a second reference rate
+# ------------------------------------------------------------------------------
+def stub_blocks(monkeypatch, calls):
+    """Every measurement of the fit replaced by a stand-in that logs its call."""
+    from model import edge_model, pdref_match, prc, ring_tune
+
+    phases = np.linspace(0, 0.5, 16, endpoint=False)
+
+    def logged(name, value):
+        def stand_in(*args, **kwargs):
+            calls.append((name, args, kwargs))
+            return value
+        return stand_in
+
+    detector = edge_model.Detector(phases=np.linspace(-3, 3, 16), volts=np.linspace(-1, 1, 16),
+                                   null=1.6, slope=0.3)
+    amplifier = edge_model.Amplifier(vref=np.array([0.6, 1.2]), gain=np.array([2.8, 2.8]),
+                                     offset=np.zeros(2), low=0.1, high=1.7)
+    monkeypatch.setattr(ring_tune, "search_band", logged("band", (9, 1.0)))
+    monkeypatch.setattr(ring_tune, "tune", logged("tune", {
+        "code": 9, "vctrl": 0.9, "frequency": 5e8, "kvco": 1.5e8, "kvdd": 1e8, "cpu": 1.0}))
+    monkeypatch.setattr(prc, "measure", logged("prc", {
+        "phases": phases, "advances": 10e-12 * np.sin(4 * np.pi * phases), "period": 2e-9,
+        "cpu": 1.0}))
+    monkeypatch.setattr(prc, "hold", logged("hold", {}))
+    monkeypatch.setattr(pdref_match, "dt", logged("pdref", {"dt": -5e-12, "cpu": 1.0,
+                                                           "vservo": 0.7}))
+    monkeypatch.setattr(fit, "measure_gilbert", logged("gilbert", {
+        "detector": detector, "common": 1.2, "cpu": 1.0}))
+    monkeypatch.setattr(fit, "measure_amplifier", logged("amplifier", {
+        "amplifier": amplifier, "dac": np.linspace(0.55, 1.25, 64), "cpu": 1.0}))
+    monkeypatch.setattr(fit, "measure_filter", logged("filter", {
+        "filter": edge_model.Filter(r1=480e3, r2=18.6e3, c=20e-12, c3=0.5e-12),
+        "residual": 0.01, "cpu": 1.0}))
+
+
+def test_shared_fit_takes_amplifier_and_filter(monkeypatch, tmp_path):
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    first = fit.fit("header", "netlist", tmp_path, 1.8)
+    calls.clear()
+    second = fit.fit("header", "netlist", tmp_path, 1.8, fref=62.5e6, shared=first)
+    names = [name for name, _, _ in calls]
+    assert not {"amplifier", "filter", "gilbert"} & set(names)
+    assert second["gilbert"] is first["gilbert"]
+    assert second["loop"].amplifier is first["loop"].amplifier
+    assert second["loop"].loop_filter is first["loop"].loop_filter
+    assert second["loop"].dac is first["loop"].dac
+    assert second["loop"].fref == 62.5e6
+    band = next(args for name, args, _ in calls if name == "band")
+    assert band[3] == pytest.approx(500e6)
+    assert next(args for name, args, _ in calls if name == "pdref")[4] == 62.5e6
+    assert "amplifier" not in second["cpu"]
+
+
+def test_shorter_sweep_asks_for_fewer_distinct_phases(monkeypatch, tmp_path):
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    fit.fit("header", "netlist", tmp_path, 1.8, pulses=16)
+    kwargs = next(kwargs for name, _, kwargs in calls if name == "prc")
+    assert kwargs["pulses"] == 16
+    assert kwargs["distinct"] == 10
+    calls.clear()
+    fit.fit("header", "netlist", tmp_path, 1.8)
+    kwargs = next(kwargs for name, _, kwargs in calls if name == "prc")
+    assert (kwargs["pulses"], kwargs["distinct"]) == (24, 16)
+
+
+def test_unshared_fit_measures_every_block(monkeypatch, tmp_path):
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    fit.fit("header", "netlist", tmp_path, 1.8)
+    names = {name for name, _, _ in calls}
+    assert {"band", "tune", "prc", "pdref", "gilbert", "amplifier", "filter"} <= names

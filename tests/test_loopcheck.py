@@ -250,3 +250,70 @@ def test_pulse_phases_rejects_early_pulse_and_bad_period():
         loopcheck.pulse_phases([0.5e-9], ring, TOUT)
     with pytest.raises(ValueError, match="not positive"):
         loopcheck.pulse_phases([2e-9], ring, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# ring and divider in step
+# ------------------------------------------------------------------------------
+LOW_TREF = 16e-9
+LOW_TOUT = LOW_TREF / 8
+
+
+def stepped(cycles=10, lag=0.35e-9, delay=0.12e-9, moved=None, dropped=None):
+    """Reference, clk0 and div8 edges at 62.5 MHz, div8 on every eighth clock.
+
+    moved shifts div8 and the clock by that much from cycle 5 on, and
+    dropped removes one clock edge by its index.
+    """
+    ref = np.arange(cycles + 1) * LOW_TREF + 1e-9
+    clk = np.array([edge + lag + k * LOW_TOUT for edge in ref[:-1] for k in range(8)])
+    if moved is not None:
+        clk[5 * 8:] += moved
+    div = clk[::8] + delay
+    if dropped is not None:
+        clk = np.delete(clk, dropped)
+    return ref, clk, div
+
+
+def test_in_step_known():
+    found = loopcheck.in_step(*stepped())
+    assert found["in_step"] == 1
+    assert found["clock_slips"] == 0
+    assert found["divider_slips"] == 0
+    assert found["divider_move"] == pytest.approx(0.0, abs=1e-15)
+    assert found["cycles"] == 10
+
+
+def test_in_step_missing_clock_edge_is_a_slip():
+    found = loopcheck.in_step(*stepped(dropped=27))
+    assert found["in_step"] == 0
+    assert found["clock_slips"] == 1
+
+
+@pytest.mark.parametrize("moved", [LOW_TOUT / 2, -LOW_TOUT / 2])
+def test_in_step_half_period_slip_both_ways(moved):
+    found = loopcheck.in_step(*stepped(moved=moved))
+    assert found["in_step"] == 0
+    assert found["clock_slips"] == 0
+    assert found["divider_move"] == pytest.approx(LOW_TOUT / 2, rel=1e-6)
+
+
+def test_in_step_small_move_holds():
+    found = loopcheck.in_step(*stepped(moved=LOW_TOUT / 10))
+    assert found["in_step"] == 1
+    assert found["divider_move"] == pytest.approx(LOW_TOUT / 10, rel=1e-6)
+
+
+def test_in_step_divider_at_the_wrong_rate():
+    ref, clk, _ = stepped()
+    found = loopcheck.in_step(ref, clk, clk[::4] + 0.12e-9)
+    assert found["in_step"] == 0
+    assert found["divider_slips"] > 0
+
+
+def test_in_step_rejects_short_input():
+    ref, clk, div = stepped()
+    with pytest.raises(ValueError, match="ref_edges"):
+        loopcheck.in_step(ref[:2], clk, div)
+    with pytest.raises(ValueError, match="divider edges"):
+        loopcheck.in_step(ref, clk, div[:1])
