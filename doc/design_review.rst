@@ -316,4 +316,6 @@ table. Every figure comes from the schematic.
      - The phase response is measured at the 800 MHz point and at the band
        used for 500 MHz.
      - prc bench at the band used for 500 MHz, every corner in signoff. The
-       ten-cycle run at 62.5 MHz is pending.
+       loop run's ten-cycle check at 62.5 MHz (``make loop``, schematic) kept
+       div8 in step at tt, ss and ff, and its correction had the right sign
+       at tt and ff and the wrong sign at ss (pending).

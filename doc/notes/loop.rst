@@ -150,3 +150,110 @@ about 10 ns. The loop bench now reads the free-running error from the phase
 map, eps = (psi(k+1) - psi(k) - g(psi(k)) / T0) / 8, with g the phase
 response measured by the model fit, which also holds while a phase error is
 being pulled in.
+
+The loop bench ran close to its time limit at 62.5 MHz
+------------------------------------------------------
+
+The first loop run at ss that carried the 62.5 MHz check fitted the 500 MHz
+band in full (band search, ring tuning, a 24-pulse phase response, pdref and
+the Gilbert characteristic at 62.5 MHz) and took 3371 s of CPU against the
+60 minutes of the signoff bench (bench/loop.py at ss, driven from stored
+fits, outside CI). The fit at 62.5 MHz alone took 916 s, of which the phase
+response took 461 s and the Gilbert sweep 153 s. The Gilbert null at
+62.5 MHz lay at 95.24 degrees against 95.10 degrees at 100 MHz, with K_PD
+0.291 against 0.293 V/rad. The 62.5 MHz fit now takes the Gilbert
+characteristic from the 100 MHz fit, together with the amplifier, the DAC
+and the filter, and its phase response sweeps 16 pulses, of which 10 must
+fall on distinct phases. The whole bench then took 2587, 3071 and 2972 s
+of CPU at tt, ss and ff.
+
+62.5 MHz lock check
+-------------------
+
+The check puts the model's lock on the core at a 62.5 MHz reference exactly
+as the 100 MHz run does, up to and including the ten-cycle check. The model
+is fitted at the band that the sequencer's search picks for 500 MHz, with
+pdref matched at 62.5 MHz. The reference-path run lasts a whole number of
+reference cycles (1.28 us), the free-running ring run lasts 50 ns and is
+read over its last 20 ns, as at 100 MHz, and the capture and the check last
+6 and 10 reference cycles. Its figures carry the prefix lock500_, and the
+bench exits non-zero when any of its runs or readings fails.
+
+==========================  ==================================================
+Figure                      Rule
+==========================  ==================================================
+lock500_count_ok            1 when every whole reference cycle of the check
+                            holds 8 clk0 rising edges and one div8 rising
+                            edge, and no div8 edge moves a quarter ring period
+                            or more from the first
+lock500_eps_pct             free-running error read from the correction per
+                            pulse (cycles 2 to 8), as in the 100 MHz check
+lock500_preset_eps_pct      the model's error at the preset, after the ring
+                            correction
+lock500_sign_ok             1 when lock500_eps_pct has the sign of
+                            lock500_preset_eps_pct
+==========================  ==================================================
+
+Note that the preset's error is small wherever the FTL null sits near the
+injection's stable zero, so the sign check is then decided by a few
+hundredths of a percent.
+
+Results at tt, ss and ff
+------------------------
+
+The figures below come from ``make loop CORNER=tt``, ``make loop CORNER=ss``
+and ``make loop CORNER=ff`` on the schematic, each run whole from its fit,
+with the lock criterion of the raiclk README (section 4, Lock criterion). The tt run gave the same
+100 MHz figures as before the 62.5 MHz check was added.
+
+==========================  =========  =========  =========  ============
+Figure                      tt         ss         ff         Limit
+==========================  =========  =========  =========  ============
+locked                      1          1          1          1
+spur_dbc                    -28.9      -49.3      -39.0      -32 or less
+dj_pp_ps                    39.8       5.0        14.1       25 or less
+dj_model_ps                 41.4       1.3        12.5
+power_mw                    4.81       4.35       5.33
+start_error_pct             0.006      0.014      0.001      0.05
+vctrl_kick_mv               4.03       3.03       2.37
+phase_settle_ps             0.51       0.52       1.16       5
+phase_hold_ps               0.34       0.31       0.70       10
+vctrl_drift_mv              0.22       0.20       0.63       5
+ring_eps_pct                -1.10      -2.05      1.46
+check_eps_pct               0.184      -0.124     0.083
+band, vref code             13, 34     8, 40      21, 22
+lock500_count_ok            1          1          1          1
+lock500_eps_pct             0.0067     -0.263     -0.062
+lock500_preset_eps_pct      0.226      0.0089     -0.0031
+lock500_sign_ok             1          0          1          1
+lock500_ring_eps_pct        -1.04      -1.42      1.89
+lock500 band, vref code     39, 32     28, 44     58, 20
+cpu_s                       2587       3071       2972
+==========================  =========  =========  =========  ============
+
+The ring in the core runs slow against the model at tt and ss and fast at
+ff (ring_eps_pct), at both bands, and the correction from the free-running
+run takes either sign. At ss and ff the loop locked with no change beyond
+the corner list. The spur and the DJ meet their limits at ss and ff, where
+the FTL null sits closer to the stable zero than at tt, and miss at tt for
+the reason given in the README. The 62.5 MHz check kept div8 in step at
+every corner (the largest div8 move was 4.6 degrees at ff). Its correction
+had the sign of the preset's error at tt and ff and the wrong sign at ss
+(lock500_sign_ok = 0), for the reason given in the next section.
+
+The 62.5 MHz check read the wrong sign at ss
+--------------------------------------------
+
+At ss the model put the preset's error at +0.009% and the check read
+-0.263% from the correction per pulse. At ff the preset's error was -0.003%,
+so its sign was right by a margin far below the reading's own offset. At
+both rates the check reads below the ring-corrected preset, at ss by 0.22%
+at 100 MHz and 0.27% at 62.5 MHz, at tt by 0.24% and 0.22% and at ff by
+0.08% and 0.06%. The free-running run reads the ring with the filter held
+and no pulse, and the cause of the difference has not been isolated. The
+100 MHz run removes this offset with the check's own reading before its
+measured run, and the 62.5 MHz check has no such step. Where the FTL null
+sits near the injection's stable zero, as at ss and ff, the preset's error
+lies inside that offset, so the sign test is decided by the offset rather
+than by the correction. No fix has been made yet, and the miss stands in
+the pending list.

@@ -46,9 +46,9 @@ stands in signoff/pending with its reason.
 | range_low, lowest band (MHz) | 500 or less | 358 | 285 | 451 | ring bench (signoff, `make bench BLOCK=ring`) | schematic |
 | range_high, highest band (MHz) | 800 or more | 1221 | 1087 | 1355 | ring bench | schematic |
 | band_overlap, least overlap (%) | 30 or more | 71.8 | 53.6 | 81.5 | ring bench | schematic |
-| lock_typical, lock (1 = locked) | 1 | 1 | not run | not run | loop run (signoff, `make loop`) | schematic |
-| spur at fref (dBc) | -32 or less | -28.9 (not met) | not run | not run | loop run | schematic |
-| deterministic_jitter (ps pp) | 25 or less | 39.8 (not met) | not run | not run | loop run | schematic |
+| lock_typical, lock (1 = locked) | 1 | 1 | 1 | 1 | loop run (signoff, `make loop`) | schematic |
+| spur at fref (dBc) | -32 or less | -28.9 (not met) | -49.3 | -39.0 | loop run | schematic |
+| deterministic_jitter (ps pp) | 25 or less | 39.8 (not met) | 5.0 | 14.1 | loop run | schematic |
 | power at 800 MHz (mW) | 12 or less | 4.81 | | | loop run (logic not included) | schematic |
 | noise_bandwidth (MHz) | 0.7 to 1.4 | 1.07 | 0.90 | 1.22 | model bench (signoff, `make model`) | model fitted to the schematic |
 | pull_in (% of the output) | 3 or more | 4.98 | 4.20 | 5.71 | model bench | model fitted to the schematic |
@@ -65,9 +65,11 @@ core once from the corrected preset with a 50 ps phase error, at a 6.25 ps
 maximum step, with nothing changed during the run (section 4). At tt it read locked = 1 with no slip, the phase
 settled within 0.5 ps and held within 0.3 ps, and a start error of 0.006%,
 with 39.8 ps of DJ against the model's 41.4 ps, a spur of -28.9 dBc, 4.81 mW
-and a vctrl kick of 4.0 mV, in 1550 s of CPU (`make loop CORNER=tt`,
-schematic). The loop bench is brought up at tt only, so lock, spur and jitter
-at ss and ff are not run yet.
+and a vctrl kick of 4.0 mV (`make loop CORNER=tt`, schematic). The same
+bench locks at ss and ff, and it also runs the ten-cycle lock check at a
+62.5 MHz reference at every corner. With that check a run takes 2587 to
+3071 s of CPU, and its correction at 62.5 MHz has the wrong sign at ss. Its figures at every corner are in the closed-loop design
+notes, section Results at tt, ss and ff.
 
 The jitter and the spur are set by where the FTL null sits on the injection's
 phase response. The model puts the null 45 ps after the response's stable
