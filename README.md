@@ -67,9 +67,9 @@ settled within 0.5 ps and held within 0.3 ps, and a start error of 0.006%,
 with 39.8 ps of DJ against the model's 41.4 ps, a spur of -28.9 dBc, 4.81 mW
 and a vctrl kick of 4.0 mV (`make loop CORNER=tt`, schematic). The same
 bench locks at ss and ff, and it also runs the ten-cycle lock check at a
-62.5 MHz reference at every corner. With that check a run takes 2587 to
-3071 s of CPU, and its correction at 62.5 MHz has the wrong sign at ss. Its figures at every corner are in the closed-loop design
-notes, section Results at tt, ss and ff.
+62.5 MHz reference at every corner, whose correction has the wrong sign at
+ss. With that check a run takes 2587 to 3071 s of CPU. The figures at every
+corner are in the closed-loop design notes, section Results at tt, ss and ff.
 
 The jitter and the spur are set by where the FTL null sits on the injection's
 phase response. The model puts the null 45 ps after the response's stable
