@@ -98,17 +98,19 @@ def step_bench(env):
     from bench import loop as loop_bench
 
     runner = loop_bench.Runner(env)
-    fitted, plan, band, code, flip, build = loop_bench.lock_in(env, runner)
-    tref, t0 = loop_bench.TREF, loop_bench.T0
+    fitted, lock, plan = loop_bench.lock_in(env, runner)
+    rate = lock.rate
+    tref, t0 = rate.tref, rate.t0
 
     # one deck from the corrected preset, the step in its reference
-    start = flip * t0 / 2
+    start = lock.flip * t0 / 2
     step_time = start + (STEP_BEFORE - 0.5) * tref
     stop = start + (STEP_BEFORE + STEP_AFTER + 1) * tref + t0
-    text = loop_bench.deck(env, band, code, build(start, plan), start, stop)
+    text = loop_bench.deck(env, rate, plan["band"], plan["code"], lock.preset(start, plan),
+                           start, stop)
     times, levels = stepcheck.reference_knots(start, tref, stop, step_time, STEP,
                                               loop_bench.SOURCE_VPP, loop_bench.SOURCE_EDGE)
-    pulse_line = loop_bench.source(start)
+    pulse_line = loop_bench.source(start, rate)
     if text.count(pulse_line) != 1:
         raise SimulationError("the loop deck holds no single reference source to replace")
     text = text.replace(pulse_line, stepcheck.pwl_source("vsource", "source", "0", times, levels))
@@ -121,7 +123,8 @@ def step_bench(env):
     found = stepcheck.measured(loop_bench.pulse_centres(plot, vdd), ring, plot.time,
                                plot["v(vctrl)"], step_time, STEP, t0, tref,
                                BASELINE, STEP_AFTER)
-    first, _, _ = loop_bench.free_error(plot, vdd, loop_bench.START_CYCLES, fitted.loop.injection)
+    first, _, _ = loop_bench.free_error(plot, vdd, loop_bench.START_CYCLES, fitted.loop.injection,
+                                   rate)
 
     # model from the same state
     locked = fitted.prediction["state"]
