@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, ngspice, rawfile, regulator
-from model.ring_tune import BIAS_UNIT_CURRENT, BIAS_UNITS
+from model import measure, ngspice, rawfile
 
 FREQUENCIES = (800e6, 500e6, 900e6)
 EDGE        = 150e-12
@@ -18,40 +17,9 @@ SETTLE      = 4
 
 
 # ------------------------------------------------------------------------------
-# ring supply level
-# ------------------------------------------------------------------------------
-def supply_deck(env, vdd):
-    return f"""regulated ring supply level
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-vdd     vdd   0 {vdd:.6g}
-ibias   vdd   nbias {BIAS_UNITS * BIAS_UNIT_CURRENT:.6g}
-xunit   nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={BIAS_UNITS} m={BIAS_UNITS}
-xsupply vdd   0 nbias vring ring_supply
-.control
-op
-print v(vring)
-.endc
-.end
-"""
-
-
-def ring_level(env, vdd):
-    """Top of the ring swing: the regulated supply at the corner, without load.
-
-    The running ring pulls vring 10 to 20 mV lower (ring_supply bench), which
-    is small against the swing, so the operating point of the regulator alone
-    stands for it.
-    """
-    text, cpu = ngspice.run(supply_deck(env, vdd), "ring_supply_level", env["SIGNOFF_DIR"])
-    return regulator.operating_level(text), cpu
-
-
-# ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def deck(env, frequency, level):
+def deck(env, frequency):
     period = 1 / frequency
     width = period / 2 - EDGE
     step = period / 200
@@ -65,10 +33,9 @@ vdd   vdd   0 {{vdd}}
 vddl  vddl  0 {{vdd}}
 vss   vss   0 0
 
-* ring node pair, nearly rail to rail on the regulated ring supply, through
-* the stage output resistance
-vp    srcp  0 pulse({0.05 * level:.4f} {0.95 * level:.4f} {period / 4:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
-vn    srcn  0 pulse({0.95 * level:.4f} {0.05 * level:.4f} {period / 4:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
+* ring node pair, nearly rail to rail, through the stage output resistance
+vp    srcp  0 pulse({{0.05*vdd}} {{0.95*vdd}} {period / 4:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
+vn    srcn  0 pulse({{0.95*vdd}} {{0.05*vdd}} {period / 4:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
 rp    srcp  inp {SOURCE_OHM}
 rn    srcn  inn {SOURCE_OHM}
 
@@ -109,11 +76,11 @@ def charge(time, current, start, stop):
 # ------------------------------------------------------------------------------
 # one frequency
 # ------------------------------------------------------------------------------
-def characterise(env, frequency, vdd, level):
+def characterise(env, frequency, vdd):
     period = 1 / frequency
     name = f"outbuf_{frequency / 1e6:.0f}"
     folder = Path(env["SIGNOFF_DIR"])
-    _, cpu = ngspice.run(deck(env, frequency, level), name, folder)
+    _, cpu = ngspice.run(deck(env, frequency), name, folder)
     plot = rawfile.last(folder / "outbuf.raw")
     (folder / "outbuf.raw").rename(folder / f"{name}.raw")
 
@@ -140,7 +107,7 @@ def characterise(env, frequency, vdd, level):
     supply = measure.power_mw(time, plot["i(vdd)"], vdd, start, stop) * 1e-3
 
     # input charge over a rising half cycle of each input
-    swing = 0.9 * level
+    swing = 0.9 * vdd
     cin_p = -charge(time, plot["i(vp)"], input_up[0] - EDGE, input_up[0] + period / 2 - EDGE) / swing
     cin_n = -charge(time, plot["i(vn)"], input_down[0] - EDGE, input_down[0] + period / 2 - EDGE) / swing
     return {"delay_rise_ps": rise * 1e12, "delay_fall_ps": fall * 1e12, "duty_pct": duty,
@@ -151,10 +118,9 @@ def characterise(env, frequency, vdd, level):
 def main():
     env = ngspice.environment()
     vdd = env["vdd"]
-    level, total = ring_level(env, vdd)
-    print(f"ring_level_v = {level:.4f}")
+    total = 0.0
     for frequency in FREQUENCIES:
-        result, cpu = characterise(env, frequency, vdd, level)
+        result, cpu = characterise(env, frequency, vdd)
         total += cpu
         suffix = "" if frequency == FREQUENCIES[0] else f"_{frequency / 1e6:.0f}"
         for key, value in result.items():

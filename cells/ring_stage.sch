@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l35 sig_type=std_logic lab=nlocal}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {30 x W=2 L=0.5: about 360 uA, lowest band at ff under 460 MHz} 70 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M10
-W=13
+W=10
 L=1
 nf=1
 mult=1
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 420 220 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l38 sig_type=std_logic lab=vdeg}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l39 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {W=13 L=1: R2 sets most of its gain, and the bands still overlap by 30% at ss on vring} 470 240 0 0 0.2 0.2 {}
+T {W=10 L=1: strong enough that R2 sets most of its gain} 470 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=R1
 W=0.35
 L=1.2

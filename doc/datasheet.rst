@@ -47,9 +47,7 @@ Each figure below is from the schematic with junction areas, from the block
 bench named, run with ``make bench BLOCK=... CORNER=...``. The ring figures
 carry 5 fF of estimated wire load on every ring node, and every ring point
 is read after five time constants of the stage's local bias, in two windows
-that agree within 0.05%. The ring runs from its regulated supply (about
-1.5 V), and its figures were measured after that change. The prc, pdref
-and model figures were measured with the ring on vdd.
+that agree within 0.05%.
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -60,39 +58,39 @@ and model figures were measured with the ring on vdd.
      - ff
      - Bench
    * - Lowest band, vctrl at v_lo (MHz)
-     - 333
-     - 267
-     - 429
+     - 358
+     - 285
+     - 451
      - ring
    * - Highest band, vctrl at v_hi (MHz)
-     - 1099
-     - 987
-     - 1252
+     - 1221
+     - 1087
+     - 1355
      - ring
    * - Least overlap of adjacent bands (%)
-     - 58.8
-     - 35.1
-     - 72.6
+     - 71.8
+     - 53.6
+     - 81.5
      - ring
    * - Band and vctrl for 800 MHz
-     - 10, 0.791 V
-     - 5, 0.692 V
-     - 19, 0.864 V
+     - 14, 0.946 V
+     - 8, 0.867 V
+     - 22, 0.982 V
      - ring
    * - K_VCO in the 800 MHz band, 6.25 ps step (MHz/V)
-     - 186
-     - 128
-     - 218
+     - 177
+     - 149
+     - 196
      - ring
    * - Supply gain at 800 MHz (MHz/V)
-     - -11.3
-     - -11.0
-     - -8.3
+     - 3.2
+     - 126
+     - -56
      - ring
    * - Local bias time constant (ns)
-     - 1.77
-     - 2.33
-     - 1.75
+     - 2.25
+     - 2.49
+     - 1.98
      - ring
    * - Injection hold slow and fast, 800 MHz (%)
      - 0.40, 0.79
@@ -152,9 +150,7 @@ and model figures were measured with the ring on vdd.
 
 K_VCO in the 800 MHz band is above the plan's 120 to 170 MHz/V at tt and ff,
 so the filter's attenuation F(inf)/F(0) was lowered to 0.037 to hold the
-noise bandwidth. The ring bench holds nbias from an ideal current, and the
-bias cell's own supply sensitivity raises the supply gain in the core above
-the plan's 100 MHz/V (ring design notes, section Supply sensitivity). The
+noise bandwidth. The supply gain at ss is above the plan's 100 MHz/V. The
 Gilbert and amplifier offset is 5.5 mV (3 sigma, ten samples at tt) and the
 ctrl_up offset 24 mV by Pelgrom, both above the plan's 2 mV. These stand in
 signoff/pending. The vref_dac, div8, gilbert, loopamp and bias figures were

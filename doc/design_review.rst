@@ -309,9 +309,8 @@ table. Every figure comes from the schematic.
      - Major
      - Supply gain held to 100 MHz/V. Centring in LOCKED after 256 cycles of
        one sign.
-     - Ring bench kvdd_mhz_v at every corner, met on the regulated ring
-       supply. The path through the bias cell's nbias, the ripple bench and
-       the logic are pending.
+     - Ring bench kvdd_mhz_v (ss above the target, pending). The logic is
+       pending.
    * - R27
      - The hold range and beta were set at 800 MHz only.
      - Major

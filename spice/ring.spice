@@ -3,33 +3,28 @@
 * ------------------------------------------------------------------------------
 * Stage 1 takes stage 4 crossed, which gives the fifth inversion. The switch on
 * stage 1 injects, and the switches on stages 2 to 4 are held off for symmetry.
-* The stages and the band-bank keepers run from the regulated vring. A keeper on
-* vdd would couple supply noise into the ring nodes through the bank capacitors.
 * Wire loads are 5 fF per ring node to vss, estimated for a compact layout. They
 * are removed once the ring is drawn and extracted.
 
 .subckt ring vdd vss vctrl nbias inj b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n
 
-* regulated supply
-xsupply  vdd vss nbias vring                      ring_supply
-
 * stages
-xstage1  vring vss s4n s4p s1p s1n vctrl nbias    ring_stage
-xstage2  vring vss s1p s1n s2p s2n vctrl nbias    ring_stage
-xstage3  vring vss s2p s2n s3p s3n vctrl nbias    ring_stage
-xstage4  vring vss s3p s3n s4p s4n vctrl nbias    ring_stage
+xstage1  vdd vss s4n s4p s1p s1n vctrl nbias  ring_stage
+xstage2  vdd vss s1p s1n s2p s2n vctrl nbias  ring_stage
+xstage3  vdd vss s2p s2n s3p s3n vctrl nbias  ring_stage
+xstage4  vdd vss s3p s3n s4p s4n vctrl nbias  ring_stage
 
 * band banks
-xbank1   vring vss s1p s1n b0 b1 b2 b3 b4 b5      band_bank
-xbank2   vring vss s2p s2n b0 b1 b2 b3 b4 b5      band_bank
-xbank3   vring vss s3p s3n b0 b1 b2 b3 b4 b5      band_bank
-xbank4   vring vss s4p s4n b0 b1 b2 b3 b4 b5      band_bank
+xbank1   vdd vss s1p s1n b0 b1 b2 b3 b4 b5    band_bank
+xbank2   vdd vss s2p s2n b0 b1 b2 b3 b4 b5    band_bank
+xbank3   vdd vss s3p s3n b0 b1 b2 b3 b4 b5    band_bank
+xbank4   vdd vss s4p s4n b0 b1 b2 b3 b4 b5    band_bank
 
 * injection and dummy switches
-xinject1 s1p s1n inj vss                          inj_switch
-xinject2 s2p s2n vss vss                          inj_switch
-xinject3 s3p s3n vss vss                          inj_switch
-xinject4 s4p s4n vss vss                          inj_switch
+xinject1 s1p s1n inj vss                      inj_switch
+xinject2 s2p s2n vss vss                      inj_switch
+xinject3 s3p s3n vss vss                      inj_switch
+xinject4 s4p s4n vss vss                      inj_switch
 
 * estimated wire loads
 cwire1p  s1p vss 5f

@@ -53,11 +53,8 @@ div8      div8_b   output    complement of div8, to the Gilbert cell
 
 All figures are from the schematic. The output buffer figures come from
 ``make bench BLOCK=outbuf CORNER=<corner>``, which drives the pair through
-1 kohm with 150 ps ramps between 5% and 95% of the regulated ring supply
-(1.53 V at the three corners, the operating point of ring_supply without
-load) and loads the output with 50 fF and a tspc_div2 clock input. The div8
-figures were measured with the buffer driven between 5% and 95% of vdd,
-before the ring got its regulated supply. The divider figures come from
+1 kohm with 150 ps ramps between 5% and 95% of vdd and loads the output with
+50 fF and a tspc_div2 clock input. The divider figures come from
 ``make bench BLOCK=div8 CORNER=<corner>``, which clocks div8 from an outbuf
 with its 50 fF load and loads div4 with a sky130_fd_sc_hd__inv_1 and div8 and
 div8_b with 5 fF each. Delays run from the differential zero crossing or from
@@ -66,11 +63,11 @@ vdd/2 to vdd/2. The table gives the results at 800 MHz.
 ============================================== ===== ===== =====
 Quantity                                       tt    ss    ff
 ============================================== ===== ===== =====
-outbuf delay, rising output (ps)               168.8 203.3 136.9
-outbuf delay, falling output (ps)              168.6 204.6 141.9
-outbuf output duty (%)                         49.98 50.10 50.41
-outbuf power (uW)                              196.3 179.2 215.7
-outbuf input capacitance per input (fF)        2.43  2.41  2.46
+outbuf delay, rising output (ps)               161.4 194.5 132.1
+outbuf delay, falling output (ps)              161.6 199.8 132.8
+outbuf output duty (%)                         50.02 50.42 50.06
+outbuf power (uW)                              195.2 178.5 213.7
+outbuf input capacitance per input (fF)        2.33  2.35  2.35
 div8 and div4 ratio                            8, 4  8, 4  8, 4
 clk0 to div8 rising (ps)                       417.1 548.9 332.8
 ring crossing to div8 rising (ps)              578.2 743.1 464.6

@@ -5,7 +5,7 @@ The ring has four pseudo-differential stages. Each stage is a pair of CMOS
 inverters (P W=12, N W=6, L=0.15) with a cross-coupled inverter pair at one
 third of their size, and the four NMOS sources meet at a tail node. The tail
 is 30 units of W=2 L=0.5 mirrored from nbias (about 360 uA) in parallel with
-one vctrl device (W=13, L=1) whose source returns to vss through a
+one vctrl device (W=10, L=1) whose source returns to vss through a
 res_high_po of W=1.41, L=25 (about 5.7 kohm). The mirror gates are fed from
 nbias through a res_high_po of about 1 kohm (W=0.35, L=1.2), and the gate
 capacitance of the tail units is the only capacitance of this local filter.
@@ -18,116 +18,12 @@ b1 to b5 use 1 um units. All figures below are from the schematic with 5 fF
 of estimated wire load per ring node and the output buffer cell on every
 node.
 
-The stages and the band-bank keepers run from vring, a supply regulated from
-nbias by the ring_supply cell inside the ring subcircuit, so every bench that
-holds the ring also holds the regulator. The output buffers and the divider
-stay on vdd.
-
-Regulated ring supply
----------------------
-
-An NMOS pair compares a divided copy of vring with nbias, and its mirror
-load drives the gate of a PMOS pass device from vdd. A MIM capacitor from the
-pass gate to vring splits the poles, and MOS capacitance on vring carries the
-edge currents of the ring. The cell contains seven transistors, two
-resistors and one capacitor, and draws about 170 uA (the 120 uA tail and about
-50 uA in the divider).
-
-===== ========= ==========================================================
-Port  Direction Description
-===== ========= ==========================================================
-vdd   supply    1.71 to 1.89 V
-vss   supply
-nbias input     gate of the bias cell's unit diodes, also the reference
-vring output    ring stages and band-bank keepers, about 1.94 nbias
-===== ========= ==========================================================
-
-.. list-table:: ring_supply devices
-   :header-rows: 1
-
-   * - Device
-     - Size
-     - Reason
-   * - M1, tail
-     - 12 x nfet_01v8 W=2 L=1
-     - 120 uA from nbias, the same unit as the bias cell's diodes
-   * - M2, M3, pair
-     - nfet_01v8_lvt W=12 L=0.5
-     - keeps the tail in saturation with nbias (0.74 to 0.84 V) as the input
-   * - M4, M5, mirror load
-     - pfet_01v8 W=24 L=0.5
-     - holds the pair out of triode at 60 uA a side
-   * - M6, pass
-     - 60 x pfet_01v8 W=10 L=0.15
-     - short for a small gate capacitance, wide enough to regulate with
-       0.11 V of headroom
-   * - R1, R2, divider
-     - res_high_po W=0.35, L=16.6 and L=18
-     - vring near 1.94 nbias, about 30 kohm in all
-   * - C1, compensation
-     - cap_mim_m3_1 16 x 16 um (0.51 pF)
-     - damps the loop with the ring as its load, bottom plate on vring
-   * - M7, decoupling
-     - 30 x nfet_01v8 W=10 L=4 (about 10 pF)
-     - carries the edge currents, so the loop supplies only the mean
-
-The reference is nbias itself. On the ring bench, which feeds eight unit
-diodes with an ideal 80 uA, nbias lies between 0.74 V (ff, 125 C) and
-0.83 V (ss, -40 C). The bias cell makes 0.78 to 0.79 V at the three corners,
-but its current follows 1/(mu R^2), so nbias reaches 0.84 V at ss, 1.71 V,
-125 C with low resistors (operating point of the bias cell with the
-regulator and a 1.5 mA load, ring explore runs). A diode of its own (nfet W=1
-L=1 at 20 uA from a PMOS mirror on vdd) was tried first and moved 24 to
-45 mV per volt of vdd, which would have needed a cascode.
-
-The level was set as high as the headroom allows, because the ring at ss
-loses speed and K_VCO with its supply (about 860 MHz/V at the top band).
-The bench's nbias at ss, 1.71 V, -40 C puts vring at 1.60 V, which still
-regulates with 0.11 V across the pass device (line regulation 3 mV/V at
-1.2 mA). In the core, the bias cell's nbias at ss, 1.71 V, 125 C with low
-resistors gives 1.64 V, where the line regulation falls to 47 mV/V at
-1.5 mA. That crossing is the limit of the level.
-
-A feed-forward capacitor across R1 (98 fF) left a pole-zero doublet, and a
-0.3 mA load step still had 2.7 mV to go after 4 ns, decaying with about
-5 ns. Without it, the same step settled within 1.2 mV in 4 ns and within
-0.1 mV in 7 ns at every corner and crossing (regulator with a 0.29 pF
-compensation capacitor and a current load, ring explore runs), so it was
-removed.
-
-With the ring as its load, the same loop rang with a period of about 8 ns
-at ff (-40 C, 1.89 V), and the ring bench at ff failed its settling check
-with a bias filter time constant of 3.43 ns against 3.2 ns. The frequency
-error after the start swung from -0.09% at 8 ns to +0.06% at 12 ns. The
-compensation capacitor was raised from 0.29 pF to 0.51 pF, which gave
-1.75 ns at ff, 1.77 ns at tt and 2.33 ns at ss (the bench's start and
-control step in the 800 MHz band, ring explore runs).
-
-The output buffers stay on vdd and now see a ring swing of about 1.5 V. The
-outbuf bench, driven between 5% and 95% of the regulated level, gives a duty
-of 49.98%, 50.10% and 50.41% at tt, ss and ff at 800 MHz, and delays 5 to
-9 ps longer than with a swing to vdd (``make bench BLOCK=outbuf``, divider
-notes), so the buffer was left as it is.
-
-First sizing
-~~~~~~~~~~~~
-
-The first regulator had a single gain stage, an NMOS pair with diode loads
-whose output side mirrored its current into the pass device. Its loop
-transconductance cannot exceed about the load current over 2 n V_T times the
-divider ratio, and with 0.2 V of headroom the pass device ran near triode,
-so the line regulation came to 0.32 to 0.38 V/V at ss. The ring at ss moves
-470 to 540 MHz per volt of vring near 1.5 V, so the supply gain rose to 170
-to 178 MHz/V (ring explore runs at code 8, ss). The present cell adds the
-mirror-loaded pair and the Miller capacitor, which hold the line regulation
-to a few millivolts per volt.
-
 Device count
 ------------
 
-The ring holds 214 devices (147 transistors), above the budget of 130. The
-excess is the 48 keepers of the four band banks and the regulator. The
-devices per cell are listed in the following table.
+The ring holds 204 devices (140 transistors), above the budget of 130. The
+excess is the 48 keepers of the four band banks. The devices per cell are
+listed in the following table.
 
 .. list-table:: Devices per cell
    :header-rows: 1
@@ -148,10 +44,6 @@ devices per cell are listed in the following table.
      - 1
      - 0
      - 0
-   * - ring_supply
-     - 7
-     - 2
-     - 1
 
 Ring bench
 ----------
@@ -179,8 +71,7 @@ Results
 -------
 
 The results were produced by ``make bench BLOCK=ring CORNER=<corner>`` on
-the schematic, with the ring on its regulated supply. The ring power
-includes the regulator's tail and divider, about 170 uA.
+the schematic.
 
 .. list-table:: Ring bench
    :header-rows: 1
@@ -190,214 +81,66 @@ includes the regulator's tail and divider, about 170 uA.
      - ss
      - ff
    * - Lowest frequency, MHz
-     - 333
-     - 267
-     - 429
+     - 359
+     - 285
+     - 451
    * - Highest frequency, MHz
-     - 1099
-     - 987
-     - 1252
+     - 1223
+     - 1090
+     - 1358
    * - Least band overlap, %
-     - 58.9
-     - 35.1
-     - 72.6
+     - 71.7
+     - 53.6
+     - 81.5
    * - Band span in the window, %
+     - 9.3 to 15.1
      - 6.3 to 10.1
-     - 4.5 to 7.1
-     - 9.1 to 13.9
+     - 13.7 to 20.9
    * - Top step, %
-     - 2.86
-     - 3.42
-     - 2.22
-   * - Frequency ratio, code 0 to 63
-     - 2.99
+     - 2.83
      - 3.45
-     - 2.56
+     - 2.10
+   * - Frequency ratio, code 0 to 63
+     - 2.96
+     - 3.47
+     - 2.49
    * - 800 MHz band
-     - 10
-     - 5
-     - 19
+     - 14
+     - 8
+     - 22
    * - vctrl at 800 MHz, V
-     - 0.791
-     - 0.692
-     - 0.864
+     - 0.939
+     - 0.858
+     - 0.977
    * - K_VCO at 800 MHz, MHz/V
-     - 186
-     - 128
-     - 218
+     - 177
+     - 149
+     - 195
    * - Supply gain at 800 MHz, MHz/V
-     - -11.3
-     - -10.9
-     - -8.2
+     - 1.6
+     - 124
+     - -57
    * - Ring power at 800 MHz, mW
-     - 2.29
-     - 2.14
-     - 2.51
+     - 2.67
+     - 2.39
+     - 2.87
    * - Bias filter time constant, ns
-     - 1.77
-     - 2.33
-     - 1.75
+     - 2.19
+     - 2.52
+     - 1.98
    * - Largest drift between windows, %
-     - 0.013
      - 0.011
-     - 0.024
+     - 0.007
+     - 0.011
    * - CPU time, s
-     - 592
-     - 462
-     - 1102
+     - 441
+     - 369
+     - 719
 
 The ring nodes are spaced by 45 degrees at every corner. No point needed a
 longer wait. The output buffer loads each ring node with about 2.3 fF (4.1 fC
 for a 1.8 V swing, measured on the outbuf cell alone with complementary
 100 ps input ramps).
-
-Crossings
----------
-
-The ring bench was run once at each of the four crossings of the
-specification's ranges, outside CI, with
-``make bench BLOCK=ring CORNER=<crossing>`` on the schematic. slow_cold is
-ss at 1.71 V and -40 C with high resistors and capacitors, fast_hot_low ff
-at 1.71 V and 125 C with low ones, ss_low_passives ss at 1.71 V and 125 C with
-low ones, and ff_high_passives ff at 1.89 V and -40 C with high ones. The
-bench's nbias comes from an ideal 80 uA at every crossing, so vring on the
-bench differs from vring in the core there (section Regulated ring supply).
-
-.. list-table:: Ring bench at the crossings
-   :header-rows: 1
-
-   * - Figure
-     - slow_cold
-     - fast_hot_low
-     - ss_low_passives
-     - ff_high_passives
-   * - Lowest frequency, MHz
-     - 233
-     - 469
-     - 405
-     - 281
-   * - Highest frequency, MHz
-     - 933
-     - 1234
-     - 1048
-     - 1169
-   * - Least band overlap, %
-     - 47.7
-     - 54.7
-     - 52.0
-     - 59.8
-   * - Band span in the window, %
-     - 5.8 to 9.2
-     - 6.0 to 8.2
-     - 5.8 to 7.4
-     - 6.8 to 12.5
-   * - Top step, %
-     - 3.84
-     - 1.87
-     - 1.84
-     - 4.01
-   * - Frequency ratio, code 0 to 63
-     - 3.67
-     - 2.43
-     - 2.41
-     - 3.70
-   * - 800 MHz band
-     - 3
-     - 22
-     - 12
-     - 9
-   * - vctrl at 800 MHz, V
-     - 0.819
-     - 0.784
-     - 0.726
-     - 0.863
-   * - K_VCO at 800 MHz, MHz/V
-     - 182
-     - 128
-     - 144
-     - 203
-   * - Supply gain at 800 MHz, MHz/V
-     - -16.3
-     - -5.7
-     - -10.7
-     - -8.2
-   * - Ring power at 800 MHz, mW
-     - 2.00
-     - 2.40
-     - 2.17
-     - 2.48
-   * - Bias filter time constant, ns
-     - 1.63
-     - 1.93
-     - 2.60
-     - 1.48
-   * - Largest drift between windows, %
-     - 0.026
-     - 0.006
-     - 0.007
-     - 0.019
-   * - CPU time, s
-     - 641
-     - 728
-     - 577
-     - 1049
-
-Every range row holds at the crossings. The highest band is lowest at
-slow_cold (933 MHz), and the lowest band is highest at fast_hot_low
-(469 MHz). The
-supply gain stays between -5.7 and -16.3 MHz/V, the ring nodes are spaced by
-45 degrees, and no point needed a longer wait.
-
-Regulator in the running ring
------------------------------
-
-``make bench BLOCK=ring_supply CORNER=<corner>`` runs the ring with its
-output buffers and the bias cell, in band 16 with vctrl at mid-window. The
-bias_en input rises at 5 ns through 1 kohm, vctrl steps to the top of the
-window at 200 ns, and every supply, the bias cell's included, steps up by
-20 mV at 260 ns. The bench reads the frequency and the mean of vring over
-every ring period, and a figure has settled once it stays inside its band
-around the mean of the last fifth of its window. The bench is not part of
-the sign-off configuration. Its results on the schematic are given in the
-following table.
-
-================================================== ======= ======= =======
-Figure                                             tt      ss      ff
-================================================== ======= ======= =======
-Supply current, bias_en low (uA)                   1.09    2.66    1.51
-vring, bias_en low (V)                             0.63    0.72    0.79
-Ring within 1% of its frequency, from bias_en (ns) 68      82      58
-vring within 1 mV, from bias_en (ns)               86      112     70
-vring (V)                                          1.521   1.511   1.529
-nbias (V)                                          0.783   0.778   0.788
-Headroom, vdd less vring (V)                       0.279   0.199   0.361
-vring change, control step across the window (mV)  -0.09   -0.12   -0.08
-Largest vring excursion, control step (mV)         -1.38   -1.24   -1.43
-vring within 1 mV after the control step (ns)      7.0     8.6     5.2
-Frequency within 0.05% after the control step (ns) 8.3     8.6     9.7
-vring change per volt of every supply (mV/V)       56.8    64.6    52.6
-nbias change per volt of every supply (mV/V)       29.3    32.6    26.3
-Largest vring excursion, 20 mV supply step (mV)    12.2    12.3    12.2
-vring within 1 mV after the supply step (ns)       45      59      35
-Supply gain with the bias cell (MHz/V)             113     83      165
-Bench CPU time (s)                                 136     144     155
-================================================== ======= ======= =======
-
-The ring starts from bias_en without a preset once the bias cell is up, and
-the regulator needs nothing else. With bias_en low, vring floats at 0.63 to
-0.79 V, where the leakage of the pass device meets the divider, and the ring
-supply draws 1 to 3 uA. A control step across the window moves vring by
-less than 0.2 mV, and the frequency is back within 0.05% in 8 to 10 ns,
-inside the 16 ns that the ring bench waits after every change.
-
-vring moves by 1.94 times what nbias moves, and nbias from the bias cell
-moves by about 29 mV per volt of vdd, so vring moves by about 57 mV/V. The
-supply gain with the bias cell is 113 MHz/V at tt, 83 MHz/V at ss and
-165 MHz/V at ff, against -8 to -11 MHz/V on the ring bench with nbias held,
-so nearly all of it comes through nbias, in the tails as well as in the
-reference. The 100 MHz/V of the plan will not hold in the core until the bias
-cell rejects its supply better, for example with a cascoded mirror. The slow
-recovery after the supply step (35 to 59 ns) is the bias cell's own.
 
 Bias kick after a start or a code step
 --------------------------------------
@@ -495,13 +238,6 @@ W=10 was kept because it also holds the 50% overlap at ss. A gain that stays
 in the range needs a control path whose gain is set by a resistor at every
 corner rather than by a device near its threshold.
 
-On the regulated supply, W=10 left the least overlap at ss at 23.1% (ring
-bench, ss), below the specification's 30%, because the pull-ups limit the
-ring more at 1.52 V than at 1.71 V and the band span fell to 4.0 to 6.1%. The
-worst pairs are the binary carries into codes 8, 16 and 32. The device is now
-W=13, which gives 35.1% at ss, and K_VCO at 800 MHz is 128 MHz/V at ss,
-186 MHz/V at tt and 218 MHz/V at ff (ring bench).
-
 Lowest band at ff
 -----------------
 
@@ -511,9 +247,8 @@ With the tail kept at 34 units, the lowest band at ff came to 501.6 MHz
 at ss was 1158 MHz against the 880 MHz that the plan asks for. The tail was
 cut to 30 units to move every band down by about 10%, and the degeneration
 resistor was lengthened from L=22 to L=25 so that the vctrl device keeps its
-share of the gain. On the regulated supply with the vctrl device at W=13, the
-lowest band at ff is 429 MHz and the highest band at ss 987 MHz (ring
-bench).
+share of the gain. The lowest band at ff is now 451 MHz and the highest band
+at ss 1090 MHz (ring bench).
 
 Supply sensitivity
 ------------------
@@ -521,26 +256,11 @@ Supply sensitivity
 The ring bench prints the frequency change per volt of supply at the
 800 MHz point (kvdd_mhz_v), from two settled runs 20 mV apart on the ring and
 buffer supplies with vctrl and nbias held. The plan asks for 100 MHz/V or
-less. With the stages on vdd, the bench gave 1.6 MHz/V at tt, 124 MHz/V at
-ss and -57 MHz/V at ff. Runs that moved one supply at a time showed that the
-ring's own supply made nearly all of it, +127 MHz/V at ss, -49 MHz/V at ff
-and +13 MHz/V at tt, while the buffer supply gave -7 to -10 MHz/V (ring
-explore runs at the 800 MHz points). The PMOS pull-ups are not controlled, so
-at ss, where they are weak, the rise speeds up with the supply, and at ff the
-larger swing slows the tail-starved fall.
-
-With the stages and keepers on vring, the bench gives -11.3 MHz/V at tt,
--11.0 MHz/V at ss and -8.3 MHz/V at ff, which is about what the buffer
-supply leaves.
-
-The ring bench feeds nbias from an ideal current, so it does not see the
-bias cell's own supply sensitivity. nbias from the bias cell moves by 26 to
-41 mV per volt of vdd at DC (operating points of the bias cell, ring explore
-runs). It reaches the ring through the tail mirrors, and now also through
-the regulator's reference. The ring_supply bench (section Regulator in the
-running ring) holds the bias cell and moves every supply, and it gives
-113 MHz/V at tt, 83 MHz/V at ss and 165 MHz/V at ff. This path is not
-covered by kvdd_mhz_v and stands in signoff/pending.
+less. The ring bench gives 1.6 MHz/V at tt, 124 MHz/V at ss and -57 MHz/V
+at ff, so ss misses the plan's figure. The sign changes between the corners,
+and its cause has not been separated. The PMOS pull-ups are not controlled,
+so the ring stage still needs control of both edges or a regulated supply
+before it is drawn.
 
 Common-mode latch
 -----------------
@@ -581,7 +301,7 @@ error falls from about 5% with a clean exponential.
 Open items
 ----------
 
-K_VCO at 800 MHz is above 170 MHz/V at tt and ff. The supply gain through
-the bias cell's nbias is above 100 MHz/V at tt and ff. The ff bench takes
-1102 s of CPU time against an aim of 600 s, most of it in the band table.
-The band banks and the regulator keep the ring above its device budget.
+K_VCO at 800 MHz is above 170 MHz/V at tt and ff, and the supply gain at ss
+is above 100 MHz/V, as described above. The ff bench takes 719 s of CPU time
+against an aim of 600 s, most of it in the band table at steps of 13 to
+32 ps. The band banks keep the ring above its device budget.
