@@ -297,8 +297,10 @@ table. Every figure comes from the schematic.
        window of 20 reference cycles.
      - CPU time of every bench, printed as cpu_s: ring 598, 542, 951 s and
        prc 1508, 1360, 1925 s (tt, ss, ff, run in parallel on a loaded
-       machine), model 991, 680, 798 s, loop run 1687 s at tt. The fit and
-       the loop run are over their budgets and stand in signoff/pending.
+       machine), model 991, 680, 798 s, loop run with its 62.5 MHz check
+       2587, 3071, 2972 s, step bench 2075, 1670, 2050 s with a step deck
+       of 370 to 764 s. The fit and the loop run are over their budgets and
+       stand in signoff/pending. The CI time is in the README.
    * - R25
      - A count cannot see the 16 lock points.
      - Major
@@ -309,8 +311,10 @@ table. Every figure comes from the schematic.
      - Major
      - Supply gain held to 100 MHz/V. Centring in LOCKED after 256 cycles of
        one sign.
-     - Ring bench kvdd_mhz_v (ss above the target, pending). The logic is
-       pending.
+     - Ring bench kvdd_mhz_v (ss above the target, pending). A regulated
+       ring supply met the target on the ring bench but not with the real
+       bias cell, and was taken out again (doc/attempts, ring_supply 1). The
+       logic is pending.
    * - R27
      - The hold range and beta were set at 800 MHz only.
      - Major
