@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # Makefile  raiclk netlists, benches, loop run and tests
 # ------------------------------------------------------------------------------
+SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
 BLOCK   ?= ring
@@ -9,7 +10,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist bench model loop loop-behavioural test clean
+.PHONY: all netlist bench crossings model loop loop-behavioural test clean
 
 all: netlist
 
@@ -24,6 +25,18 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 # one block bench at one corner
 bench: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun $(BLOCK) $(CORNER)
+
+# one block bench at the crossings, one after another
+# A crossing that fails does not stop the others, and the target exits non-zero at the end.
+CROSSINGS ?= slow_cold fast_hot_low ss_low_passives ff_high_passives
+
+crossings: netlist
+	@status=0; for crossing in $(CROSSINGS); do \
+	  mkdir -p build/bench/$(BLOCK); \
+	  echo "== $(BLOCK) at $$crossing"; \
+	  PYTHONPATH=. $(PYTHON) -m model.benchrun $(BLOCK) $$crossing 2>&1 | tee build/bench/$(BLOCK)/$$crossing.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || { echo "$(BLOCK) failed at $$crossing"; status=1; }; \
+	done; exit $$status
 
 # fitted loop model at one corner
 model: netlist
