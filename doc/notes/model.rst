@@ -259,7 +259,33 @@ take most of it, and the Gilbert, amplifier and filter decks take 93 to 118 s.
 The worst pdref duty error during the Gilbert sweep is 2.3% at ff, so the
 servo had not fully settled in every hold of that run.
 
-7 Design failures
+7 Planted fault
+---------------
+
+The noise_bandwidth row is tested by a planted fault, tests/faults/loopfilt_swap.patch,
+which is applied to a copy of the project and never to the design. It
+exchanges the lengths of R1 and R2 in the loop filter, so the series arm
+becomes 18.7 kohm and the R2-C arm 486 kohm. The model bench on a patched
+copy (``make model CORNER=tt``, model fitted to the schematic) ran to its
+end and gave the figures in the following table, next to the design at tt.
+
+======================  ============  ============
+Figure                  Design        Patched copy
+======================  ============  ============
+R1, R2 (kohm)           485.8, 18.7   18.7, 485.8
+a                       0.0371        0.963
+K_DC (1/s)              1.150e+08     1.150e+08
+bl_mhz                  1.066         27.68
+pull_in_pct             4.98          25.40
+TRACK from 1.9% (us)    5.91          0.74
+Fit CPU (s)             812           834
+======================  ============  ============
+
+The filter fit finds the exchanged values with a fit error of 6e-4, and
+bl_mhz lies far above the row's 1.4 MHz. The pull_in row still passes,
+because it only sets a lower bound.
+
+8 Design failures
 -----------------
 
 The pdref servo rang through the first Gilbert sweep

@@ -298,6 +298,34 @@ that the error was 0.01% one period after the step, so no decay was left to
 fit and the bench stopped. The fit now uses the start of the run, where the
 error falls from about 5% with a clean exponential.
 
+Planted fault
+-------------
+
+The band_overlap row is tested by a planted fault, tests/faults/band_bank_bits.patch,
+which is applied to a copy of the project and never to the design. It
+exchanges the bottom plates of the bit 4 and bit 5 capacitors in both halves
+of the band bank, so bit 4 switches 32 units and bit 5 switches 16. Codes 0
+and 63 keep their capacitance, so the range rows do not see it. The ring
+bench on a patched copy (``make bench BLOCK=ring CORNER=tt``, schematic)
+printed every figure and gave the results in the following table, next to
+the design at tt.
+
+==================================== ========== =============
+Figure                               Design     Patched copy
+==================================== ========== =============
+Least overlap of adjacent bands (%)  71.8       0.00
+Lowest band, vctrl at v_lo (MHz)     358        359.0
+Highest band, vctrl at v_hi (MHz)    1221       1225.0
+Band 15, v_lo to v_hi (MHz)                     735.9 to 829.2
+Band 16, v_lo to v_hi (MHz)                     525.8 to 582.2
+Band 31, v_lo to v_hi (MHz)                     429.2 to 471.5
+Band 32, v_lo to v_hi (MHz)                     722.4 to 811.8
+Bench CPU time (s)                   441        622
+==================================== ========== =============
+
+Bands 15 and 16, and 31 and 32, share no range, so the row fails by its
+figure. The 800 MHz point stays in band 14, which neither bit touches.
+
 Open items
 ----------
 

@@ -107,10 +107,27 @@ first installs the system and Python packages into a fresh environment.
 |---|---|
 | `make netlist` | netlists every cells/*.sch into build/cells/ |
 | `make bench BLOCK=ring CORNER=ss` | one block bench at one corner (bench/BLOCK.py or bench/BLOCK.spice) |
+| `make crossings BLOCK=refbuf` | one block bench at the four crossings of the specification's ranges, one after another, outside CI |
 | `make loop CORNER=tt` | the whole loop on transistors at one corner |
 | `make model CORNER=ff` | the edge-by-edge model fitted to the blocks at one corner |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
 | `make test` | netlists, pytest, then `signoff run` on each configuration in signoff/ |
+
+The crossings are listed in the following table. `make crossings` runs them
+in this order, each in its own folder build/bench/BLOCK/CROSSING with its log
+beside it, and goes on after a crossing that fails. CROSSINGS="..." runs a
+subset.
+
+| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold | ss | 1.71 | -40 | high |
+| fast_hot_low | ff | 1.71 | 125 | low |
+| ss_low_passives | ss | 1.71 | 125 | low |
+| ff_high_passives | ff | 1.89 | -40 | high |
+
+The planted circuit faults are patches in tests/faults/, listed as [[fault]]
+entries in signoff/raiclk.toml. `signoff run` applies each to a copy of the
+project, netlists it and runs the row that it names, which must then fail.
 
 ## 4 Lock criterion
 
