@@ -234,6 +234,78 @@ The bias cell misses its 60 uA at fast and hot, because both mobility and
 resistance are low there. Its
 disabled current of 0.5 uA there is junction and subthreshold leakage.
 
+The three testbenches were later run at the two crossings that set the
+passives against the transistors, ss_low_passives (ss, 1.71 V, 125 C, low
+resistors and capacitors) and ff_high_passives (ff, 1.89 V, -40 C, high),
+with ``make crossings BLOCK=bias``, ``BLOCK=vref_dac`` and ``BLOCK=wincomp``
+and CROSSINGS set to those two, on the schematic. The bias cell results are
+listed in the following table.
+
+==================================== =============== ================ =====================
+Figure                               ss_low_passives ff_high_passives Target
+==================================== =============== ================ =====================
+nbias unit current (uA)              15.35           7.15             10 (9.85 to 10.46 at
+                                                                      the corners)
+ntail unit current (uA)              10.49           9.47             (11/36) vdd / R_t
+vlo (V)                              0.5239          0.5781           11/36 vdd
+vhi (V)                              1.1881          1.3127           25/36 vdd
+Supply current, enabled (uA)         168.7           90.2             111 to 129 at the
+                                                                      corners
+Supply current, disabled (nA)        39.5            0.2
+Start-up from bias_en (ns)           62              98               640 (BIAS state)
+Start-up after the supply ramp (ns)  51              71               640
+Start-up from the wrong state (ns)   69              106              640
+Bench CPU time (s)                   4.8             4.4
+==================================== =============== ================ =====================
+
+The DAC results are listed in the following table.
+
+==================================== =============== ================ =====================
+Figure                               ss_low_passives ff_high_passives Target
+==================================== =============== ================ =====================
+vref at code 0 (V)                   0.5200          0.5815           vlo
+vref at code 63 (V)                  1.1854          1.3156           vhi
+Code 0 less vlo (mV)                 -3.92           3.39             within 3.5 at the
+                                                                      corners
+Code 63 less vhi (mV)                -2.72           2.85
+Mean step (mV)                       10.56           11.65
+Largest step (mV)                    10.62           12.25
+Smallest step (mV)                   9.86            11.57
+Worst DNL (LSB)                      0.067           0.052            monotonic
+Worst INL (LSB)                      0.035           0.043
+Settling (ns)                        44              76               100
+Supply current, worst code (uA)      23.3            20.4
+Bench CPU time (s)                   15.0            14.6
+==================================== =============== ================ =====================
+
+The comparator results are listed in the following table.
+
+==================================== =============== ================ =====================
+Figure                               ss_low_passives ff_high_passives Target
+==================================== =============== ================ =====================
+ctrl_lo set, vctrl falling (V)       0.5240          0.5776           vlo
+ctrl_lo hysteresis (mV)              24.1            23.7             above vlo
+ctrl_hi set, vctrl rising (V)        1.1888          1.3135           vhi
+ctrl_hi hysteresis (mV)              23.3            23.0             below vhi
+ctrl_up offset, code 32 (mV)         0.24            0.35
+ctrl_up offset, code 0 (mV)          1.28            1.00
+ctrl_up offset, code 63 (mV)         -0.45           0.09
+ctrl_up decision, code 32 (ns)       7.7             12.6
+ctrl_up decision, code 63 (ns)       8.9             16.6
+Static power, worst input (uW)       76.6            39.7
+ctrl_up random offset, Pelgrom (mV)  22.6            25.0             2 (3 sigma)
+Bench CPU time (s)                   43              60
+==================================== =============== ================ =====================
+
+Every block works at both crossings. The nbias current spreads from 7.2 to
+15.3 uA, within the 6.5 to 15.4 uA of the first two crossings, because the
+multiplier current goes as 1/(mu R^2) and these crossings move mobility and
+resistance apart. The supply current follows it, since the eight nbias units
+carry most of it. Code 0 of the DAC lies 3.9 mV below vlo at
+ss_low_passives, a little beyond its 3.5 mV at the corners, and the
+comparator sees the same vref, so centring is not affected. The ctrl_up
+offset misses its 2 mV as it does at the corners (see Open points).
+
 5 Design failures
 -----------------
 

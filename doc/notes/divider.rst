@@ -122,6 +122,24 @@ Lowest frequency divided (MHz)        100          150
 Highest frequency divided (MHz)       2600         3000
 ===================================== ============ ============
 
+The outbuf testbench was also run at the two crossings that set the
+passives against the transistors (``make crossings BLOCK=outbuf`` with
+CROSSINGS set to ss_low_passives and ff_high_passives, schematic). Neither
+the cell nor its testbench load contains a resistor or capacitor of the PDK,
+so those crossings are the ss and ff corners for this cell, and the results
+in the following table equal the corner figures of section 3. The divider
+was not run there, for the same reason.
+
+===================================== =============== ================
+Quantity                              ss_low_passives ff_high_passives
+===================================== =============== ================
+outbuf delay, rising and falling (ps) 194.5, 199.8    132.1, 132.8
+outbuf output duty (%)                50.42           50.06
+outbuf power (uW)                     178.5           213.7
+outbuf input capacitance (fF)         2.35            2.35
+Bench CPU time (s)                    2.4             2.4
+===================================== =============== ================
+
 At 800 MHz and tt an outbuf with no load draws 53 uW, and a tspc_div2 placed
 as a dummy clock load draws 19 uW. These figures come from a separate deck
 with the tt header, not from a make target.

@@ -283,6 +283,77 @@ stage the amplifier rang near 5 MHz in hold into the 20 pF of the filter, and
 times M3, M7 ten nbias units), which gives 0.485 us at ss and at most
 0.492 us over the corners.
 
+Crossings
+---------
+
+The three testbenches were run once outside CI at the four crossings of the
+specification's ranges, with ``make crossings BLOCK=gilbert``,
+``BLOCK=loopamp`` and ``BLOCK=precharge`` on the schematic. The crossings
+are slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors),
+fast_hot_low (ff, 1.71 V, 125 C, low), ss_low_passives (ss, 1.71 V, 125 C,
+low) and ff_high_passives (ff, 1.89 V, -40 C, high). The bias stand-in keeps
+0.5 V across the ntail resistor at every supply, where the bias cell gives
+(11/36) vdd, so the full scale of the Gilbert cell in the core is about 5%
+lower at 1.71 V and 5% higher at 1.89 V than these tables give. The
+Gilbert results are listed in the following table.
+
+==============================  =========  ============  ===============  ================  ======================
+Figure                          slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target
+==============================  =========  ============  ===============  ================  ======================
+K_PD (V/rad)                    0.333      0.278         0.286            0.316             0.3 (0.300 to 0.304 at
+                                                                                            the corners)
+Full scale (V)                  0.523      0.438         0.451            0.497             0.473 to 0.478 at the
+                                                                                            corners
+Null at the Gilbert (deg)       96.20      96.31         95.82            96.25             95.625 and the steering
+                                                                                            delay
+Null excess over 95.625 (ps)    15.9       18.9          5.4              17.3              14.9 to 21.0 at the
+                                                                                            corners
+K_PD x A (V/rad)                0.928      0.786         0.806            0.884             0.84
+Gilbert output common mode (V)  1.419      1.465         1.459            1.612
+Gilbert ripple at 2 fref (Vpp)  0.107      0.137         0.143            0.100
+vctrl ripple (mVpp)             0.04       0.01          0.01             0.05              2 or less
+Gilbert current (uA)            168        170           178              158
+Gilbert and amplifier (mW)      0.52       0.53          0.54             0.56
+Gilbert offset, Pelgrom (mV)    1.21       0.92          0.91             1.17              2 or less, with the
+                                                                                            amplifier
+Bench CPU time (s)              51         53            61               56
+==============================  =========  ============  ===============  ================  ======================
+
+The amplifier and precharge results are listed in the following table.
+
+==============================  =========  ============  ===============  ================  ======================
+Figure                          slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target
+==============================  =========  ============  ===============  ================  ======================
+A at vref mid                   2.830      2.827         2.813            2.846             about 2.8
+Offset at vref low (mV)         0.00       0.13          0.06             0.06
+Offset at vref mid (mV)         -0.08      -0.01         -0.05            -0.02
+Offset at vref high (mV)        -0.24      -0.18         -0.21            -0.11
+Output range (V)                0.004 to   0.007 to      0.007 to         0.004 to          the control window
+                                1.653      1.644         1.636            1.845
+Closed-loop bandwidth (MHz)     6.8        11.0          10.9             6.8               6 to 13 at the corners
+Peaking (dB)                    0.0        0.0           0.0              0.0
+Error in hold (mV)              0.27       0.18          0.24             0.12
+Bandwidth in hold (MHz)         6.7        6.9           7.0              7.1
+Peaking in hold (dB)            0.2        4.5           2.5              3.1               5.0 at ff
+Supply current (uA)             157        160           159              158
+Amplifier offset, Pelgrom (mV)  6.64       6.30          6.67             6.18              2 or less, with the
+                                                                                            Gilbert cell
+loopamp CPU time (s)            7.3        6.5           6.5              5.9
+Precharge from 0 V (us)         0.192      0.474         0.306            0.440             0.64 or less
+Precharge from 1.8 V (us)       0.469      0.551         0.458            0.586             0.64 or less
+precharge CPU time (s)          45.5       41.5          46.3             35.8
+==============================  =========  ============  ===============  ================  ======================
+
+Every block works at every crossing, and precharge keeps at least 54 ns of
+the BIAS state. The amplifier offset misses its 2 mV as it does at the
+corners (see Open points). K_PD spreads from 0.278 to 0.333 V/rad, against
+0.300 to 0.304 V/rad at the corners. The corners pair cold with low
+resistors and hot with high ones, and the two effects cancel there, while
+the crossings add them. K_DC, and with it the noise bandwidth, follows K_PD x
+A, which lies up to 8% either side of its typical value. The null excess
+falls to 5.4 ps at ss_low_passives, 13 ps earlier than at tt, which moves the
+FTL null by the same time.
+
 Open points
 -----------
 
