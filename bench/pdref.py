@@ -44,6 +44,7 @@ def main():
         print(f"div8_duty_{label}_pct = {result['div8_duty'] * 100:.4f}")
         print(f"null_shift_{label}_ps = {result['null_shift'] * 1e12:.2f}")
         print(f"vservo_{label}_v = {result['vservo']:.4f}")
+        print(f"settle_runs_{label} = {result['settle_runs']}")
 
     # mismatch samples, typical corner only
     if env["SIGNOFF_CORNER"] == "tt":

@@ -8,21 +8,23 @@ import numpy as np
 
 from model import measure, ngspice, rawfile
 
-ROOT          = Path(__file__).resolve().parent.parent
-SOURCE_OHM    = 50
-REF_EDGE      = 200e-12
-RING_OHM      = 1000
-RING_EDGE     = 150e-12
-PAD_F         = 50e-15
-SETTLE_STEP   = 50e-12
-SETTLE_TIME   = 4e-6
-FINE_STEP     = 10e-12
-FINE_CYCLES   = 14
-FINE_SKIP     = 4
-RATIO         = 8
-SERVO_NODES   = ("vservo", "avgp", "avgn")
-SETTLE_BAND   = 2e-3
-AVERAGE       = 10
+ROOT              = Path(__file__).resolve().parent.parent
+SOURCE_OHM        = 50
+REF_EDGE          = 200e-12
+RING_OHM          = 1000
+RING_EDGE         = 150e-12
+PAD_F             = 50e-15
+SETTLE_STEP       = 50e-12
+SETTLE_TIME       = 4e-6
+SETTLE_EXTENSIONS = 2
+FINE_STEP         = 10e-12
+FINE_CYCLES       = 14
+FINE_SKIP         = 4
+RATIO             = 8
+SERVO_NODES       = ("vservo", "avgp", "avgn")
+SETTLE_BAND       = 2e-3
+SETTLE_WINDOW     = 1e-6
+AVERAGE           = 10
 
 UNIT_NFET = ("sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
              "nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1")
@@ -261,28 +263,43 @@ def _after(edges, start):
 
 
 def settle(header, netlist, folder, vdd, fref):
-    """Settled servo node voltages and duty from a coarse run that starts the servo at vdd/2."""
+    """Settled servo node voltages and duty from coarse runs that start the servo at vdd/2.
+
+    vservo must hold within SETTLE_BAND over the last SETTLE_WINDOW, which is
+    longer than the ringing period of the servo, so that a run ending on a
+    turning point of its ringing is not taken as settled. The servo is slow at
+    ss and -40 C, so a run that ends still moving is continued from its last
+    servo node voltages, at most SETTLE_EXTENSIONS times.
+    """
     period = 1 / fref
     stop = round(SETTLE_TIME * fref) * period
-    name = f"pdref_settle_{fref / 1e6:g}"
-    _, cpu = ngspice.run(deck(header, netlist, fref, stop, SETTLE_STEP, path=False), name, folder)
-    raw = Path(folder) / f"{name}.raw"
-    (Path(folder) / "pdref_match.raw").replace(raw)
-    plot = rawfile.last(raw)
-    if plot.time[-1] < 0.999 * stop:
-        raise ngspice.SimulationError(f"{name}: run ended at {plot.time[-1]:.3e} s of {stop:.3e} s")
-
     begin = stop - (AVERAGE + 2) * period
-    vservo = plot["v(xpd.vservo)"][plot.time >= begin]
-    if np.ptp(vservo) > SETTLE_BAND:
-        raise ngspice.SimulationError(f"{name}: vservo still moves by {np.ptp(vservo) * 1e3:.1f} mV "
-                                      f"over the last {AVERAGE + 2} cycles")
+    window = round(SETTLE_WINDOW * fref)
+    servo, cpu = None, 0.0
+    for run_index in range(SETTLE_EXTENSIONS + 1):
+        name = f"pdref_settle_{fref / 1e6:g}" + (f"_{run_index}" if run_index else "")
+        _, spent = ngspice.run(deck(header, netlist, fref, stop, SETTLE_STEP, servo, path=False),
+                               name, folder)
+        cpu += spent
+        raw = Path(folder) / f"{name}.raw"
+        (Path(folder) / "pdref_match.raw").replace(raw)
+        plot = rawfile.last(raw)
+        if plot.time[-1] < 0.999 * stop:
+            raise ngspice.SimulationError(f"{name}: run ended at {plot.time[-1]:.3e} s of {stop:.3e} s")
+        servo = {node: float(plot[f"v(xpd.{node})"][-1]) for node in SERVO_NODES}
+        movement = np.ptp(plot["v(xpd.vservo)"][plot.time >= stop - window * period])
+        if movement <= SETTLE_BAND:
+            break
+    else:
+        raise ngspice.SimulationError(f"{name}: vservo still moves by {movement * 1e3:.1f} mV "
+                                      f"over the last {window} cycles of run {run_index + 1}")
+
     difference = plot["v(pdref)"] - plot["v(pdref_b)"]
     settled = replica(_rises(plot, "v(refclk)", vdd / 2),
                       _after(measure.crossings(plot.time, difference, 0, "rise"), begin),
                       _after(measure.crossings(plot.time, difference, 0, "fall"), begin),
                       period, AVERAGE)
-    servo = {node: float(plot[f"v(xpd.{node})"][-1]) for node in SERVO_NODES}
+    settled["runs"] = run_index + 1
     return servo, settled, cpu
 
 
@@ -325,5 +342,5 @@ def dt(header, netlist, folder, vdd, fref):
     result = combine(rep["delay"], pulse, outbuf, divider)
     result.update(duty=settled["duty"], centre_shift=settled["centre_shift"], vservo=servo["vservo"],
                   div8_duty=div8_duty, null_shift=(settled["duty"] - div8_duty) * period / 2,
-                  cpu=cpu_settle + cpu)
+                  settle_runs=settled["runs"], cpu=cpu_settle + cpu)
     return result

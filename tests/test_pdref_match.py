@@ -1,10 +1,12 @@
 # ------------------------------------------------------------------------------
 # test_pdref_match.py  replica delay match measurement
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import pdref_match
+from model import pdref_match, rawfile
 
 PERIOD = 10e-9
 CYCLES = 12
@@ -142,3 +144,102 @@ def test_duty_missing_fall_fails():
     rises = grid(1e-9)
     with pytest.raises(ValueError, match="rises twice"):
         pdref_match.duty(rises, np.delete(rises + 0.5 * PERIOD, 4))
+
+
+# ------------------------------------------------------------------------------
+# servo settling runs
+# ------------------------------------------------------------------------------
+SETTLE_FREF = 100e6
+SETTLE_STEP = 50 * PS
+
+
+def settle_plot(vservo_start, vservo_end, stop, delay=750 * PS, duty=0.5, fref=SETTLE_FREF,
+                ringing=0.0):
+    """Coarse settling run: refclk, a complementary pdref pair and a ramping vservo.
+
+    ringing adds a 1 MHz cosine of that amplitude to vservo, which ends on a
+    turning point.
+    """
+    period = 1 / fref
+    time = np.arange(0, stop + SETTLE_STEP / 2, SETTLE_STEP)
+    edge = 100 * PS
+    phase = time % period
+    refclk = np.interp(phase, [0, edge, period / 2, period / 2 + edge, period], [0, 1.8, 1.8, 0, 0])
+    shifted = (time - delay) % period
+    high = duty * period
+    pdref = np.interp(shifted, [0, edge, high, high + edge, period], [0, 1.8, 1.8, 0, 0])
+    vservo = np.linspace(vservo_start, vservo_end, time.size)
+    vservo += ringing * np.cos(2 * np.pi * 1e6 * (time - stop))
+    names = ["time", "v(refclk)", "v(pdref)", "v(pdref_b)", "v(xpd.vservo)", "v(xpd.avgp)",
+             "v(xpd.avgn)"]
+    columns = [time, refclk, pdref, 1.8 - pdref, vservo, np.full(time.size, 0.9),
+               np.full(time.size, 0.9)]
+    return rawfile.Plot("transient", names, np.column_stack(columns))
+
+
+def fake_runs(monkeypatch, tmp_path, plots):
+    """Replace ngspice and the raw reader with a queue of plots; return the decks run."""
+    decks, queue = [], list(plots)
+
+    def run(text, name, folder):
+        decks.append(text)
+        (Path(folder) / "pdref_match.raw").write_text("")
+        return "", 1.5
+
+    monkeypatch.setattr(pdref_match.ngspice, "run", run)
+    monkeypatch.setattr(pdref_match.rawfile, "last", lambda path: queue.pop(0))
+    monkeypatch.setattr(pdref_match, "deck", lambda *args, **kwargs: repr((args[5:], kwargs)))
+    return decks
+
+
+def settle_stop():
+    return round(pdref_match.SETTLE_TIME * SETTLE_FREF) / SETTLE_FREF
+
+
+def test_settle_continues_a_moving_run_from_its_end(monkeypatch, tmp_path):
+    stop = settle_stop()
+    decks = fake_runs(monkeypatch, tmp_path, [settle_plot(0.90, 0.60, stop),
+                                              settle_plot(0.60, 0.60, stop, duty=0.502)])
+    servo, settled, cpu = pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF)
+    assert len(decks) == 2
+    assert "None" in decks[0] and "'vservo': 0.6" in decks[1]
+    assert servo["vservo"] == pytest.approx(0.60, abs=1e-9)
+    assert settled["runs"] == 2
+    assert settled["duty"] == pytest.approx(0.502, abs=2e-4)
+    assert settled["delay"] == pytest.approx(750 * PS, abs=2 * PS)
+    assert cpu == pytest.approx(3.0)
+
+
+def test_settle_stops_at_the_first_settled_run(monkeypatch, tmp_path):
+    stop = settle_stop()
+    decks = fake_runs(monkeypatch, tmp_path, [settle_plot(0.70, 0.70, stop, duty=0.498)])
+    _, settled, _ = pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF)
+    assert len(decks) == 1
+    assert settled["runs"] == 1
+    assert settled["duty"] == pytest.approx(0.498, abs=2e-4)
+
+
+def test_settle_fails_when_every_run_still_moves(monkeypatch, tmp_path):
+    stop = settle_stop()
+    runs = pdref_match.SETTLE_EXTENSIONS + 1
+    decks = fake_runs(monkeypatch, tmp_path,
+                      [settle_plot(0.9 - 0.1 * index, 0.8 - 0.1 * index, stop) for index in range(runs)])
+    with pytest.raises(pdref_match.ngspice.SimulationError, match=f"still moves .* run {runs}"):
+        pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF)
+    assert len(decks) == runs
+
+
+def test_settle_truncated_run_fails(monkeypatch, tmp_path):
+    stop = settle_stop()
+    fake_runs(monkeypatch, tmp_path, [settle_plot(0.7, 0.7, stop / 2)])
+    with pytest.raises(pdref_match.ngspice.SimulationError, match="run ended"):
+        pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF)
+
+
+def test_settle_ringing_servo_is_not_settled_at_a_turning_point(monkeypatch, tmp_path):
+    stop = settle_stop()
+    decks = fake_runs(monkeypatch, tmp_path, [settle_plot(0.5, 0.5, stop, ringing=0.005),
+                                              settle_plot(0.5, 0.5, stop)])
+    _, settled, _ = pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF)
+    assert len(decks) == 2
+    assert settled["runs"] == 2
