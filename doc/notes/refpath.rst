@@ -261,7 +261,113 @@ The ten samples read 50.003, 50.044, 49.988, 49.992, 49.978, 50.072, 50.015,
 50.014, 49.974 and 50.015%. Their standard deviation, 0.030%, agrees with the
 0.038% that the Pelgrom estimate gives for 1 sigma.
 
-6 Notes for the neighbouring blocks
+6 Crossings
+-----------
+
+The three testbenches were run once outside CI at the four crossings of the
+specification's ranges, with ``make crossings BLOCK=pulsegen``,
+``BLOCK=refbuf`` and ``BLOCK=pdref`` on the schematic. The crossings are
+slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors), fast_hot_low
+(ff, 1.71 V, 125 C, low), ss_low_passives (ss, 1.71 V, 125 C, low) and
+ff_high_passives (ff, 1.89 V, -40 C, high). The pulse generator results are
+listed in the following table.
+
+============================  =========  ============  ===============  ================  ====================
+Figure                        slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target
+============================  =========  ============  ===============  ================  ====================
+width_ps, one switch          370.7      175.4         175.4            292.3             about 200
+delay_ps, one switch          288.1      163.3         193.2            205.3
+rise_ps / fall_ps             48 / 49    48 / 50       59 / 57          39 / 43
+width_x2_ps, two switches     370.6      177.0         175.6            295.2             about 200
+delay_x2_ps, two switches     295.1      170.4         201.8            211.4
+rise_x2_ps / fall_x2_ps       58 / 54    59 / 55       75 / 65          44 / 49
+off_level_mv, inj_en low      1.4        2.2           1.7              1.8
+power_uw                      9.4        9.7           8.2              12.0
+cpu_s                         29         23            27               27
+============================  =========  ============  ===============  ================  ====================
+
+The width is 175 ps at both 125 C crossings with low resistors and
+capacitors, whatever the process, but 371 ps at slow_cold and 292 ps at
+ff_high_passives, where -40 C meets high resistors and capacitors. The
+corners pair the high corner with 125 C and give 150 to 244 ps. At slow_cold
+the pulse lasts nearly a third of the 1.25 ns ring period at 800 MHz, and
+the cause of the large width when cold with high passives has not been
+isolated. pdref copies the same resistor and capacitor, so its replica delay
+follows the pulse centre, but the hold range and beta of the injection depend
+on the width itself. They are read by the phase-response bench, which was
+not run at the crossings, so the width is listed as open in the pending
+list. The edges with two switches reach 75 ps at ss_low_passives, against
+61 ps at ss.
+
+The reference buffer results are listed in the following table. Duty is
+that of pdref minus pdref_b, as in section 5.
+
+============================  =========  ============  ===============  ================  ====================
+Figure                        slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target
+============================  =========  ============  ===============  ================  ====================
+duty_min_pct                  49.792     49.951        50.090           49.928            49.8 or more
+duty_max_pct                  50.061     50.030        50.135           50.006            50.2 or less
+t_rep_ps                      1042.0     730.8         962.9            690.7
+t_rep_spread_ps               8.7        4.8           4.4              6.7
+skew_max_ps                   9.1        20.5          24.2             12.5
+settle_us                     3.38       0.72          0.83             2.21              1.5 at the corners
+vservo_v, 62.5 MHz            0.490      0.793         0.761            0.699
+vservo_v, 100 MHz             0.455      0.747         0.714            0.666
+power_refbuf_uw               19.4       23.8          21.5             23.2
+power_pdref_uw                123.8      124.1         121.3            145.3
+power_pulsegen_uw             10.2       10.9          9.0              13.2
+power_uw                      153.5      158.9         151.7            181.8
+cpu_s                         643        673           499              612
+============================  =========  ============  ===============  ================  ====================
+
+The duty reads 49.79 to 49.83% in the three 100 MHz cases at slow_cold,
+which is outside the 0.2% of the plan's jitter budget, while the 62.5 MHz
+cases read 50.04 to 50.06%. The servo is still ringing there at the end of
+the run, as described below, and the miss is listed in the pending list.
+
+The replica bench results are listed in the following table. The slow_cold
+column comes from a second run of ``make bench BLOCK=pdref CORNER=slow_cold``
+after the bench was changed to continue its settling runs (see Servo ringing
+read as settled).
+
+============================  =========  ============  ===============  ================  ====================
+Figure                        slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target
+============================  =========  ============  ===============  ================  ====================
+dt_ps, 62.5 MHz               -21.67     6.49          5.44             0.72              within 10
+dt_ps, 100 MHz                -21.32     5.98          5.21             0.66              within 10
+replica_ps, 100 MHz           1009.6     699.1         930.6            662.7
+path_ps, 100 MHz              1030.9     693.1         925.4            662.0
+  pulse_ps                    287.5      162.8         192.8            205.2
+  outbuf_ps                   209.9      143.6         194.7            132.1
+  divider_ps                  533.5      386.7         537.9            324.8
+duty_pct, 62.5 MHz            49.968     49.976        50.086           49.916            49.8 to 50.2
+duty_pct, 100 MHz             49.985     49.995        50.114           50.058            49.8 to 50.2
+div8_duty_pct, 100 MHz        50.530     50.311        50.491           50.248
+vservo_v, 100 MHz             0.455      0.747         0.713            0.666
+Settling runs of 4 us         2          1             1                1
+cpu_s                         402        200           222              261
+============================  =========  ============  ===============  ================  ====================
+
+dt misses its 10 ps at slow_cold, where pdref is 21.7 ps early. From ss to
+slow_cold the path grows by 74 ps, 63 ps of it in the pulse centre, and the
+replica grows by only 45 ps. The replica copies the pulse end with half the
+width resistance, so it follows a width set by the RC product but not one
+that grows in the gates, and the cause of the large width at slow_cold has
+not been isolated. The miss is listed in the pending list with the pulse
+width. The duty is within
+0.12% of 50% at every crossing once the servo has settled.
+
+The duty servo is slow at slow_cold. From vservo at vdd/2, pdref stays high
+for about 2.7 us while vservo slews down to 0.5 V, and the servo then rings
+with a period of about 1 us for more than 1 us. The reference buffer bench
+reads the duty at the end of its 5 us run, while vservo still moves by 5 mV
+over the last microsecond at 100 MHz, so its 49.79% at slow_cold is read
+before the servo has settled to the 2 mV that the pdref bench requires. The pdref bench found vservo settled in its second 4 us run,
+so the servo settles within 8 us, inside the 10.1 us of the BIAS and SEARCH
+states that precede tracking. A loop run at this crossing must start the
+servo from its settled level.
+
+7 Notes for the neighbouring blocks
 -----------------------------------
 
 refclk has the polarity of ref_in and full CMOS levels. Its load is
@@ -297,7 +403,7 @@ settled values. Started at vdd/2, the servo settles to within 10 mV in
 1.5 us or less (refbuf bench), so the loop bench's 2.5 us reference-path run
 still suffices.
 
-7 Design issues met
+8 Design issues met
 -------------------
 
 Half-rate lock of the duty servo
@@ -444,3 +550,17 @@ and 50.23% and 50.27% at ss (62.5 and 100 MHz, pdref bench), because the two
 outputs of the copied div8 pair have unlike edges. MNA2 is now W=18 against 16
 for MNA1, an offset of about 4 mV in weak inversion that grows with absolute
 temperature like the error.
+
+Servo ringing read as settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first pdref bench run at slow_cold read 51.37% duty at 62.5 MHz and
+stopped at 100 MHz with vservo still moving. The settling run took vservo as
+settled when it moved by less than 2 mV over the last 12 reference cycles,
+and at 62.5 MHz the run ended on a turning point of the servo's ringing, with
+the pdref averages still 73 mV apart. vservo must now hold within 2 mV over
+the last microsecond, which is longer than the ringing period, and a run that
+has not settled is continued from its last servo node voltages, at most twice.
+The second bench run at slow_cold settled in two runs at both rates and read
+49.97% and 49.98%.
+
