@@ -290,10 +290,33 @@ The width is 175 ps at both 125 C crossings with low resistors and
 capacitors, whatever the process, but 371 ps at slow_cold and 292 ps at
 ff_high_passives, where -40 C meets high resistors and capacitors. The
 corners pair the high corner with 125 C and give 150 to 244 ps. At slow_cold
-the pulse lasts nearly a third of the 1.25 ns ring period at 800 MHz, and
-the cause of the large width when cold with high passives has not been
-isolated. pdref copies the same resistor and capacitor, so its replica delay
-follows the pulse centre, but the hold range and beta of the injection depend
+the pulse lasts nearly a third of the 1.25 ns ring period at 800 MHz.
+
+The same testbench was run at further conditions to separate the causes, on
+a copy of the corner header with the process, supply, temperature and
+passive corner given in the following table (explore runs, not make
+targets, schematic).
+
+=======  ========  ===============  ==============  ===========
+Process  vdd (V)   Temperature (C)  Passives        width_ps
+=======  ========  ===============  ==============  ===========
+tt       1.80      27               typical         192.7
+tt       1.80      -40              typical         264.2
+tt       1.80      -40              high            326.6
+ss       1.71      -40              low             202.3
+ss       1.71      -40              typical         286.4
+ss       1.71      -40              high            370.7
+ss       1.80      -40              high            352.7
+ss       1.71      27               high            342.5
+ss       1.71      125              high            243.9
+=======  ========  ===============  ==============  ===========
+
+Cold alone widens the pulse by 37% at tt with typical passives, while the
+PDK's model of res_high_po loses about 3% of its resistance from 27 C to
+-40 C. The gates that sense the RC node therefore add to the width when
+cold, and the high passive corner then scales the whole. The cause has not been isolated further. pdref copies
+the same resistor, capacitor and NAND, so its replica delay follows the
+pulse centre in part, but the hold range and beta of the injection depend
 on the width itself. They are read by the phase-response bench, which was
 not run at the crossings, so the width is listed as open in the pending
 list. The edges with two switches reach 75 ps at ss_low_passives, against
