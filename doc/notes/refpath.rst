@@ -585,5 +585,8 @@ the pdref averages still 73 mV apart. vservo must now hold within 2 mV over
 the last microsecond, which is longer than the ringing period, and a run that
 has not settled is continued from its last servo node voltages, at most twice.
 The second bench run at slow_cold settled in two runs at both rates and read
-49.97% and 49.98%.
+49.97% and 49.98%. With the change, ``make bench BLOCK=pdref`` at tt, ss and
+ff settled in one run at both rates and in each of the ten mismatch samples,
+and gave dt of -7.47, 1.36 and -7.37 ps at 100 MHz, as before, in 1173, 290
+and 281 s of CPU time.
 
