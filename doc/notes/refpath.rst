@@ -346,7 +346,8 @@ cpu_s                         643        673           499              612
 The duty reads 49.79 to 49.83% in the three 100 MHz cases at slow_cold,
 which is outside the 0.2% of the plan's jitter budget, while the 62.5 MHz
 cases read 50.04 to 50.06%. The servo is still ringing there at the end of
-the run, as described below, and the miss is listed in the pending list.
+the run, as described below, and the short run is listed in the pending
+list.
 
 The replica bench results are listed in the following table. The slow_cold
 column comes from a second run of ``make bench BLOCK=pdref CORNER=slow_cold``
@@ -385,7 +386,10 @@ for about 2.7 us while vservo slews down to 0.5 V, and the servo then rings
 with a period of about 1 us for more than 1 us. The reference buffer bench
 reads the duty at the end of its 5 us run, while vservo still moves by 5 mV
 over the last microsecond at 100 MHz, so its 49.79% at slow_cold is read
-before the servo has settled to the 2 mV that the pdref bench requires. The pdref bench found vservo settled in its second 4 us run,
+before the servo has settled to the 2 mV that the pdref bench requires. The
+same bench with 10 us runs at slow_cold (an explore run on a copy, schematic,
+1188 s of CPU time) read 49.94 to 49.97% in all six cases, within the
+plan's 0.2%. The pdref bench found vservo settled in its second 4 us run,
 so the servo settles within 8 us, inside the 10.1 us of the BIAS and SEARCH
 states that precede tracking. A loop run at this crossing must start the
 servo from its settled level.
