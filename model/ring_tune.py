@@ -335,8 +335,19 @@ def band_table(header, netlist, folder, vdd, details=None):
         windows = [(code, low) for code in codes] + [(code, high) for code in reversed(codes)]
         step = 1 / (TABLE_STEPS * fastest * 1.02)
         period = partial(_period_bound, slowest, known)
-        results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
-                                             f"ring_bands_{first}", step, period=period)
+        try:
+            results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
+                                                 f"ring_bands_{first}", step, period=period)
+        except SimulationError as error:
+            if "no whole period" not in str(error):
+                raise
+            # The bounds assume bands that fall with the code. A bank whose
+            # weights are out of order breaks that, so the chunk is run again
+            # with the step of the fastest ring and the period of the slowest.
+            results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
+                                                 f"ring_bands_{first}_wide",
+                                                 1 / (TABLE_STEPS * FASTEST),
+                                                 period=lambda code: period_estimate(CODES - 1))
         cpu += spent
         found = {}
         for (code, vctrl), result in zip(windows, results):

@@ -189,3 +189,66 @@ def test_search_band_ends_of_the_range(monkeypatch):
 def test_search_band_counts_cpu(monkeypatch):
     _, cpu, runs = search_with(monkeypatch, falling, 800e6)
     assert cpu == pytest.approx(len(set(runs)))
+
+
+# ------------------------------------------------------------------------------
+# band table with weights out of order
+# ------------------------------------------------------------------------------
+def swapped_units(code):
+    """Capacitance units of a bank whose bit 4 and bit 5 capacitors are exchanged."""
+    return (code & 15) + (32 if code & 16 else 0) + (16 if code & 32 else 0)
+
+
+def band_law(units, vctrl):
+    return 1.3e9 / (1 + 0.035 * units) * (1.0 if vctrl > 1.0 else 0.9)
+
+
+def table_with(monkeypatch, units):
+    """band_table on a fake sweep that fails a window too short for a whole period.
+
+    A window holds two rising crossings at any phase only if it lasts two periods.
+    """
+    runs = []
+
+    def sweep(header, netlist, folder, windows, vdd, name, step, *args, period, **kwargs):
+        runs.append((name, step))
+        results = []
+        for code, vctrl in windows:
+            frequency = band_law(units(code), vctrl)
+            if ring_tune.TABLE_PERIODS * period(code) < 2 / frequency:
+                raise SimulationError("no whole period between 1e-9 and 2e-9 s")
+            results.append({"frequency": frequency, "drift": 0.0, "extensions": 0})
+        return results, 1.0, None, None
+
+    monkeypatch.setattr(ring_tune, "settled_sweep", sweep)
+    monkeypatch.setattr(ring_tune, "_probe", lambda *args: (band_law(0, 1.25), 1.0))
+    table, cpu = ring_tune.band_table("h", "n", "f", 1.8)
+    return table, cpu, runs
+
+
+def test_band_table_of_a_binary_bank_needs_no_retry(monkeypatch):
+    table, cpu, runs = table_with(monkeypatch, lambda code: code)
+    assert [name for name, _ in runs] == [f"ring_bands_{first}" for first in (0, 16, 32, 48)]
+    assert ring_tune.overlap(table) > 0.3
+    assert cpu == pytest.approx(5.0)
+
+
+def test_band_table_reports_a_bank_with_bits_out_of_order(monkeypatch):
+    table, cpu, runs = table_with(monkeypatch, swapped_units)
+    wide = [(name, step) for name, step in runs if name.endswith("_wide")]
+    assert wide and all(step == pytest.approx(1 / (ring_tune.TABLE_STEPS * ring_tune.FASTEST))
+                        for _, step in wide)
+    assert [code for code, _, _ in table] == list(range(64))
+    assert table[16][1] == pytest.approx(band_law(32, 0.55), rel=1e-9)
+    assert table[32][1] == pytest.approx(band_law(16, 0.55), rel=1e-9)
+    assert ring_tune.overlap(table) == pytest.approx(0.0)
+
+
+def test_band_table_other_failures_are_not_retried(monkeypatch):
+    def sweep(*args, **kwargs):
+        raise SimulationError("code 3 at vctrl 0.550 V still drifts by 0.100%")
+
+    monkeypatch.setattr(ring_tune, "settled_sweep", sweep)
+    monkeypatch.setattr(ring_tune, "_probe", lambda *args: (1.3e9, 1.0))
+    with pytest.raises(SimulationError, match="still drifts"):
+        ring_tune.band_table("h", "n", "f", 1.8)
