@@ -283,7 +283,9 @@ Fit CPU (s)             812           834
 
 The filter fit finds the exchanged values with a fit error of 6e-4, and
 bl_mhz lies far above the row's 1.4 MHz. The pull_in row still passes,
-because it only sets a lower bound.
+because it only sets a lower bound. The same patched copy at ss
+(``make model CORNER=ss``) gave R1 and R2 of 22.4 and 582.5 kohm, a = 0.963
+and bl_mhz 23.33, in 886 s of CPU time. The fault was not run at ff.
 
 8 Design failures
 -----------------

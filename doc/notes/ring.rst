@@ -324,7 +324,21 @@ Bench CPU time (s)                   441        622
 ==================================== ========== =============
 
 Bands 15 and 16, and 31 and 32, share no range, so the row fails by its
-figure. The 800 MHz point stays in band 14, which neither bit touches.
+figure. The 800 MHz point stays in band 14, which neither bit touches. At ff
+the patched copy gave an overlap of 0.00% as well (bands 15 and 16 at 839 to
+991 and 625 to 723 MHz, 1025 s of CPU time).
+
+The first run of the patched copy at ss stopped with no whole period in a
+band-table window. Each chunk of the band table sizes its windows from the
+slowest band of the chunk before it, on the assumption that bands fall with
+the code, and code 16 of the patched bank carries 17 units more than code 15.
+A chunk that meets a window with no whole period is now run again with the
+step of the fastest ring (2 GHz) and windows sized for the slowest code,
+so the bench prints its figures for any order of the weights. The design's
+table is unchanged, because its chunks never met that error at tt, ss or ff.
+With this change the patched copy at ss printed every figure and gave an
+overlap of 0.00% (bands 15 and 16 at 638 to 694 and 441 to 474 MHz, 707 s of
+CPU time).
 
 Open items
 ----------
