@@ -311,7 +311,7 @@ the mean of the five cycles before the step. The model runs the same step from
 the corrected equilibrium, which is also the preset of the deck. The bench
 prints the figures of the following table.
 
-======================  ========================================================
+======================  =================================================
 Figure                  Meaning
 ======================  ========================================================
 model_err_pct           largest difference of the two ring delays over the 32
@@ -374,8 +374,36 @@ comparison of the slow mode. At tt, 9.5 mV at the amplifier output is
 3.3 mV at its input, or about 18 ps of detector null. The drift, not the
 step, sets vctrl_err_pct near 100%. A run of 32 cycles cannot separate the
 two.
+=======
+8 Planted fault
+---------------
 
-8 Design failures
+The noise_bandwidth row is tested by a planted fault, tests/faults/loopfilt_swap.patch,
+which is applied to a copy of the project and never to the design. It
+exchanges the lengths of R1 and R2 in the loop filter, so the series arm
+becomes 18.7 kohm and the R2-C arm 486 kohm. The model bench on a patched
+copy (``make model CORNER=tt``, model fitted to the schematic) ran to its
+end and gave the figures in the following table, next to the design at tt.
+
+======================  ============  ============
+Figure                  Design        Patched copy
+======================  ============  ============
+R1, R2 (kohm)           485.8, 18.7   18.7, 485.8
+a                       0.0371        0.963
+K_DC (1/s)              1.150e+08     1.150e+08
+bl_mhz                  1.066         27.68
+pull_in_pct             4.98          25.40
+TRACK from 1.9% (us)    5.91          0.74
+Fit CPU (s)             812           834
+======================  ============  ============
+
+The filter fit finds the exchanged values with a fit error of 6e-4, and
+bl_mhz lies far above the row's 1.4 MHz. The pull_in row still passes,
+because it only sets a lower bound. The same patched copy at ss
+(``make model CORNER=ss``) gave R1 and R2 of 22.4 and 582.5 kohm, a = 0.963
+and bl_mhz 23.33, in 886 s of CPU time. The fault was not run at ff.
+
+9 Design failures
 -----------------
 
 The pdref servo rang through the first Gilbert sweep

@@ -298,6 +298,48 @@ that the error was 0.01% one period after the step, so no decay was left to
 fit and the bench stopped. The fit now uses the start of the run, where the
 error falls from about 5% with a clean exponential.
 
+Planted fault
+-------------
+
+The band_overlap row is tested by a planted fault, tests/faults/band_bank_bits.patch,
+which is applied to a copy of the project and never to the design. It
+exchanges the bottom plates of the bit 4 and bit 5 capacitors in both halves
+of the band bank, so bit 4 switches 32 units and bit 5 switches 16. Codes 0
+and 63 keep their capacitance, so the range rows do not see it. The ring
+bench on a patched copy (``make bench BLOCK=ring CORNER=tt``, schematic)
+printed every figure and gave the results in the following table, next to
+the design at tt.
+
+==================================== ========== =============
+Figure                               Design     Patched copy
+==================================== ========== =============
+Least overlap of adjacent bands (%)  71.8       0.00
+Lowest band, vctrl at v_lo (MHz)     358        359.0
+Highest band, vctrl at v_hi (MHz)    1221       1225.0
+Band 15, v_lo to v_hi (MHz)                     735.9 to 829.2
+Band 16, v_lo to v_hi (MHz)                     525.8 to 582.2
+Band 31, v_lo to v_hi (MHz)                     429.2 to 471.5
+Band 32, v_lo to v_hi (MHz)                     722.4 to 811.8
+Bench CPU time (s)                   441        622
+==================================== ========== =============
+
+Bands 15 and 16, and 31 and 32, share no range, so the row fails by its
+figure. The 800 MHz point stays in band 14, which neither bit touches. At ff
+the patched copy gave an overlap of 0.00% as well (bands 15 and 16 at 839 to
+991 and 625 to 723 MHz, 1025 s of CPU time).
+
+The first run of the patched copy at ss stopped with no whole period in a
+band-table window. Each chunk of the band table sizes its windows from the
+slowest band of the chunk before it, on the assumption that bands fall with
+the code, and code 16 of the patched bank carries 17 units more than code 15.
+A chunk that meets a window with no whole period is now run again with the
+step of the fastest ring (2 GHz) and windows sized for the slowest code,
+so the bench prints its figures for any order of the weights. The design's
+table is unchanged, because its chunks never met that error at tt, ss or ff.
+With this change the patched copy at ss printed every figure and gave an
+overlap of 0.00% (bands 15 and 16 at 638 to 694 and 441 to 474 MHz, 707 s of
+CPU time).
+
 Open items
 ----------
 
