@@ -160,9 +160,10 @@ holds.
 4 Closed loop
 =============
 
-The model bench (``make model CORNER=...``) fits the edge-by-edge model to
-the blocks at each corner and gives the loop figures below. They come from
-the model fitted to the schematic.
+The figures of this section come from the ``signoff run`` of a CI run, whose
+benches are the make targets named. The model bench (``make model
+CORNER=...``) fits the edge-by-edge model to the blocks at each corner and
+gives the loop figures below, from the model fitted to the schematic.
 
 ================= ======== ======== ======== ==========
 Figure            tt       ss       ff       Limit
@@ -174,46 +175,112 @@ band, vref code   13, 29   8, 32    21, 30
 error_pct         0.171    -0.137   0.010
 dj_pp_ps          17.1     13.7     1.0      25 or less
 spur_dbc          -37.2    -39.1    -61.7    -32 or less
-cpu_s             991      680      798
+cpu_s             864      791      832
 ================= ======== ======== ======== ==========
 
-The loop run (``make loop CORNER=tt``) gave the figures below on the
-schematic, by the lock criterion of the README, section 4.
+The loop run (``make loop CORNER=...``) gave the figures below on the
+schematic, by the lock criterion of the README, section 4. The lock500
+figures are those of the ten-cycle check at a 62.5 MHz reference, at the
+band used for 500 MHz.
 
-================== ========== =========
-Figure             tt         Limit
-================== ========== =========
-locked             1          1
-spur_dbc           -37.8      -32
-dj_pp_ps           15.2       25
-dj_model_ps        16.1
-power_mw           4.81       12
-start_error_pct    0.003      0.05
-vctrl_kick_mv      2.89
-phase_settle_ps    0.63       5
-phase_hold_ps      0.38       10
-vctrl_drift_mv     0.26       5
-band, vref code    13, 33
-cpu_s              1687
-================== ========== =========
+========================= ========= ========= ========= =========
+Figure                    tt        ss        ff        Limit
+========================= ========= ========= ========= =========
+locked                    1         1         1         1
+spur_dbc                  -37.8     -34.2     -41.4     -32
+dj_pp_ps                  15.2      23.2      14.0      25
+dj_model_ps               16.1      15.1      2.5
+power_mw                  4.81      4.36      5.34      12 at tt
+start_error_pct           0.003     0.015     0.019     0.05
+vctrl_kick_mv             2.89      3.32      3.15
+phase_settle_ps           0.63      0.74      2.26      5
+phase_hold_ps             0.38      0.45      1.16      10
+vctrl_drift_mv            0.26      0.22      0.55      5
+band, vref code           13, 33    8, 39     21, 21
+ring_eps_pct              -1.35     -2.02     0.91
+check_eps_pct             -0.058    -0.335    -0.062
+lock500_count_ok          1         1         1         1
+lock500_clock_slips       0         0         0         0
+lock500_divider_move_deg  0.73      0.48      1.15
+lock500_eps_pct           -0.230    -0.386    -0.152
+lock500_preset_eps_pct    -0.019    -0.145    -0.039
+lock500_sign_ok           1         1         1         1
+lock500 band, vref code   39, 27    28, 35    58, 29
+cpu_s                     2576      2489      2786
+========================= ========= ========= ========= =========
 
-The run at tt reads the ring 1.3% slow in the core against the model (run
-``ring``), and the check run's correction per pulse gives -0.06% at vctrl
-0.902 V, from which the preset is corrected to vref code 33 and vctrl
-0.912 V. The figures are those of the final pdref, whose pad load copies
-place the FTL null 13 ps after the injection's stable zero at tt.
+ring_eps_pct is the ring's error in the core, free-running at the model's
+preset, against the ring bench's tuning. check_eps_pct is the free-running
+error read from the correction per pulse of the ten-cycle check, from which
+the preset is corrected. The model predicts the DJ within 1 ps at tt and
+reads it 8 and 11 ps low at ss and ff, where its Gilbert deck reads pdref's
+duty before the servo has settled. The pad load copies of pdref place the FTL
+null 13 ps after the injection's stable zero at tt, 28 ps before it at ss
+and 3 ps before it at ff, and ss holds the least margin on the DJ row.
 
 The step bench (``make step CORNER=...``) runs the core once from the same
 preset with every reference edge 60 ps earlier after 11.5 cycles, and
 compares the ring's delay over the next 32 cycles with the model's. The
 figures below come from the schematic against the model fitted at the same
-corner.
+corner, and doc/plots/step.png shows the two responses at tt.
 
 ================== ========== ========== ========== =========
 Figure             tt         ss         ff         Limit
 ================== ========== ========== ========== =========
-model_err_pct      1.94       2.24       7.07       20
-vctrl_err_pct      96.2       96.1       96.7
-vctrl_drift_uv     12.0       11.6       33.9
-cpu_s              2075       1670       2050
+model_err_pct      2.47       9.63       12.92      20
+vctrl_err_pct      102.0      93.1       92.0
+vctrl_drift_uv     14.2       12.3       29.4
+start_error_pct    0.007      0.008      0.023
+cpu_s              1607       1541       1745
 ================== ========== ========== ========== =========
+
+The vctrl response does not agree: the model's change is largest in the
+first cycle after the step and the transistors' four to eight cycles later,
+and the transistors' vctrl still drifts in the FTL's slow mode. The figure
+has no limit and is listed in signoff/pending.
+
+5 Crossings
+===========
+
+Each block's shortest bench was run once outside CI at the four crossings of
+the specification's ranges (``make crossings BLOCK=...``, schematic): slow
+and cold (ss, 1.71 V, -40 C, high resistors and capacitors), fast and hot at
+low supply (ff, 1.71 V, 125 C, low), and passives against transistors (ss
+devices at 1.71 V and 125 C with low resistors and capacitors, ff devices at
+1.89 V and -40 C with high). The worst figure of each block is listed in the
+following table, and the block notes hold every figure.
+
+========== ================ ============================================ ==================== ==========
+Block      Worst crossing   Figure                                       Target               Status
+========== ================ ============================================ ==================== ==========
+refbuf     slow and cold    duty 49.79% in a 5 us run, 49.94 to 49.97%   50 +/- 0.2%          pending
+                            in 10 us runs
+pulsegen   slow and cold    pulse width 371 ps (292 ps ff, high          about 200 ps         pending
+                            passives)
+pdref      slow and cold    dt -21.7 ps                                  within 10 ps         pending
+precharge  ff, high pass.   0.586 us from 1.8 V                          0.64 us or less      met
+gilbert    fast, hot, low   K_PD 0.278 V/rad (0.333 slow and cold),      0.3 V/rad, 2 mV      met
+                            offset 1.21 mV
+loopamp    ss, low pass.    gain 2.81 to 2.85, bandwidth 6.8 to 11 MHz,  2.8, 6 to 13 MHz,    offset
+                            offset 6.67 mV                               2 mV                 pending
+bias       ss, low pass.    nbias unit 15.35 uA (7.15 uA ff, high        10 uA, start 640 ns  met
+                            passives), start-up 106 ns or less
+vref_dac   ss, low pass.    code 0 3.9 mV below v_lo, settles in 76 ns   100 ns               met
+wincomp    ff, high pass.   ctrl_up decision 16.6 ns, offset 25.0 mV     2 mV offset          offset
+                                                                                              pending
+outbuf     both passive     as at ss and ff (no kit passives)                                 met
+div8       slow and cold    divides 100 MHz to 2.6 GHz (150 MHz to 3 GHz 250 MHz to 1.6 GHz   met
+                            fast and hot)
+ring       fast, hot, low   lowest band 490 MHz, supply gain 258 MHz/V   500 MHz, 100 MHz/V   pending
+                            at slow and cold                             (plan)
+prc        not run                                                                            pending
+========== ================ ============================================ ==================== ==========
+
+The pulse widens by 37% from cold alone at tt, and the replica in pdref
+follows only part of the longer injection path, so pdref is 21.7 ps early at
+slow and cold. The hold range and beta there wait for the phase-response
+bench at the crossings, which has not been run there. The ring keeps its
+range at every crossing (ring design notes, section Crossings). The offsets of the loop amplifier and the comparator
+miss the plan's 2 mV at the corners too. The bias cell and the divider were
+run at slow and cold and at fast and hot before the passive crossings were
+added (bias and divider design notes).

@@ -130,7 +130,7 @@ model fit settled (pdref_match), runs 1.2 us, and fails if pdref does not
 toggle at its end.
 
 The detector output of the capture belonged to another divider state
--------------------------------------------------------------------
+--------------------------------------------------------------------
 
 The first runs from the corrected preset took the Gilbert outputs from the
 capture run, where div8 sat 135 degrees from its placed state. The amplifier
@@ -176,7 +176,7 @@ is fitted at the band that the sequencer's search picks for 500 MHz, with
 pdref matched at 62.5 MHz. The reference-path run lasts a whole number of
 reference cycles (1.28 us), the free-running ring run lasts 50 ns and is
 read over its last 20 ns, as at 100 MHz, and the capture and the check last
-6 and 10 reference cycles. Its figures carry the prefix lock500_, and the
+6 and 10 reference cycles. Its figures carry the prefix ``lock500_``, and the
 bench exits non-zero when any of its runs or readings fails.
 
 ==========================  ==================================================
@@ -241,6 +241,12 @@ every corner (the largest div8 move was 4.6 degrees at ff). Its correction
 had the sign of the preset's error at tt and ff and the wrong sign at ss
 (lock500_sign_ok = 0), for the reason given in the next section.
 
+These runs were made with pdref's pad load copies at W=4.85. With the copies
+at W=6.5, which moves the FTL null onto the injection's stable zero at tt,
+the loop run of CI gives the figures of the datasheet (section 4, Closed
+loop): DJ 15.2, 23.2 and 14.0 ps and spurs of -37.8, -34.2 and -41.4 dBc at
+tt, ss and ff, and lock500_sign_ok = 1 at every corner.
+
 The 62.5 MHz check read the wrong sign at ss
 --------------------------------------------
 
@@ -255,5 +261,7 @@ and no pulse, and the cause of the difference has not been isolated. The
 measured run, and the 62.5 MHz check has no such step. Where the FTL null
 sits near the injection's stable zero, as at ss and ff, the preset's error
 lies inside that offset, so the sign test is decided by the offset rather
-than by the correction. No fix has been made yet, and the miss stands in
-the pending list.
+than by the correction. No fix has been made. With the pdref trim the
+preset's errors at 62.5 MHz are -0.019, -0.145 and -0.039% at tt, ss and ff,
+and the check reads -0.230, -0.386 and -0.152%, so the sign is right at every
+corner, but the offset remains and stands in the pending list.

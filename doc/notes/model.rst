@@ -117,11 +117,11 @@ measurements are listed in the following table.
 ==========  ============================================================  ==========
 Block       Measurement                                                   Step
 ==========  ============================================================  ==========
-ring        band table and tuning point at 800 MHz (K_VCO, K_VDD)        6.25 ps
-injection   phase response of one pulse over the ring period             6.25 ps
-pdref       dt from the pdref match                                      own
-gilbert     cycle average at 16 phases in one run                        25 ps
-loopamp     DC sweep at three vref codes, DAC levels at nine codes       DC
+ring        band table and tuning point at 800 MHz (K_VCO, K_VDD)         6.25 ps
+injection   phase response of one pulse over the ring period              6.25 ps
+pdref       dt from the pdref match                                       own
+gilbert     cycle average at 16 phases in one run                         25 ps
+loopamp     DC sweep at three vref codes, DAC levels at nine codes        DC
 loopfilt    small-signal response, fitted to R1, R2, C and C3             AC
 ==========  ============================================================  ==========
 
@@ -311,7 +311,7 @@ the mean of the five cycles before the step. The model runs the same step from
 the corrected equilibrium, which is also the preset of the deck. The bench
 prints the figures of the following table.
 
-======================  =================================================
+======================  ========================================================
 Figure                  Meaning
 ======================  ========================================================
 model_err_pct           largest difference of the two ring delays over the 32

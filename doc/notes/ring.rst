@@ -340,6 +340,33 @@ With this change the patched copy at ss printed every figure and gave an
 overlap of 0.00% (bands 15 and 16 at 638 to 694 and 441 to 474 MHz, 707 s of
 CPU time).
 
+Crossings
+---------
+
+The ring bench was run once outside CI at the four crossings of the
+specification's ranges (``make bench BLOCK=ring CORNER=<crossing>``, each
+crossing in its own run, schematic). Every range row holds there, and the
+supply gain is highest at slow and cold. The results are listed in the
+following table.
+
+=============================  =========  ============  ===============  ================
+Figure                         slow_cold  fast_hot_low  ss_low_passives  ff_high_passives
+=============================  =========  ============  ===============  ================
+Lowest frequency, MHz          245        490           432              298
+Highest frequency, MHz         992        1344          1159             1252
+Least band overlap, %          55.0       69.5          65.4             72.8
+800 MHz band                   5          25            17               11
+vctrl at 800 MHz, V            0.954      0.848         0.862            1.054
+K_VCO at 800 MHz, MHz/V        151        160           157              176
+Supply gain at 800 MHz, MHz/V  258        -21           134              -59
+Bias settling tau, ns          2.17       2.41          2.35             2.18
+Bench CPU time, s              531        653           590              967
+=============================  =========  ============  ===============  ================
+
+The lowest band at fast and hot with a low supply reaches 490 MHz, 10 MHz
+inside the range row. The supply gain of 258 MHz/V at slow and cold adds to
+the ring_supply item of the pending list.
+
 Open items
 ----------
 

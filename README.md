@@ -38,58 +38,61 @@ spice/raiclk_core.spice) are hand-written SPICE.
 ## 2 Results
 
 Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. A row not yet met or not yet run
-stands in signoff/pending with its reason.
+schematic, the model or an extracted layout. The figures come from the
+`signoff run` of a CI run (.ci/run in a fresh clone), whose benches are the
+make targets named in the table. A row not yet met or not yet run stands in
+signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| range_low, lowest band (MHz) | 500 or less | 358 | 285 | 451 | ring bench (signoff, `make bench BLOCK=ring`) | schematic |
+| range_low, lowest band (MHz) | 500 or less | 358 | 285 | 451 | ring bench (`make bench BLOCK=ring`) | schematic |
 | range_high, highest band (MHz) | 800 or more | 1221 | 1087 | 1355 | ring bench | schematic |
 | band_overlap, least overlap (%) | 30 or more | 71.8 | 53.6 | 81.5 | ring bench | schematic |
-| lock_typical, lock (1 = locked) | 1 | 1 | not run | not run | loop run (signoff, `make loop`) | schematic |
-| spur at fref (dBc) | -32 or less | -37.8 | not run (model -39.1) | not run (model -61.7) | loop run | schematic |
-| deterministic_jitter (ps pp) | 25 or less | 15.2 | not run (model 13.7) | not run (model 1.0) | loop run | schematic |
-| power at 800 MHz (mW) | 12 or less | 4.81 | | | loop run (logic not included) | schematic |
-| noise_bandwidth (MHz) | 0.7 to 1.4 | 1.06 | 0.90 | 1.22 | model bench (signoff, `make model`) | model fitted to the schematic |
+| lock_typical, lock (1 = locked) | 1 | 1 | 1 | 1 | loop run (`make loop`) | schematic |
+| spur at fref (dBc) | -32 or less | -37.8 | -34.2 | -41.4 | loop run | schematic |
+| deterministic_jitter (ps pp) | 25 or less | 15.2 | 23.2 | 14.0 | loop run | schematic |
+| power at 800 MHz (mW) | 12 or less | 4.81 | 4.36 | 5.34 | loop run (logic not included) | schematic |
+| noise_bandwidth (MHz) | 0.7 to 1.4 | 1.06 | 0.90 | 1.22 | model bench (`make model`) | model fitted to the schematic |
 | pull_in (% of the output) | 3 or more | 4.98 | 4.20 | 5.71 | model bench | model fitted to the schematic |
+| model_agreement (%) | 20 or less | 2.5 | 9.6 | 12.9 | step bench (`make step`) | model against the schematic |
 | quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
 | spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
 | random_jitter, cold_start | 8 ps, 20 us | pending | pending | pending | model bench, not built yet | |
-| model_agreement (%) | 20 or less | 1.94 | 2.24 | 7.07 | step bench (signoff, `make step`) | model against the schematic |
 | logic and flow rows | | pending | | | logic and flow, not built | |
 
-The loop run at tt fits the model to the blocks at its corner, reads the
-ring's error in the core from a free-running run and the correction per pulse
-from ten reference cycles started in lock, and then runs the whole transistor
-core once from the corrected preset with a 50 ps phase error, at a 6.25 ps
-maximum step, with nothing changed during the run (section 4). At tt it read
-locked = 1 with no slip, the phase settled within 0.7 ps and held within
-0.4 ps, and a start error of 0.003%, with 15.2 ps of DJ against the model's
-16.1 ps, a spur of -37.8 dBc, 4.81 mW and a vctrl kick of 2.9 mV, in 1687 s
-of CPU (`make loop CORNER=tt`, schematic). The loop bench is brought up at tt
-only, so lock, spur and jitter at ss and ff are not run yet. The model bench
-predicts 13.7 ps and -39.1 dBc at ss and 1.0 ps and -61.7 dBc at ff.
+The loop run fits the model to the blocks at its corner, reads the ring's
+error in the core from a free-running run and the correction per pulse from
+ten reference cycles started in lock, and then runs the whole transistor core
+once from the corrected preset with a 50 ps phase error, at a 6.25 ps maximum
+step, with nothing changed during the run (section 4). It reads locked = 1
+with no slip at tt, ss and ff, with start errors of 0.003, 0.015 and 0.019%.
+The model predicts the DJ within 1 ps at tt and reads 8 and 11 ps low at ss
+and ff. The same bench then runs the ten-cycle lock check at a 62.5 MHz
+reference (500 MHz) at the band used there, which kept div8 in step with no
+clock slip and read a correction of the right sign at every corner. A run
+takes 2489 to 2786 s of CPU.
 
 The jitter and the spur are set by where the FTL null sits on the injection's
 phase response. The pad load copies in pdref make pdref 29 ps later than the
 path it replicates at tt, which moves the null from 45 ps after the
-response's stable zero to 13 ps after it. The same width puts the null 28 ps
-before the zero at ss and 3 ps before it at ff, because the delay of the
-copies follows the gate corner while the offsets it covers do not. Block
-figures at every corner are in the datasheet, section 3 (Block figures).
+response's stable zero to 13 ps after it. The delay of the copies follows the
+gate corner while the offsets it covers do not, so ss holds the least margin
+(23.2 ps against 25). Block figures at every corner are in the datasheet,
+section 3 (Block figures).
 
 The step bench brings the core into lock with the loop run's own runs and
 then runs one deck whose reference moves 60 ps earlier after 11.5 cycles.
 Over the 32 cycles after the step, the ring's delay against the undisturbed
-reference followed the model within 1.2 ps at tt, 1.4 ps at ss and 4.2 ps
-at ff, which is 1.9 to 7.1% of the step (`make step CORNER=tt`, ss and ff,
-schematic against the model fitted at each corner). The model's vctrl
-response comes several cycles earlier than the transistors', and in the
-transistors vctrl still drifts by 12 to 34 uV a cycle in the FTL's slow mode
-(Edge-by-edge loop model, section 7). In these runs the loop run's preset
-sequence brought the core into injection lock at ss and ff as well, with a
-start error of 0.011% and 0.009%, although the loop run itself is brought up
-at tt only.
+reference followed the model within 2.5, 9.6 and 12.9% of the step at tt, ss
+and ff. The model's vctrl response comes several cycles earlier than the
+transistors', and in the transistors vctrl still drifts by 12 to 29 uV a
+cycle in the FTL's slow mode (Edge-by-edge loop model, section 7).
+
+The ring's supply gain (kvdd_mhz_v of the ring bench) is 3, 126 and
+-56 MHz/V at tt, ss and ff, above the plan's 100 MHz/V at ss. A regulated
+ring supply was tried and taken out again, because the bias cell's nbias
+carries the supply into the ring all the same and the lower ring supply cost
+the noise bandwidth at ss (doc/attempts, ring_supply 1).
 
 ## 3 Set-up and use
 
@@ -112,10 +115,25 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make test` builds every netlist from source, runs pytest and then
-`signoff run signoff/raiclk.toml`. A whole CI run took about 27 minutes on 8 cores, of which
-the sign-off benches took 1503 s, the longest being the loop run at tt
-(1498 s of CPU). CI runs the same through .ci/run, which
+`signoff run signoff/raiclk.toml`. CI runs the same through .ci/run, which
 first installs the system and Python packages into a fresh environment.
+
+A whole CI run (.ci/run in a fresh clone with an empty HOME, on 8 cores) took
+66 minutes, 36 minutes over the aim of 30. Of it, the spec check of
+`signoff run` took 2807 s and the faults check 1116 s, and pytest 7 s. The CPU
+time of each bench in that run is given in the following table. The loop
+runs at tt, ss and ff (43 to 47 minutes each, a fit at each of the two
+reference rates and five transistor runs) set the length of the spec check,
+and the step benches take most of the remaining cores while they run. The two
+planted faults add the ring bench and the model bench at every corner once
+more.
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| loop | 2576 | 2489 | 2786 |
+| step | 1607 | 1541 | 1745 |
+| model | 864 | 791 | 832 |
+| ring | 565 | 451 | 903 |
 
 | Target | What it does |
 |---|---|
