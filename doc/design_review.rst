@@ -284,12 +284,13 @@ table. Every figure comes from the schematic.
    * - R23
      - A preset error of 8 mV on vctrl adds 5 ps of sawtooth to a short window.
      - Critical
-     - The ten-cycle check reads the free-running error from the ring period
-       between pulses, the model is corrected by it, and a measured run whose
+     - The ten-cycle check reads the free-running error from the correction
+       per pulse, the model is corrected by it, and a measured run whose
        first cycles stray more than 0.05% from the corrected equilibrium
        reads locked 0.
-     - Loop run at tt (check_eps_pct -0.06, start_error_pct 0.003) and the
-       tests of the free-running error and pulse phase measurements.
+     - Loop run at tt, ss and ff in CI (check_eps_pct -0.06, -0.33, -0.06,
+       start_error_pct 0.003, 0.015, 0.019) and the tests of the
+       free-running error and pulse phase measurements.
    * - R24
      - One fine step everywhere breaks the run budgets.
      - Critical
@@ -321,6 +322,7 @@ table. Every figure comes from the schematic.
      - The phase response is measured at the 800 MHz point and at the band
        used for 500 MHz.
      - prc bench at the band used for 500 MHz, every corner in signoff. The
-       loop run's ten-cycle check at 62.5 MHz (``make loop``, schematic) kept
-       div8 in step at tt, ss and ff, and its correction had the right sign
-       at tt and ff and the wrong sign at ss (pending).
+       loop run's ten-cycle check at 62.5 MHz (``make loop``, schematic, in
+       the CI run) kept div8 in step at tt, ss and ff, and its correction had
+       the right sign at every corner. The check reads 0.06 to 0.27% below
+       the ring-corrected preset for a cause not isolated (pending).
