@@ -367,6 +367,20 @@ The lowest band at fast and hot with a low supply reaches 490 MHz, 10 MHz
 inside the range row. The supply gain of 258 MHz/V at slow and cold adds to
 the ring_supply item of the pending list.
 
+Regulated supply tried
+----------------------
+
+A regulated ring supply (vring at about 1.94 times nbias, about 1.52 V) took
+the ring bench's supply gain to -11, -11 and -8 MHz/V at tt, ss and ff, but
+with the real bias cell the ring still moved by 113, 83 and 165 MHz/V per
+volt of every supply, because nbias follows vdd by about 29 mV/V and sets
+both the tails and the regulator's reference. On the lower supply K_VCO at
+the operating point fell to 99.5 MHz/V at ss, where the model's noise
+bandwidth (0.60 MHz) and pull-in (2.82%) fell below their rows, and the
+injection's stable zero moved 35 ps earlier at tt. The change was taken out
+(doc/attempts, ring_supply 1). A bias cell whose nbias does not follow vdd
+comes first, then the supply and the filter's attenuation together.
+
 Open items
 ----------
 
