@@ -15,9 +15,9 @@ from model.ngspice import SimulationError, environment  # noqa: E402
 RESIDUAL   = 0.019
 PHASE_STEP = 50e-12
 
-# The reference moves 60 ps earlier. The step stands above the 40 ps sawtooth
-# at tt, and a step earlier lowers the retard asked of the pulse, which keeps
-# the pulse inside its hold range where the ring runs fast (tt, ff).
+# The reference moves 60 ps earlier. The step stands well above the sawtooth
+# (15 to 23 ps), and a step earlier lowers the retard asked of the pulse, which
+# keeps the pulse inside its hold range where the ring runs fast.
 STEP        = -60e-12
 STEP_BEFORE = 12
 BASELINE    = 6
