@@ -273,14 +273,15 @@ div8       slow and cold    divides 100 MHz to 2.6 GHz (150 MHz to 3 GHz 250 MHz
                             fast and hot)
 ring       fast, hot, low   lowest band 490 MHz, supply gain 258 MHz/V   500 MHz, 100 MHz/V   pending
                             at slow and cold                             (plan)
-prc        not run                                                                            pending
+prc        ss, low pass.    fast hold 0.26% at 800 MHz, 0.17% at 500     0.3%, 0.2%           pending
 ========== ================ ============================================ ==================== ==========
 
 The pulse widens by 37% from cold alone at tt, and the replica in pdref
 follows only part of the longer injection path, so pdref is 21.7 ps early at
-slow and cold. The hold range and beta there wait for the phase-response
-bench at the crossings, which has not been run there. The ring keeps its
-range at every crossing (ring design notes, section Crossings). The offsets of the loop amplifier and the comparator
+slow and cold. The injection's fast hold range misses its target with ss
+devices and low passives at 125 C (injection design notes, section
+Crossings), and the ring keeps its range at every crossing (ring design
+notes, section Crossings). The offsets of the loop amplifier and the comparator
 miss the plan's 2 mV at the corners too. The bias cell and the divider were
 run at slow and cold and at fast and hot before the passive crossings were
 added (bias and divider design notes).

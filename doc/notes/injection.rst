@@ -142,6 +142,29 @@ that ``prc.measure`` requires, so that run would now stop with an error. The
 interpolated response never exceeds the measured points, so a peak inside a
 hole can only make the true hold range larger than the figure.
 
+Crossings
+~~~~~~~~~
+
+The prc bench was run once outside CI at the four crossings of the
+specification's ranges (``make bench BLOCK=prc CORNER=<crossing>``,
+schematic). The results are listed in the following table.
+
+==========================  ==========  ============  ===============  ================
+Figure                      slow_cold   fast_hot_low  ss_low_passives  ff_high_passives
+==========================  ==========  ============  ===============  ================
+Hold slow, fast at 800 (%)  0.44, 1.93  0.53, 0.31    0.48, 0.26       0.36, 1.75
+beta at 800                 0.53        0.46          0.44             0.46
+Hold slow, fast at 500 (%)  0.55, 1.24  0.46, 0.21    0.40, 0.17       0.44, 1.08
+beta at 500                 0.51        0.36          0.33             0.40
+Bench CPU time (s)          1302        1441          1373             1712
+==========================  ==========  ============  ===============  ================
+
+With ss devices and low resistors and capacitors at 125 C, the fast side
+holds 0.26% at 800 MHz and 0.17% at the band used for 500 MHz, against
+0.3% and 0.2%. The fast side is narrow wherever the pulse is short against
+the ring period (hot and low capacitance), and fast and hot at low supply
+meets its targets by 0.01% only. This stands in signoff/pending.
+
 5 Design failures
 -----------------
 
