@@ -139,13 +139,13 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
         "* core",
         "xcore vdd vss ref_in band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5",
         "+ bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk",
-        "+ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 raiclk_core",
+        "+ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3 raiclk_core",
         "",
         "* loads",
     ]
     lines += [f"cload_{output} {output} 0 {LOAD}" for output in loopcheck.OUTPUTS]
     lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1"
-              for net in ("div4", "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up")]
+              for net in ("div4", "div2", "pol3", "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up")]
     lines += ["", "* preset", *preset_lines(initial)]
 
     # A snapshot run keeps every node over its last stretch, from which the

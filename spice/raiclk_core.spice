@@ -9,7 +9,7 @@
 .subckt raiclk_core vdd vss ref_in
 + band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5
 + bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk
-+ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8
++ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3
 
 * reference path
 xrefbuf   vdd vss ref_in refclk                          refbuf
@@ -30,7 +30,7 @@ xout180   vdd vss s2n s2p clk180                         outbuf
 xout270   vdd vss s4n s4p clk270                         outbuf
 xdummy1p  vdd vss s1p s1n dummy1p                        outbuf
 xdummy1n  vdd vss s1n s1p dummy1n                        outbuf
-xdummy3p  vdd vss s3p s3n dummy3p                        outbuf
+xdummy3p  vdd vss s3p s3n pol3                           outbuf
 xdummy3n  vdd vss s3n s3p dummy3n                        outbuf
 
 * divider and its dummy clock loads
@@ -38,6 +38,13 @@ xdiv      vdd vss clk0 div4 div8 div8_b                  div8
 xdummy90  vdd vss clk90 dummy90                          tspc_div2
 xdummy180 vdd vss clk180 dummy180                        tspc_div2
 xdummy270 vdd vss clk270 dummy270                        tspc_div2
+
+* lock-point taps for the logic
+* div2 comes from the dummy on clk180, whose edges fall half a ring period
+* after the divider's, so the divider's own first stage carries no tap load
+* (a buffer on it delayed div8 by 16 ps and moved the FTL null). pol3 is the
+* stage-3 dummy buffer.
+xtap2     dummy180 vss vss vdd vdd div2    sky130_fd_sc_hd__clkbuf_1
 
 * frequency-tracking loop
 xgilbert  vdd vss pdref pdref_b div8 div8_b ntail pd_p pd_n  gilbert
@@ -61,4 +68,6 @@ cw_vctrl   vctrl   vss 10f
 cw_vref    vref    vss 5f
 cw_nbias   nbias   vss 10f
 cw_ntail   ntail   vss 3f
+cw_div2    div2    vss 5f
+cw_pol3    pol3    vss 5f
 .ends raiclk_core
