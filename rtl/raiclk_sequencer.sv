@@ -1,0 +1,491 @@
+// ------------------------------------------------------------------------------
+// raiclk_sequencer.sv  start-up sequencer, band search, centring and lock
+// ------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module raiclk_sequencer (
+  input  logic       clock,
+  input  logic       rst_n,
+
+  // registers
+  input  logic       start,
+  input  logic       band_override,
+  input  logic       auto_restart,
+  input  logic [5:0] override_band,
+  input  logic       vref_load,
+  input  logic [5:0] vref_value,
+  input  logic       lost_clear,
+
+  // synchronised inputs
+  input  logic [3:0] lock_code,
+  input  logic       ctrl_up,
+  input  logic       ctrl_lo,
+  input  logic       ctrl_hi,
+  input  logic       watchdog,
+
+  // count handshake
+  output logic       count_open,
+  output logic [7:0] count_length,
+  input  logic       count_busy,
+  input  logic       count_ready,
+  input  logic       count_missing,
+  input  logic [9:0] count_value,
+
+  // analog controls
+  output logic [5:0] band,
+  output logic [5:0] vref_code,
+  output logic       bias_en,
+  output logic       ftl_hold,
+  output logic       inj_en,
+
+  // status
+  output logic [2:0] state,
+  output logic       lock_q,
+  output logic       search_fail,
+  output logic       track_fail,
+  output logic       no_count,
+  output logic       lost,
+  output logic       tracking_started,
+  output logic       in_locked,
+  output logic       watch_div4
+);
+
+  // ==========================================================================
+  // Parameters
+  // ==========================================================================
+  localparam logic [10:0] BIAS_CYCLES      = 11'd64;
+  localparam logic [10:0] SETTLE_CYCLES    = 11'd8;
+  localparam logic [7:0]  SEARCH_WINDOW    = 8'd128;
+  localparam logic [9:0]  SEARCH_TARGET    = 10'd256;
+  localparam logic [9:0]  SEARCH_TOLERANCE = 10'd7;
+  localparam logic [7:0]  TRACK_WINDOW     = 8'd64;
+  localparam logic [9:0]  TRACK_TARGET     = 10'd128;
+  localparam logic [10:0] TRACK_TIMEOUT    = 11'd1500;
+  localparam logic [2:0]  CENTRE_INTERVAL  = 3'd7;     // 8 cycles, held as the last count
+  localparam logic [10:0] INJECT_CYCLES    = 11'd32;
+  localparam logic [8:0]  HOLD_CYCLES      = 9'd256;
+  localparam logic [15:0] PROBE_LAST       = 16'hffff; // PROBE_CYCLES 65536, held as the last count
+  localparam logic [6:0]  STEADY_CYCLES    = 7'd64;
+
+  typedef enum logic [2:0] {
+    BIAS   = 3'd0,
+    SEARCH = 3'd1,
+    TRACK  = 3'd2,
+    INJECT = 3'd3,
+    LOCKED = 3'd4,
+    FAIL   = 3'd5
+  } state_t;
+
+  typedef enum logic [1:0] {
+    SETTLE = 2'd0,
+    COUNT  = 2'd1,
+    NEXT   = 2'd2,
+    CHOOSE = 2'd3
+  } phase_t;
+
+  // ==========================================================================
+  // Registers
+  // ==========================================================================
+  state_t      current;
+  logic        fresh;
+  logic [10:0] timer;
+  logic        pending;
+
+  // search
+  phase_t      phase;
+  logic [2:0]  step;
+  logic [5:0]  code;
+  logic        kept_valid;
+  logic [9:0]  kept_count;
+  logic [9:0]  trial_count;
+  logic        neighbour_valid;
+  logic [9:0]  neighbour_count;
+
+  // centring
+  logic [2:0]  centre_timer;
+  logic        centred;
+  logic        step_seen;
+  logic        up_at_step;
+  logic        last_direction;
+  logic        bracket;
+  logic [8:0]  hold_run;
+  logic [15:0] probe_timer;
+
+  // lock
+  logic [6:0]  steady;
+  logic        count_good;
+  logic [3:0]  locked_code;
+  logic        window_clean;
+  logic        dropped;
+
+  // last cycle
+  logic [3:0]  lock_code_last;
+  logic        ctrl_up_last;
+  logic        outside_last;
+
+  // ==========================================================================
+  // Decisions
+  // ==========================================================================
+  logic       result;
+  logic       on_target;
+  logic       outside;
+  logic       code_held;
+  logic       clean;
+  logic       loss;
+  logic [9:0] kept_distance;
+  logic [9:0] neighbour_distance;
+  logic       take_neighbour;
+  logic [9:0] chosen_distance;
+  logic [5:0] chosen_code;
+  logic       held;
+  logic       step_locked;
+
+  function automatic logic [9:0] distance(input logic [9:0] value, input logic [9:0] target);
+    distance = (value >= target) ? value - target : target - value;
+  endfunction
+
+  function automatic logic [5:0] toward(input logic [5:0] value, input logic up);
+    if (up) toward = (value == 6'd63) ? value : value + 6'd1;
+    else    toward = (value == 6'd0)  ? value : value - 6'd1;
+  endfunction
+
+  assign count_open   = !pending && !count_busy && !fresh &&
+                        ((current == SEARCH && phase == COUNT) || current == TRACK || current == LOCKED);
+  assign count_length = (current == SEARCH) ? SEARCH_WINDOW : TRACK_WINDOW;
+
+  assign result  = pending && count_ready;
+  assign on_target  = distance(count_value, TRACK_TARGET) <= 10'd1;
+  assign outside = ctrl_lo || ctrl_hi;
+
+  assign code_held = (lock_code == locked_code);
+  assign clean     = code_held && !outside;
+
+  // Search choice: the kept code wins a tie.
+  assign kept_distance      = distance(kept_count, SEARCH_TARGET);
+  assign neighbour_distance = distance(neighbour_count, SEARCH_TARGET);
+  assign take_neighbour     = neighbour_valid && (neighbour_distance < kept_distance);
+  assign chosen_distance    = take_neighbour ? neighbour_distance : kept_distance;
+  assign chosen_code        = take_neighbour ? code + 6'd1 : code;
+
+  // Loss of lock
+  assign loss = (current == LOCKED) && !fresh &&
+                (watchdog ||
+                 (lock_q && ((result && !on_target) ||
+                             (pending && count_missing) ||
+                             !code_held ||
+                             (outside && outside_last))));
+
+  // Centring in LOCKED: a held sign pointing back across the last step is
+  // inside the bracket and takes no step.
+  assign held        = (hold_run == HOLD_CYCLES) && (ctrl_up == ctrl_up_last);
+  assign step_locked = held && (!bracket || ctrl_up == last_direction);
+
+  // ==========================================================================
+  // Sequencer
+  // ==========================================================================
+  always_ff @(posedge clock or negedge rst_n) begin
+    if (!rst_n) begin
+      current          <= BIAS;
+      fresh            <= 1'b1;
+      timer            <= '0;
+      pending          <= 1'b0;
+      phase            <= SETTLE;
+      step             <= '0;
+      code             <= '0;
+      kept_valid       <= 1'b0;
+      kept_count       <= '0;
+      trial_count      <= '0;
+      neighbour_valid  <= 1'b0;
+      neighbour_count  <= '0;
+      centre_timer     <= '0;
+      centred          <= 1'b0;
+      step_seen        <= 1'b0;
+      up_at_step       <= 1'b0;
+      last_direction   <= 1'b0;
+      bracket          <= 1'b0;
+      hold_run         <= '0;
+      probe_timer      <= '0;
+      steady           <= '0;
+      count_good       <= 1'b0;
+      locked_code      <= '0;
+      window_clean     <= 1'b0;
+      dropped          <= 1'b0;
+      lock_code_last   <= '0;
+      ctrl_up_last     <= 1'b0;
+      outside_last     <= 1'b0;
+      band             <= 6'd32;
+      vref_code        <= 6'd32;
+      lock_q           <= 1'b0;
+      search_fail      <= 1'b0;
+      track_fail       <= 1'b0;
+      no_count         <= 1'b0;
+      lost             <= 1'b0;
+      tracking_started <= 1'b0;
+    end else begin
+      lock_code_last <= lock_code;
+      ctrl_up_last   <= ctrl_up;
+      outside_last   <= outside;
+
+      if (timer != '1) timer <= timer + 11'd1;
+
+      if (count_open)                              pending <= 1'b1;
+      else if (pending && (count_ready || count_missing)) pending <= 1'b0;
+
+      case (current)
+
+        // ----------------------------------------------------------------------
+        BIAS: begin
+          if (fresh) begin
+            fresh     <= 1'b0;
+            band      <= band_override ? override_band : 6'd32;
+            vref_code <= 6'd32;
+            bracket   <= 1'b0;
+            lock_q    <= 1'b0;
+          end else if (timer == BIAS_CYCLES - 11'd1) begin
+            if (band_override) current <= TRACK;
+            else               current <= SEARCH;
+            fresh   <= 1'b1;
+            timer   <= '0;
+          end
+        end
+
+        // ----------------------------------------------------------------------
+        SEARCH: begin
+          if (fresh) begin
+            fresh           <= 1'b0;
+            phase           <= SETTLE;
+            step            <= '0;
+            code            <= '0;
+            kept_valid      <= 1'b0;
+            neighbour_valid <= 1'b0;
+            band            <= 6'd32;
+            timer           <= '0;
+          end else begin
+            case (phase)
+              SETTLE: if (timer == SETTLE_CYCLES - 11'd1) phase <= COUNT;
+
+              COUNT: begin
+                if (pending && count_missing) begin
+                  no_count <= 1'b1;
+                  current  <= FAIL;
+                  fresh    <= 1'b1;
+                end else if (result) begin
+                  trial_count <= count_value;
+                  if (step == 3'd6) begin
+                    // With no bit kept, the last count was taken on code 0 and
+                    // the bit-0 trial already counted code 1.
+                    if (kept_valid) begin
+                      neighbour_count <= count_value;
+                    end else begin
+                      kept_count      <= count_value;
+                      neighbour_count <= trial_count;
+                    end
+                    neighbour_valid <= 1'b1;
+                    phase           <= CHOOSE;
+                  end else begin
+                    if (count_value >= SEARCH_TARGET) begin
+                      code       <= band;
+                      kept_count <= count_value;
+                      kept_valid <= 1'b1;
+                    end
+                    phase <= NEXT;
+                  end
+                end
+              end
+
+              NEXT: begin
+                timer <= '0;
+                if (step != 3'd5) begin
+                  band  <= code | (6'd1 << (3'd4 - step));
+                  step  <= step + 3'd1;
+                  phase <= SETTLE;
+                end else if (code == 6'd63) begin
+                  phase <= CHOOSE;
+                end else begin
+                  band  <= kept_valid ? code + 6'd1 : code;
+                  step  <= 3'd6;
+                  phase <= SETTLE;
+                end
+              end
+
+              CHOOSE: begin
+                band  <= chosen_code;
+                fresh <= 1'b1;
+                timer <= '0;
+                if (chosen_distance > SEARCH_TOLERANCE) begin
+                  search_fail <= 1'b1;
+                  current     <= FAIL;
+                end else begin
+                  current <= TRACK;
+                end
+              end
+
+              default: phase <= SETTLE;
+            endcase
+          end
+        end
+
+        // ----------------------------------------------------------------------
+        TRACK: begin
+          if (fresh) begin
+            fresh            <= 1'b0;
+            centre_timer     <= '0;
+            centred          <= 1'b0;
+            step_seen        <= 1'b0;
+            steady           <= '0;
+            count_good       <= 1'b0;
+            tracking_started <= 1'b1;
+          end else begin
+            // centring
+            if (centre_timer == CENTRE_INTERVAL) begin
+              centre_timer <= '0;
+              if (!centred) begin
+                if (step_seen && ctrl_up != up_at_step) begin
+                  centred <= 1'b1;
+                end else begin
+                  vref_code      <= toward(vref_code, ctrl_up);
+                  last_direction <= ctrl_up;
+                  bracket        <= 1'b1;
+                end
+                up_at_step <= ctrl_up;
+                step_seen  <= 1'b1;
+              end
+            end else begin
+              centre_timer <= centre_timer + 3'd1;
+            end
+
+            // lock-point code
+            if (lock_code != lock_code_last) steady <= '0;
+            else if (steady != STEADY_CYCLES) steady <= steady + 7'd1;
+
+            if (result) count_good <= on_target;
+
+            // exits
+            if (pending && count_missing) begin
+              no_count <= 1'b1;
+              current  <= FAIL;
+              fresh    <= 1'b1;
+            end else if (timer == TRACK_TIMEOUT - 11'd1) begin
+              track_fail <= 1'b1;
+              current    <= FAIL;
+              fresh      <= 1'b1;
+            end else if (centred && count_good && steady == STEADY_CYCLES) begin
+              current <= INJECT;
+              fresh   <= 1'b1;
+              timer   <= '0;
+            end
+          end
+        end
+
+        // ----------------------------------------------------------------------
+        INJECT: begin
+          if (fresh) begin
+            fresh <= 1'b0;
+          end else if (timer == INJECT_CYCLES - 11'd1) begin
+            locked_code <= lock_code;
+            current     <= LOCKED;
+            fresh       <= 1'b1;
+          end
+        end
+
+        // ----------------------------------------------------------------------
+        LOCKED: begin
+          if (fresh) begin
+            fresh        <= 1'b0;
+            lock_q       <= 1'b0;
+            dropped      <= 1'b0;
+            hold_run     <= '0;
+            probe_timer  <= '0;
+            window_clean <= 1'b0;
+          end else begin
+            // lock window
+            window_clean <= (count_open || window_clean) && clean;
+
+            if (loss) begin
+              lock_q  <= 1'b0;
+              dropped <= 1'b1;
+              if (auto_restart) begin
+                current <= BIAS;
+                fresh   <= 1'b1;
+                timer   <= '0;
+              end
+            end else if (result && on_target && window_clean && clean && !dropped) begin
+              lock_q <= 1'b1;
+            end
+
+            // centring
+            if (ctrl_up != ctrl_up_last)    hold_run <= 9'd1;
+            else if (hold_run != HOLD_CYCLES) hold_run <= hold_run + 9'd1;
+
+            if (probe_timer == PROBE_LAST) begin
+              probe_timer <= '0;
+              bracket     <= 1'b0;
+            end else begin
+              probe_timer <= probe_timer + 16'd1;
+            end
+
+            if (step_locked) begin
+              vref_code      <= toward(vref_code, ctrl_up);
+              last_direction <= ctrl_up;
+              bracket        <= 1'b1;
+              hold_run       <= '0;
+              probe_timer    <= '0;
+            end
+          end
+        end
+
+        // ----------------------------------------------------------------------
+        FAIL: begin
+          fresh <= 1'b0;
+        end
+
+        default: begin
+          current <= FAIL;
+          fresh   <= 1'b1;
+        end
+      endcase
+
+      // Every state change drops a count in flight, so a late result from the
+      // old state is never taken as a new one.
+      if (fresh) pending <= 1'b0;
+
+      // register writes
+      if (vref_load && (current == FAIL || band_override)) vref_code <= vref_value;
+
+      if (start) begin
+        current     <= BIAS;
+        fresh       <= 1'b1;
+        timer       <= '0;
+        pending     <= 1'b0;
+        search_fail <= 1'b0;
+        track_fail  <= 1'b0;
+        no_count    <= 1'b0;
+        lock_q      <= 1'b0;
+      end
+
+      if (start)                  lost <= 1'b0;
+      else if (loss || watchdog)  lost <= 1'b1;
+      else if (lost_clear)        lost <= 1'b0;
+    end
+  end
+
+  // ==========================================================================
+  // Outputs
+  // ==========================================================================
+  always_ff @(posedge clock or negedge rst_n) begin
+    if (!rst_n) begin
+      bias_en  <= 1'b0;
+      ftl_hold <= 1'b1;
+      inj_en   <= 1'b0;
+    end else begin
+      bias_en  <= 1'b1;
+      ftl_hold <= (current == BIAS) || (current == SEARCH) || (current == FAIL);
+      inj_en   <= (current == INJECT) || (current == LOCKED);
+    end
+  end
+
+  assign state      = current;
+  assign in_locked  = (current == LOCKED);
+  assign watch_div4 = (current == TRACK) || (current == INJECT) || (current == LOCKED);
+
+endmodule
