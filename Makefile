@@ -10,7 +10,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist bench crossings model step loop loop-behavioural test clean
+.PHONY: all netlist bench crossings model step loop loop-behavioural lint test clean
 
 all: netlist
 
@@ -53,6 +53,10 @@ loop: netlist
 # behavioural blocks in the same loop
 loop-behavioural:
 	PYTHONPATH=. $(PYTHON) -m model.loop_behavioural
+
+# logic lint
+lint:
+	verilator --lint-only -Wall --top-module raiclk_ctrl -f rtl/files.f
 
 test: netlist
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
