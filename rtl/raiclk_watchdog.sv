@@ -14,13 +14,16 @@ module raiclk_watchdog (
   output logic div4_lost_q
 );
 
-  localparam logic [5:0] REF_WATCHDOG  = 6'd32;
-  localparam logic [4:0] DIV4_WATCHDOG = 5'd16;
+  localparam logic [5:0] REF_WATCHDOG         = 6'd32;
+  localparam logic [2:0] REF_WATCHDOG_EIGHTHS = REF_WATCHDOG[5:3];
+  localparam logic [4:0] DIV4_WATCHDOG        = 5'd16;
 
   logic       ref_toggle;
   logic       ref_toggle_synced;
   logic       ref_toggle_last;
-  logic [5:0] ref_idle;
+  logic [2:0] idle_low;
+  logic       idle_carry;
+  logic [2:0] idle_high;
   logic       ref_lost_acknowledged;
 
   logic [2:0] div4_phase;
@@ -43,20 +46,32 @@ module raiclk_watchdog (
     .synced (ref_toggle_synced)
   );
 
+  // The idle count is split in two with a registered carry to stay off a
+  // 6-bit compare at the div4 rate. The low part restarts at 1 so the upper
+  // part still reaches REF_WATCHDOG / 8 after exactly REF_WATCHDOG cycles.
   // ref_lost is held until the refclk domain has seen it and the echo has
   // come back, so a short stop of refclk still reaches the lost bit.
   always_ff @(posedge div4 or negedge div4_rst_n) begin
     if (!div4_rst_n) begin
       ref_toggle_last <= 1'b0;
-      ref_idle        <= '0;
+      idle_low        <= 3'd1;
+      idle_carry      <= 1'b0;
+      idle_high       <= '0;
       ref_lost_q      <= 1'b0;
     end else begin
       ref_toggle_last <= ref_toggle_synced;
 
-      if (ref_toggle_synced != ref_toggle_last) ref_idle <= '0;
-      else if (ref_idle != REF_WATCHDOG)        ref_idle <= ref_idle + 1'b1;
+      if (ref_toggle_synced != ref_toggle_last) begin
+        idle_low   <= 3'd1;
+        idle_carry <= 1'b0;
+        idle_high  <= '0;
+      end else begin
+        idle_low   <= idle_low + 3'd1;
+        idle_carry <= (idle_low == 3'd7);
+        if (idle_carry && idle_high != REF_WATCHDOG_EIGHTHS) idle_high <= idle_high + 3'd1;
+      end
 
-      ref_lost_q <= (ref_idle == REF_WATCHDOG) || (ref_lost_q && !ref_lost_acknowledged);
+      ref_lost_q <= (idle_high == REF_WATCHDOG_EIGHTHS) || (ref_lost_q && !ref_lost_acknowledged);
     end
   end
 
