@@ -61,10 +61,10 @@ module raiclk_sequencer (
   localparam logic [7:0]  TRACK_WINDOW     = 8'd64;
   localparam logic [9:0]  TRACK_TARGET     = 10'd128;
   localparam logic [10:0] TRACK_TIMEOUT    = 11'd1500;
-  localparam logic [2:0]  CENTRE_INTERVAL  = 3'd7;     // 8 cycles, held as the last count
+  localparam logic [3:0]  CENTRE_INTERVAL  = 4'd8;
   localparam logic [10:0] INJECT_CYCLES    = 11'd32;
   localparam logic [8:0]  HOLD_CYCLES      = 9'd256;
-  localparam logic [15:0] PROBE_LAST       = 16'hffff; // PROBE_CYCLES 65536, held as the last count
+  localparam logic [16:0] PROBE_CYCLES     = 17'd65536;
   localparam logic [6:0]  STEADY_CYCLES    = 7'd64;
 
   typedef enum logic [2:0] {
@@ -87,7 +87,7 @@ module raiclk_sequencer (
   // Registers
   // ==========================================================================
   state_t      current;
-  logic        fresh;
+  logic        fresh;          // first cycle of a state, for its entry actions
   logic [10:0] timer;
   logic        pending;
 
@@ -102,14 +102,14 @@ module raiclk_sequencer (
   logic [9:0]  neighbour_count;
 
   // centring
-  logic [2:0]  centre_timer;
+  logic [3:0]  centre_timer;
   logic        centred;
   logic        step_seen;
   logic        up_at_step;
   logic        last_direction;
   logic        bracket;
   logic [8:0]  hold_run;
-  logic [15:0] probe_timer;
+  logic [16:0] probe_timer;
 
   // lock
   logic [6:0]  steady;
@@ -153,9 +153,9 @@ module raiclk_sequencer (
                         ((current == SEARCH && phase == COUNT) || current == TRACK || current == LOCKED);
   assign count_length = (current == SEARCH) ? SEARCH_WINDOW : TRACK_WINDOW;
 
-  assign result  = pending && count_ready;
-  assign on_target  = distance(count_value, TRACK_TARGET) <= 10'd1;
-  assign outside = ctrl_lo || ctrl_hi;
+  assign result    = pending && count_ready;
+  assign on_target = distance(count_value, TRACK_TARGET) <= 10'd1;
+  assign outside   = ctrl_lo || ctrl_hi;
 
   assign code_held = (lock_code == locked_code);
   assign clean     = code_held && !outside;
@@ -228,12 +228,10 @@ module raiclk_sequencer (
 
       if (timer != '1) timer <= timer + 11'd1;
 
-      if (count_open)                              pending <= 1'b1;
+      if (count_open)                                     pending <= 1'b1;
       else if (pending && (count_ready || count_missing)) pending <= 1'b0;
 
       case (current)
-
-        // ----------------------------------------------------------------------
         BIAS: begin
           if (fresh) begin
             fresh     <= 1'b0;
@@ -244,12 +242,11 @@ module raiclk_sequencer (
           end else if (timer == BIAS_CYCLES - 11'd1) begin
             if (band_override) current <= TRACK;
             else               current <= SEARCH;
-            fresh   <= 1'b1;
-            timer   <= '0;
+            fresh <= 1'b1;
+            timer <= '0;
           end
         end
 
-        // ----------------------------------------------------------------------
         SEARCH: begin
           if (fresh) begin
             fresh           <= 1'b0;
@@ -325,7 +322,6 @@ module raiclk_sequencer (
           end
         end
 
-        // ----------------------------------------------------------------------
         TRACK: begin
           if (fresh) begin
             fresh            <= 1'b0;
@@ -337,7 +333,7 @@ module raiclk_sequencer (
             tracking_started <= 1'b1;
           end else begin
             // centring
-            if (centre_timer == CENTRE_INTERVAL) begin
+            if (centre_timer == CENTRE_INTERVAL - 4'd1) begin
               centre_timer <= '0;
               if (!centred) begin
                 if (step_seen && ctrl_up != up_at_step) begin
@@ -351,11 +347,11 @@ module raiclk_sequencer (
                 step_seen  <= 1'b1;
               end
             end else begin
-              centre_timer <= centre_timer + 3'd1;
+              centre_timer <= centre_timer + 4'd1;
             end
 
             // lock-point code
-            if (lock_code != lock_code_last) steady <= '0;
+            if (lock_code != lock_code_last)  steady <= '0;
             else if (steady != STEADY_CYCLES) steady <= steady + 7'd1;
 
             if (result) count_good <= on_target;
@@ -377,7 +373,6 @@ module raiclk_sequencer (
           end
         end
 
-        // ----------------------------------------------------------------------
         INJECT: begin
           if (fresh) begin
             fresh <= 1'b0;
@@ -388,7 +383,6 @@ module raiclk_sequencer (
           end
         end
 
-        // ----------------------------------------------------------------------
         LOCKED: begin
           if (fresh) begin
             fresh        <= 1'b0;
@@ -414,14 +408,14 @@ module raiclk_sequencer (
             end
 
             // centring
-            if (ctrl_up != ctrl_up_last)    hold_run <= 9'd1;
+            if (ctrl_up != ctrl_up_last)      hold_run <= 9'd1;
             else if (hold_run != HOLD_CYCLES) hold_run <= hold_run + 9'd1;
 
-            if (probe_timer == PROBE_LAST) begin
+            if (probe_timer == PROBE_CYCLES - 17'd1) begin
               probe_timer <= '0;
               bracket     <= 1'b0;
             end else begin
-              probe_timer <= probe_timer + 16'd1;
+              probe_timer <= probe_timer + 17'd1;
             end
 
             if (step_locked) begin
@@ -434,7 +428,6 @@ module raiclk_sequencer (
           end
         end
 
-        // ----------------------------------------------------------------------
         FAIL: begin
           fresh <= 1'b0;
         end
@@ -463,9 +456,9 @@ module raiclk_sequencer (
         lock_q      <= 1'b0;
       end
 
-      if (start)                  lost <= 1'b0;
-      else if (loss || watchdog)  lost <= 1'b1;
-      else if (lost_clear)        lost <= 1'b0;
+      if (start)                 lost <= 1'b0;
+      else if (loss || watchdog) lost <= 1'b1;
+      else if (lost_clear)       lost <= 1'b0;
     end
   end
 
