@@ -142,8 +142,8 @@ module raiclk_counter #(
   // 13-bit increment does not close at 340 MHz at the slow corner. Only the
   // overflow bit is sticky, and the segments run on under it since a count
   // with overflow set reads as all ones. The upper segments trail by up to
-  // three div4 cycles, so active falls two cycles after the window does,
-  // when the last carry has landed.
+  // three div4 cycles, so active falls three cycles after the synchronised
+  // window does, when the last carry has landed.
   always_ff @(posedge div4 or negedge div4_rst_n) begin
     if (!div4_rst_n) begin
       window_last  <= 1'b0;

@@ -1,0 +1,135 @@
+.. ----------------------------------------------------------------------------
+.. logic.rst  control logic design notes
+.. ----------------------------------------------------------------------------
+
+Control logic notes
+===================
+
+1 Design
+--------
+
+The control logic (``rtl/raiclk_ctrl.sv``) is synthesisable SystemVerilog on
+sky130_fd_sc_hd. It runs in two clock domains. The refclk domain holds the
+sequencer, the register block, the lock-point code and the comparator
+synchronisers, the refclk side of every count handshake and the div4
+watchdog. The div4 domain holds only the two counters, their window
+synchronisers and the refclk watchdog, so that it can close at 340 MHz, the
+highest div4 rate of the band search. rst_n is asserted asynchronously in both
+domains and released through a two-flop synchroniser in each. The div4 domain
+stays in reset until the ring runs, and every flop has a reset value.
+
+The submodules are placed one a file in ``rtl/`` and listed in compile order
+in ``rtl/files.f``.
+
+=========================== ==========================================
+File                        Contents
+=========================== ==========================================
+raiclk_reset_sync.sv        reset release for one domain
+raiclk_sync.sv              two-flop level synchroniser
+raiclk_counter.sv           div4 count over a refclk window, handshake
+raiclk_monitor.sv           self-test frequency monitor
+raiclk_watchdog.sv          refclk and div4 stop watchdogs
+raiclk_regs.sv              register block
+raiclk_sequencer.sv         sequencer, band search, centring and lock
+raiclk_ctrl.sv              top level
+=========================== ==========================================
+
+A count opens a window level in the refclk domain, and the div4 domain sees it
+through two flops. The div4 side echoes the window back as an active level,
+which rises when the window is seen and falls three div4 cycles after the
+synchronised window falls, once the count is stable. A new window is opened only after the echo of
+the last one has fallen, and a count is read only after its echo has risen and
+fallen again. A ring that stops part-way through a window therefore gives a
+time-out (16 refclk cycles after the window closes, or after a new window is
+asked for), never two windows merged into one count. The count is split into
+4-bit segments with registered carries and a sticky overflow bit, and it reads
+as all ones once the overflow is set. The search and lock counter is 10 bits
+wide and the monitor counter 12 bits.
+
+The sequencer follows raiclk architecture, section 6 Start-up and logic, with
+the parameters below. Every output to the analog core comes from a flop, and
+lock and st_fail are gated by the watchdog flops directly.
+
+================ ======= ================ =======
+Parameter        Value   Parameter        Value
+================ ======= ================ =======
+BIAS_CYCLES      64      HOLD_CYCLES      256
+SETTLE_CYCLES    8       PROBE_CYCLES     65536
+SEARCH_WINDOW    128     MONITOR_WINDOW   1024
+SEARCH_TARGET    256     MONITOR_TARGET   2048
+SEARCH_TOLERANCE 7       MONITOR_SET      20
+TRACK_WINDOW     64      MONITOR_CLEAR    11
+TRACK_TARGET     128     COUNT_TIMEOUT    16
+TRACK_TIMEOUT    1500    REF_WATCHDOG     32
+CENTRE_INTERVAL  8       DIV4_WATCHDOG    16
+INJECT_CYCLES    32
+================ ======= ================ =======
+
+2 Registers
+-----------
+
+Registers are read and written on the refclk strobe. reg_rdata is registered
+and is valid on the cycle after reg_sel with reg_write low.
+
+==== =========== ===========================================================
+Addr Name        Bits
+==== =========== ===========================================================
+0    CONTROL     [0] start (write 1, reads 0), [1] band_override, [2] auto_restart
+1    BAND        [5:0] band in use when read, override band when written
+2    VREF        [5:0] vref_code in use, loaded by a write in FAIL or with band_override
+3    STATUS      [0] lock, [1] search_fail, [2] track_fail, [3] no_count,
+                 [4] st_fail, [5] ctrl_lo, [6] ctrl_hi, [7] lost (write 1 clears)
+4    STATE       [2:0] state, [7:4] lock-point code
+5    MONITOR_LO  last monitor count [7:0]
+6    MONITOR_HI  [3:0] last monitor count [11:8]
+==== =========== ===========================================================
+
+3 Behaviour where a choice was made
+-----------------------------------
+
+The following points are not fixed by the agreed interface, and the logic
+behaves as listed.
+
+- With band_override set, BIAS drives the override band from its first cycle
+  instead of code 32, so the ring settles on that band during the precharge.
+  The override band is taken from the BAND register on every entry to BIAS.
+- When the binary search keeps no bit, code 0 has not been counted, and the
+  code 1 trial is already known to be below 256. The seventh count is then
+  taken on code 0 instead of code 1, and the nearer of the two is kept.
+- A count time-out in TRACK sets no_count and goes to FAIL. In LOCKED it is a
+  loss of lock once lock has risen, and the sequencer stays in LOCKED.
+- A watchdog seen by the refclk domain sets lost in any state. In LOCKED it is
+  also a loss of lock, so lock stays low until the sequence is restarted.
+- The monitor judges only a window that opened in LOCKED. A missing monitor
+  count leaves the last count in place.
+- ref_lost is held in the div4 domain until the refclk domain has seen it and
+  its echo has come back, so a short stop of refclk still sets lost.
+- bias_en is low only during reset. The enables follow the state by one cycle.
+
+4 Results
+---------
+
+``make lint`` runs Verilator 5.046 with ``-Wall`` on ``rtl/files.f`` and
+reports no warning. The two waivers in the source carry their reasons.
+
+Synthesis with Yosys 0.69 (``read_slang -f rtl/files.f``, ``synth``,
+``dfflibmap`` and ``abc`` on the tt_025C_1v80 library) maps the top level to
+1,379 cells and 14,161 um2, of which 8,066 um2 are its 322 flops. This is a check that
+the logic maps, not a flow.
+
+A pre-layout timing check was run once outside the project, with OpenSTA on a
+netlist mapped to the ss_100C_1v60 library, ideal clocks, no wire load and
+the two clocks asynchronous. The div4 domain met 2.9 ns with 0.68 ns of slack
+and the refclk domain met 10 ns with 2.2 ns of slack. The reset
+synchroniser output drives 260 flops unbuffered in that netlist and fails its
+recovery check, which the flow's buffering must repair.
+
+The reset test (``python3 sim/reset.py``) holds rst_n low for 16 refclk cycles
+at 100 MHz with every input at a known level, then checks every output on
+every refclk edge for 2,000 cycles with div4 still and 2,000 cycles with the
+taps of an 800 MHz ring running after a restart from CONTROL. It printed
+``unknown_outputs = 0`` and ``reset_cycles = 16``.
+
+Note that a simulation must drive rst_n from high to low after time 0. The
+div4 domain has no clock edge before the ring runs, so its flops are reset
+only by the falling edge of rst_n.
