@@ -68,6 +68,8 @@ module raiclk_ctrl (
   logic        ref_lost_q;
   logic        ref_lost_seen;
   logic        div4_lost_q;
+  logic        lock_status;
+  logic        st_fail_status;
 
   // ==========================================================================
   // Resets and synchronisers
@@ -156,11 +158,11 @@ module raiclk_ctrl (
     .vref_load     (vref_load),
     .vref_value    (vref_value),
     .lost_clear    (lost_clear),
-    .lock          (lock),
+    .lock          (lock_status),
     .search_fail   (search_fail),
     .track_fail    (track_fail),
     .no_count      (no_count),
-    .st_fail       (st_fail),
+    .st_fail       (st_fail_status),
     .ctrl_lo       (ctrl_lo_synced),
     .ctrl_hi       (ctrl_hi_synced),
     .lost          (lost),
@@ -215,5 +217,10 @@ module raiclk_ctrl (
   // cannot be relied on to clock a registered copy.
   assign lock    = lock_q && !ref_lost_q && !div4_lost_q;
   assign st_fail = flag_q || ref_lost_q || div4_lost_q;
+
+  // STATUS reads the synchronised ref_lost, because ref_lost_q belongs to the
+  // div4 domain and would reach reg_rdata unsynchronised.
+  assign lock_status    = lock_q && !ref_lost_seen && !div4_lost_q;
+  assign st_fail_status = flag_q || ref_lost_seen || div4_lost_q;
 
 endmodule

@@ -104,6 +104,8 @@ behaves as listed.
   count leaves the last count in place.
 - ref_lost is held in the div4 domain until the refclk domain has seen it and
   its echo has come back, so a short stop of refclk still sets lost.
+- STATUS reads lock and st_fail with the synchronised ref_lost, so after a
+  refclk stop the bits can lag the pins by two refclk cycles.
 - bias_en is low only during reset. The enables follow the state by one cycle.
 
 4 Results
