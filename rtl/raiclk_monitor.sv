@@ -24,8 +24,7 @@ module raiclk_monitor (
   logic        open;
   logic        busy;
   logic        ready;
-  // A missing count leaves the last one in place, because the div4
-  // watchdog already reports a stopped ring.
+  // A missing count leaves the last one in place.
   /* verilator lint_off UNUSEDSIGNAL */
   logic        missing;
   /* verilator lint_on UNUSEDSIGNAL */

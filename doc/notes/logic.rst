@@ -116,12 +116,12 @@ reports no warning. The two waivers in the source carry their reasons.
 
 Synthesis with Yosys 0.69 (``read_slang -f rtl/files.f``, ``synth``,
 ``dfflibmap`` and ``abc`` on the tt_025C_1v80 library) maps the top level to
-1,379 cells and 14,161 um2, of which 8,066 um2 are its 322 flops. This is a check that
+1,381 cells and 14,126 um2, of which 8,066 um2 are its 322 flops. This is a check that
 the logic maps, not a flow.
 
 A pre-layout timing check was run once outside the project, with OpenSTA on a
 netlist mapped to the ss_100C_1v60 library, ideal clocks, no wire load and
-the two clocks asynchronous. The div4 domain met 2.9 ns with 0.68 ns of slack
+the two clocks asynchronous. The div4 domain met 2.9 ns with 0.67 ns of slack
 and the refclk domain met 10 ns with 2.2 ns of slack. The reset
 synchroniser output drives 260 flops unbuffered in that netlist and fails its
 recovery check, which the flow's buffering must repair.
