@@ -116,8 +116,8 @@ reports no warning. The two waivers in the source carry their reasons.
 
 Synthesis with Yosys 0.69 (``read_slang -f rtl/files.f``, ``synth``,
 ``dfflibmap`` and ``abc`` on the tt_025C_1v80 library) maps the top level to
-1,381 cells and 14,126 um2, of which 8,066 um2 are its 322 flops. This is a check that
-the logic maps, not a flow.
+1,381 cells and 14,126 um2, of which 8,066 um2 are its 322 flops. This is a
+check that the logic maps, not a flow.
 
 A pre-layout timing check was run once outside the project, with OpenSTA on a
 netlist mapped to the ss_100C_1v60 library, ideal clocks, no wire load and
