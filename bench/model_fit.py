@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import edge_model, fit, loopcheck, measure, rawfile, stepcheck  # noqa: E402
+from model import edge_model, fit, loopcheck, measure, params, rawfile, stepcheck  # noqa: E402
 from model.ngspice import SimulationError, environment  # noqa: E402
 
 RESIDUAL   = 0.019
@@ -167,11 +167,21 @@ def main():
         step_bench(env)
         return
     result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"])
+
+    # parameters first, so that a later failure still leaves them
+    path = Path(env["SIGNOFF_DIR"]) / "loop_params.json"
+    params.dump(result["loop"], result["bands"], path,
+                f"bench/model_fit.py (model bench), corner {env['SIGNOFF_CORNER']}")
+
     for name, value in figures(result).items():
         print(f"{name} = {value:.6g}")
     for block, seconds in result["cpu"].items():
         print(f"cpu_{block}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(result['cpu'].values()):.1f}")
+
+    # cold start through the logic
+    from sim.run import cold_start
+    print(f"cold_start_us = {max(cold_start(path, fref=fit.FREF, seeds=(1, 2, 3, 4))):.6g}")
 
 
 if __name__ == "__main__":

@@ -508,7 +508,20 @@ def fit(header, netlist, folder, vdd, fref=FREF, shared=None, pulses=None):
     folder = Path(folder)
     cpu = {}
 
-    code, cpu["band_search"] = ring_tune.search_band(header, netlist, folder, RATIO * fref, vdd)
+    bands = {}
+    code, cpu["band_search"] = ring_tune.search_band(header, netlist, folder, RATIO * fref, vdd,
+                                                     measured=bands)
+
+    # range ends, so that a reference out of range meets measured bands
+    cpu["band_ends"] = 0.0
+    known = shared.get("bands", {}) if shared else {}
+    for end in (0, ring_tune.CODES - 1):
+        if end in known:
+            bands.setdefault(end, known[end])
+        elif end not in bands:
+            bands[end], spent = ring_tune.mid_window(header, netlist, folder, end, vdd)
+            cpu["band_ends"] += spent
+
     point = ring_tune.tune(header, netlist, folder, target=RATIO * fref, vdd=vdd, code=code)
     cpu["ring"] = point["cpu"]
     ring = Ring(code=point["code"], vctrl=point["vctrl"], frequency=point["frequency"],
@@ -549,5 +562,6 @@ def fit(header, netlist, folder, vdd, fref=FREF, shared=None, pulses=None):
                 loop_filter=loop_filter["filter"], ring=ring, injection=injection,
                 dac=amplifier["dac"], fref=fref, ratio=RATIO, dt=match["dt"])
     return {"loop": loop, "hold": summary, "gilbert": gilbert, "filter_residual":
-            loop_filter["residual"], "vservo": match.get("vservo", SERVO_START), "cpu": cpu}
+            loop_filter["residual"], "vservo": match.get("vservo", SERVO_START), "cpu": cpu,
+            "bands": dict(sorted(bands.items()))}
 

@@ -405,25 +405,30 @@ def coarse_table(header, netlist, folder, vdd):
     return [(code, result["frequency"]) for code, result in zip(range(CODES), results)], cpu + spent
 
 
-def search_band(header, netlist, folder, target, vdd, bits=6):
+def mid_window(header, netlist, folder, code, vdd):
+    """Settled frequency of one code at mid-window, at the search's step, and its CPU."""
+    low, high = window_limits(vdd)
+    point = settled_sweep(header, netlist, folder, [(code, 0.5 * (low + high))], vdd,
+                          f"ring_search_{code}", 1 / (TABLE_STEPS * FASTEST))
+    return point[0][0]["frequency"], point[1]
+
+
+def search_band(header, netlist, folder, target, vdd, bits=6, measured=None):
     """Band that the sequencer's search picks for target, at mid-window.
 
     Binary search from the top bit, keeping a bit while the ring still runs
     at or above target (bands fall with the code), then one count of the
-    next slower code, keeping the nearer of the two.
+    next slower code, keeping the nearer of the two. measured, where given,
+    is filled with the frequency of every code run (Hz).
     """
-    low, high = window_limits(vdd)
-    middle = 0.5 * (low + high)
-    step = 1 / (TABLE_STEPS * FASTEST)
-    cpu, measured = 0.0, {}
+    cpu = 0.0
+    measured = {} if measured is None else measured
 
     def value(code):
         nonlocal cpu
         if code not in measured:
-            point = settled_sweep(header, netlist, folder, [(code, middle)], vdd,
-                                  f"ring_search_{code}", step)
-            measured[code] = point[0][0]["frequency"]
-            cpu += point[1]
+            measured[code], spent = mid_window(header, netlist, folder, code, vdd)
+            cpu += spent
         return measured[code]
 
     code = 0

@@ -271,6 +271,7 @@ def stub_blocks(monkeypatch, calls):
     amplifier = edge_model.Amplifier(vref=np.array([0.6, 1.2]), gain=np.array([2.8, 2.8]),
                                      offset=np.zeros(2), low=0.1, high=1.7)
     monkeypatch.setattr(ring_tune, "search_band", logged("band", (9, 1.0)))
+    monkeypatch.setattr(ring_tune, "mid_window", logged("end", (1.2e9, 1.0)))
     monkeypatch.setattr(ring_tune, "tune", logged("tune", {
         "code": 9, "vctrl": 0.9, "frequency": 5e8, "kvco": 1.5e8, "kvdd": 1e8, "cpu": 1.0}))
     monkeypatch.setattr(prc, "measure", logged("prc", {
@@ -326,3 +327,38 @@ def test_unshared_fit_measures_every_block(monkeypatch, tmp_path):
     fit.fit("header", "netlist", tmp_path, 1.8)
     names = {name for name, _, _ in calls}
     assert {"band", "tune", "prc", "pdref", "gilbert", "amplifier", "filter"} <= names
+
+
+# ------------------------------------------------------------------------------
+# measured bands
+# ------------------------------------------------------------------------------
+def search_filling(codes):
+    def stand_in(*args, measured=None, **kwargs):
+        measured.update(codes)
+        return 9, 1.0
+    return stand_in
+
+
+@pytest.mark.parametrize("searched, ends", [
+    ({32: 7e8, 16: 8.3e8, 8: 9.4e8, 12: 8.9e8, 10: 9.1e8, 9: 9.2e8}, [0, 63]),
+    ({32: 7e8, 48: 6e8, 56: 5.5e8, 60: 5.3e8, 62: 5.2e8, 63: 5.1e8}, [0])])
+def test_fit_keeps_searched_bands_and_measures_the_ends(monkeypatch, tmp_path, searched, ends):
+    from model import ring_tune
+
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    monkeypatch.setattr(ring_tune, "search_band", search_filling(searched))
+    result = fit.fit("header", "netlist", tmp_path, 1.8)
+    assert [args[3] for name, args, _ in calls if name == "end"] == ends
+    assert result["bands"] == dict(sorted((searched | {end: 1.2e9 for end in ends}).items()))
+    assert result["cpu"]["band_ends"] == len(ends)
+
+
+def test_shared_fit_takes_the_band_ends(monkeypatch, tmp_path):
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    first = fit.fit("header", "netlist", tmp_path, 1.8)
+    calls.clear()
+    second = fit.fit("header", "netlist", tmp_path, 1.8, fref=62.5e6, shared=first)
+    assert not [name for name, _, _ in calls if name == "end"]
+    assert second["bands"][0] == first["bands"][0] and second["cpu"]["band_ends"] == 0

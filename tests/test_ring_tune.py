@@ -186,6 +186,13 @@ def test_search_band_ends_of_the_range(monkeypatch):
     assert search_with(monkeypatch, falling, 100e6)[0] == 63
 
 
+def test_search_band_hands_back_its_frequencies(monkeypatch):
+    code, _, runs = search_with(monkeypatch, falling, 800e6)
+    measured = {}
+    assert ring_tune.search_band("h", "n", "f", 800e6, 1.8, measured=measured)[0] == code
+    assert measured == {run: falling(run) for run in runs}
+
+
 def test_search_band_counts_cpu(monkeypatch):
     _, cpu, runs = search_with(monkeypatch, falling, 800e6)
     assert cpu == pytest.approx(len(set(runs)))

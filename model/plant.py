@@ -1,0 +1,237 @@
+# ------------------------------------------------------------------------------
+# plant.py  analog core seen by the logic, cycle by cycle
+# ------------------------------------------------------------------------------
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from model.edge_model import Detector, Injection, Ring, State
+from model.ring_tune import window_limits
+
+PRECHARGE_TAU = 75e-9
+BIAS_START    = 110e-9
+CODES         = 64
+
+# div4 toggles where u = 2 (ring phase - psi_null) crosses 2.5 modulo 4
+DIV4_PERIOD   = 4.0
+DIV4_EDGE     = 2.5
+
+
+@dataclass
+class Controls:
+    bias_en: int
+    ftl_hold: int
+    inj_en: int
+    band: int
+    vref_code: int
+
+
+@dataclass
+class Cycle:
+    div4_toggles: list
+    div4_level: int
+    code: tuple
+    ctrl_up: int
+    ctrl_lo: int
+    ctrl_hi: int
+    psi: float
+    vctrl: float
+    error: float
+    lock_point: int
+    running: bool
+
+
+# ------------------------------------------------------------------------------
+# Band model
+# ------------------------------------------------------------------------------
+def band_frequency(bands, code):
+    """Frequency at mid-window of any code, interpolated in period between measured codes."""
+    codes = np.array(sorted(bands), float)
+    periods = np.array([1 / bands[int(code)] for code in codes])
+    return 1 / float(np.interp(code, codes, periods))
+
+
+def lock_taps(u):
+    """(div8, div4, div2, pol3) at u half ring periods from the null.
+
+    pol3 is taken in the polarity that makes the code count up with the lock
+    point. With floor(u + 0.5) mod 2 the code would step by 3 on every odd
+    lock point and by 1 on every even one.
+    """
+    count = int(np.floor((u + 1.5) / 2)) % 8
+    pol3 = int(np.floor(u - 0.5)) % 2
+    return (count >> 2) & 1, (count >> 1) & 1, count & 1, pol3
+
+
+def code_value(code):
+    div8, div4, div2, pol3 = code
+    return 8 * div8 + 4 * div4 + 2 * div2 + pol3
+
+
+def div4_right(u):
+    return int(np.floor((u + 1.5) / DIV4_PERIOD)) % 2
+
+
+def div4_left(u):
+    return (int(np.ceil((u + 1.5) / DIV4_PERIOD)) - 1) % 2
+
+
+def ramp_toggles(u_start, u_end, t_start, t_end):
+    """Times where u, linear from u_start at t_start to u_end at t_end, crosses a div4 edge."""
+    if u_end <= u_start:
+        return []
+    first = int(np.floor((u_start - DIV4_EDGE) / DIV4_PERIOD)) + 1
+    last = int(np.ceil((u_end - DIV4_EDGE) / DIV4_PERIOD)) - 1
+    edges = DIV4_EDGE + DIV4_PERIOD * np.arange(first, last + 1)
+    return list(t_start + (edges - u_start) / (u_end - u_start) * (t_end - t_start))
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+@dataclass
+class Plant:
+    params: dict
+    fref: float = 100e6
+    seed: int = 1
+    band: int = None
+    kvco_scale: float = 1.0
+    offset: float = 0.0
+    ftl_gain: float = 1.0
+    _loops: dict = field(default_factory=dict, repr=False)
+
+    def __post_init__(self):
+        fitted = self.params["loop"]
+        self.bands = dict(self.params["bands"])
+
+        # Another reference rate keeps the fit with fref changed. The pulse's
+        # advance scales with the ring period, because the phase response is
+        # measured in seconds at the fitted rate.
+        scale = fitted.fref / self.fref
+        injection = fitted.injection
+        injection = Injection(phases=injection.phases, advances=injection.advances * scale,
+                              period=injection.period * scale)
+        self.loop = replace(fitted, fref=self.fref, injection=injection)
+        self.fitted_band = band_frequency(self.bands, fitted.ring.code)
+        self.v_lo, self.v_hi = window_limits(fitted.ring.vdd)
+
+        random = np.random.default_rng(self.seed)
+        self.band = int(random.integers(CODES)) if self.band is None else int(self.band)
+        self.psi = self.loop.psi_null + random.uniform(0, self.loop.ratio)
+        self.vctrl = 0.0
+        self.node = 0.0
+        self.bias_time = None
+        self.stopped = False
+        self.forced = None
+
+    # case knobs
+    def slip(self, half_periods):
+        self.psi += half_periods / 2
+
+    def stop(self):
+        self.stopped = True
+
+    def start(self):
+        self.stopped = False
+
+    def force(self, error):
+        self.forced = error
+
+    # ring of one band
+    def ring(self, code):
+        """Fitted ring scaled in frequency, K_VCO and supply gain to the band's mid-window."""
+        fitted = self.params["loop"].ring
+        scale = band_frequency(self.bands, code) / self.fitted_band * (1 + self.offset)
+        return Ring(code=code, vctrl=fitted.vctrl, frequency=fitted.frequency * scale,
+                    kvco=fitted.kvco * scale * self.kvco_scale, kvdd=fitted.kvdd * scale,
+                    vdd=fitted.vdd)
+
+    def loop_at(self, code):
+        key = (code, self.kvco_scale, self.offset, self.ftl_gain)
+        if key not in self._loops:
+            detector = self.loop.detector
+            detector = Detector(phases=detector.phases, volts=detector.volts * self.ftl_gain,
+                                null=detector.null, slope=detector.slope * self.ftl_gain)
+            self._loops[key] = replace(self.loop, ring=self.ring(code), detector=detector)
+        return self._loops[key]
+
+    def u(self, psi):
+        return 2 * (psi - self.loop.psi_null)
+
+    # one reference cycle
+    def step(self, controls):
+        tref = 1 / self.fref
+        ratio = self.loop.ratio
+        band = self.band = int(controls.band)
+        vref = float(self.loop.dac[int(controls.vref_code)])
+        loop = self.loop_at(band)
+
+        # bias start-up
+        if controls.bias_en:
+            self.bias_time = 0.0 if self.bias_time is None else self.bias_time
+            start = min(max(BIAS_START - self.bias_time, 0.0), tref)
+            self.bias_time += tref
+        else:
+            self.bias_time, start = None, tref
+        running = not self.stopped and start < tref
+
+        psi = self.psi
+        level = div4_left(self.u(psi))
+
+        # ring phase over the cycle: the pulse's kick, then a linear ramp
+        kick, psi_end = 0.0, None
+        if not running:
+            advance = 0.0
+            self.hold_or_precharge(controls, vref, tref)
+        elif self.forced is not None:
+            advance = ratio * (1 + self.forced) * (tref - start) * self.fref
+            self.hold_or_precharge(controls, vref, tref)
+        elif controls.ftl_hold or start > 0:
+            mean = self.hold_or_precharge(controls, vref, tref, start)
+            advance = loop.ring.frequency_at(mean) * (tref - start)
+        else:
+            inject = bool(controls.inj_en)
+            kick = float(loop.injection.advance(psi)) / loop.t0 if inject else 0.0
+            state = State(psi, self.vctrl, self.node, int(controls.vref_code))
+            state, _ = loop.advance(state, inject)
+            psi_end, self.vctrl, self.node = state.psi, state.vctrl, state.node
+            advance = psi_end - psi + ratio
+
+        # psi drops whole multiples of N, which move no tap
+        if psi_end is None:
+            psi_end = psi + advance - ratio * round(advance / ratio)
+
+        # div4 toggles
+        toggles = []
+        if running:
+            u_kicked = self.u(psi + kick)
+            if div4_right(u_kicked) != level:
+                toggles.append(0.0)
+            toggles += ramp_toggles(u_kicked, self.u(psi + advance), start, tref)
+        self.psi = psi_end
+
+        powered = bool(controls.bias_en)
+        error = self.forced if self.forced is not None and running else \
+            loop.ring.frequency_at(self.vctrl) / (ratio * self.fref) - 1
+        return Cycle(div4_toggles=sorted(toggles), div4_level=level,
+                     code=lock_taps(self.u(psi_end)),
+                     ctrl_up=int(powered and self.vctrl > vref + loop.comparator_offset),
+                     ctrl_lo=int(powered and self.vctrl < self.v_lo),
+                     ctrl_hi=int(powered and self.vctrl > self.v_hi),
+                     psi=float(psi_end), vctrl=float(self.vctrl), error=float(error),
+                     lock_point=loop.lock_point(psi_end), running=running)
+
+    def hold_or_precharge(self, controls, vref, tref, start=0.0):
+        """Filter through one cycle outside the loop; returns the mean of vctrl from start.
+
+        The precharge needs the bias, which also supplies the DAC.
+        """
+        if not (controls.ftl_hold and controls.bias_en):
+            return self.vctrl
+        begin, end = np.exp(-start / PRECHARGE_TAU), np.exp(-tref / PRECHARGE_TAU)
+        span = tref - start
+        mean = vref + (self.vctrl - vref) * (PRECHARGE_TAU * (begin - end) / span
+                                             if span > 0 else begin)
+        self.vctrl = vref + (self.vctrl - vref) * end
+        self.node = vref + (self.node - vref) * end
+        return mean
