@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 from dataclasses import fields
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -159,3 +160,21 @@ def test_band_code_out_of_range_fails(written):
     edited(path, lambda data: data["bands"].update({"64": 4e8}))
     with pytest.raises(params.ParameterError, match="64"):
         params.load(path)
+
+
+# ------------------------------------------------------------------------------
+# Fitted files
+# ------------------------------------------------------------------------------
+FITTED = Path(__file__).resolve().parent.parent / "model" / "fitted"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_fitted_file_of_every_corner(corner):
+    loaded = params.load(FITTED / f"{corner}.json")
+    loop, bands = loaded["loop"], loaded["bands"]
+    assert loaded["generator"].endswith(f"corner {corner}")
+    assert {0, 63, loop.ring.code} <= set(bands)
+    assert all(np.diff([bands[code] for code in sorted(bands)]) < 0)
+    assert bands[0] > loop.ratio * loop.fref > bands[63]
+    assert abs(loop.error(loop.ring.vctrl)) < 1e-3
+    assert len(loop.dac) == 64 and np.all(np.diff(loop.dac) > 0)

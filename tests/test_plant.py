@@ -2,6 +2,7 @@
 # test_plant.py  cycle-by-cycle plant on a synthetic loop
 # ------------------------------------------------------------------------------
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -275,3 +276,22 @@ def test_truncated_parameter_file_fails(tmp_path):
     path.write_text(text[:len(text) // 2])
     with pytest.raises(parameters.ParameterError):
         Plant(parameters.load(path))
+
+
+# ------------------------------------------------------------------------------
+# Fitted corners
+# ------------------------------------------------------------------------------
+FITTED = Path(__file__).resolve().parent.parent / "model" / "fitted"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_fitted_loop_tracks_and_locks(corner):
+    loaded = parameters.load(FITTED / f"{corner}.json")
+    plant = Plant(loaded, seed=2)
+    band = loaded["loop"].ring.code
+    run(plant, replace(HOLD, band=band), 64)
+    run(plant, replace(TRACK, band=band), 1500)
+    tail = run(plant, replace(INJECT, band=band), 600)[-128:]
+    assert len({cycle.code for cycle in tail}) == 1
+    assert rising(tail) == 256
+    assert not any(cycle.ctrl_lo or cycle.ctrl_hi for cycle in tail)
