@@ -403,8 +403,52 @@ because it only sets a lower bound. The same patched copy at ss
 (``make model CORNER=ss``) gave R1 and R2 of 22.4 and 582.5 kohm, a = 0.963
 and bl_mhz 23.33, in 886 s of CPU time. The fault was not run at ff.
 
-9 Design failures
------------------
+9 Parameter files and the plant
+-------------------------------
+
+The model bench writes the fitted loop to loop_params.json in its run folder
+as soon as the fit ends, with model/params.py. The file holds every table and
+value of the detector, amplifier, filter, ring and phase response, the DAC
+levels, the loop's scalars, and the measured mid-window frequency of every
+code that the band search ran, together with codes 0 and 63. Reading it back
+gives the same loop, bit for bit. A missing file, incomplete JSON, a missing
+key or a table of the wrong length is an error. model/fitted holds the files
+of the tt, ss and ff runs, whose "generator" field names the bench and the
+corner. The two end codes cost 56 s of CPU time at tt, 54 s at ss and 58 s
+at ff.
+
+model/plant.py presents the analog core to the logic's co-simulation one
+reference cycle at a time. TRACK runs the fitted loop without the pulse, and
+INJECT and LOCKED run it with the pulse. In BIAS and SEARCH the ring runs
+free at the precharged vctrl. The rest of the core is modelled as follows.
+
+=================  =========================================================
+Part               Model
+=================  =========================================================
+Bands              fitted ring scaled in frequency, K_VCO and supply gain by
+                   the band's mid-window frequency over the fitted band's,
+                   interpolated in period between measured codes
+Precharge          vctrl and the R2-C node settle to vref with 75 ns while
+                   ftl_hold and bias_en are high
+Bias               ring stopped until 110 ns after bias_en
+Comparators        ctrl_up above vref plus the comparator offset, ctrl_lo
+                   below v_lo, ctrl_hi above v_hi
+Other rates        the same fit with fref changed and the phase response
+                   scaled with the ring period
+=================  =========================================================
+
+Within a cycle the ring phase takes the pulse's kick at the reference edge
+and then rises linearly, and the div4 toggles are read from it. With u the
+ring phase less psi_null in half ring periods, the lock points lie at integer
+u and the divider advances at u = 0.5 + 2k, so div2, div4 and div8 are the
+bits of floor((u + 1.5) / 2) modulo 8. pol3 is low for u between 0.5 and 1.5
+modulo 2. In that polarity the code {div8, div4, div2, pol3} equals the lock
+point plus one, modulo 16, and a slip of half a ring period moves it by
+exactly one. Every tap edge is then a quarter of a ring period from the
+sample in lock.
+
+10 Design failures
+------------------
 
 The pdref servo rang through the first Gilbert sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
