@@ -85,7 +85,7 @@ def test_forced_div4_at_62_5_mhz():
 def test_tap_code_counts_lock_points():
     values = [code_value(lock_taps(u)) for u in range(40)]
     offsets = {(value - u) % 16 for u, value in enumerate(values)}
-    assert len(offsets) == 1
+    assert offsets == {1}
     assert [lock_taps(u + 0.49) for u in range(16)] == [lock_taps(u) for u in range(16)]
     assert [lock_taps(u - 0.49) for u in range(16)] == [lock_taps(u) for u in range(16)]
 
