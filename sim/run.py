@@ -1,0 +1,237 @@
+# ------------------------------------------------------------------------------
+# run.py  build the control logic and run its co-simulation cases
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sim.measure import ResultError, read_records
+
+ROOT    = Path(__file__).resolve().parent.parent
+BUILD   = ROOT / "build" / "sim"
+TOP     = "raiclk_ctrl"
+MODULE  = "sim.test_ctrl"
+CORNERS = ("tt", "ss", "ff")
+
+# Cases in the order they run. The plant has no bearing on the monitor sweep
+# or the register map, so those two run once, with the typical parameters.
+CASES = (
+    "start_100mhz",
+    "start_62mhz",
+    "range_30mhz",
+    "range_180mhz",
+    "residual",
+    "ref_stop",
+    "no_count",
+    "slip",
+    "beat",
+    "steady",
+    "drift",
+    "monitor_points",
+    "monitor_sweep",
+    "registers",
+)
+ONCE = ("monitor_sweep", "registers")
+
+
+class RunError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+def sources():
+    listing = ROOT / "rtl" / "files.f"
+    if not listing.exists():
+        raise RunError("rtl/files.f is missing")
+    paths = [ROOT / line.strip() for line in listing.read_text().splitlines()
+             if line.strip() and not line.strip().startswith(("#", "//"))]
+    missing = [str(path) for path in paths if not path.exists()]
+    if not paths or missing:
+        raise RunError(f"rtl/files.f lists no sources or missing ones: {missing}")
+    return paths
+
+
+def build(folder=BUILD):
+    from cocotb_tools.runner import get_runner
+
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "build.log"
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder, always=True,
+                     timescale=("1ps", "1ps"), log_file=log)
+    except (Exception, SystemExit) as error:
+        detail = log.read_text()[-2000:] if log.exists() else ""
+        raise RunError(f"Icarus build failed: {error}\n{detail}") from None
+    if not (folder / "sim.vvp").exists():
+        raise RunError("Icarus build wrote no sim.vvp")
+
+
+# ------------------------------------------------------------------------------
+# One simulation
+# ------------------------------------------------------------------------------
+def simulate(case, corner, params, environment=None, folder=BUILD):
+    """Run one cocotb case in its own vvp process and return its records."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    job = folder / f"{case}_{corner}"
+    job.mkdir(parents=True, exist_ok=True)
+    records = job / "records.jsonl"
+    records.unlink(missing_ok=True)
+    xml = job / "results.xml"
+
+    env = {
+        "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
+        "RAICLK_CORNER": corner,
+        "RAICLK_PARAMS": str(Path(params).resolve()),
+        "RAICLK_RECORDS": str(records),
+        "COCOTB_RANDOM_SEED": "1",
+    }
+    env.update(environment or {})
+
+    runner = get_runner("icarus")
+    try:
+        runner.test(test_module=MODULE, hdl_toplevel=TOP, testcase=case, build_dir=folder,
+                    test_dir=job, results_xml=str(xml), extra_env=env, log_file=job / "sim.log")
+        crashed = None
+    except (Exception, SystemExit) as error:
+        crashed = f"simulator exited: {error}"
+
+    try:
+        found = read_records(records)
+    except ResultError as error:
+        found, crashed = [], crashed or str(error)
+    if not found:
+        return [{"case": case, "corner": corner, "status": "error", "figures": {},
+                 "reason": crashed or "the case wrote no result", "log": str(job / "sim.log")}]
+
+    try:
+        tests, failed = get_results(xml)
+    except Exception as error:
+        tests, failed = 0, 0
+        crashed = crashed or f"no cocotb results: {error}"
+    for record in found:
+        record["log"] = str(job / "sim.log")
+        if crashed:
+            record.update(status="error", reason=crashed)
+        elif failed and record["status"] == "pass":
+            record.update(status="fail", reason="cocotb reports the test failed")
+    return found
+
+
+def jobs(cases, corners):
+    return [(case, corner) for case in cases
+            for corner in (corners if case not in ONCE else corners[:1])]
+
+
+def run_cases(cases, params, workers=2, folder=BUILD):
+    order = jobs(cases, list(params))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(simulate, case, corner, params[corner], None, folder)
+                   for case, corner in order]
+        records = [record for future in futures for record in future.result()]
+    return order, records
+
+
+# ------------------------------------------------------------------------------
+# Cold start for the model bench
+# ------------------------------------------------------------------------------
+def cold_start(params_path, fref=100e6, seeds=(1, 2, 3, 4)):
+    """Reset release to the lock flag, in microseconds, one time per seed.
+
+    A seed that does not lock within the case's cycle limit gives inf. A
+    simulation that cannot run raises RunError.
+    """
+    folder = BUILD / "cold_start"
+    build(folder)
+    times = []
+    for seed in seeds:
+        environment = {"RAICLK_FREF": repr(float(fref)), "RAICLK_SEED": str(int(seed))}
+        records = simulate("cold_start", f"seed{seed}", params_path, environment, folder)
+        record = records[0]
+        if record["status"] == "error" or "lock_us" not in record["figures"]:
+            raise RunError(f"cold start, seed {seed}: {record.get('reason')}")
+        lock_us = record["figures"]["lock_us"]
+        times.append(math.inf if lock_us is None else float(lock_us))
+    return times
+
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+def table(records):
+    lines = [f"{'case':<16} {'corner':<7} {'result':<6} figures"]
+    for record in records:
+        figures = " ".join(f"{name}={format_value(value)}" for name, value in record["figures"].items()
+                           if not isinstance(value, (list, dict)))
+        lines.append(f"{record['case']:<16} {record['corner']:<7} {record['status']:<6} {figures}")
+        if record["status"] != "pass":
+            lines.append(f"{'':<31} {record['reason']}")
+    return "\n".join(lines)
+
+
+def format_value(value):
+    if isinstance(value, float):
+        return f"{value:.4g}"
+    return str(value)
+
+
+def parse_params(text):
+    params = {}
+    for item in text.split(","):
+        corner, _, path = item.partition("=")
+        if not path:
+            raise SystemExit(f"--params wants corner=path, got {item!r}")
+        params[corner.strip()] = path.strip()
+    return params
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sim.run")
+    parser.add_argument("--case", action="append", choices=CASES, help="case to run (default: all)")
+    parser.add_argument("--params", default=",".join(f"{c}=model/fitted/{c}.json" for c in CORNERS))
+    parser.add_argument("--out", default=str(BUILD / "results.json"))
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    params = parse_params(args.params)
+    missing = [path for path in params.values() if not (ROOT / path).exists() and not Path(path).exists()]
+    if missing:
+        print(f"parameter files missing: {missing}", file=sys.stderr)
+        return 2
+
+    started = time.time()
+    try:
+        build()
+    except RunError as error:
+        print(error, file=sys.stderr)
+        return 2
+    order, records = run_cases(args.case or list(CASES), params, args.jobs)
+    elapsed = time.time() - started
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    results = {"jobs": order, "cases": records, "params": params,
+               "wall_s": round(elapsed, 1), "cpu_s": round(cpu, 1)}
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(results, indent=1) + "\n")
+
+    print(table(records))
+    errors = [record for record in records if record["status"] == "error"]
+    failed = [record for record in records if record["status"] == "fail"]
+    print(f"cases = {len(records)}  failures = {len(failed)}  errors = {len(errors)}  "
+          f"wall = {elapsed:.0f} s  cpu = {cpu:.0f} s")
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

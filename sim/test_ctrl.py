@@ -1,0 +1,670 @@
+# ------------------------------------------------------------------------------
+# test_ctrl.py  cocotb cases of the control logic on the plant
+# ------------------------------------------------------------------------------
+import functools
+import json
+import math
+import os
+
+import cocotb
+
+from model.params import load
+from model.plant import Plant
+from sim.harness import (AUTO_RESTART, BAND, BAND_OVERRIDE, BIAS, CONTROL, CTRL_HI, CTRL_LO, FAIL,
+                         INJECT, LOCK, LOCKED, LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH,
+                         SEARCH_FAIL, ST_FAIL, START, STATE, STATE_NAMES, STATUS, TRACK, TRACK_FAIL,
+                         VREF, Bench)
+from sim.measure import clear_threshold, set_threshold
+
+CORNER  = os.environ.get("RAICLK_CORNER", "tt")
+PARAMS  = os.environ.get("RAICLK_PARAMS", "model/fitted/tt.json")
+RECORDS = os.environ.get("RAICLK_RECORDS", "records.jsonl")
+
+# ------------------------------------------------------------------------------
+# Limits of the cases
+# ------------------------------------------------------------------------------
+COLD_START_CYCLES = 2000      # the specification's 20 us at 100 MHz
+START_LIMIT       = 4000      # beyond BIAS, SEARCH, the TRACK time-out and the first window
+SEARCH_LIMIT      = 1500
+SEARCH_TOLERANCE  = 7
+TRACK_TIMEOUT     = 1500
+INJECT_CYCLES     = 32
+REF_WATCHDOG      = 32
+SYNC_MARGIN       = 4         # two-flop synchroniser, output flop and one edge of doubt
+SLIP_LATENCY      = 2
+STEADY_CYCLES     = 10000
+PROBE_CYCLES      = 65536
+MONITOR_WINDOW    = 1024
+MONITOR_TARGET    = 2048
+SETTLE_AFTER_LOCK = 1100      # the first monitor window judged in LOCKED
+
+CENTRED_FLAGS = SEARCH_FAIL | TRACK_FAIL | NO_COUNT | ST_FAIL | CTRL_LO | CTRL_HI | LOST
+
+
+# ------------------------------------------------------------------------------
+# Case records
+# ------------------------------------------------------------------------------
+class Record:
+    def __init__(self, name):
+        self.name = name
+        self.figures = {}
+
+    def check(self, condition, reason):
+        if not condition:
+            raise AssertionError(reason)
+
+    def write(self, status, reason=None):
+        line = {"case": self.name, "corner": CORNER, "status": status,
+                "figures": self.figures, "reason": reason}
+        with open(RECORDS, "a") as handle:
+            handle.write(json.dumps(line, default=plain) + "\n")
+
+
+def plain(value):
+    if hasattr(value, "item"):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} in a record")
+
+
+def case(body):
+    @functools.wraps(body)
+    async def test(dut):
+        record = Record(body.__name__)
+        try:
+            await body(dut, record)
+        except BaseException as error:
+            reason = " ".join(f"{type(error).__name__}: {error}".split())
+            record.write("fail", reason[:300])
+            raise
+        record.write("pass")
+    return cocotb.test()(test)
+
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+PARAMETERS = None
+
+
+def parameters():
+    global PARAMETERS
+    if PARAMETERS is None:
+        PARAMETERS = load(PARAMS)
+    return PARAMETERS
+
+
+async def begin(dut, fref, seed=1, band=None, trace=True):
+    plant = Plant(parameters(), fref=fref, seed=seed, band=band)
+    bench = Bench(dut, plant, fref)
+    bench.keep_trace = trace
+    await bench.reset()
+    bench.released = bench.k
+    return bench
+
+
+async def lock(bench, record, limit=START_LIMIT):
+    cycles = await bench.run(limit, until=lambda b: b.last.lock == 1)
+    record.check(cycles is not None, f"no lock in {limit} cycles, state {STATE_NAMES[bench.state or 0]}")
+    locked = bench.k - bench.released
+    record.figures["lock_cycles"] = locked
+    record.figures["lock_us"] = round(locked / bench.fref * 1e6, 3)
+    return locked
+
+
+def first(trace, test, start=0):
+    for sample in trace[start:]:
+        if test(sample):
+            return sample.cycle
+    return None
+
+
+def unset(status, mask):
+    return status is not None and status & mask == 0
+
+
+# ------------------------------------------------------------------------------
+# Band model
+# ------------------------------------------------------------------------------
+def band_frequency(plant, code):
+    """Ring frequency of a band code at mid-window, from the plant's own band model."""
+    for name in ("band_frequency", "frequency_of_band", "band_freq"):
+        method = getattr(plant, name, None)
+        if method is not None:
+            return float(method(code))
+    raise AttributeError("the plant gives no band frequency")
+
+
+def search_outcomes(frequency, fref):
+    """Codes the search may end on, with one count of doubt on every comparison.
+
+    Returns the set of acceptable codes and the code of an exact comparison.
+    """
+    def count(code):
+        return frequency(code) * 32 / fref
+
+    def finals(code, exact):
+        if code == 63:
+            return {63}, 63
+        near, far = abs(count(code) - 256), abs(count(code + 1) - 256)
+        chosen = code if near <= far else code + 1
+        return ({code, code + 1} if abs(near - far) <= 1 else {chosen}), chosen
+
+    def walk(code, bit):
+        if bit < 0:
+            return finals(code, True)
+        trial = code | (1 << bit)
+        value = count(trial)
+        exact = trial if value >= 256 else code
+        options = {trial} if value >= 257 else {code} if value < 255 else {trial, code}
+        codes = set()
+        for option in options:
+            found, _ = walk(option, bit - 1)
+            codes |= found
+        _, best = walk(exact, bit - 1)
+        return codes, best
+
+    return walk(0, 5)
+
+
+# ------------------------------------------------------------------------------
+# Normal start
+# ------------------------------------------------------------------------------
+async def normal_start(dut, record, fref):
+    bench = await begin(dut, fref)
+    await lock(bench, record)
+    trace = bench.trace
+    record.figures["lock_us"] = record.figures.pop("lock_us")
+
+    # band against the plant's band model
+    track = first(trace, lambda s: s.ftl_hold == 0)
+    band = trace[track].band
+    accepted, expected = search_outcomes(lambda code: band_frequency(bench.plant, code), fref)
+    record.figures.update(band=band, band_expected=expected)
+
+    # centring in TRACK
+    inject = first(trace, lambda s: s.inj_en == 1, track)
+    codes = [s.vref_code for s in trace[track:inject]]
+    signs = {s.ctrl_up for s in trace[track:inject]}
+    record.figures.update(vref_code=codes[-1], vref_steps=sum(a != b for a, b in zip(codes, codes[1:])),
+                          track_cycles=inject - track)
+
+    status = await bench.read(STATUS)
+    record.figures["status"] = status
+    lock_at = bench.k
+    held = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0 or b.last.st_fail == 1)
+    after = await bench.read(STATUS)
+    record.figures["status_after"] = after
+
+    record.check(record.figures["lock_cycles"] <= COLD_START_CYCLES,
+                 f"lock after {record.figures['lock_cycles']} cycles, limit {COLD_START_CYCLES}")
+    record.check(band in accepted, f"band {band}, the band model gives {sorted(accepted)}")
+    record.check(len(signs) == 2, "ctrl_up never changed sign in TRACK")
+    record.check(status & CENTRED_FLAGS == 0 and status & LOCK, f"STATUS {status:#04x} at lock")
+    record.check(held is None, f"lock or st_fail lost {bench.k - lock_at} cycles after lock")
+    record.check(after & CENTRED_FLAGS == 0, f"STATUS {after:#04x} {SETTLE_AFTER_LOCK} cycles after lock")
+
+
+@case
+async def start_100mhz(dut, record):
+    """Cold start at 100 MHz: lock, band, centring and flags. Every corner."""
+    await normal_start(dut, record, 100e6)
+
+
+@case
+async def start_62mhz(dut, record):
+    """Cold start at 62.5 MHz: lock, band, centring and flags. Every corner."""
+    await normal_start(dut, record, 62.5e6)
+
+
+# ------------------------------------------------------------------------------
+# Reference out of range
+# ------------------------------------------------------------------------------
+async def out_of_range(dut, record, fref):
+    bench = await begin(dut, fref)
+    cycles = await bench.until_state(FAIL, SEARCH_LIMIT)
+    status = await bench.read(STATUS)
+    trace = bench.trace
+    record.figures.update(search_fail=int(bool(status & SEARCH_FAIL)), status=status,
+                          band=bench.last.band, fail_cycles=cycles)
+    record.check(cycles is not None, f"no FAIL in {SEARCH_LIMIT} cycles, state {STATE_NAMES[bench.state or 0]}")
+    record.check(status & SEARCH_FAIL, f"STATUS {status:#04x} without search_fail")
+    record.check(not any(s.inj_en for s in trace), "inj_en was set")
+    record.check(not any(s.lock for s in trace), "lock was set")
+    await bench.run(64)
+    record.check(bench.state == FAIL and bench.last.inj_en == 0 and bench.last.lock == 0,
+                 f"state {STATE_NAMES[bench.state]} after FAIL")
+
+
+@case
+async def range_30mhz(dut, record):
+    """30 MHz reference, below every corner's range: search_fail and FAIL. Every corner."""
+    await out_of_range(dut, record, 30e6)
+
+
+@case
+async def range_180mhz(dut, record):
+    """180 MHz reference, above every corner's range: search_fail and FAIL. Every corner."""
+    await out_of_range(dut, record, 180e6)
+
+
+# ------------------------------------------------------------------------------
+# Residual beyond pull-in
+# ------------------------------------------------------------------------------
+RESIDUAL_KVCO  = 0.05
+RESIDUAL_ERROR = 0.015
+
+
+def hold_error(bench, target):
+    """Set plant.offset so that the ring's free-running error comes to target."""
+    plant = bench.plant
+    plant.offset = plant.offset + target - float(bench.step.error)
+
+
+@case
+async def residual(dut, record):
+    """A residual of 1.5% with K_VCO cut to 5%: track_fail inside the time-out. Every corner."""
+    bench = await begin(dut, 100e6)
+    bench.plant.kvco_scale = RESIDUAL_KVCO
+    record.check(await bench.run(SEARCH_LIMIT, until=lambda b: b.last.ftl_hold == 0), "TRACK never entered")
+    entered = bench.k - 1
+
+    # hold the error at the residual, on the side the search left
+    sign = 1.0 if bench.step.error >= 0 else -1.0
+    for _ in range(3):
+        hold_error(bench, sign * RESIDUAL_ERROR)
+        await bench.run(1)
+    record.figures["error_pct"] = round(100 * bench.step.error, 3)
+
+    cycles = await bench.until_state(FAIL, TRACK_TIMEOUT + 64)
+    status = await bench.read(STATUS)
+    record.figures.update(track_cycles=None if cycles is None else bench.k - entered, status=status,
+                          vref_code=bench.last.vref_code)
+    record.check(cycles is not None, f"no FAIL in {TRACK_TIMEOUT + 64} TRACK cycles")
+    record.check(status & TRACK_FAIL, f"STATUS {status:#04x} without track_fail")
+    record.check(bench.k - entered <= TRACK_TIMEOUT + SYNC_MARGIN,
+                 f"FAIL after {bench.k - entered} TRACK cycles")
+    record.check(not any(s.inj_en for s in bench.trace), "inj_en was set")
+
+
+# ------------------------------------------------------------------------------
+# Stopped reference
+# ------------------------------------------------------------------------------
+@case
+async def ref_stop(dut, record):
+    """refclk held still in LOCKED: lock falls and st_fail rises within the watchdog. Every corner."""
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    await bench.run(256)
+
+    seen = {}
+
+    def watch(b):
+        rises = b.div4_rises - stopped
+        if b.outputs["lock"] == 0:
+            seen.setdefault("lock", rises)
+        if b.outputs["st_fail"] == 1:
+            seen.setdefault("st_fail", rises)
+
+    bench.ref_running = False
+    stopped = bench.div4_rises
+    bench.watch = watch
+    await bench.run(4 * REF_WATCHDOG, until=lambda b: len(seen) == 2)
+    bench.watch = None
+    limit = REF_WATCHDOG + SYNC_MARGIN
+    record.figures.update(lock_div4_cycles=seen.get("lock"), st_fail_div4_cycles=seen.get("st_fail"))
+
+    # refclk again
+    bench.ref_running = True
+    await bench.run(64)
+    status = await bench.read(STATUS)
+    record.figures.update(status_after=status, lock_after=bench.last.lock)
+
+    record.check("lock" in seen and seen["lock"] <= limit, f"lock fell after {seen.get('lock')} div4 cycles")
+    record.check("st_fail" in seen and seen["st_fail"] <= limit,
+                 f"st_fail rose after {seen.get('st_fail')} div4 cycles")
+
+
+# ------------------------------------------------------------------------------
+# Ring that gives no count
+# ------------------------------------------------------------------------------
+@case
+async def no_count(dut, record):
+    """Ring stopped before SEARCH: no_count and FAIL. Every corner."""
+    bench = await begin(dut, 100e6)
+    bench.plant.stop()
+    cycles = await bench.until_state(FAIL, SEARCH_LIMIT)
+    status = await bench.read(STATUS)
+    record.figures.update(fail_cycles=cycles, status=status)
+    record.check(cycles is not None, f"no FAIL in {SEARCH_LIMIT} cycles, state {STATE_NAMES[bench.state or 0]}")
+    record.check(status & NO_COUNT, f"STATUS {status:#04x} without no_count")
+    record.check(not any(s.inj_en for s in bench.trace), "inj_en was set")
+
+
+# ------------------------------------------------------------------------------
+# Half-period slip
+# ------------------------------------------------------------------------------
+@case
+async def slip(dut, record):
+    """Half-period slip in LOCKED: lock falls within 2 cycles, lost, no restart. Every corner."""
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    await bench.run(256)
+    locked_code = bench.last.code
+
+    bench.plant.slip(1)
+    start = bench.k
+    await bench.run(1)
+    moved = first(bench.trace, lambda s: s.code != locked_code, start)
+    fell = await bench.run(16, until=lambda b: b.last.lock == 0)
+    latency = None if fell is None else bench.k - 1 - (moved + 1) if moved is not None else None
+    record.figures.update(code_before=locked_code, code_after=bench.trace[start].code, lock_latency=latency)
+
+    await bench.run(300)
+    status = await bench.read(STATUS)
+    after = bench.trace[start:]
+    record.figures["status"] = status
+    record.check(moved is not None, "the slip did not change the lock-point code")
+    record.check(latency is not None and latency <= SLIP_LATENCY, f"lock fell {latency} cycles after the slip")
+    record.check(status & LOST, f"STATUS {status:#04x} without lost")
+    record.check(not any(s.lock for s in after[latency + 2:]), "lock came back")
+    record.check(all(s.state in (LOCKED, None) for s in after[4:]), "the sequencer left LOCKED")
+    record.check(all(s.inj_en for s in after), "inj_en fell after the slip")
+
+
+# ------------------------------------------------------------------------------
+# Beat in TRACK
+# ------------------------------------------------------------------------------
+BEAT_ERROR = 0.003
+
+
+@case
+async def beat(dut, record):
+    """FTL off with a 0.3% error after centring: counts pass, the code beats, no injection. Every corner."""
+    bench = await begin(dut, 100e6)
+    record.check(await bench.run(SEARCH_LIMIT, until=lambda b: b.last.ftl_hold == 0), "TRACK never entered")
+    entered = bench.k - 1
+
+    # centred once vref_code has held for two step intervals after moving
+    def centred(b):
+        codes = [s.vref_code for s in b.trace[entered:]]
+        return len(codes) > 20 and len(set(codes)) > 1 and len(set(codes[-17:])) == 1
+
+    done = await bench.run(TRACK_TIMEOUT, until=lambda b: centred(b) or b.last.inj_en == 1)
+    record.check(done is not None and bench.last.inj_en == 0, "TRACK left before the beat was set up")
+    bench.plant.ftl_gain = 0.0
+    for _ in range(3):
+        hold_error(bench, BEAT_ERROR)
+        await bench.run(1)
+    record.figures["error_pct"] = round(100 * bench.step.error, 3)
+    beat_from = bench.k
+
+    await bench.run(TRACK_TIMEOUT, until=lambda b: b.last.inj_en == 1 or b.state == FAIL)
+    codes = [s.code for s in bench.trace[beat_from:]]
+    changes = sum(a != b for a, b in zip(codes, codes[1:]))
+    record.figures.update(code_changes=changes, cycles=len(codes), state=STATE_NAMES[bench.state])
+    record.check(changes >= 8, f"the lock-point code changed {changes} times, no beat")
+    record.check(not any(s.inj_en for s in bench.trace), "inj_en rose during the beat")
+
+
+# ------------------------------------------------------------------------------
+# Steady lock
+# ------------------------------------------------------------------------------
+@case
+async def steady(dut, record):
+    """10,000 cycles of a steady lock: no centring step, lock held (design review R25, R26). Every corner."""
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    code = bench.last.vref_code
+    bench.keep_trace = False
+    moved = await bench.run(STEADY_CYCLES, until=lambda b: b.last.lock == 0 or b.last.vref_code != code)
+    record.figures.update(vref_code=code, held_cycles=STEADY_CYCLES if moved is None else moved)
+    record.check(moved is None, f"after {moved} cycles: lock {bench.last.lock}, vref_code {bench.last.vref_code}")
+
+
+# ------------------------------------------------------------------------------
+# Drift of the ring
+# ------------------------------------------------------------------------------
+DRIFT_RATE  = 5e-7            # offset per cycle, about one vref step in 3,000 to 6,000 cycles
+DRIFT_STEPS = 2
+
+
+@case
+async def drift(dut, record):
+    """Slow drift up then down: vref_code follows both ways, lock held. Every corner."""
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    bench.keep_trace = False
+    plant = bench.plant
+    start = bench.last.vref_code
+    direction = {"sign": 1.0}
+    lowest, highest = [start], [start]
+
+    def ramp(b):
+        plant.offset = plant.offset + direction["sign"] * DRIFT_RATE
+
+    def watch(b):
+        lowest[0] = min(lowest[0], b.last.vref_code)
+        highest[0] = max(highest[0], b.last.vref_code)
+        return b.last.lock == 0
+
+    # which way vref follows a rising offset is found on the way up
+    bench.hooks.append(ramp)
+    up = await bench.run(40000, until=lambda b: watch(b) or abs(b.last.vref_code - start) >= DRIFT_STEPS)
+    record.check(up is not None and bench.last.lock == 1,
+                 f"vref_code {bench.last.vref_code} from {start}, lock {bench.last.lock} on the way up")
+    turn = bench.last.vref_code
+    travelled = plant.offset
+
+    # back down twice as far, then hold, with room for the bracket to clear
+    direction["sign"] = -1.0
+    target = -travelled
+    limit = int(2 * abs(travelled) / DRIFT_RATE) + PROBE_CYCLES + 20000
+
+    def down(b):
+        if (plant.offset - target) * (1 if travelled > 0 else -1) <= 0:
+            direction["sign"] = 0.0
+        return watch(b) or abs(b.last.vref_code - turn) >= 2 * DRIFT_STEPS
+
+    back = await bench.run(limit, until=down)
+    record.figures.update(vref_start=start, vref_turn=turn, vref_end=bench.last.vref_code,
+                          offset_pct=round(100 * travelled, 3), up_cycles=up,
+                          down_cycles=back)
+    record.check(back is not None and bench.last.lock == 1,
+                 f"vref_code {bench.last.vref_code} after turning at {turn}, lock {bench.last.lock}")
+
+
+# ------------------------------------------------------------------------------
+# Self-test monitor
+# ------------------------------------------------------------------------------
+async def monitor_lock(dut, record, seed=1):
+    """Lock, then find the cycle at which each monitor window is judged, from the count register."""
+    bench = await begin(dut, 100e6, seed=seed, trace=False)
+    await lock(bench, record)
+    await bench.run(64)
+
+    bench.plant.force(0.02)
+    edges = []
+    previous = await read_monitor(bench)
+    for _ in range(3 * MONITOR_WINDOW):
+        value = await read_monitor(bench)
+        if value != previous:
+            edges.append(bench.k)
+            if len(edges) == 3:
+                break
+        previous = value
+    record.check(len(edges) == 3, "the monitor count did not change under a 2% error")
+    bench.window = edges[2] - edges[1]
+    bench.judged = edges[2]
+    record.figures["window_cycles"] = bench.window
+    return bench
+
+
+async def read_monitor(bench):
+    low = await bench.read(MONITOR_LO)
+    high = await bench.read(MONITOR_HI)
+    return (high & 0xF) << 8 | low
+
+
+async def next_window(bench, error, lead=4):
+    """Apply an error from just before the next window and return the flag once that window is judged."""
+    start = bench.judged + bench.window - lead
+    await bench.run(start - bench.k)
+    bench.plant.force(error)
+    raised, dropped = False, False
+    end = bench.judged + 2 * bench.window + 4
+    while bench.k < end:
+        await bench.run(1)
+        raised |= bench.last.st_fail == 1
+        dropped |= bench.last.st_fail == 0
+    bench.judged += bench.window
+    count = await read_monitor(bench)
+    return bench.last.st_fail, raised, dropped, count
+
+
+MONITOR_STEPS = (
+    (0.4, "clear"), (0.6, "clear"), (0.9, "clear"), (1.1, "set"),
+    (0.9, "held"), (0.6, "held"), (0.4, "cleared"), (1.5, "set"), (0.0, "cleared"),
+)
+
+
+@case
+async def monitor_points(dut, record):
+    """Errors of 0.4 to 1.5% of each sign: flagged beyond 1%, clear below 0.5%. Every corner."""
+    bench = await monitor_lock(dut, record)
+    await next_window(bench, 0.0)
+    misses = []
+    for sign in (1, -1):
+        for size, expected in MONITOR_STEPS:
+            flag, raised, dropped, count = await next_window(bench, sign * size / 100)
+            good = {"clear": not raised, "set": flag == 1, "held": not dropped, "cleared": flag == 0}[expected]
+            record.figures[f"count_{'+' if sign > 0 else '-'}{size}"] = count - MONITOR_TARGET
+            if not good:
+                misses.append(f"{sign * size:+.1f}% not {expected}")
+    record.check(not misses, ", ".join(misses))
+
+
+SWEEP_PHASES = (0.03, 0.28, 0.53, 0.78)
+SWEEP_SET    = [0.90 + 0.02 * step for step in range(8)]
+SWEEP_CLEAR  = [0.60 - 0.02 * step for step in range(8)]
+
+
+async def set_phase(bench, phase):
+    current = bench.div4_phase()
+    period = bench.period / 2
+    bench.shift_div4(((phase - current) % 1.0) * period)
+
+
+@case
+async def monitor_sweep(dut, record):
+    """Monitor thresholds from a fine sweep at four phases of div4. Once: the plant is forced."""
+    bench = await monitor_lock(dut, record)
+    set_runs, clear_runs = [], []
+    for sign in (1, -1):
+        for phase in SWEEP_PHASES:
+            await next_window(bench, 0.0)
+            run = []
+            for size in SWEEP_SET:
+                await set_phase(bench, phase)
+                flag, raised, _, _ = await next_window(bench, sign * size / 100)
+                run.append((sign * size, raised))
+                if raised:
+                    break
+            set_runs.append(run)
+
+            await next_window(bench, sign * 0.02)
+            run = []
+            for size in SWEEP_CLEAR:
+                await set_phase(bench, phase)
+                flag, _, dropped, _ = await next_window(bench, sign * size / 100)
+                run.append((sign * size, not dropped))
+                if dropped:
+                    break
+            clear_runs.append(run)
+
+    record.figures["set_runs"] = set_runs
+    record.figures["clear_runs"] = clear_runs
+    record.figures["monitor_set_pct"] = round(set_threshold(set_runs), 3)
+    record.figures["monitor_clear_pct"] = round(clear_threshold(clear_runs), 3)
+    record.check(record.figures["monitor_set_pct"] <= 1.0, "an error beyond 1% left unflagged")
+    record.check(record.figures["monitor_clear_pct"] >= 0.5, "a raised flag held below 0.5%")
+
+
+# ------------------------------------------------------------------------------
+# Register map
+# ------------------------------------------------------------------------------
+RESET_VALUES = {CONTROL: 0x00, BAND: 32, VREF: 32, MONITOR_LO: 0, MONITOR_HI: 0}
+
+
+@case
+async def registers(dut, record):
+    """Reset values, band override, auto restart after a slip and start from FAIL. Once."""
+    misses = []
+    bench = await begin(dut, 100e6)
+    bench.poll = False
+    values = {}
+    for addr in (CONTROL, BAND, VREF, STATUS, STATE, MONITOR_LO, MONITOR_HI):
+        values[addr] = await bench.read(addr)
+    bench.poll = True
+    record.figures["reset_values"] = values
+    for addr, value in RESET_VALUES.items():
+        if values[addr] != value:
+            misses.append(f"register {addr} reads {values[addr]:#04x} after reset, not {value:#04x}")
+    if values[STATUS] & ~(CTRL_LO | CTRL_HI) & 0xFF:
+        misses.append(f"STATUS reads {values[STATUS]:#04x} after reset")
+    if values[STATE] & 0x7 != BIAS:
+        misses.append(f"STATE reads {values[STATE]:#04x} after reset")
+    out = bench.outputs
+    if (out["bias_en"], out["ftl_hold"], out["inj_en"], out["lock"], out["st_fail"]) != (1, 1, 0, 0, 0):
+        misses.append(f"outputs after reset {out}")
+
+    # band override: the search is skipped and the written band is used
+    accepted, expected = search_outcomes(lambda code: band_frequency(bench.plant, code), 100e6)
+    await bench.write(BAND, expected)
+    await bench.write(CONTROL, START | BAND_OVERRIDE)
+    states = set()
+    locked = await bench.run(START_LIMIT, until=lambda b: states.add(b.state) or b.last.lock == 1)
+    record.figures["override_band"] = bench.last.band
+    if locked is None or bench.last.band != expected or SEARCH in states:
+        misses.append(f"band override: lock {bench.last.band} band {bench.last.band}, "
+                      f"states {sorted(STATE_NAMES[s] for s in states if s is not None)}")
+
+    # auto restart after a slip
+    await bench.write(CONTROL, AUTO_RESTART)
+    await bench.run(64)
+    bench.plant.slip(1)
+    restarted = await bench.run(64, until=lambda b: b.state == BIAS)
+    relocked = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+    record.figures["auto_restart"] = int(restarted is not None and relocked is not None)
+    if restarted is None or relocked is None:
+        misses.append(f"auto restart: BIAS {restarted}, lock {relocked}")
+    await bench.write(CONTROL, 0)
+
+    # start from FAIL
+    bench.plant.stop()
+    await bench.write(CONTROL, START)
+    failed = await bench.until_state(FAIL, SEARCH_LIMIT)
+    bench.plant.start()
+    await bench.write(CONTROL, START)
+    cleared = await bench.read(STATUS)
+    relocked = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+    status = await bench.read(STATUS)
+    record.figures["start_from_fail"] = int(failed is not None and relocked is not None)
+    if failed is None or relocked is None or status & (NO_COUNT | LOST) or cleared & NO_COUNT:
+        misses.append(f"start from FAIL: FAIL {failed}, lock {relocked}, STATUS {status:#04x}")
+
+    record.check(not misses, "; ".join(misses))
+
+
+# ------------------------------------------------------------------------------
+# Cold start for the model bench
+# ------------------------------------------------------------------------------
+@case
+async def cold_start(dut, record):
+    """Reset release to lock at the reference and seed of the environment."""
+    fref = float(os.environ.get("RAICLK_FREF", "100e6"))
+    seed = int(os.environ.get("RAICLK_SEED", "1"))
+    bench = await begin(dut, fref, seed=seed, trace=False)
+    cycles = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+    locked = bench.k - bench.released
+    record.figures.update(seed=seed, lock_cycles=locked if cycles else None,
+                          lock_us=round(locked / fref * 1e6, 3) if cycles else None)
