@@ -221,17 +221,16 @@ class Bench:
         for hook in self.hooks:
             hook(self)
         step = self.plant.step(self.controls())
-        if self.k == 0:
-            self.div4 = int(step.div4_level)
-            dut.div4.value = self.div4
         self.check_levels(step)
 
         for offset in step.div4_toggles:
             heapq.heappush(self.toggles, max(start + 1, start + round(offset * 1e12) + self.div4_delay))
 
         events = []
+        if self.k == 0 and int(step.div4_level) != self.div4:
+            events.append((start + 1, 0))
         while self.toggles and self.toggles[0] < end:
-            events.append((heapq.heappop(self.toggles), 0))
+            events.append((max(start + 1, heapq.heappop(self.toggles)), 0))
         events.append((half, 1))
         events.sort()
 

@@ -7,6 +7,7 @@ import math
 import os
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -59,20 +60,22 @@ def sources():
     return paths
 
 
-def build(folder=BUILD):
+def build(folder=BUILD, always=True):
+    """Compile with Icarus; returns the runner, which the cases of this image then use."""
     from cocotb_tools.runner import get_runner
 
     folder.mkdir(parents=True, exist_ok=True)
-    log = folder / "build.log"
+    log = folder / f"build_{threading.get_ident()}.log"
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder, always=True,
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder, always=always,
                      timescale=("1ps", "1ps"), log_file=log)
     except (Exception, SystemExit) as error:
         detail = log.read_text()[-2000:] if log.exists() else ""
         raise RunError(f"Icarus build failed: {error}\n{detail}") from None
     if not (folder / "sim.vvp").exists():
         raise RunError("Icarus build wrote no sim.vvp")
+    return runner
 
 
 # ------------------------------------------------------------------------------
@@ -80,7 +83,7 @@ def build(folder=BUILD):
 # ------------------------------------------------------------------------------
 def simulate(case, corner, params, environment=None, folder=BUILD):
     """Run one cocotb case in its own vvp process and return its records."""
-    from cocotb_tools.runner import get_results, get_runner
+    from cocotb_tools.runner import get_results
 
     job = folder / f"{case}_{corner}"
     job.mkdir(parents=True, exist_ok=True)
@@ -94,11 +97,12 @@ def simulate(case, corner, params, environment=None, folder=BUILD):
         "RAICLK_PARAMS": str(Path(params).resolve()),
         "RAICLK_RECORDS": str(records),
         "COCOTB_RANDOM_SEED": "1",
+        "COCOTB_TRUST_INERTIAL_WRITES": "1",
     }
     env.update(environment or {})
 
-    runner = get_runner("icarus")
     try:
+        runner = build(folder, always=False)
         runner.test(test_module=MODULE, hdl_toplevel=TOP, testcase=case, build_dir=folder,
                     test_dir=job, results_xml=str(xml), extra_env=env, log_file=job / "sim.log")
         crashed = None

@@ -19,6 +19,7 @@ from sim.measure import clear_threshold, set_threshold
 CORNER  = os.environ.get("RAICLK_CORNER", "tt")
 PARAMS  = os.environ.get("RAICLK_PARAMS", "model/fitted/tt.json")
 RECORDS = os.environ.get("RAICLK_RECORDS", "records.jsonl")
+TRACE   = os.environ.get("RAICLK_TRACE")
 
 # ------------------------------------------------------------------------------
 # Limits of the cases
@@ -37,6 +38,7 @@ PROBE_CYCLES      = 65536
 MONITOR_WINDOW    = 1024
 MONITOR_TARGET    = 2048
 SETTLE_AFTER_LOCK = 1100      # the first monitor window judged in LOCKED
+MID_CODE          = 32
 
 CENTRED_FLAGS = SEARCH_FAIL | TRACK_FAIL | NO_COUNT | ST_FAIL | CTRL_LO | CTRL_HI | LOST
 
@@ -76,14 +78,25 @@ def case(body):
             reason = " ".join(f"{type(error).__name__}: {error}".split())
             record.write("fail", reason[:300])
             raise
+        finally:
+            if TRACE and BENCHES:
+                dump_trace(BENCHES[-1], TRACE)
         record.write("pass")
     return cocotb.test()(test)
+
+
+def dump_trace(bench, path):
+    """Cycle trace of the last bench, one JSON object a line, for debugging a case."""
+    with open(path, "w") as handle:
+        for sample in bench.trace:
+            handle.write(json.dumps(sample.__dict__) + "\n")
 
 
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
 PARAMETERS = None
+BENCHES    = []
 
 
 def parameters():
@@ -97,6 +110,7 @@ async def begin(dut, fref, seed=1, band=None, trace=True):
     plant = Plant(parameters(), fref=fref, seed=seed, band=band)
     bench = Bench(dut, plant, fref)
     bench.keep_trace = trace
+    BENCHES.append(bench)
     await bench.reset()
     bench.released = bench.k
     return bench
@@ -126,12 +140,9 @@ def unset(status, mask):
 # Band model
 # ------------------------------------------------------------------------------
 def band_frequency(plant, code):
-    """Ring frequency of a band code at mid-window, from the plant's own band model."""
-    for name in ("band_frequency", "frequency_of_band", "band_freq"):
-        method = getattr(plant, name, None)
-        if method is not None:
-            return float(method(code))
-    raise AttributeError("the plant gives no band frequency")
+    """Ring frequency of a band code with vctrl precharged to mid-scale, as the plant runs it."""
+    ring = plant.loop_at(code).ring
+    return float(ring.frequency_at(float(plant.loop.dac[MID_CODE])))
 
 
 def search_outcomes(frequency, fref):
@@ -305,6 +316,7 @@ async def ref_stop(dut, record):
         if b.outputs["st_fail"] == 1:
             seen.setdefault("st_fail", rises)
 
+    record.check(bench.last.lock == 1, "lock lost before the reference stopped")
     bench.ref_running = False
     stopped = bench.div4_rises
     bench.watch = watch
@@ -350,6 +362,7 @@ async def slip(dut, record):
     await lock(bench, record)
     await bench.run(256)
     locked_code = bench.last.code
+    record.check(bench.last.lock == 1, "lock lost before the slip")
 
     bench.plant.slip(1)
     start = bench.k
