@@ -5,6 +5,7 @@ import functools
 import json
 import math
 import os
+from collections import deque
 
 import cocotb
 
@@ -437,79 +438,73 @@ async def steady(dut, record):
 # ------------------------------------------------------------------------------
 # Drift of the ring
 # ------------------------------------------------------------------------------
-DRIFT_RATE  = 5e-7            # offset per cycle, about one vref step in 3,000 to 6,000 cycles
-DRIFT_STEPS = 2
+DRIFT_LSB   = 3               # vctrl steps of the vref DAC, up and then twice as far down
+DRIFT_UP    = 12000
+DRIFT_DOWN  = 24000
+DRIFT_HOLD  = 4000
+DRIFT_CODES = 2
+
+
+def offset_per_lsb(plant, code):
+    """Ring offset that moves vctrl in lock by one step of the vref DAC."""
+    ring = plant.loop_at(code).ring
+    step = float(plant.loop.dac[MID_CODE + 1] - plant.loop.dac[MID_CODE])
+    return ring.kvco * step / ring.frequency
 
 
 @case
 async def drift(dut, record):
-    """Slow drift up then down: vref_code follows both ways, lock held. Every corner."""
-    bench = await begin(dut, 100e6)
+    """Ring offset ramped by 3 vref steps up, then 6 down: vref_code follows both ways, lock held. Every corner."""
+    bench = await begin(dut, 100e6, trace=False)
     await lock(bench, record)
-    bench.keep_trace = False
     plant = bench.plant
     start = bench.last.vref_code
-    direction = {"sign": 1.0}
-    lowest, highest = [start], [start]
+    per_lsb = offset_per_lsb(plant, bench.last.band)
+    ramp = {"rate": DRIFT_LSB * per_lsb / DRIFT_UP, "left": DRIFT_UP}
+    extremes = {"low": start, "high": start, "unlocked": 0}
 
-    def ramp(b):
-        plant.offset = plant.offset + direction["sign"] * DRIFT_RATE
+    def drive(b):
+        if ramp["left"] > 0:
+            plant.offset += ramp["rate"]
+            ramp["left"] -= 1
 
     def watch(b):
-        lowest[0] = min(lowest[0], b.last.vref_code)
-        highest[0] = max(highest[0], b.last.vref_code)
+        extremes["low"] = min(extremes["low"], b.last.vref_code)
+        extremes["high"] = max(extremes["high"], b.last.vref_code)
+        extremes["unlocked"] += b.last.lock == 0
         return b.last.lock == 0
 
-    # which way vref follows a rising offset is found on the way up
-    bench.hooks.append(ramp)
-    up = await bench.run(40000, until=lambda b: watch(b) or abs(b.last.vref_code - start) >= DRIFT_STEPS)
-    record.check(up is not None and bench.last.lock == 1,
-                 f"vref_code {bench.last.vref_code} from {start}, lock {bench.last.lock} on the way up")
+    # vctrl falls as the ring speeds up, and vref_code with it
+    bench.hooks.append(drive)
+    await bench.run(DRIFT_UP + DRIFT_HOLD, until=watch)
     turn = bench.last.vref_code
-    travelled = plant.offset
+    moved_up = turn - start
 
-    # back down twice as far, then hold, with room for the bracket to clear
-    direction["sign"] = -1.0
-    target = -travelled
-    limit = int(2 * abs(travelled) / DRIFT_RATE) + PROBE_CYCLES + 20000
-
-    def down(b):
-        if (plant.offset - target) * (1 if travelled > 0 else -1) <= 0:
-            direction["sign"] = 0.0
-        return watch(b) or abs(b.last.vref_code - turn) >= 2 * DRIFT_STEPS
-
-    back = await bench.run(limit, until=down)
+    ramp.update(rate=-2 * DRIFT_LSB * per_lsb / DRIFT_DOWN, left=DRIFT_DOWN)
+    back = await bench.run(DRIFT_DOWN + PROBE_CYCLES + DRIFT_UP,
+                           until=lambda b: watch(b) or (b.last.vref_code - turn) * moved_up <= -2 * DRIFT_CODES
+                           if moved_up else watch(b))
     record.figures.update(vref_start=start, vref_turn=turn, vref_end=bench.last.vref_code,
-                          offset_pct=round(100 * travelled, 3), up_cycles=up,
-                          down_cycles=back)
-    record.check(back is not None and bench.last.lock == 1,
-                 f"vref_code {bench.last.vref_code} after turning at {turn}, lock {bench.last.lock}")
+                          vref_low=extremes["low"], vref_high=extremes["high"],
+                          lsb_offset_pct=round(100 * per_lsb, 4), down_cycles=back)
+    record.check(extremes["unlocked"] == 0, "lock fell during the drift")
+    record.check(moved_up * per_lsb < 0 and abs(moved_up) >= DRIFT_CODES,
+                 f"vref_code went from {start} to {turn} as the ring sped up")
+    record.check(back is not None, f"vref_code went from {turn} to {bench.last.vref_code} as the ring slowed")
 
 
 # ------------------------------------------------------------------------------
 # Self-test monitor
 # ------------------------------------------------------------------------------
-async def monitor_lock(dut, record, seed=1):
-    """Lock, then find the cycle at which each monitor window is judged, from the count register."""
-    bench = await begin(dut, 100e6, seed=seed, trace=False)
-    await lock(bench, record)
-    await bench.run(64)
+FIND_ERROR  = 0.02
+POST_MARGIN = 2
 
-    bench.plant.force(0.02)
-    edges = []
-    previous = await read_monitor(bench)
-    for _ in range(3 * MONITOR_WINDOW):
-        value = await read_monitor(bench)
-        if value != previous:
-            edges.append(bench.k)
-            if len(edges) == 3:
-                break
-        previous = value
-    record.check(len(edges) == 3, "the monitor count did not change under a 2% error")
-    bench.window = edges[2] - edges[1]
-    bench.judged = edges[2]
-    record.figures["window_cycles"] = bench.window
-    return bench
+# The error and the div4 phase of the next window are set this many cycles
+# before the count of the window in progress is seen in MONITOR_LO. That falls
+# in the gap between the windows, between the close of one in the div4 domain
+# and the opening of the next, so a phase step moves no edge in or out of
+# either. A count outside floor(2048 e) and the one above shows a miss.
+SWITCH_LEAD = 6
 
 
 async def read_monitor(bench):
@@ -518,82 +513,134 @@ async def read_monitor(bench):
     return (high & 0xF) << 8 | low
 
 
-async def next_window(bench, error, lead=4):
-    """Apply an error from just before the next window and return the flag once that window is judged."""
-    start = bench.judged + bench.window - lead
-    await bench.run(start - bench.k)
-    bench.plant.force(error)
-    raised, dropped = False, False
-    end = bench.judged + 2 * bench.window + 4
-    while bench.k < end:
-        await bench.run(1)
-        raised |= bench.last.st_fail == 1
-        dropped |= bench.last.st_fail == 0
-    bench.judged += bench.window
-    count = await read_monitor(bench)
-    return bench.last.st_fail, raised, dropped, count
+class Windows:
+    """Monitor windows back to back, each with its own forced error.
+
+    The error of a window is set before the count of the window in progress is
+    posted, so every apply() returns the result of the window before the one it set.
+    """
+
+    def __init__(self, bench, period, posted):
+        self.bench = bench
+        self.period = period
+        self.posts = posted + period
+        self.pending = deque([(None, None)])
+        self.misses = []
+
+    async def apply(self, error, phase=None, tag=None):
+        bench = self.bench
+        switch = self.posts - SWITCH_LEAD
+        if bench.k > switch:
+            raise AssertionError(f"monitor window missed at cycle {bench.k}")
+        await bench.run(switch - bench.k)
+        if phase is not None:
+            set_phase(bench, phase)
+        bench.plant.force(error)
+        self.pending.append((tag, error))
+
+        await bench.run(self.posts + POST_MARGIN - bench.k)
+        flag = bench.last.st_fail
+        count = await read_monitor(bench)
+        self.posts += self.period
+        tag, error = self.pending.popleft()
+        deviation = count - MONITOR_TARGET
+        if error is not None and deviation - math.floor(MONITOR_TARGET * error + 1e-9) not in (0, 1):
+            self.misses.append((round(100 * error, 3), deviation))
+        return tag, flag, deviation
+
+
+def set_phase(bench, phase):
+    """Delay div4 so that its rising edges sit at `phase` of a div4 period after refclk."""
+    current = bench.div4_phase()
+    bench.shift_div4(((phase - current) % 1.0) * bench.period / 2)
+
+
+async def monitor_lock(dut, record):
+    """Lock, then time the monitor windows from the cycles at which new counts are posted."""
+    bench = await begin(dut, 100e6, trace=False)
+    await lock(bench, record)
+    await bench.run(64)
+
+    sign = 1
+    bench.plant.force(FIND_ERROR)
+    posts = []
+    previous = await bench.read(MONITOR_LO)
+    for _ in range(4 * MONITOR_WINDOW):
+        value = await bench.read(MONITOR_LO)
+        if value != previous:
+            posts.append(bench.k)
+            if len(posts) == 3:
+                break
+            sign = -sign
+            bench.plant.force(sign * FIND_ERROR)
+        previous = value
+    record.check(len(posts) == 3, "the monitor count did not follow a 2% error")
+    period = round((posts[2] - posts[0]) / 2)
+    record.figures["window_cycles"] = period
+    # The windows may restart a few cycles after each handshake, which leaves their length alone.
+    record.check(MONITOR_WINDOW <= period <= MONITOR_WINDOW + 16, f"monitor windows every {period} cycles")
+    return bench, Windows(bench, period, posts[2])
 
 
 MONITOR_STEPS = (
-    (0.4, "clear"), (0.6, "clear"), (0.9, "clear"), (1.1, "set"),
-    (0.9, "held"), (0.6, "held"), (0.4, "cleared"), (1.5, "set"), (0.0, "cleared"),
+    (0.0, 0), (0.4, 0), (0.6, 0), (0.9, 0), (1.1, 1), (0.9, 1), (0.6, 1), (0.4, 0), (1.5, 1), (0.0, 0),
 )
 
 
 @case
 async def monitor_points(dut, record):
-    """Errors of 0.4 to 1.5% of each sign: flagged beyond 1%, clear below 0.5%. Every corner."""
-    bench = await monitor_lock(dut, record)
-    await next_window(bench, 0.0)
-    misses = []
-    for sign in (1, -1):
-        for size, expected in MONITOR_STEPS:
-            flag, raised, dropped, count = await next_window(bench, sign * size / 100)
-            good = {"clear": not raised, "set": flag == 1, "held": not dropped, "cleared": flag == 0}[expected]
-            record.figures[f"count_{'+' if sign > 0 else '-'}{size}"] = count - MONITOR_TARGET
-            if not good:
-                misses.append(f"{sign * size:+.1f}% not {expected}")
+    """Forced errors of 0.4 to 1.5% of each sign: flagged beyond 1%, clear below 0.5%. Every corner."""
+    bench, windows = await monitor_lock(dut, record)
+    steps = [(sign * size, flag) for sign in (1, -1) for size, flag in MONITOR_STEPS]
+    results = []
+    for index, (size, _) in enumerate(steps + [(0.0, None)]):
+        tag, flag, count = await windows.apply(size / 100, tag=index if index < len(steps) else None)
+        if tag is not None:
+            results.append((steps[tag][0], steps[tag][1], flag, count))
+
+    record.figures["windows"] = [[size, count, flag] for size, _, flag, count in results]
+    record.figures["count_misses"] = len(windows.misses)
+    misses = [f"{size:+.1f}% flag {flag}" for size, expected, flag, _ in results if flag != expected]
+    record.check(len(results) == len(steps), f"{len(results)} of {len(steps)} windows judged")
     record.check(not misses, ", ".join(misses))
+    record.check(not windows.misses, f"counts off the forced error: {windows.misses[:4]}")
 
 
 SWEEP_PHASES = (0.03, 0.28, 0.53, 0.78)
-SWEEP_SET    = [0.90 + 0.02 * step for step in range(8)]
-SWEEP_CLEAR  = [0.60 - 0.02 * step for step in range(8)]
+SWEEP_SET    = tuple(round(0.90 + 0.02 * step, 2) for step in range(8))
+SWEEP_CLEAR  = tuple(round(0.60 - 0.02 * step, 2) for step in range(8))
 
 
-async def set_phase(bench, phase):
-    current = bench.div4_phase()
-    period = bench.period / 2
-    bench.shift_div4(((phase - current) % 1.0) * period)
+async def sweep_run(windows, prefix, sizes, phase, stop):
+    """One run of the sweep: a window at `prefix`, then `sizes` until `stop` picks a flag."""
+    ident = object()
+    run = []
+    items = [(prefix, None, None)] + [(size, phase, (ident, size)) for size in sizes]
+    items.append((sizes[-1], phase, None))
+    for size, at, tag in items:
+        got, flag, _ = await windows.apply(size / 100, at, tag)
+        if got is not None and got[0] is ident:
+            run.append((got[1], flag))
+            if stop(flag):
+                break
+    return run
 
 
 @case
 async def monitor_sweep(dut, record):
-    """Monitor thresholds from a fine sweep at four phases of div4. Once: the plant is forced."""
-    bench = await monitor_lock(dut, record)
+    """Monitor thresholds from a sweep in 0.02% steps at four phases of div4. Once: the plant is forced."""
+    bench, windows = await monitor_lock(dut, record)
     set_runs, clear_runs = [], []
     for sign in (1, -1):
         for phase in SWEEP_PHASES:
-            await next_window(bench, 0.0)
-            run = []
-            for size in SWEEP_SET:
-                await set_phase(bench, phase)
-                flag, raised, _, _ = await next_window(bench, sign * size / 100)
-                run.append((sign * size, raised))
-                if raised:
-                    break
-            set_runs.append(run)
+            set_runs.append(await sweep_run(windows, 0.0, [sign * size for size in SWEEP_SET], phase,
+                                            stop=lambda flag: flag == 1))
+            clear_runs.append(await sweep_run(windows, sign * 100 * FIND_ERROR,
+                                              [sign * size for size in SWEEP_CLEAR], phase,
+                                              stop=lambda flag: flag == 0))
 
-            await next_window(bench, sign * 0.02)
-            run = []
-            for size in SWEEP_CLEAR:
-                await set_phase(bench, phase)
-                flag, _, dropped, _ = await next_window(bench, sign * size / 100)
-                run.append((sign * size, not dropped))
-                if dropped:
-                    break
-            clear_runs.append(run)
-
+    record.figures["count_misses"] = len(windows.misses)
+    record.check(not windows.misses, f"counts off the forced error: {windows.misses[:4]}")
     record.figures["set_runs"] = set_runs
     record.figures["clear_runs"] = clear_runs
     record.figures["monitor_set_pct"] = round(set_threshold(set_runs), 3)
