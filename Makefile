@@ -62,5 +62,10 @@ test: netlist
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 	signoff run signoff/raiclk.toml
 
+# control logic on the plant at tt, ss and ff
+.PHONY: cosim
+cosim:
+	PYTHONPATH=. $(PYTHON) -m sim.run -j $(or $(JOBS),2)
+
 clean:
 	rm -rf build

@@ -66,6 +66,52 @@ def clear_threshold(runs):
 
 
 # ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+SEARCH_TARGET = 256
+SEARCH_DOUBT  = 1
+
+
+def search_outcomes(frequency, fref):
+    """Codes the band search may end on, from the ring frequency of each code.
+
+    Every comparison of a count with 256, and the choice of the nearer of the
+    last two codes, is given one count of doubt, because the logic's count is
+    whole. Returns the set of acceptable codes and the code of exact comparisons.
+    """
+    def count(code):
+        return frequency(code) / 4 * 128 / fref
+
+    def finals(code):
+        if code == 63:
+            return {63}, 63
+        near, far = abs(count(code) - SEARCH_TARGET), abs(count(code + 1) - SEARCH_TARGET)
+        chosen = code if near <= far else code + 1
+        return ({code, code + 1} if abs(near - far) <= SEARCH_DOUBT else {chosen}), chosen
+
+    def walk(code, bit):
+        if bit < 0:
+            return finals(code)
+        trial = code | (1 << bit)
+        value = count(trial)
+        exact = trial if value >= SEARCH_TARGET else code
+        if value >= SEARCH_TARGET + SEARCH_DOUBT:
+            options = {trial}
+        elif value < SEARCH_TARGET - SEARCH_DOUBT:
+            options = {code}
+        else:
+            options = {trial, code}
+        codes = set()
+        for option in options:
+            found, _ = walk(option, bit - 1)
+            codes |= found
+        _, best = walk(exact, bit - 1)
+        return codes, best
+
+    return walk(0, 5)
+
+
+# ------------------------------------------------------------------------------
 # Result files
 # ------------------------------------------------------------------------------
 def read_records(path):

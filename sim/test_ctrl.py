@@ -15,7 +15,7 @@ from sim.harness import (AUTO_RESTART, BAND, BAND_OVERRIDE, BIAS, CONTROL, CTRL_
                          INJECT, LOCK, LOCKED, LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH,
                          SEARCH_FAIL, ST_FAIL, START, STATE, STATE_NAMES, STATUS, TRACK, TRACK_FAIL,
                          VREF, Bench)
-from sim.measure import clear_threshold, set_threshold
+from sim.measure import clear_threshold, search_outcomes, set_threshold
 
 CORNER  = os.environ.get("RAICLK_CORNER", "tt")
 PARAMS  = os.environ.get("RAICLK_PARAMS", "model/fitted/tt.json")
@@ -146,38 +146,6 @@ def band_frequency(plant, code):
     return float(ring.frequency_at(float(plant.loop.dac[MID_CODE])))
 
 
-def search_outcomes(frequency, fref):
-    """Codes the search may end on, with one count of doubt on every comparison.
-
-    Returns the set of acceptable codes and the code of an exact comparison.
-    """
-    def count(code):
-        return frequency(code) * 32 / fref
-
-    def finals(code, exact):
-        if code == 63:
-            return {63}, 63
-        near, far = abs(count(code) - 256), abs(count(code + 1) - 256)
-        chosen = code if near <= far else code + 1
-        return ({code, code + 1} if abs(near - far) <= 1 else {chosen}), chosen
-
-    def walk(code, bit):
-        if bit < 0:
-            return finals(code, True)
-        trial = code | (1 << bit)
-        value = count(trial)
-        exact = trial if value >= 256 else code
-        options = {trial} if value >= 257 else {code} if value < 255 else {trial, code}
-        codes = set()
-        for option in options:
-            found, _ = walk(option, bit - 1)
-            codes |= found
-        _, best = walk(exact, bit - 1)
-        return codes, best
-
-    return walk(0, 5)
-
-
 # ------------------------------------------------------------------------------
 # Normal start
 # ------------------------------------------------------------------------------
@@ -201,11 +169,11 @@ async def normal_start(dut, record, fref):
                           track_cycles=inject - track)
 
     status = await bench.read(STATUS)
-    record.figures["status"] = status
+    record.figures.update(status=status, centre_lsb=centre_lsb(bench))
     lock_at = bench.k
     held = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0 or b.last.st_fail == 1)
     after = await bench.read(STATUS)
-    record.figures["status_after"] = after
+    record.figures.update(status_after=after, centre_lsb_after=centre_lsb(bench))
 
     record.check(record.figures["lock_cycles"] <= COLD_START_CYCLES,
                  f"lock after {record.figures['lock_cycles']} cycles, limit {COLD_START_CYCLES}")
@@ -438,30 +406,48 @@ async def steady(dut, record):
 # ------------------------------------------------------------------------------
 # Drift of the ring
 # ------------------------------------------------------------------------------
-DRIFT_LSB   = 3               # vctrl steps of the vref DAC, up and then twice as far down
-DRIFT_UP    = 12000
-DRIFT_DOWN  = 24000
-DRIFT_HOLD  = 4000
-DRIFT_CODES = 2
+DRIFT_CYCLES_PER_LSB = 2000
+DRIFT_MAX_LSB        = 8
+DRIFT_CODES          = 2
+
+
+def vref_step(plant):
+    return float(plant.loop.dac[MID_CODE + 1] - plant.loop.dac[MID_CODE])
 
 
 def offset_per_lsb(plant, code):
     """Ring offset that moves vctrl in lock by one step of the vref DAC."""
     ring = plant.loop_at(code).ring
-    step = float(plant.loop.dac[MID_CODE + 1] - plant.loop.dac[MID_CODE])
-    return ring.kvco * step / ring.frequency
+    return ring.kvco * vref_step(plant) / ring.frequency
+
+
+def centre_lsb(bench):
+    """vctrl less the vref of the code in use, in steps of the vref DAC."""
+    plant = bench.plant
+    return round((bench.last.vctrl - float(plant.loop.dac[bench.last.vref_code])) / vref_step(plant), 2)
 
 
 @case
 async def drift(dut, record):
-    """Ring offset ramped by 3 vref steps up, then 6 down: vref_code follows both ways, lock held. Every corner."""
-    bench = await begin(dut, 100e6, trace=False)
+    """Ring offset ramped a few vref steps each way: vref_code follows both ways, lock held. Every corner.
+
+    TRACK's last step sets the first bracket, so the first ramp drives vctrl
+    the way of that step, and the second ramp must wait for the bracket to clear.
+    """
+    bench = await begin(dut, 100e6)
     await lock(bench, record)
+    track = first(bench.trace, lambda s: s.ftl_hold == 0)
+    codes = [s.vref_code for s in bench.trace[track:]]
+    steps = [b - a for a, b in zip(codes, codes[1:]) if b != a]
+    bench.keep_trace, bench.trace = False, []
+    direction = 1 if not steps or steps[-1] > 0 else -1
+
     plant = bench.plant
     start = bench.last.vref_code
     per_lsb = offset_per_lsb(plant, bench.last.band)
-    ramp = {"rate": DRIFT_LSB * per_lsb / DRIFT_UP, "left": DRIFT_UP}
-    extremes = {"low": start, "high": start, "unlocked": 0}
+    record.figures.update(vref_start=start, centre_lsb=centre_lsb(bench), lsb_offset_pct=round(100 * per_lsb, 4))
+    ramp = {"rate": 0.0, "left": 0}
+    seen = {"low": start, "high": start, "unlocked": 0}
 
     def drive(b):
         if ramp["left"] > 0:
@@ -469,28 +455,34 @@ async def drift(dut, record):
             ramp["left"] -= 1
 
     def watch(b):
-        extremes["low"] = min(extremes["low"], b.last.vref_code)
-        extremes["high"] = max(extremes["high"], b.last.vref_code)
-        extremes["unlocked"] += b.last.lock == 0
+        seen["low"] = min(seen["low"], b.last.vref_code)
+        seen["high"] = max(seen["high"], b.last.vref_code)
+        seen["unlocked"] += b.last.lock == 0
         return b.last.lock == 0
 
-    # vctrl falls as the ring speeds up, and vref_code with it
-    bench.hooks.append(drive)
-    await bench.run(DRIFT_UP + DRIFT_HOLD, until=watch)
-    turn = bench.last.vref_code
-    moved_up = turn - start
+    def moved(b, origin, sign):
+        return (b.last.vref_code - origin) * sign >= DRIFT_CODES
 
-    ramp.update(rate=-2 * DRIFT_LSB * per_lsb / DRIFT_DOWN, left=DRIFT_DOWN)
-    back = await bench.run(DRIFT_DOWN + PROBE_CYCLES + DRIFT_UP,
-                           until=lambda b: watch(b) or (b.last.vref_code - turn) * moved_up <= -2 * DRIFT_CODES
-                           if moved_up else watch(b))
-    record.figures.update(vref_start=start, vref_turn=turn, vref_end=bench.last.vref_code,
-                          vref_low=extremes["low"], vref_high=extremes["high"],
-                          lsb_offset_pct=round(100 * per_lsb, 4), down_cycles=back)
-    record.check(extremes["unlocked"] == 0, "lock fell during the drift")
-    record.check(moved_up * per_lsb < 0 and abs(moved_up) >= DRIFT_CODES,
-                 f"vref_code went from {start} to {turn} as the ring sped up")
-    record.check(back is not None, f"vref_code went from {turn} to {bench.last.vref_code} as the ring slowed")
+    # vctrl rises as the ring slows, so an offset of sign -direction drives ctrl_up towards direction
+    bench.hooks.append(drive)
+    ramp.update(rate=-direction * per_lsb / DRIFT_CYCLES_PER_LSB, left=DRIFT_MAX_LSB * DRIFT_CYCLES_PER_LSB)
+    out = await bench.run(ramp["left"] + DRIFT_CYCLES_PER_LSB,
+                          until=lambda b: watch(b) or moved(b, start, direction))
+    ramp["left"] = 0
+    turn = bench.last.vref_code
+    record.figures.update(vref_turn=turn, out_cycles=out)
+    record.check(out is not None and seen["unlocked"] == 0,
+                 f"vref_code {start} to {turn}, lock {bench.last.lock}, on the way out")
+
+    travelled = plant.offset
+    cycles = int(round(abs(travelled) / per_lsb + DRIFT_CODES + 1) * DRIFT_CYCLES_PER_LSB)
+    ramp.update(rate=-(travelled + direction * (DRIFT_CODES + 1) * per_lsb) / cycles, left=cycles)
+    back = await bench.run(cycles + PROBE_CYCLES + 4 * DRIFT_CYCLES_PER_LSB,
+                           until=lambda b: watch(b) or moved(b, turn, -direction))
+    record.figures.update(vref_end=bench.last.vref_code, back_cycles=back, vref_low=seen["low"],
+                          vref_high=seen["high"], offset_pct=round(100 * plant.offset, 3))
+    record.check(back is not None and seen["unlocked"] == 0,
+                 f"vref_code {turn} to {bench.last.vref_code}, lock {bench.last.lock}, on the way back")
 
 
 # ------------------------------------------------------------------------------
