@@ -112,19 +112,30 @@ class Bench:
         self.hooks = []
         self.tap_mismatches = 0
         self.level_mismatches = 0
+        self.driven = {}
+
+        # Outputs are read as bit strings through the simulator object, which
+        # is several times faster than building a LogicArray for each.
+        self.output_handles = [(name, getattr(dut, name)) for name in OUTPUTS]
 
     # --------------------------------------------------------------------------
     # Outputs
     # --------------------------------------------------------------------------
     def read_outputs(self):
         values = {}
-        for name in OUTPUTS:
-            value = getattr(self.dut, name).value
-            if not value.is_resolvable:
-                raise UnknownOutput(f"{name} = {value} at cycle {self.k}")
-            values[name] = int(value)
+        for name, handle in self.output_handles:
+            bits = handle._handle.get_signal_val_binstr()
+            if not set(bits) <= {"0", "1"}:
+                raise UnknownOutput(f"{name} = {bits} at cycle {self.k}")
+            values[name] = int(bits, 2)
         self.outputs = values
         return values
+
+    def drive(self, name, value):
+        """Write an input only when it changes, which saves the simulator a write each cycle."""
+        if self.driven.get(name) != value:
+            getattr(self.dut, name).value = value
+            self.driven[name] = value
 
     def controls(self):
         out = self.outputs
@@ -141,6 +152,7 @@ class Bench:
         for name in ("refclk", "div4", "div2", "div8", "pol3", "ctrl_up", "ctrl_lo", "ctrl_hi",
                      "reg_sel", "reg_write", "reg_addr", "reg_wdata"):
             getattr(dut, name).value = 0
+            self.driven[name] = 0
         self.div4 = 0
         await Timer(1000)
         self.origin = get_sim_time() + 1000
@@ -177,13 +189,13 @@ class Bench:
             request = None
 
         if request is None:
-            dut.reg_sel.value = 0
-            dut.reg_write.value = 0
+            self.drive("reg_sel", 0)
+            self.drive("reg_write", 0)
         else:
-            dut.reg_sel.value = 1
-            dut.reg_write.value = int(request.write)
-            dut.reg_addr.value = request.addr
-            dut.reg_wdata.value = request.data & 0xFF
+            self.drive("reg_sel", 1)
+            self.drive("reg_write", int(request.write))
+            self.drive("reg_addr", request.addr)
+            self.drive("reg_wdata", request.data & 0xFF)
         self.presented = request
 
     def collect(self):
@@ -252,12 +264,12 @@ class Bench:
                 if release:
                     dut.rst_n.value = 1
                 div8, div4, div2, pol3 = step.code
-                dut.div2.value = div2
-                dut.div8.value = div8
-                dut.pol3.value = pol3
-                dut.ctrl_up.value = step.ctrl_up
-                dut.ctrl_lo.value = step.ctrl_lo
-                dut.ctrl_hi.value = step.ctrl_hi
+                self.drive("div2", div2)
+                self.drive("div8", div8)
+                self.drive("pol3", pol3)
+                self.drive("ctrl_up", step.ctrl_up)
+                self.drive("ctrl_lo", step.ctrl_lo)
+                self.drive("ctrl_hi", step.ctrl_hi)
             if self.watch is not None:
                 await ReadOnly()
                 self.read_outputs()

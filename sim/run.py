@@ -40,6 +40,9 @@ CASES = (
 )
 ONCE = ("monitor_sweep", "registers")
 
+# The longest cases start first, so that two workers finish together.
+LONGEST = ("drift", "monitor_sweep", "monitor_points", "steady")
+
 
 class RunError(Exception):
     pass
@@ -138,34 +141,36 @@ def jobs(cases, corners):
 
 def run_cases(cases, params, workers=2, folder=BUILD):
     order = jobs(cases, list(params))
+    started = sorted(order, key=lambda job: LONGEST.index(job[0]) if job[0] in LONGEST else len(LONGEST))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, case, corner, params[corner], None, folder)
-                   for case, corner in order]
-        records = [record for future in futures for record in future.result()]
+        futures = {job: pool.submit(simulate, *job, params[job[1]], None, folder) for job in started}
+        records = [record for job in order for record in futures[job].result()]
     return order, records
 
 
 # ------------------------------------------------------------------------------
 # Cold start for the model bench
 # ------------------------------------------------------------------------------
-def cold_start(params_path, fref=100e6, seeds=(1, 2, 3, 4)):
+def cold_start(params_path, fref=100e6, seeds=(1, 2, 3, 4), workers=2):
     """Reset release to the lock flag, in microseconds, one time per seed.
 
     A seed that does not lock within the case's cycle limit gives inf. A
-    simulation that cannot run raises RunError.
+    simulation that cannot run raises RunError. Every call builds in its own
+    folder, because the model bench may run at several corners at once.
     """
-    folder = BUILD / "cold_start"
+    folder = BUILD / f"cold_start_{os.getpid()}_{threading.get_ident()}"
     build(folder)
-    times = []
-    for seed in seeds:
+
+    def one(seed):
         environment = {"RAICLK_FREF": repr(float(fref)), "RAICLK_SEED": str(int(seed))}
-        records = simulate("cold_start", f"seed{seed}", params_path, environment, folder)
-        record = records[0]
+        record = simulate("cold_start", f"seed{seed}", params_path, environment, folder)[0]
         if record["status"] == "error" or "lock_us" not in record["figures"]:
             raise RunError(f"cold start, seed {seed}: {record.get('reason')}")
         lock_us = record["figures"]["lock_us"]
-        times.append(math.inf if lock_us is None else float(lock_us))
-    return times
+        return math.inf if lock_us is None else float(lock_us)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, seeds))
 
 
 # ------------------------------------------------------------------------------
