@@ -113,6 +113,7 @@ class Bench:
         self.tap_mismatches = 0
         self.level_mismatches = 0
         self.driven = {}
+        self.mismatch_cycles = []
 
         # Outputs are read as bit strings through the simulator object, which
         # is several times faster than building a LogicArray for each.
@@ -235,8 +236,10 @@ class Bench:
         step = self.plant.step(self.controls())
         self.check_levels(step)
 
+        # An edge that rounds onto either refclk edge is kept inside its own cycle.
         for offset in step.div4_toggles:
-            heapq.heappush(self.toggles, max(start + 1, start + round(offset * 1e12) + self.div4_delay))
+            time = min(max(start + round(offset * 1e12), start + 1), end - 1)
+            heapq.heappush(self.toggles, time + self.div4_delay)
 
         events = []
         if self.k == 0 and int(step.div4_level) != self.div4:
@@ -281,6 +284,7 @@ class Bench:
 
         if step.code[1] != self.div4 and self.k > 2:
             self.tap_mismatches += 1
+            self.mismatch_cycles.append(self.k)
         self.record(step)
         self.k += 1
         return step
@@ -288,6 +292,7 @@ class Bench:
     def check_levels(self, step):
         if self.div4_delay == 0 and int(step.div4_level) != self.div4 and self.k > 2:
             self.level_mismatches += 1
+            self.mismatch_cycles.append(self.k)
 
     def record(self, step):
         out = self.outputs

@@ -75,6 +75,7 @@ def case(body):
         record = Record(body.__name__)
         try:
             await body(dut, record)
+            plant_checks(record)
         except BaseException as error:
             reason = " ".join(f"{type(error).__name__}: {error}".split())
             record.write("fail", reason[:300])
@@ -84,6 +85,16 @@ def case(body):
                 dump_trace(BENCHES[-1], TRACE)
         record.write("pass")
     return cocotb.test()(test)
+
+
+def plant_checks(record):
+    """div4 as driven must agree with the plant's own level and tap at every edge."""
+    for bench in BENCHES:
+        if bench.div4_delay == 0:
+            record.figures["div4_mismatches"] = bench.level_mismatches + bench.tap_mismatches
+            record.check(record.figures["div4_mismatches"] == 0,
+                         f"div4 disagrees with the plant's level or tap on "
+                         f"{record.figures['div4_mismatches']} cycles, from cycle {bench.mismatch_cycles[:4]}")
 
 
 def dump_trace(bench, path):
@@ -677,7 +688,7 @@ async def registers(dut, record):
     locked = await bench.run(START_LIMIT, until=lambda b: states.add(b.state) or b.last.lock == 1)
     record.figures["override_band"] = bench.last.band
     if locked is None or bench.last.band != expected or SEARCH in states:
-        misses.append(f"band override: lock {bench.last.band} band {bench.last.band}, "
+        misses.append(f"band override: lock after {locked} cycles, band {bench.last.band}, "
                       f"states {sorted(STATE_NAMES[s] for s in states if s is not None)}")
 
     # auto restart after a slip
@@ -691,10 +702,23 @@ async def registers(dut, record):
         misses.append(f"auto restart: BIAS {restarted}, lock {relocked}")
     await bench.write(CONTROL, 0)
 
+    # lost stays set through the restart, and a write of bit 7 clears it
+    kept = await bench.read(STATUS)
+    await bench.write(STATUS, LOST)
+    cleared = await bench.read(STATUS)
+    record.figures["lost_cleared"] = int(bool(kept & LOST) and not cleared & LOST)
+    if not kept & LOST or cleared & LOST:
+        misses.append(f"lost: STATUS {kept:#04x} after the restart, {cleared:#04x} after the write")
+
     # start from FAIL
     bench.plant.stop()
     await bench.write(CONTROL, START)
     failed = await bench.until_state(FAIL, SEARCH_LIMIT)
+    await bench.write(VREF, 20)
+    loaded = await bench.read(VREF)
+    record.figures["vref_loaded"] = loaded
+    if loaded != 20 or bench.last.vref_code != 20:
+        misses.append(f"VREF written 20 in FAIL, reads {loaded}, vref_code {bench.last.vref_code}")
     bench.plant.start()
     await bench.write(CONTROL, START)
     cleared = await bench.read(STATUS)
