@@ -246,9 +246,10 @@ RESIDUAL_ERROR = 0.015
 
 
 def hold_error(bench, target):
-    """Set plant.offset so that the ring's free-running error comes to target."""
-    plant = bench.plant
-    plant.offset = plant.offset + target - float(bench.step.error)
+    """Trim plant.offset before every cycle, so that the ring's free-running error stays at target."""
+    def trim(b):
+        b.plant.offset += target - float(b.step.error)
+    bench.hooks.append(trim)
 
 
 @case
@@ -261,9 +262,8 @@ async def residual(dut, record):
 
     # hold the error at the residual, on the side the search left
     sign = 1.0 if bench.step.error >= 0 else -1.0
-    for _ in range(3):
-        hold_error(bench, sign * RESIDUAL_ERROR)
-        await bench.run(1)
+    hold_error(bench, sign * RESIDUAL_ERROR)
+    await bench.run(4)
     record.figures["error_pct"] = round(100 * bench.step.error, 3)
 
     cycles = await bench.until_state(FAIL, TRACK_TIMEOUT + 64)
@@ -385,17 +385,24 @@ async def beat(dut, record):
     done = await bench.run(TRACK_TIMEOUT, until=lambda b: centred(b) or b.last.inj_en == 1)
     record.check(done is not None and bench.last.inj_en == 0, "TRACK left before the beat was set up")
     bench.plant.ftl_gain = 0.0
-    for _ in range(3):
-        hold_error(bench, BEAT_ERROR)
-        await bench.run(1)
+    hold_error(bench, BEAT_ERROR)
+    await bench.run(4)
     record.figures["error_pct"] = round(100 * bench.step.error, 3)
     beat_from = bench.k
 
     await bench.run(TRACK_TIMEOUT, until=lambda b: b.last.inj_en == 1 or b.state == FAIL)
     codes = [s.code for s in bench.trace[beat_from:]]
     changes = sum(a != b for a, b in zip(codes, codes[1:]))
-    record.figures.update(code_changes=changes, cycles=len(codes), state=STATE_NAMES[bench.state])
+    errors = [s.error for s in bench.trace[beat_from:]]
+    record.figures.update(code_changes=changes, cycles=len(codes), state=STATE_NAMES[bench.state],
+                          error_min_pct=round(100 * min(errors), 3), error_max_pct=round(100 * max(errors), 3))
+    runs, length = [], 1
+    for a, b in zip(codes, codes[1:]):
+        length = 1 if a != b else length + 1
+        runs.append(length)
+    record.figures["longest_constant"] = max(runs, default=0)
     record.check(changes >= 8, f"the lock-point code changed {changes} times, no beat")
+    record.check(record.figures["longest_constant"] < 64, "the beat left the code constant for 64 cycles")
     record.check(not any(s.inj_en for s in bench.trace), "inj_en rose during the beat")
 
 
