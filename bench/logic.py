@@ -14,8 +14,8 @@ from sim.reset import ResetError  # noqa: E402
 from sim.reset import parse as parse_reset  # noqa: E402
 
 
-def run_cases(out):
-    command = [sys.executable, "-m", "sim.run", "--out", str(out)]
+def run_cases(out, extra):
+    command = [sys.executable, "-m", "sim.run", "--out", str(out), *extra]
     env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
     done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     sys.stderr.write(done.stdout[-6000:])
@@ -37,12 +37,14 @@ def run_reset():
     return figures
 
 
-def main():
+def main(argv=None):
+    """Arguments, if any, go to sim.run (for example --params and --case while working)."""
+    extra = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        results = run_cases(folder / "cosim.json")
+        results = run_cases(folder / "cosim.json", extra)
         reset = run_reset()
         reported = measure.search_fail_reported(results)
     except (measure.ResultError, ResetError) as error:

@@ -12,9 +12,8 @@ import cocotb
 from model.params import load
 from model.plant import Plant
 from sim.harness import (AUTO_RESTART, BAND, BAND_OVERRIDE, BIAS, CONTROL, CTRL_HI, CTRL_LO, FAIL,
-                         INJECT, LOCK, LOCKED, LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH,
-                         SEARCH_FAIL, ST_FAIL, START, STATE, STATE_NAMES, STATUS, TRACK, TRACK_FAIL,
-                         VREF, Bench)
+                         LOCK, LOCKED, LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH, SEARCH_FAIL,
+                         ST_FAIL, START, STATE, STATE_NAMES, STATUS, TRACK_FAIL, VREF, Bench)
 from sim.measure import clear_threshold, search_outcomes, set_threshold
 
 CORNER  = os.environ.get("RAICLK_CORNER", "tt")
@@ -144,10 +143,6 @@ def first(trace, test, start=0):
     return None
 
 
-def unset(status, mask):
-    return status is not None and status & mask == 0
-
-
 # ------------------------------------------------------------------------------
 # Band model
 # ------------------------------------------------------------------------------
@@ -164,7 +159,6 @@ async def normal_start(dut, record, fref):
     bench = await begin(dut, fref)
     await lock(bench, record)
     trace = bench.trace
-    record.figures["lock_us"] = record.figures.pop("lock_us")
 
     # band against the plant's band model
     track = first(trace, lambda s: s.ftl_hold == 0)
@@ -347,9 +341,12 @@ async def slip(dut, record):
     bench.plant.slip(1)
     start = bench.k
     await bench.run(1)
+    # The trace holds, for each cycle, the code sampled at the edge that ends it.
     moved = first(bench.trace, lambda s: s.code != locked_code, start)
     fell = await bench.run(16, until=lambda b: b.last.lock == 0)
-    latency = None if fell is None else bench.k - 1 - (moved + 1) if moved is not None else None
+    latency = None
+    if moved is not None and fell is not None:
+        latency = (bench.k - 1) - (moved + 1)
     record.figures.update(code_before=locked_code, code_after=bench.trace[start].code, lock_latency=latency)
 
     await bench.run(300)
