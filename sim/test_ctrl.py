@@ -412,6 +412,7 @@ async def steady(dut, record):
     bench = await begin(dut, 100e6)
     await lock(bench, record)
     code = bench.last.vref_code
+    record.figures["centre_lsb"] = centre_lsb(bench)
     bench.keep_trace = False
     moved = await bench.run(STEADY_CYCLES, until=lambda b: b.last.lock == 0 or b.last.vref_code != code)
     record.figures.update(vref_code=code, held_cycles=STEADY_CYCLES if moved is None else moved)
@@ -424,6 +425,14 @@ async def steady(dut, record):
 DRIFT_CYCLES_PER_LSB = 2000
 DRIFT_MAX_LSB        = 8
 DRIFT_CODES          = 2
+DRIFT_QUIET          = 1024   # cycles without a step that count as centred, four held-sign runs
+DRIFT_SETTLE_LIMIT   = 20000
+
+
+def quiet(bench, cycles):
+    """True when vref_code has not moved over the last `cycles` cycles of the trace."""
+    trace = bench.trace
+    return len(trace) > cycles and len({s.vref_code for s in trace[-cycles:]}) == 1
 
 
 def vref_step(plant):
@@ -446,21 +455,29 @@ def centre_lsb(bench):
 async def drift(dut, record):
     """Ring offset ramped a few vref steps each way: vref_code follows both ways, lock held. Every corner.
 
-    TRACK's last step sets the first bracket, so the first ramp drives vctrl
-    the way of that step, and the second ramp must wait for the bracket to clear.
+    The last centring step sets the bracket, so the first ramp drives vctrl
+    the way of that step, and the second ramp waits for the bracket to clear.
     """
     bench = await begin(dut, 100e6)
     await lock(bench, record)
+    record.figures["centre_lsb"] = centre_lsb(bench)
+
+    # let centring in LOCKED take up what TRACK left, before the ring drifts
+    settled = await bench.run(DRIFT_SETTLE_LIMIT, until=lambda b: quiet(b, DRIFT_QUIET) or b.last.lock == 0)
     track = first(bench.trace, lambda s: s.ftl_hold == 0)
     codes = [s.vref_code for s in bench.trace[track:]]
     steps = [b - a for a, b in zip(codes, codes[1:]) if b != a]
     bench.keep_trace, bench.trace = False, []
     direction = 1 if not steps or steps[-1] > 0 else -1
+    record.figures.update(settle_cycles=settled, settle_steps=len(steps))
+    record.check(settled is not None and bench.last.lock == 1,
+                 f"centring still stepping {DRIFT_SETTLE_LIMIT} cycles after lock, or lock lost")
 
     plant = bench.plant
     start = bench.last.vref_code
     per_lsb = offset_per_lsb(plant, bench.last.band)
-    record.figures.update(vref_start=start, centre_lsb=centre_lsb(bench), lsb_offset_pct=round(100 * per_lsb, 4))
+    record.figures.update(vref_start=start, centre_lsb_settled=centre_lsb(bench),
+                          lsb_offset_pct=round(100 * per_lsb, 4))
     ramp = {"rate": 0.0, "left": 0}
     seen = {"low": start, "high": start, "unlocked": 0}
 
@@ -491,7 +508,7 @@ async def drift(dut, record):
 
     travelled = plant.offset
     cycles = int(round(abs(travelled) / per_lsb + DRIFT_CODES + 1) * DRIFT_CYCLES_PER_LSB)
-    ramp.update(rate=-(travelled + direction * (DRIFT_CODES + 1) * per_lsb) / cycles, left=cycles)
+    ramp.update(rate=(direction * (DRIFT_CODES + 1) * per_lsb - travelled) / cycles, left=cycles)
     back = await bench.run(cycles + PROBE_CYCLES + 4 * DRIFT_CYCLES_PER_LSB,
                            until=lambda b: watch(b) or moved(b, turn, -direction))
     record.figures.update(vref_end=bench.last.vref_code, back_cycles=back, vref_low=seen["low"],
