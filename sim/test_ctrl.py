@@ -27,9 +27,7 @@ TRACE   = os.environ.get("RAICLK_TRACE")
 COLD_START_CYCLES = 2000      # the specification's 20 us at 100 MHz
 START_LIMIT       = 4000      # beyond BIAS, SEARCH, the TRACK time-out and the first window
 SEARCH_LIMIT      = 1500
-SEARCH_TOLERANCE  = 7
 TRACK_TIMEOUT     = 1500
-INJECT_CYCLES     = 32
 REF_WATCHDOG      = 32
 SYNC_MARGIN       = 4         # two-flop synchroniser, output flop and one edge of doubt
 SLIP_LATENCY      = 2
@@ -40,7 +38,7 @@ MONITOR_TARGET    = 2048
 SETTLE_AFTER_LOCK = 1100      # the first monitor window judged in LOCKED
 MID_CODE          = 32
 
-CENTRED_FLAGS = SEARCH_FAIL | TRACK_FAIL | NO_COUNT | ST_FAIL | CTRL_LO | CTRL_HI | LOST
+OTHER_FLAGS = SEARCH_FAIL | TRACK_FAIL | NO_COUNT | ST_FAIL | CTRL_LO | CTRL_HI | LOST
 
 
 # ------------------------------------------------------------------------------
@@ -184,9 +182,9 @@ async def normal_start(dut, record, fref):
                  f"lock after {record.figures['lock_cycles']} cycles, limit {COLD_START_CYCLES}")
     record.check(band in accepted, f"band {band}, the band model gives {sorted(accepted)}")
     record.check(len(signs) == 2, "ctrl_up never changed sign in TRACK")
-    record.check(status & CENTRED_FLAGS == 0 and status & LOCK, f"STATUS {status:#04x} at lock")
+    record.check(status & OTHER_FLAGS == 0 and status & LOCK, f"STATUS {status:#04x} at lock")
     record.check(held is None, f"lock or st_fail lost {bench.k - lock_at} cycles after lock")
-    record.check(after & CENTRED_FLAGS == 0, f"STATUS {after:#04x} {SETTLE_AFTER_LOCK} cycles after lock")
+    record.check(after & OTHER_FLAGS == 0, f"STATUS {after:#04x} {SETTLE_AFTER_LOCK} cycles after lock")
 
 
 @case
