@@ -175,6 +175,8 @@ async def normal_start(dut, record, fref):
     record.figures.update(status=status, centre_lsb=centre_lsb(bench))
     lock_at = bench.k
     held = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0 or b.last.st_fail == 1)
+    if held is not None:
+        record.figures.update(loss_error_pct=round(100 * bench.last.error, 3), loss_code=bench.last.code)
     after = await bench.read(STATUS)
     record.figures.update(status_after=after, centre_lsb_after=centre_lsb(bench))
 
