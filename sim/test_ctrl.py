@@ -168,8 +168,10 @@ async def normal_start(dut, record, fref):
     inject = first(trace, lambda s: s.inj_en == 1, track)
     codes = [s.vref_code for s in trace[track:inject]]
     signs = {s.ctrl_up for s in trace[track:inject]}
+    settling = [s.vctrl for s in trace[max(track, inject - 64):inject]]
     record.figures.update(vref_code=codes[-1], vref_steps=sum(a != b for a, b in zip(codes, codes[1:])),
-                          track_cycles=inject - track)
+                          track_cycles=inject - track,
+                          exit_vctrl_span_mv=round(1e3 * (max(settling) - min(settling)), 1))
 
     status = await bench.read(STATUS)
     record.figures.update(status=status, centre_lsb=centre_lsb(bench))
