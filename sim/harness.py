@@ -324,7 +324,7 @@ class Bench:
         return await self.run(limit, until=lambda bench: bench.state == state)
 
     # --------------------------------------------------------------------------
-    # Plant helpers
+    # Plant knobs
     # --------------------------------------------------------------------------
     def shift_div4(self, picoseconds):
         """Delay every later div4 edge; the delay only grows, so edges keep their order."""

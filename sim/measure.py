@@ -5,8 +5,7 @@ import json
 import math
 from pathlib import Path
 
-CASE_STATUSES = ("pass", "fail")
-RUN_STATUSES  = ("pass", "fail", "error")
+STATUSES = ("pass", "fail", "error")
 
 
 class ResultError(Exception):
@@ -128,16 +127,16 @@ def read_records(path):
             record = json.loads(line)
         except json.JSONDecodeError as error:
             raise ResultError(f"{path}:{number}: {error}") from None
-        check_record(record, f"{path}:{number}", CASE_STATUSES)
+        check_record(record, f"{path}:{number}")
         records.append(record)
     return records
 
 
-def check_record(record, where, statuses=RUN_STATUSES):
+def check_record(record, where):
     for key in ("case", "corner", "status", "figures"):
         if key not in record:
             raise ResultError(f"{where}: no {key}")
-    if record["status"] not in statuses:
+    if record["status"] not in STATUSES:
         raise ResultError(f"{where}: status {record['status']!r}")
     if record["status"] != "pass" and not record.get("reason"):
         raise ResultError(f"{where}: failure without a reason")

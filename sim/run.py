@@ -20,8 +20,8 @@ TOP     = "raiclk_ctrl"
 MODULE  = "sim.test_ctrl"
 CORNERS = ("tt", "ss", "ff")
 
-# Cases in the order they run. The plant has no bearing on the monitor sweep
-# or the register map, so those two run once, with the typical parameters.
+# Cases in the order of the summary. The plant has no bearing on the monitor
+# sweep or the register map, so those two run once, with the typical parameters.
 CASES = (
     "start_100mhz",
     "start_62mhz",
@@ -194,12 +194,14 @@ def format_value(value):
 
 
 def parse_params(text):
+    """corner=path pairs; a relative path is taken from the working folder, else from the project."""
     params = {}
     for item in text.split(","):
         corner, _, path = item.partition("=")
         if not path:
             raise SystemExit(f"--params wants corner=path, got {item!r}")
-        params[corner.strip()] = path.strip()
+        path = Path(path.strip())
+        params[corner.strip()] = path if path.is_absolute() or path.exists() else ROOT / path
     return params
 
 
@@ -212,7 +214,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     params = parse_params(args.params)
-    missing = [path for path in params.values() if not (ROOT / path).exists() and not Path(path).exists()]
+    missing = [str(path) for path in params.values() if not path.exists()]
     if missing:
         print(f"parameter files missing: {missing}", file=sys.stderr)
         return 2
@@ -228,7 +230,8 @@ def main(argv=None):
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
-    results = {"jobs": order, "cases": records, "params": params,
+    results = {"jobs": order, "cases": records,
+               "params": {corner: str(path) for corner, path in params.items()},
                "wall_s": round(elapsed, 1), "cpu_s": round(cpu, 1)}
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -74,8 +74,9 @@ def case(body):
             await body(dut, record)
             plant_checks(record)
         except BaseException as error:
+            # A failed check is a finding; anything else means the case could not run.
             reason = " ".join(f"{type(error).__name__}: {error}".split())
-            record.write("fail", reason[:300])
+            record.write("fail" if isinstance(error, AssertionError) else "error", reason[:300])
             raise
         finally:
             if TRACE and BENCHES:

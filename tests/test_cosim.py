@@ -153,7 +153,8 @@ def test_truncated_records_fail(tmp_path):
 
 @pytest.mark.parametrize("item", [
     record(status="fail"),
-    record(status="error", reason="crash"),
+    record(status="error"),
+    record(status="skipped", reason="no plant"),
     {"case": "slip", "corner": "tt", "status": "pass"},
 ])
 def test_bad_records_fail(tmp_path, item):
