@@ -144,6 +144,7 @@ more.
 | `make model CORNER=ff` | the edge-by-edge model fitted to the blocks at one corner |
 | `make step CORNER=tt` | the fitted model against the transistor core on a 60 ps reference step |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
+| `make cosim` | the control logic in Icarus on the plant of each fitted corner, every co-simulation case, with a summary |
 | `make test` | netlists, pytest, then `signoff run` on each configuration in signoff/ |
 
 The crossings are listed in the following table. `make crossings` runs them
