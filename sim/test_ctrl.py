@@ -618,7 +618,7 @@ MONITOR_STEPS = (
 async def monitor_points(dut, record):
     """Forced errors of 0.4 to 1.5% of each sign: flagged beyond 1%, clear below 0.5%. Every corner."""
     bench, windows = await monitor_lock(dut, record)
-    steps = [(sign * size, flag) for sign in (1, -1) for size, flag in MONITOR_STEPS]
+    steps = [(sign * size + 0.0, flag) for sign in (1, -1) for size, flag in MONITOR_STEPS]
     results = []
     for index, (size, _) in enumerate(steps + [(0.0, None)]):
         tag, flag, count = await windows.apply(size / 100, tag=index if index < len(steps) else None)
