@@ -31,6 +31,7 @@ CASES = (
     "ref_stop",
     "no_count",
     "slip",
+    "slip_before_lock",
     "beat",
     "steady",
     "drift",

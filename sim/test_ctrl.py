@@ -31,6 +31,7 @@ TRACK_TIMEOUT     = 1500
 REF_WATCHDOG      = 32
 SYNC_MARGIN       = 4         # two-flop synchroniser, output flop and one edge of doubt
 SLIP_LATENCY      = 2
+SLIP_WAIT         = 640       # ten lock windows
 STEADY_CYCLES     = 10000
 PROBE_CYCLES      = 65536
 MONITOR_WINDOW    = 1024
@@ -362,6 +363,26 @@ async def slip(dut, record):
     record.check(not any(s.lock for s in after[latency + 2:]), "lock came back")
     record.check(all(s.state in (LOCKED, None) for s in after[4:]), "the sequencer left LOCKED")
     record.check(all(s.inj_en for s in after), "inj_en fell after the slip")
+
+
+@case
+async def slip_before_lock(dut, record):
+    """Half-period slip in LOCKED before lock first rises: the logic must not wait without a status. Every corner.
+
+    Design review R3 asks that the sequence never waits with no status. After
+    the slip the state must leave LOCKED, lock must rise, or STATUS must show
+    a bit other than the comparators.
+    """
+    bench = await begin(dut, 100e6, trace=False)
+    entered = await bench.run(START_LIMIT, until=lambda b: b.state == LOCKED)
+    record.check(entered is not None and bench.last.lock == 0, "LOCKED never entered with lock low")
+    bench.plant.slip(1)
+    await bench.run(SLIP_WAIT)
+    status = await bench.read(STATUS)
+    state = bench.state
+    record.figures.update(state=STATE_NAMES[state], lock=bench.last.lock, status=status)
+    silent = state == LOCKED and bench.last.lock == 0 and status & ~(CTRL_LO | CTRL_HI) == 0
+    record.check(not silent, f"LOCKED with lock low and STATUS {status:#04x} {SLIP_WAIT} cycles after the slip")
 
 
 # ------------------------------------------------------------------------------

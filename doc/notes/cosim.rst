@@ -42,37 +42,40 @@ A check that fails is a failure. Anything else that stops a case (a parameter
 file that cannot be read, a simulator crash, no result) is an error, and
 ``sim.run`` then exits non-zero.
 
-==============  =====  ==============================================================
-Case            Runs   Passes when
-==============  =====  ==============================================================
-start_100mhz    3      lock within 2,000 cycles, the band is one the band model allows,
-                       ctrl_up changed sign in TRACK, no flag but lock, and lock and
-                       st_fail hold for 1,100 cycles
-start_62mhz     3      the same at 62.5 MHz
-range_30mhz     3      search_fail and FAIL, inj_en and lock never set
-range_180mhz    3      the same at 180 MHz
-residual        3      K_VCO at 5% and the error held at 1.5% from TRACK entry:
-                       track_fail and FAIL within 1,504 TRACK cycles, no inj_en
-ref_stop        3      refclk held low in LOCKED: lock falls and st_fail rises within
-                       36 div4 cycles of the last refclk edge
-no_count        3      ring stopped in BIAS: no_count and FAIL, no inj_en
-slip            3      half-period slip in LOCKED: lock low within 2 cycles of the
-                       first edge that samples the new code, lost set, state stays
-                       LOCKED
-beat            3      after centring, FTL gain 0 and the error held at 0.3%: the code
-                       never holds for 64 cycles and inj_en never rises
-steady          3      no step of vref_code and no loss of lock in the 10,000 cycles
-                       after the lock flag rises
-drift           3      after centring settles, the ring offset is ramped one vref step
-                       per 2,000 cycles: vref_code follows two codes each way, lock
-                       held
-monitor_points  3      forced errors of 0.4 to 1.5% of each sign, one monitor window
-                       each, in the order 0, 0.4, 0.6, 0.9, 1.1, 0.9, 0.6, 0.4, 1.5, 0:
-                       flagged from 1.1% and held down to 0.6%, clear at 0.4%
-monitor_sweep   once   monitor_set_pct at most 1.0 and monitor_clear_pct at least 0.5
-registers       once   reset values, band override, auto restart after a slip, lost
-                       cleared by its write, VREF written in FAIL, start from FAIL
-==============  =====  ==============================================================
+================  =====  ==================================================================
+Case              Runs   Passes when
+================  =====  ==================================================================
+start_100mhz      3      lock within 2,000 cycles, the band is one the band model allows,
+                         ctrl_up changed sign in TRACK, no flag but lock, and lock and
+                         st_fail hold for 1,100 cycles
+start_62mhz       3      the same at 62.5 MHz
+range_30mhz       3      search_fail and FAIL, inj_en and lock never set
+range_180mhz      3      the same at 180 MHz
+residual          3      K_VCO at 5% and the error held at 1.5% from TRACK entry:
+                         track_fail and FAIL within 1,504 TRACK cycles, no inj_en
+ref_stop          3      refclk held low in LOCKED: lock falls and st_fail rises within
+                         36 div4 cycles of the last refclk edge
+no_count          3      ring stopped in BIAS: no_count and FAIL, no inj_en
+slip              3      half-period slip in LOCKED: lock low within 2 cycles of the
+                         first edge that samples the new code, lost set, state stays
+                         LOCKED
+slip_before_lock  3      half-period slip on entry to LOCKED, before lock first rises:
+                         within 640 cycles lock rises, the state leaves LOCKED, or STATUS
+                         shows a bit other than the comparators
+beat              3      after centring, FTL gain 0 and the error held at 0.3%: the code
+                         never holds for 64 cycles and inj_en never rises
+steady            3      no step of vref_code and no loss of lock in the 10,000 cycles
+                         after the lock flag rises
+drift             3      after centring settles, the ring offset is ramped one vref step
+                         per 2,000 cycles: vref_code follows two codes each way, lock
+                         held
+monitor_points    3      forced errors of 0.4 to 1.5% of each sign, one monitor window
+                         each, in the order 0, 0.4, 0.6, 0.9, 1.1, 0.9, 0.6, 0.4, 1.5, 0:
+                         flagged from 1.1% and held down to 0.6%, clear at 0.4%
+monitor_sweep     once   monitor_set_pct at most 1.0 and monitor_clear_pct at least 0.5
+registers         once   reset values, band override, auto restart after a slip, lost
+                         cleared by its write, VREF written in FAIL, start from FAIL
+================  =====  ==================================================================
 
 The band allowed for a start is found from the plant's ring at each code with
 vctrl at the mid-scale vref. Every comparison of the search, and the choice of
@@ -101,7 +104,7 @@ raised flag can stay raised above 0.537% and stays at every phase from 0.586%.
 4 Failures met
 --------------
 
-Both failures below come from the agreed sequence, and the logic follows it.
+The failures below come from the agreed sequence, and the logic follows it.
 Replaying the logic's outputs of the ss start into the plant alone gives the
 same vctrl on every cycle.
 
@@ -114,6 +117,13 @@ and the sequencer stays in LOCKED with lock low. The same happens with vref held
 at code 32, so centring plays no part. At ss, six of eight seeds lose lock
 within 63 cycles at 80 and 100 MHz. This fails start_100mhz, ref_stop, slip,
 steady and drift at ss.
+
+A move of the lock-point code in LOCKED before lock first rises is not a loss
+of lock, so it sets nothing. lock can then never rise, and the sequencer waits
+in LOCKED with STATUS at 0x00. A cold start at ss, 80 MHz and seed 6 ends this
+way (the code moves from 2 to 1 about 60 cycles into LOCKED), and so does
+slip_before_lock at ss. At tt and ff the ring returns to the locked code after
+the slip and lock rises.
 
 TRACK's centring ends during the pull-in, so vctrl at lock lies 3.0, 4.3 and
 3.8 vref steps from vref at tt, ss and ff (100 MHz). In LOCKED the centring
