@@ -1,0 +1,791 @@
+# ------------------------------------------------------------------------------
+# test_ctrl.py  cocotb cases of the control logic on the plant
+# ------------------------------------------------------------------------------
+import functools
+import json
+import math
+import os
+from collections import deque
+
+import cocotb
+
+from model.params import load
+from model.plant import Plant
+from sim.harness import (AUTO_RESTART, BAND, BAND_OVERRIDE, BIAS, CONTROL, CTRL_HI, CTRL_LO, FAIL,
+                         LOCK, LOCKED, LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH, SEARCH_FAIL,
+                         ST_FAIL, START, STATE, STATE_NAMES, STATUS, TRACK_FAIL, VREF, Bench)
+from sim.measure import clear_threshold, search_outcomes, set_threshold
+
+CORNER  = os.environ.get("RAICLK_CORNER", "tt")
+PARAMS  = os.environ.get("RAICLK_PARAMS", "model/fitted/tt.json")
+RECORDS = os.environ.get("RAICLK_RECORDS", "records.jsonl")
+TRACE   = os.environ.get("RAICLK_TRACE")
+
+# ------------------------------------------------------------------------------
+# Limits of the cases
+# ------------------------------------------------------------------------------
+COLD_START_CYCLES = 2000      # the specification's 20 us at 100 MHz
+START_LIMIT       = 4000      # beyond BIAS, SEARCH, the TRACK time-out and the first window
+SEARCH_LIMIT      = 1500
+TRACK_TIMEOUT     = 1500
+REF_WATCHDOG      = 32
+SYNC_MARGIN       = 4         # two-flop synchroniser, output flop and one edge of doubt
+SLIP_LATENCY      = 2
+SLIP_WAIT         = 640       # ten lock windows
+STEADY_CYCLES     = 10000
+PROBE_CYCLES      = 65536
+MONITOR_WINDOW    = 1024
+MONITOR_TARGET    = 2048
+SETTLE_AFTER_LOCK = 1100      # the first monitor window judged in LOCKED
+MID_CODE          = 32
+
+OTHER_FLAGS = SEARCH_FAIL | TRACK_FAIL | NO_COUNT | ST_FAIL | CTRL_LO | CTRL_HI | LOST
+
+
+# ------------------------------------------------------------------------------
+# Case records
+# ------------------------------------------------------------------------------
+class Record:
+    def __init__(self, name):
+        self.name = name
+        self.figures = {}
+
+    def check(self, condition, reason):
+        if not condition:
+            raise AssertionError(reason)
+
+    def write(self, status, reason=None):
+        line = {"case": self.name, "corner": CORNER, "status": status,
+                "figures": self.figures, "reason": reason}
+        with open(RECORDS, "a") as handle:
+            handle.write(json.dumps(line, default=plain) + "\n")
+
+
+def plain(value):
+    if hasattr(value, "item"):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} in a record")
+
+
+def case(body):
+    @functools.wraps(body)
+    async def test(dut):
+        record = Record(body.__name__)
+        try:
+            await body(dut, record)
+            plant_checks(record)
+        except BaseException as error:
+            # A failed check is a finding; anything else means the case could not run.
+            reason = " ".join(f"{type(error).__name__}: {error}".split())
+            record.write("fail" if isinstance(error, AssertionError) else "error", reason[:300])
+            raise
+        finally:
+            if TRACE and BENCHES:
+                dump_trace(BENCHES[-1], TRACE)
+        record.write("pass")
+    return cocotb.test()(test)
+
+
+def plant_checks(record):
+    """div4 as driven must agree with the plant's own level and tap at every edge."""
+    for bench in BENCHES:
+        if bench.div4_delay == 0:
+            record.figures["div4_mismatches"] = bench.level_mismatches + bench.tap_mismatches
+            record.check(record.figures["div4_mismatches"] == 0,
+                         f"div4 disagrees with the plant's level or tap on "
+                         f"{record.figures['div4_mismatches']} cycles, from cycle {bench.mismatch_cycles[:4]}")
+
+
+def dump_trace(bench, path):
+    """Cycle trace of the last bench, one JSON object a line, for debugging a case."""
+    with open(path, "w") as handle:
+        for sample in bench.trace:
+            handle.write(json.dumps(sample.__dict__) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+PARAMETERS = None
+BENCHES    = []
+
+
+def parameters():
+    global PARAMETERS
+    if PARAMETERS is None:
+        PARAMETERS = load(PARAMS)
+    return PARAMETERS
+
+
+async def begin(dut, fref, seed=1, band=None, trace=True):
+    plant = Plant(parameters(), fref=fref, seed=seed, band=band)
+    bench = Bench(dut, plant, fref)
+    bench.keep_trace = trace
+    BENCHES.append(bench)
+    await bench.reset()
+    bench.released = bench.k
+    return bench
+
+
+async def lock(bench, record, limit=START_LIMIT):
+    cycles = await bench.run(limit, until=lambda b: b.last.lock == 1)
+    record.check(cycles is not None, f"no lock in {limit} cycles, state {STATE_NAMES[bench.state or 0]}")
+    locked = bench.k - bench.released
+    record.figures["lock_cycles"] = locked
+    record.figures["lock_us"] = round(locked / bench.fref * 1e6, 3)
+    return locked
+
+
+def first(trace, test, start=0):
+    for sample in trace[start:]:
+        if test(sample):
+            return sample.cycle
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Band model
+# ------------------------------------------------------------------------------
+def band_frequency(plant, code):
+    """Ring frequency of a band code with vctrl precharged to mid-scale, as the plant runs it."""
+    ring = plant.loop_at(code).ring
+    return float(ring.frequency_at(float(plant.loop.dac[MID_CODE])))
+
+
+# ------------------------------------------------------------------------------
+# Normal start
+# ------------------------------------------------------------------------------
+async def normal_start(dut, record, fref):
+    bench = await begin(dut, fref)
+    await lock(bench, record)
+    trace = bench.trace
+
+    # band against the plant's band model
+    track = first(trace, lambda s: s.ftl_hold == 0)
+    band = trace[track].band
+    accepted, expected = search_outcomes(lambda code: band_frequency(bench.plant, code), fref)
+    record.figures.update(band=band, band_expected=expected)
+
+    # centring in TRACK
+    inject = first(trace, lambda s: s.inj_en == 1, track)
+    codes = [s.vref_code for s in trace[track:inject]]
+    signs = {s.ctrl_up for s in trace[track:inject]}
+    settling = [s.vctrl for s in trace[max(track, inject - 64):inject]]
+    record.figures.update(vref_code=codes[-1], vref_steps=sum(a != b for a, b in zip(codes, codes[1:])),
+                          track_cycles=inject - track,
+                          exit_vctrl_span_mv=round(1e3 * (max(settling) - min(settling)), 1))
+
+    status = await bench.read(STATUS)
+    record.figures.update(status=status, centre_lsb=centre_lsb(bench))
+    lock_at = bench.k
+    held = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0 or b.last.st_fail == 1)
+    if held is not None:
+        record.figures.update(loss_error_pct=round(100 * bench.last.error, 3), loss_code=bench.last.code)
+    after = await bench.read(STATUS)
+    record.figures.update(status_after=after, centre_lsb_after=centre_lsb(bench))
+
+    record.check(record.figures["lock_cycles"] <= COLD_START_CYCLES,
+                 f"lock after {record.figures['lock_cycles']} cycles, limit {COLD_START_CYCLES}")
+    record.check(band in accepted, f"band {band}, the band model gives {sorted(accepted)}")
+    record.check(len(signs) == 2, "ctrl_up never changed sign in TRACK")
+    record.check(status & OTHER_FLAGS == 0 and status & LOCK, f"STATUS {status:#04x} at lock")
+    record.check(held is None, f"lock or st_fail lost {bench.k - lock_at} cycles after lock")
+    record.check(after & OTHER_FLAGS == 0, f"STATUS {after:#04x} {SETTLE_AFTER_LOCK} cycles after lock")
+
+
+@case
+async def start_100mhz(dut, record):
+    """Cold start at 100 MHz: lock, band, centring and flags. Every corner."""
+    await normal_start(dut, record, 100e6)
+
+
+@case
+async def start_62mhz(dut, record):
+    """Cold start at 62.5 MHz: lock, band, centring and flags. Every corner."""
+    await normal_start(dut, record, 62.5e6)
+
+
+# ------------------------------------------------------------------------------
+# Reference out of range
+# ------------------------------------------------------------------------------
+async def out_of_range(dut, record, fref):
+    bench = await begin(dut, fref)
+    cycles = await bench.until_state(FAIL, SEARCH_LIMIT)
+    status = await bench.read(STATUS)
+    trace = bench.trace
+    record.figures.update(search_fail=int(bool(status & SEARCH_FAIL)), status=status,
+                          band=bench.last.band, fail_cycles=cycles)
+    record.check(cycles is not None, f"no FAIL in {SEARCH_LIMIT} cycles, state {STATE_NAMES[bench.state or 0]}")
+    record.check(status & SEARCH_FAIL, f"STATUS {status:#04x} without search_fail")
+    record.check(not any(s.inj_en for s in trace), "inj_en was set")
+    record.check(not any(s.lock for s in trace), "lock was set")
+    await bench.run(64)
+    record.check(bench.state == FAIL and bench.last.inj_en == 0 and bench.last.lock == 0,
+                 f"state {STATE_NAMES[bench.state]} after FAIL")
+
+
+@case
+async def range_30mhz(dut, record):
+    """30 MHz reference, below every corner's range: search_fail and FAIL. Every corner."""
+    await out_of_range(dut, record, 30e6)
+
+
+@case
+async def range_180mhz(dut, record):
+    """180 MHz reference, above every corner's range: search_fail and FAIL. Every corner."""
+    await out_of_range(dut, record, 180e6)
+
+
+# ------------------------------------------------------------------------------
+# Residual beyond pull-in
+# ------------------------------------------------------------------------------
+RESIDUAL_KVCO  = 0.05
+RESIDUAL_ERROR = 0.015
+
+
+def hold_error(bench, target):
+    """Trim plant.offset before every cycle, so that the ring's free-running error stays at target."""
+    def trim(b):
+        b.plant.offset += target - float(b.step.error)
+    bench.hooks.append(trim)
+
+
+@case
+async def residual(dut, record):
+    """A residual of 1.5% with K_VCO cut to 5%: track_fail inside the time-out. Every corner."""
+    bench = await begin(dut, 100e6)
+    bench.plant.kvco_scale = RESIDUAL_KVCO
+    record.check(await bench.run(SEARCH_LIMIT, until=lambda b: b.last.ftl_hold == 0), "TRACK never entered")
+    entered = bench.k - 1
+
+    # hold the error at the residual, on the side the search left
+    sign = 1.0 if bench.step.error >= 0 else -1.0
+    hold_error(bench, sign * RESIDUAL_ERROR)
+    await bench.run(4)
+    record.figures["error_pct"] = round(100 * bench.step.error, 3)
+
+    cycles = await bench.until_state(FAIL, TRACK_TIMEOUT + 64)
+    status = await bench.read(STATUS)
+    record.figures.update(track_cycles=None if cycles is None else bench.k - entered, status=status,
+                          vref_code=bench.last.vref_code)
+    record.check(cycles is not None, f"no FAIL in {TRACK_TIMEOUT + 64} TRACK cycles")
+    record.check(status & TRACK_FAIL, f"STATUS {status:#04x} without track_fail")
+    record.check(bench.k - entered <= TRACK_TIMEOUT + SYNC_MARGIN,
+                 f"FAIL after {bench.k - entered} TRACK cycles")
+    record.check(not any(s.inj_en for s in bench.trace), "inj_en was set")
+
+
+# ------------------------------------------------------------------------------
+# Stopped reference
+# ------------------------------------------------------------------------------
+@case
+async def ref_stop(dut, record):
+    """refclk held still in LOCKED: lock falls and st_fail rises within the watchdog. Every corner."""
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    await bench.run(256)
+
+    seen = {}
+
+    def watch(b):
+        rises = b.div4_rises - stopped
+        if b.outputs["lock"] == 0:
+            seen.setdefault("lock", rises)
+        if b.outputs["st_fail"] == 1:
+            seen.setdefault("st_fail", rises)
+
+    record.check(bench.last.lock == 1, "lock lost before the reference stopped")
+    bench.ref_running = False
+    stopped = bench.div4_rises
+    bench.watch = watch
+    await bench.run(4 * REF_WATCHDOG, until=lambda b: len(seen) == 2)
+    bench.watch = None
+    limit = REF_WATCHDOG + SYNC_MARGIN
+    record.figures.update(lock_div4_cycles=seen.get("lock"), st_fail_div4_cycles=seen.get("st_fail"))
+
+    # refclk again
+    bench.ref_running = True
+    await bench.run(64)
+    status = await bench.read(STATUS)
+    record.figures.update(status_after=status, lock_after=bench.last.lock)
+
+    record.check("lock" in seen and seen["lock"] <= limit, f"lock fell after {seen.get('lock')} div4 cycles")
+    record.check("st_fail" in seen and seen["st_fail"] <= limit,
+                 f"st_fail rose after {seen.get('st_fail')} div4 cycles")
+
+
+# ------------------------------------------------------------------------------
+# Ring that gives no count
+# ------------------------------------------------------------------------------
+@case
+async def no_count(dut, record):
+    """Ring stopped before SEARCH: no_count and FAIL. Every corner."""
+    bench = await begin(dut, 100e6)
+    bench.plant.stop()
+    cycles = await bench.until_state(FAIL, SEARCH_LIMIT)
+    status = await bench.read(STATUS)
+    record.figures.update(fail_cycles=cycles, status=status)
+    record.check(cycles is not None, f"no FAIL in {SEARCH_LIMIT} cycles, state {STATE_NAMES[bench.state or 0]}")
+    record.check(status & NO_COUNT, f"STATUS {status:#04x} without no_count")
+    record.check(not any(s.inj_en for s in bench.trace), "inj_en was set")
+
+
+# ------------------------------------------------------------------------------
+# Half-period slip
+# ------------------------------------------------------------------------------
+@case
+async def slip(dut, record):
+    """Half-period slip in LOCKED: lock falls within 2 cycles, lost, no restart. Every corner."""
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    await bench.run(256)
+    locked_code = bench.last.code
+    record.check(bench.last.lock == 1, "lock lost before the slip")
+
+    bench.plant.slip(1)
+    start = bench.k
+    await bench.run(1)
+    # The trace holds, for each cycle, the code sampled at the edge that ends it.
+    moved = first(bench.trace, lambda s: s.code != locked_code, start)
+    fell = await bench.run(16, until=lambda b: b.last.lock == 0)
+    latency = None
+    if moved is not None and fell is not None:
+        latency = (bench.k - 1) - (moved + 1)
+    record.figures.update(code_before=locked_code, code_after=bench.trace[start].code, lock_latency=latency)
+
+    await bench.run(300)
+    status = await bench.read(STATUS)
+    after = bench.trace[start:]
+    record.figures["status"] = status
+    record.check(moved is not None, "the slip did not change the lock-point code")
+    record.check(latency is not None and latency <= SLIP_LATENCY, f"lock fell {latency} cycles after the slip")
+    record.check(status & LOST, f"STATUS {status:#04x} without lost")
+    record.check(not any(s.lock for s in after[latency + 2:]), "lock came back")
+    record.check(all(s.state in (LOCKED, None) for s in after[4:]), "the sequencer left LOCKED")
+    record.check(all(s.inj_en for s in after), "inj_en fell after the slip")
+
+
+@case
+async def slip_before_lock(dut, record):
+    """Half-period slip in LOCKED before lock first rises: the logic must not wait without a status. Every corner.
+
+    Design review R3 asks that the sequence never waits with no status. After
+    the slip the state must leave LOCKED, lock must rise, or STATUS must show
+    a bit other than the comparators.
+    """
+    bench = await begin(dut, 100e6, trace=False)
+    entered = await bench.run(START_LIMIT, until=lambda b: b.state == LOCKED)
+    record.check(entered is not None and bench.last.lock == 0, "LOCKED never entered with lock low")
+    bench.plant.slip(1)
+    await bench.run(SLIP_WAIT)
+    status = await bench.read(STATUS)
+    state = bench.state
+    record.figures.update(state=STATE_NAMES[state], lock=bench.last.lock, status=status)
+    silent = state == LOCKED and bench.last.lock == 0 and status & ~(CTRL_LO | CTRL_HI) == 0
+    record.check(not silent, f"LOCKED with lock low and STATUS {status:#04x} {SLIP_WAIT} cycles after the slip")
+
+
+# ------------------------------------------------------------------------------
+# Beat in TRACK
+# ------------------------------------------------------------------------------
+BEAT_ERROR = 0.003
+
+
+@case
+async def beat(dut, record):
+    """FTL off with a 0.3% error after centring: counts pass, the code beats, no injection. Every corner."""
+    bench = await begin(dut, 100e6)
+    record.check(await bench.run(SEARCH_LIMIT, until=lambda b: b.last.ftl_hold == 0), "TRACK never entered")
+    entered = bench.k - 1
+
+    # centred once vref_code has held for two step intervals after moving
+    def centred(b):
+        codes = [s.vref_code for s in b.trace[entered:]]
+        return len(codes) > 20 and len(set(codes)) > 1 and len(set(codes[-17:])) == 1
+
+    done = await bench.run(TRACK_TIMEOUT, until=lambda b: centred(b) or b.last.inj_en == 1)
+    record.check(done is not None and bench.last.inj_en == 0, "TRACK left before the beat was set up")
+    bench.plant.ftl_gain = 0.0
+    hold_error(bench, BEAT_ERROR)
+    await bench.run(4)
+    record.figures["error_pct"] = round(100 * bench.step.error, 3)
+    beat_from = bench.k
+
+    await bench.run(TRACK_TIMEOUT, until=lambda b: b.last.inj_en == 1 or b.state == FAIL)
+    codes = [s.code for s in bench.trace[beat_from:]]
+    changes = sum(a != b for a, b in zip(codes, codes[1:]))
+    errors = [s.error for s in bench.trace[beat_from:]]
+    record.figures.update(code_changes=changes, cycles=len(codes), state=STATE_NAMES[bench.state],
+                          error_min_pct=round(100 * min(errors), 3), error_max_pct=round(100 * max(errors), 3))
+    runs, length = [], 1
+    for a, b in zip(codes, codes[1:]):
+        length = 1 if a != b else length + 1
+        runs.append(length)
+    record.figures["longest_constant"] = max(runs, default=0)
+    record.check(changes >= 8, f"the lock-point code changed {changes} times, no beat")
+    record.check(record.figures["longest_constant"] < 64, "the beat left the code constant for 64 cycles")
+    record.check(not any(s.inj_en for s in bench.trace), "inj_en rose during the beat")
+
+
+# ------------------------------------------------------------------------------
+# Steady lock
+# ------------------------------------------------------------------------------
+@case
+async def steady(dut, record):
+    """10,000 cycles of a steady lock: no centring step, lock held (design review R25, R26). Every corner."""
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    code = bench.last.vref_code
+    record.figures["centre_lsb"] = centre_lsb(bench)
+    bench.keep_trace = False
+    moved = await bench.run(STEADY_CYCLES, until=lambda b: b.last.lock == 0 or b.last.vref_code != code)
+    record.figures.update(vref_code=code, held_cycles=STEADY_CYCLES if moved is None else moved)
+    record.check(moved is None, f"after {moved} cycles: lock {bench.last.lock}, vref_code {bench.last.vref_code}")
+
+
+# ------------------------------------------------------------------------------
+# Drift of the ring
+# ------------------------------------------------------------------------------
+DRIFT_CYCLES_PER_LSB = 2000
+DRIFT_MAX_LSB        = 8
+DRIFT_CODES          = 2
+DRIFT_QUIET          = 1024   # cycles without a step that count as centred, four held-sign runs
+DRIFT_SETTLE_LIMIT   = 20000
+
+
+def quiet(bench, cycles):
+    """True when vref_code has not moved over the last `cycles` cycles of the trace."""
+    trace = bench.trace
+    return len(trace) > cycles and len({s.vref_code for s in trace[-cycles:]}) == 1
+
+
+def vref_step(plant):
+    return float(plant.loop.dac[MID_CODE + 1] - plant.loop.dac[MID_CODE])
+
+
+def offset_per_lsb(plant, code):
+    """Ring offset that moves vctrl in lock by one step of the vref DAC."""
+    ring = plant.loop_at(code).ring
+    return ring.kvco * vref_step(plant) / ring.frequency
+
+
+def centre_lsb(bench):
+    """vctrl less the vref of the code in use, in steps of the vref DAC."""
+    plant = bench.plant
+    return round((bench.last.vctrl - float(plant.loop.dac[bench.last.vref_code])) / vref_step(plant), 2)
+
+
+@case
+async def drift(dut, record):
+    """Ring offset ramped a few vref steps each way: vref_code follows both ways, lock held. Every corner.
+
+    The last centring step sets the bracket, so the first ramp drives vctrl
+    the way of that step, and the second ramp waits for the bracket to clear.
+    """
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    record.figures["centre_lsb"] = centre_lsb(bench)
+
+    # let centring in LOCKED take up what TRACK left, before the ring drifts
+    settled = await bench.run(DRIFT_SETTLE_LIMIT, until=lambda b: quiet(b, DRIFT_QUIET) or b.last.lock == 0)
+    track = first(bench.trace, lambda s: s.ftl_hold == 0)
+    codes = [s.vref_code for s in bench.trace[track:]]
+    steps = [b - a for a, b in zip(codes, codes[1:]) if b != a]
+    bench.keep_trace, bench.trace = False, []
+    direction = 1 if not steps or steps[-1] > 0 else -1
+    record.figures.update(settle_cycles=settled, settle_steps=len(steps))
+    record.check(settled is not None and bench.last.lock == 1,
+                 f"centring still stepping {DRIFT_SETTLE_LIMIT} cycles after lock, or lock lost")
+
+    plant = bench.plant
+    start = bench.last.vref_code
+    per_lsb = offset_per_lsb(plant, bench.last.band)
+    record.figures.update(vref_start=start, centre_lsb_settled=centre_lsb(bench),
+                          lsb_offset_pct=round(100 * per_lsb, 4))
+    ramp = {"rate": 0.0, "left": 0}
+    seen = {"low": start, "high": start, "unlocked": 0}
+
+    def drive(b):
+        if ramp["left"] > 0:
+            plant.offset += ramp["rate"]
+            ramp["left"] -= 1
+
+    def watch(b):
+        seen["low"] = min(seen["low"], b.last.vref_code)
+        seen["high"] = max(seen["high"], b.last.vref_code)
+        seen["unlocked"] += b.last.lock == 0
+        return b.last.lock == 0
+
+    def moved(b, origin, sign):
+        return (b.last.vref_code - origin) * sign >= DRIFT_CODES
+
+    # vctrl rises as the ring slows, so an offset of sign -direction drives ctrl_up towards direction
+    bench.hooks.append(drive)
+    ramp.update(rate=-direction * per_lsb / DRIFT_CYCLES_PER_LSB, left=DRIFT_MAX_LSB * DRIFT_CYCLES_PER_LSB)
+    out = await bench.run(ramp["left"] + DRIFT_CYCLES_PER_LSB,
+                          until=lambda b: watch(b) or moved(b, start, direction))
+    ramp["left"] = 0
+    turn = bench.last.vref_code
+    record.figures.update(vref_turn=turn, out_cycles=out)
+    record.check(out is not None and seen["unlocked"] == 0,
+                 f"vref_code {start} to {turn}, lock {bench.last.lock}, on the way out")
+
+    travelled = plant.offset
+    cycles = int(round(abs(travelled) / per_lsb + DRIFT_CODES + 1) * DRIFT_CYCLES_PER_LSB)
+    ramp.update(rate=(direction * (DRIFT_CODES + 1) * per_lsb - travelled) / cycles, left=cycles)
+    back = await bench.run(cycles + PROBE_CYCLES + 4 * DRIFT_CYCLES_PER_LSB,
+                           until=lambda b: watch(b) or moved(b, turn, -direction))
+    record.figures.update(vref_end=bench.last.vref_code, back_cycles=back, vref_low=seen["low"],
+                          vref_high=seen["high"], offset_pct=round(100 * plant.offset, 3))
+    record.check(back is not None and seen["unlocked"] == 0,
+                 f"vref_code {turn} to {bench.last.vref_code}, lock {bench.last.lock}, on the way back")
+
+
+# ------------------------------------------------------------------------------
+# Self-test monitor
+# ------------------------------------------------------------------------------
+FIND_ERROR  = 0.02
+POST_MARGIN = 2
+
+# The error and the div4 phase of the next window are set this many cycles
+# before the count of the window in progress is seen in MONITOR_LO. That falls
+# in the gap between the windows, between the close of one in the div4 domain
+# and the opening of the next, so a phase step moves no edge in or out of
+# either. A count outside floor(2048 e) and the one above shows a miss.
+SWITCH_LEAD = 6
+
+
+async def read_monitor(bench):
+    low = await bench.read(MONITOR_LO)
+    high = await bench.read(MONITOR_HI)
+    return (high & 0xF) << 8 | low
+
+
+class Windows:
+    """Monitor windows back to back, each with its own forced error.
+
+    The error of a window is set before the count of the window in progress is
+    posted, so every apply() returns the result of the window before the one it set.
+    """
+
+    def __init__(self, bench, period, posted):
+        self.bench = bench
+        self.period = period
+        self.posts = posted + period
+        self.pending = deque([(None, None)])
+        self.misses = []
+
+    async def apply(self, error, phase=None, tag=None):
+        bench = self.bench
+        switch = self.posts - SWITCH_LEAD
+        if bench.k > switch:
+            raise AssertionError(f"monitor window missed at cycle {bench.k}")
+        await bench.run(switch - bench.k)
+        if phase is not None:
+            set_phase(bench, phase)
+        bench.plant.force(error)
+        self.pending.append((tag, error))
+
+        await bench.run(self.posts + POST_MARGIN - bench.k)
+        flag = bench.last.st_fail
+        count = await read_monitor(bench)
+        self.posts += self.period
+        tag, error = self.pending.popleft()
+        deviation = count - MONITOR_TARGET
+        if error is not None and deviation - math.floor(MONITOR_TARGET * error + 1e-9) not in (0, 1):
+            self.misses.append((round(100 * error, 3), deviation))
+        return tag, flag, deviation
+
+
+def set_phase(bench, phase):
+    """Delay div4 so that its rising edges sit at `phase` of a div4 period after refclk."""
+    current = bench.div4_phase()
+    bench.shift_div4(((phase - current) % 1.0) * bench.period / 2)
+
+
+async def monitor_lock(dut, record):
+    """Lock, then time the monitor windows from the cycles at which new counts are posted."""
+    bench = await begin(dut, 100e6, trace=False)
+    await lock(bench, record)
+    await bench.run(64)
+
+    sign = 1
+    bench.plant.force(FIND_ERROR)
+    posts = []
+    previous = await bench.read(MONITOR_LO)
+    for _ in range(4 * MONITOR_WINDOW):
+        value = await bench.read(MONITOR_LO)
+        if value != previous:
+            posts.append(bench.k)
+            if len(posts) == 3:
+                break
+            sign = -sign
+            bench.plant.force(sign * FIND_ERROR)
+        previous = value
+    record.check(len(posts) == 3, "the monitor count did not follow a 2% error")
+    period = round((posts[2] - posts[0]) / 2)
+    record.figures["window_cycles"] = period
+    # The windows may restart a few cycles after each handshake, which leaves their length alone.
+    record.check(MONITOR_WINDOW <= period <= MONITOR_WINDOW + 16, f"monitor windows every {period} cycles")
+    return bench, Windows(bench, period, posts[2])
+
+
+MONITOR_STEPS = (
+    (0.0, 0), (0.4, 0), (0.6, 0), (0.9, 0), (1.1, 1), (0.9, 1), (0.6, 1), (0.4, 0), (1.5, 1), (0.0, 0),
+)
+
+
+@case
+async def monitor_points(dut, record):
+    """Forced errors of 0.4 to 1.5% of each sign: flagged beyond 1%, clear below 0.5%. Every corner."""
+    bench, windows = await monitor_lock(dut, record)
+    steps = [(sign * size + 0.0, flag) for sign in (1, -1) for size, flag in MONITOR_STEPS]
+    results = []
+    for index, (size, _) in enumerate(steps + [(0.0, None)]):
+        tag, flag, count = await windows.apply(size / 100, tag=index if index < len(steps) else None)
+        if tag is not None:
+            results.append((steps[tag][0], steps[tag][1], flag, count))
+
+    record.figures["windows"] = [[size, count, flag] for size, _, flag, count in results]
+    record.figures["count_misses"] = len(windows.misses)
+    misses = [f"{size:+.1f}% flag {flag}" for size, expected, flag, _ in results if flag != expected]
+    record.check(len(results) == len(steps), f"{len(results)} of {len(steps)} windows judged")
+    record.check(not misses, ", ".join(misses))
+    record.check(not windows.misses, f"counts off the forced error: {windows.misses[:4]}")
+
+
+SWEEP_PHASES = (0.03, 0.28, 0.53, 0.78)
+SWEEP_SET    = tuple(round(0.90 + 0.02 * step, 2) for step in range(8))
+SWEEP_CLEAR  = tuple(round(0.60 - 0.02 * step, 2) for step in range(8))
+
+
+async def sweep_run(windows, prefix, sizes, phase, stop):
+    """One run of the sweep: a window at `prefix`, then `sizes` until `stop` picks a flag."""
+    ident = object()
+    run = []
+    items = [(prefix, None, None)] + [(size, phase, (ident, size)) for size in sizes]
+    items.append((sizes[-1], phase, None))
+    for size, at, tag in items:
+        got, flag, _ = await windows.apply(size / 100, at, tag)
+        if got is not None and got[0] is ident:
+            run.append((got[1], flag))
+            if stop(flag):
+                break
+    return run
+
+
+@case
+async def monitor_sweep(dut, record):
+    """Monitor thresholds from a sweep in 0.02% steps at four phases of div4. Once: the plant is forced."""
+    bench, windows = await monitor_lock(dut, record)
+    set_runs, clear_runs = [], []
+    for sign in (1, -1):
+        for phase in SWEEP_PHASES:
+            set_runs.append(await sweep_run(windows, 0.0, [sign * size for size in SWEEP_SET], phase,
+                                            stop=lambda flag: flag == 1))
+            clear_runs.append(await sweep_run(windows, sign * 100 * FIND_ERROR,
+                                              [sign * size for size in SWEEP_CLEAR], phase,
+                                              stop=lambda flag: flag == 0))
+
+    record.figures["count_misses"] = len(windows.misses)
+    record.check(not windows.misses, f"counts off the forced error: {windows.misses[:4]}")
+    record.figures["set_runs"] = set_runs
+    record.figures["clear_runs"] = clear_runs
+    record.figures["monitor_set_pct"] = round(set_threshold(set_runs), 3)
+    record.figures["monitor_clear_pct"] = round(clear_threshold(clear_runs), 3)
+    record.check(record.figures["monitor_set_pct"] <= 1.0, "an error beyond 1% left unflagged")
+    record.check(record.figures["monitor_clear_pct"] >= 0.5, "a raised flag held below 0.5%")
+
+
+# ------------------------------------------------------------------------------
+# Register map
+# ------------------------------------------------------------------------------
+RESET_VALUES = {CONTROL: 0x00, BAND: 32, VREF: 32, MONITOR_LO: 0, MONITOR_HI: 0}
+
+
+@case
+async def registers(dut, record):
+    """Reset values, band override, auto restart after a slip and start from FAIL. Once."""
+    misses = []
+    bench = await begin(dut, 100e6)
+    bench.poll = False
+    values = {}
+    for addr in (CONTROL, BAND, VREF, STATUS, STATE, MONITOR_LO, MONITOR_HI):
+        values[addr] = await bench.read(addr)
+    bench.poll = True
+    record.figures["reset_values"] = values
+    for addr, value in RESET_VALUES.items():
+        if values[addr] != value:
+            misses.append(f"register {addr} reads {values[addr]:#04x} after reset, not {value:#04x}")
+    if values[STATUS] & ~(CTRL_LO | CTRL_HI) & 0xFF:
+        misses.append(f"STATUS reads {values[STATUS]:#04x} after reset")
+    if values[STATE] & 0x7 != BIAS:
+        misses.append(f"STATE reads {values[STATE]:#04x} after reset")
+    out = bench.outputs
+    if (out["bias_en"], out["ftl_hold"], out["inj_en"], out["lock"], out["st_fail"]) != (1, 1, 0, 0, 0):
+        misses.append(f"outputs after reset {out}")
+
+    # band override: the search is skipped and the written band is used
+    accepted, expected = search_outcomes(lambda code: band_frequency(bench.plant, code), 100e6)
+    await bench.write(BAND, expected)
+    await bench.write(CONTROL, START | BAND_OVERRIDE)
+    states = set()
+    locked = await bench.run(START_LIMIT, until=lambda b: states.add(b.state) or b.last.lock == 1)
+    record.figures["override_band"] = bench.last.band
+    if locked is None or bench.last.band != expected or SEARCH in states:
+        misses.append(f"band override: lock after {locked} cycles, band {bench.last.band}, "
+                      f"states {sorted(STATE_NAMES[s] for s in states if s is not None)}")
+
+    # auto restart after a slip
+    await bench.write(CONTROL, AUTO_RESTART)
+    await bench.run(64)
+    bench.plant.slip(1)
+    restarted = await bench.run(64, until=lambda b: b.state == BIAS)
+    relocked = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+    record.figures["auto_restart"] = int(restarted is not None and relocked is not None)
+    if restarted is None or relocked is None:
+        misses.append(f"auto restart: BIAS {restarted}, lock {relocked}")
+    await bench.write(CONTROL, 0)
+
+    # lost stays set through the restart, and a write of bit 7 clears it
+    kept = await bench.read(STATUS)
+    await bench.write(STATUS, LOST)
+    cleared = await bench.read(STATUS)
+    record.figures["lost_cleared"] = int(bool(kept & LOST) and not cleared & LOST)
+    if not kept & LOST or cleared & LOST:
+        misses.append(f"lost: STATUS {kept:#04x} after the restart, {cleared:#04x} after the write")
+
+    # start from FAIL
+    bench.plant.stop()
+    await bench.write(CONTROL, START)
+    failed = await bench.until_state(FAIL, SEARCH_LIMIT)
+    await bench.write(VREF, 20)
+    loaded = await bench.read(VREF)
+    record.figures["vref_loaded"] = loaded
+    if loaded != 20 or bench.last.vref_code != 20:
+        misses.append(f"VREF written 20 in FAIL, reads {loaded}, vref_code {bench.last.vref_code}")
+    bench.plant.start()
+    await bench.write(CONTROL, START)
+    cleared = await bench.read(STATUS)
+    relocked = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+    status = await bench.read(STATUS)
+    record.figures["start_from_fail"] = int(failed is not None and relocked is not None)
+    if failed is None or relocked is None or status & (NO_COUNT | LOST) or cleared & NO_COUNT:
+        misses.append(f"start from FAIL: FAIL {failed}, lock {relocked}, STATUS {status:#04x}")
+
+    record.check(not misses, "; ".join(misses))
+
+
+# ------------------------------------------------------------------------------
+# Cold start for the model bench
+# ------------------------------------------------------------------------------
+@case
+async def cold_start(dut, record):
+    """Reset release to lock at the reference and seed of the environment."""
+    fref = float(os.environ.get("RAICLK_FREF", "100e6"))
+    seed = int(os.environ.get("RAICLK_SEED", "1"))
+    bench = await begin(dut, fref, seed=seed, trace=False)
+    cycles = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+    locked = bench.k - bench.released
+    record.figures.update(seed=seed, lock_cycles=locked if cycles else None,
+                          lock_us=round(locked / fref * 1e6, 3) if cycles else None)
