@@ -63,6 +63,7 @@ module raiclk_sequencer (
   localparam logic [10:0] TRACK_TIMEOUT    = 11'd1500;
   localparam logic [3:0]  CENTRE_INTERVAL  = 4'd8;
   localparam logic [10:0] INJECT_CYCLES    = 11'd32;
+  localparam logic [8:0]  TRACK_HOLD       = 9'd64;
   localparam logic [8:0]  HOLD_CYCLES      = 9'd256;
   localparam logic [16:0] PROBE_CYCLES     = 17'd65536;
   localparam logic [6:0]  STEADY_CYCLES    = 7'd64;
@@ -103,6 +104,7 @@ module raiclk_sequencer (
 
   // centring
   logic [3:0]  centre_timer;
+  logic        coarse_done;
   logic        centred;
   logic        step_seen;
   logic        up_at_step;
@@ -170,10 +172,10 @@ module raiclk_sequencer (
   // Loss of lock
   assign loss = (current == LOCKED) && !fresh &&
                 (watchdog ||
-                 (lock_q && ((result && !on_target) ||
-                             (pending && count_missing) ||
-                             !code_held ||
-                             (outside && outside_last))));
+                 (result && !on_target) ||
+                 (pending && count_missing) ||
+                 !code_held ||
+                 (outside && outside_last));
 
   // Centring in LOCKED: a held sign pointing back across the last step is
   // inside the bracket and takes no step.
@@ -198,6 +200,7 @@ module raiclk_sequencer (
       neighbour_valid  <= 1'b0;
       neighbour_count  <= '0;
       centre_timer     <= '0;
+      coarse_done      <= 1'b0;
       centred          <= 1'b0;
       step_seen        <= 1'b0;
       up_at_step       <= 1'b0;
@@ -326,28 +329,52 @@ module raiclk_sequencer (
           if (fresh) begin
             fresh            <= 1'b0;
             centre_timer     <= '0;
+            coarse_done      <= 1'b0;
             centred          <= 1'b0;
             step_seen        <= 1'b0;
+            hold_run         <= '0;
             steady           <= '0;
             count_good       <= 1'b0;
             tracking_started <= 1'b1;
           end else begin
-            // centring
-            if (centre_timer == CENTRE_INTERVAL - 4'd1) begin
-              centre_timer <= '0;
-              if (!centred) begin
+            // coarse centring, a step every 8 cycles until ctrl_up turns
+            // The turn can come while the loop is still pulling in, so the
+            // bracket it leaves is not trusted.
+            if (!coarse_done) begin
+              if (centre_timer == CENTRE_INTERVAL - 4'd1) begin
+                centre_timer <= '0;
                 if (step_seen && ctrl_up != up_at_step) begin
+                  coarse_done <= 1'b1;
+                  bracket     <= 1'b0;
+                  hold_run    <= '0;
+                end else begin
+                  vref_code      <= toward(vref_code, ctrl_up);
+                  last_direction <= ctrl_up;
+                end
+                up_at_step <= ctrl_up;
+                step_seen  <= 1'b1;
+              end else begin
+                centre_timer <= centre_timer + 4'd1;
+              end
+
+            // fine centring, a step only after ctrl_up has held one sign for
+            // TRACK_HOLD cycles; a held sign back across the last step is the
+            // bracket, which ends the centring
+            end else begin
+              if (ctrl_up != ctrl_up_last)      hold_run <= 9'd1;
+              else if (hold_run != HOLD_CYCLES) hold_run <= hold_run + 9'd1;
+
+              if (hold_run >= TRACK_HOLD && ctrl_up == ctrl_up_last) begin
+                if (bracket && ctrl_up != last_direction) begin
                   centred <= 1'b1;
                 end else begin
                   vref_code      <= toward(vref_code, ctrl_up);
                   last_direction <= ctrl_up;
                   bracket        <= 1'b1;
+                  centred        <= 1'b0;
+                  hold_run       <= '0;
                 end
-                up_at_step <= ctrl_up;
-                step_seen  <= 1'b1;
               end
-            end else begin
-              centre_timer <= centre_timer + 4'd1;
             end
 
             // lock-point code
