@@ -10,7 +10,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist bench crossings model step loop loop-behavioural lint test clean
+.PHONY: all netlist bench crossings model step loop loop-behavioural cosim lint test clean
 
 all: netlist
 
@@ -54,6 +54,10 @@ loop: netlist
 loop-behavioural:
 	PYTHONPATH=. $(PYTHON) -m model.loop_behavioural
 
+# control logic on the plant at tt, ss and ff
+cosim:
+	PYTHONPATH=. $(PYTHON) -m sim.run -j $(or $(JOBS),2)
+
 # logic lint
 lint:
 	verilator --lint-only -Wall --top-module raiclk_ctrl -f rtl/files.f
@@ -61,11 +65,6 @@ lint:
 test: netlist
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 	signoff run signoff/raiclk.toml
-
-# control logic on the plant at tt, ss and ff
-.PHONY: cosim
-cosim:
-	PYTHONPATH=. $(PYTHON) -m sim.run -j $(or $(JOBS),2)
 
 clean:
 	rm -rf build

@@ -23,8 +23,8 @@ outputs come from ring stages 2 and 4.
 =======
 
 The ports of the analog core (spice/raiclk_core.spice) are listed below. The
-logic that drives the codes and enables is not built yet, so the loop run
-drives them from sky130_fd_sc_hd tie cells.
+loop run drives the codes and enables from sky130_fd_sc_hd tie cells, and the
+control logic (section 6) drives them in the co-simulation.
 
 ============================ ========= ==============================================
 Port                         Direction Description
@@ -37,7 +37,30 @@ code0 to code5               input     vref_dac code, vref rises with the code
 bias_en, ftl_hold, inj_en    input     bias enable, filter precharge, injection enable
 div4, refclk                 output    logic clocks
 ctrl_lo, ctrl_hi, ctrl_up    output    vctrl below vlo, above vhi, above vref
+div2, pol3                   output    lock-point taps (clk180 divide-by-2 dummy,
+                                       stage-3 dummy buffer)
 vctrl, amp_out, pdref, div8  output    observation nets of the loop run
+============================ ========= ==============================================
+
+The ports of the control logic (rtl/raiclk_ctrl.sv) are listed below. Every
+output comes from a flop, and lock and st_fail are also forced by the
+watchdogs.
+
+============================ ========= ==============================================
+Port                         Direction Description
+============================ ========= ==============================================
+refclk                       input     logic clock, the buffered reference
+rst_n                        input     asynchronous reset, active low, released
+                                       synchronously
+div4                         input     ring / 4, clock of the count domain
+div2, div4, div8, pol3       input     lock-point taps, sampled on every refclk edge
+ctrl_up, ctrl_lo, ctrl_hi    input     window comparator
+band[5:0], vref_code[5:0]    output    band and centring codes
+bias_en, ftl_hold, inj_en    output    enables of the analog core
+reg_sel, reg_write           input     register strobe and direction
+reg_addr[3:0], reg_wdata     input     register address and write data
+reg_rdata[7:0]               output    read data, valid the cycle after the strobe
+lock, st_fail                output    lock flag, self-test flag
 ============================ ========= ==============================================
 
 3 Block figures
@@ -285,3 +308,79 @@ notes, section Crossings). The offsets of the loop amplifier and the comparator
 miss the plan's 2 mV at the corners too. The bias cell and the divider were
 run at slow and cold and at fast and hot before the passive crossings were
 added (bias and divider design notes).
+
+6 Start-up and control logic
+============================
+
+The control logic runs on refclk, and only its counters run on div4. From
+reset it brings up the bias, searches the band, tracks, centres vref and turns
+on injection, as listed in the following table (cycles of refclk).
+
+====== ======= ============================ ===========================================
+State  Code    Outputs                      Leaves when
+====== ======= ============================ ===========================================
+BIAS   0       bias_en, ftl_hold            64 cycles (band 32, vref code 32)
+SEARCH 1       bias_en, ftl_hold            six binary counts and one neighbour count,
+                                            each 8 cycles of settling and 128 cycles of
+                                            div4 against 256; the nearer code is kept;
+                                            more than 7 counts from 256 sets search_fail
+TRACK  2       bias_en                      centred, count over 64 cycles within 1 of
+                                            128 and lock-point code constant for 64
+                                            cycles; 1,500 cycles sets track_fail
+INJECT 3       bias_en, inj_en              32 cycles
+LOCKED 4       bias_en, inj_en, lock        lock rises after a clean 64-cycle window;
+                                            never leaves by itself
+FAIL   5       bias_en, ftl_hold            a start write or reset
+====== ======= ============================ ===========================================
+
+A count outside 127 to 129, any change of the lock-point code, or ctrl_lo or
+ctrl_hi on two cycles drops lock in LOCKED and sets lost. The sequence then
+restarts only when CONTROL.auto_restart is set, because a restart stops the
+clock. The lock-point code is div8, div4, div2 and pol3, which names the ring's
+place among the 16 lock points of a reference period. Centring in LOCKED steps
+vref only after ctrl_up has held one sign for 256 cycles, and never back across
+the step that found the balance until 65,536 cycles have passed without a
+step. The self-test monitor counts div4 over 1,024 cycles against 2,048 and,
+in LOCKED, sets st_fail from 20 counts off and clears it at 11 counts or fewer.
+A div4 watchdog clears lock and sets st_fail when refclk stops for 32 div4
+cycles, and a refclk watchdog does the same when div4 stops for 16 cycles.
+
+The registers are listed in the following table. A write takes effect on the
+refclk edge of the strobe.
+
+==== =========== ===============================================================
+Addr Name        Bits
+==== =========== ===============================================================
+0    CONTROL     [0] start (write 1, reads 0), [1] band_override, [2] auto_restart
+1    BAND        [5:0] band in use when read, override band when written
+2    VREF        [5:0] vref code in use, loaded by a write in FAIL or with
+                 band_override
+3    STATUS      [0] lock, [1] search_fail, [2] track_fail, [3] no_count,
+                 [4] st_fail, [5] ctrl_lo, [6] ctrl_hi, [7] lost (write 1 clears)
+4    STATE       [2:0] state, [7:4] lock-point code
+5    MONITOR_LO  last monitor count [7:0]
+6    MONITOR_HI  [3:0] last monitor count [11:8]
+==== =========== ===============================================================
+
+The logic bench (``make cosim``, signoff bench ``logic``) closes the logic
+around the model fitted at tt, ss and ff, in Icarus through cocotb. Its
+figures from a run of ``signoff sim signoff/raiclk.toml logic`` are listed
+below, from the model fitted to the schematic.
+
+======================== ========= =============
+Figure                   Value     Limit
+======================== ========= =============
+failures (41 cases)      0         0
+search_fail_reported     1         1
+monitor_set_pct          0.96      1.0 or less
+monitor_clear_pct        0.56      0.5 or more
+unknown_outputs          0         0
+======================== ========= =============
+
+The cold start runs from the release of rst_n with the filter capacitor at 0 V
+and a random band and ring phase, at a 100 MHz reference. The worst of four
+seeds, through the same logic in cocotb on the model files of model/fitted,
+was 16.63, 16.60 and 16.04 us at tt, ss and ff against 20 us. The search takes
+1,008 cycles (10.1 us), 56 cycles over the plan's 9.5 us, because each count
+waits for its handshake. The model bench prints the figure (cold_start_us)
+from its own fit at every corner.

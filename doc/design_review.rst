@@ -32,9 +32,12 @@ run that is not built yet is listed in signoff/pending.
      - vref_dac sets the amplifier's DC reference and wincomp gives ctrl_up
        (vctrl above vref), so the logic can centre vref on vctrl. The loop run
        picks the vref code nearest the equilibrium vctrl, as centring would.
-     - Loop run (vref code and residual printed). Offset bench rows
-       spur_mismatch and jitter_mismatch and the centring cases of the logic
-       bench are pending.
+     - Loop run (vref code and residual printed). Logic bench (``make
+       cosim``, on the model fitted to the schematic): the start cases end
+       with vctrl 0.54 to 0.71 vref steps from vref at 100 MHz, after a
+       coarse centring every 8 cycles and a fine one on a ctrl_up held for
+       64 cycles. Offset bench rows spur_mismatch and jitter_mismatch are
+       pending.
    * - R2
      - With the filter capacitor at 0 V the band search counts at a vctrl far
        below the window, so each bit is decided at another voltage.
@@ -43,14 +46,21 @@ run that is not built yet is listed in signoff/pending.
        amplifier, forced to vref, precharges vctrl and the capacitor node.
      - Precharge bench of loopamp and loopfilt (``make bench BLOCK=precharge``,
        schematic): 0.226 us at tt and 0.232 us at ss from 0 V, against the
-       0.64 us BIAS state. The model's cold start from 0 V is pending.
+       0.64 us BIAS state. The cold start of the model bench with the logic
+       in cocotb, from 0 V on the capacitor: 16.6 us worst at tt, ss and ff
+       (model/fitted, four seeds), row cold_start.
    * - R3
      - A binary search compared with 256 stops a whole top step from the
        target, beyond pull-in, and TRACK cannot fail.
      - Critical
      - Six-bit bank with a neighbour count, TRACK timeout to FAIL with
        track_fail.
-     - Circuit: six-bit band_bank. Logic and its bench cases are pending.
+     - Circuit: six-bit band_bank. Logic bench cases (``make cosim``):
+       start cases check the nearer code against the band model; residual
+       (K_VCO at 5%, 1.5% error) ends in track_fail after 1,504 TRACK
+       cycles; references of 30 and 180 MHz end in search_fail; a slip
+       before the first lock sets lost, so no sequence waits without a
+       status. Row cold_start from the search's own residual.
    * - R4
      - A capacitance ratio of 2.2 cannot cover 500 to 800 MHz at both ss and
        ff once resistor and capacitor corners spread RC by 1.6.
@@ -306,7 +316,11 @@ table. Every figure comes from the schematic.
      - A count cannot see the 16 lock points.
      - Major
      - The logic samples a lock-point code on every reference edge.
-     - Not built: the logic is pending.
+     - Logic bench cases slip (lock low 2 cycles after a half-period slip
+       in LOCKED, lost set) and beat (FTL gain 0 and 0.3% error: the code
+       never holds 64 cycles, inj_en never rises), at tt, ss and ff on the
+       model. The taps are div2 from the clk180 divide-by-2 dummy and pol3
+       from the stage-3 dummy buffer, so the divider carries no tap load.
    * - R26
      - The DJ budget had no supply term, and centring in LOCKED dithers.
      - Major
@@ -314,8 +328,11 @@ table. Every figure comes from the schematic.
        one sign.
      - Ring bench kvdd_mhz_v (ss above the target, pending). A regulated
        ring supply met the target on the ring bench but not with the real
-       bias cell, and was taken out again (doc/attempts, ring_supply 1). The
-       logic is pending.
+       bias cell, and was taken out again (doc/attempts, ring_supply 1).
+       Logic bench case steady: no centring step in 10,000 cycles of lock at
+       tt, ss and ff, because a held sign back across the step that found
+       the balance takes no step; case drift: centring follows the ring two
+       codes each way.
    * - R27
      - The hold range and beta were set at 800 MHz only.
      - Major

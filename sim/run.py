@@ -20,6 +20,12 @@ TOP     = "raiclk_ctrl"
 MODULE  = "sim.test_ctrl"
 CORNERS = ("tt", "ss", "ff")
 
+# cocotb's runner hands the caller's sys.path to the simulator as PYTHONPATH
+# and drops any PYTHONPATH given to it, so the project must be on sys.path as
+# an absolute path for the simulator to import sim and model.
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
 # Cases in the order of the summary. The plant has no bearing on the monitor
 # sweep or the register map, so those two run once, with the typical parameters.
 CASES = (
@@ -155,7 +161,8 @@ def run_cases(cases, params, workers=2, folder=BUILD):
 def cold_start(params_path, fref=100e6, seeds=(1, 2, 3, 4), workers=2):
     """Reset release to the lock flag, in microseconds, one time per seed.
 
-    A seed that does not lock within the case's cycle limit gives inf. A
+    A seed that does not lock within the case's cycle limit, or whose lock
+    falls within the first judged monitor window, gives inf. A
     simulation that cannot run raises RunError. Every call builds in its own
     folder, because the model bench may run at several corners at once.
     """

@@ -787,5 +787,12 @@ async def cold_start(dut, record):
     bench = await begin(dut, fref, seed=seed, trace=False)
     cycles = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
     locked = bench.k - bench.released
+
+    # A lock that falls within the first judged monitor window is no lock.
+    dropped = None
+    if cycles:
+        dropped = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0)
+    held = bool(cycles) and dropped is None
     record.figures.update(seed=seed, lock_cycles=locked if cycles else None,
-                          lock_us=round(locked / fref * 1e6, 3) if cycles else None)
+                          lock_us=round(locked / fref * 1e6, 3) if held else None,
+                          dropped_after=dropped)

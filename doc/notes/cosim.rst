@@ -104,31 +104,51 @@ raised flag can stay raised above 0.537% and stays at every phase from 0.586%.
 4 Failures met
 --------------
 
-The failures below come from the agreed sequence, and the logic follows it.
-Replaying the logic's outputs of the ss start into the plant alone gives the
-same vctrl on every cycle.
+The first runs of the cases found three faults of the start-up sequence as it
+was first written. The logic followed that sequence, and replaying its outputs
+of the ss start into the plant alone gave the same vctrl on every cycle, so
+the harness played no part. Each fault is listed with its cause and fix.
 
-TRACK can end while the FTL is still settling. At ss and 100 MHz, TRACK ends
-161 cycles after entry with vctrl still moving (19.3 mV over the last 64
-cycles, against 7.5 to 9.4 mV at tt and ff). With injection on, vctrl goes on
-falling from 0.862 V to 0.843 V, the free-running error reaches -0.37%, and the
-ring moves one lock point three cycles after the lock flag rises. lost is set
-and the sequencer stays in LOCKED with lock low. The same happens with vref held
-at code 32, so centring plays no part. At ss, six of eight seeds lose lock
-within 63 cycles at 80 and 100 MHz. This fails start_100mhz, ref_stop, slip,
-steady and drift at ss.
+TRACK's centring ended during the pull-in. Centring stopped at the first turn
+of ctrl_up, which came while the FTL was still pulling in, so vctrl at lock lay
+3.0, 4.3 and 3.8 vref steps from vref at tt, ss and ff (100 MHz). The FTL then
+held a static phase error, and at ss the free-running error reached -0.37%
+with injection on, beyond the fast hold range, so the ring moved one lock
+point three cycles after the lock flag rose (start_100mhz, ref_stop, slip,
+steady and drift failed at ss). At tt the centring in LOCKED then stepped three
+times, which failed steady. Fix: after the first turn, TRACK forgets the
+bracket and steps only on a ctrl_up held for 64 cycles, and it leaves only once
+a held sign points back across its last step (Control logic notes,
+section 1). vctrl at lock now lies 0.54 to 0.71 steps from vref at 100 MHz.
 
-A move of the lock-point code in LOCKED before lock first rises is not a loss
-of lock, so it sets nothing. lock can then never rise, and the sequencer waits
-in LOCKED with STATUS at 0x00. A cold start at ss, 80 MHz and seed 6 ends this
-way (the code moves from 2 to 1 about 60 cycles into LOCKED), and so does
-slip_before_lock at ss. At tt and ff the ring returns to the locked code after
-the slip and lock rises.
+A move of the lock-point code in LOCKED before lock first rose was no loss of
+lock, so lock could never rise and the sequencer waited in LOCKED with STATUS
+at 0x00 (a cold start at ss, 80 MHz, seed 6, and slip_before_lock at ss).
+Fix: every loss condition applies from the first cycle of LOCKED, so such a
+move sets lost.
 
-TRACK's centring ends during the pull-in, so vctrl at lock lies 3.0, 4.3 and
-3.8 vref steps from vref at tt, ss and ff (100 MHz). In LOCKED the centring
-then steps. At tt it takes three steps within about 700 cycles of lock and
-then holds vctrl 0.08 steps from vref, and its first step fails steady 185
-cycles after lock. Where the residual points
-against TRACK's last step, the bracket holds it until the 65,536-cycle probe,
-which leaves vctrl 2.9 steps from vref at ff.
+A cold start that reached the lock flag and lost it a few cycles later was
+counted as locked. Fix: the cold start holds the flag for the first judged
+monitor window (1,100 cycles) before its time counts.
+
+5 Results
+---------
+
+``make cosim JOBS=5`` ran 41 cases with no failure (179 s, 729 s of CPU). The
+figures of the start cases at 100 MHz are listed below. A lock time runs from
+the release of rst_n to the lock flag.
+
+====== =========== ==== ========= ================= =====================
+Corner Lock (us)   Band vref code TRACK (cycles)    vctrl - vref (steps)
+====== =========== ==== ========= ================= =====================
+tt     15.85       13   27        382               0.71
+ss     15.40       8    32        351               0.54
+ff     16.04       21   29        418               0.60
+====== =========== ==== ========= ================= =====================
+
+At 62.5 MHz the lock came after 25.65, 23.09 and 23.06 us at tt, ss and ff.
+The monitor sweep found monitor_set_pct 0.96 and monitor_clear_pct 0.56. The
+cold start of the model bench (``sim.run.cold_start``, seeds 1 to 4, 100 MHz,
+on model/fitted) gave 14.42 to 16.63 us at tt, 14.76 to 16.60 us at ss and
+14.41 to 16.04 us at ff, and at 80 MHz and ss seeds 1 to 8 gave 17.54 to
+21.64 us with every lock held.

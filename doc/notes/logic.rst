@@ -47,7 +47,16 @@ as all ones once the overflow is set. The search and lock counter is 10 bits
 wide and the monitor counter 12 bits.
 
 The sequencer follows raiclk architecture, section 6 Start-up and logic, with
-the parameters below. Every output to the analog core comes from a flop, and
+the parameters below. Centring in TRACK runs in two steps. A coarse step of
+vref_code every 8 cycles follows ctrl_up until ctrl_up turns. That turn can
+come while the FTL is still pulling in, so the bracket it leaves is dropped,
+and from then on a step is taken only after ctrl_up has held one sign for 64
+cycles (TRACK_HOLD). A held sign that points back across the last step means
+that the balance lies between the last two codes, and only then may TRACK
+end. LOCKED centres in the same way with a hold of 256 cycles, and its bracket
+is forgotten after 65,536 cycles without a step, so a drift towards the other
+side is still followed. Loss of lock applies from the first cycle of LOCKED,
+so a lock-point move before the first lock flag still sets lost. Every output to the analog core comes from a flop, and
 lock and st_fail are gated by the watchdog flops directly.
 
 ================ ======= ================ =======
@@ -62,7 +71,7 @@ TRACK_WINDOW     64      MONITOR_CLEAR    11
 TRACK_TARGET     128     COUNT_TIMEOUT    16
 TRACK_TIMEOUT    1500    REF_WATCHDOG     32
 CENTRE_INTERVAL  8       DIV4_WATCHDOG    16
-INJECT_CYCLES    32
+INJECT_CYCLES    32      TRACK_HOLD       64
 ================ ======= ================ =======
 
 2 Registers
@@ -97,7 +106,7 @@ behaves as listed.
   code 1 trial is already known to be below 256. The seventh count is then
   taken on code 0 instead of code 1, and the nearer of the two is kept.
 - A count time-out in TRACK sets no_count and goes to FAIL. In LOCKED it is a
-  loss of lock once lock has risen, and the sequencer stays in LOCKED.
+  loss of lock, and the sequencer stays in LOCKED.
 - A watchdog seen by the refclk domain sets lost in any state. In LOCKED it is
   also a loss of lock, so lock stays low until the sequence is restarted.
 - The monitor judges only a window that opened in LOCKED. A missing monitor
@@ -116,8 +125,10 @@ reports no warning. The two waivers in the source carry their reasons.
 
 Synthesis with Yosys 0.69 (``read_slang -f rtl/files.f``, ``synth``,
 ``dfflibmap`` and ``abc`` on the tt_025C_1v80 library) maps the top level to
-1,381 cells and 14,126 um2, of which 8,066 um2 are its 322 flops. This is a
-check that the logic maps, not a flow.
+1,401 cells and 14,157 um2, of which 8,094 um2 are its 323 flops. This is a
+check that the logic maps, not a flow. The timing check below was run on the
+first version, before the fine centring of TRACK was added, and was not run
+again.
 
 A pre-layout timing check was run once outside the project, with OpenSTA on a
 netlist mapped to the ss_100C_1v60 library, ideal clocks, no wire load and

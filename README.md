@@ -57,8 +57,13 @@ signoff/pending with its reason.
 | model_agreement (%) | 20 or less | 2.5 | 9.6 | 12.9 | step bench (`make step`) | model against the schematic |
 | quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
 | spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
-| random_jitter, cold_start | 8 ps, 20 us | pending | pending | pending | model bench, not built yet | |
-| logic and flow rows | | pending | | | logic and flow, not built | |
+| cold_start (us) | 20 or less | 16.63 | 16.60 | 16.04 | model bench with the logic in cocotb (`make model`) | model fitted to the schematic |
+| logic_bench, failures | 0 | 0 | | | logic bench (`make cosim`), 41 cases on the models of tt, ss and ff | model fitted to the schematic |
+| search_failure_reported | 1 | 1 | | | logic bench, references of 30 and 180 MHz | model |
+| monitor_set, monitor_clear (%) | 1.0 or less, 0.5 or more | 0.96, 0.56 | | | logic bench, monitor sweep | logic with a forced output error |
+| reset_unknowns | 0 | 0 | | | Icarus reset test (sim/reset.py) | logic |
+| random_jitter (ps rms) | 8 or less | pending | pending | pending | model bench, not built yet | |
+| flow rows | | pending | | | OpenROAD flow, not built | |
 
 The loop run fits the model to the blocks at its corner, reads the ring's
 error in the core from a free-running run and the correction per pulse from
@@ -88,6 +93,15 @@ and ff. The model's vctrl response comes several cycles earlier than the
 transistors', and in the transistors vctrl still drifts by 12 to 29 uV a
 cycle in the FTL's slow mode (Edge-by-edge loop model, section 7).
 
+The control logic (rtl/) is closed around the model fitted at tt, ss and ff
+in Icarus through cocotb. From the release of rst_n, with the filter
+capacitor at 0 V and a random band, it reached a held lock flag within 16.6 us
+at a 100 MHz reference at every corner (worst of four seeds, on the model
+files of model/fitted, which the model bench writes). The logic bench runs
+every case of the datasheet, section 6, and the same figures stand in the
+signoff run of `make cosim` and `signoff sim signoff/raiclk.toml logic`, which
+were run outside CI on the commit that added them.
+
 The ring's supply gain (kvdd_mhz_v of the ring bench) is 3, 126 and
 -56 MHz/V at tt, ss and ff, above the plan's 100 MHz/V at ss. A regulated
 ring supply was tried and taken out again, because the bias cell's nbias
@@ -97,7 +111,8 @@ the noise bandwidth at ss (doc/attempts, ring_supply 1).
 ## 3 Set-up and use
 
 raiclk needs the tools of this machine image on PATH: ngspice, xschem, the
-SKY130 kit under $PDK_ROOT, Python 3.11 and the sign-off command `signoff`.
+SKY130 kit under $PDK_ROOT, Python 3.11, Icarus Verilog 13 (iverilog and vvp)
+for the logic, Verilator for `make lint` and the sign-off command `signoff`.
 `signoff` is the project's sign-off tool and is not part of this repository.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 
@@ -106,6 +121,12 @@ typical corner) runs with:
 
 ```
 python3 -m pip install -r requirements.txt && make loop CORNER=tt
+```
+
+The logic's co-simulation runs with:
+
+```
+python3 -m pip install -r requirements.txt && make cosim
 ```
 
 and the tests pass with:
@@ -144,7 +165,8 @@ more.
 | `make model CORNER=ff` | the edge-by-edge model fitted to the blocks at one corner |
 | `make step CORNER=tt` | the fitted model against the transistor core on a 60 ps reference step |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
-| `make cosim` | the control logic in Icarus on the plant of each fitted corner, every co-simulation case, with a summary |
+| `make cosim` | the control logic in Icarus on the plant of each fitted corner, every co-simulation case, with a summary (JOBS=N runs N at once) |
+| `make lint` | Verilator lint of the control logic |
 | `make test` | netlists, pytest, then `signoff run` on each configuration in signoff/ |
 
 The crossings are listed in the following table. `make crossings` runs them
@@ -159,9 +181,12 @@ subset.
 | ss_low_passives | ss | 1.71 | 125 | low |
 | ff_high_passives | ff | 1.89 | -40 | high |
 
-The planted circuit faults are patches in tests/faults/, listed as [[fault]]
-entries in signoff/raiclk.toml. `signoff run` applies each to a copy of the
-project, netlists it and runs the row that it names, which must then fail.
+The planted faults are patches in tests/faults/, listed as [[fault]] entries
+in signoff/raiclk.toml. `signoff run` applies each to a copy of the project,
+builds it and runs the row that it names, which must then fail. Two are in
+circuits (band_bank_bits, loopfilt_swap) and one in the logic
+(search_farther, a band search that keeps the farther of its last two codes,
+caught by logic_bench).
 
 ## 4 Lock criterion
 
@@ -194,7 +219,7 @@ prints its CPU time as cpu_s.
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the design review: failing cases, fixes and the runs that cover them |
-| doc/datasheet.rst | ports, block figures at every corner and the loop run |
+| doc/datasheet.rst | ports, block figures at every corner, the loop run, the start-up sequence and the register map |
 | doc/notes/ | one note per block: design failures met, with cause and fix |
 | doc/attempts/ | each recorded attempt at a missed limit: the change, the figure and the run |
 | doc/plots/ | band table, injection phase response, lock transient and step response, written by doc/plots.py from the runs in build/ |
