@@ -198,7 +198,7 @@ band, vref code   13, 29   8, 32    21, 30
 error_pct         0.171    -0.137   0.010
 dj_pp_ps          17.1     13.7     1.0      25 or less
 spur_dbc          -37.2    -39.1    -61.7    -32 or less
-cpu_s             864      791      832
+cpu_s             1510     1499     1620
 ================= ======== ======== ======== ==========
 
 The loop run (``make loop CORNER=...``) gave the figures below on the
@@ -210,26 +210,26 @@ band used for 500 MHz.
 Figure                    tt        ss        ff        Limit
 ========================= ========= ========= ========= =========
 locked                    1         1         1         1
-spur_dbc                  -37.8     -34.2     -41.4     -32
-dj_pp_ps                  15.2      23.2      14.0      25
-dj_model_ps               16.1      15.1      2.5
-power_mw                  4.81      4.36      5.34      12 at tt
-start_error_pct           0.003     0.015     0.019     0.05
-vctrl_kick_mv             2.89      3.32      3.15
-phase_settle_ps           0.63      0.74      2.26      5
-phase_hold_ps             0.38      0.45      1.16      10
+spur_dbc                  -37.8     -34.1     -41.2     -32
+dj_pp_ps                  15.1      23.3      14.3      25
+dj_model_ps               16.0      15.1      2.6
+power_mw                  4.85      4.39      5.38      12 at tt
+start_error_pct           0.003     0.015     0.018     0.05
+vctrl_kick_mv             2.89      3.32      3.16
+phase_settle_ps           0.60      0.76      2.38      5
+phase_hold_ps             0.35      0.47      1.19      10
 vctrl_drift_mv            0.26      0.22      0.55      5
 band, vref code           13, 33    8, 39     21, 21
 ring_eps_pct              -1.35     -2.02     0.91
-check_eps_pct             -0.058    -0.335    -0.062
+check_eps_pct             -0.058    -0.335    -0.063
 lock500_count_ok          1         1         1         1
 lock500_clock_slips       0         0         0         0
-lock500_divider_move_deg  0.73      0.48      1.15
-lock500_eps_pct           -0.230    -0.386    -0.152
+lock500_divider_move_deg  0.73      0.48      1.12
+lock500_eps_pct           -0.230    -0.386    -0.153
 lock500_preset_eps_pct    -0.019    -0.145    -0.039
 lock500_sign_ok           1         1         1         1
 lock500 band, vref code   39, 27    28, 35    58, 29
-cpu_s                     2576      2489      2786
+cpu_s                     4756      4646      5166
 ========================= ========= ========= ========= =========
 
 ring_eps_pct is the ring's error in the core, free-running at the model's
@@ -250,11 +250,11 @@ corner, and doc/plots/step.png shows the two responses at tt.
 ================== ========== ========== ========== =========
 Figure             tt         ss         ff         Limit
 ================== ========== ========== ========== =========
-model_err_pct      2.47       9.63       12.92      20
-vctrl_err_pct      102.0      93.1       92.0
-vctrl_drift_uv     14.2       12.3       29.4
+model_err_pct      2.44       9.65       13.41      20
+vctrl_err_pct      104.1      93.1       91.7
+vctrl_drift_uv     13.8       12.2       28.2
 start_error_pct    0.007      0.008      0.023
-cpu_s              1607       1541       1745
+cpu_s              3215       3067       3244
 ================== ========== ========== ========== =========
 
 The vctrl response does not agree: the model's change is largest in the

@@ -77,6 +77,12 @@ registers         once   reset values, band override, auto restart after a slip,
                          cleared by its write, VREF written in FAIL, start from FAIL
 ================  =====  ==================================================================
 
+The out-of-range references are 30 and 180 MHz. Eight times 40 MHz (320 MHz)
+still lies inside the bands at ss, whose lowest band runs at 285 MHz, and eight
+times 120 MHz (960 MHz) lies inside them at every corner, so 240 and 1440 MHz
+are used, which lie outside the 285 to 1355 MHz that the ring bench covers
+over tt, ss and ff (schematic).
+
 The band allowed for a start is found from the plant's ring at each code with
 vctrl at the mid-scale vref. Every comparison of the search, and the choice of
 the nearer code, is given one count of doubt, because the logic's counts are

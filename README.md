@@ -49,12 +49,12 @@ signoff/pending with its reason.
 | range_high, highest band (MHz) | 800 or more | 1221 | 1087 | 1355 | ring bench | schematic |
 | band_overlap, least overlap (%) | 30 or more | 71.8 | 53.6 | 81.5 | ring bench | schematic |
 | lock_typical, lock (1 = locked) | 1 | 1 | 1 | 1 | loop run (`make loop`) | schematic |
-| spur at fref (dBc) | -32 or less | -37.8 | -34.2 | -41.4 | loop run | schematic |
-| deterministic_jitter (ps pp) | 25 or less | 15.2 | 23.2 | 14.0 | loop run | schematic |
-| power at 800 MHz (mW) | 12 or less | 4.81 | 4.36 | 5.34 | loop run (logic not included) | schematic |
+| spur at fref (dBc) | -32 or less | -37.8 | -34.1 | -41.2 | loop run | schematic |
+| deterministic_jitter (ps pp) | 25 or less | 15.1 | 23.3 | 14.3 | loop run | schematic |
+| power at 800 MHz (mW) | 12 or less | 4.85 | 4.39 | 5.38 | loop run (logic not included) | schematic |
 | noise_bandwidth (MHz) | 0.7 to 1.4 | 1.06 | 0.90 | 1.22 | model bench (`make model`) | model fitted to the schematic |
 | pull_in (% of the output) | 3 or more | 4.98 | 4.20 | 5.71 | model bench | model fitted to the schematic |
-| model_agreement (%) | 20 or less | 2.5 | 9.6 | 12.9 | step bench (`make step`) | model against the schematic |
+| model_agreement (%) | 20 or less | 2.4 | 9.6 | 13.4 | step bench (`make step`) | model against the schematic |
 | quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
 | spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
 | cold_start (us) | 20 or less | 16.63 | 16.60 | 16.04 | model bench with the logic in cocotb (`make model`) | model fitted to the schematic |
@@ -70,25 +70,26 @@ error in the core from a free-running run and the correction per pulse from
 ten reference cycles started in lock, and then runs the whole transistor core
 once from the corrected preset with a 50 ps phase error, at a 6.25 ps maximum
 step, with nothing changed during the run (section 4). It reads locked = 1
-with no slip at tt, ss and ff, with start errors of 0.003, 0.015 and 0.019%.
+with no slip at tt, ss and ff, with start errors of 0.003, 0.015 and 0.018%.
 The model predicts the DJ within 1 ps at tt and reads 8 and 11 ps low at ss
 and ff. The same bench then runs the ten-cycle lock check at a 62.5 MHz
 reference (500 MHz) at the band used there, which kept div8 in step with no
 clock slip and read a correction of the right sign at every corner. A run
-takes 2489 to 2786 s of CPU.
+took 4646 to 5166 s of CPU in the last CI run, on a machine loaded by every
+bench at once (2489 to 2786 s in the run before).
 
 The jitter and the spur are set by where the FTL null sits on the injection's
 phase response. The pad load copies in pdref make pdref 29 ps later than the
 path it replicates at tt, which moves the null from 45 ps after the
 response's stable zero to 13 ps after it. The delay of the copies follows the
 gate corner while the offsets it covers do not, so ss holds the least margin
-(23.2 ps against 25). Block figures at every corner are in the datasheet,
+(23.3 ps against 25). Block figures at every corner are in the datasheet,
 section 3 (Block figures).
 
 The step bench brings the core into lock with the loop run's own runs and
 then runs one deck whose reference moves 60 ps earlier after 11.5 cycles.
 Over the 32 cycles after the step, the ring's delay against the undisturbed
-reference followed the model within 2.5, 9.6 and 12.9% of the step at tt, ss
+reference followed the model within 2.4, 9.6 and 13.4% of the step at tt, ss
 and ff. The model's vctrl response comes several cycles earlier than the
 transistors', and in the transistors vctrl still drifts by 12 to 29 uV a
 cycle in the FTL's slow mode (Edge-by-edge loop model, section 7).
@@ -97,10 +98,11 @@ The control logic (rtl/) is closed around the model fitted at tt, ss and ff
 in Icarus through cocotb. From the release of rst_n, with the filter
 capacitor at 0 V and a random band, it reached a held lock flag within 16.6 us
 at a 100 MHz reference at every corner (worst of four seeds, on the model
-files of model/fitted, which the model bench writes). The logic bench runs
-every case of the datasheet, section 6, and the same figures stand in the
-signoff run of `make cosim` and `signoff sim signoff/raiclk.toml logic`, which
-were run outside CI on the commit that added them.
+files of model/fitted, which the model bench writes; the model bench of the
+CI run printed cold_start_us 16.63, 16.60 and 16.04 from its own fits, which
+were identical to those files). The logic bench (`make cosim`) runs every case
+of the co-simulation notes at each corner and met every logic row in the CI
+run.
 
 The ring's supply gain (kvdd_mhz_v of the ring bench) is 3, 126 and
 -56 MHz/V at tt, ss and ff, above the plan's 100 MHz/V at ss. A regulated
@@ -140,21 +142,23 @@ python3 -m pip install -r requirements.txt && make test
 first installs the system and Python packages into a fresh environment.
 
 A whole CI run (.ci/run in a fresh clone with an empty HOME, on 8 cores) took
-66 minutes, 36 minutes over the aim of 30. Of it, the spec check of
-`signoff run` took 2807 s and the faults check 1116 s, and pytest 7 s. The CPU
-time of each bench in that run is given in the following table. The loop
-runs at tt, ss and ff (43 to 47 minutes each, a fit at each of the two
-reference rates and five transistor runs) set the length of the spec check,
-and the step benches take most of the remaining cores while they run. The two
-planted faults add the ring bench and the model bench at every corner once
-more.
+143 minutes, 113 minutes over the aim of 30. Of it, the spec check of
+`signoff run` took 5247 s, the faults check 3276 s and pytest 18 s. The run
+before took 66 minutes on a machine on which every bench ran about twice as
+fast under the same load. The loop runs at tt, ss and ff (78 to 87 minutes
+each, a fit at each of the two reference rates and five transistor runs) set
+the length of the spec check, and the step benches take most of the remaining
+cores while they run. The three planted faults add the ring bench and the
+model bench at every corner and the logic bench once more. The CPU time of
+each bench in the last run is given in the following table.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| loop | 2576 | 2489 | 2786 |
-| step | 1607 | 1541 | 1745 |
-| model | 864 | 791 | 832 |
-| ring | 565 | 451 | 903 |
+| loop | 4756 | 4646 | 5166 |
+| step | 3215 | 3067 | 3244 |
+| model | 1510 | 1499 | 1620 |
+| ring | 1047 | 896 | 1584 |
+| logic (once, no corner) | 462 | | |
 
 | Target | What it does |
 |---|---|
