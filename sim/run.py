@@ -102,7 +102,6 @@ def simulate(case, corner, params, environment=None, folder=BUILD):
     xml = job / "results.xml"
 
     env = {
-        "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
         "RAICLK_CORNER": corner,
         "RAICLK_PARAMS": str(Path(params).resolve()),
         "RAICLK_RECORDS": str(records),
