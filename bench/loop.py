@@ -24,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loopcheck, measure, rawfile  # noqa: E402
+from model import loopcheck, measure, rawfile, ring_tune  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
 
@@ -117,7 +117,7 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {STDCELLS}",
-        f".include {ROOT / 'spice' / 'ring.spice'}",
+        ring_tune.ring_include(env["SIGNOFF_NETLIST"]),
         f".include {ROOT / 'spice' / 'div8.spice'}",
         f".include {ROOT / 'spice' / 'raiclk_core.spice'}",
         "",

@@ -11,7 +11,8 @@ from scipy.optimize import brentq
 from model import rawfile
 from model.measure import crossings
 from model.ngspice import SimulationError, run
-from model.ring_tune import BIAS_UNIT_CURRENT, BIAS_UNITS, LOOP_STEP, RING, ring_lines, rising_crossings
+from model.ring_tune import (BIAS_UNIT_CURRENT, BIAS_UNITS, LOOP_STEP, ring_include, ring_lines,
+                             rising_crossings)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -84,7 +85,7 @@ def deck(header, netlist, code, vctrl, vdd, name, step, stop, edges, high_time,
         f".include {header}",
         f".include {netlist}",
         f".include {STDCELLS}",
-        f".include {RING}",
+        ring_include(netlist),
         "",
         "* supplies",
         f"vsupply  vdd     0  {vdd}",

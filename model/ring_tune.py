@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # ring_tune.py  band table and tuning of the transistor ring
 # ------------------------------------------------------------------------------
+import re
 import sys
 from functools import partial
 from pathlib import Path
@@ -98,6 +99,14 @@ def _steps(values, starts):
     return points
 
 
+def ring_include(netlist):
+    """The ring's include line, unless the netlist already holds a drawn ring."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\s*\.subckt\s+ring\s", text, re.IGNORECASE | re.MULTILINE):
+        return "* ring from the extracted layout in the cell netlist"
+    return f".include {RING}"
+
+
 def ring_lines():
     """The ring with an output buffer on every node, loaded as in the core."""
     lines = [
@@ -123,7 +132,7 @@ def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
         f"* ring run {name}",
         f".include {header}",
         f".include {netlist}",
-        f".include {RING}",
+        ring_include(netlist),
         "",
         "* supplies",
         f"vsupply  vdd     0  {supply:.6g}",
