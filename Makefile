@@ -5,12 +5,16 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
 BLOCK   ?= ring
+# signoff gives every fault an equal share of its cores, so at 8 cores three
+# faults get two each and run their corners in two rounds. Half as many again
+# lets every corner of a fault start at once.
+SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist bench crossings model step loop loop-behavioural cosim lint test clean
+.PHONY: all netlist bench crossings model step loop lock500 loop-behavioural cosim lint test clean
 
 all: netlist
 
@@ -50,6 +54,10 @@ step: netlist
 loop: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun loop $(CORNER)
 
+# ten reference cycles in lock at 62.5 MHz
+lock500: netlist
+	PYTHONPATH=. $(PYTHON) -m model.benchrun lock500 $(CORNER)
+
 # behavioural blocks in the same loop
 loop-behavioural:
 	PYTHONPATH=. $(PYTHON) -m model.loop_behavioural
@@ -64,7 +72,7 @@ lint:
 
 test: netlist
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
-	signoff run signoff/raiclk.toml
+	signoff run -j $(SIGNOFF_CORES) signoff/raiclk.toml
 
 clean:
 	rm -rf build

@@ -11,9 +11,10 @@ preset read the ring's free-running error, which corrects the filter presets.
 The measured run then starts once from the corrected preset with a phase
 error and runs to its end at the loop's step with nothing changed.
 
-The same lock, up to the ten-cycle check, is then put on the core at a
-62.5 MHz reference from a fit at the band used for 500 MHz. Its figures carry
-the prefix lock500_.
+With --low it is the lock500 bench instead: the same lock, up to the
+ten-cycle check, put on the core at a 62.5 MHz reference from a fit at the
+band used for 500 MHz. Its figures carry the prefix lock500_. No row reads
+them, so signoff runs it only when asked (`make lock500 CORNER=...`).
 """
 import os
 import sys
@@ -495,11 +496,9 @@ class Lock:
         return errors.mean(), levels.mean(), step
 
 
-def lock_in(env, runner):
+def lock_in(env, runner, model=None):
     """Fitted model, the lock placed on the core at 100 MHz and the corrected plan."""
-    model = Plan(env, runner.folder / "fit")
-    runner.cpu += model.cpu
-    print(f"fit_cpu_s = {model.cpu:.1f}")
+    model = model or fitted(env, runner)
     lock = Lock(env, runner, model, Rate(FREF))
     lock.settle()
 
@@ -512,17 +511,54 @@ def lock_in(env, runner):
     return model, lock, plan
 
 
+def fitted(env, runner):
+    """The model fitted at 100 MHz."""
+    model = Plan(env, runner.folder / "fit")
+    runner.cpu += model.cpu
+    print(f"fit_cpu_s = {model.cpu:.1f}")
+    return model
+
+
+def low_rate(env, runner, model):
+    """The lock up to the ten-cycle check at 62.5 MHz.
+
+    The 500 MHz band gets its own fit of the ring, the phase response and
+    pdref, with a shorter sweep. The rest comes from the fit at 100 MHz.
+    """
+    low = Plan(env, runner.folder / "fit500", LOW_FREF, shared=model.result, pulses=LOW_PULSES)
+    runner.cpu += low.cpu
+    print(f"lock500_fit_cpu_s = {low.cpu:.1f}")
+    low_lock = Lock(env, runner, low, Rate(LOW_FREF), prefix="lock500_")
+    preset = low_lock.settle()
+    error, _, step = low_lock.check()
+    return {
+        "lock500_count_ok": step["in_step"],
+        "lock500_clock_slips": step["clock_slips"],
+        "lock500_divider_move_deg": step["divider_move"] * 360 / low_lock.rate.tref,
+        "lock500_eps_pct": 100 * error,
+        "lock500_preset_eps_pct": 100 * preset["eps"],
+        "lock500_sign_ok": int(np.sign(error) == np.sign(preset["eps"]) != 0),
+    }
+
+
 # ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
 def main():
+    options = sys.argv[1:]
+    if options not in ([], ["--low"]):
+        raise SystemExit(f"usage: loop.py [--low], not {' '.join(options)}")
     env = environment()
     vdd = env["vdd"]
     if env["SIGNOFF_CORNER"] not in CORNERS:
         raise SimulationError(f"the loop run is brought up at {', '.join(CORNERS)} only, "
                               f"not at {env['SIGNOFF_CORNER']}")
     runner = Runner(env)
-    model, lock, plan = lock_in(env, runner)
+    model = fitted(env, runner)
+    if options:
+        loopcheck.print_figures(low_rate(env, runner, model) | {"cpu_s": runner.cpu})
+        return 0
+    model, lock, plan = lock_in(env, runner, model)
     rate = lock.rate
 
     # measured run: one deck from the corrected preset with a phase error
@@ -543,26 +579,7 @@ def main():
     figures["dj_model_ps"] = plan["dj"] * 1e12
     if start_error > START_ERROR_LIMIT:
         figures["locked"] = 0
-    loopcheck.print_figures(figures)
-
-    # The 500 MHz band gets its own fit of the ring, the phase response and
-    # pdref, with a shorter sweep to keep the bench inside its time limit.
-    low = Plan(env, runner.folder / "fit500", LOW_FREF, shared=model.result, pulses=LOW_PULSES)
-    runner.cpu += low.cpu
-    print(f"lock500_fit_cpu_s = {low.cpu:.1f}")
-    low_lock = Lock(env, runner, low, Rate(LOW_FREF), prefix="lock500_")
-    preset = low_lock.settle()
-    error, _, step = low_lock.check()
-    low_figures = {
-        "lock500_count_ok": step["in_step"],
-        "lock500_clock_slips": step["clock_slips"],
-        "lock500_divider_move_deg": step["divider_move"] * 360 / low_lock.rate.tref,
-        "lock500_eps_pct": 100 * error,
-        "lock500_preset_eps_pct": 100 * preset["eps"],
-        "lock500_sign_ok": int(np.sign(error) == np.sign(preset["eps"]) != 0),
-        "cpu_s": runner.cpu,
-    }
-    loopcheck.print_figures(low_figures)
+    loopcheck.print_figures(figures | {"cpu_s": runner.cpu})
     return 0
 
 

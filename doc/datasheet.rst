@@ -204,7 +204,10 @@ cpu_s             1510     1499     1620
 The loop run (``make loop CORNER=...``) gave the figures below on the
 schematic, by the lock criterion of the README, section 4. The lock500
 figures are those of the ten-cycle check at a 62.5 MHz reference, at the
-band used for 500 MHz.
+band used for 500 MHz. They come from the same CI run, in which the loop
+bench still carried that check. It is now the lock500 bench
+(``make lock500 CORNER=...``), which runs the same code outside CI because
+no row reads it.
 
 ========================= ========= ========= ========= =========
 Figure                    tt        ss        ff        Limit

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -501,13 +502,30 @@ def fit(header, netlist, folder, vdd, fref=FREF, shared=None, pulses=None):
 
     With shared, an earlier fit at the same corner, the amplifier, DAC, filter
     and Gilbert characteristic are taken from it. pulses sets the length of
-    the phase-response sweep.
+    the phase-response sweep. The ring and the detector path hold no common
+    run, so the detector path runs in a second thread.
     """
-    from model import pdref_match, prc, ring_tune
-
     folder = Path(folder)
-    cpu = {}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        detector = pool.submit(detector_path, header, netlist, folder, vdd, fref, shared)
+        ring, injection, summary, bands, cpu = ring_path(header, netlist, folder, vdd, fref,
+                                                         shared, pulses)
+        match, gilbert, amplifier, loop_filter, spent = detector.result()
+    cpu |= spent
 
+    loop = Loop(detector=gilbert["detector"], amplifier=amplifier["amplifier"],
+                loop_filter=loop_filter["filter"], ring=ring, injection=injection,
+                dac=amplifier["dac"], fref=fref, ratio=RATIO, dt=match["dt"])
+    return {"loop": loop, "hold": summary, "gilbert": gilbert, "filter_residual":
+            loop_filter["residual"], "vservo": match.get("vservo", SERVO_START), "cpu": cpu,
+            "bands": dict(sorted(bands.items()))}
+
+
+def ring_path(header, netlist, folder, vdd, fref, shared, pulses):
+    """Band, tuning point and phase response of the ring."""
+    from model import prc, ring_tune
+
+    cpu = {}
     bands = {}
     code, cpu["band_search"] = ring_tune.search_band(header, netlist, folder, RATIO * fref, vdd,
                                                      measured=bands)
@@ -536,7 +554,14 @@ def fit(header, netlist, folder, vdd, fref=FREF, shared=None, pulses=None):
     injection = Injection(phases=np.asarray(response["phases"], float),
                           advances=np.asarray(response["advances"], float),
                           period=response["period"])
+    return ring, injection, summary, bands, cpu
 
+
+def detector_path(header, netlist, folder, vdd, fref, shared):
+    """pdref's timing, the Gilbert characteristic, the amplifier and the filter."""
+    from model import pdref_match
+
+    cpu = {}
     match = pdref_match.dt(header, netlist, folder, vdd, fref)
     cpu["pdref"] = match["cpu"]
 
@@ -557,11 +582,4 @@ def fit(header, netlist, folder, vdd, fref=FREF, shared=None, pulses=None):
         amplifier = {"amplifier": shared["loop"].amplifier, "dac": shared["loop"].dac}
         loop_filter = {"filter": shared["loop"].loop_filter,
                        "residual": shared["filter_residual"]}
-
-    loop = Loop(detector=gilbert["detector"], amplifier=amplifier["amplifier"],
-                loop_filter=loop_filter["filter"], ring=ring, injection=injection,
-                dac=amplifier["dac"], fref=fref, ratio=RATIO, dt=match["dt"])
-    return {"loop": loop, "hold": summary, "gilbert": gilbert, "filter_residual":
-            loop_filter["residual"], "vservo": match.get("vservo", SERVO_START), "cpu": cpu,
-            "bands": dict(sorted(bands.items()))}
-
+    return match, gilbert, amplifier, loop_filter, cpu

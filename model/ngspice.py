@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ERROR_PATTERNS = [
@@ -35,28 +36,63 @@ def environment():
     }
 
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
+
+def spiceinit(folder):
+    """The folder's .spiceinit, written once and whole.
+
+    Runs in other threads may share the folder, and a file rewritten in place
+    can be read empty by an ngspice that starts meanwhile.
+    """
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(SPICEINIT)
+    os.replace(temporary, path)
+
+
 def run(deck_text, name, folder, timeout=3600):
-    """Run one deck in batch mode; return its log text and CPU seconds."""
+    """Run one deck in batch mode; return its log text and CPU seconds.
+
+    The CPU time is that of this ngspice alone, read from its own exit status,
+    so that runs in other threads are not counted.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    spiceinit(folder)
 
-    begin = os.times()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: no result in {timeout} s") from None
-    end = os.times()
-    cpu = (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
+    expired = threading.Event()
 
-    text = result.stdout + "\n" + result.stderr
+    def stop():
+        expired.set()
+        process.kill()
+
+    errors = folder / f"{name}.stderr"
+    with open(log, "w") as output, open(errors, "w") as error_output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                   stderr=error_output)
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+
+    # one log as before: standard output, then standard error
+    text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
     log.write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    errors.unlink()
+    if expired.is_set():
+        raise SimulationError(f"{deck}: no result in {timeout} s")
+    if process.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit {process.returncode}, see {log}")
     for pattern in ERROR_PATTERNS:
         match = pattern.search(text)
         if match:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
 
@@ -315,12 +316,12 @@ def frequency(header, netlist, folder, code, vctrl, vdd=1.8, step=LOOP_STEP):
 # ------------------------------------------------------------------------------
 # Band table
 # ------------------------------------------------------------------------------
-def _probe(header, netlist, folder, vdd):
-    """Frequency of the fastest point, which sets the first chunk's step."""
+def _probe(header, netlist, folder, vdd, code=0):
+    """Frequency of a code's fastest point, which sets its chunk's step."""
     _, high = window_limits(vdd)
-    windows = [(0, high)]
+    windows = [(code, high)]
     rows = [(0.0, PROBE_TIME - 4 * PERIOD_TOP, PROBE_TIME - 2 * PERIOD_TOP, PROBE_TIME)]
-    name = "ring_probe"
+    name = f"ring_probe_{code}" if code else "ring_probe"
     _, cpu = run(deck(header, netlist, windows, rows, vdd, name, "v(s2p) v(s2n)",
                       1 / (TABLE_STEPS * FASTEST)), name, folder)
     plot = _read(folder, name)
@@ -328,46 +329,59 @@ def _probe(header, netlist, folder, vdd):
     return value, cpu
 
 
+def band_chunk(header, netlist, folder, vdd, first):
+    """Both window ends of 16 codes from first, at 50 steps of the chunk's fastest cycle.
+
+    A probe of the first code at the top of the window gives the fastest cycle
+    (bands fall with the code at a fixed vctrl), and the period bound of the
+    schedule grows from it by code.
+    """
+    low, high = window_limits(vdd)
+    fastest, cpu = _probe(header, netlist, folder, vdd, first)
+    codes = list(range(first, min(first + TABLE_CHUNK, CODES)))
+    windows = [(code, low) for code in codes] + [(code, high) for code in reversed(codes)]
+    step = 1 / (TABLE_STEPS * fastest * 1.02)
+    period = partial(_period_bound, fastest / (1 + SPAN_BOUND), first)
+    try:
+        results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
+                                             f"ring_bands_{first}", step, period=period)
+    except SimulationError as error:
+        if "no whole period" not in str(error):
+            raise
+        # The bounds assume bands that fall with the code. A bank whose
+        # weights are out of order breaks that, so the chunk is run again
+        # with the step of the fastest ring and the period of the slowest.
+        results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
+                                             f"ring_bands_{first}_wide",
+                                             1 / (TABLE_STEPS * FASTEST),
+                                             period=lambda code: period_estimate(CODES - 1))
+    found, details = {}, []
+    for (code, vctrl), result in zip(windows, results):
+        found.setdefault(code, {})["low" if vctrl == low else "high"] = result
+        details.append({"code": code, "vctrl": vctrl, "step": step} | result)
+    rows = [(code, found[code]["low"]["frequency"], found[code]["high"]["frequency"])
+            for code in codes]
+    return rows, details, cpu + spent
+
+
 def band_table(header, netlist, folder, vdd, details=None):
     """Frequency of every code at both ends of the control window, in chunks of codes.
 
-    Each chunk runs at 50 steps of its fastest cycle, taken from the chunk
-    before it (bands fall with the code at a fixed vctrl). details, where
-    given, is filled with the drift and extensions of every point.
+    The chunks share no run, so they run side by side, one thread each.
+    details, where given, is filled with the drift and extensions of every
+    point.
     """
-    low, high = window_limits(vdd)
-    fastest, cpu = _probe(header, netlist, folder, vdd)
-    slowest, known = fastest / (1 + SPAN_BOUND), 0
-    table = []
-    for first in range(0, CODES, TABLE_CHUNK):
-        codes = list(range(first, min(first + TABLE_CHUNK, CODES)))
-        windows = [(code, low) for code in codes] + [(code, high) for code in reversed(codes)]
-        step = 1 / (TABLE_STEPS * fastest * 1.02)
-        period = partial(_period_bound, slowest, known)
-        try:
-            results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
-                                                 f"ring_bands_{first}", step, period=period)
-        except SimulationError as error:
-            if "no whole period" not in str(error):
-                raise
-            # The bounds assume bands that fall with the code. A bank whose
-            # weights are out of order breaks that, so the chunk is run again
-            # with the step of the fastest ring and the period of the slowest.
-            results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
-                                                 f"ring_bands_{first}_wide",
-                                                 1 / (TABLE_STEPS * FASTEST),
-                                                 period=lambda code: period_estimate(CODES - 1))
+    firsts = range(0, CODES, TABLE_CHUNK)
+    with ThreadPoolExecutor(max_workers=len(firsts)) as pool:
+        chunks = [pool.submit(band_chunk, header, netlist, folder, vdd, first)
+                  for first in firsts]
+        chunks = [chunk.result() for chunk in chunks]
+    table, cpu = [], 0.0
+    for rows, points, spent in chunks:
+        table += rows
         cpu += spent
-        found = {}
-        for (code, vctrl), result in zip(windows, results):
-            found.setdefault(code, {})["low" if vctrl == low else "high"] = result
-            if details is not None:
-                details.append({"code": code, "vctrl": vctrl, "step": step} | result)
-        table += [(code, found[code]["low"]["frequency"], found[code]["high"]["frequency"])
-                  for code in codes]
-        fastest = max(found[codes[-1]]["low"]["frequency"], found[codes[-1]]["high"]["frequency"])
-        slowest = min(found[codes[-1]]["low"]["frequency"], found[codes[-1]]["high"]["frequency"])
-        known = codes[-1]
+        if details is not None:
+            details += points
     return table, cpu
 
 

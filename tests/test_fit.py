@@ -362,3 +362,4 @@ def test_shared_fit_takes_the_band_ends(monkeypatch, tmp_path):
     second = fit.fit("header", "netlist", tmp_path, 1.8, fref=62.5e6, shared=first)
     assert not [name for name, _, _ in calls if name == "end"]
     assert second["bands"][0] == first["bands"][0] and second["cpu"]["band_ends"] == 0
+

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_ngspice.py  deck runner and corner header
 # ------------------------------------------------------------------------------
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from model import corner, ngspice
@@ -74,3 +76,24 @@ def test_header_reads_crossing():
     assert "res_low__cap_low.spice" in text
     assert ".temp 125" in text and ".param vdd=1.71" in text
     assert entry["process"] == "ff"
+
+
+# ------------------------------------------------------------------------------
+# runs in threads
+# ------------------------------------------------------------------------------
+def test_runs_in_one_folder_side_by_side(tmp_path):
+    long_deck = RC.replace(".tran 10p 3n", ".tran 1p 0.5u")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        heavy = pool.submit(ngspice.run, long_deck, "heavy", tmp_path)
+        light = pool.submit(ngspice.run, RC, "light", tmp_path)
+        (heavy_text, heavy_cpu), (light_text, light_cpu) = heavy.result(), light.result()
+    assert ngspice.figures(light_text)["vtau"] == pytest.approx(1 - 0.36788, abs=2e-3)
+    assert ngspice.figures(heavy_text)["vtau"] == pytest.approx(1 - 0.36788, abs=2e-3)
+    assert (tmp_path / ".spiceinit").read_text() == ngspice.SPICEINIT
+    assert light_cpu < heavy_cpu / 2
+
+
+def test_run_past_its_time_fails(tmp_path):
+    long_deck = RC.replace(".tran 10p 3n", ".tran 1p 1")
+    with pytest.raises(ngspice.SimulationError, match="no result in 1 s"):
+        ngspice.run(long_deck, "slow", tmp_path, timeout=1)

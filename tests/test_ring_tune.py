@@ -210,10 +210,12 @@ def band_law(units, vctrl):
     return 1.3e9 / (1 + 0.035 * units) * (1.0 if vctrl > 1.0 else 0.9)
 
 
-def table_with(monkeypatch, units):
+def table_with(monkeypatch, units, probe_error=1.0):
     """band_table on a fake sweep that fails a window too short for a whole period.
 
     A window holds two rising crossings at any phase only if it lasts two periods.
+    The probe reads the first code of a chunk at the top of the window, times
+    probe_error.
     """
     runs = []
 
@@ -227,28 +229,46 @@ def table_with(monkeypatch, units):
             results.append({"frequency": frequency, "drift": 0.0, "extensions": 0})
         return results, 1.0, None, None
 
+    def probe(header, netlist, folder, vdd, code=0):
+        return band_law(units(code), 1.25) * probe_error, 1.0
+
     monkeypatch.setattr(ring_tune, "settled_sweep", sweep)
-    monkeypatch.setattr(ring_tune, "_probe", lambda *args: (band_law(0, 1.25), 1.0))
+    monkeypatch.setattr(ring_tune, "_probe", probe)
     table, cpu = ring_tune.band_table("h", "n", "f", 1.8)
     return table, cpu, runs
 
 
 def test_band_table_of_a_binary_bank_needs_no_retry(monkeypatch):
     table, cpu, runs = table_with(monkeypatch, lambda code: code)
-    assert [name for name, _ in runs] == [f"ring_bands_{first}" for first in (0, 16, 32, 48)]
+    assert sorted(name for name, _ in runs) == [f"ring_bands_{first}"
+                                                for first in (0, 16, 32, 48)]
     assert ring_tune.overlap(table) > 0.3
-    assert cpu == pytest.approx(5.0)
+    assert cpu == pytest.approx(8.0)
+
+
+def test_band_table_step_follows_each_chunk_probe(monkeypatch):
+    _, _, runs = table_with(monkeypatch, lambda code: code)
+    steps = dict(runs)
+    for first in (0, 16, 32, 48):
+        expected = 1 / (ring_tune.TABLE_STEPS * band_law(first, 1.25) * 1.02)
+        assert steps[f"ring_bands_{first}"] == pytest.approx(expected, rel=1e-9)
+    assert steps["ring_bands_48"] > 2 * steps["ring_bands_0"]
 
 
 def test_band_table_reports_a_bank_with_bits_out_of_order(monkeypatch):
     table, cpu, runs = table_with(monkeypatch, swapped_units)
-    wide = [(name, step) for name, step in runs if name.endswith("_wide")]
-    assert wide and all(step == pytest.approx(1 / (ring_tune.TABLE_STEPS * ring_tune.FASTEST))
-                        for _, step in wide)
     assert [code for code, _, _ in table] == list(range(64))
     assert table[16][1] == pytest.approx(band_law(32, 0.55), rel=1e-9)
     assert table[32][1] == pytest.approx(band_law(16, 0.55), rel=1e-9)
     assert ring_tune.overlap(table) == pytest.approx(0.0)
+
+
+def test_band_table_retries_a_chunk_whose_probe_reads_fast(monkeypatch):
+    table, cpu, runs = table_with(monkeypatch, lambda code: code, probe_error=3.0)
+    wide = [(name, step) for name, step in runs if name.endswith("_wide")]
+    assert wide and all(step == pytest.approx(1 / (ring_tune.TABLE_STEPS * ring_tune.FASTEST))
+                        for _, step in wide)
+    assert table[40][2] == pytest.approx(band_law(40, 1.25), rel=1e-9)
 
 
 def test_band_table_other_failures_are_not_retried(monkeypatch):

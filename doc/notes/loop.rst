@@ -179,6 +179,13 @@ read over its last 20 ns, as at 100 MHz, and the capture and the check last
 6 and 10 reference cycles. Its figures carry the prefix ``lock500_``, and the
 bench exits non-zero when any of its runs or readings fails.
 
+The check is the lock500 bench (``bench/loop.py --low``, ``make lock500
+CORNER=...``). It fits the model at 100 MHz first, because the 62.5 MHz fit
+takes the Gilbert characteristic, the amplifier and the filter from it. No
+row of the specification reads its figures, so signoff runs it only when
+asked. It left the loop bench, where it cost about a third of the CPU time,
+to keep CI within its time.
+
 ==========================  ==================================================
 Figure                      Rule
 ==========================  ==================================================

@@ -166,6 +166,7 @@ each bench in the last run is given in the following table.
 | `make bench BLOCK=ring CORNER=ss` | one block bench at one corner (bench/BLOCK.py or bench/BLOCK.spice) |
 | `make crossings BLOCK=refbuf` | one block bench at the four crossings of the specification's ranges, one after another, outside CI |
 | `make loop CORNER=tt` | the whole loop on transistors at one corner |
+| `make lock500 CORNER=ss` | the ten-cycle lock check at a 62.5 MHz reference at one corner, outside CI |
 | `make model CORNER=ff` | the edge-by-edge model fitted to the blocks at one corner |
 | `make step CORNER=tt` | the fitted model against the transistor core on a 60 ps reference step |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
