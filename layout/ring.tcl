@@ -1,0 +1,642 @@
+# ------------------------------------------------------------------------------
+# ring.tcl  four-stage ring drawn with the kit generators
+# ------------------------------------------------------------------------------
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl
+# Lengths are in um. Writes build/layout/ring.gds and the .mag views.
+
+set output build/layout
+file mkdir $output
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+# A half drawn mirrored sets axis; every x then passes through X.
+set axis ""
+
+proc X {x} {
+    global axis
+    if {$axis eq ""} { return $x }
+    return [expr {2.0 * $axis - $x}]
+}
+
+proc r {layer x1 y1 x2 y2} {
+    set xa [X $x1]
+    set xb [X $x2]
+    if {$xa > $xb} { lassign [list $xb $xa] xa xb }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [format %.3fum $xa] [format %.3fum $y1] [format %.3fum $xb] [format %.3fum $y2]
+    paint $layer
+}
+
+proc pad {layer x y width height} {
+    r $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+             [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# wires of a given width along x or y
+proc hwire {layer y x1 x2 {width 0.3}} { r $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
+proc vwire {layer x y1 y2 {width 0.3}} { r $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 }
+
+# vias, each with its own landing pads
+proc mcon {x y} { pad locali $x $y 0.29 0.33; pad metal1 $x $y 0.29 0.35; pad mcon $x $y 0.23 0.23 }
+proc via1 {x y} { pad metal1 $x $y 0.32 0.32; pad metal2 $x $y 0.32 0.32; pad via1 $x $y 0.26 0.26 }
+proc via1s {x y} { pad metal1 $x $y 0.26 0.32; pad metal2 $x $y 0.26 0.32; pad via1 $x $y 0.26 0.26 }
+proc via2 {x y} { pad metal2 $x $y 0.4 0.4; pad metal3 $x $y 0.4 0.6; pad via2 $x $y 0.28 0.28 }
+proc via2h {x y} { pad metal2 $x $y 0.4 0.4; pad metal3 $x $y 0.6 0.4; pad via2 $x $y 0.28 0.28 }
+proc via3 {x y} { pad metal3 $x $y 0.4 0.6; pad metal4 $x $y 0.4 0.6; pad via3 $x $y 0.32 0.32 }
+proc via3h {x y} { pad metal3 $x $y 0.6 0.4; pad metal4 $x $y 0.6 0.4; pad via3 $x $y 0.32 0.32 }
+proc via12 {x y} { via1 $x $y; via2 $x $y }
+proc via13 {x y} { via1 $x $y; via2 $x $y; via3 $x $y }
+proc via23 {x y} { via2 $x $y; via3 $x $y }
+
+# ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+# One cell per parameter set, placed by its origin. Top-contact transistors
+# sit 0.155 above their diffusion centre and bottom-contact ones 0.155 below,
+# so callers give the diffusion centre and contact side.
+array set made {}
+
+proc generated {device parameters} {
+    global made
+    set key "$device $parameters"
+    if {![info exists made($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::$device scratch_device {*}$parameters
+        select cell scratch_device
+        set made($key) [lindex [lindex [lindex [what -list] 2] 0] 1]
+        delete
+    }
+    return $made($key)
+}
+
+proc place {device x y orientation parameters} {
+    set cell [generated $device $parameters]
+    box [format %.3fum [X $x]] [format %.3fum $y] [format %.3fum [X $x]] [format %.3fum $y]
+    if {$orientation eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
+}
+
+# single-finger transistor, gate contact on top unless told otherwise
+proc finger {device x y width length {side top}} {
+    if {$side eq "top"} {
+        place $device $x [expr {$y + 0.155}] "" [list w $width l $length nf 1 guard 0 topc 1 botc 0]
+    } else {
+        place $device $x [expr {$y - 0.155}] "" [list w $width l $length nf 1 guard 0 topc 0 botc 1]
+    }
+}
+
+# gate strap over the top contacts of a row of fingers
+proc gate_strap {x1 x2 ytop} {
+    r metal1 [expr {$x1 - 0.145}] [expr {$ytop + 0.16}] [expr {$x2 + 0.145}] [expr {$ytop + 0.39}]
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan of one slice
+# ------------------------------------------------------------------------------
+# One slice holds a stage, its band bank and its injection switch. The bank
+# halves are mirror images about the slice centre, with the band bits and
+# supplies running between them.
+set slice_width  52.3
+set centre       [expr {$slice_width / 2.0}]
+set bank_bottom  18.4
+
+# bank columns of the left half
+set array_edge   15.4
+set drop_x       16.0
+set spine_x      16.9
+set pswitch_x    18.4
+set nswitch_x    20.0
+set junction_x   19.2
+set tap_x        21.2
+set strap_via_x  22.0
+
+# bank bus: vss, b0 to b5, vdd
+set bus_x {}
+for {set line 0} {$line < 8} {incr line} { lappend bus_x [expr {23.0 + 0.9 * $line}] }
+set vss_bus [lindex $bus_x 0]
+set vdd_bus [lindex $bus_x 7]
+
+# slice ports on its bottom edge
+set port_x [dict create inp 1.0 inn 2.0 outp 50.3 outn 51.3 vctrl 15.065 g 32.0 nbias 44.0]
+
+# capacitor arrays from the bottom: name, unit size, columns, rows, switch width
+set arrays {
+    f 2.0 1 1 0
+    0 1.1 1 1 0.42
+    1 1.0 2 1 0.5
+    2 1.0 4 1 1
+    3 1.0 4 2 2
+    4 1.0 4 4 4
+    5 1.0 4 8 8
+}
+
+# ------------------------------------------------------------------------------
+# Band bank, one half
+# ------------------------------------------------------------------------------
+# Every array carries a top-plate bar above it to the spine (the ring node)
+# and a bottom-plate bar below it, which drops to metal 3 short of the spine
+# and runs under it to the switch pair.
+proc bank_half {} {
+    global arrays array_edge drop_x spine_x pswitch_x nswitch_x junction_x tap_x
+    global strap_via_x bus_x vss_bus vdd_bus bank_bottom axis
+
+    # The bus is shared by both halves, so its x must not be mirrored.
+    set vss_line [X $vss_bus]
+    set vdd_line [X $vdd_bus]
+
+    set yc ""
+    set previous 0
+    set rows {}
+    foreach {name unit columns lines switch} $arrays {
+        set pitch_x [expr {$unit + 3.06}]
+        set pitch_y [expr {$unit + 1.6}]
+        set half [expr {$lines * $pitch_y / 2.0}]
+        if {$yc eq ""} {
+            set yc [expr {$bank_bottom + 0.8 + $half}]
+        } else {
+            set yc [expr {$yc + $previous + 1.9 + $half}]
+        }
+        set previous $half
+
+        # array
+        set last [expr {$array_edge - $unit / 2.0 - 1.66}]
+        set centres {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend centres [expr {$last - ($columns - 1 - $column) * $pitch_x}]
+        }
+        set middle [expr {($last + [lindex $centres 0]) / 2.0}]
+        set orientation [expr {$axis eq "" ? "" : "h"}]
+        place sky130_fd_pr__cap_mim_m3_1 [expr {$middle + 0.73}] $yc $orientation \
+            [list w $unit l $unit nx $columns ny $lines wmin 1 lmin 1]
+
+        # top plates to the spine
+        set top_unit [expr {$yc + $half - $pitch_y / 2.0}]
+        set low_unit [expr {$yc - $half + $pitch_y / 2.0}]
+        foreach x $centres {
+            r metal4 [expr {$x - 0.26}] $top_unit [expr {$x + 0.26}] [expr {$yc + $half + 0.8}]
+        }
+        r metal4 [expr {[lindex $centres 0] - 0.26}] [expr {$yc + $half + 0.3}] \
+                 [expr {$spine_x + 0.3}] [expr {$yc + $half + 0.8}]
+
+        # bottom plates to metal 3
+        set bar [expr {$yc - $half - 0.55}]
+        foreach x $centres {
+            set xb [expr {$x + $unit / 2.0 + 1.4}]
+            r metal4 [expr {$xb - 0.26}] [expr {$yc - $half - 0.8}] [expr {$xb + 0.26}] $low_unit
+        }
+        set first_bottom [expr {[lindex $centres 0] + $unit / 2.0 + 1.4 - 0.26}]
+        r metal4 $first_bottom [expr {$bar - 0.25}] [expr {$drop_x + 0.3}] [expr {$bar + 0.25}]
+        via3h $drop_x $bar
+        hwire metal3 $bar [expr {$drop_x - 0.2}] $junction_x 0.4
+        via2h $junction_x $bar
+
+        lappend rows $name $bar $switch
+    }
+    set top [expr {$yc + $previous + 0.8}]
+
+    # spine
+    vwire metal4 $spine_x 15.0 $top 0.6
+
+    foreach {name bar switch} $rows {
+        if {$name eq "f"} {
+            # fixed capacitor to vss
+            hwire metal2 $bar $junction_x $vss_line
+            via2 $vss_line $bar
+            set fixed_bar $bar
+            continue
+        }
+
+        # switch pair
+        finger sky130_fd_pr__pfet_01v8 $pswitch_x $bar 0.42 0.15
+        finger sky130_fd_pr__nfet_01v8 $nswitch_x $bar $switch 0.15
+
+        # bottom plate to both drains
+        r metal1 [expr {$pswitch_x + 0.1}] [expr {$bar - 0.15}] [expr {$nswitch_x - 0.1}] [expr {$bar + 0.15}]
+        via1 $junction_x $bar
+
+        # pfet source to the spine
+        r metal1 [expr {$spine_x - 0.15}] [expr {$bar - 0.15}] [expr {$pswitch_x - 0.12}] [expr {$bar + 0.15}]
+        vwire metal1 $spine_x [expr {$bar - 0.9}] $bar
+        via13 $spine_x [expr {$bar - 0.9}]
+
+        # nfet source to vss
+        r metal1 [expr {$nswitch_x + 0.12}] [expr {$bar - 0.15}] [expr {$tap_x + 0.15}] [expr {$bar + 0.15}]
+        mcon $tap_x $bar
+        via1 $tap_x $bar
+        hwire metal2 $bar $tap_x $vss_line
+        via2 $vss_line $bar
+
+        # gates to the band bit
+        set pgate [expr {$bar + 0.485}]
+        set ngate [expr {$bar + $switch / 2.0 + 0.275}]
+        set strap [expr {max($ngate, $bar + 0.6)}]
+        vwire metal1 $pswitch_x $pgate $strap 0.29
+        vwire metal1 $nswitch_x $ngate $strap 0.29
+        hwire metal1 $strap [expr {$pswitch_x - 0.145}] [expr {$strap_via_x + 0.16}] 0.23
+        via1 $strap_via_x $strap
+        set bit_x [X [lindex $bus_x [expr {$name + 1}]]]
+        hwire metal2 $strap $strap_via_x $bit_x
+        via2 $bit_x $strap
+        set top_strap $strap
+        set top_bar $bar
+        if {$name eq "0"} { set low_bar $bar }
+    }
+
+    # substrate taps of the switch column
+    set tap_low [expr {$low_bar - 1.0}]
+    set tap_high [expr {$top_strap + 0.6}]
+    r psubdiff [expr {$tap_x - 0.3}] $tap_low [expr {$tap_x + 0.3}] $tap_high
+    r psubdiffcont [expr {$tap_x - 0.085}] [expr {$tap_low + 0.12}] [expr {$tap_x + 0.085}] [expr {$tap_high - 0.12}]
+    r locali [expr {$tap_x - 0.145}] [expr {$tap_low + 0.04}] [expr {$tap_x + 0.145}] [expr {$tap_high - 0.04}]
+
+    # Well of the switch pfets, tied to vdd below every pfet. One tap at the
+    # bottom alone leaves the upper pfets beyond the 15 um of LU.3.
+    set well_taps [list [expr {$fixed_bar + 2.5}]]
+    foreach {name bar switch} $rows {
+        if {$name ne "f"} { lappend well_taps [expr {$bar - 1.0}] }
+    }
+    r nwell [expr {$pswitch_x - 0.545}] [expr {[lindex $well_taps 0] - 0.6}] [expr {$pswitch_x + 0.545}] [expr {$top_bar + 0.8}]
+    foreach well_tap $well_taps {
+        r nsubdiff [expr {$pswitch_x - 0.3}] [expr {$well_tap - 0.3}] [expr {$pswitch_x + 0.3}] [expr {$well_tap + 0.3}]
+        r nsubdiffcont [expr {$pswitch_x - 0.085}] [expr {$well_tap - 0.085}] [expr {$pswitch_x + 0.085}] [expr {$well_tap + 0.085}]
+        mcon $pswitch_x $well_tap
+        via1 $pswitch_x $well_tap
+        hwire metal2 $well_tap $pswitch_x $vdd_line
+        via2 $vdd_line $well_tap
+    }
+
+    return $top
+}
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+# Rows from the bottom: port tracks, tail resistor, tail source, nmos row with
+# the control device, the injection switch and the bias resistor, pmos row.
+# The left half of every row drives outn and the right half outp.
+proc stage {} {
+    global centre port_x vss_bus vdd_bus spine_x slice_width
+
+    # rows
+    set tap_y     3.0
+    set r2_y      4.9
+    set m9_y      7.4
+    set nrow_y    11.0
+    set prow_y    14.6
+    set ntap_y    16.8
+
+    # vertical nets on metal 3
+    set inp_x       21.9
+    set outn_x      24.4
+    set outp_gate_x 25.15
+    set tail_x      $centre
+    set outn_gate_x 27.15
+    set outp_x      27.9
+    set inn_x       30.4
+    set vdeg_x      12.65
+    set r1_x        [dict get $port_x nbias]
+    set r1_y        9.0
+    set m10_x       17.0
+    set switch_x    32.0
+
+    # port tracks on metal 2
+    hwire metal2 0.8 [dict get $port_x inp] $inp_x
+    hwire metal2 1.6 [dict get $port_x inn] $inn_x
+    hwire metal2 0.8 $outp_x [dict get $port_x outp]
+    hwire metal2 2.4 $outn_x [dict get $port_x outn]
+    foreach {net y} {inp 0.8 inn 1.6 outp 0.8 outn 2.4} {
+        set x [dict get $port_x $net]
+        via23 $x $y
+        vwire metal4 $x 0 [expr {$y + 0.3}] 0.4
+    }
+    via2 $inp_x 0.8
+    via2 $inn_x 1.6
+    via2 $outp_x 0.8
+    via2 $outn_x 2.4
+
+    # substrate tap strip
+    r psubdiff 10.2 [expr {$tap_y - 0.3}] 42.0 [expr {$tap_y + 0.3}]
+    r psubdiffcont 10.4 [expr {$tap_y - 0.085}] 41.8 [expr {$tap_y + 0.085}]
+    r locali 10.32 [expr {$tap_y - 0.165}] 41.88 [expr {$tap_y + 0.165}]
+
+    # tail degeneration resistor, lying along x
+    place sky130_fd_pr__res_high_po_1p41 $centre $r2_y 90 {w 1.41 l 25 guard 0}
+    set r2_left  [expr {$centre - 13.5}]
+    set r2_right [expr {$centre + 13.5}]
+    via12 $r2_left $r2_y
+    vwire metal3 $r2_left $r2_y 11.6 0.4
+    vwire metal1 $r2_right $tap_y 6.9 0.3
+    mcon $r2_right $tap_y
+    via1 $r2_right 6.9
+    vwire metal1 10.5 $tap_y 6.9 0.3
+    mcon 10.5 $tap_y
+    via1 10.5 6.9
+
+    # tail source, 30 fingers
+    place sky130_fd_pr__nfet_01v8 $centre [expr {$m9_y + 0.155}] "" {w 2 l 0.5 nf 30 guard 0 topc 1 botc 0}
+    for {set stripe 0} {$stripe <= 30} {incr stripe} {
+        set x [expr {$centre + ($stripe - 15) * 0.79}]
+        if {$stripe % 2 == 0} { via1s $x [expr {$m9_y - 0.5}] } else { via1s $x [expr {$m9_y + 0.5}] }
+    }
+    hwire metal2 [expr {$m9_y - 0.5}] 10.5 $r2_right
+    hwire metal2 [expr {$m9_y + 0.5}] [expr {$centre - 14 * 0.79}] [expr {$centre + 14 * 0.79}]
+    r metal1 [expr {$centre - 11.85}] [expr {$m9_y + 1.16}] [expr {$r1_x + 0.125}] [expr {$m9_y + 1.39}]
+    r metal1 [expr {$r1_x - 0.125}] [expr {$r1_y - 0.7}] [expr {$r1_x + 0.125}] [expr {$m9_y + 1.39}]
+    via23 $vss_bus [expr {$m9_y - 0.5}]
+    via2 $tail_x [expr {$m9_y + 0.5}]
+
+    # bias resistor from nbias to the tail source gates
+    place sky130_fd_pr__res_high_po_0p35 $r1_x $r1_y "" {w 0.35 l 1.2 guard 0}
+    via13 $r1_x [expr {$r1_y + 2.2}]
+    vwire metal4 $r1_x 0 [expr {$r1_y + 2.2}] 0.4
+
+    # control device
+    place sky130_fd_pr__nfet_01v8 $m10_x [expr {$nrow_y + 0.155}] "" {w 2.5 l 1 nf 4 guard 0 topc 1 botc 0}
+    for {set stripe 0} {$stripe <= 4} {incr stripe} {
+        set x [expr {$m10_x + ($stripe - 2) * 1.29}]
+        if {$stripe % 2 == 0} { via1s $x [expr {$nrow_y - 0.6}] } else { via1s $x [expr {$nrow_y + 0.6}] }
+    }
+    hwire metal2 [expr {$nrow_y + 0.6}] $r2_left [expr {$m10_x + 1.29}]
+    via2 $r2_left [expr {$nrow_y + 0.6}]
+    r metal1 [expr {$m10_x - 2.1}] [expr {$nrow_y + 1.41}] [expr {$m10_x + 2.1}] [expr {$nrow_y + 1.64}]
+    set vctrl_x [dict get $port_x vctrl]
+    via13 $vctrl_x [expr {$nrow_y + 1.56}]
+    vwire metal4 $vctrl_x 0 [expr {$nrow_y + 1.56}] 0.4
+
+    # nmos row: M3 x3, M7, M8, M4 x3
+    for {set finger 0} {$finger < 8} {incr finger} {
+        set x [expr {$centre + $finger - 3.5}]
+        finger sky130_fd_pr__nfet_01v8 $x $nrow_y 2 0.15
+        if {$finger < 4} {
+            via1s [expr {$x - 0.22}] [expr {$nrow_y - 0.6}]
+            via1s [expr {$x + 0.22}] [expr {$nrow_y + 0.6}]
+        } else {
+            via1s [expr {$x + 0.22}] [expr {$nrow_y - 0.6}]
+            via1s [expr {$x - 0.22}] [expr {$nrow_y + 0.6}]
+        }
+    }
+    hwire metal2 [expr {$nrow_y - 0.6}] [expr {$m10_x - 2.58}] [expr {$centre + 3.72}]
+    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$centre - 3.28}] [expr {$centre - 0.28}]
+    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$centre + 0.28}] [expr {$switch_x + 0.22}]
+    set gate_y [expr {$nrow_y + 1.16}]
+    r metal1 [expr {$inp_x - 0.15}] $gate_y [expr {$centre - 1.355}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$outp_gate_x - 0.15}] $gate_y [expr {$centre - 0.355}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre + 0.355}] $gate_y [expr {$outn_gate_x + 0.15}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre + 1.355}] $gate_y [expr {$inn_x + 0.15}] [expr {$gate_y + 0.23}]
+    foreach x [list $inp_x $outp_gate_x $outn_gate_x $inn_x] { via12 $x [expr {$gate_y + 0.16}] }
+    via2 $tail_x [expr {$nrow_y - 0.6}]
+    via2 $outn_x [expr {$nrow_y + 0.6}]
+    via2 $outp_x [expr {$nrow_y + 0.6}]
+
+    # injection switch, gate contact below
+    finger sky130_fd_pr__nfet_01v8_lvt $switch_x $nrow_y 2.5 0.15 bottom
+    via1s [expr {$switch_x + 0.22}] [expr {$nrow_y + 0.6}]
+    vwire metal1 [expr {$switch_x - 0.22}] [expr {$nrow_y + 0.5}] 13.06 0.23
+    via1 [expr {$switch_x - 0.22}] 12.9
+    set g_x [dict get $port_x g]
+    via13 $g_x 9.4
+    vwire metal4 $g_x 0 9.4 0.4
+
+    # cross-coupling
+    hwire metal2 12.9 $outn_x [expr {$switch_x - 0.22}]
+    hwire metal2 13.4 $outp_gate_x $outp_x
+    via2 $outn_x 12.9
+    via2 $outn_gate_x 12.9
+    via2 $outp_gate_x 13.4
+    via2 $outp_x 13.4
+
+    # pmos row: M1 x6, M5 x2, M6 x2, M2 x6
+    for {set finger 0} {$finger < 16} {incr finger} {
+        set x [expr {$centre + $finger - 7.5}]
+        finger sky130_fd_pr__pfet_01v8 $x $prow_y 2 0.15
+        if {$finger < 8} {
+            via1s [expr {$x - 0.22}] [expr {$prow_y - 0.6}]
+            via1s [expr {$x + 0.22}] [expr {$prow_y + 0.6}]
+        } else {
+            via1s [expr {$x + 0.22}] [expr {$prow_y - 0.6}]
+            via1s [expr {$x - 0.22}] [expr {$prow_y + 0.6}]
+        }
+    }
+    hwire metal2 [expr {$prow_y - 0.6}] [expr {$centre - 7.72}] [expr {$centre + 7.72}] 0.42
+    hwire metal2 [expr {$prow_y + 0.6}] $spine_x [expr {$centre - 0.28}]
+    hwire metal2 [expr {$prow_y + 0.6}] [expr {$centre + 0.28}] [expr {$slice_width - $spine_x}]
+    set gate_y [expr {$prow_y + 1.16}]
+    r metal1 [expr {$centre - 7.645}] $gate_y [expr {$centre - 2.355}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre - 1.645}] $gate_y [expr {$centre - 0.355}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre + 0.355}] $gate_y [expr {$centre + 1.645}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre + 2.355}] $gate_y [expr {$centre + 7.645}] [expr {$gate_y + 0.23}]
+    foreach x [list $inp_x $outp_gate_x $outn_gate_x $inn_x] { via12 $x [expr {$gate_y + 0.16}] }
+    via23 $vdd_bus [expr {$prow_y - 0.6}]
+    via2 $outn_x [expr {$prow_y + 0.6}]
+    via2 $outp_x [expr {$prow_y + 0.6}]
+    via23 $spine_x [expr {$prow_y + 0.6}]
+    via23 [expr {$slice_width - $spine_x}] [expr {$prow_y + 0.6}]
+
+    # metal 3 verticals
+    vwire metal3 $inp_x 0.8 [expr {$prow_y + 1.32}] 0.4
+    vwire metal3 $inn_x 1.6 [expr {$prow_y + 1.32}] 0.4
+    vwire metal3 $outn_x 2.4 [expr {$prow_y + 0.6}] 0.4
+    vwire metal3 $outp_x 0.8 [expr {$prow_y + 0.6}] 0.4
+    vwire metal3 $outn_gate_x [expr {$nrow_y + 1.32}] [expr {$prow_y + 1.32}] 0.4
+    vwire metal3 $outp_gate_x [expr {$nrow_y + 1.32}] [expr {$prow_y + 1.32}] 0.4
+    vwire metal3 $tail_x [expr {$m9_y + 0.5}] [expr {$nrow_y - 0.6}] 0.4
+
+    # well and its tap strip
+    r nwell [expr {$centre - 8.25}] 13.1 [expr {$centre + 8.25}] 17.3
+    r nsubdiff [expr {$centre - 7.85}] [expr {$ntap_y - 0.3}] [expr {$centre + 7.85}] [expr {$ntap_y + 0.3}]
+    r nsubdiffcont [expr {$centre - 7.65}] [expr {$ntap_y - 0.085}] [expr {$centre + 7.65}] [expr {$ntap_y + 0.085}]
+    r locali [expr {$centre - 7.73}] [expr {$ntap_y - 0.165}] [expr {$centre + 7.73}] [expr {$ntap_y + 0.165}]
+    mcon $vdd_bus $ntap_y
+    via13 $vdd_bus $ntap_y
+
+    # supplies from the bank bus
+    vwire metal4 $vss_bus [expr {$m9_y - 0.5}] 18.25 0.4
+    vwire metal4 $vdd_bus [expr {$prow_y - 0.6}] 18.25 0.4
+}
+
+# ------------------------------------------------------------------------------
+# Slice cell
+# ------------------------------------------------------------------------------
+load ring_slice -silent
+box 0 0 0 0
+set axis ""
+set slice_height [bank_half]
+set axis $centre
+bank_half
+set axis ""
+stage
+
+# bank bus: band bits from their lowest strap, supplies down to the stage
+set bus_low [list 17.65 23.0 23.0 23.0 23.0 23.0 23.0 17.65]
+foreach x $bus_x low $bus_low { vwire metal3 $x $low $slice_height 0.4 }
+via3 $vss_bus 17.95
+via3 $vdd_bus 17.95
+
+
+# ------------------------------------------------------------------------------
+# Ring
+# ------------------------------------------------------------------------------
+# Four slices around a channel: stages 1 and 2 above it, 3 and 4 below it and
+# turned by 180 degrees, so every stage faces the channel with its inputs on
+# the left and outputs on the right. Stage 4 then lies straight below the
+# inputs of stage 1, and the crossed connection is two straight wires.
+load ring -silent
+set gap      3.0
+set channel  13.0
+set half_gap [expr {$gap / 2.0}]
+set edge     [expr {$channel / 2.0}]
+set left     [expr {-$half_gap - $slice_width}]
+set right    [expr {$half_gap + $slice_width}]
+
+proc slice_at {name x y orientation} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell ring_slice $orientation child 0 0
+    identify $name
+}
+slice_at xslice1 $left $edge 0
+slice_at xslice2 $half_gap $edge 0
+slice_at xslice3 $right [expr {-$edge}] 180
+slice_at xslice4 [expr {-$half_gap}] [expr {-$edge}] 180
+
+# x of a slice port in the ring cell
+proc port_at {slice x} {
+    global left half_gap right
+    switch $slice {
+        1 { return [expr {$left + $x}] }
+        2 { return [expr {$half_gap + $x}] }
+        3 { return [expr {$right - $x}] }
+        4 { return [expr {-$half_gap - $x}] }
+    }
+}
+
+# drop from a slice edge to a channel track
+proc drop {slice net y} {
+    global port_x edge
+    set x [port_at $slice [dict get $port_x $net]]
+    set from [expr {$slice <= 2 ? $edge : -$edge}]
+    vwire metal4 $x $from $y 0.4
+    via3h $x $y
+    return $x
+}
+
+# ring connections
+proc hop {from_slice from_net to_slice to_net y} {
+    set x1 [drop $from_slice $from_net $y]
+    set x2 [drop $to_slice $to_net $y]
+    hwire metal3 $y $x1 $x2 0.4
+}
+hop 1 outp 2 inp 3.35
+hop 1 outn 2 inn 2.65
+hop 3 outp 4 inp -2.65
+hop 3 outn 4 inn -3.35
+
+# Stage 2 to 3 swaps the pair, so s2n steps down to metal 2 for the crossing.
+set s2p_top [port_at 2 [dict get $port_x outp]]
+set s2n_top [port_at 2 [dict get $port_x outn]]
+vwire metal4 $s2p_top $edge -0.5 0.4
+via3h $s2p_top -0.5
+hwire metal3 -0.5 $s2p_top $s2n_top 0.4
+via3h $s2n_top -0.5
+vwire metal4 $s2n_top -0.5 [expr {-$edge}] 0.4
+vwire metal4 $s2n_top $edge 0.5 0.4
+via23 $s2n_top 0.5
+hwire metal2 0.5 $s2p_top $s2n_top 0.4
+vwire metal2 $s2p_top 0.5 [expr {-$edge + 0.5}] 0.4
+via23 $s2p_top [expr {-$edge + 0.5}]
+vwire metal4 $s2p_top [expr {-$edge + 0.5}] [expr {-$edge}] 0.4
+
+# stage 4 to stage 1, straight
+foreach net {outp outn} {
+    set x [port_at 4 [dict get $port_x $net]]
+    vwire metal4 $x [expr {-$edge}] $edge 0.4
+}
+
+# control lines in the channel
+set pin_end [expr {$left - 0.5}]
+set channel_lines {vctrl 5.0 inj 5.8 nbias -5.0 vss -5.8}
+foreach {net y} $channel_lines { set line_ends($net) [list $pin_end $pin_end] }
+proc extend {net x} {
+    global line_ends
+    lassign $line_ends($net) low high
+    set line_ends($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+foreach slice {1 2 3 4} {
+    extend vctrl [drop $slice vctrl 5.0]
+    extend nbias [drop $slice nbias -5.0]
+}
+extend inj [drop 1 g 5.8]
+foreach slice {2 3 4} { extend vss [drop $slice g -5.8] }
+
+# ------------------------------------------------------------------------------
+# Supplies and band bits
+# ------------------------------------------------------------------------------
+# The slice bus leaves through the far edge of each slice. Lines above and
+# below the ring meet in a strip on the left.
+set bus_names {vss b0 b1 b2 b3 b4 b5 vdd}
+set far [expr {$edge + $slice_height}]
+for {set line 0} {$line < 8} {incr line} {
+    set strip_x [expr {$left - 2.0 - 0.9 * $line}]
+    set offset [expr {1.2 + 0.9 * $line}]
+    set top_y [expr {$far + $offset}]
+    set bottom_y [expr {-$far - $offset}]
+    set local [lindex $bus_x $line]
+    foreach slice {1 2} {
+        set x [port_at $slice $local]
+        vwire metal3 $x [expr {$far - 0.2}] $top_y 0.4
+        via3 $x $top_y
+    }
+    foreach slice {3 4} {
+        set x [port_at $slice $local]
+        vwire metal3 $x [expr {-$far + 0.2}] $bottom_y 0.4
+        via3 $x $bottom_y
+    }
+    hwire metal4 $top_y $strip_x [port_at 2 $local] 0.5
+    hwire metal4 $bottom_y $strip_x [port_at 3 $local] 0.5
+    vwire metal3 $strip_x $bottom_y $top_y 0.4
+    via3 $strip_x $top_y
+    via3 $strip_x $bottom_y
+    set strip([lindex $bus_names $line]) $strip_x
+}
+set line_ends(vss) [list $strip(vss) [lindex $line_ends(vss) 1]]
+foreach {net y} $channel_lines {
+    lassign $line_ends($net) low high
+    hwire metal3 $y $low $high 0.4
+}
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+proc pin {name layer x y} {
+    box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
+        [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+foreach {net y} $channel_lines {
+    if {$net ne "vss"} { pin $net metal3 [expr {$pin_end + 0.2}] $y }
+}
+foreach net $bus_names { pin $net metal3 $strip($net) 0 }
+pin s1p metal3 0 3.35
+pin s1n metal3 0 2.65
+pin s3p metal3 0 -2.65
+pin s3n metal3 0 -3.35
+pin s2p metal3 [expr {($s2p_top + $s2n_top) / 2.0}] -0.5
+pin s2n metal2 [expr {($s2p_top + $s2n_top) / 2.0}] 0.5
+pin s4p metal4 [port_at 4 [dict get $port_x outp]] 0
+pin s4n metal4 [port_at 4 [dict get $port_x outn]] 0
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+# Magic writes every cell into the working folder, so step into the output.
+select top cell
+set project [pwd]
+cd $output
+writeall force
+gds write ring.gds
+cd $project
