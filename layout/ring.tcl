@@ -103,12 +103,11 @@ proc gate_strap {x1 x2 ytop} {
 # supplies running between them.
 set slice_width  52.3
 set centre       [expr {$slice_width / 2.0}]
-set bank_bottom  18.4
+set bank_bottom  18.8
 
 # bank columns of the left half
 set array_edge   15.4
-set drop_x       16.0
-set spine_x      16.9
+set node_x       [expr {$array_edge - 2.16}]
 set pswitch_x    18.4
 set nswitch_x    20.0
 set junction_x   19.2
@@ -138,16 +137,25 @@ set arrays {
 # ------------------------------------------------------------------------------
 # Band bank, one half
 # ------------------------------------------------------------------------------
-# Every array carries a top-plate bar above it to the spine (the ring node)
-# and a bottom-plate bar below it, which drops to metal 3 short of the spine
-# and runs under it to the switch pair.
+# The arrays share four columns, and every top-plate column runs on metal 4
+# through all the arrays above it. The top plates are the ring node, and over
+# the arrays they are shielded by the bottom plates, so the node carries no
+# bars in the open. The column nearest the switches goes on down to the
+# stage. Bottom plates drop to metal 3 in the gap under their array and run to
+# the switch pair.
 proc bank_half {} {
-    global arrays array_edge drop_x spine_x pswitch_x nswitch_x junction_x tap_x
+    global arrays array_edge pswitch_x nswitch_x junction_x tap_x node_x
     global strap_via_x bus_x vss_bus vdd_bus bank_bottom axis
 
     # The bus is shared by both halves, so its x must not be mirrored.
     set vss_line [X $vss_bus]
     set vdd_line [X $vdd_bus]
+
+    # column centres, from the outside in
+    set columns_x {}
+    for {set column 0} {$column < 4} {incr column} {
+        lappend columns_x [expr {$node_x - (3 - $column) * 4.06}]
+    }
 
     set yc ""
     set previous 0
@@ -174,33 +182,41 @@ proc bank_half {} {
         place sky130_fd_pr__cap_mim_m3_1 [expr {$middle + 0.73}] $yc $orientation \
             [list w $unit l $unit nx $columns ny $lines wmin 1 lmin 1]
 
-        # top plates to the spine
-        set top_unit [expr {$yc + $half - $pitch_y / 2.0}]
+        # lowest unit of every column in use
         set low_unit [expr {$yc - $half + $pitch_y / 2.0}]
-        foreach x $centres {
-            r metal4 [expr {$x - 0.26}] $top_unit [expr {$x + 0.26}] [expr {$yc + $half + 0.8}]
+        for {set column [expr {4 - $columns}]} {$column < 4} {incr column} {
+            if {![info exists column_low($column)]} { set column_low($column) $low_unit }
         }
-        r metal4 [expr {[lindex $centres 0] - 0.26}] [expr {$yc + $half + 0.3}] \
-                 [expr {$spine_x + 0.3}] [expr {$yc + $half + 0.8}]
 
-        # bottom plates to metal 3
-        set bar [expr {$yc - $half - 0.55}]
+        # Bottom plates to metal 3, midway in the gap, which keeps the bar
+        # 1.2 um from the plates on either side (capm.2b).
+        set bar [expr {$yc - $half - 0.95}]
         foreach x $centres {
             set xb [expr {$x + $unit / 2.0 + 1.4}]
-            r metal4 [expr {$xb - 0.26}] [expr {$yc - $half - 0.8}] [expr {$xb + 0.26}] $low_unit
+            r metal4 [expr {$xb - 0.26}] [expr {$bar - 0.2}] [expr {$xb + 0.26}] $low_unit
+            via3h $xb $bar
         }
-        set first_bottom [expr {[lindex $centres 0] + $unit / 2.0 + 1.4 - 0.26}]
-        r metal4 $first_bottom [expr {$bar - 0.25}] [expr {$drop_x + 0.3}] [expr {$bar + 0.25}]
-        via3h $drop_x $bar
-        hwire metal3 $bar [expr {$drop_x - 0.2}] $junction_x 0.4
+        set first_bottom [expr {[lindex $centres 0] + $unit / 2.0 + 1.4}]
+        hwire metal3 $bar [expr {$first_bottom - 0.2}] $junction_x 0.4
         via2h $junction_x $bar
 
         lappend rows $name $bar $switch
     }
     set top [expr {$yc + $previous + 0.8}]
 
-    # spine
-    vwire metal4 $spine_x 15.0 $top 0.6
+    # top-plate columns and the bar that joins them above the bank
+    for {set column 0} {$column < 4} {incr column} {
+        set x [lindex $columns_x $column]
+        set low [expr {$column == 3 ? 15.0 : $column_low($column)}]
+        vwire metal4 $x $low $top 0.52
+    }
+    r metal4 [expr {[lindex $columns_x 0] - 0.26}] [expr {$top - 0.5}] [expr {$node_x + 0.26}] $top
+
+    # The pfet sources take the node from a metal 2 line beside the well,
+    # because metal 3 in the gaps must keep 1.2 um from the plates.
+    set source_x [expr {$pswitch_x - 0.8}]
+    set rows_top [lindex $rows end-1]
+    vwire metal2 $source_x 15.2 $rows_top 0.3
 
     foreach {name bar switch} $rows {
         if {$name eq "f"} {
@@ -219,10 +235,9 @@ proc bank_half {} {
         r metal1 [expr {$pswitch_x + 0.1}] [expr {$bar - 0.15}] [expr {$nswitch_x - 0.1}] [expr {$bar + 0.15}]
         via1 $junction_x $bar
 
-        # pfet source to the spine
-        r metal1 [expr {$spine_x - 0.15}] [expr {$bar - 0.15}] [expr {$pswitch_x - 0.12}] [expr {$bar + 0.15}]
-        vwire metal1 $spine_x [expr {$bar - 0.9}] $bar
-        via13 $spine_x [expr {$bar - 0.9}]
+        # pfet source to the node line
+        via1 $source_x $bar
+        r metal1 [expr {$source_x - 0.15}] [expr {$bar - 0.15}] [expr {$pswitch_x - 0.12}] [expr {$bar + 0.15}]
 
         # nfet source to vss
         r metal1 [expr {$nswitch_x + 0.12}] [expr {$bar - 0.15}] [expr {$tap_x + 0.15}] [expr {$bar + 0.15}]
@@ -280,7 +295,7 @@ proc bank_half {} {
 # the control device, the injection switch and the bias resistor, pmos row.
 # The left half of every row drives outn and the right half outp.
 proc stage {} {
-    global centre port_x vss_bus vdd_bus spine_x slice_width
+    global centre port_x vss_bus vdd_bus node_x slice_width
 
     # rows
     set tap_y     3.0
@@ -292,11 +307,11 @@ proc stage {} {
 
     # vertical nets on metal 3
     set inp_x       21.9
-    set outn_x      24.4
+    set outn_x      23.75
     set outp_gate_x 25.15
     set tail_x      $centre
     set outn_gate_x 27.15
-    set outp_x      27.9
+    set outp_x      28.55
     set inn_x       30.4
     set vdeg_x      12.65
     set r1_x        [dict get $port_x nbias]
@@ -304,20 +319,23 @@ proc stage {} {
     set m10_x       17.0
     set switch_x    32.0
 
+    # gap between the two halves of the nmos and pmos rows
+    set split       0.5
+
     # port tracks on metal 2
-    hwire metal2 0.8 [dict get $port_x inp] $inp_x
-    hwire metal2 1.6 [dict get $port_x inn] $inn_x
-    hwire metal2 0.8 $outp_x [dict get $port_x outp]
-    hwire metal2 2.4 $outn_x [dict get $port_x outn]
-    foreach {net y} {inp 0.8 inn 1.6 outp 0.8 outn 2.4} {
+    hwire metal2 0.5 [dict get $port_x inp] $inp_x
+    hwire metal2 1.5 [dict get $port_x inn] $inn_x
+    hwire metal2 0.5 $outp_x [dict get $port_x outp]
+    hwire metal2 2.5 $outn_x [dict get $port_x outn]
+    foreach {net y} {inp 0.5 inn 1.5 outp 0.5 outn 2.5} {
         set x [dict get $port_x $net]
         via23 $x $y
         vwire metal4 $x 0 [expr {$y + 0.3}] 0.4
     }
-    via2 $inp_x 0.8
-    via2 $inn_x 1.6
-    via2 $outp_x 0.8
-    via2 $outn_x 2.4
+    via2 $inp_x 0.5
+    via2 $inn_x 1.5
+    via2 $outp_x 0.5
+    via2 $outn_x 2.5
 
     # substrate tap strip
     r psubdiff 10.2 [expr {$tap_y - 0.3}] 42.0 [expr {$tap_y + 0.3}]
@@ -343,8 +361,8 @@ proc stage {} {
         set x [expr {$centre + ($stripe - 15) * 0.79}]
         if {$stripe % 2 == 0} { via1s $x [expr {$m9_y - 0.5}] } else { via1s $x [expr {$m9_y + 0.5}] }
     }
-    hwire metal2 [expr {$m9_y - 0.5}] 10.5 $r2_right
-    hwire metal2 [expr {$m9_y + 0.5}] [expr {$centre - 14 * 0.79}] [expr {$centre + 14 * 0.79}]
+    hwire metal2 [expr {$m9_y - 0.5}] 10.5 $r2_right 0.42
+    hwire metal2 [expr {$m9_y + 0.5}] [expr {$centre - 14 * 0.79}] [expr {$centre + 14 * 0.79}] 0.42
     r metal1 [expr {$centre - 11.85}] [expr {$m9_y + 1.16}] [expr {$r1_x + 0.125}] [expr {$m9_y + 1.39}]
     r metal1 [expr {$r1_x - 0.125}] [expr {$r1_y - 0.7}] [expr {$r1_x + 0.125}] [expr {$m9_y + 1.39}]
     via23 $vss_bus [expr {$m9_y - 0.5}]
@@ -361,7 +379,7 @@ proc stage {} {
         set x [expr {$m10_x + ($stripe - 2) * 1.29}]
         if {$stripe % 2 == 0} { via1s $x [expr {$nrow_y - 0.6}] } else { via1s $x [expr {$nrow_y + 0.6}] }
     }
-    hwire metal2 [expr {$nrow_y + 0.6}] $r2_left [expr {$m10_x + 1.29}]
+    hwire metal2 [expr {$nrow_y + 0.6}] $r2_left [expr {$m10_x + 1.29}] 0.42
     via2 $r2_left [expr {$nrow_y + 0.6}]
     r metal1 [expr {$m10_x - 2.1}] [expr {$nrow_y + 1.41}] [expr {$m10_x + 2.1}] [expr {$nrow_y + 1.64}]
     set vctrl_x [dict get $port_x vctrl]
@@ -370,7 +388,7 @@ proc stage {} {
 
     # nmos row: M3 x3, M7, M8, M4 x3
     for {set finger 0} {$finger < 8} {incr finger} {
-        set x [expr {$centre + $finger - 3.5}]
+        set x [expr {$centre + $finger - 3.5 + ($finger < 4 ? -$split : $split)}]
         finger sky130_fd_pr__nfet_01v8 $x $nrow_y 2 0.15
         if {$finger < 4} {
             via1s [expr {$x - 0.22}] [expr {$nrow_y - 0.6}]
@@ -380,14 +398,14 @@ proc stage {} {
             via1s [expr {$x - 0.22}] [expr {$nrow_y + 0.6}]
         }
     }
-    hwire metal2 [expr {$nrow_y - 0.6}] [expr {$m10_x - 2.58}] [expr {$centre + 3.72}]
-    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$centre - 3.28}] [expr {$centre - 0.28}]
-    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$centre + 0.28}] [expr {$switch_x + 0.22}]
+    hwire metal2 [expr {$nrow_y - 0.6}] [expr {$m10_x - 2.58}] [expr {$centre + 3.72 + $split}] 0.42
+    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$centre - 3.28 - $split}] [expr {$centre - 0.28 - $split}] 0.42
+    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$centre + 0.28 + $split}] [expr {$switch_x + 0.22}] 0.42
     set gate_y [expr {$nrow_y + 1.16}]
-    r metal1 [expr {$inp_x - 0.15}] $gate_y [expr {$centre - 1.355}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$outp_gate_x - 0.15}] $gate_y [expr {$centre - 0.355}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre + 0.355}] $gate_y [expr {$outn_gate_x + 0.15}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre + 1.355}] $gate_y [expr {$inn_x + 0.15}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$inp_x - 0.15}] $gate_y [expr {$centre - 1.355 - $split}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$outp_gate_x - 0.15}] $gate_y [expr {$centre - 0.355 - $split}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre + 0.355 + $split}] $gate_y [expr {$outn_gate_x + 0.15}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre + 1.355 + $split}] $gate_y [expr {$inn_x + 0.15}] [expr {$gate_y + 0.23}]
     foreach x [list $inp_x $outp_gate_x $outn_gate_x $inn_x] { via12 $x [expr {$gate_y + 0.16}] }
     via2 $tail_x [expr {$nrow_y - 0.6}]
     via2 $outn_x [expr {$nrow_y + 0.6}]
@@ -412,7 +430,7 @@ proc stage {} {
 
     # pmos row: M1 x6, M5 x2, M6 x2, M2 x6
     for {set finger 0} {$finger < 16} {incr finger} {
-        set x [expr {$centre + $finger - 7.5}]
+        set x [expr {$centre + $finger - 7.5 + ($finger < 8 ? -$split : $split)}]
         finger sky130_fd_pr__pfet_01v8 $x $prow_y 2 0.15
         if {$finger < 8} {
             via1s [expr {$x - 0.22}] [expr {$prow_y - 0.6}]
@@ -422,35 +440,36 @@ proc stage {} {
             via1s [expr {$x - 0.22}] [expr {$prow_y + 0.6}]
         }
     }
-    hwire metal2 [expr {$prow_y - 0.6}] [expr {$centre - 7.72}] [expr {$centre + 7.72}] 0.42
-    hwire metal2 [expr {$prow_y + 0.6}] $spine_x [expr {$centre - 0.28}]
-    hwire metal2 [expr {$prow_y + 0.6}] [expr {$centre + 0.28}] [expr {$slice_width - $spine_x}]
+    hwire metal2 [expr {$prow_y - 0.6}] [expr {$centre - 7.72 - $split}] [expr {$centre + 7.72 + $split}] 0.42
+    hwire metal2 [expr {$prow_y + 0.6}] $node_x [expr {$centre - 0.28 - $split}] 0.42
+    hwire metal2 [expr {$prow_y + 0.6}] [expr {$centre + 0.28 + $split}] [expr {$slice_width - $node_x}] 0.42
     set gate_y [expr {$prow_y + 1.16}]
-    r metal1 [expr {$centre - 7.645}] $gate_y [expr {$centre - 2.355}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre - 1.645}] $gate_y [expr {$centre - 0.355}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre + 0.355}] $gate_y [expr {$centre + 1.645}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre + 2.355}] $gate_y [expr {$centre + 7.645}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre - 7.645 - $split}] $gate_y [expr {$centre - 2.355 - $split}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre - 1.645 - $split}] $gate_y [expr {$centre - 0.355 - $split}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre + 0.355 + $split}] $gate_y [expr {$centre + 1.645 + $split}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$centre + 2.355 + $split}] $gate_y [expr {$centre + 7.645 + $split}] [expr {$gate_y + 0.23}]
     foreach x [list $inp_x $outp_gate_x $outn_gate_x $inn_x] { via12 $x [expr {$gate_y + 0.16}] }
     via23 $vdd_bus [expr {$prow_y - 0.6}]
     via2 $outn_x [expr {$prow_y + 0.6}]
     via2 $outp_x [expr {$prow_y + 0.6}]
-    via23 $spine_x [expr {$prow_y + 0.6}]
-    via23 [expr {$slice_width - $spine_x}] [expr {$prow_y + 0.6}]
+    via23 $node_x [expr {$prow_y + 0.6}]
+    via23 [expr {$slice_width - $node_x}] [expr {$prow_y + 0.6}]
 
     # metal 3 verticals
-    vwire metal3 $inp_x 0.8 [expr {$prow_y + 1.32}] 0.4
-    vwire metal3 $inn_x 1.6 [expr {$prow_y + 1.32}] 0.4
-    vwire metal3 $outn_x 2.4 [expr {$prow_y + 0.6}] 0.4
-    vwire metal3 $outp_x 0.8 [expr {$prow_y + 0.6}] 0.4
+    vwire metal3 $inp_x 0.5 [expr {$prow_y + 1.32}] 0.4
+    vwire metal3 $inn_x 1.5 [expr {$prow_y + 1.32}] 0.4
+    vwire metal3 $outn_x 2.5 [expr {$prow_y + 0.6}] 0.4
+    vwire metal3 $outp_x 0.5 [expr {$prow_y + 0.6}] 0.4
     vwire metal3 $outn_gate_x [expr {$nrow_y + 1.32}] [expr {$prow_y + 1.32}] 0.4
     vwire metal3 $outp_gate_x [expr {$nrow_y + 1.32}] [expr {$prow_y + 1.32}] 0.4
     vwire metal3 $tail_x [expr {$m9_y + 0.5}] [expr {$nrow_y - 0.6}] 0.4
 
     # well and its tap strip
-    r nwell [expr {$centre - 8.25}] 13.1 [expr {$centre + 8.25}] 17.3
-    r nsubdiff [expr {$centre - 7.85}] [expr {$ntap_y - 0.3}] [expr {$centre + 7.85}] [expr {$ntap_y + 0.3}]
-    r nsubdiffcont [expr {$centre - 7.65}] [expr {$ntap_y - 0.085}] [expr {$centre + 7.65}] [expr {$ntap_y + 0.085}]
-    r locali [expr {$centre - 7.73}] [expr {$ntap_y - 0.165}] [expr {$centre + 7.73}] [expr {$ntap_y + 0.165}]
+    set reach [expr {7.85 + $split}]
+    r nwell [expr {$centre - $reach - 0.4}] 13.1 [expr {$centre + $reach + 0.4}] 17.3
+    r nsubdiff [expr {$centre - $reach}] [expr {$ntap_y - 0.3}] [expr {$centre + $reach}] [expr {$ntap_y + 0.3}]
+    r nsubdiffcont [expr {$centre - $reach + 0.2}] [expr {$ntap_y - 0.085}] [expr {$centre + $reach - 0.2}] [expr {$ntap_y + 0.085}]
+    r locali [expr {$centre - $reach + 0.12}] [expr {$ntap_y - 0.165}] [expr {$centre + $reach - 0.12}] [expr {$ntap_y + 0.165}]
     mcon $vdd_bus $ntap_y
     via13 $vdd_bus $ntap_y
 
