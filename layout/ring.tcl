@@ -105,6 +105,9 @@ set slice_width  52.3
 set centre       [expr {$slice_width / 2.0}]
 set bank_bottom  18.8
 
+# innermost stripe of the left half of the stage rows
+set inner        25.05
+
 # bank columns of the left half
 set array_edge   15.4
 set node_x       [expr {$array_edge - 2.16}]
@@ -289,13 +292,52 @@ proc bank_half {} {
 }
 
 # ------------------------------------------------------------------------------
+# Folded transistor row, left half
+# ------------------------------------------------------------------------------
+# Fingers of 2 um share their diffusion, sources on even stripes and drains on
+# odd ones. At L=0.15 the kit puts the gate contacts of odd fingers on top and
+# of even ones below, so every gate group gets a strap on each side, joined
+# beyond the end stripe of its side of the row.
+proc folded_row {device y fingers groups} {
+    global inner
+    set centre_x [expr {$inner - $fingers * 0.24}]
+    set orientation [expr {[X 0] == 0 ? "" : "h"}]
+    place $device $centre_x $y $orientation [list w 2 l 0.15 nf $fingers guard 0]
+
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+        set x [expr {$centre_x + ($stripe - $fingers / 2.0) * 0.48}]
+        if {$stripe % 2 == 0} { via1s $x [expr {$y - 0.6}] } else { via1s $x [expr {$y + 0.6}] }
+    }
+
+    set first_stripe [expr {$centre_x - $fingers * 0.24}]
+    foreach {net from to} $groups {
+        set top {}
+        set bottom {}
+        for {set finger $from} {$finger <= $to} {incr finger} {
+            set x [expr {$centre_x + ($finger - ($fingers - 1) / 2.0) * 0.48}]
+            if {$finger % 2} { lappend top $x } else { lappend bottom $x }
+        }
+        set join ""
+        if {[llength $top] && [llength $bottom]} {
+            set join [expr {$from == 0 ? $first_stripe - 0.42 : $inner + 0.42}]
+            vwire metal1 $join [expr {$y - 1.39}] [expr {$y + 1.39}] 0.23
+        }
+        foreach {pads low high} [list $top 1.16 1.39 $bottom -1.39 -1.16] {
+            if {![llength $pads]} { continue }
+            set xs [lsort -real [concat $pads [expr {$join eq "" ? [lindex $pads 0] : $join}]]]
+            r metal1 [expr {[lindex $xs 0] - 0.145}] [expr {$y + $low}] [expr {[lindex $xs end] + 0.145}] [expr {$y + $high}]
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Stage
 # ------------------------------------------------------------------------------
 # Rows from the bottom: port tracks, tail resistor, tail source, nmos row with
 # the control device, the injection switch and the bias resistor, pmos row.
 # The left half of every row drives outn and the right half outp.
 proc stage {} {
-    global centre port_x vss_bus vdd_bus node_x slice_width
+    global centre port_x vss_bus vdd_bus node_x slice_width axis inner
 
     # rows
     set tap_y     3.0
@@ -308,19 +350,15 @@ proc stage {} {
     # vertical nets on metal 3
     set inp_x       21.9
     set outn_x      23.75
-    set outp_gate_x 25.15
+    set outp_gate_x 25.3
     set tail_x      $centre
-    set outn_gate_x 27.15
+    set outn_gate_x 27.0
     set outp_x      28.55
     set inn_x       30.4
-    set vdeg_x      12.65
     set r1_x        [dict get $port_x nbias]
     set r1_y        9.0
     set m10_x       17.0
     set switch_x    32.0
-
-    # gap between the two halves of the nmos and pmos rows
-    set split       0.5
 
     # port tracks on metal 2
     hwire metal2 0.5 [dict get $port_x inp] $inp_x
@@ -386,26 +424,20 @@ proc stage {} {
     via13 $vctrl_x [expr {$nrow_y + 1.56}]
     vwire metal4 $vctrl_x 0 [expr {$nrow_y + 1.56}] 0.4
 
-    # nmos row: M3 x3, M7, M8, M4 x3
-    for {set finger 0} {$finger < 8} {incr finger} {
-        set x [expr {$centre + $finger - 3.5 + ($finger < 4 ? -$split : $split)}]
-        finger sky130_fd_pr__nfet_01v8 $x $nrow_y 2 0.15
-        if {$finger < 4} {
-            via1s [expr {$x - 0.22}] [expr {$nrow_y - 0.6}]
-            via1s [expr {$x + 0.22}] [expr {$nrow_y + 0.6}]
-        } else {
-            via1s [expr {$x + 0.22}] [expr {$nrow_y - 0.6}]
-            via1s [expr {$x - 0.22}] [expr {$nrow_y + 0.6}]
-        }
+    # nmos row: M3 and M7 share a diffusion, and M8 and M4 mirror them
+    foreach half {left right} {
+        set axis [expr {$half eq "left" ? "" : $centre}]
+        folded_row sky130_fd_pr__nfet_01v8 $nrow_y 4 {inp 0 2 outp 3 3}
     }
-    hwire metal2 [expr {$nrow_y - 0.6}] [expr {$m10_x - 2.58}] [expr {$centre + 3.72 + $split}] 0.42
-    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$centre - 3.28 - $split}] [expr {$centre - 0.28 - $split}] 0.42
-    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$centre + 0.28 + $split}] [expr {$switch_x + 0.22}] 0.42
+    set axis ""
+    hwire metal2 [expr {$nrow_y - 0.6}] [expr {$m10_x - 2.58}] [expr {$slice_width - $inner + 4 * 0.48}] 0.42
+    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$inner - 3 * 0.48}] [expr {$inner - 0.48}] 0.42
+    hwire metal2 [expr {$nrow_y + 0.6}] [expr {$slice_width - $inner + 0.48}] [expr {$switch_x + 0.22}] 0.42
     set gate_y [expr {$nrow_y + 1.16}]
-    r metal1 [expr {$inp_x - 0.15}] $gate_y [expr {$centre - 1.355 - $split}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$outp_gate_x - 0.15}] $gate_y [expr {$centre - 0.355 - $split}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre + 0.355 + $split}] $gate_y [expr {$outn_gate_x + 0.15}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre + 1.355 + $split}] $gate_y [expr {$inn_x + 0.15}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$inp_x - 0.15}] $gate_y [expr {$inner - 4 * 0.48 - 0.42}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$inner - 0.385}] $gate_y [expr {$outp_gate_x + 0.15}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$outn_gate_x - 0.15}] $gate_y [expr {$slice_width - $inner + 0.385}] [expr {$gate_y + 0.23}]
+    r metal1 [expr {$slice_width - $inner + 4 * 0.48 + 0.42}] $gate_y [expr {$inn_x + 0.15}] [expr {$gate_y + 0.23}]
     foreach x [list $inp_x $outp_gate_x $outn_gate_x $inn_x] { via12 $x [expr {$gate_y + 0.16}] }
     via2 $tail_x [expr {$nrow_y - 0.6}]
     via2 $outn_x [expr {$nrow_y + 0.6}]
@@ -428,26 +460,16 @@ proc stage {} {
     via2 $outp_gate_x 13.4
     via2 $outp_x 13.4
 
-    # pmos row: M1 x6, M5 x2, M6 x2, M2 x6
-    for {set finger 0} {$finger < 16} {incr finger} {
-        set x [expr {$centre + $finger - 7.5 + ($finger < 8 ? -$split : $split)}]
-        finger sky130_fd_pr__pfet_01v8 $x $prow_y 2 0.15
-        if {$finger < 8} {
-            via1s [expr {$x - 0.22}] [expr {$prow_y - 0.6}]
-            via1s [expr {$x + 0.22}] [expr {$prow_y + 0.6}]
-        } else {
-            via1s [expr {$x + 0.22}] [expr {$prow_y - 0.6}]
-            via1s [expr {$x - 0.22}] [expr {$prow_y + 0.6}]
-        }
+    # pmos row: M1 and M5 share a diffusion, and M6 and M2 mirror them
+    foreach half {left right} {
+        set axis [expr {$half eq "left" ? "" : $centre}]
+        folded_row sky130_fd_pr__pfet_01v8 $prow_y 8 {inp 0 5 outp 6 7}
     }
-    hwire metal2 [expr {$prow_y - 0.6}] [expr {$centre - 7.72 - $split}] [expr {$centre + 7.72 + $split}] 0.42
-    hwire metal2 [expr {$prow_y + 0.6}] $node_x [expr {$centre - 0.28 - $split}] 0.42
-    hwire metal2 [expr {$prow_y + 0.6}] [expr {$centre + 0.28 + $split}] [expr {$slice_width - $node_x}] 0.42
+    set axis ""
+    hwire metal2 [expr {$prow_y - 0.6}] [expr {$inner - 8 * 0.48}] [expr {$slice_width - $inner + 8 * 0.48}] 0.42
+    hwire metal2 [expr {$prow_y + 0.6}] $node_x [expr {$inner - 0.48}] 0.42
+    hwire metal2 [expr {$prow_y + 0.6}] [expr {$slice_width - $inner + 0.48}] [expr {$slice_width - $node_x}] 0.42
     set gate_y [expr {$prow_y + 1.16}]
-    r metal1 [expr {$centre - 7.645 - $split}] $gate_y [expr {$centre - 2.355 - $split}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre - 1.645 - $split}] $gate_y [expr {$centre - 0.355 - $split}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre + 0.355 + $split}] $gate_y [expr {$centre + 1.645 + $split}] [expr {$gate_y + 0.23}]
-    r metal1 [expr {$centre + 2.355 + $split}] $gate_y [expr {$centre + 7.645 + $split}] [expr {$gate_y + 0.23}]
     foreach x [list $inp_x $outp_gate_x $outn_gate_x $inn_x] { via12 $x [expr {$gate_y + 0.16}] }
     via23 $vdd_bus [expr {$prow_y - 0.6}]
     via2 $outn_x [expr {$prow_y + 0.6}]
@@ -465,7 +487,7 @@ proc stage {} {
     vwire metal3 $tail_x [expr {$m9_y + 0.5}] [expr {$nrow_y - 0.6}] 0.4
 
     # well and its tap strip
-    set reach [expr {7.85 + $split}]
+    set reach [expr {$centre - $inner + 8 * 0.48 + 0.3}]
     r nwell [expr {$centre - $reach - 0.4}] 13.1 [expr {$centre + $reach + 0.4}] 17.3
     r nsubdiff [expr {$centre - $reach}] [expr {$ntap_y - 0.3}] [expr {$centre + $reach}] [expr {$ntap_y + 0.3}]
     r nsubdiffcont [expr {$centre - $reach + 0.2}] [expr {$ntap_y - 0.085}] [expr {$centre + $reach - 0.2}] [expr {$ntap_y + 0.085}]
