@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile  raiclk netlists, benches, loop run and tests
+# Makefile  raiclk netlists, layout, benches, loop run and tests
 # ------------------------------------------------------------------------------
 SHELL   := /bin/bash
 PYTHON  ?= python3

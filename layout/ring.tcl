@@ -90,11 +90,6 @@ proc finger {device x y width length {side top}} {
     }
 }
 
-# gate strap over the top contacts of a row of fingers
-proc gate_strap {x1 x2 ytop} {
-    r metal1 [expr {$x1 - 0.145}] [expr {$ytop + 0.16}] [expr {$x2 + 0.145}] [expr {$ytop + 0.39}]
-}
-
 # ------------------------------------------------------------------------------
 # Floorplan of one slice
 # ------------------------------------------------------------------------------
