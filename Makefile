@@ -25,9 +25,12 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 # drawn ring, its LVS schematic and its extraction
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ring_lvs.spice
+# Magic exits with 0 after a Tcl error, so its log is searched as well.
+layout: netlist build/layout/ring_lvs.spice
 	@mkdir -p build/layout
+	@rm -f build/layout/ring.gds
 	$(MAGIC) layout/ring.tcl > build/layout/magic.log 2>&1 < /dev/null || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -n "^Error" build/layout/magic.log || { echo "magic stopped on an error in layout/ring.tcl"; exit 1; }
 	@test -s build/layout/ring.gds || { echo "magic wrote no build/layout/ring.gds"; tail -20 build/layout/magic.log; exit 1; }
 	signoff extract signoff/ring.toml ring
 
