@@ -22,7 +22,10 @@ The NMOS and PMOS rows are folded into fingers of 2 um that share their
 diffusion. M1 and M5 lie in one diffusion of eight fingers, M3 and M7 in one
 of four, and the right half mirrors them. At L=0.15 the kit puts the gate
 contacts of alternate fingers above and below the diffusion, so every gate
-group has a strap on both sides, joined beyond the end of its half row.
+group has a strap on both sides, joined beyond the end of its half row. The
+shared drains have about half the drain area that the schematic assumes
+(W x 0.29). The tail source is one device of 30 fingers, the vctrl device has
+four fingers of 2.5 um, and the bank switches are single fingers.
 
 The bank halves are mirror images about the slice centre. Each half is a
 column of seven MIM arrays in four unit columns (Cp5 of 4 x 8 units at the
@@ -53,8 +56,8 @@ Symmetry
 --------
 
 Slices 1 and 2 lie above the channel and slices 3 and 4 below it, turned by
-180 degrees. Every slice then meets the channel with its inputs at its left
-corner and its outputs at its right corner. The outputs of slice 4 lie
+180 degrees. Every slice then meets the channel with the same edge, its
+inputs at one corner and its outputs at the other. The outputs of slice 4 lie
 straight below the crossed inputs of slice 1, so the crossed connection is
 two straight wires. The swap falls instead on the connection from stage 2 to
 stage 3, which crosses on metal 2. Inside a slice every port runs the same
@@ -216,7 +219,8 @@ bench stopped with "no band holds 800.0 MHz" after its band table, so it
 printed no figure, and the row drawn_range_high reads as not measured. The
 lowest and highest frequency and the overlap below were computed from the
 bench's ``band_table.csv`` with the functions of ``model/ring_tune.py`` that
-the bench uses. ss and ff were not run.
+the bench uses. ss and ff were not run. The schematic column is the tt
+column of the ring design notes (Results).
 
 .. list-table:: Ring bench at tt
    :header-rows: 1
@@ -225,13 +229,13 @@ the bench uses. ss and ff were not run.
      - Schematic
      - Extracted
    * - fmin_mhz
-     - 358
+     - 359
      - 279.1
    * - fmax_mhz
-     - 1221
+     - 1223
      - 701.1
    * - overlap_pct
-     - 71.8
+     - 71.7
      - 61.6
    * - kvco_mhz_v
      - 177
