@@ -513,14 +513,13 @@ foreach x $bus_x low $bus_low { vwire metal3 $x $low $slice_height 0.4 }
 via3 $vss_bus 17.95
 via3 $vdd_bus 17.95
 
-
 # ------------------------------------------------------------------------------
 # Ring
 # ------------------------------------------------------------------------------
 # Four slices around a channel: stages 1 and 2 above it, 3 and 4 below it and
-# turned by 180 degrees, so every stage faces the channel with its inputs on
-# the left and outputs on the right. Stage 4 then lies straight below the
-# inputs of stage 1, and the crossed connection is two straight wires.
+# turned by 180 degrees, so every stage faces the channel with its inputs at
+# one corner and its outputs at the other. Stage 4 then lies straight below
+# the inputs of stage 1, and the crossed connection is two straight wires.
 load ring -silent
 set gap      3.0
 set channel  13.0
