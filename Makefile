@@ -14,7 +14,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist layout bench crossings model step loop lock500 loop-behavioural cosim lint test clean
+.PHONY: all netlist gds layout bench crossings model step loop lock500 loop-behavioural cosim lint test clean
 
 all: netlist
 
@@ -30,12 +30,14 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Magic exits with 0 after a Tcl error, so its log is searched as well.
-layout: netlist build/layout/ring_lvs.spice
+gds: netlist build/layout/ring_lvs.spice
 	@mkdir -p build/layout
 	@rm -f build/layout/ring.gds
 	$(MAGIC) layout/ring.tcl > build/layout/magic.log 2>&1 < /dev/null || { tail -20 build/layout/magic.log; exit 1; }
 	@! grep -n "^Error" build/layout/magic.log || { echo "magic stopped on an error in layout/ring.tcl"; exit 1; }
 	@test -s build/layout/ring.gds || { echo "magic wrote no build/layout/ring.gds"; tail -20 build/layout/magic.log; exit 1; }
+
+layout: gds
 	signoff extract signoff/ring.toml ring
 
 # Generated: the LVS schematic is spice/ring.spice with the lines under
@@ -92,9 +94,10 @@ cosim:
 lint:
 	verilator --lint-only -Wall --top-module raiclk_ctrl -f rtl/files.f
 
-test: netlist
+test: netlist gds
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 	signoff run -j $(SIGNOFF_CORES) signoff/raiclk.toml
+	signoff run signoff/ring.toml
 
 clean:
 	rm -rf build

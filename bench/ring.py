@@ -9,16 +9,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.ngspice import SimulationError, environment
 from model.rawfile import RawFileError
-from model.ring_tune import (BIAS_TAU_MAX, band_table, overlap, step_response, tune,
-                             window_limits, worst)
+from model.ring_tune import (BIAS_TAU_MAX, band_table, overlap, step_response, top_band,
+                             tune, window_limits, worst)
 
 TARGET = 800e6
 
 
+def top(header, netlist, folder, vdd):
+    """The highest band alone, for the drawn ring's own configuration."""
+    found = top_band(header, netlist, folder, vdd)
+    print(f"fmax_mhz = {found['fmax'] / 1e6:.2f}")
+    print(f"f_top_vlo_mhz = {found['low'] / 1e6:.2f}")
+    print(f"f_top_vhi_mhz = {found['high'] / 1e6:.2f}")
+    print(f"f_next_vhi_mhz = {found['next'] / 1e6:.2f}")
+    print(f"step_ps = {found['step'] * 1e12:.3f}")
+    print(f"cpu_s = {found['cpu']:.1f}")
+
+
 def main():
+    options = sys.argv[1:]
+    if options not in ([], ["--top"]):
+        raise SystemExit(f"usage: ring.py [--top], not {' '.join(options)}")
     env = environment()
     header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
     vdd = env["vdd"]
+    if options:
+        top(header, netlist, folder, vdd)
+        return
 
     # band table
     details = []

@@ -387,3 +387,40 @@ was 16.63, 16.60 and 16.04 us at tt, ss and ff against 20 us. The search takes
 1,008 cycles (10.1 us), 56 cycles over the plan's 9.5 us, because each count
 waits for its handshake. The model bench prints the figure (cold_start_us)
 from its own fit at every corner.
+
+7 Ring layout
+=============
+
+The ring is drawn in Magic by layout/ring.tcl, and ``make layout`` writes its
+GDS and the extracted netlist. One slice holds a stage, its band bank and its
+injection switch, and four slices face a central channel that carries the
+ring connections and the control lines. Every pair of ring nodes runs 12.3 to
+14.0 um across the channel. The design notes on the layout give the
+floorplan, the routes and the capacitance of every node.
+
+.. image:: plots/ring_layout.png
+   :width: 45%
+
+``signoff run signoff/ring.toml`` gave the figures below for the drawn ring.
+DRC and LVS come from the kit's KLayout deck, Magic's full rules and Netgen.
+The top band comes from the ring bench's top mode on the extraction, with
+the output buffers from their schematic.
+
+=========================== ========== ========== ========== ==========
+Figure                      tt         ss         ff         Limit
+=========================== ========== ========== ========== ==========
+DRC errors                  0                                0
+LVS                         204 devices and 19 ports match   match
+Area (um2)                  21759
+Wiring, all nets (fF)       1482
+Wiring per ring node (fF)   66.6 to 69.2
+Top band, vctrl high (MHz)  701.1      635.3      745.9      800
+=========================== ========== ========== ========== ==========
+
+The drawn ring misses the 800 MHz of the row drawn_range_high at every
+corner, which stands in signoff/pending. Each ring node carries 67 to 69 fF
+of wiring where the schematic assumed 5 fF, and three drawings reached 656,
+665 and 701 MHz at tt. The stage or the bank must be sized again for this
+load. Until then the closed-loop benches of section 4 simulate the schematic
+ring with its estimated wire loads, and their figures are not yet those of
+the drawn ring.

@@ -306,12 +306,12 @@ table. Every figure comes from the schematic.
      - Critical
      - Band table at 50 steps a cycle, only the loop's points at 6.25 ps, a
        window of 20 reference cycles.
-     - CPU time of every bench, printed as cpu_s: ring 598, 542, 951 s and
-       prc 1508, 1360, 1925 s (tt, ss, ff, run in parallel on a loaded
-       machine), model 991, 680, 798 s, loop run with its 62.5 MHz check
-       2587, 3071, 2972 s, step bench 2075, 1670, 2050 s with a step deck
-       of 370 to 764 s. The fit and the loop run are over their budgets and
-       stand in signoff/pending. The CI time is in the README.
+     - CPU time of every bench, printed as cpu_s. Alone on the machine at
+       tt the loop bench took 2720 s (the fit 1343 s, the measured run
+       744 s) and the ring bench 990 s, in 39.5 and 7.2 minutes with the
+       fit's two paths and the band table's four chunks in threads. The fit
+       and the loop run are over their budgets and stand in signoff/pending.
+       The CI time is in the README.
    * - R25
      - A count cannot see the 16 lock points.
      - Major
@@ -339,7 +339,8 @@ table. Every figure comes from the schematic.
      - The phase response is measured at the 800 MHz point and at the band
        used for 500 MHz.
      - prc bench at the band used for 500 MHz, every corner in signoff. The
-       loop run's ten-cycle check at 62.5 MHz (``make loop``, schematic, in
-       the CI run) kept div8 in step at tt, ss and ff, and its correction had
-       the right sign at every corner. The check reads 0.06 to 0.27% below
+       ten-cycle check at 62.5 MHz (then in the loop run of the CI run,
+       schematic, now the lock500 bench, ``make lock500``, outside CI) kept
+       div8 in step at tt, ss and ff, and its correction had the right sign
+       at every corner. The check reads 0.06 to 0.27% below
        the ring-corrected preset for a cause not isolated (pending).

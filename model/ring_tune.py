@@ -385,6 +385,28 @@ def band_table(header, netlist, folder, vdd, details=None):
     return table, cpu
 
 
+def top_band(header, netlist, folder, vdd):
+    """Highest frequency of the highest band inside the control window.
+
+    Code 0 is read at both window ends, and code 1 at the top end to show
+    that the bands fall from code 0, without which code 0 is not known to be
+    the highest band.
+    """
+    low, high = window_limits(vdd)
+    fastest, cpu = _probe(header, netlist, folder, vdd)
+    windows = [(0, low), (0, high), (1, high)]
+    step = 1 / (TABLE_STEPS * fastest * 1.02)
+    period = partial(_period_bound, fastest / (1 + SPAN_BOUND), 0)
+    results, spent, _, _ = settled_sweep(header, netlist, folder, windows, vdd, "ring_top",
+                                         step, period=period)
+    f_low, f_high, f_next = (result["frequency"] for result in results)
+    if f_next >= f_high:
+        raise SimulationError(f"code 1 runs at {f_next / 1e6:.1f} MHz, not below code 0 at "
+                              f"{f_high / 1e6:.1f} MHz, so code 0 is not the highest band")
+    return {"low": f_low, "high": f_high, "next": f_next, "fmax": max(f_low, f_high),
+            "step": step, "cpu": cpu + spent}
+
+
 def _period_bound(frequency, known, code):
     """Upper bound of the period at code from the slowest frequency measured at known."""
     return (1 + PERIOD_BOUND_GROWTH) ** (code - known) / frequency

@@ -279,3 +279,38 @@ def test_band_table_other_failures_are_not_retried(monkeypatch):
     monkeypatch.setattr(ring_tune, "_probe", lambda *args: (1.3e9, 1.0))
     with pytest.raises(SimulationError, match="still drifts"):
         ring_tune.band_table("h", "n", "f", 1.8)
+
+
+# ------------------------------------------------------------------------------
+# highest band
+# ------------------------------------------------------------------------------
+def top_with(monkeypatch, law):
+    runs = []
+
+    def sweep(header, netlist, folder, windows, vdd, name, step, *args, period, **kwargs):
+        runs.append((name, step, list(windows)))
+        return ([{"frequency": law(code, vctrl), "drift": 0.0, "extensions": 0}
+                 for code, vctrl in windows], 2.0, None, None)
+
+    monkeypatch.setattr(ring_tune, "settled_sweep", sweep)
+    monkeypatch.setattr(ring_tune, "_probe", lambda *args, **kwargs: (1.25e9, 1.0))
+    return ring_tune.top_band("h", "n", "f", 1.8), runs
+
+
+def test_top_band_reads_the_faster_window_end(monkeypatch):
+    found, runs = top_with(monkeypatch, lambda code, vctrl: band_law(code, vctrl))
+    assert found["fmax"] == pytest.approx(band_law(0, 1.25), rel=1e-12)
+    assert found["low"] == pytest.approx(0.9 * found["high"], rel=1e-12)
+    assert found["cpu"] == pytest.approx(3.0)
+    assert runs[0][1] == pytest.approx(1 / (ring_tune.TABLE_STEPS * 1.25e9 * 1.02))
+
+
+def test_top_band_takes_the_low_end_where_it_is_faster(monkeypatch):
+    found, _ = top_with(monkeypatch, lambda code, vctrl: band_law(code, 2.0 - vctrl))
+    assert found["fmax"] == pytest.approx(band_law(0, 1.25), rel=1e-12)
+    assert found["fmax"] == found["low"] > found["high"]
+
+
+def test_top_band_fails_where_code_1_is_faster(monkeypatch):
+    with pytest.raises(SimulationError, match="not the highest band"):
+        top_with(monkeypatch, lambda code, vctrl: band_law(1 - code, vctrl))

@@ -64,6 +64,7 @@ signoff/pending with its reason.
 | reset_unknowns | 0 | 0 | | | Icarus reset test (sim/reset.py) | logic |
 | random_jitter (ps rms) | 8 or less | pending | pending | pending | model bench, not built yet | |
 | flow rows | | pending | | | OpenROAD flow, not built | |
+| drawn_range_high, top band of the drawn ring (MHz) | 800 or more | 701.1 | 635.3 | 745.9 | ring bench, top band only (`signoff run signoff/ring.toml`) | extracted layout, output buffers from their schematic |
 
 The loop run fits the model to the blocks at its corner, reads the ring's
 error in the core from a free-running run and the correction per pulse from
@@ -72,11 +73,10 @@ once from the corrected preset with a 50 ps phase error, at a 6.25 ps maximum
 step, with nothing changed during the run (section 4). It reads locked = 1
 with no slip at tt, ss and ff, with start errors of 0.003, 0.015 and 0.018%.
 The model predicts the DJ within 1 ps at tt and reads 8 and 11 ps low at ss
-and ff. The same bench then runs the ten-cycle lock check at a 62.5 MHz
-reference (500 MHz) at the band used there, which kept div8 in step with no
-clock slip and read a correction of the right sign at every corner. A run
-took 4646 to 5166 s of CPU in the last CI run, on a machine loaded by every
-bench at once (2489 to 2786 s in the run before).
+and ff. In the same CI run the loop bench went on to the ten-cycle lock check at a
+62.5 MHz reference (500 MHz) at the band used there, which kept div8 in step
+with no clock slip and read a correction of the right sign at every corner.
+That check is now the lock500 bench (`make lock500`), outside CI.
 
 The jitter and the spur are set by where the FTL null sits on the injection's
 phase response. The pad load copies in pdref make pdref 29 ps later than the
@@ -103,6 +103,14 @@ CI run printed cold_start_us 16.63, 16.60 and 16.04 from its own fits, which
 were identical to those files). The logic bench (`make cosim`) runs every case
 of the co-simulation notes at each corner and met every logic row in the CI
 run.
+
+The ring is drawn in Magic (layout/ring.tcl, `make layout`), and
+`signoff run signoff/ring.toml` finds no DRC error and an LVS match of 204
+devices and 19 ports. Every ring node carries 67 to 69 fF of drawn wiring
+where the schematic assumed 5 fF, so the drawn ring's highest band reaches
+only 701, 635 and 746 MHz at tt, ss and ff against 800 (datasheet, section 7).
+The stage or the bank must be sized again for the drawn load, and until then
+every other bench simulates the schematic ring.
 
 The ring's supply gain (kvdd_mhz_v of the ring bench) is 3, 126 and
 -56 MHz/V at tt, ss and ff, above the plan's 100 MHz/V at ss. A regulated
@@ -137,24 +145,37 @@ and the tests pass with:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make test` builds every netlist from source, runs pytest and then
-`signoff run signoff/raiclk.toml`. CI runs the same through .ci/run, which
+`make test` builds every netlist and the ring's GDS from source, runs pytest
+and then `signoff run` on signoff/raiclk.toml and signoff/ring.toml. CI runs the same through .ci/run, which
 first installs the system and Python packages into a fresh environment.
 
 A whole CI run (.ci/run in a fresh clone with an empty HOME, on 8 cores) took
-143 minutes, 113 minutes over the aim of 30. Of it, the spec check of
-`signoff run` took 5247 s, the faults check 3276 s and pytest 18 s. The run
-before took 66 minutes on a machine on which every bench ran about twice as
-fast under the same load. The loop runs at tt, ss and ff (78 to 87 minutes
-each, a fit at each of the two reference rates and five transistor runs) set
-the length of the spec check, and the step benches take most of the remaining
-cores while they run. The three planted faults add the ring bench and the
-model bench at every corner and the logic bench once more. The CPU time of
-each bench in the last run is given in the following table.
+143 minutes on the commit before the benches were reworked for time, which is
+over CI's limit of 120 minutes and far over the aim of 30. The spec check took
+5247 s and the faults check 3276 s, on a machine about twice as slow under
+load as the one before it. Since then:
+
+- the model fit measures the ring (band search, tuning, phase response) and
+  the detector path (pdref, Gilbert cell, amplifier, filter) in two threads;
+- the ring bench reads its four chunks of 16 band codes in four threads, each
+  chunk's step set by a probe of its own first code;
+- the ten-cycle check at 62.5 MHz left the loop bench for the lock500 bench,
+  which runs outside CI because no row reads it;
+- `make test` gives signoff half as many cores again as the machine has, so
+  that each of the three planted faults runs its three corners at once.
+
+Run alone on the machine at tt (make loop, make bench BLOCK=ring), the loop
+bench gave the CI run's figures to the printed digit and took 2720 s of CPU
+in 39.5 minutes (80 minutes in the last CI run), 1343 s of it for the fit.
+The ring bench took 990 s in 7.2 minutes (17.8), and its figures moved by no
+more than 0.1 (overlap 71.66% against 71.76%), because each chunk's step now
+comes from its own probe.
+The CPU time of each bench in the last CI run is given in the following
+table.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| loop | 4756 | 4646 | 5166 |
+| loop, with the 62.5 MHz check | 4756 | 4646 | 5166 |
 | step | 3215 | 3067 | 3244 |
 | model | 1510 | 1499 | 1620 |
 | ring | 1047 | 896 | 1584 |
@@ -163,6 +184,8 @@ each bench in the last run is given in the following table.
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every cells/*.sch into build/cells/ |
+| `make gds` | draws the ring in Magic into build/layout/ring.gds, with its LVS schematic |
+| `make layout` | the same, then the extracted ring in build/extracted/ring.spice |
 | `make bench BLOCK=ring CORNER=ss` | one block bench at one corner (bench/BLOCK.py or bench/BLOCK.spice) |
 | `make crossings BLOCK=refbuf` | one block bench at the four crossings of the specification's ranges, one after another, outside CI |
 | `make loop CORNER=tt` | the whole loop on transistors at one corner |
