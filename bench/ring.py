@@ -51,6 +51,11 @@ def main():
     top_step = (table[0][1] - table[1][1]) / table[0][1]
     ratio = table[0][1] / table[-1][1]
 
+    # table figures first, so that a ring with no band at 800 MHz still shows them
+    print(f"fmin_mhz = {fmin / 1e6:.2f}")
+    print(f"fmax_mhz = {fmax / 1e6:.2f}")
+    print(f"overlap_pct = {100 * overlap(table):.2f}")
+
     # 800 MHz point at the loop step
     point = tune(header, netlist, folder, TARGET, vdd, table=table)
 
@@ -62,9 +67,6 @@ def main():
     extended = sum(1 for entry in details if entry["extensions"])
     steps = sorted({entry["step"] for entry in details})
 
-    print(f"fmin_mhz = {fmin / 1e6:.2f}")
-    print(f"fmax_mhz = {fmax / 1e6:.2f}")
-    print(f"overlap_pct = {100 * overlap(table):.2f}")
     print(f"kvco_mhz_v = {point['kvco'] / 1e6:.2f}")
     print(f"kvdd_mhz_v = {point['kvdd'] / 1e6:.2f}")
     print(f"band800 = {point['code']}")

@@ -1,0 +1,43 @@
+Bench run times
+===============
+
+The benches run single-threaded ngspice decks, and signoff runs them side by
+side, one job a core. The spec check is therefore set by the total CPU time
+of the benches, and by the longest chain of runs within one bench where a
+bench runs alone at the end.
+
+CI over its time limit
+----------------------
+
+A whole CI run took 143 minutes, over CI's limit of 120, on a machine about
+twice as slow under load as the one before it. The spec check took 87
+minutes, and the three loop benches ended 16 minutes after every other
+bench, each a chain of about 80 minutes: the fit, the lock at 100 MHz, the measured run,
+a second fit and the lock check at 62.5 MHz. The faults check took 55
+minutes, because signoff gives each of three faults an equal share of the 8
+cores, so the ring and model benches of the two circuit faults ran their
+three corners in two rounds of a serial bench each.
+
+The following changes were made. Only the ring bench's decks changed.
+
+* The model fit runs its two independent chains in two threads: the band
+  search, the tuning point and the phase response of the ring in one, and
+  pdref, the Gilbert characteristic, the amplifier and the filter in the
+  other. The fit at tt took 16 minutes of wall time for 1343 s of CPU.
+* The ring bench reads its four chunks of 16 band codes in four threads.
+  Each chunk's step comes from a probe of its own first code, where it came
+  from the last code of the chunk before, which moved the figures by no more
+  than 0.1 (overlap 71.66% against 71.76% at tt). The bench at tt took 7.2
+  minutes against 17.8 in the CI run.
+* The ten-cycle check at 62.5 MHz left the loop bench for the lock500 bench,
+  which no row reads, so signoff runs it only when asked. The loop bench at
+  tt took 2720 s of CPU in 39.5 minutes, with the CI run's figures to the
+  printed digit.
+* ``make test`` gives signoff half as many cores again as the machine has,
+  so that each fault runs its three corners at once.
+
+The deck runner now takes each ngspice's CPU time from that process's own
+exit status, because the counters of all children that a process reaps
+would mix in runs of other threads, and it writes the folder's .spiceinit
+once and whole, because a file rewritten in place can be read empty by an
+ngspice that starts meanwhile in another thread.
