@@ -320,13 +320,25 @@ def _probe(header, netlist, folder, vdd, code=0):
     """Frequency of a code's fastest point, which sets its chunk's step."""
     _, high = window_limits(vdd)
     windows = [(code, high)]
-    rows = [(0.0, PROBE_TIME - 4 * PERIOD_TOP, PROBE_TIME - 2 * PERIOD_TOP, PROBE_TIME)]
+    rows = [probe_window(code)]
     name = f"ring_probe_{code}" if code else "ring_probe"
     _, cpu = run(deck(header, netlist, windows, rows, vdd, name, "v(s2p) v(s2n)",
                       1 / (TABLE_STEPS * FASTEST)), name, folder)
     plot = _read(folder, name)
-    value = window_frequency(plot.time, plot["v(s2p)"] - plot["v(s2n)"], rows[0][1], PROBE_TIME)
+    value = window_frequency(plot.time, plot["v(s2p)"] - plot["v(s2n)"], rows[0][1], rows[0][3])
     return value, cpu
+
+
+def probe_window(code):
+    """Start, settle end, middle and stop of a probe run at code.
+
+    The window spans four periods of the code's bound from period_estimate,
+    so a slow code still shows two rising crossings, and it starts where the
+    top code's does.
+    """
+    period = period_estimate(code)
+    start = PROBE_TIME - 4 * PERIOD_TOP
+    return (0.0, start, start + 2 * period, start + 4 * period)
 
 
 def band_chunk(header, netlist, folder, vdd, first):

@@ -314,3 +314,17 @@ def test_top_band_takes_the_low_end_where_it_is_faster(monkeypatch):
 def test_top_band_fails_where_code_1_is_faster(monkeypatch):
     with pytest.raises(SimulationError, match="not the highest band"):
         top_with(monkeypatch, lambda code, vctrl: band_law(1 - code, vctrl))
+
+
+def test_probe_window_of_the_top_code_is_unchanged():
+    start, settle, middle, stop = ring_tune.probe_window(0)
+    assert (start, settle, stop) == (0.0, pytest.approx(25e-9), pytest.approx(30e-9))
+    assert middle == pytest.approx(27.5e-9)
+
+
+def test_probe_window_holds_two_periods_of_a_slow_code():
+    for code in (16, 32, 48, 63):
+        _, settle, _, stop = ring_tune.probe_window(code)
+        assert settle == pytest.approx(25e-9)
+        assert stop - settle == pytest.approx(4 * ring_tune.period_estimate(code))
+    assert ring_tune.probe_window(48)[3] > ring_tune.probe_window(16)[3]
