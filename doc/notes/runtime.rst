@@ -41,3 +41,15 @@ exit status, because the counters of all children that a process reaps
 would mix in runs of other threads, and it writes the folder's .spiceinit
 once and whole, because a file rewritten in place can be read empty by an
 ngspice that starts meanwhile in another thread.
+
+Probe of a slow code found no period
+------------------------------------
+
+The first CI run with the chunks in threads stopped the ring bench at ss with
+"no whole period between 2.5e-08 and 3.0e-08 s". The probe window was sized
+for the top code, four periods of 1.25 ns, and code 48 runs at 366 MHz there
+(2.73 ns), so the 5 ns window could hold a single rising crossing. The
+window now spans four periods of the code's bound from period_estimate and
+starts at 25 ns as before, so the top code's probe is unchanged. Probes of
+codes 0, 16, 32 and 48 at ss then read 1089, 666, 473 and 366 MHz. The run at
+tt had passed because code 48 runs at 465 MHz there.
