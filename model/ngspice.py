@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------
 # ngspice.py  running ngspice decks in a run folder
 # ------------------------------------------------------------------------------
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
 import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 ERROR_PATTERNS = [
@@ -37,6 +41,37 @@ def environment():
 
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+SLOTS     = Path(tempfile.gettempdir()) / f"raiclk-ngspice-{os.getuid()}"
+CORES     = len(os.sched_getaffinity(0))
+WAIT      = 0.2
+
+
+@contextmanager
+def slot(folder=None, count=None):
+    """One of the machine's ngspice slots, one a core, held while a deck runs.
+
+    signoff runs the benches side by side and some benches run decks in
+    threads, so without a limit more decks than cores share the machine, and
+    together they run about a third slower than one a core.
+    """
+    folder = Path(folder or SLOTS)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = count or CORES
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(WAIT)
 
 
 def spiceinit(folder):
@@ -73,7 +108,7 @@ def run(deck_text, name, folder, timeout=3600):
         process.kill()
 
     errors = folder / f"{name}.stderr"
-    with open(log, "w") as output, open(errors, "w") as error_output:
+    with slot(), open(log, "w") as output, open(errors, "w") as error_output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                    stderr=error_output)
         timer = threading.Timer(timeout, stop)

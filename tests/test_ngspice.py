@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_ngspice.py  deck runner and corner header
 # ------------------------------------------------------------------------------
+import fcntl
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -97,3 +99,46 @@ def test_run_past_its_time_fails(tmp_path):
     long_deck = RC.replace(".tran 10p 3n", ".tran 1p 1")
     with pytest.raises(ngspice.SimulationError, match="no result in 1 s"):
         ngspice.run(long_deck, "slow", tmp_path, timeout=1)
+
+
+# ------------------------------------------------------------------------------
+# machine slots
+# ------------------------------------------------------------------------------
+def test_slot_waits_while_every_slot_is_held(tmp_path):
+    held, entered, release = threading.Event(), threading.Event(), threading.Event()
+
+    def first():
+        with ngspice.slot(tmp_path, count=1):
+            held.set()
+            release.wait()
+
+    def second():
+        held.wait()
+        with ngspice.slot(tmp_path, count=1):
+            entered.set()
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    held.wait()
+    assert not entered.wait(1.0)
+    release.set()
+    for thread in threads:
+        thread.join(10)
+    assert entered.is_set()
+
+
+def test_slots_hand_out_distinct_indices(tmp_path):
+    with ngspice.slot(tmp_path, count=3) as first, ngspice.slot(tmp_path, count=3) as second:
+        assert first != second
+    with ngspice.slot(tmp_path, count=3) as again:
+        assert again == 0
+
+
+def test_slot_is_freed_after_a_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(ngspice, "CORES", 1)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(RC.replace("at=1n", "at=9n"), "rc", tmp_path)
+    with open(tmp_path / "slots" / "slot0", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

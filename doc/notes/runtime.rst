@@ -53,3 +53,17 @@ window now spans four periods of the code's bound from period_estimate and
 starts at 25 ns as before, so the top code's probe is unchanged. Probes of
 codes 0, 16, 32 and 48 at ss then read 1089, 666, 473 and 366 MHz. The run at
 tt had passed because code 48 runs at 465 MHz there.
+
+Decks beyond the cores
+----------------------
+
+With signoff's twelve jobs and the benches' threads, the second CI run with
+the threads held up to 30 ngspice runs on 8 cores. Each then used about 1.3
+to 1.5 times the CPU time it takes alone (model fit 1692 to 1977 s against
+1343 s, ring bench at tt 1451 s against 990 s), so the machine did about a
+third less work in a given time. Every deck now takes one of a fixed set of
+slots on the machine, one a core, for as long as it runs, and a thread that
+finds every slot held waits for one. The slots are lock files in the system's
+temporary folder, so the benches of a sign-off run and of its planted faults
+share them. The ring bench at ss took 7.2 minutes alone with the slots, with
+the figures of the CI run (fmax 1087.41 MHz, overlap 53.39%).

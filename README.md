@@ -162,7 +162,10 @@ load as the one before it. Since then:
 - the ten-cycle check at 62.5 MHz left the loop bench for the lock500 bench,
   which runs outside CI because no row reads it;
 - `make test` gives signoff half as many cores again as the machine has, so
-  that each of the three planted faults runs its three corners at once.
+  that each of the three planted faults runs its three corners at once;
+- every ngspice run holds one of a set of machine-wide slots, one a core, so
+  that the threads and the extra jobs never put more decks than cores on the
+  machine (design notes on bench run times).
 
 Run alone on the machine at tt (make loop, make bench BLOCK=ring), the loop
 bench gave the CI run's figures to the printed digit and took 2720 s of CPU
