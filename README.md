@@ -167,6 +167,12 @@ load as the one before it. Since then:
   that the threads and the extra jobs never put more decks than cores on the
   machine (design notes on bench run times).
 
+With all but the last of these, a whole CI run (on commit b69df18) took
+100.5 minutes: the spec check of raiclk.toml 4326 s, its faults check 1480 s
+with every fault's three corners at once, and ring.toml 2.5 minutes. It put up
+to 30 decks on 8 cores, and each then used 1.3 to 1.5 times its CPU time
+alone, which the slots now prevent. No whole CI run was made with the slots.
+
 Run alone on the machine at tt (make loop, make bench BLOCK=ring), the loop
 bench gave the CI run's figures to the printed digit and took 2720 s of CPU
 in 39.5 minutes (80 minutes in the last CI run), 1343 s of it for the fit.
