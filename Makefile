@@ -14,7 +14,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist gds layout bench crossings model step loop lock500 loop-behavioural cosim lint test clean
+.PHONY: all netlist gds layout bench crossings model step loop loop-long lock500 loop-behavioural cosim lint test clean
 
 all: netlist
 
@@ -70,13 +70,16 @@ crossings: netlist
 model: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun model_fit $(CORNER)
 
-# model against the transistors on a phase step
-step: netlist
-	PYTHONPATH=. $(PYTHON) -m model.benchrun step $(CORNER)
+# The reference step rides at the end of the loop deck.
+step: loop
 
 # whole loop on transistors
 loop: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun loop $(CORNER)
+
+# the loop run carried on over three slow time constants, outside CI
+loop-long: netlist
+	PYTHONPATH=. $(PYTHON) -m model.benchrun loop_long $(CORNER)
 
 # ten reference cycles in lock at 62.5 MHz
 lock500: netlist

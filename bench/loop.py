@@ -7,9 +7,14 @@ Run by signoff as the loop bench and by `make loop CORNER=...`. The fitted
 model predicts the equilibrium. A capture run puts the ring on an injection
 lock point and the divider in its running state, and the preset is built from
 it so that div8 sits where the model puts it. Ten reference cycles from that
-preset read the ring's free-running error, which corrects the filter presets.
-The measured run then starts once from the corrected preset with a phase
-error and runs to its end at the loop's step with nothing changed.
+preset read the ring's free-running error, which corrects the model. Further
+ten-cycle checks confirm the corrected preset and read the drift of vctrl,
+and move the presets of vctrl and the filter node to where the drift at the
+model's slow-mode time constant would take them, until the DJ change still to
+come is within 3 ps. The measured run then starts once from that preset with
+a phase error and runs to its end at the loop's step with nothing changed:
+the window gives lock, DJ, spur and power, and a reference step after the
+window gives the response that the model is held to.
 
 With --low it is the lock500 bench instead: the same lock, up to the
 ten-cycle check, put on the core at a 62.5 MHz reference from a fit at the
@@ -25,7 +30,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loopcheck, measure, rawfile, ring_tune  # noqa: E402
+from model import loopcheck, lockcode, measure, rawfile, ring_tune, settling, stepcheck  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
 
@@ -56,10 +61,28 @@ SETTLE_CYCLES = 16
 STRETCH_CYCLES = 10
 WINDOW_CYCLES = 20
 START_CYCLES = (2, 8)
-START_ERROR_LIMIT = 0.05
+START_ERROR_LIMIT = 0.02
+SETTLE_LIMIT_PS = 3.0
+CHECKS = 5
+LOCKCODE_SKIP = 2
 
+# The reference moves 60 ps earlier after the window. The step stands well
+# above the sawtooth (15 to 23 ps), and a step earlier lowers the retard asked
+# of the pulse, which keeps the pulse inside its hold range where the ring
+# runs fast.
+STEP = -60e-12
+STEP_BASELINE = 6
+STEP_AFTER = 32
+
+LONG_TAUS = 3
+LONG_EVERY = 50
+
+TAPS = ("tap_div8", "tap_div4", "tap_div2", "tap_pol3")
+TAP_INPUTS = ("div8", "div4", "div2", "pol3")
+CAPTURE_CLOCK = "xcore.capclk"
 PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
-          "xcore.inj", "xcore.s2p", "xcore.s2n", *loopcheck.OUTPUTS]
+          "xcore.inj", "xcore.s2p", "xcore.s2n", *loopcheck.OUTPUTS, "div4", "div2", "pol3",
+          CAPTURE_CLOCK, *TAPS]
 DIVIDER = ("xcore.xdiv.", "div4", "div8", "xcore.div8_b")
 
 # Left out of a preset, so that the initial operating point solves them: the
@@ -140,13 +163,14 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
         "* core",
         "xcore vdd vss ref_in band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5",
         "+ bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk",
-        "+ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3 raiclk_core",
+        "+ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3",
+        "+ tap_div8 tap_div4 tap_div2 tap_pol3 raiclk_core",
         "",
         "* loads",
     ]
     lines += [f"cload_{output} {output} 0 {LOAD}" for output in loopcheck.OUTPUTS]
     lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1"
-              for net in ("div4", "div2", "pol3", "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up")]
+              for net in ("div4", *TAPS, "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up")]
     lines += ["", "* preset", *preset_lines(initial)]
 
     # A snapshot run keeps every node over its last stretch, from which the
@@ -338,10 +362,11 @@ def free_error(plot, vdd, cycles, injection, rate):
     steps = (np.diff(phases) + 0.5) % 1.0 - 0.5
     errors = (steps - injection.advance(phases[:-1]) / rate.t0) / RATIO
     levels = cycle_means(plot, "v(vctrl)", pulses)
+    times = settling.cycle_times(pulses)
     first, last = cycles
     if errors.size < last:
         raise SimulationError(f"{errors.size} pulse intervals in the run, {last} needed")
-    return errors[first:last], levels[first:last], phases[first:last]
+    return errors[first:last], levels[first:last], phases[first:last], times[first:last]
 
 
 def ring_error(plot, span, rate):
@@ -477,38 +502,86 @@ class Lock:
                   "xcore.pd_n": common - plan["detector_v"] / 2}
         return state
 
-    def check(self):
-        """Ten cycles started in lock: count, free-running error and vctrl."""
+    def check(self, plan, name="check"):
+        """Ten cycles started in lock: count, free-running error, vctrl and its drift."""
         start = self.flip * self.rate.t0 / 2
-        folder = self.run("check", deck(self.env, self.rate, self.plan["band"],
-                                        self.plan["code"], self.preset(start, self.plan), start,
-                                        start + CHECK_CYCLES * self.rate.tref + self.rate.t0))
+        folder = self.run(name, deck(self.env, self.rate, plan["band"], plan["code"],
+                                     self.preset(start, plan), start,
+                                     start + CHECK_CYCLES * self.rate.tref + self.rate.t0))
         plot = rawfile.last(folder / "loop.raw")
-        errors, levels, phases = free_error(plot, self.vdd, (CHECK_SKIP, CHECK_CYCLES - 1),
-                                            self.model.loop.injection, self.rate)
-        step = loopcheck.in_step(edges(plot, "refclk", self.vdd), edges(plot, "clk0", self.vdd),
-                                 edges(plot, "div8", self.vdd), RATIO)
-        self.say("check_phase_t0", phases.mean(), ".4g")
-        self.say("check_eps_pct", 100 * errors.mean(), ".4g")
-        self.say("check_vctrl_v", levels.mean())
-        self.say("check_detector_deg", detector_angle(plot, self.vdd, plot.time[-1]
-                                                      - 3 * self.rate.tref, self.rate), ".5g")
-        return errors.mean(), levels.mean(), step
+        errors, levels, phases, times = free_error(plot, self.vdd, (CHECK_SKIP, CHECK_CYCLES - 1),
+                                                   self.model.loop.injection, self.rate)
+        found = {
+            "eps": float(errors.mean()),
+            "vctrl": float(levels.mean()),
+            "drift": settling.drift_rate(times, levels),
+            "step": loopcheck.in_step(edges(plot, "refclk", self.vdd),
+                                      edges(plot, "clk0", self.vdd),
+                                      edges(plot, "div8", self.vdd), RATIO),
+            "plot": plot,
+            "span": (times[0], plot.time[-1]),
+        }
+        self.say(f"{name}_phase_t0", phases.mean(), ".4g")
+        self.say(f"{name}_eps_pct", 100 * found["eps"], ".4g")
+        self.say(f"{name}_vctrl_v", found["vctrl"])
+        self.say(f"{name}_drift_mv_us", found["drift"] * 1e-3, ".4g")
+        self.say(f"{name}_detector_deg", detector_angle(plot, self.vdd, plot.time[-1]
+                                                        - 3 * self.rate.tref, self.rate), ".5g")
+        return found
+
+
+def converge(lock, model, plan):
+    """Ten-cycle checks until the preset is confirmed and settled.
+
+    The first check corrects the model. Each later one compares its
+    free-running error with the plan's and reads the drift of vctrl, which at
+    the model's slow-mode time constant gives the move of vctrl still to
+    come. Where either misses, the presets of vctrl and the filter node move
+    by that amount and the plan's error moves with them along K_VCO, because
+    the model's own equilibrium sits several millivolts off the transistors'.
+    """
+    loop = model.loop
+    tau = loop.slow_mode(model.prediction["state"])
+    f0 = RATIO * lock.rate.fref
+    lock.say("slow_tau_us", tau * 1e6, ".4g")
+
+    found = lock.check(plan)
+    plan = model.correct(found["eps"], found["vctrl"])
+    lock.say("vctrl_preset_v", plan["vctrl"])
+    lock.say("node_preset_v", plan["node"])
+    lock.say("vref_code_final", plan["code"], "d")
+
+    status = {"confirmed": 0, "settled": 0, "checks": 1}
+    for index in range(2, CHECKS + 1):
+        name = f"check{index}"
+        found = lock.check(plan, name)
+        status["checks"] = index
+        offset = 100 * abs(found["eps"] - plan["eps"])
+        move = settling.remaining(found["drift"], tau)
+        change = settling.dj_change_ps(move, loop.ring.kvco, lock.rate.fref)
+        lock.say(f"{name}_offset_pct", offset, ".4g")
+        lock.say(f"{name}_settle_ps", change, ".4g")
+        status |= {"confirmed": int(offset <= START_ERROR_LIMIT),
+                   "settled": int(change <= SETTLE_LIMIT_PS), "offset": offset, "change": change}
+        if status["confirmed"] and status["settled"]:
+            break
+        vctrl = plan["vctrl"] + move
+        plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
+                       "eps": found["eps"] + loop.ring.kvco * (vctrl - found["vctrl"]) / f0}
+        lock.say(f"{name}_move_mv", move * 1e3, ".4g")
+    lock.say("checks", status["checks"], "d")
+    lock.say("start_confirmed", status["confirmed"], "d")
+    lock.say("start_settled", status["settled"], "d")
+    return plan, status, tau
 
 
 def lock_in(env, runner, model=None):
-    """Fitted model, the lock placed on the core at 100 MHz and the corrected plan."""
+    """Fitted model, the lock placed on the core at 100 MHz and the settled plan."""
     model = model or fitted(env, runner)
     lock = Lock(env, runner, model, Rate(FREF))
-    lock.settle()
-
-    # ten cycles in lock read the free-running error, which corrects the model
-    error, level, _ = lock.check()
-    plan = model.correct(error, level)
-    print(f"vctrl_preset_v = {plan['vctrl']:.6g}")
-    print(f"node_preset_v = {plan['node']:.6g}")
-    print(f"vref_code_final = {plan['code']}")
-    return model, lock, plan
+    plan = lock.settle()
+    plan, status, tau = converge(lock, model, plan)
+    return model, lock, plan, status, tau
 
 
 def fitted(env, runner):
@@ -517,6 +590,27 @@ def fitted(env, runner):
     runner.cpu += model.cpu
     print(f"fit_cpu_s = {model.cpu:.1f}")
     return model
+
+
+def lockcode_figures(plot, vdd, corner, start, stop):
+    """Margin of the lock-point code capture against the flops' setup and hold."""
+    t = plot.time
+    clock = edges(plot, CAPTURE_CLOCK, vdd, "rise")
+    taps = {name: np.sort(np.concatenate([edges(plot, name, vdd, "rise"),
+                                          edges(plot, name, vdd, "fall")]))
+            for name in TAP_INPUTS}
+    clock_slew = float(lockcode.transitions(t, plot[f"v({CAPTURE_CLOCK})"], vdd, "rise",
+                                            start, stop).max())
+    data_slew = max(float(lockcode.transitions(t, plot[f"v({name})"], vdd, sense, start,
+                                               stop).max())
+                    for name in TAP_INPUTS for sense in ("rise", "fall"))
+    setup, hold = lockcode.limits(corner, clock_slew, data_slew)
+    value, _, _ = lockcode.margin(clock, taps, setup, hold, start, stop)
+    wrong = lockcode.captured(clock, {name: plot[f"v({name})"] for name in TAP_INPUTS},
+                              {name: plot[f"v({tap})"] for name, tap in zip(TAP_INPUTS, TAPS)},
+                              t, vdd, start, stop)
+    return {"lockcode_margin_ps": value * 1e12, "lockcode_setup_ps": setup * 1e12,
+            "lockcode_hold_ps": hold * 1e12, "lockcode_wrong": wrong}
 
 
 def low_rate(env, runner, model):
@@ -530,24 +624,116 @@ def low_rate(env, runner, model):
     print(f"lock500_fit_cpu_s = {low.cpu:.1f}")
     low_lock = Lock(env, runner, low, Rate(LOW_FREF), prefix="lock500_")
     preset = low_lock.settle()
-    error, _, step = low_lock.check()
+    found = low_lock.check(preset)
+    step = found["step"]
+    codes = lockcode_figures(found["plot"], env["vdd"], env["SIGNOFF_CORNER"], *found["span"])
     return {
         "lock500_count_ok": step["in_step"],
         "lock500_clock_slips": step["clock_slips"],
         "lock500_divider_move_deg": step["divider_move"] * 360 / low_lock.rate.tref,
-        "lock500_eps_pct": 100 * error,
+        "lock500_eps_pct": 100 * found["eps"],
         "lock500_preset_eps_pct": 100 * preset["eps"],
-        "lock500_sign_ok": int(np.sign(error) == np.sign(preset["eps"]) != 0),
+        "lock500_sign_ok": int(np.sign(found["eps"]) == np.sign(preset["eps"]) != 0),
+    } | {f"lock500_{name}": value for name, value in codes.items()}
+
+
+# ------------------------------------------------------------------------------
+# measured run
+# ------------------------------------------------------------------------------
+def stepped(text, start, rate, stop, step_time):
+    """The deck with its reference replaced by one that moves STEP at step_time."""
+    times, levels = stepcheck.reference_knots(start, rate.tref, stop, step_time, STEP,
+                                              SOURCE_VPP, SOURCE_EDGE)
+    line = source(start, rate)
+    if text.count(line) != 1:
+        raise SimulationError("the loop deck holds no single reference source to replace")
+    return text.replace(line, stepcheck.pwl_source("vsource", "source", "0", times, levels))
+
+
+def step_figures(plot, vdd, model, rate, step_time, folder):
+    """The transistors' response to the reference step against the model's."""
+    ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
+    found = stepcheck.measured(pulse_centres(plot, vdd), ring, plot.time, plot["v(vctrl)"],
+                               step_time, STEP, rate.t0, rate.tref, STEP_BASELINE, STEP_AFTER)
+    locked = model.prediction["state"]
+    psi, vctrl = model.loop.step_trace(STEP, STEP_AFTER, prediction=model.prediction)
+    expected = stepcheck.modelled(psi, vctrl, locked.psi, locked.vctrl, STEP, rate.t0)
+    swing = stepcheck.excursion(found.vctrl)
+
+    table = np.column_stack([np.arange(STEP_AFTER), found.delay * 1e12, expected.delay * 1e12,
+                             found.vctrl * 1e3, expected.vctrl * 1e3])
+    np.savetxt(folder / "step_response.csv", table, delimiter=",", fmt="%.6g",
+               header="cycle,delay_ps,delay_model_ps,vctrl_mv,vctrl_model_mv", comments="")
+    return {
+        "step_ps":              STEP * 1e12,
+        "pre_step_delay_ps":    found.delay_scatter * 1e12,
+        "vctrl_swing_mv":       swing * 1e3,
+        "vctrl_swing_model_mv": stepcheck.excursion(expected.vctrl) * 1e3,
+        "model_err_pct":        stepcheck.error_pct(found.delay, expected.delay, STEP),
+        "vctrl_err_pct":        stepcheck.error_pct(found.vctrl, expected.vctrl, swing),
+    }
+
+
+def settle_figures(plot, vdd, model, rate, tau, window_start, window_end):
+    """vctrl's drift over the window and the DJ change it implies once run out."""
+    pulses = pulse_centres(plot, vdd)
+    pulses = pulses[(pulses >= window_start) & (pulses <= window_end)]
+    levels = cycle_means(plot, "v(vctrl)", pulses)
+    drift = settling.drift_rate(settling.cycle_times(pulses), levels)
+    move = settling.remaining(drift, tau)
+    return {
+        "window_drift_mv_us": drift * 1e-3,
+        "slow_tau_us":        tau * 1e6,
+        "settle_move_mv":     move * 1e3,
+        "dj_settle_ps":       settling.dj_change_ps(move, model.loop.ring.kvco, rate.fref),
     }
 
 
 # ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
+def long_run(env, runner, model):
+    """The measured run without its step, carried on over LONG_TAUS slow time
+    constants, read in windows of WINDOW_CYCLES every LONG_EVERY cycles."""
+    vdd = env["vdd"]
+    model, lock, plan, status, tau = lock_in(env, runner, model)
+    rate = lock.rate
+    start = lock.flip * rate.t0 / 2 + PHASE_ERROR
+    first = SETTLE_CYCLES + STRETCH_CYCLES
+    cycles = first + int(np.ceil(LONG_TAUS * tau / rate.tref)) + WINDOW_CYCLES
+    stop = start + cycles * rate.tref + rate.t0
+    final = runner.run("long", deck(env, rate, plan["band"], plan["code"],
+                                    lock.preset(start, plan), start, stop))
+    rows = []
+    for begin in range(first, cycles - WINDOW_CYCLES + 1, LONG_EVERY):
+        window_start = start + begin * rate.tref - rate.t0
+        figures, _ = loopcheck.analyse(final / "loop.raw", window_start,
+                                       window_start + WINDOW_CYCLES * rate.tref, vdd)
+        rows.append((window_start, figures))
+        print(f"long_{begin}_dj_pp_ps = {figures['dj_pp_ps']:.6g}")
+        print(f"long_{begin}_spur_dbc = {figures['spur_dbc']:.6g}")
+        print(f"long_{begin}_vctrl_v = {figures['vctrl_v']:.6g}")
+        print(f"long_{begin}_locked = {figures['locked']:d}")
+    table = np.array([(time * 1e9, found["dj_pp_ps"], found["spur_dbc"], found["vctrl_v"],
+                       found["locked"]) for time, found in rows])
+    np.savetxt(runner.folder / "long_windows.csv", table, delimiter=",", fmt="%.6g",
+               header="window_start_ns,dj_pp_ps,spur_dbc,vctrl_v,locked", comments="")
+    return {
+        "window_dj_pp_ps":  rows[0][1]["dj_pp_ps"],
+        "window_spur_dbc":  rows[0][1]["spur_dbc"],
+        "settled_dj_pp_ps": rows[-1][1]["dj_pp_ps"],
+        "settled_spur_dbc": rows[-1][1]["spur_dbc"],
+        "long_locked":      int(all(found["locked"] for _, found in rows)),
+        "slow_tau_us":      tau * 1e6,
+        "long_us":          (stop - start) * 1e6,
+        "start_confirmed":  status["confirmed"],
+    }
+
+
 def main():
     options = sys.argv[1:]
-    if options not in ([], ["--low"]):
-        raise SystemExit(f"usage: loop.py [--low], not {' '.join(options)}")
+    if options not in ([], ["--low"], ["--long"]):
+        raise SystemExit(f"usage: loop.py [--low | --long], not {' '.join(options)}")
     env = environment()
     vdd = env["vdd"]
     if env["SIGNOFF_CORNER"] not in CORNERS:
@@ -556,28 +742,37 @@ def main():
     runner = Runner(env)
     model = fitted(env, runner)
     if options:
-        loopcheck.print_figures(low_rate(env, runner, model) | {"cpu_s": runner.cpu})
+        found = (low_rate if options == ["--low"] else long_run)(env, runner, model)
+        loopcheck.print_figures(found | {"cpu_s": runner.cpu})
         return 0
-    model, lock, plan = lock_in(env, runner, model)
+    model, lock, plan, status, tau = lock_in(env, runner, model)
     rate = lock.rate
 
-    # measured run: one deck from the corrected preset with a phase error
+    # measured run: one deck from the settled preset with a phase error, and
+    # the reference step after the window
     start = lock.flip * rate.t0 / 2 + PHASE_ERROR
     window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * rate.tref - rate.t0
     window_end = window_start + WINDOW_CYCLES * rate.tref
-    final = runner.run("final", deck(env, rate, plan["band"], plan["code"],
-                                     lock.preset(start, plan), start, window_end + 2 * rate.t0))
+    step_time = start + (SETTLE_CYCLES + STRETCH_CYCLES + WINDOW_CYCLES + 0.5) * rate.tref
+    stop = step_time + (STEP_AFTER + 1) * rate.tref + rate.t0
+    text = deck(env, rate, plan["band"], plan["code"], lock.preset(start, plan), start, stop)
+    final = runner.run("final", stepped(text, start, rate, stop, step_time))
     figures, details = loopcheck.analyse(final / "loop.raw", window_start, window_end, vdd,
                                          supply="vvdd")
     plot = rawfile.last(final / "loop.raw")
-    first, _, _ = free_error(plot, vdd, START_CYCLES, model.loop.injection, rate)
+    first, _, _, _ = free_error(plot, vdd, START_CYCLES, model.loop.injection, rate)
     start_error = 100 * abs(first.mean() - plan["eps"])
     figures["start_error_pct"] = start_error
     figures["vctrl_kick_mv"] = 1e3 * loopcheck.kick(plot.time, plot["v(vctrl)"],
                                                     edges(plot, "refclk", vdd),
                                                     window_start, window_end)
     figures["dj_model_ps"] = plan["dj"] * 1e12
-    if start_error > START_ERROR_LIMIT:
+    figures |= settle_figures(plot, vdd, model, rate, tau, window_start, window_end)
+    figures |= lockcode_figures(plot, vdd, env["SIGNOFF_CORNER"], window_start, window_end)
+    figures |= step_figures(plot, vdd, model, rate, step_time, runner.folder)
+    figures["start_confirmed"] = status["confirmed"]
+    if (start_error > START_ERROR_LIMIT or not status["confirmed"]
+            or figures["dj_settle_ps"] > SETTLE_LIMIT_PS):
         figures["locked"] = 0
     loopcheck.print_figures(figures | {"cpu_s": runner.cpu})
     return 0

@@ -9,19 +9,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import edge_model, fit, loopcheck, measure, params, rawfile, stepcheck  # noqa: E402
+from model import edge_model, fit, params, rawfile  # noqa: E402
 from model.ngspice import SimulationError, environment  # noqa: E402
 
 RESIDUAL   = 0.019
 PHASE_STEP = 50e-12
-
-# The reference moves 60 ps earlier. The step stands well above the sawtooth
-# (15 to 23 ps), and a step earlier lowers the retard asked of the pulse, which
-# keeps the pulse inside its hold range where the ring runs fast.
-STEP        = -60e-12
-STEP_BEFORE = 12
-BASELINE    = 6
-STEP_AFTER  = 32
 
 
 def figures(result):
@@ -94,78 +86,10 @@ def figures(result):
     return rows
 
 
-def step_bench(env):
-    from bench import loop as loop_bench
-
-    runner = loop_bench.Runner(env)
-    fitted, lock, plan = loop_bench.lock_in(env, runner)
-    rate = lock.rate
-    tref, t0 = rate.tref, rate.t0
-
-    # one deck from the corrected preset, the step in its reference
-    start = lock.flip * t0 / 2
-    step_time = start + (STEP_BEFORE - 0.5) * tref
-    stop = start + (STEP_BEFORE + STEP_AFTER + 1) * tref + t0
-    text = loop_bench.deck(env, rate, plan["band"], plan["code"], lock.preset(start, plan),
-                           start, stop)
-    times, levels = stepcheck.reference_knots(start, tref, stop, step_time, STEP,
-                                              loop_bench.SOURCE_VPP, loop_bench.SOURCE_EDGE)
-    pulse_line = loop_bench.source(start, rate)
-    if text.count(pulse_line) != 1:
-        raise SimulationError("the loop deck holds no single reference source to replace")
-    text = text.replace(pulse_line, stepcheck.pwl_source("vsource", "source", "0", times, levels))
-    folder = runner.run("step", text)
-
-    # transistor response
-    plot = rawfile.last(folder / "loop.raw")
-    vdd = env["vdd"]
-    ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
-    found = stepcheck.measured(loop_bench.pulse_centres(plot, vdd), ring, plot.time,
-                               plot["v(vctrl)"], step_time, STEP, t0, tref,
-                               BASELINE, STEP_AFTER)
-    first, _, _ = loop_bench.free_error(plot, vdd, loop_bench.START_CYCLES, fitted.loop.injection,
-                                   rate)
-
-    # model from the same state
-    locked = fitted.prediction["state"]
-    psi, vctrl = fitted.loop.step_trace(STEP, STEP_AFTER, prediction=fitted.prediction)
-    expected = stepcheck.modelled(psi, vctrl, locked.psi, locked.vctrl, STEP, t0)
-
-    swing = stepcheck.excursion(found.vctrl)
-    tail = step_time + (STEP_AFTER - 10) * tref, step_time + STEP_AFTER * tref
-    above = loopcheck.average(plot.time, plot["v(amp_out)"] - plot["v(vctrl)"], *tail)
-    rows = {
-        "step_ps":              STEP * 1e12,
-        "cycles":               STEP_AFTER,
-        "start_error_pct":      100 * abs(first.mean() - plan["eps"]),
-        "pre_step_delay_ps":    found.delay_scatter * 1e12,
-        "pre_step_vctrl_mv":    found.vctrl_scatter * 1e3,
-        "vctrl_swing_mv":       swing * 1e3,
-        "vctrl_swing_model_mv": stepcheck.excursion(expected.vctrl) * 1e3,
-        "model_err_pct":        stepcheck.error_pct(found.delay, expected.delay, STEP),
-        "vctrl_err_pct":        stepcheck.error_pct(found.vctrl, expected.vctrl, swing),
-        "vctrl_drift_uv":       stepcheck.drift(found.vctrl) * 1e6,
-        "vctrl_drift_model_uv": stepcheck.drift(expected.vctrl) * 1e6,
-        "amp_above_vctrl_mv":   above * 1e3,
-        "cpu_s":                runner.cpu,
-    }
-
-    table = np.column_stack([np.arange(STEP_AFTER), found.delay * 1e12, expected.delay * 1e12,
-                             found.vctrl * 1e3, expected.vctrl * 1e3])
-    np.savetxt(runner.folder / "step_response.csv", table, delimiter=",", fmt="%.6g",
-               header="cycle,delay_ps,delay_model_ps,vctrl_mv,vctrl_model_mv", comments="")
-    for name, value in rows.items():
-        print(f"{name} = {value:.6g}")
-
-
 def main():
-    options = sys.argv[1:]
-    if options not in ([], ["--step"]):
-        raise SystemExit(f"usage: model_fit.py [--step], not {' '.join(options)}")
+    if sys.argv[1:]:
+        raise SystemExit(f"usage: model_fit.py, not {' '.join(sys.argv[1:])}")
     env = environment()
-    if options:
-        step_bench(env)
-        return
     result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], env["vdd"])
 
     # parameters first, so that a later failure still leaves them

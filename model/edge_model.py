@@ -389,6 +389,28 @@ class Loop:
         """Ring cycles since the div8 edge at the null, modulo N."""
         return int(np.floor(psi - self.psi_null + 0.5)) % self.ratio
 
+    def slow_mode(self, state, inject=True, delta=(1e-4, 1e-4, 1e-4)):
+        """Time constant of the slowest mode of the cycle map about state (s).
+
+        The Jacobian of one reference cycle in psi (T0), vctrl and the filter
+        node (V) is taken by central differences, and the eigenvalue of
+        largest modulus sets the decay a cycle.
+        """
+        def vector(value):
+            return np.array([value.psi, value.vctrl, value.node])
+
+        jacobian = np.zeros((3, 3))
+        for column, step in enumerate(delta):
+            offset = np.zeros(3)
+            offset[column] = step
+            ahead = vector(self.cycle(State(*(vector(state) + offset), state.code), inject))
+            behind = vector(self.cycle(State(*(vector(state) - offset), state.code), inject))
+            jacobian[:, column] = (ahead - behind) / (2 * step)
+        decay = float(np.max(np.abs(np.linalg.eigvals(jacobian))))
+        if not 0 < decay < 1:
+            raise ValueError(f"the cycle map about this state is not stable (|lambda| {decay:.6g})")
+        return -self.tref / np.log(decay)
+
     # runs
     def run(self, state, cycles, inject=True, centring=0, hold=1):
         """Cycle by cycle from state; centring every centring cycles once ctrl_up has held hold cycles."""

@@ -10,6 +10,7 @@
 + band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5
 + bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk
 + ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3
++ tap_div8 tap_div4 tap_div2 tap_pol3
 
 * reference path
 xrefbuf   vdd vss ref_in refclk                          refbuf
@@ -46,6 +47,17 @@ xdummy270 vdd vss clk270 dummy270                        tspc_div2
 * stage-3 dummy buffer.
 xtap2     dummy180 vss vss vdd vdd div2    sky130_fd_sc_hd__clkbuf_1
 
+* lock-point code capture
+* The taps are caught once a reference cycle near the pulse centre, where the
+* ring's phase is pinned and every tap edge lies farthest off. The pulse's
+* leading edge plus one clock buffer lands there, whereas refclk in the logic
+* drifts across the pol3 edges with the reference rate and the corner.
+xcapclk   inj      vss vss vdd vdd capclk  sky130_fd_sc_hd__clkbuf_1
+xcap8     capclk div8 vss vss vdd vdd tap_div8  sky130_fd_sc_hd__dfxtp_1
+xcap4     capclk div4 vss vss vdd vdd tap_div4  sky130_fd_sc_hd__dfxtp_1
+xcap2     capclk div2 vss vss vdd vdd tap_div2  sky130_fd_sc_hd__dfxtp_1
+xcap3     capclk pol3 vss vss vdd vdd tap_pol3  sky130_fd_sc_hd__dfxtp_1
+
 * frequency-tracking loop
 xgilbert  vdd vss pdref pdref_b div8 div8_b ntail pd_p pd_n  gilbert
 xamp      vdd vss pd_p pd_n vref ftl_hold nbias amp_out  loopamp
@@ -70,4 +82,5 @@ cw_nbias   nbias   vss 10f
 cw_ntail   ntail   vss 3f
 cw_div2    div2    vss 5f
 cw_pol3    pol3    vss 5f
+cw_capclk  capclk  vss 4f
 .ends raiclk_core

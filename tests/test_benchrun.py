@@ -6,8 +6,8 @@ import sys
 from model import benchrun
 
 
-def test_step_bench_runs_the_model_script():
-    assert benchrun.configured("step") == [sys.executable, "bench/model_fit.py", "--step"]
+def test_lock500_bench_runs_the_loop_script():
+    assert benchrun.configured("lock500") == [sys.executable, "bench/loop.py", "--low"]
 
 
 def test_unknown_bench_has_no_command():
