@@ -4,7 +4,6 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CORNER  ?= tt
-BLOCK   ?= ring
 # signoff gives every fault an equal share of its cores, so at 8 cores three
 # faults get two each and run their corners in two rounds. Half as many again
 # lets every corner of a fault start at once.
@@ -14,7 +13,15 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist gds layout bench crossings model step loop lock500 loop-behavioural cosim lint test clean
+.PHONY: all netlist gds layout bench crossings model step loop lock500 loop-behavioural cosim lint test datasheet clean
+
+# kit, checked before any rule runs
+KIT_FREE := clean lint cosim datasheet
+ifneq ($(filter-out $(KIT_FREE),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/.),)
+$(error no SKY130 kit at PDK_ROOT/sky130A (PDK_ROOT is '$(PDK_ROOT)'): set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
 
 all: netlist
 
@@ -24,7 +31,8 @@ netlist: $(NETLISTS)
 build/cells/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells $< > build/cells/$*.log 2>&1 || { cat build/cells/$*.log; rm -f $@; exit 1; }
-	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; rm -f $@; exit 1; }
+	@! grep -i "IS MISSING\|^error\|couldn't" $@ build/cells/$*.log || { echo "$*: missing symbol or device, see build/cells/$*.log"; rm -f $@; exit 1; }
 
 # drawn ring, its LVS schematic and its extraction
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -50,14 +58,27 @@ build/layout/ring_lvs.spice: spice/ring.spice build/cells/ring_stage.spice build
 	  cat $(filter build/cells/%,$^); } > $@
 	@grep -qi '^\.subckt ring ' $@ && ! grep -qi '^cwire' $@ || { echo "ring_lvs.spice is malformed"; rm -f $@; exit 1; }
 
+# bench and corner names, checked before any rule runs
+# Only the word ok lets the run go on, so a check that prints nothing
+# because Python is missing or crashed stops make as well.
+CROSSINGS ?= slow_cold fast_hot_low ss_low_passives ff_high_passives
+
+ifneq ($(filter bench crossings model step loop lock500,$(MAKECMDGOALS)),)
+NAMES := $(shell PYTHONPATH=. $(PYTHON) -m model.benchrun --check \
+  $(if $(filter bench crossings,$(MAKECMDGOALS)),--block '$(BLOCK)') \
+  $(if $(filter crossings,$(MAKECMDGOALS)),--corner '$(CROSSINGS)') \
+  $(if $(filter-out crossings,$(MAKECMDGOALS)),--corner '$(CORNER)') 2>&1)
+ifneq ($(NAMES),ok)
+$(error $(or $(NAMES),the bench name check printed nothing))
+endif
+endif
+
 # one block bench at one corner
 bench: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun $(BLOCK) $(CORNER)
 
 # one block bench at the crossings, one after another
 # A crossing that fails does not stop the others, and the target exits non-zero at the end.
-CROSSINGS ?= slow_cold fast_hot_low ss_low_passives ff_high_passives
-
 crossings: netlist
 	@status=0; for crossing in $(CROSSINGS); do \
 	  mkdir -p build/bench/$(BLOCK); \
@@ -93,6 +114,12 @@ cosim:
 # logic lint
 lint:
 	verilator --lint-only -Wall --top-module raiclk_ctrl -f rtl/files.f
+
+# datasheet tables and plots from finished runs
+RUNS ?= build/signoff/raiclk build/bench
+
+datasheet:
+	PYTHONPATH=. $(PYTHON) doc/datasheet.py $(RUNS)
 
 test: netlist gds
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests

@@ -72,6 +72,8 @@ carry 5 fF of estimated wire load on every ring node, and every ring point
 is read after five time constants of the stage's local bias, in two windows
 that agree within 0.05%.
 
+.. datasheet.py table: block
+
 .. list-table:: Block figures
    :header-rows: 1
 
@@ -171,6 +173,8 @@ that agree within 0.05%.
      - 10.5
      - bias
 
+.. datasheet.py end
+
 K_VCO in the 800 MHz band is above the plan's 120 to 170 MHz/V at tt and ff,
 so the filter's attenuation F(inf)/F(0) was lowered to 0.037 to hold the
 noise bandwidth. The supply gain at ss is above the plan's 100 MHz/V. The
@@ -188,6 +192,8 @@ benches are the make targets named. The model bench (``make model
 CORNER=...``) fits the edge-by-edge model to the blocks at each corner and
 gives the loop figures below, from the model fitted to the schematic.
 
+.. datasheet.py table: model
+
 ================= ======== ======== ======== ==========
 Figure            tt       ss       ff       Limit
 ================= ======== ======== ======== ==========
@@ -201,6 +207,8 @@ spur_dbc          -37.2    -39.1    -61.7    -32 or less
 cpu_s             1510     1499     1620
 ================= ======== ======== ======== ==========
 
+.. datasheet.py end
+
 The loop run (``make loop CORNER=...``) gave the figures below on the
 schematic, by the lock criterion of the README, section 4. The lock500
 figures are those of the ten-cycle check at a 62.5 MHz reference, at the
@@ -208,6 +216,8 @@ band used for 500 MHz. They come from the same CI run, in which the loop
 bench still carried that check. It is now the lock500 bench
 (``make lock500 CORNER=...``), which runs the same code outside CI because
 no row reads it.
+
+.. datasheet.py table: loop
 
 ========================= ========= ========= ========= =========
 Figure                    tt        ss        ff        Limit
@@ -235,6 +245,8 @@ lock500 band, vref code   39, 27    28, 35    58, 29
 cpu_s                     4756      4646      5166
 ========================= ========= ========= ========= =========
 
+.. datasheet.py end
+
 ring_eps_pct is the ring's error in the core, free-running at the model's
 preset, against the ring bench's tuning. check_eps_pct is the free-running
 error read from the correction per pulse of the ten-cycle check, from which
@@ -250,6 +262,8 @@ compares the ring's delay over the next 32 cycles with the model's. The
 figures below come from the schematic against the model fitted at the same
 corner, and doc/plots/step.png shows the two responses at tt.
 
+.. datasheet.py table: step
+
 ================== ========== ========== ========== =========
 Figure             tt         ss         ff         Limit
 ================== ========== ========== ========== =========
@@ -259,6 +273,8 @@ vctrl_drift_uv     13.8       12.2       28.2
 start_error_pct    0.007      0.008      0.023
 cpu_s              3215       3067       3244
 ================== ========== ========== ========== =========
+
+.. datasheet.py end
 
 The vctrl response does not agree: the model's change is largest in the
 first cycle after the step and the transistors' four to eight cycles later,
@@ -370,6 +386,8 @@ around the model fitted at tt, ss and ff, in Icarus through cocotb. Its
 figures from a run of ``signoff sim signoff/raiclk.toml logic`` are listed
 below, from the model fitted to the schematic.
 
+.. datasheet.py table: logic
+
 ======================== ========= =============
 Figure                   Value     Limit
 ======================== ========= =============
@@ -379,6 +397,8 @@ monitor_set_pct          0.96      1.0 or less
 monitor_clear_pct        0.56      0.5 or more
 unknown_outputs          0         0
 ======================== ========= =============
+
+.. datasheet.py end
 
 The cold start runs from the release of rst_n with the filter capacitor at 0 V
 and a random band and ring phase, at a 100 MHz reference. The worst of four

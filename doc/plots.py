@@ -8,6 +8,7 @@ response.png from the prc bench (make bench BLOCK=prc CORNER=...), lock.png
 from the measured run of the loop bench (make loop CORNER=tt) and step.png
 from the step bench (make step CORNER=tt). Each plot names its run in its
 title. Plot names given on the command line write those plots only.
+doc/datasheet.py calls the same functions with the run folders it was given.
 """
 import sys
 from pathlib import Path
@@ -27,10 +28,14 @@ OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss", "ff")
 
 
-def tuning():
+def bench_folders(bench):
+    return {corner: ROOT / "build" / "bench" / bench / corner for corner in CORNERS}
+
+
+def tuning(folders, out=OUT):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in CORNERS:
-        path = ROOT / "build" / "bench" / "ring" / corner / "band_table.csv"
+    for corner, folder in folders.items():
+        path = folder / "band_table.csv"
         table = np.loadtxt(path, delimiter=",", skiprows=1)
         line, = axis.plot(table[:, 0], table[:, 2], label=f"{corner}, vctrl at v_hi")
         axis.plot(table[:, 0], table[:, 1], "--", color=line.get_color(),
@@ -42,14 +47,14 @@ def tuning():
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "tuning.png")
+    figure.savefig(out / "tuning.png")
 
 
-def response():
+def response(folders, out=OUT):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in CORNERS:
+    for corner, folder in folders.items():
         for point, style in (("800", "-o"), ("500", "--s")):
-            path = ROOT / "build" / "bench" / "prc" / corner / f"prc_{point}.csv"
+            path = folder / f"prc_{point}.csv"
             table = np.loadtxt(path, delimiter=",", skiprows=1)
             order = np.argsort(table[:, 0] % 0.5)
             axis.plot(table[order, 0] % 0.5, table[order, 2], style, markersize=3,
@@ -61,10 +66,10 @@ def response():
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "response.png")
+    figure.savefig(out / "response.png")
 
 
-def lock(folder):
+def lock(folder, out=OUT):
     plot = rawfile.last(folder / "loop.raw")
     t = plot.time
     ref = measure.crossings(t, plot["v(refclk)"], 0.9, "rise")
@@ -81,10 +86,10 @@ def lock(folder):
     bottom.set_xlabel("time in the measured run (ns)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "lock.png")
+    figure.savefig(out / "lock.png")
 
 
-def step(path):
+def step(path, out=OUT):
     table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
     if table.shape[0] < 30 or table.shape[1] != 5:
         raise SystemExit(f"{path}: {table.shape[0]} cycles of {table.shape[1]} columns, "
@@ -106,12 +111,12 @@ def step(path):
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "step.png")
+    figure.savefig(out / "step.png")
 
 
 PLOTS = {
-    "tuning":   tuning,
-    "response": response,
+    "tuning":   lambda: tuning(bench_folders("ring")),
+    "response": lambda: response(bench_folders("prc")),
     "lock":     lambda: lock(ROOT / "build" / "bench" / "loop" / "tt" / "final"),
     "step":     lambda: step(ROOT / "build" / "bench" / "step" / "tt" / "step_response.csv"),
 }

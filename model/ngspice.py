@@ -5,6 +5,7 @@ import fcntl
 import os
 import re
 import subprocess
+import sys
 import tempfile
 import threading
 import time
@@ -46,17 +47,32 @@ CORES     = len(os.sched_getaffinity(0))
 WAIT      = 0.2
 
 
+def holders(folder, count):
+    """What the held slots name: the process and deck written by each holder."""
+    found = []
+    for index in range(count):
+        try:
+            text = (folder / f"slot{index}").read_text().strip()
+        except OSError:
+            continue
+        if text:
+            found.append(text)
+    return found
+
+
 @contextmanager
-def slot(folder=None, count=None):
+def slot(folder=None, count=None, deck=None):
     """One of the machine's ngspice slots, one a core, held while a deck runs.
 
     signoff runs the benches side by side and some benches run decks in
     threads, so without a limit more decks than cores share the machine, and
-    together they run about a third slower than one a core.
+    together they run about a third slower than one a core. A run that has to
+    wait says so once on standard error, with the processes that hold the slots.
     """
     folder = Path(folder or SLOTS)
     folder.mkdir(parents=True, exist_ok=True)
     count = count or CORES
+    waiting = False
     while True:
         for index in range(count):
             handle = open(folder / f"slot{index}", "a")
@@ -65,12 +81,21 @@ def slot(folder=None, count=None):
             except BlockingIOError:
                 handle.close()
                 continue
+            handle.truncate(0)
+            handle.write(f"pid {os.getpid()} {deck or 'a deck'}\n")
+            handle.flush()
             try:
                 yield index
             finally:
+                handle.truncate(0)
                 fcntl.flock(handle, fcntl.LOCK_UN)
                 handle.close()
             return
+        if not waiting:
+            held = "; ".join(holders(folder, count)) or "holders unknown"
+            print(f"ngspice: {deck or 'a deck'} waits for one of {count} slots in {folder}, "
+                  f"held by {held}", file=sys.stderr, flush=True)
+            waiting = True
         time.sleep(WAIT)
 
 
@@ -108,7 +133,7 @@ def run(deck_text, name, folder, timeout=3600):
         process.kill()
 
     errors = folder / f"{name}.stderr"
-    with slot(), open(log, "w") as output, open(errors, "w") as error_output:
+    with slot(deck=deck), open(log, "w") as output, open(errors, "w") as error_output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                    stderr=error_output)
         timer = threading.Timer(timeout, stop)

@@ -195,7 +195,7 @@ table.
 | `make netlist` | netlists every cells/*.sch into build/cells/ |
 | `make gds` | draws the ring in Magic into build/layout/ring.gds, with its LVS schematic |
 | `make layout` | the same, then the extracted ring in build/extracted/ring.spice |
-| `make bench BLOCK=ring CORNER=ss` | one block bench at one corner (bench/BLOCK.py or bench/BLOCK.spice) |
+| `make bench BLOCK=ring CORNER=ss` | one block bench at one corner (bench/BLOCK.py, bench/BLOCK.spice or a bench of signoff/raiclk.toml); BLOCK is required |
 | `make crossings BLOCK=refbuf` | one block bench at the four crossings of the specification's ranges, one after another, outside CI |
 | `make loop CORNER=tt` | the whole loop on transistors at one corner |
 | `make lock500 CORNER=ss` | the ten-cycle lock check at a 62.5 MHz reference at one corner, outside CI |
@@ -205,6 +205,15 @@ table.
 | `make cosim` | the control logic in Icarus on the plant of each fitted corner, every co-simulation case, with a summary (JOBS=N runs N at once) |
 | `make lint` | Verilator lint of the control logic |
 | `make test` | netlists, pytest, then `signoff run` on each configuration in signoff/ |
+| `make datasheet` | the results tables of doc/datasheet.rst and the plots of doc/plots/ from the runs in RUNS (default build/signoff/raiclk build/bench) |
+
+make stops before it builds anything when $PDK_ROOT/sky130A is missing. It
+also stops when BLOCK or CORNER names no bench or corner, and lists the good
+names.
+A bench run works in a folder of its own and replaces build/bench/BLOCK/CORNER
+only when the bench passes. A failed run is left in CORNER.failed beside the
+last good one. A run that waits for a free ngspice slot says so once on
+standard error.
 
 The crossings are listed in the following table. `make crossings` runs them
 in this order, each in its own folder build/bench/BLOCK/CROSSING with its log
