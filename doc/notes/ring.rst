@@ -298,17 +298,61 @@ that the error was 0.01% one period after the step, so no decay was left to
 fit and the bench stopped. The fit now uses the start of the run, where the
 error falls from about 5% with a clean exponential.
 
+Band bank bench
+---------------
+
+The band bank bench (``make bench BLOCK=band_bank CORNER=<corner>``) reads
+the capacitance of one node of the bank at each of the 64 codes. Both nodes
+are driven from rail to rail in antiphase at 800 MHz, and the bits come from
+sky130_fd_sc_hd inverters. Each code runs in its own transient of three
+cycles from its operating point, and the capacitance is the charge over the
+swing of the last cycle, averaged over both nodes. A large-signal run is used
+because the junctions of the switches and keepers change across the swing.
+Each bit's switched capacitance is its code against code 0, and its error is
+taken against its binary weight in units of the slope of a straight line
+fitted to all codes. The bank_monotonic row needs every step between
+adjacent codes to be positive, and bank_weights allows a bit error of 20%.
+The bench gave the results in the following table (schematic).
+
+==================================== ========== ========== ==========
+Figure                               tt         ss         ff
+==================================== ========== ========== ==========
+Code 0 (fF)                          24.57      28.26      21.28
+Code 63 (fF)                         177.39     229.24     133.99
+Bit 0 (fF)                           2.299      3.109      1.609
+Bit 1 (fF)                           4.382      5.836      3.134
+Bit 2 (fF)                           9.336      12.332     6.808
+Bit 3 (fF)                           19.229     25.304     14.150
+Bit 4 (fF)                           39.011     51.265     28.828
+Bit 5 (fF)                           78.564     103.136    58.183
+Fitted unit (fF)                     2.447      3.214      1.811
+Least step (fF)                      2.083      2.727      1.525
+Largest bit error (%)                -10.46     -9.22      -13.46
+Bench CPU time (s)                   4.1        4.8        4.7
+==================================== ========== ========== ==========
+
+The largest error is that of bit 1 at every corner, and the least step is a
+bit 1 step. The off-state junctions of the bit 1 switch and keeper are about
+as large as those of bit 0, but only the bit 0 capacitor is enlarged to make
+up for them. The error is largest at ff, where the MIM capacitance is lowest.
+
 Planted fault
 -------------
 
-The band_overlap row is tested by a planted fault, tests/faults/band_bank_bits.patch,
-which is applied to a copy of the project and never to the design. It
-exchanges the bottom plates of the bit 4 and bit 5 capacitors in both halves
-of the band bank, so bit 4 switches 32 units and bit 5 switches 16. Codes 0
-and 63 keep their capacitance, so the range rows do not see it. The ring
-bench on a patched copy (``make bench BLOCK=ring CORNER=tt``, schematic)
-printed every figure and gave the results in the following table, next to
-the design at tt.
+The planted fault tests/faults/band_bank_bits.patch is applied to a copy of
+the project and never to the design. It exchanges the bottom plates of the
+bit 4 and bit 5 capacitors in both halves of the band bank, so bit 4
+switches 32 units and bit 5 switches 16. Codes 0 and 63 keep their
+capacitance within about 1%, so the range rows do not see it. The fault is
+aimed at the bank_monotonic row of the band bank bench, which runs in
+seconds, and not at the ring bench (Design review, R29 and R40). On a
+patched copy (schematic) the band bank bench read a step from code 31 to 32
+of -78.9, -100.9 and -59.0 fF and a bit 4 error of 157, 153 and 160% at tt,
+ss and ff, so both bank rows fail.
+
+Before the fault was moved, the ring bench on a patched copy (``make bench
+BLOCK=ring CORNER=tt``, schematic) printed every figure and gave the results
+in the following table, next to the design at tt.
 
 ==================================== ========== =============
 Figure                               Design     Patched copy
