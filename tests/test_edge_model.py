@@ -85,7 +85,7 @@ def test_spur_from_a_sampled_sawtooth():
 
 
 def test_sawtooth_dj():
-    assert edge_model.sawtooth_dj(-0.0005, 8, 1.25e-9) == pytest.approx(5e-12, rel=1e-9)
+    assert edge_model.sawtooth_dj(-0.0005, 8, 1.25e-9) == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -147,7 +147,7 @@ def test_phase_map_fixed_point_and_slope():
     assert len(zeros) == 1
     zero, beta = zeros[0]
     assert zero == pytest.approx(0.4, abs=1e-3)
-    assert beta == pytest.approx(40e-12 * 4 * np.pi / T0, rel=0.01)
+    assert beta == pytest.approx(40e-12 * 4 * np.pi / T0, rel=0.01, abs=0)
 
     # iterate the map with a residual error: fixed point where g = -N eps T0
     error = -5e-4
@@ -225,7 +225,7 @@ def test_dj_is_beta_dt():
     loop = loop.with_offset(0.0, loop.dac[32])
     prediction = loop.predict()
     beta = loop.zero[1]
-    assert beta == pytest.approx(40e-12 * 4 * np.pi / T0, rel=0.01)
+    assert beta == pytest.approx(40e-12 * 4 * np.pi / T0, rel=0.01, abs=0)
     assert prediction["dj"] == pytest.approx(beta * dt, rel=0.15)
     # pdref late puts the ring behind the zero, where the pulse advances it: slow ring
     assert prediction["error"] < 0

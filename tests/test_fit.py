@@ -54,7 +54,7 @@ def test_ideal_multiplier_null_and_slope(ideal):
     detector = fit.detector_from_table(phases, volts)
     assert np.degrees(detector.null) == pytest.approx(90.0, abs=0.3)
     assert detector.slope == pytest.approx(2 * 0.47 / np.pi, rel=0.01)
-    assert tau == pytest.approx(10e-9, rel=0.05)
+    assert tau == pytest.approx(10e-9, rel=0.05, abs=0)
     assert duty_error < 0.002
     assert len(phases) == 16
 
@@ -169,8 +169,8 @@ def test_filter_values_recovered():
     loop_filter, worst = fit.fit_filter(*synthetic_filter())
     assert loop_filter.r1 == pytest.approx(475e3, rel=1e-3)
     assert loop_filter.r2 == pytest.approx(25e3, rel=1e-3)
-    assert loop_filter.c == pytest.approx(20e-12, rel=1e-3)
-    assert loop_filter.c3 == pytest.approx(0.4e-12, rel=1e-3)
+    assert loop_filter.c == pytest.approx(20e-12, rel=1e-3, abs=0)
+    assert loop_filter.c3 == pytest.approx(0.4e-12, rel=1e-3, abs=0)
     assert loop_filter.a == pytest.approx(0.05, rel=1e-3)
     assert worst < 1e-6
 
@@ -203,7 +203,7 @@ def test_filter_raw_round_trip(tmp_path):
     np.testing.assert_allclose(read[0], frequency, rtol=1e-12)
     np.testing.assert_allclose(read[2], admittance, rtol=1e-12)
     loop_filter, _ = fit.fit_filter(*read)
-    assert loop_filter.c3 == pytest.approx(0.4e-12, rel=1e-3)
+    assert loop_filter.c3 == pytest.approx(0.4e-12, rel=1e-3, abs=0)
 
 
 def test_filter_raw_missing_or_truncated_fails(tmp_path):

@@ -173,7 +173,7 @@ def test_tie_rejects_ratio(n):
 def test_dj_of_sawtooth():
     ref = reference(40)
     worst = measure.dj_pp(ref, [clock(ref, 100 * PS + sawtooth(20 * PS))], N)
-    assert worst.value == pytest.approx(20 * PS, rel=1e-9)
+    assert worst.value == pytest.approx(20 * PS, rel=1e-9, abs=0)
     assert worst.stream == 0
 
 
@@ -196,10 +196,10 @@ def test_dj_worst_stream_in_both_orders(order):
     ref = reference(40)
     streams = dict(list(quadrature_streams(ref).items())[::order])
     worst = measure.dj_pp(ref, streams, N)
-    assert worst.value == pytest.approx(20 * PS, rel=1e-9)
+    assert worst.value == pytest.approx(20 * PS, rel=1e-9, abs=0)
     assert worst.stream == "clk0_rise"
-    assert worst.values["clk0_fall"] == pytest.approx(12 * PS, rel=1e-9)
-    assert worst.values["clk90_rise"] == pytest.approx(5 * PS, rel=1e-9)
+    assert worst.values["clk0_fall"] == pytest.approx(12 * PS, rel=1e-9, abs=0)
+    assert worst.values["clk90_rise"] == pytest.approx(5 * PS, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -207,7 +207,7 @@ def test_dj_worst_of_list_in_both_orders(order):
     ref = reference(40)
     streams = [clock(ref, sawtooth(20 * PS)), clock(ref, sawtooth(8 * PS))][::order]
     worst = measure.dj_pp(ref, streams, N)
-    assert worst.value == pytest.approx(20 * PS, rel=1e-9)
+    assert worst.value == pytest.approx(20 * PS, rel=1e-9, abs=0)
     assert worst.stream == (0 if order == 1 else 1)
 
 
@@ -447,7 +447,7 @@ def test_lock_phase_trend_reads_unsettled():
     phase[110:120] = np.linspace(-10, 10, 10) * PS
     result = report(loop_run(phase=phase))
     assert result["phase_settle_s"] < 1e-18
-    assert result["phase_trend_s"] == pytest.approx(20 * PS, rel=1e-6)
+    assert result["phase_trend_s"] == pytest.approx(20 * PS, rel=1e-6, abs=0)
     assert result["phase_settled"] == 0
     assert result["locked"] == 0
 
@@ -457,7 +457,7 @@ def test_lock_phase_excursion_in_window():
     phase = np.zeros(CYCLES)
     phase[170] = 20 * PS
     result = report(loop_run(phase=phase))
-    assert result["phase_hold_s"] == pytest.approx(19.75 * PS, rel=1e-6)
+    assert result["phase_hold_s"] == pytest.approx(19.75 * PS, rel=1e-6, abs=0)
     assert result["held"] == 0
     assert result["locked"] == 0
 

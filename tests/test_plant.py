@@ -163,7 +163,7 @@ def test_bands_interpolate_in_period(order):
     bands = dict(list(measured.items())[::order])
     assert band_frequency(bands, 42) == pytest.approx(1 / (0.5 / 0.9e9 + 0.5 / 0.5e9), rel=1e-12)
     assert band_frequency(bands, 7) == pytest.approx(1 / (2 / 3 / 1.25e9 + 1 / 3 / 0.9e9),
-                                                     rel=1e-12)
+                                                     rel=1e-12, abs=0)
     values = [band_frequency(bands, code) for code in (0, 7, 21, 42, 63)]
     assert all(np.diff(values) < 0)
 

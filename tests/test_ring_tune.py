@@ -81,7 +81,7 @@ def test_worst_drift_in_both_orders():
 def test_time_constant_of_decay():
     time = np.arange(0.0, 40e-9, 1.25e-9)
     error = -0.012 * np.exp(-time / 2.5e-9) + 3e-5 * np.cos(7 * time / 1e-9)
-    assert ring_tune.time_constant(time, error) == pytest.approx(2.5e-9, rel=0.05)
+    assert ring_tune.time_constant(time, error) == pytest.approx(2.5e-9, rel=0.05, abs=0)
 
 
 def test_time_constant_needs_a_decay():

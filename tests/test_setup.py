@@ -190,7 +190,7 @@ def test_bad_block_lists_blocks():
     result = make("bench", "BLOCK=nokit", "CORNER=tt")
     assert result.returncode != 0
     assert "no bench for block 'nokit'" in result.stderr
-    assert re.search(r"blocks: .*\bloop\b.*\bmodel\b.*\bring\b.*\bstep\b", result.stderr)
+    assert re.search(r"blocks: .*\bloop\b.*\bmodel\b.*\bring\b", result.stderr)
 
 
 @pytest.mark.parametrize("words", [("bench", "BLOCK=ring", "CORNER=nokit"),

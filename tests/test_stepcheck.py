@@ -89,7 +89,7 @@ def test_sawtooth_of_a_fast_ring():
 
 def test_positive_step():
     found = measure_run(*run(step=80e-12, delays=-80 / 60 * decay(35)), step=80e-12)
-    assert found.delay[-1] == pytest.approx(80e-12, rel=1e-3)
+    assert found.delay[-1] == pytest.approx(80e-12, rel=1e-3, abs=0)
 
 
 def test_delay_across_the_wrap_of_psi():
