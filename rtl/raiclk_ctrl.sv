@@ -7,9 +7,10 @@ module raiclk_ctrl (
   input  logic       refclk,
   input  logic       rst_n,
   input  logic       div4,
-  input  logic       div2,
-  input  logic       div8,
-  input  logic       pol3,
+  input  logic       tap_div8,
+  input  logic       tap_div4,
+  input  logic       tap_div2,
+  input  logic       tap_pol3,
   input  logic       ctrl_up,
   input  logic       ctrl_lo,
   input  logic       ctrl_hi,
@@ -86,12 +87,14 @@ module raiclk_ctrl (
     .rst_sync_n (div4_rst_n)
   );
 
-  // The taps beat during acquisition, so each bit is synchronised on its own
-  // and the code is trusted only once it has stayed constant.
+  // The core captures the taps on the injection pulse, a few hundred ps
+  // before the clock tree delivers the same reference edge here, so the code
+  // can change inside the sampling window. Each bit is synchronised on its
+  // own, and the code is trusted only once it has stayed constant.
   raiclk_sync #(.WIDTH(4)) lock_code_sync (
     .clock  (refclk),
     .rst_n  (ref_rst_n),
-    .data   ({div8, div4, div2, pol3}),
+    .data   ({tap_div8, tap_div4, tap_div2, tap_pol3}),
     .synced (lock_code)
   );
 
@@ -214,9 +217,11 @@ module raiclk_ctrl (
   // Flags
   // ==========================================================================
   // The watchdogs force lock and st_fail directly, since a stopped clock
-  // cannot be relied on to clock a registered copy.
-  assign lock    = lock_q && !ref_lost_q && !div4_lost_q;
-  assign st_fail = flag_q || ref_lost_q || div4_lost_q;
+  // cannot be relied on to clock a registered copy. ref_lost_seen holds them
+  // too, because ref_lost_q is released through an echo on div4 that can end
+  // as lock_q falls when refclk returns, and the pin would then glitch high.
+  assign lock    = lock_q && !ref_lost_q && !ref_lost_seen && !div4_lost_q;
+  assign st_fail = flag_q || ref_lost_q || ref_lost_seen || div4_lost_q;
 
   // STATUS reads the synchronised ref_lost, because ref_lost_q belongs to the
   // div4 domain and would reach reg_rdata unsynchronised.

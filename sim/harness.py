@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
-from model.plant import Controls
+from model.plant import Controls, code_value, lock_taps
 
 # ------------------------------------------------------------------------------
 # Logic map
@@ -32,6 +32,17 @@ CTRL_HI     = 1 << 6
 LOST        = 1 << 7
 
 OUTPUTS = ("band", "vref_code", "bias_en", "ftl_hold", "inj_en", "lock", "st_fail", "reg_rdata")
+TAPS    = ("tap_div8", "tap_div4", "tap_div2", "tap_pol3")
+
+# ------------------------------------------------------------------------------
+# Core timing
+# ------------------------------------------------------------------------------
+# A refclk edge of the bench stands for both the reference edge that makes the
+# pulse and the logic's edge after its clock tree. The capture flops change the
+# taps TAP_DELAY after it, so the logic takes each new code one edge after its
+# pulse. On silicon the tree is longer than TAP_DELAY and the same edge may take
+# it, but the synchroniser can give either edge, and the later one costs a cycle.
+TAP_DELAY = 300               # ps, pulse edge to the capture flops' outputs
 
 
 class UnknownOutput(AssertionError):
@@ -60,7 +71,8 @@ class Sample:
     st_fail: int
     state: int
     status: int
-    code: int
+    code: int                 # the plant's code at the cycle's end, captured by the next pulse
+    tap: int                  # the taps as the edge that ends the cycle samples them
     ctrl_up: int
     error: float
     vctrl: float
@@ -102,6 +114,8 @@ class Bench:
         self.last_rise = None
         self.ref_running = True
         self.watch = None
+        self.captured = None
+        self.tap = 0
 
         self.state = None
         self.status = None
@@ -150,11 +164,12 @@ class Bench:
         """Hold rst_n low for some cycles with the plant running, then release it at a falling edge."""
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("refclk", "div4", "div2", "div8", "pol3", "ctrl_up", "ctrl_lo", "ctrl_hi",
+        for name in ("refclk", "div4", *TAPS, "ctrl_up", "ctrl_lo", "ctrl_hi",
                      "reg_sel", "reg_write", "reg_addr", "reg_wdata"):
             getattr(dut, name).value = 0
             self.driven[name] = 0
         self.div4 = 0
+        self.captured = lock_taps(self.plant.u(self.plant.psi))
         await Timer(1000)
         self.origin = get_sim_time() + 1000
         await Timer(1000)
@@ -241,12 +256,15 @@ class Bench:
             time = min(max(start + round(offset * 1e12), start + 1), end - 1)
             heapq.heappush(self.toggles, time + self.div4_delay)
 
+        # event kinds: 0 div4 toggle, 1 refclk fall, 2 capture flops
         events = []
         if self.k == 0 and int(step.div4_level) != self.div4:
             events.append((start + 1, 0))
         while self.toggles and self.toggles[0] < end:
             events.append((max(start + 1, heapq.heappop(self.toggles)), 0))
         events.append((half, 1))
+        if self.ref_running:
+            events.append((start + TAP_DELAY, 2))
         events.sort()
 
         now = start
@@ -260,16 +278,16 @@ class Bench:
                 if self.div4:
                     self.div4_rises += 1
                     self.last_rise = time
+            elif kind == 2:
+                for name, bit in zip(TAPS, self.captured):
+                    self.drive(name, bit)
+                self.tap = code_value(self.captured)
             else:
                 if self.ref_running:
                     dut.refclk.value = 0
                     self.present()
                 if release:
                     dut.rst_n.value = 1
-                div8, div4, div2, pol3 = step.code
-                self.drive("div2", div2)
-                self.drive("div8", div8)
-                self.drive("pol3", pol3)
                 self.drive("ctrl_up", step.ctrl_up)
                 self.drive("ctrl_lo", step.ctrl_lo)
                 self.drive("ctrl_hi", step.ctrl_hi)
@@ -285,6 +303,7 @@ class Bench:
         if step.code[1] != self.div4 and self.k > 2:
             self.tap_mismatches += 1
             self.mismatch_cycles.append(self.k)
+        self.captured = step.code
         self.record(step)
         self.k += 1
         return step
@@ -296,10 +315,9 @@ class Bench:
 
     def record(self, step):
         out = self.outputs
-        div8, div4, div2, pol3 = step.code
         self.last = Sample(self.k, out["band"], out["vref_code"], out["bias_en"], out["ftl_hold"],
                            out["inj_en"], out["lock"], out["st_fail"], self.state, self.status,
-                           (div8 << 3) | (div4 << 2) | (div2 << 1) | pol3,
+                           code_value(step.code), self.tap,
                            int(step.ctrl_up), float(step.error), float(step.vctrl))
         self.step = step
         if self.keep_trace:

@@ -10,13 +10,15 @@ module reset_tb;
   localparam int OUTPUTS       = 8;
   localparam real REF_HALF     = 5.0;     // 100 MHz
   localparam real RING_HALF    = 0.625;   // 800 MHz ring
+  localparam real TAP_DELAY    = 0.3;     // capture flop, pulse to tap
 
   logic       refclk    = 1'b0;
   logic       rst_n     = 1'b1;
   logic       div4;
-  logic       div2;
-  logic       div8;
-  logic       pol3;
+  logic       tap_div8  = 1'b0;
+  logic       tap_div4  = 1'b0;
+  logic       tap_div2  = 1'b0;
+  logic       tap_pol3  = 1'b0;
   logic       ctrl_up   = 1'b0;
   logic       ctrl_lo   = 1'b0;
   logic       ctrl_hi   = 1'b0;
@@ -44,9 +46,10 @@ module reset_tb;
     .refclk    (refclk),
     .rst_n     (rst_n),
     .div4      (div4),
-    .div2      (div2),
-    .div8      (div8),
-    .pol3      (pol3),
+    .tap_div8  (tap_div8),
+    .tap_div4  (tap_div4),
+    .tap_div2  (tap_div2),
+    .tap_pol3  (tap_pol3),
     .ctrl_up   (ctrl_up),
     .ctrl_lo   (ctrl_lo),
     .ctrl_hi   (ctrl_hi),
@@ -79,10 +82,11 @@ module reset_tb;
     end
   end
 
-  assign pol3 = ring_phase[0];
-  assign div2 = ring_phase[1];
   assign div4 = ring_phase[2];
-  assign div8 = ring_phase[3];
+
+  // capture flops of the core
+  always @(posedge refclk)
+    {tap_div8, tap_div4, tap_div2, tap_pol3} <= #(TAP_DELAY) ring_phase;
 
   // ==========================================================================
   // Output check

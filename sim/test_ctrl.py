@@ -12,8 +12,9 @@ import cocotb
 from model.params import load
 from model.plant import Plant
 from sim.harness import (AUTO_RESTART, BAND, BAND_OVERRIDE, BIAS, CONTROL, CTRL_HI, CTRL_LO, FAIL,
-                         LOCK, LOCKED, LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH, SEARCH_FAIL,
-                         ST_FAIL, START, STATE, STATE_NAMES, STATUS, TRACK_FAIL, VREF, Bench)
+                         INJECT, LOCK, LOCKED, LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH,
+                         SEARCH_FAIL, ST_FAIL, START, STATE, STATE_NAMES, STATUS, TRACK, TRACK_FAIL,
+                         VREF, Bench)
 from sim.measure import clear_threshold, search_outcomes, set_threshold
 
 CORNER  = os.environ.get("RAICLK_CORNER", "tt")
@@ -29,7 +30,11 @@ START_LIMIT       = 4000      # beyond BIAS, SEARCH, the TRACK time-out and the 
 SEARCH_LIMIT      = 1500
 TRACK_TIMEOUT     = 1500
 REF_WATCHDOG      = 32
+DIV4_WATCHDOG     = 16
+DIV4_TAP_CYCLES   = 2         # div4 / 8 toggles every 2 refclk cycles in lock
 SYNC_MARGIN       = 4         # two-flop synchroniser, output flop and one edge of doubt
+TRACK_WINDOW      = 64
+COUNT_TIMEOUT     = 16
 SLIP_LATENCY      = 2
 SLIP_WAIT         = 640       # ten lock windows
 STEADY_CYCLES     = 10000
@@ -278,12 +283,25 @@ async def residual(dut, record):
 # ------------------------------------------------------------------------------
 # Stopped reference
 # ------------------------------------------------------------------------------
+RETURN_WATCH  = 64
+RETURN_CYCLES = 2 * (MONITOR_WINDOW + COUNT_TIMEOUT) + 128
+ST_FAIL_CLEAR = 2 * (MONITOR_WINDOW + COUNT_TIMEOUT) + SYNC_MARGIN
+
+
 @case
 async def ref_stop(dut, record):
-    """refclk held still in LOCKED: lock falls and st_fail rises within the watchdog. Every corner."""
+    """refclk held still in LOCKED, then back: lock low until a start, lost set, st_fail clear. Every corner.
+
+    lock falls and st_fail rises within the watchdog. Once refclk is back,
+    lock stays low at every edge and STATUS keeps lost until a start, which
+    locks again. st_fail clears within two monitor windows, because the
+    window that spans the stop counts every div4 edge of it.
+    """
     bench = await begin(dut, 100e6)
     await lock(bench, record)
-    await bench.run(256)
+
+    # stop inside a monitor window that opened in LOCKED, so that it is judged
+    await bench.run(SETTLE_AFTER_LOCK)
 
     seen = {}
 
@@ -303,15 +321,44 @@ async def ref_stop(dut, record):
     limit = REF_WATCHDOG + SYNC_MARGIN
     record.figures.update(lock_div4_cycles=seen.get("lock"), st_fail_div4_cycles=seen.get("st_fail"))
 
-    # refclk again
-    bench.ref_running = True
-    await bench.run(64)
-    status = await bench.read(STATUS)
-    record.figures.update(status_after=status, lock_after=bench.last.lock)
-
     record.check("lock" in seen and seen["lock"] <= limit, f"lock fell after {seen.get('lock')} div4 cycles")
     record.check("st_fail" in seen and seen["st_fail"] <= limit,
                  f"st_fail rose after {seen.get('st_fail')} div4 cycles")
+
+    # refclk again: the lock pin is watched at every edge of the handshake
+    pulses = {"lock": 0}
+
+    def watch_lock(b):
+        pulses["lock"] += b.outputs["lock"]
+
+    bench.ref_running = True
+    returned = bench.k
+    bench.watch = watch_lock
+    await bench.run(RETURN_WATCH)
+    bench.watch = None
+    status = await bench.read(STATUS)
+    await bench.run(RETURN_CYCLES - (bench.k - returned))
+    final = await bench.read(STATUS)
+    after = bench.trace[returned:]
+    raised = [s.cycle - returned for s in after if s.st_fail or (s.status or 0) & ST_FAIL]
+    record.figures.update(status_after=status, status_final=final, lock_pulses=pulses["lock"],
+                          st_fail_last=max(raised, default=None),
+                          state_after=STATE_NAMES[bench.state or 0])
+
+    record.check(pulses["lock"] == 0 and not any(s.lock for s in after), "lock rose after refclk returned")
+    record.check(status & LOST and final & LOST, f"STATUS {status:#04x}, then {final:#04x}, without lost")
+    record.check(not (status | final) & LOCK, f"STATUS {status:#04x}, then {final:#04x}, with lock")
+    record.check(all(s.state in (LOCKED, None) for s in after[SYNC_MARGIN:]), "the sequencer left LOCKED")
+    record.check(not raised or max(raised) <= ST_FAIL_CLEAR,
+                 f"st_fail raised {max(raised, default=0)} cycles after refclk returned")
+
+    # a start clears lost and locks again
+    await bench.write(CONTROL, START)
+    relocked = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+    restarted = await bench.read(STATUS)
+    record.figures.update(relock_cycles=relocked, status_restarted=restarted)
+    record.check(relocked is not None and restarted & OTHER_FLAGS == 0,
+                 f"after a start: lock after {relocked} cycles, STATUS {restarted:#04x}")
 
 
 # ------------------------------------------------------------------------------
@@ -339,15 +386,14 @@ async def slip(dut, record):
     bench = await begin(dut, 100e6)
     await lock(bench, record)
     await bench.run(256)
-    locked_code = bench.last.code
+    locked_code = bench.last.tap
     record.check(bench.last.lock == 1, "lock lost before the slip")
 
     bench.plant.slip(1)
     start = bench.k
-    await bench.run(1)
-    # The trace holds, for each cycle, the code sampled at the edge that ends it.
-    moved = first(bench.trace, lambda s: s.code != locked_code, start)
     fell = await bench.run(16, until=lambda b: b.last.lock == 0)
+    # The edge that ends a cycle of the trace samples that cycle's taps.
+    moved = first(bench.trace, lambda s: s.tap != locked_code, start)
     latency = None
     if moved is not None and fell is not None:
         latency = (bench.k - 1) - (moved + 1)
@@ -367,22 +413,163 @@ async def slip(dut, record):
 
 @case
 async def slip_before_lock(dut, record):
-    """Half-period slip in LOCKED before lock first rises: the logic must not wait without a status. Every corner.
+    """Half-period slip in LOCKED before lock first rises: lock stays low and lost is set. Every corner.
 
-    Design review R3 asks that the sequence never waits with no status. After
-    the slip the state must leave LOCKED, lock must rise, or STATUS must show
-    a bit other than the comparators.
+    The slip lands before the first lock window closes, so lock must never
+    rise, and STATUS must show lost rather than leave the sequencer waiting
+    without a status (design review R3).
     """
     bench = await begin(dut, 100e6, trace=False)
     entered = await bench.run(START_LIMIT, until=lambda b: b.state == LOCKED)
     record.check(entered is not None and bench.last.lock == 0, "LOCKED never entered with lock low")
+    code = bench.last.tap
+    taps = set()
     bench.plant.slip(1)
-    await bench.run(SLIP_WAIT)
+    rose = await bench.run(SLIP_WAIT, until=lambda b: taps.add(b.last.tap) or b.last.lock == 1)
     status = await bench.read(STATUS)
     state = bench.state
-    record.figures.update(state=STATE_NAMES[state], lock=bench.last.lock, status=status)
-    silent = state == LOCKED and bench.last.lock == 0 and status & ~(CTRL_LO | CTRL_HI) == 0
-    record.check(not silent, f"LOCKED with lock low and STATUS {status:#04x} {SLIP_WAIT} cycles after the slip")
+    record.figures.update(state=STATE_NAMES[state], lock=bench.last.lock, status=status,
+                          code_before=code, codes_after=len(taps - {code}), lock_rose=rose)
+    record.check(taps - {code}, "the slip did not change the lock-point code")
+    record.check(rose is None, f"lock rose {rose} cycles after the slip")
+    record.check(status & LOST and not status & LOCK, f"STATUS {status:#04x} {SLIP_WAIT} cycles after the slip")
+    record.check(state == LOCKED, f"state {STATE_NAMES[state]} after the slip")
+
+
+# ------------------------------------------------------------------------------
+# Ring slipping under injection
+# ------------------------------------------------------------------------------
+# The pulse advances the ring by at most 41 to 46 ps a cycle over the fitted
+# corners, so a ring 0.6% slow slips on every corner, while a count of 64
+# cycles stays within 128 +- 1.
+SLIP_ERROR   = -0.006
+SLIP_CYCLES  = 2000
+SLIP_COUNTS  = 8
+TRACK_TARGET = 128
+
+
+def probe_counts(bench, counts):
+    """Record every count that the sequencer takes, with the state it takes it in."""
+    dut = bench.dut
+
+    def probe(b):
+        if int(dut.count_ready.value):
+            counts.append((b.k, int(dut.state.value), int(dut.count_value.value)))
+    bench.hooks.append(probe)
+
+
+@case
+async def slip_on_target(dut, record):
+    """Ring 0.6% slow under injection with counts of 127 to 129: lock never rises, lost set. Every corner."""
+    bench = await begin(dut, 100e6)
+    injected = await bench.run(START_LIMIT, until=lambda b: b.last.inj_en == 1)
+    record.check(injected is not None, f"inj_en never rose, state {STATE_NAMES[bench.state or 0]}")
+    start = bench.k
+    counts = []
+    hold_error(bench, SLIP_ERROR)
+    probe_counts(bench, counts)
+
+    rose = await bench.run(SLIP_CYCLES, until=lambda b: b.last.lock == 1)
+    status = await bench.read(STATUS)
+    after = bench.trace[start:]
+    taps = [s.tap for s in after]
+    changes = sum(a != b for a, b in zip(taps, taps[1:]))
+    locked = [value for _, state, value in counts if state == LOCKED]
+    record.figures.update(error_pct=round(100 * bench.step.error, 3), tap_changes=changes,
+                          counts=len(locked), count_min=min(locked, default=None),
+                          count_max=max(locked, default=None), status=status,
+                          state=STATE_NAMES[bench.state or 0], lock_rose=rose)
+
+    record.check(len(locked) >= SLIP_COUNTS, f"{len(locked)} counts taken in LOCKED")
+    record.check(all(abs(value - TRACK_TARGET) <= 1 for value in locked),
+                 f"counts {min(locked)} to {max(locked)}, so the count alone could tell")
+    record.check(changes >= SLIP_COUNTS, f"the taps moved {changes} times")
+    record.check(rose is None, f"lock rose {rose} cycles after the slipping began")
+    record.check(status & LOST and not status & LOCK, f"STATUS {status:#04x} while slipping")
+    record.check(bench.state == LOCKED, f"state {STATE_NAMES[bench.state or 0]} while slipping")
+
+
+# ------------------------------------------------------------------------------
+# div4 stopped after the search
+# ------------------------------------------------------------------------------
+# A count that times out in TRACK is no_count and FAIL. In INJECT no count is
+# taken, so the sequencer goes on to LOCKED, where the missing count and the
+# div4 watchdog are a loss of lock. A loss never restarts the sequence unless
+# auto_restart is set, so INJECT and LOCKED end in LOCKED with lost set, lock
+# low and st_fail high for as long as div4 stays still.
+DIV4_STOP_WAIT  = 512
+DIV4_STOP_FAIL  = TRACK_WINDOW + 2 * COUNT_TIMEOUT + SYNC_MARGIN
+DIV4_STOP_FLAG  = DIV4_WATCHDOG + DIV4_TAP_CYCLES + SYNC_MARGIN
+TRACK_STOP_AT   = 100
+
+
+async def div4_stop(dut, record, where):
+    bench = await begin(dut, 100e6)
+    if where == "TRACK":
+        reached = await bench.run(SEARCH_LIMIT, until=lambda b: b.last.ftl_hold == 0)
+        await bench.run(TRACK_STOP_AT)
+        arrived = int(dut.state.value) == TRACK
+    elif where == "INJECT":
+        reached = await bench.run(START_LIMIT, until=lambda b: b.last.inj_en == 1)
+        arrived = int(dut.state.value) == INJECT
+    else:
+        reached = await lock(bench, record)
+        await bench.run(256)
+        arrived = bench.last.lock == 1
+    record.check(reached is not None and arrived, f"{where} not reached, state {STATE_NAMES[bench.state or 0]}")
+
+    bench.plant.stop()
+    stopped = bench.k
+    last_edge = bench.edge_time(bench.k)
+    await bench.run(DIV4_STOP_WAIT)
+    status = await bench.read(STATUS)
+    after = bench.trace[stopped:]
+    flagged = first(after, lambda s: s.st_fail == 1)
+    record.figures.update(status=status, state=STATE_NAMES[bench.state or 0],
+                          st_fail_cycles=None if flagged is None else flagged - stopped,
+                          quiet=int(bench.last_rise is None or bench.last_rise <= last_edge))
+    record.check(record.figures["quiet"], "div4 still toggled after the stop")
+    record.check(not any(s.lock for s in after[DIV4_STOP_FLAG:]), "lock high with div4 stopped")
+    if where != "LOCKED":
+        record.check(not any(s.lock for s in after), "lock rose")
+    return bench, status, after, flagged
+
+
+@case
+async def div4_stop_track(dut, record):
+    """div4 stopped in TRACK: no_count and FAIL, no injection. Every corner."""
+    bench, status, after, _ = await div4_stop(dut, record, "TRACK")
+    failed = first(after, lambda s: s.state == FAIL)
+    record.figures["fail_cycles"] = None if failed is None else failed - after[0].cycle
+    record.check(failed is not None and failed - after[0].cycle <= DIV4_STOP_FAIL,
+                 f"FAIL after {record.figures['fail_cycles']} cycles")
+    record.check(status & NO_COUNT, f"STATUS {status:#04x} without no_count")
+    record.check(not any(s.inj_en for s in after), "inj_en rose")
+
+
+@case
+async def div4_stop_inject(dut, record):
+    """div4 stopped in INJECT: on to LOCKED, lock never rises, lost and st_fail set. Every corner."""
+    bench, status, after, flagged = await div4_stop(dut, record, "INJECT")
+    record.check(flagged is not None and flagged - after[0].cycle <= DIV4_STOP_FLAG,
+                 f"st_fail rose after {record.figures['st_fail_cycles']} cycles")
+    record.check(status & LOST and status & ST_FAIL and not status & NO_COUNT, f"STATUS {status:#04x}")
+    record.check(bench.state == LOCKED, f"state {STATE_NAMES[bench.state or 0]}, not LOCKED")
+
+
+@case
+async def div4_stop_locked(dut, record):
+    """div4 stopped in LOCKED: lock falls and st_fail rises within the watchdog, lost set. Every corner."""
+    bench, status, after, flagged = await div4_stop(dut, record, "LOCKED")
+    fell = first(after, lambda s: s.lock == 0)
+    record.figures["lock_cycles_after"] = None if fell is None else fell - after[0].cycle
+    record.check(fell is not None and fell - after[0].cycle <= DIV4_STOP_FLAG,
+                 f"lock fell after {record.figures['lock_cycles_after']} cycles")
+    record.check(flagged is not None and flagged - after[0].cycle <= DIV4_STOP_FLAG,
+                 f"st_fail rose after {record.figures['st_fail_cycles']} cycles")
+    record.check(status & LOST and status & ST_FAIL and not status & NO_COUNT, f"STATUS {status:#04x}")
+    record.check(bench.state == LOCKED, f"state {STATE_NAMES[bench.state or 0]}, not LOCKED")
+    record.check(all(s.state in (LOCKED, None) for s in after), "the sequencer left LOCKED")
 
 
 # ------------------------------------------------------------------------------

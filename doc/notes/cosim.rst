@@ -23,16 +23,33 @@ Time runs in steps of 1 ps. Each reference cycle goes as follows:
    number of picoseconds keeps its mean.
 2. The logic's outputs are read in the read-only phase after the edge and are
    handed to ``plant.step`` for the cycle that follows.
-3. div4 toggles at the times that the plant gives within the cycle. An edge
+3. The capture flops of the core present the lock-point code of this edge's
+   pulse on tap_div8, tap_div4, tap_div2 and tap_pol3 300 ps after the edge
+   (``TAP_DELAY``) and hold it until the same point of the next cycle. No
+   code is captured while refclk is held still.
+4. div4 toggles at the times that the plant gives within the cycle. An edge
    that rounds onto a refclk edge is moved 1 ps inside its own cycle.
-4. refclk falls at half the period. The taps, the comparator levels and the
-   register pins for the next edge are set at that moment.
+5. refclk falls at half the period. The comparator levels and the register
+   pins for the next edge are set at that moment.
+
+A refclk edge of the bench stands both for the reference edge that makes the
+pulse and for the logic's edge after its clock tree. On silicon the tree
+(about 1 ns) is longer than the path through the capture flops, so a new code
+can arrive shortly before the logic's edge of its own pulse and be taken on
+that edge or on the next, bit by bit. The bench takes the later edge. A new
+code then reaches the sequencer (``lock_code``) two edges after the edge that
+first samples it, and a loss of lock clears the lock flag on the edge after
+that. The bench before the capture flops presented the code half a cycle
+before the edge of its pulse, which is the earlier edge, and every case passed
+there too. A bit that resolves one edge late gives a mixed code for one cycle,
+but only when the code moves, and any move already counts against lock.
 
 Between register accesses the port reads STATE and STATUS on alternate cycles,
 so both are known with a lag of one or two cycles. Every case checks at each
 edge that the div4 level it drove agrees with the plant's own level and with
-the div4 bit of the plant's tap code. Every wait is bounded by a count of
-reference cycles.
+the div4 bit of the plant's tap code. The trace keeps both the plant's code at
+the end of each cycle and the taps as the edge that ends the cycle samples
+them. Every wait is bounded by a count of reference cycles.
 
 2 Cases
 -------
@@ -53,15 +70,32 @@ range_30mhz       3      search_fail and FAIL, inj_en and lock never set
 range_180mhz      3      the same at 180 MHz
 residual          3      K_VCO at 5% and the error held at 1.5% from TRACK entry:
                          track_fail and FAIL within 1,504 TRACK cycles, no inj_en
-ref_stop          3      refclk held low in LOCKED: lock falls and st_fail rises within
-                         36 div4 cycles of the last refclk edge
+ref_stop          3      refclk held low in LOCKED after the first judged monitor window:
+                         lock falls and st_fail rises within 36 div4 cycles of the last
+                         refclk edge. Once refclk is back: the lock pin stays low at
+                         every event of the first 64 cycles and at every edge after,
+                         STATUS shows lost and not lock, the state stays LOCKED, st_fail
+                         (pin and STATUS) is clear from 2,084 cycles on, and a start
+                         locks again with no flag but lock
 no_count          3      ring stopped in BIAS: no_count and FAIL, no inj_en
 slip              3      half-period slip in LOCKED: lock low within 2 cycles of the
-                         first edge that samples the new code, lost set, state stays
+                         first edge that samples the new taps, lost set, state stays
                          LOCKED
 slip_before_lock  3      half-period slip on entry to LOCKED, before lock first rises:
-                         within 640 cycles lock rises, the state leaves LOCKED, or STATUS
-                         shows a bit other than the comparators
+                         the taps move, lock never rises in 640 cycles, STATUS shows
+                         lost and not lock, and the state stays LOCKED
+slip_on_target    3      ring held 0.6% slow from the rise of inj_en, so that it slips
+                         under injection: at least 8 counts taken in LOCKED, every one
+                         127 to 129, the taps move at least 8 times, lock never rises
+                         in 2,000 cycles, STATUS shows lost, the state stays LOCKED
+div4_stop_track   3      ring stopped 100 cycles into TRACK: FAIL within 100 cycles
+                         with no_count, inj_en and lock never set
+div4_stop_inject  3      ring stopped after the first injected cycle: st_fail within 22
+                         cycles, lock never set, STATUS shows lost and st_fail but not
+                         no_count, and the state is LOCKED after 512 cycles
+div4_stop_locked  3      ring stopped 256 cycles after lock: lock falls and st_fail
+                         rises within 22 cycles, STATUS shows lost and st_fail but not
+                         no_count, and the state stays LOCKED
 beat              3      after centring, FTL gain 0 and the error held at 0.3%: the code
                          never holds for 64 cycles and inj_en never rises
 steady            3      no step of vref_code and no loss of lock in the 10,000 cycles
@@ -137,11 +171,37 @@ A cold start that reached the lock flag and lost it a few cycles later was
 counted as locked. Fix: the cold start holds the flag for the first judged
 monitor window (1,100 cycles) before its time counts.
 
+The move to the capture flops and the four harder cases of Design review, R34,
+met three more failures, none of them in the logic.
+
+slip read a latency of 3 cycles at every corner. The case took the edge that
+first samples the new code from the plant's code, which the capture flops now
+present one edge later. Fix: the trace carries the taps as sampled, and the
+latency is counted from the edge that samples them. The logic's latency from
+that edge is still 2 cycles.
+
+slip_before_lock, once it looked for the new code at the end of its wait,
+failed at every corner because the taps had gone back to the first code. The
+slip put div8 half a ring period off the tracking loop's null, the loop slowed
+the ring by up to 0.38%, and the ring slipped back onto its first lock point
+about 44 cycles later (tt). lost was set on the first move. Fix: the case accepts any
+other code seen during the wait as the move.
+
+ref_stop as first extended stopped refclk 256 cycles after lock, inside a
+monitor window that opened in TRACK, so that window was never judged and the
+case never saw st_fail raised by a window spanning the stop. Fix: refclk is
+stopped after the first judged window. The window spanning the stop then
+counts 2,083 (tt) and holds st_fail until the next window clears it, 1,472 to
+1,540 cycles after refclk returns.
+
 5 Results
 ---------
 
-``make cosim JOBS=5`` ran 41 cases with no failure (179 s, 729 s of CPU). The
-figures of the start cases at 100 MHz are listed below. A lock time runs from
+``make cosim JOBS=3`` ran 53 cases with no failure (88 s, 294 s of CPU), and
+the logic bench (``python3 bench/logic.py -j 3``) printed failures 0,
+unknown_outputs 0 and 308 s of CPU. With the planted band-search fault applied
+to a copy, the same bench printed failures 13, every one at ss. The figures of
+the start cases at 100 MHz are listed below. A lock time runs from
 the release of rst_n to the lock flag.
 
 ====== =========== ==== ========= ================= =====================
@@ -152,7 +212,23 @@ ss     15.40       8    32        351               0.54
 ff     16.04       21   29        418               0.60
 ====== =========== ==== ========= ================= =====================
 
-At 62.5 MHz the lock came after 25.65, 23.09 and 23.06 us at tt, ss and ff.
+At 62.5 MHz the lock came after 25.65, 23.10 and 23.06 us at tt, ss and ff.
+The figures of the cases of Design review, R34, are listed below. Times are in
+refclk cycles.
+
+================================== ======= ======= =======
+Figure                             tt      ss      ff
+================================== ======= ======= =======
+slip_on_target, counts in LOCKED   28      27      27
+slip_on_target, count range        127-129 127-128 127-129
+slip_on_target, tap changes        200     155     205
+div4_stop_track, to FAIL           55      56      55
+div4_stop_inject, to st_fail       19      19      19
+div4_stop_locked, to lock low      18      19      19
+ref_stop, st_fail clear after      1,491   1,540   1,472
+ref_stop, relock after a start     1,440   1,475   1,749
+================================== ======= ======= =======
+
 The monitor sweep found monitor_set_pct 0.96 and monitor_clear_pct 0.56. The
 cold start of the model bench (``sim.run.cold_start``, seeds 1 to 4, 100 MHz,
 on model/fitted) gave 14.42 to 16.63 us at tt, 14.76 to 16.60 us at ss and

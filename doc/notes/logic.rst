@@ -18,6 +18,29 @@ highest div4 rate of the band search. rst_n is asserted asynchronously in both
 domains and released through a two-flop synchroniser in each. The div4 domain
 stays in reset until the ring runs, and every flop has a reset value.
 
+The inputs from the analog core are listed in the following table.
+
+============================================ ================================================
+Input                                        Timing
+============================================ ================================================
+refclk                                       reference after the clock tree, about 1 ns
+div4                                         ring / 4, clock of the counters and of the
+                                             refclk watchdog
+tap_div8, tap_div4, tap_div2, tap_pol3       lock-point code from four flops in the core,
+                                             captured on the leading edge of the injection
+                                             pulse and steady for a reference cycle
+ctrl_up, ctrl_lo, ctrl_hi                    comparator levels, asynchronous
+============================================ ================================================
+
+The capture flops change the code a few hundred picoseconds after the
+reference edge, and the same edge reaches the logic about 1 ns later, so a
+new code can arrive inside the sampling window of refclk. Each bit therefore
+passes through its own two flops (``lock_code_sync``), and a mixed code can
+last one cycle only when the code moves. The sequencer sees a new code two
+edges after the edge that first samples it. The capture flops must be clocked
+on every reference edge, with inj_en low as well, because TRACK waits for the
+code to hold for 64 cycles before injection is turned on.
+
 The submodules are placed one a file in ``rtl/`` and listed in compile order
 in ``rtl/files.f``.
 
@@ -56,8 +79,12 @@ that the balance lies between the last two codes, and only then may TRACK
 end. LOCKED centres in the same way with a hold of 256 cycles, and its bracket
 is forgotten after 65,536 cycles without a step, so a drift towards the other
 side is still followed. Loss of lock applies from the first cycle of LOCKED,
-so a lock-point move before the first lock flag still sets lost. Every output to the analog core comes from a flop, and
-lock and st_fail are gated by the watchdog flops directly.
+so a lock-point move before the first lock flag still sets lost. Every
+output to the analog core comes from a flop. lock and st_fail are gated by the
+watchdog flops directly, and also by the synchronised ref_lost. When refclk
+returns, ref_lost_q is released by an echo through two div4 flops, which can
+end as lock_q falls, so without the synchronised copy the lock pin could
+glitch high.
 
 ================ ======= ================ =======
 Parameter        Value   Parameter        Value
@@ -109,15 +136,45 @@ behaves as listed.
   loss of lock, and the sequencer stays in LOCKED.
 - A watchdog seen by the refclk domain sets lost in any state. In LOCKED it is
   also a loss of lock, so lock stays low until the sequence is restarted.
+- A div4 that stops after the search gives the results in the table below.
+  A loss of lock restarts the sequence only with auto_restart set, because a
+  restart would stop the clock.
+
+  ========= ==================================================================
+  Stopped   Result
+  ========= ==================================================================
+  TRACK     the count times out: no_count and FAIL, within 100 cycles; the
+            watchdog also sets lost
+  INJECT    no count is taken, so the sequencer goes on to LOCKED; the
+            watchdog raises st_fail within 22 cycles and sets lost, and lock
+            never rises
+  LOCKED    loss of lock: lock falls and st_fail rises within 22 cycles,
+            lost is set, no_count is not
+  ========= ==================================================================
+
+- After a refclk stop in LOCKED, lock stays low once refclk is back and lost
+  stays set, until a start. st_fail follows the monitor again once ref_lost
+  has cleared. A judged monitor window that spans the stop counts every div4
+  edge of it and raises st_fail until the next window.
 - The monitor judges only a window that opened in LOCKED. A missing monitor
   count leaves the last count in place.
 - ref_lost is held in the div4 domain until the refclk domain has seen it and
   its echo has come back, so a short stop of refclk still sets lost.
-- STATUS reads lock and st_fail with the synchronised ref_lost, so after a
+- STATUS reads lock and st_fail with the synchronised ref_lost only, so at a
   refclk stop the bits can lag the pins by two refclk cycles.
 - bias_en is low only during reset. The enables follow the state by one cycle.
 
-4 Results
+4 Flags on the pins
+-------------------
+
+The following text is meant for the logic section of the datasheet. lock and
+st_fail are gated after their flops. Each pin combines a flop of the sequencer
+or of the monitor with the watchdog flops, one of which is clocked by div4, so
+a pin can change between refclk edges and at once when a clock stops. Both
+should be sampled on a clock and must not be used as a clock or as an
+asynchronous reset.
+
+5 Results
 ---------
 
 ``make lint`` runs Verilator 5.046 with ``-Wall`` on ``rtl/files.f`` and
@@ -125,7 +182,7 @@ reports no warning. The two waivers in the source carry their reasons.
 
 Synthesis with Yosys 0.69 (``read_slang -f rtl/files.f``, ``synth``,
 ``dfflibmap`` and ``abc`` on the tt_025C_1v80 library) maps the top level to
-1,401 cells and 14,157 um2, of which 8,094 um2 are its 323 flops. This is a
+1,391 cells and 14,205 um2, of which 8,094 um2 are its 323 flops. This is a
 check that the logic maps, not a flow. The timing check below was run on the
 first version, before the fine centring of TRACK was added, and was not run
 again.
@@ -139,8 +196,9 @@ recovery check, which the flow's buffering must repair.
 
 The reset test (``python3 sim/reset.py``) holds rst_n low for 16 refclk cycles
 at 100 MHz with every input at a known level, then checks every output on
-every refclk edge for 2,000 cycles with div4 still and 2,000 cycles with the
-taps of an 800 MHz ring running after a restart from CONTROL. It printed
+every refclk edge for 2,000 cycles with div4 still and 2,000 cycles with an
+800 MHz ring running after a restart from CONTROL. The taps come from capture
+flops on the refclk edge, 0.3 ns after it. It printed
 ``unknown_outputs = 0`` and ``reset_cycles = 16``.
 
 Note that a simulation must drive rst_n from high to low after time 0. The
