@@ -8,8 +8,8 @@ model predicts the equilibrium. A capture run puts the ring on an injection
 lock point and the divider in its running state, and the preset is built from
 it so that div8 sits where the model puts it. Ten reference cycles from that
 preset read the ring's free-running error, which corrects the model. Further
-ten-cycle checks confirm the corrected preset and read the drift of vctrl,
-and move the presets of vctrl and the filter node to where the drift at the
+ten-cycle checks confirm the corrected preset and read the drift of the
+filter node, and move the presets of vctrl and the filter node to where the drift at the
 model's slow-mode time constant would take them, until the DJ change still to
 come is within 3 ps. The measured run then starts once from that preset with
 a phase error and runs to its end at the loop's step with nothing changed:
@@ -61,6 +61,8 @@ SETTLE_CYCLES = 16
 STRETCH_CYCLES = 10
 WINDOW_CYCLES = 20
 START_CYCLES = (2, 8)
+FAST_CYCLES = 4
+FILTER_NODE = "xcore.xfilt.x"
 START_ERROR_LIMIT = 0.02
 SETTLE_LIMIT_PS = 3.0
 CHECKS = 5
@@ -381,6 +383,19 @@ def ring_error(plot, span, rate):
     return rate.t0 / period - 1.0, level
 
 
+def node_drift(plot, vdd, first, last=None):
+    """Drift of the filter capacitor's node over the cycles first to last (V/s).
+
+    The node carries the tracking loop's slow mode alone. vctrl also carries
+    each pulse's kick and the recovery of C3, which last several cycles after
+    a preset and read as a drift ten times the slow one.
+    """
+    pulses = pulse_centres(plot, vdd)
+    levels = cycle_means(plot, f"v({FILTER_NODE})", pulses)[first:last]
+    times = settling.cycle_times(pulses)[first:last]
+    return settling.drift_rate(times, levels)
+
+
 # ------------------------------------------------------------------------------
 # model
 # ------------------------------------------------------------------------------
@@ -514,7 +529,7 @@ class Lock:
         found = {
             "eps": float(errors.mean()),
             "vctrl": float(levels.mean()),
-            "drift": settling.drift_rate(times, levels),
+            "drift": node_drift(plot, self.vdd, FAST_CYCLES, CHECK_CYCLES - 1),
             "step": loopcheck.in_step(edges(plot, "refclk", self.vdd),
                                       edges(plot, "clk0", self.vdd),
                                       edges(plot, "div8", self.vdd), RATIO),
@@ -524,7 +539,7 @@ class Lock:
         self.say(f"{name}_phase_t0", phases.mean(), ".4g")
         self.say(f"{name}_eps_pct", 100 * found["eps"], ".4g")
         self.say(f"{name}_vctrl_v", found["vctrl"])
-        self.say(f"{name}_drift_mv_us", found["drift"] * 1e-3, ".4g")
+        self.say(f"{name}_node_drift_mv_us", found["drift"] * 1e-3, ".4g")
         self.say(f"{name}_detector_deg", detector_angle(plot, self.vdd, plot.time[-1]
                                                         - 3 * self.rate.tref, self.rate), ".5g")
         return found
@@ -534,9 +549,9 @@ def converge(lock, model, plan):
     """Ten-cycle checks until the preset is confirmed and settled.
 
     The first check corrects the model. Each later one compares its
-    free-running error with the plan's and reads the drift of vctrl, which at
-    the model's slow-mode time constant gives the move of vctrl still to
-    come. Where either misses, the presets of vctrl and the filter node move
+    free-running error with the plan's and reads the drift of the filter
+    node once the fast modes have gone, which at the model's slow-mode time
+    constant gives the move of vctrl still to come. Where either misses, the presets of vctrl and the filter node move
     by that amount and the plan's error moves with them along K_VCO, because
     the model's own equilibrium sits several millivolts off the transistors'.
     """
@@ -675,14 +690,16 @@ def step_figures(plot, vdd, model, rate, step_time, folder):
 
 
 def settle_figures(plot, vdd, model, rate, tau, window_start, window_end):
-    """vctrl's drift over the window and the DJ change it implies once run out."""
+    """Drift over the window and the DJ change it implies once run out."""
     pulses = pulse_centres(plot, vdd)
     pulses = pulses[(pulses >= window_start) & (pulses <= window_end)]
-    levels = cycle_means(plot, "v(vctrl)", pulses)
-    drift = settling.drift_rate(settling.cycle_times(pulses), levels)
+    times = settling.cycle_times(pulses)
+    vctrl = settling.drift_rate(times, cycle_means(plot, "v(vctrl)", pulses))
+    drift = settling.drift_rate(times, cycle_means(plot, f"v({FILTER_NODE})", pulses))
     move = settling.remaining(drift, tau)
     return {
-        "window_drift_mv_us": drift * 1e-3,
+        "window_drift_mv_us": vctrl * 1e-3,
+        "node_drift_mv_us":   drift * 1e-3,
         "slow_tau_us":        tau * 1e6,
         "settle_move_mv":     move * 1e3,
         "dj_settle_ps":       settling.dj_change_ps(move, model.loop.ring.kvco, rate.fref),

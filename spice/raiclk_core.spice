@@ -49,10 +49,12 @@ xtap2     dummy180 vss vss vdd vdd div2    sky130_fd_sc_hd__clkbuf_1
 
 * lock-point code capture
 * The taps are caught once a reference cycle near the pulse centre, where the
-* ring's phase is pinned and every tap edge lies farthest off. The pulse's
-* leading edge plus one clock buffer lands there, whereas refclk in the logic
-* drifts across the pol3 edges with the reference rate and the corner.
-xcapclk   inj      vss vss vdd vdd capclk  sky130_fd_sc_hd__clkbuf_1
+* ring's phase is pinned and every tap edge lies farthest off. A second pulse
+* generator, always enabled and loaded by a copy of the switch gate, times the
+* capture, so that the code keeps coming in TRACK while inj_en is low.
+xcappulse vdd vss refclk vdd cappulse                    pulsegen
+xcapgate  vss vss cappulse vss                           inj_switch
+xcapclk   cappulse vss vss vdd vdd capclk  sky130_fd_sc_hd__clkbuf_1
 xcap8     capclk div8 vss vss vdd vdd tap_div8  sky130_fd_sc_hd__dfxtp_1
 xcap4     capclk div4 vss vss vdd vdd tap_div4  sky130_fd_sc_hd__dfxtp_1
 xcap2     capclk div2 vss vss vdd vdd tap_div2  sky130_fd_sc_hd__dfxtp_1
@@ -82,5 +84,6 @@ cw_nbias   nbias   vss 10f
 cw_ntail   ntail   vss 3f
 cw_div2    div2    vss 5f
 cw_pol3    pol3    vss 5f
+cw_cappulse cappulse vss 3f
 cw_capclk  capclk  vss 4f
 .ends raiclk_core
