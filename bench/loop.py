@@ -62,6 +62,7 @@ STRETCH_CYCLES = 10
 WINDOW_CYCLES = 20
 START_CYCLES = (2, 8)
 FAST_CYCLES = 4
+DETECTOR_CYCLES = 2
 FILTER_NODE = "xcore.xfilt.x"
 START_ERROR_LIMIT = 0.02
 SETTLE_LIMIT_PS = 3.0
@@ -84,7 +85,7 @@ TAP_INPUTS = ("div8", "div4", "div2", "pol3")
 CAPTURE_CLOCK = "xcore.capclk"
 PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
           "xcore.inj", "xcore.s2p", "xcore.s2n", *loopcheck.OUTPUTS, "div4", "div2", "pol3",
-          CAPTURE_CLOCK, *TAPS]
+          CAPTURE_CLOCK, *TAPS, "xcore.pd_p", "xcore.pd_n"]
 DIVIDER = ("xcore.xdiv.", "div4", "div8", "xcore.div8_b")
 
 # Left out of a preset, so that the initial operating point solves them: the
@@ -526,8 +527,12 @@ class Lock:
         plot = rawfile.last(folder / "loop.raw")
         errors, levels, phases, times = free_error(plot, self.vdd, (CHECK_SKIP, CHECK_CYCLES - 1),
                                                    self.model.loop.injection, self.rate)
+        pulses = pulse_centres(plot, self.vdd)
+        difference = cycle_means(plot, "v(xcore.pd_p)", pulses) - \
+            cycle_means(plot, "v(xcore.pd_n)", pulses)
         found = {
             "eps": float(errors.mean()),
+            "detector_v": float(difference[-DETECTOR_CYCLES:].mean()),
             "vctrl": float(levels.mean()),
             "drift": node_drift(plot, self.vdd, FAST_CYCLES, CHECK_CYCLES - 1),
             "step": loopcheck.in_step(edges(plot, "refclk", self.vdd),
@@ -540,6 +545,7 @@ class Lock:
         self.say(f"{name}_eps_pct", 100 * found["eps"], ".4g")
         self.say(f"{name}_vctrl_v", found["vctrl"])
         self.say(f"{name}_node_drift_mv_us", found["drift"] * 1e-3, ".4g")
+        self.say(f"{name}_detector_mv", found["detector_v"] * 1e3, ".4g")
         self.say(f"{name}_detector_deg", detector_angle(plot, self.vdd, plot.time[-1]
                                                         - 3 * self.rate.tref, self.rate), ".5g")
         return found
@@ -560,8 +566,10 @@ def converge(lock, model, plan):
     f0 = RATIO * lock.rate.fref
     lock.say("slow_tau_us", tau * 1e6, ".4g")
 
+    # The detector's filtered output takes about ten cycles to settle from a
+    # preset, so every check hands its last cycles' output to the next preset.
     found = lock.check(plan)
-    plan = model.correct(found["eps"], found["vctrl"])
+    plan = model.correct(found["eps"], found["vctrl"]) | {"detector_v": found["detector_v"]}
     lock.say("vctrl_preset_v", plan["vctrl"])
     lock.say("node_preset_v", plan["node"])
     lock.say("vref_code_final", plan["code"], "d")
@@ -582,7 +590,8 @@ def converge(lock, model, plan):
             break
         vctrl = plan["vctrl"] + move
         plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
-                       "eps": found["eps"] + loop.ring.kvco * (vctrl - found["vctrl"]) / f0}
+                       "eps": found["eps"] + loop.ring.kvco * (vctrl - found["vctrl"]) / f0,
+                       "detector_v": found["detector_v"]}
         lock.say(f"{name}_move_mv", move * 1e3, ".4g")
     lock.say("checks", status["checks"], "d")
     lock.say("start_confirmed", status["confirmed"], "d")

@@ -344,3 +344,135 @@ table. Every figure comes from the schematic.
        div8 in step at tt, ss and ff, and its correction had the right sign
        at every corner. The check reads 0.06 to 0.27% below
        the ring-corrected preset for a cause not isolated (pending).
+
+4 Review of the corners, logic and layout landings
+==================================================
+
+The landed netlists, drawing, logic and benches were read again, the drawn
+ring was run with added and removed capacitance, the logic was synthesised
+and placed, and one loop deck was carried on from its preset to 2.5 us. The
+findings, and the runs and tests that now cover them, are listed in the
+following table. Findings whose repair belongs to the drawn ring's resizing,
+the centring or the measured alignment are marked as not built yet, and
+their rows stand in signoff/pending.
+
+.. list-table:: Review of the corners, logic and layout landings
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - Drawn, every ring node carries 127 fF where the schematic assumed
+       74 fF, so the top band reaches 703 MHz at tt.
+     - Critical
+     - The schematic carries the drawn load, the bank is cut to the needed
+       ratio, and the stage is widened.
+     - Not built yet. ring.toml's drawn_range_high (pending with 701, 635
+       and 746 MHz at tt, ss and ff on the extraction).
+   * - R29
+     - CI took 100 of its 120 minutes, with the fit at 1343 to 1620 s a
+       corner and the step bench repeating the loop's lock-in.
+     - Critical
+     - @R29_FIX@
+     - @R29_COVER@
+   * - R30
+     - The loop window of 46 reference cycles is a tenth of the tracking
+       loop's slow mode, so a preset off the transistors' equilibrium only
+       shows as a drift that no row judged.
+     - Major
+     - Ten-cycle checks read the drift of the filter capacitor's node,
+       which carries the slow mode alone, and move the presets of vctrl and
+       the node by that drift times the model's slow-mode time constant
+       until the DJ change still to come is within 3 ps. The measured run
+       reads the same from its window and reads locked 0 above 3 ps.
+     - @R30_COVER@
+   * - R31
+     - The logic sampled div2, div4, div8 and pol3 on refclk after its clock
+       tree, which drifts across the pol3 edges with the reference rate and
+       the corner.
+     - Major
+     - See R37.
+     - lockcode_margin_ps of the loop bench, a row of the project's
+       configuration (150 ps or more).
+   * - R32
+     - Free-running in the core, the ring reads -1.35, -2.02 and +0.91% from
+       the ring bench's figure.
+     - Major
+     - The ring bench holds the ring with its loads in the core.
+     - Not built yet (ring_in_core in signoff/pending).
+   * - R33
+     - The DJ rests on a replica width tuned at tt and on amplifier and
+       ctrl_up offsets of 6.4 and 23.7 mV against 2 mV.
+     - Major
+     - A detector of the injection's own correction drives the centring.
+     - Not built yet (null_alignment, offset_pd_amp and offset_ctrl_up in
+       signoff/pending).
+   * - R34
+     - No co-simulation case kept a ring slipping under injection with
+       counts of 127 to 129, stopped div4 after SEARCH, or checked the logic
+       after refclk returned.
+     - Minor
+     - Four cases in the logic bench. lock and st_fail are also held low by
+       the synchronised refclk-lost flag, so the lock pin cannot pulse when
+       refclk returns.
+     - @R34_COVER@
+   * - R35
+     - An empty PDK_ROOT built broken netlists that make then held as up to
+       date, a failed bench deleted the last good run, a run waited for a
+       slot silently, and make bench ran the ring bench with no BLOCK.
+     - Major
+     - make stops on a missing kit, the netlist rule fails on a missing
+       symbol, a bench replaces its last good folder only when it passes, a
+       waiting run names the holders of the slots, BLOCK and CORNER are
+       checked against the good names, and make datasheet writes its tables
+       from named run folders.
+     - pytest cases of tests/test_setup.py, with the made-up kit name nokit.
+   * - R36
+     - The resized ring still cannot be acquired at 800 MHz at ss, because
+       the search decides at vref mid.
+     - Critical
+     - The drawn top band at 850 MHz or more at ss at v_hi.
+     - Not built yet (ring.toml's drawn_range_high).
+   * - R37
+     - refclk after about 1 ns of clock tree cannot sample the lock-point
+       code with margin across corners and both reference rates.
+     - Major
+     - Four sky130_fd_sc_hd__dfxtp_1 in the core capture div8, div4, div2
+       and pol3 near the pulse centre, clocked through a clock buffer by a
+       second pulse generator that is always enabled and loaded like the
+       switch gate, so the code also comes in TRACK. The captured code
+       crosses into refclk through the logic's two-flop synchroniser.
+     - @R37_COVER@
+   * - R38
+     - A detector of the injection's correction reads nothing before
+       injection.
+     - Major
+     - Chopped ctrl_up before injection, the detector in LOCKED (R45).
+     - Not built yet.
+   * - R39
+     - A start error of 0.05% passed, but 84% of it remained after the
+       window.
+     - Major
+     - A second ten-cycle check confirms the corrected preset within 0.02%
+       before the measured run, whose first cycles must also lie within
+       0.02%.
+     - @R39_COVER@
+   * - R40
+     - The specification needs one circuit fault on a row of the model.
+     - Major
+     - loopfilt_swap stays on noise_bandwidth. band_bank_bits moves to
+       bank_monotonic of the band bank bench, a short block bench of the
+       project's configuration.
+     - @R40_COVER@
+   * - R47
+     - The loop deck at tt carried on to 2.5 us read DJ 15.1 to 19.5 ps with
+       vctrl still rising on a 4.4 us time constant, about 27 ps settled.
+     - Critical
+     - As R30, with the review's long run at tt as a test case of the
+       settling figures. The deterministic_jitter and spur rows are read
+       only from a run that starts settled.
+     - @R47_COVER@

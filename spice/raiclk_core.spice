@@ -48,13 +48,16 @@ xdummy270 vdd vss clk270 dummy270                        tspc_div2
 xtap2     dummy180 vss vss vdd vdd div2    sky130_fd_sc_hd__clkbuf_1
 
 * lock-point code capture
-* The taps are caught once a reference cycle near the pulse centre, where the
-* ring's phase is pinned and every tap edge lies farthest off. A second pulse
-* generator, always enabled and loaded by a copy of the switch gate, times the
-* capture, so that the code keeps coming in TRACK while inj_en is low.
+* The taps are caught once a reference cycle, about 200 ps after the pulse
+* centre, where the last div2 edge leads and the next pol3 edge trails by
+* about equal margins at tt. A second pulse generator, always enabled and
+* loaded by a copy of the switch gate, times the capture, so that the code
+* keeps coming in TRACK while inj_en is low. The delay cell sets the offset
+* and follows the corner as the tap paths do.
 xcappulse vdd vss refclk vdd cappulse                    pulsegen
 xcapgate  vss vss cappulse vss                           inj_switch
-xcapclk   cappulse vss vss vdd vdd capclk  sky130_fd_sc_hd__clkbuf_1
+xcapdly   cappulse vss vss vdd vdd capdly  sky130_fd_sc_hd__clkdlybuf4s15_1
+xcapclk   capdly   vss vss vdd vdd capclk  sky130_fd_sc_hd__clkbuf_1
 xcap8     capclk div8 vss vss vdd vdd tap_div8  sky130_fd_sc_hd__dfxtp_1
 xcap4     capclk div4 vss vss vdd vdd tap_div4  sky130_fd_sc_hd__dfxtp_1
 xcap2     capclk div2 vss vss vdd vdd tap_div2  sky130_fd_sc_hd__dfxtp_1
@@ -85,5 +88,6 @@ cw_ntail   ntail   vss 3f
 cw_div2    div2    vss 5f
 cw_pol3    pol3    vss 5f
 cw_cappulse cappulse vss 3f
+cw_capdly  capdly  vss 2f
 cw_capclk  capclk  vss 4f
 .ends raiclk_core
