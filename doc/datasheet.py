@@ -99,7 +99,12 @@ TABLES = [
         Row("dj_pp_ps", "loop", ("dj_pp_ps", ".1f"), limit="25"),
         Row("dj_model_ps", "loop", ("dj_model_ps", ".1f")),
         Row("power_mw", "loop", ("power_mw", ".2f"), limit="12 at tt"),
-        Row("start_error_pct", "loop", ("start_error_pct", ".3f"), limit="0.05"),
+        Row("start_error_pct", "loop", ("start_error_pct", ".3f"), limit="0.02"),
+        Row("dj_settle_ps", "loop", ("dj_settle_ps", ".2f"), limit="3"),
+        Row("node_drift_mv_us", "loop", ("node_drift_mv_us", ".3f")),
+        Row("slow_tau_us", "loop", ("slow_tau_us", ".2f")),
+        Row("checks", "loop", ("checks", "d")),
+        Row("lockcode_margin_ps", "loop", ("lockcode_margin_ps", ".0f"), limit="150"),
         Row("vctrl_kick_mv", "loop", ("vctrl_kick_mv", ".2f")),
         Row("phase_settle_ps", "loop", ("phase_settle_ps", ".2f"), limit="5"),
         Row("phase_hold_ps", "loop", ("phase_hold_ps", ".2f"), limit="10"),
@@ -114,16 +119,18 @@ TABLES = [
         Row("lock500_eps_pct", "lock500", ("lock500_eps_pct", ".3f")),
         Row("lock500_preset_eps_pct", "lock500", ("lock500_preset_eps_pct", ".3f")),
         Row("lock500_sign_ok", "lock500", ("lock500_sign_ok", "d"), limit="1"),
+        Row("lock500_lockcode_margin_ps", "lock500", ("lock500_lockcode_margin_ps", ".0f"),
+            limit="150"),
         Row("lock500 band, vref code", "lock500",
             ("lock500_band_code", "d"), ("lock500_vref_code", "d")),
         Row("lock500 cpu_s", "lock500", ("cpu_s", ".0f")),
     ]),
-    Table("step", "Step bench", rows=[
-        Row("model_err_pct", "step", ("model_err_pct", ".2f"), limit="20"),
-        Row("vctrl_err_pct", "step", ("vctrl_err_pct", ".1f")),
-        Row("vctrl_drift_uv", "step", ("vctrl_drift_uv", ".1f")),
-        Row("start_error_pct", "step", ("start_error_pct", ".3f")),
-        Row("cpu_s", "step", ("cpu_s", ".0f")),
+    Table("step", "Reference step at the end of the loop deck", rows=[
+        Row("model_err_pct", "loop", ("model_err_pct", ".2f"), limit="20"),
+        Row("vctrl_err_pct", "loop", ("vctrl_err_pct", ".1f")),
+        Row("vctrl_swing_mv", "loop", ("vctrl_swing_mv", ".3f")),
+        Row("vctrl_swing_model_mv", "loop", ("vctrl_swing_model_mv", ".3f")),
+        Row("pre_step_delay_ps", "loop", ("pre_step_delay_ps", ".2f")),
     ]),
     Table("logic", "Logic bench", corners=("tt",), rows=[
         Row("failures ({cases} cases)", "logic", ("failures", "d"), limit="0"),
@@ -299,7 +306,7 @@ def plots(runs, out):
     drawing.tuning({corner: runs.folder("ring", corner) for corner in CORNERS}, out)
     drawing.response({corner: runs.folder("prc", corner) for corner in CORNERS}, out)
     drawing.lock(runs.folder("loop", "tt") / "final", out)
-    drawing.step(runs.folder("step", "tt") / "step_response.csv", out)
+    drawing.step(runs.folder("loop", "tt") / "step_response.csv", out)
 
 
 # ------------------------------------------------------------------------------

@@ -256,6 +256,7 @@ def test_datasheet_from_fixture(sheet, tmp_path):
     assert table_row(text, "loop", "band, vref code")[1:] == ["13, 33", "8, 39", "21, 21"]
     assert table_row(text, "loop", "lock500 band, vref code")[1:] == ["39, 27", "28, 35", "58, 29"]
     assert table_row(text, "step", "model_err_pct") == ["model_err_pct", "2.44", "9.65", "13.41", "20"]
+    assert table_row(text, "loop", "lockcode_margin_ps")[1:] == ["231", "231", "231", "150"]
     assert table_row(text, "logic", "failures (41 cases)") == ["failures (41 cases)", "0", "0"]
 
     block = text[text.index(".. list-table:: Block figures"):]
@@ -294,10 +295,10 @@ def broken(tmp_path):
 
 @pytest.mark.parametrize("damage", ["missing figure", "truncated log", "not a number", "no run"])
 def test_datasheet_with_missing_figure_writes_nothing(sheet, broken, tmp_path, damage, capsys):
-    log = broken / "raiclk" / "spec" / "step" / "ff" / "run.log"
+    log = broken / "raiclk" / "spec" / "loop" / "ff" / "run.log"
     text = log.read_text()
     if damage == "missing figure":
-        log.write_text(text.replace("vctrl_drift_uv", "vctrl_drift_model_uv"))
+        log.write_text(text.replace("vctrl_err_pct", "vctrl_err_model_pct"))
     elif damage == "truncated log":
         log.write_text(text[:text.index("model_err_pct")])
     elif damage == "not a number":
@@ -308,7 +309,7 @@ def test_datasheet_with_missing_figure_writes_nothing(sheet, broken, tmp_path, d
     before = sheet.read_text()
     runs = [str(broken / "raiclk"), str(broken / "bench")]
     assert datasheet.main([*runs, "--datasheet", str(sheet), "--plots", str(plots)]) == 1
-    assert "step" in capsys.readouterr().err
+    assert "loop" in capsys.readouterr().err
     assert sheet.read_text() == before
     assert not plots.exists() or not any(plots.iterdir())
     assert [path.name for path in sheet.parent.iterdir() if path.name.startswith("tmp")] == []
