@@ -39,6 +39,12 @@ SERVO_DRIFT  = 3e-3
 # the CPU time.
 GILBERT_STEP = 25e-12
 
+# pdref's servo settles at 0.66 to 0.75 V over corners and both rates, so
+# its settling run starts there with the averages at mid-supply, which
+# takes half the time of a start at vdd/2.
+PDREF_START  = 0.7
+PDREF_SETTLE = 2.2e-6
+
 # amplifier sweep
 GILBERT_LOAD = "sky130_fd_pr__res_high_po W=1.41 L=12.49 mult=1 m=1"
 SWEEP_SPAN   = 0.6
@@ -310,10 +316,16 @@ def detector_from_table(phases, volts):
     return Detector(phases=relative, volts=np.asarray(volts, float), null=null, slope=slope)
 
 
-def measure_gilbert(header, netlist, folder, fref=FREF, step=GILBERT_STEP, vservo=SERVO_START):
+def measure_gilbert(header, netlist, folder, fref=FREF, step=GILBERT_STEP, vservo=SERVO_START,
+                    servo=None):
+    """Gilbert characteristic, after a servo run in the deck's own drive.
+
+    servo, pdref's settled servo node voltages from elsewhere, starts the
+    Gilbert deck at once.
+    """
     netlist_text = Path(netlist).read_text() if Path(netlist).is_file() else ""
-    servo, cpu = None, 0.0
-    if all(node in netlist_text for node in SERVO_NODES):
+    cpu = 0.0
+    if servo is None and all(node in netlist_text for node in SERVO_NODES):
         _, cpu = run(servo_deck(header, netlist, fref, vservo), "fit_servo", folder)
         servo = servo_state(rawfile.read(Path(folder) / "servo.raw")[0])
     text, holds = gilbert_deck(header, netlist, fref, servo=servo, step=step)
@@ -526,14 +538,15 @@ def ring_path(header, netlist, folder, vdd, fref, shared, pulses):
     from model import prc, ring_tune
 
     cpu = {}
-    bands = {}
+    ends = (0, ring_tune.CODES - 1)
+    known = shared.get("bands", {}) if shared else {}
+    bands = {end: known[end] for end in ends if end in known}
     code, cpu["band_search"] = ring_tune.search_band(header, netlist, folder, RATIO * fref, vdd,
                                                      measured=bands)
 
     # range ends, so that a reference out of range meets measured bands
     cpu["band_ends"] = 0.0
-    known = shared.get("bands", {}) if shared else {}
-    for end in (0, ring_tune.CODES - 1):
+    for end in ends:
         if end in known:
             bands.setdefault(end, known[end])
         elif end not in bands:
@@ -548,7 +561,8 @@ def ring_path(header, netlist, folder, vdd, fref, shared, pulses):
     pulses = pulses or prc.PULSES
     response = prc.measure(header, netlist, folder, point["code"], point["vctrl"], vdd,
                            ring_tune.LOOP_STEP, pulses=pulses,
-                           distinct=pulses * prc.DISTINCT // prc.PULSES)
+                           distinct=pulses * prc.DISTINCT // prc.PULSES,
+                           period=1 / point["frequency"])
     cpu["prc"] = response["cpu"]
     summary = prc.hold(response["phases"], response["advances"], response["period"], RATIO)
     injection = Injection(phases=np.asarray(response["phases"], float),
@@ -562,16 +576,19 @@ def detector_path(header, netlist, folder, vdd, fref, shared):
     from model import pdref_match
 
     cpu = {}
-    match = pdref_match.dt(header, netlist, folder, vdd, fref)
+    match = pdref_match.dt(header, netlist, folder, vdd, fref,
+                           start={"vservo": PDREF_START, "avgp": vdd / 2, "avgn": vdd / 2},
+                           length=PDREF_SETTLE)
     cpu["pdref"] = match["cpu"]
 
     # The Gilbert null at 62.5 MHz lay within 0.15 degree of its 100 MHz value
     # at ss, so a second rate takes the characteristic from shared to save
     # about 150 s.
     if shared is None:
-        # pdref's settled servo level starts the Gilbert deck's own servo run
-        gilbert = measure_gilbert(header, netlist, folder, fref,
-                                  vservo=match.get("vservo", SERVO_START))
+        # The Gilbert deck starts from the servo state of the pdref match,
+        # settled through refbuf as in the core. A servo run in the deck's own
+        # drive cost about 25 s and had not settled at ff.
+        gilbert = measure_gilbert(header, netlist, folder, fref, servo=match.get("servo"))
         cpu["gilbert"] = gilbert["cpu"]
         amplifier = measure_amplifier(header, netlist, folder, gilbert["common"], vdd)
         cpu["amplifier"] = amplifier["cpu"]

@@ -262,20 +262,24 @@ def _after(edges, start):
     return edges[edges >= start]
 
 
-def settle(header, netlist, folder, vdd, fref):
-    """Settled servo node voltages and duty from coarse runs that start the servo at vdd/2.
+def settle(header, netlist, folder, vdd, fref, start=None, length=SETTLE_TIME):
+    """Settled servo node voltages and duty from coarse runs of the given length.
 
-    vservo must hold within SETTLE_BAND over the last SETTLE_WINDOW, which is
-    longer than the ringing period of the servo, so that a run ending on a
-    turning point of its ringing is not taken as settled. The servo is slow at
-    ss and -40 C, so a run that ends still moving is continued from its last
-    servo node voltages, at most SETTLE_EXTENSIONS times.
+    The servo starts at vdd/2 with the averages at their operating point, or
+    from start (servo node voltages) where given. vservo must hold within
+    SETTLE_BAND over the last SETTLE_WINDOW, which is longer than the ringing
+    period of the servo, so that a run ending on a turning point of its
+    ringing is not taken as settled. The servo is slow at ss and -40 C, so a
+    run that ends still moving is continued from its last servo node
+    voltages, at most SETTLE_EXTENSIONS times.
     """
     period = 1 / fref
-    stop = round(SETTLE_TIME * fref) * period
+    stop = round(length * fref) * period
+    if stop < SETTLE_WINDOW + (AVERAGE + 2) * period:
+        raise ValueError(f"a settling run of {length:.3e} s is shorter than its window")
     begin = stop - (AVERAGE + 2) * period
     window = round(SETTLE_WINDOW * fref)
-    servo, cpu = None, 0.0
+    servo, cpu = (dict(start) if start else None), 0.0
     for run_index in range(SETTLE_EXTENSIONS + 1):
         name = f"pdref_settle_{fref / 1e6:g}" + (f"_{run_index}" if run_index else "")
         _, spent = ngspice.run(deck(header, netlist, fref, stop, SETTLE_STEP, servo, path=False),
@@ -303,9 +307,12 @@ def settle(header, netlist, folder, vdd, fref):
     return servo, settled, cpu
 
 
-def dt(header, netlist, folder, vdd, fref):
-    """Replica minus path at one reference rate, with its parts, duty and CPU seconds."""
-    servo, settled, cpu_settle = settle(header, netlist, folder, vdd, fref)
+def dt(header, netlist, folder, vdd, fref, start=None, length=SETTLE_TIME):
+    """Replica minus path at one reference rate, with its parts, duty and CPU seconds.
+
+    start and length are those of settle().
+    """
+    servo, settled, cpu_settle = settle(header, netlist, folder, vdd, fref, start, length)
 
     period = 1 / fref
     stop = FINE_CYCLES * period
@@ -341,6 +348,7 @@ def dt(header, netlist, folder, vdd, fref):
 
     result = combine(rep["delay"], pulse, outbuf, divider)
     result.update(duty=settled["duty"], centre_shift=settled["centre_shift"], vservo=servo["vservo"],
+                  servo=servo,
                   div8_duty=div8_duty, null_shift=(settled["duty"] - div8_duty) * period / 2,
                   settle_runs=settled["runs"], cpu=cpu_settle + cpu)
     return result

@@ -22,33 +22,42 @@ RATIO = 8
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
-SETTLE_TIME    = 50e-9      # coarse-step lead-in with the pulse off
+SETTLE_TIME    = 30e-9      # coarse-step lead-in with the pulse off
 SETTLE_FACTOR  = 4          # coarse step as a multiple of the loop step
 REFERENCE_IDLE = 25e-9      # reference period while the pulse is off
 DUTY           = 0.5
 PREVIEW_PULSES = 16
-PREVIEW_GAP    = 12e-9      # least time between preview pulses
-PREVIEW_SPREAD = 6e-9       # seeded random part of that time
+PREVIEW_GAP    = 8e-9       # least time between preview pulses
+PREVIEW_SPREAD = 4e-9       # seeded random part of that time
 PREVIEW_SEED   = 1
-WARM_TIME      = 50e-9      # loop-step run ahead of the measured pulses
-FREE_CYCLES    = 10         # free-running cycles ahead of the first pulse
-PULSES         = 24
-DISTINCT       = 16         # distinct phases a sweep must reach
-SPACING_TIME   = 25e-9      # about 20 ring cycles at 800 MHz
-SPACING_MIN    = 10         # ring cycles
-OVERLAP        = 2          # sweep step is T0 / 2 / (PULSES - OVERLAP)
-COMPENSATION   = 0.9        # share of the predicted advance taken off each gap
+WARM_CYCLES    = 20         # loop-step run ahead of the measured pulses
+FREE_CYCLES    = 6          # free-running cycles ahead of the first pulse of a run
+PULSES         = 12
+DISTINCT       = 10         # distinct phases a sweep must reach
+SPACING_MIN    = 8          # ring cycles between pulses, at least
+USABLE         = 3.0        # ring cycles of each segment past the skip
 SKIP           = 1.5        # ring cycles after a pulse centre left out of the fit
 SKIP_TIME      = 12e-9      # and at least this long, for the ring bias to recover
 CHECK_FROM     = 5          # slow-way window, ring cycles after the pulse
 CHECK_TO       = 25
 SOURCE_OHM     = 50
 EDGE           = 200e-12
+LEAD           = 200e-12    # idle reference edge that starts every sweep run
 MIN_PHASES     = 8          # distinct folded phases that hold() accepts
 HALF           = 0.5        # period of the response, in ring periods
 MERGE          = 0.002      # folded phases closer than this share of T0 are averaged
 GRID           = 4000       # points of the interpolated response over HALF
 SLOPE_POINTS   = 5          # measured points in the local fit for beta
+
+# placement of the measured pulses, in T0
+PEAK_OFFSETS   = (-0.035, 0.0, 0.035)     # about the rough peak, first run
+ZERO_OFFSETS   = (-0.02, 0.0, 0.02)       # about the rough zero, first run
+PAIR_SPAN      = (0.004, 0.01)            # half-width of the pair about the zero, limits
+CREST_OFFSETS  = (-0.008, 0.008)          # about the peak found in the first run
+TROUGH_OFFSETS = (-0.0125, 0.0125)        # about the rough trough, second run
+APART          = 0.006      # least distance of a second-run target from a first-run point
+ZERO_GAP       = 0.03       # widest measured step across the stable zero
+PERIOD_SPREAD  = 1e-4       # largest relative difference of the runs' periods
 
 
 # ------------------------------------------------------------------------------
@@ -56,6 +65,19 @@ SLOPE_POINTS   = 5          # measured points in the local fit for beta
 # ------------------------------------------------------------------------------
 def _pwl(points):
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def highs(edges, stop):
+    """High time of each reference edge that keeps the source 50% high up to the next edge.
+
+    refbuf is AC coupled, and the delay from the reference to the pulse follows
+    the source's mean, so every interval of the source, from one edge to the
+    next or to the end of the run, holds the same mean.
+    """
+    times = np.append(np.asarray(edges, dtype=float), stop)
+    if np.any(np.diff(times) <= 2 * EDGE / DUTY):
+        raise ValueError("reference edges closer than their own ramps")
+    return DUTY * np.diff(times) - EDGE
 
 
 def reference_points(edges, high_time, vdd, stop):
@@ -271,17 +293,19 @@ def preview(header, netlist, folder, code, vctrl, vdd, step, name):
 
     The preview pulses come at seeded random intervals far longer than a ring
     period, so that their phases are spread at random whatever the period,
-    and the pulse train cannot lock the ring.
+    and the pulse train cannot lock the ring. The run ends SKIP_TIME or more
+    after its last pulse, so that a run from its state starts on a recovered
+    ring.
     """
     folder = Path(folder)
     idle = list(REFERENCE_IDLE * np.arange(0.5, SETTLE_TIME / REFERENCE_IDLE))
     random = np.random.default_rng(PREVIEW_SEED).random(PREVIEW_PULSES + 1)
     gaps = PREVIEW_GAP + PREVIEW_SPREAD * random
     pulses = list(idle[-1] + REFERENCE_IDLE + np.concatenate(([0.0], np.cumsum(gaps[:-2]))))
-    stop = pulses[-1] + gaps[-1]
-    highs = DUTY * np.diff(np.array(idle + pulses + [stop]))
+    stop = pulses[-1] + max(gaps[-1], SKIP_TIME)
     text = deck(header, netlist, code, vctrl, vdd, f"{name}_preview", SETTLE_FACTOR * step,
-                stop, idle + pulses, high_time=highs, enable_at=idle[-1] + 0.75 * REFERENCE_IDLE,
+                stop, idle + pulses, high_time=highs(idle + pulses, stop),
+                enable_at=idle[-1] + 0.75 * REFERENCE_IDLE,
                 snapshot=True)
     _, cpu = run(text, f"{name}_preview", folder)
     state = snapshot(folder / f"{name}_preview_state.raw")
@@ -294,103 +318,348 @@ def preview(header, netlist, folder, code, vctrl, vdd, step, name):
         raise SimulationError(f"{result['centres'].size} preview pulses seen, "
                               f"{PREVIEW_PULSES} applied")
     result["delay"] = float(np.median(result["centres"] - np.array(pulses)))
+    result["last"] = float(_ring(plot)[-1] - stop)
     return state, result, cpu
 
 
-def warm(header, netlist, folder, code, vctrl, vdd, step, state, name):
-    """Free-running state and period at the loop step, with the pulse off."""
+def warm(header, netlist, folder, code, vctrl, vdd, step, state, name, period):
+    """Free-running state and period at the loop step, with the pulse off.
+
+    period, from the preview, sizes the run.
+    """
     folder = Path(folder)
-    idle = list(REFERENCE_IDLE * np.arange(0.1, WARM_TIME / REFERENCE_IDLE))
-    text = deck(header, netlist, code, vctrl, vdd, f"{name}_warm", step, WARM_TIME, idle,
-                high_time=DUTY * REFERENCE_IDLE, enable_at=None, initial=state, snapshot=True)
+    stop = WARM_CYCLES * period
+    idle = list(REFERENCE_IDLE * np.arange(0.1, stop / REFERENCE_IDLE))
+    text = deck(header, netlist, code, vctrl, vdd, f"{name}_warm", step, stop, idle,
+                high_time=highs(idle, stop), enable_at=None, initial=state, snapshot=True)
     _, cpu = run(text, f"{name}_warm", folder)
     state = snapshot(folder / f"{name}_warm_state.raw")
-    edges = _ring(rawfile.last(folder / f"{name}_warm.raw"), WARM_TIME / 2)
+    edges = _ring(rawfile.last(folder / f"{name}_warm.raw"), stop / 2)
     if edges.size < 8:
         raise SimulationError(f"only {edges.size} ring periods in the second half of the warm run")
     period = float(np.polyfit(np.arange(edges.size), edges, 1)[0])
-    return state, period, edges[-1] - WARM_TIME, cpu
+    return state, period, edges[-1] - stop, cpu
 
 
-def plan(period, last, rough, delay, pulses=PULSES):
-    """Reference edges that sweep the pulse once over half a ring period.
+# ------------------------------------------------------------------------------
+# Placement of the measured pulses
+# ------------------------------------------------------------------------------
+def landmarks(rough):
+    """Peak, stable zero and trough of rough, in T0 on the stable side.
 
-    Each gap is a whole number of ring cycles plus the sweep step, less the
-    advance that the rough response predicts for the pulse before it. The
-    sweep starts at the largest advance.
-
-    Only COMPENSATION of the predicted advance is taken off. Where the rough
-    response overstates a steep rise, the sweep then slows down there
-    instead of turning back and sitting on it.
+    The stable side runs from the peak forward to the trough, so the zero
+    and the trough come later in phase than the peak (unwrapped).
     """
-    cycles = max(SPACING_MIN, int(round(SPACING_TIME / period)))
-    step = HALF / (pulses - OVERLAP)
     grid = np.linspace(0.0, HALF, GRID, endpoint=False)
-    start = grid[np.argmax(rough(grid))]
+    values = rough(grid)
+    peak, trough = grid[np.argmax(values)], grid[np.argmin(values)]
+    if values.max() <= 0.0 or values.min() >= 0.0:
+        raise SimulationError("the rough phase response does not change sign")
+    if trough < peak:
+        trough += HALF
+    side = np.linspace(peak, trough, GRID)
+    falling = np.flatnonzero(rough(np.mod(side, HALF)) <= 0.0)
+    zero = float(side[falling[0]])
+    return float(peak), zero, float(trough)
 
-    centre = last + (FREE_CYCLES + start) * period
-    phase = start
-    edges = []
-    for k in range(pulses):
-        edges.append(centre - delay)
-        predicted = rough(np.mod(phase, HALF))
-        centre += (cycles + step) * period - COMPENSATION * predicted
-        phase += step + (1.0 - COMPENSATION) * predicted / period
-    return edges, cycles, centre - delay + SKIP * period
+
+def spread(fixed, extra, begin, end):
+    """extra phases put one by one into the widest gap of fixed between begin and end."""
+    points = sorted(fixed)
+    added = []
+    for _ in range(extra):
+        inside = [begin] + [x for x in points if begin < x < end] + [end]
+        widths = np.diff(inside)
+        widest = int(np.argmax(widths))
+        added.append(inside[widest] + widths[widest] / 2)
+        points = sorted(points + added[-1:])
+    return added
+
+
+def first_targets(rough):
+    """Phases of the first run, about the rough peak and then the rough zero."""
+    top, zero, _ = landmarks(rough)
+    return [top + offset for offset in PEAK_OFFSETS] + [zero + offset for offset in ZERO_OFFSETS]
+
+
+def second_targets(rough, phases, advances, pulses=PULSES):
+    """Phases of the second run, from the points of the first run in its order.
+
+    A pair about the refined peak, a close pair about the measured zero, two in
+    the rough trough, and the pulses left over in the widest gaps between the
+    pair and the trough. A peak target that falls on a point of the first run
+    is moved off it.
+    """
+    fixed = len(PEAK_OFFSETS) + len(ZERO_OFFSETS) + len(CREST_OFFSETS) + 2 + len(TROUGH_OFFSETS)
+    if pulses < fixed:
+        raise ValueError(f"a sweep of {pulses} pulses is too short, {fixed} needed")
+    _, rough_zero, bottom = landmarks(rough)
+    phases = np.asarray(phases, dtype=float)
+    advances = np.asarray(advances, dtype=float)
+    if phases.size != len(PEAK_OFFSETS) + len(ZERO_OFFSETS) or advances.size != phases.size:
+        raise SimulationError(f"the first run gave {phases.size} phases and {advances.size} "
+                              f"advances, {len(PEAK_OFFSETS) + len(ZERO_OFFSETS)} planned")
+    split = len(PEAK_OFFSETS)
+    zero = crossing(phases[split:], advances[split:], rough_zero)
+    summit = peak(phases[:split], advances[:split])
+    while summit > zero:
+        summit -= HALF
+    while summit < zero - HALF:
+        summit += HALF
+    pair = straddle(zero, phases[split:])
+    while bottom < zero:
+        bottom += HALF
+    trough = [bottom + offset for offset in TROUGH_OFFSETS]
+    measured = list(zero + np.mod(phases - zero + HALF / 2, HALF) - HALF / 2)
+    fill = spread(pair + trough + measured, pulses - fixed, pair[-1], trough[0])
+    crest = [summit + offset for offset in CREST_OFFSETS]
+    return [apart(target, phases) for target in crest] + pair + sorted(fill) + trough
+
+
+def straddle(zero, phases):
+    """Pair about zero, each halfway to the nearest of phases on its side.
+
+    The half-widths are held within PAIR_SPAN, so the pair stays short where
+    phases hold no point near the zero and clear of them where they do.
+    """
+    offsets = np.mod(np.asarray(phases, dtype=float) - zero + HALF / 2, HALF) - HALF / 2
+    low, high = PAIR_SPAN
+    before = offsets[offsets < 0.0]
+    after = offsets[offsets > 0.0]
+    left = np.clip(-before.max() / 2, low, high) if before.size else high
+    right = np.clip(after.min() / 2, low, high) if after.size else high
+    return [zero - left, zero + right]
+
+
+def apart(target, phases, distance=APART):
+    """target moved away from the nearest of phases to at least distance."""
+    offsets = np.mod(target - np.asarray(phases, dtype=float) + HALF / 2, HALF) - HALF / 2
+    nearest = offsets[np.argmin(np.abs(offsets))]
+    if abs(nearest) >= distance:
+        return target
+    return target - nearest + (distance if nearest >= 0.0 else -distance)
+
+
+def crossing(phases, advances, guess):
+    """Falling zero of a straight line through the points about guess, in T0."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size < 2:
+        raise SimulationError(f"{phases.size} points about the zero, 2 needed")
+    offsets = np.mod(phases - guess + HALF / 2, HALF) - HALF / 2
+    slope, intercept = np.polyfit(offsets, advances, 1)
+    if slope >= 0.0:
+        raise SimulationError("the points about the zero do not fall with the phase")
+    return float(guess - intercept / slope)
+
+
+def peak(phases, advances):
+    """Phase of the largest advance from a parabola through the measured points.
+
+    The parabola runs through the largest point and its two neighbours in
+    phase. Its vertex is taken at most the mean spacing of the points beyond
+    them, and a parabola that opens upward gives the largest point moved
+    outward by that spacing.
+    """
+    phases = np.asarray(phases, dtype=float)
+    advances = np.asarray(advances, dtype=float)
+    if phases.size < 3 or phases.size != advances.size:
+        raise SimulationError(f"{phases.size} points about the peak, 3 needed")
+    unwrapped = phases[0] + np.mod(phases - phases[0] + HALF / 2, HALF) - HALF / 2
+    order = np.argsort(unwrapped)
+    unwrapped, advances = unwrapped[order], advances[order]
+    spacing = np.ptp(unwrapped) / (unwrapped.size - 1)
+    best = int(np.argmax(advances))
+    middle = int(np.clip(best, 1, unwrapped.size - 2))
+    near = slice(middle - 1, middle + 2)
+    curvature, slope, _ = np.polyfit(unwrapped[near], advances[near], 2)
+    if curvature < 0.0:
+        vertex = -slope / (2.0 * curvature)
+        return float(np.mod(np.clip(vertex, unwrapped.min() - spacing,
+                                    unwrapped.max() + spacing), HALF))
+    outward = 1.0 if unwrapped[best] >= np.median(unwrapped) else -1.0
+    return float(np.mod(unwrapped[best] + outward * spacing, HALF))
+
+
+def plan(period, last, predicted, delay, targets, cycles, free=FREE_CYCLES):
+    """Reference edges that put the pulses at the target phases, and the stop.
+
+    Each gap is cycles ring periods plus the step to the next target, less
+    the advance that predicted (s, of the folded phase) gives for the pulse
+    before it. last is the time of the latest rising crossing before the run,
+    and delay the time from a reference edge to its pulse centre, one for
+    every pulse or one for all.
+    """
+    targets = np.mod(np.asarray(targets, dtype=float), HALF)
+    delay = np.broadcast_to(np.asarray(delay, dtype=float), targets.shape)
+    centre = last + (free + targets[0]) * period
+    edges = [centre - delay[0]]
+    for index in range(1, targets.size):
+        previous, target = targets[index - 1], targets[index]
+        centre += (cycles + np.mod(target - previous, HALF)) * period - predicted(previous)
+        edges.append(centre - delay[index])
+    return edges, edges[-1] + cycles * period
+
+
+def delays(measured, count):
+    """Reference-to-pulse delays of the next count pulses, on from the measured ones.
+
+    The delay drifts while refbuf's coupling settles, by about 1 to 3 ps a
+    pulse, so it is carried on in a straight line through the last three.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.size < 3:
+        raise SimulationError(f"{measured.size} pulse delays measured, 3 needed")
+    rate = (measured[-1] - measured[-3]) / 2
+    return measured[-1] + rate * np.arange(1, count + 1)
+
+
+def zero_gap(phases, advances):
+    """Measured step in phase across the falling zero of largest slope."""
+    x, y = table(phases, advances)
+    following = np.roll(y, -1)
+    steps = np.mod(np.roll(x, -1) - x, HALF)
+    falling = np.flatnonzero((y > 0.0) & (following <= 0.0))
+    if falling.size == 0:
+        raise SimulationError("the measured phase response has no falling zero")
+    slopes = (y[falling] - following[falling]) / steps[falling]
+    return float(steps[falling[np.argmax(slopes)]])
+
+
+def sweep_run(header, netlist, folder, code, vctrl, vdd, step, name, state, edges, stop,
+              cycles, period, snapshot_state):
+    """One loop-step run of the planned pulses, read as a phase response.
+
+    The run starts with a reference edge at LEAD with the pulse held off, so
+    that the reference runs on from the run before without a long low.
+    """
+    folder = Path(folder)
+    reference = [LEAD] + list(edges)
+    text = deck(header, netlist, code, vctrl, vdd, name, step, stop, reference,
+                high_time=highs(reference, stop), enable_at=enabled(edges[0]), initial=state,
+                snapshot=snapshot_state)
+    _, cpu = run(text, name, folder)
+    after = snapshot(folder / f"{name}_state.raw") if snapshot_state else None
+    plot = rawfile.last(folder / f"{name}.raw")
+    result = response(plot.time, plot["v(s2p)"] - plot["v(s2n)"], plot["v(inj)"], vdd)
+    if result["centres"].size != len(edges):
+        raise SimulationError(f"{name}: {result['centres'].size} pulses seen, "
+                              f"{len(edges)} applied")
+    result.update(cpu=cpu, state=after, last=float(_ring(plot)[-1] - plot.time[-1]),
+                  delays=result["centres"] - np.array(edges))
+    return result
+
+
+def enabled(first):
+    """Time that the pulse is let through, between the lead edge and the first pulse."""
+    return LEAD + 0.75 * (first - LEAD)
 
 
 def measure(header, netlist, folder, code, vctrl, vdd, step=LOOP_STEP, pulses=PULSES,
-            name=None, distinct=DISTINCT):
+            name=None, distinct=DISTINCT, period=None):
     """Phase response of the ring at one band code and vctrl.
 
     Returns the free-running period (s), the phase of every pulse (fraction
     of the period after the preceding s2p - s2n rising crossing), its advance
     (s, positive when later crossings come earlier), the pulse widths at the
-    switch gate (s) and the CPU time (s) of the three runs.
+    switch gate (s) and the CPU time (s) of the runs.
+
+    The pulses are placed on the stable side of the rough response from the
+    preview, in two loop-step runs. The second run is planned from the end of
+    the first, with the rough response corrected by its error there. period,
+    the free-running period at the loop step where it is known (the tuning
+    point's), places the first run straight from the preview's state in
+    place of a warm run.
     """
     folder = Path(folder)
     name = name or f"prc{code}"
-    state, rough, cpu_preview = preview(header, netlist, folder, code, vctrl, vdd, step, name)
-    state, period, last, cpu_warm = warm(header, netlist, folder, code, vctrl, vdd, step,
-                                         state, name)
+    state, rough, cpu = preview(header, netlist, folder, code, vctrl, vdd, step, name)
+    if period is None:
+        start, period, last, spent = warm(header, netlist, folder, code, vctrl, vdd, step,
+                                          state, name, rough["period"])
+        cpu += spent
+    else:
+        start, last = state, rough["last"]
 
-    edges, cycles, stop = plan(period, last, curve(rough["phases"], rough["advances"]),
-                               rough["delay"], pulses)
-    text = deck(header, netlist, code, vctrl, vdd, name, step, stop, edges,
-                high_time=DUTY * cycles * period, enable_at=0.0, initial=state)
-    _, cpu = run(text, name, folder)
-    plot = rawfile.last(folder / f"{name}.raw")
-    result = response(plot.time, plot["v(s2p)"] - plot["v(s2n)"], plot["v(inj)"], vdd)
-    if result["centres"].size != pulses:
-        raise SimulationError(f"{result['centres'].size} pulses seen, {pulses} applied")
+    shape = curve(rough["phases"], rough["advances"])
+    cycles = max(SPACING_MIN, int(np.ceil(max(SKIP_TIME / period, SKIP) + USABLE)))
 
-    x, _ = table(result["phases"], result["advances"])
+    # about the rough peak and zero
+    edges, stop = plan(period, last, lambda phase: shape(np.mod(phase, HALF)), rough["delay"],
+                       first_targets(shape), cycles)
+    first = sweep_run(header, netlist, folder, code, vctrl, vdd, step, name, start, edges, stop,
+                      cycles, period, True)
+    first["edges"] = edges
+
+    # refined peak, a pair about the zero, trough and fill, with the rough
+    # response corrected by its error at the first run's points
+    order = np.argsort(np.mod(first["phases"], HALF))
+    known = np.mod(first["phases"], HALF)[order]
+    error = shape(known) - first["advances"][order]
+
+    def predicted(phase):
+        phase = np.mod(phase, HALF)
+        return shape(phase) - np.interp(phase, known, error, period=HALF)
+
+    targets = second_targets(shape, first["phases"], first["advances"], pulses)
+    edges, stop = plan(first["period"], first["last"], predicted,
+                       delays(first["delays"], len(targets)), targets, cycles)
+    second = sweep_run(header, netlist, folder, code, vctrl, vdd, step, f"{name}_b",
+                       first["state"], edges, stop, cycles, first["period"], False)
+    result = combine((first, second), distinct)
+    result.update(cpu=cpu + first["cpu"] + second["cpu"], cycles=cycles, edges=first["edges"],
+                  centres=first["centres"], state=start, rough=rough, name=name)
+    return result
+
+
+def combine(runs, distinct=DISTINCT):
+    """One phase response from the responses of several runs, after their checks."""
+    if not runs:
+        raise SimulationError("no sweep run to combine")
+    periods = np.array([part["period"] for part in runs])
+    if np.ptp(periods) > PERIOD_SPREAD * periods.mean():
+        raise SimulationError(f"the sweep runs read periods {periods.min() * 1e12:.3f} to "
+                              f"{periods.max() * 1e12:.3f} ps")
+    phases = np.concatenate([part["phases"] for part in runs])
+    advances = np.concatenate([part["advances"] for part in runs])
+    x, _ = table(phases, advances)
     if x.size < distinct:
         raise SimulationError(f"the pulses fell on {x.size} distinct phases, "
                               f"{distinct} needed")
-    result.update(cpu=cpu_preview + cpu_warm + cpu, cycles=cycles, edges=edges,
-                  gap=float(np.max(np.diff(np.append(x, x[0] + HALF)))),
-                  state=state, rough=rough, name=name)
-    return result
+    across = zero_gap(phases, advances)
+    if across > ZERO_GAP:
+        raise SimulationError(f"the measured points step {across:.3f} T0 across the stable "
+                              f"zero, {ZERO_GAP} at most")
+    return {
+        "period": float(periods.mean()),
+        "phases": phases,
+        "advances": advances,
+        "widths": np.concatenate([part["widths"] for part in runs]),
+        "residual_rms": max(part["residual_rms"] for part in runs),
+        "residual_max": max(part["residual_max"] for part in runs),
+        "drift": max((part["drift"] for part in runs), key=abs),
+        "gap": float(np.max(np.diff(np.append(x, x[0] + HALF)))),
+        "zero_gap": across,
+    }
 
 
 def check(header, netlist, folder, code, vctrl, vdd, result, step=LOOP_STEP):
     """Advance of the first measured pulse read the slow way.
 
-    The run is repeated from the same state with that pulse alone and with no
-    pulse, and the crossings CHECK_FROM to CHECK_TO cycles after the pulse are
-    compared.
+    The run is repeated from the same state with that pulse alone and with the
+    pulse held off, and the crossings CHECK_FROM to CHECK_TO cycles after the
+    pulse are compared.
     """
     folder = Path(folder)
     period, edge = result["period"], result["edges"][0]
     stop = result["centres"][0] + (CHECK_TO + 2) * period
     plots = {}
     cpu = 0.0
-    for label, edges in (("one", [edge]), ("none", [])):
+    reference = [LEAD, edge]
+    high = highs(reference, edge + result["cycles"] * period)
+    for label, enable_at in (("one", enabled(edge)), ("none", None)):
         name = f"{result['name']}_{label}"
-        text = deck(header, netlist, code, vctrl, vdd, name, step, stop, edges,
-                    high_time=DUTY * result["cycles"] * period, enable_at=0.0,
-                    initial=result["state"])
+        text = deck(header, netlist, code, vctrl, vdd, name, step, stop, reference,
+                    high_time=high, enable_at=enable_at, initial=result["state"])
         _, spent = run(text, name, folder)
         cpu += spent
         plots[label] = rawfile.last(folder / f"{name}.raw")

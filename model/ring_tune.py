@@ -53,7 +53,7 @@ PERIOD_BOUND_GROWTH = 0.05
 SPAN_BOUND          = 0.3
 
 # tuning point
-TUNE_PERIODS = 6
+TUNE_PERIODS = 4
 TUNE_DELTA   = 0.05
 SUPPLY_DELTA = 0.02
 EDGE         = 50e-12
@@ -126,9 +126,11 @@ def ring_lines():
 
 
 def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
-    supply = vdd if supply is None else supply
+    """Ring run through the windows; supply is one level or one level a window."""
     starts = [row[0] for row in rows]
     codes = [code for code, _ in windows]
+    levels = list(np.broadcast_to(vdd if supply is None else supply, (len(windows),)))
+    supply = f"pwl({_pwl(_steps(levels, starts))})"
     lines = [
         f"* ring run {name}",
         f".include {header}",
@@ -136,9 +138,9 @@ def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
         ring_include(netlist),
         "",
         "* supplies",
-        f"vsupply  vdd     0  {supply:.6g}",
-        f"vbuffer  vddbuf  0  {supply:.6g}",
-        f"vbias    vddbias 0  {supply:.6g}",
+        f"vsupply  vdd     0  {supply}",
+        f"vbuffer  vddbuf  0  {supply}",
+        f"vbias    vddbias 0  {supply}",
         "",
         "* nbias as the bias cell makes it",
         f"ibias    vddbias nbias {BIAS_UNITS * BIAS_UNIT_CURRENT:.6g}",
@@ -292,9 +294,11 @@ def settled_sweep(header, netlist, folder, windows, vdd, name, step, periods=TAB
                     if not settled(result["drift"])]
         if not drifting:
             break
+        levels = None if supply is None else \
+            [np.broadcast_to(supply, (len(windows),))[i] for i in drifting]
         again, spent, _, _ = sweep(header, netlist, folder, [windows[i] for i in drifting],
                                    vdd, f"{name}_again{extension}", step, periods,
-                                   SETTLE_TIME * 2 ** extension, "v(s2p) v(s2n)", supply,
+                                   SETTLE_TIME * 2 ** extension, "v(s2p) v(s2n)", levels,
                                    period)
         cpu += spent
         for index, result in zip(drifting, again):
@@ -464,41 +468,69 @@ def coarse_table(header, netlist, folder, vdd):
 
 def mid_window(header, netlist, folder, code, vdd):
     """Settled frequency of one code at mid-window, at the search's step, and its CPU."""
+    found, cpu = mid_windows(header, netlist, folder, [code], vdd)
+    return found[code], cpu
+
+
+def mid_windows(header, netlist, folder, codes, vdd):
+    """Settled frequencies of several codes at mid-window in one run, and its CPU."""
     low, high = window_limits(vdd)
-    point = settled_sweep(header, netlist, folder, [(code, 0.5 * (low + high))], vdd,
-                          f"ring_search_{code}", 1 / (TABLE_STEPS * FASTEST))
-    return point[0][0]["frequency"], point[1]
+    windows = [(code, 0.5 * (low + high)) for code in codes]
+    results, cpu, _, _ = settled_sweep(header, netlist, folder, windows, vdd,
+                                       "ring_search_" + "_".join(str(code) for code in codes),
+                                       1 / (TABLE_STEPS * FASTEST))
+    return {code: result["frequency"] for code, result in zip(codes, results)}, cpu
 
 
 def search_band(header, netlist, folder, target, vdd, bits=6, measured=None):
     """Band that the sequencer's search picks for target, at mid-window.
 
-    Binary search from the top bit, keeping a bit while the ring still runs
-    at or above target (bands fall with the code), then one count of the
-    next slower code, keeping the nearer of the two. measured, where given,
-    is filled with the frequency of every code run (Hz).
+    The sequencer keeps a bit from the top while the ring still runs at or
+    above target, then keeps the nearer of that code and the next slower one.
+    With bands that fall with the code, that is the nearer of the last code
+    at or above target and the one after it. The two end codes give a first
+    guess by a straight line in period, and runs of the codes about each
+    guess find that pair. measured, where given, is filled with the frequency of
+    every code run (Hz), and codes already in it are not run again.
     """
     cpu = 0.0
     measured = {} if measured is None else measured
+    top = (1 << bits) - 1
 
-    def value(code):
+    def take(codes):
         nonlocal cpu
-        if code not in measured:
-            measured[code], spent = mid_window(header, netlist, folder, code, vdd)
+        codes = [code for code in codes if code not in measured and 0 <= code <= top]
+        if codes:
+            found, spent = mid_windows(header, netlist, folder, codes, vdd)
+            measured.update(found)
             cpu += spent
-        return measured[code]
+        ordered = sorted(measured)
+        values = [measured[code] for code in ordered]
+        if any(later >= earlier for earlier, later in zip(values[:-1], values[1:])):
+            raise SimulationError("the measured bands do not fall with the code: " +
+                                  ", ".join(f"{code} {measured[code] / 1e6:.1f} MHz"
+                                            for code in ordered))
 
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if value(trial) >= target:
-            code = trial
-    if value(code) < target:
-        return code, cpu
-    neighbour = min(code + 1, CODES - 1)
-    if abs(value(neighbour) - target) < abs(value(code) - target):
-        code = neighbour
-    return code, cpu
+    take([0, top])
+    if measured[0] < target:
+        return 0, cpu
+    if measured[top] >= target:
+        return top, cpu
+
+    # guesses on a straight line in period between the nearest codes either
+    # side of target, each run with its neighbours, until the pair is found
+    while True:
+        last = max(code for code in measured if measured[code] >= target)
+        below = min(code for code in measured if measured[code] < target)
+        if below == last + 1:
+            break
+        share = (1 / target - 1 / measured[last]) / (1 / measured[below] - 1 / measured[last])
+        guess = int(round(last + share * (below - last)))
+        take([code for code in (guess - 1, guess, guess + 1) if last < code < below])
+    following = last + 1
+    if abs(measured[following] - target) < abs(measured[last] - target):
+        return following, cpu
+    return last, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -585,26 +617,22 @@ def tune(header, netlist, folder, target=800e6, vdd=1.8, table=None, code=None):
         raise SimulationError(f"code {code} needs vctrl {vctrl_target:.3f} V for "
                               f"{target / 1e6:.1f} MHz, outside the window")
 
-    # tuned point, whole ring state at its last time point
-    results, spent, plot, rows = settled_sweep(header, netlist, folder, [(code, vctrl_target)],
-                                               vdd, "ring_tuned", LOOP_STEP, TUNE_PERIODS,
-                                               saved="all")
+    # tuned point 20 mV higher on both supplies, then at vdd with the whole
+    # ring state at the last time point
+    results, spent, plot, rows = settled_sweep(header, netlist, folder,
+                                               [(code, vctrl_target)] * 2, vdd, "ring_tuned",
+                                               LOOP_STEP, TUNE_PERIODS, saved="all",
+                                               supply=[vdd + SUPPLY_DELTA, vdd])
     cpu += spent
-    tuned = results[0]
+    raised, tuned = results
     if tuned["extensions"]:
         raise SimulationError("the tuned point needed a longer wait, so its state is not settled")
     crossings = rising_crossings(plot.time, plot["v(s2p)"] - plot["v(s2n)"])
     period = 1.0 / tuned["frequency"]
     state_phase = (plot.time[-1] - crossings[-1]) / period
+    kvdd = (raised["frequency"] - tuned["frequency"]) / SUPPLY_DELTA
 
-    # same point 20 mV higher on both supplies
-    results, spent, _, _ = settled_sweep(header, netlist, folder, [(code, vctrl_target)], vdd,
-                                         "ring_supply", LOOP_STEP, TUNE_PERIODS,
-                                         supply=vdd + SUPPLY_DELTA)
-    cpu += spent
-    kvdd = (results[0]["frequency"] - tuned["frequency"]) / SUPPLY_DELTA
-
-    _, begin, _, stop = rows[0]
+    _, begin, _, stop = rows[1]
     return {
         "code": code,
         "vctrl": vctrl_target,
@@ -616,7 +644,7 @@ def tune(header, netlist, folder, target=800e6, vdd=1.8, table=None, code=None):
         "phases": node_phases(plot, begin, stop, tuned["frequency"]),
         "cpu": cpu,
         "step": LOOP_STEP,
-        "drift": worst([r["drift"] for r in (minus, centre, plus, tuned, results[0])]),
+        "drift": worst([r["drift"] for r in (minus, centre, plus, raised, tuned)]),
         "state": ring_state(plot),
         "state_phase": state_phase,
         "period": period,

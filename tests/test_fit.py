@@ -314,11 +314,11 @@ def test_shorter_sweep_asks_for_fewer_distinct_phases(monkeypatch, tmp_path):
     fit.fit("header", "netlist", tmp_path, 1.8, pulses=16)
     kwargs = next(kwargs for name, _, kwargs in calls if name == "prc")
     assert kwargs["pulses"] == 16
-    assert kwargs["distinct"] == 10
+    assert kwargs["distinct"] == 13
     calls.clear()
     fit.fit("header", "netlist", tmp_path, 1.8)
     kwargs = next(kwargs for name, _, kwargs in calls if name == "prc")
-    assert (kwargs["pulses"], kwargs["distinct"]) == (24, 16)
+    assert (kwargs["pulses"], kwargs["distinct"]) == (12, 10)
 
 
 def test_unshared_fit_measures_every_block(monkeypatch, tmp_path):
@@ -362,4 +362,38 @@ def test_shared_fit_takes_the_band_ends(monkeypatch, tmp_path):
     second = fit.fit("header", "netlist", tmp_path, 1.8, fref=62.5e6, shared=first)
     assert not [name for name, _, _ in calls if name == "end"]
     assert second["bands"][0] == first["bands"][0] and second["cpu"]["band_ends"] == 0
+
+
+def test_search_starts_from_the_known_ends(monkeypatch, tmp_path):
+    from model import ring_tune
+
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    first = fit.fit("header", "netlist", tmp_path, 1.8)
+    seen = {}
+
+    def search(*args, measured=None, **kwargs):
+        seen.update(measured)
+        return 9, 1.0
+
+    monkeypatch.setattr(ring_tune, "search_band", search)
+    fit.fit("header", "netlist", tmp_path, 1.8, fref=62.5e6, shared=first)
+    assert seen == {0: first["bands"][0], 63: first["bands"][63]}
+
+
+def test_pdref_settles_from_near_its_level(monkeypatch, tmp_path):
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    fit.fit("header", "netlist", tmp_path, 1.8)
+    kwargs = next(kwargs for name, _, kwargs in calls if name == "pdref")
+    assert kwargs["start"] == {"vservo": fit.PDREF_START, "avgp": 0.9, "avgn": 0.9}
+    assert kwargs["length"] == fit.PDREF_SETTLE
+
+
+def test_phase_response_takes_the_tuned_period(monkeypatch, tmp_path):
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    fit.fit("header", "netlist", tmp_path, 1.8)
+    kwargs = next(kwargs for name, _, kwargs in calls if name == "prc")
+    assert kwargs["period"] == pytest.approx(1 / 5e8)
 

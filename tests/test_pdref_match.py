@@ -243,3 +243,29 @@ def test_settle_ringing_servo_is_not_settled_at_a_turning_point(monkeypatch, tmp
     _, settled, _ = pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF)
     assert len(decks) == 2
     assert settled["runs"] == 2
+
+
+def test_settle_from_a_given_start_and_length(monkeypatch, tmp_path):
+    stop = round(2.2e-6 * SETTLE_FREF) / SETTLE_FREF
+    start = {"vservo": 0.7, "avgp": 0.9, "avgn": 0.9}
+    decks = fake_runs(monkeypatch, tmp_path, [settle_plot(0.68, 0.68, stop, duty=0.499)])
+    servo, settled, _ = pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF,
+                                           start=start, length=2.2e-6)
+    assert len(decks) == 1
+    assert "'vservo': 0.7, 'avgp': 0.9, 'avgn': 0.9" in decks[0]
+    assert servo["vservo"] == pytest.approx(0.68, abs=1e-9)
+    assert settled["duty"] == pytest.approx(0.499, abs=2e-4)
+
+
+def test_settle_shorter_than_its_window_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, [])
+    with pytest.raises(ValueError, match="shorter than its window"):
+        pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF, length=0.9e-6)
+
+
+def test_settle_given_length_cut_short_fails(monkeypatch, tmp_path):
+    stop = round(2.2e-6 * SETTLE_FREF) / SETTLE_FREF
+    fake_runs(monkeypatch, tmp_path, [settle_plot(0.7, 0.7, stop - 0.2e-6)])
+    with pytest.raises(pdref_match.ngspice.SimulationError, match="run ended"):
+        pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF, length=2.2e-6)
+

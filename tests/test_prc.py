@@ -210,25 +210,235 @@ def test_response_fails_without_pulses():
 
 
 # ------------------------------------------------------------------------------
-# sweep plan
+# placement of the sweep
 # ------------------------------------------------------------------------------
-def test_plan_sweeps_through_the_response():
-    response = lopsided
-    rough = prc.curve(spread_phases(30), response(spread_phases(30)))
-    delay, last = 400e-12, 0.3e-9
-    edges, cycles, _ = prc.plan(T0, last, rough, delay, pulses=18)
-
-    # ring crossings move earlier by each pulse's own advance
-    shift, folded, advances = 0.0, [], []
+def landed(edges, delay, last, response):
+    """Folded phase of every pulse on a ring that each pulse advances by response."""
+    shift, phases = 0.0, []
     for edge in edges:
-        centre = edge + delay
-        phase = np.mod((centre - last + shift) / T0, 1.0)
-        folded.append(np.mod(phase, 0.5))
-        advances.append(response(phase))
-        shift += advances[-1]
-    steps = np.diff(np.unwrap(np.array(folded) * 4 * np.pi)) / (4 * np.pi)
-    expected = 0.5 / (18 - prc.OVERLAP) + (1 - prc.COMPENSATION) * np.array(advances[:-1]) / T0
-    assert steps == pytest.approx(expected, abs=2e-3)
-    assert np.all(steps > 0)
-    assert np.sum(steps) > 0.5
-    assert response(folded[0]) == pytest.approx(response(np.linspace(0, 0.5, 500)).max(), rel=0.01)
+        phase = np.mod((edge + delay - last + shift) / T0, 1.0)
+        phases.append(np.mod(phase, 0.5))
+        shift += response(phase)
+    return np.array(phases)
+
+
+def test_plan_puts_the_pulses_on_their_targets():
+    targets = [0.25, 0.28, 0.36, 0.37, 0.47, 0.51]
+    delay, last, cycles = 400e-12, -0.3e-9, 14
+    edges, stop = prc.plan(T0, last, lopsided, delay, targets, cycles)
+    assert landed(edges, delay, last, lopsided) == pytest.approx(np.mod(targets, 0.5), abs=1e-9)
+    assert stop == pytest.approx(edges[-1] + cycles * T0)
+    assert np.all(np.diff(edges) > cycles * T0 - 100 * PS)
+    assert edges[0] + delay - last == pytest.approx((prc.FREE_CYCLES + 0.25) * T0)
+
+
+def test_plan_drifts_with_an_overstated_advance():
+    targets = [0.25, 0.28, 0.36, 0.37, 0.47]
+    delay, last = 400e-12, -0.3e-9
+    edges, _ = prc.plan(T0, last, lambda phase: 13 * PS, delay, targets, 14)
+    drift = landed(edges, delay, last, lambda phase: 10 * PS) - np.mod(targets, 0.5)
+    assert drift == pytest.approx(-3 * PS / T0 * np.arange(5), abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_landmarks_of_a_sine(sign):
+    response = sine(sign * 30 * PS, 0.37)
+    top, zero, bottom = prc.landmarks(response)
+    expected = 0.37 if sign > 0 else 0.12
+    assert np.mod(zero, 0.5) == pytest.approx(expected, abs=1e-3)
+    assert zero - top == pytest.approx(0.125, abs=1e-3)
+    assert bottom - zero == pytest.approx(0.125, abs=1e-3)
+    assert prc.landmarks(lambda phase: response(phase) - 15 * PS)[1] < zero
+
+
+def test_landmarks_without_a_sign_change_fail():
+    with pytest.raises(SimulationError, match="sign"):
+        prc.landmarks(lambda phase: 10 * PS + 5 * PS * np.sin(4 * np.pi * np.asarray(phase)))
+
+
+def parabola(vertex, height=50 * PS, width=0.05):
+    return lambda phase: height * (1 - ((np.asarray(phase) - vertex) / width) ** 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_at_the_vertex_in_either_order(order):
+    phases = np.array([0.215, 0.245, 0.275, 0.305])[::order]
+    assert prc.peak(phases, parabola(0.251)(phases)) == pytest.approx(0.251, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_beyond_the_points_is_held_to_one_spacing(order):
+    phases = np.array([0.30, 0.33, 0.36, 0.39])[::order]
+    assert prc.peak(phases, parabola(0.20)(phases)) == pytest.approx(0.27, abs=1e-9)
+    assert prc.peak(phases, parabola(0.29)(phases)) == pytest.approx(0.29, abs=1e-9)
+
+
+def test_peak_of_an_upward_parabola_moves_outward():
+    phases = np.array([0.30, 0.33, 0.36])
+    advances = 10 * PS + 1e-9 * (phases - 0.31) ** 2
+    assert prc.peak(phases, advances) == pytest.approx(0.39, abs=1e-9)
+
+
+def test_peak_needs_three_points():
+    with pytest.raises(SimulationError, match="3 needed"):
+        prc.peak([0.2, 0.25], [40 * PS, 45 * PS])
+
+
+def test_crossing_of_a_falling_line_across_the_wrap():
+    phases = np.mod(np.array([0.485, 0.495, 0.505, 0.515]), 0.5)
+    advances = -600 * PS * (np.array([0.485, 0.495, 0.505, 0.515]) - 0.498)
+    assert prc.crossing(phases, advances, 0.49) == pytest.approx(0.498, abs=1e-9)
+
+
+def test_crossing_of_a_rising_or_short_set_fails():
+    with pytest.raises(SimulationError, match="do not fall"):
+        prc.crossing([0.34, 0.36, 0.38], [-5 * PS, 0.0, 5 * PS], 0.36)
+    with pytest.raises(SimulationError, match="2 needed"):
+        prc.crossing([0.36], [0.0], 0.36)
+
+
+def test_second_run_brackets_the_peak_and_the_zero():
+    response = sine(30 * PS, 0.37)
+    first = np.array(prc.first_targets(response))
+    targets = prc.second_targets(response, first, response(first), pulses=16)
+    assert len(targets) == 16 - len(first)
+    crest = np.mod(targets[:2], 0.5)
+    assert np.mean(crest) == pytest.approx(0.245, abs=2e-3)
+    assert np.ptp(crest) == pytest.approx(0.016, abs=1e-9)
+    pair = targets[2:4]
+    assert pair[0] < 0.37 < pair[1] and 0.008 <= pair[1] - pair[0] <= 0.02
+    assert np.mod(np.mean(targets[-2:]), 0.5) == pytest.approx(0.495, abs=2e-3)
+    assert np.all(np.diff(targets[2:]) > 0)
+
+
+def test_second_run_needs_the_whole_first_run():
+    response = sine(30 * PS, 0.37)
+    first = np.array(prc.first_targets(response))
+    with pytest.raises(SimulationError, match="planned"):
+        prc.second_targets(response, first[:-1], response(first[:-1]))
+    with pytest.raises(ValueError, match="too short"):
+        prc.second_targets(response, first, response(first), pulses=10)
+
+
+def test_spread_fills_the_widest_gaps():
+    assert prc.spread([0.0, 0.2, 0.5], 2, 0.0, 0.5) == pytest.approx([0.35, 0.1])
+    assert prc.spread([0.0, 0.1, 0.4], 0, 0.0, 0.4) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_zero_gap_across_the_steeper_zero(order):
+    phases = np.array([0.05, 0.10, 0.15, 0.20, 0.26, 0.30, 0.35, 0.40, 0.45])[::order]
+    advances = np.array([-5, 10, 5, -3, -8, 20, 8, -30, -40])[::order] * PS
+    assert prc.zero_gap(phases, advances) == pytest.approx(0.05, abs=1e-9)
+
+
+def test_zero_gap_without_a_falling_zero_fails():
+    phases = spread_phases(10)
+    with pytest.raises(SimulationError, match="no falling zero"):
+        prc.zero_gap(phases, np.full(10, 5 * PS))
+
+
+# ------------------------------------------------------------------------------
+# runs combined
+# ------------------------------------------------------------------------------
+def run_part(phases, period=T0, response=sine(30 * PS, 0.37), drift=0.0):
+    phases = np.asarray(phases, dtype=float)
+    return {"period": period, "phases": phases, "advances": response(phases),
+            "widths": np.full(phases.size, 250 * PS), "residual_rms": 0.03 * PS,
+            "residual_max": 0.1 * PS, "drift": drift}
+
+
+def test_combine_joins_the_runs():
+    first = run_part([0.20, 0.23, 0.26, 0.29, 0.35, 0.355, 0.39], drift=-2e-5)
+    second = run_part([0.24, 0.25, 0.364, 0.376, 0.49, 0.51], period=T0 * (1 + 5e-5), drift=1e-5)
+    result = prc.combine((first, second), distinct=9)
+    assert result["phases"].size == 13
+    assert result["period"] == pytest.approx(T0 * (1 + 2.5e-5))
+    assert result["drift"] == -2e-5
+    assert result["zero_gap"] == pytest.approx(0.012, abs=1e-9)
+    assert prc.hold(result["phases"], result["advances"], result["period"])["zero"] == \
+        pytest.approx(0.37, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_fails_on_runs_of_unequal_period(order):
+    parts = [run_part([0.20, 0.25, 0.30, 0.35, 0.39]), run_part([0.45, 0.49, 0.04, 0.10],
+                                                                 period=T0 * 1.0002)]
+    with pytest.raises(SimulationError, match="periods"):
+        prc.combine(parts[::order], distinct=8)
+
+
+def test_combine_fails_on_too_few_phases_or_a_wide_step_at_the_zero():
+    clustered = run_part([0.20, 0.2005, 0.24, 0.2405, 0.28, 0.32, 0.35, 0.39, 0.43, 0.47])
+    with pytest.raises(SimulationError, match="distinct"):
+        prc.combine((clustered,), distinct=9)
+    wide = run_part([0.20, 0.23, 0.26, 0.29, 0.33, 0.42, 0.45, 0.48, 0.01])
+    with pytest.raises(SimulationError, match="across the stable zero"):
+        prc.combine((wide,), distinct=9)
+    with pytest.raises(SimulationError, match="no sweep run"):
+        prc.combine(())
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_apart_moves_a_target_off_a_measured_point(side):
+    phases = [0.20, 0.30, 0.499]
+    assert prc.apart(0.30 + side * 0.001, phases) == pytest.approx(0.30 + side * prc.APART)
+    assert prc.apart(0.25, phases) == 0.25
+    assert prc.apart(0.001, phases) == pytest.approx(0.499 + prc.APART - 0.5)
+
+
+# ------------------------------------------------------------------------------
+# reference source
+# ------------------------------------------------------------------------------
+def test_every_reference_interval_is_half_high():
+    edges = [prc.LEAD, 7.3e-9, 23.55e-9, 39.8e-9, 50e-9]
+    stop = 66.25e-9
+    points = np.array(prc.reference_points(edges, prc.highs(edges, stop), VDD, stop))
+    for begin, end in zip(edges, edges[1:] + [stop]):
+        time = np.linspace(begin - prc.EDGE / 2, end - prc.EDGE / 2, 200001)
+        level = np.interp(time, points[:, 0], points[:, 1])
+        assert np.trapezoid(level, time) / (end - begin) == pytest.approx(VDD / 2, rel=1e-3)
+
+
+def test_reference_edges_closer_than_their_ramps_fail():
+    with pytest.raises(ValueError, match="ramps"):
+        prc.highs([1e-9, 1.5e-9], 10e-9)
+
+
+def test_pulse_is_let_through_between_the_lead_and_the_first_edge():
+    assert prc.LEAD < prc.enabled(8e-9) < 8e-9 - 1e-9
+
+
+def test_delays_carry_on_the_measured_drift():
+    measured = np.array([420.0, 422.5, 425.0, 427.0, 429.0]) * PS
+    assert prc.delays(measured, 3) == pytest.approx(np.array([431.0, 433.0, 435.0]) * PS)
+    falling = measured[::-1]
+    assert prc.delays(falling, 2) == pytest.approx(np.array([417.5, 415.0]) * PS)
+    with pytest.raises(SimulationError, match="3 needed"):
+        prc.delays(measured[:2], 3)
+
+
+def test_plan_takes_a_delay_for_every_pulse():
+    targets = [0.25, 0.28, 0.36]
+    delay = np.array([400.0, 403.0, 406.0]) * PS
+    edges, _ = prc.plan(T0, -0.3e-9, lopsided, delay, targets, 14)
+    shift = 0.0
+    for edge, each, target in zip(edges, delay, targets):
+        phase = np.mod((edge + each + 0.3e-9 + shift) / T0, 1.0)
+        assert np.mod(phase, 0.5) == pytest.approx(target, abs=1e-9)
+        shift += lopsided(phase)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_straddle_halves_the_gaps_to_the_first_run(order):
+    phases = np.array([0.3516, 0.3704, 0.3865])[::order]
+    left, right = prc.straddle(0.3598, phases)
+    assert left == pytest.approx(0.3557)
+    assert right == pytest.approx(0.3651)
+
+
+def test_straddle_is_held_within_its_span():
+    low, high = prc.PAIR_SPAN
+    assert prc.straddle(0.36, [0.3605, 0.30]) == pytest.approx([0.36 - high, 0.36 + low])
+    assert prc.straddle(0.36, []) == pytest.approx([0.36 - high, 0.36 + high])
+    assert prc.straddle(0.499, [0.003]) == pytest.approx([0.499 - high, 0.499 + low])

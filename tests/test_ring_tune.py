@@ -156,46 +156,87 @@ def test_period_bound_covers_the_bands():
 # ------------------------------------------------------------------------------
 # band search
 # ------------------------------------------------------------------------------
-def search_with(monkeypatch, law, target):
-    runs = []
+def search_with(monkeypatch, law, target, measured=None):
+    decks = []
 
     def sweep(header, netlist, folder, windows, vdd, name, step, *args, **kwargs):
-        (code, _), = windows
-        runs.append(code)
-        return [{"frequency": law(code)}], 1.0, None, None
+        decks.append([code for code, _ in windows])
+        return [{"frequency": law(code)} for code, _ in windows], 1.0, None, None
 
     monkeypatch.setattr(ring_tune, "settled_sweep", sweep)
-    code, cpu = ring_tune.search_band("h", "n", "f", target, 1.8)
-    return code, cpu, runs
+    code, cpu = ring_tune.search_band("h", "n", "f", target, 1.8, measured=measured)
+    return code, cpu, decks
+
+
+def sequencer(law, target, bits=6):
+    """The sequencer's own search: bits from the top, then the nearer neighbour."""
+    code = 0
+    for bit in reversed(range(bits)):
+        if law(code | (1 << bit)) >= target:
+            code |= 1 << bit
+    if law(code) < target:
+        return code
+    neighbour = min(code + 1, 63)
+    return neighbour if abs(law(neighbour) - target) < abs(law(code) - target) else code
 
 
 def falling(code):
     return 1.2e9 / (1 + 0.02 * code)
 
 
-@pytest.mark.parametrize("target", [800e6, 640e6, 1.0e9, 1.19e9])
-def test_search_band_keeps_the_nearer_code(monkeypatch, target):
-    code, _, runs = search_with(monkeypatch, falling, target)
-    expected = min(range(64), key=lambda c: abs(falling(c) - target))
-    assert code == expected
-    assert len(set(runs)) <= 7
+def bowed(code):
+    """Bands far off a straight line in period, as a bank with a weak top bit."""
+    return 1.2e9 / (1 + 0.05 * code - 0.0004 * code ** 2)
+
+
+@pytest.mark.parametrize("law", [falling, bowed])
+@pytest.mark.parametrize("target", [800e6, 640e6, 1.0e9, 1.19e9, 700e6, 900e6])
+def test_search_band_picks_the_sequencers_code(monkeypatch, law, target):
+    code, _, decks = search_with(monkeypatch, law, target)
+    assert code == sequencer(law, target)
+    assert decks[0] == [0, 63]
+    runs = len({code for deck in decks for code in deck})
+    assert runs <= (5 if law is falling else 12)
+
+
+def test_search_band_keeps_the_nearer_code(monkeypatch):
+    for target in (800e6, 640e6, 1.0e9):
+        code, _, _ = search_with(monkeypatch, falling, target)
+        assert code == min(range(64), key=lambda c: abs(falling(c) - target))
 
 
 def test_search_band_ends_of_the_range(monkeypatch):
-    assert search_with(monkeypatch, falling, 2e9)[0] == 0
-    assert search_with(monkeypatch, falling, 100e6)[0] == 63
+    code, _, decks = search_with(monkeypatch, falling, 2e9)
+    assert code == 0 and decks == [[0, 63]]
+    code, _, decks = search_with(monkeypatch, falling, 100e6)
+    assert code == 63 and decks == [[0, 63]]
 
 
 def test_search_band_hands_back_its_frequencies(monkeypatch):
-    code, _, runs = search_with(monkeypatch, falling, 800e6)
     measured = {}
-    assert ring_tune.search_band("h", "n", "f", 800e6, 1.8, measured=measured)[0] == code
-    assert measured == {run: falling(run) for run in runs}
+    code, _, decks = search_with(monkeypatch, bowed, 800e6, measured)
+    assert code == sequencer(bowed, 800e6)
+    assert measured == {run: bowed(run) for deck in decks for run in deck}
 
 
 def test_search_band_counts_cpu(monkeypatch):
-    _, cpu, runs = search_with(monkeypatch, falling, 800e6)
-    assert cpu == pytest.approx(len(set(runs)))
+    _, cpu, decks = search_with(monkeypatch, bowed, 800e6)
+    assert cpu == pytest.approx(len(decks))
+
+
+def test_search_band_takes_known_ends(monkeypatch):
+    measured = {0: falling(0), 63: falling(63)}
+    code, _, decks = search_with(monkeypatch, falling, 800e6, measured)
+    assert code == sequencer(falling, 800e6)
+    assert all(0 not in deck and 63 not in deck for deck in decks)
+
+
+def test_search_band_fails_on_bands_out_of_order(monkeypatch):
+    def swapped(code):
+        return falling(code ^ 1) if 10 <= code <= 30 else falling(code)
+
+    with pytest.raises(SimulationError, match="do not fall"):
+        search_with(monkeypatch, swapped, 800e6)
 
 
 # ------------------------------------------------------------------------------

@@ -64,25 +64,52 @@ reference source has 200 ps edges and 50 ohm. Every run has a 50% reference
 duty, because the delay of refbuf follows its AC-coupled input level and
 moved the pulses by tens of picoseconds after a change of duty.
 
-Three runs are made at one band code and vctrl.
+Three runs are made at one band code and vctrl, each from the node voltages
+at the end of the one before, less the nodes that sources set.
 
 ============ ============ ===================================================
 Run          Step         Content
 ============ ============ ===================================================
-preview      4 x 6.25 ps  settling with the pulse off, then 16 pulses 12 to
-                          18 ns apart at seeded random times, read as a
-                          rough response
-warm         6.25 ps      50 ns with the pulse off, read for the period
-sweep        6.25 ps      18 pulses about 20 ring cycles apart (12 at
-                          500 MHz), each placed T0/32 later in phase than
-                          the one before, less three quarters of the
-                          advance that the rough response predicts for it
+preview      4 x 6.25 ps  30 ns with the pulse off, then 16 pulses 8 to 12 ns
+                          apart at seeded random times, read as a rough
+                          response
+first        6.25 ps      three pulses about the rough peak (-0.035, 0 and
+                          +0.035 T0) and three about the rough zero (-0.02, 0
+                          and +0.02 T0)
+second       6.25 ps      a pair 0.016 T0 apart about the vertex of a
+                          parabola through the first run's largest advance
+                          and its neighbours, a pair about the zero of a line
+                          through the first run's three points there, each
+                          halfway to the nearest of them (0.004 to 0.01 T0
+                          from the zero), and two pulses 0.025 T0 apart in
+                          the rough trough
 ============ ============ ===================================================
 
-Every run starts from the node voltages at the end of the one before, less
-the nodes that sources set. The sweep starts at the largest advance and is
-planned to cover half a ring period. Every rising crossing n of
-s2p - s2n in the sweep is fitted at once as
+The first run starts 6 ring cycles after the end of the preview, placed with
+the period of the tuning point. Without a known period, as in the prc bench,
+a warm run of 20 ring cycles with the pulse off reads it first. The pulses
+of a run are 13 ring cycles apart (16.25 ns at 800 MHz), which leaves at
+least three crossings after the 12 ns wait described below. Each gap is a
+whole number of cycles plus the step to the next target phase, less the
+advance predicted for the pulse before it. The first run takes the
+prediction from the rough response. The second run takes it from the rough
+response less its error at the first run's points, interpolated in phase,
+because the preview's advance is off by up to 10 ps (coarse step, no wait
+after the pulse). A sweep of more than 12 pulses, as at the 500 MHz point of
+the loop bench, puts the extra pulses into the widest gaps between the zero
+and the trough. Only the stable side of the response, from the peak to the
+trough, is measured, because the hold ranges, beta and the lock point all
+lie there.
+
+Every interval of the reference source, from one edge to the next, is 50%
+high, and every run starts with a reference edge with the pulse held off,
+so that the reference runs on across the runs. The delay from a reference
+edge to its pulse still drifts by 1 to 3 ps a pulse while refbuf and pdref
+settle, so the second run carries the delays of the first run's last three
+pulses on in a straight line. The second run's pulses then landed within
+0.005 T0 of their targets at tt and ss, and within 0.015 T0 at ff.
+
+Every rising crossing n of s2p - s2n in a run is fitted at once as
 
 .. code-block:: text
 
@@ -91,14 +118,18 @@ s2p - s2n in the sweep is fitted at once as
 with u running from -1 to 1 over the run. T0 is therefore measured in the
 same run, and d takes out a slow drift of the period. Crossings from the
 rising gate edge of a pulse to 12 ns after its centre are left out, because
-the shift settles with the ring bias over about ten cycles.
-The response is interpolated with a periodic shape-preserving cubic over the
-folded phase, and beta is the slope of a quadratic through the five measured
-points nearest the zero.
+the shift settles with the ring bias over about ten cycles. The two runs
+must read the same T0 within 0.01%, the twelve pulses must fall on at least
+ten distinct phases, and the measured points must step no more than
+0.03 T0 across the stable zero. The response is interpolated with a periodic shape-preserving cubic
+over the folded phase, and beta is the slope of a quadratic through the
+five measured points nearest the zero.
 
 The first pulse of a sweep is checked the slow way by ``prc.check``: the
-sweep deck is run again from the same state with that pulse alone and with
-no pulse, and the crossings 5 to 25 cycles after the pulse are compared.
+first run is repeated from the same state with that pulse alone and with the
+pulse held off, and the crossings 5 to 25 cycles after the pulse are
+compared. With the sweep of this section at tt (band 13, 0.8587 V), it read
+49.82 ps against 49.81 ps from the sweep, at 0.226 T0.
 
 4 Results
 ---------
@@ -111,8 +142,9 @@ figures come from ``prc.measure`` at the 800 MHz points of the ring bench
 (band 8 at 0.858 V and band 22 at 0.977 V). The prc bench itself has not
 been run at ss and ff, and the 500 MHz points there have not been measured.
 The sweep runs were made before the 12 ns wait of section 3 was added, and
-their raw files were read again with it. The results are listed in the
-following table.
+their raw files were read again with it. They are also from the sweep that
+section 3 replaced, 18 pulses 20 ring cycles apart over half a ring period.
+The results are listed in the following table.
 
 ========================= ========= ========= ========= =========
 Figure                    tt 800    tt 500    ss 800    ff 800
@@ -233,6 +265,17 @@ smaller in the trough. On the reworked ring the retard reaches 112 ps at ff,
 the sweep spent most of its pulses in the trough, and it did not reach the
 rising side. The step should be scaled so that the predicted phases span the
 half period.
+
+Largest advance read past the peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 24-pulse sweep of the model fit started at the peak of the preview's
+rough response and moved later in phase. The rough peak lay 0.03 T0 after the
+real one, and the sweep never came back to it, so its largest advance was
+its first point: 40.8 ps at 0.277 T0 at tt, a slow hold range of 0.41%,
+where the peak is about 51.5 ps near 0.245 T0 (0.51%). The rising side was
+not measured at any corner. The sweep that replaced it (section 3) places
+three pulses about the rough peak and a pair about the peak that they give.
 
 Lopsided response
 ~~~~~~~~~~~~~~~~~

@@ -190,6 +190,33 @@ TRACK from 1.9% (us)    5.93          10.76         3.83
 Fit CPU (s)             991           680           798
 ======================  ============  ============  ============
 
+The fit was later shortened (Bench run times, section "Model fit within
+300 s"), and it now gives the figures of the following table. The phase
+response measures the peak, which the 24-pulse sweep missed, and the Gilbert
+deck starts from pdref's settled servo state, which moved the null and with
+it the predicted equilibrium.
+
+======================  ============  ============  ============
+Figure                  tt            ss            ff
+======================  ============  ============  ============
+K_VCO (MHz/V)           173.9         148.5         191.0
+K_PD (V/rad)            0.2975        0.2933        0.3094
+Gilbert null (deg)      95.06         95.04         95.83
+K_DC (1/s)              1.152e+08     9.692e+07     1.314e+08
+bl_mhz                  1.067         0.898         1.219
+pull_in_pct             4.99          4.20          5.70
+pdref dt (ps)           21.4          36.6          15.7
+Hold slow, fast (%)     0.51, 0.78    0.47, 0.50    0.45, 1.10
+beta                    0.429         0.393         0.354
+Stable zero, null (T0)  0.360, 0.870  0.380, 0.859  0.353, 0.858
+Band, vref code         13, 29        8, 32         21, 30
+Free-running error (%)  0.163         -0.125        0.039
+dj_pp_ps                16.3          12.5          3.9
+spur_dbc                -37.6         -39.9         -50.0
+TRACK from 1.9% (us)    5.90          9.52          3.63
+Fit CPU (s)             314           279           358
+======================  ============  ============  ============
+
 The null now falls 13 ps after the stable zero of g at tt, 28 ps before it at
 ss and 3 ps before it at ff, and the predicted deterministic jitter meets the
 specification's 25 ps at every corner. The transistor loop run at tt
@@ -374,7 +401,7 @@ comparison of the slow mode. At tt, 9.5 mV at the amplifier output is
 3.3 mV at its input, or about 18 ps of detector null. The drift, not the
 step, sets vctrl_err_pct near 100%. A run of 32 cycles cannot separate the
 two.
-=======
+
 8 Planted fault
 ---------------
 
@@ -414,8 +441,8 @@ code that the band search ran, together with codes 0 and 63. Reading it back
 gives the same loop, bit for bit. A missing file, incomplete JSON, a missing
 key or a table of the wrong length is an error. model/fitted holds the files
 of the tt, ss and ff runs, whose "generator" field names the bench and the
-corner. The two end codes cost 56 s of CPU time at tt, 54 s at ss and 58 s
-at ff.
+corner. The two end codes are the first deck of the band search, and a fit
+at a second rate takes them from the first.
 
 model/plant.py presents the analog core to the logic's co-simulation one
 reference cycle at a time. TRACK runs the fitted loop without the pulse, and

@@ -67,3 +67,122 @@ finds every slot held waits for one. The slots are lock files in the system's
 temporary folder, so the benches of a sign-off run and of its planted faults
 share them. The ring bench at ss took 7.2 minutes alone with the slots, with
 the figures of the CI run (fmax 1087.41 MHz, overlap 53.39%).
+
+Model fit within 300 s
+----------------------
+
+The model fit is made by the model, step and loop benches at every corner,
+and by the planted fault's reruns of the model bench (Design review, R29).
+It took 489 to 497 s of CPU time at tt and ss on this machine before the
+changes below, and 1343 to 1620 s in the CI runs that the review read. The
+phase response alone took 218 to 232 s. The following changes were made.
+
+* The phase response measures only the stable side of the response, from
+  the peak to the trough, where the hold ranges, beta and the lock point
+  lie. Twelve pulses in two runs 13 ring cycles apart replace 24 pulses in
+  one run 20 cycles apart, and the second run is placed from what the first
+  measured (Injection design notes, section 3).
+* The preview waits 30 ns instead of 50 ns, and its pulses come 8 to 12 ns
+  apart instead of 12 to 18 ns. The fit gives the phase response the
+  period of its tuning point, so the warm run is left out, and every run
+  starts from the state of the one before with the reference running on.
+* The band search runs codes 0 and 63 in one deck, which the fit needs as
+  the ends of the range anyway, and then decks of three codes about a guess
+  on a straight line in period until the last code at or above the target
+  and the one after it are both measured. With bands that fall with the
+  code this is the sequencer's choice, and the search fails if a measured
+  band does not fall. Codes 8, 16 and 32 are no longer run, and the plant
+  interpolates them.
+* The tuning point at 20 mV higher supply and at vdd share one deck, and
+  every window of the tuning holds 4 periods instead of 6.
+* pdref's settling run starts vservo at 0.7 V with its averages at
+  mid-supply and lasts 2.2 us, where it started at vdd/2 with the averages
+  at their operating point and lasted 4 us. vservo settles at 0.66 to
+  0.75 V over corners and rates.
+* The Gilbert deck starts from the settled servo state of the pdref match,
+  without its own 1.2 us servo run.
+
+The CPU time of each part of the fit is listed in the following table, in
+seconds. Other benches shared the machine during these runs, at a load of 2
+to 8 on 8 cores, and the same decks took up to 20% more CPU time at the
+higher loads (the whole new fit at tt 288 and 314 s in two runs).
+
+==============  ======  ======  ======  ======  ======  ======
+Part            tt old  tt new  ss old  ss new  ff old  ff new
+==============  ======  ======  ======  ======  ======  ======
+band_search     44.8    32.4    43.1    36.2    49.4    34.8
+band_ends       15.0    0.0     16.8    0.0     16.9    0.0
+ring            59.3    57.5    57.9    46.3    74.7    59.7
+prc             218.3   104.3   231.8   90.8    302.6   119.4
+pdref           72.8    57.8    73.8    53.8    92.9    68.9
+gilbert         75.8    57.8    71.4    49.8    86.2    65.0
+amplifier       2.8     3.3     2.0     2.2     9.6     10.2
+filter          0.2     0.3     0.3     0.3     0.3     0.4
+Total           489.1   313.5   497.2   279.4   632.6   358.5
+==============  ======  ======  ======  ======  ======  ======
+
+The fit now takes 56 to 64% of its former CPU time, which is not yet the
+300 s of R29 at tt and ff. The ff decks run slower than those at tt and ss
+before and after the change.
+
+The figures of the fit before and after are listed in the following table
+(``make model``, schematic). vctrl is the predicted equilibrium, and the
+tuning point (0.8587, 0.8673 and 0.9260 V) is unchanged.
+
+======================  =======  =======  =======  =======  =======  =======
+Figure                  tt old   tt new   ss old   ss new   ff old   ff new
+======================  =======  =======  =======  =======  =======  =======
+Hold slow (%)           0.408    0.512    0.458    0.473    0.423    0.446
+Hold fast (%)           0.788    0.784    0.502    0.501    1.096    1.100
+beta                    0.420    0.429    0.430    0.393    0.351    0.354
+Stable zero (T0)        0.3603   0.3598   0.3797   0.3800   0.3529   0.3535
+K_VCO (MHz/V)           173.85   173.91   148.49   148.50   190.96   190.95
+dt_ps                   21.36    21.36    36.60    36.60    15.73    15.73
+null_deg                95.04    95.06    95.10    95.04    96.17    95.83
+Band, vref code         13, 29   13, 29   8, 32    8, 32    21, 30   21, 30
+vctrl (V)               0.8665   0.8662   0.8598   0.8605   0.9264   0.9275
+bl_mhz                  1.065    1.067    0.898    0.898    1.221    1.219
+pull_in_pct             4.979    4.991    4.201    4.199    5.708    5.696
+dj_pp_ps                17.07    16.26    13.68    12.47    1.02     3.92
+cold_start_us           16.63    18.08    16.60    15.87    16.04    15.86
+======================  =======  =======  =======  =======  =======  =======
+
+The fast hold range, the stable zero, K_VCO and dt agree within their
+printed resolution at every corner, and so does beta at tt and ff. The
+other figures moved as follows.
+
+* The slow hold range rose by 0.015 to 0.104%, because the old sweep never
+  measured the peak of the response (Injection design notes, section 5).
+  The new peak pair lies within 0.01 T0 of the peak of a parabola through
+  the first run's points.
+* beta in the model is the slope between the two measured points either
+  side of the stable zero. The slope of the response changes by about 20%
+  over 0.03 T0 about the zero, and points of different runs scatter by 0.2
+  to 0.3 ps, so the figure moves by a few hundredths with the placement of
+  the two points. At ss the old pair spanned 0.3726 to 0.3948 T0, centred
+  0.004 T0 after the zero where the response is steeper, and the new pair
+  spans 0.3714 to 0.3814 T0. The runs made at tt while the sweep was set up
+  read 0.421 to 0.460, and the old sweep's 0.420 came from a point
+  (0.3632 T0, -1.50 ps) 0.3 to 0.4 ps above the curve through the new
+  points. The local quadratic of the prc bench (prc_beta) read 0.454,
+  0.418 and 0.358 before, and 0.433, 0.415 and 0.300 after. At ff the
+  first run's points about the zero fell 0.006 to 0.026 T0 late, because
+  the preview overstated the advance there, so no point lies between 0.24
+  and 0.35 T0 and the quadratic spans that gap.
+* The Gilbert null moved by 0.02 and 0.06 degree at tt and ss and by
+  -0.34 degree at ff, because the Gilbert deck now starts from the servo
+  state of the pdref match, which is settled through refbuf as in the core.
+  The old servo run in the Gilbert deck had not settled at ff (Edge-by-edge
+  loop model, section 5). K_PD moved by up to 0.2%, and bl_mhz and
+  pull_in_pct with it. The null moved the predicted equilibrium, so the
+  sawtooth reads 12.5 ps at ss and 3.9 ps at ff against 13.7 and 1.0 ps.
+* The cold start through the logic reads 18.08 us at tt against 16.63 us,
+  because the plant interpolates codes 8, 16 and 32. The old fit with only
+  the new set of codes also read 18.08 us, and the old fit with the new
+  phase response 16.63 us. The search picks the same code, and the lock
+  time moves both ways by seed (15.85 to 16.70 us for seed 1 and 16.63 to
+  15.86 us for seed 3).
+
+Further cuts that were not made are a shorter Gilbert settling lead-in, a
+pdref fine run of 10 cycles (dt moved by 0.18 ps at tt) and fewer preview
+pulses.
