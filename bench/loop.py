@@ -61,8 +61,8 @@ SETTLE_CYCLES = 16
 STRETCH_CYCLES = 10
 WINDOW_CYCLES = 20
 START_CYCLES = (2, 8)
-FAST_CYCLES = 4
 DETECTOR_CYCLES = 2
+MOVE_RATIO_MAX = 2.0
 FILTER_NODE = "xcore.xfilt.x"
 START_ERROR_LIMIT = 0.02
 SETTLE_LIMIT_PS = 3.0
@@ -92,6 +92,11 @@ DIVIDER = ("xcore.xdiv.", "div4", "div8", "xcore.div8_b")
 # amplifier and the centring DAC are held in a capture run, and their released
 # state follows from the detector output and the code.
 SOLVED = ("xcore.xamp.", "amp_out", "xcore.xdac.", "xcore.vref")
+
+# Handed on from one check to the next preset: the amplifier and DAC, whose
+# loaded vref takes about ten cycles to settle from the operating point, and
+# the detector with its filtered output.
+HANDED_ON = SOLVED + ("xcore.xgilbert.", "xcore.pd_p", "xcore.pd_n")
 
 
 class Rate:
@@ -138,7 +143,7 @@ def preset_lines(initial):
 
 
 def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot=False,
-         record=0.0):
+         record=0.0, extra=()):
     lines = [
         f"raiclk closed loop on transistors at {rate.fref / 1e6:g} MHz",
         f".include {env['SIGNOFF_HEADER']}",
@@ -178,7 +183,8 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
 
     # A snapshot run keeps every node over its last stretch, from which the
     # next preset is taken.
-    probes = " ".join(f"v({node})" for node in PROBES)
+    probes = " ".join(f"v({node})" for node in (*PROBES, *(node for node in extra
+                                                          if node not in PROBES)))
     lines += [
         "",
         ".options method=trap klu",
@@ -384,19 +390,6 @@ def ring_error(plot, span, rate):
     return rate.t0 / period - 1.0, level
 
 
-def node_drift(plot, vdd, first, last=None):
-    """Drift of the filter capacitor's node over the cycles first to last (V/s).
-
-    The node carries the tracking loop's slow mode alone. vctrl also carries
-    each pulse's kick and the recovery of C3, which last several cycles after
-    a preset and read as a drift ten times the slow one.
-    """
-    pulses = pulse_centres(plot, vdd)
-    levels = cycle_means(plot, f"v({FILTER_NODE})", pulses)[first:last]
-    times = settling.cycle_times(pulses)[first:last]
-    return settling.drift_rate(times, levels)
-
-
 # ------------------------------------------------------------------------------
 # model
 # ------------------------------------------------------------------------------
@@ -488,6 +481,8 @@ class Lock:
                                                 self.kicked(plan), START, self.capture_end,
                                                 hold=1, snapshot=True, record=record))
         plot = rawfile.last(self.capture / "loop.raw")
+        self.handed_nodes = sorted(node for node in snapshot(self.capture / "state.raw")
+                                   if node.startswith(HANDED_ON))
         angle = detector_angle(plot, self.vdd, record, self.rate)
         self.counts, self.flip, error = placement(angle, plan["detector_deg"])
         self.say("capture_detector_deg", angle, ".5g")
@@ -512,29 +507,38 @@ class Lock:
         state |= divider_nodes(snapshot(self.capture / "state.raw",
                                         self.capture_end - self.counts * self.rate.t0))
         state |= reference_state(self.reference, start, self.rate)
-        common = 0.5 * (state["xcore.pd_p"] + state["xcore.pd_n"])
-        state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"],
-                  "xcore.pd_p": common + plan["detector_v"] / 2,
-                  "xcore.pd_n": common - plan["detector_v"] / 2}
+        if "handed" in plan:
+            state |= plan["handed"]
+        else:
+            common = 0.5 * (state["xcore.pd_p"] + state["xcore.pd_n"])
+            state |= {"xcore.pd_p": common + plan["detector_v"] / 2,
+                      "xcore.pd_n": common - plan["detector_v"] / 2}
+        state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"]}
         return state
 
     def check(self, plan, name="check"):
         """Ten cycles started in lock: count, free-running error, vctrl and its drift."""
         start = self.flip * self.rate.t0 / 2
+        end = start + CHECK_CYCLES * self.rate.tref
         folder = self.run(name, deck(self.env, self.rate, plan["band"], plan["code"],
-                                     self.preset(start, plan), start,
-                                     start + CHECK_CYCLES * self.rate.tref + self.rate.t0))
+                                     self.preset(start, plan), start, end + self.rate.t0,
+                                     extra=self.handed_nodes))
         plot = rawfile.last(folder / "loop.raw")
+        handed = {node: value for node, value in snapshot(folder / "loop.raw", end).items()
+                  if node.startswith(HANDED_ON)}
         errors, levels, phases, times = free_error(plot, self.vdd, (CHECK_SKIP, CHECK_CYCLES - 1),
                                                    self.model.loop.injection, self.rate)
         pulses = pulse_centres(plot, self.vdd)
         difference = cycle_means(plot, "v(xcore.pd_p)", pulses) - \
             cycle_means(plot, "v(xcore.pd_n)", pulses)
+        above = cycle_means(plot, "v(amp_out)", pulses) - cycle_means(plot, f"v({FILTER_NODE})",
+                                                                        pulses)
         found = {
             "eps": float(errors.mean()),
             "detector_v": float(difference[-DETECTOR_CYCLES:].mean()),
+            "handed": handed,
             "vctrl": float(levels.mean()),
-            "drift": node_drift(plot, self.vdd, FAST_CYCLES, CHECK_CYCLES - 1),
+            "above": float(above[-DETECTOR_CYCLES:].mean()),
             "step": loopcheck.in_step(edges(plot, "refclk", self.vdd),
                                       edges(plot, "clk0", self.vdd),
                                       edges(plot, "div8", self.vdd), RATIO),
@@ -544,7 +548,7 @@ class Lock:
         self.say(f"{name}_phase_t0", phases.mean(), ".4g")
         self.say(f"{name}_eps_pct", 100 * found["eps"], ".4g")
         self.say(f"{name}_vctrl_v", found["vctrl"])
-        self.say(f"{name}_node_drift_mv_us", found["drift"] * 1e-3, ".4g")
+        self.say(f"{name}_amp_above_node_mv", found["above"] * 1e3, ".4g")
         self.say(f"{name}_detector_mv", found["detector_v"] * 1e3, ".4g")
         self.say(f"{name}_detector_deg", detector_angle(plot, self.vdd, plot.time[-1]
                                                         - 3 * self.rate.tref, self.rate), ".5g")
@@ -555,32 +559,38 @@ def converge(lock, model, plan):
     """Ten-cycle checks until the preset is confirmed and settled.
 
     The first check corrects the model. Each later one compares its
-    free-running error with the plan's and reads the drift of the filter
-    node once the fast modes have gone, which at the model's slow-mode time
-    constant gives the move of vctrl still to come. Where either misses, the presets of vctrl and the filter node move
-    by that amount and the plan's error moves with them along K_VCO, because
-    the model's own equilibrium sits several millivolts off the transistors'.
+    free-running error with the plan's and reads the amplifier output against
+    the filter node over its last cycles. That difference drives the node
+    through R1 + R2 into C, and at the model's slow-mode time constant it
+    gives the move of vctrl still to come. Where either misses, the presets
+    of vctrl and the filter node move by that amount and the plan's error
+    moves with them along K_VCO, because the model's own equilibrium sits
+    several millivolts off the transistors'.
     """
     loop = model.loop
     tau = loop.slow_mode(model.prediction["state"])
+    charge = (loop.loop_filter.r1 + loop.loop_filter.r2) * loop.loop_filter.c
     f0 = RATIO * lock.rate.fref
     lock.say("slow_tau_us", tau * 1e6, ".4g")
+    lock.say("filter_tau_us", charge * 1e6, ".4g")
 
-    # The detector's filtered output takes about ten cycles to settle from a
-    # preset, so every check hands its last cycles' output to the next preset.
+    # The detector, amplifier and DAC take about ten cycles to settle from a
+    # preset, so every check hands their state at its end to the next preset.
     found = lock.check(plan)
-    plan = model.correct(found["eps"], found["vctrl"]) | {"detector_v": found["detector_v"]}
+    plan = model.correct(found["eps"], found["vctrl"]) | {"handed": found["handed"]}
     lock.say("vctrl_preset_v", plan["vctrl"])
     lock.say("node_preset_v", plan["node"])
     lock.say("vref_code_final", plan["code"], "d")
 
     status = {"confirmed": 0, "settled": 0, "checks": 1}
+    last = None
     for index in range(2, CHECKS + 1):
         name = f"check{index}"
         found = lock.check(plan, name)
         status["checks"] = index
         offset = 100 * abs(found["eps"] - plan["eps"])
-        move = settling.remaining(found["drift"], tau)
+        estimate = settling.remaining(found["above"] / charge, tau)
+        move = estimate
         change = settling.dj_change_ps(move, loop.ring.kvco, lock.rate.fref)
         lock.say(f"{name}_offset_pct", offset, ".4g")
         lock.say(f"{name}_settle_ps", change, ".4g")
@@ -588,10 +598,17 @@ def converge(lock, model, plan):
                    "settled": int(change <= SETTLE_LIMIT_PS), "offset": offset, "change": change}
         if status["confirmed"] and status["settled"]:
             break
+
+        # From the second move on, the last two checks give the real ratio of
+        # the move still to come to the estimate.
+        if last is not None and last[1] != estimate:
+            ratio = (plan["vctrl"] - last[0]) / (last[1] - estimate)
+            move *= float(np.clip(ratio, 1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
+        last = (plan["vctrl"], estimate)
         vctrl = plan["vctrl"] + move
         plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
                        "eps": found["eps"] + loop.ring.kvco * (vctrl - found["vctrl"]) / f0,
-                       "detector_v": found["detector_v"]}
+                       "handed": found["handed"]}
         lock.say(f"{name}_move_mv", move * 1e3, ".4g")
     lock.say("checks", status["checks"], "d")
     lock.say("start_confirmed", status["confirmed"], "d")
@@ -650,7 +667,9 @@ def low_rate(env, runner, model):
     preset = low_lock.settle()
     found = low_lock.check(preset)
     step = found["step"]
-    codes = lockcode_figures(found["plot"], env["vdd"], env["SIGNOFF_CORNER"], *found["span"])
+    begin, end = found["span"]
+    codes = lockcode_figures(found["plot"], env["vdd"], env["SIGNOFF_CORNER"], begin,
+                             end - low_lock.rate.tref)
     return {
         "lock500_count_ok": step["in_step"],
         "lock500_clock_slips": step["clock_slips"],

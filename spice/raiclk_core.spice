@@ -41,23 +41,26 @@ xdummy180 vdd vss clk180 dummy180                        tspc_div2
 xdummy270 vdd vss clk270 dummy270                        tspc_div2
 
 * lock-point taps for the logic
-* div2 comes from the dummy on clk180, whose edges fall half a ring period
-* after the divider's, so the divider's own first stage carries no tap load
-* (a buffer on it delayed div8 by 16 ps and moved the FTL null). pol3 is the
-* stage-3 dummy buffer.
-xtap2     dummy180 vss vss vdd vdd div2    sky130_fd_sc_hd__clkbuf_1
+* div2 comes from the dummy on clk90, whose edges fall a quarter ring period
+* before the divider's, outside the half period between the pol3 edges in
+* which the code is captured. The divider's own first stage carries no tap
+* load (a buffer on it delayed div8 by 16 ps and moved the FTL null). pol3 is
+* the stage-3 dummy buffer.
+xtap2     dummy90  vss vss vdd vdd div2    sky130_fd_sc_hd__clkbuf_1
 
 * lock-point code capture
-* The taps are caught once a reference cycle, about 200 ps after the pulse
-* centre, where the last div2 edge leads and the next pol3 edge trails by
-* about equal margins at tt. A second pulse generator, always enabled and
-* loaded by a copy of the switch gate, times the capture, so that the code
-* keeps coming in TRACK while inj_en is low. The delay cell sets the offset
-* and follows the corner as the tap paths do.
+* The taps are caught once a reference cycle between two pol3 edges, about
+* 250 ps after the pulse centre at tt, where the last pol3 edge leads by the
+* flops' setup and the next trails by their hold with about equal margins. A
+* second pulse generator, always enabled and loaded by a copy of the switch
+* gate, times the capture, so that the code keeps coming in TRACK while inj_en
+* is low. The delay cell and buffers set the offset and follow the corner as
+* the tap paths do.
 xcappulse vdd vss refclk vdd cappulse                    pulsegen
 xcapgate  vss vss cappulse vss                           inj_switch
 xcapdly   cappulse vss vss vdd vdd capdly  sky130_fd_sc_hd__clkdlybuf4s15_1
-xcapclk   capdly   vss vss vdd vdd capclk  sky130_fd_sc_hd__clkbuf_1
+xcapmid   capdly   vss vss vdd vdd capmid  sky130_fd_sc_hd__clkbuf_1
+xcapclk   capmid   vss vss vdd vdd capclk  sky130_fd_sc_hd__clkbuf_1
 xcap8     capclk div8 vss vss vdd vdd tap_div8  sky130_fd_sc_hd__dfxtp_1
 xcap4     capclk div4 vss vss vdd vdd tap_div4  sky130_fd_sc_hd__dfxtp_1
 xcap2     capclk div2 vss vss vdd vdd tap_div2  sky130_fd_sc_hd__dfxtp_1
@@ -89,5 +92,6 @@ cw_div2    div2    vss 5f
 cw_pol3    pol3    vss 5f
 cw_cappulse cappulse vss 3f
 cw_capdly  capdly  vss 2f
+cw_capmid  capmid  vss 2f
 cw_capclk  capclk  vss 4f
 .ends raiclk_core
