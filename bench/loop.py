@@ -55,6 +55,7 @@ FREE_RUN = 50e-9
 FREE_AVERAGE = 20e-9
 CAPTURE_CYCLES = 6
 CHECK_CYCLES = 10
+SETTLE_CHECK_CYCLES = 20
 CHECK_SKIP = 2
 PHASE_ERROR = 50e-12
 SETTLE_CYCLES = 16
@@ -516,10 +517,12 @@ class Lock:
         state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"]}
         return state
 
-    def check(self, plan, name="check"):
-        """Ten cycles started in lock: count, free-running error, vctrl and its drift."""
+    def check(self, plan, name="check", cycles=CHECK_CYCLES):
+        """Cycles started in lock: count, and over the first ten the free-running
+        error and vctrl; the amplifier against the filter node over the last two,
+        and the state handed to the next preset at the end."""
         start = self.flip * self.rate.t0 / 2
-        end = start + CHECK_CYCLES * self.rate.tref
+        end = start + cycles * self.rate.tref
         folder = self.run(name, deck(self.env, self.rate, plan["band"], plan["code"],
                                      self.preset(start, plan), start, end + self.rate.t0,
                                      extra=self.handed_nodes))
@@ -556,11 +559,12 @@ class Lock:
 
 
 def converge(lock, model, plan):
-    """Ten-cycle checks until the preset is confirmed and settled.
+    """Checks until the preset is confirmed and settled.
 
-    The first check corrects the model. Each later one compares its
-    free-running error with the plan's and reads the amplifier output against
-    the filter node over its last cycles. That difference drives the node
+    The first check, of ten cycles, corrects the model. Each later one runs
+    twenty cycles, compares the free-running error of its first ten with the
+    plan's and reads the amplifier output against the filter node over its
+    last two, once the ring's phase and the detector have settled. That difference drives the node
     through R1 + R2 into C, and at the model's slow-mode time constant it
     gives the move of vctrl still to come. Where either misses, the presets
     of vctrl and the filter node move by that amount and the plan's error
@@ -586,7 +590,7 @@ def converge(lock, model, plan):
     last = None
     for index in range(2, CHECKS + 1):
         name = f"check{index}"
-        found = lock.check(plan, name)
+        found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
         status["checks"] = index
         offset = 100 * abs(found["eps"] - plan["eps"])
         estimate = settling.remaining(found["above"] / charge, tau)
