@@ -269,3 +269,14 @@ def test_settle_given_length_cut_short_fails(monkeypatch, tmp_path):
     with pytest.raises(pdref_match.ngspice.SimulationError, match="run ended"):
         pdref_match.settle("header", "netlist", tmp_path, 1.8, SETTLE_FREF, length=2.2e-6)
 
+
+
+def test_fine_run_spans_its_cycles_and_fails_cut_short(monkeypatch, tmp_path):
+    settled = settle_plot(0.7, 0.7, settle_stop())
+    short = settle_plot(0.7, 0.7, (pdref_match.FINE_CYCLES - 1) / SETTLE_FREF)
+    fake_runs(monkeypatch, tmp_path, [settled, short])
+    stops = []
+    monkeypatch.setattr(pdref_match, "deck", lambda *args, **kwargs: stops.append(args[3]) or "")
+    with pytest.raises(pdref_match.ngspice.SimulationError, match="run ended"):
+        pdref_match.dt("header", "netlist", tmp_path, 1.8, SETTLE_FREF)
+    assert stops[-1] == pytest.approx(pdref_match.FINE_CYCLES / SETTLE_FREF)

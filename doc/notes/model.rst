@@ -178,7 +178,7 @@ a                       0.0371        0.0370        0.0371
 K_DC (1/s)              1.149e+08     9.696e+07     1.317e+08
 bl_mhz                  1.065         0.898         1.221
 pull_in_pct             4.98          4.20          5.71
-pdref dt (ps)           21.4          36.6          15.7
+pdref dt (ps)           21.4          36.6          15.8
 Hold slow, fast (%)     0.41, 0.79    0.46, 0.50    0.42, 1.10
 beta                    0.420         0.430         0.351
 Stable zero, null (T0)  0.360, 0.871  0.380, 0.857  0.353, 0.850
@@ -205,7 +205,7 @@ Gilbert null (deg)      95.06         95.04         95.83
 K_DC (1/s)              1.152e+08     9.692e+07     1.314e+08
 bl_mhz                  1.067         0.898         1.219
 pull_in_pct             4.99          4.20          5.70
-pdref dt (ps)           21.4          36.6          15.7
+pdref dt (ps)           21.4          36.6          15.8
 Hold slow, fast (%)     0.51, 0.78    0.47, 0.50    0.45, 1.10
 beta                    0.429         0.393         0.354
 Stable zero, null (T0)  0.360, 0.870  0.380, 0.859  0.353, 0.858
@@ -214,7 +214,7 @@ Free-running error (%)  0.163         -0.125        0.039
 dj_pp_ps                16.3          12.5          3.9
 spur_dbc                -37.6         -39.9         -50.0
 TRACK from 1.9% (us)    5.90          9.52          3.63
-Fit CPU (s)             314           279           358
+Fit CPU (s)             283           257           329
 ======================  ============  ============  ============
 
 The null now falls 13 ps after the stable zero of g at tt, 28 ps before it at

@@ -183,6 +183,48 @@ other figures moved as follows.
   time moves both ways by seed (15.85 to 16.70 us for seed 1 and 16.63 to
   15.86 us for seed 3).
 
-Further cuts that were not made are a shorter Gilbert settling lead-in, a
-pdref fine run of 10 cycles (dt moved by 0.18 ps at tt) and fewer preview
-pulses.
+The pdref fine run then lasts 12 reference cycles instead of 14, with the
+first 4 still left out. dt creeps with the length of the run, and 12 cycles
+read 0.07 ps more than 14 at tt and ff and 0.01 ps more at ss, within the
+0.1 ps to which dt is given. 10 and 11 cycles read up to 0.18 ps more, and
+leaving out only 2 or 3 cycles did not help. The same fine run serves the
+pdref bench, so its div8 duty and null shift are now read over 8 cycles.
+
+The runs of the whole fit with this change read as follows, in seconds.
+Other benches shared the machine and its ngspice slots, and parts that did
+not change read between 4% more and 22% less than in the table above (the
+phase response at tt 88.7 s against 104.3 s), so the totals mostly show the
+load.
+
+==============  ======  ======  ======
+Part            tt      ss      ff
+==============  ======  ======  ======
+band_search     33.6    28.2    33.1
+band_ends       0.0     0.0     0.0
+ring            48.1    43.8    53.8
+prc             88.7    83.1    111.6
+pdref           48.8    50.0    63.5
+gilbert         59.8    49.1    57.2
+amplifier       4.1     2.1     9.7
+filter          0.3     0.2     0.3
+Total           283.3   256.5   329.2
+==============  ======  ======  ======
+
+Every other figure of the fit matched the table above within its printed
+resolution (null 95.06, 95.04 and 95.83 degree, dt 21.43, 36.61 and
+15.81 ps). The fit is still above 250 s at every corner and above 300 s at
+ff.
+
+Two further cuts were tried and not kept, because they moved the figures.
+
+* With a Gilbert lead-in of 5 or 2 cycles instead of 8, the Gilbert deck
+  read 44 to 52 s at tt and ss against 49 to 60 s. The null moved by -0.12
+  and -0.34 degree at tt, by 0.00 and -0.04 degree at ss and by +0.13 degree
+  at ff (5 cycles), against 0.05 degree allowed. The holds about the null
+  are the fourth and fifth of the run.
+* With a preview of 14 or 12 pulses instead of 16, the rough response
+  places the runs worse, and the saving did not show against the load (the
+  phase response read 86.5 to 97.0 s at tt and ss). At ff the measured
+  points stepped 0.10 to 0.11 T0 across the stable zero, against 0.03 T0 at
+  most, so the fit failed, and at tt the fast hold range read 0.662 and
+  0.664% against 0.784%.
