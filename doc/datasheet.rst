@@ -256,9 +256,9 @@ duty before the servo has settled. The pad load copies of pdref place the FTL
 null 13 ps after the injection's stable zero at tt, 28 ps before it at ss
 and 3 ps before it at ff, and ss holds the least margin on the DJ row.
 
-The step bench (``make step CORNER=...``) runs the core once from the same
-preset with every reference edge 60 ps earlier after 11.5 cycles, and
-compares the ring's delay over the next 32 cycles with the model's. The
+The loop run's deck moves every reference edge 60 ps earlier half a cycle
+after its window, and the ring's delay over the next 32 cycles is compared
+with the model's. The
 figures below come from the schematic against the model fitted at the same
 corner, and doc/plots/step.png shows the two responses at tt.
 

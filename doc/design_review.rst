@@ -377,8 +377,16 @@ their rows stand in signoff/pending.
      - CI took 100 of its 120 minutes, with the fit at 1343 to 1620 s a
        corner and the step bench repeating the loop's lock-in.
      - Critical
-     - @R29_FIX@
-     - @R29_COVER@
+     - The fit measures the phase response in two six-pulse runs placed
+       about the response's peak, zero and trough from a coarse preview,
+       searches the band from its ends and a few codes about a guess, and
+       settles pdref for 2.2 us. The reference step rides at the end of the
+       loop deck, so the step bench is gone, and band_bank_bits moves to a
+       short block bench. The ring bench already read its band table at 50
+       steps a cycle and only the 800 MHz point at the loop's step.
+     - The cpu_s that every bench prints and the CI time by stage in the
+       README. The fit took @FITCPU@ s at tt, ss and ff; model_fit_cpu
+       stays in signoff/pending while ff is above 300 s.
    * - R30
      - The loop window of 46 reference cycles is a tenth of the tracking
        loop's slow mode, so a preset off the transistors' equilibrium only
@@ -389,7 +397,9 @@ their rows stand in signoff/pending.
        the node by that drift times the model's slow-mode time constant
        until the DJ change still to come is within 3 ps. The measured run
        reads the same from its window and reads locked 0 above 3 ps.
-     - @R30_COVER@
+     - dj_settle_ps, node_drift_mv_us and slow_tau_us of the loop bench
+       at every corner (@SETTLE@), and the tests of model/settling.py. The
+       long run (``make loop-long``) is built but not yet recorded.
    * - R31
      - The logic sampled div2, div4, div8 and pol3 on refclk after its clock
        tree, which drifts across the pol3 edges with the reference rate and
@@ -419,7 +429,9 @@ their rows stand in signoff/pending.
      - Four cases in the logic bench. lock and st_fail are also held low by
        the synchronised refclk-lost flag, so the lock pin cannot pulse when
        refclk returns.
-     - @R34_COVER@
+     - Logic bench cases slip_on_target, div4_stop_track,
+       div4_stop_inject, div4_stop_locked, slip_before_lock and ref_stop at
+       tt, ss and ff on the model (53 cases, no failure).
    * - R35
      - An empty PDK_ROOT built broken netlists that make then held as up to
        date, a failed bench deleted the last good run, a run waited for a
@@ -446,7 +458,12 @@ their rows stand in signoff/pending.
        second pulse generator that is always enabled and loaded like the
        switch gate, so the code also comes in TRACK. The captured code
        crosses into refclk through the logic's two-flop synchroniser.
-     - @R37_COVER@
+     - lockcode_margin_ps of the loop bench at 100 MHz (@MARGIN100@ ps at
+       tt, ss and ff, row lockcode_margin of the project's configuration)
+       and of the lock500 bench at 62.5 MHz (387, 225 and 398 ps, outside
+       CI), with setup and hold from the kit's Liberty (ss from the slower
+       1.60 V view). The logic bench runs every case with the captured code
+       and the synchroniser's latency.
    * - R38
      - A detector of the injection's correction reads nothing before
        injection.
@@ -460,14 +477,16 @@ their rows stand in signoff/pending.
      - A second ten-cycle check confirms the corrected preset within 0.02%
        before the measured run, whose first cycles must also lie within
        0.02%.
-     - @R39_COVER@
+     - start_error_pct and start_confirmed of the loop bench (@START@),
+       and the loop deck's CPU time (final_cpu_s, @FINALCPU@ s).
    * - R40
      - The specification needs one circuit fault on a row of the model.
      - Major
      - loopfilt_swap stays on noise_bandwidth. band_bank_bits moves to
        bank_monotonic of the band bank bench, a short block bench of the
        project's configuration.
-     - @R40_COVER@
+     - The faults check of raiclk.toml: loopfilt_swap is caught by
+       noise_bandwidth and band_bank_bits by bank_monotonic (@BANKFAULT@).
    * - R47
      - The loop deck at tt carried on to 2.5 us read DJ 15.1 to 19.5 ps with
        vctrl still rising on a 4.4 us time constant, about 27 ps settled.
@@ -475,4 +494,7 @@ their rows stand in signoff/pending.
      - As R30, with the review's long run at tt as a test case of the
        settling figures. The deterministic_jitter and spur rows are read
        only from a run that starts settled.
-     - @R47_COVER@
+     - The test of model/settling.py on the review's long run at tt, and
+       the loop bench's settled figures: DJ @DJ@ ps and spur @SPUR@ dBc at
+       tt, ss and ff. Where they miss, the rows stand in signoff/pending
+       with these figures.

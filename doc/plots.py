@@ -6,7 +6,7 @@
 tuning.png comes from the ring bench (make bench BLOCK=ring CORNER=...),
 response.png from the prc bench (make bench BLOCK=prc CORNER=...), lock.png
 from the measured run of the loop bench (make loop CORNER=tt) and step.png
-from the step bench (make step CORNER=tt). Each plot names its run in its
+from the reference step at the end of the same run. Each plot names its run in its
 title. Plot names given on the command line write those plots only.
 doc/datasheet.py calls the same functions with the run folders it was given.
 """
@@ -100,7 +100,7 @@ def step(path, out=OUT):
     top.plot(cycle, table[:, 1], "o", markersize=3, label="transistors")
     top.plot(cycle, table[:, 2], "-", linewidth=1.0, label="model")
     top.set_ylabel("ring delay (ps)")
-    top.set_title("Reference 60 ps earlier, make step CORNER=tt, schematic and fitted model",
+    top.set_title("Reference 60 ps earlier, make loop CORNER=tt, schematic and fitted model",
                   fontsize=10)
     top.legend(fontsize=7)
     top.grid(alpha=0.3)

@@ -272,3 +272,68 @@ than by the correction. No fix has been made. With the pdref trim the
 preset's errors at 62.5 MHz are -0.019, -0.145 and -0.039% at tt, ss and ff,
 and the check reads -0.230, -0.386 and -0.152%, so the sign is right at every
 corner, but the offset remains and stands in the pending list.
+
+The window showed the preset, not the settled loop
+--------------------------------------------------
+
+The measured run started from the model's equilibrium, corrected once by the
+ten-cycle check, and its 20-cycle window ended 0.46 us later. The tracking
+loop's slow mode with injection on is about 4.4 us (2.1 us at ff), so a
+preset off the transistors' own equilibrium only showed as a drift of vctrl
+that no row judged. Carried on to 2.5 us at tt, the DJ grew from 15 to 19.5 ps
+and was still rising (Design review, R47). The model's equilibrium sits
+several millivolts off the transistors', mostly because its Gilbert deck
+reads pdref's duty 1.3% off.
+
+The fix is a set of checks between the first correction and the measured
+run. Each check starts from the preset, compares its free-running error over
+cycles 2 to 8 with the plan's, and reads the amplifier's output against the
+filter capacitor's node. That difference drives the node through R1 + R2, so
+divided by (R1 + R2) C it is the node's drift, and at the model's slow-mode
+time constant (the largest eigenvalue of the cycle map, model/edge_model.py)
+it is the move still to come. The presets of vctrl and the node then move by
+that amount, and from the second move on the last two checks scale it by the
+ratio they show. The measured run starts only once a check is within 0.02% of
+the plan and the DJ change still to come is within 3 ps. Its window is judged
+the same way from the node's own drift, and reads locked 0 above 3 ps.
+
+Three readings failed on the way, each at the first run of all three corners.
+
+* vctrl's drift over a ten-cycle check read 11 to 16 mV/us where the slow
+  mode drifts about 1 mV/us, because vctrl also carries each pulse's kick
+  and the recovery of C3, and the presets moved by 50 and then -382 mV.
+* The node's drift over cycles 4 to 9 read near zero at every corner while
+  the measured window drifted -0.9, -0.8 and -1.6 mV/us at tt, ss and ff
+  (dj_settle_ps 8.7, 1.3 and 7.8). The loaded vref settles over about eight
+  cycles from the operating point (923.7 to 934.4 mV at ss), and the
+  amplifier output overshot with it. Every check now hands the amplifier,
+  DAC and detector state at its end to the next preset.
+* With that hand-over, the amplifier still settled over about 14 cycles,
+  because the ring's lock phase moves with each preset's error and the
+  detector follows it at beta a cycle. The measured run at ss read 5.9 ps of
+  DJ still to come after a ten-cycle check had read 0.5 ps. The settling
+  checks now run 20 cycles and read the last two.
+
+Once settled, the DJ at tt is 28.8 ps and the spur -31.6 dBc, as the long run
+of the design review predicted (about 27 ps), and both rows miss there.
+
+The capture of the lock-point code
+----------------------------------
+
+Four sky130_fd_sc_hd__dfxtp_1 in the core capture div8, div4, div2 and pol3
+once a reference cycle, and the code crosses into refclk through the logic's
+two-flop synchroniser (Design review, R31 and R37). The loop bench reads the
+least margin of every tap edge against the flops' setup and hold from the
+kit's Liberty at the corner's transitions (lockcode_margin_ps).
+
+The first capture clock came from the injection pulse through one buffer,
+14 ps after the pulse centre. The co-simulation showed that the code must
+also come in TRACK, while inj_en holds the pulse off and the logic waits for
+the code to hold for 64 cycles, so a second pulse generator, always enabled
+and loaded by a copy of the switch gate, now times the capture. That first
+placement left 48 ps at tt, because the last div2 edge came 156 ps before the
+capture. Moved 190 ps later with a delay cell, it left -85 ps at ss, because
+div2, taken from the divider dummy on clk180, toggled inside the half ring
+period between two pol3 edges. div2 now comes from the dummy on clk90, whose
+edges fall outside that half period, and the capture sits about 250 ps after
+the pulse centre at tt.

@@ -313,9 +313,11 @@ servo had not fully settled in every hold of that run.
 7 Phase step against the transistors
 ------------------------------------
 
-The step bench (``make step CORNER=tt``, bench/model_fit.py run with
-``--step``) compares the fitted model with the transistor core on a step of
-the reference phase in lock. It fits the model and brings the core into lock
+The reference step compares the fitted model with the transistor core on
+a step of the reference phase in lock. It first ran as a step bench of its
+own and now rides at the end of the loop bench's measured deck (Design
+review, R29), so that the lock-in is made once. The step bench's runs are
+described below. It fits the model and brings the core into lock
 with the loop bench's own runs (reference path, free ring in the core,
 capture and divider placement, ten-cycle check and correction). It then runs
 one deck from the corrected preset at the 6.25 ps step. The reference of that

@@ -200,7 +200,8 @@ table.
 | `make loop CORNER=tt` | the whole loop on transistors at one corner |
 | `make lock500 CORNER=ss` | the ten-cycle lock check at a 62.5 MHz reference at one corner, outside CI |
 | `make model CORNER=ff` | the edge-by-edge model fitted to the blocks at one corner |
-| `make step CORNER=tt` | the fitted model against the transistor core on a 60 ps reference step |
+| `make step CORNER=tt` | the loop run, whose deck ends with the 60 ps reference step that the model is held to |
+| `make loop-long CORNER=tt` | the measured run carried on over three slow time constants, read in 20-cycle windows, outside CI |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
 | `make cosim` | the control logic in Icarus on the plant of each fitted corner, every co-simulation case, with a summary (JOBS=N runs N at once) |
 | `make lint` | Verilator lint of the control logic |
@@ -242,11 +243,12 @@ the stretch holds the 10 reference cycles just before it.
 
 | Condition | Rule |
 |---|---|
-| Preset reached | the free-running error of the run's cycles 2 to 8, read from the correction per pulse, is within 0.05% of the corrected model's equilibrium (start_error_pct) |
+| Preset confirmed | a check from the same preset read its free-running error within 0.02% of the plan and a DJ change still to come within 3 ps (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse, are within 0.02% of the plan (start_error_pct) |
 | No cycle slip | every reference cycle of the stretch and the window holds exactly 8 clk0 rising edges, and the mean TIE stays on one injection lock point (a move of a quarter output period is a half-period slip) |
 | Phase settled | the mean TIE of clk0 over the stretch is within 5 ps of the window's mean, and its trend across the stretch is under 5 ps |
 | vctrl settled | the mean vctrl over the stretch is within 5 mV of the window's mean, and its drift across the window is under 5 mV |
 | Held | every per-cycle mean TIE in the window is within 10 ps of the window's mean |
+| Settled | the filter node's drift over the window, run out at the model's slow-mode time constant, changes the DJ by 3 ps or less (dj_settle_ps) |
 
 The free-running error comes from the ring phase psi at each pulse (the pulse
 centre after the preceding rising crossing of s2p - s2n) and the measured
