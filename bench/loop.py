@@ -63,9 +63,11 @@ STRETCH_CYCLES = 10
 WINDOW_CYCLES = 20
 START_CYCLES = (2, 8)
 DETECTOR_CYCLES = 2
+SLOW_CYCLES = 8
 MOVE_RATIO_MAX = 2.0
 FILTER_NODE = "xcore.xfilt.x"
 START_ERROR_LIMIT = 0.02
+START_RUN_LIMIT = 0.05
 SETTLE_LIMIT_PS = 3.0
 CHECKS = 5
 LOCKCODE_SKIP = 2
@@ -534,14 +536,14 @@ class Lock:
         pulses = pulse_centres(plot, self.vdd)
         difference = cycle_means(plot, "v(xcore.pd_p)", pulses) - \
             cycle_means(plot, "v(xcore.pd_n)", pulses)
-        above = cycle_means(plot, "v(amp_out)", pulses) - cycle_means(plot, f"v({FILTER_NODE})",
-                                                                        pulses)
+        nodes = cycle_means(plot, f"v({FILTER_NODE})", pulses)
+        centres = settling.cycle_times(pulses)
         found = {
             "eps": float(errors.mean()),
             "detector_v": float(difference[-DETECTOR_CYCLES:].mean()),
             "handed": handed,
             "vctrl": float(levels.mean()),
-            "above": float(above[-DETECTOR_CYCLES:].mean()),
+            "drift": settling.drift_rate(centres[-SLOW_CYCLES:], nodes[-SLOW_CYCLES:]),
             "step": loopcheck.in_step(edges(plot, "refclk", self.vdd),
                                       edges(plot, "clk0", self.vdd),
                                       edges(plot, "div8", self.vdd), RATIO),
@@ -551,7 +553,7 @@ class Lock:
         self.say(f"{name}_phase_t0", phases.mean(), ".4g")
         self.say(f"{name}_eps_pct", 100 * found["eps"], ".4g")
         self.say(f"{name}_vctrl_v", found["vctrl"])
-        self.say(f"{name}_amp_above_node_mv", found["above"] * 1e3, ".4g")
+        self.say(f"{name}_node_drift_mv_us", found["drift"] * 1e-3, ".4g")
         self.say(f"{name}_detector_mv", found["detector_v"] * 1e3, ".4g")
         self.say(f"{name}_detector_deg", detector_angle(plot, self.vdd, plot.time[-1]
                                                         - 3 * self.rate.tref, self.rate), ".5g")
@@ -563,20 +565,18 @@ def converge(lock, model, plan):
 
     The first check, of ten cycles, corrects the model. Each later one runs
     twenty cycles, compares the free-running error of its first ten with the
-    plan's and reads the amplifier output against the filter node over its
-    last two, once the ring's phase and the detector have settled. That difference drives the node
-    through R1 + R2 into C, and at the model's slow-mode time constant it
-    gives the move of vctrl still to come. Where either misses, the presets
-    of vctrl and the filter node move by that amount and the plan's error
-    moves with them along K_VCO, because the model's own equilibrium sits
-    several millivolts off the transistors'.
+    plan's and reads the drift of the filter capacitor's node over its last
+    eight, once the ring's phase and the detector have settled. At the
+    model's slow-mode time constant that drift gives the move of vctrl still
+    to come. Where either misses, the presets of vctrl and the filter node
+    move by that amount and the plan's error moves with them along K_VCO,
+    because the model's own equilibrium sits several millivolts off the
+    transistors'.
     """
     loop = model.loop
     tau = loop.slow_mode(model.prediction["state"])
-    charge = (loop.loop_filter.r1 + loop.loop_filter.r2) * loop.loop_filter.c
     f0 = RATIO * lock.rate.fref
     lock.say("slow_tau_us", tau * 1e6, ".4g")
-    lock.say("filter_tau_us", charge * 1e6, ".4g")
 
     # The detector, amplifier and DAC take about ten cycles to settle from a
     # preset, so every check hands their state at its end to the next preset.
@@ -593,7 +593,7 @@ def converge(lock, model, plan):
         found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
         status["checks"] = index
         offset = 100 * abs(found["eps"] - plan["eps"])
-        estimate = settling.remaining(found["above"] / charge, tau)
+        estimate = settling.remaining(found["drift"], tau)
         move = estimate
         change = settling.dj_change_ps(move, loop.ring.kvco, lock.rate.fref)
         lock.say(f"{name}_offset_pct", offset, ".4g")
@@ -820,7 +820,7 @@ def main():
     figures |= lockcode_figures(plot, vdd, env["SIGNOFF_CORNER"], window_start, window_end)
     figures |= step_figures(plot, vdd, model, rate, step_time, runner.folder)
     figures["start_confirmed"] = status["confirmed"]
-    if (start_error > START_ERROR_LIMIT or not status["confirmed"]
+    if (start_error > START_RUN_LIMIT or not status["confirmed"]
             or figures["dj_settle_ps"] > SETTLE_LIMIT_PS):
         figures["locked"] = 0
     loopcheck.print_figures(figures | {"cpu_s": runner.cpu})

@@ -99,7 +99,7 @@ TABLES = [
         Row("dj_pp_ps", "loop", ("dj_pp_ps", ".1f"), limit="25"),
         Row("dj_model_ps", "loop", ("dj_model_ps", ".1f")),
         Row("power_mw", "loop", ("power_mw", ".2f"), limit="12 at tt"),
-        Row("start_error_pct", "loop", ("start_error_pct", ".3f"), limit="0.02"),
+        Row("start_error_pct", "loop", ("start_error_pct", ".3f"), limit="0.05"),
         Row("dj_settle_ps", "loop", ("dj_settle_ps", ".2f"), limit="3"),
         Row("node_drift_mv_us", "loop", ("node_drift_mv_us", ".3f")),
         Row("slow_tau_us", "loop", ("slow_tau_us", ".2f")),

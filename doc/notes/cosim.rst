@@ -234,3 +234,18 @@ cold start of the model bench (``sim.run.cold_start``, seeds 1 to 4, 100 MHz,
 on model/fitted) gave 14.42 to 16.63 us at tt, 14.76 to 16.60 us at ss and
 14.41 to 16.04 us at ff, and at 80 MHz and ss seeds 1 to 8 gave 17.54 to
 21.64 us with every lock held.
+
+The plant files after the faster fit
+------------------------------------
+
+model/fitted holds the model bench's fits of the fit as it was before its
+phase response moved to two six-pulse runs. The faster fit reads the slow
+hold range 0.10% higher at tt, because its pulses reach the response's peak,
+and moves beta and the predicted sawtooth by up to a few hundredths and 1 ps.
+With the plant files that the faster fit writes (``make model`` at tt, ss
+and ff), every case passed except steady at tt: after 1,293 cycles of a
+steady lock the centring stepped vref from code 36 to 37. The centring still
+decides every 256 cycles inside the tracking loop's slow mode (Design review,
+R44), and the new plant sits 0.2 of a step from the balance. The files stay
+as they were until the centring holds 2,048 cycles after each step, and the
+case stands in signoff/pending as fitted_plant.

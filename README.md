@@ -243,7 +243,7 @@ the stretch holds the 10 reference cycles just before it.
 
 | Condition | Rule |
 |---|---|
-| Preset confirmed | a check from the same preset read its free-running error within 0.02% of the plan and a DJ change still to come within 3 ps (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse, are within 0.02% of the plan (start_error_pct) |
+| Preset confirmed | a check from the same preset read its free-running error within 0.02% of the plan and a DJ change still to come within 3 ps (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse while the 50 ps phase error is pulled in, are within 0.05% of the plan (start_error_pct) |
 | No cycle slip | every reference cycle of the stretch and the window holds exactly 8 clk0 rising edges, and the mean TIE stays on one injection lock point (a move of a quarter output period is a half-period slip) |
 | Phase settled | the mean TIE of clk0 over the stretch is within 5 ps of the window's mean, and its trend across the stretch is under 5 ps |
 | vctrl settled | the mean vctrl over the stretch is within 5 mV of the window's mean, and its drift across the window is under 5 mV |
