@@ -286,18 +286,20 @@ several millivolts off the transistors', mostly because its Gilbert deck
 reads pdref's duty 1.3% off.
 
 The fix is a set of checks between the first correction and the measured
-run. Each check starts from the preset, compares its free-running error over
-cycles 2 to 8 with the plan's, and reads the amplifier's output against the
-filter capacitor's node. That difference drives the node through R1 + R2, so
-divided by (R1 + R2) C it is the node's drift, and at the model's slow-mode
-time constant (the largest eigenvalue of the cycle map, model/edge_model.py)
-it is the move still to come. The presets of vctrl and the node then move by
-that amount, and from the second move on the last two checks scale it by the
-ratio they show. The measured run starts only once a check is within 0.02% of
-the plan and the DJ change still to come is within 3 ps. Its window is judged
-the same way from the node's own drift, and reads locked 0 above 3 ps.
+run. Each runs 20 reference cycles from the preset, compares its free-running
+error over cycles 2 to 8 with the plan's, and reads the drift of the filter
+capacitor's node over its last eight cycles, once the ring's phase, the
+detector and the loaded vref have settled. The node carries the slow mode
+alone, so at the model's slow-mode time constant (the largest eigenvalue of
+the cycle map, model/edge_model.py) its drift is the move still to come. The
+presets of vctrl and the node then move by that amount, and from the second
+move on the last two checks scale it by the ratio they show. Every check
+hands the amplifier, DAC and detector state at its end to the next preset.
+The measured run starts only once a check is within 0.02% of the plan and
+the DJ change still to come is within 3 ps. Its window is judged the same
+way from the node's own drift, and reads locked 0 above 3 ps.
 
-Three readings failed on the way, each at the first run of all three corners.
+Four readings failed on the way, each at a run of all three corners.
 
 * vctrl's drift over a ten-cycle check read 11 to 16 mV/us where the slow
   mode drifts about 1 mV/us, because vctrl also carries each pulse's kick
@@ -306,13 +308,17 @@ Three readings failed on the way, each at the first run of all three corners.
   the measured window drifted -0.9, -0.8 and -1.6 mV/us at tt, ss and ff
   (dj_settle_ps 8.7, 1.3 and 7.8). The loaded vref settles over about eight
   cycles from the operating point (923.7 to 934.4 mV at ss), and the
-  amplifier output overshot with it. Every check now hands the amplifier,
-  DAC and detector state at its end to the next preset.
+  amplifier output overshot with it. The checks now hand that state on.
 * With that hand-over, the amplifier still settled over about 14 cycles,
   because the ring's lock phase moves with each preset's error and the
   detector follows it at beta a cycle. The measured run at ss read 5.9 ps of
   DJ still to come after a ten-cycle check had read 0.5 ps. The settling
-  checks now run 20 cycles and read the last two.
+  checks now run 20 cycles.
+* The amplifier output against the node, divided by (R1 + R2) C, read the
+  node's drift 2.3 times low at tt (0.2 against 0.46 mV/us in the window),
+  because the pulse's coupling into vctrl adds a charge of its own each
+  cycle, and the run read 4.0 ps still to come. The checks now read the
+  node's own drift.
 
 Once settled, the DJ at tt is 28.8 ps and the spur -31.6 dBc, as the long run
 of the design review predicted (about 27 ps), and both rows miss there.
