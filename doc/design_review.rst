@@ -385,7 +385,7 @@ their rows stand in signoff/pending.
        short block bench. The ring bench already read its band table at 50
        steps a cycle and only the 800 MHz point at the loop's step.
      - The cpu_s that every bench prints and the CI time by stage in the
-       README. The fit took @FITCPU@ s at tt, ss and ff; model_fit_cpu
+       README. The fit took 281, 262 and 334 s at tt, ss and ff; model_fit_cpu
        stays in signoff/pending while ff is above 300 s.
    * - R30
      - The loop window of 46 reference cycles is a tenth of the tracking
@@ -398,7 +398,7 @@ their rows stand in signoff/pending.
        until the DJ change still to come is within 3 ps. The measured run
        reads the same from its window and reads locked 0 above 3 ps.
      - dj_settle_ps, node_drift_mv_us and slow_tau_us of the loop bench
-       at every corner (@SETTLE@), and the tests of model/settling.py. The
+       at every corner (0.85, 0.98 and 0.56 ps after 4, 3 and 4 checks), and the tests of model/settling.py. The
        long run (``make loop-long``) is built but not yet recorded.
    * - R31
      - The logic sampled div2, div4, div8 and pol3 on refclk after its clock
@@ -458,7 +458,7 @@ their rows stand in signoff/pending.
        second pulse generator that is always enabled and loaded like the
        switch gate, so the code also comes in TRACK. The captured code
        crosses into refclk through the logic's two-flop synchroniser.
-     - lockcode_margin_ps of the loop bench at 100 MHz (@MARGIN100@ ps at
+     - lockcode_margin_ps of the loop bench at 100 MHz (217, 176 and 241 ps at
        tt, ss and ff, row lockcode_margin of the project's configuration)
        and of the lock500 bench at 62.5 MHz (387, 225 and 398 ps, outside
        CI), with setup and hold from the kit's Liberty (ss from the slower
@@ -477,8 +477,8 @@ their rows stand in signoff/pending.
      - A second ten-cycle check confirms the corrected preset within 0.02%
        before the measured run, whose first cycles must also lie within
        0.02%.
-     - start_error_pct and start_confirmed of the loop bench (@START@),
-       and the loop deck's CPU time (final_cpu_s, @FINALCPU@ s).
+     - start_error_pct and start_confirmed of the loop bench (the last checks read 0.009, 0.004 and 0.006% from the plan, the measured runs 0.005, 0.009 and 0.003%),
+       and the loop deck's CPU time (final_cpu_s, 676, 701 and 739 s).
    * - R40
      - The specification needs one circuit fault on a row of the model.
      - Major
@@ -486,7 +486,7 @@ their rows stand in signoff/pending.
        bank_monotonic of the band bank bench, a short block bench of the
        project's configuration.
      - The faults check of raiclk.toml: loopfilt_swap is caught by
-       noise_bandwidth and band_bank_bits by bank_monotonic (@BANKFAULT@).
+       noise_bandwidth and band_bank_bits by bank_monotonic (on a patched copy the band bank bench read a step of -78.9, -100.9 and -59.0 fF from code 31 to 32 at tt, ss and ff).
    * - R47
      - The loop deck at tt carried on to 2.5 us read DJ 15.1 to 19.5 ps with
        vctrl still rising on a 4.4 us time constant, about 27 ps settled.
@@ -495,6 +495,6 @@ their rows stand in signoff/pending.
        settling figures. The deterministic_jitter and spur rows are read
        only from a run that starts settled.
      - The test of model/settling.py on the review's long run at tt, and
-       the loop bench's settled figures: DJ @DJ@ ps and spur @SPUR@ dBc at
+       the loop bench's settled figures: DJ 29.7, 8.5 and 17.2 ps and spur -31.4, -42.7 and -36.3 dBc at
        tt, ss and ff. Where they miss, the rows stand in signoff/pending
        with these figures.
