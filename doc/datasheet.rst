@@ -210,12 +210,13 @@ cpu_s             1510     1499     1620
 .. datasheet.py end
 
 The loop run (``make loop CORNER=...``) gave the figures below on the
-schematic, by the lock criterion of the README, section 4. The lock500
-figures are those of the ten-cycle check at a 62.5 MHz reference, at the
-band used for 500 MHz. They come from the same CI run, in which the loop
-bench still carried that check. It is now the lock500 bench
-(``make lock500 CORNER=...``), which runs the same code outside CI because
-no row reads it.
+schematic, by the lock criterion of the README, section 4. Its measured deck
+starts from a preset that settling checks have moved onto the transistors'
+own equilibrium, so the DJ and the spur are those of the settled loop. The
+lock500 figures are those of the ten-cycle check at a 62.5 MHz reference, at
+the band used for 500 MHz, from the lock500 bench (``make lock500
+CORNER=...``), which runs outside CI because no row of the specification
+reads it.
 
 .. datasheet.py table: loop
 
@@ -249,17 +250,20 @@ cpu_s                     4756      4646      5166
 
 ring_eps_pct is the ring's error in the core, free-running at the model's
 preset, against the ring bench's tuning. check_eps_pct is the free-running
-error read from the correction per pulse of the ten-cycle check, from which
-the preset is corrected. The model predicts the DJ within 1 ps at tt and
-reads it 8 and 11 ps low at ss and ff, where its Gilbert deck reads pdref's
-duty before the servo has settled. The pad load copies of pdref place the FTL
-null 13 ps after the injection's stable zero at tt, 28 ps before it at ss
-and 3 ps before it at ff, and ss holds the least margin on the DJ row.
+error read from the correction per pulse of the first ten-cycle check, from
+which the model is corrected. checks counts that check and the 20-cycle
+settling checks after it, dj_settle_ps is the DJ change that the filter
+node's drift over the window implies at the model's slow-mode time constant
+(slow_tau_us), and lockcode_margin_ps the least time by which every
+lock-point tap edge clears the capture flops' setup and hold. The settled DJ
+at tt misses the row, because the transistors' equilibrium lies 9 mV of
+vctrl above the model's and the free-running error there is 0.28%. The FTL
+null's alignment and the centring set that error (signoff/pending,
+null_alignment).
 
 The loop run's deck moves every reference edge 60 ps earlier half a cycle
 after its window, and the ring's delay over the next 32 cycles is compared
-with the model's. The
-figures below come from the schematic against the model fitted at the same
+with the model's. The figures below come from the schematic against the model fitted at the same
 corner, and doc/plots/step.png shows the two responses at tt.
 
 .. datasheet.py table: step

@@ -39,9 +39,10 @@ spice/raiclk_core.spice) are hand-written SPICE.
 
 Every figure below names the run that made it and whether it comes from the
 schematic, the model or an extracted layout. The figures come from the
-`signoff run` of a CI run (.ci/run in a fresh clone), whose benches are the
-make targets named in the table. A row not yet met or not yet run stands in
-signoff/pending with its reason.
+`signoff run` of a CI run (.ci/run in a fresh clone of commit 359cf1d), whose
+benches are the make targets named in the table, except the lock500 figures,
+which come from `make lock500` on the same circuits. A row not yet met or not
+yet run stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -49,16 +50,19 @@ signoff/pending with its reason.
 | range_high, highest band (MHz) | 800 or more | 1221 | 1087 | 1355 | ring bench | schematic |
 | band_overlap, least overlap (%) | 30 or more | 71.8 | 53.6 | 81.5 | ring bench | schematic |
 | lock_typical, lock (1 = locked) | 1 | 1 | 1 | 1 | loop run (`make loop`) | schematic |
-| spur at fref (dBc) | -32 or less | -37.8 | -34.1 | -41.2 | loop run | schematic |
-| deterministic_jitter (ps pp) | 25 or less | 15.1 | 23.3 | 14.3 | loop run | schematic |
-| power at 800 MHz (mW) | 12 or less | 4.85 | 4.39 | 5.38 | loop run (logic not included) | schematic |
-| noise_bandwidth (MHz) | 0.7 to 1.4 | 1.06 | 0.90 | 1.22 | model bench (`make model`) | model fitted to the schematic |
-| pull_in (% of the output) | 3 or more | 4.98 | 4.20 | 5.71 | model bench | model fitted to the schematic |
-| model_agreement (%) | 20 or less | 2.4 | 9.6 | 13.4 | step bench (`make step`) | model against the schematic |
+| spur at fref (dBc), settled | -32 or less | -31.4 (pending) | -42.7 | -36.3 | loop run | schematic |
+| deterministic_jitter (ps pp), settled | 25 or less | 29.7 (pending) | 8.5 | 17.2 | loop run | schematic |
+| power at 800 MHz (mW) | 12 or less | 4.90 | 4.44 | 5.43 | loop run (logic not included) | schematic |
+| noise_bandwidth (MHz) | 0.7 to 1.4 | 1.07 | 0.90 | 1.22 | model bench (`make model`) | model fitted to the schematic |
+| pull_in (% of the output) | 3 or more | 4.99 | 4.20 | 5.70 | model bench | model fitted to the schematic |
+| model_agreement (%), as model_agreement_loop | 20 or less | 11.3 | 6.5 | 19.7 | reference step at the end of the loop deck (`make loop`) | model against the schematic |
+| lockcode_margin, 100 MHz (ps) | 150 or more | 217 | 176 | 241 | loop run | schematic, setup and hold from the kit's Liberty |
+| bank_monotonic, least step (fF) | above 0 | 2.08 | 2.73 | 1.53 | band bank bench (`make bench BLOCK=band_bank`) | schematic |
+| bank_weights, bit error (%) | 20 or less | 10.5 | 9.2 | 13.5 | band bank bench | schematic |
 | quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
 | spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
-| cold_start (us) | 20 or less | 16.63 | 16.60 | 16.04 | model bench with the logic in cocotb (`make model`) | model fitted to the schematic |
-| logic_bench, failures | 0 | 0 | | | logic bench (`make cosim`), 41 cases on the models of tt, ss and ff | model fitted to the schematic |
+| cold_start (us) | 20 or less | 18.08 | 15.87 | 15.86 | model bench with the logic in cocotb (`make model`) | model fitted to the schematic |
+| logic_bench, failures | 0 | 0 | | | logic bench (`make cosim`), 53 cases on the models of model/fitted at tt, ss and ff | model fitted to the schematic |
 | search_failure_reported | 1 | 1 | | | logic bench, references of 30 and 180 MHz | model |
 | monitor_set, monitor_clear (%) | 1.0 or less, 0.5 or more | 0.96, 0.56 | | | logic bench, monitor sweep | logic with a forced output error |
 | reset_unknowns | 0 | 0 | | | Icarus reset test (sim/reset.py) | logic |
@@ -68,41 +72,53 @@ signoff/pending with its reason.
 
 The loop run fits the model to the blocks at its corner, reads the ring's
 error in the core from a free-running run and the correction per pulse from
-ten reference cycles started in lock, and then runs the whole transistor core
-once from the corrected preset with a 50 ps phase error, at a 6.25 ps maximum
-step, with nothing changed during the run (section 4). It reads locked = 1
-with no slip at tt, ss and ff, with start errors of 0.003, 0.015 and 0.018%.
-The model predicts the DJ within 1 ps at tt and reads 8 and 11 ps low at ss
-and ff. In the same CI run the loop bench went on to the ten-cycle lock check at a
-62.5 MHz reference (500 MHz) at the band used there, which kept div8 in step
-with no clock slip and read a correction of the right sign at every corner.
-That check is now the lock500 bench (`make lock500`), outside CI.
+ten reference cycles started in lock, and corrects the model from them. It
+then runs 20-cycle checks from the corrected preset, each of which confirms
+the free-running error and reads the drift of the filter capacitor's node,
+and moves the presets of vctrl and the node until the DJ change still to
+come is within 3 ps (section 4). The measured deck then runs once from that
+preset with a 50 ps phase error, at a 6.25 ps maximum step, with nothing
+changed during the run, and after its window it moves the reference 60 ps
+earlier for the model's step response. It reads locked = 1 with no slip at
+tt, ss and ff after 4, 3 and 4 checks, with 0.85, 0.98 and 0.56 ps of DJ
+still to come.
 
-The jitter and the spur are set by where the FTL null sits on the injection's
-phase response. The pad load copies in pdref make pdref 29 ps later than the
-path it replicates at tt, which moves the null from 45 ps after the
-response's stable zero to 13 ps after it. The delay of the copies follows the
-gate corner while the offsets it covers do not, so ss holds the least margin
-(23.3 ps against 25). Block figures at every corner are in the datasheet,
-section 3 (Block figures).
+Read from the settled loop, the DJ is 29.7, 8.5 and 17.2 ps and the spur
+-31.4, -42.7 and -36.3 dBc at tt, ss and ff, so both rows miss at tt and
+stand in signoff/pending. Without the checks (the loop bench of the previous
+CI run), the window showed the model's preset, 9 mV of vctrl below the
+transistors' equilibrium at tt, and read 15.1 ps there. The correction per pulse rests on where the FTL null sits on
+the injection's phase response and on the centring, which the measured
+alignment of the design review (R33, R41 to R46) is to take over. The model
+predicts 15.4, 13.9 and 0.3 ps, because its equilibrium sits several
+millivolts off the transistors'. Block figures at every corner are in the
+datasheet, section 3 (Block figures).
 
-The step bench brings the core into lock with the loop run's own runs and
-then runs one deck whose reference moves 60 ps earlier after 11.5 cycles.
-Over the 32 cycles after the step, the ring's delay against the undisturbed
-reference followed the model within 2.4, 9.6 and 13.4% of the step at tt, ss
-and ff. The model's vctrl response comes several cycles earlier than the
-transistors', and in the transistors vctrl still drifts by 12 to 29 uV a
-cycle in the FTL's slow mode (Edge-by-edge loop model, section 7).
+The reference step of the same deck followed the model within 11.3, 6.5 and
+19.7% of the step over 32 cycles at tt, ss and ff (row model_agreement_loop
+of this project's configuration, which stands in for the locked row's step
+bench). The model's vctrl response comes several cycles earlier than the
+transistors' (Edge-by-edge loop model, section 7).
+
+Four flops in the core capture the lock-point taps (div8, div4, div2, pol3)
+between two pol3 edges once a reference cycle, and the logic takes the code
+through a two-flop synchroniser. Every tap edge clears the flops' setup and
+hold by 217, 176 and 241 ps at 100 MHz (loop run) and by 387, 225 and 398 ps
+at 62.5 MHz (lock500 bench, `make lock500`, outside CI) at tt, ss and ff,
+with setup and hold taken from the kit's Liberty (at ss from its slower
+1.60 V view). The lock500 bench also kept div8 in step with no clock slip and
+read a correction of the right sign at every corner.
 
 The control logic (rtl/) is closed around the model fitted at tt, ss and ff
-in Icarus through cocotb. From the release of rst_n, with the filter
-capacitor at 0 V and a random band, it reached a held lock flag within 16.6 us
-at a 100 MHz reference at every corner (worst of four seeds, on the model
-files of model/fitted, which the model bench writes; the model bench of the
-CI run printed cold_start_us 16.63, 16.60 and 16.04 from its own fits, which
-were identical to those files). The logic bench (`make cosim`) runs every case
-of the co-simulation notes at each corner and met every logic row in the CI
-run.
+in Icarus through cocotb. The logic bench (`make cosim`) runs every case of
+the co-simulation notes at each corner on the plant files of model/fitted,
+53 cases in all, among them a ring that slips under injection while its
+counts read 127 to 129, div4 stopped in TRACK, INJECT and LOCKED, and
+refclk returning after a stop, and met every logic row. The model bench
+printed cold_start_us 18.08, 15.87 and 15.86 from its own fits. With the
+plant files that the faster fit writes, the steady case fails once at tt,
+because the centring still decides inside the tracking loop's slow mode, so
+model/fitted keeps the earlier fits for now (fitted_plant in signoff/pending).
 
 The ring is drawn in Magic (layout/ring.tcl, `make layout`), and
 `signoff run signoff/ring.toml` finds no DRC error and an LVS match of 204
@@ -149,46 +165,49 @@ python3 -m pip install -r requirements.txt && make test
 and then `signoff run` on signoff/raiclk.toml and signoff/ring.toml. CI runs the same through .ci/run, which
 first installs the system and Python packages into a fresh environment.
 
-A whole CI run (.ci/run in a fresh clone with an empty HOME, on 8 cores) took
-143 minutes on the commit before the benches were reworked for time, which is
-over CI's limit of 120 minutes and far over the aim of 30. The spec check took
-5247 s and the faults check 3276 s, on a machine about twice as slow under
-load as the one before it. Since then:
+A whole CI run (.ci/run in a fresh clone of commit 359cf1d with an empty HOME,
+on 8 cores) took 40.1 minutes, against CI's limit of 120 minutes and the aim
+of 60. Its stages took the times in the following table, from timestamps on
+every line of its output.
 
-- the model fit measures the ring (band search, tuning, phase response) and
-  the detector path (pdref, Gilbert cell, amplifier, filter) in two threads;
-- the ring bench reads its four chunks of 16 band codes in four threads, each
-  chunk's step set by a probe of its own first code;
-- the ten-cycle check at 62.5 MHz left the loop bench for the lock500 bench,
-  which runs outside CI because no row reads it;
-- `make test` gives signoff half as many cores again as the machine has, so
-  that each of the three planted faults runs its three corners at once;
-- every ngspice run holds one of a set of machine-wide slots, one a core, so
-  that the threads and the extra jobs never put more decks than cores on the
-  machine (design notes on bench run times).
+| Stage | Time (s) |
+|---|---|
+| system and Python packages | 22 |
+| netlists and the ring's GDS | 2 |
+| pytest (537 passed) | 14 |
+| signoff raiclk.toml, spec check | 2075 |
+| signoff raiclk.toml, faults check (three faults, every corner at once) | 229 |
+| signoff ring.toml (DRC, LVS, extraction, top band on the extraction) | 63 |
+| whole run | 2406 |
 
-With all but the last of these, a whole CI run (on commit b69df18) took
-100.5 minutes: the spec check of raiclk.toml 4326 s, its faults check 1480 s
-with every fault's three corners at once, and ring.toml 2.5 minutes. It put up
-to 30 decks on 8 cores, and each then used 1.3 to 1.5 times its CPU time
-alone, which the slots now prevent. No whole CI run was made with the slots.
-
-Run alone on the machine at tt (make loop, make bench BLOCK=ring), the loop
-bench gave the CI run's figures to the printed digit and took 2720 s of CPU
-in 39.5 minutes (80 minutes in the last CI run), 1343 s of it for the fit.
-The ring bench took 990 s in 7.2 minutes (17.8), and its figures moved by no
-more than 0.1 (overlap 71.66% against 71.76%), because each chunk's step now
-comes from its own probe.
-The CPU time of each bench in the last CI run is given in the following
-table.
+Since the run before, which took 100.5 minutes, the model fit reads the phase
+response in two six-pulse runs (489 s of CPU at tt on this machine before,
+281 to 334 s a corner now), the reference step rides at the end of the loop
+deck so that the step bench and its second lock-in are gone, and
+band_bank_bits is caught by the band bank bench, a few seconds a corner, in
+place of the ring bench. The loop bench gained its settling checks, about
+190 s of CPU each. signoff runs only the benches that rows read, so pdref,
+prc, lock500 and loop_long run outside CI. The spec check lasts as long as
+the longest loop bench, and every ngspice run holds one of nproc machine-wide
+slots (design notes on bench run times). The CPU time of each bench in that
+run is given in the following table, 133 CPU-minutes for the spec check and
+about 21 for the faults check.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| loop, with the 62.5 MHz check | 4756 | 4646 | 5166 |
-| step | 3215 | 3067 | 3244 |
-| model | 1510 | 1499 | 1620 |
-| ring | 1047 | 896 | 1584 |
-| logic (once, no corner) | 462 | | |
+| loop | 1776 | 1531 | 1968 |
+| of it the fit | 304 | 309 | 365 |
+| of it the measured deck with its step | 689 | 636 | 769 |
+| model | 312 | 291 | 355 |
+| ring | 402 | 372 | 667 |
+| band_bank | 4 | 4 | 5 |
+| logic (once, no corner) | 302 | | |
+| ring, top band on the extraction (ring.toml) | 32 | 28 | 57 |
+
+The fit reads above 300 s at ff alone on the machine as well (334 s in the
+loop runs made together outside CI), so model_fit_cpu stays in
+signoff/pending. The figures of the CI run equal those of the loop, model and
+band bank runs made outside it on the same commit to the printed digit.
 
 | Target | What it does |
 |---|---|
