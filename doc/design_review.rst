@@ -398,7 +398,8 @@ their rows stand in signoff/pending.
        until the DJ change still to come is within 3 ps. The measured run
        reads the same from its window and reads locked 0 above 3 ps.
      - dj_settle_ps, node_drift_mv_us and slow_tau_us of the loop bench
-       at every corner (0.85, 0.98 and 0.56 ps after 4, 3 and 4 checks), and the tests of model/settling.py. The
+       at every corner (0.85, 0.98 and 0.56 ps after 4, 3 and 4 checks),
+       and the tests of model/settling.py. The
        long run (``make loop-long``) is built but not yet recorded.
    * - R31
      - The logic sampled div2, div4, div8 and pol3 on refclk after its clock
@@ -477,8 +478,10 @@ their rows stand in signoff/pending.
      - A second ten-cycle check confirms the corrected preset within 0.02%
        before the measured run, whose first cycles must also lie within
        0.02%.
-     - start_error_pct and start_confirmed of the loop bench (the last checks read 0.009, 0.004 and 0.006% from the plan, the measured runs 0.005, 0.009 and 0.003%),
-       and the loop deck's CPU time (final_cpu_s, 676, 701 and 739 s).
+     - start_error_pct and start_confirmed of the loop bench (the last checks
+       read 0.009, 0.004 and 0.006% from the plan, the measured runs 0.005,
+       0.009 and 0.003%), and the loop deck's CPU time (final_cpu_s 689,
+       636 and 769 s in the CI run of commit 359cf1d).
    * - R40
      - The specification needs one circuit fault on a row of the model.
      - Major
@@ -486,7 +489,10 @@ their rows stand in signoff/pending.
        bank_monotonic of the band bank bench, a short block bench of the
        project's configuration.
      - The faults check of raiclk.toml: loopfilt_swap is caught by
-       noise_bandwidth and band_bank_bits by bank_monotonic (on a patched copy the band bank bench read a step of -78.9, -100.9 and -59.0 fF from code 31 to 32 at tt, ss and ff).
+       noise_bandwidth and band_bank_bits by bank_monotonic (in the CI
+       run of commit 359cf1d, noise_bandwidth read 23.3 to 31.6 MHz
+       under loopfilt_swap, bank_monotonic -100.9 to -59.0 fF under
+       band_bank_bits and logic_bench 13 failures under search_farther).
    * - R47
      - The loop deck at tt carried on to 2.5 us read DJ 15.1 to 19.5 ps with
        vctrl still rising on a 4.4 us time constant, about 27 ps settled.
@@ -495,6 +501,7 @@ their rows stand in signoff/pending.
        settling figures. The deterministic_jitter and spur rows are read
        only from a run that starts settled.
      - The test of model/settling.py on the review's long run at tt, and
-       the loop bench's settled figures: DJ 29.7, 8.5 and 17.2 ps and spur -31.4, -42.7 and -36.3 dBc at
+       the loop bench's settled figures: DJ 29.7, 8.5 and 17.2 ps and
+       spur -31.4, -42.7 and -36.3 dBc at
        tt, ss and ff. Where they miss, the rows stand in signoff/pending
        with these figures.
