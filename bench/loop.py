@@ -7,11 +7,11 @@ Run by signoff as the loop bench and by `make loop CORNER=...`. The fitted
 model predicts the equilibrium. A capture run puts the ring on an injection
 lock point and the divider in its running state, and the preset is built from
 it so that div8 sits where the model puts it. Ten reference cycles from that
-preset read the ring's free-running error, which corrects the model. Further
-ten-cycle checks confirm the corrected preset and read the drift of the
-filter node, and move the presets of vctrl and the filter node to where the drift at the
-model's slow-mode time constant would take them, until the DJ change still to
-come is within 3 ps. The measured run then starts once from that preset with
+preset read the ring's free-running error, which corrects the model. Checks
+of 20 cycles then confirm the corrected preset, read the drift of the filter
+capacitor's node, and move the presets of vctrl and the node to where that
+drift at the model's slow-mode time constant would take them, until the DJ
+change still to come is within 3 ps. The measured run then starts once from that preset with
 a phase error and runs to its end at the loop's step with nothing changed:
 the window gives lock, DJ, spur and power, and a reference step after the
 window gives the response that the model is held to.
@@ -70,7 +70,6 @@ START_ERROR_LIMIT = 0.02
 START_RUN_LIMIT = 0.05
 SETTLE_LIMIT_PS = 3.0
 CHECKS = 5
-LOCKCODE_SKIP = 2
 
 # The reference moves 60 ps earlier after the window. The step stands well
 # above the sawtooth (15 to 23 ps), and a step earlier lowers the retard asked
@@ -520,9 +519,9 @@ class Lock:
         return state
 
     def check(self, plan, name="check", cycles=CHECK_CYCLES):
-        """Cycles started in lock: count, and over the first ten the free-running
-        error and vctrl; the amplifier against the filter node over the last two,
-        and the state handed to the next preset at the end."""
+        """Cycles started in lock: the count, the free-running error and vctrl over
+        the first ten, the filter node's drift over the last eight, and the state
+        handed to the next preset at the end."""
         start = self.flip * self.rate.t0 / 2
         end = start + cycles * self.rate.tref
         folder = self.run(name, deck(self.env, self.rate, plan["band"], plan["code"],
