@@ -5,7 +5,7 @@
 
 Every run folder named on the command line is one of:
 
-    build/signoff/raiclk        a signoff report folder (report.json, spec/BENCH/CORNER/run.log)
+    build/signoff/raiclk        a signoff report folder (report.json, spec/BENCH/CORNER/command.log)
     build/bench                 the make bench folders (BLOCK/CORNER/run.log)
     build/bench/ring/tt         one make bench run
 
@@ -33,8 +33,20 @@ LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 FOLDER_NAMES = {"model": ("model", "model_fit")}
 
 
+# signoff keeps a command bench's output in command.log, make bench in run.log
+LOGS = ("run.log", "command.log")
+
+
 class DatasheetError(RuntimeError):
     pass
+
+
+def log_of(place):
+    """The bench log of a run folder, or None."""
+    for name in LOGS:
+        if (place / name).is_file():
+            return place / name
+    return None
 
 
 # ------------------------------------------------------------------------------
@@ -65,7 +77,7 @@ TABLES = [
         Row("Least overlap of adjacent bands (%)", "ring", ("overlap_pct", ".1f")),
         Row("Band and vctrl for 800 MHz", "ring", ("band800", "d"), ("vctrl800", ".3f", " V")),
         Row("K_VCO in the 800 MHz band, 6.25 ps step (MHz/V)", "ring", ("kvco_mhz_v", ".0f")),
-        Row("Supply gain at 800 MHz (MHz/V)", "ring", ("kvdd_mhz_v", "#.3g")),
+        Row("Supply gain at 800 MHz (MHz/V)", "ring", ("kvdd_mhz_v", ".3g")),
         Row("Local bias time constant (ns)", "ring", ("settle_tau_ns", ".2f")),
         Row("Injection hold slow and fast, 800 MHz (%)", "prc",
             ("hold_slow_pct_800", ".2f"), ("hold_fast_pct_800", ".2f")),
@@ -189,7 +201,7 @@ class Runs:
         """The run folder of a bench at a corner, from the first run folder that holds it."""
         for folder in self.folders:
             for place in self.candidates(folder, bench, corner):
-                if (place / "run.log").is_file():
+                if log_of(place):
                     self.used.setdefault(folder, set()).add(bench)
                     return place
         shown = " ".join(str(folder) for folder in self.folders)
@@ -197,7 +209,8 @@ class Runs:
 
     def figures(self, bench, corner):
         place = self.folder(bench, corner)
-        return place / "run.log", figures(place / "run.log")
+        log = log_of(place)
+        return log, figures(log)
 
     def describe(self, folder):
         if self.kind(folder) != "signoff":
@@ -248,7 +261,7 @@ def values(table, runs):
             text, figures_here = cell(row, runs, corner)
             cells.append(text)
             found = found or figures_here
-        log = runs.folder(row.bench, table.corners[0]) / "run.log"
+        log = log_of(runs.folder(row.bench, table.corners[0]))
         last = row.bench if table.last == "Bench" else row.limit
         body.append([label(row, found, log), *cells, last])
     return header, body

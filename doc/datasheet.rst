@@ -73,6 +73,7 @@ is read after five time constants of the stage's local bias, in two windows
 that agree within 0.05%.
 
 .. datasheet.py table: block
+.. Written by doc/datasheet.py (make datasheet) from build/signoff/raiclk (signoff 1.6c, OPEN): ring; build/bench: bias, div8, gilbert, loopamp, pdref, prc, precharge, vref_dac.
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -93,8 +94,8 @@ that agree within 0.05%.
      - 1355
      - ring
    * - Least overlap of adjacent bands (%)
-     - 71.8
-     - 53.6
+     - 71.7
+     - 53.4
      - 81.5
      - ring
    * - Band and vctrl for 800 MHz
@@ -105,12 +106,12 @@ that agree within 0.05%.
    * - K_VCO in the 800 MHz band, 6.25 ps step (MHz/V)
      - 177
      - 149
-     - 196
+     - 195
      - ring
    * - Supply gain at 800 MHz (MHz/V)
-     - 3.2
-     - 126
-     - -56
+     - 3.6
+     - 127
+     - -57.5
      - ring
    * - Local bias time constant (ns)
      - 2.25
@@ -118,29 +119,29 @@ that agree within 0.05%.
      - 1.98
      - ring
    * - Injection hold slow and fast, 800 MHz (%)
-     - 0.40, 0.79
-     - 0.45, 0.50
-     - 0.43, 1.08
+     - 0.52, 0.77
+     - 0.47, 0.50
+     - 0.46, 1.01
      - prc
    * - beta at the stable zero, 800 MHz
-     - 0.46
-     - 0.42
-     - 0.38
+     - 0.47
+     - 0.41
+     - 0.34
      - prc
    * - Injection hold slow and fast, 500 MHz band (%)
      - 0.51, 0.50
-     - 0.51, 0.36
-     - 0.32, 0.64
+     - 0.52, 0.36
+     - 0.33, 0.65
      - prc
    * - Injection pulse at the switch gate (ps)
-     - 249
-     - 316
-     - 192
+     - 248
+     - 315
+     - 191
      - prc
    * - pdref replica less path, 100 MHz (ps)
      - +21.4
      - +36.6
-     - +15.7
+     - +15.8
      - pdref
    * - K_PD (V/rad)
      - 0.303
@@ -155,10 +156,10 @@ that agree within 0.05%.
    * - Precharge from 0 V and from vdd (us)
      - 0.374, 0.492
      - 0.385, 0.485
-     - 0.424, 0.487
+     - 0.423, 0.487
      - precharge
    * - vref at codes 0 and 63, loaded (V)
-     - 0.551, 1.251
+     - 0.551, 1.250
      - 0.520, 1.186
      - 0.581, 1.315
      - vref_dac
@@ -187,25 +188,26 @@ holds.
 4 Closed loop
 =============
 
-The figures of this section come from the ``signoff run`` of a CI run, whose
-benches are the make targets named. The model bench (``make model
+The figures of this section come from the ``signoff run`` of a CI run (a
+fresh clone of commit 359cf1d), whose benches are the make targets named. The model bench (``make model
 CORNER=...``) fits the edge-by-edge model to the blocks at each corner and
 gives the loop figures below, from the model fitted to the schematic.
 
 .. datasheet.py table: model
+.. Written by doc/datasheet.py (make datasheet) from build/signoff/raiclk (signoff 1.6c, OPEN): model.
 
-================= ======== ======== ======== ==========
-Figure            tt       ss       ff       Limit
-================= ======== ======== ======== ==========
-bl_mhz            1.065    0.898    1.221    0.7 to 1.4
-pull_in_pct       4.98     4.20     5.71     3 or more
-kdc (1/s)         1.15e8   9.70e7   1.32e8
-band, vref code   13, 29   8, 32    21, 30
-error_pct         0.171    -0.137   0.010
-dj_pp_ps          17.1     13.7     1.0      25 or less
-spur_dbc          -37.2    -39.1    -61.7    -32 or less
-cpu_s             1510     1499     1620
-================= ======== ======== ======== ==========
+=============== ======== ======== ======== ===========
+Figure          tt       ss       ff       Limit
+=============== ======== ======== ======== ===========
+bl_mhz          1.067    0.898    1.219    0.7 to 1.4
+pull_in_pct     4.99     4.20     5.70     3 or more
+kdc (1/s)       1.15e8   9.69e7   1.31e8
+band, vref code 13, 29   8, 32    21, 30
+error_pct       0.162    -0.125   0.039
+dj_pp_ps        16.2     12.5     3.9      25 or less
+spur_dbc        -37.6    -39.9    -50.1    -32 or less
+cpu_s           312      291      355
+=============== ======== ======== ======== ===========
 
 .. datasheet.py end
 
@@ -219,32 +221,40 @@ CORNER=...``), which runs outside CI because no row of the specification
 reads it.
 
 .. datasheet.py table: loop
+.. Written by doc/datasheet.py (make datasheet) from build/signoff/raiclk (signoff 1.6c, OPEN): loop; build/bench: lock500.
 
-========================= ========= ========= ========= =========
-Figure                    tt        ss        ff        Limit
-========================= ========= ========= ========= =========
-locked                    1         1         1         1
-spur_dbc                  -37.8     -34.1     -41.2     -32
-dj_pp_ps                  15.1      23.3      14.3      25
-dj_model_ps               16.0      15.1      2.6
-power_mw                  4.85      4.39      5.38      12 at tt
-start_error_pct           0.003     0.015     0.018     0.05
-vctrl_kick_mv             2.89      3.32      3.16
-phase_settle_ps           0.60      0.76      2.38      5
-phase_hold_ps             0.35      0.47      1.19      10
-vctrl_drift_mv            0.26      0.22      0.55      5
-band, vref code           13, 33    8, 39     21, 21
-ring_eps_pct              -1.35     -2.02     0.91
-check_eps_pct             -0.058    -0.335    -0.063
-lock500_count_ok          1         1         1         1
-lock500_clock_slips       0         0         0         0
-lock500_divider_move_deg  0.73      0.48      1.12
-lock500_eps_pct           -0.230    -0.386    -0.153
-lock500_preset_eps_pct    -0.019    -0.145    -0.039
-lock500_sign_ok           1         1         1         1
-lock500 band, vref code   39, 27    28, 35    58, 29
-cpu_s                     4756      4646      5166
-========================= ========= ========= ========= =========
+========================== ======== ======== ======== ========
+Figure                     tt       ss       ff       Limit
+========================== ======== ======== ======== ========
+locked                     1        1        1        1
+spur_dbc                   -31.4    -42.7    -36.3    -32
+dj_pp_ps                   29.7     8.5      17.2     25
+dj_model_ps                15.4     13.9     0.3
+power_mw                   4.90     4.44     5.43     12 at tt
+start_error_pct            0.005    0.009    0.003    0.05
+dj_settle_ps               0.85     0.98     0.56     3
+node_drift_mv_us           0.096    0.125    0.111
+slow_tau_us                4.05     4.22     2.12
+checks                     4        3        4
+lockcode_margin_ps         217      176      241      150
+vctrl_kick_mv              3.52     2.91     2.44
+phase_settle_ps            0.07     0.02     0.03     5
+phase_hold_ps              0.05     0.02     0.04     10
+vctrl_drift_mv             0.03     0.01     0.03     5
+band, vref code            13, 33   8, 39    21, 21
+ring_eps_pct               -1.35    -2.02    0.84
+check_eps_pct              -0.057   -0.320   -0.041
+cpu_s                      1776     1531     1968
+lock500_count_ok           1        1        1        1
+lock500_clock_slips        0        0        0        0
+lock500_divider_move_deg   0.75     0.34     2.68
+lock500_eps_pct            -0.237   -0.314   -0.089
+lock500_preset_eps_pct     -0.023   -0.122   -0.027
+lock500_sign_ok            1        1        1        1
+lock500_lockcode_margin_ps 387      225      398      150
+lock500 band, vref code    39, 27   28, 35   58, 31
+lock500 cpu_s              920      877      1045
+========================== ======== ======== ======== ========
 
 .. datasheet.py end
 
@@ -267,16 +277,17 @@ with the model's. The figures below come from the schematic against the model fi
 corner, and doc/plots/step.png shows the two responses at tt.
 
 .. datasheet.py table: step
+.. Written by doc/datasheet.py (make datasheet) from build/signoff/raiclk (signoff 1.6c, OPEN): loop.
 
-================== ========== ========== ========== =========
-Figure             tt         ss         ff         Limit
-================== ========== ========== ========== =========
-model_err_pct      2.44       9.65       13.41      20
-vctrl_err_pct      104.1      93.1       91.7
-vctrl_drift_uv     13.8       12.2       28.2
-start_error_pct    0.007      0.008      0.023
-cpu_s              3215       3067       3244
-================== ========== ========== ========== =========
+==================== ======== ======== ======== ========
+Figure               tt       ss       ff       Limit
+==================== ======== ======== ======== ========
+model_err_pct        11.25    6.48     19.67    20
+vctrl_err_pct        172.9    167.0    157.7
+vctrl_swing_mv       0.208    0.261    0.339
+vctrl_swing_model_mv 0.380    0.446    0.599
+pre_step_delay_ps    0.01     0.01     0.03
+==================== ======== ======== ======== ========
 
 .. datasheet.py end
 
@@ -391,16 +402,17 @@ figures from a run of ``signoff sim signoff/raiclk.toml logic`` are listed
 below, from the model fitted to the schematic.
 
 .. datasheet.py table: logic
+.. Written by doc/datasheet.py (make datasheet) from build/signoff/raiclk (signoff 1.6c, OPEN): logic.
 
-======================== ========= =============
-Figure                   Value     Limit
-======================== ========= =============
-failures (41 cases)      0         0
-search_fail_reported     1         1
-monitor_set_pct          0.96      1.0 or less
-monitor_clear_pct        0.56      0.5 or more
-unknown_outputs          0         0
-======================== ========= =============
+==================== ======== ===========
+Figure               Value    Limit
+==================== ======== ===========
+failures (53 cases)  0        0
+search_fail_reported 1        1
+monitor_set_pct      0.96     1.0 or less
+monitor_clear_pct    0.56     0.5 or more
+unknown_outputs      0        0
+==================== ======== ===========
 
 .. datasheet.py end
 

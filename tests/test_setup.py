@@ -295,7 +295,7 @@ def broken(tmp_path):
 
 @pytest.mark.parametrize("damage", ["missing figure", "truncated log", "not a number", "no run"])
 def test_datasheet_with_missing_figure_writes_nothing(sheet, broken, tmp_path, damage, capsys):
-    log = broken / "raiclk" / "spec" / "loop" / "ff" / "run.log"
+    log = broken / "raiclk" / "spec" / "loop" / "ff" / "command.log"
     text = log.read_text()
     if damage == "missing figure":
         log.write_text(text.replace("vctrl_err_pct", "vctrl_err_model_pct"))
