@@ -398,8 +398,16 @@ Addr Name        Bits
 
 The logic bench (``make cosim``, signoff bench ``logic``) closes the logic
 around the model fitted at tt, ss and ff, in Icarus through cocotb. Its
-figures from a run of ``signoff sim signoff/raiclk.toml logic`` are listed
-below, from the model fitted to the schematic.
+figures from the same CI run are listed below, from the model fitted to the
+schematic. The lock-point code (div8, div4, div2, pol3) arrives captured once
+a reference cycle by four flops in the core and crosses into refclk through a
+two-flop synchroniser, and every case runs with that latency.
+
+lock and st_fail are gated after their flops. Each pin combines a flop of
+the sequencer or of the monitor with the watchdog flops, one of which is
+clocked by div4, so a pin can change between refclk edges and at once when a
+clock stops. Both should be sampled on a clock and must not be used as a
+clock or as an asynchronous reset.
 
 .. datasheet.py table: logic
 .. Written by doc/datasheet.py (make datasheet) from build/signoff/raiclk (signoff 1.6c, OPEN): logic.
@@ -418,8 +426,8 @@ unknown_outputs      0        0
 
 The cold start runs from the release of rst_n with the filter capacitor at 0 V
 and a random band and ring phase, at a 100 MHz reference. The worst of four
-seeds, through the same logic in cocotb on the model files of model/fitted,
-was 16.63, 16.60 and 16.04 us at tt, ss and ff against 20 us. The search takes
+seeds, through the same logic in cocotb on the model bench's own fit in the
+CI run, was 18.08, 15.87 and 15.86 us at tt, ss and ff against 20 us. The search takes
 1,008 cycles (10.1 us), 56 cycles over the plan's 9.5 us, because each count
 waits for its handshake. The model bench prints the figure (cold_start_us)
 from its own fit at every corner.

@@ -167,8 +167,8 @@ behaves as listed.
 4 Flags on the pins
 -------------------
 
-The following text is meant for the logic section of the datasheet. lock and
-st_fail are gated after their flops. Each pin combines a flop of the sequencer
+lock and st_fail are gated after their flops, as the datasheet says in its
+section on the start-up and control logic. Each pin combines a flop of the sequencer
 or of the monitor with the watchdog flops, one of which is clocked by div4, so
 a pin can change between refclk edges and at once when a clock stops. Both
 should be sampled on a clock and must not be used as a clock or as an
