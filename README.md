@@ -165,20 +165,22 @@ python3 -m pip install -r requirements.txt && make test
 and then `signoff run` on signoff/raiclk.toml and signoff/ring.toml. CI runs the same through .ci/run, which
 first installs the system and Python packages into a fresh environment.
 
-A whole CI run (.ci/run in a fresh clone of commit 359cf1d with an empty HOME,
-on 8 cores) took 40.1 minutes, against CI's limit of 120 minutes and the aim
+A whole CI run (.ci/run in a fresh clone of commit 84b3614 with an empty HOME,
+on 8 cores) took 37.8 minutes, against CI's limit of 120 minutes and the aim
 of 60. Its stages took the times in the following table, from timestamps on
-every line of its output.
+every line of its output. A run of commit 359cf1d, whose circuits and
+benches are the same, took 40.1 minutes and gave the same figures to the
+printed digit.
 
 | Stage | Time (s) |
 |---|---|
-| system and Python packages | 22 |
+| system and Python packages | 19 |
 | netlists and the ring's GDS | 2 |
 | pytest (537 passed) | 14 |
-| signoff raiclk.toml, spec check | 2075 |
-| signoff raiclk.toml, faults check (three faults, every corner at once) | 229 |
-| signoff ring.toml (DRC, LVS, extraction, top band on the extraction) | 63 |
-| whole run | 2406 |
+| signoff raiclk.toml, spec check | 1925 |
+| signoff raiclk.toml, faults check (three faults, every corner at once) | 237 |
+| signoff ring.toml (DRC, LVS, extraction, top band on the extraction) | 70 |
+| whole run | 2268 |
 
 Since the run before, which took 100.5 minutes, the model fit reads the phase
 response in two six-pulse runs (489 s of CPU at tt on this machine before,
@@ -190,23 +192,22 @@ place of the ring bench. The loop bench gained its settling checks, about
 prc, lock500 and loop_long run outside CI. The spec check lasts as long as
 the longest loop bench, and every ngspice run holds one of nproc machine-wide
 slots (design notes on bench run times). The CPU time of each bench in that
-run is given in the following table, 133 CPU-minutes for the spec check and
-about 21 for the faults check.
+run is given in the following table, about 128 CPU-minutes for the spec
+check and about 21 for the faults check.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| loop | 1776 | 1531 | 1968 |
-| of it the fit | 304 | 309 | 365 |
-| of it the measured deck with its step | 689 | 636 | 769 |
-| model | 312 | 291 | 355 |
-| ring | 402 | 372 | 667 |
-| band_bank | 4 | 4 | 5 |
-| logic (once, no corner) | 302 | | |
-| ring, top band on the extraction (ring.toml) | 32 | 28 | 57 |
+| loop | 1713 | 1507 | 1820 |
+| of it the fit | 289 | 275 | 359 |
+| of it the measured deck with its step | 614 | 590 | 624 |
+| model | 289 | 272 | 349 |
+| ring | 396 | 359 | 611 |
+| band_bank | 4 | 5 | 5 |
+| logic (once, no corner) | 298 | | |
+| ring, top band on the extraction (ring.toml) | 38 | 30 | 61 |
 
-The fit reads above 300 s at ff alone on the machine as well (334 s in the
-loop runs made together outside CI), so model_fit_cpu stays in
-signoff/pending. The figures of the CI run equal those of the loop, model and
+The fit reads above 300 s at ff outside CI as well (334 s in the three loop
+runs made together), so model_fit_cpu stays in signoff/pending. The figures of the CI run equal those of the loop, model and
 band bank runs made outside it on the same commit to the printed digit.
 
 | Target | What it does |
