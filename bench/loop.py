@@ -83,6 +83,7 @@ LONG_TAUS = 3
 LONG_EVERY = 50
 
 TAPS = ("tap_div8", "tap_div4", "tap_div2", "tap_pol3")
+QUAD_SPACINGS = ("0_90", "90_180", "180_270", "270_0")
 TAP_INPUTS = ("div8", "div4", "div2", "pol3")
 CAPTURE_CLOCK = "xcore.capclk"
 PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
@@ -166,15 +167,16 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
         "* codes and enables from tie-off cells",
     ]
     lines += [tie(f"band{bit}", (band >> bit) & 1) for bit in range(6)]
-    lines += [tie(f"code{bit}", (code >> bit) & 1) for bit in range(6)]
-    lines += [tie("bias_en", 1), tie("ftl_hold", hold), tie("inj_en", inject), ""]
+    lines += [tie(f"fine{bit}", (code >> bit) & 1) for bit in range(2)]
+    lines += [tie(f"code{bit}", (code >> (bit + 2)) & 1) for bit in range(6)]
+    lines += [tie("bias_en", 1), tie("ftl_hold", hold), tie("inj_en", inject), tie("chop", 0), ""]
 
     lines += [
         "* core",
         "xcore vdd vss ref_in band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5",
         "+ bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk",
         "+ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3",
-        "+ tap_div8 tap_div4 tap_div2 tap_pol3 raiclk_core",
+        "+ tap_div8 tap_div4 tap_div2 tap_pol3 fine0 fine1 chop raiclk_core",
         "",
         "* loads",
     ]
@@ -720,6 +722,21 @@ def step_figures(plot, vdd, model, rate, step_time, folder):
     }
 
 
+def alignment_figures(plot, vdd, rate, window_start, window_end):
+    """Correction per pulse and the four quadrature spacings over the window."""
+    pulses = pulse_centres(plot, vdd)
+    pulses = pulses[(pulses >= window_start) & (pulses <= window_end)]
+    corrections = loopcheck.corrections(pulses, edges(plot, "clk0", vdd))
+    streams = {name: edges(plot, name, vdd) for name in loopcheck.OUTPUTS}
+    spacings = loopcheck.quadrature(streams, window_start, window_end - rate.t0)
+    figures = {"correction_ps": float(corrections.mean()) * 1e12,
+               "correction_span_ps": float(np.ptp(corrections)) * 1e12,
+               "quad_edge_err_deg": loopcheck.worst(spacings)}
+    for index, name in enumerate(QUAD_SPACINGS):
+        figures[f"quad_{name}_deg"] = loopcheck.worst(spacings[:, index])
+    return figures
+
+
 def settle_figures(plot, vdd, model, rate, tau, window_start, window_end):
     """Drift over the window and the DJ change it implies once run out."""
     pulses = pulse_centres(plot, vdd)
@@ -816,6 +833,7 @@ def main():
                                                     window_start, window_end)
     figures["dj_model_ps"] = plan["dj"] * 1e12
     figures |= settle_figures(plot, vdd, model, rate, tau, window_start, window_end)
+    figures |= alignment_figures(plot, vdd, rate, window_start, window_end)
     figures |= lockcode_figures(plot, vdd, env["SIGNOFF_CORNER"], window_start, window_end)
     figures |= step_figures(plot, vdd, model, rate, step_time, runner.folder)
     figures["start_confirmed"] = status["confirmed"]

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
+COARSE_STEP = 4
 TWO_PI = 2 * np.pi
 STAGES = 4
 
@@ -337,28 +338,61 @@ class Loop:
         _, vctrl = self.drift(psi, vref, inject)
         return State(float(psi), float(vctrl), float(vctrl), code)
 
-    def centre(self, code, inject, steps=None):
-        """Step vref one code at a time toward vctrl until ctrl_up changes sign."""
-        steps = len(self.dac) if steps is None else steps
+    def reads_up(self, vctrl, code, chop=False):
+        """ctrl_up as the logic reads it, inverted back when the inputs are swapped."""
+        vref = self.dac[code]
+        if chop:
+            return not vref - vctrl > self.comparator_offset
+        return vctrl - vref > self.comparator_offset
+
+    def turn(self, code, inject, chop=False, step=1):
+        """Walk vref in steps of step codes toward vctrl until the sign turns.
+
+        Returns the lower code of the last pair across which it turned.
+        """
         direction = None
-        for _ in range(steps):
+        for _ in range(len(self.dac)):
             state = self.equilibrium(code, inject)
             if state is None:
                 raise ValueError(f"no equilibrium at vref code {code}")
-            up = state.vctrl > self.dac[code] + self.comparator_offset
+            up = self.reads_up(state.vctrl, code, chop)
             if direction is not None and up != direction:
-                return state
+                return code - step if direction else code
             direction = up
-            following = code + (1 if up else -1)
+            following = code + (step if up else -step)
+            if not 0 <= following < len(self.dac):
+                return code
+            code = following
+        raise ValueError(f"centring did not turn in {len(self.dac)} steps")
+
+    def centre(self, code, inject=False):
+        """Chopped centring: the mean of the turns with the inputs direct and swapped."""
+        coarse = self.turn(code, inject, step=COARSE_STEP)
+        direct = self.turn(coarse, inject)
+        swapped = self.turn(direct, inject, chop=True)
+        return self.equilibrium((direct + swapped + 1) // 2, inject)
+
+    def hold_centre(self, code):
+        """Centring in lock: a step only where both readings agree, never back across the last."""
+        last = None
+        for _ in range(len(self.dac)):
+            state = self.equilibrium(code, inject=True)
+            if state is None:
+                raise ValueError(f"no equilibrium at vref code {code}")
+            direct = self.reads_up(state.vctrl, code)
+            swapped = self.reads_up(state.vctrl, code, chop=True)
+            if direct != swapped or (last is not None and direct != last):
+                return state
+            following = code + (1 if direct else -1)
             if not 0 <= following < len(self.dac):
                 return state
-            code = following
-        raise ValueError(f"centring did not settle in {steps} steps")
+            code, last = following, direct
+        raise ValueError(f"centring in lock did not settle in {len(self.dac)} steps")
 
     def predict(self, start_code=None):
         start_code = len(self.dac) // 2 if start_code is None else start_code
-        track = self.centre(start_code, inject=False)
-        locked = self.centre(track.code, inject=True)
+        track = self.centre(start_code)
+        locked = self.hold_centre(track.code)
         error = self.error(locked.vctrl)
         dj = sawtooth_dj(error, self.ratio, self.t0)
         zero, beta = self.zero
@@ -412,30 +446,27 @@ class Loop:
         return -self.tref / np.log(decay)
 
     # runs
-    def run(self, state, cycles, inject=True, centring=0, hold=1):
-        """Cycle by cycle from state; centring every centring cycles once ctrl_up has held hold cycles."""
+    def run(self, state, cycles, inject=True):
+        """Cycle by cycle from state, at a fixed vref code."""
         trace = np.zeros((cycles, 4))
-        run_length, last = 0, None
         for index in range(cycles):
             state = self.cycle(state, inject)
-            if centring:
-                up = state.vctrl > self.dac[state.code] + self.comparator_offset
-                run_length = run_length + 1 if up == last else 1
-                last = up
-                if index % centring == centring - 1 and run_length >= hold:
-                    code = min(max(state.code + (1 if up else -1), 0), len(self.dac) - 1)
-                    state = replace(state, code=code)
             trace[index] = state.psi, state.vctrl, state.node, state.code
         return state, trace
 
     def capture(self, error, psi=None, track_cycles=3000, inject_cycles=2000, centring=8,
-                window=64, seed=1):
+                hold=64, window=64, seed=1):
         """Cold capture from a precharged filter at vref mid.
 
         The ring runs error away from 8 fref at vref mid. TRACK centres vref
-        every centring cycles and ends once ctrl_up has changed sign and the
-        lock point and count have held for window cycles. Injection then
-        runs for inject_cycles.
+        as the logic does: coarse steps every centring cycles until the sign
+        turns, coarse steps after the sign has held hold cycles until a held
+        sign points back across the last step, fine steps every centring
+        cycles until the sign turns with the comparator's inputs direct, the
+        same with them swapped after coarse steps to the first turn, and vref
+        at the mean of the two fine turns. TRACK
+        ends once the lock point and count have held for window cycles after
+        that. Injection then runs for inject_cycles.
         """
         code = len(self.dac) // 2
         vref = float(self.dac[code])
@@ -443,21 +474,44 @@ class Loop:
         if psi is None:
             psi = loop.psi_null + np.random.default_rng(seed).uniform(0, loop.ratio)
         state = State(psi, vref, vref, code)
-        points, track_end, direction, reversed_once = [], None, None, False
+        points, track_end, centred_at = [], None, None
+        phase, direction, held, timer, last_up, direct_edge = "coarse", None, 0, 0, None, None
         for index in range(track_cycles):
             state = loop.cycle(state, inject=False)
             points.append((state.psi, state.vctrl, state.node, state.code))
-            if index % centring == centring - 1:
-                up = state.vctrl > loop.dac[state.code] + loop.comparator_offset
-                reversed_once |= direction is not None and up != direction
-                direction = up
-                code = min(max(state.code + (1 if up else -1), 0), len(loop.dac) - 1)
-                state = replace(state, code=code)
-            if reversed_once and index >= window:
+            code = state.code
+            up = loop.reads_up(state.vctrl, code, chop=phase in ("swap", "swapped"))
+            held = held + 1 if up == last_up else 1
+            last_up, timer = up, timer + 1
+
+            if phase == "held":
+                if held >= hold:
+                    if direction is not None and up != direction:
+                        phase, direction, timer = "direct", None, 0
+                    else:
+                        code, direction, held = code + (COARSE_STEP if up else -COARSE_STEP), up, 0
+            elif phase != "done" and timer >= centring:
+                timer = 0
+                if direction is not None and up != direction:
+                    edge = code - 1 if direction else code
+                    if phase == "coarse":
+                        phase, direction, held = "held", None, 0
+                    elif phase == "direct":
+                        phase, direction, direct_edge = "swap", None, edge
+                    elif phase == "swap":
+                        phase, code, direction = "swapped", code + (1 if up else -1), up
+                    else:
+                        code, phase, centred_at = (direct_edge + edge + 1) // 2, "done", index
+                else:
+                    size = COARSE_STEP if phase in ("coarse", "swap") else 1
+                    code, direction = code + (size if up else -size), up
+            state = replace(state, code=min(max(code, 0), len(loop.dac) - 1))
+
+            if centred_at is not None and index - centred_at >= window:
                 recent = np.array(points[-window:])
-                held = len({loop.lock_point(value) for value in recent[:, 0]}) == 1
+                same = len({loop.lock_point(value) for value in recent[:, 0]}) == 1
                 count_error = (recent[-1, 0] - recent[0, 0]) / ((window - 1) * loop.ratio)
-                if held and abs(count_error) < 1 / 128:
+                if same and abs(count_error) < 1 / 128:
                     track_end = index + 1
                     break
         state, locked = loop.run(state, inject_cycles, inject=True)

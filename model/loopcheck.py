@@ -185,16 +185,52 @@ def average(t, v, start, stop):
     return float(measure._integral(t, v, start, stop) / (stop - start))
 
 
-def dac_code(voltage, vdd, low=0.55, step=0.70 / 64, nominal=1.8):
-    """Nominal vref_dac code nearest a voltage."""
-    code = round((voltage * nominal / vdd - low) / step)
-    return int(min(63, max(0, code)))
+def corrections(pulses, clk_edges, n=RATIO, skip=1.0, guard=0.2):
+    """Correction that each pulse makes, in seconds: the pulse spacing less n
+    periods of the ring between the pulses, positive where the pulse retards
+    a ring that runs fast. The periods are read as in free_running_error."""
+    pulses = measure._rising(pulses, "pulses", minimum=2)
+    errors = free_running_error(pulses, clk_edges, n, skip, guard)
+    spacing = np.diff(pulses)
+    return spacing - spacing / (1.0 + errors)
 
 
-def centred(code, vref, vctrl, vdd, step=0.70 / 64, nominal=1.8):
-    """The code that centring reaches from code: vref stepped towards vctrl."""
-    lsb = step * vdd / nominal
-    return int(min(63, max(0, code + round((vctrl - vref) / lsb))))
+def quadrature(streams, start, stop):
+    """Spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to
+    the next clk0, each against a quarter of the mean clk0 period, in
+    degrees, over every clk0 period that begins in [start, stop].
+
+    streams maps clk0 to clk270 onto their rising edges. Returns an array of
+    one row a clk0 period and one column a spacing.
+    """
+    edges = {name: measure._rising(streams[name], name, minimum=2) for name in OUTPUTS}
+    clk0 = edges["clk0"]
+    begins = clk0[(clk0 >= start) & (clk0 <= stop)]
+    begins = begins[begins < clk0[-1]]
+    if begins.size < 2:
+        raise ValueError(f"{begins.size} whole clk0 periods begin in [{start:.6g}, {stop:.6g}] s, "
+                         "2 needed")
+    following = clk0[np.searchsorted(clk0, begins, side="right")]
+    period = float(np.mean(following - begins))
+    rows = []
+    for begin, end in zip(begins, following):
+        times = [begin]
+        for name in OUTPUTS[1:]:
+            later = edges[name][(edges[name] > times[-1]) & (edges[name] < end)]
+            if not later.size:
+                raise ValueError(f"no {name} edge between {times[-1]:.6g} and {end:.6g} s")
+            times.append(later[0])
+        times.append(end)
+        rows.append((np.diff(times) - period / 4) / period * 360.0)
+    return np.array(rows)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float).ravel()
+    if not values.size:
+        raise ValueError("no values to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def print_figures(figures):

@@ -10,7 +10,8 @@ import numpy as np
 
 from model.edge_model import Amplifier, Detector, Filter, Injection, Loop, Ring
 
-CODES = 64
+BAND_CODES = 64
+DAC_CODES  = 256
 
 # Arrays that share a length within a block, and the scalars of each block.
 BLOCKS = {
@@ -121,15 +122,15 @@ def from_dict(data):
     blocks = {name: _block(loop_data, name) for name in BLOCKS}
     scalars = {key: _number(loop_data, key, "loop", ("loop", key) in INTEGERS)
                for key in LOOP_SCALARS}
-    loop = Loop(**blocks, dac=_numbers(loop_data, "dac", "loop", CODES), **scalars)
+    loop = Loop(**blocks, dac=_numbers(loop_data, "dac", "loop", DAC_CODES), **scalars)
 
     bands = _take(data, "bands", "parameter file")
     if not isinstance(bands, dict) or not bands:
         raise ParameterError("bands is not a non-empty object")
     measured = {}
     for code, value in bands.items():
-        if not code.isdigit() or not 0 <= int(code) < CODES:
-            raise ParameterError(f"band code {code!r} is not 0 to {CODES - 1}")
+        if not code.isdigit() or not 0 <= int(code) < BAND_CODES:
+            raise ParameterError(f"band code {code!r} is not 0 to {BAND_CODES - 1}")
         measured[int(code)] = float(_number(bands, code, "bands"))
     generator = _take(data, "generator", "parameter file")
     return {"loop": loop, "bands": dict(sorted(measured.items())), "generator": generator}

@@ -10,7 +10,7 @@ from model.ring_tune import window_limits
 
 PRECHARGE_TAU = 75e-9
 BIAS_START    = 110e-9
-CODES         = 64
+BAND_CODES    = 64
 
 # div4 toggles where u = 2 (ring phase - psi_null) crosses 2.5 modulo 4
 DIV4_PERIOD   = 4.0
@@ -24,6 +24,7 @@ class Controls:
     inj_en: int
     band: int
     vref_code: int
+    chop: int = 0
 
 
 @dataclass
@@ -98,6 +99,9 @@ class Plant:
     kvco_scale: float = 1.0
     offset: float = 0.0
     ftl_gain: float = 1.0
+    up_offset: float = None
+    chop_residual: float = 0.0
+    amp_offset: float = 0.0
     _loops: dict = field(default_factory=dict, repr=False)
 
     def __post_init__(self):
@@ -116,7 +120,7 @@ class Plant:
         self.v_lo, self.v_hi = window_limits(fitted.ring.vdd)
 
         random = np.random.default_rng(self.seed)
-        self.band = int(random.integers(CODES)) if self.band is None else int(self.band)
+        self.band = int(random.integers(BAND_CODES)) if self.band is None else int(self.band)
         self.psi = self.loop.psi_null + random.uniform(0, self.loop.ratio)
         self.vctrl = 0.0
         self.node = 0.0
@@ -147,12 +151,14 @@ class Plant:
                     vdd=fitted.vdd)
 
     def loop_at(self, code):
-        key = (code, self.kvco_scale, self.offset, self.ftl_gain)
+        key = (code, self.kvco_scale, self.offset, self.ftl_gain, self.amp_offset)
         if key not in self._loops:
             detector = self.loop.detector
             detector = Detector(phases=detector.phases, volts=detector.volts * self.ftl_gain,
                                 null=detector.null, slope=detector.slope * self.ftl_gain)
-            self._loops[key] = replace(self.loop, ring=self.ring(code), detector=detector)
+            amplifier = replace(self.loop.amplifier, offset=self.loop.amplifier.offset + self.amp_offset)
+            self._loops[key] = replace(self.loop, ring=self.ring(code), detector=detector,
+                                       amplifier=amplifier)
         return self._loops[key]
 
     def u(self, psi):
@@ -215,11 +221,18 @@ class Plant:
             loop.ring.frequency_at(self.vctrl) / (ratio * self.fref) - 1
         return Cycle(div4_toggles=sorted(toggles), div4_level=level,
                      code=lock_taps(self.u(psi_end)),
-                     ctrl_up=int(powered and self.vctrl > vref + loop.comparator_offset),
+                     ctrl_up=int(powered and self.comparator(vref, controls.chop)),
                      ctrl_lo=int(powered and self.vctrl < self.v_lo),
                      ctrl_hi=int(powered and self.vctrl > self.v_hi),
                      psi=float(psi_end), vctrl=float(self.vctrl), error=float(error),
                      lock_point=loop.lock_point(psi_end), running=running)
+
+    def comparator(self, vref, chop):
+        """Raw ctrl_up: with chop high the inputs are swapped and the offset moves by the residual."""
+        offset = self.loop.comparator_offset if self.up_offset is None else self.up_offset
+        if chop:
+            return vref - self.vctrl > offset + self.chop_residual
+        return self.vctrl - vref > offset
 
     def hold_or_precharge(self, controls, vref, tref, start=0.0):
         """Filter through one cycle outside the loop; returns the mean of vctrl from start.

@@ -16,7 +16,8 @@ module raiclk_ctrl (
   input  logic       ctrl_hi,
 
   output logic [5:0] band,
-  output logic [5:0] vref_code,
+  output logic [7:0] vref_code,
+  output logic       chop,
   output logic       bias_en,
   output logic       ftl_hold,
   output logic       inj_en,
@@ -44,7 +45,7 @@ module raiclk_ctrl (
   logic        auto_restart;
   logic [5:0]  override_band;
   logic        vref_load;
-  logic [5:0]  vref_value;
+  logic [7:0]  vref_value;
   logic        lost_clear;
 
   logic        count_open;
@@ -199,6 +200,7 @@ module raiclk_ctrl (
     .count_value      (count_value),
     .band             (band),
     .vref_code        (vref_code),
+    .chop             (chop),
     .bias_en          (bias_en),
     .ftl_hold         (ftl_hold),
     .inj_en           (inj_en),

@@ -10,9 +10,7 @@ module raiclk_regs (
   input  logic        reg_sel,
   input  logic        reg_write,
   input  logic [3:0]  reg_addr,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [7:0]  reg_wdata,      // bit 6 is written by no register
-  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [7:0]  reg_wdata,
   output logic [7:0]  reg_rdata,
 
   output logic        start,
@@ -20,7 +18,7 @@ module raiclk_regs (
   output logic        auto_restart,
   output logic [5:0]  override_band,
   output logic        vref_load,
-  output logic [5:0]  vref_value,
+  output logic [7:0]  vref_value,
   output logic        lost_clear,
 
   input  logic        lock,
@@ -34,7 +32,7 @@ module raiclk_regs (
   input  logic [2:0]  state,
   input  logic [3:0]  lock_code,
   input  logic [5:0]  band,
-  input  logic [5:0]  vref_code,
+  input  logic [7:0]  vref_code,
   input  logic [11:0] monitor_count
 );
 
@@ -61,7 +59,7 @@ module raiclk_regs (
   // Strobes
   assign start      = write && (reg_addr == CONTROL) && reg_wdata[0];
   assign vref_load  = write && (reg_addr == VREF);
-  assign vref_value = reg_wdata[5:0];
+  assign vref_value = reg_wdata;
   assign lost_clear = write && (reg_addr == STATUS) && reg_wdata[7];
 
   // Written fields
@@ -84,7 +82,7 @@ module raiclk_regs (
     case (reg_addr)
       CONTROL:    read_value = {5'd0, auto_restart, band_override, 1'b0};
       BAND:       read_value = {2'd0, band};
-      VREF:       read_value = {2'd0, vref_code};
+      VREF:       read_value = vref_code;
       STATUS:     read_value = {lost, ctrl_hi, ctrl_lo, st_fail, no_count, track_fail, search_fail, lock};
       STATE:      read_value = {lock_code, 1'b0, state};
       MONITOR_LO: read_value = monitor_low;

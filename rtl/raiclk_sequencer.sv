@@ -13,7 +13,7 @@ module raiclk_sequencer (
   input  logic       auto_restart,
   input  logic [5:0] override_band,
   input  logic       vref_load,
-  input  logic [5:0] vref_value,
+  input  logic [7:0] vref_value,
   input  logic       lost_clear,
 
   // synchronised inputs
@@ -33,7 +33,8 @@ module raiclk_sequencer (
 
   // analog controls
   output logic [5:0] band,
-  output logic [5:0] vref_code,
+  output logic [7:0] vref_code,
+  output logic       chop,
   output logic       bias_en,
   output logic       ftl_hold,
   output logic       inj_en,
@@ -64,7 +65,11 @@ module raiclk_sequencer (
   localparam logic [3:0]  CENTRE_INTERVAL  = 4'd8;
   localparam logic [10:0] INJECT_CYCLES    = 11'd32;
   localparam logic [8:0]  TRACK_HOLD       = 9'd64;
-  localparam logic [8:0]  HOLD_CYCLES      = 9'd256;
+  localparam logic [11:0] HOLD_CYCLES      = 12'd2048;
+  localparam logic [11:0] READ_CYCLES      = 12'd128;
+  localparam logic [11:0] CHOP_SETTLE      = 12'd8;
+  localparam logic [7:0]  VREF_MID         = 8'd128;
+  localparam logic [7:0]  COARSE_STEP      = 8'd4;
   localparam logic [16:0] PROBE_CYCLES     = 17'd65536;
   localparam logic [6:0]  STEADY_CYCLES    = 7'd64;
 
@@ -76,6 +81,15 @@ module raiclk_sequencer (
     LOCKED = 3'd4,
     FAIL   = 3'd5
   } state_t;
+
+  typedef enum logic [2:0] {
+    CENTRE_COARSE  = 3'd0,
+    CENTRE_HELD    = 3'd1,
+    CENTRE_DIRECT  = 3'd2,
+    CENTRE_SWAP    = 3'd3,
+    CENTRE_SWAPPED = 3'd4,
+    CENTRE_DONE    = 3'd5
+  } centring_t;
 
   typedef enum logic [1:0] {
     SETTLE = 2'd0,
@@ -103,14 +117,19 @@ module raiclk_sequencer (
   logic [9:0]  neighbour_count;
 
   // centring
+  centring_t   centring;
   logic [3:0]  centre_timer;
-  logic        coarse_done;
-  logic        centred;
   logic        step_seen;
   logic        up_at_step;
   logic        last_direction;
   logic        bracket;
   logic [8:0]  hold_run;
+  logic [7:0]  edge_direct;
+  logic [11:0] hold_timer;
+  logic        direct_up;
+  logic        direct_steady;
+  logic        swapped_up;
+  logic        swapped_steady;
   logic [16:0] probe_timer;
 
   // lock
@@ -139,16 +158,24 @@ module raiclk_sequencer (
   logic       take_neighbour;
   logic [9:0] chosen_distance;
   logic [5:0] chosen_code;
-  logic       held;
+  logic       up;
+  logic [7:0] edge_code;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [8:0] edge_sum;            // bit 0 is the rounding carry
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0] edge_mean;
+  logic       in_direct_read;
+  logic       in_swapped_read;
   logic       step_locked;
 
   function automatic logic [9:0] distance(input logic [9:0] value, input logic [9:0] target);
     distance = (value >= target) ? value - target : target - value;
   endfunction
 
-  function automatic logic [5:0] toward(input logic [5:0] value, input logic up);
-    if (up) toward = (value == 6'd63) ? value : value + 6'd1;
-    else    toward = (value == 6'd0)  ? value : value - 6'd1;
+  function automatic logic [7:0] toward(input logic [7:0] value, input logic rise,
+                                         input logic [7:0] size);
+    if (rise) toward = (value > 8'd255 - size) ? 8'd255 : value + size;
+    else      toward = (value < size)          ? 8'd0   : value - size;
   endfunction
 
   assign count_open   = !pending && !count_busy && !fresh &&
@@ -177,10 +204,23 @@ module raiclk_sequencer (
                  !code_held ||
                  (outside && outside_last));
 
-  // Centring in LOCKED: a held sign pointing back across the last step is
-  // inside the bracket and takes no step.
-  assign held        = (hold_run == HOLD_CYCLES) && (ctrl_up == ctrl_up_last);
-  assign step_locked = held && (!bracket || ctrl_up == last_direction);
+  // Centring. With chop high the comparator's inputs are swapped, so its
+  // output reads inverted. The code below a turn is the lower code of the
+  // pair across which the sign changed.
+  assign up        = ctrl_up ^ chop;
+  assign edge_code = last_direction ? vref_code - 8'd1 : vref_code;
+  assign edge_sum  = {1'b0, edge_direct} + {1'b0, edge_code} + 9'd1;
+  assign edge_mean = edge_sum[8:1];
+
+  // Centring in LOCKED: both readings of the last 256 cycles must hold one
+  // sign and agree, and a sign pointing back across the last step is inside
+  // the bracket and takes no step.
+  assign in_direct_read  = hold_timer >= HOLD_CYCLES - 2 * READ_CYCLES + CHOP_SETTLE &&
+                           hold_timer <  HOLD_CYCLES - READ_CYCLES;
+  assign in_swapped_read = hold_timer >= HOLD_CYCLES - READ_CYCLES + CHOP_SETTLE;
+  assign step_locked = hold_timer == HOLD_CYCLES - 12'd1 &&
+                       direct_steady && swapped_steady && direct_up == swapped_up &&
+                       (!bracket || direct_up == last_direction);
 
   // ==========================================================================
   // Sequencer
@@ -199,14 +239,20 @@ module raiclk_sequencer (
       trial_count      <= '0;
       neighbour_valid  <= 1'b0;
       neighbour_count  <= '0;
+      centring         <= CENTRE_COARSE;
       centre_timer     <= '0;
-      coarse_done      <= 1'b0;
-      centred          <= 1'b0;
       step_seen        <= 1'b0;
       up_at_step       <= 1'b0;
       last_direction   <= 1'b0;
       bracket          <= 1'b0;
       hold_run         <= '0;
+      edge_direct      <= '0;
+      hold_timer       <= '0;
+      direct_up        <= 1'b0;
+      direct_steady    <= 1'b0;
+      swapped_up       <= 1'b0;
+      swapped_steady   <= 1'b0;
+      chop             <= 1'b0;
       probe_timer      <= '0;
       steady           <= '0;
       count_good       <= 1'b0;
@@ -217,7 +263,7 @@ module raiclk_sequencer (
       ctrl_up_last     <= 1'b0;
       outside_last     <= 1'b0;
       band             <= 6'd32;
-      vref_code        <= 6'd32;
+      vref_code        <= VREF_MID;
       lock_q           <= 1'b0;
       search_fail      <= 1'b0;
       track_fail       <= 1'b0;
@@ -239,7 +285,8 @@ module raiclk_sequencer (
           if (fresh) begin
             fresh     <= 1'b0;
             band      <= band_override ? override_band : 6'd32;
-            vref_code <= 6'd32;
+            vref_code <= VREF_MID;
+            chop      <= 1'b0;
             bracket   <= 1'b0;
             lock_q    <= 1'b0;
           end else if (timer == BIAS_CYCLES - 11'd1) begin
@@ -328,54 +375,100 @@ module raiclk_sequencer (
         TRACK: begin
           if (fresh) begin
             fresh            <= 1'b0;
+            centring         <= CENTRE_COARSE;
             centre_timer     <= '0;
-            coarse_done      <= 1'b0;
-            centred          <= 1'b0;
             step_seen        <= 1'b0;
+            chop             <= 1'b0;
             hold_run         <= '0;
             steady           <= '0;
             count_good       <= 1'b0;
             tracking_started <= 1'b1;
           end else begin
-            // coarse centring, a step every 8 cycles until ctrl_up turns
-            // The turn can come while the loop is still pulling in, so the
-            // bracket it leaves is not trusted.
-            if (!coarse_done) begin
-              if (centre_timer == CENTRE_INTERVAL - 4'd1) begin
-                centre_timer <= '0;
-                if (step_seen && ctrl_up != up_at_step) begin
-                  coarse_done <= 1'b1;
-                  bracket     <= 1'b0;
-                  hold_run    <= '0;
+            case (centring)
+              // a coarse step every 8 cycles until the sign turns
+              // The turn can come while the loop is still pulling in, so the
+              // bracket it leaves is not trusted.
+              CENTRE_COARSE: begin
+                if (centre_timer == CENTRE_INTERVAL - 4'd1) begin
+                  centre_timer <= '0;
+                  if (step_seen && up != up_at_step) begin
+                    centring <= CENTRE_HELD;
+                    bracket  <= 1'b0;
+                    hold_run <= '0;
+                  end else begin
+                    vref_code      <= toward(vref_code, up, COARSE_STEP);
+                    last_direction <= up;
+                  end
+                  up_at_step <= up;
+                  step_seen  <= 1'b1;
                 end else begin
-                  vref_code      <= toward(vref_code, ctrl_up);
-                  last_direction <= ctrl_up;
-                end
-                up_at_step <= ctrl_up;
-                step_seen  <= 1'b1;
-              end else begin
-                centre_timer <= centre_timer + 4'd1;
-              end
-
-            // fine centring, a step only after ctrl_up has held one sign for
-            // TRACK_HOLD cycles; a held sign back across the last step is the
-            // bracket, which ends the centring
-            end else begin
-              if (ctrl_up != ctrl_up_last)      hold_run <= 9'd1;
-              else if (hold_run != HOLD_CYCLES) hold_run <= hold_run + 9'd1;
-
-              if (hold_run >= TRACK_HOLD && ctrl_up == ctrl_up_last) begin
-                if (bracket && ctrl_up != last_direction) begin
-                  centred <= 1'b1;
-                end else begin
-                  vref_code      <= toward(vref_code, ctrl_up);
-                  last_direction <= ctrl_up;
-                  bracket        <= 1'b1;
-                  centred        <= 1'b0;
-                  hold_run       <= '0;
+                  centre_timer <= centre_timer + 4'd1;
                 end
               end
-            end
+
+              // coarse steps, each after the sign has held TRACK_HOLD cycles,
+              // until a held sign points back across the last step; the loop
+              // has pulled in by then
+              CENTRE_HELD: begin
+                if (ctrl_up != ctrl_up_last)     hold_run <= 9'd1;
+                else if (hold_run != TRACK_HOLD) hold_run <= hold_run + 9'd1;
+
+                if (hold_run >= TRACK_HOLD && ctrl_up == ctrl_up_last) begin
+                  if (bracket && up != last_direction) begin
+                    centring     <= CENTRE_DIRECT;
+                    centre_timer <= '0;
+                    step_seen    <= 1'b0;
+                  end else begin
+                    vref_code      <= toward(vref_code, up, COARSE_STEP);
+                    last_direction <= up;
+                    bracket        <= 1'b1;
+                    hold_run       <= '0;
+                  end
+                end
+              end
+
+              // with the inputs direct, fine steps every 8 cycles until the
+              // sign turns; then swapped, coarse steps until it turns and fine
+              // steps back until it turns again, so that a large offset costs
+              // few steps. The first interval after the swap lets the
+              // comparator and its synchroniser settle.
+              CENTRE_DIRECT, CENTRE_SWAP, CENTRE_SWAPPED: begin
+                if (centre_timer == CENTRE_INTERVAL - 4'd1) begin
+                  centre_timer <= '0;
+                  step_seen    <= 1'b1;
+                  up_at_step   <= up;
+                  if (step_seen && up != up_at_step) begin
+                    case (centring)
+                      CENTRE_DIRECT: begin
+                        edge_direct <= edge_code;
+                        chop        <= 1'b1;
+                        step_seen   <= 1'b0;
+                        centring    <= CENTRE_SWAP;
+                      end
+                      CENTRE_SWAP: begin
+                        vref_code      <= toward(vref_code, up, 8'd1);
+                        last_direction <= up;
+                        centring       <= CENTRE_SWAPPED;
+                      end
+                      default: begin
+                        vref_code <= edge_mean;
+                        chop      <= 1'b0;
+                        bracket   <= 1'b0;
+                        centring  <= CENTRE_DONE;
+                      end
+                    endcase
+                  end else begin
+                    vref_code      <= toward(vref_code, up,
+                                             centring == CENTRE_SWAP ? COARSE_STEP : 8'd1);
+                    last_direction <= up;
+                  end
+                end else begin
+                  centre_timer <= centre_timer + 4'd1;
+                end
+              end
+
+              default: ;
+            endcase
 
             // lock-point code
             if (lock_code != lock_code_last)  steady <= '0;
@@ -392,7 +485,7 @@ module raiclk_sequencer (
               track_fail <= 1'b1;
               current    <= FAIL;
               fresh      <= 1'b1;
-            end else if (centred && count_good && steady == STEADY_CYCLES) begin
+            end else if (centring == CENTRE_DONE && count_good && steady == STEADY_CYCLES) begin
               current <= INJECT;
               fresh   <= 1'b1;
               timer   <= '0;
@@ -415,7 +508,8 @@ module raiclk_sequencer (
             fresh        <= 1'b0;
             lock_q       <= 1'b0;
             dropped      <= 1'b0;
-            hold_run     <= '0;
+            hold_timer   <= '0;
+            chop         <= 1'b0;
             probe_timer  <= '0;
             window_clean <= 1'b0;
           end else begin
@@ -434,9 +528,26 @@ module raiclk_sequencer (
               lock_q <= 1'b1;
             end
 
-            // centring
-            if (ctrl_up != ctrl_up_last)      hold_run <= 9'd1;
-            else if (hold_run != HOLD_CYCLES) hold_run <= hold_run + 9'd1;
+            // centring, one decision every HOLD_CYCLES
+            chop <= hold_timer >= HOLD_CYCLES - READ_CYCLES - 12'd1 &&
+                    hold_timer != HOLD_CYCLES - 12'd1;
+
+            if (hold_timer == HOLD_CYCLES - 12'd1) hold_timer <= '0;
+            else                                   hold_timer <= hold_timer + 12'd1;
+
+            if (hold_timer == HOLD_CYCLES - 2 * READ_CYCLES + CHOP_SETTLE) begin
+              direct_up     <= up;
+              direct_steady <= 1'b1;
+            end else if (in_direct_read && up != direct_up) begin
+              direct_steady <= 1'b0;
+            end
+
+            if (hold_timer == HOLD_CYCLES - READ_CYCLES + CHOP_SETTLE) begin
+              swapped_up     <= up;
+              swapped_steady <= 1'b1;
+            end else if (in_swapped_read && up != swapped_up) begin
+              swapped_steady <= 1'b0;
+            end
 
             if (probe_timer == PROBE_CYCLES - 17'd1) begin
               probe_timer <= '0;
@@ -446,10 +557,9 @@ module raiclk_sequencer (
             end
 
             if (step_locked) begin
-              vref_code      <= toward(vref_code, ctrl_up);
-              last_direction <= ctrl_up;
+              vref_code      <= toward(vref_code, direct_up, 8'd1);
+              last_direction <= direct_up;
               bracket        <= 1'b1;
-              hold_run       <= '0;
               probe_timer    <= '0;
             end
           end
@@ -457,6 +567,7 @@ module raiclk_sequencer (
 
         FAIL: begin
           fresh <= 1'b0;
+          chop  <= 1'b0;
         end
 
         default: begin

@@ -31,7 +31,7 @@ CTRL_LO     = 1 << 5
 CTRL_HI     = 1 << 6
 LOST        = 1 << 7
 
-OUTPUTS = ("band", "vref_code", "bias_en", "ftl_hold", "inj_en", "lock", "st_fail", "reg_rdata")
+OUTPUTS = ("band", "vref_code", "chop", "bias_en", "ftl_hold", "inj_en", "lock", "st_fail", "reg_rdata")
 TAPS    = ("tap_div8", "tap_div4", "tap_div2", "tap_pol3")
 
 # ------------------------------------------------------------------------------
@@ -155,7 +155,7 @@ class Bench:
     def controls(self):
         out = self.outputs
         return Controls(bias_en=out["bias_en"], ftl_hold=out["ftl_hold"], inj_en=out["inj_en"],
-                        band=out["band"], vref_code=out["vref_code"])
+                        band=out["band"], vref_code=out["vref_code"], chop=out["chop"])
 
     # --------------------------------------------------------------------------
     # Reset

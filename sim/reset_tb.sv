@@ -7,7 +7,7 @@ module reset_tb;
 
   localparam int RESET_CYCLES  = 16;
   localparam int CHECK_CYCLES  = 2000;
-  localparam int OUTPUTS       = 8;
+  localparam int OUTPUTS       = 9;
   localparam real REF_HALF     = 5.0;     // 100 MHz
   localparam real RING_HALF    = 0.625;   // 800 MHz ring
   localparam real TAP_DELAY    = 0.3;     // capture flop, pulse to tap
@@ -28,7 +28,8 @@ module reset_tb;
   logic [7:0] reg_wdata = 8'd0;
 
   logic [5:0] band;
-  logic [5:0] vref_code;
+  logic [7:0] vref_code;
+  logic       chop;
   logic       bias_en;
   logic       ftl_hold;
   logic       inj_en;
@@ -55,6 +56,7 @@ module reset_tb;
     .ctrl_hi   (ctrl_hi),
     .band      (band),
     .vref_code (vref_code),
+    .chop      (chop),
     .bias_en   (bias_en),
     .ftl_hold  (ftl_hold),
     .inj_en    (inj_en),
@@ -102,6 +104,7 @@ module reset_tb;
     if ($isunknown(reg_rdata)) unknown_seen[5] = 1'b1;
     if ($isunknown(lock))      unknown_seen[6] = 1'b1;
     if ($isunknown(st_fail))   unknown_seen[7] = 1'b1;
+    if ($isunknown(chop))      unknown_seen[8] = 1'b1;
   endtask
 
   always @(refclk) if (checking) check_outputs();

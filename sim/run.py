@@ -44,6 +44,11 @@ CASES = (
     "div4_stop_locked",
     "beat",
     "steady",
+    "centre_once",
+    "capture_up_high",
+    "capture_up_low",
+    "amp_offset_high",
+    "amp_offset_low",
     "drift",
     "monitor_points",
     "monitor_sweep",
@@ -52,7 +57,7 @@ CASES = (
 ONCE = ("monitor_sweep", "registers")
 
 # The longest cases start first, so that two workers finish together.
-LONGEST = ("drift", "monitor_sweep", "monitor_points", "steady")
+LONGEST = ("drift", "centre_once", "monitor_sweep", "monitor_points", "steady")
 
 
 class RunError(Exception):

@@ -42,7 +42,8 @@ PROBE_CYCLES      = 65536
 MONITOR_WINDOW    = 1024
 MONITOR_TARGET    = 2048
 SETTLE_AFTER_LOCK = 1100      # the first monitor window judged in LOCKED
-MID_CODE          = 32
+MID_CODE          = 128       # vref mid-scale, coarse 32 and fine 0
+HOLD_CYCLES       = 2048      # centring hold in LOCKED after each decision
 
 OTHER_FLAGS = SEARCH_FAIL | TRACK_FAIL | NO_COUNT | ST_FAIL | CTRL_LO | CTRL_HI | LOST
 
@@ -617,11 +618,38 @@ async def beat(dut, record):
 # ------------------------------------------------------------------------------
 # Steady lock
 # ------------------------------------------------------------------------------
+CENTRE_QUIET        = 3 * HOLD_CYCLES   # cycles without a step that count as centred in LOCKED
+CENTRE_SETTLE_LIMIT = 40000
+CENTRE_SHIFT_LSB    = 2.6               # ring offset of the overshoot case, in vref steps
+
+
+async def settle_centring(bench, record, limit=CENTRE_SETTLE_LIMIT, at_least=0):
+    """Run until vref_code has held CENTRE_QUIET cycles, and at least at_least cycles; returns every code taken."""
+    lock_at, moved_at, code = bench.k, bench.k, bench.last.vref_code
+    codes = [code]
+
+    def watch(b):
+        nonlocal moved_at, code
+        if b.last.vref_code != code:
+            moved_at, code = b.k, b.last.vref_code
+            codes.append(code)
+        quiet = b.k - moved_at >= CENTRE_QUIET and b.k - lock_at >= at_least
+        return b.last.lock == 0 or quiet
+
+    done = await bench.run(limit, until=watch)
+    record.figures.update(centre_steps_after_lock=len(codes) - 1,
+                          centre_us_after_lock=round((moved_at - lock_at) / bench.fref * 1e6, 2))
+    record.check(done is not None and bench.last.lock == 1,
+                 f"centring still stepping {limit} cycles after lock, or lock lost (codes {codes[:8]})")
+    return codes
+
+
 @case
 async def steady(dut, record):
-    """10,000 cycles of a steady lock: no centring step, lock held (design review R25, R26). Every corner."""
+    """10,000 cycles of a settled lock: no centring step, lock held (design review R25, R26, R44). Every corner."""
     bench = await begin(dut, 100e6)
     await lock(bench, record)
+    await settle_centring(bench, record)
     code = bench.last.vref_code
     record.figures["centre_lsb"] = centre_lsb(bench)
     bench.keep_trace = False
@@ -630,14 +658,114 @@ async def steady(dut, record):
     record.check(moved is None, f"after {moved} cycles: lock {bench.last.lock}, vref_code {bench.last.vref_code}")
 
 
+def turn_code(plant, band, code, direction):
+    """First code from code, walking in direction, at which the settled lock reads the other sign."""
+    loop = plant.loop_at(band)
+    for _ in range(len(loop.dac)):
+        state = loop.equilibrium(code, inject=True)
+        if state is None:
+            raise AssertionError(f"no equilibrium at vref code {code}")
+        if loop.reads_up(state.vctrl, code) != (direction > 0):
+            return code
+        code += direction
+    raise AssertionError("no turn within the DAC")
+
+
+@case
+async def centre_once(dut, record):
+    """A ring shift of 2.6 vref steps each way in LOCKED: the centring stops at the settled turn. Every corner.
+
+    A decision taken inside the tracking loop's slow mode still sees part of
+    the sign before its last step, and would step once more in the same
+    direction (design review R44).
+    """
+    bench = await begin(dut, 100e6)
+    await lock(bench, record)
+    codes = await settle_centring(bench, record)
+    plant = bench.plant
+    per_lsb = offset_per_lsb(plant, bench.last.band)
+    bench.keep_trace = False
+
+    # the first shift goes the way of the last step; the second waits for the bracket
+    first_direction = -1 if len(codes) > 1 and codes[-1] < codes[-2] else 1
+    misses = []
+    for name, direction, wait in (("first", first_direction, 0),
+                                  ("second", -first_direction, PROBE_CYCLES)):
+        start = bench.last.vref_code
+        plant.offset -= direction * CENTRE_SHIFT_LSB * per_lsb
+        expected = turn_code(plant, bench.last.band, start, direction)
+        codes = await settle_centring(bench, record, CENTRE_SETTLE_LIMIT + wait, at_least=wait)
+        steps = [b - a for a, b in zip(codes, codes[1:])]
+        record.figures.update({f"{name}_codes": f"{start}-{bench.last.vref_code}",
+                               f"{name}_expected": expected})
+        if bench.last.vref_code != expected or any(step * direction < 0 for step in steps):
+            misses.append(f"{name}: codes {codes}, the settled turn is at {expected}")
+    record.check(not misses, "; ".join(misses))
+
+
+# The worst raw ctrl_up offset of the wincomp bench's mismatch samples at tt
+# and its chopped residual, each placed against the centring in turn.
+WORST_UP_OFFSET     = 31.2e-3
+WORST_CHOP_RESIDUAL = 2.0e-3
+
+
+async def offset_start(dut, record, **offsets):
+    bench = await begin(dut, 100e6)
+    for name, value in offsets.items():
+        setattr(bench.plant, name, value)
+    await lock(bench, record)
+    trace = bench.trace
+    inject = first(trace, lambda s: s.inj_en == 1)
+    loop = bench.plant.loop_at(bench.last.band)
+    slow, fast = loop.injection.hold_pct(loop.ratio)
+    record.figures.update(inject_error_pct=round(100 * trace[inject].error, 4),
+                          hold_slow_pct=round(slow, 4), hold_fast_pct=round(fast, 4),
+                          centre_lsb=centre_lsb(bench))
+    lock_at = bench.k
+    held = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0)
+    record.check(held is None, f"lock lost {bench.k - lock_at} cycles after lock")
+    await settle_centring(bench, record)
+    record.figures.update(settled_error_pct=round(100 * bench.last.error, 4),
+                          settled_lsb=centre_lsb(bench))
+    record.check(record.figures["lock_cycles"] <= COLD_START_CYCLES,
+                 f"lock after {record.figures['lock_cycles']} cycles, limit {COLD_START_CYCLES}")
+
+
+@case
+async def capture_up_high(dut, record):
+    """Cold start with the worst ctrl_up sample, its offset positive: lock held (design review R38, R45). Every corner."""
+    await offset_start(dut, record, up_offset=WORST_UP_OFFSET, chop_residual=WORST_CHOP_RESIDUAL)
+
+
+@case
+async def capture_up_low(dut, record):
+    """Cold start with the worst ctrl_up sample, its offset negative: lock held (design review R38, R45). Every corner."""
+    await offset_start(dut, record, up_offset=-WORST_UP_OFFSET, chop_residual=-WORST_CHOP_RESIDUAL)
+
+
+AMP_OFFSET = 10e-3
+
+
+@case
+async def amp_offset_high(dut, record):
+    """Cold start with +10 mV of loop amplifier offset: lock held, centring settled. Every corner."""
+    await offset_start(dut, record, amp_offset=AMP_OFFSET)
+
+
+@case
+async def amp_offset_low(dut, record):
+    """Cold start with -10 mV of loop amplifier offset: lock held, centring settled. Every corner."""
+    await offset_start(dut, record, amp_offset=-AMP_OFFSET)
+
+
 # ------------------------------------------------------------------------------
 # Drift of the ring
 # ------------------------------------------------------------------------------
-DRIFT_CYCLES_PER_LSB = 2000
+DRIFT_CYCLES_PER_LSB = 4 * HOLD_CYCLES
 DRIFT_MAX_LSB        = 8
 DRIFT_CODES          = 2
-DRIFT_QUIET          = 1024   # cycles without a step that count as centred, four held-sign runs
-DRIFT_SETTLE_LIMIT   = 20000
+DRIFT_QUIET          = 3 * HOLD_CYCLES   # cycles without a step that count as centred
+DRIFT_SETTLE_LIMIT   = 40000
 
 
 def quiet(bench, cycles):
@@ -887,7 +1015,8 @@ async def monitor_sweep(dut, record):
 # ------------------------------------------------------------------------------
 # Register map
 # ------------------------------------------------------------------------------
-RESET_VALUES = {CONTROL: 0x00, BAND: 32, VREF: 32, MONITOR_LO: 0, MONITOR_HI: 0}
+VREF_WRITTEN = 0xC5             # both top bits and a fine bit
+RESET_VALUES = {CONTROL: 0x00, BAND: 32, VREF: MID_CODE, MONITOR_LO: 0, MONITOR_HI: 0}
 
 
 @case
@@ -946,11 +1075,11 @@ async def registers(dut, record):
     bench.plant.stop()
     await bench.write(CONTROL, START)
     failed = await bench.until_state(FAIL, SEARCH_LIMIT)
-    await bench.write(VREF, 20)
+    await bench.write(VREF, VREF_WRITTEN)
     loaded = await bench.read(VREF)
     record.figures["vref_loaded"] = loaded
-    if loaded != 20 or bench.last.vref_code != 20:
-        misses.append(f"VREF written 20 in FAIL, reads {loaded}, vref_code {bench.last.vref_code}")
+    if loaded != VREF_WRITTEN or bench.last.vref_code != VREF_WRITTEN:
+        misses.append(f"VREF written {VREF_WRITTEN} in FAIL, reads {loaded}, vref_code {bench.last.vref_code}")
     bench.plant.start()
     await bench.write(CONTROL, START)
     cleared = await bench.read(STATUS)

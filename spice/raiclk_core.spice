@@ -10,7 +10,7 @@
 + band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5
 + bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk
 + ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3
-+ tap_div8 tap_div4 tap_div2 tap_pol3
++ tap_div8 tap_div4 tap_div2 tap_pol3 fine0 fine1 chop
 
 * reference path
 xrefbuf   vdd vss ref_in refclk                          refbuf
@@ -19,8 +19,8 @@ xpdref    vdd vss refclk pdref pdref_b                   pdref
 
 * bias and centring
 xbias     vdd vss bias_en nbias ntail vlo vhi            bias
-xdac      vdd vss code0 code1 code2 code3 code4 code5 vref  vref_dac
-xwin      vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up  wincomp
+xdac      vdd vss fine0 fine1 code0 code1 code2 code3 code4 code5 vref  vref_dac
+xwin      vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up chop  wincomp
 
 * ring and output buffers
 xring     vdd vss vctrl nbias inj band0 band1 band2 band3 band4 band5

@@ -10,6 +10,7 @@ from model.edge_model import (Amplifier, Detector, Filter, Injection, Loop, Ring
                               TWO_PI)
 
 FREF  = 100e6
+MID   = 128                 # vref mid-scale code
 RATIO = 8
 T0    = 1 / (RATIO * FREF)
 
@@ -33,8 +34,8 @@ def sine_injection(peak=40e-12, zero=0.375, points=32):
 
 def synthetic_loop(k_pd=0.3, gain=2.8, kvco=140e6, r1=475e3, r2=25e3, c=20e-12, c3=0.4e-12,
                    offset=0.0, dt=0.0, injection=None, limits=(0.0, 1.8)):
-    dac = np.linspace(0.55, 1.25, 64)
-    amplifier = Amplifier(vref=dac[[0, 63]], gain=np.array([gain, gain]),
+    dac = np.linspace(0.55, 1.25, 256)
+    amplifier = Amplifier(vref=dac[[0, 255]], gain=np.array([gain, gain]),
                           offset=np.array([offset, offset]), low=limits[0], high=limits[1])
     ring = Ring(code=15, vctrl=0.9, frequency=RATIO * FREF, kvco=kvco, kvdd=0.0, vdd=1.8)
     return Loop(detector=triangle_detector(k_pd), amplifier=amplifier,
@@ -95,8 +96,8 @@ def test_static_phase_error_is_dw_over_kdc():
     """Without injection a frequency offset settles at dw / K_DC (eq. 2.2.1)."""
     loop = synthetic_loop()
     error = 2e-3
-    shifted = loop.with_offset(error, loop.dac[32])
-    state = State(shifted.psi_null, loop.dac[32], loop.dac[32], 32)
+    shifted = loop.with_offset(error, loop.dac[MID])
+    state = State(shifted.psi_null, loop.dac[MID], loop.dac[MID], MID)
     state, _ = shifted.run(state, 20000, inject=False)
     lag = shifted.lag(state.psi)
     expected = edge_model.static_phase_error(0.0, 0.3, TWO_PI * FREF * error, shifted.kdc)
@@ -105,8 +106,8 @@ def test_static_phase_error_is_dw_over_kdc():
 
 def test_wrong_sign_diverges():
     loop = synthetic_loop(kvco=-140e6)
-    loop = loop.with_offset(1e-4, loop.dac[32])
-    state = State(loop.psi_null, loop.dac[32], loop.dac[32], 32)
+    loop = loop.with_offset(1e-4, loop.dac[MID])
+    state = State(loop.psi_null, loop.dac[MID], loop.dac[MID], MID)
     state, trace = loop.run(state, 5000, inject=False)
     assert abs(loop.lag(state.psi)) > 0.1
 
@@ -114,9 +115,9 @@ def test_wrong_sign_diverges():
 def test_phase_step_follows_second_order_loop():
     """Without injection a phase step decays as (1 + s tau1) / (tau1 s^2 + (1 + K tau2) s + K)."""
     loop = synthetic_loop()
-    loop = loop.with_offset(0.0, loop.dac[32])
+    loop = loop.with_offset(0.0, loop.dac[MID])
     step = 0.05
-    state = State(loop.psi_null + step, loop.dac[32], loop.dac[32], 32)
+    state = State(loop.psi_null + step, loop.dac[MID], loop.dac[MID], MID)
     _, trace = loop.run(state, 1500, inject=False)
     errors = (trace[:, 0] - loop.psi_null) / step
 
@@ -199,7 +200,7 @@ def test_hold_range_both_sides():
 # ------------------------------------------------------------------------------
 def test_equilibrium_with_offset_and_centring():
     loop = synthetic_loop(offset=0.0)
-    shifted = loop.with_offset(0.019, loop.dac[32])
+    shifted = loop.with_offset(0.019, loop.dac[MID])
     prediction = shifted.predict()
     target = shifted.ring.vctrl_for(RATIO * FREF)
     step = shifted.dac[1] - shifted.dac[0]
@@ -219,21 +220,32 @@ def test_null_sits_one_stage_before_s2p():
 
 
 def test_dj_is_beta_dt():
-    """A pdref late by dt leaves a sawtooth of about beta dt once centred."""
+    """A pdref late by dt leaves a sawtooth of beta dt / (1 - beta / 2) once centred.
+
+    The detector sees the ring half a kick after the pulse, so half the
+    correction adds to dt. The centring ends within one fine step of the
+    null, which moves the sawtooth by the change of one step.
+    """
     dt = 10e-12
     loop = synthetic_loop(dt=dt)
-    loop = loop.with_offset(0.0, loop.dac[32])
+    loop = loop.with_offset(0.0, loop.dac[MID])
     prediction = loop.predict()
     beta = loop.zero[1]
     assert beta == pytest.approx(40e-12 * 4 * np.pi / T0, rel=0.01, abs=0)
-    assert prediction["dj"] == pytest.approx(beta * dt, rel=0.15)
+    code = prediction["code"]
+    neighbours = [abs(loop.error(loop.equilibrium(other, True).vctrl)) / FREF
+                  for other in (code - 1, code + 1)]
+    step = max(abs(value - prediction["dj"]) for value in neighbours)
+    expected = beta * dt / (1 - beta / 2)
+    assert step < 0.4 * expected
+    assert abs(prediction["dj"] - expected) <= step + 0.02 * expected
     # pdref late puts the ring behind the zero, where the pulse advances it: slow ring
     assert prediction["error"] < 0
 
 
 def test_equilibrium_is_a_fixed_point_of_the_cycle():
     loop = synthetic_loop(offset=1e-3, dt=20e-12)
-    loop = loop.with_offset(0.004, loop.dac[32])
+    loop = loop.with_offset(0.004, loop.dac[MID])
     for code in (20, 32, 44):
         state = loop.equilibrium(code, inject=True)
         following = loop.cycle(state, inject=True)

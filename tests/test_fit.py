@@ -283,7 +283,7 @@ def stub_blocks(monkeypatch, calls):
     monkeypatch.setattr(fit, "measure_gilbert", logged("gilbert", {
         "detector": detector, "common": 1.2, "cpu": 1.0}))
     monkeypatch.setattr(fit, "measure_amplifier", logged("amplifier", {
-        "amplifier": amplifier, "dac": np.linspace(0.55, 1.25, 64), "cpu": 1.0}))
+        "amplifier": amplifier, "dac": np.linspace(0.55, 1.25, 256), "cpu": 1.0}))
     monkeypatch.setattr(fit, "measure_filter", logged("filter", {
         "filter": edge_model.Filter(r1=480e3, r2=18.6e3, c=20e-12, c3=0.5e-12),
         "residual": 0.01, "cpu": 1.0}))

@@ -162,20 +162,6 @@ def test_average_outside_fails():
         loopcheck.average([0.0, 1e-9], [0.0, 1.0], 0.0, 2e-9)
 
 
-def test_centring_moves_towards_vctrl_both_ways():
-    lsb = 0.70 / 64
-    assert loopcheck.centred(30, 0.90, 0.90 + 3 * lsb, 1.8) == 33
-    assert loopcheck.centred(30, 0.90, 0.90 - 3 * lsb, 1.8) == 27
-    assert loopcheck.centred(62, 1.20, 1.30, 1.8) == 63
-    assert loopcheck.centred(1, 0.56, 0.40, 1.8) == 0
-
-
-def test_dac_code_nominal_transfer():
-    assert loopcheck.dac_code(0.55, 1.8) == 0
-    assert loopcheck.dac_code(0.55 + 32 * 0.70 / 64, 1.8) == 32
-    assert loopcheck.dac_code(0.55 * 1.71 / 1.8 + 10 * 0.70 / 64 * 1.71 / 1.8, 1.71) == 10
-
-
 # ------------------------------------------------------------------------------
 # free-running error and vctrl kick
 # ------------------------------------------------------------------------------
@@ -317,3 +303,68 @@ def test_in_step_rejects_short_input():
         loopcheck.in_step(ref[:2], clk, div)
     with pytest.raises(ValueError, match="divider edges"):
         loopcheck.in_step(ref, clk, div[:1])
+
+
+# ------------------------------------------------------------------------------
+# correction per pulse and quadrature
+# ------------------------------------------------------------------------------
+def test_corrections_known_and_signed():
+    # a ring 0.2% fast is retarded by 10 ns - 10 ns / 1.002 = 19.96 ps a pulse
+    fast = loopcheck.corrections(*injected_ring(0.002))
+    slow = loopcheck.corrections(*injected_ring(-0.001))
+    assert fast == pytest.approx(np.full(fast.size, TREF - TREF / 1.002), rel=1e-5)
+    assert fast.mean() == pytest.approx(19.96e-12, abs=0.01e-12)
+    assert slow.mean() == pytest.approx(TREF - TREF / 0.999, rel=1e-5)
+    assert slow.mean() < 0
+
+
+def test_corrections_double_error_doubles():
+    one = loopcheck.corrections(*injected_ring(0.001)).mean()
+    two = loopcheck.corrections(*injected_ring(0.002)).mean()
+    assert two == pytest.approx(2 * one, rel=2e-3)
+
+
+def four_phases(periods=12, late=(0.0, 0.0, 0.0), period=TOUT):
+    """clk0 to clk270 a quarter period apart, clk90 to clk270 late by late seconds."""
+    clk0 = np.arange(periods) * period + 0.1e-9
+    return {"clk0": clk0} | {name: clk0 + (index + 1) * period / 4 + delay
+                             for index, (name, delay) in enumerate(zip(("clk90", "clk180", "clk270"),
+                                                                       late))}
+
+
+def test_quadrature_known_spacing():
+    # clk180 2 ps and clk270 5 ps late: +2, +3 and -5 ps on the last three spacings
+    found = loopcheck.quadrature(four_phases(late=(0.0, 2e-12, 5e-12)), 0.0, 10e-9)
+    degrees = 1e-12 / TOUT * 360
+    assert found.shape == (8, 4)
+    assert found[:, 0] == pytest.approx(0.0, abs=1e-9)
+    assert found[:, 1] == pytest.approx(2 * degrees, rel=1e-6)
+    assert found[:, 2] == pytest.approx(3 * degrees, rel=1e-6)
+    assert found[:, 3] == pytest.approx(-5 * degrees, rel=1e-6)
+    assert loopcheck.worst(found) == pytest.approx(-5 * degrees, rel=1e-6)
+
+
+def test_quadrature_swapped_phases_fail():
+    streams = four_phases()
+    streams["clk90"], streams["clk270"] = streams["clk270"], streams["clk90"]
+    with pytest.raises(ValueError, match="no clk180 edge"):
+        loopcheck.quadrature(streams, 0.0, 10e-9)
+
+
+def test_quadrature_missing_or_short_input_fails():
+    streams = four_phases()
+    with pytest.raises(KeyError):
+        loopcheck.quadrature({key: value for key, value in streams.items() if key != "clk180"},
+                             0.0, 10e-9)
+    with pytest.raises(ValueError, match="2 needed"):
+        loopcheck.quadrature(four_phases(periods=2), 0.0, 10e-9)
+    with pytest.raises(ValueError, match="no clk180 edge"):
+        loopcheck.quadrature(streams | {"clk180": streams["clk180"][:3]}, 0.0, 10e-9)
+
+
+@pytest.mark.parametrize("values", [[1.0, -3.0, 2.0], [2.0, -3.0, 1.0], [-3.0, 2.0, 1.0]])
+def test_worst_keeps_sign_in_any_order(values):
+    assert loopcheck.worst(values) == -3.0
+    assert loopcheck.worst([-value for value in values]) == 3.0
+    with pytest.raises(ValueError):
+        loopcheck.worst([])

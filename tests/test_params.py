@@ -29,7 +29,7 @@ def awkward_loop():
                           kvco=173.81e6, kvdd=97.3e6, vdd=1.8),
                 injection=Injection(phases=random.uniform(0, 1, 24),
                                     advances=random.normal(0, 20e-12, 24), period=1.2479e-9),
-                dac=np.linspace(0.5506, 1.2505, 64) + random.normal(0, 1e-4, 64),
+                dac=np.linspace(0.5506, 1.2505, 256) + random.normal(0, 1e-5, 256),
                 fref=100e6, ratio=8, dt=21.37e-12, comparator_offset=-1.3e-3)
 
 
@@ -177,4 +177,4 @@ def test_fitted_file_of_every_corner(corner):
     assert all(np.diff([bands[code] for code in sorted(bands)]) < 0)
     assert bands[0] > loop.ratio * loop.fref > bands[63]
     assert abs(loop.error(loop.ring.vctrl)) < 1e-3
-    assert len(loop.dac) == 64 and np.all(np.diff(loop.dac) > 0)
+    assert len(loop.dac) == 256 and np.all(np.diff(loop.dac) > 0)

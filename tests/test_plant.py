@@ -15,10 +15,11 @@ FREF   = 100e6
 TREF   = 1 / FREF
 MIDDLE = 0.9
 BAND   = 13
+MID    = 128                  # vref mid-scale code
 
-HOLD   = Controls(bias_en=1, ftl_hold=1, inj_en=0, band=BAND, vref_code=32)
-TRACK  = Controls(bias_en=1, ftl_hold=0, inj_en=0, band=BAND, vref_code=32)
-INJECT = Controls(bias_en=1, ftl_hold=0, inj_en=1, band=BAND, vref_code=32)
+HOLD   = Controls(bias_en=1, ftl_hold=1, inj_en=0, band=BAND, vref_code=MID)
+TRACK  = Controls(bias_en=1, ftl_hold=0, inj_en=0, band=BAND, vref_code=MID)
+INJECT = Controls(bias_en=1, ftl_hold=0, inj_en=1, band=BAND, vref_code=MID)
 
 
 # ------------------------------------------------------------------------------
@@ -37,7 +38,7 @@ def synthetic(error=0.0015, bands=None):
                 ring=ring,
                 injection=Injection(phases=phases, advances=-50e-12 * np.sin(4 * np.pi * phases),
                                     period=1.25e-9),
-                dac=np.linspace(0.55, 1.25, 64), fref=FREF)
+                dac=np.linspace(0.55, 1.25, 256), fref=FREF)
     loop.detector.null = loop.design_null
     if bands is None:
         bands = {0: 1.25e9, 8: 0.95e9, BAND: ring.frequency, 14: 0.78e9, 63: 0.5e9}
@@ -127,7 +128,7 @@ def test_code_div4_agrees_with_the_toggles():
 # ------------------------------------------------------------------------------
 def test_precharge_from_zero():
     plant = Plant(synthetic(), seed=1)
-    vref = plant.loop.dac[32]
+    vref = plant.loop.dac[MID]
     cycles = run(plant, HOLD, 75)
     assert abs(cycles[7].vctrl - vref) > 1e-3
     assert cycles[14].vctrl == pytest.approx(vref * (1 - np.exp(-2)), abs=1e-9)
@@ -184,7 +185,7 @@ def test_free_ring_count_follows_the_band():
     plant = Plant(synthetic(), seed=1)
     run(plant, replace(HOLD, band=8), 80)
     cycles = run(plant, replace(HOLD, band=8), 128)
-    vref = plant.loop.dac[32]
+    vref = plant.loop.dac[MID]
     frequency = 0.95e9 * (1 + 173.8e6 / (8 * FREF * 1.0015) * (vref - MIDDLE))
     assert rising(cycles) == pytest.approx(128 * frequency / (4 * FREF), abs=1)
 
@@ -240,8 +241,8 @@ def test_zero_ftl_gain_leaves_the_ring_at_vref():
     plant.ftl_gain = 0.0
     run(plant, HOLD, 150)
     last = run(plant, TRACK, 400)[-1]
-    assert last.vctrl == pytest.approx(plant.loop.dac[32], abs=1e-4)
-    assert last.error == pytest.approx(plant.loop_at(BAND).error(plant.loop.dac[32]), abs=1e-6)
+    assert last.vctrl == pytest.approx(plant.loop.dac[MID], abs=1e-4)
+    assert last.error == pytest.approx(plant.loop_at(BAND).error(plant.loop.dac[MID]), abs=1e-6)
 
 
 def test_seed_sets_band_and_phase():
