@@ -91,7 +91,7 @@ xhold  hold_n vss vss vddl vddl ftl_hold sky130_fd_sc_hd__inv_1
 xdac   vdda vss c0 c1 c2 c3 c4 c5 vref vref_dac
 xamp   vdd vss pd_p pd_n vref ftl_hold nbias amp loopamp
 xlf    vdd vss amp vctrl ftl_hold loopfilt
-xwin   vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up wincomp
+xwin   vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up vss wincomp
 
 .control
 set filetype=binary

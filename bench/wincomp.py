@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import mismatch, ngspice, rawfile
+from model import chop, mismatch, ngspice, rawfile
 from gilbert import GILBERT_DROP
 
 SOURCE_OHM = 25e3
@@ -29,6 +29,19 @@ UP_PAIR    = ("pfet_01v8_lvt", 16, 0.35)
 UP_LOAD    = ("nfet_01v8", 1, 1)
 UP_DEVICES = {"pair": "xcmp.xmu3.msky130_fd_pr__pfet_01v8_lvt",
               "load": "xcmp.xmu4.msky130_fd_pr__nfet_01v8"}
+
+# chopped ctrl_up
+CHOP_SEEDS  = range(1, 21)
+CHOP_SPAN   = 50e-3
+CHOP_STEP   = 2e-3
+FINE_SPAN   = 1.5e-3
+FINE_STEP   = 0.1e-3
+CHOP_PERIOD = 200e-9
+CHOP_EDGES  = 4
+CHOP_RISE   = 100e-12
+SETTLE_BAND = 0.1
+KICK_WINDOW = 50e-9
+
 STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -36,9 +49,10 @@ STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 # ------------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------------
-def circuit(env, vctrl_source, code, header=None, held=False):
+def circuit(env, vctrl_source, code, header=None, held=False, chop_source=None):
     """Comparators with the real bias cell and DAC, each output loading a standard cell."""
     vdd = env["vdd"]
+    chop_source = vdd if chop_source is None else chop_source
     load = f"sky130_fd_pr__res_high_po W=1.41 L={LOAD_LENGTH} mult=1 m=1"
     source = f"vsrc   src    0 {vctrl_source}"
     if held:
@@ -82,8 +96,13 @@ xamp   vddb vss pd_p pd_n vref ftl_hold nbias amp loopamp
 rsrc   src    vctrl {SOURCE_OHM:.4g}
 
 * comparators and their logic loads
-xcmp   vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up wincomp
+xcmp   vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up chop wincomp
 {loads}
+
+* chop from a logic gate, low unless driven. It stays last in the deck so
+* that the seeded mismatch draws of every device above keep their order.
+vchop  chop_n 0 {chop_source}
+xchop  chop_n vss vss vddl vddl chop sky130_fd_sc_hd__inv_1
 """
 
 
@@ -235,6 +254,112 @@ def pelgrom(ratio):
     return {"pair": 3 * pair, "load": 3 * load * ratio}
 
 
+# ------------------------------------------------------------------------------
+# chopped ctrl_up
+# ------------------------------------------------------------------------------
+def chop_trip_deck(env, header, code):
+    """Both thresholds, each swept coarse then fine in the direction the logic walks.
+
+    With chop low the walk raises vref, so vctrl - vref falls, and with chop
+    high it lowers vref. In both cases the raw ctrl_up falls at the threshold.
+    """
+    half = env["vdd"] / 2
+    sweeps = []
+    for phase, level, sign in (("low", env["vdd"], -1), ("high", 0, 1)):
+        start, stop = -sign * CHOP_SPAN, sign * (CHOP_SPAN + CHOP_STEP / 2)
+        sweeps.append(f"""alter vchop = {level}
+dc vdelta {start:.4g} {stop:.4g} {sign * CHOP_STEP:.4g}
+meas dc coarse_{phase} when v(ctrl_up)={half:.4g} fall=1
+let fine_start = coarse_{phase} - {sign * FINE_SPAN:.4g}
+let fine_stop = coarse_{phase} + {sign * (FINE_SPAN + FINE_STEP / 2):.4g}
+dc vdelta $&fine_start $&fine_stop {sign * FINE_STEP:.4g}
+write wincomp_chop_{phase}.raw v(vctrl) v(vref) v(ctrl_up)""")
+    body = "\n".join(sweeps)
+    return f"""wincomp chopped ctrl_up thresholds, code {code}
+{circuit(env, '', code, header, held=True)}
+.control
+set filetype=binary
+{body}
+.endc
+.end
+"""
+
+
+def chop_thresholds(env, folder, header, name, code=32):
+    """vctrl - vref at the chop-low and chop-high thresholds, in volts."""
+    _, cpu = ngspice.run(chop_trip_deck(env, header, code), name, folder)
+    trips = []
+    for phase in ("low", "high"):
+        path = folder / f"wincomp_chop_{phase}.raw"
+        plot = rawfile.last(path)
+        path.rename(folder / f"{name}_{phase}.raw")
+        try:
+            trips.append(chop.walk_trip(plot["v(vctrl)"] - plot["v(vref)"], plot["v(ctrl_up)"],
+                                        env["vdd"] / 2))
+        except ValueError as error:
+            raise ngspice.SimulationError(f"{name}, chop {phase}: {error}") from None
+    return trips[0], trips[1], cpu
+
+
+def chop_toggle_deck(env, level, code):
+    """chop toggled every CHOP_PERIOD with vctrl held at level through the source resistance."""
+    vdd = env["vdd"]
+    points = [f"0 {vdd}"]
+    value = vdd
+    for index in range(1, CHOP_EDGES + 1):
+        start = index * CHOP_PERIOD
+        target = 0 if value == vdd else vdd
+        points.append(f"{start:.4e} {value} {start + CHOP_RISE:.4e} {target}")
+        value = target
+    stop = (CHOP_EDGES + 1) * CHOP_PERIOD
+    return f"""wincomp chop toggles at vctrl {level:.5f} V, code {code}
+{circuit(env, f'{level:.6f}', code, chop_source='pwl(' + ' '.join(points) + ')')}
+.control
+set filetype=binary
+tran 0.02n {stop:.4e} 0 0.05n
+write wincomp_toggle.raw v(vctrl) v(src) v(vref) v(chop) v(ctrl_up)
+.endc
+.end
+"""
+
+
+def chop_toggles(env, folder, centre, code=32):
+    """Settling of ctrl_up, peak kick and charge on vctrl for every chop edge, both overdrives."""
+    vdd = env["vdd"]
+    settles, peaks, charges, references = [], [], [], []
+    total = 0.0
+    for sign in (1, -1):
+        name = f"wincomp_toggle_{'above' if sign > 0 else 'below'}"
+        _, cpu = ngspice.run(chop_toggle_deck(env, centre + sign * OVERDRIVE, code), name, folder)
+        total += cpu
+        path = folder / "wincomp_toggle.raw"
+        plot = rawfile.last(path)
+        path.rename(folder / f"{name}.raw")
+        time = plot.time
+        edges = np.sort(np.concatenate([crossings(time, plot["v(chop)"], vdd / 2, rising)
+                                        for rising in (True, False)]))
+        if edges.size != CHOP_EDGES:
+            raise ngspice.SimulationError(f"{name}: {edges.size} chop edges, {CHOP_EDGES} driven")
+
+        # chop high swaps the inputs, so ctrl_up follows the sign of vref - vctrl
+        high = np.arange(1, CHOP_EDGES + 1) % 2 == 1
+        finals = np.where(high == (sign > 0), 0.0, vdd)
+        try:
+            settles += list(chop.settle_times(time, plot["v(ctrl_up)"], edges, finals, SETTLE_BAND * vdd))
+            peaks += list(chop.kicks(time, plot["v(vctrl)"], plot["v(src)"], edges, KICK_WINDOW))
+            charges += list(chop.kick_charges(time, plot["v(vctrl)"], plot["v(src)"], SOURCE_OHM,
+                                              edges, KICK_WINDOW))
+
+            # vref has no ideal source to compare with, so its level before the first edge serves
+            vref = plot["v(vref)"]
+            before = np.full(time.size, np.interp(edges[0] - CHOP_RISE, time, vref))
+            references += list(chop.kicks(time, vref, before, edges, KICK_WINDOW))
+        except ValueError as error:
+            raise ngspice.SimulationError(f"{name}: {error}") from None
+    return (max(settles), chop.worst_magnitude(peaks), chop.worst_magnitude(charges),
+            chop.worst_magnitude(references), total)
+
+
 def main():
     env = ngspice.environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -259,6 +384,7 @@ def main():
             results[f"trip_{short}_falling_v"] = lower
             results[f"hyst_{short}_mv"] = (upper - lower) * 1e3
         results.update(levels)
+        centre = vref
         results["offset_lo_mv"] = (trips["ctrl_lo"][1] - levels["vlo"]) * 1e3
         results["offset_hi_mv"] = (trips["ctrl_hi"][0] - levels["vhi"]) * 1e3
         results["offset_up_mv"] = offset
@@ -286,6 +412,33 @@ def main():
         results["mc_up_3sigma_mv"] = 3 * mismatch.sample_sigma(samples) * 1e3
         results["mc_up_worst_mv"] = float(np.abs(samples).max() * 1e3)
 
+    # chopped ctrl_up, nominal and over the seeded samples
+    low, high, cpu = chop_thresholds(env, folder, env["SIGNOFF_HEADER"], "wincomp_chop")
+    total += cpu
+    results["trip_chop_low_mv"] = low * 1e3
+    results["trip_chop_high_mv"] = high * 1e3
+    results["offset_chop_mv"] = chop.chopped_offset(low, high) * 1e3
+    if env["SIGNOFF_CORNER"] == "tt":
+        residuals, trips = [], []
+        for seed in CHOP_SEEDS:
+            header = folder / f"header_seed{seed}.spice"
+            header.write_text(mismatch.sample_header(text, seed))
+            low, high, cpu = chop_thresholds(env, folder, header, f"wincomp_chop_seed{seed}")
+            total += cpu
+            residuals.append(chop.chopped_offset(low, high))
+            trips += [low, high]
+        results["chop_samples"] = len(residuals)
+        results["offset_chop_3sigma_mv"] = 3 * mismatch.sample_sigma(residuals) * 1e3
+        results["offset_chop_worst_mv"] = abs(chop.worst_magnitude(residuals)) * 1e3
+        results["offset_up_worst_mv"] = abs(chop.worst_magnitude(trips)) * 1e3
+
+    settle, kick, charge, reference, cpu = chop_toggles(env, folder, centre)
+    total += cpu
+    results["chop_settle_ns"] = settle * 1e9
+    results["chop_kick_mv"] = kick * 1e3
+    results["chop_charge_fc"] = charge * 1e15
+    results["chop_kick_vref_mv"] = reference * 1e3
+
     for key, value in results.items():
         print(f"{key} = {value:.5g}")
     print(f"cpu_s = {total:.3g}")
@@ -295,6 +448,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, rawfile.RawFileError, mismatch.MismatchError, KeyError) as error:
+    except (ngspice.SimulationError, rawfile.RawFileError, mismatch.MismatchError, KeyError,
+            ValueError) as error:
         print(f"wincomp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

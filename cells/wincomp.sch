@@ -249,7 +249,7 @@ spiceprefix=X
 }
 T {lvt W=16 L=0.35: low Vsg keeps the tail saturated at 1.25 V} 250 440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l49 sig_type=std_logic lab=sU}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l50 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l50 sig_type=std_logic lab=ref_in}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l51 sig_type=std_logic lab=dU}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 400 0 0 {name=MU3
@@ -268,7 +268,7 @@ spiceprefix=X
 }
 T {matches the other input} 670 440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 640 370 0 1 {name=l53 sig_type=std_logic lab=sU}
-C {devices/lab_pin.sym} 600 400 0 0 {name=l54 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 600 400 0 0 {name=l54 sig_type=std_logic lab=ctrl_in}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l55 sig_type=std_logic lab=oU}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MU4
@@ -518,6 +518,196 @@ C {devices/lab_pin.sym} 1060 770 0 1 {name=l105 sig_type=std_logic lab=ohi}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l106 sig_type=std_logic lab=ctrl_hi}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l107 sig_type=std_logic lab=hhi}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MC1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {chop_b for the switch gates, one gate delay of overlap} 250 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 970 0 1 {name=l109 sig_type=std_logic lab=chop_b}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l110 sig_type=std_logic lab=chop}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 1000 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1000 0 0 {name=MC2
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {inverter pull-up} 670 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 640 970 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 1000 0 0 {name=l114 sig_type=std_logic lab=chop}
+C {devices/lab_pin.sym} 640 1030 0 1 {name=l115 sig_type=std_logic lab=chop_b}
+C {devices/lab_pin.sym} 640 1000 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=MS1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {minimum switch: every chop edge kicks vctrl} 1090 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 970 0 1 {name=l117 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l118 sig_type=std_logic lab=chop_b}
+C {devices/lab_pin.sym} 1060 1030 0 1 {name=l119 sig_type=std_logic lab=ctrl_in}
+C {devices/lab_pin.sym} 1060 1000 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1000 0 0 {name=MS2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {PMOS half passes the top of the window} 1510 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1480 970 0 1 {name=l121 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 1440 1000 0 0 {name=l122 sig_type=std_logic lab=chop}
+C {devices/lab_pin.sym} 1480 1030 0 1 {name=l123 sig_type=std_logic lab=ctrl_in}
+C {devices/lab_pin.sym} 1480 1000 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1000 0 0 {name=MS3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {matches the vctrl switch} 1930 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1900 970 0 1 {name=l125 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1860 1000 0 0 {name=l126 sig_type=std_logic lab=chop_b}
+C {devices/lab_pin.sym} 1900 1030 0 1 {name=l127 sig_type=std_logic lab=ref_in}
+C {devices/lab_pin.sym} 1900 1000 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1000 0 0 {name=MS4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {matches the vctrl switch} 2350 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2320 970 0 1 {name=l129 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 2280 1000 0 0 {name=l130 sig_type=std_logic lab=chop}
+C {devices/lab_pin.sym} 2320 1030 0 1 {name=l131 sig_type=std_logic lab=ref_in}
+C {devices/lab_pin.sym} 2320 1000 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MS5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {crossed path: vctrl to the vref input while chop is high} 250 1240 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=l133 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l134 sig_type=std_logic lab=chop}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l135 sig_type=std_logic lab=ref_in}
+C {devices/lab_pin.sym} 220 1200 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=MS6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {matches the vctrl switch} 670 1240 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 640 1170 0 1 {name=l137 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 600 1200 0 0 {name=l138 sig_type=std_logic lab=chop_b}
+C {devices/lab_pin.sym} 640 1230 0 1 {name=l139 sig_type=std_logic lab=ref_in}
+C {devices/lab_pin.sym} 640 1200 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1200 0 0 {name=MS7
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {crossed path: vref to the vctrl input while chop is high} 1090 1240 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 1170 0 1 {name=l141 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l142 sig_type=std_logic lab=chop}
+C {devices/lab_pin.sym} 1060 1230 0 1 {name=l143 sig_type=std_logic lab=ctrl_in}
+C {devices/lab_pin.sym} 1060 1200 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1200 0 0 {name=MS8
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {matches the vctrl switch} 1510 1240 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1480 1170 0 1 {name=l145 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1440 1200 0 0 {name=l146 sig_type=std_logic lab=chop_b}
+C {devices/lab_pin.sym} 1480 1230 0 1 {name=l147 sig_type=std_logic lab=ctrl_in}
+C {devices/lab_pin.sym} 1480 1200 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=vctrl}
@@ -528,3 +718,4 @@ C {devices/ipin.sym} -200 -80 0 0 {name=p7 lab=nbias}
 C {devices/opin.sym} -200 -60 0 0 {name=p8 lab=ctrl_lo}
 C {devices/opin.sym} -200 -40 0 0 {name=p9 lab=ctrl_hi}
 C {devices/opin.sym} -200 -20 0 0 {name=p10 lab=ctrl_up}
+C {devices/ipin.sym} -200 0 0 0 {name=p11 lab=chop}
