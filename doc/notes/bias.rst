@@ -107,8 +107,49 @@ diode.
 ctrl_lo and ctrl_hi get their hysteresis from a small current (nfet_01v8,
 W=0.42, L=3, gate on nbias) that is switched onto the amplifier output while
 the comparator output is high. The hysteresis lies above vlo for ctrl_lo and
-below vhi for ctrl_hi. The cell contains 27 transistors, and every input is a
-gate.
+below vhi for ctrl_hi.
+
+ctrl_up is chopped to remove its own offset, which is about 24 mV (3 sigma)
+and would otherwise sit in the centring. Four transmission gates of minimum
+nfet_01v8 and pfet_01v8 devices (W=0.42, L=0.15) connect vctrl and vref to
+the two gates of the input pair. While chop is low, vctrl drives the gate that
+it drove before the chop was added, and while chop is high the two are
+exchanged. A minimum inverter in the cell makes chop_b. The cell's ctrl_up is
+always the raw comparator output, so the logic inverts it while chop is high.
+The logic finds the vref code at which ctrl_up turns with chop low, walking
+vref up, and the code at which it turns with chop high, walking vref down.
+These two thresholds lie on either side of vctrl by the comparator's offset,
+and vref is placed at their mean, so the offset cancels. Both walks turn the
+raw output the same way, so the comparator's own hysteresis cancels too. What
+remains comes from the switches and the two source paths.
+
+The switches are kept small because vctrl is the loop filter's node and every
+chop edge kicks charge into it. Each edge also exchanges the input pair's gate
+charge between vctrl and vref, so a chop that keeps toggling acts as a
+switched-capacitor resistor between the two, and the logic should toggle chop
+only when it decides. A decision must be read at least the settling time of
+section 4 after a chop edge. The cell contains 37 transistors. Every input
+except vctrl and vref is a gate, and those two also carry the switch
+junctions.
+
+The ports of the comparator cell are listed in the following table, in the
+order of the subcircuit.
+
+======= ========= ===================================================================
+Port    Direction Description
+======= ========= ===================================================================
+vdd     supply    1.71 to 1.89 V
+vss     supply
+vctrl   input     control voltage, from the loop filter
+vlo     input     lower window limit, from the bias cell
+vhi     input     upper window limit, from the bias cell
+vref    input     centring reference, from the DAC
+nbias   input     bias of a unit nfet_01v8
+ctrl_lo output    high while vctrl is below vlo, with hysteresis
+ctrl_hi output    high while vctrl is above vhi, with hysteresis
+ctrl_up output    high while vctrl is above vref (chop low) or below it (chop high)
+chop    input     CMOS level from a logic flop, high exchanges the ctrl_up inputs
+======= ========= ===================================================================
 
 4 Results
 ---------
@@ -182,23 +223,23 @@ vctrl about vref.
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
-ctrl_lo set, vctrl falling (V)       0.5506  0.5235  0.5779
+ctrl_lo set, vctrl falling (V)       0.5507  0.5235  0.5779
 ctrl_lo cleared, vctrl rising (V)    0.5743  0.5470  0.6008
 ctrl_lo hysteresis (mV)              23.7    23.5    22.9
-ctrl_hi set, vctrl rising (V)        1.2512  1.1889  1.3131
+ctrl_hi set, vctrl rising (V)        1.2512  1.1887  1.3134
 ctrl_hi cleared, vctrl falling (V)   1.2291  1.1656  1.2918
-ctrl_hi hysteresis (mV)              22.0    23.3    21.3
+ctrl_hi hysteresis (mV)              22.1    23.2    21.6
 ctrl_up offset, code 32 (mV)         0.37    0.12    0.37
-ctrl_up offset, code 0 (mV)          1.12    0.86    1.05
-ctrl_up offset, code 63 (mV)         -0.08   -0.32   0.06
-ctrl_up decision, code 32 (ns)       10.2    10.5    9.3
-ctrl_up decision, code 63 (ns)       12.9    12.3    11.9
+ctrl_up offset, code 0 (mV)          1.12    0.85    1.05
+ctrl_up offset, code 63 (mV)         -0.08   -0.32   0.03
+ctrl_up decision, code 32 (ns)       10.9    11.5    9.7
+ctrl_up decision, code 63 (ns)       12.9    12.9    12.2
 Static power, worst input (uW)       52.1    50.5    57.3
 ctrl_up input pair, Pelgrom (mV)     19.5    19.5    19.5
 ctrl_up load pair, Pelgrom (mV)      13.5    12.7    14.6
 ctrl_up random offset, Pelgrom (mV)  23.7    23.3    24.4
 ctrl_up random offset, samples (mV)  31.2
-Bench CPU time (s)                   173     30      49
+Bench CPU time (s)                   415     80      107
 ==================================== ======= ======= =======
 
 The random offsets are 3-sigma figures. The largest of the ten samples was
@@ -206,6 +247,47 @@ The random offsets are 3-sigma figures. The largest of the ten samples was
 was resized, because every device of the deck draws from the one seeded
 sequence, so ten samples fix this figure only to within a factor of about two.
 The CPU time at tt includes the samples.
+
+The chopped ctrl_up results are listed in the following table. They were
+produced by the same runs of the comparator testbench with the present cell
+(chop and its switches in place), on the schematic. Each threshold is the
+vctrl - vref at which the raw ctrl_up falls in a DC sweep of vctrl about vref
+at code 32, swept down with chop low and up with chop high as the logic walks,
+and the residual is the mean of the two. The samples are seeds 1 to 20 at tt.
+The settling time runs from chop crossing vdd/2 until ctrl_up stays within
+10% of the supply of its new level, worst over four chop edges at 10 mV of
+overdrive on each side of vref. The kick is the peak of vctrl against its
+source behind 25 kohm within 50 ns of an edge, and the charge is what leaves
+vctrl through that resistance in the same time. The chop input is driven by a
+sky130_fd_sc_hd__inv_1.
+
+==================================== ======= ======= =======
+Figure                               tt      ss      ff
+==================================== ======= ======= =======
+Threshold, chop low (mV)             0.366   0.113   0.366
+Threshold, chop high (mV)            -0.367  -0.113  -0.366
+Residual offset, nominal (mV)        -0.0002 -0.0001 -0.0002
+Residual offset, samples (mV)        0.021
+Residual offset, worst sample (mV)   0.016
+Single-phase threshold, worst (mV)   15.4
+Settling after a chop edge (ns)      13.4    14.4    11.8
+Kick on vctrl (mV)                   10.2    9.6     9.6
+Charge on vctrl, one edge (fC)       0.23    0.24    0.22
+Kick on vref (mV)                    1.58    1.33    1.70
+==================================== ======= ======= =======
+
+The residual over the samples is a 3-sigma figure, against 2 mV. The kick on
+vctrl is a spike of about 100 ps from the gate edges, followed by a few
+nanoseconds of charge sharing with the input gate, and the vref kick decays
+over about 25 ns through the DAC's output resistance. With vctrl on the loop
+filter's 0.4 pF and 20 pF instead of the testbench source, the charge of one
+edge moves vctrl by about 11 uV once it has spread.
+
+The comparator table above comes from the same runs, and its CPU time at tt
+includes both sets of samples. Against the runs before the chop, the ctrl_up
+decision time grew by up to 1 ns, the delay of the switch into the input
+gate, and the trip points moved by up to 0.3 mV, within the time step of the
+ramp deck.
 
 The same three testbenches were also run once outside CI at two crossings of
 the specification's ranges, with the ss models at 1.71 V and -40 C (high
@@ -389,14 +471,17 @@ gives ends within 3.5 mV of vlo and vhi at every corner.
 6 Open points
 -------------
 
-The ctrl_up offset misses its 2 mV (3 sigma) at the comparator input by a
-factor of about ten. ``make bench BLOCK=wincomp CORNER=tt`` gives 23.7 mV by
-Pelgrom with the matching constants of the PDK's model files (19.5 mV from
-the input pair, 13.5 mV from the load pair) and 31.2 mV from ten seeded
-mismatch samples. The lvt input pair would need about 800 um2 a device, which
-is more than 6 pF on vctrl, so the sizes were not changed. Another input stage
-is needed.
+Unchopped, the ctrl_up offset misses its 2 mV (3 sigma) at the comparator
+input by a factor of about ten. ``make bench BLOCK=wincomp CORNER=tt`` gives
+23.7 mV by Pelgrom with the matching constants of the PDK's model files
+(19.5 mV from the input pair, 13.5 mV from the load pair) and 31.2 mV from ten
+seeded mismatch samples. Chopped, the same testbench gives a residual of
+0.021 mV over 20 samples. That figure comes from DC sweeps, so it holds only
+where the logic reads each decision after the settling time of section 4, and
+the thresholds have not been read from a transient walk at the logic's rate.
+The vref kick of a chop edge reaches the loop amplifier's reference, and its
+effect on the tracking loop has not been simulated.
 
 The comparator rows of the crossing table were made before vref carried the
-amplifier load, and they were not repeated. The DAC rows come from the present
+amplifier load and before the chop was added, and they were not repeated. The DAC rows come from the present
 DAC testbench with the amplifier load.
