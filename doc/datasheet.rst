@@ -33,11 +33,14 @@ vdd, vss                     supply    1.71 to 1.89 V
 ref_in                       input     62.5 to 100 MHz from 50 ohm, AC coupled on chip
 clk0, clk90, clk180, clk270  output    CMOS quadrature clocks, 50 fF each
 band0 to band5               input     band code, a set bit adds capacitance
-code0 to code5               input     vref_dac code, vref rises with the code
+fine0, fine1, code0 to code5 input     vref_dac code, LSB first, vref rises with it
 bias_en, ftl_hold, inj_en    input     bias enable, filter precharge, injection enable
+chop                         input     swaps ctrl_up's comparator inputs while high
 div4, refclk                 output    logic clocks
-ctrl_lo, ctrl_hi, ctrl_up    output    vctrl below vlo, above vhi, above vref
-div2, pol3                   output    lock-point taps (clk180 divide-by-2 dummy,
+ctrl_lo, ctrl_hi, ctrl_up    output    vctrl below vlo, above vhi, above vref (below
+                                       vref with chop high)
+tap_div8 to tap_pol3         output    lock-point code from the capture flops
+div2, pol3                   output    lock-point taps (clk90 divide-by-2 dummy,
                                        stage-3 dummy buffer)
 vctrl, amp_out, pdref, div8  output    observation nets of the loop run
 ============================ ========= ==============================================
@@ -55,7 +58,9 @@ rst_n                        input     asynchronous reset, active low, released
 div4                         input     ring / 4, clock of the count domain
 div2, div4, div8, pol3       input     lock-point taps, sampled on every refclk edge
 ctrl_up, ctrl_lo, ctrl_hi    input     window comparator
-band[5:0], vref_code[5:0]    output    band and centring codes
+band[5:0]                    output    band code
+vref_code[7:0]               output    centring code, [1:0] the fine bits of the DAC
+chop                         output    ctrl_up's inputs swapped while high
 bias_en, ftl_hold, inj_en    output    enables of the analog core
 reg_sel, reg_write           input     register strobe and direction
 reg_addr[3:0], reg_wdata     input     register address and write data

@@ -703,8 +703,10 @@ async def centre_once(dut, record):
     record.check(not misses, "; ".join(misses))
 
 
-# The worst raw ctrl_up offset of the wincomp bench's mismatch samples at tt
-# and its chopped residual, each placed against the centring in turn.
+# ctrl_up's offset in one chop phase and what is left after the two are
+# combined. 31.2 mV is the worst sample of the design review's reading (the
+# wincomp bench's 20 samples at tt reach 15.4 mV), and 2 mV is the plan's
+# limit on the chopped offset (0.02 mV worst in the same samples).
 WORST_UP_OFFSET     = 31.2e-3
 WORST_CHOP_RESIDUAL = 2.0e-3
 

@@ -70,15 +70,32 @@ as all ones once the overflow is set. The search and lock counter is 10 bits
 wide and the monitor counter 12 bits.
 
 The sequencer follows raiclk architecture, section 6 Start-up and logic, with
-the parameters below. Centring in TRACK runs in two steps. A coarse step of
-vref_code every 8 cycles follows ctrl_up until ctrl_up turns. That turn can
-come while the FTL is still pulling in, so the bracket it leaves is dropped,
-and from then on a step is taken only after ctrl_up has held one sign for 64
-cycles (TRACK_HOLD). A held sign that points back across the last step means
-that the balance lies between the last two codes, and only then may TRACK
-end. LOCKED centres in the same way with a hold of 256 cycles, and its bracket
-is forgotten after 65,536 cycles without a step, so a drift towards the other
-side is still followed. Loss of lock applies from the first cycle of LOCKED,
+the parameters below. vref_code has 8 bits, a coarse step of the DAC's
+string in the upper six and a quarter of it in the lower two, and mid-scale is
+code 128. Centring in TRACK runs in four steps. A coarse step every 8 cycles
+follows ctrl_up until it turns. That turn can come while the FTL is still
+pulling in, so the bracket it leaves is dropped, and coarse steps are then
+taken only after ctrl_up has held one sign for 64 cycles (TRACK_HOLD), until a
+held sign points back across the last step. The FTL has pulled in by then, and
+ctrl_up answers a step of vref within a cycle because the FTL holds vctrl
+wherever vref is. Fine steps every 8 cycles then find the code at which
+ctrl_up turns. The comparator's inputs are then swapped (chop high), and coarse
+steps followed by fine steps back find the turn of the inverted reading. The
+comparator's offset and hysteresis move the two turns by equal amounts in
+opposite directions, so vref_code is set to the mean of the two lower codes
+of the turns, rounded up, and chop returns low. Only then may TRACK end.
+
+In LOCKED the centring decides once every 2,048 cycles (HOLD_CYCLES), four
+slow time constants of the FTL with injection on, so a decision sees the whole
+effect of the last step. Over the last 256 cycles of each hold ctrl_up is read
+for 128 cycles with the inputs direct and for 128 with them swapped, each
+after 8 cycles for the comparator and its synchroniser. A fine step is taken
+only where both readings held one sign throughout and agree, so the
+comparator's offset gives a dead band rather than a shift. A sign that points
+back across the last step is inside the bracket and takes no step, and the
+bracket is forgotten after 65,536 cycles without a step, so a drift towards
+the other side is still followed. The lock flag does not wait for the
+centring. Loss of lock applies from the first cycle of LOCKED,
 so a lock-point move before the first lock flag still sets lost. Every
 output to the analog core comes from a flop. lock and st_fail are gated by the
 watchdog flops directly, and also by the synchronised ref_lost. When refclk
@@ -89,16 +106,18 @@ glitch high.
 ================ ======= ================ =======
 Parameter        Value   Parameter        Value
 ================ ======= ================ =======
-BIAS_CYCLES      64      HOLD_CYCLES      256
-SETTLE_CYCLES    8       PROBE_CYCLES     65536
-SEARCH_WINDOW    128     MONITOR_WINDOW   1024
-SEARCH_TARGET    256     MONITOR_TARGET   2048
-SEARCH_TOLERANCE 7       MONITOR_SET      20
-TRACK_WINDOW     64      MONITOR_CLEAR    11
-TRACK_TARGET     128     COUNT_TIMEOUT    16
-TRACK_TIMEOUT    1500    REF_WATCHDOG     32
-CENTRE_INTERVAL  8       DIV4_WATCHDOG    16
-INJECT_CYCLES    32      TRACK_HOLD       64
+BIAS_CYCLES      64      HOLD_CYCLES      2048
+SETTLE_CYCLES    8       READ_CYCLES      128
+SEARCH_WINDOW    128     CHOP_SETTLE      8
+SEARCH_TARGET    256     PROBE_CYCLES     65536
+SEARCH_TOLERANCE 7       MONITOR_WINDOW   1024
+TRACK_WINDOW     64      MONITOR_TARGET   2048
+TRACK_TARGET     128     MONITOR_SET      20
+TRACK_TIMEOUT    1500    MONITOR_CLEAR    11
+CENTRE_INTERVAL  8       COUNT_TIMEOUT    16
+INJECT_CYCLES    32      REF_WATCHDOG     32
+TRACK_HOLD       64      DIV4_WATCHDOG    16
+COARSE_STEP      4       VREF_MID         128
 ================ ======= ================ =======
 
 2 Registers
@@ -112,7 +131,7 @@ Addr Name        Bits
 ==== =========== ===========================================================
 0    CONTROL     [0] start (write 1, reads 0), [1] band_override, [2] auto_restart
 1    BAND        [5:0] band in use when read, override band when written
-2    VREF        [5:0] vref_code in use, loaded by a write in FAIL or with band_override
+2    VREF        [7:0] vref_code in use, loaded by a write in FAIL or with band_override
 3    STATUS      [0] lock, [1] search_fail, [2] track_fail, [3] no_count,
                  [4] st_fail, [5] ctrl_lo, [6] ctrl_hi, [7] lost (write 1 clears)
 4    STATE       [2:0] state, [7:4] lock-point code
