@@ -67,7 +67,7 @@ ven    en_n   0 0
 xen    en_n vss vss vddl vddl bias_en sky130_fd_sc_hd__inv_1
 xbias  vddb vss bias_en nbias ntail vlo vhi bias
 {codes}
-xdac   vddb vss c0 c1 c2 c3 c4 c5 vref vref_dac
+xdac   vddb vss vss vss c0 c1 c2 c3 c4 c5 vref vref_dac
 
 * amplifier on vref, its inputs at the Gilbert null behind the load resistance
 vcm    cm     0 {{vdd-{GILBERT_DROP}}}

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from model import rawfile
+from model import dac, rawfile
 from model.edge_model import Amplifier, Detector, Filter, Injection, Loop, Ring
 from model.ngspice import SimulationError, run
 
@@ -21,7 +21,7 @@ RATIO        = 8
 FREF         = 100e6
 EDGE         = 50e-12
 SOURCE_OHM   = 50
-CODES        = 64
+CODES        = dac.CODES
 
 # Gilbert phase sweep
 PHASES       = 16
@@ -50,8 +50,16 @@ GILBERT_LOAD = "sky130_fd_pr__res_high_po W=1.41 L=12.49 mult=1 m=1"
 SWEEP_SPAN   = 0.6
 SWEEP_STEP   = 0.01
 LINEAR_SPAN  = 0.03
-AMP_CODES    = (8, 32, 56)
-DAC_CODES    = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+AMP_CODES    = (32, 128, 224)
+
+# An operating point costs 30 to 90 ms, so all 256 codes would add 8 to 24 s.
+# The deck reads every coarse code and the fine codes at four coarse codes
+# only. Interpolating the fine offsets between them was within 45 uV of all
+# 256 points at tt, ss and ff.
+FINE_AT      = (0, 21, 42, 63)
+DAC_CODES    = tuple(sorted({dac.coarse_code(code) for code in range(dac.COARSE)} |
+                            {dac.coarse_code(code) + fine for code in FINE_AT
+                             for fine in range(1, dac.FINE)}))
 
 # filter fit
 AC_START     = 1e3
@@ -75,9 +83,9 @@ def tie(name, level):
 def bias_and_dac(code):
     """Real bias cell and centring DAC at one code."""
     lines = [tie("bias_en", 1)]
-    lines += [tie(f"code{bit}", (code >> bit) & 1) for bit in range(6)]
+    lines += [tie(name, level) for name, level in zip(dac.INPUTS, dac.bits(code))]
     lines += ["xbias vdd vss bias_en nbias ntail vlo vhi bias",
-              "xdac  vdd vss code0 code1 code2 code3 code4 code5 vref vref_dac",
+              f"xdac  vdd vss {' '.join(dac.INPUTS)} vref vref_dac",
               "cw_vref vref vss 5f", "cw_nbias nbias vss 10f", "cw_ntail ntail vss 3f"]
     return lines
 
@@ -342,6 +350,12 @@ def measure_gilbert(header, netlist, folder, fref=FREF, step=GILBERT_STEP, vserv
 # ------------------------------------------------------------------------------
 # Amplifier and DAC
 # ------------------------------------------------------------------------------
+def code_lines(code):
+    """alter lines that set the DAC inputs to one code through their inverters."""
+    return [f"alter vbit{bit} dc = {0.0 if level else '$&vdd_level'}"
+            for bit, level in enumerate(dac.bits(code))]
+
+
 def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES):
     lines = [
         "loop amplifier transfer about vref and DAC levels",
@@ -353,13 +367,13 @@ def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES):
         "",
         "* DAC code bits from inverters",
     ]
-    for bit in range(6):
+    for bit, name in enumerate(dac.INPUTS):
         lines += [f"vbit{bit} bit{bit}_n 0 0",
-                  f"xbit{bit} bit{bit}_n vss vss vdd vdd code{bit} sky130_fd_sc_hd__inv_1"]
+                  f"xbit{bit} bit{bit}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1"]
     lines += [
         tie("bias_en", 1),
         "xbias vdd vss bias_en nbias ntail vlo vhi bias",
-        "xdac  vdd vss code0 code1 code2 code3 code4 code5 vref vref_dac",
+        f"xdac  vdd vss {' '.join(dac.INPUTS)} vref vref_dac",
         "cw_vref vref vss 5f",
         "",
         "* Gilbert outputs: common mode, difference and load resistance",
@@ -375,13 +389,11 @@ def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES):
         "set filetype=binary",
     ]
     for code in DAC_CODES:
-        lines += [f"alter vbit{bit} dc = {0.0 if (code >> bit) & 1 else '$&vdd_level'}"
-                  for bit in range(6)]
+        lines += code_lines(code)
         lines += ["op", f"echo \"dac {code} $&v(vref)\""]
     for code in codes:
         span = SWEEP_SPAN if code == CODES // 2 else 2 * LINEAR_SPAN
-        lines += [f"alter vbit{bit} dc = {0.0 if (code >> bit) & 1 else '$&vdd_level'}"
-                  for bit in range(6)]
+        lines += code_lines(code)
         lines += [f"dc vdf {-span:g} {span + SWEEP_STEP / 2:g} {SWEEP_STEP}",
                   f"write amp_{code}.raw v(pd_p) v(pd_n) v(amp_out) v(vref)"]
     lines += [".endc", ".end"]
@@ -392,19 +404,26 @@ DAC_LINE = re.compile(r"^dac\s+(\d+)\s+([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def read_dac(log):
-    """vref of every code, between the codes that the amplifier deck prints.
+    """vref of every 8-bit code from the codes that the amplifier deck prints.
 
-    The DAC is a resistor string, so the levels between the printed codes are
-    interpolated.
+    A fine code lies above its coarse code by the offset of the same fine
+    code, interpolated linearly in the coarse code between FINE_AT.
     """
     found = {int(code): float(value) for code, value in DAC_LINE.findall(log)}
     missing = [code for code in DAC_CODES if code not in found]
     if missing:
         raise SimulationError(f"DAC levels missing for {len(missing)} codes (first {missing[0]})")
-    levels = np.array([found[code] for code in DAC_CODES])
-    if np.any(np.diff(levels) <= 0):
+    if np.any(np.diff([found[code] for code in DAC_CODES]) <= 0):
         raise SimulationError("DAC levels do not rise with the code")
-    return np.interp(np.arange(CODES), DAC_CODES, levels)
+
+    coarse = np.array([found[dac.coarse_code(code)] for code in range(dac.COARSE)])
+    levels = np.repeat(coarse, dac.FINE)
+    for fine in range(1, dac.FINE):
+        offsets = [found[dac.coarse_code(code) + fine] - coarse[code] for code in FINE_AT]
+        levels[fine::dac.FINE] += np.interp(np.arange(dac.COARSE), FINE_AT, offsets)
+    if np.any(np.diff(levels) <= 0):
+        raise SimulationError("interpolated DAC levels do not rise with the code")
+    return levels
 
 
 def transfer(pins, output, span=LINEAR_SPAN):

@@ -109,16 +109,30 @@ def test_short_or_flat_characteristic_fails():
 # ------------------------------------------------------------------------------
 # Amplifier and DAC
 # ------------------------------------------------------------------------------
-def dac_log(codes=fit.DAC_CODES):
-    return "\n".join(f"dac {code} {0.55 + code * 0.7 / 63:.6f}" for code in codes) + "\n"
+def dac_level(code):
+    """Coarse step of 11 mV, and fine offsets that grow with the coarse code."""
+    coarse, fine = divmod(code, 4)
+    return 0.55 + 0.011 * coarse + fine * (0.0027 + 2e-6 * coarse) + 1e-4 * fine ** 2
 
 
-def test_dac_levels_between_codes():
+def dac_log(codes=fit.DAC_CODES, level=dac_level):
+    return "\n".join(f"dac {code} {level(code):.7f}" for code in codes) + "\n"
+
+
+def test_dac_reads_coarse_and_fine_codes():
+    codes = set(fit.DAC_CODES)
+    assert set(range(0, 256, 4)) <= codes
+    assert {1, 2, 3, 253, 254, 255} <= codes
+    assert len(codes) < 100
+
+
+def test_dac_levels_of_every_code():
     levels = fit.read_dac("Note: run\n" + dac_log())
-    assert len(levels) == 64
+    assert len(levels) == 256
     assert levels[0] == pytest.approx(0.55, abs=1e-6)
-    assert levels[63] == pytest.approx(1.25, abs=1e-6)
-    assert levels[37] == pytest.approx(0.55 + 37 * 0.7 / 63, abs=1e-5)
+    assert levels[252] == pytest.approx(0.55 + 63 * 0.011, abs=1e-6)
+    for code in (1, 2, 3, 4 * 37 + 1, 4 * 37 + 2, 4 * 37 + 3, 128, 255):
+        assert levels[code] == pytest.approx(dac_level(code), abs=1e-6)
 
 
 def test_dac_log_missing_or_truncated_fails():
@@ -127,12 +141,41 @@ def test_dac_log_missing_or_truncated_fails():
     text = dac_log()
     with pytest.raises(SimulationError, match="missing"):
         fit.read_dac(text[: len(text) // 2])
+    with pytest.raises(SimulationError, match="first 255"):
+        fit.read_dac(dac_log(fit.DAC_CODES[:-1]))
 
 
 def test_dac_falling_levels_fail():
-    text = "\n".join(f"dac {code} {1.25 - code * 0.01:.4f}" for code in fit.DAC_CODES)
+    text = "\n".join(f"dac {code} {1.25 - code * 0.001:.4f}" for code in fit.DAC_CODES)
     with pytest.raises(SimulationError, match="do not rise"):
         fit.read_dac(text)
+
+
+def test_dac_fine_offsets_past_a_short_coarse_step_fail():
+    def level(code):
+        coarse, fine = divmod(code, 4)
+        return 0.55 + 0.011 * coarse - (0.010 if coarse > 10 else 0) + 0.0027 * fine
+
+    with pytest.raises(SimulationError, match="interpolated"):
+        fit.read_dac(dac_log(level=level))
+
+
+def test_dac_deck_sets_the_bits_lsb_first():
+    text = fit.amplifier_deck("header", "netlist", 1.5, 1.8, codes=())
+    assert "xdac  vdd vss fine0 fine1 code0 code1 code2 code3 code4 code5 vref vref_dac" in text
+    assert "xbit0 bit0_n vss vss vdd vdd fine0 sky130_fd_sc_hd__inv_1" in text
+    lines = text.splitlines()
+    first = lines.index('echo "dac 1 $&v(vref)"')
+    alters = lines[first - 9:first - 1]
+    assert alters[0] == "alter vbit0 dc = 0.0"
+    assert all(line.endswith("dc = 1.8") for line in alters[1:])
+
+
+def test_bias_and_dac_ties_fine_bits():
+    lines = fit.bias_and_dac(6)
+    assert "xtie_fine0 vss vss vdd vdd fine0_unused fine0 sky130_fd_sc_hd__conb_1" in lines
+    assert "xtie_fine1 vss vss vdd vdd fine1 fine1_unused sky130_fd_sc_hd__conb_1" in lines
+    assert "xtie_code0 vss vss vdd vdd code0 code0_unused sky130_fd_sc_hd__conb_1" in lines
 
 
 def test_amplifier_gain_and_offset_sign():
