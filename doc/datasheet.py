@@ -90,7 +90,7 @@ TABLES = [
         Row("Amplifier gain", "loopamp", ("gain_mid", ".3f")),
         Row("Precharge from 0 V and from vdd (us)", "precharge",
             ("precharge_us", ".3f"), ("precharge_down_us", ".3f")),
-        Row("vref at codes 0 and 63, loaded (V)", "vref_dac", ("vref_0", ".3f"), ("vref_63", ".3f")),
+        Row("vref at codes 0 and 252, loaded (V)", "vref_dac", ("vref_0", ".3f"), ("vref_252", ".3f")),
         Row("Divider input range (MHz)", "div8", ("f_lowest_mhz", ".0f"), ("f_highest_mhz", ".0f"),
             join=" to "),
         Row("nbias unit current (uA)", "bias", ("i_nbias_ua", "#.3g")),
