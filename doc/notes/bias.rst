@@ -60,34 +60,60 @@ Gilbert load made of the same resistor keeps I_t R_L constant.
 2 Centring DAC
 --------------
 
-The DAC (``cells/vref_dac.sch``) is an R-2R ladder of res_high_po (W=0.69,
-R = 75 kohm) whose six legs are driven by inverters between vdd and vss. Each
-code bit passes through a minimum inverter first, so the leg inverter puts a
-high leg on a high bit. The ladder output, with its constant source resistance
-R, feeds vref through a further R, and vref also has 330 kohm (R14) to vdd and
-214 kohm (R15) to vss. The legs are 2.5 um shorter than 2R to take up the on
-resistance of their switches, and the termination returns to vss through an
-NMOS that is always on, so it matches the legs.
+The DAC (``cells/vref_dac.sch``) is an 8-bit R-2R ladder of res_high_po
+(W=0.69, R = 75 kohm) whose eight legs are driven by inverters between vdd and
+vss. Each code bit passes through a minimum inverter first, so the leg
+inverter puts a high leg on a high bit. The ladder output, with its constant
+source resistance R, feeds vref through a further R, and vref also has
+330 kohm (R14) to vdd and 214 kohm (R15) to vss. The legs are 1.4 um shorter
+than 2R to take up the on resistance of their switches, and the termination
+returns to vss through an NMOS that is always on, so it matches the legs. Its
+ports are listed in the following table.
+
+============== ========= ============================================================
+Port           Direction Description
+============== ========= ============================================================
+vdd            supply    1.71 to 1.89 V
+vss            supply
+fine0, fine1   input     code bits 0 and 1, a quarter and a half of a coarse step
+code0 to code5 input     code bits 2 to 7, the coarse code
+vref           output    v_lo + code (v_hi - v_lo) / 252, about 59 kohm source
+============== ========= ============================================================
+
+The code is binary and vref rises with it. Code 4c lies on coarse tap c and
+codes 4c + 1 to 4c + 3 divide the step to tap c + 1 in four. The top of the
+ladder is 255/256 of the rails, so codes 253 to 255 carry on above v_hi by the
+same fine step, to three quarters of a coarse step above it. With fine0 and
+fine1 tied to vss the cell is the former 6-bit DAC, tap for tap.
+
+The fine bits carry the ladder on below code0, each with a 2R leg and an R in
+series. A second string across the selected segment would have needed a
+switch at every tap and would load the segment by an amount that changes with
+the code. Extended by two bits, the ladder keeps every coarse tap and its
+source resistance R, so R13 to R15, the output resistance and the settling
+stay as they were. The fine bits add eight transistors and four resistors
+(about 940 um of res_high_po at W=0.69), and the cell contains 33 transistors
+and 19 resistors.
 
 vref drives the reference input of the loop amplifier, whose inp arm (RA2,
 RA1 and MS1, about 392 kohm) returns to the Gilbert output common mode, near
 0.85 vdd. R14 and R15 were set with that arm in place, so that code 0 gives
-vlo and code 63 gives vhi, and a step is (vhi - vlo)/63, which is 11.1 mV at
-1.8 V. The arm, the Gilbert common mode and the bias ladder all scale with vdd
-and with the res_high_po sheet resistance, so the two ends follow vlo and vhi
-over the corners. The output resistance is 59 kohm. A change of the Gilbert
-output moves vref by 0.15 of that change, which is about 18 mV at full scale
-while the tracking loop pulls in. The comparator sees the same vref, so
-centring is not affected.
+vlo and code 252 gives vhi. A coarse step is (vhi - vlo)/63, which is
+11.1 mV at 1.8 V, and a fine step is a quarter of it. The arm, the Gilbert
+common mode and the bias ladder all scale with vdd and with the res_high_po
+sheet resistance, so the two ends follow vlo and vhi over the corners. The
+output resistance is 59 kohm. A change of the Gilbert output moves vref by
+0.15 of that change, which is about 18 mV at full scale while the tracking
+loop pulls in. The comparator sees the same vref, so centring is not
+affected.
 
 The R-2R ladder was switched between the rails rather than between two taps
 of a divider. A tap would have to supply a current that changes with the code,
 and would have needed a source resistance of a few hundred ohms to hold the
 DNL, which costs hundreds of microamperes. The rails are stiff, so the mapping
 onto the control window is done by the passive network at the output, which is
-linear in the ladder voltage. The cell contains 25 transistors and 15
-resistors. Apart from the amplifier arm, vref must be loaded by gates only,
-and any other load needs R14 and R15 set again.
+linear in the ladder voltage. Apart from the amplifier arm, vref must be loaded
+by gates only, and any other load needs R14 and R15 set again.
 
 3 Window comparator
 -------------------
@@ -141,36 +167,56 @@ Bench CPU time (s)                   4.3     4.1     4.2
 The DAC results are listed in the following table. vref is loaded by the
 loop amplifier, whose inputs sit at the Gilbert output common mode behind the
 Gilbert load resistance, and by the comparator cell, and vlo and vhi come from
-the bias cell in the same run. Settling is the worst of the jumps 63 to 0, 0
-to 63, 31 to 32 and back, to half an LSB.
+the bias cell in the same run. The code ramps over all 256 codes. Settling is
+the worst of the jumps 255 to 0, 0 to 255, 127 to 128 and back, to half a
+coarse step and to half a fine step. DNL and INL are given in fine steps
+against the line through codes 0 and 255.
 
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
 vref at code 0 (V)                   0.5506  0.5201  0.5814
-vref at code 1 (V)                   0.5617  0.5307  0.5930
-vref at code 31 (V)                  0.8948  0.8477  0.9421
-vref at code 32 (V)                  0.9060  0.8581  0.9540
-vref at code 62 (V)                  1.2393  1.1751  1.3036
-vref at code 63 (V)                  1.2505  1.1857  1.3153
+vref at code 1 (V)                   0.5534  0.5227  0.5843
+vref at code 4 (V)                   0.5617  0.5307  0.5930
+vref at code 127 (V)                 0.9031  0.8556  0.9509
+vref at code 128 (V)                 0.9060  0.8581  0.9540
+vref at code 252 (V)                 1.2505  1.1857  1.3153
+vref at code 255 (V)                 1.2588  1.1937  1.3241
 vlo from the bias cell (V)           0.5510  0.5236  0.5783
 vhi from the bias cell (V)           1.2504  1.1880  1.3128
-Code 0 less vlo (mV)                 -0.38   -3.49   3.08
-Code 63 less vhi (mV)                0.05    -2.25   2.47
-Mean step (mV)                       11.11   10.57   11.65
-Largest step (mV)                    11.19   10.58   11.86
-Smallest step (mV)                   11.07   10.43   11.59
-Worst DNL (LSB)                      0.007   0.013   0.018
-Worst INL (LSB)                      0.023   0.008   0.036
-Settling (ns)                        58      82      41
-Supply current, worst code (uA)      21.8    17.5    27.2
-Bench CPU time (s)                   10.1    10.5    12.2
+Code 0 less vlo (mV)                 -0.37   -3.48   3.10
+Code 252 less vhi (mV)               0.06    -2.24   2.49
+Coarse step, mean (mV)               11.11   10.57   11.65
+Coarse step, largest (mV)            11.19   10.58   11.85
+Fine step, mean (mV)                 2.777   2.641   2.913
+Fine step, largest (mV)              2.846   2.646   3.110
+Fine step, smallest (mV)             2.766   2.496   2.892
+Worst DNL (fine step)                0.025   0.055   0.068
+Worst INL (fine step)                0.093   0.034   0.147
+Error moved by a coarse step (%)     0.106   0.096   0.131
+Correction of a coarse step (ps)     10.71   9.61    13.10
+Correction of a fine step (ps)       2.73    2.40    3.28
+Half a fine step (ps)                1.36    1.20    1.64
+Settling, half a coarse step (ns)    59      83      41
+Settling, half a fine step (ns)      74      105     50
+Supply current, worst code (uA)      27.2    21.8    33.9
+Bench CPU time (s)                   41.0    46.2    43.4
 ==================================== ======= ======= =======
+
+The correction rows come from the loop model fitted at the same corner. The
+model is held in lock at each coarse level of the run, and the change of its
+free-running error eps between neighbouring coarse codes gives eps per volt
+of vref. Only segments whose ends both lock are used (57, 61 and 59 of 63 at
+tt, ss and ff), and the worst of them is taken. A step of the measured
+voltage then corrects N eps T0 per pulse, with N = 8 and T0 = 1.25 ns. Half a
+fine step leaves at most 1.64 ps, within the 4 ps that the alignment needs,
+where half a coarse step left 4.8 to 6.6 ps. The two added legs raise the
+worst supply current by about a quarter, to 33.9 uA at ff.
 
 The comparator results are listed in the following table. vctrl is driven
 through 25 kohm on a triangle of 60 us a side, vlo and vhi come from the bias
-cell, and vref comes from the DAC at code 32 unless a code is named, loaded by
-the loop amplifier as in the DAC testbench. Each output drives a
+cell, and vref comes from the DAC at coarse code 32 (code 128) unless a coarse
+code is named, loaded by the loop amplifier as in the DAC testbench. Each output drives a
 sky130_fd_sc_hd__inv_1. The ctrl_up offset is the mean of its two trip points
 less vref, and its decision time is from a step of vctrl from 10 mV on one
 side of vref to 10 mV on the other. The random ctrl_up offset is given at the
@@ -225,9 +271,9 @@ ctrl_lo offset (mV)                  -1.2      3.1
 ctrl_up offset, code 0 (mV)          1.35      -2.33
 ctrl_up decision, code 63 (ns)       25.5      6.8
 Comparator static power (uW)         26.6      85.4
-DAC worst DNL (LSB)                  0.013     0.018
+DAC worst DNL (fine step)            0.043     0.078
 DAC code 0 less vlo (mV)             -3.5      -1.3
-DAC code 63 less vhi (mV)            -2.3      -1.8
+DAC code 252 less vhi (mV)           -2.3      -1.8
 ==================================== ========= =========
 
 The bias cell misses its 60 uA at fast and hot, because both mobility and
@@ -264,19 +310,27 @@ The DAC results are listed in the following table.
 Figure                               ss_low_passives ff_high_passives Target
 ==================================== =============== ================ =====================
 vref at code 0 (V)                   0.5200          0.5815           vlo
-vref at code 63 (V)                  1.1854          1.3156           vhi
-Code 0 less vlo (mV)                 -3.92           3.39             within 3.5 at the
+vref at code 252 (V)                 1.1854          1.3156           vhi
+Code 0 less vlo (mV)                 -3.91           3.39             within 3.5 at the
                                                                       corners
-Code 63 less vhi (mV)                -2.72           2.85
-Mean step (mV)                       10.56           11.65
-Largest step (mV)                    10.62           12.25
-Smallest step (mV)                   9.86            11.57
-Worst DNL (LSB)                      0.067           0.052            monotonic
-Worst INL (LSB)                      0.035           0.043
-Settling (ns)                        44              76               100
-Supply current, worst code (uA)      23.3            20.4
-Bench CPU time (s)                   15.0            14.6
+Code 252 less vhi (mV)               -2.73           2.87
+Coarse step, mean (mV)               10.56           11.65
+Coarse step, largest (mV)            10.61           12.24
+Fine step, largest (mV)              2.662           3.525
+Fine step, smallest (mV)             1.898           2.885            above 0
+Worst DNL (fine step)                0.281           0.210
+Worst INL (fine step)                0.149           0.176
+Half a fine step (ps)                1.21            1.68             4
+Settling, half a coarse step (ns)    45              76               100
+Supply current, worst code (uA)      29.0            25.4
+Bench CPU time (s)                   39.8            38.7
 ==================================== =============== ================ =====================
+
+The DAC rows come from the 8-bit cell (``make bench BLOCK=vref_dac`` at each
+crossing). No loop is fitted at a crossing, so the correction row uses the
+loop fitted at its process corner and is an estimate. The smallest fine step
+at ss_low_passives is the carry from code 127 to 128, where the on
+resistance of the switches weighs most against the low resistors.
 
 The comparator results are listed in the following table.
 
@@ -396,6 +450,12 @@ the input pair, 13.5 mV from the load pair) and 31.2 mV from ten seeded
 mismatch samples. The lvt input pair would need about 800 um2 a device, which
 is more than 6 pF on vctrl, so the sizes were not changed. Another input stage
 is needed.
+
+The core netlist and the control logic still carry a 6-bit vref code. Until
+they drive fine0 and fine1, those inputs must be tied to vss, which gives the
+coarse steps alone. The parameter files, the plant and the edge model's
+centring also still count 64 codes, while the model bench now writes 256 DAC
+levels.
 
 The comparator rows of the crossing table were made before vref carried the
 amplifier load, and they were not repeated. The DAC rows come from the present

@@ -121,7 +121,7 @@ ring        band table and tuning point at 800 MHz (K_VCO, K_VDD)         6.25 p
 injection   phase response of one pulse over the ring period              6.25 ps
 pdref       dt from the pdref match                                       own
 gilbert     cycle average at 16 phases in one run                         25 ps
-loopamp     DC sweep at three vref codes, DAC levels at nine codes        DC
+loopamp     DC sweep at three vref codes, DAC levels at 76 of 256 codes   DC
 loopfilt    small-signal response, fitted to R1, R2, C and C3             AC
 ==========  ============================================================  ==========
 
@@ -155,6 +155,14 @@ The filter is fitted on the transfer to vctrl and the input admittance from
 admittance sees. The amplifier's input is driven through two res_high_po of
 the Gilbert load value at the Gilbert output common mode measured in the
 Gilbert deck.
+
+The DAC has 8 bits, and the fit writes one level for each of its 256 codes.
+An operating point of the amplifier deck costs 30 to 90 ms, so the deck reads
+the 64 coarse codes and the three fine codes above coarse codes 0, 21, 42 and
+63, which adds 3 to 5 s to the deck. Elsewhere a fine code lies above its
+coarse code by the offset of the same fine code, interpolated linearly in the
+coarse code. Against a deck that read all 256 codes this was within 45 uV, a
+sixtieth of a fine step, at tt, ss and ff.
 
 6 Results
 ---------
