@@ -98,11 +98,24 @@ div4_stop_locked  3      ring stopped 256 cycles after lock: lock falls and st_f
                          no_count, and the state stays LOCKED
 beat              3      after centring, FTL gain 0 and the error held at 0.3%: the code
                          never holds for 64 cycles and inj_en never rises
-steady            3      no step of vref_code and no loss of lock in the 10,000 cycles
-                         after the lock flag rises
-drift             3      after centring settles, the ring offset is ramped one vref step
-                         per 2,000 cycles: vref_code follows two codes each way, lock
-                         held
+steady            3      once the centring has held vref_code for 6,144 cycles after
+                         lock (within 40,000 cycles), no step and no loss of lock in the
+                         next 10,000 cycles; the centring time after the lock flag is
+                         recorded
+centre_once       3      after the centring settles, the ring is shifted by 2.6 fine
+                         vref steps, first the way of the last step and then, once the
+                         bracket has cleared, back: each time the centring stops at the
+                         code where the model's settled lock first reads the other sign,
+                         with no step the other way
+capture_up_high   3      ctrl_up offset +31.2 mV in each chop phase, and +2 mV left after
+                         the two are combined: lock within 2,000 cycles, held for 1,100,
+                         and the centring settles without loss of lock
+capture_up_low    3      the same with both offsets negative
+amp_offset_high   3      loop amplifier offset +10 mV: the same checks
+amp_offset_low    3      loop amplifier offset -10 mV: the same checks
+drift             3      after centring settles, the ring offset is ramped one fine vref
+                         step per 8,192 cycles: vref_code follows two codes each way,
+                         lock held
 monitor_points    3      forced errors of 0.4 to 1.5% of each sign, one monitor window
                          each, in the order 0, 0.4, 0.6, 0.9, 1.1, 0.9, 0.6, 0.4, 1.5, 0:
                          flagged from 1.1% and held down to 0.6%, clear at 0.4%
