@@ -210,55 +210,69 @@ counts 2,083 (tt) and holds st_fail until the next window clears it, 1,472 to
 5 Results
 ---------
 
-``make cosim JOBS=3`` ran 53 cases with no failure (88 s, 294 s of CPU), and
-the logic bench (``python3 bench/logic.py -j 3``) printed failures 0,
-unknown_outputs 0 and 308 s of CPU. With the planted band-search fault applied
-to a copy, the same bench printed failures 13, every one at ss. The figures of
-the start cases at 100 MHz are listed below. A lock time runs from
-the release of rst_n to the lock flag.
+``python3 -m sim.run -j 4`` ran 68 cases on model/fitted with no failure
+(214 s, 636 s of CPU). The figures of the start cases at 100 MHz are listed
+below. A lock time runs from the release of rst_n to the lock flag, and the
+centring time runs from the lock flag to the last step of vref_code in the
+steady case, which the lock flag does not wait for.
 
-====== =========== ==== ========= ================= =====================
-Corner Lock (us)   Band vref code TRACK (cycles)    vctrl - vref (steps)
-====== =========== ==== ========= ================= =====================
-tt     15.85       13   27        382               0.71
-ss     15.40       8    32        351               0.54
-ff     16.04       21   29        418               0.60
-====== =========== ==== ========= ================= =====================
+====== ========= ==== ========= ============== =============== ============= ==========
+Corner Lock (us) Band vref code TRACK (cycles) vctrl - vref    Centring      Steps
+                                               (fine steps)    after lock    after lock
+                                                               (us)
+====== ========= ==== ========= ============== =============== ============= ==========
+tt     17.42     14   142       555            0.99            60.7          3
+ss     15.48     8    130       360            0.39            40.2          2
+ff     16.12     21   118       425            0.87            40.2          2
+====== ========= ==== ========= ============== =============== ============= ==========
 
-At 62.5 MHz the lock came after 25.65, 23.10 and 23.06 us at tt, ss and ff.
+The offset cases are listed below, with the ring's free-running error as
+inj_en rises and after the centring in LOCKED has settled. The chop takes up
+ctrl_up's 31.2 mV, so the error at injection stays within 0.02%. The
+amplifier's offset moves the tracking loop's null away from the injection's
+stable zero, and ctrl_up, which centres vctrl on vref, cannot see that, so
+10 mV leaves 0.18 to 0.42% of free-running error in lock. A detector of the
+injection's own correction must steer the centring in LOCKED to take it up.
+
+================ ===================== ===================== =====================
+Case             tt: lock us, error %  ss: lock us, error %  ff: lock us, error %
+                 at inj_en, settled    at inj_en, settled    at inj_en, settled
+================ ===================== ===================== =====================
+capture_up_high  16.68, -0.016, 0.051  15.39, -0.014, -0.084 15.86, -0.004, 0.020
+capture_up_low   18.96, 0.006, 0.030   15.98, 0.012, -0.098  15.86, 0.010, 0.003
+amp_offset_high  17.42, 0.005, 0.402   15.48, -0.002, 0.168  16.12, 0.011, 0.417
+amp_offset_low   17.42, -0.008, -0.213 15.48, -0.009, -0.324 16.12, -0.005, -0.179
+================ ===================== ===================== =====================
+
+At 62.5 MHz the lock came after 23.07, 24.19 and 24.21 us at tt, ss and ff.
 The figures of the cases of Design review, R34, are listed below. Times are in
 refclk cycles.
 
 ================================== ======= ======= =======
 Figure                             tt      ss      ff
 ================================== ======= ======= =======
-slip_on_target, counts in LOCKED   28      27      27
-slip_on_target, count range        127-129 127-128 127-129
-slip_on_target, tap changes        200     155     205
-div4_stop_track, to FAIL           55      56      55
-div4_stop_inject, to st_fail       19      19      19
-div4_stop_locked, to lock low      18      19      19
-ref_stop, st_fail clear after      1,491   1,540   1,472
-ref_stop, relock after a start     1,440   1,475   1,749
+slip_on_target, counts in LOCKED   27      27      27
+slip_on_target, count range        127-129 127-129 127-129
+slip_on_target, tap changes        125     128     174
+div4_stop_track, to FAIL           56      55      56
+div4_stop_inject, to st_fail       19      18      18
+div4_stop_locked, to lock low      19      18      18
+ref_stop, st_fail clear after      1,336   1,530   1,466
+ref_stop, relock after a start     1,885   1,729   1,828
 ================================== ======= ======= =======
 
 The monitor sweep found monitor_set_pct 0.96 and monitor_clear_pct 0.56. The
 cold start of the model bench (``sim.run.cold_start``, seeds 1 to 4, 100 MHz,
-on model/fitted) gave 14.42 to 16.63 us at tt, 14.76 to 16.60 us at ss and
-14.41 to 16.04 us at ff, and at 80 MHz and ss seeds 1 to 8 gave 17.54 to
-21.64 us with every lock held.
+on the fit of the same run) was 18.88, 16.59 and 16.58 us worst at tt, ss and
+ff (``make model``, schematic).
 
-The plant files after the faster fit
-------------------------------------
+6 The plant files
+-----------------
 
-model/fitted holds the model bench's fits of the fit as it was before its
-phase response moved to two six-pulse runs. The faster fit reads the slow
-hold range 0.10% higher at tt, because its pulses reach the response's peak,
-and moves beta and the predicted sawtooth by up to a few hundredths and 1 ps.
-With the plant files that the faster fit writes (``make model`` at tt, ss
-and ff), every case passed except steady at tt: after 1,293 cycles of a
-steady lock the centring stepped vref from code 36 to 37. The centring still
-decides every 256 cycles inside the tracking loop's slow mode (Design review,
-R44), and the new plant sits 0.2 of a step from the balance. The files stay
-as they were until the centring holds 2,048 cycles after each step, and the
-case stands in signoff/pending as fitted_plant.
+model/fitted holds the model bench's fits at tt, ss and ff with the 8-bit
+DAC (``make model CORNER=...``, schematic), written by bench/model_fit.py
+with its command in the file. The fits before them were kept back for a
+while, because with the faster fit's files the centring stepped once after
+1,293 cycles of a steady lock at tt: it decided every 256 cycles inside the
+tracking loop's slow mode (Design review, R44). With the hold of 2,048 cycles
+in LOCKED every case passes on the new files.
