@@ -420,8 +420,9 @@ their rows stand in signoff/pending.
        ctrl_up offsets of 6.4 and 23.7 mV against 2 mV.
      - Major
      - A detector of the injection's own correction drives the centring.
-     - Not built yet (null_alignment, offset_pd_amp and offset_ctrl_up in
-       signoff/pending).
+     - The ctrl_up offset is chopped to 0.021 mV (3 sigma, 20 samples,
+       wincomp bench at tt). The detector is not built yet (null_alignment
+       and offset_pd_amp in signoff/pending).
    * - R34
      - No co-simulation case kept a ring slipping under injection with
        counts of 127 to 129, stopped div4 after SEARCH, or checked the logic
@@ -470,7 +471,12 @@ their rows stand in signoff/pending.
        injection.
      - Major
      - Chopped ctrl_up before injection, the detector in LOCKED (R45).
-     - Not built yet.
+     - The chopped ctrl_up is built (R45). The logic bench's cases
+       capture_up_high and capture_up_low start with 31.2 mV of ctrl_up
+       offset in each chop phase and 2 mV left after combining: the
+       free-running error at injection is -0.016 to 0.012% at tt, ss and
+       ff, within the fast hold range of 0.50% and more, and lock holds.
+       The detector in LOCKED is not built yet.
    * - R39
      - A start error of 0.05% passed, but 84% of it remained after the
        window.
@@ -505,3 +511,78 @@ their rows stand in signoff/pending.
        spur -31.4, -42.7 and -36.3 dBc at
        tt, ss and ff. Where they miss, the rows stand in signoff/pending
        with these figures.
+
+5 Review of the measured alignment
+==================================
+
+The centring and the quadrature were read edge by edge in the CI loop runs,
+and one transient of the landed ring at tt was probed at the switch. The
+findings and the runs and tests that cover them are listed in the following
+table. Findings whose repair belongs to the detector of the injection's own
+correction are marked as not built yet.
+
+.. list-table:: Review of the measured alignment
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - The spacing across the pulse carries the whole correction of each
+       pulse, +4.23, -6.99 and -3.37 degrees at tt, ss and ff.
+     - Critical
+     - The centring steers on a detector of the injection's correction. The
+       loop bench prints the correction per pulse and the four spacings.
+     - The loop bench prints correction_ps and quad_edge_err_deg, held by
+       the rows correction (10 ps) and quad_edge (4 degrees) of the
+       project's configuration. With the chopped centring they read 23.3,
+       -6.1 and 23.3 ps and +6.3, -2.0 and +6.4 degrees at tt, ss and ff
+       (loop runs, schematic), pending. The detector is not built yet.
+   * - R42
+     - A zero net correction still moves the first stage-2 edge by about
+       8.7 ps at tt.
+     - Major
+     - The detector nulls the first-edge shift.
+     - Not built yet.
+   * - R43
+     - One centring step is 6 to 13 ps of correction.
+     - Major
+     - Two fine bits extend the DAC's ladder below code0, a quarter of a
+       step each.
+     - The vref_dac bench: fine step 2.78, 2.64 and 2.91 mV mean and half a
+       step 1.36, 1.20 and 1.64 ps of correction at tt, ss and ff against
+       4 ps (schematic, through the fitted loop), monotonic over 256 codes.
+   * - R44
+     - The centring decides every 256 cycles inside the FTL's 3.5 to 4 us
+       slow mode and overshoots.
+     - Major
+     - In LOCKED the centring decides once every 2,048 cycles on the sign
+       of the last 256, read with the comparator's inputs direct and
+       swapped, and steps only where both agree.
+     - Logic bench cases steady (no step in 10,000 cycles once the
+       centring has settled, 40 to 61 us after the lock flag) and
+       centre_once (a shift of 2.6 fine steps each way ends at the model's
+       settled turn with no step beyond it) at tt, ss and ff on the plant
+       files written with the new fit, which the old centring failed.
+   * - R45
+     - A sampler before injection lags each step by the FTL's settling, and
+       ctrl_up's offset is 23.7 mV.
+     - Major
+     - ctrl_up stays the centring's sign in TRACK, chopped: its inputs are
+       swapped for a second walk, and vref goes to the mean of the two
+       turns.
+     - The wincomp bench: 0.021 mV (3 sigma) left over 20 samples at tt,
+       below 0.001 mV nominal at ss and ff (offset_ctrl_up leaves
+       signoff/pending). The logic bench's capture cases (R38) and the cold
+       start within 2,000 cycles at 100 MHz in every case (15.5 to 17.4 us
+       in start_100mhz).
+   * - R46
+     - Pulse gating cancels the detector's offset only when it compares
+       linearly.
+     - Minor
+     - One auto-zeroed sampler compares a normal and a gated cycle.
+     - Not built yet.
+
