@@ -723,14 +723,21 @@ def step_figures(plot, vdd, model, rate, step_time, folder):
 
 
 def alignment_figures(plot, vdd, rate, window_start, window_end):
-    """Correction per pulse and the four quadrature spacings over the window."""
+    """Correction per pulse, shift of the first stage-2 crossing after it against the
+    undisturbed ring (both senses, read from three ring periods after the pulse
+    before), and the four quadrature spacings over the window."""
     pulses = pulse_centres(plot, vdd)
     pulses = pulses[(pulses >= window_start) & (pulses <= window_end)]
     corrections = loopcheck.corrections(pulses, edges(plot, "clk0", vdd))
+    stage2 = plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"]
+    crossings = np.sort(np.concatenate([measure.crossings(plot.time, stage2, 0.0, sense)
+                                        for sense in ("rise", "fall")]))
+    first = loopcheck.first_edge_shifts(pulses, crossings, n=2 * RATIO, skip=6.0)
     streams = {name: edges(plot, name, vdd) for name in loopcheck.OUTPUTS}
     spacings = loopcheck.quadrature(streams, window_start, window_end - rate.t0)
     figures = {"correction_ps": float(corrections.mean()) * 1e12,
                "correction_span_ps": float(np.ptp(corrections)) * 1e12,
+               "first_edge_ps": float(first.mean()) * 1e12,
                "quad_edge_err_deg": loopcheck.worst(spacings)}
     for index, name in enumerate(QUAD_SPACINGS):
         figures[f"quad_{name}_deg"] = loopcheck.worst(spacings[:, index])

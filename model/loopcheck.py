@@ -195,6 +195,34 @@ def corrections(pulses, clk_edges, n=RATIO, skip=1.0, guard=0.2):
     return spacing - spacing / (1.0 + errors)
 
 
+def first_edge_shifts(pulses, clk_edges, n=RATIO, skip=3.0, guard=0.2):
+    """Shift of the first clock edge after each pulse against the undisturbed ring, in seconds.
+
+    The edges from skip output periods after one pulse to guard periods
+    before the next give the ring's phase and period by a straight-line fit,
+    and the first edge after the next pulse is compared with that line carried
+    on. The shift is negative where the edge comes early. One value for every
+    pulse after the first.
+    """
+    pulses = measure._rising(pulses, "pulses", minimum=2)
+    clk = measure._rising(clk_edges, "clk_edges")
+    n = measure._ratio(n, minimum=2)
+    shifts = []
+    for first, second in zip(pulses[:-1], pulses[1:]):
+        output = (second - first) / n
+        inside = clk[(clk > first + skip * output) & (clk < second - guard * output)]
+        if inside.size < 3:
+            raise ValueError(f"{inside.size} clock edges between the pulses at {first:.6g} "
+                             f"and {second:.6g} s, 3 needed")
+        after = clk[clk > second]
+        if not after.size:
+            raise ValueError(f"no clock edge after the pulse at {second:.6g} s")
+        period, start = np.polyfit(np.arange(inside.size), inside, 1)
+        index = np.ceil((second - start) / period - 1e-9)
+        shifts.append(after[0] - (start + index * period))
+    return np.array(shifts)
+
+
 def quadrature(streams, start, stop):
     """Spacings clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to
     the next clk0, each against a quarter of the mean clk0 period, in

@@ -368,3 +368,39 @@ def test_worst_keeps_sign_in_any_order(values):
     assert loopcheck.worst([-value for value in values]) == 3.0
     with pytest.raises(ValueError):
         loopcheck.worst([])
+
+
+def kicked_ring(shift, cycles=6, pulse_delay=0.4e-9):
+    """A ring on the output grid whose first edge after each pulse is moved by shift."""
+    pulses = np.arange(cycles) * TREF + pulse_delay
+    edges = []
+    for pulse in pulses:
+        grid = pulse - pulse_delay + 0.7e-9 + np.arange(8) * TOUT
+        grid[0] += shift
+        edges.extend(grid)
+    return pulses, np.array(edges)
+
+
+@pytest.mark.parametrize("shift", [-8.7e-12, 4e-12, 0.0])
+def test_first_edge_shifts_known(shift):
+    pulses, edges = kicked_ring(shift)
+    found = loopcheck.first_edge_shifts(pulses, edges)
+    assert found.size == pulses.size - 1
+    assert found == pytest.approx(np.full(found.size, shift), abs=1e-15)
+
+
+def test_first_edge_shifts_scale_and_sign():
+    early = loopcheck.first_edge_shifts(*kicked_ring(-5e-12)).mean()
+    twice = loopcheck.first_edge_shifts(*kicked_ring(-10e-12)).mean()
+    assert early < 0
+    assert twice == pytest.approx(2 * early, rel=1e-6)
+
+
+def test_first_edge_shifts_rejects_short_input():
+    pulses, edges = kicked_ring(0.0)
+    with pytest.raises(ValueError, match="3 needed"):
+        loopcheck.first_edge_shifts(pulses, edges[::5])
+    with pytest.raises(ValueError, match="no clock edge after"):
+        loopcheck.first_edge_shifts(pulses, edges[edges < pulses[-1]])
+    with pytest.raises(ValueError, match="pulses"):
+        loopcheck.first_edge_shifts(pulses[:1], edges)
