@@ -224,6 +224,8 @@ class Loop:
     ratio: int = 8
     dt: float = 0.0
     comparator_offset: float = 0.0
+    first_edge_offset: float = 0.0
+    align_null: float = 0.0
 
     # derived constants
     @property
@@ -372,27 +374,40 @@ class Loop:
         swapped = self.turn(direct, inject, chop=True)
         return self.equilibrium((direct + swapped + 1) // 2, inject)
 
-    def hold_centre(self, code):
-        """Centring in lock: a step only where both readings agree, never back across the last."""
-        last = None
-        for _ in range(len(self.dac)):
+    def first_edge(self, psi):
+        """Shift of the first stage-2 edge after a pulse at ring phase psi against
+        the undisturbed ring (s, positive late): the pulse's retard plus the
+        part of the kick that stage 1's local bias gives back later."""
+        return -float(self.injection.advance(psi)) + self.first_edge_offset
+
+    def align_up(self, psi, offset=0.0):
+        """Alignment detector's reading: vref up where the first edge comes before its null."""
+        return self.first_edge(psi) < self.align_null + offset
+
+    def align_centre(self, code):
+        """Centring in lock on the alignment detector, as the logic does it:
+        coarse steps until its reading turns, then fine steps back until it
+        turns again."""
+        step, last = COARSE_STEP, None
+        for _ in range(2 * len(self.dac)):
             state = self.equilibrium(code, inject=True)
             if state is None:
                 raise ValueError(f"no equilibrium at vref code {code}")
-            direct = self.reads_up(state.vctrl, code)
-            swapped = self.reads_up(state.vctrl, code, chop=True)
-            if direct != swapped or (last is not None and direct != last):
-                return state
-            following = code + (1 if direct else -1)
+            up = self.align_up(state.psi)
+            if last is not None and up != last:
+                if step == 1:
+                    return state
+                step = 1
+            following = code + (step if up else -step)
             if not 0 <= following < len(self.dac):
                 return state
-            code, last = following, direct
-        raise ValueError(f"centring in lock did not settle in {len(self.dac)} steps")
+            code, last = following, up
+        raise ValueError(f"centring in lock did not settle in {2 * len(self.dac)} steps")
 
     def predict(self, start_code=None):
         start_code = len(self.dac) // 2 if start_code is None else start_code
         track = self.centre(start_code)
-        locked = self.hold_centre(track.code)
+        locked = self.align_centre(track.code)
         error = self.error(locked.vctrl)
         dj = sawtooth_dj(error, self.ratio, self.t0)
         zero, beta = self.zero

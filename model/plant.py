@@ -25,6 +25,7 @@ class Controls:
     band: int
     vref_code: int
     chop: int = 0
+    align_chop: int = 0
 
 
 @dataclass
@@ -35,6 +36,8 @@ class Cycle:
     ctrl_up: int
     ctrl_lo: int
     ctrl_hi: int
+    align_up: int
+    first_edge: float
     psi: float
     vctrl: float
     error: float
@@ -102,6 +105,8 @@ class Plant:
     up_offset: float = None
     chop_residual: float = 0.0
     amp_offset: float = 0.0
+    align_offset: float = 0.0
+    dt_offset: float = 0.0
     _loops: dict = field(default_factory=dict, repr=False)
 
     def __post_init__(self):
@@ -151,14 +156,14 @@ class Plant:
                     vdd=fitted.vdd)
 
     def loop_at(self, code):
-        key = (code, self.kvco_scale, self.offset, self.ftl_gain, self.amp_offset)
+        key = (code, self.kvco_scale, self.offset, self.ftl_gain, self.amp_offset, self.dt_offset)
         if key not in self._loops:
             detector = self.loop.detector
             detector = Detector(phases=detector.phases, volts=detector.volts * self.ftl_gain,
                                 null=detector.null, slope=detector.slope * self.ftl_gain)
             amplifier = replace(self.loop.amplifier, offset=self.loop.amplifier.offset + self.amp_offset)
             self._loops[key] = replace(self.loop, ring=self.ring(code), detector=detector,
-                                       amplifier=amplifier)
+                                       amplifier=amplifier, dt=self.loop.dt + self.dt_offset)
         return self._loops[key]
 
     def u(self, psi):
@@ -185,7 +190,7 @@ class Plant:
         level = div4_left(self.u(psi))
 
         # ring phase over the cycle: the pulse's kick, then a linear ramp
-        kick, psi_end = 0.0, None
+        kick, psi_end, injected = 0.0, None, False
         if not running:
             advance = 0.0
             self.hold_or_precharge(controls, vref, tref)
@@ -198,6 +203,7 @@ class Plant:
         else:
             inject = bool(controls.inj_en)
             kick = float(loop.injection.advance(psi)) / loop.t0 if inject else 0.0
+            injected = inject
             state = State(psi, self.vctrl, self.node, int(controls.vref_code))
             state, _ = loop.advance(state, inject)
             psi_end, self.vctrl, self.node = state.psi, state.vctrl, state.node
@@ -216,6 +222,13 @@ class Plant:
             toggles += ramp_toggles(u_kicked, self.u(psi + advance), start, tref)
         self.psi = psi_end
 
+        # alignment detector, raw: its two windows change roles with align_chop
+        first_edge, align_up = 0.0, 0
+        if injected:
+            first_edge = loop.first_edge(psi)
+            offset = self.align_offset if not controls.align_chop else -self.align_offset
+            align_up = int(loop.align_up(psi, offset) != bool(controls.align_chop))
+
         powered = bool(controls.bias_en)
         error = self.forced if self.forced is not None and running else \
             loop.ring.frequency_at(self.vctrl) / (ratio * self.fref) - 1
@@ -224,6 +237,7 @@ class Plant:
                      ctrl_up=int(powered and self.comparator(vref, controls.chop)),
                      ctrl_lo=int(powered and self.vctrl < self.v_lo),
                      ctrl_hi=int(powered and self.vctrl > self.v_hi),
+                     align_up=align_up, first_edge=float(first_edge),
                      psi=float(psi_end), vctrl=float(self.vctrl), error=float(error),
                      lock_point=loop.lock_point(psi_end), running=running)
 

@@ -14,10 +14,12 @@ module raiclk_ctrl (
   input  logic       ctrl_up,
   input  logic       ctrl_lo,
   input  logic       ctrl_hi,
+  input  logic       align_up,
 
   output logic [5:0] band,
   output logic [7:0] vref_code,
   output logic       chop,
+  output logic       align_chop,
   output logic       bias_en,
   output logic       ftl_hold,
   output logic       inj_en,
@@ -39,6 +41,8 @@ module raiclk_ctrl (
   logic        ctrl_up_synced;
   logic        ctrl_lo_synced;
   logic        ctrl_hi_synced;
+  logic        align_up_synced;
+  logic        align_early;
 
   logic        start;
   logic        band_override;
@@ -99,11 +103,11 @@ module raiclk_ctrl (
     .synced (lock_code)
   );
 
-  raiclk_sync #(.WIDTH(3)) ctrl_sync (
+  raiclk_sync #(.WIDTH(4)) ctrl_sync (
     .clock  (refclk),
     .rst_n  (ref_rst_n),
-    .data   ({ctrl_up, ctrl_lo, ctrl_hi}),
-    .synced ({ctrl_up_synced, ctrl_lo_synced, ctrl_hi_synced})
+    .data   ({ctrl_up, ctrl_lo, ctrl_hi, align_up}),
+    .synced ({ctrl_up_synced, ctrl_lo_synced, ctrl_hi_synced, align_up_synced})
   );
 
   // ==========================================================================
@@ -171,6 +175,7 @@ module raiclk_ctrl (
     .ctrl_hi       (ctrl_hi_synced),
     .lost          (lost),
     .state         (state),
+    .align_early   (align_early),
     .lock_code     (lock_code),
     .band          (band),
     .vref_code     (vref_code),
@@ -191,6 +196,7 @@ module raiclk_ctrl (
     .ctrl_up          (ctrl_up_synced),
     .ctrl_lo          (ctrl_lo_synced),
     .ctrl_hi          (ctrl_hi_synced),
+    .align_up         (align_up_synced),
     .watchdog         (ref_lost_seen || div4_lost_q),
     .count_open       (count_open),
     .count_length     (count_length),
@@ -201,6 +207,8 @@ module raiclk_ctrl (
     .band             (band),
     .vref_code        (vref_code),
     .chop             (chop),
+    .align_chop       (align_chop),
+    .align_early      (align_early),
     .bias_en          (bias_en),
     .ftl_hold         (ftl_hold),
     .inj_en           (inj_en),

@@ -30,6 +30,7 @@ module raiclk_regs (
   input  logic        ctrl_hi,
   input  logic        lost,
   input  logic [2:0]  state,
+  input  logic        align_early,
   input  logic [3:0]  lock_code,
   input  logic [5:0]  band,
   input  logic [7:0]  vref_code,
@@ -84,7 +85,7 @@ module raiclk_regs (
       BAND:       read_value = {2'd0, band};
       VREF:       read_value = vref_code;
       STATUS:     read_value = {lost, ctrl_hi, ctrl_lo, st_fail, no_count, track_fail, search_fail, lock};
-      STATE:      read_value = {lock_code, 1'b0, state};
+      STATE:      read_value = {lock_code, align_early, state};
       MONITOR_LO: read_value = monitor_low;
       MONITOR_HI: read_value = {4'd0, monitor_high};
       default:    read_value = 8'd0;

@@ -21,6 +21,7 @@ module raiclk_sequencer (
   input  logic       ctrl_up,
   input  logic       ctrl_lo,
   input  logic       ctrl_hi,
+  input  logic       align_up,
   input  logic       watchdog,
 
   // count handshake
@@ -35,6 +36,8 @@ module raiclk_sequencer (
   output logic [5:0] band,
   output logic [7:0] vref_code,
   output logic       chop,
+  output logic       align_chop,
+  output logic       align_early,
   output logic       bias_en,
   output logic       ftl_hold,
   output logic       inj_en,
@@ -68,6 +71,8 @@ module raiclk_sequencer (
   localparam logic [11:0] HOLD_CYCLES      = 12'd2048;
   localparam logic [11:0] READ_CYCLES      = 12'd128;
   localparam logic [11:0] CHOP_SETTLE      = 12'd8;
+  localparam logic [7:0]  READINGS         = 8'd120;
+  localparam logic [7:0]  MAJORITY         = 8'd90;
   localparam logic [7:0]  VREF_MID         = 8'd128;
   localparam logic [7:0]  COARSE_STEP      = 8'd4;
   localparam logic [16:0] PROBE_CYCLES     = 17'd65536;
@@ -126,10 +131,10 @@ module raiclk_sequencer (
   logic [8:0]  hold_run;
   logic [7:0]  edge_direct;
   logic [11:0] hold_timer;
-  logic        direct_up;
-  logic        direct_steady;
-  logic        swapped_up;
-  logic        swapped_steady;
+  logic [7:0]  direct_count;
+  logic        locked_coarse;
+  logic        locked_stepped;
+  logic [7:0]  swapped_count;
   logic [16:0] probe_timer;
 
   // lock
@@ -164,8 +169,13 @@ module raiclk_sequencer (
   logic [8:0] edge_sum;            // bit 0 is the rounding carry
   /* verilator lint_on UNUSEDSIGNAL */
   logic [7:0] edge_mean;
+  logic       early;
   logic       in_direct_read;
   logic       in_swapped_read;
+  logic       direct_up;
+  logic       direct_down;
+  logic       swapped_up;
+  logic       swapped_down;
   logic       step_locked;
 
   function automatic logic [9:0] distance(input logic [9:0] value, input logic [9:0] target);
@@ -212,15 +222,22 @@ module raiclk_sequencer (
   assign edge_sum  = {1'b0, edge_direct} + {1'b0, edge_code} + 9'd1;
   assign edge_mean = edge_sum[8:1];
 
-  // Centring in LOCKED: both readings of the last 256 cycles must hold one
-  // sign and agree, and a sign pointing back across the last step is inside
-  // the bracket and takes no step.
+  // Centring in LOCKED, on the alignment detector: the first edge after the
+  // pulse comes early, so vref must rise. Each half of the last 256 cycles
+  // must read one sign in three of four cycles, the halves must agree, and a
+  // sign pointing back across the last step is inside the bracket and takes
+  // no step. The detector reads nothing useful until the lock flag is up.
+  assign early           = align_up ^ align_chop;
   assign in_direct_read  = hold_timer >= HOLD_CYCLES - 2 * READ_CYCLES + CHOP_SETTLE &&
                            hold_timer <  HOLD_CYCLES - READ_CYCLES;
   assign in_swapped_read = hold_timer >= HOLD_CYCLES - READ_CYCLES + CHOP_SETTLE;
-  assign step_locked = hold_timer == HOLD_CYCLES - 12'd1 &&
-                       direct_steady && swapped_steady && direct_up == swapped_up &&
-                       (!bracket || direct_up == last_direction);
+  assign direct_up       = direct_count  >= MAJORITY;
+  assign direct_down     = direct_count  <= READINGS - MAJORITY;
+  assign swapped_up      = swapped_count >= MAJORITY;
+  assign swapped_down    = swapped_count <= READINGS - MAJORITY;
+  assign step_locked = hold_timer == HOLD_CYCLES - 12'd1 && lock_q &&
+                       ((direct_up && swapped_up && (!bracket || last_direction)) ||
+                        (direct_down && swapped_down && (!bracket || !last_direction)));
 
   // ==========================================================================
   // Sequencer
@@ -248,10 +265,11 @@ module raiclk_sequencer (
       hold_run         <= '0;
       edge_direct      <= '0;
       hold_timer       <= '0;
-      direct_up        <= 1'b0;
-      direct_steady    <= 1'b0;
-      swapped_up       <= 1'b0;
-      swapped_steady   <= 1'b0;
+      direct_count     <= '0;
+      swapped_count    <= '0;
+      locked_coarse    <= 1'b1;
+      locked_stepped   <= 1'b0;
+      align_chop       <= 1'b0;
       chop             <= 1'b0;
       probe_timer      <= '0;
       steady           <= '0;
@@ -285,9 +303,10 @@ module raiclk_sequencer (
           if (fresh) begin
             fresh     <= 1'b0;
             band      <= band_override ? override_band : 6'd32;
-            vref_code <= VREF_MID;
-            chop      <= 1'b0;
-            bracket   <= 1'b0;
+            vref_code  <= VREF_MID;
+            chop       <= 1'b0;
+            align_chop <= 1'b0;
+            bracket    <= 1'b0;
             lock_q    <= 1'b0;
           end else if (timer == BIAS_CYCLES - 11'd1) begin
             if (band_override) current <= TRACK;
@@ -508,9 +527,13 @@ module raiclk_sequencer (
             fresh        <= 1'b0;
             lock_q       <= 1'b0;
             dropped      <= 1'b0;
-            hold_timer   <= '0;
-            chop         <= 1'b0;
-            probe_timer  <= '0;
+            hold_timer     <= '0;
+            chop           <= 1'b0;
+            align_chop     <= 1'b0;
+            probe_timer    <= '0;
+            bracket        <= 1'b0;
+            locked_coarse  <= 1'b1;
+            locked_stepped <= 1'b0;
             window_clean <= 1'b0;
           end else begin
             // lock window
@@ -529,24 +552,18 @@ module raiclk_sequencer (
             end
 
             // centring, one decision every HOLD_CYCLES
-            chop <= hold_timer >= HOLD_CYCLES - READ_CYCLES - 12'd1 &&
-                    hold_timer != HOLD_CYCLES - 12'd1;
+            align_chop <= hold_timer >= HOLD_CYCLES - READ_CYCLES - 12'd1 &&
+                          hold_timer != HOLD_CYCLES - 12'd1;
 
             if (hold_timer == HOLD_CYCLES - 12'd1) hold_timer <= '0;
             else                                   hold_timer <= hold_timer + 12'd1;
 
-            if (hold_timer == HOLD_CYCLES - 2 * READ_CYCLES + CHOP_SETTLE) begin
-              direct_up     <= up;
-              direct_steady <= 1'b1;
-            end else if (in_direct_read && up != direct_up) begin
-              direct_steady <= 1'b0;
-            end
-
-            if (hold_timer == HOLD_CYCLES - READ_CYCLES + CHOP_SETTLE) begin
-              swapped_up     <= up;
-              swapped_steady <= 1'b1;
-            end else if (in_swapped_read && up != swapped_up) begin
-              swapped_steady <= 1'b0;
+            if (hold_timer == '0) begin
+              direct_count  <= '0;
+              swapped_count <= '0;
+            end else begin
+              if (in_direct_read && early)  direct_count  <= direct_count + 8'd1;
+              if (in_swapped_read && early) swapped_count <= swapped_count + 8'd1;
             end
 
             if (probe_timer == PROBE_CYCLES - 17'd1) begin
@@ -556,18 +573,27 @@ module raiclk_sequencer (
               probe_timer <= probe_timer + 17'd1;
             end
 
+            // Coarse steps until the first turn take up what TRACK left, so a
+            // large offset costs few holds; fine steps follow with the bracket.
             if (step_locked) begin
-              vref_code      <= toward(vref_code, direct_up, 8'd1);
               last_direction <= direct_up;
-              bracket        <= 1'b1;
+              locked_stepped <= 1'b1;
               probe_timer    <= '0;
+              if (locked_coarse && !(locked_stepped && direct_up != last_direction)) begin
+                vref_code <= toward(vref_code, direct_up, COARSE_STEP);
+              end else begin
+                vref_code     <= toward(vref_code, direct_up, 8'd1);
+                bracket       <= 1'b1;
+                locked_coarse <= 1'b0;
+              end
             end
           end
         end
 
         FAIL: begin
-          fresh <= 1'b0;
-          chop  <= 1'b0;
+          fresh      <= 1'b0;
+          chop       <= 1'b0;
+          align_chop <= 1'b0;
         end
 
         default: begin
@@ -615,7 +641,8 @@ module raiclk_sequencer (
     end
   end
 
-  assign state      = current;
+  assign state       = current;
+  assign align_early = early;
   assign in_locked  = (current == LOCKED);
   assign watch_div4 = (current == TRACK) || (current == INJECT) || (current == LOCKED);
 

@@ -31,7 +31,7 @@ CTRL_LO     = 1 << 5
 CTRL_HI     = 1 << 6
 LOST        = 1 << 7
 
-OUTPUTS = ("band", "vref_code", "chop", "bias_en", "ftl_hold", "inj_en", "lock", "st_fail", "reg_rdata")
+OUTPUTS = ("band", "vref_code", "chop", "align_chop", "bias_en", "ftl_hold", "inj_en", "lock", "st_fail", "reg_rdata")
 TAPS    = ("tap_div8", "tap_div4", "tap_div2", "tap_pol3")
 
 # ------------------------------------------------------------------------------
@@ -76,6 +76,7 @@ class Sample:
     ctrl_up: int
     error: float
     vctrl: float
+    first_edge: float
 
 
 # ------------------------------------------------------------------------------
@@ -155,7 +156,8 @@ class Bench:
     def controls(self):
         out = self.outputs
         return Controls(bias_en=out["bias_en"], ftl_hold=out["ftl_hold"], inj_en=out["inj_en"],
-                        band=out["band"], vref_code=out["vref_code"], chop=out["chop"])
+                        band=out["band"], vref_code=out["vref_code"], chop=out["chop"],
+                        align_chop=out["align_chop"])
 
     # --------------------------------------------------------------------------
     # Reset
@@ -164,7 +166,7 @@ class Bench:
         """Hold rst_n low for some cycles with the plant running, then release it at a falling edge."""
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("refclk", "div4", *TAPS, "ctrl_up", "ctrl_lo", "ctrl_hi",
+        for name in ("refclk", "div4", *TAPS, "ctrl_up", "ctrl_lo", "ctrl_hi", "align_up",
                      "reg_sel", "reg_write", "reg_addr", "reg_wdata"):
             getattr(dut, name).value = 0
             self.driven[name] = 0
@@ -291,6 +293,7 @@ class Bench:
                 self.drive("ctrl_up", step.ctrl_up)
                 self.drive("ctrl_lo", step.ctrl_lo)
                 self.drive("ctrl_hi", step.ctrl_hi)
+                self.drive("align_up", step.align_up)
             if self.watch is not None:
                 await ReadOnly()
                 self.read_outputs()
@@ -318,7 +321,8 @@ class Bench:
         self.last = Sample(self.k, out["band"], out["vref_code"], out["bias_en"], out["ftl_hold"],
                            out["inj_en"], out["lock"], out["st_fail"], self.state, self.status,
                            code_value(step.code), self.tap,
-                           int(step.ctrl_up), float(step.error), float(step.vctrl))
+                           int(step.ctrl_up), float(step.error), float(step.vctrl),
+                           float(step.first_edge))
         self.step = step
         if self.keep_trace:
             self.trace.append(self.last)

@@ -7,7 +7,7 @@ module reset_tb;
 
   localparam int RESET_CYCLES  = 16;
   localparam int CHECK_CYCLES  = 2000;
-  localparam int OUTPUTS       = 9;
+  localparam int OUTPUTS       = 10;
   localparam real REF_HALF     = 5.0;     // 100 MHz
   localparam real RING_HALF    = 0.625;   // 800 MHz ring
   localparam real TAP_DELAY    = 0.3;     // capture flop, pulse to tap
@@ -22,6 +22,7 @@ module reset_tb;
   logic       ctrl_up   = 1'b0;
   logic       ctrl_lo   = 1'b0;
   logic       ctrl_hi   = 1'b0;
+  logic       align_up  = 1'b0;
   logic       reg_sel   = 1'b0;
   logic       reg_write = 1'b0;
   logic [3:0] reg_addr  = 4'd0;
@@ -30,6 +31,7 @@ module reset_tb;
   logic [5:0] band;
   logic [7:0] vref_code;
   logic       chop;
+  logic       align_chop;
   logic       bias_en;
   logic       ftl_hold;
   logic       inj_en;
@@ -54,9 +56,11 @@ module reset_tb;
     .ctrl_up   (ctrl_up),
     .ctrl_lo   (ctrl_lo),
     .ctrl_hi   (ctrl_hi),
+    .align_up  (align_up),
     .band      (band),
     .vref_code (vref_code),
     .chop      (chop),
+    .align_chop (align_chop),
     .bias_en   (bias_en),
     .ftl_hold  (ftl_hold),
     .inj_en    (inj_en),
@@ -105,6 +109,7 @@ module reset_tb;
     if ($isunknown(lock))      unknown_seen[6] = 1'b1;
     if ($isunknown(st_fail))   unknown_seen[7] = 1'b1;
     if ($isunknown(chop))      unknown_seen[8] = 1'b1;
+    if ($isunknown(align_chop)) unknown_seen[9] = 1'b1;
   endtask
 
   always @(refclk) if (checking) check_outputs();

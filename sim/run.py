@@ -49,6 +49,8 @@ CASES = (
     "capture_up_low",
     "amp_offset_high",
     "amp_offset_low",
+    "pdref_late",
+    "pdref_early",
     "drift",
     "monitor_points",
     "monitor_sweep",

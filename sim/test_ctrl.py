@@ -665,7 +665,7 @@ def turn_code(plant, band, code, direction):
         state = loop.equilibrium(code, inject=True)
         if state is None:
             raise AssertionError(f"no equilibrium at vref code {code}")
-        if loop.reads_up(state.vctrl, code) != (direction > 0):
+        if loop.align_up(state.psi) != (direction > 0):
             return code
         code += direction
     raise AssertionError("no turn within the DAC")
@@ -711,26 +711,37 @@ WORST_UP_OFFSET     = 31.2e-3
 WORST_CHOP_RESIDUAL = 2.0e-3
 
 
+FIRST_EDGE_LIMIT = 4e-12
+
+
 async def offset_start(dut, record, **offsets):
+    """Cold start with plant offsets: lock in time and held, no centring step
+    before the lock flag, and the first edge after the pulse within 4 ps once
+    the centring has settled."""
     bench = await begin(dut, 100e6)
     for name, value in offsets.items():
         setattr(bench.plant, name, value)
     await lock(bench, record)
     trace = bench.trace
     inject = first(trace, lambda s: s.inj_en == 1)
+    early_steps = len({s.vref_code for s in trace[inject:]}) - 1
     loop = bench.plant.loop_at(bench.last.band)
     slow, fast = loop.injection.hold_pct(loop.ratio)
     record.figures.update(inject_error_pct=round(100 * trace[inject].error, 4),
                           hold_slow_pct=round(slow, 4), hold_fast_pct=round(fast, 4),
-                          centre_lsb=centre_lsb(bench))
+                          steps_before_lock=early_steps)
     lock_at = bench.k
     held = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0)
     record.check(held is None, f"lock lost {bench.k - lock_at} cycles after lock")
     await settle_centring(bench, record)
     record.figures.update(settled_error_pct=round(100 * bench.last.error, 4),
-                          settled_lsb=centre_lsb(bench))
+                          first_edge_ps=round(bench.last.first_edge * 1e12, 2))
     record.check(record.figures["lock_cycles"] <= COLD_START_CYCLES,
                  f"lock after {record.figures['lock_cycles']} cycles, limit {COLD_START_CYCLES}")
+    record.check(early_steps == 0, f"{early_steps} centring steps between inj_en and the lock flag")
+    record.check(abs(bench.last.first_edge) <= FIRST_EDGE_LIMIT,
+                 f"first edge {bench.last.first_edge * 1e12:.2f} ps from the undisturbed ring "
+                 f"once centred, limit {FIRST_EDGE_LIMIT * 1e12:g} ps")
 
 
 @case
@@ -746,18 +757,31 @@ async def capture_up_low(dut, record):
 
 
 AMP_OFFSET = 10e-3
+PDREF_SHIFT = 30e-12
 
 
 @case
 async def amp_offset_high(dut, record):
-    """Cold start with +10 mV of loop amplifier offset: lock held, centring settled. Every corner."""
+    """Cold start with +10 mV of loop amplifier offset: lock held, first edge centred. Every corner."""
     await offset_start(dut, record, amp_offset=AMP_OFFSET)
 
 
 @case
 async def amp_offset_low(dut, record):
-    """Cold start with -10 mV of loop amplifier offset: lock held, centring settled. Every corner."""
+    """Cold start with -10 mV of loop amplifier offset: lock held, first edge centred. Every corner."""
     await offset_start(dut, record, amp_offset=-AMP_OFFSET)
+
+
+@case
+async def pdref_late(dut, record):
+    """Cold start with pdref 30 ps later against the injection path: the same checks. Every corner."""
+    await offset_start(dut, record, dt_offset=PDREF_SHIFT)
+
+
+@case
+async def pdref_early(dut, record):
+    """Cold start with pdref 30 ps earlier against the injection path: the same checks. Every corner."""
+    await offset_start(dut, record, dt_offset=-PDREF_SHIFT)
 
 
 # ------------------------------------------------------------------------------

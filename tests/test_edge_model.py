@@ -220,27 +220,39 @@ def test_null_sits_one_stage_before_s2p():
 
 
 def test_dj_is_beta_dt():
-    """A pdref late by dt leaves a sawtooth of beta dt / (1 - beta / 2) once centred.
+    """A pdref late by dt leaves a sawtooth of beta dt / (1 - beta / 2) where vctrl sits on vref.
 
     The detector sees the ring half a kick after the pulse, so half the
-    correction adds to dt. The centring ends within one fine step of the
-    null, which moves the sawtooth by the change of one step.
+    correction adds to dt. vctrl crosses vref in lock between two fine codes,
+    and the sawtooth of the null lies between theirs.
     """
     dt = 10e-12
     loop = synthetic_loop(dt=dt)
     loop = loop.with_offset(0.0, loop.dac[MID])
-    prediction = loop.predict()
     beta = loop.zero[1]
     assert beta == pytest.approx(40e-12 * 4 * np.pi / T0, rel=0.01, abs=0)
-    code = prediction["code"]
-    neighbours = [abs(loop.error(loop.equilibrium(other, True).vctrl)) / FREF
-                  for other in (code - 1, code + 1)]
-    step = max(abs(value - prediction["dj"]) for value in neighbours)
+    code = loop.turn(MID, inject=True)
+    sawtooth = [abs(loop.error(loop.equilibrium(other, True).vctrl)) / FREF
+                for other in (code, code + 1)]
     expected = beta * dt / (1 - beta / 2)
-    assert step < 0.4 * expected
-    assert abs(prediction["dj"] - expected) <= step + 0.02 * expected
+    assert min(sawtooth) - 0.02 * expected <= expected <= max(sawtooth) + 0.02 * expected
+    assert max(sawtooth) - min(sawtooth) < 0.4 * expected
     # pdref late puts the ring behind the zero, where the pulse advances it: slow ring
-    assert prediction["error"] < 0
+    assert loop.error(loop.equilibrium(code, True).vctrl) < 0
+
+
+@pytest.mark.parametrize("dt", [10e-12, -15e-12])
+def test_alignment_centring_nulls_the_first_edge(dt):
+    """Centred on the alignment detector, the first edge lies within a fine step of its null."""
+    loop = synthetic_loop(dt=dt)
+    loop = loop.with_offset(0.0, loop.dac[MID])
+    prediction = loop.predict()
+    code = prediction["code"]
+    edges = [loop.first_edge(loop.equilibrium(other, True).psi) for other in (code - 1, code, code + 1)]
+    step = max(abs(edges[2] - edges[1]), abs(edges[1] - edges[0]))
+    assert abs(edges[1]) <= step
+    assert step < 3e-12
+    assert prediction["dj"] <= abs(edges[1]) + 1e-15
 
 
 def test_equilibrium_is_a_fixed_point_of_the_cycle():
