@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import params
-from model.edge_model import Amplifier, Detector, Filter, Injection, Loop, Ring
+from model.edge_model import Amplifier, Detector, Filter, Injection, Loop, Ring, State
 
 BLOCKS = ("detector", "amplifier", "loop_filter", "ring", "injection")
 
@@ -75,7 +75,10 @@ def test_bands_and_generator(written):
 def test_loaded_loop_runs_as_the_original(written):
     loop, path = written
     again = params.load(path)["loop"]
-    assert again.predict()["psi"] == loop.predict()["psi"]
+    here = there = State(psi=loop.psi_null + 0.1, vctrl=0.9, node=0.89, code=128)
+    for _ in range(20):
+        here, there = loop.cycle(here), again.cycle(there)
+        assert there == here
 
 
 def test_second_dump_is_identical(written, tmp_path):
