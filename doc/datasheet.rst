@@ -58,9 +58,13 @@ rst_n                        input     asynchronous reset, active low, released
 div4                         input     ring / 4, clock of the count domain
 div2, div4, div8, pol3       input     lock-point taps, sampled on every refclk edge
 ctrl_up, ctrl_lo, ctrl_hi    input     window comparator
+align_up                     input     alignment detector, first edge after the pulse
+                                       before its null
 band[5:0]                    output    band code
 vref_code[7:0]               output    centring code, [1:0] the fine bits of the DAC
 chop                         output    ctrl_up's inputs swapped while high
+align_chop                   output    the alignment detector's roles swapped while
+                                       high
 bias_en, ftl_hold, inj_en    output    enables of the analog core
 reg_sel, reg_write           input     register strobe and direction
 reg_addr[3:0], reg_wdata     input     register address and write data
@@ -383,14 +387,19 @@ place among the 16 lock points of a reference period.
 Centring in TRACK walks vref in coarse steps (four codes) until ctrl_up turns,
 then in fine steps to the turn with the comparator's inputs direct and again
 with them swapped (chop high), and sets vref_code to the mean of the two
-turns, so the comparator's offset cancels. In LOCKED it decides once every
-2,048 cycles, four slow time constants of the tracking loop, on ctrl_up read
-over the last 256 cycles, half with the inputs direct and half swapped. It
-steps one fine code only where both readings held one sign and agree, and
-never back across its last step until 65,536 cycles have passed without a
-step. The lock flag does not wait for it. In the logic bench the centring
-settled 40 to 61 us after the lock flag at 100 MHz (steady case at tt, ss
-and ff, model). The self-test monitor counts div4 over 1,024 cycles against 2,048 and,
+turns, so the comparator's offset cancels. In LOCKED it steers on the
+alignment detector, which reads whether the first stage-2 edge after the
+pulse comes before its null. Once the lock flag is up it decides once every
+2,048 cycles, four slow time constants of the tracking loop, on the readings
+of the last 256 cycles, half with the detector's roles direct and half
+swapped. It steps only where each half reads one sign in 90 of 120 cycles
+and the halves agree, in coarse steps until the sign first turns and in fine
+steps after that, and never back across its last fine step until 65,536
+cycles have passed without a step. The lock flag does not wait for it. In
+the logic bench the centring settled 81 to 102 us after the lock flag at
+100 MHz (steady case at tt, ss and ff, model), and within 152 us with 10 mV
+of amplifier offset or pdref 30 ps off, with the first edge within 1.6 ps of
+the detector's null. The self-test monitor counts div4 over 1,024 cycles against 2,048 and,
 in LOCKED, sets st_fail from 20 counts off and clears it at 11 counts or fewer.
 A div4 watchdog clears lock and sets st_fail when refclk stops for 32 div4
 cycles, and a refclk watchdog does the same when div4 stops for 16 cycles.
@@ -407,7 +416,8 @@ Addr Name        Bits
                  band_override
 3    STATUS      [0] lock, [1] search_fail, [2] track_fail, [3] no_count,
                  [4] st_fail, [5] ctrl_lo, [6] ctrl_hi, [7] lost (write 1 clears)
-4    STATE       [2:0] state, [7:4] lock-point code
+4    STATE       [2:0] state, [3] last alignment reading (first edge early),
+                 [7:4] lock-point code
 5    MONITOR_LO  last monitor count [7:0]
 6    MONITOR_HI  [3:0] last monitor count [11:8]
 ==== =========== ===============================================================

@@ -105,14 +105,18 @@ steady            3      once the centring has held vref_code for 6,144 cycles a
 centre_once       3      after the centring settles, the ring is shifted by 2.6 fine
                          vref steps, first the way of the last step and then, once the
                          bracket has cleared, back: each time the centring stops at the
-                         code where the model's settled lock first reads the other sign,
-                         with no step the other way
+                         code where the model's settled lock first reads the other sign
+                         on the alignment detector, with no step the other way
 capture_up_high   3      ctrl_up offset +31.2 mV in each chop phase, and +2 mV left after
-                         the two are combined: lock within 2,000 cycles, held for 1,100,
-                         and the centring settles without loss of lock
+                         the two are combined: lock within 2,000 cycles and held for
+                         1,100, no step of vref_code between inj_en and the lock flag,
+                         and the first edge after the pulse within 4 ps of the
+                         alignment detector's null once the centring has settled
 capture_up_low    3      the same with both offsets negative
 amp_offset_high   3      loop amplifier offset +10 mV: the same checks
 amp_offset_low    3      loop amplifier offset -10 mV: the same checks
+pdref_late        3      pdref 30 ps later against the injection path: the same checks
+pdref_early       3      pdref 30 ps earlier: the same checks
 drift             3      after centring settles, the ring offset is ramped one fine vref
                          step per 8,192 cycles: vref_code follows two codes each way,
                          lock held
@@ -210,8 +214,10 @@ counts 2,083 (tt) and holds st_fail until the next window clears it, 1,472 to
 5 Results
 ---------
 
-``python3 -m sim.run -j 4`` ran 68 cases on model/fitted with no failure
-(214 s, 636 s of CPU). The figures of the start cases at 100 MHz are listed
+``python3 -m sim.run -j 5`` ran 74 cases on model/fitted with no failure
+(178 s, 872 s of CPU). The alignment detector of the plant reads the sign of
+the first-edge shift against a null at zero, and its chopped offset is zero
+unless a case sets it. The figures of the start cases at 100 MHz are listed
 below. A lock time runs from the release of rst_n to the lock flag, and the
 centring time runs from the lock flag to the last step of vref_code in the
 steady case, which the lock flag does not wait for.
@@ -221,28 +227,32 @@ Corner Lock (us) Band vref code TRACK (cycles) vctrl - vref    Centring      Ste
                                                (fine steps)    after lock    after lock
                                                                (us)
 ====== ========= ==== ========= ============== =============== ============= ==========
-tt     17.42     14   142       555            0.99            60.7          3
-ss     15.48     8    130       360            0.39            40.2          2
-ff     16.12     21   118       425            0.87            40.2          2
+tt     17.42     14   142       555            0.99            81.2          4
+ss     15.48     8    130       360            0.39            81.2          4
+ff     16.12     21   118       425            0.87            101.7         5
 ====== ========= ==== ========= ============== =============== ============= ==========
 
 The offset cases are listed below, with the ring's free-running error as
-inj_en rises and after the centring in LOCKED has settled. The chop takes up
-ctrl_up's 31.2 mV, so the error at injection stays within 0.02%. The
-amplifier's offset moves the tracking loop's null away from the injection's
-stable zero, and ctrl_up, which centres vctrl on vref, cannot see that, so
-10 mV leaves 0.18 to 0.42% of free-running error in lock. A detector of the
-injection's own correction must steer the centring in LOCKED to take it up.
+inj_en rises, the first-edge shift once the centring has settled and the
+centring time after the lock flag. The chop takes up ctrl_up's 31.2 mV, so
+the error at injection stays within 0.02%. The amplifier offset and pdref's
+shift move the tracking loop's null away from the injection's stable zero,
+which ctrl_up cannot see, and the centring on the alignment detector takes
+them up in lock. On ctrl_up alone, in lock as in TRACK, 10 mV of amplifier
+offset had left 0.17 to 0.42% of free-running error (the same cases before
+the detector steered the centring).
 
-================ ===================== ===================== =====================
-Case             tt: lock us, error %  ss: lock us, error %  ff: lock us, error %
-                 at inj_en, settled    at inj_en, settled    at inj_en, settled
-================ ===================== ===================== =====================
-capture_up_high  16.68, -0.016, 0.051  15.39, -0.014, -0.084 15.86, -0.004, 0.020
-capture_up_low   18.96, 0.006, 0.030   15.98, 0.012, -0.098  15.86, 0.010, 0.003
-amp_offset_high  17.42, 0.005, 0.402   15.48, -0.002, 0.168  16.12, 0.011, 0.417
-amp_offset_low   17.42, -0.008, -0.213 15.48, -0.009, -0.324 16.12, -0.005, -0.179
-================ ===================== ===================== =====================
+================ ======================= ======================= =======================
+Case             tt: error % at inj_en,  ss                      ff
+                 first edge ps, us
+================ ======================= ======================= =======================
+capture_up_high  -0.016, 1.09, 50        -0.014, -0.51, 91       -0.004, 0.27, 70
+capture_up_low   0.006, 1.09, 70         0.012, -0.51, 70        0.010, 0.27, 91
+amp_offset_high  0.005, 1.53, 70         -0.002, 0.78, 111       0.011, 1.55, 111
+amp_offset_low   -0.008, -1.25, 132      -0.009, -0.07, 152      -0.005, -0.89, 111
+pdref_late       -0.005, -0.27, 111      -0.007, -0.44, 152      -0.002, -0.75, 91
+pdref_early      0.002, 0.53, 50         -0.004, -0.57, 91       0.006, 1.40, 91
+================ ======================= ======================= =======================
 
 At 62.5 MHz the lock came after 23.07, 24.19 and 24.21 us at tt, ss and ff.
 The figures of the cases of Design review, R34, are listed below. Times are in

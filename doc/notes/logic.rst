@@ -30,6 +30,7 @@ tap_div8, tap_div4, tap_div2, tap_pol3       lock-point code from four flops in 
                                              captured on the leading edge of the injection
                                              pulse and steady for a reference cycle
 ctrl_up, ctrl_lo, ctrl_hi                    comparator levels, asynchronous
+align_up                                     alignment detector's decision, asynchronous
 ============================================ ================================================
 
 The capture flops change the code a few hundred picoseconds after the
@@ -85,17 +86,24 @@ comparator's offset and hysteresis move the two turns by equal amounts in
 opposite directions, so vref_code is set to the mean of the two lower codes
 of the turns, rounded up, and chop returns low. Only then may TRACK end.
 
-In LOCKED the centring decides once every 2,048 cycles (HOLD_CYCLES), four
-slow time constants of the FTL with injection on, so a decision sees the whole
-effect of the last step. Over the last 256 cycles of each hold ctrl_up is read
-for 128 cycles with the inputs direct and for 128 with them swapped, each
-after 8 cycles for the comparator and its synchroniser. A fine step is taken
-only where both readings held one sign throughout and agree, so the
-comparator's offset gives a dead band rather than a shift. A sign that points
-back across the last step is inside the bracket and takes no step, and the
-bracket is forgotten after 65,536 cycles without a step, so a drift towards
-the other side is still followed. The lock flag does not wait for the
-centring. Loss of lock applies from the first cycle of LOCKED,
+In LOCKED the centring steers on the alignment detector, which tells once a
+reference cycle whether the first stage-2 edge after the pulse comes before
+or after its null (align_up, synchronised like the comparators). A first edge
+that comes early asks for a faster ring, so vref must rise. The centring
+decides once every 2,048 cycles (HOLD_CYCLES), four slow time constants of
+the FTL with injection on, so a decision sees the whole effect of the last
+step. Over the last 256 cycles of each hold the detector is read for 128
+cycles with align_chop low and for 128 with it high, each after 8 cycles for
+the detector and its synchroniser, and align_chop swaps the detector's roles
+so that its own offset changes sign. A step is taken only where each half
+reads one sign in at least 90 of its 120 readings and the halves agree, and
+only once the lock flag is up, because the correction is large before it.
+From the lock flag the centring takes coarse steps until the sign first
+turns, so a large offset costs few holds, and fine steps after that. A sign
+that points back across the last fine step is inside the bracket and takes
+no step, and the bracket is forgotten after 65,536 cycles without a step, so
+a drift towards the other side is still followed. The lock flag does not
+wait for the centring. Loss of lock applies from the first cycle of LOCKED,
 so a lock-point move before the first lock flag still sets lost. Every
 output to the analog core comes from a flop. lock and st_fail are gated by the
 watchdog flops directly, and also by the synchronised ref_lost. When refclk
@@ -118,6 +126,7 @@ CENTRE_INTERVAL  8       COUNT_TIMEOUT    16
 INJECT_CYCLES    32      REF_WATCHDOG     32
 TRACK_HOLD       64      DIV4_WATCHDOG    16
 COARSE_STEP      4       VREF_MID         128
+READINGS         120     MAJORITY         90
 ================ ======= ================ =======
 
 2 Registers
@@ -134,7 +143,8 @@ Addr Name        Bits
 2    VREF        [7:0] vref_code in use, loaded by a write in FAIL or with band_override
 3    STATUS      [0] lock, [1] search_fail, [2] track_fail, [3] no_count,
                  [4] st_fail, [5] ctrl_lo, [6] ctrl_hi, [7] lost (write 1 clears)
-4    STATE       [2:0] state, [7:4] lock-point code
+4    STATE       [2:0] state, [3] last alignment reading (first edge early),
+                 [7:4] lock-point code
 5    MONITOR_LO  last monitor count [7:0]
 6    MONITOR_HI  [3:0] last monitor count [11:8]
 ==== =========== ===========================================================
