@@ -82,6 +82,10 @@ STEP_AFTER = 32
 LONG_TAUS = 3
 LONG_EVERY = 50
 
+# The long deck runs about 1,300 reference cycles, two to six hours of CPU
+# depending on the machine, against the hour that guards every other deck.
+LONG_TIMEOUT = 12 * 3600
+
 TAPS = ("tap_div8", "tap_div4", "tap_div2", "tap_pol3")
 QUAD_SPACINGS = ("0_90", "90_180", "180_270", "270_0")
 TAP_INPUTS = ("div8", "div4", "div2", "pol3")
@@ -328,9 +332,9 @@ class Runner:
         self.folder = Path(env["SIGNOFF_DIR"])
         self.cpu = 0.0
 
-    def run(self, name, text):
+    def run(self, name, text, timeout=None):
         folder = self.folder / name
-        _, cpu = run(text, "loop", folder)
+        _, cpu = run(text, "loop", folder, **({"timeout": timeout} if timeout else {}))
         self.cpu += cpu
         print(f"{name}_cpu_s = {cpu:.1f}")
         return folder
@@ -775,7 +779,8 @@ def long_run(env, runner, model):
     cycles = first + int(np.ceil(LONG_TAUS * tau / rate.tref)) + WINDOW_CYCLES
     stop = start + cycles * rate.tref + rate.t0
     final = runner.run("long", deck(env, rate, plan["band"], plan["code"],
-                                    lock.preset(start, plan), start, stop))
+                                    lock.preset(start, plan), start, stop),
+                       timeout=LONG_TIMEOUT)
     rows = []
     for begin in range(first, cycles - WINDOW_CYCLES + 1, LONG_EVERY):
         window_start = start + begin * rate.tref - rate.t0
