@@ -342,7 +342,14 @@ def measure_gilbert(header, netlist, folder, fref=FREF, step=GILBERT_STEP, vserv
 # ------------------------------------------------------------------------------
 # Amplifier and DAC
 # ------------------------------------------------------------------------------
-def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES):
+def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES, nbias=None):
+    """DAC levels and nbias; with nbias, the input sweeps at each code instead.
+
+    nbias follows neither the input nor the code, so the sweeps hold it with a
+    source at the bias cell's level. At ff and -40 C the bias cell alone fails
+    plain Newton at every sweep point and falls back to gmin stepping, which
+    took three quarters of the amplifier's CPU time.
+    """
     lines = [
         "loop amplifier transfer about vref and DAC levels",
         *include_lines(header, netlist),
@@ -356,9 +363,11 @@ def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES):
     for bit in range(6):
         lines += [f"vbit{bit} bit{bit}_n 0 0",
                   f"xbit{bit} bit{bit}_n vss vss vdd vdd code{bit} sky130_fd_sc_hd__inv_1"]
+    if nbias is None:
+        lines += [tie("bias_en", 1), "xbias vdd vss bias_en nbias ntail vlo vhi bias"]
+    else:
+        lines += [f"vnbias nbias 0 {nbias:.12g}"]
     lines += [
-        tie("bias_en", 1),
-        "xbias vdd vss bias_en nbias ntail vlo vhi bias",
         "xdac  vdd vss code0 code1 code2 code3 code4 code5 vref vref_dac",
         "cw_vref vref vss 5f",
         "",
@@ -374,16 +383,19 @@ def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES):
         ".control",
         "set filetype=binary",
     ]
-    for code in DAC_CODES:
-        lines += [f"alter vbit{bit} dc = {0.0 if (code >> bit) & 1 else '$&vdd_level'}"
-                  for bit in range(6)]
-        lines += ["op", f"echo \"dac {code} $&v(vref)\""]
-    for code in codes:
-        span = SWEEP_SPAN if code == CODES // 2 else 2 * LINEAR_SPAN
-        lines += [f"alter vbit{bit} dc = {0.0 if (code >> bit) & 1 else '$&vdd_level'}"
-                  for bit in range(6)]
-        lines += [f"dc vdf {-span:g} {span + SWEEP_STEP / 2:g} {SWEEP_STEP}",
-                  f"write amp_{code}.raw v(pd_p) v(pd_n) v(amp_out) v(vref)"]
+    if nbias is None:
+        for code in DAC_CODES:
+            lines += [f"alter vbit{bit} dc = {0.0 if (code >> bit) & 1 else '$&vdd_level'}"
+                      for bit in range(6)]
+            lines += ["op", f"echo \"dac {code} $&v(vref)\""]
+        lines += ["set numdgt=12", "print v(nbias)"]
+    else:
+        for code in codes:
+            span = SWEEP_SPAN if code == CODES // 2 else 2 * LINEAR_SPAN
+            lines += [f"alter vbit{bit} dc = {0.0 if (code >> bit) & 1 else '$&vdd_level'}"
+                      for bit in range(6)]
+            lines += [f"dc vdf {-span:g} {span + SWEEP_STEP / 2:g} {SWEEP_STEP}",
+                      f"write amp_{code}.raw v(pd_p) v(pd_n) v(amp_out) v(vref)"]
     lines += [".endc", ".end"]
     return "\n".join(lines).replace("$&vdd_level", f"{vdd:g}") + "\n"
 
@@ -418,10 +430,26 @@ def transfer(pins, output, span=LINEAR_SPAN):
     return float(gain), float(intercept / gain)
 
 
+NBIAS_LINE = re.compile(r"^v\(nbias\)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def read_nbias(log, vdd):
+    """nbias as the DAC deck prints it."""
+    found = NBIAS_LINE.findall(log)
+    if len(found) != 1:
+        raise SimulationError(f"the DAC deck printed nbias {len(found)} times, once expected")
+    level = float(found[0])
+    if not 0.0 < level < vdd:
+        raise SimulationError(f"nbias {level:.4g} V is outside the bias cell's range")
+    return level
+
+
 def measure_amplifier(header, netlist, folder, common, vdd):
-    text = amplifier_deck(header, netlist, common, vdd)
-    log, cpu = run(text, "fit_amplifier", folder)
+    log, cpu = run(amplifier_deck(header, netlist, common, vdd), "fit_amplifier", folder)
     levels = read_dac(log)
+    text = amplifier_deck(header, netlist, common, vdd, nbias=read_nbias(log, vdd))
+    _, spent = run(text, "fit_amplifier_sweep", folder)
+    cpu += spent
     gains, offsets = [], []
     for code in AMP_CODES:
         plot = rawfile.read(Path(folder) / f"amp_{code}.raw")[0]

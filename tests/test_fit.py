@@ -135,6 +135,28 @@ def test_dac_falling_levels_fail():
         fit.read_dac(text)
 
 
+def test_nbias_is_read_once_and_in_range():
+    log = "dac 63 1.2507\nv(nbias) = 7.878381259403e-01\n"
+    assert fit.read_nbias(log, 1.8) == pytest.approx(0.7878381259403, rel=1e-12)
+    with pytest.raises(SimulationError, match="0 times"):
+        fit.read_nbias("dac 63 1.2507\n", 1.8)
+    with pytest.raises(SimulationError, match="2 times"):
+        fit.read_nbias(log + log, 1.8)
+    with pytest.raises(SimulationError, match="outside"):
+        fit.read_nbias("v(nbias) = 1.95\n", 1.8)
+    with pytest.raises(SimulationError, match="outside"):
+        fit.read_nbias("v(nbias) = -0.2\n", 1.8)
+
+
+def test_amplifier_sweeps_hold_nbias_with_a_source():
+    levels = fit.amplifier_deck("h", "n", 1.55, 1.8)
+    assert "xbias " in levels and "print v(nbias)" in levels
+    assert levels.count("\nop\n") == len(fit.DAC_CODES) and "\ndc vdf" not in levels
+    sweeps = fit.amplifier_deck("h", "n", 1.55, 1.8, nbias=0.787838125940)
+    assert "xbias " not in sweeps and "vnbias nbias 0 0.78783812594\n" in sweeps
+    assert sweeps.count("\ndc vdf") == len(fit.AMP_CODES) and "\nop\n" not in sweeps
+
+
 def test_amplifier_gain_and_offset_sign():
     pins = np.arange(-0.6, 0.6001, 0.01)
     output = np.clip(2.8 * (pins + 1.5e-3), -0.9, 0.8)
