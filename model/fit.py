@@ -217,9 +217,14 @@ def gilbert_deck(header, netlist, fref=FREF, phases=PHASES, servo=None, step=GIL
         # the state of a coarse run of the reference path alone.
         lines.append(".ic " + " ".join(f"v(xpdref.{node})={value:.6g}"
                                        for node, value in servo.items()))
+
+    # The op goes straight to gmin stepping, as it did with Sparse 1.3 at
+    # every corner. pdref's latch has two operating points here, and KLU's
+    # plain Newton found the other one at tt, which moved the null by 0.016
+    # degree.
     lines += [
         "",
-        ".options method=trap",
+        ".options method=trap klu noopiter",
         ".control",
         "set filetype=binary",
         f"tran 5p {stop:.6e} 0 {step:.4e}",

@@ -164,7 +164,7 @@ def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
     lines += [
         "",
         ".ic v(s1p)=1.0 v(s1n)=0.8",
-        ".options method=trap",
+        ".options method=trap klu",
         f".tran {step:.4g} {rows[-1][3] + 2 * step:.9g} 0 {step:.4g}",
         ".control",
         "set filetype=binary",

@@ -76,6 +76,12 @@ def test_swapped_detector_inputs_move_the_null(ideal):
     assert np.degrees(detector.null) == pytest.approx(270.0, abs=0.3)
 
 
+def test_gilbert_operating_point_starts_with_gmin_stepping():
+    text, _ = fit.gilbert_deck("header", "netlist", servo={"vservo": 0.68})
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap klu noopiter"]
+
+
 def test_pdref_duty_error_is_reported():
     plot, holds = multiplier_plot(duty=0.49)
     _, _, _, duty_error = fit.gilbert_characteristic(plot, holds)
