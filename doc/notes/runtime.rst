@@ -228,3 +228,91 @@ Two further cuts were tried and not kept, because they moved the figures.
   points stepped 0.10 to 0.11 T0 across the stable zero, against 0.03 T0 at
   most, so the fit failed, and at tt the fast hold range read 0.662 and
   0.664% against 0.784%.
+
+The decks of the fit were then run again one by one with ngspice's rusage
+figures (``python -m model.deckstats FOLDER``), from the model benches at tt
+and ff on the unchanged tree. They are listed in the following table, with
+the simulated time in ns, the time points, the Newton iterations a time point
+and the rejected time points. The CPU times are those of the same reruns,
+made on a loaded machine.
+
+====================  ======  ======  =====  ====  =====  ======  =====  ====  =====
+Deck                  ns      tt pts  it/pt  rej   tt s   ff pts  it/pt  rej   ff s
+====================  ======  ======  =====  ====  =====  ======  =====  ====  =====
+band search, 0 63     80.3    8041    3.60   0     17.4   8041    3.87   0     16.0
+band search, guess    96.5    9672    3.85   0     17.0   10272   3.93   0     23.6
+tuning, three points  113.6   18198   3.39   0     27.9   19734   3.39   0     32.1
+tuned point           82.4    13200   3.36   0     18.9   14224   3.35   0     22.0
+preview               200.8   8257    4.54   7     23.6   9528    8.03   533   44.1
+phase response, 1     104.1   16748   3.39   0     32.2   16787   3.39   0     37.4
+phase response, 2     105.2   16922   3.38   0     31.4   16931   3.40   0     42.8
+pdref settling        2200    48006   3.57   957   32.0   50304   4.45   1675  41.4
+pdref fine run        120     13211   3.41   0     18.6   13211   3.50   0     16.5
+Gilbert               569.7   30026   3.88   481   59.2   31164   4.05   1394  64.9
+amplifier (op, dc)    0       0       0      0     3.6    0       0      0     10.4
+====================  ======  ======  =====  ====  =====  ======  =====  ====  =====
+
+The simulated times are those at tt. At ff the band search's second deck,
+the tuning point and the tuned point run 6 to 8% longer, because band 21's
+period bound (period_estimate) sizes their windows where band 13 sets them
+at tt. Every deck at the loop step takes the same iterations a time point at
+both corners. The excess of ff lies in three decks.
+
+* The preview takes 8.0 Newton iterations a time point at its 25 ps step
+  against 4.5 at tt, with 533 rejected points against 7. Its lead-in alone
+  took 8.4 iterations a point with the output buffers and 4.0 without them,
+  so the buffers' fast edges at -40 C set it.
+* pdref's settling run takes 4.5 iterations a point against 3.6.
+* The amplifier deck took 73,800 Newton iterations against 20,200 at tt. The
+  bias cell alone fails plain Newton at every point of a dc sweep at ff and
+  falls back to gmin stepping, although nothing in it changes with the
+  sweep.
+
+The step of none of these decks could change, and a shorter preview or
+Gilbert lead-in had moved the figures before, so the following changes were
+made, none of which moves a figure.
+
+* The amplifier's input sweeps run in a deck of their own, with nbias held
+  by a source at the level that the DAC deck prints (13 digits). The DAC
+  levels are read as before. The amplifier's figures at ff agree to 9
+  digits, and the deck pair took 4.1 s against 10.0 s when both ran side by
+  side.
+* The band search, tuning-point and Gilbert decks solve with KLU, as the
+  phase-response decks already did. The tuning frequencies and the Gilbert
+  null agreed with those of Sparse 1.3 to 9 digits. Run side by
+  side, the tuning point took 9% less, the tuned point 8% less, the Gilbert
+  deck 5 to 13% less and the band search about the same. The ring bench
+  writes its decks through the same code and solves with KLU as well.
+* The Gilbert deck's operating point goes straight to gmin stepping
+  (noopiter). pdref's latch has two operating points there, and Sparse 1.3
+  reached pdref high at tt and ff and low at ss by gmin stepping, while
+  KLU's plain Newton found pdref low at tt, which moved the null by 0.016
+  degree.
+
+The fit with these changes read as follows in model benches (``make model``,
+schematic) made one after another (new), in seconds, against the model benches on the unchanged tree
+made the same day (old). The machine was busier during the new runs, and the
+phase response, whose decks are unchanged, read up to 53% more, so these
+totals show the load more than the change. The last column is the old ff
+run with each changed part scaled by its share from the decks run side by
+side.
+
+==============  ======  ======  ======  ======  ======  ======  ======
+Part            tt old  tt new  ss old  ss new  ff old  ff new  ff pair
+==============  ======  ======  ======  ======  ======  ======  ======
+band_search     30.0    26.8    30.4    26.6    31.4    45.1    31.4
+band_ends       0.0     0.0     0.0     0.0     0.0     0.0     0.0
+ring            52.1    42.3    42.4    47.4    55.5    53.2    50.8
+prc             91.3    100.2   91.9    141.0   108.8   124.8   108.8
+pdref           51.1    48.3    51.4    49.4    60.5    72.1    60.5
+gilbert         53.6    48.1    47.7    58.0    59.9    57.6    54.5
+amplifier       2.9     2.1     2.2     2.1     9.3     6.2     3.8
+filter          0.2     0.3     0.3     0.4     0.2     0.4     0.2
+Total           281.1   268.3   266.3   324.8   325.6   359.5   310.0
+==============  ======  ======  ======  ======  ======  ======  ======
+
+Every printed figure of the fit, the cold start included, equals that of the
+old runs to the printed digit at every corner, except amp_offset_mv at ss in
+its sixth digit. The other new run at ff read 367.7 s. The fit at ff thus stays
+about 10 s above 300 s on the load of the old run. The cuts tried and not
+kept are listed with the attempts (doc/attempts, model_fit_cpu 3).
