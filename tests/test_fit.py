@@ -76,6 +76,12 @@ def test_swapped_detector_inputs_move_the_null(ideal):
     assert np.degrees(detector.null) == pytest.approx(270.0, abs=0.3)
 
 
+def test_gilbert_operating_point_starts_with_gmin_stepping():
+    text, _ = fit.gilbert_deck("header", "netlist", servo={"vservo": 0.68})
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap klu noopiter"]
+
+
 def test_pdref_duty_error_is_reported():
     plot, holds = multiplier_plot(duty=0.49)
     _, _, _, duty_error = fit.gilbert_characteristic(plot, holds)
@@ -176,6 +182,28 @@ def test_bias_and_dac_ties_fine_bits():
     assert "xtie_fine0 vss vss vdd vdd fine0_unused fine0 sky130_fd_sc_hd__conb_1" in lines
     assert "xtie_fine1 vss vss vdd vdd fine1 fine1_unused sky130_fd_sc_hd__conb_1" in lines
     assert "xtie_code0 vss vss vdd vdd code0 code0_unused sky130_fd_sc_hd__conb_1" in lines
+
+
+def test_nbias_is_read_once_and_in_range():
+    log = "dac 63 1.2507\nv(nbias) = 7.878381259403e-01\n"
+    assert fit.read_nbias(log, 1.8) == pytest.approx(0.7878381259403, rel=1e-12)
+    with pytest.raises(SimulationError, match="0 times"):
+        fit.read_nbias("dac 63 1.2507\n", 1.8)
+    with pytest.raises(SimulationError, match="2 times"):
+        fit.read_nbias(log + log, 1.8)
+    with pytest.raises(SimulationError, match="outside"):
+        fit.read_nbias("v(nbias) = 1.95\n", 1.8)
+    with pytest.raises(SimulationError, match="outside"):
+        fit.read_nbias("v(nbias) = -0.2\n", 1.8)
+
+
+def test_amplifier_sweeps_hold_nbias_with_a_source():
+    levels = fit.amplifier_deck("h", "n", 1.55, 1.8)
+    assert "xbias " in levels and "print v(nbias)" in levels
+    assert levels.count("\nop\n") == len(fit.DAC_CODES) and "\ndc vdf" not in levels
+    sweeps = fit.amplifier_deck("h", "n", 1.55, 1.8, nbias=0.787838125940)
+    assert "xbias " not in sweeps and "vnbias nbias 0 0.78783812594\n" in sweeps
+    assert sweeps.count("\ndc vdf") == len(fit.AMP_CODES) and "\nop\n" not in sweeps
 
 
 def test_amplifier_gain_and_offset_sign():
