@@ -275,11 +275,19 @@ which the model is corrected. checks counts that check and the 20-cycle
 settling checks after it, dj_settle_ps is the DJ change that the filter
 node's drift over the window implies at the model's slow-mode time constant
 (slow_tau_us), and lockcode_margin_ps the least time by which every
-lock-point tap edge clears the capture flops' setup and hold. The settled DJ
-at tt misses the row, because the transistors' equilibrium lies 9 mV of
-vctrl above the model's and the free-running error there is 0.28%. The FTL
-null's alignment and the centring set that error (signoff/pending,
-null_alignment).
+lock-point tap edge clears the capture flops' setup and hold.
+correction_ps is the mean correction of each pulse over the window,
+first_edge_ps the shift of the first stage-2 crossing after the pulse against
+the undisturbed ring, and quad_edge_err_deg the worst of the four adjacent
+spacings of clk0 to clk270 against a quarter of the mean period. The spacing
+across the pulse (clk270 to clk0) carries the correction, and the other three
+stay within 1.3 degrees. In lock the logic centres vref on an alignment
+detector of the first edge, which is not in the core yet, so the run presets
+the code that the model's alignment centring reaches. The model's
+equilibrium sits off the transistors', so 10 to 21 ps of correction are left
+(signoff/pending, correction and quad_edge). With the code that ctrl_up's
+centring reaches, the same runs read 23.3, -6.1 and 23.3 ps of correction and
+a DJ of 22.3, 7.5 and 22.0 ps at tt, ss and ff.
 
 The loop run's deck moves every reference edge 60 ps earlier half a cycle
 after its window, and the ring's delay over the next 32 cycles is compared

@@ -536,17 +536,28 @@ correction are marked as not built yet.
      - Critical
      - The centring steers on a detector of the injection's correction. The
        loop bench prints the correction per pulse and the four spacings.
-     - The loop bench prints correction_ps and quad_edge_err_deg, held by
-       the rows correction (10 ps) and quad_edge (4 degrees) of the
-       project's configuration. With the chopped centring they read 23.3,
-       -6.1 and 23.3 ps and +6.3, -2.0 and +6.4 degrees at tt, ss and ff
-       (loop runs, schematic), pending. The detector is not built yet.
+     - The loop bench prints correction_ps, first_edge_ps and
+       quad_edge_err_deg, held by the rows correction (10 ps) and quad_edge
+       (4 degrees) of the project's configuration. With the code of
+       ctrl_up's centring they read 23.3, -6.1 and 23.3 ps and +6.3, -2.0
+       and +6.4 degrees at tt, ss and ff, and with the code that the model's
+       alignment centring reaches 11.9, 8.2 and 20.9 ps and +3.2, +2.2 and
+       +5.7 degrees (loop runs, schematic), pending. The detector is not in
+       the core yet.
    * - R42
      - A zero net correction still moves the first stage-2 edge by about
        8.7 ps at tt.
      - Major
      - The detector nulls the first-edge shift.
-     - Not built yet.
+     - The logic centres on the detector in LOCKED, and the model gives the
+       first-edge shift as the pulse's retard plus an offset. The logic
+       bench holds the first edge within 1.6 ps of the detector's null with
+       10 mV of amplifier offset or pdref 30 ps off at every corner (model).
+       The loop run measured the first edge against the correction: 9.7,
+       5.1 and 20.2 ps against 11.9, 8.2 and 20.9 ps at tt, ss and ff, so
+       on the transistors the edge comes 0.6 to 3 ps before the net
+       correction would put it. The detector cell is not finished
+       (null_alignment in signoff/pending).
    * - R43
      - One centring step is 6 to 13 ps of correction.
      - Major
@@ -584,5 +595,9 @@ correction are marked as not built yet.
        linearly.
      - Minor
      - One auto-zeroed sampler compares a normal and a gated cycle.
-     - Not built yet.
+     - A first detector of this kind was built and run on the ring (doc/attempts,
+       null_alignment 1): its sampling instant, the always-enabled pulse
+       copy's falling edge, did not follow the first crossing over corners,
+       so it had no null at ff. The logic reads any detector chopped, so
+       that its own offset cancels.
 
