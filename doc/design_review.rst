@@ -555,7 +555,7 @@ correction are marked as not built yet.
        10 mV of amplifier offset or pdref 30 ps off at every corner (model).
        The loop run measured the first edge against the correction: 9.7,
        5.1 and 20.2 ps against 11.9, 8.2 and 20.9 ps at tt, ss and ff, so
-       on the transistors the edge comes 0.6 to 3 ps before the net
+       on the transistors the edge comes 0.7 to 3.1 ps before the net
        correction would put it. The detector cell is not finished
        (null_alignment in signoff/pending).
    * - R43

@@ -126,19 +126,27 @@ def free_running_error(pulses, clk_edges, n=RATIO, skip=1.0, guard=0.2):
     of the pulse spacing: positive for a ring that runs fast, whose pulse must
     retard it by n T eps each cycle.
     """
+    errors = []
+    for _, _, output, inside, _ in between_pulses(pulses, clk_edges, n, skip, guard):
+        period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+        errors.append(output / period - 1.0)
+    return np.array(errors)
+
+
+def between_pulses(pulses, clk_edges, n, skip, guard):
+    """For each pair of pulses: the pulses, the output period of their spacing,
+    the clock edges from skip periods after the first to guard periods before
+    the second, and every clock edge after the second."""
     pulses = measure._rising(pulses, "pulses", minimum=2)
     clk = measure._rising(clk_edges, "clk_edges")
     n = measure._ratio(n, minimum=2)
-    errors = []
     for first, second in zip(pulses[:-1], pulses[1:]):
         output = (second - first) / n
         inside = clk[(clk > first + skip * output) & (clk < second - guard * output)]
         if inside.size < 3:
             raise ValueError(f"{inside.size} clock edges between the pulses at {first:.6g} "
                              f"and {second:.6g} s, 3 needed")
-        period = np.polyfit(np.arange(inside.size), inside, 1)[0]
-        errors.append(output / period - 1.0)
-    return np.array(errors)
+        yield first, second, output, inside, clk[clk > second]
 
 
 def pulse_phases(pulses, ring_edges, period):
@@ -204,17 +212,8 @@ def first_edge_shifts(pulses, clk_edges, n=RATIO, skip=3.0, guard=0.2):
     on. The shift is negative where the edge comes early. One value for every
     pulse after the first.
     """
-    pulses = measure._rising(pulses, "pulses", minimum=2)
-    clk = measure._rising(clk_edges, "clk_edges")
-    n = measure._ratio(n, minimum=2)
     shifts = []
-    for first, second in zip(pulses[:-1], pulses[1:]):
-        output = (second - first) / n
-        inside = clk[(clk > first + skip * output) & (clk < second - guard * output)]
-        if inside.size < 3:
-            raise ValueError(f"{inside.size} clock edges between the pulses at {first:.6g} "
-                             f"and {second:.6g} s, 3 needed")
-        after = clk[clk > second]
+    for _, second, _, inside, after in between_pulses(pulses, clk_edges, n, skip, guard):
         if not after.size:
             raise ValueError(f"no clock edge after the pulse at {second:.6g} s")
         period, start = np.polyfit(np.arange(inside.size), inside, 1)
