@@ -518,8 +518,9 @@ def search_band(header, netlist, folder, target, vdd, bits=6, measured=None):
         return top, cpu
 
     # guesses on a straight line in period between the nearest codes either
-    # side of target, each run with its neighbours, until the pair is found
-    while True:
+    # side of target, each run with its neighbours, until the pair is found;
+    # every round measures a code between the two, so top rounds are enough
+    for _ in range(top):
         last = max(code for code in measured if measured[code] >= target)
         below = min(code for code in measured if measured[code] < target)
         if below == last + 1:
@@ -527,6 +528,9 @@ def search_band(header, netlist, folder, target, vdd, bits=6, measured=None):
         share = (1 / target - 1 / measured[last]) / (1 / measured[below] - 1 / measured[last])
         guess = int(round(last + share * (below - last)))
         take([code for code in (guess - 1, guess, guess + 1) if last < code < below])
+    else:
+        raise SimulationError(f"the band search found no pair about {target / 1e6:.1f} MHz "
+                              f"in {top} rounds")
     following = last + 1
     if abs(measured[following] - target) < abs(measured[last] - target):
         return following, cpu
