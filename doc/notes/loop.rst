@@ -343,3 +343,32 @@ div2, taken from the divider dummy on clk180, toggled inside the half ring
 period between two pol3 edges. div2 now comes from the dummy on clk90, whose
 edges fall outside that half period, and the capture sits about 250 ps after
 the pulse centre at tt.
+
+Correction, first edge and quadrature
+-------------------------------------
+
+The loop bench reads three figures of the alignment over its window
+(model/loopcheck.py). The correction of each pulse is the pulse spacing less
+eight periods of the ring, fitted to the clk0 edges from one period after the
+pulse to the next pulse. The first-edge shift compares the first stage-2
+crossing after a pulse (either sense) with a line fitted to the crossings
+from three ring periods after the pulse before, carried on. The quadrature
+compares each of the four adjacent spacings of clk0, clk90, clk180 and clk270
+with a quarter of the mean clk0 period.
+
+With ctrl_up's chopped centring in lock, the runs at tt, ss and ff read a
+correction of 23.3, -6.1 and 23.3 ps, and clk270 to clk0 read +6.3, -2.0 and
++6.4 degrees while the other three spacings stayed within 1.3 degrees, so
+the spacing across the pulse carries the whole correction (Design review,
+R41). The first edge came 21.4, -8.8 and 22.7 ps late against the undisturbed
+ring, 2.0, 2.7 and 0.6 ps earlier than the correction alone would put it,
+which is the part of the kick that stage 1's local bias gives back over the
+next few half periods (R42).
+
+In lock the logic now centres on an alignment detector of that first edge.
+The detector is not in the core yet, so the run presets the vref code that
+the model's alignment centring reaches. The runs at tt, ss and ff then read
+a correction of 11.9, 8.2 and 20.9 ps, a first edge 9.7, 5.1 and 20.2 ps late,
+clk270 to clk0 at +3.2, +2.2 and +5.7 degrees, and a DJ of 11.5, 8.4 and
+19.7 ps. What is left is the distance between the model's equilibrium and
+the transistors', which only the detector in the core can take up.
