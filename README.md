@@ -24,9 +24,9 @@ comparator watches the control voltage for the self-test monitor.
                     |   vref_dac --> loopamp --> loopfilt --vctrl--> ring (4 stages, band banks)
                     |      ^                        |                  |
                     |      |                     wincomp           outbuf x8 --> clk0 clk90 clk180 clk270
-                    |      |              ctrl_lo ctrl_hi ctrl_up
-                    +--> refclk --> logic <-- div4
-                                     |  band[5:0] vref[5:0] bias_en ftl_hold inj_en
+                    |      |              ctrl_lo ctrl_hi ctrl_up (chop)
+                    +--> refclk --> logic <-- div4, align_up
+                                     |  band[5:0] vref[7:0] bias_en ftl_hold inj_en chop
                      bias --> every analog block
 ```
 
