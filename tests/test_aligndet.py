@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------------
+# test_aligndet.py  alignment detector measurements on known signals
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from model import aligndet
+
+PS   = 1e-12
+T0   = 1250 * PS
+TREF = 8 * T0
+F0   = 1 / T0
+
+
+def ring(start, stop, period, shift_after=None, shift=0.0, step=2 * PS, amplitude=1.2):
+    """A differential ring node, s2p - s2n, with its rising crossing at 0 and a
+    step of every later crossing by shift after shift_after."""
+    time = np.arange(start, stop, step)
+    phase = time.copy()
+    if shift_after is not None:
+        phase = np.where(time > shift_after, time - shift, time)
+    return time, amplitude * np.sin(2 * np.pi * phase / period)
+
+
+# ------------------------------------------------------------------------------
+# crossings and period
+# ------------------------------------------------------------------------------
+def test_crossings_and_senses_of_a_sine():
+    time, signal = ring(-0.3 * T0, 3.2 * T0, T0)
+    times, senses = aligndet.crossings(time, signal)
+    assert np.allclose(times, np.arange(0, 3.01, 0.5) * T0, atol=0.05 * PS)
+    assert list(senses) == [1, -1] * 3 + [1]
+
+
+def test_free_period_uses_rising_crossings_only():
+    time, signal = ring(0.1 * T0, 8.2 * T0, 1.003 * T0)
+    times, senses = aligndet.crossings(time, signal)
+    assert aligndet.free_period(times, senses, 0, 9 * T0) == pytest.approx(1.003 * T0,
+                                                                           abs=0.01 * PS)
+
+
+def test_free_period_refuses_a_short_window():
+    time, signal = ring(0.1 * T0, 8.2 * T0, T0)
+    times, senses = aligndet.crossings(time, signal)
+    with pytest.raises(ValueError, match="rising crossings"):
+        aligndet.free_period(times, senses, 0, 2.5 * T0)
+
+
+# ------------------------------------------------------------------------------
+# first edge
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("shift", [-8.7 * PS, 5 * PS])
+def test_first_edge_reads_the_step_with_its_sign(shift):
+    pulse = 4.3 * T0
+    time, signal = ring(0.05 * T0, 7 * T0, T0, shift_after=pulse, shift=shift)
+    times, senses = aligndet.crossings(time, signal)
+    first, sense, found = aligndet.first_edge(times, senses, pulse, T0, 0.0)
+    assert found == pytest.approx(shift, abs=0.05 * PS)
+    assert sense == -1
+    assert first == pytest.approx(4.5 * T0 + shift, abs=0.05 * PS)
+
+
+def test_first_edge_compares_like_with_like():
+    # A falling edge compared with rising ones would read half a period.
+    pulse = 4.8 * T0
+    time, signal = ring(0.05 * T0, 7 * T0, T0)
+    times, senses = aligndet.crossings(time, signal)
+    _, sense, found = aligndet.first_edge(times, senses, pulse, T0, 0.0)
+    assert sense == 1
+    assert found == pytest.approx(0.0, abs=0.05 * PS)
+
+
+def test_first_edge_needs_crossings_before_the_pulse():
+    time, signal = ring(0.05 * T0, 7 * T0, T0)
+    times, senses = aligndet.crossings(time, signal)
+    with pytest.raises(ValueError, match="same sense"):
+        aligndet.first_edge(times, senses, 4.3 * T0, T0, 4.0 * T0)
+    with pytest.raises(ValueError, match="no crossing"):
+        aligndet.first_edge(times, senses, 8 * T0, T0, 0.0)
+
+
+def test_correction_sign_follows_the_free_running_error():
+    fast = TREF / 8 / 1.001
+    assert aligndet.correction(TREF, fast) == pytest.approx(TREF * (1 - 1 / 1.001))
+    assert aligndet.correction(TREF, TREF / 8 * 1.001) < 0
+
+
+# ------------------------------------------------------------------------------
+# null and flip
+# ------------------------------------------------------------------------------
+def test_null_interpolates_between_the_points_about_the_sign_change():
+    x = np.array([-10.0, -5.0, -2.0, 2.0, 5.0, 10.0])
+    y = 12.0 * (x - 3.4)
+    assert aligndet.null(x, y) == pytest.approx(3.4)
+    assert aligndet.null(x, -y) == pytest.approx(3.4)
+
+
+def test_null_refuses_no_sign_change_and_falls_back_to_a_line():
+    x = np.array([-10.0, -5.0, 5.0, 10.0])
+    y = 2.0 * (x - 14.0)
+    with pytest.raises(ValueError, match="changes sign 0 times"):
+        aligndet.null(x, y)
+    value, bracketed = aligndet.null_or_line(x, y)
+    assert value == pytest.approx(14.0) and not bracketed
+
+
+def test_null_refuses_a_truncated_or_unsorted_input():
+    with pytest.raises(ValueError):
+        aligndet.null([1.0], [1.0])
+    with pytest.raises(ValueError):
+        aligndet.null([1.0, 2.0, 3.0], [1.0, -1.0])
+    with pytest.raises(ValueError, match="rise strictly"):
+        aligndet.null([2.0, 1.0], [1.0, -1.0])
+    with pytest.raises(ValueError, match="not finite"):
+        aligndet.null([1.0, 2.0], [1.0, np.nan])
+
+
+def test_flip_finds_the_change_in_either_direction():
+    shifts = np.arange(-4, 4.5, 0.5) * PS
+    falling = (shifts < 1.2 * PS).astype(int)
+    assert aligndet.flip(shifts, falling) == pytest.approx(1.25 * PS)
+    assert aligndet.flip(shifts, 1 - falling) == pytest.approx(1.25 * PS)
+
+
+def test_flip_refuses_a_chattering_or_stuck_comparator():
+    shifts = np.arange(5) * PS
+    with pytest.raises(ValueError, match="changes 2 times"):
+        aligndet.flip(shifts, [1, 0, 1, 1, 1])
+    with pytest.raises(ValueError, match="changes 0 times"):
+        aligndet.flip(shifts, [1, 1, 1, 1, 1])
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert aligndet.worst([0.5, -2.0, 1.5]) == -2.0
+    assert aligndet.worst([1.5, -2.0, 0.5]) == -2.0
+    assert aligndet.worst([-1.0, 3.0]) == 3.0
+    assert aligndet.worst([3.0, -1.0]) == 3.0
+    with pytest.raises(ValueError):
+        aligndet.worst([])
+
+
+# ------------------------------------------------------------------------------
+# spur
+# ------------------------------------------------------------------------------
+def test_spur_of_a_known_sinusoidal_time_error():
+    # A time error a cos(2 pi f t) over the whole frame gives pi f0 a.
+    cycles, amplitude = 64, 2 * PS
+    times = np.arange(cycles * 8) * T0
+    offset = 3 / (cycles * TREF)
+    deviations = amplitude * np.cos(2 * np.pi * offset * times)
+    level, found = aligndet.spur_dbc(times[:-1], deviations[:-1], TREF, F0, cycles)
+    assert found == pytest.approx(offset)
+    assert level == pytest.approx(20 * np.log10(np.pi * F0 * amplitude), abs=0.2)
+
+
+def test_spur_of_one_step_scales_with_its_size():
+    times = np.arange(8) * T0
+    small, _ = aligndet.spur_dbc(times, np.full(8, 1 * PS), TREF, F0)
+    large, _ = aligndet.spur_dbc(times, np.full(8, 2 * PS), TREF, F0)
+    assert large - small == pytest.approx(20 * np.log10(2), abs=1e-6)
+    # one cycle of 1 ps in 64: 2 pi f0 (8 x 1 ps) / 512 at the lowest offsets
+    assert small == pytest.approx(20 * np.log10(2 * np.pi * F0 * 8 * PS / 512), abs=0.1)
+
+
+def test_spur_refuses_mismatched_or_too_long_input():
+    with pytest.raises(ValueError, match="deviations"):
+        aligndet.spur_dbc(np.arange(4) * T0, np.zeros(3), TREF, F0)
+    with pytest.raises(ValueError, match="span"):
+        aligndet.spur_dbc(np.array([0.0, 70 * TREF]), np.zeros(2), TREF, F0)
