@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# aligndet.py  alignment detector on the injected ring
+# aligndet.py  spacing comparator on the injected ring
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import aligndet, mismatch, prc, rawfile, ring_tune  # noqa: E402
+from model.measure import crossings as level_crossings  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
 
@@ -24,36 +25,31 @@ TARGET      = RATIO * FREF
 ERRORS      = (-0.1, -0.05, -0.02, 0.02, 0.05, 0.1)    # free-running error, %
 BAND_HINTS  = {"tt": 14, "ss": 8, "ff": 22}          # ring bench's 800 MHz bands
 LEAD        = 200e-12
-WARM_COARSE = 300e-9     # refbuf's coupling settles with about 140 ns
+WARM_COARSE = 300e-9     # refbuf's coupling and the sink's bias filter settle
 WARM_FINE   = 40e-9
-FIRST_CYCLES   = 16      # lock-in of the first error
-SEGMENT        = 20      # cycles at each error
-SETTLE         = 8       # cycles after a vctrl step before the first reading
-RECOVER        = 9       # cycles from the first gated cycle to the second normal one
-SWITCH         = 5e-9    # controls change this long after a reference edge
-DECIDE_AT      = 3e-9
-DECIDE_LENGTH  = 4e-9
-HELD_AT        = 2e-9    # hold nodes read before decide rises
-READ_AT        = 8e-9    # align_up read after decide
-BIAS_SKIP      = 6e-9    # crossings of the ring used for extrapolation start here after a pulse
-FREE_SKIP      = 2e-9    # period of the gated cycle read from here on
-TEMPLATE       = 3       # steady cycles ahead of a reading for the spur template
-SPUR_CYCLES    = 64
-WIRE           = 3e-15   # estimated route from s2p and s2n to the detector
-CURRENT_FROM   = 40e-9
-CAPTURE_AFTER  = 125e-12  # the core's lock-point flops capture about this long after the strobe falls
+FIRST_CYCLES = 14        # lock-in of the first error
+SEGMENT      = 11        # cycles at each error
+READINGS     = 4         # readings at the end of each segment, chop alternating
+LOCK_PHASE   = 0.33      # first pulse centre after a falling stage-2 crossing, in periods
+CHOP_AT      = 0.3e-9    # chop changes this long after a reference edge, as from a flop
+STEP_AT      = 0.5e-9    # vctrl steps this long after a segment's first edge
+BIAS_SKIP    = 4.5e-9    # crossings from here after a pulse stand for the undisturbed ring
+DECIDE_LEAD  = 30e-12    # held voltages read this long before q10 rises
+DECIDE_WINDOW = 5e-9     # q10 rises within this after the pulse that closes the reading
+READ_AFTER   = 0.8e-9    # late read this long after q10 rises
+CURRENT_FROM = 40e-9
 
-# mismatch replay
+# seeded replay of the cell alone
 SEEDS        = range(1, 21)
-REPLAY_CYCLE = 3e-9
-REPLAY_START = 1e-9
-REPLAY_AHEAD = 0.5e-9    # recorded window starts this long before the strobe
-REPLAY_SPAN  = 1.2e-9
-REPLAY_OHM   = 1000      # stands for the ring stage's output resistance
-SHIFTS       = np.arange(-4.0, 4.01, 0.5) * 1e-12
+SHIFTS       = np.array([-2.0, 2.0]) * 1e-12
+REPLAY_EDGE  = 40e-12    # 10 to 90% edge of the outbuf outputs, about
+REPLAY_PULSE = 200e-12
+REPLAY_PHASE = 0.80      # pulse centre after clk0 rising, in periods
+REPLAY_LEAD  = 1         # reference cycles ahead of the first reading
 
-NODES = ("s2p", "s2n", "inj", "strobe", "xdet.hap", "xdet.han", "xdet.hbp", "xdet.hbn",
-         "align_up", "out_s3p")
+DETECTOR = "xdet vdddet 0 out_s2p out_s4p out_s2n out_s4n cappulse chop nbias late aligndet"
+NODES = ("s2p", "s2n", "inj", "cappulse", "out_s2p", "out_s4n", "late",
+         "xdet.capa", "xdet.capb", "xdet.q10", "xdet.chop_r")
 
 
 # ------------------------------------------------------------------------------
@@ -64,7 +60,7 @@ def pwl(points):
 
 
 def control(name, initial, changes, vdd, stop, edge=100e-12):
-    """A logic input of the detector, from a standard-cell inverter as the logic drives it.
+    """A logic input from a standard-cell inverter, as the logic drives it.
 
     The source is the inverter's input, so it holds the complement of each level.
     """
@@ -83,7 +79,7 @@ def deck(env, code, vctrl_points, edges, stop, step, controls, initial=None, nam
          snapshot=False, saved=NODES):
     vdd = env["vdd"]
     lines = [
-        f"* alignment detector run {name}",
+        f"* spacing comparator run {name}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {prc.STDCELLS}",
@@ -120,10 +116,12 @@ def deck(env, code, vctrl_points, edges, stop, step, controls, initial=None, nam
         "cpdref   pdref   0 5f",
         "cpdrefb  pdref_b 0 5f",
         "",
-        "* injection pulse, and the always-enabled copy that times the detector",
+        "* injection pulse, and the always-enabled copy that arms the detector, loaded as in the core",
         "xpulse   vddref 0 refclk inj_en inj pulsegen",
-        "xstrobe  vddref 0 refclk vddref strobe pulsegen",
-        "xstrobeload 0 0 strobe 0 inj_switch",
+        "xcappulse vddref 0 refclk vddref cappulse pulsegen",
+        "xcapgate 0 0 cappulse 0 inj_switch",
+        "xcapdly  cappulse 0 0 vddref vddref capdly sky130_fd_sc_hd__clkdlybuf4s15_1",
+        "cwcap    cappulse 0 3f",
         "",
         "* logic inputs",
     ]
@@ -131,11 +129,9 @@ def deck(env, code, vctrl_points, edges, stop, step, controls, initial=None, nam
         lines += control(signal, level, changes, vdd, stop)
     lines += [
         "",
-        "* detector with its estimated route",
-        "xdet     vdddet 0 s2p s2n strobe sample_a sample_b decide align_up aligndet",
-        f"cwdetp   s2p 0 {WIRE:.3g}",
-        f"cwdetn   s2n 0 {WIRE:.3g}",
-        "xload    align_up 0 0 vddref vddref align_load sky130_fd_sc_hd__inv_1",
+        "* detector on the four clocks",
+        DETECTOR,
+        "xload    late 0 0 vddref vddref late_load sky130_fd_sc_hd__inv_1",
         "",
     ]
     lines += ring_tune.ring_lines()
@@ -163,8 +159,7 @@ def deck(env, code, vctrl_points, edges, stop, step, controls, initial=None, nam
     return "\n".join(lines) + "\n"
 
 
-SOURCE_NODES = prc.SOURCE_NODES | {"vdddet"} | \
-    {f"{signal}_b" for signal in ("inj_en", "sample_a", "sample_b", "decide")}
+SOURCE_NODES = prc.SOURCE_NODES | {"vdddet"} | {f"{signal}_b" for signal in ("inj_en", "chop")}
 
 
 def snapshot(path):
@@ -183,54 +178,54 @@ def snapshot(path):
 # plan of the measured run
 # ------------------------------------------------------------------------------
 class Plan:
-    """Reference cycles of the measured run: one segment of readings per error."""
+    """Reference cycles of the measured run, pulses in every cycle, chop
+    alternating from cycle to cycle, one segment per error."""
 
-    def __init__(self, count):
-        self.segments = []
-        for index in range(count):
-            start = FIRST_CYCLES - SETTLE + index * SEGMENT
-            self.segments.append({"start": start,
-                                  "readings": [(start + SETTLE, start + SETTLE + 1, 0),
-                                               (start + SETTLE + RECOVER,
-                                                start + SETTLE + RECOVER + 1, 1)]})
-        self.cycles = self.segments[-1]["start"] + SEGMENT
-        self.edges = [LEAD + cycle * TREF for cycle in range(self.cycles)]
-        self.stop = self.edges[-1] + READ_AT + 1e-9
+    def __init__(self, count, lead):
+        self.starts = [0] + [FIRST_CYCLES + index * SEGMENT for index in range(count - 1)]
+        self.cycles = FIRST_CYCLES + (count - 1) * SEGMENT
+        self.edges = [lead + cycle * TREF for cycle in range(self.cycles)]
+        self.stop = self.edges[-1] + TREF - 0.5e-9
+        ends = self.starts[1:] + [self.cycles]
+        # a reading armed in cycle n closes its second window in cycle n + 1
+        self.readings = [list(range(end - 2 - READINGS, end - 2)) for end in ends]
+
+    def chop(self, cycle):
+        return cycle % 2
 
     def controls(self):
-        changes = {"inj_en": [], "sample_a": [], "sample_b": [], "decide": []}
-        for segment in self.segments:
-            for normal, gated, chop in segment["readings"]:
-                first, second = ("sample_a", "sample_b") if chop == 0 else ("sample_b", "sample_a")
-                changes[first] += [(self.edges[normal - 1] + SWITCH, 1),
-                                   (self.edges[normal] + SWITCH, 0)]
-                changes[second] += [(self.edges[gated - 1] + SWITCH, 1),
-                                    (self.edges[gated] + SWITCH, 0)]
-                changes["inj_en"] += [(self.edges[gated - 1] + SWITCH, 0),
-                                      (self.edges[gated] + SWITCH, 1)]
-                changes["decide"] += [(self.edges[gated + 1] + DECIDE_AT, 1),
-                                      (self.edges[gated + 1] + DECIDE_AT + DECIDE_LENGTH, 0)]
-        return {name: (int(name == "inj_en"), sorted(items)) for name, items in changes.items()}
+        changes = [(edge + CHOP_AT, self.chop(cycle)) for cycle, edge in enumerate(self.edges)]
+        return {"inj_en": (1, []), "chop": (0, changes)}
 
     def vctrl(self, values):
         points = [(0.0, values[0])]
-        for segment, value, previous in zip(self.segments[1:], values[1:], values[:-1]):
-            moment = self.edges[segment["start"] - 1] + SWITCH
+        for start, value, previous in zip(self.starts[1:], values[1:], values[:-1]):
+            moment = self.edges[start] + STEP_AT
             points += [(moment, previous), (moment + 100e-12, value)]
         points.append((self.stop, values[-1]))
         return points
 
 
+def lock_lead(times, senses, period, pulse_delay, stop):
+    """First reference edge of the measured run that puts the pulse centre
+    LOCK_PHASE periods after a falling stage-2 crossing, so that the ring takes
+    the lock point of the core (the first stage-2 crossing after the pulse rises
+    and clk0 follows the pulse)."""
+    falling = times[senses < 0]
+    if falling.size == 0:
+        raise SimulationError("no falling stage-2 crossing in the warm run")
+    target = falling[-1] - stop + LOCK_PHASE * period - pulse_delay
+    lead = target % period
+    while lead < LEAD:
+        lead += period
+    return lead
+
+
 # ------------------------------------------------------------------------------
 # reading
 # ------------------------------------------------------------------------------
-def pulse_starts(plot, node, vdd):
-    return aligndet_edges(plot, node, vdd, "rise"), aligndet_edges(plot, node, vdd, "fall")
-
-
-def aligndet_edges(plot, node, vdd, sense):
-    from model.measure import crossings
-    return crossings(plot.time, plot[f"v({node})"], vdd / 2, sense)
+def edges_of(plot, node, vdd, sense):
+    return level_crossings(plot.time, plot[f"v({node})"], vdd / 2, sense)
 
 
 def near(times, moment, window=2e-9):
@@ -241,214 +236,208 @@ def near(times, moment, window=2e-9):
 
 
 def read(plot, plan, vdd):
-    """Figures of every reading: correction, first-edge shifts, held difference, decision."""
+    """Figures of every reading: correction, first-edge shift, spacings, held voltage, decision."""
     times, senses = aligndet.crossings(plot.time, plot["v(s2p)"] - plot["v(s2n)"])
-    strobes = aligndet_edges(plot, "strobe", vdd, "rise")
-    strobe_falls = aligndet_edges(plot, "strobe", vdd, "fall")
-    pulses = aligndet_edges(plot, "inj", vdd, "rise")
+    pulses = edges_of(plot, "inj", vdd, "rise")
+    pulse_ends = edges_of(plot, "inj", vdd, "fall")
+    clk0 = edges_of(plot, "out_s2p", vdd, "rise")
+    clk270 = edges_of(plot, "out_s4n", vdd, "rise")
+    decides = edges_of(plot, "xdet.q10", vdd, "rise")
     rows = []
-    for segment in plan.segments:
-        for normal, gated, chop in segment["readings"]:
-            start_normal = near(pulses, plan.edges[normal])
-            start_gated = near(strobes, plan.edges[gated])
-            if np.any((pulses > plan.edges[gated]) & (pulses < plan.edges[gated] + 2e-9)):
-                raise SimulationError(f"cycle {gated} was to be gated but holds a pulse")
-            previous = near(pulses, plan.edges[normal - 1])
-            next_start = near(pulses, plan.edges[gated + 1])
-            period = aligndet.free_period(times, senses, start_gated + FREE_SKIP,
-                                          next_start - 0.1e-9)
-            _, sense, shift = aligndet.first_edge(times, senses, start_normal, period,
-                                                  previous + BIAS_SKIP)
-            _, gated_sense, gated_shift = aligndet.first_edge(times, senses, start_gated,
-                                                              period, start_normal + BIAS_SKIP)
-            if gated_sense != sense:
-                raise SimulationError("the first crossing changed sense between the cycles")
-            normal_cross = times[times > start_normal][0]
-            gated_cross = times[times > start_gated][0]
-
-            moment = plan.edges[gated + 1] + HELD_AT
-            held = {node: float(np.interp(moment, plot.time, plot[f"v(xdet.{node})"]))
-                    for node in ("hap", "han", "hbp", "hbn")}
-            pair_a = held["hap"] - held["han"]
-            pair_b = held["hbp"] - held["hbn"]
-            difference = pair_a - pair_b if chop == 0 else pair_b - pair_a
-            decision = int(np.interp(plan.edges[gated + 1] + READ_AT, plot.time,
-                                     plot["v(align_up)"]) > vdd / 2)
-            instant = near(strobe_falls, plan.edges[gated])
+    for segment, cycles in enumerate(plan.readings):
+        for cycle in cycles:
+            start = near(pulses, plan.edges[cycle])
+            start_next = near(pulses, plan.edges[cycle + 1])
+            centre_next = 0.5 * (start_next + near(pulse_ends, start_next))
+            period = aligndet.free_period(times, senses, start + BIAS_SKIP, start_next - 0.1e-9)
+            _, sense, shift = aligndet.first_edge(times, senses, start_next, period,
+                                                  start + BIAS_SKIP)
+            if sense != 1:
+                raise SimulationError(f"cycle {cycle + 1}: the first stage-2 crossing after the "
+                                      "pulse falls, so the ring sits on the other lock point")
+            across = aligndet.spacing(clk270, clk0, start_next - 0.25 * period)
+            undisturbed = aligndet.spacing(clk270, clk0, start + 3.75 * period)
+            decide = near(decides, start_next, DECIDE_WINDOW)
+            held_a = float(np.interp(decide - DECIDE_LEAD, plot.time, plot["v(xdet.capa)"]))
+            held_b = float(np.interp(decide - DECIDE_LEAD, plot.time, plot["v(xdet.capb)"]))
+            chop = int(np.interp(start + 4 * period, plot.time, plot["v(xdet.chop_r)"]) > vdd / 2)
+            if chop != plan.chop(cycle):
+                raise SimulationError(f"cycle {cycle}: the cell took chop {chop}, "
+                                      f"the logic drove {plan.chop(cycle)}")
+            late = int(np.interp(decide + READ_AFTER, plot.time, plot["v(late)"]) > vdd / 2)
             rows.append({
-                "chop": chop, "normal": normal, "gated": gated,
+                "segment": segment, "cycle": cycle, "chop": chop,
                 "period": period,
                 "correction": aligndet.correction(TREF, period),
                 "first_edge": shift,
-                "direct": normal_cross - (gated_cross - TREF),
-                "gated_check": gated_shift,
-                "sense": sense,
-                "difference": difference,
-                "decision": decision,
-                "instant": instant - gated_cross,
-                "pol3": int(np.interp(instant + CAPTURE_AFTER, plot.time, plot["v(out_s3p)"])
-                            > vdd / 2),
+                "spacing": across - undisturbed,
+                "quad": aligndet.spacing_error_deg(across, TREF / RATIO),
+                "held": aligndet.held(held_a, held_b, chop),
+                "late": aligndet.decision(late, chop),
+                "phase": aligndet.pulse_phase(times, senses, centre_next, period),
             })
-    return rows, times, senses
-
-
-def spur(times, senses, plan, segment):
-    """Sub-reference spur of one gated cycle in SPUR_CYCLES, from the ring's
-    rising crossings over the first reading and its recovery."""
-    normal = segment["readings"][0][0]
-    rising = times[senses > 0]
-
-    # Each cycle's window starts half a ring period before a steady crossing,
-    # so that no crossing sits on its boundary.
-    steady = rising[rising > plan.edges[normal - TEMPLATE]][0] - plan.edges[normal - TEMPLATE]
-    lead = steady - 0.5 * TREF / RATIO
-
-    def cycle_edges(cycle):
-        begin = plan.edges[cycle] + lead
-        found = rising[(rising >= begin) & (rising < begin + TREF)]
-        if found.size != RATIO:
-            raise SimulationError(f"cycle {cycle} holds {found.size} rising crossings")
-        return found - begin
-
-    template = np.mean([cycle_edges(cycle) for cycle in range(normal - TEMPLATE, normal)], axis=0)
-    edges, deviations = [], []
-    for cycle in range(normal, normal + RECOVER):
-        found = cycle_edges(cycle)
-        edges += list(found + plan.edges[cycle])
-        deviations += list(found - template)
-    return aligndet.spur_dbc(np.array(edges), np.array(deviations), TREF, TARGET, SPUR_CYCLES)
+    return rows
 
 
 # ------------------------------------------------------------------------------
 # load and supply current
 # ------------------------------------------------------------------------------
-def load_deck(env, tracking):
+def load_deck(env, node):
     vdd = env["vdd"]
-    on = vdd if tracking else 0.0
+    levels = {"clk0": 0.0, "clk90": 0.0, "clk180": 0.0, "clk270": 0.0, "cappulse": 0.0}
+    levels[node] = vdd / 2
+    sources = [f"v{pin} {pin} 0 dc {level:.4f}" + (" ac 1" if pin == node else "")
+               for pin, level in levels.items()]
     return "\n".join([
-        "* alignment detector load on s2p",
+        f"* spacing comparator load on {node}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        f".include {prc.STDCELLS}",
         f"vdd  vdd 0 {vdd}",
-        f"vp   s2p 0 dc {vdd / 2} ac 1",
-        f"vn   s2n 0 dc {vdd / 2}",
-        f"vst  strobe 0 {on}",
-        f"vsa  sample_a 0 {on}",
-        "vsb  sample_b 0 0",
-        "vdc  decide 0 0",
-        "xdet vdd 0 s2p s2n strobe sample_a sample_b decide align_up aligndet",
+        *sources,
+        "vchop chop 0 0",
+        f"vnb  nbias 0 {0.6:.3f}",
+        "xdet vdd 0 clk0 clk90 clk180 clk270 cappulse chop nbias late aligndet",
         ".options klu",
         ".ac lin 1 800meg 800meg",
         ".control",
         "run",
-        "let c = -imag(i(vp)) / (2 * pi * 800e6)",
+        f"let c = -imag(i(v{node})) / (2 * pi * 800e6)",
         "print c",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def load_ff(env, folder, tracking):
-    name = "load_track" if tracking else "load_idle"
-    text, cpu = run(load_deck(env, tracking), name, folder)
+def load_ff(env, folder, node):
+    text, cpu = run(load_deck(env, node), f"load_{node}", folder)
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == "0" and words[1].startswith("8"):
+        if len(words) >= 3 and words[0] == "c" and words[1] == "=":
             return float(words[2]) * 1e15, cpu
-        if len(words) >= 2 and words[0] == "c" and words[1] == "=":
-            return float(words[2]) * 1e15, cpu
-    raise SimulationError(f"{name}: no capacitance printed")
+    raise SimulationError(f"load_{node}: no capacitance printed")
+
+
+def supply_current(plot, start):
+    inside = plot.time >= start
+    time, current = plot.time[inside], plot["i(vdetect)"][inside]
+    charge = np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2
+    return float(charge / (time[-1] - time[0]))
 
 
 # ------------------------------------------------------------------------------
-# mismatch replay
+# seeded replay of the cell alone
 # ------------------------------------------------------------------------------
-def recorded(plot, moment):
-    """s2p, s2n and strobe around the strobe that rises at moment."""
-    inside = (plot.time >= moment - REPLAY_AHEAD) & (plot.time <= moment - REPLAY_AHEAD
-                                                       + REPLAY_SPAN)
-    if np.count_nonzero(inside) < 50:
-        raise SimulationError("too few points in the recorded window")
-    time = plot.time[inside] - (moment - REPLAY_AHEAD)
-    return {node: (time, plot[f"v({node})"][inside]) for node in ("s2p", "s2n", "strobe")}
+def clock_points(rises, period, vdd, stop, edge=REPLAY_EDGE):
+    """A 50% clock rising at each time in rises, falling half a period later."""
+    ramp = edge / 0.8
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd),
+                   (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+    points.append((stop, 0.0))
+    return points
 
 
-def replay_deck(env, header, window, name):
+def replay_plan(shifts):
+    """Replay readings, chop low then high over the shifts; the reading armed in
+    cycle n has its first clk0 edge after the next pulse moved by its shift."""
+    readings = [(shift, chop) for chop in (0, 1) for shift in shifts]
+    cycles = REPLAY_LEAD + len(readings) + 1
+    return readings, cycles
+
+
+def replay_deck(env, header, name):
     vdd = env["vdd"]
-    readings = [(shift, chop) for chop in (0, 1) for shift in SHIFTS]
-    cycles = 3 * len(readings)
-    stop = REPLAY_START + cycles * REPLAY_CYCLE
-    waves = {node: [(0.0, float(window[node][1][0]))] for node in window}
-    changes = {"sample_a": [], "sample_b": [], "decide": []}
-    for index, (shift, chop) in enumerate(readings):
-        for offset, role in enumerate(("normal", "gated", None)):
-            begin = REPLAY_START + (3 * index + offset) * REPLAY_CYCLE
-            if role is None:
-                changes["decide"] += [(begin + 0.8e-9, 1), (begin + 2.0e-9, 0)]
-                continue
-            delay = shift if role == "normal" else 0.0
-            for node in ("s2p", "s2n", "strobe"):
-                time, values = window[node]
-                moved = delay if node != "strobe" else 0.0
-                waves[node] += [(begin + t + moved, float(v)) for t, v in
-                                zip(time[::2], values[::2])]
-            pair = "sample_a" if (role == "normal") == (chop == 0) else "sample_b"
-            changes[pair] += [(begin - 0.3e-9, 1), (begin + REPLAY_SPAN + 0.1e-9, 0)]
-    for node in waves:
-        waves[node].append((stop, waves[node][-1][1]))
-        times = np.array([t for t, _ in waves[node]])
-        keep = np.concatenate(([True], np.diff(times) > 1e-15))
-        waves[node] = [item for item, good in zip(waves[node], keep) if good]
+    period = TREF / RATIO
+    readings, cycles = replay_plan(SHIFTS)
+    stop = cycles * TREF + 2 * period
+    moved = {REPLAY_LEAD + index + 1: shift for index, (shift, _) in enumerate(readings)}
+    chops = {REPLAY_LEAD + index: chop for index, (_, chop) in enumerate(readings)}
 
+    start = period
+    clocks = {"clk0": [], "clk90": [], "clk180": [], "clk270": []}
+    pulses = []
+    for cycle in range(cycles):
+        base = start + cycle * TREF
+        pulses.append(base + REPLAY_PHASE * period)
+        for index in range(RATIO):
+            for quarter, node in enumerate(clocks):
+                clocks[node].append(base + (index + quarter / 4) * period)
+        # the window across the pulse closes on the clk0 edge after the pulse
+        if cycle in moved:
+            clocks["clk0"][-RATIO + 1] += moved[cycle]
     lines = [
-        f"* alignment detector replay {name}",
+        f"* spacing comparator replay {name}",
         f".include {header}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {prc.STDCELLS}",
         f"vdd      vdd    0 {vdd}",
         f"vddref   vddref 0 {vdd}",
-        f"vwavep   wavep  0 pwl({pwl(waves['s2p'])})",
-        f"vwaven   waven  0 pwl({pwl(waves['s2n'])})",
-        f"vwaves   waves  0 pwl({pwl(waves['strobe'])})",
-        f"rwavep   wavep  s2p {REPLAY_OHM}",
-        f"rwaven   waven  s2n {REPLAY_OHM}",
-        "rwaves   waves  strobe 100",
-        "cstrobe  strobe 0 3f",
+        f"ibias    vdd nbias {ring_tune.BIAS_UNITS * ring_tune.BIAS_UNIT_CURRENT:.6g}",
+        "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
+        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={ring_tune.BIAS_UNITS}"
+        f" m={ring_tune.BIAS_UNITS}",
     ]
-    for signal, items in changes.items():
-        lines += control(signal, 0, items, vdd, stop)
+    for node, rises in clocks.items():
+        lines.append(f"v{node} {node} 0 pwl({pwl(clock_points(rises, period, vdd, stop))})")
+    pulse_points = [(0.0, 0.0)]
+    for centre in pulses:
+        begin, end = centre - REPLAY_PULSE / 2, centre + REPLAY_PULSE / 2
+        pulse_points += [(begin - 20e-12, 0.0), (begin + 20e-12, vdd),
+                         (end - 20e-12, vdd), (end + 20e-12, 0.0)]
+    pulse_points.append((stop, 0.0))
+    lines.append(f"vcap cappulse 0 pwl({pwl(pulse_points)})")
+    changes = [(start + cycle * TREF - 0.5e-9, chop) for cycle, chop in chops.items()]
+    lines += control("chop", 0, changes, vdd, stop)
     lines += [
-        "xdet     vdd 0 s2p s2n strobe sample_a sample_b decide align_up aligndet",
-        "xload    align_up 0 0 vddref vddref align_load sky130_fd_sc_hd__inv_1",
+        DETECTOR.replace("vdddet", "vdd").replace("out_s2p", "clk0").replace("out_s4p", "clk90")
+        .replace("out_s2n", "clk180").replace("out_s4n", "clk270"),
+        "xload    late 0 0 vddref vddref late_load sky130_fd_sc_hd__inv_1",
         ".options method=trap klu",
         f".tran {LOOP_STEP:.4g} {stop:.9g} 0 {LOOP_STEP:.4g}",
         ".control",
-        "save v(align_up)",
+        "save v(late) v(xdet.q10) v(xdet.capa) v(xdet.capb)",
         "run",
         "set filetype=binary",
-        f"write {name}.raw v(align_up)",
+        f"write {name}.raw v(late) v(xdet.q10) v(xdet.capa) v(xdet.capb)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", readings
+    return "\n".join(lines) + "\n", readings, start
 
 
-def replay(env, folder, header, window, name):
-    text, readings = replay_deck(env, header, window, name)
+def replay(env, folder, header, name):
+    """Held null of each chop state, from a line through the held voltages at
+    the two shifts, and the decisions that disagree with the held sign."""
+    text, readings, start = replay_deck(env, header, name)
     _, cpu = run(text, name, folder)
     plot = rawfile.last(Path(folder) / f"{name}.raw")
-    decisions = {0: [], 1: []}
+    decides = edges_of(plot, "xdet.q10", env["vdd"], "rise")
+    helds = {0: [], 1: []}
+    wrong = 0
     for index, (shift, chop) in enumerate(readings):
-        moment = REPLAY_START + (3 * index + 2) * REPLAY_CYCLE + 1.9e-9
-        decisions[chop].append(int(np.interp(moment, plot.time, plot["v(align_up)"])
-                                   > env["vdd"] / 2))
-    flips = [aligndet.flip(SHIFTS, np.array(decisions[chop])) for chop in (0, 1)]
-    return flips, cpu
+        closing = start + (REPLAY_LEAD + index + 1) * TREF
+        decide = near(decides, closing, DECIDE_WINDOW)
+        late = int(np.interp(decide + READ_AFTER, plot.time, plot["v(late)"]) > env["vdd"] / 2)
+        held_a = float(np.interp(decide - DECIDE_LEAD, plot.time, plot["v(xdet.capa)"]))
+        held_b = float(np.interp(decide - DECIDE_LEAD, plot.time, plot["v(xdet.capb)"]))
+        value = aligndet.held(held_a, held_b, chop)
+        helds[chop].append(value)
+        wrong += int(aligndet.decision(late, chop) != int(value > 0))
+    nulls = [aligndet.null_or_line(SHIFTS, np.array(helds[chop]))[0] for chop in (0, 1)]
+    gain = float(np.mean([np.polyfit(SHIFTS, helds[chop], 1)[0] for chop in (0, 1)]))
+    return nulls, gain, wrong, cpu
 
 
 # ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
+def label(error):
+    return f"{error:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -466,10 +455,9 @@ def main():
 
     # free-running ring with the detector in place, pulse off
     warm_edges = [LEAD + k * TREF for k in range(int(round(WARM_COARSE / TREF)))]
-    warm_stop = WARM_COARSE
-    off = {name: (0, []) for name in ("inj_en", "sample_a", "sample_b", "decide")}
-    text = deck(env, code, [(0.0, point["vctrl"]), (warm_stop, point["vctrl"])], warm_edges,
-                warm_stop, 4 * LOOP_STEP, off, name="warm", snapshot=True)
+    off = {"inj_en": (0, []), "chop": (0, [])}
+    text = deck(env, code, [(0.0, point["vctrl"]), (WARM_COARSE, point["vctrl"])], warm_edges,
+                WARM_COARSE, 4 * LOOP_STEP, off, name="warm", snapshot=True)
     _, spent = run(text, "warm", folder)
     cpu += spent
     state = snapshot(folder / "warm_state.raw")
@@ -484,9 +472,15 @@ def main():
     period = aligndet.free_period(times, senses, 10e-9, WARM_FINE)
     frequency = 1 / period
     print(f"free_mhz = {frequency / 1e6:.3f}")
+    rises = edges_of(plot, "cappulse", vdd, "rise")
+    falls = edges_of(plot, "cappulse", vdd, "fall")
+    first = near(rises, fine_edges[-1])
+    pulse_delay = 0.5 * (first + near(falls, first)) - fine_edges[-1]
+    print(f"pulse_delay_ps = {pulse_delay * 1e12:.1f}")
 
-    # measured run: one segment of two chopped readings per error
-    plan = Plan(len(ERRORS))
+    # measured run: pulses every cycle, one segment per error
+    lead = lock_lead(times, senses, period, pulse_delay, WARM_FINE)
+    plan = Plan(len(ERRORS), lead)
     values = [point["vctrl"] + (TARGET * (1 + error / 100) - frequency) / kvco
               for error in ERRORS]
     text = deck(env, code, plan.vctrl(values), plan.edges, plan.stop, LOOP_STEP, plan.controls(),
@@ -494,95 +488,85 @@ def main():
     _, spent = run(text, "readings", folder)
     cpu += spent
     plot = rawfile.last(folder / "readings.raw")
-    rows, times, senses = read(plot, plan, vdd)
+    rows = read(plot, plan, vdd)
 
     # figures of every error
     table = []
     for index, error in enumerate(ERRORS):
-        pair = rows[2 * index: 2 * index + 2]
-        mean = {key: float(np.mean([row[key] for row in pair]))
-                for key in ("correction", "first_edge", "direct", "difference", "gated_check",
-                            "instant")}
-        level, offset = spur(times, senses, plan, plan.segments[index])
-        label = f"{error:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
-        print(f"vctrl_v_{label} = {values[index]:.5f}")
-        print(f"eps_pct_{label} = {100 * mean['correction'] / (RATIO * pair[0]['period']):.4f}")
-        print(f"correction_ps_{label} = {mean['correction'] * 1e12:.3f}")
-        print(f"first_edge_ps_{label} = {mean['first_edge'] * 1e12:.3f}")
-        print(f"first_edge_direct_ps_{label} = {mean['direct'] * 1e12:.3f}")
-        print(f"gated_check_ps_{label} = {mean['gated_check'] * 1e12:.3f}")
-        for row in pair:
-            print(f"held_mv_{label}_chop{row['chop']} = {row['difference'] * 1e3:.3f}")
-            print(f"align_up_{label}_chop{row['chop']} = {row['decision']}")
-        print(f"instant_ps_{label} = {mean['instant'] * 1e12:.1f}")
-        print(f"spur_dbc_{label} = {level:.2f}")
-        table.append((mean["correction"], mean["first_edge"], mean["difference"], level,
-                      pair[0]["sense"], pair[0]["pol3"], index))
-    print(f"first_sense = {table[0][4]}")
-    print(f"pol3_at_instant = {table[0][5]}")
+        group = [row for row in rows if row["segment"] == index]
+        mean = {key: float(np.mean([row[key] for row in group]))
+                for key in ("correction", "first_edge", "spacing", "quad", "held", "phase")}
+        name = label(error)
+        print(f"vctrl_v_{name} = {values[index]:.5f}")
+        print(f"eps_pct_{name} = {100 * mean['correction'] / TREF:.4f}")
+        print(f"correction_ps_{name} = {mean['correction'] * 1e12:.3f}")
+        print(f"first_edge_ps_{name} = {mean['first_edge'] * 1e12:.3f}")
+        print(f"spacing_shift_ps_{name} = {mean['spacing'] * 1e12:.3f}")
+        print(f"quad_270_0_deg_{name} = {mean['quad']:.3f}")
+        print(f"pulse_phase_{name} = {mean['phase']:.4f}")
+        for chop in (0, 1):
+            held = [row["held"] for row in group if row["chop"] == chop]
+            late = [row["late"] for row in group if row["chop"] == chop]
+            print(f"held_mv_{name}_chop{chop} = {1e3 * float(np.mean(held)):.3f}")
+            print(f"late_{name}_chop{chop} = {''.join(str(value) for value in late)}")
+        table.append((mean["correction"], mean["first_edge"], mean["held"], mean["spacing"]))
 
-    # null of the chopped pair
+    # null of the chopped mean
     table.sort()
     corrections = np.array([row[0] for row in table])
     shifts = np.array([row[1] for row in table])
-    differences = np.array([row[2] for row in table])
-    null_correction, bracketed = aligndet.null_or_line(corrections, differences)
-    null_first = float(np.polyval(np.polyfit(corrections, shifts, 1), null_correction)) \
-        if not bracketed else aligndet.at(corrections, shifts, null_correction)
+    helds = np.array([row[2] for row in table])
+    spacings = np.array([row[3] for row in table])
+    null_correction, bracketed = aligndet.null_or_line(corrections, helds)
+    if bracketed:
+        null_first = aligndet.at(corrections, shifts, null_correction)
+        null_spacing = aligndet.at(corrections, spacings, null_correction)
+    else:
+        null_first = float(np.polyval(np.polyfit(corrections, shifts, 1), null_correction))
+        null_spacing = float(np.polyval(np.polyfit(corrections, spacings, 1), null_correction))
+    gain = float(np.polyfit(shifts, helds, 1)[0])
     print(f"null_bracketed = {int(bracketed)}")
-    slope = np.polyfit(shifts, differences, 1)[0]
-    print(f"held_mv_per_ps = {slope * 1e-9:.3f}")
+    print(f"held_mv_per_ps = {gain * 1e-9:.3f}")
     print(f"null_correction_ps = {null_correction * 1e12:.3f}")
     print(f"null_first_edge_ps = {null_first * 1e12:.3f}")
+    print(f"null_spacing_shift_ps = {null_spacing * 1e12:.3f}")
     print(f"first_edge_zero_correction_ps = "
           f"{aligndet.null_or_line(corrections, shifts)[0] * 1e12:.3f}")
-    nearest = int(np.argmin(np.abs(corrections - null_correction)))
-    print(f"spur_dbc_near_null = {table[nearest][3]:.2f}")
-    print(f"spur_dbc_worst = {max(row[3] for row in table):.2f}")
 
     # supply current and load
-    current = -aligndet_current(plot, CURRENT_FROM)
-    print(f"supply_ua = {current * 1e6:.3f}")
-    idle, spent = load_ff(env, folder, False)
-    cpu += spent
-    tracking, spent = load_ff(env, folder, True)
-    cpu += spent
-    print(f"load_idle_ff = {idle:.3f}")
-    print(f"load_tracking_ff = {tracking:.3f}")
-    print(f"load_route_ff = {WIRE * 1e15:.1f}")
-
-    # offset over seeded mismatch samples, on a replay of the gated cycle
-    if corner == "tt":
-        reading = rows[2 * table[nearest][6]]
-        window = recorded(plot, near(aligndet_edges(plot, "strobe", vdd, "rise"),
-                                     plan.edges[reading["gated"]]))
-        flips, spent = replay(env, folder, env["SIGNOFF_HEADER"], window, "replay")
+    print(f"supply_ua = {-supply_current(plot, CURRENT_FROM) * 1e6:.3f}")
+    for node in ("clk0", "cappulse"):
+        load, spent = load_ff(env, folder, node)
         cpu += spent
-        nominal = float(np.mean(flips))
+        print(f"load_{node}_ff = {load:.3f}")
+
+    # offset over seeded mismatch samples, on a replay of ideal clocks
+    if corner == "tt":
+        nulls, gain, wrong, spent = replay(env, folder, env["SIGNOFF_HEADER"], "replay")
+        cpu += spent
+        nominal = float(np.mean(nulls))
         print(f"replay_null_ps = {nominal * 1e12:.3f}")
+        print(f"replay_held_mv_per_ps = {gain * 1e-9:.3f}")
         text = Path(env["SIGNOFF_HEADER"]).read_text()
-        chopped, single = [], []
+        chopped, single, wrongs = [], [], wrong
         for seed in SEEDS:
             header = folder / f"header_seed{seed}.spice"
             header.write_text(mismatch.sample_header(text, seed))
-            flips, spent = replay(env, folder, header, window, f"replay_seed{seed}")
+            nulls, _, wrong, spent = replay(env, folder, header, f"replay_seed{seed}")
             cpu += spent
-            chopped.append(float(np.mean(flips)) - nominal)
-            single.append(flips[0] - nominal)
+            wrongs += wrong
+            chopped.append(float(np.mean(nulls)) - nominal)
+            single.append(nulls[0] - nominal)
+            print(f"offset_ps_seed{seed} = {chopped[-1] * 1e12:.3f} {(nulls[0] - nominal) * 1e12:.3f} "
+                  f"{(nulls[1] - nominal) * 1e12:.3f}")
         print(f"mc_samples = {len(chopped)}")
-        print(f"offset_3sigma_ps = {3 * mismatch.sample_sigma(chopped) * 1e12:.3f}")
+        print(f"offset_first_edge_ps = {3 * mismatch.sample_sigma(chopped) * 1e12:.3f}")
         print(f"offset_worst_ps = {aligndet.worst(chopped) * 1e12:.3f}")
         print(f"offset_unchopped_3sigma_ps = {3 * mismatch.sample_sigma(single) * 1e12:.3f}")
         print(f"offset_unchopped_worst_ps = {aligndet.worst(single) * 1e12:.3f}")
+        print(f"replay_wrong_decisions = {wrongs}")
 
     print(f"cpu_s = {cpu:.1f}")
-
-
-def aligndet_current(plot, start):
-    inside = plot.time >= start
-    time, current = plot.time[inside], plot["i(vdetect)"][inside]
-    charge = np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2
-    return float(charge / (time[-1] - time[0]))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# aligndet.py  first-edge, correction and null of the alignment detector
+# aligndet.py  first-edge, spacing and null of the alignment detector
 # ------------------------------------------------------------------------------
 import numpy as np
 
@@ -77,6 +77,20 @@ def first_edge(times, senses, pulse, period, since, minimum=2):
     counts = np.round((first - before) / period)
     undisturbed = float(np.mean(before + counts * period))
     return float(first), int(sense), float(first - undisturbed)
+
+
+def pulse_phase(times, senses, centre, period):
+    """Pulse centre after the last falling crossing before it, in periods."""
+    times = _series(times, "times")
+    senses = _series(senses, "senses")
+    if senses.size != times.size:
+        raise ValueError(f"{times.size} crossings and {senses.size} senses")
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period!r}")
+    before = times[(times < centre) & (senses < 0)]
+    if before.size == 0:
+        raise ValueError(f"no falling crossing before {centre:.6g} s")
+    return float((centre - before[-1]) / period)
 
 
 def correction(reference_period, period, ratio=RATIO):
@@ -160,30 +174,45 @@ def worst(values):
 
 
 # ------------------------------------------------------------------------------
-# sub-reference spur of a gated cycle
+# spacings and readings
 # ------------------------------------------------------------------------------
-def spur_dbc(times, deviations, reference_period, frequency, cycles=64):
-    """Largest sideband at k fref / cycles (k = 1 to cycles - 1) from a frame of
-    that many reference cycles holding one gated cycle.
+def spacing(first, second, after):
+    """Time from the first edge of first after the given moment to the next
+    edge of second (clk270 rising to clk0 rising, for example)."""
+    first = _rising(first, "first")
+    second = _rising(second, "second")
+    start = first[first > after]
+    if start.size == 0:
+        raise ValueError(f"no edge of the first clock after {after:.6g} s")
+    end = second[second > start[0]]
+    if end.size == 0:
+        raise ValueError(f"no edge of the second clock after {start[0]:.6g} s")
+    return float(end[0] - start[0])
 
-    times are the edges of the disturbed cycles (s) and deviations their time
-    error against the steady cycle (s); every edge outside them is taken as
-    undisturbed. The edge count of the frame is cycles times the edges of one
-    cycle, so the mean over the frame divides by it. A time error a cos(2 pi f t)
-    gives sidebands of pi f0 a, which is 2 pi f0 |X| for the mean X below.
-    """
-    times = _series(times, "times")
-    deviations = _series(deviations, "deviations")
-    if deviations.size != times.size:
-        raise ValueError(f"{times.size} edges and {deviations.size} deviations")
-    if not (reference_period > 0 and frequency > 0):
-        raise ValueError("reference period and frequency must be positive")
-    span = times.max() - times.min()
-    if span >= cycles * reference_period:
-        raise ValueError("the disturbed edges span more than the frame")
-    edges = cycles * int(round(reference_period * frequency))
-    offsets = np.arange(1, cycles) / (cycles * reference_period)
-    phasors = np.exp(-2j * np.pi * offsets[:, None] * times[None, :]) @ deviations / edges
-    levels = 20 * np.log10(np.maximum(2 * np.pi * frequency * np.abs(phasors), 1e-30))
-    best = int(np.argmax(levels))
-    return float(levels[best]), float(offsets[best])
+
+def spacing_error_deg(value, period):
+    """A quarter-period spacing less a quarter of period, in degrees of period."""
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period!r}")
+    if not np.isfinite(value):
+        raise ValueError(f"spacing must be finite, got {value!r}")
+    return float((value - period / 4) / period * 360.0)
+
+
+def held(capa, capb, chop):
+    """Held voltage of a reading, positive when the window across the pulse was
+    the longer one. With chop low cap A takes that window, with chop high cap B,
+    and each cap falls with the length of its window."""
+    if chop not in (0, 1):
+        raise ValueError(f"chop must be 0 or 1, got {chop!r}")
+    if not (np.isfinite(capa) and np.isfinite(capb)):
+        raise ValueError("held voltages must be finite")
+    return float(capb - capa) if chop == 0 else float(capa - capb)
+
+
+def decision(late, chop):
+    """The cell's late output combined with the chop of its reading: 1 when the
+    first edge after the pulse comes late against the undisturbed ring."""
+    if late not in (0, 1) or chop not in (0, 1):
+        raise ValueError(f"late and chop must be 0 or 1, got {late!r} and {chop!r}")
+    return int(late) ^ int(chop)

@@ -9,7 +9,6 @@ from model import aligndet
 PS   = 1e-12
 T0   = 1250 * PS
 TREF = 8 * T0
-F0   = 1 / T0
 
 
 def ring(start, stop, period, shift_after=None, shift=0.0, step=2 * PS, amplitude=1.2):
@@ -140,30 +139,76 @@ def test_worst_keeps_the_sign_in_both_orders():
 
 
 # ------------------------------------------------------------------------------
-# spur
+# pulse phase
 # ------------------------------------------------------------------------------
-def test_spur_of_a_known_sinusoidal_time_error():
-    # A time error a cos(2 pi f t) over the whole frame gives pi f0 a.
-    cycles, amplitude = 64, 2 * PS
-    times = np.arange(cycles * 8) * T0
-    offset = 3 / (cycles * TREF)
-    deviations = amplitude * np.cos(2 * np.pi * offset * times)
-    level, found = aligndet.spur_dbc(times[:-1], deviations[:-1], TREF, F0, cycles)
-    assert found == pytest.approx(offset)
-    assert level == pytest.approx(20 * np.log10(np.pi * F0 * amplitude), abs=0.2)
+def test_pulse_phase_counts_from_the_last_falling_crossing():
+    time, signal = ring(0.05 * T0, 4 * T0, T0)
+    times, senses = aligndet.crossings(time, signal)
+    # falling crossings at 0.5, 1.5, 2.5 T0; rising ones must not be taken
+    assert aligndet.pulse_phase(times, senses, 2.83 * T0, T0) == pytest.approx(0.33, abs=1e-4)
+    assert aligndet.pulse_phase(times, senses, 3.2 * T0, T0) == pytest.approx(0.70, abs=1e-4)
 
 
-def test_spur_of_one_step_scales_with_its_size():
-    times = np.arange(8) * T0
-    small, _ = aligndet.spur_dbc(times, np.full(8, 1 * PS), TREF, F0)
-    large, _ = aligndet.spur_dbc(times, np.full(8, 2 * PS), TREF, F0)
-    assert large - small == pytest.approx(20 * np.log10(2), abs=1e-6)
-    # one cycle of 1 ps in 64: 2 pi f0 (8 x 1 ps) / 512 at the lowest offsets
-    assert small == pytest.approx(20 * np.log10(2 * np.pi * F0 * 8 * PS / 512), abs=0.1)
+def test_pulse_phase_needs_a_falling_crossing_before_the_pulse():
+    time, signal = ring(0.05 * T0, 4 * T0, T0)
+    times, senses = aligndet.crossings(time, signal)
+    with pytest.raises(ValueError, match="no falling crossing"):
+        aligndet.pulse_phase(times, senses, 0.3 * T0, T0)
+    with pytest.raises(ValueError, match="positive"):
+        aligndet.pulse_phase(times, senses, 2.8 * T0, 0.0)
 
 
-def test_spur_refuses_mismatched_or_too_long_input():
-    with pytest.raises(ValueError, match="deviations"):
-        aligndet.spur_dbc(np.arange(4) * T0, np.zeros(3), TREF, F0)
-    with pytest.raises(ValueError, match="span"):
-        aligndet.spur_dbc(np.array([0.0, 70 * TREF]), np.zeros(2), TREF, F0)
+# ------------------------------------------------------------------------------
+# spacings
+# ------------------------------------------------------------------------------
+def test_spacing_runs_from_clk270_to_the_next_clk0():
+    clk0 = np.arange(0, 5) * T0
+    clk270 = clk0 + 0.75 * T0
+    clk0_late = clk0.copy()
+    clk0_late[2] += 7 * PS
+    assert aligndet.spacing(clk270, clk0, 1.6 * T0) == pytest.approx(0.25 * T0)
+    assert aligndet.spacing(clk270, clk0_late, 1.6 * T0) == pytest.approx(0.25 * T0 + 7 * PS)
+    # swapped clocks read three quarters of a period
+    assert aligndet.spacing(clk0, clk270, 1.6 * T0) == pytest.approx(0.75 * T0)
+
+
+def test_spacing_refuses_a_missing_edge():
+    clk0 = np.arange(0, 3) * T0
+    clk270 = clk0 + 0.75 * T0
+    with pytest.raises(ValueError, match="first clock"):
+        aligndet.spacing(clk270, clk0, 3 * T0)
+    with pytest.raises(ValueError, match="second clock"):
+        aligndet.spacing(clk270, clk0, 1.9 * T0)
+    with pytest.raises(ValueError, match="rise strictly"):
+        aligndet.spacing(clk270[::-1], clk0, 0.0)
+
+
+def test_spacing_error_in_degrees_keeps_its_sign():
+    assert aligndet.spacing_error_deg(0.25 * T0, T0) == pytest.approx(0.0)
+    assert aligndet.spacing_error_deg(0.25 * T0 + 13.9 * PS, T0) == pytest.approx(4.0, abs=0.01)
+    assert aligndet.spacing_error_deg(0.25 * T0 - 13.9 * PS, T0) == pytest.approx(-4.0, abs=0.01)
+    with pytest.raises(ValueError):
+        aligndet.spacing_error_deg(0.25 * T0, -T0)
+
+
+# ------------------------------------------------------------------------------
+# readings
+# ------------------------------------------------------------------------------
+def test_held_is_positive_for_a_long_window_across_the_pulse_in_both_chops():
+    # the cap that took the longer window sits lower
+    assert aligndet.held(1.50, 1.52, 0) == pytest.approx(0.02)
+    assert aligndet.held(1.52, 1.50, 1) == pytest.approx(0.02)
+    assert aligndet.held(1.52, 1.50, 0) == pytest.approx(-0.02)
+    with pytest.raises(ValueError, match="chop"):
+        aligndet.held(1.5, 1.5, 2)
+    with pytest.raises(ValueError, match="finite"):
+        aligndet.held(np.nan, 1.5, 0)
+
+
+def test_decision_undoes_the_chop():
+    assert aligndet.decision(1, 0) == 1
+    assert aligndet.decision(0, 1) == 1
+    assert aligndet.decision(1, 1) == 0
+    assert aligndet.decision(0, 0) == 0
+    with pytest.raises(ValueError):
+        aligndet.decision(2, 0)
