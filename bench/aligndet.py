@@ -27,9 +27,9 @@ BAND_HINTS  = {"tt": 14, "ss": 8, "ff": 22}          # ring bench's 800 MHz band
 LEAD        = 200e-12
 WARM_COARSE = 300e-9     # refbuf's coupling and the sink's bias filter settle
 WARM_FINE   = 40e-9
-FIRST_CYCLES = 14        # lock-in of the first error
-SEGMENT      = 11        # cycles at each error
-READINGS     = 4         # readings at the end of each segment, chop alternating
+FIRST_CYCLES = 12        # lock-in of the first error
+SEGMENT      = 9         # cycles at each error
+READINGS     = 2         # readings at the end of each segment, one of each chop
 LOCK_PHASE   = 0.33      # first pulse centre after a falling stage-2 crossing, in periods
 CHOP_AT      = 0.3e-9    # chop changes this long after a reference edge, as from a flop
 STEP_AT      = 0.5e-9    # vctrl steps this long after a segment's first edge
@@ -116,7 +116,7 @@ def deck(env, code, vctrl_points, edges, stop, step, controls, initial=None, nam
         "cpdref   pdref   0 5f",
         "cpdrefb  pdref_b 0 5f",
         "",
-        "* injection pulse, and the always-enabled copy that arms the detector, loaded as in the core",
+        "* injection pulse, and the always-enabled copy that arms the detector",
         "xpulse   vddref 0 refclk inj_en inj pulsegen",
         "xcappulse vddref 0 refclk vddref cappulse pulsegen",
         "xcapgate 0 0 cappulse 0 inj_switch",
@@ -557,8 +557,8 @@ def main():
             wrongs += wrong
             chopped.append(float(np.mean(nulls)) - nominal)
             single.append(nulls[0] - nominal)
-            print(f"offset_ps_seed{seed} = {chopped[-1] * 1e12:.3f} {(nulls[0] - nominal) * 1e12:.3f} "
-                  f"{(nulls[1] - nominal) * 1e12:.3f}")
+            print(f"offset_ps_seed{seed} = {chopped[-1] * 1e12:.3f} "
+                  f"{(nulls[0] - nominal) * 1e12:.3f} {(nulls[1] - nominal) * 1e12:.3f}")
         print(f"mc_samples = {len(chopped)}")
         print(f"offset_first_edge_ps = {3 * mismatch.sample_sigma(chopped) * 1e12:.3f}")
         print(f"offset_worst_ps = {aligndet.worst(chopped) * 1e12:.3f}")

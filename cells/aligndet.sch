@@ -17,16 +17,19 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p9 lab=nbias}
 C {devices/opin.sym} -400 -160 0 0 {name=p10 lab=late}
 T {clock inputs: one clkinv_1 on each of the four clocks, so every phase sees the same load} 0 -120 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkinv_1.sym} 0 0 0 0 {name=xin0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {clk0 in} -40 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=clk0}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l2 sig_type=std_logic lab=clk0_b}
 C {sky130_stdcells/clkinv_1.sym} 400 0 0 0 {name=xin90 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {clk90 in} 360 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l3 sig_type=std_logic lab=clk90}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l4 sig_type=std_logic lab=clk90_b}
 C {sky130_stdcells/clkinv_1.sym} 800 0 0 0 {name=xin180 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {dummy: clk180 is not used} 760 40 0 0 0.15 0.15 {}
+T {clk180 times the precharge of sum} 760 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l5 sig_type=std_logic lab=clk180}
 C {devices/lab_pin.sym} 840 0 0 1 {name=l6 sig_type=std_logic lab=clk180_b}
 C {sky130_stdcells/clkinv_1.sym} 1200 0 0 0 {name=xin270 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {clk270 in} 1160 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l7 sig_type=std_logic lab=clk270}
 C {devices/lab_pin.sym} 1240 0 0 1 {name=l8 sig_type=std_logic lab=clk270_b}
 C {sky130_stdcells/inv_1.sym} 1600 0 0 0 {name=xwin0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -38,14 +41,17 @@ T {clock of the ten flops of the clk0 chain} 1960 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1960 0 0 0 {name=l11 sig_type=std_logic lab=clk0_b}
 C {devices/lab_pin.sym} 2040 0 0 1 {name=l12 sig_type=std_logic lab=ck0}
 C {sky130_stdcells/clkinv_1.sym} 2400 0 0 0 {name=xck90 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {clock of q1} 2360 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2360 0 0 0 {name=l13 sig_type=std_logic lab=clk90_b}
 C {devices/lab_pin.sym} 2440 0 0 1 {name=l14 sig_type=std_logic lab=ck90}
 T {arming: cappulse sets, the first flop clears} 0 180 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 0 300 0 0 {name=xarms VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {set by cappulse} -40 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -60 280 0 0 {name=l15 sig_type=std_logic lab=cappulse}
 C {devices/lab_pin.sym} -60 320 0 0 {name=l16 sig_type=std_logic lab=arm}
 C {devices/lab_pin.sym} 60 300 0 1 {name=l17 sig_type=std_logic lab=arm_b}
 C {sky130_stdcells/nor2_1.sym} 400 300 0 0 {name=xarmr VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {cleared by q1} 360 340 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 280 0 0 {name=l18 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 340 320 0 0 {name=l19 sig_type=std_logic lab=arm_b}
 C {devices/lab_pin.sym} 460 300 0 1 {name=l20 sig_type=std_logic lab=arm}
@@ -61,6 +67,7 @@ C {devices/lab_pin.sym} -90 590 0 0 {name=l24 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} -90 610 0 0 {name=l25 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 90 590 0 1 {name=l26 sig_type=std_logic lab=q2}
 C {sky130_stdcells/dfxtp_1.sym} 400 600 0 0 {name=xq3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {its rising edge clocks the chop flop} 360 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 310 590 0 0 {name=l27 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 310 610 0 0 {name=l28 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 490 590 0 1 {name=l29 sig_type=std_logic lab=q3}
@@ -74,10 +81,12 @@ C {devices/lab_pin.sym} 1110 590 0 0 {name=l33 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 1110 610 0 0 {name=l34 sig_type=std_logic lab=q4}
 C {devices/lab_pin.sym} 1290 590 0 1 {name=l35 sig_type=std_logic lab=q5}
 C {sky130_stdcells/dfxtp_1.sym} 1600 600 0 0 {name=xq6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {q6 also starts the precharge of sum before the second window} 1560 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1510 590 0 0 {name=l36 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 1510 610 0 0 {name=l37 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 1690 590 0 1 {name=l38 sig_type=std_logic lab=q6}
 C {sky130_stdcells/dfxtp_1.sym} 2000 600 0 0 {name=xq7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {spare period between the windows} 1960 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1910 590 0 0 {name=l39 sig_type=std_logic lab=ck0}
 C {devices/lab_pin.sym} 1910 610 0 0 {name=l40 sig_type=std_logic lab=q6}
 C {devices/lab_pin.sym} 2090 590 0 1 {name=l41 sig_type=std_logic lab=q7}
@@ -114,18 +123,30 @@ C {devices/lab_pin.sym} -40 1220 0 0 {name=l58 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} -40 1260 0 0 {name=l59 sig_type=std_logic lab=chop_r}
 C {devices/lab_pin.sym} 40 1200 0 1 {name=l60 sig_type=std_logic lab=sela_b}
 C {sky130_stdcells/mux2i_1.sym} 400 1200 0 0 {name=xselb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {same as xsela for cap B} 360 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 360 1180 0 0 {name=l61 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 360 1220 0 0 {name=l62 sig_type=std_logic lab=q8}
 C {devices/lab_pin.sym} 360 1260 0 0 {name=l63 sig_type=std_logic lab=chop_r}
 C {devices/lab_pin.sym} 440 1200 0 1 {name=l64 sig_type=std_logic lab=selb_b}
 C {sky130_stdcells/nor2_1.sym} 800 1200 0 0 {name=xany VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {a window is wanted in this period} 760 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 740 1180 0 0 {name=l65 sig_type=std_logic lab=q5}
 C {devices/lab_pin.sym} 740 1220 0 0 {name=l66 sig_type=std_logic lab=q8}
 C {devices/lab_pin.sym} 860 1200 0 1 {name=l67 sig_type=std_logic lab=any_b}
-C {sky130_stdcells/inv_1.sym} 1200 1200 0 0 {name=xanyi VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {two stages: the sum precharge releases before and returns after the select switch} 1160 1240 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1160 1200 0 0 {name=l68 sig_type=std_logic lab=any_b}
-C {devices/lab_pin.sym} 1240 1200 0 1 {name=l69 sig_type=std_logic lab=any}
+C {sky130_stdcells/nor2_1.sym} 2800 1200 0 0 {name=xq36 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {sum is precharged in periods 3 and 6, two periods before each select} 2740 1260 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2740 1180 0 0 {name=l68 sig_type=std_logic lab=q3}
+C {devices/lab_pin.sym} 2740 1220 0 0 {name=l69 sig_type=std_logic lab=q6}
+C {devices/lab_pin.sym} 2860 1200 0 1 {name=l179 sig_type=std_logic lab=q36_b}
+C {sky130_stdcells/nor2_1.sym} 3200 1200 0 0 {name=xpre VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {only while clk180 is high: both edges come from clk180, far from every select edge} 3140 1260 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3140 1180 0 0 {name=l180 sig_type=std_logic lab=clk180_b}
+C {devices/lab_pin.sym} 3140 1220 0 0 {name=l181 sig_type=std_logic lab=q36_b}
+C {devices/lab_pin.sym} 3260 1200 0 1 {name=l182 sig_type=std_logic lab=pre}
+C {sky130_stdcells/inv_1.sym} 3600 1200 0 0 {name=xpreb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {gate of Mpsum} 3560 1240 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3560 1200 0 0 {name=l183 sig_type=std_logic lab=pre}
+C {devices/lab_pin.sym} 3640 1200 0 1 {name=l184 sig_type=std_logic lab=pre_b}
 C {sky130_stdcells/nor3_1.sym} 1600 1200 0 0 {name=xwin VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 T {high from clk270 rising to clk0 rising in a selected period} 1540 1260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1540 1160 0 0 {name=l70 sig_type=std_logic lab=clk270_b}
@@ -133,9 +154,11 @@ C {devices/lab_pin.sym} 1540 1200 0 0 {name=l71 sig_type=std_logic lab=clk0_w}
 C {devices/lab_pin.sym} 1540 1240 0 0 {name=l72 sig_type=std_logic lab=any_b}
 C {devices/lab_pin.sym} 1660 1200 0 1 {name=l73 sig_type=std_logic lab=win}
 C {sky130_stdcells/inv_1.sym} 2000 1200 0 0 {name=xwinb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {gate of Mwin; win itself drives the dump} 1960 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1960 1200 0 0 {name=l74 sig_type=std_logic lab=win}
 C {devices/lab_pin.sym} 2040 1200 0 1 {name=l75 sig_type=std_logic lab=win_b}
 C {sky130_stdcells/inv_1.sym} 2400 1200 0 0 {name=xrst VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {gate of the reset switches} 2360 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2360 1200 0 0 {name=l76 sig_type=std_logic lab=q11}
 C {devices/lab_pin.sym} 2440 1200 0 1 {name=l77 sig_type=std_logic lab=rst_b}
 T {current sink and its bias filter} 0 1380 0 0 0.2 0.2 {}
@@ -156,7 +179,7 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l82 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 420 1530 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Msink W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-T {four bias units, 40 uA: 2 mV a ps on 20 fF, 0.62 V over a quarter of 1.25 ns} 850 1540 0 0 0.15 0.15 {}
+T {four bias units, 40 uA: about 1 mV a ps on a cap with its switch and latch input} 850 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l85 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l86 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l87 sig_type=std_logic lab=vss}
@@ -176,7 +199,7 @@ C {devices/lab_pin.sym} 1620 1500 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=Mpsum W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {sum back at vdd between windows, so both caps start alike} 2050 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 1470 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 1500 0 0 {name=l98 sig_type=std_logic lab=any}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l98 sig_type=std_logic lab=pre_b}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l99 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {hold caps: A and B, steered by static selects} 0 1680 0 0 0.2 0.2 {}
@@ -291,6 +314,7 @@ T {a latch gate on outr alone loaded it by the latch's own state and held the la
 C {devices/lab_pin.sym} -40 2700 0 0 {name=l169 sig_type=std_logic lab=outl}
 C {devices/lab_pin.sym} 40 2700 0 1 {name=l170 sig_type=std_logic lab=outl_b}
 C {sky130_stdcells/inv_1.sym} 400 2700 0 0 {name=xbufr VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {same as xbufl} 360 2740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 360 2700 0 0 {name=l171 sig_type=std_logic lab=outr}
 C {devices/lab_pin.sym} 440 2700 0 1 {name=l172 sig_type=std_logic lab=outr_b}
 C {sky130_stdcells/nor2_1.sym} 800 2700 0 0 {name=xsetu VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -299,6 +323,7 @@ C {devices/lab_pin.sym} 740 2680 0 0 {name=l173 sig_type=std_logic lab=outl_b}
 C {devices/lab_pin.sym} 740 2720 0 0 {name=l174 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 860 2700 0 1 {name=l175 sig_type=std_logic lab=late}
 C {sky130_stdcells/nor2_1.sym} 1200 2700 0 0 {name=xsetd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {outl low clears late} 1160 2740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1140 2680 0 0 {name=l176 sig_type=std_logic lab=outr_b}
 C {devices/lab_pin.sym} 1140 2720 0 0 {name=l177 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1260 2700 0 1 {name=l178 sig_type=std_logic lab=late_b}

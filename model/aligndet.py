@@ -148,25 +148,6 @@ def at(x, y, where):
     return float(np.interp(where, x, y))
 
 
-def flip(shifts, decisions):
-    """Shift at which a run of decisions, in order of rising shift, changes once.
-
-    The flip sits half way between the last shift of one decision and the first
-    of the other, so a comparator that chatters or never flips raises.
-    """
-    shifts = _rising(shifts, "shifts", minimum=2)
-    decisions = _series(decisions, "decisions", minimum=2)
-    if decisions.size != shifts.size:
-        raise ValueError(f"{shifts.size} shifts and {decisions.size} decisions")
-    if not np.all((decisions == 0) | (decisions == 1)):
-        raise ValueError("decisions must be 0 or 1")
-    changes = np.flatnonzero(np.diff(decisions) != 0)
-    if changes.size != 1:
-        raise ValueError(f"the decision changes {changes.size} times, once needed")
-    i = changes[0]
-    return float(0.5 * (shifts[i] + shifts[i + 1]))
-
-
 def worst(values):
     """The value of largest magnitude, sign kept."""
     values = _series(values, "values")

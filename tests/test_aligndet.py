@@ -85,7 +85,7 @@ def test_correction_sign_follows_the_free_running_error():
 
 
 # ------------------------------------------------------------------------------
-# null and flip
+# null and worst
 # ------------------------------------------------------------------------------
 def test_null_interpolates_between_the_points_about_the_sign_change():
     x = np.array([-10.0, -5.0, -2.0, 2.0, 5.0, 10.0])
@@ -112,21 +112,6 @@ def test_null_refuses_a_truncated_or_unsorted_input():
         aligndet.null([2.0, 1.0], [1.0, -1.0])
     with pytest.raises(ValueError, match="not finite"):
         aligndet.null([1.0, 2.0], [1.0, np.nan])
-
-
-def test_flip_finds_the_change_in_either_direction():
-    shifts = np.arange(-4, 4.5, 0.5) * PS
-    falling = (shifts < 1.2 * PS).astype(int)
-    assert aligndet.flip(shifts, falling) == pytest.approx(1.25 * PS)
-    assert aligndet.flip(shifts, 1 - falling) == pytest.approx(1.25 * PS)
-
-
-def test_flip_refuses_a_chattering_or_stuck_comparator():
-    shifts = np.arange(5) * PS
-    with pytest.raises(ValueError, match="changes 2 times"):
-        aligndet.flip(shifts, [1, 0, 1, 1, 1])
-    with pytest.raises(ValueError, match="changes 0 times"):
-        aligndet.flip(shifts, [1, 1, 1, 1, 1])
 
 
 def test_worst_keeps_the_sign_in_both_orders():

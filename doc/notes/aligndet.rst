@@ -4,260 +4,355 @@ Alignment detector design notes
 1 Design
 --------
 
-The alignment detector (``cells/aligndet.sch``) reads the shift of the first
-stage-2 edge after the injection pulse against the undisturbed ring, which is
-the error that the quadrature spacing across the pulse carries. It compares
-the ring in a normal cycle with the ring in a gated cycle, one whose pulse is
-skipped by holding inj_en low for that reference cycle. In both cycles one
-transmission gate per ring node (a PMOS beside the NMOS, because one node
-sits up to 0.5 V above mid-supply at the instant) tracks s2p and s2n onto a 2 fF MIM hold
-capacitor while the strobe is high, and the strobe's falling edge is the
-sampling instant. The strobe is the output of the always-enabled pulse
-generator copy in the core (cappulse), so it rises with the injection pulse,
-has its width, and keeps coming when inj_en is low. Near the first crossing
-after the pulse the stage-2 difference is a ramp of 9 to 14 mV a picosecond,
-so the difference of the two held voltages is the first-edge shift times that
-slope, and an error of the instant common to both cycles cancels.
+The alignment detector (``cells/aligndet.sch``) is a spacing comparator. It
+reads the shift of the first stage-2 edge after the injection pulse against
+the undisturbed ring as the clk270-to-clk0 spacing across the pulse less the
+same spacing in an undisturbed ring period, both in the time domain. It needs
+no sampling instant, no gated cycle and no connection to the ring nodes.
 
-The cell holds two equal sampling pairs (A on hap and han, B on hbp and hbn).
-The logic chooses with sample_a and sample_b which pair tracks in a cycle. A
-four-input StrongARM latch fired by decide compares pair A with pair B, and a
-NAND set-reset latch keeps the decision on align_up until the next one. The
-chop is made by the logic, which puts the normal sample on pair A in one
-reading and on pair B in the next. The offset of the latch and the mismatch of
-the two pairs (switch charge, switch timing and capacitor ratio) then change
-sign between the two readings, and the logic steps vref only where both agree,
-as it does with ctrl_up. The detector draws no static current, and its switches
-and hold capacitors load the ring only while the strobe is high in the two
-sampled cycles of a reading.
+In the core's lock point the pulse centre sits 0.25 to 0.38 of a ring period
+after the falling stage-2 crossing, so it falls between the clk270 and clk0
+rising edges, and the first stage-2 edge after it is the clk0 rising edge. The
+window from clk270 rising to clk0 rising (a NOR of clk270_b, clk0 and the
+select) is a quarter period wide in an undisturbed period and carries the
+first-edge shift in the period of the pulse.
 
-The cell contains 41 transistors and four capacitors. Its ports are listed in
-the following table.
+A steady 40 uA sink, four units mirrored from nbias through a 20 ns filter,
+runs into a dump switch to vdd except during a selected window, when one PMOS
+switch (Mwin) steers it to the node sum. Two select switches, static during a
+window, connect sum to cap A or cap B (20 fF MIM each, reset to vdd). Each cap
+therefore falls by the length of its own window, about 1 mV a picosecond, and
+the window is timed by the same switch for both caps. Because the sink never
+stops, it starts every window settled. sum is precharged to vdd while clk180
+is high two periods before each select, so both caps start from the same
+state, and the precharge's edges come from clk180 for both windows. A
+StrongARM latch then compares the two caps, and a NOR set-reset latch holds
+the decision on late.
 
-========= ========= ==============================================================
-Port      Direction Description
-========= ========= ==============================================================
-vdd, vss  supply    1.71 to 1.89 V
-s2p, s2n  input     stage-2 ring nodes
-strobe    input     cappulse, the always-enabled pulse generator copy; falling
-                    edge is the sampling instant
-sample_a  input     pair A tracks during this reference cycle's strobe
-sample_b  input     pair B tracks during this reference cycle's strobe
-decide    input     rising edge fires the comparator, low resets it
-align_up  output    high when pair A's held s2p - s2n is below pair B's; held
-                    between decisions
-========= ========= ==============================================================
+The windows are picked by a token chain of dfxtp_1 flops. cappulse, the
+always-enabled pulse copy of the core, sets a NOR latch (arm) at the pulse. The
+first flop (q1) takes arm on the next clk90 rising edge and clears the latch,
+and ten more flops on clk0 (q2 to q11) pass the token on, one ring period each.
+q5 selects the undisturbed window five periods after the pulse, once stage 1's
+local bias has recovered, and q8 selects the window across the next reference
+cycle's pulse, eight periods after the arming one. q10 fires the comparator and
+q11 resets the caps. A new reading starts at every pulse and the readings
+overlap, so the cell gives one decision every reference cycle.
+
+Chop swaps the roles of the two caps. It is taken into a flop on q3's rising
+edge, while no select is high. With chop low cap A takes the window across the
+pulse, and with chop high cap B does. The offsets of the select switches, the
+reset switches, the caps and the comparator then change sign with chop, and
+the logic combines the two readings.
+
+The cell contains 34 standard cells (12 of them flops), 20 transistors, a MOS
+capacitor, a resistor and two MIM capacitors. Its ports are listed in the
+following table.
+
+======== ========= ===============================================================
+Port     Direction Description
+======== ========= ===============================================================
+vdd, vss supply    1.71 to 1.89 V
+clk0     input     outbuf output of s2p, s2n; its rising edge closes the window
+clk90    input     outbuf output of s4p, s4n; clocks q1
+clk180   input     outbuf output of s2n, s2p; times the precharge of sum
+clk270   input     outbuf output of s4n, s4p; its rising edge opens the window
+cappulse input     always-enabled pulse copy; its rising edge arms a reading
+chop     input     swaps the caps; taken about 2.5 ring periods after the pulse
+nbias    input     bias of the ring; gate load only, through 40 kohm
+late     output    high when cap A ends below cap B; held between decisions
+======== ========= ===============================================================
 
 1.1 Sign convention
 ~~~~~~~~~~~~~~~~~~~
 
 The first-edge shift is the first stage-2 crossing after the pulse less the
-undisturbed ring's crossing, negative when the edge comes early. The
-correction per pulse is positive where the pulse retards a ring that runs
-fast, as in the loop bench. With the normal sample on pair A (chop low) and a
-falling first crossing, align_up is high when the first edge is earlier than
-the detector's null. The ring must then run faster, so the centring raises
-vref. The logic takes the direction to move vref as
+undisturbed ring's crossing, positive when the edge comes late. The
+correction per pulse is Tref less eight free-running periods, positive where
+the pulse retards a ring that runs fast. The logic takes
 
 .. code-block:: text
 
-   up = align_up XOR chop XOR rising
+   first_late = late XOR chop
 
-where chop is high when the normal sample went to pair B and rising is high
-when the first stage-2 crossing after the pulse rises. In the bench runs the
-first crossing fell at tt and ff, where the stage-3 dummy buffer was high at
-the capture instant (tap_pol3 = 1), and rose at ss, where it was low, so the
-logic can take rising as the complement of tap_pol3.
+with the chop of the reading that late reports, which was driven two
+reference cycles before the refclk edge that reads late. first_late high means
+that the spacing across the pulse is longer than the undisturbed one, so the
+first edge comes late. In the bench runs the first-edge shift rose with the
+correction per pulse at every corner (about 1.1 ps a ps), so first_late high
+means that the correction is too positive and the ring runs fast. K_VCO is
+positive here (178, 149 and 195 MHz/V at tt, ss and ff on the 800 MHz band),
+so the ring must run slower at a lower vctrl, and the centring must step vref
+down while first_late is high and up while it is low.
 
 1.2 Reading sequence
 ~~~~~~~~~~~~~~~~~~~~
 
-One reading takes three reference cycles. Every control comes from a flop on
-refclk and changes after the strobe of the cycle before the one it serves has
-fallen (at least 0.5 ns after the refclk edge), and before the next strobe.
+The events of one reading are listed in the following table, in ring periods
+T0 from the start of the period that holds the arming pulse (clk0 rising at 0,
+clk270 rising at 0.75 T0). The flop outputs change 285 to 516 ps after their
+clock edge over the corners (section 3), so every select and control settles
+before the clk270 edge that can open a window.
 
-======= ======== ========== ========== ========== =================================
-Cycle   inj_en   sample_a   sample_b   decide     Action
-======= ======== ========== ========== ========== =================================
-n       1        1 (0)      0 (1)      0          normal cycle, normal sample
-n + 1   0        0 (1)      1 (0)      0          gated cycle, gated sample
-n + 2   1        0          0          1          comparison, align_up valid at the
-                                                  next refclk edge
-======= ======== ========== ========== ========== =================================
+======= ============================ ============================================
+Signal  High during                  Action
+======= ============================ ============================================
+arm     pulse to about 1.6 T0        set by cappulse's rising edge
+q1      1.25 to 2.25 T0 (clk90)      takes arm, clears it
+q3      3 to 4 T0                    rising edge takes chop; sum precharged
+                                     3.5 to 4 T0
+q5      5 to 6 T0                    selects the window 5.75 to 6 T0
+q6      6 to 7 T0                    sum precharged 6.5 to 7 T0
+q8      8 to 9 T0                    selects the window 8.75 to 9 T0, across the
+                                     next reference cycle's pulse
+q10     10 to 11 T0                  fires the comparator; late valid 0.6 ns later
+q11     11 to 12 T0                  resets both caps to vdd
+======= ============================ ============================================
 
-Levels in parentheses are those of a reading with chop high. The ring
-recovers from a gated cycle as (1 - beta) a cycle, so the next normal cycle
-comes at least eight cycles after a gated one. With one gated cycle in 64, a
-chopped pair of readings takes 128 cycles, and the last 256 cycles of each
-2,048-cycle hold in LOCKED give two pairs. Gating is suspended while the
-correction is large, that is in INJECT, after a slip and after a supply step.
+The arm latch is set at the pulse's rising edge, about 100 ps before its
+centre, and q1 takes it on the first clk90 rising edge after it. The pulse
+centre sits 0.75 to 0.90 T0 after clk0 rising over the corners, so the latch
+is set at 0.65 to 0.95 T0 with the gate delays, half a period or more after the
+previous clk90 edge (0.25 T0) and about 0.3 T0 (375 ps at 800 MHz) before the
+next one (1.25 T0 plus the buffer). The choice therefore holds for a pulse
+centre anywhere from about 0.5 to 1.1 T0 after clk0 rising, and with more
+margin in the 500 MHz band. q8 selects the period that holds the next pulse
+because the ring is locked, eight periods to a reference cycle. The cap reset
+ends a full period before the next reading's first select, so its release
+never falls on a select edge.
+
+1.3 Loads
+~~~~~~~~~
+
+Each of clk0, clk90, clk180 and clk270 drives one clkinv_1 input in the cell
+and nothing else, so the four phases see equal loads and the quadrature is
+kept. cappulse drives one nor2_1 input. The small-signal input capacitance at
+mid-supply and 800 MHz, read from the cell alone, is given in section 3. With
+the cell in place the bench's ring ran at 799.92 to 799.99 MHz on the ring
+bench's 800 MHz point, so the cell does not move the ring's band table.
 
 2 Testbench
 -----------
 
 ``bench/aligndet.py`` (``make bench BLOCK=aligndet CORNER=<corner>``) builds
 the ring deck of the phase-response bench (ring, band banks, switches, an
-output buffer on every node, refbuf, pdref and pulsegen on the stage-1 switch
-gate, a 50 ohm reference at 100 MHz) and adds a second pulsegen as the strobe,
-loaded by a copy of the switch gate as in the core, the detector with 3 fF of
-estimated route on s2p and s2n, and standard-cell inverters that drive the
-logic inputs. Every run uses the loop's maximum step of 6.25 ps.
+output buffer on every node with 50 fF on the stage-2 and stage-4 outputs,
+refbuf, pdref and pulsegen on the stage-1 switch gate, a 50 ohm reference at
+100 MHz), a second pulsegen as cappulse loaded as in the core, and the
+detector on the four stage-2 and stage-4 buffer outputs. Every run uses the
+loop's maximum step of 6.25 ps.
 
-The ring is tuned to 800 MHz on the ring bench's deck from the ring bench's
-800 MHz band. A 300 ns run at four times the step settles refbuf's coupling
-with the pulse off, and a 40 ns run at the loop step reads the free-running
-frequency with the detector in place. vctrl is then set from K_VCO for each
-of six free-running errors (-0.1, -0.05, -0.02, 0.02, 0.05 and 0.1%) and
-forced through 1 kohm, with no tracking loop. One run holds all six in turn.
-After 8 cycles at each error (16 at the first) come a reading with chop low,
-nine cycles of recovery and a reading with chop high.
+The ring is tuned to 800 MHz on the ring bench's deck. A 300 ns run at four
+times the step settles refbuf's coupling and the sink's bias filter with the
+pulse off, and a 40 ns run at the loop step reads the free-running frequency
+and cappulse's delay with the detector in place. The measured run starts its
+reference so that the first pulse centre falls 0.33 of a period after a
+falling stage-2 crossing, which is the lock point of the core, and the bench
+stops if the first crossing after any pulse falls. vctrl is then set from
+K_VCO for six free-running errors (-0.1, -0.05, -0.02, 0.02, 0.05 and 0.1%) and
+forced through 1 kohm, with no tracking loop, 14 cycles at the first error and
+11 at each other, pulses every cycle and chop alternating from cycle to
+cycle. The last four readings of each error are kept.
 
 Each reading gives the following figures.
 
 * The free-running period, from a line through the rising stage-2 crossings
-  of the gated cycle from 2 ns after its strobe, and the correction per pulse,
-  Tref less eight of those periods.
-* The first-edge shift of the normal cycle, its first crossing after the
-  pulse's rising edge less the crossings of the same sense from 6 to 10 ns
-  after the previous pulse carried on by whole periods (first_edge). The
-  same reading in the gated cycle (gated_check) shows the error of this
-  extrapolation, and the normal crossing less the gated one, one reference
-  period earlier, is first_edge_direct.
-* The held normal-minus-gated difference just before decide, and align_up.
-* The sub-reference spur of one gated cycle in 64, from the rising crossings
-  of the sampled, gated and seven following cycles against the mean of the
-  three cycles before (model/aligndet.py, spur_dbc). The crossings outside
-  those nine cycles are taken as undisturbed.
+  from 4.5 ns after a pulse to the next one, and the correction per pulse.
+* The first-edge shift at the pulse that closes the reading, against the
+  crossings of the same sense from 4.5 ns after the previous pulse carried on by
+  whole periods.
+* The clk270-to-clk0 spacing across that pulse less a quarter of the mean
+  period (quad_270_0, in degrees), and less the undisturbed spacing that the
+  cell compares it with (spacing_shift).
+* The held voltage, the undisturbed cap less the cap across the pulse just
+  before q10 rises, and late combined with chop.
 
-The detector's null is where the mean held difference of the two readings
-crosses zero, found between the two errors about the sign change or, where
-the six errors do not bracket it, from a line through all six
-(null_bracketed = 0). It is given as correction per pulse and as first-edge
-shift. The load on s2p is read by an AC analysis at 800 MHz of the cell alone
-at mid-supply, idle and with pair A tracking. The offset over mismatch is read
-at tt on the cell alone, driven through 1 kohm by a replay of the recorded
-s2p, s2n and strobe of the gated cycle nearest the null: the normal sample
-sees the replay moved by -4 to 4 ps in 0.5 ps steps, the decision's flip is
-read with chop low and high, and their mean is the chopped null. Twenty
-seeded samples are compared with the nominal one.
+The null is where the mean held voltage of the four readings crosses zero,
+found between the two errors about the sign change, and it is given as
+first-edge shift, spacing shift and correction per pulse.
+
+The offset over mismatch is read at tt on the cell alone, driven by ideal
+clocks at 800 MHz (40 ps edges) and a 200 ps cappulse 0.8 T0 after clk0
+rising, with the clk0 edge that closes the window across the pulse moved by
+-2 and +2 ps. The null of each chop state comes from a line through the held
+voltages, and every decision is checked against the held sign. Twenty seeded
+samples are compared with the nominal cell. The chopped offset is the mean of
+the two chop states' nulls, and the unchopped offset is that of chop low
+alone. The comparator's own offset cancels in the first and is seen only
+through the decision check in the second.
 
 3 Results
 ---------
 
 All figures are from the schematic, made by ``make bench BLOCK=aligndet
-CORNER=<corner>``. They are listed in the following table.
+CORNER=<corner>`` with the cell as drawn in section 1, and they are listed in
+the following table. Ranges run over the six free-running errors, and the
+pulse phase is the pulse centre after the falling stage-2 crossing before it.
 
-=================================== ============ ============ ============
-Figure                              tt           ss           ff
-=================================== ============ ============ ============
-Band, vctrl of the bare ring (V)    14, 0.9456   8, 0.8673    22, 0.9824
-Free-running, detector in (MHz)     791.75       791.70       790.82
-Correction per pulse (ps)           -12.5 to 7.1 -12.5 to 6.5 -11.8 to 8.5
-First-edge shift (ps)               -30.8 to 1.5 -19.5 to -0.4 -84.7 to -69.1
-first_edge_direct (ps)              -35.3 to -3.7 -23.5 to -1.6 -88.3 to -72.8
-gated_check (ps)                    2.3 to 2.8   0.2 to 1.9   1.6 to 2.1
-Held difference (mV)                -289 to -14  216 to 36    -497 to -606
-Held difference a ps (mV)           8.4          9.0          none
-Instant against the crossing (ps)   -96 to -39   -22 to 32    -224 to -182
-First crossing after the pulse      falling      rising       falling
-tap_pol3 at the capture             1            0            1
-Correction at zero first edge (ps)  6.2          6.4 (line)   none
-null_correction_ps                  7.9 (line)   11.7 (line)  none
-null_first_edge_ps                  2.8 (line)   5.2 (line)   none
-Wrong or stuck decisions            2 of 12      0 of 12      0 of 12
-Spur of 1 gated cycle in 64 (dBc)   -67.9 to -49.2 -65.9 to -47.1 -58.8 to -47.3
-Supply current (uA)                 0.60         0.63         0.64
-Load on s2p idle, tracking (fF)     1.10, 4.42   1.21, 3.44   0.99, 4.84
-CPU of the bench (s)                see below    548          651
-=================================== ============ ============ ============
+==================================== ================ ================ ================
+Figure                               tt               ss               ff
+==================================== ================ ================ ================
+Band, K_VCO (MHz/V)                  14, 178.3        8, 148.5         22, 195.4
+Free-running, detector in (MHz)      799.92           799.99           799.94
+Free-running error (%)               -0.112 to 0.091  -0.118 to 0.085  -0.117 to 0.096
+Pulse phase (T0)                     0.342 to 0.377   0.358 to 0.397   0.324 to 0.374
+Correction per pulse (ps)            -11.2 to 9.1     -11.8 to 8.5     -11.7 to 9.6
+First-edge shift (ps)                -21.0 to 4.2     -17.7 to 2.1     -35.0 to 6.5
+Spacing shift (ps)                   -18.0 to 6.5     -16.0 to 5.7     -33.8 to 8.4
+quad_270_0 (degrees)                 -5.08 to 1.79    -4.48 to 1.58    -9.63 to 2.32
+Held voltage a ps (mV)               1.010            1.016            1.212
+Decisions against the held sign      0 of 12          0 of 12          0 of 12
+null_correction_ps                   3.29             2.58             3.49
+null_first_edge_ps                   -2.57            -3.29            -2.32
+null_spacing_shift_ps                -0.15            -0.40            -0.29
+quad_270_0 at the null (degrees)     -0.06            -0.12            -0.12
+Correction at zero first edge (ps)   5.47             6.21             4.94
+q10 after clk0 rising (ps)           374              516              285
+late after q10 rising (ps)           412              552              293
+Supply current (uA)                  230.8            220.7            242.8
+Load on each clock (fF)              2.71             2.27             2.95
+Load on cappulse (fF)                2.01             1.99             2.06
+CPU of the bench (s)                 1422             742              897
+==================================== ================ ================ ================
 
-(line) marks a null outside the six errors, taken from a line through them.
-The spur is given from the largest error to the smallest, and it is lowest
-where the correction is smallest. The load excludes the 3 fF of estimated
-route. The CPU time covers the tuning, both warm runs, the reading run and the
-load decks. The tt figures come from the first tt run, whose reading run is
-the same deck as the second, read again with the spur window of section 5.
-The second tt run, with the seeded mismatch replay, had not finished when
-this note was written, so the offset over mismatch samples has not been
-measured.
+Every null was bracketed between two of the six errors. The detector's null
+sits within 0.4 ps of zero spacing shift, and quad_270_0 there is within
+0.12 degrees, at every corner. The first-edge shift at the same point is
+-2.3 to -3.3 ps, inside the 4 ps target. The difference is the pulse's pull
+on the clk270 edge, which comes 2 to 3.6 ps early in the period of the pulse,
+so the spacing across the pulse reads longer than the first-edge shift by that
+much. The clock-to-select delay (q10 stands for all selects) leaves at
+least 420 ps before the clk270 edge that opens a window, at ss. The load excludes any route. The supply current is mostly the
+flop chain and clock inverters switching at 800 MHz, with the 40 uA sink.
 
-The detector compares as intended at ss. The held difference follows the
-first-edge shift at about 9 mV a picosecond, both chop readings agree within
-a few millivolts, and align_up inverts with chop. Its null misses the target
-of 4 ps of first-edge error at every corner (5.2 ps at ss, a 9 ps dead band at
-tt and no null at ff), for the reasons below.
+The offset over mismatch, from the replay at tt over seeds 1 to 20, is given
+in the following table.
 
-* The sampling instant does not track the crossing over corners. The strobe's
-  falling edge follows pulsegen's RC and gate delays, while the first crossing
-  sits about one stage delay after the pulse centre, a fixed share of the
-  locked ring period. The instant fell 54 ps before the crossing at tt, 20 to
-  40 ps after it at ss and about 200 ps before it at ff.
-* Away from the crossing the post-pulse waveform and the free waveform differ
-  in shape, so equal held voltages do not mean equal crossings. At ss the
-  held difference was still 36 mV with the first edge at -0.4 ps.
-* At ff the ring locked with the pulse centre 0.25 of a ring period after the
-  preceding stage-2 crossing, against the stable zero at 0.351 that the
-  phase-response bench read, and the first stage-2 edge came 70 to 85 ps
-  early. The instant lay on the flat top of the waveform, the held
-  differences saturated between -500 and -600 mV, and the detector gave no
-  null. Whether the loop, which places div8 before injection, lands on the
-  same zero has not been checked.
-* The comparator sums its four inputs only near the crossing. At tt the
-  instant came 40 to 95 ps early, one node of each pair was held near 1.4 V
-  and the other near 0.7 V, and the input devices on the low nodes were
-  nearly off. The latch then compared hap with hbp rather than the two pair
-  differences, and it read -75 mV and -15 mV wrongly with chop low. Both chop
-  states agreed there, so the logic would hold, which leaves a dead band of
-  about 9 ps of first-edge shift at tt.
-* The sampling kick moves the ring in both sampled cycles. The gated cycle's
-  own first crossing read 0.2 to 2.8 ps late against its extrapolation, and
-  first_edge_direct differs from first_edge by 1 to 5 ps.
+================================================= =========
+Figure                                            tt
+================================================= =========
+Replay null of the nominal cell (ps)              -0.05
+Held voltage a ps in the replay (mV)              1.048
+offset_first_edge_ps, chopped, 3 sigma            0.81
+Worst chopped sample (ps)                         -0.93
+Chop low alone, switches and caps, 3 sigma (ps)   2.80
+Decisions against the held sign at -2 and +2 ps   38 of 84
+================================================= =========
 
-A fix needs an instant that follows the ring. Two ways remain to be tried: a
-delay from the strobe's rising edge made of two copies of the ring stage with
-the ring's bias and band load, which gives a quarter of a ring period at every
-corner, or a second pair of readings with the instant moved by a known delay,
-from which the logic takes the crossing by interpolation. Stiffening stage 1's
-local bias, so that the first edge and the net correction coincide (the design
-review's alternative), would let the detector null the net correction instead.
+The chopped offset is 0.81 ps (3 sigma), small against the 4 ps target, and
+the worst sample left -0.93 ps. With chop low alone the switches and caps give
+2.80 ps (3 sigma, worst -2.27 ps), and the comparator adds its own offset on
+top: 38 of the 84 replay decisions at -2 and +2 ps went against the held sign,
+none of them the nominal cell's. A single chop state therefore tells little
+within a few picoseconds of the null, and the two states must be combined by
+their mean. The CPU time at tt covers the tuning, both warm runs, the reading
+run, the load decks and the 21 replays, and it is above the 20 minutes that
+the other corners stay within.
 
-4 Needs of the core and the logic
+4 What is left after chop
+-------------------------
+
+Chop cancels the offsets that belong to a cap or to a side of the
+comparator: the select and reset switches, the cap ratio and the latch. What
+is left belongs to the order of the two windows, because the window across the
+pulse is always the second one, and to the ring itself.
+
+* The order offset of the cell. With the precharge of sum timed by clk180 for
+  both windows, the ideal-clock replay reads -0.05 ps at tt, and the chopped
+  mismatch spread is given in section 3.
+* The pulse's pull on clk270. The cell nulls the spacing across the pulse,
+  which is what the quadrature row reads, and the first-edge shift at its
+  null is -2.3 to -3.3 ps. A window opened by clk180 would read the first
+  edge itself, but at ss the selects change only about 100 ps before a
+  clk180 edge at 800 MHz.
+* The ring-side residual. The spacing shift at the null is -0.15 to -0.40 ps
+  against -0.05 ps in the replay, from the ring's own waveforms and from the
+  pulse's disturbance of nbias, which the 20 ns filter takes down but does not
+  remove.
+* Noise. The runs hold no transient noise. kT/C of 20 fF is 0.45 mV, about
+  0.45 ps a reading, and the logic reads many readings in each chop state.
+
+The logic now steps only where the readings of both chop states agree, which
+leaves a dead band as wide as the unchopped offset (section 3). Taking the
+mean of the two states, as the chopped ctrl_up does before injection, leaves
+only the chopped offset.
+
+5 Needs of the core and the logic
 ---------------------------------
 
-The core must route cappulse to strobe (the NAND gates add about 2 fF to it,
-which moves the capture pulse by a few picoseconds against the injection
-pulse), s2p and s2n to the cell, and sample_a, sample_b, decide and align_up
-to the logic. align_up changes within about 1 ns of decide's rising edge and is
-read on the next refclk edge, so it needs no synchroniser.
+The core must add the cell with the following connections, which are listed
+in the following table.
 
-The detector adds 1.0 to 1.2 fF of devices to each of s2p and s2n while idle,
-plus its route (3 fF estimated). With the route, the ring ran 1.0 to 1.1% slower
-in the bench than the bare tuned ring, and stage 2 is slower than the other
-stages by about 3% of a stage delay, which moves clk0 and clk180 against clk90
-and clk270. The core must put an equal dummy (the four switch junctions and an
-equal route) on the nodes of stages 1, 3 and 4, and the ring's band table must
-be read with them.
+========== =================================================================
+Port       Connection
+========== =================================================================
+clk0..270  the four clock nets after the outbufs; no dummy is needed, because
+           the cell loads all four alike
+cappulse   the existing always-enabled pulse copy; the cell adds one nor2_1
+           input, about 2 fF, which moves the lock-point capture by a few ps
+chop       the logic's chop, which can be shared with wincomp, because ctrl_up
+           steers the centring only before injection and the cell only in
+           LOCKED
+nbias      the bias cell's nbias; gate load only, through 40 kohm
+late       a new core output, align_late, to the logic
+========== =================================================================
 
-The logic needs the reading sequence of section 1.2, the combination of
-section 1.1, and at most one gated cycle in 64, suspended while the correction
-is large.
+The logic must meet the following rules.
 
-5 Design failures
+* chop is taken on q3's rising edge, about 2.5 ring periods after the pulse
+  centre (3 ns at 800 MHz, 5 ns at 500 MHz, after the pulse), so it must
+  change within 2 ns of refclk's rising edge and hold for the rest of the
+  cycle.
+* A reading armed by the pulse of cycle n uses the chop of cycle n, and late
+  changes about 2.5 ring periods after the pulse of cycle n + 1. It is steady
+  at the refclk edge that ends cycle n + 1, which takes it with no
+  synchroniser, so first_late = late XOR chop uses the chop driven two edges
+  earlier.
+* After inj_en rises, and after each chop change, the first two readings are
+  dropped. The sequencer's CHOP_SETTLE of 8 cycles covers both.
+* The centring steps vref down while first_late is high (section 1.1), and it
+  combines the two chop states by their mean.
+
+The cell draws about 0.23 mA from vdd at 800 MHz. It runs whenever the ring
+and cappulse run, so its output before injection means nothing and must be
+ignored.
+
+6 The first design
+------------------
+
+The first design sampled s2p and s2n onto 2 fF hold pairs at cappulse's
+falling edge in a normal and in a gated cycle and compared the two held
+differences in a four-input latch. Its null was never bracketed (2.8 ps at tt
+and 5.2 ps at ss from a line, none at ff), because the sampling instant is a
+delay of the reference path while the crossing is a share of the ring period:
+the instant sat 96 to 39 ps before the crossing at tt and 224 to 182 ps before
+it at ff. The four-input latch compared single nodes far from the crossing,
+the sampling kick moved the ring by up to 2.8 ps, and the gated cycles made
+sub-reference spurs of -47 to -68 dBc. The spacing comparator replaces the
+sampling instant by the ring's own edges, needs no gated cycle and loads the
+buffer outputs instead of the ring nodes.
+
+7 Design failures
 -----------------
 
-Reading run slipped with vctrl from the bare ring
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Output latch held its last decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first reading run at tt took vctrl from the 800 MHz point of the bare
-ring, 10 mV higher for 0.05% of error. The ring slipped by 50 to 100 ps a
-cycle and changed lock point twice in 16 cycles, because the detector and its
-route slow the ring by about 1%. The bench now reads the free-running
-frequency with the detector in place before it sets vctrl.
+With a NAND set-reset latch on outl and outr the replay gave the same late at
+every shift. Each NAND input loaded its node by the state of the latch's other
+input, so the node of the last decision fell faster and the comparator
+repeated it. An inverter on each of outl and outr now gives both nodes equal
+loads, and a NOR latch follows them.
 
-Spur window on a crossing
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Order offset from the precharge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first tt bench run stopped at the 0.1% error, where one reference cycle
-held seven rising crossings. The windows started on the reference edge, and
-at that error a crossing sat within picoseconds of it. Each window now starts
-half a ring period before a steady crossing.
+In attempt 2 sum was precharged whenever neither select was high, with the
+precharge gate driven from q5 and q8 through one nor2_1. The replay of ideal
+clocks read a null of -1.15 ps in both chop states, and swapping the nor2_1's
+inputs moved it to +1.22 ps. The precharge released on a different gate pin
+for each window, so the start of each cap depended on which window it served,
+and chop cannot cancel that. Moving the undisturbed window from q4 to q5, so
+that the cap reset is not released on its select edge, left the figure
+unchanged. The precharge is now timed by clk180 two periods before each select
+(attempt 3), and the replay reads -0.05 ps.
