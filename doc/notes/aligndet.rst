@@ -150,9 +150,10 @@ reference so that the first pulse centre falls 0.33 of a period after a
 falling stage-2 crossing, which is the lock point of the core, and the bench
 stops if the first crossing after any pulse falls. vctrl is then set from
 K_VCO for six free-running errors (-0.1, -0.05, -0.02, 0.02, 0.05 and 0.1%) and
-forced through 1 kohm, with no tracking loop, 14 cycles at the first error and
-11 at each other, pulses every cycle and chop alternating from cycle to
-cycle. The last four readings of each error are kept.
+forced through 1 kohm, with no tracking loop, 12 cycles at the first error and
+9 at each other, pulses every cycle and chop alternating from cycle to cycle.
+The last two readings of each error, one in each chop state, are kept, after
+at least five cycles of settling.
 
 Each reading gives the following figures.
 
@@ -167,7 +168,7 @@ Each reading gives the following figures.
 * The held voltage, the undisturbed cap less the cap across the pulse just
   before q10 rises, and late combined with chop.
 
-The null is where the mean held voltage of the four readings crosses zero,
+The null is where the mean held voltage of the two readings crosses zero,
 found between the two errors about the sign change, and it is given as
 first-edge shift, spacing shift and correction per pulse.
 
@@ -266,9 +267,9 @@ pulse is always the second one, and to the ring itself.
   edge itself, but at ss the selects change only about 100 ps before a
   clk180 edge at 800 MHz.
 * The ring-side residual. The spacing shift at the null is -0.15 to -0.40 ps
-  against -0.05 ps in the replay, from the ring's own waveforms and from the
-  pulse's disturbance of nbias, which the 20 ns filter takes down but does not
-  remove.
+  against -0.05 ps in the replay. It comes from the ring's own clock
+  waveforms and from the pulse's disturbance of nbias, which the 20 ns filter
+  reduces, and the runs do not separate the two.
 * Noise. The runs hold no transient noise. kT/C of 20 fF is 0.45 mV, about
   0.45 ps a reading, and the logic reads many readings in each chop state.
 
@@ -280,8 +281,8 @@ only the chopped offset.
 5 Needs of the core and the logic
 ---------------------------------
 
-The core must add the cell with the following connections, which are listed
-in the following table.
+The core must add the cell with the connections listed in the following
+table.
 
 ========== =================================================================
 Port       Connection
@@ -304,7 +305,7 @@ The logic must meet the following rules.
   change within 2 ns of refclk's rising edge and hold for the rest of the
   cycle.
 * A reading armed by the pulse of cycle n uses the chop of cycle n, and late
-  changes about 2.5 ring periods after the pulse of cycle n + 1. It is steady
+  changes about two ring periods after the pulse of cycle n + 1. It is steady
   at the refclk edge that ends cycle n + 1, which takes it with no
   synchroniser, so first_late = late XOR chop uses the chop driven two edges
   earlier.
