@@ -41,7 +41,8 @@ CURRENT_FROM = 40e-9
 
 # seeded replay of the cell alone
 SEEDS        = range(1, 21)
-SHIFTS       = np.array([-2.0, 2.0]) * 1e-12
+SHIFTS       = np.array([-2.0, 2.0]) * 1e-12   # nominal cell, for the gain
+SAMPLE_SHIFT = np.array([0.0])                 # each seeded sample
 REPLAY_EDGE  = 40e-12    # 10 to 90% edge of the outbuf outputs, about
 REPLAY_PULSE = 200e-12
 REPLAY_PHASE = 0.80      # pulse centre after clk0 rising, in periods
@@ -348,10 +349,10 @@ def replay_plan(shifts):
     return readings, cycles
 
 
-def replay_deck(env, header, name):
+def replay_deck(env, header, name, shifts):
     vdd = env["vdd"]
     period = TREF / RATIO
-    readings, cycles = replay_plan(SHIFTS)
+    readings, cycles = replay_plan(shifts)
     stop = cycles * TREF + 2 * period
     moved = {REPLAY_LEAD + index + 1: shift for index, (shift, _) in enumerate(readings)}
     chops = {REPLAY_LEAD + index: chop for index, (_, chop) in enumerate(readings)}
@@ -408,10 +409,10 @@ def replay_deck(env, header, name):
     return "\n".join(lines) + "\n", readings, start
 
 
-def replay(env, folder, header, name):
-    """Held null of each chop state, from a line through the held voltages at
-    the two shifts, and the decisions that disagree with the held sign."""
-    text, readings, start = replay_deck(env, header, name)
+def replay(env, folder, header, name, shifts):
+    """Held voltage of every replay reading, by chop state in order of shift,
+    and the decisions that disagree with the held sign."""
+    text, readings, start = replay_deck(env, header, name, shifts)
     _, cpu = run(text, name, folder)
     plot = rawfile.last(Path(folder) / f"{name}.raw")
     decides = edges_of(plot, "xdet.q10", env["vdd"], "rise")
@@ -426,9 +427,7 @@ def replay(env, folder, header, name):
         value = aligndet.held(held_a, held_b, chop)
         helds[chop].append(value)
         wrong += int(aligndet.decision(late, chop) != int(value > 0))
-    nulls = [aligndet.null_or_line(SHIFTS, np.array(helds[chop]))[0] for chop in (0, 1)]
-    gain = float(np.mean([np.polyfit(SHIFTS, helds[chop], 1)[0] for chop in (0, 1)]))
-    return nulls, gain, wrong, cpu
+    return {chop: np.array(values) for chop, values in helds.items()}, wrong, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -542,19 +541,25 @@ def main():
 
     # offset over seeded mismatch samples, on a replay of ideal clocks
     if corner == "tt":
-        nulls, gain, wrong, spent = replay(env, folder, env["SIGNOFF_HEADER"], "replay")
+        helds, wrong, spent = replay(env, folder, env["SIGNOFF_HEADER"], "replay", SHIFTS)
         cpu += spent
+        nulls = [aligndet.null_or_line(SHIFTS, helds[chop])[0] for chop in (0, 1)]
+        gain = float(np.mean([np.polyfit(SHIFTS, helds[chop], 1)[0] for chop in (0, 1)]))
         nominal = float(np.mean(nulls))
         print(f"replay_null_ps = {nominal * 1e12:.3f}")
         print(f"replay_held_mv_per_ps = {gain * 1e-9:.3f}")
+
+        # Each sample is read at zero shift only, its null taken through the
+        # nominal gain: the caps and the sink change it by about 1%.
         text = Path(env["SIGNOFF_HEADER"]).read_text()
         chopped, single, wrongs = [], [], wrong
         for seed in SEEDS:
             header = folder / f"header_seed{seed}.spice"
             header.write_text(mismatch.sample_header(text, seed))
-            nulls, _, wrong, spent = replay(env, folder, header, f"replay_seed{seed}")
+            helds, wrong, spent = replay(env, folder, header, f"replay_seed{seed}", SAMPLE_SHIFT)
             cpu += spent
             wrongs += wrong
+            nulls = [float(SAMPLE_SHIFT[0] - helds[chop][0] / gain) for chop in (0, 1)]
             chopped.append(float(np.mean(nulls)) - nominal)
             single.append(nulls[0] - nominal)
             print(f"offset_ps_seed{seed} = {chopped[-1] * 1e12:.3f} "

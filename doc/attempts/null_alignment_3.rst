@@ -13,11 +13,13 @@ Figure: null_first_edge_ps read -2.57 at tt, -3.29 at ss and -2.32 at ff,
 bracketed at every corner, and null_spacing_shift_ps read -0.15, -0.40 and
 -0.29 (quad_270_0 within 0.12 degrees at the null). The replay of ideal clocks
 into the cell alone read -0.05 ps at tt, against -1.15 ps in attempt 2.
-Over 20 seeded mismatch samples at tt the chopped offset was 0.81 ps
-(3 sigma, offset_first_edge_ps), worst -0.93 ps.
+Over 20 seeded mismatch samples at tt the chopped offset was 0.89 ps
+(3 sigma, offset_first_edge_ps), worst -0.93 ps, and 2.77 ps with chop low
+alone before the comparator's own offset.
 
 Run: ``make bench BLOCK=aligndet CORNER=tt`` (and ``CORNER=ss``,
-``CORNER=ff``), schematic, seeds 1 to 20 at tt.
+``CORNER=ff``), schematic, seeds 1 to 20 at tt, each read once in each chop
+state at zero shift through the nominal gain.
 
 Result: met the 4 ps target at every corner on nominal devices. What remains
 of the first-edge figure is the pulse's pull on the clk270 edge (2 to 3.6 ps),

@@ -174,13 +174,16 @@ first-edge shift, spacing shift and correction per pulse.
 
 The offset over mismatch is read at tt on the cell alone, driven by ideal
 clocks at 800 MHz (40 ps edges) and a 200 ps cappulse 0.8 T0 after clk0
-rising, with the clk0 edge that closes the window across the pulse moved by
--2 and +2 ps. The null of each chop state comes from a line through the held
-voltages, and every decision is checked against the held sign. Twenty seeded
-samples are compared with the nominal cell. The chopped offset is the mean of
-the two chop states' nulls, and the unchopped offset is that of chop low
-alone. The comparator's own offset cancels in the first and is seen only
-through the decision check in the second.
+rising. The nominal cell is read with the clk0 edge that closes the window
+across the pulse moved by -2 and +2 ps, and its null in each chop state comes
+from a line through the held voltages. Each of twenty seeded samples is read
+once in each chop state with no shift, and its null is the held voltage over
+the nominal gain (the samples' own gains differ by about 1%, which moved one
+sample's figure by 0.08 ps). Every decision is checked against the held sign.
+The chopped offset is the mean of the two chop states' nulls less the nominal
+one, and the unchopped offset is that of chop low alone. The comparator's own
+offset cancels in the first and is seen only through the decision check in the
+second.
 
 3 Results
 ---------
@@ -213,7 +216,7 @@ late after q10 rising (ps)           412              552              293
 Supply current (uA)                  230.8            220.7            242.8
 Load on each clock (fF)              2.71             2.27             2.95
 Load on cappulse (fF)                2.01             1.99             2.06
-CPU of the bench (s)                 1422             742              897
+CPU of the bench (s)                 1283             742              897
 ==================================== ================ ================ ================
 
 Every null was bracketed between two of the six errors. The detector's null
@@ -234,21 +237,20 @@ Figure                                            tt
 ================================================= =========
 Replay null of the nominal cell (ps)              -0.05
 Held voltage a ps in the replay (mV)              1.048
-offset_first_edge_ps, chopped, 3 sigma            0.81
+offset_first_edge_ps, chopped, 3 sigma            0.89
 Worst chopped sample (ps)                         -0.93
-Chop low alone, switches and caps, 3 sigma (ps)   2.80
-Decisions against the held sign at -2 and +2 ps   38 of 84
+Chop low alone, switches and caps, 3 sigma (ps)   2.77
+Decisions against the held sign                   23 of 44
 ================================================= =========
 
-The chopped offset is 0.81 ps (3 sigma), small against the 4 ps target, and
+The chopped offset is 0.89 ps (3 sigma), small against the 4 ps target, and
 the worst sample left -0.93 ps. With chop low alone the switches and caps give
-2.80 ps (3 sigma, worst -2.27 ps), and the comparator adds its own offset on
-top: 38 of the 84 replay decisions at -2 and +2 ps went against the held sign,
-none of them the nominal cell's. A single chop state therefore tells little
+2.77 ps (3 sigma, worst -2.14 ps), and the comparator adds its own offset on
+top: 23 of the 44 replay decisions went against the held sign, none of them
+the nominal cell's four. A single chop state therefore tells little
 within a few picoseconds of the null, and the two states must be combined by
 their mean. The CPU time at tt covers the tuning, both warm runs, the reading
-run, the load decks and the 21 replays, and it is above the 20 minutes that
-the other corners stay within.
+run, the load decks and the 21 replays (about 470 s of it).
 
 4 What is left after chop
 -------------------------
