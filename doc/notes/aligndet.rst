@@ -79,7 +79,7 @@ with the chop of the reading that late reports, which was driven two
 reference cycles before the refclk edge that reads late. first_late high means
 that the spacing across the pulse is longer than the undisturbed one, so the
 first edge comes late. In the bench runs the first-edge shift rose with the
-correction per pulse at every corner (about 1.1 ps a ps), so first_late high
+correction per pulse at every corner (0.9 to 2 ps a ps), so first_late high
 means that the correction is too positive and the ring runs fast. K_VCO is
 positive here (178, 149 and 195 MHz/V at tt, ss and ff on the 800 MHz band),
 so the ring must run slower at a lower vctrl, and the centring must step vref
