@@ -1,0 +1,361 @@
+Alignment detector design notes
+===============================
+
+1 Design
+--------
+
+The alignment detector (``cells/aligndet.sch``) is a spacing comparator. It
+reads the shift of the first stage-2 edge after the injection pulse against
+the undisturbed ring as the clk270-to-clk0 spacing across the pulse less the
+same spacing in an undisturbed ring period, both in the time domain. It needs
+no sampling instant, no gated cycle and no connection to the ring nodes.
+
+In the core's lock point the pulse centre sits 0.25 to 0.38 of a ring period
+after the falling stage-2 crossing, so it falls between the clk270 and clk0
+rising edges, and the first stage-2 edge after it is the clk0 rising edge. The
+window from clk270 rising to clk0 rising (a NOR of clk270_b, clk0 and the
+select) is a quarter period wide in an undisturbed period and carries the
+first-edge shift in the period of the pulse.
+
+A steady 40 uA sink, four units mirrored from nbias through a 20 ns filter,
+runs into a dump switch to vdd except during a selected window, when one PMOS
+switch (Mwin) steers it to the node sum. Two select switches, static during a
+window, connect sum to cap A or cap B (20 fF MIM each, reset to vdd). Each cap
+therefore falls by the length of its own window, about 1 mV a picosecond, and
+the window is timed by the same switch for both caps. Because the sink never
+stops, it starts every window settled. sum is precharged to vdd while clk180
+is high two periods before each select, so both caps start from the same
+state, and the precharge's edges come from clk180 for both windows. A
+StrongARM latch then compares the two caps, and a NOR set-reset latch holds
+the decision on late.
+
+The windows are picked by a token chain of dfxtp_1 flops. cappulse, the
+always-enabled pulse copy of the core, sets a NOR latch (arm) at the pulse. The
+first flop (q1) takes arm on the next clk90 rising edge and clears the latch,
+and ten more flops on clk0 (q2 to q11) pass the token on, one ring period each.
+q5 selects the undisturbed window five periods after the pulse, once stage 1's
+local bias has recovered, and q8 selects the window across the next reference
+cycle's pulse, eight periods after the arming one. q10 fires the comparator and
+q11 resets the caps. A new reading starts at every pulse and the readings
+overlap, so the cell gives one decision every reference cycle.
+
+Chop swaps the roles of the two caps. It is taken into a flop on q3's rising
+edge, while no select is high. With chop low cap A takes the window across the
+pulse, and with chop high cap B does. The offsets of the select switches, the
+reset switches, the caps and the comparator then change sign with chop, and
+the logic combines the two readings.
+
+The cell contains 34 standard cells (12 of them flops), 20 transistors, a MOS
+capacitor, a resistor and two MIM capacitors. Its ports are listed in the
+following table.
+
+======== ========= ===============================================================
+Port     Direction Description
+======== ========= ===============================================================
+vdd, vss supply    1.71 to 1.89 V
+clk0     input     outbuf output of s2p, s2n; its rising edge closes the window
+clk90    input     outbuf output of s4p, s4n; clocks q1
+clk180   input     outbuf output of s2n, s2p; times the precharge of sum
+clk270   input     outbuf output of s4n, s4p; its rising edge opens the window
+cappulse input     always-enabled pulse copy; its rising edge arms a reading
+chop     input     swaps the caps; taken about 2.5 ring periods after the pulse
+nbias    input     bias of the ring; gate load only, through 40 kohm
+late     output    high when cap A ends below cap B; held between decisions
+======== ========= ===============================================================
+
+1.1 Sign convention
+~~~~~~~~~~~~~~~~~~~
+
+The first-edge shift is the first stage-2 crossing after the pulse less the
+undisturbed ring's crossing, positive when the edge comes late. The
+correction per pulse is Tref less eight free-running periods, positive where
+the pulse retards a ring that runs fast. The logic takes
+
+.. code-block:: text
+
+   first_late = late XOR chop
+
+with the chop of the reading that late reports, which was driven two
+reference cycles before the refclk edge that reads late. first_late high means
+that the spacing across the pulse is longer than the undisturbed one, so the
+first edge comes late. In the bench runs the first-edge shift rose with the
+correction per pulse at every corner (0.9 to 2 ps a ps), so first_late high
+means that the correction is too positive and the ring runs fast. K_VCO is
+positive here (178, 149 and 195 MHz/V at tt, ss and ff on the 800 MHz band),
+so the ring must run slower at a lower vctrl, and the centring must step vref
+down while first_late is high and up while it is low.
+
+1.2 Reading sequence
+~~~~~~~~~~~~~~~~~~~~
+
+The events of one reading are listed in the following table, in ring periods
+T0 from the start of the period that holds the arming pulse (clk0 rising at 0,
+clk270 rising at 0.75 T0). The flop outputs change 285 to 516 ps after their
+clock edge over the corners (section 3), so every select and control settles
+before the clk270 edge that can open a window.
+
+======= ============================ ============================================
+Signal  High during                  Action
+======= ============================ ============================================
+arm     pulse to about 1.6 T0        set by cappulse's rising edge
+q1      1.25 to 2.25 T0 (clk90)      takes arm, clears it
+q3      3 to 4 T0                    rising edge takes chop; sum precharged
+                                     3.5 to 4 T0
+q5      5 to 6 T0                    selects the window 5.75 to 6 T0
+q6      6 to 7 T0                    sum precharged 6.5 to 7 T0
+q8      8 to 9 T0                    selects the window 8.75 to 9 T0, across the
+                                     next reference cycle's pulse
+q10     10 to 11 T0                  fires the comparator; late valid 0.6 ns later
+q11     11 to 12 T0                  resets both caps to vdd
+======= ============================ ============================================
+
+The arm latch is set at the pulse's rising edge, about 100 ps before its
+centre, and q1 takes it on the first clk90 rising edge after it. The pulse
+centre sits 0.75 to 0.90 T0 after clk0 rising over the corners, so the latch
+is set at 0.65 to 0.95 T0 with the gate delays, half a period or more after the
+previous clk90 edge (0.25 T0) and about 0.3 T0 (375 ps at 800 MHz) before the
+next one (1.25 T0 plus the buffer). The choice therefore holds for a pulse
+centre anywhere from about 0.5 to 1.1 T0 after clk0 rising, and with more
+margin in the 500 MHz band. q8 selects the period that holds the next pulse
+because the ring is locked, eight periods to a reference cycle. The cap reset
+ends a full period before the next reading's first select, so its release
+never falls on a select edge.
+
+1.3 Loads
+~~~~~~~~~
+
+Each of clk0, clk90, clk180 and clk270 drives one clkinv_1 input in the cell
+and nothing else, so the four phases see equal loads and the quadrature is
+kept. cappulse drives one nor2_1 input. The small-signal input capacitance at
+mid-supply and 800 MHz, read from the cell alone, is given in section 3. With
+the cell in place the bench's ring ran at 799.92 to 799.99 MHz on the ring
+bench's 800 MHz point, so the cell does not move the ring's band table.
+
+2 Testbench
+-----------
+
+``bench/aligndet.py`` (``make bench BLOCK=aligndet CORNER=<corner>``) builds
+the ring deck of the phase-response bench (ring, band banks, switches, an
+output buffer on every node with 50 fF on the stage-2 and stage-4 outputs,
+refbuf, pdref and pulsegen on the stage-1 switch gate, a 50 ohm reference at
+100 MHz), a second pulsegen as cappulse loaded as in the core, and the
+detector on the four stage-2 and stage-4 buffer outputs. Every run uses the
+loop's maximum step of 6.25 ps.
+
+The ring is tuned to 800 MHz on the ring bench's deck. A 300 ns run at four
+times the step settles refbuf's coupling and the sink's bias filter with the
+pulse off, and a 40 ns run at the loop step reads the free-running frequency
+and cappulse's delay with the detector in place. The measured run starts its
+reference so that the first pulse centre falls 0.33 of a period after a
+falling stage-2 crossing, which is the lock point of the core, and the bench
+stops if the first crossing after any pulse falls. vctrl is then set from
+K_VCO for six free-running errors (-0.1, -0.05, -0.02, 0.02, 0.05 and 0.1%) and
+forced through 1 kohm, with no tracking loop, 12 cycles at the first error and
+9 at each other, pulses every cycle and chop alternating from cycle to cycle.
+The last two readings of each error, one in each chop state, are kept, after
+at least five cycles of settling.
+
+Each reading gives the following figures.
+
+* The free-running period, from a line through the rising stage-2 crossings
+  from 4.5 ns after a pulse to the next one, and the correction per pulse.
+* The first-edge shift at the pulse that closes the reading, against the
+  crossings of the same sense from 4.5 ns after the previous pulse carried on by
+  whole periods.
+* The clk270-to-clk0 spacing across that pulse less a quarter of the mean
+  period (quad_270_0, in degrees), and less the undisturbed spacing that the
+  cell compares it with (spacing_shift).
+* The held voltage, the undisturbed cap less the cap across the pulse just
+  before q10 rises, and late combined with chop.
+
+The null is where the mean held voltage of the two readings crosses zero,
+found between the two errors about the sign change, and it is given as
+first-edge shift, spacing shift and correction per pulse.
+
+The offset over mismatch is read at tt on the cell alone, driven by ideal
+clocks at 800 MHz (40 ps edges) and a 200 ps cappulse 0.8 T0 after clk0
+rising. The nominal cell is read with the clk0 edge that closes the window
+across the pulse moved by -2 and +2 ps, and its null in each chop state comes
+from a line through the held voltages. Each of twenty seeded samples is read
+once in each chop state with no shift, and its null is the held voltage over
+the nominal gain (the samples' own gains differ by about 1%, which moved one
+sample's figure by 0.08 ps). Every decision is checked against the held sign.
+The chopped offset is the mean of the two chop states' nulls less the nominal
+one, and the unchopped offset is that of chop low alone. The comparator's own
+offset cancels in the first and is seen only through the decision check in the
+second.
+
+3 Results
+---------
+
+All figures are from the schematic, made by ``make bench BLOCK=aligndet
+CORNER=<corner>`` with the cell as drawn in section 1, and they are listed in
+the following table. Ranges run over the six free-running errors, and the
+pulse phase is the pulse centre after the falling stage-2 crossing before it.
+
+==================================== ================ ================ ================
+Figure                               tt               ss               ff
+==================================== ================ ================ ================
+Band, K_VCO (MHz/V)                  14, 178.3        8, 148.5         22, 195.4
+Free-running, detector in (MHz)      799.92           799.99           799.94
+Free-running error (%)               -0.112 to 0.091  -0.118 to 0.085  -0.117 to 0.096
+Pulse phase (T0)                     0.342 to 0.377   0.358 to 0.397   0.324 to 0.374
+Correction per pulse (ps)            -11.2 to 9.1     -11.8 to 8.5     -11.7 to 9.6
+First-edge shift (ps)                -21.0 to 4.2     -17.7 to 2.1     -35.0 to 6.5
+Spacing shift (ps)                   -18.0 to 6.5     -16.0 to 5.7     -33.8 to 8.4
+quad_270_0 (degrees)                 -5.08 to 1.79    -4.48 to 1.58    -9.63 to 2.32
+Held voltage a ps (mV)               1.010            1.016            1.212
+Decisions against the held sign      0 of 12          0 of 12          0 of 12
+null_correction_ps                   3.29             2.58             3.49
+null_first_edge_ps                   -2.57            -3.29            -2.32
+null_spacing_shift_ps                -0.15            -0.40            -0.29
+quad_270_0 at the null (degrees)     -0.06            -0.12            -0.12
+Correction at zero first edge (ps)   5.47             6.21             4.94
+q10 after clk0 rising (ps)           374              516              285
+late after q10 rising (ps)           412              552              293
+Supply current (uA)                  230.8            220.7            242.8
+Load on each clock (fF)              2.71             2.27             2.95
+Load on cappulse (fF)                2.01             1.99             2.06
+CPU of the bench (s)                 1283             742              897
+==================================== ================ ================ ================
+
+Every null was bracketed between two of the six errors. The detector's null
+sits within 0.4 ps of zero spacing shift, and quad_270_0 there is within
+0.12 degrees, at every corner. The first-edge shift at the same point is
+-2.3 to -3.3 ps, inside the 4 ps target. The difference is the pulse's pull
+on the clk270 edge, which comes 2 to 3.6 ps early in the period of the pulse,
+so the spacing across the pulse reads longer than the first-edge shift by that
+much. The clock-to-select delay (q10 stands for all selects) leaves at
+least 420 ps before the clk270 edge that opens a window, at ss. The load excludes any route. The supply current is mostly the
+flop chain and clock inverters switching at 800 MHz, with the 40 uA sink.
+
+The offset over mismatch, from the replay at tt over seeds 1 to 20, is given
+in the following table.
+
+================================================= =========
+Figure                                            tt
+================================================= =========
+Replay null of the nominal cell (ps)              -0.05
+Held voltage a ps in the replay (mV)              1.048
+offset_first_edge_ps, chopped, 3 sigma            0.89
+Worst chopped sample (ps)                         -0.93
+Chop low alone, switches and caps, 3 sigma (ps)   2.77
+Decisions against the held sign                   23 of 44
+================================================= =========
+
+The chopped offset is 0.89 ps (3 sigma), small against the 4 ps target, and
+the worst sample left -0.93 ps. With chop low alone the switches and caps give
+2.77 ps (3 sigma, worst -2.14 ps), and the comparator adds its own offset on
+top: 23 of the 44 replay decisions went against the held sign, none of them
+the nominal cell's four. A single chop state therefore tells little
+within a few picoseconds of the null, and the two states must be combined by
+their mean. The CPU time at tt covers the tuning, both warm runs, the reading
+run, the load decks and the 21 replays (about 470 s of it).
+
+4 What is left after chop
+-------------------------
+
+Chop cancels the offsets that belong to a cap or to a side of the
+comparator: the select and reset switches, the cap ratio and the latch. What
+is left belongs to the order of the two windows, because the window across the
+pulse is always the second one, and to the ring itself.
+
+* The order offset of the cell. With the precharge of sum timed by clk180 for
+  both windows, the ideal-clock replay reads -0.05 ps at tt, and the chopped
+  mismatch spread is given in section 3.
+* The pulse's pull on clk270. The cell nulls the spacing across the pulse,
+  which is what the quadrature row reads, and the first-edge shift at its
+  null is -2.3 to -3.3 ps. A window opened by clk180 would read the first
+  edge itself, but at ss the selects change only about 100 ps before a
+  clk180 edge at 800 MHz.
+* The ring-side residual. The spacing shift at the null is -0.15 to -0.40 ps
+  against -0.05 ps in the replay. It comes from the ring's own clock
+  waveforms and from the pulse's disturbance of nbias, which the 20 ns filter
+  reduces, and the runs do not separate the two.
+* Noise. The runs hold no transient noise. kT/C of 20 fF is 0.45 mV, about
+  0.45 ps a reading, and the logic reads many readings in each chop state.
+
+The logic now steps only where the readings of both chop states agree, which
+leaves a dead band as wide as the unchopped offset (section 3). Taking the
+mean of the two states, as the chopped ctrl_up does before injection, leaves
+only the chopped offset.
+
+5 Needs of the core and the logic
+---------------------------------
+
+The core must add the cell with the connections listed in the following
+table.
+
+========== =================================================================
+Port       Connection
+========== =================================================================
+clk0..270  the four clock nets after the outbufs; no dummy is needed, because
+           the cell loads all four alike
+cappulse   the existing always-enabled pulse copy; the cell adds one nor2_1
+           input, about 2 fF, which moves the lock-point capture by a few ps
+chop       the logic's chop, which can be shared with wincomp, because ctrl_up
+           steers the centring only before injection and the cell only in
+           LOCKED
+nbias      the bias cell's nbias; gate load only, through 40 kohm
+late       a new core output, align_late, to the logic
+========== =================================================================
+
+The logic must meet the following rules.
+
+* chop is taken on q3's rising edge, about 2.5 ring periods after the pulse
+  centre (3 ns at 800 MHz, 5 ns at 500 MHz, after the pulse), so it must
+  change within 2 ns of refclk's rising edge and hold for the rest of the
+  cycle.
+* A reading armed by the pulse of cycle n uses the chop of cycle n, and late
+  changes about two ring periods after the pulse of cycle n + 1. It is steady
+  at the refclk edge that ends cycle n + 1, which takes it with no
+  synchroniser, so first_late = late XOR chop uses the chop driven two edges
+  earlier.
+* After inj_en rises, and after each chop change, the first two readings are
+  dropped. The sequencer's CHOP_SETTLE of 8 cycles covers both.
+* The centring steps vref down while first_late is high (section 1.1), and it
+  combines the two chop states by their mean.
+
+The cell draws about 0.23 mA from vdd at 800 MHz. It runs whenever the ring
+and cappulse run, so its output before injection means nothing and must be
+ignored.
+
+6 The first design
+------------------
+
+The first design sampled s2p and s2n onto 2 fF hold pairs at cappulse's
+falling edge in a normal and in a gated cycle and compared the two held
+differences in a four-input latch. Its null was never bracketed (2.8 ps at tt
+and 5.2 ps at ss from a line, none at ff), because the sampling instant is a
+delay of the reference path while the crossing is a share of the ring period:
+the instant sat 96 to 39 ps before the crossing at tt and 224 to 182 ps before
+it at ff. The four-input latch compared single nodes far from the crossing,
+the sampling kick moved the ring by up to 2.8 ps, and the gated cycles made
+sub-reference spurs of -47 to -68 dBc. The spacing comparator replaces the
+sampling instant by the ring's own edges, needs no gated cycle and loads the
+buffer outputs instead of the ring nodes.
+
+7 Design failures
+-----------------
+
+Output latch held its last decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a NAND set-reset latch on outl and outr the replay gave the same late at
+every shift. Each NAND input loaded its node by the state of the latch's other
+input, so the node of the last decision fell faster and the comparator
+repeated it. An inverter on each of outl and outr now gives both nodes equal
+loads, and a NOR latch follows them.
+
+Order offset from the precharge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In attempt 2 sum was precharged whenever neither select was high, with the
+precharge gate driven from q5 and q8 through one nor2_1. The replay of ideal
+clocks read a null of -1.15 ps in both chop states, and swapping the nor2_1's
+inputs moved it to +1.22 ps. The precharge released on a different gate pin
+for each window, so the start of each cap depended on which window it served,
+and chop cannot cancel that. Moving the undisturbed window from q4 to q5, so
+that the cap reset is not released on its select edge, left the figure
+unchanged. The precharge is now timed by clk180 two periods before each select
+(attempt 3), and the replay reads -0.05 ps.
