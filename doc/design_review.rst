@@ -556,8 +556,12 @@ correction are marked as not built yet.
        The loop run measured the first edge against the correction: 9.7,
        5.1 and 20.2 ps against 11.9, 8.2 and 20.9 ps at tt, ss and ff, so
        on the transistors the edge comes 0.7 to 3.1 ps before the net
-       correction would put it. The detector cell is not finished
-       (null_alignment in signoff/pending).
+       correction would put it. The detector cell (cells/aligndet.sch, a
+       spacing comparator of clk270 to clk0 across the pulse against an
+       undisturbed period) nulls the first edge at -2.57, -3.29 and -2.32 ps
+       at tt, ss and ff, with 0.89 ps of chopped offset over 20 samples at
+       tt (aligndet bench, schematic). It is not in the core yet
+       (null_alignment and align_combining in signoff/pending).
    * - R43
      - One centring step is 6 to 13 ps of correction.
      - Major
@@ -598,6 +602,12 @@ correction are marked as not built yet.
      - A first detector of this kind was built and run on the ring (doc/attempts,
        null_alignment 1): its sampling instant, the always-enabled pulse
        copy's falling edge, did not follow the first crossing over corners,
-       so it had no null at ff. The logic reads any detector chopped, so
-       that its own offset cancels.
+       so it had no null at ff. The detector that replaced it compares two
+       time intervals in the same period of every reference cycle, one
+       across the pulse and one undisturbed, so it needs no gated cycle and
+       makes no sub-reference spur, and its two capacitors swap roles with
+       chop so that its own offset cancels (aligndet bench: 0.89 ps, 3
+       sigma, 20 samples at tt). The logic's rule for combining the two
+       chop states still leaves a dead band (align_combining in
+       signoff/pending).
 
