@@ -289,6 +289,12 @@ equilibrium sits off the transistors', so 10 to 21 ps of correction are left
 centring reaches, the same runs read 23.3, -6.1 and 23.3 ps of correction and
 a DJ of 22.3, 7.5 and 22.0 ps at tt, ss and ff.
 
+The long run (``make loop-long CORNER=tt``, commit 9190d21, schematic) carried
+the measured deck on from the same settled preset for 11.2 us, three slow
+time constants of 3.58 us, and read 20-cycle windows every 50 cycles. Its
+first window read a DJ of 11.5 ps and a spur of -39.9 dBc, its last 13.6 ps
+and -38.3 dBc, with lock held in every window (10,287 s of CPU).
+
 The loop run's deck moves every reference edge 60 ps earlier half a cycle
 after its window, and the ring's delay over the next 32 cycles is compared
 with the model's. The figures below come from the schematic against the model fitted at the same

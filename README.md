@@ -165,35 +165,28 @@ python3 -m pip install -r requirements.txt && make test
 and then `signoff run` on signoff/raiclk.toml and signoff/ring.toml. CI runs the same through .ci/run, which
 first installs the system and Python packages into a fresh environment.
 
-A whole CI run (.ci/run in a fresh clone of commit 84b3614 with an empty HOME,
-on 8 cores) took 37.8 minutes, against CI's limit of 120 minutes and the aim
-of 60. Its stages took the times in the following table, from timestamps on
-every line of its output. A run of commit 359cf1d, whose circuits and
-benches are the same, took 40.1 minutes and gave the same figures to the
-printed digit.
+A whole CI run (.ci/run in a fresh clone of commit 42df8ab with an empty HOME,
+on 8 cores, beside one long loop run) took 38.7 minutes, against CI's limit of
+120 minutes and the aim of 60. Its stages took the times in the following
+table, from timestamps on every line of its output.
 
 | Stage | Time (s) |
 |---|---|
-| system and Python packages | 19 |
-| netlists and the ring's GDS | 2 |
-| pytest (537 passed) | 14 |
-| signoff raiclk.toml, spec check | 1925 |
-| signoff raiclk.toml, faults check (three faults, every corner at once) | 237 |
-| signoff ring.toml (DRC, LVS, extraction, top band on the extraction) | 70 |
-| whole run | 2268 |
+| system and Python packages, netlists and the ring's GDS | 30 |
+| pytest (638 passed) | 16 |
+| signoff raiclk.toml, spec check | 1979 |
+| signoff raiclk.toml, faults check (three faults, every corner at once) | 248 |
+| signoff ring.toml (DRC, LVS, extraction, top band on the extraction) | 47 |
+| whole run | 2321 |
 
-Since the run before, which took 100.5 minutes, the model fit reads the phase
-response in two six-pulse runs (489 s of CPU at tt on this machine before,
-281 to 334 s a corner now), the reference step rides at the end of the loop
-deck so that the step bench and its second lock-in are gone, and
-band_bank_bits is caught by the band bank bench, a few seconds a corner, in
-place of the ring bench. The loop bench gained its settling checks, about
-190 s of CPU each. signoff runs only the benches that rows read, so pdref,
-prc, lock500 and loop_long run outside CI. The spec check lasts as long as
-the longest loop bench, and every ngspice run holds one of nproc machine-wide
-slots (design notes on bench run times). The CPU time of each bench in that
-run is given in the following table, about 128 CPU-minutes for the spec
-check and about 21 for the faults check.
+In that run the loop bench took 1540, 1463 and 1754 s of CPU at tt, ss and
+ff, the model bench 367, 295 and 298 s and the ring bench 565, 332 and 381 s.
+With the alignment centring's preset the loop read a DJ of 11.8, 8.4 and
+19.7 ps and a spur of -39.7, -43.0 and -35.0 dBc at tt, ss and ff, which meet
+their rows; the correction per pulse (12.1, 8.2 and 20.9 ps), the quadrature
+across the pulse (+3.3, +2.2 and +5.7 degrees) and model_agreement_loop at ff
+(21.9%) stand in signoff/pending. The earlier tables of this section give
+the run of commit 84b3614.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
