@@ -23,6 +23,7 @@ them, so signoff runs it only when asked (`make lock500 CORNER=...`).
 """
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +31,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loopcheck, lockcode, measure, rawfile, ring_tune, settling, stepcheck  # noqa: E402
+from model import aligndet, loopcheck, lockcode, measure, rawfile, ring_tune, settling, stepcheck  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
 
@@ -70,6 +71,7 @@ START_ERROR_LIMIT = 0.02
 START_RUN_LIMIT = 0.05
 SETTLE_LIMIT_PS = 3.0
 CHECKS = 5
+CENTRINGS = 1
 
 # The reference moves 60 ps earlier after the window. The step stands well
 # above the sawtooth (15 to 23 ps), and a step earlier lowers the retard asked
@@ -78,6 +80,14 @@ CHECKS = 5
 STEP = -60e-12
 STEP_BASELINE = 6
 STEP_AFTER = 32
+
+# The detector's chop toggles every CHOP_CYCLES reference cycles from the
+# preset on, phased so that the window holds one run in each state. It changes
+# CHOP_DELAY after the reference edge, as the logic's flop would.
+CHOP_CYCLES = 10
+CHOP_FIRST = 16
+CHOP_DELAY = 0.7e-9
+CHOP_EDGE = 100e-12
 
 LONG_TAUS = 3
 LONG_EVERY = 50
@@ -92,6 +102,7 @@ TAP_INPUTS = ("div8", "div4", "div2", "pol3")
 CAPTURE_CLOCK = "xcore.capclk"
 PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
           "xcore.inj", "xcore.s2p", "xcore.s2n", *loopcheck.OUTPUTS, "div4", "div2", "pol3",
+          "align_chop", "align_late",
           CAPTURE_CLOCK, *TAPS, "xcore.pd_p", "xcore.pd_n"]
 DIVIDER = ("xcore.xdiv.", "div4", "div8", "xcore.div8_b")
 
@@ -144,6 +155,15 @@ def source(start, rate):
             f"{SOURCE_EDGE} {width:.6g} {tref:.6g})")
 
 
+def chop_source(start, rate):
+    """The detector's chop: low for CHOP_FIRST cycles from start, then toggling
+    every CHOP_CYCLES."""
+    tref = rate.tref
+    return (f"valign_chop align_chop 0 pulse(0 {{vdd}} "
+            f"{start % tref + CHOP_FIRST * tref + CHOP_DELAY:.6g} {CHOP_EDGE:.6g} {CHOP_EDGE:.6g} "
+            f"{CHOP_CYCLES * tref - CHOP_EDGE:.6g} {2 * CHOP_CYCLES * tref:.6g})")
+
+
 def preset_lines(initial):
     items = [f"v({node})={value:.9g}" for node, value in sorted(initial.items())]
     return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
@@ -173,20 +193,21 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
     lines += [tie(f"band{bit}", (band >> bit) & 1) for bit in range(6)]
     lines += [tie(f"fine{bit}", (code >> bit) & 1) for bit in range(2)]
     lines += [tie(f"code{bit}", (code >> (bit + 2)) & 1) for bit in range(6)]
-    lines += [tie("bias_en", 1), tie("ftl_hold", hold), tie("inj_en", inject), tie("chop", 0), ""]
+    lines += [tie("bias_en", 1), tie("ftl_hold", hold), tie("inj_en", inject), tie("chop", 0)]
+    lines += ["", "* detector chop", chop_source(start, rate), ""]
 
     lines += [
         "* core",
         "xcore vdd vss ref_in band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5",
         "+ bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk",
         "+ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3",
-        "+ tap_div8 tap_div4 tap_div2 tap_pol3 fine0 fine1 chop raiclk_core",
+        "+ tap_div8 tap_div4 tap_div2 tap_pol3 fine0 fine1 chop align_chop align_late raiclk_core",
         "",
         "* loads",
     ]
     lines += [f"cload_{output} {output} 0 {LOAD}" for output in loopcheck.OUTPUTS]
     lines += [f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1"
-              for net in ("div4", *TAPS, "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up")]
+              for net in ("div4", *TAPS, "refclk", "ctrl_lo", "ctrl_hi", "ctrl_up", "align_late")]
     lines += ["", "* preset", *preset_lines(initial)]
 
     # A snapshot run keeps every node over its last stretch, from which the
@@ -408,7 +429,8 @@ class Plan:
         from model import fit
         self.result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, env["vdd"],
                               fref=fref, shared=shared, pulses=pulses)
-        self.loop = self.result["loop"]
+        offset, null = aligndet.model_null(env["SIGNOFF_CORNER"])
+        self.loop = replace(self.result["loop"], first_edge_offset=offset, align_null=null)
         self.cpu = sum(self.result["cpu"].values())
         self.vservo = self.result["vservo"]
         self.prediction = self.loop.predict()
@@ -425,6 +447,13 @@ class Plan:
         """Equilibrium of the model whose ring shows error at vctrl."""
         code = self.prediction["code"]
         self.loop = self.loop.with_offset(error, vctrl)
+        self.prediction = self.loop.predict(start_code=code)
+        return self.equilibrium()
+
+    def centre_on(self, code, error, vctrl):
+        """Equilibrium of the model matched to a settled lock at code, after
+        the logic's centring in lock."""
+        self.loop = self.loop.matched(code, error, vctrl)
         self.prediction = self.loop.predict(start_code=code)
         return self.equilibrium()
 
@@ -566,21 +595,17 @@ class Lock:
 
 
 def converge(lock, model, plan):
-    """Checks until the preset is confirmed and settled.
+    """Checks until the preset is confirmed and settled, at the code that the
+    centring in lock reaches.
 
-    The first check, of ten cycles, corrects the model. Each later one runs
-    twenty cycles, compares the free-running error of its first ten with the
-    plan's and reads the drift of the filter capacitor's node over its last
-    eight, once the ring's phase and the detector have settled. At the
-    model's slow-mode time constant that drift gives the move of vctrl still
-    to come. Where either misses, the presets of vctrl and the filter node
-    move by that amount and the plan's error moves with them along K_VCO,
-    because the model's own equilibrium sits several millivolts off the
-    transistors'.
+    The first check, of ten cycles, corrects the model's ring. Settling checks
+    then move the presets onto the transistors' own equilibrium at that code
+    (settle_checks). The model, matched to that settled lock, picks the code
+    that the alignment centring reaches, and where that code differs the
+    settling checks run again there.
     """
     loop = model.loop
     tau = loop.slow_mode(model.prediction["state"])
-    f0 = RATIO * lock.rate.fref
     lock.say("slow_tau_us", tau * 1e6, ".4g")
 
     # The detector, amplifier and DAC take about ten cycles to settle from a
@@ -590,10 +615,49 @@ def converge(lock, model, plan):
     lock.say("vctrl_preset_v", plan["vctrl"])
     lock.say("node_preset_v", plan["node"])
     lock.say("vref_code_final", plan["code"], "d")
+    plan, status, found = settle_checks(lock, model, plan, tau, 2)
 
-    status = {"confirmed": 0, "settled": 0, "checks": 1}
-    last = None
-    for index in range(2, CHECKS + 1):
+    # More than one centring would repeat it from the code it picked, where the
+    # matched model's slope between codes is itself a model's.
+    for centring in range(1, CENTRINGS + 1):
+        code = plan["code"]
+        centred = model.centre_on(code, found["eps"], found["vctrl"])
+        lock.say(f"amp_offset_matched{centring}_mv",
+                 1e3 * float(np.mean(model.loop.amplifier.offset) - np.mean(loop.amplifier.offset)),
+                 ".4g")
+        lock.say(f"vref_code_centred{centring}", centred["code"], "d")
+        if centred["code"] == code:
+            break
+
+        # The DAC and the amplifier belong to the old code, so the operating
+        # point solves them again.
+        handed = {node: value for node, value in found["handed"].items()
+                  if not node.startswith(SOLVED)}
+        plan, status, found = settle_checks(lock, model, centred | {"handed": handed}, tau,
+                                            status["checks"] + 1)
+    lock.say("checks", status["checks"], "d")
+    lock.say("start_confirmed", status["confirmed"], "d")
+    lock.say("start_settled", status["settled"], "d")
+    return plan, status, tau
+
+
+def settle_checks(lock, model, plan, tau, first):
+    """Twenty-cycle checks from check first on, at most CHECKS of them.
+
+    Each compares the free-running error of its first ten cycles with the
+    plan's and reads the drift of the filter capacitor's node over its last
+    eight, once the ring's phase and the detector have settled. At the
+    model's slow-mode time constant that drift gives the move of vctrl still
+    to come. Where either misses, the presets of vctrl and the filter node
+    move by that amount and the plan's error moves with them along K_VCO,
+    because the model's own equilibrium sits several millivolts off the
+    transistors'.
+    """
+    loop = model.loop
+    f0 = RATIO * lock.rate.fref
+    status = {"confirmed": 0, "settled": 0, "checks": first - 1}
+    last = found = None
+    for index in range(first, first + CHECKS - 1):
         name = f"check{index}"
         found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
         status["checks"] = index
@@ -619,10 +683,7 @@ def converge(lock, model, plan):
                        "eps": found["eps"] + loop.ring.kvco * (vctrl - found["vctrl"]) / f0,
                        "handed": found["handed"]}
         lock.say(f"{name}_move_mv", move * 1e3, ".4g")
-    lock.say("checks", status["checks"], "d")
-    lock.say("start_confirmed", status["confirmed"], "d")
-    lock.say("start_settled", status["settled"], "d")
-    return plan, status, tau
+    return plan, status, found
 
 
 def lock_in(env, runner, model=None):
@@ -745,7 +806,25 @@ def alignment_figures(plot, vdd, rate, window_start, window_end):
                "quad_edge_err_deg": loopcheck.worst(spacings)}
     for index, name in enumerate(QUAD_SPACINGS):
         figures[f"quad_{name}_deg"] = loopcheck.worst(spacings[:, index])
-    return figures
+    return figures | detector_figures(plot, vdd, window_start, window_end)
+
+
+def detector_figures(plot, vdd, window_start, window_end, drop=2):
+    """The alignment detector's readings armed by the window's pulses.
+
+    The readings start drop pulses early, so that a chop change at the
+    window's first pulse drops its readings as it would later on."""
+    pulses = pulse_centres(plot, vdd)
+    inside = np.flatnonzero((pulses >= window_start) & (pulses <= window_end))
+    if inside.size < 2 or inside[0] < drop or inside[-1] + 1 >= pulses.size:
+        raise SimulationError("the run holds too few pulses about the window for the "
+                              "detector's readings")
+    chosen = pulses[inside[0] - drop:inside[-1] + 2]
+    states, late, kept = loopcheck.detector_readings(plot.time, plot["v(align_late)"],
+                                                     plot["v(align_chop)"], chosen, vdd,
+                                                     drop=drop)
+    kept[:drop] = False
+    return loopcheck.detector_figures(states, late, kept)
 
 
 def settle_figures(plot, vdd, model, rate, tau, window_start, window_end):

@@ -36,12 +36,15 @@ band0 to band5               input     band code, a set bit adds capacitance
 fine0, fine1, code0 to code5 input     vref_dac code, LSB first, vref rises with it
 bias_en, ftl_hold, inj_en    input     bias enable, filter precharge, injection enable
 chop                         input     swaps ctrl_up's comparator inputs while high
+align_chop                   input     swaps the alignment detector's caps while high
 div4, refclk                 output    logic clocks
 ctrl_lo, ctrl_hi, ctrl_up    output    vctrl below vlo, above vhi, above vref (below
                                        vref with chop high)
 tap_div8 to tap_pol3         output    lock-point code from the capture flops
 div2, pol3                   output    lock-point taps (clk90 divide-by-2 dummy,
                                        stage-3 dummy buffer)
+align_late                   output    first edge after the pulse later than the
+                                       detector's null (earlier with align_chop high)
 vctrl, amp_out, pdref, div8  output    observation nets of the loop run
 ============================ ========= ==============================================
 
@@ -58,8 +61,8 @@ rst_n                        input     asynchronous reset, active low, released
 div4                         input     ring / 4, clock of the count domain
 div2, div4, div8, pol3       input     lock-point taps, sampled on every refclk edge
 ctrl_up, ctrl_lo, ctrl_hi    input     window comparator
-align_up                     input     alignment detector, first edge after the pulse
-                                       before its null
+align_late                   input     alignment detector, first edge after the pulse
+                                       after its null (inverted with align_chop high)
 band[5:0]                    output    band code
 vref_code[7:0]               output    centring code, [1:0] the fine bits of the DAC
 chop                         output    ctrl_up's inputs swapped while high
@@ -403,16 +406,17 @@ then in fine steps to the turn with the comparator's inputs direct and again
 with them swapped (chop high), and sets vref_code to the mean of the two
 turns, so the comparator's offset cancels. In LOCKED it steers on the
 alignment detector, which reads whether the first stage-2 edge after the
-pulse comes before its null. Once the lock flag is up it decides once every
+pulse comes after its null. Once the lock flag is up it decides once every
 2,048 cycles, four slow time constants of the tracking loop, on the readings
-of the last 256 cycles, half with the detector's roles direct and half
-swapped. It steps only where each half reads one sign in 90 of 120 cycles
-and the halves agree, in coarse steps until the sign first turns and in fine
-steps after that, and never back across its last fine step until 65,536
-cycles have passed without a step. The lock flag does not wait for it. In
-the logic bench the centring settled 81 to 102 us after the lock flag at
-100 MHz (steady case at tt, ss and ff, model), and within 152 us with 10 mV
-of amplifier offset or pdref 30 ps off, with the first edge within 1.6 ps of
+of the last 256 cycles. It walks to the turn of the detector's reading with
+its caps direct and again with them swapped, and sets vref_code to the code
+just above the mean of the two turns, so the detector's offset in one chop
+state cancels. The first walk takes coarse steps until it first turns. vref
+then holds until a reading points against the side of its own turn or 65,536
+cycles have passed. The lock flag does not wait for the centring. The
+centring times after the lock flag and the first-edge figures of the logic
+bench are given in the co-simulation notes (section 3 of the control logic's
+notes), from the model, and the first edge stays within one fine step after
 the detector's null. The self-test monitor counts div4 over 1,024 cycles against 2,048 and,
 in LOCKED, sets st_fail from 20 counts off and clears it at 11 counts or fewer.
 A div4 watchdog clears lock and sets st_fail when refclk stops for 32 div4

@@ -282,6 +282,45 @@ class Loop:
         shift = self.ratio * self.fref * (1 + error) - self.ring.frequency_at(vctrl)
         return replace(self, ring=replace(self.ring, frequency=self.ring.frequency + shift))
 
+    def with_amplifier_offset(self, shift):
+        """Copy whose amplifier input offset is shift higher at every vref (V)."""
+        amplifier = replace(self.amplifier, offset=np.asarray(self.amplifier.offset) + shift)
+        return replace(self, amplifier=amplifier)
+
+    def matched(self, code, error, vctrl, step=5e-4, steps=40):
+        """Copy whose locked equilibrium at code sits at vctrl with free-running
+        error there, as a settled transistor run read it.
+
+        The ring's frequency takes the error and the amplifier's input offset
+        the rest of the tracking loop's own, so the code that centring picks
+        afterwards carries both. The offset is bracketed outward from zero in
+        steps of step, because the lock exists only inside the hold range.
+        """
+        loop = self.with_offset(error, vctrl)
+
+        def miss(shift):
+            state = loop.with_amplifier_offset(shift).equilibrium(code)
+            return None if state is None else state.vctrl - vctrl
+
+        here = miss(0.0)
+        if here is None:
+            raise ValueError(f"no equilibrium at vref code {code}")
+        if here == 0:
+            return loop
+        for sign in (1, -1):
+            last, value = 0.0, here
+            for index in range(1, steps + 1):
+                shift = sign * index * step
+                ahead = miss(shift)
+                if ahead is None:
+                    break
+                if np.sign(ahead) != np.sign(value):
+                    found = brentq(lambda offset: miss(offset), last, shift, xtol=1e-8)
+                    return loop.with_amplifier_offset(found)
+                last, value = shift, ahead
+        raise ValueError(f"no amplifier offset within {steps * step:g} V puts vctrl at "
+                         f"{vctrl:.6g} V at vref code {code}")
+
     # one reference cycle
     def lag(self, psi):
         """Lag of div8 behind its null at the detector (rad)."""
@@ -384,25 +423,35 @@ class Loop:
         """Alignment detector's reading: vref up where the first edge comes before its null."""
         return self.first_edge(psi) < self.align_null + offset
 
-    def align_centre(self, code):
-        """Centring in lock on the alignment detector, as the logic does it:
-        coarse steps until its reading turns, then fine steps back until it
-        turns again."""
-        step, last = COARSE_STEP, None
+    def align_centre(self, code, offset=0.0):
+        """Centring in lock on the alignment detector, as the logic does it: the
+        turn with the detector's chop low, coarse steps to the first turn and
+        fine steps back, then the turn with chop high, and the mean of the two.
+        offset is the detector's offset with chop low (s), reversed with chop
+        high. Of the two codes about the mean turn the later one is kept,
+        because the detector's null sits before the undisturbed first edge."""
+        direct, code = self.align_turn(code, offset, coarse=True)
+        swapped, _ = self.align_turn(code, -offset)
+        return self.equilibrium((direct + swapped + 2) // 2, inject=True)
+
+    def align_turn(self, code, offset=0.0, coarse=False):
+        """Walk vref until the detector's reading points back across the last
+        fine step. Returns the lower code of that pair and the code reached."""
+        step, last = (COARSE_STEP if coarse else 1), None
         for _ in range(2 * len(self.dac)):
             state = self.equilibrium(code, inject=True)
             if state is None:
                 raise ValueError(f"no equilibrium at vref code {code}")
-            up = self.align_up(state.psi)
+            up = self.align_up(state.psi, offset)
             if last is not None and up != last:
                 if step == 1:
-                    return state
+                    return (code - 1 if last else code), code
                 step = 1
             following = code + (step if up else -step)
             if not 0 <= following < len(self.dac):
-                return state
+                return code, code
             code, last = following, up
-        raise ValueError(f"centring in lock did not settle in {2 * len(self.dac)} steps")
+        raise ValueError(f"centring in lock did not turn in {2 * len(self.dac)} steps")
 
     def predict(self, start_code=None):
         start_code = len(self.dac) // 2 if start_code is None else start_code

@@ -252,6 +252,48 @@ def quadrature(streams, start, stop):
     return np.array(rows)
 
 
+def detector_readings(t, late, chop, pulses, vdd, take=0.3125, drop=2):
+    """Alignment detector readings, one for each pulse that a later one follows.
+
+    The reading armed by pulse n takes chop about 2.5 ring periods after it
+    (take, in reference periods) and shows on late from just after pulse n + 1
+    to just after pulse n + 2, so late is read half a reference period after
+    pulse n + 1. first_late is late with the chop state taken out, high where
+    the first edge came late. The first drop readings after every chop change
+    are left out, as the logic drops them. Returns chop, first_late and the
+    kept mask, one entry a reading.
+    """
+    t, late = measure._waveform(t, late, "t", "late")
+    t, chop = measure._waveform(t, chop, "t", "chop")
+    pulses = measure._rising(pulses, "pulses", minimum=2)
+    periods = np.diff(pulses)
+    taken = pulses[:-1] + take * periods
+    shown = pulses[1:] + 0.5 * periods
+    if shown[-1] > t[-1] or pulses[0] < t[0]:
+        raise ValueError(f"the readings need the run from {pulses[0]:.6g} to {shown[-1]:.6g} s, "
+                         f"it holds {t[0]:.6g} to {t[-1]:.6g} s")
+    states = (np.interp(taken, t, chop) > vdd / 2).astype(int)
+    first_late = (np.interp(shown, t, late) > vdd / 2).astype(int) ^ states
+    kept = np.ones(states.size, bool)
+    for index in np.flatnonzero(np.diff(states)) + 1:
+        kept[index:index + drop] = False
+    return states, first_late, kept
+
+
+def detector_figures(states, first_late, kept):
+    """Share of kept readings that read late in each chop state (percent)."""
+    figures = {}
+    for state, name in ((0, "direct"), (1, "swapped")):
+        chosen = kept & (states == state)
+        if not chosen.any():
+            raise ValueError(f"no kept detector reading with chop {state}")
+        figures[f"align_{name}_late_pct"] = 100.0 * float(first_late[chosen].mean())
+        figures[f"align_{name}_readings"] = int(chosen.sum())
+    direct, swapped = figures["align_direct_late_pct"], figures["align_swapped_late_pct"]
+    figures["align_both_ways"] = int((direct > 50) != (swapped > 50))
+    return figures
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, float).ravel()

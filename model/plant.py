@@ -36,7 +36,7 @@ class Cycle:
     ctrl_up: int
     ctrl_lo: int
     ctrl_hi: int
-    align_up: int
+    align_late: int
     first_edge: float
     psi: float
     vctrl: float
@@ -222,12 +222,13 @@ class Plant:
             toggles += ramp_toggles(u_kicked, self.u(psi + advance), start, tref)
         self.psi = psi_end
 
-        # alignment detector, raw: its two windows change roles with align_chop
-        first_edge, align_up = 0.0, 0
+        # alignment detector, raw: its two windows change roles with align_chop,
+        # and late is high where the first edge comes after the null
+        first_edge, align_late = 0.0, 0
         if injected:
             first_edge = loop.first_edge(psi)
             offset = self.align_offset if not controls.align_chop else -self.align_offset
-            align_up = int(loop.align_up(psi, offset) != bool(controls.align_chop))
+            align_late = int(loop.align_up(psi, offset) == bool(controls.align_chop))
 
         powered = bool(controls.bias_en)
         error = self.forced if self.forced is not None and running else \
@@ -237,7 +238,7 @@ class Plant:
                      ctrl_up=int(powered and self.comparator(vref, controls.chop)),
                      ctrl_lo=int(powered and self.vctrl < self.v_lo),
                      ctrl_hi=int(powered and self.vctrl > self.v_hi),
-                     align_up=align_up, first_edge=float(first_edge),
+                     align_late=align_late, first_edge=float(first_edge),
                      psi=float(psi_end), vctrl=float(self.vctrl), error=float(error),
                      lock_point=loop.lock_point(psi_end), running=running)
 

@@ -14,7 +14,7 @@ module raiclk_ctrl (
   input  logic       ctrl_up,
   input  logic       ctrl_lo,
   input  logic       ctrl_hi,
-  input  logic       align_up,
+  input  logic       align_late,
 
   output logic [5:0] band,
   output logic [7:0] vref_code,
@@ -41,7 +41,7 @@ module raiclk_ctrl (
   logic        ctrl_up_synced;
   logic        ctrl_lo_synced;
   logic        ctrl_hi_synced;
-  logic        align_up_synced;
+  logic        align_late_synced;
   logic        align_early;
 
   logic        start;
@@ -106,8 +106,8 @@ module raiclk_ctrl (
   raiclk_sync #(.WIDTH(4)) ctrl_sync (
     .clock  (refclk),
     .rst_n  (ref_rst_n),
-    .data   ({ctrl_up, ctrl_lo, ctrl_hi, align_up}),
-    .synced ({ctrl_up_synced, ctrl_lo_synced, ctrl_hi_synced, align_up_synced})
+    .data   ({ctrl_up, ctrl_lo, ctrl_hi, align_late}),
+    .synced ({ctrl_up_synced, ctrl_lo_synced, ctrl_hi_synced, align_late_synced})
   );
 
   // ==========================================================================
@@ -196,7 +196,7 @@ module raiclk_ctrl (
     .ctrl_up          (ctrl_up_synced),
     .ctrl_lo          (ctrl_lo_synced),
     .ctrl_hi          (ctrl_hi_synced),
-    .align_up         (align_up_synced),
+    .align_late       (align_late_synced),
     .watchdog         (ref_lost_seen || div4_lost_q),
     .count_open       (count_open),
     .count_length     (count_length),

@@ -21,7 +21,7 @@ module raiclk_sequencer (
   input  logic       ctrl_up,
   input  logic       ctrl_lo,
   input  logic       ctrl_hi,
-  input  logic       align_up,
+  input  logic       align_late,
   input  logic       watchdog,
 
   // count handshake
@@ -97,6 +97,12 @@ module raiclk_sequencer (
   } centring_t;
 
   typedef enum logic [1:0] {
+    ALIGN_DIRECT  = 2'd0,
+    ALIGN_SWAPPED = 2'd1,
+    ALIGN_WATCH   = 2'd2
+  } alignment_t;
+
+  typedef enum logic [1:0] {
     SETTLE = 2'd0,
     COUNT  = 2'd1,
     NEXT   = 2'd2,
@@ -130,12 +136,13 @@ module raiclk_sequencer (
   logic        bracket;
   logic [8:0]  hold_run;
   logic [7:0]  edge_direct;
+  logic [7:0]  edge_swapped;
   logic [11:0] hold_timer;
   logic [7:0]  direct_count;
   logic        locked_coarse;
-  logic        locked_stepped;
   logic [7:0]  swapped_count;
   logic [16:0] probe_timer;
+  alignment_t  alignment;
 
   // lock
   logic [6:0]  steady;
@@ -169,6 +176,10 @@ module raiclk_sequencer (
   logic [8:0] edge_sum;            // bit 0 is the rounding carry
   /* verilator lint_on UNUSEDSIGNAL */
   logic [7:0] edge_mean;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [8:0] late_sum;            // bit 0 is the rounding
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0] late_mean;
   logic       early;
   logic       in_direct_read;
   logic       in_swapped_read;
@@ -176,7 +187,14 @@ module raiclk_sequencer (
   logic       direct_down;
   logic       swapped_up;
   logic       swapped_down;
-  logic       step_locked;
+  logic       decide;
+  logic [8:0] round_count;
+  logic       round_up;
+  logic       round_down;
+  logic       round_turn;
+  logic       direct_moved;
+  logic       swapped_moved;
+  logic       moved;
 
   function automatic logic [9:0] distance(input logic [9:0] value, input logic [9:0] target);
     distance = (value >= target) ? value - target : target - value;
@@ -222,12 +240,13 @@ module raiclk_sequencer (
   assign edge_sum  = {1'b0, edge_direct} + {1'b0, edge_code} + 9'd1;
   assign edge_mean = edge_sum[8:1];
 
-  // Centring in LOCKED, on the alignment detector: the first edge after the
-  // pulse comes early, so vref must rise. Each half of the last 256 cycles
-  // must read one sign in three of four cycles, the halves must agree, and a
-  // sign pointing back across the last step is inside the bracket and takes
-  // no step. The detector reads nothing useful until the lock flag is up.
-  assign early           = align_up ^ align_chop;
+  // Centring in LOCKED, on the alignment detector, whose late output reads
+  // inverted with align_chop high. A first edge early means vref must rise.
+  // Each chop state's turn is walked to in its own round, one decision a
+  // hold, and vref then sits at the mean of the two turns, so the detector's
+  // offset in one state cancels. The detector reads nothing useful until the
+  // lock flag is up.
+  assign early           = !(align_late ^ align_chop);
   assign in_direct_read  = hold_timer >= HOLD_CYCLES - 2 * READ_CYCLES + CHOP_SETTLE &&
                            hold_timer <  HOLD_CYCLES - READ_CYCLES;
   assign in_swapped_read = hold_timer >= HOLD_CYCLES - READ_CYCLES + CHOP_SETTLE;
@@ -235,9 +254,25 @@ module raiclk_sequencer (
   assign direct_down     = direct_count  <= READINGS - MAJORITY;
   assign swapped_up      = swapped_count >= MAJORITY;
   assign swapped_down    = swapped_count <= READINGS - MAJORITY;
-  assign step_locked = hold_timer == HOLD_CYCLES - 12'd1 && lock_q &&
-                       ((direct_up && swapped_up && (!bracket || last_direction)) ||
-                        (direct_down && swapped_down && (!bracket || !last_direction)));
+  assign decide          = hold_timer == HOLD_CYCLES - 12'd1 && lock_q;
+
+  // in a round both halves read one chop state, and a tie decides nothing
+  assign round_count = {1'b0, direct_count} + {1'b0, swapped_count};
+  assign round_up    = round_count > {1'b0, READINGS};
+  assign round_down  = round_count < {1'b0, READINGS};
+  assign round_turn  = moved && round_up != last_direction;
+
+  // The detector's null sits 2.3 to 3.3 ps before the undisturbed first edge,
+  // so of the two codes about the mean turn the later one is kept.
+  assign late_sum  = {1'b0, edge_direct} + {1'b0, edge_code} + 9'd2;
+  assign late_mean = late_sum[8:1];
+
+  // A state that reads, with the majority, against the side of its own turn
+  // on which vref sits shows that the centre has moved.
+  assign direct_moved  = (direct_up && vref_code > edge_direct) ||
+                         (direct_down && vref_code <= edge_direct);
+  assign swapped_moved = (swapped_up && vref_code > edge_swapped) ||
+                         (swapped_down && vref_code <= edge_swapped);
 
   // ==========================================================================
   // Sequencer
@@ -264,11 +299,13 @@ module raiclk_sequencer (
       bracket          <= 1'b0;
       hold_run         <= '0;
       edge_direct      <= '0;
+      edge_swapped     <= '0;
       hold_timer       <= '0;
       direct_count     <= '0;
       swapped_count    <= '0;
+      alignment        <= ALIGN_DIRECT;
+      moved            <= 1'b0;
       locked_coarse    <= 1'b1;
-      locked_stepped   <= 1'b0;
       align_chop       <= 1'b0;
       chop             <= 1'b0;
       probe_timer      <= '0;
@@ -532,8 +569,9 @@ module raiclk_sequencer (
             align_chop     <= 1'b0;
             probe_timer    <= '0;
             bracket        <= 1'b0;
+            alignment      <= ALIGN_DIRECT;
+            moved          <= 1'b0;
             locked_coarse  <= 1'b1;
-            locked_stepped <= 1'b0;
             window_clean <= 1'b0;
           end else begin
             // lock window
@@ -552,8 +590,10 @@ module raiclk_sequencer (
             end
 
             // centring, one decision every HOLD_CYCLES
-            align_chop <= hold_timer >= HOLD_CYCLES - READ_CYCLES - 12'd1 &&
-                          hold_timer != HOLD_CYCLES - 12'd1;
+            align_chop <= alignment == ALIGN_SWAPPED ||
+                          (alignment == ALIGN_WATCH &&
+                           hold_timer >= HOLD_CYCLES - READ_CYCLES - 12'd1 &&
+                           hold_timer != HOLD_CYCLES - 12'd1);
 
             if (hold_timer == HOLD_CYCLES - 12'd1) hold_timer <= '0;
             else                                   hold_timer <= hold_timer + 12'd1;
@@ -566,27 +606,44 @@ module raiclk_sequencer (
               if (in_swapped_read && early) swapped_count <= swapped_count + 8'd1;
             end
 
-            if (probe_timer == PROBE_CYCLES - 17'd1) begin
-              probe_timer <= '0;
-              bracket     <= 1'b0;
-            end else begin
-              probe_timer <= probe_timer + 17'd1;
-            end
+            if (probe_timer != PROBE_CYCLES - 17'd1) probe_timer <= probe_timer + 17'd1;
 
-            // Coarse steps until the first turn take up what TRACK left, so a
-            // large offset costs few holds; fine steps follow with the bracket.
-            if (step_locked) begin
-              last_direction <= direct_up;
-              locked_stepped <= 1'b1;
-              probe_timer    <= '0;
-              if (locked_coarse && !(locked_stepped && direct_up != last_direction)) begin
-                vref_code <= toward(vref_code, direct_up, COARSE_STEP);
-              end else begin
-                vref_code     <= toward(vref_code, direct_up, 8'd1);
-                bracket       <= 1'b1;
-                locked_coarse <= 1'b0;
+            case (alignment)
+              // Walk to this chop state's turn. The first round takes coarse
+              // steps until the first turn, so what TRACK left costs few holds,
+              // and fine steps back from there.
+              ALIGN_DIRECT, ALIGN_SWAPPED: begin
+                if (decide && (round_up || round_down)) begin
+                  if (round_turn && !locked_coarse) begin
+                    moved <= 1'b0;
+                    if (alignment == ALIGN_DIRECT) begin
+                      edge_direct <= edge_code;
+                      alignment   <= ALIGN_SWAPPED;
+                    end else begin
+                      edge_swapped <= edge_code;
+                      vref_code    <= late_mean;
+                      probe_timer  <= '0;
+                      alignment    <= ALIGN_WATCH;
+                    end
+                  end else begin
+                    if (round_turn) locked_coarse <= 1'b0;
+                    vref_code      <= toward(vref_code, round_up,
+                                             locked_coarse && !round_turn ? COARSE_STEP : 8'd1);
+                    last_direction <= round_up;
+                    moved          <= 1'b1;
+                  end
+                end
               end
-            end
+
+              // steady: a new round once the centre has moved or the probe time is up
+              default: begin
+                if ((decide && (direct_moved || swapped_moved)) ||
+                    probe_timer == PROBE_CYCLES - 17'd1) begin
+                  alignment <= ALIGN_DIRECT;
+                  moved     <= 1'b0;
+                end
+              end
+            endcase
           end
         end
 

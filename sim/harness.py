@@ -166,7 +166,7 @@ class Bench:
         """Hold rst_n low for some cycles with the plant running, then release it at a falling edge."""
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("refclk", "div4", *TAPS, "ctrl_up", "ctrl_lo", "ctrl_hi", "align_up",
+        for name in ("refclk", "div4", *TAPS, "ctrl_up", "ctrl_lo", "ctrl_hi", "align_late",
                      "reg_sel", "reg_write", "reg_addr", "reg_wdata"):
             getattr(dut, name).value = 0
             self.driven[name] = 0
@@ -293,7 +293,7 @@ class Bench:
                 self.drive("ctrl_up", step.ctrl_up)
                 self.drive("ctrl_lo", step.ctrl_lo)
                 self.drive("ctrl_hi", step.ctrl_hi)
-                self.drive("align_up", step.align_up)
+                self.drive("align_late", step.align_late)
             if self.watch is not None:
                 await ReadOnly()
                 self.read_outputs()

@@ -22,7 +22,7 @@ module reset_tb;
   logic       ctrl_up   = 1'b0;
   logic       ctrl_lo   = 1'b0;
   logic       ctrl_hi   = 1'b0;
-  logic       align_up  = 1'b0;
+  logic       align_late = 1'b0;
   logic       reg_sel   = 1'b0;
   logic       reg_write = 1'b0;
   logic [3:0] reg_addr  = 4'd0;
@@ -56,7 +56,7 @@ module reset_tb;
     .ctrl_up   (ctrl_up),
     .ctrl_lo   (ctrl_lo),
     .ctrl_hi   (ctrl_hi),
-    .align_up  (align_up),
+    .align_late (align_late),
     .band      (band),
     .vref_code (vref_code),
     .chop      (chop),

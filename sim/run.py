@@ -51,6 +51,8 @@ CASES = (
     "amp_offset_low",
     "pdref_late",
     "pdref_early",
+    "detector_offset_high",
+    "detector_offset_low",
     "drift",
     "monitor_points",
     "monitor_sweep",

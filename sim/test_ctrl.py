@@ -673,11 +673,13 @@ def turn_code(plant, band, code, direction):
 
 @case
 async def centre_once(dut, record):
-    """A ring shift of 2.6 vref steps each way in LOCKED: the centring stops at the settled turn. Every corner.
+    """A ring shift of 2.6 vref steps each way in LOCKED: the centring settles on
+    the upper code of the pair across which the settled lock turns. Every corner.
 
-    A decision taken inside the tracking loop's slow mode still sees part of
-    the sign before its last step, and would step once more in the same
-    direction (design review R44).
+    Each chop state's round walks one code past its turn to see it, so one
+    step back is expected. A decision taken inside the tracking loop's slow
+    mode would still see part of the sign before its last step and walk
+    further past the turn (design review R44).
     """
     bench = await begin(dut, 100e6)
     await lock(bench, record)
@@ -686,19 +688,24 @@ async def centre_once(dut, record):
     per_lsb = offset_per_lsb(plant, bench.last.band)
     bench.keep_trace = False
 
-    # the first shift goes the way of the last step; the second waits for the bracket
+    # The first shift goes the way of the last step. The second goes back,
+    # where the readings at the mean still point the way of its turns, so only
+    # the next probe finds it.
     first_direction = -1 if len(codes) > 1 and codes[-1] < codes[-2] else 1
     misses = []
     for name, direction, wait in (("first", first_direction, 0),
                                   ("second", -first_direction, PROBE_CYCLES)):
         start = bench.last.vref_code
         plant.offset -= direction * CENTRE_SHIFT_LSB * per_lsb
-        expected = turn_code(plant, bench.last.band, start, direction)
+        turn = turn_code(plant, bench.last.band, start, direction)
+        expected = turn + 1 if direction < 0 else turn
         codes = await settle_centring(bench, record, CENTRE_SETTLE_LIMIT + wait, at_least=wait)
         steps = [b - a for a, b in zip(codes, codes[1:])]
+        beyond = max((code - expected) * direction for code in codes)
         record.figures.update({f"{name}_codes": f"{start}-{bench.last.vref_code}",
                                f"{name}_expected": expected})
-        if bench.last.vref_code != expected or any(step * direction < 0 for step in steps):
+        if (bench.last.vref_code != expected or beyond > 1
+                or sum(step * direction < 0 for step in steps) > 1):
             misses.append(f"{name}: codes {codes}, the settled turn is at {expected}")
     record.check(not misses, "; ".join(misses))
 
@@ -714,9 +721,9 @@ WORST_CHOP_RESIDUAL = 2.0e-3
 FIRST_EDGE_LIMIT = 4e-12
 
 
-async def offset_start(dut, record, **offsets):
+async def offset_start(dut, record, limit=FIRST_EDGE_LIMIT, **offsets):
     """Cold start with plant offsets: lock in time and held, no centring step
-    before the lock flag, and the first edge after the pulse within 4 ps once
+    before the lock flag, and the first edge after the pulse within limit once
     the centring has settled."""
     bench = await begin(dut, 100e6)
     for name, value in offsets.items():
@@ -739,9 +746,9 @@ async def offset_start(dut, record, **offsets):
     record.check(record.figures["lock_cycles"] <= COLD_START_CYCLES,
                  f"lock after {record.figures['lock_cycles']} cycles, limit {COLD_START_CYCLES}")
     record.check(early_steps == 0, f"{early_steps} centring steps between inj_en and the lock flag")
-    record.check(abs(bench.last.first_edge) <= FIRST_EDGE_LIMIT,
+    record.check(abs(bench.last.first_edge) <= limit,
                  f"first edge {bench.last.first_edge * 1e12:.2f} ps from the undisturbed ring "
-                 f"once centred, limit {FIRST_EDGE_LIMIT * 1e12:g} ps")
+                 f"once centred, limit {limit * 1e12:g} ps")
 
 
 @case
@@ -782,6 +789,25 @@ async def pdref_late(dut, record):
 async def pdref_early(dut, record):
     """Cold start with pdref 30 ps earlier against the injection path: the same checks. Every corner."""
     await offset_start(dut, record, dt_offset=-PDREF_SHIFT)
+
+
+# The alignment detector's offset in one chop state, above its worst sample
+# with chop low (2.8 ps), and the first-edge error allowed once the two chop
+# states are combined: one fine step (2.4 to 3.3 ps) and a margin.
+ALIGN_OFFSET = 5e-12
+ALIGN_LIMIT  = 3.5e-12
+
+
+@case
+async def detector_offset_high(dut, record):
+    """Cold start with +5 ps of detector offset in one chop state: first edge within 3.5 ps. Every corner."""
+    await offset_start(dut, record, limit=ALIGN_LIMIT, align_offset=ALIGN_OFFSET)
+
+
+@case
+async def detector_offset_low(dut, record):
+    """Cold start with -5 ps of detector offset in one chop state: first edge within 3.5 ps. Every corner."""
+    await offset_start(dut, record, limit=ALIGN_LIMIT, align_offset=-ALIGN_OFFSET)
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@
 + band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5
 + bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk
 + ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3
-+ tap_div8 tap_div4 tap_div2 tap_pol3 fine0 fine1 chop
++ tap_div8 tap_div4 tap_div2 tap_pol3 fine0 fine1 chop align_chop align_late
 
 * reference path
 xrefbuf   vdd vss ref_in refclk                          refbuf
@@ -66,6 +66,12 @@ xcap4     capclk div4 vss vss vdd vdd tap_div4  sky130_fd_sc_hd__dfxtp_1
 xcap2     capclk div2 vss vss vdd vdd tap_div2  sky130_fd_sc_hd__dfxtp_1
 xcap3     capclk pol3 vss vss vdd vdd tap_pol3  sky130_fd_sc_hd__dfxtp_1
 
+* alignment detector
+* It loads each of the four clocks with one inverter input, so the phases stay
+* equal, and adds one gate to cappulse. Its chop is the logic's own for lock;
+* wincomp's chop serves before injection only.
+xalign    vdd vss clk0 clk90 clk180 clk270 cappulse align_chop nbias align_late  aligndet
+
 * frequency-tracking loop
 xgilbert  vdd vss pdref pdref_b div8 div8_b ntail pd_p pd_n  gilbert
 xamp      vdd vss pd_p pd_n vref ftl_hold nbias amp_out  loopamp
@@ -94,4 +100,5 @@ cw_cappulse cappulse vss 3f
 cw_capdly  capdly  vss 2f
 cw_capmid  capmid  vss 2f
 cw_capclk  capclk  vss 4f
+cw_late    align_late vss 3f
 .ends raiclk_core

@@ -255,6 +255,30 @@ def test_alignment_centring_nulls_the_first_edge(dt):
     assert prediction["dj"] <= abs(edges[1]) + 1e-15
 
 
+@pytest.mark.parametrize("offset", [2e-3, -1.5e-3])
+def test_matched_model_recovers_the_loop_offset(offset):
+    """A model matched to another loop's settled lock at one code finds that
+    loop's amplifier offset and centres on its code."""
+    truth = synthetic_loop(offset=offset, dt=10e-12).with_offset(0.004, 0.9)
+    code = truth.predict()["code"] + 3
+    settled = truth.equilibrium(code, inject=True)
+    error = truth.error(settled.vctrl)
+
+    nominal = synthetic_loop(dt=10e-12).with_offset(-0.006, 0.9)
+    matched = nominal.matched(code, error, settled.vctrl)
+    found = matched.equilibrium(code, inject=True)
+    assert found.vctrl == pytest.approx(settled.vctrl, abs=1e-6)
+    assert matched.error(found.vctrl) == pytest.approx(error, abs=1e-7)
+    assert matched.amplifier.offset[0] == pytest.approx(offset, abs=0.1 * abs(offset))
+    assert matched.predict()["code"] == truth.predict()["code"]
+
+
+def test_matched_model_outside_the_hold_range_fails():
+    loop = synthetic_loop()
+    with pytest.raises(ValueError):
+        loop.matched(MID, 0.0, 1.6)
+
+
 def test_equilibrium_is_a_fixed_point_of_the_cycle():
     loop = synthetic_loop(offset=1e-3, dt=20e-12)
     loop = loop.with_offset(0.004, loop.dac[MID])
@@ -302,3 +326,25 @@ def test_filter_without_c3():
 def test_short_phase_response_fails():
     with pytest.raises(ValueError, match="8 or more"):
         Injection(phases=np.arange(4) / 8, advances=np.zeros(4), period=T0)
+
+
+@pytest.mark.parametrize("offset", [3e-12, -3e-12])
+def test_alignment_centring_cancels_the_detector_offset(offset):
+    """The two chop states' turns straddle the null by the offset, and their
+    mean lands where the centring with no offset does."""
+    loop = synthetic_loop(dt=10e-12).with_offset(0.0, 0.9)
+    start = loop.predict()["track_code"]
+    direct, _ = loop.align_turn(start, offset, coarse=True)
+    swapped, _ = loop.align_turn(start, -offset, coarse=True)
+    plain = loop.align_centre(start)
+    assert np.sign(direct - swapped) == np.sign(offset)
+    assert abs(direct - swapped) >= 2
+    centred = loop.align_centre(start, offset)
+    assert abs(centred.code - plain.code) <= 1
+    assert abs(loop.first_edge(centred.psi)) < 3e-12
+
+
+def test_alignment_turn_outside_the_lock_fails():
+    loop = synthetic_loop().with_offset(0.0, 0.9)
+    with pytest.raises(ValueError):
+        loop.align_turn(0, 0.0)

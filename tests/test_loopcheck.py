@@ -404,3 +404,64 @@ def test_first_edge_shifts_rejects_short_input():
         loopcheck.first_edge_shifts(pulses, edges[edges < pulses[-1]])
     with pytest.raises(ValueError, match="pulses"):
         loopcheck.first_edge_shifts(pulses[:1], edges)
+
+
+# ------------------------------------------------------------------------------
+# alignment detector readings
+# ------------------------------------------------------------------------------
+def detector_waves(first_late, chop_cycles, tref=10e-9, vdd=1.8, lag=0.14):
+    """late and chop as the core drives them: chop changes 0.07 Tref after a
+    pulse, and reading n shows lag Tref after pulse n + 1 as late XOR chop."""
+    count = len(first_late) + 2
+    pulses = (np.arange(count) + 0.3) * tref
+    t = np.linspace(0.0, (count + 1) * tref, 40 * (count + 1) + 1)
+    states = np.array([1 if index in chop_cycles else 0 for index in range(count)])
+    chop = np.zeros_like(t)
+    late = np.zeros_like(t)
+    for index in range(count):
+        chop[t >= pulses[index] - 0.23 * tref] = states[index] * vdd
+    for index, value in enumerate(first_late):
+        late[t >= pulses[index + 1] + lag * tref] = (value ^ states[index]) * vdd
+    return t, late, chop, pulses, states
+
+
+def test_detector_readings_known():
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1]
+    chopped = set(range(6, 14))
+    t, late, chop, pulses, states = detector_waves(pattern, chopped)
+    found_states, found, kept = loopcheck.detector_readings(t, late, chop, pulses, 1.8)
+    assert found[:len(pattern)].tolist() == pattern
+    assert found_states[:len(pattern)].tolist() == states[:len(pattern)].tolist()
+    assert not kept[6] and not kept[7] and kept[8] and kept[5]
+
+
+def test_detector_readings_chop_taken_out():
+    """The same first-edge readings in the swapped state give the same first_late,
+    while the raw late inverts."""
+    pattern = [1, 1, 1, 1, 0, 0, 0, 0]
+    t, late, chop, pulses, _ = detector_waves(pattern, set(range(10)))
+    _, found, _ = loopcheck.detector_readings(t, late, chop, pulses, 1.8)
+    assert found[:len(pattern)].tolist() == pattern
+    assert late[np.searchsorted(t, pulses[1] + 0.5 * 10e-9)] < 0.9
+
+
+def test_detector_figures_both_ways_in_either_order():
+    states = np.array([0] * 6 + [1] * 6)
+    kept = np.ones(12, bool)
+    for direct, swapped, both in ((1, 0, 1), (0, 1, 1), (1, 1, 0)):
+        late = np.array([direct] * 6 + [swapped] * 6)
+        figures = loopcheck.detector_figures(states, late, kept)
+        assert figures["align_direct_late_pct"] == 100 * direct
+        assert figures["align_swapped_late_pct"] == 100 * swapped
+        assert figures["align_both_ways"] == both
+        assert figures["align_direct_readings"] == 6
+
+
+def test_detector_readings_short_or_one_sided_fails():
+    t, late, chop, pulses, _ = detector_waves([1, 0, 1, 0], set())
+    with pytest.raises(ValueError):
+        loopcheck.detector_readings(t[: len(t) // 2], late[: len(t) // 2],
+                                    chop[: len(t) // 2], pulses, 1.8)
+    states, found, kept = loopcheck.detector_readings(t, late, chop, pulses, 1.8)
+    with pytest.raises(ValueError):
+        loopcheck.detector_figures(states, found, kept)

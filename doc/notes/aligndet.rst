@@ -275,10 +275,11 @@ pulse is always the second one, and to the ring itself.
 * Noise. The runs hold no transient noise. kT/C of 20 fF is 0.45 mV, about
   0.45 ps a reading, and the logic reads many readings in each chop state.
 
-The logic now steps only where the readings of both chop states agree, which
-leaves a dead band as wide as the unchopped offset (section 3). Taking the
-mean of the two states, as the chopped ctrl_up does before injection, leaves
-only the chopped offset.
+The logic finds the code at which each chop state's reading turns and sets
+vref to their mean, as the chopped ctrl_up does before injection, so only the
+chopped offset is left. An earlier rule stepped only where the readings of
+both chop states agreed, which left a dead band as wide as the unchopped
+offset (section 3).
 
 5 Needs of the core and the logic
 ---------------------------------
@@ -319,6 +320,15 @@ The logic must meet the following rules.
 The cell draws about 0.23 mA from vdd at 800 MHz. It runs whenever the ring
 and cappulse run, so its output before injection means nothing and must be
 ignored.
+
+The core (spice/raiclk_core.spice) holds the cell as listed above, with its
+own chop input, align_chop, beside wincomp's chop, and the logic synchronises
+align_late in two flops. The synchroniser and the detector's own two cycles
+fall inside CHOP_SETTLE, so the logic takes late XOR align_chop with the
+present align_chop. In the loop run align_chop toggles every ten reference
+cycles from the preset on, so that the window holds ten readings in each chop
+state, and the bench reads late half a reference cycle after the pulse that
+follows the arming one.
 
 6 The first design
 ------------------

@@ -30,7 +30,7 @@ tap_div8, tap_div4, tap_div2, tap_pol3       lock-point code from four flops in 
                                              captured on the leading edge of the injection
                                              pulse and steady for a reference cycle
 ctrl_up, ctrl_lo, ctrl_hi                    comparator levels, asynchronous
-align_up                                     alignment detector's decision, asynchronous
+align_late                                   alignment detector's decision, asynchronous
 ============================================ ================================================
 
 The capture flops change the code a few hundred picoseconds after the
@@ -88,21 +88,30 @@ of the turns, rounded up, and chop returns low. Only then may TRACK end.
 
 In LOCKED the centring steers on the alignment detector, which tells once a
 reference cycle whether the first stage-2 edge after the pulse comes before
-or after its null (align_up, synchronised like the comparators). A first edge
-that comes early asks for a faster ring, so vref must rise. The centring
-decides once every 2,048 cycles (HOLD_CYCLES), four slow time constants of
-the FTL with injection on, so a decision sees the whole effect of the last
-step. Over the last 256 cycles of each hold the detector is read for 128
-cycles with align_chop low and for 128 with it high, each after 8 cycles for
-the detector and its synchroniser, and align_chop swaps the detector's roles
-so that its own offset changes sign. A step is taken only where each half
-reads one sign in at least 90 of its 120 readings and the halves agree, and
-only once the lock flag is up, because the correction is large before it.
-From the lock flag the centring takes coarse steps until the sign first
-turns, so a large offset costs few holds, and fine steps after that. A sign
-that points back across the last fine step is inside the bracket and takes
-no step, and the bracket is forgotten after 65,536 cycles without a step, so
-a drift towards the other side is still followed. The lock flag does not
+or after its null (align_late, synchronised like the comparators, high for a
+late edge with align_chop low and inverted with it high). A first edge that
+comes early asks for a faster ring, so vref must rise. The centring decides
+once every 2,048 cycles (HOLD_CYCLES), four slow time constants of the FTL
+with injection on, so a decision sees the whole effect of the last step. It
+reads the last 256 cycles of each hold, less 8 cycles after every chop change
+for the detector and its synchroniser, and decides only once the lock flag is
+up, because the correction is large before it.
+
+The detector's offset in one chop state is a few picoseconds, so the centring
+combines the two states as TRACK does with ctrl_up. In a round with
+align_chop low, vref steps by one sign a hold, read by a simple majority of
+240 readings (a tie decides nothing), until the sign points back across the
+last step. The lower code of that pair is kept, and a round with align_chop
+high does the same from there. vref_code is then set to the code just above
+the mean of the two turns, because the detector's null sits 2.3 to 3.3 ps
+before the undisturbed first edge, so the later code keeps the first edge
+within a fine step after the null. The first round after the lock flag takes coarse steps
+until its first turn and fine steps back, so that what TRACK left costs few
+holds. The centring then watches, reading 128 cycles in each chop state per
+hold, and vref stays where it is. A new round starts only when one state reads
+against the side of its own turn on which vref sits, with at least 90 of 120
+readings, or 65,536 cycles after the last mean, so a drift of the centre is
+followed and a steady lock takes no step. The lock flag does not
 wait for the centring. Loss of lock applies from the first cycle of LOCKED,
 so a lock-point move before the first lock flag still sets lost. Every
 output to the analog core comes from a flop. lock and st_fail are gated by the
