@@ -421,8 +421,12 @@ their rows stand in signoff/pending.
      - Major
      - A detector of the injection's own correction drives the centring.
      - The ctrl_up offset is chopped to 0.021 mV (3 sigma, 20 samples,
-       wincomp bench at tt). The detector is not built yet (null_alignment
-       and offset_pd_amp in signoff/pending).
+       wincomp bench at tt). The alignment detector is in the core, and the
+       logic centres the lock on it. The loop bench reads the first edge at
+       -2.3, +1.2 and -1.5 ps and a DJ of 3.4, 4.6 and 3.9 ps at tt, ss and
+       ff (make loop, schematic, on the tree of commit d52a1c9 before its
+       rounding of the mean was settled). The amplifier's own offset stays
+       above 2 mV (offset_pd_amp in signoff/pending).
    * - R34
      - No co-simulation case kept a ring slipping under injection with
        counts of 127 to 129, stopped div4 after SEARCH, or checked the logic
@@ -537,31 +541,29 @@ correction are marked as not built yet.
      - The centring steers on a detector of the injection's correction. The
        loop bench prints the correction per pulse and the four spacings.
      - The loop bench prints correction_ps, first_edge_ps and
-       quad_edge_err_deg, held by the rows correction (10 ps) and quad_edge
-       (4 degrees) of the project's configuration. With the code of
-       ctrl_up's centring they read 23.3, -6.1 and 23.3 ps and +6.3, -2.0
-       and +6.4 degrees at tt, ss and ff, and with the code that the model's
-       alignment centring reaches 11.9, 8.2 and 20.9 ps and +3.2, +2.2 and
-       +5.7 degrees (loop runs, schematic), pending. The detector is not in
-       the core yet.
+       quad_edge_err_deg, held by the rows correction (6 ps), first_edge
+       (4 ps) and quad_edge (3 degrees) of the project's configuration. With
+       the detector in the core and the code that the matched model's
+       centring reaches they read 1.2, 4.1 and 1.6 ps, -2.3, +1.2 and -1.5 ps
+       and 0.28, 1.00 and 0.27 degrees at tt, ss and ff (make loop,
+       schematic, on the tree of commit d52a1c9 before its rounding of the
+       mean was settled; the CI run of that commit reruns them). The
+       quadrature bench over mismatch samples is not built yet.
    * - R42
      - A zero net correction still moves the first stage-2 edge by about
        8.7 ps at tt.
      - Major
      - The detector nulls the first-edge shift.
-     - The logic centres on the detector in LOCKED, and the model gives the
-       first-edge shift as the pulse's retard plus an offset. The logic
-       bench holds the first edge within 1.6 ps of the detector's null with
-       10 mV of amplifier offset or pdref 30 ps off at every corner (model).
-       The loop run measured the first edge against the correction: 9.7,
-       5.1 and 20.2 ps against 11.9, 8.2 and 20.9 ps at tt, ss and ff, so
-       on the transistors the edge comes 0.7 to 3.1 ps before the net
-       correction would put it. The detector cell (cells/aligndet.sch, a
-       spacing comparator of clk270 to clk0 across the pulse against an
-       undisturbed period) nulls the first edge at -2.57, -3.29 and -2.32 ps
-       at tt, ss and ff, with 0.89 ps of chopped offset over 20 samples at
-       tt (aligndet bench, schematic). It is not in the core yet
-       (null_alignment and align_combining in signoff/pending).
+     - The detector cell (cells/aligndet.sch, a spacing comparator of clk270
+       to clk0 across the pulse against an undisturbed period) nulls the
+       first edge at -2.57, -3.29 and -2.32 ps at tt, ss and ff, with
+       0.89 ps of chopped offset over 20 samples at tt (aligndet bench,
+       schematic). In the core the loop bench reads the first edge at -2.3,
+       +1.2 and -1.5 ps against correction per pulse of 1.2, 4.1 and 1.6 ps
+       (loop runs as for R41). The logic bench holds the first edge within
+       1.7 ps of the model's null with 10 mV of amplifier offset, pdref
+       30 ps off or 5 ps of detector offset in one chop state at every
+       corner (model).
    * - R43
      - One centring step is 6 to 13 ps of correction.
      - Major
@@ -607,7 +609,7 @@ correction are marked as not built yet.
        across the pulse and one undisturbed, so it needs no gated cycle and
        makes no sub-reference spur, and its two capacitors swap roles with
        chop so that its own offset cancels (aligndet bench: 0.89 ps, 3
-       sigma, 20 samples at tt). The logic's rule for combining the two
-       chop states still leaves a dead band (align_combining in
-       signoff/pending).
+       sigma, 20 samples at tt). The logic walks to each chop state's turn
+       and keeps the code above their mean (logic bench cases
+       detector_offset_high and detector_offset_low, model).
 
