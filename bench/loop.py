@@ -71,7 +71,6 @@ START_ERROR_LIMIT = 0.02
 START_RUN_LIMIT = 0.05
 SETTLE_LIMIT_PS = 3.0
 CHECKS = 5
-CENTRINGS = 1
 
 # The reference moves 60 ps earlier after the window. The step stands well
 # above the sawtooth (15 to 23 ps), and a step earlier lowers the retard asked
@@ -617,24 +616,19 @@ def converge(lock, model, plan):
     lock.say("vref_code_final", plan["code"], "d")
     plan, status, found = settle_checks(lock, model, plan, tau, 2)
 
-    # More than one centring would repeat it from the code it picked, where the
-    # matched model's slope between codes is itself a model's.
-    for centring in range(1, CENTRINGS + 1):
-        code = plan["code"]
-        centred = model.centre_on(code, found["eps"], found["vctrl"])
-        lock.say(f"amp_offset_matched{centring}_mv",
-                 1e3 * float(np.mean(model.loop.amplifier.offset) - np.mean(loop.amplifier.offset)),
-                 ".4g")
-        lock.say(f"vref_code_centred{centring}", centred["code"], "d")
-        if centred["code"] == code:
-            break
-
+    code = plan["code"]
+    centred = model.centre_on(code, found["eps"], found["vctrl"])
+    lock.say("amp_offset_matched_mv",
+             1e3 * float(np.mean(model.loop.amplifier.offset) - np.mean(loop.amplifier.offset)),
+             ".4g")
+    lock.say("vref_code_centred", centred["code"], "d")
+    if centred["code"] != code:
         # The DAC and the amplifier belong to the old code, so the operating
         # point solves them again.
         handed = {node: value for node, value in found["handed"].items()
                   if not node.startswith(SOLVED)}
-        plan, status, found = settle_checks(lock, model, centred | {"handed": handed}, tau,
-                                            status["checks"] + 1)
+        plan, status, _ = settle_checks(lock, model, centred | {"handed": handed}, tau,
+                                        status["checks"] + 1)
     lock.say("checks", status["checks"], "d")
     lock.say("start_confirmed", status["confirmed"], "d")
     lock.say("start_settled", status["settled"], "d")
