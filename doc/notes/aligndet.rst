@@ -369,3 +369,25 @@ and chop cannot cancel that. Moving the undisturbed window from q4 to q5, so
 that the cap reset is not released on its select edge, left the figure
 unchanged. The precharge is now timed by clk180 two periods before each select
 (attempt 3), and the replay reads -0.05 ps.
+
+7 Failures on the way into the core
+-----------------------------------
+
+The first LOCKED rule after the polarity change started a new round whenever
+both chop states read the same sign at the mean code. With the two turns on
+the same pair of codes both states read alike there in a settled lock, so the
+centring never stopped (logic bench, every centring case failed at every
+corner, model). A new round now starts only when a state reads against the
+side of its own turn on which vref sits, or at the probe.
+
+The mean of the two turns first kept the lower code of the pair. The
+detector's null sits 2.3 to 3.3 ps before the undisturbed first edge, so the
+lower code put the first edge up to a fine step further early, about -6 ps at
+tt. The logic now keeps the upper code, which leaves the first edge within a
+fine step after the null.
+
+The first CI run with the cell in the core gave no loop figures, because the
+configuration's cell list, from which signoff writes the netlist of the
+benches, did not hold aligndet (ngspice: unknown subckt xcore.xalign). The
+list now holds it for the library and for the loop, lock500 and loop_long
+benches.
