@@ -382,8 +382,9 @@ side of its own turn on which vref sits, or at the probe.
 
 The mean of the two turns first kept the lower code of the pair. The
 detector's null sits 2.3 to 3.3 ps before the undisturbed first edge, so the
-lower code put the first edge up to a fine step further early, about -6 ps at
-tt. The logic now keeps the upper code, which leaves the first edge within a
+lower code put the first edge up to a fine step further early, to about -6 ps
+at tt by the step size (an estimate from the vref_dac bench, not a run). The
+logic now keeps the upper code, which leaves the first edge within a
 fine step after the null.
 
 The first CI run with the cell in the core gave no loop figures, because the
