@@ -23,7 +23,6 @@ them, so signoff runs it only when asked (`make lock500 CORNER=...`).
 """
 import os
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +30,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import aligndet, loopcheck, lockcode, measure, rawfile, ring_tune, settling, stepcheck  # noqa: E402
+from model import loopcheck, lockcode, measure, rawfile, ring_tune, settling, stepcheck  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
 
@@ -428,8 +427,7 @@ class Plan:
         from model import fit
         self.result = fit.fit(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, env["vdd"],
                               fref=fref, shared=shared, pulses=pulses)
-        offset, null = aligndet.model_null(env["SIGNOFF_CORNER"])
-        self.loop = replace(self.result["loop"], first_edge_offset=offset, align_null=null)
+        self.loop = self.result["loop"]
         self.cpu = sum(self.result["cpu"].values())
         self.vservo = self.result["vservo"]
         self.prediction = self.loop.predict()

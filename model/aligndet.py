@@ -197,27 +197,3 @@ def decision(late, chop):
     if late not in (0, 1) or chop not in (0, 1):
         raise ValueError(f"late and chop must be 0 or 1, got {late!r} and {chop!r}")
     return int(late) ^ int(chop)
-
-
-# ------------------------------------------------------------------------------
-# null for the loop model
-# ------------------------------------------------------------------------------
-# first-edge shift and correction per pulse at the null, s (aligndet bench,
-# schematic)
-NULLS = {
-    "tt": (-2.57e-12, 3.29e-12),
-    "ss": (-3.29e-12, 2.58e-12),
-    "ff": (-2.32e-12, 3.49e-12),
-}
-
-
-def model_null(corner):
-    """first_edge_offset and align_null of the loop model at corner (s).
-
-    The model's first edge is its correction per pulse plus first_edge_offset,
-    so the detector nulls at the bench's correction and first-edge shift."""
-    if corner not in NULLS:
-        raise ValueError(f"no detector null for corner {corner!r}; "
-                         f"corners: {', '.join(NULLS)}")
-    first_edge, correction = NULLS[corner]
-    return first_edge - correction, first_edge

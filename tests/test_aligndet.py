@@ -197,18 +197,3 @@ def test_decision_undoes_the_chop():
     assert aligndet.decision(0, 0) == 0
     with pytest.raises(ValueError):
         aligndet.decision(2, 0)
-
-
-def test_model_null_puts_the_null_at_the_bench_figures():
-    offset, null = aligndet.model_null("tt")
-    first_edge, correction = aligndet.NULLS["tt"]
-    assert null == first_edge
-    assert correction + offset == pytest.approx(first_edge, abs=1e-18)
-    assert offset == pytest.approx(-5.86e-12, abs=1e-15)
-    ss_offset, _ = aligndet.model_null("ss")
-    assert ss_offset == pytest.approx(-5.87e-12, abs=1e-15)
-
-
-def test_model_null_unknown_corner_fails():
-    with pytest.raises(ValueError):
-        aligndet.model_null("nokit")
