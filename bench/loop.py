@@ -55,10 +55,11 @@ FREE_RUN = 50e-9
 FREE_AVERAGE = 20e-9
 CAPTURE_CYCLES = 6
 CHECK_CYCLES = 10
-SETTLE_CHECK_CYCLES = 20
+SETTLE_CHECK_CYCLES = 14
+SETTLE_CHECKS = 2
 CHECK_SKIP = 2
 PHASE_ERROR = 50e-12
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 12
 STRETCH_CYCLES = 10
 WINDOW_CYCLES = 20
 START_CYCLES = (2, 8)
@@ -69,7 +70,6 @@ FILTER_NODE = "xcore.xfilt.x"
 START_ERROR_LIMIT = 0.02
 START_RUN_LIMIT = 0.05
 SETTLE_LIMIT_PS = 3.0
-CHECKS = 5
 
 # The reference moves 60 ps earlier after the window. The step stands well
 # above the sawtooth (15 to 23 ps), and a step earlier lowers the retard asked
@@ -77,15 +77,26 @@ CHECKS = 5
 # runs fast.
 STEP = -60e-12
 STEP_BASELINE = 6
-STEP_AFTER = 32
+STEP_AFTER = 30
 
-# The detector's chop toggles every CHOP_CYCLES reference cycles from the
-# preset on, phased so that the window holds one run in each state. It changes
+# 20 mV peak-to-peak of 10 MHz on vdd for the last 20 cycles of the deck
+RIPPLE_VPP = 20e-3
+RIPPLE_FREQ = 10e6
+RIPPLE_CYCLES = 20
+
+# The detector's chop alternates every reference cycle, so that the pull-in
+# and the step sweep both chop states through the null. It changes
 # CHOP_DELAY after the reference edge, as the logic's flop would.
-CHOP_CYCLES = 10
-CHOP_FIRST = 16
 CHOP_DELAY = 0.7e-9
 CHOP_EDGE = 100e-12
+
+# Detector readings: the first READ_SKIP after a preset belong to the state
+# the preset carried over; the sign is judged beyond SIGN_BAND of zero
+# spacing shift, the plan's bound on a chop state's null; the code moves
+# once, by MOVE_CODES at most.
+READ_SKIP = 2
+SIGN_BAND = 4e-12
+MOVE_CODES = 4
 
 LONG_TAUS = 3
 LONG_EVERY = 50
@@ -100,7 +111,7 @@ TAP_INPUTS = ("div8", "div4", "div2", "pol3")
 CAPTURE_CLOCK = "xcore.capclk"
 PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
           "xcore.inj", "xcore.s2p", "xcore.s2n", *loopcheck.OUTPUTS, "div4", "div2", "pol3",
-          "align_chop", "align_late",
+          "align_chop", "align_late", *(f"xcore.xalign.{node}" for node in ("capa", "capb", "q10", "chop_r")),
           CAPTURE_CLOCK, *TAPS, "xcore.pd_p", "xcore.pd_n"]
 DIVIDER = ("xcore.xdiv.", "div4", "div8", "xcore.div8_b")
 
@@ -154,12 +165,19 @@ def source(start, rate):
 
 
 def chop_source(start, rate):
-    """The detector's chop: low for CHOP_FIRST cycles from start, then toggling
-    every CHOP_CYCLES."""
+    """The detector's chop: low in the first reference cycle from start, then
+    alternating every cycle."""
     tref = rate.tref
     return (f"valign_chop align_chop 0 pulse(0 {{vdd}} "
-            f"{start % tref + CHOP_FIRST * tref + CHOP_DELAY:.6g} {CHOP_EDGE:.6g} {CHOP_EDGE:.6g} "
-            f"{CHOP_CYCLES * tref - CHOP_EDGE:.6g} {2 * CHOP_CYCLES * tref:.6g})")
+            f"{start % tref + tref + CHOP_DELAY:.6g} {CHOP_EDGE:.6g} {CHOP_EDGE:.6g} "
+            f"{tref - CHOP_EDGE:.6g} {2 * tref:.6g})")
+
+
+def supply(ripple=None):
+    """vdd, with RIPPLE_VPP of RIPPLE_FREQ from ripple (s) on."""
+    if ripple is None:
+        return "vvdd vdd 0 {vdd}"
+    return f"vvdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE_VPP / 2:.6g} {RIPPLE_FREQ:.6g} {ripple:.9g})"
 
 
 def preset_lines(initial):
@@ -168,7 +186,7 @@ def preset_lines(initial):
 
 
 def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot=False,
-         record=0.0, extra=()):
+         record=0.0, extra=(), ripple=None):
     lines = [
         f"raiclk closed loop on transistors at {rate.fref / 1e6:g} MHz",
         f".include {env['SIGNOFF_HEADER']}",
@@ -179,7 +197,7 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
         f".include {ROOT / 'spice' / 'raiclk_core.spice'}",
         "",
         "* supply",
-        "vvdd vdd 0 {vdd}",
+        supply(ripple),
         "vvss vss 0 0",
         "",
         "* reference from 50 ohm",
@@ -447,12 +465,25 @@ class Plan:
         self.prediction = self.loop.predict(start_code=code)
         return self.equilibrium()
 
-    def centre_on(self, code, error, vctrl):
-        """Equilibrium of the model matched to a settled lock at code, after
-        the logic's centring in lock."""
-        self.loop = self.loop.matched(code, error, vctrl)
-        self.prediction = self.loop.predict(start_code=code)
+    def at(self, code):
+        """Equilibrium of the model at a placed vref code."""
+        from model.edge_model import sawtooth_dj
+        state = self.loop.equilibrium(code)
+        if state is None:
+            raise SimulationError(f"the model holds no lock at vref code {code}")
+        error = self.loop.error(state.vctrl)
+        self.prediction = self.prediction | {
+            "code": code, "vctrl": state.vctrl, "node": state.node, "psi": state.psi,
+            "error": error, "dj": sawtooth_dj(error, self.loop.ratio, self.loop.t0),
+            "state": state}
         return self.equilibrium()
+
+    def match(self, code, error, vctrl):
+        """Equilibrium of the model matched to a settled lock at code: the
+        ring takes the free-running error at vctrl and the amplifier's input
+        offset the rest of the tracking loop's own."""
+        self.loop = self.loop.matched(code, error, vctrl)
+        return self.at(code)
 
 
 # ------------------------------------------------------------------------------
@@ -550,11 +581,12 @@ class Lock:
         state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"]}
         return state
 
-    def check(self, plan, name="check", cycles=CHECK_CYCLES):
-        """Cycles started in lock: the count, the free-running error and vctrl over
-        the first ten, the filter node's drift over the last eight, and the state
+    def check(self, plan, name="check", cycles=CHECK_CYCLES, phase_error=0.0, read=True):
+        """Cycles started in lock, or phase_error (s) from it: the count, the
+        free-running error and vctrl over the first ten, the filter node's
+        drift over the last eight, the detector's readings, and the state
         handed to the next preset at the end."""
-        start = self.flip * self.rate.t0 / 2
+        start = self.flip * self.rate.t0 / 2 + phase_error
         end = start + cycles * self.rate.tref
         folder = self.run(name, deck(self.env, self.rate, plan["band"], plan["code"],
                                      self.preset(start, plan), start, end + self.rate.t0,
@@ -580,6 +612,8 @@ class Lock:
                                       edges(plot, "div8", self.vdd), RATIO),
             "plot": plot,
             "span": (times[0], plot.time[-1]),
+            "rows": detector_rows(plot, self.vdd, self.rate)[READ_SKIP:] if read else [],
+            "phases": phases,
         }
         self.say(f"{name}_phase_t0", phases.mean(), ".4g")
         self.say(f"{name}_eps_pct", 100 * found["eps"], ".4g")
@@ -592,90 +626,138 @@ class Lock:
 
 
 def converge(lock, model, plan):
-    """Checks until the preset is confirmed and settled, at the code that the
-    centring in lock reaches.
+    """The ten-cycle check, the code placed from the detector's readings, and
+    two settling checks at that code.
 
-    The first check, of ten cycles, corrects the model's ring. Settling checks
-    then move the presets onto the transistors' own equilibrium at that code
-    (settle_checks). The model, matched to that settled lock, picks the code
-    that the alignment centring reaches, and where that code differs the
-    settling checks run again there.
+    The ten-cycle check starts with the measured deck's phase error. Its
+    free-running error corrects the model's ring, and its pull-in sweeps the
+    detector across the pulse, which gives the detector's transfer and each
+    chop state's null against the spacing shift of the same pulse. The code
+    then moves once, to the code nearest the mean of the two states' turns,
+    and two settling checks there put the presets of vctrl and the filter
+    node on the zero-drift line through their two drifts.
     """
-    loop = model.loop
-    tau = loop.slow_mode(model.prediction["state"])
+    tau = model.loop.slow_mode(model.prediction["state"])
     lock.say("slow_tau_us", tau * 1e6, ".4g")
 
     # The detector, amplifier and DAC take about ten cycles to settle from a
     # preset, so every check hands their state at its end to the next preset.
-    found = lock.check(plan)
+    found = lock.check(plan, "check", CHECK_CYCLES, phase_error=PHASE_ERROR)
     plan = model.correct(found["eps"], found["vctrl"]) | {"handed": found["handed"]}
-    lock.say("vctrl_preset_v", plan["vctrl"])
-    lock.say("node_preset_v", plan["node"])
-    lock.say("vref_code_final", plan["code"], "d")
-    plan, status, found = settle_checks(lock, model, plan, tau, 2)
-
-    code = plan["code"]
-    centred = model.centre_on(code, found["eps"], found["vctrl"])
-    lock.say("amp_offset_matched_mv",
-             1e3 * float(np.mean(model.loop.amplifier.offset) - np.mean(loop.amplifier.offset)),
-             ".4g")
-    lock.say("vref_code_centred", centred["code"], "d")
-    if centred["code"] != code:
+    lock.say("vref_code_model", plan["code"], "d")
+    placed = place(lock, model, plan, found)
+    if placed["code"] != plan["code"]:
         # The DAC and the amplifier belong to the old code, so the operating
         # point solves them again.
         handed = {node: value for node, value in found["handed"].items()
                   if not node.startswith(SOLVED)}
-        plan, status, _ = settle_checks(lock, model, centred | {"handed": handed}, tau,
-                                        status["checks"] + 1)
-    lock.say("checks", status["checks"], "d")
+        plan = model.at(placed["code"]) | {"handed": handed}
+    lock.say("vctrl_preset_v", plan["vctrl"])
+    lock.say("node_preset_v", plan["node"])
+    plan, status, rows = settle_checks(lock, model, plan, tau)
     lock.say("start_confirmed", status["confirmed"], "d")
-    lock.say("start_settled", status["settled"], "d")
-    return plan, status, tau
+    return plan, status | {"placed": placed, "rows": rows}, tau
 
 
-def settle_checks(lock, model, plan, tau, first):
-    """Twenty-cycle checks from check first on, at most CHECKS of them.
+def place(lock, model, plan, found):
+    """The code nearest the mean of the two chop states' turns, from the
+    ten-cycle check's readings.
+
+    Each reading's spacing shift against the pulse's correction (read from
+    the ring phase through the fitted phase response) gives the shift that
+    the settled lock at this code will show, and the model's free-running
+    error at the codes either side gives its change a code.
+    """
+    rows = found["rows"]
+    polarity = int(all(row["rising"] for row in rows))
+    lock.say("align_check_polarity_ok", polarity, "d")
+    try:
+        gain, nulls = loopcheck.detector_fit(rows)
+    except ValueError as error:
+        raise SimulationError(f"the ten-cycle check's detector readings: {error}") from error
+    loop = model.loop
+    corrections = -np.asarray(loop.injection.advance(pulse_phase_of(found, rows, lock)), float)
+    shifts = np.array([row["shift"] for row in rows])
+    slope, offset = np.polyfit(corrections, shifts, 1)
+    code = plan["code"]
+    errors = []
+    for neighbour in (code - 1, code + 1):
+        state = loop.equilibrium(neighbour)
+        if state is None:
+            raise SimulationError(f"the model holds no lock at vref code {neighbour}")
+        errors.append(loop.error(state.vctrl))
+    per_code = slope * lock.rate.tref * (errors[1] - errors[0]) / 2
+    settled = slope * lock.rate.tref * plan["eps"] + offset
+    placed, turns = loopcheck.placed_code(code, nulls, settled, per_code, MOVE_CODES,
+                                          len(loop.dac))
+    if not polarity:
+        # On the other lock point the window misses the pulse, and its
+        # readings place nothing.
+        placed = code
+    figures = {"gain": gain, "nulls": nulls, "settled": settled, "per_code": per_code,
+               "code": placed, "turns": turns, "from": code}
+    lock.say("align_check_gain_mv_ps", gain * 1e-9, ".4g")
+    lock.say("align_check_null_direct_ps", nulls[0] * 1e12, ".4g")
+    lock.say("align_check_null_swapped_ps", nulls[1] * 1e12, ".4g")
+    lock.say("align_shift_per_correction", slope, ".4g")
+    lock.say("align_shift_at_zero_correction_ps", offset * 1e12, ".4g")
+    lock.say("align_shift_settled_ps", settled * 1e12, ".4g")
+    lock.say("align_shift_per_code_ps", per_code * 1e12, ".4g")
+    lock.say("align_turn_direct_code", turns[0], ".5g")
+    lock.say("align_turn_swapped_code", turns[1], ".5g")
+    lock.say("vref_code_placed", placed, "d")
+    lock.say("align_move_codes", placed - code, "d")
+    return figures
+
+
+def pulse_phase_of(found, rows, lock):
+    """Ring phase (T0) at the pulse that each reading spans, from the check's
+    own crossings."""
+    plot = found["plot"]
+    ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
+    centres = pulse_centres(plot, lock.vdd)
+    phases = loopcheck.pulse_phases(centres, ring, lock.rate.t0)
+    found_at = [int(np.argmin(np.abs(centres - row["pulse"]))) for row in rows]
+    return phases[found_at]
+
+
+def settle_checks(lock, model, plan, tau):
+    """Two settling checks at the placed code.
 
     Each compares the free-running error of its first ten cycles with the
     plan's and reads the drift of the filter capacitor's node over its last
-    eight, once the ring's phase and the detector have settled. At the
-    model's slow-mode time constant that drift gives the move of vctrl still
-    to come. Where either misses, the presets of vctrl and the filter node
-    move by that amount and the plan's error moves with them along K_VCO,
-    because the model's own equilibrium sits several millivolts off the
-    transistors'.
+    eight. At the model's slow-mode time constant the first drift gives the
+    move of vctrl still to come, and the second check, from the moved preset,
+    gives the real ratio of that move to the estimate, so the final preset
+    lies where the line through the two drifts crosses zero. The plan's error
+    moves with the presets along K_VCO, because the model's own equilibrium
+    sits several millivolts off the transistors'.
     """
-    loop = model.loop
     f0 = RATIO * lock.rate.fref
-    status = {"confirmed": 0, "settled": 0, "checks": first - 1}
-    last = found = None
-    for index in range(first, first + CHECKS - 1):
-        name = f"check{index}"
+    kvco = model.loop.ring.kvco
+    status = {"confirmed": 0, "checks": SETTLE_CHECKS}
+    last = None
+    rows = []
+    for index in range(1, SETTLE_CHECKS + 1):
+        name = f"settle{index}"
         found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
-        status["checks"] = index
+        rows += found["rows"]
         offset = 100 * abs(found["eps"] - plan["eps"])
         estimate = settling.remaining(found["drift"], tau)
         move = estimate
-        change = settling.dj_change_ps(move, loop.ring.kvco, lock.rate.fref)
-        lock.say(f"{name}_offset_pct", offset, ".4g")
-        lock.say(f"{name}_settle_ps", change, ".4g")
-        status |= {"confirmed": int(offset <= START_ERROR_LIMIT),
-                   "settled": int(change <= SETTLE_LIMIT_PS), "offset": offset, "change": change}
-        if status["confirmed"] and status["settled"]:
-            break
-
-        # From the second move on, the last two checks give the real ratio of
-        # the move still to come to the estimate.
         if last is not None and last[1] != estimate:
             ratio = (plan["vctrl"] - last[0]) / (last[1] - estimate)
             move *= float(np.clip(ratio, 1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
         last = (plan["vctrl"], estimate)
+        lock.say(f"{name}_offset_pct", offset, ".4g")
+        lock.say(f"{name}_settle_ps", settling.dj_change_ps(estimate, kvco, lock.rate.fref), ".4g")
+        lock.say(f"{name}_move_mv", move * 1e3, ".4g")
+        status["confirmed"] = int(offset <= START_ERROR_LIMIT)
         vctrl = plan["vctrl"] + move
         plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
-                       "eps": found["eps"] + loop.ring.kvco * (vctrl - found["vctrl"]) / f0,
+                       "eps": found["eps"] + kvco * (vctrl - found["vctrl"]) / f0,
                        "handed": found["handed"]}
-        lock.say(f"{name}_move_mv", move * 1e3, ".4g")
-    return plan, status, found
+    return plan, status, rows
 
 
 def lock_in(env, runner, model=None):
@@ -727,7 +809,7 @@ def low_rate(env, runner, model):
     print(f"lock500_fit_cpu_s = {low.cpu:.1f}")
     low_lock = Lock(env, runner, low, Rate(LOW_FREF), prefix="lock500_")
     preset = low_lock.settle()
-    found = low_lock.check(preset)
+    found = low_lock.check(preset, read=False)
     step = found["step"]
     begin, end = found["span"]
     codes = lockcode_figures(found["plot"], env["vdd"], env["SIGNOFF_CORNER"], begin,
@@ -798,25 +880,53 @@ def alignment_figures(plot, vdd, rate, window_start, window_end):
                "quad_edge_err_deg": loopcheck.worst(spacings)}
     for index, name in enumerate(QUAD_SPACINGS):
         figures[f"quad_{name}_deg"] = loopcheck.worst(spacings[:, index])
-    return figures | detector_figures(plot, vdd, window_start, window_end)
+    return figures
 
 
-def detector_figures(plot, vdd, window_start, window_end, drop=2):
-    """The alignment detector's readings armed by the window's pulses.
+def detector_rows(plot, vdd, rate, stop=None):
+    """The alignment detector's readings in the core, one a pulse, up to stop."""
+    stage2 = plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"]
+    times = []
+    senses = []
+    for sense, sign in (("rise", 1), ("fall", -1)):
+        found = measure.crossings(plot.time, stage2, 0.0, sense)
+        times.append(found)
+        senses.append(np.full(found.size, sign))
+    order = np.argsort(np.concatenate(times))
+    crossings = (np.concatenate(times)[order], np.concatenate(senses)[order])
+    waves = {"capa": plot["v(xcore.xalign.capa)"], "capb": plot["v(xcore.xalign.capb)"],
+             "chop": plot["v(xcore.xalign.chop_r)"], "late": plot["v(align_late)"]}
+    try:
+        rows = loopcheck.detector_rows(plot.time, waves, edges(plot, "xcore.inj", vdd),
+                                       edges(plot, "xcore.xalign.q10", vdd),
+                                       edges(plot, "clk270", vdd), edges(plot, "clk0", vdd),
+                                       crossings, rate.t0, vdd)
+    except ValueError as error:
+        raise SimulationError(f"detector readings: {error}") from error
+    return [row for row in rows if stop is None or row["pulse"] < stop]
 
-    The readings start drop pulses early, so that a chop change at the
-    window's first pulse drops its readings as it would later on."""
-    pulses = pulse_centres(plot, vdd)
-    inside = np.flatnonzero((pulses >= window_start) & (pulses <= window_end))
-    if inside.size < 2 or inside[0] < drop or inside[-1] + 1 >= pulses.size:
-        raise SimulationError("the run holds too few pulses about the window for the "
-                              "detector's readings")
-    chosen = pulses[inside[0] - drop:inside[-1] + 2]
-    states, late, kept = loopcheck.detector_readings(plot.time, plot["v(align_late)"],
-                                                     plot["v(align_chop)"], chosen, vdd,
-                                                     drop=drop)
-    kept[:drop] = False
-    return loopcheck.detector_figures(states, late, kept)
+
+def detector_figures(rows, settle_rows, placed, rate):
+    """The detector proven on the measured deck's pull-in and step, and the
+    placed code read at the settling checks."""
+    try:
+        figures = loopcheck.detector_proof(rows, SIGN_BAND)
+        shares, held = loopcheck.state_readings(settle_rows)
+    except ValueError as error:
+        raise SimulationError(f"detector figures: {error}") from error
+    residual = float(np.mean(held)) / placed["gain"]
+    return figures | {
+        "lock_polarity_ok":       int(all(row["rising"] for row in rows)),
+        "vref_code_model":        placed["from"],
+        "vref_code_placed":       placed["code"],
+        "align_move_codes":       placed["code"] - placed["from"],
+        "align_direct_late_pct":  shares[0],
+        "align_swapped_late_pct": shares[1],
+        "align_tie":              int((shares[0] > 50) != (shares[1] > 50)),
+        "align_residual_ps":      residual * 1e12,
+        "align_code_ps":          abs(placed["per_code"]) * 1e12,
+        "align_turned":           int(abs(residual) <= abs(placed["per_code"])),
+    }
 
 
 def settle_figures(plot, vdd, model, rate, tau, window_start, window_end):
@@ -895,15 +1005,20 @@ def main():
         return 0
     model, lock, plan, status, tau = lock_in(env, runner, model)
     rate = lock.rate
+    placed = status["placed"]
+    model.match(placed["code"], plan["eps"], plan["vctrl"])
 
-    # measured run: one deck from the settled preset with a phase error, and
-    # the reference step after the window
+    # measured run: one deck from the settled preset with a phase error, the
+    # reference step after the window and the supply ripple after the step
     start = lock.flip * rate.t0 / 2 + PHASE_ERROR
     window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * rate.tref - rate.t0
     window_end = window_start + WINDOW_CYCLES * rate.tref
     step_time = start + (SETTLE_CYCLES + STRETCH_CYCLES + WINDOW_CYCLES + 0.5) * rate.tref
-    stop = step_time + (STEP_AFTER + 1) * rate.tref + rate.t0
-    text = deck(env, rate, plan["band"], plan["code"], lock.preset(start, plan), start, stop)
+    ripple_start = step_time + (STEP_AFTER + 0.5) * rate.tref - rate.t0
+    ripple_end = ripple_start + RIPPLE_CYCLES * rate.tref
+    stop = ripple_end + rate.t0
+    text = deck(env, rate, plan["band"], plan["code"], lock.preset(start, plan), start, stop,
+                ripple=ripple_start)
     final = runner.run("final", stepped(text, start, rate, stop, step_time))
     figures, details = loopcheck.analyse(final / "loop.raw", window_start, window_end, vdd,
                                          supply="vvdd")
@@ -919,6 +1034,11 @@ def main():
     figures |= alignment_figures(plot, vdd, rate, window_start, window_end)
     figures |= lockcode_figures(plot, vdd, env["SIGNOFF_CORNER"], window_start, window_end)
     figures |= step_figures(plot, vdd, model, rate, step_time, runner.folder)
+    rows = detector_rows(plot, vdd, rate, stop=ripple_start)[READ_SKIP:]
+    figures |= detector_figures(rows, status["rows"], placed, rate)
+    ripple, _ = loopcheck.analyse(final / "loop.raw", ripple_start, ripple_end, vdd)
+    figures["ripple_dj_pp_ps"] = ripple["dj_pp_ps"]
+    figures["ripple_slips"] = ripple["slips"]
     figures["start_confirmed"] = status["confirmed"]
     if (start_error > START_RUN_LIMIT or not status["confirmed"]
             or figures["dj_settle_ps"] > SETTLE_LIMIT_PS):

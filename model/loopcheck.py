@@ -252,46 +252,153 @@ def quadrature(streams, start, stop):
     return np.array(rows)
 
 
-def detector_readings(t, late, chop, pulses, vdd, take=0.3125, drop=2):
-    """Alignment detector readings, one for each pulse that a later one follows.
+# ------------------------------------------------------------------------------
+# alignment detector in the core
+# ------------------------------------------------------------------------------
+DECIDE_WINDOW = 5e-9      # q10 rises within this after the pulse that closes a reading
+DECIDE_LEAD   = 30e-12    # held voltages read this long before q10 rises
+READ_AFTER    = 0.8e-9    # late read this long after q10 rises
+CHOP_TAKEN    = 4.0       # the cell's chop flop read this many ring periods after arming
 
-    The reading armed by pulse n takes chop about 2.5 ring periods after it
-    (take, in reference periods) and shows on late from just after pulse n + 1
-    to just after pulse n + 2, so late is read half a reference period after
-    pulse n + 1. first_late is late with the chop state taken out, high where
-    the first edge came late. The first drop readings after every chop change
-    are left out, as the logic drops them. Returns chop, first_late and the
-    kept mask, one entry a reading.
+
+def detector_rows(t, waves, starts, decides, clk270, clk0, stage2, t0, vdd):
+    """One row a reading of the alignment detector in the core.
+
+    The reading armed by the pulse starting at starts[n] holds the window
+    across the next pulse against the undisturbed window about five ring
+    periods after its own, and q10 decides it just after the next pulse.
+    waves maps capa, capb, chop (the cell's registered chop) and late onto
+    their waveforms; stage2 is (times, senses) of the stage-2 crossings.
+    Each row gives the chop state, the held difference (V, positive when
+    the window across the pulse was the longer), the decision (1 late),
+    the raw late output, the spacing shift across the pulse (s) and
+    whether the first stage-2 crossing after the pulse rises, which marks
+    the lock point the window is drawn for. A reading whose decision should
+    lie inside the run but is missing fails.
     """
-    t, late = measure._waveform(t, late, "t", "late")
-    t, chop = measure._waveform(t, chop, "t", "chop")
-    pulses = measure._rising(pulses, "pulses", minimum=2)
-    periods = np.diff(pulses)
-    taken = pulses[:-1] + take * periods
-    shown = pulses[1:] + 0.5 * periods
-    if shown[-1] > t[-1] or pulses[0] < t[0]:
-        raise ValueError(f"the readings need the run from {pulses[0]:.6g} to {shown[-1]:.6g} s, "
-                         f"it holds {t[0]:.6g} to {t[-1]:.6g} s")
-    states = (np.interp(taken, t, chop) > vdd / 2).astype(int)
-    first_late = (np.interp(shown, t, late) > vdd / 2).astype(int) ^ states
-    kept = np.ones(states.size, bool)
-    for index in np.flatnonzero(np.diff(states)) + 1:
-        kept[index:index + drop] = False
-    return states, first_late, kept
+    from model import aligndet
+
+    t = measure._rising(t, "t", minimum=2)
+    for name in ("capa", "capb", "chop", "late"):
+        measure._waveform(t, waves[name], "t", name)
+    starts = measure._rising(starts, "starts", minimum=2)
+    decides = measure._series(decides, "decides", minimum=0) if len(decides) else np.array([])
+    crossings, senses = stage2
+    rows = []
+    for armed, following in zip(starts[:-1], starts[1:]):
+        if following + DECIDE_WINDOW + READ_AFTER > t[-1]:
+            break
+        found = decides[(decides > following) & (decides < following + DECIDE_WINDOW)]
+        if not found.size:
+            raise ValueError(f"no decision within {DECIDE_WINDOW * 1e9:.0f} ns after the pulse "
+                             f"at {following:.6g} s")
+        decide = float(found[0])
+        chop = int(np.interp(armed + CHOP_TAKEN * t0, t, waves["chop"]) > vdd / 2)
+        held = aligndet.held(float(np.interp(decide - DECIDE_LEAD, t, waves["capa"])),
+                             float(np.interp(decide - DECIDE_LEAD, t, waves["capb"])), chop)
+        raw = int(np.interp(decide + READ_AFTER, t, waves["late"]) > vdd / 2)
+        across = aligndet.spacing(clk270, clk0, following - 0.25 * t0)
+        undisturbed = aligndet.spacing(clk270, clk0, armed + 3.75 * t0)
+        after = np.flatnonzero(crossings > following)
+        if not after.size:
+            raise ValueError(f"no stage-2 crossing after the pulse at {following:.6g} s")
+        rows.append({"pulse": following, "chop": chop, "held": held, "raw": raw,
+                     "decision": aligndet.decision(raw, chop), "shift": across - undisturbed,
+                     "rising": int(senses[after[0]] > 0)})
+    if not rows:
+        raise ValueError("the run holds no whole detector reading")
+    return rows
 
 
-def detector_figures(states, first_late, kept):
-    """Share of kept readings that read late in each chop state (percent)."""
-    figures = {}
-    for state, name in ((0, "direct"), (1, "swapped")):
-        chosen = kept & (states == state)
-        if not chosen.any():
-            raise ValueError(f"no kept detector reading with chop {state}")
-        figures[f"align_{name}_late_pct"] = 100.0 * float(first_late[chosen].mean())
-        figures[f"align_{name}_readings"] = int(chosen.sum())
-    direct, swapped = figures["align_direct_late_pct"], figures["align_swapped_late_pct"]
-    figures["align_both_ways"] = int((direct > 50) != (swapped > 50))
-    return figures
+def _columns(rows):
+    if not rows:
+        raise ValueError("no detector readings")
+    return {name: np.array([row[name] for row in rows], float)
+            for name in ("chop", "held", "decision", "raw", "shift")}
+
+
+def detector_fit(rows):
+    """Transfer and each chop state's null by one least-squares line a state
+    with a common slope: held = gain (shift - null). Returns the gain (V/s)
+    and the nulls (s) with chop low and high."""
+    found = _columns(rows)
+    chop = found["chop"].astype(int)
+    for state in (0, 1):
+        if np.count_nonzero(chop == state) < 2:
+            raise ValueError(f"fewer than two readings with chop {state}")
+    if np.ptp(found["shift"]) <= 0:
+        raise ValueError("the readings hold a single spacing shift, so no transfer can be fitted")
+    design = np.column_stack([found["shift"], chop == 0, chop == 1]).astype(float)
+    (gain, low, high), *_ = np.linalg.lstsq(design, found["held"], rcond=None)
+    if gain == 0:
+        raise ValueError("the held difference does not change with the spacing shift")
+    return float(gain), (float(-low / gain), float(-high / gain))
+
+
+def detector_proof(rows, band):
+    """The detector checked against the spacing shift of the same pulse.
+
+    Readings whose shift lies beyond band either side of zero must decide
+    late exactly when the shift is positive (sign agreement, percent). The
+    sweep holds both sides in both chop states, and the raw output must then
+    invert with chop on each side. The gain and nulls come from detector_fit.
+    """
+    found = _columns(rows)
+    gain, (low, high) = detector_fit(rows)
+    outside = np.abs(found["shift"]) >= band
+    late = found["shift"] > 0
+    agree = found["decision"][outside] == late[outside]
+    held_agree = (found["held"][outside] > 0) == late[outside]
+    swept, inverts = 1, 1
+    for side in (True, False):
+        values = []
+        for state in (0, 1):
+            picked = outside & (late == side) & (found["chop"] == state)
+            if not picked.any():
+                swept = 0
+                continue
+            values.append(set(found["raw"][picked].astype(int)))
+        if len(values) < 2 or any(len(value) != 1 for value in values) or values[0] == values[1]:
+            inverts = 0
+    return {
+        "align_gain_mv_ps":      gain * 1e-9,
+        "align_null_direct_ps":  low * 1e12,
+        "align_null_swapped_ps": high * 1e12,
+        "align_sign_agree_pct":  100.0 * float(agree.mean()) if agree.size else 0.0,
+        "align_held_agree_pct":  100.0 * float(held_agree.mean()) if held_agree.size else 0.0,
+        "align_sign_readings":   int(outside.sum()),
+        "align_swept":           swept,
+        "align_raw_inverts":     inverts,
+        "align_readings":        len(rows),
+    }
+
+
+def state_readings(rows):
+    """Share of readings that decide late and mean held difference (V), with
+    chop low and high."""
+    found = _columns(rows)
+    shares, held = [], []
+    for state in (0, 1):
+        picked = found["chop"] == state
+        if not picked.any():
+            raise ValueError(f"no detector reading with chop {state}")
+        shares.append(100.0 * float(found["decision"][picked].mean()))
+        held.append(float(found["held"][picked].mean()))
+    return shares, held
+
+
+def placed_code(code, nulls, shift, per_code, bound, codes):
+    """The vref code nearest the mean of the two chop states' turns.
+
+    shift is the spacing shift across the pulse in the settled lock at code
+    and per_code its change a code (s), so each state turns where the shift
+    meets its null. The move is bounded to bound codes and the DAC's range.
+    Returns the placed code and the two turns (fractional codes)."""
+    if not (np.isfinite(per_code) and per_code != 0):
+        raise ValueError(f"shift per code {per_code!r} must be finite and non-zero")
+    turns = tuple(code + (null - shift) / per_code for null in nulls)
+    move = int(np.clip(np.round(np.mean(turns) - code), -bound, bound))
+    return int(np.clip(code + move, 0, codes - 1)), turns
 
 
 def worst(values):

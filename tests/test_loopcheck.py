@@ -407,61 +407,155 @@ def test_first_edge_shifts_rejects_short_input():
 
 
 # ------------------------------------------------------------------------------
-# alignment detector readings
+# alignment detector in the core
 # ------------------------------------------------------------------------------
-def detector_waves(first_late, chop_cycles, tref=10e-9, vdd=1.8, lag=0.14):
-    """late and chop as the core drives them: chop changes 0.07 Tref after a
-    pulse, and reading n shows lag Tref after pulse n + 1 as late XOR chop."""
-    count = len(first_late) + 2
-    pulses = (np.arange(count) + 0.3) * tref
-    t = np.linspace(0.0, (count + 1) * tref, 40 * (count + 1) + 1)
-    states = np.array([1 if index in chop_cycles else 0 for index in range(count)])
-    chop = np.zeros_like(t)
-    late = np.zeros_like(t)
+T0 = TREF / 8
+GAIN = 1.1e9          # V/s, 1.1 mV a ps
+
+
+def detector_run(shifts, chops, nulls=(1e-12, -2e-12), reversed_output=False, stuck=None):
+    """Waveforms of the core's detector for readings with the given spacing
+    shifts and chop states: clk270 and clk0 rising edges a quarter period
+    apart, the window across each pulse stretched by its shift, the caps
+    holding gain (window - undisturbed - null) and late set as the cell does."""
+    count = len(shifts) + 1
+    starts = (np.arange(count) + 0.2) * TREF
+    clk270, clk0 = [], []
     for index in range(count):
-        chop[t >= pulses[index] - 0.23 * tref] = states[index] * vdd
-    for index, value in enumerate(first_late):
-        late[t >= pulses[index + 1] + lag * tref] = (value ^ states[index]) * vdd
-    return t, late, chop, pulses, states
+        for period in range(8):
+            rise = starts[index] - 0.15 * T0 + period * T0
+            clk270.append(rise)
+            stretch = shifts[index - 1] if 0 < index <= len(shifts) and period == 0 else 0.0
+            clk0.append(rise + T0 / 4 + stretch)
+    t = np.linspace(0.0, (count + 1) * TREF, 400 * (count + 1) + 1)
+    capa, capb = np.full_like(t, 1.0), np.full_like(t, 1.0)
+    chop, late = np.zeros_like(t), np.zeros_like(t)
+    decides = []
+    for index, (shift, state) in enumerate(zip(shifts, chops)):
+        armed, following = starts[index], starts[index + 1]
+        decide = following + 2 * T0
+        decides.append(decide)
+        chop[t >= armed + 3 * T0] = state * VDD
+        held = GAIN * (shift - nulls[state])
+        span = (t >= armed + 5 * T0) & (t < decide + T0)
+        capa[span], capb[span] = 1.0, 1.0
+        if state == 0:
+            capa[span] -= held
+        else:
+            capb[span] -= held
+        decision = int(held > 0)
+        raw = decision ^ state
+        if reversed_output:
+            raw ^= 1
+        if stuck is not None:
+            raw = stuck
+        late[t >= decide + 0.2e-9] = raw * VDD
+    crossings = np.sort(np.concatenate([starts + 0.6 * T0, starts + 1.1 * T0]))
+    senses = np.tile([1, -1], count)[:crossings.size]
+    waves = {"capa": capa, "capb": capb, "chop": chop, "late": late}
+    return t, waves, starts, np.array(decides), np.array(clk270), np.array(clk0), \
+        (crossings, senses)
 
 
-def test_detector_readings_known():
-    pattern = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1]
-    chopped = set(range(6, 14))
-    t, late, chop, pulses, states = detector_waves(pattern, chopped)
-    found_states, found, kept = loopcheck.detector_readings(t, late, chop, pulses, 1.8)
-    assert found[:len(pattern)].tolist() == pattern
-    assert found_states[:len(pattern)].tolist() == states[:len(pattern)].tolist()
-    assert not kept[6] and not kept[7] and kept[8] and kept[5]
+def rows_of(shifts, chops, **options):
+    t, waves, starts, decides, clk270, clk0, stage2 = detector_run(shifts, chops, **options)
+    return loopcheck.detector_rows(t, waves, starts, decides, clk270, clk0, stage2, T0, VDD)
 
 
-def test_detector_readings_chop_taken_out():
-    """The same first-edge readings in the swapped state give the same first_late,
-    while the raw late inverts."""
-    pattern = [1, 1, 1, 1, 0, 0, 0, 0]
-    t, late, chop, pulses, _ = detector_waves(pattern, set(range(10)))
-    _, found, _ = loopcheck.detector_readings(t, late, chop, pulses, 1.8)
-    assert found[:len(pattern)].tolist() == pattern
-    assert late[np.searchsorted(t, pulses[1] + 0.5 * 10e-9)] < 0.9
+SWEEP = np.array([12, -10, -8, 7, 5, -4, -3, 6, 9, -11, 0.5, -0.5]) * 1e-12
+CHOPS = [index % 2 for index in range(SWEEP.size)]
 
 
-def test_detector_figures_both_ways_in_either_order():
-    states = np.array([0] * 6 + [1] * 6)
-    kept = np.ones(12, bool)
-    for direct, swapped, both in ((1, 0, 1), (0, 1, 1), (1, 1, 0)):
-        late = np.array([direct] * 6 + [swapped] * 6)
-        figures = loopcheck.detector_figures(states, late, kept)
-        assert figures["align_direct_late_pct"] == 100 * direct
-        assert figures["align_swapped_late_pct"] == 100 * swapped
-        assert figures["align_both_ways"] == both
-        assert figures["align_direct_readings"] == 6
+def test_detector_rows_known():
+    rows = rows_of(SWEEP, CHOPS)
+    assert len(rows) == SWEEP.size
+    shifts = np.array([row["shift"] for row in rows])
+    assert np.allclose(shifts, SWEEP, atol=1e-15)
+    assert [row["chop"] for row in rows] == CHOPS
+    assert all(row["rising"] == 1 for row in rows)
+    held = np.array([row["held"] for row in rows])
+    assert np.allclose(held, GAIN * (SWEEP - np.where(np.array(CHOPS), -2e-12, 1e-12)), atol=1e-6)
 
 
-def test_detector_readings_short_or_one_sided_fails():
-    t, late, chop, pulses, _ = detector_waves([1, 0, 1, 0], set())
+def test_detector_fit_gain_and_nulls():
+    gain, (low, high) = loopcheck.detector_fit(rows_of(SWEEP, CHOPS))
+    assert gain == pytest.approx(GAIN, rel=1e-3)
+    assert low == pytest.approx(1e-12, abs=0.02e-12)
+    assert high == pytest.approx(-2e-12, abs=0.02e-12)
+
+
+def test_detector_fit_nulls_follow_their_states():
+    """Nulls given the other way round come back the other way round."""
+    _, (low, high) = loopcheck.detector_fit(rows_of(SWEEP, CHOPS, nulls=(-2e-12, 1e-12)))
+    assert low == pytest.approx(-2e-12, abs=0.02e-12)
+    assert high == pytest.approx(1e-12, abs=0.02e-12)
+
+
+def test_detector_proof_sound_cell():
+    found = loopcheck.detector_proof(rows_of(SWEEP, CHOPS), band=3e-12)
+    assert found["align_sign_agree_pct"] == 100
+    assert found["align_held_agree_pct"] == 100
+    assert found["align_swept"] == 1
+    assert found["align_raw_inverts"] == 1
+    assert found["align_gain_mv_ps"] == pytest.approx(1.1, rel=1e-3)
+    assert found["align_sign_readings"] == 10
+
+
+def test_detector_proof_reversed_output():
+    found = loopcheck.detector_proof(rows_of(SWEEP, CHOPS, reversed_output=True), band=3e-12)
+    assert found["align_sign_agree_pct"] == 0
+    assert found["align_held_agree_pct"] == 100
+
+
+def test_detector_proof_stuck_output_in_either_level():
+    for level in (0, 1):
+        found = loopcheck.detector_proof(rows_of(SWEEP, CHOPS, stuck=level), band=3e-12)
+        assert found["align_raw_inverts"] == 0
+        assert 30 < found["align_sign_agree_pct"] < 70
+
+
+def test_detector_proof_one_sided_sweep():
+    one_sided = np.abs(SWEEP) + 4e-12
+    found = loopcheck.detector_proof(rows_of(one_sided, CHOPS), band=3e-12)
+    assert found["align_swept"] == 0
+    assert found["align_raw_inverts"] == 0
+
+
+def test_state_readings_in_either_order():
+    shares, held = loopcheck.state_readings(rows_of(np.full(8, 0.0), [0, 1] * 4))
+    assert shares == [0.0, 100.0]
+    assert held[0] == pytest.approx(-GAIN * 1e-12, rel=1e-6)
+    assert held[1] == pytest.approx(GAIN * 2e-12, rel=1e-6)
+    shares, _ = loopcheck.state_readings(rows_of(np.full(8, 0.0), [0, 1] * 4,
+                                                 nulls=(-2e-12, 1e-12)))
+    assert shares == [100.0, 0.0]
+
+
+def test_placed_code_known_and_bounded():
+    code, turns = loopcheck.placed_code(100, (1e-12, -3e-12), shift=5e-12, per_code=-2.5e-12,
+                                        bound=4, codes=256)
+    assert turns == pytest.approx((101.6, 103.2))
+    assert code == 102
+    code, _ = loopcheck.placed_code(100, (1e-12, -3e-12), shift=5e-12, per_code=2.5e-12,
+                                    bound=4, codes=256)
+    assert code == 98
+    code, _ = loopcheck.placed_code(100, (0.0, 0.0), shift=30e-12, per_code=-2.5e-12,
+                                    bound=4, codes=256)
+    assert code == 104
+    code, _ = loopcheck.placed_code(254, (0.0, 0.0), shift=30e-12, per_code=-2.5e-12,
+                                    bound=4, codes=256)
+    assert code == 255
     with pytest.raises(ValueError):
-        loopcheck.detector_readings(t[: len(t) // 2], late[: len(t) // 2],
-                                    chop[: len(t) // 2], pulses, 1.8)
-    states, found, kept = loopcheck.detector_readings(t, late, chop, pulses, 1.8)
+        loopcheck.placed_code(100, (0.0, 0.0), shift=0.0, per_code=0.0, bound=4, codes=256)
+
+
+def test_detector_rows_missing_decision_or_short_run_fails():
+    t, waves, starts, decides, clk270, clk0, stage2 = detector_run(SWEEP, CHOPS)
+    with pytest.raises(ValueError, match="no decision"):
+        loopcheck.detector_rows(t, waves, starts, np.delete(decides, 3), clk270, clk0,
+                                stage2, T0, VDD)
     with pytest.raises(ValueError):
-        loopcheck.detector_figures(states, found, kept)
+        loopcheck.detector_rows(t[:30], {name: wave[:30] for name, wave in waves.items()},
+                                starts, decides, clk270, clk0, stage2, T0, VDD)
+    with pytest.raises(ValueError):
+        loopcheck.detector_fit([])
