@@ -58,6 +58,7 @@ CHECK_CYCLES = 10
 SETTLE_CHECK_CYCLES = 14
 SETTLE_CHECKS = 2
 CHECK_SKIP = 2
+SETTLED_READINGS = 6
 PHASE_ERROR = 50e-12
 SETTLE_CYCLES = 12
 STRETCH_CYCLES = 10
@@ -581,12 +582,12 @@ class Lock:
         state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"]}
         return state
 
-    def check(self, plan, name="check", cycles=CHECK_CYCLES, phase_error=0.0, read=True):
-        """Cycles started in lock, or phase_error (s) from it: the count, the
-        free-running error and vctrl over the first ten, the filter node's
-        drift over the last eight, the detector's readings, and the state
-        handed to the next preset at the end."""
-        start = self.flip * self.rate.t0 / 2 + phase_error
+    def check(self, plan, name="check", cycles=CHECK_CYCLES, read=True):
+        """Cycles started in lock: the count, the free-running error and vctrl
+        over the first ten, the filter node's drift over the last eight, the
+        detector's readings, and the state handed to the next preset at the
+        end."""
+        start = self.flip * self.rate.t0 / 2
         end = start + cycles * self.rate.tref
         folder = self.run(name, deck(self.env, self.rate, plan["band"], plan["code"],
                                      self.preset(start, plan), start, end + self.rate.t0,
@@ -613,7 +614,6 @@ class Lock:
             "plot": plot,
             "span": (times[0], plot.time[-1]),
             "rows": detector_rows(plot, self.vdd, self.rate)[READ_SKIP:] if read else [],
-            "phases": phases,
         }
         self.say(f"{name}_phase_t0", phases.mean(), ".4g")
         self.say(f"{name}_eps_pct", 100 * found["eps"], ".4g")
@@ -626,59 +626,59 @@ class Lock:
 
 
 def converge(lock, model, plan):
-    """The ten-cycle check, the code placed from the detector's readings, and
-    two settling checks at that code.
+    """The ten-cycle check, then two settling checks, the code placed from the
+    detector's readings in the first.
 
-    The ten-cycle check starts with the measured deck's phase error. Its
-    free-running error corrects the model's ring, and its pull-in sweeps the
-    detector across the pulse, which gives the detector's transfer and each
-    chop state's null against the spacing shift of the same pulse. The code
-    then moves once, to the code nearest the mean of the two states' turns,
-    and two settling checks there put the presets of vctrl and the filter
-    node on the zero-drift line through their two drifts.
+    The ten-cycle check corrects the model's ring from its free-running error,
+    and its pull-in from the preset sweeps the detector across the pulse,
+    which gives the detector's transfer. The first settling check reads the
+    held difference in both chop states near the lock at the model's code,
+    and the code moves once, to the code nearest the mean of the two states'
+    turns. The second settling check, at that code, reads the detector again,
+    and the presets of vctrl and the filter node go where the line through
+    the two checks' drifts crosses zero.
     """
     tau = model.loop.slow_mode(model.prediction["state"])
     lock.say("slow_tau_us", tau * 1e6, ".4g")
 
     # The detector, amplifier and DAC take about ten cycles to settle from a
     # preset, so every check hands their state at its end to the next preset.
-    found = lock.check(plan, "check", CHECK_CYCLES, phase_error=PHASE_ERROR)
+    found = lock.check(plan)
     plan = model.correct(found["eps"], found["vctrl"]) | {"handed": found["handed"]}
-    lock.say("vref_code_model", plan["code"], "d")
-    placed = place(lock, model, plan, found)
-    if placed["code"] != plan["code"]:
-        # The DAC and the amplifier belong to the old code, so the operating
-        # point solves them again.
-        handed = {node: value for node, value in found["handed"].items()
-                  if not node.startswith(SOLVED)}
-        plan = model.at(placed["code"]) | {"handed": handed}
-    lock.say("vctrl_preset_v", plan["vctrl"])
-    lock.say("node_preset_v", plan["node"])
-    plan, status, rows = settle_checks(lock, model, plan, tau)
-    lock.say("start_confirmed", status["confirmed"], "d")
-    return plan, status | {"placed": placed, "rows": rows}, tau
-
-
-def place(lock, model, plan, found):
-    """The code nearest the mean of the two chop states' turns, from the
-    ten-cycle check's readings.
-
-    Each reading's spacing shift against the pulse's correction (read from
-    the ring phase through the fitted phase response) gives the shift that
-    the settled lock at this code will show, and the model's free-running
-    error at the codes either side gives its change a code.
-    """
-    rows = found["rows"]
-    polarity = int(all(row["rising"] for row in rows))
-    lock.say("align_check_polarity_ok", polarity, "d")
     try:
-        gain, nulls = loopcheck.detector_fit(rows)
+        gain, nulls = loopcheck.detector_fit(found["rows"])
     except ValueError as error:
         raise SimulationError(f"the ten-cycle check's detector readings: {error}") from error
+    lock.say("align_check_gain_mv_ps", gain * 1e-9, ".4g")
+    lock.say("align_check_null_direct_ps", nulls[0] * 1e12, ".4g")
+    lock.say("align_check_null_swapped_ps", nulls[1] * 1e12, ".4g")
+    lock.say("vctrl_preset_v", plan["vctrl"])
+    lock.say("node_preset_v", plan["node"])
+    plan, status = settle_checks(lock, model, plan, tau, gain)
+    lock.say("start_confirmed", status["confirmed"], "d")
+    return plan, status, tau
+
+
+def settled_rows(rows):
+    """The readings of a settling check once the lock has settled."""
+    if len(rows) < SETTLED_READINGS:
+        raise SimulationError(f"{len(rows)} detector readings in a settling check, "
+                              f"{SETTLED_READINGS} needed")
+    return rows[-SETTLED_READINGS:]
+
+
+def place(lock, model, plan, rows, gain):
+    """The code nearest the mean of the two chop states' turns.
+
+    Near the lock each state's held difference over the transfer places its
+    null against the measured spacing shift, and the model's free-running
+    error at the codes either side gives the shift's change a code.
+    """
+    polarity = int(all(row["rising"] for row in rows))
+    shares, held = loopcheck.state_readings(rows)
+    shift = float(np.mean([row["shift"] for row in rows]))
+    nulls = tuple(shift - value / gain for value in held)
     loop = model.loop
-    corrections = -np.asarray(loop.injection.advance(pulse_phase_of(found, rows, lock)), float)
-    shifts = np.array([row["shift"] for row in rows])
-    slope, offset = np.polyfit(corrections, shifts, 1)
     code = plan["code"]
     errors = []
     for neighbour in (code - 1, code + 1):
@@ -686,78 +686,89 @@ def place(lock, model, plan, found):
         if state is None:
             raise SimulationError(f"the model holds no lock at vref code {neighbour}")
         errors.append(loop.error(state.vctrl))
-    per_code = slope * lock.rate.tref * (errors[1] - errors[0]) / 2
-    settled = slope * lock.rate.tref * plan["eps"] + offset
-    placed, turns = loopcheck.placed_code(code, nulls, settled, per_code, MOVE_CODES,
+    per_code = lock.rate.tref * (errors[1] - errors[0]) / 2
+    placed, turns = loopcheck.placed_code(code, nulls, shift, per_code, MOVE_CODES,
                                           len(loop.dac))
     if not polarity:
         # On the other lock point the window misses the pulse, and its
         # readings place nothing.
         placed = code
-    figures = {"gain": gain, "nulls": nulls, "settled": settled, "per_code": per_code,
-               "code": placed, "turns": turns, "from": code}
-    lock.say("align_check_gain_mv_ps", gain * 1e-9, ".4g")
-    lock.say("align_check_null_direct_ps", nulls[0] * 1e12, ".4g")
-    lock.say("align_check_null_swapped_ps", nulls[1] * 1e12, ".4g")
-    lock.say("align_shift_per_correction", slope, ".4g")
-    lock.say("align_shift_at_zero_correction_ps", offset * 1e12, ".4g")
-    lock.say("align_shift_settled_ps", settled * 1e12, ".4g")
+    lock.say("align_polarity_ok", polarity, "d")
+    lock.say("align_model_direct_late_pct", shares[0], ".4g")
+    lock.say("align_model_swapped_late_pct", shares[1], ".4g")
+    lock.say("align_shift_model_ps", shift * 1e12, ".4g")
+    lock.say("align_near_null_direct_ps", nulls[0] * 1e12, ".4g")
+    lock.say("align_near_null_swapped_ps", nulls[1] * 1e12, ".4g")
     lock.say("align_shift_per_code_ps", per_code * 1e12, ".4g")
     lock.say("align_turn_direct_code", turns[0], ".5g")
     lock.say("align_turn_swapped_code", turns[1], ".5g")
     lock.say("vref_code_placed", placed, "d")
     lock.say("align_move_codes", placed - code, "d")
-    return figures
+    return {"gain": gain, "nulls": nulls, "per_code": per_code, "code": placed,
+            "from": code, "shares": shares}
 
 
-def pulse_phase_of(found, rows, lock):
-    """Ring phase (T0) at the pulse that each reading spans, from the check's
-    own crossings."""
-    plot = found["plot"]
-    ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0, "rise")
-    centres = pulse_centres(plot, lock.vdd)
-    phases = loopcheck.pulse_phases(centres, ring, lock.rate.t0)
-    found_at = [int(np.argmin(np.abs(centres - row["pulse"]))) for row in rows]
-    return phases[found_at]
-
-
-def settle_checks(lock, model, plan, tau):
-    """Two settling checks at the placed code.
+def settle_checks(lock, model, plan, tau, gain):
+    """Two settling checks, the first at the model's code, the second at the
+    placed code.
 
     Each compares the free-running error of its first ten cycles with the
     plan's and reads the drift of the filter capacitor's node over its last
     eight. At the model's slow-mode time constant the first drift gives the
-    move of vctrl still to come, and the second check, from the moved preset,
-    gives the real ratio of that move to the estimate, so the final preset
-    lies where the line through the two drifts crosses zero. The plan's error
-    moves with the presets along K_VCO, because the model's own equilibrium
-    sits several millivolts off the transistors'.
+    move of vctrl still to come, to which the model adds the move of its
+    equilibrium with the code. The second check, from that preset, gives the
+    real ratio of the move to the estimate, so the final preset lies where the
+    line through the two drifts crosses zero. The plan's error moves with the
+    presets along K_VCO, because the model's own equilibrium sits several
+    millivolts off the transistors'.
     """
     f0 = RATIO * lock.rate.fref
     kvco = model.loop.ring.kvco
-    status = {"confirmed": 0, "checks": SETTLE_CHECKS}
-    last = None
-    rows = []
-    for index in range(1, SETTLE_CHECKS + 1):
-        name = f"settle{index}"
-        found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
-        rows += found["rows"]
-        offset = 100 * abs(found["eps"] - plan["eps"])
-        estimate = settling.remaining(found["drift"], tau)
-        move = estimate
-        if last is not None and last[1] != estimate:
-            ratio = (plan["vctrl"] - last[0]) / (last[1] - estimate)
-            move *= float(np.clip(ratio, 1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
-        last = (plan["vctrl"], estimate)
-        lock.say(f"{name}_offset_pct", offset, ".4g")
-        lock.say(f"{name}_settle_ps", settling.dj_change_ps(estimate, kvco, lock.rate.fref), ".4g")
-        lock.say(f"{name}_move_mv", move * 1e3, ".4g")
-        status["confirmed"] = int(offset <= START_ERROR_LIMIT)
-        vctrl = plan["vctrl"] + move
-        plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
-                       "eps": found["eps"] + kvco * (vctrl - found["vctrl"]) / f0,
-                       "handed": found["handed"]}
-    return plan, status, rows
+
+    first = lock.check(plan, "settle1", SETTLE_CHECK_CYCLES)
+    placed = place(lock, model, plan, settled_rows(first["rows"]), gain)
+    estimate = settling.remaining(first["drift"], tau)
+    report(lock, "settle1", plan, first, estimate, kvco)
+    shift = {"vctrl": 0.0, "node": 0.0}
+    second_plan = plan
+    if placed["code"] != plan["code"]:
+        here = model.loop.equilibrium(plan["code"])
+        second_plan = model.at(placed["code"])
+        shift = {"vctrl": second_plan["vctrl"] - here.vctrl, "node": second_plan["node"] - here.node}
+        # The DAC and the amplifier belong to the old code, so the operating
+        # point solves them again.
+        first["handed"] = {node: value for node, value in first["handed"].items()
+                           if not node.startswith(SOLVED)}
+    vctrl = plan["vctrl"] + estimate + shift["vctrl"]
+    plan = second_plan | {"vctrl": vctrl, "node": plan["node"] + estimate + shift["node"],
+                          "eps": first["eps"] + kvco * (vctrl - first["vctrl"]) / f0,
+                          "handed": first["handed"]}
+    lock.say("settle1_move_mv", (estimate + shift["vctrl"]) * 1e3, ".4g")
+
+    second = lock.check(plan, "settle2", SETTLE_CHECK_CYCLES)
+    late = settling.remaining(second["drift"], tau)
+    offset = report(lock, "settle2", plan, second, late, kvco)
+    # The first move less the code's share is the first estimate, so the
+    # ratio of the move still to come to the estimate is estimate / (estimate - late).
+    move = late
+    if estimate != late:
+        move *= float(np.clip(estimate / (estimate - late), 1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
+    lock.say("settle2_move_mv", move * 1e3, ".4g")
+    vctrl = plan["vctrl"] + move
+    plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
+                   "eps": second["eps"] + kvco * (vctrl - second["vctrl"]) / f0,
+                   "handed": second["handed"]}
+    status = {"confirmed": int(offset <= START_ERROR_LIMIT), "placed": placed,
+              "rows": settled_rows(second["rows"])}
+    return plan, status
+
+
+def report(lock, name, plan, found, estimate, kvco):
+    """Print a settling check's offset from its plan and the DJ change still to come."""
+    offset = 100 * abs(found["eps"] - plan["eps"])
+    lock.say(f"{name}_offset_pct", offset, ".4g")
+    lock.say(f"{name}_settle_ps", settling.dj_change_ps(estimate, kvco, lock.rate.fref), ".4g")
+    return offset
 
 
 def lock_in(env, runner, model=None):
