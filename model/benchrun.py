@@ -148,13 +148,13 @@ def command_for(block, folder):
     if script.is_file():
         return [sys.executable, str(script)], ROOT
 
+    # A deck goes through the deck runner, which checks its stop time.
     text = deck.read_text()
     text = text.replace("$SIGNOFF_HEADER", str(folder / "header.spice"))
     text = text.replace("$SIGNOFF_NETLIST", str(folder / "cells.spice"))
     text = text.replace("$ROOT", str(ROOT))
     (folder / deck.name).write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    return ["ngspice", "-b", deck.name], folder
+    return [sys.executable, "-m", "model.ngspice", deck.name], folder
 
 
 def run(command, cwd, env, log):

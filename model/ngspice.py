@@ -10,7 +10,10 @@ import tempfile
 import threading
 import time
 from contextlib import contextmanager
+from dataclasses import dataclass, field
 from pathlib import Path
+
+from model import rawfile
 
 ERROR_PATTERNS = [
     re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
@@ -113,17 +116,222 @@ def spiceinit(folder):
     os.replace(temporary, path)
 
 
+# ------------------------------------------------------------------------------
+# stop time
+# ------------------------------------------------------------------------------
+ANALYSES   = ("tran", "op", "dc", "ac", "noise", "tf", "sens", "pz", "disto", "sp")
+LOOPS      = ("if", "while", "repeat", "dowhile", "foreach", "label", "goto", "else", "end")
+PLOTTING   = ("setplot", "load", "linearize", "source")
+REACHED    = 0.999
+SUFFIXES   = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+              "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER     = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$",
+                        re.IGNORECASE)
+PROBE      = re.compile(r"^stop probe (\d+) (\S+)\s*$")
+PROBE_TIME = re.compile(r"^time\[length\(time\)-1\]\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix; None for a parameter or an expression."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+@dataclass
+class Plan:
+    """What a deck runs: its analyses in order, each transient's stop, and its raw files."""
+    analyses: list = field(default_factory=list)
+    stops: list = field(default_factory=list)
+    writes: dict = field(default_factory=dict)
+    text: str = ""
+
+
+def _stop(words, line):
+    if len(words) < 3:
+        raise SimulationError(f"transient without a stop time: {line.strip()!r}")
+    stop = spice_number(words[2])
+    if stop is None or stop <= 0:
+        raise SimulationError(f"transient stop time is not a number: {line.strip()!r}")
+    return stop
+
+
+def _probe(index):
+    # Plot name and last time point of the plot that the transient made
+    return [f'echo "stop probe {index} $curplot"', "print time[length(time)-1]"]
+
+
+def plan(deck_text):
+    """The deck's analyses and raw files, and the deck with a probe after each transient.
+
+    A transient must run from a .control block, so that its end can be read
+    back, and the block may hold no loops, branches or plot changes, so that
+    each raw file can be matched to the analysis that filled it.
+    """
+    lines = deck_text.splitlines()
+    cards, control, inside = [], [], False
+    for number, line in enumerate(lines):
+        word = line.strip().split()[0].lower() if line.strip() else ""
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside:
+            control.append(number)
+        elif word.startswith(".") and word[1:] in ANALYSES:
+            cards.append((word[1:], line))
+
+    found = Plan()
+    if not control:
+        if any(kind == "tran" for kind, _ in cards):
+            raise SimulationError("the deck runs a transient outside a .control block, "
+                                  "where its end can't be read")
+        found.analyses = [kind for kind, _ in cards]
+        found.text = deck_text
+        if not found.analyses:
+            raise SimulationError("the deck states no analysis")
+        return found
+
+    current, stop, append = None, None, False
+    inserts = {}
+    for number in control:
+        words = lines[number].split()
+        if not words or words[0].startswith(("*", "#")):
+            continue
+        command = words[0].lower()
+        if command in ("quit", "exit"):
+            break
+        if command in LOOPS or (command in PLOTTING and len(words) > 1):
+            raise SimulationError(f"the stop check can't follow {command!r} in a .control block")
+        if command == "set" and len(words) > 1 and words[1].lower() == "appendwrite":
+            append = True
+        elif command == "unset" and len(words) > 1 and words[1].lower() == "appendwrite":
+            append = False
+        elif command == "run":
+            if len(cards) != 1:
+                raise SimulationError(f"run needs exactly one analysis card, the deck holds "
+                                      f"{len(cards)}")
+            current, card = cards[0]
+            stop = _stop(card.split(), card) if current == "tran" else None
+        elif command in ANALYSES:
+            current = command
+            stop = _stop(words, lines[number]) if command == "tran" else None
+        elif command == "write":
+            if len(words) < 2:
+                raise SimulationError("write without a file name")
+            if current is None:
+                raise SimulationError(f"{words[1]} is written before any analysis")
+            written = found.writes.setdefault(words[1], [])
+            if not append:
+                written.clear()
+            written.append((current, stop))
+            continue
+        else:
+            continue
+        if command in ("run", *ANALYSES):
+            found.analyses.append(current)
+            if current == "tran":
+                found.stops.append(stop)
+                inserts[number] = _probe(len(found.stops))
+
+    if not found.analyses:
+        raise SimulationError("the deck states no analysis")
+    text = []
+    for number, line in enumerate(lines):
+        text.append(line)
+        text += inserts.get(number, [])
+    found.text = "\n".join(text) + "\n"
+    return found
+
+
+def probes(log):
+    """Plot name and last time point of each transient probe, by probe number."""
+    found = {}
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        match = PROBE.match(line)
+        if not match:
+            continue
+        value = PROBE_TIME.match(lines[number + 1]) if number + 1 < len(lines) else None
+        found[int(match.group(1))] = (match.group(2), float(value.group(1)) if value else None)
+    return found
+
+
+def check_stop(found, log, folder):
+    """Lines that state each transient's end and each raw file's; fail short of a stop.
+
+    The log's probes and the raw files are both read, so that neither a
+    transient that ngspice ended early without an error nor a raw file cut
+    short passes.
+    """
+    folder = Path(folder)
+    stated, faults = [], []
+    if not found.stops:
+        stated.append(f"stop check: no transient ({', '.join(found.analyses)}), no stop time")
+
+    ends = probes(log)
+    plots = set()
+    for index, stop in enumerate(found.stops, 1):
+        plot, end = ends.get(index, (None, None))
+        if end is None:
+            faults.append(f"transient {index} printed no end (stop {stop:.6g} s)")
+            continue
+        if plot in plots:
+            faults.append(f"transient {index} made no plot of its own ({plot} again)")
+        plots.add(plot)
+        stated.append(f"stop check: transient {index} ({plot}) ends at {end:.6g} s of {stop:.6g} s")
+        if end < REACHED * stop:
+            faults.append(f"transient {index} ends at {end:.6g} s, short of its stop {stop:.6g} s")
+
+    for name, expected in found.writes.items():
+        path = folder / name
+        try:
+            read = rawfile.read(path)
+        except rawfile.RawFileError as error:
+            faults.append(str(error))
+            continue
+        if len(read) != len(expected):
+            faults.append(f"{name} holds {len(read)} plots, {len(expected)} written")
+            continue
+        for index, (plot, (kind, stop)) in enumerate(zip(read, expected)):
+            if kind != "tran":
+                continue
+            if plot.name != "Transient Analysis":
+                faults.append(f"{name} plot {index} is {plot.name!r}, a transient was written")
+                continue
+            end = float(plot.time[-1])
+            stated.append(f"stop check: {name} plot {index} ends at {end:.6g} s of {stop:.6g} s")
+            if end < REACHED * stop:
+                faults.append(f"{name} plot {index} ends at {end:.6g} s, short of its stop "
+                              f"{stop:.6g} s")
+    if found.stops and not any(kind == "tran" for written in found.writes.values()
+                               for kind, _ in written):
+        stated.append("stop check: the deck writes no transient raw file")
+    if faults:
+        raise SimulationError("; ".join(faults))
+    return stated
+
+
+# ------------------------------------------------------------------------------
+# run
+# ------------------------------------------------------------------------------
 def run(deck_text, name, folder, timeout=3600):
     """Run one deck in batch mode; return its log text and CPU seconds.
 
     The CPU time is that of this ngspice alone, read from its own exit status,
-    so that runs in other threads are not counted.
+    so that runs in other threads are not counted. Every raw file that the deck
+    writes is removed first, so that a file left by an earlier run is never read
+    as this one's.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
     log = folder / f"{name}.log"
-    deck.write_text(deck_text)
+    found = plan(deck_text)
+    for written in found.writes:
+        (folder / written).unlink(missing_ok=True)
+    deck.write_text(found.text)
     spiceinit(folder)
 
     expired = threading.Event()
@@ -158,6 +366,15 @@ def run(deck_text, name, folder, timeout=3600):
         if match:
             line = text[max(0, match.start() - 80):match.end() + 120].strip()
             raise SimulationError(f"{deck}: {line!r}, see {log}")
+
+    try:
+        stated = check_stop(found, text, folder)
+    except SimulationError as error:
+        with open(log, "a") as output:
+            output.write(f"\nstop check failed: {error}\n")
+        raise SimulationError(f"{deck}: {error}, see {log}") from None
+    text += "\n" + "\n".join(stated) + "\n"
+    log.write_text(text)
     return text, cpu
 
 
@@ -176,3 +393,28 @@ def require(found, *names):
     if missing:
         raise SimulationError("measure gave no value: " + ", ".join(missing))
     return [found[name] for name in names]
+
+
+
+# ------------------------------------------------------------------------------
+# one deck from the command line
+# ------------------------------------------------------------------------------
+def main(arguments):
+    """Run DECK in its own folder as NAME_run, so that the deck itself is kept."""
+    if len(arguments) != 1:
+        raise SystemExit("usage: python3 -m model.ngspice DECK.spice")
+    deck = Path(arguments[0]).resolve()
+    if not deck.is_file():
+        raise SystemExit(f"no deck {deck}")
+    try:
+        text, cpu = run(deck.read_text(), f"{deck.stem}_run", deck.parent)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(text)
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
