@@ -124,7 +124,8 @@ RUNS ?= build/signoff/raiclk build/bench
 datasheet:
 	PYTHONPATH=. $(PYTHON) doc/datasheet.py $(RUNS)
 
-test: netlist gds
+# The logic is linted first, so a new latch or width warning stops CI.
+test: lint netlist gds
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 	signoff run -j $(SIGNOFF_CORES) signoff/raiclk.toml
 	signoff run signoff/ring.toml
