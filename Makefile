@@ -13,10 +13,10 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist gds layout bench crossings model step loop loop-long lock500 loop-behavioural cosim lint test datasheet clean
+.PHONY: all netlist gds layout bench crossings model step loop loop-long lock500 loop-behavioural cosim lint test datasheet record clean
 
 # kit, checked before any rule runs
-KIT_FREE := clean lint cosim datasheet
+KIT_FREE := clean lint cosim datasheet record
 ifneq ($(filter-out $(KIT_FREE),$(or $(MAKECMDGOALS),all)),)
 ifeq ($(wildcard $(PDK_ROOT)/sky130A/.),)
 $(error no SKY130 kit at PDK_ROOT/sky130A (PDK_ROOT is '$(PDK_ROOT)'): set PDK_ROOT to the folder that holds sky130A)
@@ -118,17 +118,29 @@ cosim:
 lint:
 	verilator --lint-only -Wall --top-module raiclk_ctrl -f rtl/files.f
 
-# datasheet tables and plots from finished runs
-RUNS ?= build/signoff/raiclk build/bench
+# results tables of the datasheet and the README from doc/record; with
+# RUNS="build/signoff/raiclk build/bench" the bench tables and plots come from
+# those runs instead, while working
+RUNS ?=
 
 datasheet:
 	PYTHONPATH=. $(PYTHON) doc/datasheet.py $(RUNS)
 
-# The logic is linted first, so a new latch or width warning stops CI.
+# doc/record from the CI run left in build/
+record:
+	PYTHONPATH=. $(PYTHON) doc/datasheet.py --make-record build
+
+# The logic is linted first, so a new latch or width warning stops CI. Each
+# stage's time goes to build/ci/stages.csv for the record.
+STAGES := build/ci/stages.csv
+timed = start=$$(date +%s); $(2); status=$$?; \
+	echo "$(1),$$(( $$(date +%s) - start ))" >> $(STAGES); exit $$status
+
 test: lint netlist gds
-	PYTHONPATH=. $(PYTHON) -m pytest -q tests
-	signoff run -j $(SIGNOFF_CORES) signoff/raiclk.toml
-	signoff run signoff/ring.toml
+	@mkdir -p $(dir $(STAGES)); test -s $(STAGES) || echo "stage,seconds" > $(STAGES)
+	@$(call timed,pytest,PYTHONPATH=. $(PYTHON) -m pytest -q tests)
+	@$(call timed,signoff raiclk.toml,signoff run -j $(SIGNOFF_CORES) signoff/raiclk.toml)
+	@$(call timed,signoff ring.toml,signoff run signoff/ring.toml)
 
 clean:
 	rm -rf build

@@ -1,9 +1,18 @@
 # ------------------------------------------------------------------------------
 # datasheet.py  datasheet tables and plots from run folders
 # ------------------------------------------------------------------------------
-"""Write the results tables of doc/datasheet.rst and the plots of doc/plots/.
+"""Write the results tables of doc/datasheet.rst and README.md from the record.
 
-Every run folder named on the command line is one of:
+The record (doc/record/) holds one CI run: signoff's values table of each
+configuration (raiclk.csv, ring.csv), the figures that each bench printed in
+that run (figures.csv), the time of each CI stage (stages.csv) and the commit
+and date of the run (run.toml). `make record` writes it from build/ after
+.ci/run, and `make datasheet` writes every results table from it, with the
+limits read from the configurations and the pending rows from signoff/pending.
+A figure that the record does not hold is printed as "not run".
+
+While working, run folders given on the command line fill the bench tables
+and the plots in place of the record:
 
     build/signoff/raiclk        a signoff report folder (report.json, spec/BENCH/CORNER/command.log)
     build/bench                 the make bench folders (BLOCK/CORNER/run.log)
@@ -11,22 +20,36 @@ Every run folder named on the command line is one of:
 
 A bench at a corner is read from the first folder in the list that holds it.
 Each table sits between the lines ".. datasheet.py table: NAME" and
-".. datasheet.py end" and is written whole, with a comment that names its runs.
-Nothing is written until every figure and plot has been made.
+".. datasheet.py end" (in the README, the same lines as HTML comments) and is
+written whole, with a comment that names its source. Nothing is written until
+every table and plot has been made.
 """
 import argparse
+import csv
 import json
 import math
+import os
 import re
 import shutil
+import subprocess
 import sys
 import tempfile
+import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
+README = ROOT / "README.md"
 PLOTS = ROOT / "doc" / "plots"
+RECORD = ROOT / "doc" / "record"
+PENDING = ROOT / "signoff" / "pending"
+CONFIGS = {"raiclk": ROOT / "signoff" / "raiclk.toml", "ring": ROOT / "signoff" / "ring.toml"}
 CORNERS = ("tt", "ss", "ff")
+NOT_RUN = "not run"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURES_HEADER = ["config", "bench", "where", "figure", "value"]
+STAGES_HEADER = ["stage", "seconds"]
 LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 # make runs the model bench under its script's name
@@ -56,7 +79,9 @@ class Row:
     """A table row: its label, its bench and one or more figures joined in a cell.
 
     Each figure is (name, format) or (name, format, unit), and a format ending
-    in d takes a whole number.
+    in d takes a whole number. A figure that a configuration's row reads takes
+    that row's limit, and limit is given only for the others (the plan's and
+    the lock criterion's).
     """
 
     def __init__(self, label, bench, *figures, join=", ", limit=""):
@@ -96,8 +121,8 @@ TABLES = [
         Row("nbias unit current (uA)", "bias", ("i_nbias_ua", "#.3g")),
     ]),
     Table("model", "Model bench", rows=[
-        Row("bl_mhz", "model", ("bl_mhz", ".3f"), limit="0.7 to 1.4"),
-        Row("pull_in_pct", "model", ("pull_in_pct", ".2f"), limit="3 or more"),
+        Row("bl_mhz", "model", ("bl_mhz", ".3f")),
+        Row("pull_in_pct", "model", ("pull_in_pct", ".2f")),
         Row("kdc (1/s)", "model", ("kdc", ".2e")),
         Row("band, vref code", "model", ("band", "d"), ("vref_code", "d")),
         Row("error_pct", "model", ("error_pct", ".3f")),
@@ -106,20 +131,20 @@ TABLES = [
         Row("cpu_s", "model", ("cpu_s", ".0f")),
     ]),
     Table("loop", "Loop bench", rows=[
-        Row("locked", "loop", ("locked", "d"), limit="1"),
-        Row("spur_dbc", "loop", ("spur_dbc", ".1f"), limit="-32"),
-        Row("dj_pp_ps", "loop", ("dj_pp_ps", ".1f"), limit="25"),
+        Row("locked", "loop", ("locked", "d")),
+        Row("spur_dbc", "loop", ("spur_dbc", ".1f")),
+        Row("dj_pp_ps", "loop", ("dj_pp_ps", ".1f")),
         Row("dj_model_ps", "loop", ("dj_model_ps", ".1f")),
-        Row("power_mw", "loop", ("power_mw", ".2f"), limit="12 at tt"),
+        Row("power_mw", "loop", ("power_mw", ".2f")),
         Row("start_error_pct", "loop", ("start_error_pct", ".3f"), limit="0.05"),
         Row("dj_settle_ps", "loop", ("dj_settle_ps", ".2f"), limit="3"),
         Row("node_drift_mv_us", "loop", ("node_drift_mv_us", ".3f")),
         Row("slow_tau_us", "loop", ("slow_tau_us", ".2f")),
         Row("checks", "loop", ("checks", "d")),
-        Row("lockcode_margin_ps", "loop", ("lockcode_margin_ps", ".0f"), limit="150"),
-        Row("correction_ps", "loop", ("correction_ps", ".1f"), limit="+/-10"),
-        Row("first_edge_ps", "loop", ("first_edge_ps", ".1f"), limit="+/-4"),
-        Row("quad_edge_err_deg", "loop", ("quad_edge_err_deg", ".2f"), limit="+/-4"),
+        Row("lockcode_margin_ps", "loop", ("lockcode_margin_ps", ".0f")),
+        Row("correction_ps", "loop", ("correction_ps", ".1f")),
+        Row("first_edge_ps", "loop", ("first_edge_ps", ".1f")),
+        Row("quad_edge_err_deg", "loop", ("quad_edge_err_deg", ".2f")),
         Row("quad_270_0_deg", "loop", ("quad_270_0_deg", ".2f")),
         Row("vctrl_kick_mv", "loop", ("vctrl_kick_mv", ".2f")),
         Row("phase_settle_ps", "loop", ("phase_settle_ps", ".2f"), limit="5"),
@@ -142,20 +167,177 @@ TABLES = [
         Row("lock500 cpu_s", "lock500", ("cpu_s", ".0f")),
     ]),
     Table("step", "Reference step at the end of the loop deck", rows=[
-        Row("model_err_pct", "loop", ("model_err_pct", ".2f"), limit="20"),
+        Row("model_err_pct", "loop", ("model_err_pct", ".2f")),
         Row("vctrl_err_pct", "loop", ("vctrl_err_pct", ".1f")),
         Row("vctrl_swing_mv", "loop", ("vctrl_swing_mv", ".3f")),
         Row("vctrl_swing_model_mv", "loop", ("vctrl_swing_model_mv", ".3f")),
         Row("pre_step_delay_ps", "loop", ("pre_step_delay_ps", ".2f")),
     ]),
     Table("logic", "Logic bench", corners=("tt",), rows=[
-        Row("failures ({cases} cases)", "logic", ("failures", "d"), limit="0"),
-        Row("search_fail_reported", "logic", ("search_fail_reported", "d"), limit="1"),
-        Row("monitor_set_pct", "logic", ("monitor_set_pct", ".2f"), limit="1.0 or less"),
-        Row("monitor_clear_pct", "logic", ("monitor_clear_pct", ".2f"), limit="0.5 or more"),
-        Row("unknown_outputs", "logic", ("unknown_outputs", "d"), limit="0"),
+        Row("failures ({cases} cases)", "logic", ("failures", "d")),
+        Row("search_fail_reported", "logic", ("search_fail_reported", "d")),
+        Row("monitor_set_pct", "logic", ("monitor_set_pct", ".2f")),
+        Row("monitor_clear_pct", "logic", ("monitor_clear_pct", ".2f")),
+        Row("unknown_outputs", "logic", ("unknown_outputs", "d")),
     ]),
 ]
+
+
+# ------------------------------------------------------------------------------
+# configurations and the pending list
+# ------------------------------------------------------------------------------
+def configuration(path):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no configuration {path}")
+    found = tomllib.loads(path.read_text())
+    rows = {}
+    included = found.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows |= configuration(ROOT / name)
+    for spec in found.get("spec", []):
+        if spec["name"] in rows:
+            raise DatasheetError(f"{path}: row {spec['name']} is given twice")
+        rows[spec["name"]] = spec
+    return rows
+
+
+def configurations(paths=None):
+    return {name: configuration(path) for name, path in (paths or CONFIGS).items()}
+
+
+def pending(path=PENDING):
+    """(configuration, row) of every row that signoff/pending lists."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no pending list {path}")
+    found = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        parts = words[0].split(":")
+        if len(parts) >= 3 and parts[1] == "spec":
+            found.add((parts[0], parts[2].split("/")[0]))
+    return found
+
+
+def bound(value):
+    return format(value, "g")
+
+
+def limit_text(spec, terse=False, corners=CORNERS):
+    """A row's limit in words, or tersely as the bench tables give it."""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{bound(low)} to {bound(high)}"
+    elif terse:
+        text = bound(low if high is None else high)
+    elif low is not None:
+        text = f"at least {bound(low)}"
+    else:
+        text = f"at most {bound(high)}"
+    only = [corner for corner in spec.get("corners", []) if corner in corners]
+    if only and len(corners) > 1 and len(only) < len(corners):
+        text += " at " + ", ".join(only)
+    if spec.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def figure_limit(configs, bench, name, corners):
+    """The limit of the rows that read BENCH.NAME, apart from stretch rows, or ""."""
+    texts = []
+    for rows in configs.values():
+        for spec in rows.values():
+            if spec.get("figure") == f"{bench}.{name}" and not spec.get("stretch"):
+                texts.append(limit_text(spec, terse=True, corners=corners))
+    return ", ".join(dict.fromkeys(texts))
+
+
+# ------------------------------------------------------------------------------
+# record
+# ------------------------------------------------------------------------------
+def read_csv(path, header):
+    if not path.is_file():
+        raise DatasheetError(f"the record holds no {path.name}")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != header:
+        raise DatasheetError(f"{path}: the first line is not {','.join(header)}")
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(header):
+            raise DatasheetError(f"{path}, line {number}: {len(line)} fields, {len(header)} expected")
+    return lines[1:]
+
+
+def record_number(text, path, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{path}, line {number}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}, line {number}: {text} is not a finite number")
+    return value
+
+
+class Record:
+    """One CI run's figures, as doc/record/ holds them."""
+
+    def __init__(self, folder=RECORD, configs=None):
+        self.folder = Path(folder)
+        run = self.folder / "run.toml"
+        if not run.is_file():
+            raise DatasheetError(f"the record {self.folder} holds no run.toml")
+        self.run = tomllib.loads(run.read_text())
+        for key in ("commit", "date", "source"):
+            if not str(self.run.get(key, "")).strip():
+                raise DatasheetError(f"{run}: no {key}")
+
+        self.values, self.netlists = {}, {}
+        for config in configs or CONFIGS:
+            path = self.folder / f"{config}.csv"
+            rows = {}
+            for number, (row, where, value, unit, netlist) in enumerate(read_csv(path, VALUES_HEADER), 2):
+                record_number(value, path, number)
+                rows.setdefault(row, []).append((where, value.strip(), unit))
+                self.netlists.setdefault((config, row), set()).add(netlist)
+            self.values[config] = rows
+
+        path = self.folder / "figures.csv"
+        self.found = {}
+        for number, (config, bench, where, name, value) in enumerate(read_csv(path, FIGURES_HEADER), 2):
+            try:
+                figure = record_number(value, path, number)
+            except DatasheetError:
+                figure = value
+            self.found.setdefault((bench, where), {})[name] = figure
+
+        path = self.folder / "stages.csv"
+        self.stages = [(stage, record_number(seconds, path, number))
+                       for number, (stage, seconds) in enumerate(read_csv(path, STAGES_HEADER), 2)]
+        self.used = {}
+
+    def describe(self, folder=None):
+        return f"the record in doc/record (CI run of commit {self.run['commit']})"
+
+    def line(self, whole=False):
+        """The visible sentence above each table that names the run."""
+        date = self.run["date"]
+        when = "date not recorded" if date == "not recorded" else f"run on {date}"
+        text = f"Record of the CI run of commit {self.run['commit']} ({when})."
+        if self.run.get("provisional"):
+            text += f" {self.run['provisional']}" if whole else " Provisional record."
+        return text
+
+    # the same calls as Runs, for the bench tables
+    def figures(self, bench, corner):
+        self.used.setdefault(self.folder, set()).add(bench)
+        return self.folder / "figures.csv", self.found.get((bench, corner), {})
+
+    def folder_of(self, bench, corner):
+        return self.folder
 
 
 # ------------------------------------------------------------------------------
@@ -211,6 +393,9 @@ class Runs:
         shown = " ".join(str(folder) for folder in self.folders)
         raise DatasheetError(f"no run of bench {bench} at {corner} in {shown}")
 
+    def folder_of(self, bench, corner):
+        return log_of(self.folder(bench, corner))
+
     def figures(self, bench, corner):
         place = self.folder(bench, corner)
         log = log_of(place)
@@ -224,7 +409,7 @@ class Runs:
 
 
 # ------------------------------------------------------------------------------
-# rendering
+# bench tables
 # ------------------------------------------------------------------------------
 def number(value, form, name, log):
     if isinstance(value, str) or not math.isfinite(value):
@@ -237,11 +422,14 @@ def number(value, form, name, log):
     return re.sub(r"e\+?(-?)0*(\d)", r"e\1\2", text) if form.endswith("e") else text
 
 
-def cell(row, runs, corner):
-    log, found = runs.figures(row.bench, corner)
+def cell(row, source, corner):
+    """The row's cell at a corner; a figure missing from the record reads "not run"."""
+    log, found = source.figures(row.bench, corner)
     parts = []
     for name, form, unit in row.figures:
         if name not in found:
+            if isinstance(source, Record):
+                return NOT_RUN, found
             raise DatasheetError(f"{log}: no figure {name} (bench {row.bench} at {corner})")
         parts.append(number(found[name], form, name, log) + unit)
     return row.join.join(parts), found
@@ -250,23 +438,28 @@ def cell(row, runs, corner):
 def label(row, found, log):
     names = re.findall(r"\{(\w+)\}", row.label)
     missing = [name for name in names if name not in found]
+    if missing and log is None:
+        return re.sub(r"\s*\([^)]*\{\w+\}[^)]*\)", "", row.label)
     if missing:
         raise DatasheetError(f"{log}: no figure {', '.join(missing)} for the row {row.label!r}")
     return row.label.format(**{name: number(found[name], "d", name, log) for name in names})
 
 
-def values(table, runs):
+def values(table, source, configs):
     """The table's header and rows as text."""
     header = ["Figure", *(table.corners if len(table.corners) > 1 else ["Value"]), table.last]
     body = []
     for row in table.rows:
         cells, found = [], {}
         for corner in table.corners:
-            text, figures_here = cell(row, runs, corner)
+            text, figures_here = cell(row, source, corner)
             cells.append(text)
             found = found or figures_here
-        log = log_of(runs.folder(row.bench, table.corners[0]))
-        last = row.bench if table.last == "Bench" else row.limit
+        log = None if isinstance(source, Record) else source.folder_of(row.bench, table.corners[0])
+        if table.last == "Bench":
+            last = row.bench
+        else:
+            last = figure_limit(configs, row.bench, row.figures[0][0], table.corners) or row.limit
         body.append([label(row, found, log), *cells, last])
     return header, body
 
@@ -290,27 +483,135 @@ def listed(title, header, body):
     return "\n".join(lines) + "\n"
 
 
-def render(table, runs):
-    runs.used = {}
-    header, body = values(table, runs)
+def markdown(header, body):
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    lines += ["| " + " | ".join(cells) + " |" for cells in body]
+    return "\n".join(lines) + "\n"
+
+
+def render(table, source, configs):
+    source.used = {}
+    header, body = values(table, source, configs)
     text = listed(table.title, header, body) if table.style == "list" else simple(header, body)
-    sources = "; ".join(f"{runs.describe(folder)}: {', '.join(sorted(benches))}"
-                        for folder, benches in runs.used.items())
+    sources = "; ".join(f"{source.describe(folder)}: {', '.join(sorted(benches))}"
+                        for folder, benches in source.used.items())
     note = f".. Written by doc/datasheet.py (make datasheet) from {sources}."
+    if isinstance(source, Record):
+        return f"{note}\n\n{source.line()}\n\n{text}"
     return f"{note}\n\n{text}"
 
 
-def fill(text, tables, runs):
-    for table in tables:
-        pattern = re.compile(rf"^\.\. datasheet\.py table: {table.name}\n.*?^\.\. datasheet\.py end\n",
-                             re.MULTILINE | re.DOTALL)
-        places = pattern.findall(text)
-        if len(places) != 1:
-            raise DatasheetError(f"the datasheet holds {len(places)} places for table {table.name}, "
-                                 "not one")
-        block = f".. datasheet.py table: {table.name}\n{render(table, runs)}\n.. datasheet.py end\n"
-        text = pattern.sub(lambda _: block, text)
+def framed(note, line, table, style):
+    """A generated table with its comment and the sentence that names its run."""
+    if style == "markdown":
+        return f"<!-- {note} -->\n\n{line}\n\n{table}"
+    return f".. {note}\n\n{line}\n\n{table}"
+
+
+# ------------------------------------------------------------------------------
+# row tables
+# ------------------------------------------------------------------------------
+def spread(found):
+    """One corner's values as recorded, or the least and greatest of several samples."""
+    if len(found) == 1:
+        return found[0]
+    numbers = [float(value) for value in found]
+    return f"{min(numbers):.5g} to {max(numbers):.5g} ({len(numbers)} samples)"
+
+
+def row_table(record, config, rows, listed_pending):
+    """Header and body of a configuration's rows, and the record's rows it does not hold."""
+    header = ["Row", "Limit", "Unit", *CORNERS, "Netlist", "Pending"]
+    body = []
+    held = record.values[config]
+    for name, spec in rows.items():
+        found = held.get(name, [])
+        corners = spec.get("corners") or CORNERS
+        cells = []
+        for corner in CORNERS:
+            here = [value for where, value, _ in found if where.split()[0] == corner]
+            cells.append(spread(here) if here else NOT_RUN if corner in corners else "")
+        netlist = ", ".join(sorted(record.netlists.get((config, name), [])))
+        body.append([name, limit_text(spec), spec.get("unit", ""), *cells, netlist,
+                     "pending" if (config, name) in listed_pending else ""])
+    extra = [name for name in held if name not in rows]
+    return header, body, extra
+
+
+def row_block(record, config, rows, listed_pending, style):
+    header, body, extra = row_table(record, config, rows, listed_pending)
+    note = (f"Rows written by doc/datasheet.py (make datasheet) from {record.describe()}, "
+            f"limits from signoff/{config}.toml, pending rows from signoff/pending.")
+    table = markdown(header, body) if style == "markdown" else simple(header, body)
+    text = framed(note, record.line(whole=config == next(iter(CONFIGS))), table, style)
+    if extra:
+        shown = "; ".join(f"{name} ({', '.join(f'{where} {value} {unit}'.strip() for where, value, unit in record.values[config][name])})"
+                          for name in extra)
+        text += f"\nThe record also holds rows that the configuration no longer has: {shown}.\n"
     return text
+
+
+def stage_block(record, style):
+    header = ["Stage", "Time (s)"]
+    body = [[stage, format(seconds, ".0f")] for stage, seconds in record.stages]
+    if not body:
+        body = [["every stage", NOT_RUN]]
+    note = f"Written by doc/datasheet.py (make datasheet) from {record.describe()}, stages.csv."
+    table = markdown(header, body) if style == "markdown" else simple(header, body)
+    return framed(note, record.line(), table, style)
+
+
+def cpu_block(record, style):
+    header = ["Bench", "tt (s)", "ss (s)", "ff (s)"]
+    body = []
+    for bench in sorted({bench for bench, _ in record.found}):
+        cells = []
+        for corner in CORNERS:
+            value = record.found.get((bench, corner), {}).get("cpu_s")
+            cells.append(NOT_RUN if value is None or isinstance(value, str) else format(value, ".0f"))
+        body.append([bench, *cells])
+    if not body:
+        body = [["every bench", NOT_RUN, NOT_RUN, NOT_RUN]]
+    note = f"Written by doc/datasheet.py (make datasheet) from {record.describe()}, each bench's cpu_s."
+    table = markdown(header, body) if style == "markdown" else simple(header, body)
+    return framed(note, record.line(), table, style)
+
+
+# ------------------------------------------------------------------------------
+# filling a document
+# ------------------------------------------------------------------------------
+MARKS = {"rst": (".. datasheet.py table: {name}\n", ".. datasheet.py end\n"),
+         "markdown": ("<!-- datasheet.py table: {name} -->\n", "<!-- datasheet.py end -->\n")}
+
+
+def place(text, name, block, style="rst"):
+    start, end = MARKS[style]
+    start = start.format(name=name)
+    pattern = re.compile("^" + re.escape(start) + ".*?^" + re.escape(end), re.MULTILINE | re.DOTALL)
+    places = pattern.findall(text)
+    if len(places) != 1:
+        raise DatasheetError(f"the document holds {len(places)} places for table {name}, not one")
+    whole = f"{start}{block}\n{end}"
+    return pattern.sub(lambda _: whole, text)
+
+
+def fill(text, tables, source, configs=None):
+    configs = configurations() if configs is None else configs
+    for table in tables:
+        text = place(text, table.name, render(table, source, configs))
+    return text
+
+
+def record_documents(record, configs, listed_pending, datasheet_text, readme_text):
+    """The datasheet and the README with every results table written from the record."""
+    sheet = fill(datasheet_text, TABLES, record, configs)
+    for config, rows in configs.items():
+        sheet = place(sheet, f"rows_{config}", row_block(record, config, rows, listed_pending, "rst"))
+        readme_text = place(readme_text, f"rows_{config}",
+                            row_block(record, config, rows, listed_pending, "markdown"), "markdown")
+    readme_text = place(readme_text, "stages", stage_block(record, "markdown"), "markdown")
+    readme_text = place(readme_text, "cpu", cpu_block(record, "markdown"), "markdown")
+    return sheet, readme_text
 
 
 # ------------------------------------------------------------------------------
@@ -327,9 +628,67 @@ def plots(runs, out):
 
 
 # ------------------------------------------------------------------------------
+# writing the record from a CI run
+# ------------------------------------------------------------------------------
+def git(*words):
+    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise DatasheetError(f"git {' '.join(words)}: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def make_record(build, folder=RECORD, commit=None, stages=None):
+    """The record of the run in build (build/signoff/CONFIG and build/ci/stages.csv).
+
+    The commit is HEAD's, and the tree must not differ from it, because the
+    record names the commit as the source of its figures.
+    """
+    build = Path(build)
+    if commit is None:
+        if git("status", "--porcelain", "--untracked-files=no"):
+            raise DatasheetError("the tree differs from HEAD, so no commit names this run")
+        commit = git("rev-parse", "--short=7", "HEAD")
+    newest = 0.0
+    tables, found = {}, []
+    for config in CONFIGS:
+        run = build / "signoff" / config
+        values = run / "spec" / "values.csv"
+        report = run / "report.json"
+        for needed in (values, report):
+            if not needed.is_file():
+                raise DatasheetError(f"no {needed}: run signoff run signoff/{config}.toml first")
+        read_csv(values, VALUES_HEADER)
+        tables[config] = values
+        newest = max(newest, report.stat().st_mtime)
+        for log in sorted((run / "spec").glob("*/*/command.log")):
+            bench, corner = log.parent.parent.name, log.parent.name
+            for name, value in figures(log).items():
+                found.append([config, bench, corner, name, value])
+    stages = Path(stages) if stages else build / "ci" / "stages.csv"
+    stage_lines = read_csv(stages, STAGES_HEADER)
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for config, values in tables.items():
+        shutil.copy(values, folder / f"{config}.csv")
+    with open(folder / "figures.csv", "w", newline="") as stream:
+        csv.writer(stream).writerows([FIGURES_HEADER, *found])
+    with open(folder / "stages.csv", "w", newline="") as stream:
+        csv.writer(stream).writerows([STAGES_HEADER, *stage_lines])
+    date = datetime.fromtimestamp(newest, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    (folder / "run.toml").write_text(
+        "# run.toml  the CI run that doc/record holds, written by make record\n"
+        f'commit = "{commit}"\n'
+        f'date   = "{date}"\n'
+        'source = "signoff\'s values tables and bench logs of .ci/run"\n')
+    return folder
+
+
+# ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
 def write(folders, datasheet=DATASHEET, plot_folder=PLOTS, with_plots=True):
+    """The bench tables and the plots from run folders, while working."""
     runs = Runs(folders)
     datasheet = Path(datasheet)
     text = fill(datasheet.read_text(), TABLES, runs)
@@ -353,20 +712,48 @@ def write(folders, datasheet=DATASHEET, plot_folder=PLOTS, with_plots=True):
     return runs
 
 
+def write_record(record=RECORD, datasheet=DATASHEET, readme=README, configs=None, pending_list=PENDING):
+    """Every results table of the datasheet and the README from the record."""
+    configs = configurations(configs)
+    record = Record(record, configs)
+    datasheet, readme = Path(datasheet), Path(readme)
+    sheet, text = record_documents(record, configs, pending(pending_list), datasheet.read_text(),
+                                   readme.read_text())
+    for path, new in ((datasheet, sheet), (readme, text)):
+        draft = path.with_name(f".{path.name}.{os.getpid()}")
+        draft.write_text(new)
+        draft.replace(path)
+    return record
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/datasheet.py")
-    parser.add_argument("runs", nargs="+", metavar="RUN",
-                        help="signoff report folders, build/bench, or single bench run folders")
+    parser.add_argument("runs", nargs="*", metavar="RUN",
+                        help="run folders for the bench tables and plots while working; "
+                             "without them every table comes from the record")
     parser.add_argument("--datasheet", default=DATASHEET, help="the datasheet to fill in")
+    parser.add_argument("--readme", default=README, help="the README to fill in")
+    parser.add_argument("--record", default=RECORD, help="the record folder")
     parser.add_argument("--plots", default=PLOTS, help="folder of the plots")
     parser.add_argument("--no-plots", action="store_true", help="write the tables only")
+    parser.add_argument("--make-record", metavar="BUILD",
+                        help="write the record from a CI run's build folder")
     options = parser.parse_args(argv)
     try:
-        write(options.runs, options.datasheet, options.plots, not options.no_plots)
+        if options.make_record:
+            folder = make_record(options.make_record, options.record)
+            print(f"datasheet: wrote the record in {folder}")
+            return 0
+        if options.runs:
+            write(options.runs, options.datasheet, options.plots, not options.no_plots)
+            print(f"datasheet: wrote {options.datasheet}"
+                  + ("" if options.no_plots else f" and {options.plots}"))
+            return 0
+        write_record(options.record, options.datasheet, options.readme)
     except DatasheetError as error:
         print(f"datasheet: {error}; nothing was written", file=sys.stderr)
         return 1
-    print(f"datasheet: wrote {options.datasheet}" + ("" if options.no_plots else f" and {options.plots}"))
+    print(f"datasheet: wrote {options.datasheet} and {options.readme} from {options.record}")
     return 0
 
 

@@ -24,9 +24,11 @@ comparator watches the control voltage for the self-test monitor.
                     |   vref_dac --> loopamp --> loopfilt --vctrl--> ring (4 stages, band banks)
                     |      ^                        |                  |
                     |      |                     wincomp           outbuf x8 --> clk0 clk90 clk180 clk270
-                    |      |              ctrl_lo ctrl_hi ctrl_up (chop)
-                    +--> refclk --> logic <-- div4, align_up
-                                     |  band[5:0] vref[7:0] bias_en ftl_hold inj_en chop
+                    |      |              ctrl_lo ctrl_hi ctrl_up (chop)  |
+                    |      |                                          aligndet (align_chop)
+                    |      |                                              |
+                    +--> refclk --> logic <-- div4, taps, align_late -----+
+                                     |  band[5:0] vref[7:0] bias_en ftl_hold inj_en chop align_chop
                      bias --> every analog block
 ```
 
@@ -37,38 +39,73 @@ spice/raiclk_core.spice) are hand-written SPICE.
 
 ## 2 Results
 
-Every figure below names the run that made it and whether it comes from the
-schematic, the model or an extracted layout. The figures come from the
-`signoff run` of a CI run (.ci/run in a fresh clone of commit 359cf1d), whose
-benches are the make targets named in the table, except the lock500 figures,
-which come from `make lock500` on the same circuits. A row not yet met or not
-yet run stands in signoff/pending with its reason.
+The tables below hold every row of the two sign-off configurations, with the
+limits of signoff/raiclk.toml, signoff/ring.toml and the files they include.
+`make datasheet` writes them from the record of one CI run (doc/record), and
+each names that run's commit. A row marked pending stands in signoff/pending
+with its reason, and a row that the record holds no figure for reads not run.
+The raiclk rows come from the schematic or from the model fitted to it, and
+the ring row from the extracted ring. The datasheet gives the same rows with
+the other figures that the benches printed in that run.
 
-| Row | Limit | tt | ss | ff | Run | Source |
-|---|---|---|---|---|---|---|
-| range_low, lowest band (MHz) | 500 or less | 358 | 285 | 451 | ring bench (`make bench BLOCK=ring`) | schematic |
-| range_high, highest band (MHz) | 800 or more | 1221 | 1087 | 1355 | ring bench | schematic |
-| band_overlap, least overlap (%) | 30 or more | 71.8 | 53.6 | 81.5 | ring bench | schematic |
-| lock_typical, lock (1 = locked) | 1 | 1 | 1 | 1 | loop run (`make loop`) | schematic |
-| spur at fref (dBc), settled | -32 or less | -31.4 (pending) | -42.7 | -36.3 | loop run | schematic |
-| deterministic_jitter (ps pp), settled | 25 or less | 29.7 (pending) | 8.5 | 17.2 | loop run | schematic |
-| power at 800 MHz (mW) | 12 or less | 4.90 | 4.44 | 5.43 | loop run (logic not included) | schematic |
-| noise_bandwidth (MHz) | 0.7 to 1.4 | 1.07 | 0.90 | 1.22 | model bench (`make model`) | model fitted to the schematic |
-| pull_in (% of the output) | 3 or more | 4.99 | 4.20 | 5.70 | model bench | model fitted to the schematic |
-| model_agreement (%), as model_agreement_loop | 20 or less | 11.3 | 6.5 | 19.7 | reference step at the end of the loop deck (`make loop`) | model against the schematic |
-| lockcode_margin, 100 MHz (ps) | 150 or more | 217 | 176 | 241 | loop run | schematic, setup and hold from the kit's Liberty |
-| bank_monotonic, least step (fF) | above 0 | 2.08 | 2.73 | 1.53 | band bank bench (`make bench BLOCK=band_bank`) | schematic |
-| bank_weights, bit error (%) | 20 or less | 10.5 | 9.2 | 13.5 | band bank bench | schematic |
-| quadrature, quadrature_corners (deg) | 4 or less | pending | pending | pending | quad bench, not built | |
-| spur_mismatch, jitter_mismatch | -32 dBc, 25 ps | pending | | | offset bench, not built | |
-| cold_start (us) | 20 or less | 18.08 | 15.87 | 15.86 | model bench with the logic in cocotb (`make model`) | model fitted to the schematic |
-| logic_bench, failures | 0 | 0 | | | logic bench (`make cosim`), 53 cases on the models of model/fitted at tt, ss and ff | model fitted to the schematic |
-| search_failure_reported | 1 | 1 | | | logic bench, references of 30 and 180 MHz | model |
-| monitor_set, monitor_clear (%) | 1.0 or less, 0.5 or more | 0.96, 0.56 | | | logic bench, monitor sweep | logic with a forced output error |
-| reset_unknowns | 0 | 0 | | | Icarus reset test (sim/reset.py) | logic |
-| random_jitter (ps rms) | 8 or less | pending | pending | pending | model bench, not built yet | |
-| flow rows | | pending | | | OpenROAD flow, not built | |
-| drawn_range_high, top band of the drawn ring (MHz) | 800 or more | 701.1 | 635.3 | 745.9 | ring bench, top band only (`signoff run signoff/ring.toml`) | extracted layout, output buffers from their schematic |
+<!-- datasheet.py table: rows_raiclk -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+
+Record of the CI run of commit 42df8ab (date not recorded). Provisional record: the account of the run gave the figures of the deterministic_jitter, spur, correction and model_agreement_loop rows and the stage times, and every other figure is printed as not run.
+
+| Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 500 | MHz | not run | not run | not run |  |  |
+| range_high | at least 800 | MHz | not run | not run | not run |  |  |
+| band_overlap | at least 30 | % | not run | not run | not run |  |  |
+| quadrature | at most 4 | deg | not run | not run | not run |  | pending |
+| quadrature_corners | at most 4 | deg | not run | not run | not run |  | pending |
+| lock_typical | at least 1 at tt |  | not run |  |  |  |  |
+| lock | at least 1 |  | not run | not run | not run |  |  |
+| spur | at most -32 | dBc | -39.7 | -43.0 | -35.0 | schematic |  |
+| spur_stretch | at most -35 (stretch) | dBc | not run | not run | not run |  |  |
+| deterministic_jitter | at most 25 | ps | 11.8 | 8.4 | 19.7 | schematic |  |
+| spur_mismatch | at most -32 | dBc | not run | not run | not run |  | pending |
+| jitter_mismatch | at most 25 | ps | not run | not run | not run |  | pending |
+| ripple_jitter | at most 30 (stretch) | ps | not run | not run | not run |  |  |
+| power | at most 12 at tt | mW | not run |  |  |  |  |
+| model_agreement | at most 20 | % | not run | not run | not run |  |  |
+| noise_bandwidth | 0.7 to 1.4 | MHz | not run | not run | not run |  |  |
+| pull_in | at least 3 | % | not run | not run | not run |  |  |
+| random_jitter | at most 8 | ps | not run | not run | not run |  | pending |
+| cold_start | at most 20 | us | not run | not run | not run |  |  |
+| logic_bench | at most 0 at tt |  | not run |  |  |  |  |
+| reset_unknowns | at most 0 at tt |  | not run |  |  |  |  |
+| search_failure_reported | at least 1 at tt |  | not run |  |  |  |  |
+| monitor_set | at most 1 at tt | % | not run |  |  |  |  |
+| monitor_clear | at least 0.5 at tt | % | not run |  |  |  |  |
+| setup_slack_slow | at least 0 at tt | ns | not run |  |  |  | pending |
+| hold_slack_slow | at least 0 at tt | ns | not run |  |  |  | pending |
+| setup_slack_fast | at least 0 at tt | ns | not run |  |  |  | pending |
+| hold_slack_fast | at least 0 at tt | ns | not run |  |  |  | pending |
+| route_violations | at most 0 at tt |  | not run |  |  |  | pending |
+| antenna_violations | at most 0 at tt |  | not run |  |  |  | pending |
+| lockcode_margin | at least 150 | ps | not run | not run | not run |  |  |
+| correction | -6 to 6 | ps | 12.1 | 8.2 | 20.9 | schematic |  |
+| first_edge | -4 to 4 | ps | not run | not run | not run |  |  |
+| quad_edge | -3 to 3 | deg | not run | not run | not run |  |  |
+| bank_monotonic | at least 0 | fF | not run | not run | not run |  |  |
+| bank_weights | at most 20 | % | not run | not run | not run |  |  |
+
+The record also holds rows that the configuration no longer has: model_agreement_loop (ff 21.9 %).
+
+<!-- datasheet.py end -->
+
+<!-- datasheet.py table: rows_ring -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+
+Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+
+| Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
+|---|---|---|---|---|---|---|---|
+| drawn_range_high | at least 800 | MHz | not run | not run | not run |  | pending |
+
+<!-- datasheet.py end -->
 
 The loop run fits the model to the blocks at its corner, reads the ring's
 error in the core from a free-running run and the correction per pulse from
@@ -79,60 +116,27 @@ and moves the presets of vctrl and the node until the DJ change still to
 come is within 3 ps (section 4). The measured deck then runs once from that
 preset with a 50 ps phase error, at a 6.25 ps maximum step, with nothing
 changed during the run, and after its window it moves the reference 60 ps
-earlier for the model's step response. It reads locked = 1 with no slip at
-tt, ss and ff after 4, 3 and 4 checks, with 0.85, 0.98 and 0.56 ps of DJ
-still to come.
-
-Read from the settled loop, the DJ is 29.7, 8.5 and 17.2 ps and the spur
--31.4, -42.7 and -36.3 dBc at tt, ss and ff, so both rows miss at tt and
-stand in signoff/pending. Without the checks (the loop bench of the previous
-CI run), the window showed the model's preset, 9 mV of vctrl below the
-transistors' equilibrium at tt, and read 15.1 ps there. The correction per pulse rests on where the FTL null sits on
-the injection's phase response and on the centring, which the measured
-alignment of the design review (R33, R41 to R46) is to take over. The model
-predicts 15.4, 13.9 and 0.3 ps, because its equilibrium sits several
-millivolts off the transistors'. Block figures at every corner are in the
-datasheet, section 3 (Block figures).
-
-The reference step of the same deck followed the model within 11.3, 6.5 and
-19.7% of the step over 32 cycles at tt, ss and ff (row model_agreement_loop
-of this project's configuration, which stands in for the locked row's step
-bench). The model's vctrl response comes several cycles earlier than the
-transistors' (Edge-by-edge loop model, section 7).
+earlier for the model's step response and then rides 20 mV of 10 MHz ripple
+on vdd.
 
 Four flops in the core capture the lock-point taps (div8, div4, div2, pol3)
 between two pol3 edges once a reference cycle, and the logic takes the code
-through a two-flop synchroniser. Every tap edge clears the flops' setup and
-hold by 217, 176 and 241 ps at 100 MHz (loop run) and by 387, 225 and 398 ps
-at 62.5 MHz (lock500 bench, `make lock500`, outside CI) at tt, ss and ff,
-with setup and hold taken from the kit's Liberty (at ss from its slower
-1.60 V view). The lock500 bench also kept div8 in step with no clock slip and
-read a correction of the right sign at every corner.
+through a two-flop synchroniser. The loop run reads the least time by which
+every tap edge clears the flops' setup and hold (lockcode_margin), with setup
+and hold taken from the kit's Liberty.
 
 The control logic (rtl/) is closed around the model fitted at tt, ss and ff
 in Icarus through cocotb. The logic bench (`make cosim`) runs every case of
 the co-simulation notes at each corner on the plant files of model/fitted,
-53 cases in all, among them a ring that slips under injection while its
-counts read 127 to 129, div4 stopped in TRACK, INJECT and LOCKED, and
-refclk returning after a stop, and met every logic row. The model bench
-printed cold_start_us 18.08, 15.87 and 15.86 from its own fits. With the
-plant files that the faster fit writes, the steady case fails once at tt,
-because the centring still decides inside the tracking loop's slow mode, so
-model/fitted keeps the earlier fits for now (fitted_plant in signoff/pending).
+among them a ring that slips under injection while its counts read 127 to
+129, div4 stopped in TRACK, INJECT and LOCKED, and refclk returning after a
+stop.
 
 The ring is drawn in Magic (layout/ring.tcl, `make layout`), and
-`signoff run signoff/ring.toml` finds no DRC error and an LVS match of 204
-devices and 19 ports. Every ring node carries 67 to 69 fF of drawn wiring
-where the schematic assumed 5 fF, so the drawn ring's highest band reaches
-only 701, 635 and 746 MHz at tt, ss and ff against 800 (datasheet, section 7).
-The stage or the bank must be sized again for the drawn load, and until then
-every other bench simulates the schematic ring.
-
-The ring's supply gain (kvdd_mhz_v of the ring bench) is 3, 126 and
--56 MHz/V at tt, ss and ff, above the plan's 100 MHz/V at ss. A regulated
-ring supply was tried and taken out again, because the bias cell's nbias
-carries the supply into the ring all the same and the lower ring supply cost
-the noise bandwidth at ss (doc/attempts, ring_supply 1).
+`signoff run signoff/ring.toml` checks its DRC and LVS and reads its highest
+band on the extraction. The stage or the bank must be sized again for the
+drawn wiring, and until then every other bench simulates the schematic ring
+with 5 fF of estimated wire load on each ring node.
 
 ## 3 Set-up and use
 
@@ -161,47 +165,46 @@ and the tests pass with:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make test` builds every netlist and the ring's GDS from source, runs pytest
-and then `signoff run` on signoff/raiclk.toml and signoff/ring.toml. CI runs the same through .ci/run, which
-first installs the system and Python packages into a fresh environment.
+`make test` lints the logic with Verilator, builds every netlist and the
+ring's GDS from source, runs pytest and then `signoff run` on
+signoff/raiclk.toml and signoff/ring.toml. CI runs the same through .ci/run,
+which first checks for the tools and installs the system and Python packages
+into a fresh environment, and writes the time of each stage to
+build/ci/stages.csv. After a full CI run on a clean tree, `make record` copies
+its figures into doc/record with the commit and date of the run, and
+`make datasheet` writes the tables from them.
 
-A whole CI run (.ci/run in a fresh clone of commit 42df8ab with an empty HOME,
-on 8 cores, beside one long loop run) took 38.7 minutes, against CI's limit of
-120 minutes and the aim of 60. Its stages took the times in the following
-table, from timestamps on every line of its output.
+The stages of the recorded CI run took the times in the following table.
+CI's own limit is 120 minutes, and the aim is 60.
+
+<!-- datasheet.py table: stages -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), stages.csv. -->
+
+Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
 
 | Stage | Time (s) |
 |---|---|
 | system and Python packages, netlists and the ring's GDS | 30 |
-| pytest (638 passed) | 16 |
+| pytest | 16 |
 | signoff raiclk.toml, spec check | 1979 |
-| signoff raiclk.toml, faults check (three faults, every corner at once) | 248 |
-| signoff ring.toml (DRC, LVS, extraction, top band on the extraction) | 47 |
+| signoff raiclk.toml, faults check | 248 |
+| signoff ring.toml | 47 |
 | whole run | 2321 |
 
-In that run the loop bench took 1540, 1463 and 1754 s of CPU at tt, ss and
-ff, the model bench 367, 295 and 298 s and the ring bench 565, 332 and 381 s.
-With the alignment centring's preset the loop read a DJ of 11.8, 8.4 and
-19.7 ps and a spur of -39.7, -43.0 and -35.0 dBc at tt, ss and ff, which meet
-their rows; the correction per pulse (12.1, 8.2 and 20.9 ps), the quadrature
-across the pulse (+3.3, +2.2 and +5.7 degrees) and model_agreement_loop at ff
-(21.9%) stand in signoff/pending. The earlier tables of this section give
-the run of commit 84b3614.
+<!-- datasheet.py end -->
+
+The CPU time of each bench in the same run is listed below.
+
+<!-- datasheet.py table: cpu -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), each bench's cpu_s. -->
+
+Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| loop | 1713 | 1507 | 1820 |
-| of it the fit | 289 | 275 | 359 |
-| of it the measured deck with its step | 614 | 590 | 624 |
-| model | 289 | 272 | 349 |
-| ring | 396 | 359 | 611 |
-| band_bank | 4 | 5 | 5 |
-| logic (once, no corner) | 298 | | |
-| ring, top band on the extraction (ring.toml) | 38 | 30 | 61 |
+| loop | not run | not run | not run |
 
-The fit reads above 300 s at ff outside CI as well (334 s in the three loop
-runs made together), so model_fit_cpu stays in signoff/pending. The figures of the CI run equal those of the loop, model and
-band bank runs made outside it on the same commit to the printed digit.
+<!-- datasheet.py end -->
 
 | Target | What it does |
 |---|---|
@@ -218,8 +221,9 @@ band bank runs made outside it on the same commit to the printed digit.
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
 | `make cosim` | the control logic in Icarus on the plant of each fitted corner, every co-simulation case, with a summary (JOBS=N runs N at once) |
 | `make lint` | Verilator lint of the control logic |
-| `make test` | netlists, pytest, then `signoff run` on each configuration in signoff/ |
-| `make datasheet` | the results tables of doc/datasheet.rst and the plots of doc/plots/ from the runs in RUNS (default build/signoff/raiclk build/bench) |
+| `make test` | Verilator lint, netlists, pytest, then `signoff run` on each configuration in signoff/ |
+| `make record` | doc/record from the CI run left in build/ (signoff's values tables, the bench logs and the stage times), naming HEAD's commit, which the tree must equal |
+| `make datasheet` | every results table of doc/datasheet.rst and of this README from doc/record; with RUNS="build/signoff/raiclk build/bench" the bench tables and doc/plots/ come from those runs, while working |
 
 make stops before it builds anything when $PDK_ROOT/sky130A is missing. It
 also stops when BLOCK or CORNER names no bench or corner, and lists the good
@@ -227,7 +231,9 @@ names.
 A bench run works in a folder of its own and replaces build/bench/BLOCK/CORNER
 only when the bench passes. A failed run is left in CORNER.failed beside the
 last good one. A run that waits for a free ngspice slot says so once on
-standard error.
+standard error. Every ngspice run states the stop time of each transient in
+its log and fails when the transient or a raw file that it wrote ends short
+of it, whatever ngspice's exit code.
 
 The crossings are listed in the following table. `make crossings` runs them
 in this order, each in its own folder build/bench/BLOCK/CROSSING with its log
@@ -280,7 +286,8 @@ prints its CPU time as cpu_s.
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the design review: failing cases, fixes and the runs that cover them |
-| doc/datasheet.rst | ports, block figures at every corner, the loop run, the start-up sequence and the register map |
+| doc/datasheet.rst | description, block diagram, ports, the rows and bench figures of the record, the start-up sequence and the register map |
+| doc/record/ | the record of one CI run: signoff's values tables (raiclk.csv, ring.csv), the bench figures (figures.csv), the stage times (stages.csv) and the run's commit and date (run.toml) |
 | doc/notes/ | one note per block: design failures met, with cause and fix |
 | doc/attempts/ | each recorded attempt at a missed limit: the change, the figure and the run |
 | doc/plots/ | band table, injection phase response, lock transient and step response, written by doc/plots.py from the runs in build/ |
