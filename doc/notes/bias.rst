@@ -190,6 +190,8 @@ at vdd and the pass gates and ladder at 0 V.
 
 The bias cell results are listed in the following table.
 
+The commit of the run in the following table was not recorded.
+
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
@@ -212,6 +214,8 @@ the bias cell in the same run. The code ramps over all 256 codes. Settling is
 the worst of the jumps 255 to 0, 0 to 255, 127 to 128 and back, to half a
 coarse step and to half a fine step. DNL and INL are given in fine steps
 against the line through codes 0 and 255.
+
+The commit of the run in the following table was not recorded.
 
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
@@ -266,6 +270,8 @@ PDK's model files with the gm/id of each pair from the operating point, and at
 tt from ten mismatch samples (seeds 1 to 10), each the trip of a DC sweep of
 vctrl about vref.
 
+The commit of the run in the following table was not recorded.
+
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
@@ -307,6 +313,8 @@ source behind 25 kohm within 50 ns of an edge, and the charge is what leaves
 vctrl through that resistance in the same time. The chop input is driven by a
 sky130_fd_sc_hd__inv_1.
 
+The commit of the run in the following table was not recorded.
+
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
@@ -341,6 +349,8 @@ resistors and capacitors) and the ff models at 1.71 V and 125 C (low resistors
 and capacitors). The results that differ from the corners are listed in the
 following table. Every other figure stayed inside its target.
 
+The commit of the run in the following table was not recorded.
+
 ==================================== ========= =========
 Figure                               ss, -40 C ff, 125 C
 ==================================== ========= =========
@@ -369,6 +379,8 @@ with ``make crossings BLOCK=bias``, ``BLOCK=vref_dac`` and ``BLOCK=wincomp``
 and CROSSINGS set to those two, on the schematic. The bias cell results are
 listed in the following table.
 
+The commit of the run in the following table was not recorded.
+
 ==================================== =============== ================ =====================
 Figure                               ss_low_passives ff_high_passives Target
 ==================================== =============== ================ =====================
@@ -387,6 +399,8 @@ Bench CPU time (s)                   4.8             4.4
 ==================================== =============== ================ =====================
 
 The DAC results are listed in the following table.
+
+The commit of the run in the following table was not recorded.
 
 ==================================== =============== ================ =====================
 Figure                               ss_low_passives ff_high_passives Target
@@ -415,6 +429,8 @@ at ss_low_passives is the carry from code 127 to 128, where the on
 resistance of the switches weighs most against the low resistors.
 
 The comparator results are listed in the following table.
+
+The commit of the run in the following table was not recorded.
 
 ==================================== =============== ================ =====================
 Figure                               ss_low_passives ff_high_passives Target

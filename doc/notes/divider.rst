@@ -60,6 +60,8 @@ with its 50 fF load and loads div4 with a sky130_fd_sc_hd__inv_1 and div8 and
 div8_b with 5 fF each. Delays run from the differential zero crossing or from
 vdd/2 to vdd/2. The table gives the results at 800 MHz.
 
+The commit of the run in the following table was not recorded.
+
 ============================================== ===== ===== =====
 Quantity                                       tt    ss    ff
 ============================================== ===== ===== =====
@@ -87,6 +89,8 @@ cycles. The band search visits about 250 MHz at ss and the highest band runs
 at about 1.6 GHz at ff, so the divider must work from 250 MHz to 1.6 GHz at
 every corner. The sweep results are given in the following table.
 
+The commit of the run in the following table was not recorded.
+
 ============================================== ===== ===== =====
 Quantity                                       tt    ss    ff
 ============================================== ===== ===== =====
@@ -110,6 +114,8 @@ correctly from every start state in both runs. At ff and 125 C it fails at
 hold for 20 ns, and at ss and -40 C it fails at 3 GHz. The cause of the
 failure at 100 MHz was not examined, because it lies outside the range.
 
+The commit of the run in the following table was not recorded.
+
 ===================================== ============ ============
 Quantity                              ss, -40 C    ff, 125 C
 ===================================== ============ ============
@@ -129,6 +135,8 @@ the cell nor its testbench load contains a resistor or capacitor of the PDK,
 so those crossings are the ss and ff corners for this cell, and the results
 in the following table equal the corner figures of section 3. The divider
 was not run there, for the same reason.
+
+The commit of the run in the following table was not recorded.
 
 ===================================== =============== ================
 Quantity                              ss_low_passives ff_high_passives

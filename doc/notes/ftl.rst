@@ -125,6 +125,8 @@ from transient runs with the amplifier and filter attached. The figures of
 ``make bench BLOCK=precharge`` at each corner are given in the following
 table.
 
+The commit of the run in the following table was not recorded.
+
 ===============================  ======  ======  ======  =========
 Figure                           tt      ss      ff      Bench
 ===============================  ======  ======  ======  =========
@@ -187,6 +189,8 @@ its two arms (resistors and series switches) times the common mode across an
 arm at vref mid, over 1 + A. The 3-sigma figures of ``make bench
 BLOCK=gilbert`` and ``make bench BLOCK=loopamp`` are given in the following
 table.
+
+The commit of the run in the following table was not recorded.
 
 ==================================  ======  ======  ======
 Figure (mV, 3 sigma)                tt      ss      ff
@@ -306,6 +310,8 @@ low) and ff_high_passives (ff, 1.89 V, -40 C, high). The bias stand-in keeps
 lower at 1.71 V and 5% higher at 1.89 V than these tables give. The
 Gilbert results are listed in the following table.
 
+The commit of the run in the following table was not recorded.
+
 ==============================  =========  ============  ===============  ================  ======================
 Figure                          slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target
 ==============================  =========  ============  ===============  ================  ======================
@@ -329,6 +335,8 @@ Bench CPU time (s)              51         53            61               56
 ==============================  =========  ============  ===============  ================  ======================
 
 The amplifier and precharge results are listed in the following table.
+
+The commit of the run in the following table was not recorded.
 
 ==============================  =========  ============  ===============  ================  ======================
 Figure                          slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target

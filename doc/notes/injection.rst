@@ -146,6 +146,8 @@ their raw files were read again with it. They are also from the sweep that
 section 3 replaced, 18 pulses 20 ring cycles apart over half a ring period.
 The results are listed in the following table.
 
+The commit of the run in the following table was not recorded.
+
 ========================= ========= ========= ========= =========
 Figure                    tt 800    tt 500    ss 800    ff 800
 ========================= ========= ========= ========= =========
@@ -180,6 +182,8 @@ Crossings
 The prc bench was run once outside CI at the four crossings of the
 specification's ranges (``make bench BLOCK=prc CORNER=<crossing>``,
 schematic). The results are listed in the following table.
+
+The commit of the run in the following table was not recorded.
 
 ==========================  ==========  ============  ===============  ================
 Figure                      slow_cold   fast_hot_low  ss_low_passives  ff_high_passives

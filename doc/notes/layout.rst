@@ -128,6 +128,8 @@ The following table lists the capacitance on every ring node in
 the capacitance to the bottom plates of the node's own bank, which lies in
 parallel with the bank capacitors.
 
+The commit of the run in the following table was not recorded.
+
 .. list-table:: Wiring capacitance per ring node, fF
    :header-rows: 1
 
@@ -222,6 +224,8 @@ bench's ``band_table.csv`` with the functions of ``model/ring_tune.py`` that
 the bench uses. ss and ff were not run. The schematic column is the tt
 column of the ring design notes (Results).
 
+The commit of the run in the following table was not recorded.
+
 .. list-table:: Ring bench at tt
    :header-rows: 1
 
@@ -258,6 +262,8 @@ carries 5 fF of estimated wire per node and the drawn ring carries 67 to
 69 fF. Probe runs of the bench's deck at code 0 and vctrl 1.25 V, with
 capacitors taken out of the extracted netlist, show where the frequency
 goes.
+
+The commit of the run in the following table was not recorded.
 
 .. list-table:: Code 0 at vctrl 1.25 V, tt, extracted netlist
    :header-rows: 1

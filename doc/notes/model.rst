@@ -175,6 +175,8 @@ the sequencer's binary search and 24 phase-response pulses. The rows
 noise_bandwidth (0.7 to 1.4 MHz) and pull_in (3% or more) are judged on
 bl_mhz and pull_in_pct, and both are met at every corner.
 
+The commit of the run in the following table was not recorded.
+
 ======================  ============  ============  ============
 Figure                  tt            ss            ff
 ======================  ============  ============  ============
@@ -203,6 +205,8 @@ The fit was later shortened (Bench run times, section "Model fit within
 response measures the peak, which the 24-pulse sweep missed, and the Gilbert
 deck starts from pdref's settled servo state, which moved the null and with
 it the predicted equilibrium.
+
+The commit of the run in the following table was not recorded.
 
 ======================  ============  ============  ============
 Figure                  tt            ss            ff
@@ -249,6 +253,8 @@ The cold start row waits on the logic and will carry this.
 The first run of the model bench, on the blocks as first merged (a = 0.05,
 pdref not yet following the pulse generator's width), gave the figures of
 the following table.
+
+The commit of the run in the following table was not recorded.
 
 ========================  =========  =========  =========
 Figure                    tt         ss         ff       
@@ -374,6 +380,8 @@ corner (schematic against the model fitted at the same corner). Other runs
 shared the machine, so the CPU times are high. doc/plots/step.png shows the
 two responses at tt.
 
+The commit of the run in the following table was not recorded.
+
 ======================  ==========  ==========  ==========
 Figure                  tt          ss          ff
 ======================  ==========  ==========  ==========
@@ -421,6 +429,8 @@ exchanges the lengths of R1 and R2 in the loop filter, so the series arm
 becomes 18.7 kohm and the R2-C arm 486 kohm. The model bench on a patched
 copy (``make model CORNER=tt``, model fitted to the schematic) ran to its
 end and gave the figures in the following table, next to the design at tt.
+
+The commit of the run in the following table was not recorded.
 
 ======================  ============  ============
 Figure                  Design        Patched copy

@@ -143,25 +143,29 @@ The bench drives refbuf from a 100 MHz 50% square through 50 ohm, loads refclk
 with pdref and one sky130_fd_sc_hd__inv_1, and loads inj with one inj_switch
 cell (W=2) or two (W=4). Width is taken at vdd/2 on the switch gate, and delay
 runs from the rising refclk edge at vdd/2 to the centre of the pulse. Edges are
-10% to 90%.
+10% to 90%. The figures come from ``make bench BLOCK=pulsegen CORNER=...`` at
+commit 66e70f2, whose circuits are those of 363c97d (schematic).
 
 ============================ ======= ======= =======
 Figure                       tt      ss      ff
 ============================ ======= ======= =======
-width_ps, one switch         192.7   243.9   149.8
-delay_ps, one switch         174.5   224.8   133.9
-rise_ps / fall_ps            43 / 46 53 / 56 38 / 39
-width_x2_ps, two switches    193.1   244.5   150.7
-delay_x2_ps, two switches    180.4   231.9   139.0
-rise_x2_ps / fall_x2_ps      50 / 50 61 / 61 43 / 42
-off_level_mv, inj_en low     1.7     1.7     2.0
-power_uw                     8.7     8.6     9.0
-cpu_s                        25      29      25
+width_ps, one switch         248.6   316.3   191.7
+delay_ps, one switch         202.7   261.6   155.1
+rise_ps / fall_ps            44 / 47 55 / 58 39 / 40
+width_x2_ps, two switches    249.7   318.1   192.9
+delay_x2_ps, two switches    209.3   269.8   160.5
+rise_x2_ps / fall_x2_ps      53 / 52 65 / 65 45 / 45
+off_level_mv, inj_en low     1.7     1.7     1.9
+power_uw                     10.1    10.0    10.3
+cpu_s                        21      20      18
 ============================ ======= ======= =======
 
-With the present pdref on refclk the rising refclk edge is slower than with the
-first replica, and the pulse is about 7 ps narrower and its centre about 4 ps
-later at every corner.
+An earlier run of the same bench on an earlier circuit (commit not recorded)
+read 192.7, 243.9 and 149.8 ps of width at tt, ss and ff. The pdref copies on
+refclk were changed since, and the cause of the wider pulse has not been
+isolated. The crossing and explore runs below were made on that earlier
+circuit, so they compare with its width at tt (192.7 ps) and not with the
+table above.
 
 The results of the reference buffer bench are listed in the following table.
 The bench drives refbuf, pdref and pulsegen from 50 ohm with a 45% and a 55%
@@ -172,6 +176,8 @@ Duty is the mean of the last ten cycles of pdref minus pdref_b, t_rep is the
 mean delay from refclk to pdref at vdd/2, and settling is the time after which
 vservo stays within 10 mV of its final value. Power is the worst of the three
 100 MHz cases.
+
+The commit of the run in the following table was not recorded.
 
 ================================ ======= ======= =======
 Figure                           tt      ss      ff
@@ -221,6 +227,8 @@ replica minus the path, so a positive dt is a late pdref. A duty error moves
 the centre of the high time by (duty - 50%) T/2, which is given separately as
 the centre shift.
 
+The commit of the run in the following table was not recorded.
+
 ================================ ======= ======= =======
 Figure                           tt      ss      ff
 ================================ ======= ======= =======
@@ -259,6 +267,8 @@ mismatch samples.
 The servo was checked with ten mismatch samples at tt and 100 MHz (seeds 1 to
 10, device mismatch switched on in the corner's header), each from a 4 us run.
 
+The commit of the run in the following table was not recorded.
+
 ======================== =========
 Figure                   tt
 ======================== =========
@@ -282,6 +292,8 @@ slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors), fast_hot_low
 ff_high_passives (ff, 1.89 V, -40 C, high). The pulse generator results are
 listed in the following table.
 
+The commit of the run in the following table was not recorded.
+
 ============================  =========  ============  ===============  ================  ====================
 Figure                        slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target
 ============================  =========  ============  ===============  ================  ====================
@@ -298,14 +310,17 @@ cpu_s                         29         23            27               27
 
 The width is 175 ps at both 125 C crossings with low resistors and
 capacitors, whatever the process, but 371 ps at slow_cold and 292 ps at
-ff_high_passives, where -40 C meets high resistors and capacitors. The
-corners pair the high corner with 125 C and give 150 to 244 ps. At slow_cold
+ff_high_passives, where -40 C meets high resistors and capacitors. On the
+same circuit the corners, which pair the high corner with 125 C, gave 150 to
+244 ps. At slow_cold
 the pulse lasts nearly a third of the 1.25 ns ring period at 800 MHz.
 
 The same testbench was run at further conditions to separate the causes, on
 a copy of the corner header with the process, supply, temperature and
 passive corner given in the following table (explore runs, not make
 targets, schematic).
+
+The commit of the run in the following table was not recorded.
 
 =======  ========  ===============  ==============  ===========
 Process  vdd (V)   Temperature (C)  Passives        width_ps
@@ -335,6 +350,8 @@ list. The edges with two switches reach 75 ps at ss_low_passives, against
 The reference buffer results are listed in the following table. Duty is
 that of pdref minus pdref_b, as in section 5.
 
+The commit of the run in the following table was not recorded.
+
 ============================  =========  ============  ===============  ================  ====================
 Figure                        slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target
 ============================  =========  ============  ===============  ================  ====================
@@ -363,6 +380,8 @@ The replica bench results are listed in the following table. The slow_cold
 column comes from a second run of ``make bench BLOCK=pdref CORNER=slow_cold``
 after the bench was changed to continue its settling runs (see Servo ringing
 read as settled).
+
+The commit of the run in the following table was not recorded.
 
 ============================  =========  ============  ===============  ================  ====================
 Figure                        slow_cold  fast_hot_low  ss_low_passives  ff_high_passives  Target

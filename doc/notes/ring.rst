@@ -73,6 +73,8 @@ Results
 The results were produced by ``make bench BLOCK=ring CORNER=<corner>`` on
 the schematic.
 
+The commit of the run in the following table was not recorded.
+
 .. list-table:: Ring bench
    :header-rows: 1
 
@@ -178,6 +180,8 @@ did and leave the nbias voltage and the start-up unchanged. The bias bench
 results with the eight units are listed in the following table. They were
 produced by ``make bench BLOCK=bias CORNER=<corner>`` on the schematic.
 
+The commit of the run in the following table was not recorded.
+
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
@@ -201,6 +205,8 @@ threshold from 125 C at ss to -40 C at ff. A res_high_po in its source makes
 the gain depend more on the resistor. The same runs gave the following
 slopes, 0.1 V either side of mid-window in the band nearest 800 MHz, with a
 resistor of W=1.41 (L=22 is about 5 kohm) and the tail at 34 units.
+
+The commit of the run in the following table was not recorded.
 
 .. list-table:: K_VCO of degenerated vctrl devices, ring explore runs
    :header-rows: 1
@@ -314,6 +320,8 @@ fitted to all codes. The bank_monotonic row needs every step between
 adjacent codes to be positive, and bank_weights allows a bit error of 20%.
 The bench gave the results in the following table (schematic).
 
+The commit of the run in the following table was not recorded.
+
 ==================================== ========== ========== ==========
 Figure                               tt         ss         ff
 ==================================== ========== ========== ==========
@@ -354,6 +362,8 @@ Before the fault was moved, the ring bench on a patched copy (``make bench
 BLOCK=ring CORNER=tt``, schematic) printed every figure and gave the results
 in the following table, next to the design at tt.
 
+The commit of the run in the following table was not recorded.
+
 ==================================== ========== =============
 Figure                               Design     Patched copy
 ==================================== ========== =============
@@ -392,6 +402,8 @@ specification's ranges (``make bench BLOCK=ring CORNER=<crossing>``, each
 crossing in its own run, schematic). Every range row holds there, and the
 supply gain is highest at slow and cold. The results are listed in the
 following table.
+
+The commit of the run in the following table was not recorded.
 
 =============================  =========  ============  ===============  ================
 Figure                         slow_cold  fast_hot_low  ss_low_passives  ff_high_passives

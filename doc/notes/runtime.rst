@@ -107,6 +107,8 @@ seconds. Other benches shared the machine during these runs, at a load of 2
 to 8 on 8 cores, and the same decks took up to 20% more CPU time at the
 higher loads (the whole new fit at tt 288 and 314 s in two runs).
 
+The commit of the run in the following table was not recorded.
+
 ==============  ======  ======  ======  ======  ======  ======
 Part            tt old  tt new  ss old  ss new  ff old  ff new
 ==============  ======  ======  ======  ======  ======  ======
@@ -128,6 +130,8 @@ before and after the change.
 The figures of the fit before and after are listed in the following table
 (``make model``, schematic). vctrl is the predicted equilibrium, and the
 tuning point (0.8587, 0.8673 and 0.9260 V) is unchanged.
+
+The commit of the run in the following table was not recorded.
 
 ======================  =======  =======  =======  =======  =======  =======
 Figure                  tt old   tt new   ss old   ss new   ff old   ff new
@@ -196,6 +200,8 @@ not change read between 4% more and 22% less than in the table above (the
 phase response at tt 88.7 s against 104.3 s), so the totals mostly show the
 load.
 
+The commit of the run in the following table was not recorded.
+
 ==============  ======  ======  ======
 Part            tt      ss      ff
 ==============  ======  ======  ======
@@ -235,6 +241,8 @@ and ff on the unchanged tree. They are listed in the following table, with
 the simulated time in ns, the time points, the Newton iterations a time point
 and the rejected time points. The CPU times are those of the same reruns,
 made on a loaded machine.
+
+The commit of the run in the following table was not recorded.
 
 ====================  ======  ======  =====  ====  =====  ======  =====  ====  =====
 Deck                  ns      tt pts  it/pt  rej   tt s   ff pts  it/pt  rej   ff s
@@ -296,6 +304,8 @@ phase response, whose decks are unchanged, read up to 53% more, so these
 totals show the load more than the change. The last column is the old ff
 run with each changed part scaled by its share from the decks run side by
 side.
+
+The commit of the run in the following table was not recorded.
 
 ==============  ======  ======  ======  ======  ======  ======  ======
 Part            tt old  tt new  ss old  ss new  ff old  ff new  ff pair
