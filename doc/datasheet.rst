@@ -165,8 +165,8 @@ The record also holds rows that the configuration no longer has: model_agreement
 
 .. datasheet.py end
 
-The drawn ring's row is read on the extracted ring, with the output buffers
-from their schematic.
+The row of the drawn ring is listed in the following table. It is read on the
+extracted ring, with the output buffers from their schematic.
 
 .. datasheet.py table: rows_ring
 .. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), limits from signoff/ring.toml, pending rows from signoff/pending.
@@ -186,8 +186,9 @@ drawn_range_high at least 800 MHz      not run  not run  not run           pendi
 
 The benches print more figures than the rows read. Those of the same CI run
 are listed in this section, and the block notes in doc/notes give the runs
-of every block bench outside CI. Each ring figure carries 5 fF of estimated
-wire load on every ring node.
+of every block bench outside CI. The block figures are listed in the
+following table, and each ring figure carries 5 fF of estimated wire load on
+every ring node.
 
 .. datasheet.py table: block
 .. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.

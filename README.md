@@ -206,6 +206,8 @@ Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
 
 <!-- datasheet.py end -->
 
+The make targets are listed in the following table.
+
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every cells/*.sch into build/cells/ |
@@ -283,12 +285,14 @@ prints its CPU time as cpu_s.
 
 ## 5 Documents
 
+The documents of the project are listed in the following table.
+
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the design review: failing cases, fixes and the runs that cover them |
 | doc/datasheet.rst | description, block diagram, ports, the rows and bench figures of the record, the start-up sequence and the register map |
 | doc/record/ | the record of one CI run: signoff's values tables (raiclk.csv, ring.csv), the bench figures (figures.csv), the stage times (stages.csv) and the run's commit and date (run.toml) |
-| doc/notes/ | one note per block: design failures met, with cause and fix |
+| doc/notes/ | one note per block, and one on the deck runs and the record: design failures met, with cause and fix |
 | doc/attempts/ | each recorded attempt at a missed limit: the change, the figure and the run |
 | doc/plots/ | band table, injection phase response, lock transient and step response, written by doc/plots.py from the runs in build/ |
 | signoff/pending | every row, bench, cell and fault not yet met or built, with its reason |
