@@ -208,15 +208,6 @@ def plan(deck_text):
             append = True
         elif command == "unset" and len(words) > 1 and words[1].lower() == "appendwrite":
             append = False
-        elif command == "run":
-            if len(cards) != 1:
-                raise SimulationError(f"run needs exactly one analysis card, the deck holds "
-                                      f"{len(cards)}")
-            current, card = cards[0]
-            stop = _stop(card.split(), card) if current == "tran" else None
-        elif command in ANALYSES:
-            current = command
-            stop = _stop(words, lines[number]) if command == "tran" else None
         elif command == "write":
             if len(words) < 2:
                 raise SimulationError("write without a file name")
@@ -226,10 +217,16 @@ def plan(deck_text):
             if not append:
                 written.clear()
             written.append((current, stop))
-            continue
-        else:
-            continue
-        if command in ("run", *ANALYSES):
+        elif command == "run" or command in ANALYSES:
+            if command == "run":
+                if len(cards) != 1:
+                    raise SimulationError(f"run needs exactly one analysis card, the deck holds "
+                                          f"{len(cards)}")
+                current, card = cards[0]
+                words = card.split()
+            else:
+                current, card = command, lines[number]
+            stop = _stop(words, card) if current == "tran" else None
             found.analyses.append(current)
             if current == "tran":
                 found.stops.append(stop)
@@ -393,7 +390,6 @@ def require(found, *names):
     if missing:
         raise SimulationError("measure gave no value: " + ", ".join(missing))
     return [found[name] for name in names]
-
 
 
 # ------------------------------------------------------------------------------
