@@ -116,8 +116,7 @@ and moves the presets of vctrl and the node until the DJ change still to
 come is within 3 ps (section 4). The measured deck then runs once from that
 preset with a 50 ps phase error, at a 6.25 ps maximum step, with nothing
 changed during the run, and after its window it moves the reference 60 ps
-earlier for the model's step response and then rides 20 mV of 10 MHz ripple
-on vdd.
+earlier for the model's step response.
 
 Four flops in the core capture the lock-point taps (div8, div4, div2, pol3)
 between two pol3 edges once a reference cycle, and the logic takes the code
