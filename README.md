@@ -89,6 +89,13 @@ Record of the CI run of commit 42df8ab (date not recorded). Provisional record: 
 | correction | -6 to 6 | ps | 12.1 | 8.2 | 20.9 | schematic |  |
 | first_edge | -4 to 4 | ps | not run | not run | not run |  |  |
 | quad_edge | -3 to 3 | deg | not run | not run | not run |  |  |
+| align_sign | at least 100 | % | not run | not run | not run |  |  |
+| align_swept | at least 1 |  | not run | not run | not run |  |  |
+| align_inverts | at least 1 |  | not run | not run | not run |  |  |
+| align_null_direct | -4 to 4 | ps | not run | not run | not run |  |  |
+| align_null_swapped | -4 to 4 | ps | not run | not run | not run |  |  |
+| align_turned | at least 1 |  | not run | not run | not run |  |  |
+| lock_polarity | at least 1 |  | not run | not run | not run |  |  |
 | bank_monotonic | at least 0 | fF | not run | not run | not run |  |  |
 | bank_weights | at most 20 | % | not run | not run | not run |  |  |
 
