@@ -94,10 +94,10 @@ CHOP_EDGE = 100e-12
 # Detector readings: the first READ_SKIP after a preset belong to the state
 # the preset carried over; the sign is judged beyond SIGN_BAND of zero
 # spacing shift, the plan's bound on a chop state's null; the code moves
-# once, by MOVE_CODES at most.
+# once, by MOVE_CODES at most, the logic's reach in lock.
 READ_SKIP = 2
 SIGN_BAND = 4e-12
-MOVE_CODES = 4
+MOVE_CODES = 24
 
 LONG_TAUS = 3
 LONG_EVERY = 50
@@ -607,6 +607,7 @@ class Lock:
             "detector_v": float(difference[-DETECTOR_CYCLES:].mean()),
             "handed": handed,
             "vctrl": float(levels.mean()),
+            "vctrl_end": float(cycle_means(plot, "v(vctrl)", pulses)[-SLOW_CYCLES:].mean()),
             "drift": settling.drift_rate(centres[-SLOW_CYCLES:], nodes[-SLOW_CYCLES:]),
             "step": loopcheck.in_step(edges(plot, "refclk", self.vdd),
                                       edges(plot, "clk0", self.vdd),
@@ -626,17 +627,17 @@ class Lock:
 
 
 def converge(lock, model, plan):
-    """The ten-cycle check, then two settling checks, the code placed from the
-    detector's readings in the first.
+    """The ten-cycle check, two settling checks, and the code placed from the
+    detector's readings in them.
 
-    The ten-cycle check corrects the model's ring from its free-running error,
-    and its pull-in from the preset sweeps the detector across the pulse,
-    which gives the detector's transfer. The first settling check reads the
-    held difference in both chop states near the lock at the model's code,
-    and the code moves once, to the code nearest the mean of the two states'
-    turns. The second settling check, at that code, reads the detector again,
-    and the presets of vctrl and the filter node go where the line through
-    the two checks' drifts crosses zero.
+    The ten-cycle check corrects the model's ring from its free-running error.
+    The two settling checks at the model's code put the presets of vctrl and
+    the filter node where the line through their two drifts crosses zero, and
+    the model is matched to that settled lock. Every reading of the three
+    checks, whose pull-in sweeps the detector across the pulse, gives the
+    detector's transfer and each chop state's null against the spacing shift
+    of the same pulse. The code then moves once, to the code nearest the mean
+    of the two states' turns, with the matched model's presets there.
     """
     tau = model.loop.slow_mode(model.prediction["state"])
     lock.say("slow_tau_us", tau * 1e6, ".4g")
@@ -645,40 +646,47 @@ def converge(lock, model, plan):
     # preset, so every check hands their state at its end to the next preset.
     found = lock.check(plan)
     plan = model.correct(found["eps"], found["vctrl"]) | {"handed": found["handed"]}
+    lock.say("vctrl_preset_v", plan["vctrl"])
+    lock.say("node_preset_v", plan["node"])
+    plan, status, second = settle_checks(lock, model, plan, tau)
+    rows = found["rows"] + status["rows"]
     try:
-        gain, nulls = loopcheck.detector_fit(found["rows"])
+        gain, nulls = loopcheck.detector_fit(rows)
     except ValueError as error:
-        raise SimulationError(f"the ten-cycle check's detector readings: {error}") from error
+        raise SimulationError(f"the checks' detector readings: {error}") from error
     lock.say("align_check_gain_mv_ps", gain * 1e-9, ".4g")
     lock.say("align_check_null_direct_ps", nulls[0] * 1e12, ".4g")
     lock.say("align_check_null_swapped_ps", nulls[1] * 1e12, ".4g")
-    lock.say("vctrl_preset_v", plan["vctrl"])
-    lock.say("node_preset_v", plan["node"])
-    plan, status = settle_checks(lock, model, plan, tau, gain)
+
+    code = plan["code"]
+    model.match(code, plan["eps"], plan["vctrl"])
+    placed = place(lock, model, plan, second, gain, nulls)
+    if placed["code"] != code:
+        # The DAC and the amplifier belong to the old code, so the operating
+        # point solves them again.
+        handed = {node: value for node, value in plan["handed"].items()
+                  if not node.startswith(SOLVED)}
+        plan = model.at(placed["code"]) | {"handed": handed}
+    lock.say("vctrl_final_v", plan["vctrl"])
     lock.say("start_confirmed", status["confirmed"], "d")
-    return plan, status, tau
+    return plan, status | {"placed": placed}, tau
 
 
-def settled_rows(rows):
-    """The readings of a settling check once the lock has settled."""
-    if len(rows) < SETTLED_READINGS:
-        raise SimulationError(f"{len(rows)} detector readings in a settling check, "
-                              f"{SETTLED_READINGS} needed")
-    return rows[-SETTLED_READINGS:]
-
-
-def place(lock, model, plan, rows, gain):
+def place(lock, model, plan, found, gain, nulls):
     """The code nearest the mean of the two chop states' turns.
 
-    Near the lock each state's held difference over the transfer places its
-    null against the measured spacing shift, and the model's free-running
-    error at the codes either side gives the shift's change a code.
+    The second settling check's last readings, carried to the settled lock
+    along K_VCO, give the spacing shift at the model's code, and the matched
+    model's free-running error at the codes either side gives its change a
+    code.
     """
+    rows = found["rows"][-SETTLED_READINGS:]
     polarity = int(all(row["rising"] for row in rows))
-    shares, held = loopcheck.state_readings(rows)
-    shift = float(np.mean([row["shift"] for row in rows]))
-    nulls = tuple(shift - value / gain for value in held)
+    shares, _ = loopcheck.state_readings(rows)
     loop = model.loop
+    f0 = RATIO * lock.rate.fref
+    shift = float(np.mean([row["shift"] for row in rows])) + \
+        lock.rate.tref * loop.ring.kvco * (plan["vctrl"] - found["vctrl_end"]) / f0
     code = plan["code"]
     errors = []
     for neighbour in (code - 1, code + 1):
@@ -697,78 +705,50 @@ def place(lock, model, plan, rows, gain):
     lock.say("align_model_direct_late_pct", shares[0], ".4g")
     lock.say("align_model_swapped_late_pct", shares[1], ".4g")
     lock.say("align_shift_model_ps", shift * 1e12, ".4g")
-    lock.say("align_near_null_direct_ps", nulls[0] * 1e12, ".4g")
-    lock.say("align_near_null_swapped_ps", nulls[1] * 1e12, ".4g")
     lock.say("align_shift_per_code_ps", per_code * 1e12, ".4g")
     lock.say("align_turn_direct_code", turns[0], ".5g")
     lock.say("align_turn_swapped_code", turns[1], ".5g")
     lock.say("vref_code_placed", placed, "d")
     lock.say("align_move_codes", placed - code, "d")
     return {"gain": gain, "nulls": nulls, "per_code": per_code, "code": placed,
-            "from": code, "shares": shares}
+            "from": code, "shares": shares, "turns": turns}
 
 
-def settle_checks(lock, model, plan, tau, gain):
-    """Two settling checks, the first at the model's code, the second at the
-    placed code.
+def settle_checks(lock, model, plan, tau):
+    """Two settling checks at the model's code.
 
     Each compares the free-running error of its first ten cycles with the
     plan's and reads the drift of the filter capacitor's node over its last
     eight. At the model's slow-mode time constant the first drift gives the
-    move of vctrl still to come, to which the model adds the move of its
-    equilibrium with the code. The second check, from that preset, gives the
-    real ratio of the move to the estimate, so the final preset lies where the
-    line through the two drifts crosses zero. The plan's error moves with the
-    presets along K_VCO, because the model's own equilibrium sits several
-    millivolts off the transistors'.
+    move of vctrl still to come, and the second check, from the moved preset,
+    gives the real ratio of the move to the estimate, so the settled preset
+    lies where the line through the two drifts crosses zero. The plan's error
+    moves with the presets along K_VCO, because the model's own equilibrium
+    sits several millivolts off the transistors'.
     """
     f0 = RATIO * lock.rate.fref
     kvco = model.loop.ring.kvco
-
-    first = lock.check(plan, "settle1", SETTLE_CHECK_CYCLES)
-    placed = place(lock, model, plan, settled_rows(first["rows"]), gain)
-    estimate = settling.remaining(first["drift"], tau)
-    report(lock, "settle1", plan, first, estimate, kvco)
-    shift = {"vctrl": 0.0, "node": 0.0}
-    second_plan = plan
-    if placed["code"] != plan["code"]:
-        here = model.loop.equilibrium(plan["code"])
-        second_plan = model.at(placed["code"])
-        shift = {"vctrl": second_plan["vctrl"] - here.vctrl, "node": second_plan["node"] - here.node}
-        # The DAC and the amplifier belong to the old code, so the operating
-        # point solves them again.
-        first["handed"] = {node: value for node, value in first["handed"].items()
-                           if not node.startswith(SOLVED)}
-    vctrl = plan["vctrl"] + estimate + shift["vctrl"]
-    plan = second_plan | {"vctrl": vctrl, "node": plan["node"] + estimate + shift["node"],
-                          "eps": first["eps"] + kvco * (vctrl - first["vctrl"]) / f0,
-                          "handed": first["handed"]}
-    lock.say("settle1_move_mv", (estimate + shift["vctrl"]) * 1e3, ".4g")
-
-    second = lock.check(plan, "settle2", SETTLE_CHECK_CYCLES)
-    late = settling.remaining(second["drift"], tau)
-    offset = report(lock, "settle2", plan, second, late, kvco)
-    # The first move less the code's share is the first estimate, so the
-    # ratio of the move still to come to the estimate is estimate / (estimate - late).
-    move = late
-    if estimate != late:
-        move *= float(np.clip(estimate / (estimate - late), 1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
-    lock.say("settle2_move_mv", move * 1e3, ".4g")
-    vctrl = plan["vctrl"] + move
-    plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
-                   "eps": second["eps"] + kvco * (vctrl - second["vctrl"]) / f0,
-                   "handed": second["handed"]}
-    status = {"confirmed": int(offset <= START_ERROR_LIMIT), "placed": placed,
-              "rows": settled_rows(second["rows"])}
-    return plan, status
-
-
-def report(lock, name, plan, found, estimate, kvco):
-    """Print a settling check's offset from its plan and the DJ change still to come."""
-    offset = 100 * abs(found["eps"] - plan["eps"])
-    lock.say(f"{name}_offset_pct", offset, ".4g")
-    lock.say(f"{name}_settle_ps", settling.dj_change_ps(estimate, kvco, lock.rate.fref), ".4g")
-    return offset
+    rows, last, found, offset = [], None, None, None
+    for index in range(1, SETTLE_CHECKS + 1):
+        name = f"settle{index}"
+        found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
+        rows += found["rows"]
+        offset = 100 * abs(found["eps"] - plan["eps"])
+        estimate = settling.remaining(found["drift"], tau)
+        move = estimate
+        if last is not None and last[1] != estimate:
+            ratio = (plan["vctrl"] - last[0]) / (last[1] - estimate)
+            move *= float(np.clip(ratio, 1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
+        last = (plan["vctrl"], estimate)
+        lock.say(f"{name}_offset_pct", offset, ".4g")
+        lock.say(f"{name}_settle_ps", settling.dj_change_ps(estimate, kvco, lock.rate.fref), ".4g")
+        lock.say(f"{name}_move_mv", move * 1e3, ".4g")
+        vctrl = plan["vctrl"] + move
+        plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
+                       "eps": found["eps"] + kvco * (vctrl - found["vctrl"]) / f0,
+                       "handed": found["handed"]}
+    status = {"confirmed": int(offset <= START_ERROR_LIMIT), "rows": rows}
+    return plan, status, found
 
 
 def lock_in(env, runner, model=None):
@@ -917,15 +897,16 @@ def detector_rows(plot, vdd, rate, stop=None):
     return [row for row in rows if stop is None or row["pulse"] < stop]
 
 
-def detector_figures(rows, settle_rows, placed, rate):
+def detector_figures(rows, window_rows, placed):
     """The detector proven on the measured deck's pull-in and step, and the
-    placed code read at the settling checks."""
+    placed code read over the window."""
     try:
         figures = loopcheck.detector_proof(rows, SIGN_BAND)
-        shares, held = loopcheck.state_readings(settle_rows)
+        shares, held = loopcheck.state_readings(window_rows)
     except ValueError as error:
         raise SimulationError(f"detector figures: {error}") from error
-    residual = float(np.mean(held)) / placed["gain"]
+    residual = float(np.mean(held)) / (figures["align_gain_mv_ps"] * 1e9)
+    before = placed["shares"]
     return figures | {
         "lock_polarity_ok":       int(all(row["rising"] for row in rows)),
         "vref_code_model":        placed["from"],
@@ -933,6 +914,10 @@ def detector_figures(rows, settle_rows, placed, rate):
         "align_move_codes":       placed["code"] - placed["from"],
         "align_direct_late_pct":  shares[0],
         "align_swapped_late_pct": shares[1],
+        "align_direct_turned":    int(placed["code"] != placed["from"]
+                                      and (before[0] > 50) != (shares[0] > 50)),
+        "align_swapped_turned":   int(placed["code"] != placed["from"]
+                                      and (before[1] > 50) != (shares[1] > 50)),
         "align_tie":              int((shares[0] > 50) != (shares[1] > 50)),
         "align_residual_ps":      residual * 1e12,
         "align_code_ps":          abs(placed["per_code"]) * 1e12,
@@ -1017,7 +1002,6 @@ def main():
     model, lock, plan, status, tau = lock_in(env, runner, model)
     rate = lock.rate
     placed = status["placed"]
-    model.match(placed["code"], plan["eps"], plan["vctrl"])
 
     # measured run: one deck from the settled preset with a phase error, the
     # reference step after the window and the supply ripple after the step
@@ -1046,7 +1030,8 @@ def main():
     figures |= lockcode_figures(plot, vdd, env["SIGNOFF_CORNER"], window_start, window_end)
     figures |= step_figures(plot, vdd, model, rate, step_time, runner.folder)
     rows = detector_rows(plot, vdd, rate, stop=ripple_start)[READ_SKIP:]
-    figures |= detector_figures(rows, status["rows"], placed, rate)
+    window_rows = [row for row in rows if window_start <= row["pulse"] <= window_end]
+    figures |= detector_figures(rows, window_rows, placed)
     ripple, _ = loopcheck.analyse(final / "loop.raw", ripple_start, ripple_end, vdd)
     figures["ripple_dj_pp_ps"] = ripple["dj_pp_ps"]
     figures["ripple_slips"] = ripple["slips"]
