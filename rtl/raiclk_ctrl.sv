@@ -65,6 +65,8 @@ module raiclk_ctrl (
   logic        track_fail;
   logic        no_count;
   logic        lost;
+  logic        align_fail;
+  logic [1:0]  align_state;
   logic        tracking_started;
   logic        in_locked;
   logic        watch_div4;
@@ -176,6 +178,8 @@ module raiclk_ctrl (
     .lost          (lost),
     .state         (state),
     .align_early   (align_early),
+    .align_fail    (align_fail),
+    .align_state   (align_state),
     .lock_code     (lock_code),
     .band          (band),
     .vref_code     (vref_code),
@@ -218,6 +222,8 @@ module raiclk_ctrl (
     .track_fail       (track_fail),
     .no_count         (no_count),
     .lost             (lost),
+    .align_fail       (align_fail),
+    .align_state      (align_state),
     .tracking_started (tracking_started),
     .in_locked        (in_locked),
     .watch_div4       (watch_div4)

@@ -31,6 +31,8 @@ module raiclk_regs (
   input  logic        lost,
   input  logic [2:0]  state,
   input  logic        align_early,
+  input  logic        align_fail,
+  input  logic [1:0]  align_state,
   input  logic [3:0]  lock_code,
   input  logic [5:0]  band,
   input  logic [7:0]  vref_code,
@@ -44,6 +46,7 @@ module raiclk_regs (
   localparam logic [3:0] STATE      = 4'd4;
   localparam logic [3:0] MONITOR_LO = 4'd5;
   localparam logic [3:0] MONITOR_HI = 4'd6;
+  localparam logic [3:0] ALIGN      = 4'd7;
 
   logic       write;
   logic       read;
@@ -88,6 +91,7 @@ module raiclk_regs (
       STATE:      read_value = {lock_code, align_early, state};
       MONITOR_LO: read_value = monitor_low;
       MONITOR_HI: read_value = {4'd0, monitor_high};
+      ALIGN:      read_value = {5'd0, align_state, align_fail};
       default:    read_value = 8'd0;
     endcase
   end

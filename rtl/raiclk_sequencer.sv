@@ -49,6 +49,8 @@ module raiclk_sequencer (
   output logic       track_fail,
   output logic       no_count,
   output logic       lost,
+  output logic       align_fail,
+  output logic [1:0] align_state,
   output logic       tracking_started,
   output logic       in_locked,
   output logic       watch_div4
@@ -73,6 +75,10 @@ module raiclk_sequencer (
   localparam logic [11:0] CHOP_SETTLE      = 12'd8;
   localparam logic [7:0]  READINGS         = 8'd120;
   localparam logic [7:0]  MAJORITY         = 8'd90;
+  localparam logic [7:0]  HALF_READINGS    = 8'd60;
+  localparam logic [9:0]  TIE_SPAN         = 10'd3;
+  localparam logic [9:0]  ALIGN_REACH      = 10'd16;
+  localparam logic [5:0]  ROUND_HOLDS      = 6'd40;
   localparam logic [7:0]  VREF_MID         = 8'd128;
   localparam logic [7:0]  COARSE_STEP      = 8'd4;
   localparam logic [16:0] PROBE_CYCLES     = 17'd65536;
@@ -97,9 +103,9 @@ module raiclk_sequencer (
   } centring_t;
 
   typedef enum logic [1:0] {
-    ALIGN_DIRECT  = 2'd0,
-    ALIGN_SWAPPED = 2'd1,
-    ALIGN_WATCH   = 2'd2
+    ALIGN_WALK  = 2'd0,
+    ALIGN_WATCH = 2'd1,
+    ALIGN_HELD  = 2'd2
   } alignment_t;
 
   typedef enum logic [1:0] {
@@ -143,6 +149,17 @@ module raiclk_sequencer (
   logic [7:0]  swapped_count;
   logic [16:0] probe_timer;
   alignment_t  alignment;
+  logic [7:0]  track_code;
+  logic [7:0]  anchor;
+  logic        agreed;
+  logic        fine_last;
+  logic        direct_was_rise;
+  logic        direct_was_fall;
+  logic        swapped_was_rise;
+  logic        swapped_was_fall;
+  logic        found_direct;
+  logic        found_swapped;
+  logic [5:0]  round_holds;
 
   // lock
   logic [6:0]  steady;
@@ -188,10 +205,24 @@ module raiclk_sequencer (
   logic       swapped_up;
   logic       swapped_down;
   logic       decide;
-  logic [8:0] round_count;
-  logic       round_up;
-  logic       round_down;
-  logic       round_turn;
+  logic       direct_rise;
+  logic       direct_fall;
+  logic       swapped_rise;
+  logic       swapped_fall;
+  logic       agree_rise;
+  logic       agree_fall;
+  logic       agree;
+  logic       direct_turned;
+  logic       swapped_turned;
+  logic [7:0] direct_edge;
+  logic [7:0] swapped_edge;
+  logic       both_found;
+  logic       coarse_last;
+  logic       walk_rise;
+  logic [7:0] walk_size;
+  logic [9:0] walk_next;
+  logic       walk_inside;
+  logic       walk_allowed;
   logic       direct_moved;
   logic       swapped_moved;
   logic       moved;
@@ -242,10 +273,10 @@ module raiclk_sequencer (
 
   // Centring in LOCKED, on the alignment detector, whose late output reads
   // inverted with align_chop high. A first edge early means vref must rise.
-  // Each chop state's turn is walked to in its own round, one decision a
-  // hold, and vref then sits at the mean of the two turns, so the detector's
-  // offset in one state cancels. The detector reads nothing useful until the
-  // lock flag is up.
+  // Every hold reads the detector with align_chop low and then high, and each
+  // state's turn is the pair of adjacent codes across which its own reading
+  // changed. vref ends at the mean of the two turns, so the offset of one
+  // state cancels. The detector reads nothing useful until the lock flag is up.
   assign early           = !(align_late ^ align_chop);
   assign in_direct_read  = hold_timer >= HOLD_CYCLES - 2 * READ_CYCLES + CHOP_SETTLE &&
                            hold_timer <  HOLD_CYCLES - READ_CYCLES;
@@ -256,16 +287,49 @@ module raiclk_sequencer (
   assign swapped_down    = swapped_count <= READINGS - MAJORITY;
   assign decide          = hold_timer == HOLD_CYCLES - 12'd1 && lock_q;
 
-  // in a round both halves read one chop state, and a tie decides nothing
-  assign round_count = {1'b0, direct_count} + {1'b0, swapped_count};
-  assign round_up    = round_count > {1'b0, READINGS};
-  assign round_down  = round_count < {1'b0, READINGS};
-  assign round_turn  = moved && round_up != last_direction;
+  // each state by a simple majority; an even count decides nothing
+  assign direct_rise  = direct_count  > HALF_READINGS;
+  assign direct_fall  = direct_count  < HALF_READINGS;
+  assign swapped_rise = swapped_count > HALF_READINGS;
+  assign swapped_fall = swapped_count < HALF_READINGS;
+  assign agree_rise   = direct_rise && swapped_rise;
+  assign agree_fall   = direct_fall && swapped_fall;
+  assign agree        = agree_rise || agree_fall;
 
-  // The detector's null sits 2.3 to 3.3 ps before the undisturbed first edge,
-  // so of the two codes about the mean turn the later one is kept.
-  assign late_sum  = {1'b0, edge_direct} + {1'b0, edge_code} + 9'd2;
+  // turns, only across one fine step
+  assign direct_turned  = fine_last && ((direct_rise && direct_was_fall) ||
+                                        (direct_fall && direct_was_rise));
+  assign swapped_turned = fine_last && ((swapped_rise && swapped_was_fall) ||
+                                        (swapped_fall && swapped_was_rise));
+  assign direct_edge    = direct_turned  ? edge_code : edge_direct;
+  assign swapped_edge   = swapped_turned ? edge_code : edge_swapped;
+  assign both_found     = (found_direct || direct_turned) && (found_swapped || swapped_turned);
+
+  // Of the two codes about the mean of the turns the upper one is kept.
+  assign late_sum  = {1'b0, direct_edge} + {1'b0, swapped_edge} + 9'd2;
   assign late_mean = late_sum[8:1];
+
+  // The walk follows the direction on which both states agree, in coarse
+  // steps until the first reading that does not agree with the last step. A
+  // tie (the states disagree) carries on the way the walk was going, goes
+  // back after a coarse step, and at the start of a round follows the
+  // direct state. A stuck output reads as a tie at every code, so a tie may
+  // take the code at most TIE_SPAN fine codes from the start of the round,
+  // or twice that from the last code at which both states agreed, which is
+  // one state's turn. No step leaves ALIGN_REACH of the code that TRACK left.
+  assign coarse_last  = moved && !fine_last;
+  assign walk_rise    = agree       ? agree_rise :
+                        coarse_last ? !last_direction :
+                        moved       ? last_direction : !direct_fall;
+  assign walk_size    = agree && locked_coarse && (!moved || walk_rise == last_direction) ?
+                        COARSE_STEP : 8'd1;
+  assign walk_next    = walk_rise ? {2'b0, vref_code} + {2'b0, walk_size}
+                                  : {2'b0, vref_code} - {2'b0, walk_size};
+  assign walk_inside  = !walk_next[9] && !walk_next[8] &&
+                        distance(walk_next, {2'b0, track_code}) <= ALIGN_REACH;
+  assign walk_allowed = walk_inside && round_holds != ROUND_HOLDS &&
+                        (agree || distance(walk_next, {2'b0, anchor}) <=
+                                  (agreed ? 2 * TIE_SPAN : TIE_SPAN));
 
   // A state that reads, with the majority, against the side of its own turn
   // on which vref sits shows that the centre has moved.
@@ -303,9 +367,21 @@ module raiclk_sequencer (
       hold_timer       <= '0;
       direct_count     <= '0;
       swapped_count    <= '0;
-      alignment        <= ALIGN_DIRECT;
+      alignment        <= ALIGN_WALK;
       moved            <= 1'b0;
       locked_coarse    <= 1'b1;
+      track_code       <= VREF_MID;
+      anchor           <= VREF_MID;
+      agreed           <= 1'b0;
+      fine_last        <= 1'b0;
+      direct_was_rise  <= 1'b0;
+      direct_was_fall  <= 1'b0;
+      swapped_was_rise <= 1'b0;
+      swapped_was_fall <= 1'b0;
+      found_direct     <= 1'b0;
+      found_swapped    <= 1'b0;
+      round_holds      <= '0;
+      align_fail       <= 1'b0;
       align_chop       <= 1'b0;
       chop             <= 1'b0;
       probe_timer      <= '0;
@@ -569,10 +645,18 @@ module raiclk_sequencer (
             align_chop     <= 1'b0;
             probe_timer    <= '0;
             bracket        <= 1'b0;
-            alignment      <= ALIGN_DIRECT;
+            alignment      <= ALIGN_WALK;
             moved          <= 1'b0;
             locked_coarse  <= 1'b1;
-            window_clean <= 1'b0;
+            track_code     <= vref_code;
+            anchor         <= vref_code;
+            agreed         <= 1'b0;
+            fine_last      <= 1'b0;
+            found_direct   <= 1'b0;
+            found_swapped  <= 1'b0;
+            round_holds    <= '0;
+            align_fail     <= 1'b0;
+            window_clean   <= 1'b0;
           end else begin
             // lock window
             window_clean <= (count_open || window_clean) && clean;
@@ -590,10 +674,9 @@ module raiclk_sequencer (
             end
 
             // centring, one decision every HOLD_CYCLES
-            align_chop <= alignment == ALIGN_SWAPPED ||
-                          (alignment == ALIGN_WATCH &&
-                           hold_timer >= HOLD_CYCLES - READ_CYCLES - 12'd1 &&
-                           hold_timer != HOLD_CYCLES - 12'd1);
+            align_chop <= alignment != ALIGN_HELD &&
+                          hold_timer >= HOLD_CYCLES - READ_CYCLES - 12'd1 &&
+                          hold_timer != HOLD_CYCLES - 12'd1;
 
             if (hold_timer == HOLD_CYCLES - 12'd1) hold_timer <= '0;
             else                                   hold_timer <= hold_timer + 12'd1;
@@ -609,40 +692,57 @@ module raiclk_sequencer (
             if (probe_timer != PROBE_CYCLES - 17'd1) probe_timer <= probe_timer + 17'd1;
 
             case (alignment)
-              // Walk to this chop state's turn. The first round takes coarse
-              // steps until the first turn, so what TRACK left costs few holds,
-              // and fine steps back from there.
-              ALIGN_DIRECT, ALIGN_SWAPPED: begin
-                if (decide && (round_up || round_down)) begin
-                  if (round_turn && !locked_coarse) begin
-                    moved <= 1'b0;
-                    if (alignment == ALIGN_DIRECT) begin
-                      edge_direct <= edge_code;
-                      alignment   <= ALIGN_SWAPPED;
-                    end else begin
-                      edge_swapped <= edge_code;
-                      vref_code    <= late_mean;
-                      probe_timer  <= '0;
-                      alignment    <= ALIGN_WATCH;
-                    end
+              ALIGN_WALK: begin
+                if (decide) begin
+                  direct_was_rise  <= direct_rise;
+                  direct_was_fall  <= direct_fall;
+                  swapped_was_rise <= swapped_rise;
+                  swapped_was_fall <= swapped_fall;
+                  edge_direct      <= direct_edge;
+                  edge_swapped     <= swapped_edge;
+                  if (direct_turned)  found_direct  <= 1'b1;
+                  if (swapped_turned) found_swapped <= 1'b1;
+                  round_holds <= round_holds + 6'd1;
+
+                  if (both_found) begin
+                    vref_code   <= late_mean;
+                    probe_timer <= '0;
+                    alignment   <= ALIGN_WATCH;
+                  end else if (!walk_allowed) begin
+                    // no turn within the bounds: back to TRACK's code, and hold
+                    vref_code  <= track_code;
+                    align_fail <= 1'b1;
+                    alignment  <= ALIGN_HELD;
                   end else begin
-                    if (round_turn) locked_coarse <= 1'b0;
-                    vref_code      <= toward(vref_code, round_up,
-                                             locked_coarse && !round_turn ? COARSE_STEP : 8'd1);
-                    last_direction <= round_up;
+                    vref_code      <= walk_next[7:0];
+                    last_direction <= walk_rise;
                     moved          <= 1'b1;
+                    fine_last      <= walk_size == 8'd1;
+                    locked_coarse  <= walk_size == COARSE_STEP;
+                    if (agree) begin
+                      anchor <= vref_code;
+                      agreed <= 1'b1;
+                    end
                   end
                 end
               end
 
               // steady: a new round once the centre has moved or the probe time is up
-              default: begin
+              ALIGN_WATCH: begin
                 if ((decide && (direct_moved || swapped_moved)) ||
                     probe_timer == PROBE_CYCLES - 17'd1) begin
-                  alignment <= ALIGN_DIRECT;
-                  moved     <= 1'b0;
+                  alignment     <= ALIGN_WALK;
+                  moved         <= 1'b0;
+                  fine_last     <= 1'b0;
+                  anchor        <= vref_code;
+                  agreed        <= 1'b0;
+                  found_direct  <= 1'b0;
+                  found_swapped <= 1'b0;
+                  round_holds   <= '0;
                 end
               end
+
+              default: ;
             endcase
           end
         end
@@ -674,6 +774,7 @@ module raiclk_sequencer (
         search_fail <= 1'b0;
         track_fail  <= 1'b0;
         no_count    <= 1'b0;
+        align_fail  <= 1'b0;
         lock_q      <= 1'b0;
       end
 
@@ -700,6 +801,7 @@ module raiclk_sequencer (
 
   assign state       = current;
   assign align_early = early;
+  assign align_state = alignment;
   assign in_locked  = (current == LOCKED);
   assign watch_div4 = (current == TRACK) || (current == INJECT) || (current == LOCKED);
 
