@@ -3,12 +3,16 @@
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass, field, replace
 from functools import cached_property
+from itertools import count
 
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
 COARSE_STEP = 4
+TIE_SPAN    = 3
+ALIGN_REACH = 16
+ALIGN_HOLDS = 40
 TWO_PI = 2 * np.pi
 STAGES = 4
 
@@ -423,35 +427,64 @@ class Loop:
         """Alignment detector's reading: vref up where the first edge comes before its null."""
         return self.first_edge(psi) < self.align_null + offset
 
-    def align_centre(self, code, offset=0.0):
-        """Centring in lock on the alignment detector, as the logic does it: the
-        turn with the detector's chop low, coarse steps to the first turn and
-        fine steps back, then the turn with chop high, and the mean of the two.
-        offset is the detector's offset with chop low (s), reversed with chop
-        high. Of the two codes about the mean turn the later one is kept,
-        because the detector's null sits before the undisturbed first edge."""
-        direct, code = self.align_turn(code, offset, coarse=True)
-        swapped, _ = self.align_turn(code, -offset)
-        return self.equilibrium((direct + swapped + 2) // 2, inject=True)
+    def align_readings(self, code, offset=0.0):
+        """The detector's reading with chop low and with chop high at code, each
+        True where vref must rise; offset is the single-state offset with chop
+        low (s), reversed with chop high."""
+        state = self.equilibrium(code, inject=True)
+        if state is None:
+            raise ValueError(f"no equilibrium at vref code {code}")
+        return self.align_up(state.psi, offset), self.align_up(state.psi, -offset)
 
-    def align_turn(self, code, offset=0.0, coarse=False):
-        """Walk vref until the detector's reading points back across the last
-        fine step. Returns the lower code of that pair and the code reached."""
-        step, last = (COARSE_STEP if coarse else 1), None
-        for _ in range(2 * len(self.dac)):
-            state = self.equilibrium(code, inject=True)
-            if state is None:
-                raise ValueError(f"no equilibrium at vref code {code}")
-            up = self.align_up(state.psi, offset)
-            if last is not None and up != last:
-                if step == 1:
-                    return (code - 1 if last else code), code
-                step = 1
-            following = code + (step if up else -step)
-            if not 0 <= following < len(self.dac):
-                return code, code
-            code, last = following, up
-        raise ValueError(f"centring in lock did not turn in {2 * len(self.dac)} steps")
+    def align_centre(self, code, offset=0.0):
+        """Equilibrium after the logic's first centring round in lock from
+        TRACK's code; a round that fails leaves TRACK's code."""
+        reached, _ = self.align_walk(code, lambda at: self.align_readings(at, offset))
+        return self.equilibrium(reached, inject=True)
+
+    def align_walk(self, code, read, coarse=True):
+        """One centring round in lock as the logic walks it, from code.
+
+        read(code) gives the two chop states' readings there (True for vref
+        up, None for no majority). Returns the code reached and whether the
+        round failed, in which case the code is the one it started from.
+        """
+        home = anchor = code
+        agreed = reversed = moved = fine_last = False
+        rise, was = None, (None, None)
+        edges, found = [None, None], [False, False]
+        for holds in count():
+            now = tuple(read(code))
+            lower = code - 1 if rise else code
+            for index in range(2):
+                if fine_last and None not in (now[index], was[index]) and now[index] != was[index]:
+                    edges[index], found[index] = lower, True
+            was = now
+            if all(found):
+                return (edges[0] + edges[1] + 2) // 2, False
+
+            agree = now[0] is not None and now[0] == now[1]
+            if moved and not fine_last:
+                direction = not rise
+            elif moved:
+                direction = rise
+            else:
+                direction = now[0] is not False
+            back = not agreed and not reversed and abs(code + (1 if direction else -1) - anchor) > TIE_SPAN
+            if agree:
+                direction = now[0]
+            elif back:
+                direction, reversed = not direction, True
+            size = COARSE_STEP if agree and coarse and (not moved or direction == rise) else 1
+            following = code + size if direction else code - size
+            reach = 2 * TIE_SPAN + 2 if agreed else TIE_SPAN
+            if (not 0 <= following < len(self.dac) or abs(following - home) > ALIGN_REACH
+                    or holds == ALIGN_HOLDS or (not agree and abs(following - anchor) > reach)):
+                return home, True
+            if agree:
+                anchor, agreed = code, True
+            code, rise, moved = following, direction, True
+            fine_last, coarse = size == 1, size == COARSE_STEP
 
     def predict(self, start_code=None):
         start_code = len(self.dac) // 2 if start_code is None else start_code

@@ -152,6 +152,7 @@ module raiclk_sequencer (
   logic [7:0]  track_code;
   logic [7:0]  anchor;
   logic        agreed;
+  logic        reversed;
   logic        fine_last;
   logic        direct_was_rise;
   logic        direct_was_fall;
@@ -218,6 +219,9 @@ module raiclk_sequencer (
   logic [7:0] swapped_edge;
   logic       both_found;
   logic       coarse_last;
+  logic       tie_rise;
+  logic [9:0] tie_ahead;
+  logic       tie_back;
   logic       walk_rise;
   logic [7:0] walk_size;
   logic [9:0] walk_next;
@@ -313,14 +317,18 @@ module raiclk_sequencer (
   // steps until the first reading that does not agree with the last step. A
   // tie (the states disagree) carries on the way the walk was going, goes
   // back after a coarse step, and at the start of a round follows the
-  // direct state. A stuck output reads as a tie at every code, so a tie may
-  // take the code at most TIE_SPAN fine codes from the start of the round,
-  // or twice that from the last code at which both states agreed, which is
-  // one state's turn. No step leaves ALIGN_REACH of the code that TRACK left.
+  // direct state. A stuck output reads as a tie at every code, so until both
+  // states have agreed a tie keeps the code within TIE_SPAN fine codes of the
+  // start of the round, turning back once at the edge of that span. From the
+  // last code at which both states agreed, next to one state's turn, a tie
+  // may cross two such spans and the two codes that hold the turns. No step
+  // leaves ALIGN_REACH of the code that TRACK left.
   assign coarse_last  = moved && !fine_last;
-  assign walk_rise    = agree       ? agree_rise :
-                        coarse_last ? !last_direction :
+  assign tie_rise     = coarse_last ? !last_direction :
                         moved       ? last_direction : !direct_fall;
+  assign tie_ahead    = tie_rise ? {2'b0, vref_code} + 10'd1 : {2'b0, vref_code} - 10'd1;
+  assign tie_back     = !agreed && !reversed && distance(tie_ahead, {2'b0, anchor}) > TIE_SPAN;
+  assign walk_rise    = agree ? agree_rise : tie_rise ^ tie_back;
   assign walk_size    = agree && locked_coarse && (!moved || walk_rise == last_direction) ?
                         COARSE_STEP : 8'd1;
   assign walk_next    = walk_rise ? {2'b0, vref_code} + {2'b0, walk_size}
@@ -329,7 +337,7 @@ module raiclk_sequencer (
                         distance(walk_next, {2'b0, track_code}) <= ALIGN_REACH;
   assign walk_allowed = walk_inside && round_holds != ROUND_HOLDS &&
                         (agree || distance(walk_next, {2'b0, anchor}) <=
-                                  (agreed ? 2 * TIE_SPAN : TIE_SPAN));
+                                  (agreed ? 2 * TIE_SPAN + 10'd2 : TIE_SPAN));
 
   // A state that reads, with the majority, against the side of its own turn
   // on which vref sits shows that the centre has moved.
@@ -373,6 +381,7 @@ module raiclk_sequencer (
       track_code       <= VREF_MID;
       anchor           <= VREF_MID;
       agreed           <= 1'b0;
+      reversed         <= 1'b0;
       fine_last        <= 1'b0;
       direct_was_rise  <= 1'b0;
       direct_was_fall  <= 1'b0;
@@ -651,6 +660,7 @@ module raiclk_sequencer (
             track_code     <= vref_code;
             anchor         <= vref_code;
             agreed         <= 1'b0;
+            reversed       <= 1'b0;
             fine_last      <= 1'b0;
             found_direct   <= 1'b0;
             found_swapped  <= 1'b0;
@@ -722,6 +732,8 @@ module raiclk_sequencer (
                     if (agree) begin
                       anchor <= vref_code;
                       agreed <= 1'b1;
+                    end else if (tie_back) begin
+                      reversed <= 1'b1;
                     end
                   end
                 end
@@ -736,6 +748,7 @@ module raiclk_sequencer (
                   fine_last     <= 1'b0;
                   anchor        <= vref_code;
                   agreed        <= 1'b0;
+                  reversed      <= 1'b0;
                   found_direct  <= 1'b0;
                   found_swapped <= 1'b0;
                   round_holds   <= '0;

@@ -328,23 +328,86 @@ def test_short_phase_response_fails():
         Injection(phases=np.arange(4) / 8, advances=np.zeros(4), period=T0)
 
 
+def fine_step(loop, code):
+    """First-edge shift of one fine code at code (s)."""
+    edges = [loop.first_edge(loop.equilibrium(other, True).psi) for other in (code, code + 1)]
+    return abs(edges[1] - edges[0])
+
+
 @pytest.mark.parametrize("offset", [3e-12, -3e-12])
 def test_alignment_centring_cancels_the_detector_offset(offset):
     """The two chop states' turns straddle the null by the offset, and their
     mean lands where the centring with no offset does."""
     loop = synthetic_loop(dt=10e-12).with_offset(0.0, 0.9)
     start = loop.predict()["track_code"]
-    direct, _ = loop.align_turn(start, offset, coarse=True)
-    swapped, _ = loop.align_turn(start, -offset, coarse=True)
     plain = loop.align_centre(start)
-    assert np.sign(direct - swapped) == np.sign(offset)
-    assert abs(direct - swapped) >= 2
     centred = loop.align_centre(start, offset)
     assert abs(centred.code - plain.code) <= 1
     assert abs(loop.first_edge(centred.psi)) < 3e-12
 
 
-def test_alignment_turn_outside_the_lock_fails():
+def test_alignment_walk_reads_each_state_turn():
+    """Readings of known turns: the walk ends at the code above the mean of
+    the two lower codes, whichever side it starts on."""
+    def read(code):
+        return code <= 40, code <= 46
+
+    loop = synthetic_loop()
+    for start in (34, 52, 43):
+        assert loop.align_walk(start, read) == (44, False)
+
+
+@pytest.mark.parametrize("stuck", [True, False])
+def test_stuck_detector_walks_three_codes_and_fails(stuck):
+    """A stuck raw output reads as a tie at every code (the chop inverts one
+    state): the walk never leaves three codes of TRACK's, then fails there."""
+    loop = synthetic_loop()
+    seen = []
+
+    def read(code):
+        seen.append(code)
+        return (not stuck, stuck)
+
+    assert loop.align_walk(120, read) == (120, True)
+    assert max(abs(code - 120) for code in seen) == 3
+
+
+def test_alignment_walk_crosses_a_tie_from_an_agreed_side():
+    """Entering the span between the turns from one side, the walk may cross
+    seven codes of ties, and no more."""
+    loop = synthetic_loop()
+    assert loop.align_walk(104, lambda code: (code <= 110, code <= 117), coarse=False) == (114, False)
+    assert loop.align_walk(104, lambda code: (code <= 110, code <= 118), coarse=False) == (104, True)
+    assert loop.align_walk(104, lambda code: (code <= 117, code <= 110), coarse=False) == (114, False)
+
+
+def test_alignment_walk_stays_within_its_reach():
+    """Both states agree all the way: the walk stops at ALIGN_REACH from its start."""
+    loop = synthetic_loop()
+    seen = []
+
+    def read(code):
+        seen.append(code)
+        return True, True
+
+    assert loop.align_walk(100, read) == (100, True)
+    assert max(seen) - 100 <= edge_model.ALIGN_REACH
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_alignment_single_state_offset_within_and_beyond_the_span(sign):
+    """A single-state offset of two and a half fine steps ends within a fine
+    step of the null; ten fine steps fail and leave TRACK's code."""
+    loop = synthetic_loop(dt=10e-12).with_offset(0.0, 0.9)
+    start = loop.predict()["track_code"]
+    step = fine_step(loop, start)
+    centred = loop.align_centre(start, sign * 2.5 * step)
+    assert abs(loop.first_edge(centred.psi)) <= step
+    reached, failed = loop.align_walk(start, lambda code: loop.align_readings(code, sign * 10 * step))
+    assert failed and reached == start
+
+
+def test_alignment_walk_outside_the_lock_fails():
     loop = synthetic_loop().with_offset(0.0, 0.9)
     with pytest.raises(ValueError):
-        loop.align_turn(0, 0.0)
+        loop.align_centre(0, 0.0)
