@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # model_fit.py  fitted edge-by-edge loop model at one corner
 # ------------------------------------------------------------------------------
+import resource
 import sys
 from pathlib import Path
 
@@ -27,6 +28,7 @@ def figures(result):
     slips = sum(capture["lock_point"] != 0 or not capture["settled"] for capture in captures)
 
     errors = loop.phase_step(PHASE_STEP, prediction=prediction) * loop.t0
+    track = loop.equilibrium(prediction["track_code"], inject=True)
     settle = edge_model.settling_time(errors, loop.tref)
 
     # block fit
@@ -66,6 +68,8 @@ def figures(result):
         "band":              prediction["band"],
         "vref_code":         prediction["code"],
         "track_code":        prediction["track_code"],
+        "track_first_edge_ps": loop.first_edge(track.psi) * 1e12,
+        "first_edge_ps":     loop.first_edge(prediction["psi"]) * 1e12,
         "vref_v":            prediction["vref"],
         "vctrl_v":           prediction["vctrl"],
         "node_v":            prediction["node"],
@@ -103,9 +107,26 @@ def main():
         print(f"cpu_{block}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(result['cpu'].values()):.1f}")
 
-    # cold start through the logic
-    from sim.run import cold_start
-    print(f"cold_start_us = {max(cold_start(path, fref=fit.FREF, seeds=(1, 2, 3, 4))):.6g}")
+    # the plant cases and the cold start through the logic, on this fit
+    from sim.run import RunError, plant_cases
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = used.ru_utime + used.ru_stime
+    try:
+        records, times = plant_cases(path, env["SIGNOFF_CORNER"], fref=fit.FREF, seeds=(1, 2, 3, 4))
+    except RunError as error:
+        raise SimulationError(f"logic cases: {error}") from None
+    failed = [record for record in records if record["status"] != "pass"]
+    for record in records:
+        figures = " ".join(f"{name}={value}" for name, value in record["figures"].items()
+                           if not isinstance(value, (list, dict)))
+        print(f"logic {record['case']}: {record['status']} {figures}", file=sys.stderr)
+        if record["status"] != "pass":
+            print(f"logic {record['case']}: {record['reason']}", file=sys.stderr)
+    print(f"logic_cases = {len(records)}")
+    print(f"logic_failures = {len(failed)}")
+    print(f"cold_start_us = {max(times):.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_logic_s = {used.ru_utime + used.ru_stime - before:.1f}")
 
 
 if __name__ == "__main__":

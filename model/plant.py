@@ -5,7 +5,8 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model.edge_model import Detector, Injection, Ring, State
+from model.edge_model import (STAGES, TWO_PI, Amplifier, Detector, Filter, Injection, Loop, Ring,
+                              State)
 from model.ring_tune import window_limits
 
 PRECHARGE_TAU = 75e-9
@@ -106,6 +107,7 @@ class Plant:
     chop_residual: float = 0.0
     amp_offset: float = 0.0
     align_offset: float = 0.0
+    align_stuck: int = None
     dt_offset: float = 0.0
     _loops: dict = field(default_factory=dict, repr=False)
 
@@ -229,6 +231,8 @@ class Plant:
             first_edge = loop.first_edge(psi)
             offset = self.align_offset if not controls.align_chop else -self.align_offset
             align_late = int(loop.align_up(psi, offset) == bool(controls.align_chop))
+        if self.align_stuck is not None:
+            align_late = int(self.align_stuck)
 
         powered = bool(controls.bias_en)
         error = self.forced if self.forced is not None and running else \
@@ -263,3 +267,51 @@ class Plant:
         self.vctrl = vref + (self.vctrl - vref) * end
         self.node = vref + (self.node - vref) * end
         return mean
+
+
+# ------------------------------------------------------------------------------
+# Plant from design values
+# ------------------------------------------------------------------------------
+DESIGN_KEYS = ("fref", "k_pd", "k_amp", "kvco", "kvdd", "vdd", "r1", "r2", "c", "c3", "v_lo", "v_hi",
+               "beta", "zero", "dt", "top_band", "top_step")
+
+
+def design_params(values, generator="design values"):
+    """Loop and bands built from design values, in the form params.load gives.
+
+    The Gilbert cell is a triangle of slope k_pd with its null at the design
+    value, the injection a sine over half a ring period whose slope at the
+    stable zero gives beta, and band code k runs at top_band / (1 + k top_step)
+    at mid-window.
+    """
+    missing = [key for key in DESIGN_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"design values lack {', '.join(missing)}")
+    fref, ratio = values["fref"], 8
+    t0 = 1 / (ratio * fref)
+
+    lags = np.linspace(-np.pi, np.pi, 64, endpoint=False)
+    volts = values["k_pd"] * (np.pi / 2 - np.abs(np.abs(lags) - np.pi / 2)) * np.sign(lags)
+    null = np.pi / 2 + TWO_PI / (STAGES * 2 * ratio)
+    detector = Detector(phases=lags, volts=volts, null=null, slope=values["k_pd"])
+
+    middle = (values["v_lo"] + values["v_hi"]) / 2
+    levels = np.array([values["v_lo"], middle, values["v_hi"]])
+    amplifier = Amplifier(vref=levels, gain=np.full(3, values["k_amp"]), offset=np.zeros(3),
+                          low=0.0, high=values["vdd"])
+
+    bands = {code: values["top_band"] / (1 + values["top_step"] * code) for code in range(BAND_CODES)}
+    code = min(bands, key=lambda key: abs(bands[key] - ratio * fref))
+    ring = Ring(code=code, vctrl=middle, frequency=bands[code], kvco=values["kvco"],
+                kvdd=values["kvdd"], vdd=values["vdd"])
+
+    phases = np.arange(32) / 32 * 0.5
+    peak = values["beta"] * t0 / (2 * TWO_PI)
+    injection = Injection(phases=phases, advances=-peak * np.sin(2 * TWO_PI * (phases - values["zero"])),
+                          period=t0)
+
+    loop = Loop(detector=detector, amplifier=amplifier,
+                loop_filter=Filter(r1=values["r1"], r2=values["r2"], c=values["c"], c3=values["c3"]),
+                ring=ring, injection=injection, dac=np.linspace(values["v_lo"], values["v_hi"], 256),
+                fref=fref, ratio=ratio, dt=values["dt"])
+    return {"loop": loop, "bands": bands, "generator": generator}

@@ -16,7 +16,7 @@ from model.plant import Controls, code_value, lock_taps
 BIAS, SEARCH, TRACK, INJECT, LOCKED, FAIL = range(6)
 STATE_NAMES = ("BIAS", "SEARCH", "TRACK", "INJECT", "LOCKED", "FAIL", "6", "7")
 
-CONTROL, BAND, VREF, STATUS, STATE, MONITOR_LO, MONITOR_HI = range(7)
+CONTROL, BAND, VREF, STATUS, STATE, MONITOR_LO, MONITOR_HI, ALIGN = range(8)
 
 START         = 1 << 0
 BAND_OVERRIDE = 1 << 1
@@ -30,6 +30,9 @@ ST_FAIL     = 1 << 4
 CTRL_LO     = 1 << 5
 CTRL_HI     = 1 << 6
 LOST        = 1 << 7
+
+ALIGN_FAIL  = 1 << 0
+ALIGN_WALK, ALIGN_WATCH, ALIGN_HELD = range(3)
 
 OUTPUTS = ("band", "vref_code", "chop", "align_chop", "bias_en", "ftl_hold", "inj_en", "lock", "st_fail", "reg_rdata")
 TAPS    = ("tap_div8", "tap_div4", "tap_div2", "tap_pol3")

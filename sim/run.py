@@ -11,6 +11,7 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from xml.etree import ElementTree
 
 from sim.measure import ResultError, read_records
 
@@ -18,7 +19,6 @@ ROOT    = Path(__file__).resolve().parent.parent
 BUILD   = ROOT / "build" / "sim"
 TOP     = "raiclk_ctrl"
 MODULE  = "sim.test_ctrl"
-CORNERS = ("tt", "ss", "ff")
 
 # cocotb's runner hands the caller's sys.path to the simulator as PYTHONPATH
 # and drops any PYTHONPATH given to it, so the project must be on sys.path as
@@ -27,7 +27,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 # Cases in the order of the summary. The plant has no bearing on the monitor
-# sweep or the register map, so those two run once, with the typical parameters.
+# sweep or the register map, so those two run once, on the first plant.
 CASES = (
     "start_100mhz",
     "start_62mhz",
@@ -53,6 +53,12 @@ CASES = (
     "pdref_early",
     "detector_offset_high",
     "detector_offset_low",
+    "detector_stuck_high",
+    "detector_stuck_low",
+    "offset_6ps_high",
+    "offset_6ps_low",
+    "offset_25ps_high",
+    "offset_25ps_low",
     "drift",
     "monitor_points",
     "monitor_sweep",
@@ -60,8 +66,33 @@ CASES = (
 )
 ONCE = ("monitor_sweep", "registers")
 
-# The longest cases start first, so that two workers finish together.
-LONGEST = ("drift", "centre_once", "monitor_sweep", "monitor_points", "steady")
+# Cases whose outcome rests on the fitted plant: the model bench runs them on
+# its own fit at its corner, with the cold start.
+PLANT_CASES = (
+    "steady",
+    "capture_up_high",
+    "capture_up_low",
+    "amp_offset_high",
+    "amp_offset_low",
+    "pdref_late",
+    "pdref_early",
+    "detector_stuck_high",
+    "detector_stuck_low",
+    "offset_6ps_high",
+    "offset_6ps_low",
+    "offset_25ps_high",
+    "offset_25ps_low",
+)
+COLD_SEEDS = (1, 2, 3, 4)
+
+# reference cycles a case runs, roughly, to share the cases among workers
+WEIGHTS = {
+    "centre_once": 150, "drift": 90, "monitor_sweep": 85, "steady": 50, "detector_offset_high": 55,
+    "detector_offset_low": 55, "offset_6ps_high": 60, "offset_6ps_low": 60, "offset_25ps_high": 40,
+    "offset_25ps_low": 40, "detector_stuck_high": 35, "detector_stuck_low": 35,
+    "capture_up_high": 35, "capture_up_low": 35, "amp_offset_high": 40, "amp_offset_low": 40,
+    "pdref_late": 35, "pdref_early": 35, "monitor_points": 25, "cold_start": 15,
+}
 
 
 class RunError(Exception):
@@ -104,15 +135,28 @@ def build(folder=BUILD, always=True):
 # ------------------------------------------------------------------------------
 # One simulation
 # ------------------------------------------------------------------------------
-def simulate(case, corner, params, environment=None, folder=BUILD):
-    """Run one cocotb case in its own vvp process and return its records."""
+def failed_tests(xml):
+    """Names of the cocotb tests that the results file marks failed or in error."""
+    root = ElementTree.parse(xml).getroot()
+    return {case.get("name") for case in root.iter("testcase")
+            if case.find("failure") is not None or case.find("error") is not None}
+
+
+def simulate(cases, corner, params, environment=None, folder=BUILD):
+    """Run cocotb cases one after another in one vvp process and return their records.
+
+    A case that leaves no record, because the simulator stopped before it
+    ended or never started it, gets an error record of its own.
+    """
     from cocotb_tools.runner import get_results
 
-    job = folder / f"{case}_{corner}"
+    cases = [cases] if isinstance(cases, str) else list(cases)
+    job = folder / f"{cases[0]}_{corner}"
     job.mkdir(parents=True, exist_ok=True)
     records = job / "records.jsonl"
     records.unlink(missing_ok=True)
     xml = job / "results.xml"
+    xml.unlink(missing_ok=True)
 
     env = {
         "RAICLK_CORNER": corner,
@@ -125,32 +169,37 @@ def simulate(case, corner, params, environment=None, folder=BUILD):
 
     try:
         runner = build(folder, always=False)
-        runner.test(test_module=MODULE, hdl_toplevel=TOP, testcase=case, build_dir=folder,
+        runner.test(test_module=MODULE, hdl_toplevel=TOP, testcase=cases, build_dir=folder,
                     test_dir=job, results_xml=str(xml), extra_env=env, log_file=job / "sim.log")
         crashed = None
     except (Exception, SystemExit) as error:
         crashed = f"simulator exited: {error}"
 
     try:
-        found = read_records(records)
+        found = read_records(records) if records.exists() else []
     except ResultError as error:
         found, crashed = [], crashed or str(error)
-    if not found:
-        return [{"case": case, "corner": corner, "status": "error", "figures": {},
-                 "reason": crashed or "the case wrote no result", "log": str(job / "sim.log")}]
 
     try:
-        tests, failed = get_results(xml)
+        get_results(xml)
+        failed = failed_tests(xml)
     except Exception as error:
-        tests, failed = 0, 0
-        crashed = crashed or f"no cocotb results: {error}"
+        failed, crashed = set(), crashed or f"no cocotb results: {error}"
+
+    log = str(job / "sim.log")
+    written = {record["case"] for record in found}
+    for case in cases:
+        if case not in written:
+            found.append({"case": case, "corner": corner, "status": "error", "figures": {},
+                          "reason": crashed or "the case wrote no result"})
     for record in found:
-        record["log"] = str(job / "sim.log")
-        if crashed:
+        record["log"] = log
+        if crashed and record["status"] == "pass":
             record.update(status="error", reason=crashed)
-        elif failed and record["status"] == "pass":
+        elif record["case"] in failed and record["status"] == "pass":
             record.update(status="fail", reason="cocotb reports the test failed")
-    return found
+    order = {case: index for index, case in enumerate(cases)}
+    return sorted(found, key=lambda record: order.get(record["case"], len(order)))
 
 
 def jobs(cases, corners):
@@ -158,39 +207,52 @@ def jobs(cases, corners):
             for corner in (corners if case not in ONCE else corners[:1])]
 
 
-def run_cases(cases, params, workers=2, folder=BUILD):
+def groups(order, workers):
+    """The jobs of each corner shared among workers by their weight, heaviest first."""
+    corners = list(dict.fromkeys(corner for _, corner in order))
+    parts = max(1, -(-workers // len(corners)))
+    shared = []
+    for corner in corners:
+        cases = sorted((case for case, at in order if at == corner),
+                       key=lambda case: -WEIGHTS.get(case, 5))
+        bins = [[] for _ in range(min(parts, len(cases)))]
+        for case in cases:
+            min(bins, key=lambda items: sum(WEIGHTS.get(item, 5) for item in items)).append(case)
+        shared += [(tuple(items), corner) for items in bins]
+    return sorted(shared, key=lambda item: -sum(WEIGHTS.get(case, 5) for case in item[0]))
+
+
+def run_cases(cases, params, workers=2, folder=BUILD, environment=None):
     order = jobs(cases, list(params))
-    started = sorted(order, key=lambda job: LONGEST.index(job[0]) if job[0] in LONGEST else len(LONGEST))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {job: pool.submit(simulate, *job, params[job[1]], None, folder) for job in started}
-        records = [record for job in order for record in futures[job].result()]
-    return order, records
+        futures = [pool.submit(simulate, items, corner, params[corner], environment, folder)
+                   for items, corner in groups(order, workers)]
+        found = {(record["case"], record["corner"]): record
+                 for future in futures for record in future.result()}
+    return order, [found[job] for job in order]
 
 
 # ------------------------------------------------------------------------------
-# Cold start for the model bench
+# Plant cases and cold start for the model bench
 # ------------------------------------------------------------------------------
-def cold_start(params_path, fref=100e6, seeds=(1, 2, 3, 4), workers=2):
-    """Reset release to the lock flag, in microseconds, one time per seed.
+def plant_cases(params_path, corner, fref=100e6, seeds=COLD_SEEDS, workers=2):
+    """The plant cases and the cold start on one fit; returns the case records
+    and the lock time of each seed (inf where it did not lock and hold).
 
-    A seed that does not lock within the case's cycle limit, or whose lock
-    falls within the first judged monitor window, gives inf. A
-    simulation that cannot run raises RunError. Every call builds in its own
-    folder, because the model bench may run at several corners at once.
+    Every call builds in its own folder, because the model bench may run at
+    several corners at once. A simulation that cannot run raises RunError.
     """
-    folder = BUILD / f"cold_start_{os.getpid()}_{threading.get_ident()}"
+    folder = BUILD / f"model_{os.getpid()}_{threading.get_ident()}"
     build(folder)
-
-    def one(seed):
-        environment = {"RAICLK_FREF": repr(float(fref)), "RAICLK_SEED": str(int(seed))}
-        record = simulate("cold_start", f"seed{seed}", params_path, environment, folder)[0]
-        if record["status"] == "error" or "lock_us" not in record["figures"]:
-            raise RunError(f"cold start, seed {seed}: {record.get('reason')}")
-        lock_us = record["figures"]["lock_us"]
-        return math.inf if lock_us is None else float(lock_us)
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, seeds))
+    environment = {"RAICLK_FREF": repr(float(fref)),
+                   "RAICLK_SEEDS": ",".join(str(int(seed)) for seed in seeds)}
+    _, records = run_cases(PLANT_CASES + ("cold_start",), {corner: params_path}, workers, folder,
+                           environment)
+    cold = [record for record in records if record["case"] == "cold_start"][0]
+    if cold["status"] == "error" or len(cold["figures"].get("lock_us", [])) != len(seeds):
+        raise RunError(f"cold start: {cold.get('reason') or 'no lock time for every seed'}")
+    times = [math.inf if value is None else float(value) for value in cold["figures"]["lock_us"]]
+    return [record for record in records if record["case"] != "cold_start"], times
 
 
 # ------------------------------------------------------------------------------
@@ -228,12 +290,17 @@ def parse_params(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sim.run")
     parser.add_argument("--case", action="append", choices=CASES, help="case to run (default: all)")
-    parser.add_argument("--params", default=",".join(f"{c}=model/fitted/{c}.json" for c in CORNERS))
+    parser.add_argument("--params", help="plant=path pairs of parameter files "
+                                             "(default: the logic bench's design plants)")
     parser.add_argument("--out", default=str(BUILD / "results.json"))
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
-    params = parse_params(args.params)
+    if args.params:
+        params = parse_params(args.params)
+    else:
+        from bench.logic import write_plants
+        params = write_plants(BUILD)
     missing = [str(path) for path in params.values() if not path.exists()]
     if missing:
         print(f"parameter files missing: {missing}", file=sys.stderr)

@@ -11,14 +11,14 @@ import cocotb
 
 from model.params import load
 from model.plant import Plant
-from sim.harness import (AUTO_RESTART, BAND, BAND_OVERRIDE, BIAS, CONTROL, CTRL_HI, CTRL_LO, FAIL,
-                         INJECT, LOCK, LOCKED, LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH,
-                         SEARCH_FAIL, ST_FAIL, START, STATE, STATE_NAMES, STATUS, TRACK, TRACK_FAIL,
-                         VREF, Bench)
+from sim.harness import (ALIGN, ALIGN_FAIL, ALIGN_HELD, ALIGN_WATCH, AUTO_RESTART, BAND,
+                         BAND_OVERRIDE, BIAS, CONTROL, CTRL_HI, CTRL_LO, FAIL, INJECT, LOCK, LOCKED,
+                         LOST, MONITOR_HI, MONITOR_LO, NO_COUNT, SEARCH, SEARCH_FAIL, ST_FAIL, START,
+                         STATE, STATE_NAMES, STATUS, TRACK, TRACK_FAIL, VREF, Bench)
 from sim.measure import clear_threshold, search_outcomes, set_threshold
 
 CORNER  = os.environ.get("RAICLK_CORNER", "tt")
-PARAMS  = os.environ.get("RAICLK_PARAMS", "model/fitted/tt.json")
+PARAMS  = os.environ.get("RAICLK_PARAMS")
 RECORDS = os.environ.get("RAICLK_RECORDS", "records.jsonl")
 TRACE   = os.environ.get("RAICLK_TRACE")
 
@@ -77,6 +77,7 @@ def case(body):
     @functools.wraps(body)
     async def test(dut):
         record = Record(body.__name__)
+        BENCHES.clear()
         try:
             await body(dut, record)
             plant_checks(record)
@@ -119,6 +120,8 @@ BENCHES    = []
 def parameters():
     global PARAMETERS
     if PARAMETERS is None:
+        if not PARAMS:
+            raise RuntimeError("RAICLK_PARAMS names no parameter file")
         PARAMETERS = load(PARAMS)
     return PARAMETERS
 
@@ -721,10 +724,10 @@ WORST_CHOP_RESIDUAL = 2.0e-3
 FIRST_EDGE_LIMIT = 4e-12
 
 
-async def offset_start(dut, record, limit=FIRST_EDGE_LIMIT, **offsets):
+async def offset_start(dut, record, limit=FIRST_EDGE_LIMIT, settle_limit=CENTRE_SETTLE_LIMIT, **offsets):
     """Cold start with plant offsets: lock in time and held, no centring step
     before the lock flag, and the first edge after the pulse within limit once
-    the centring has settled."""
+    the centring has settled without align_fail."""
     bench = await begin(dut, 100e6)
     for name, value in offsets.items():
         setattr(bench.plant, name, value)
@@ -740,12 +743,14 @@ async def offset_start(dut, record, limit=FIRST_EDGE_LIMIT, **offsets):
     lock_at = bench.k
     held = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0)
     record.check(held is None, f"lock lost {bench.k - lock_at} cycles after lock")
-    await settle_centring(bench, record)
+    await settle_centring(bench, record, settle_limit)
+    align = await bench.read(ALIGN)
     record.figures.update(settled_error_pct=round(100 * bench.last.error, 4),
-                          first_edge_ps=round(bench.last.first_edge * 1e12, 2))
+                          first_edge_ps=round(bench.last.first_edge * 1e12, 2), align=align)
     record.check(record.figures["lock_cycles"] <= COLD_START_CYCLES,
                  f"lock after {record.figures['lock_cycles']} cycles, limit {COLD_START_CYCLES}")
     record.check(early_steps == 0, f"{early_steps} centring steps between inj_en and the lock flag")
+    record.check(not align & ALIGN_FAIL, f"ALIGN {align:#04x}: the centring round failed")
     record.check(abs(bench.last.first_edge) <= limit,
                  f"first edge {bench.last.first_edge * 1e12:.2f} ps from the undisturbed ring "
                  f"once centred, limit {limit * 1e12:g} ps")
@@ -808,6 +813,99 @@ async def detector_offset_high(dut, record):
 async def detector_offset_low(dut, record):
     """Cold start with -5 ps of detector offset in one chop state: first edge within 3.5 ps. Every corner."""
     await offset_start(dut, record, limit=ALIGN_LIMIT, align_offset=-ALIGN_OFFSET)
+
+
+# A single-state offset that the span of a tie covers, and one beyond it.
+SPAN_OFFSET       = 6e-12
+FAR_OFFSET        = 25e-12
+SPAN_SETTLE_LIMIT = 80000
+
+
+@case
+async def offset_6ps_high(dut, record):
+    """Cold start with +6 ps of single-state detector offset: first edge within 4 ps, lock held (design review R59). Every corner."""
+    await offset_start(dut, record, settle_limit=SPAN_SETTLE_LIMIT, align_offset=SPAN_OFFSET)
+
+
+@case
+async def offset_6ps_low(dut, record):
+    """Cold start with -6 ps of single-state detector offset: first edge within 4 ps, lock held (design review R59). Every corner."""
+    await offset_start(dut, record, settle_limit=SPAN_SETTLE_LIMIT, align_offset=-SPAN_OFFSET)
+
+
+# ------------------------------------------------------------------------------
+# Alignment rounds that must fail
+# ------------------------------------------------------------------------------
+TIE_SPAN     = 3                    # fine codes a tie walks from the start of a round
+FAIL_LIMIT   = 40 * HOLD_CYCLES     # the logic's bound on the holds of a round
+HELD_CYCLES  = 3 * HOLD_CYCLES
+
+
+async def align_fails(dut, record, **knobs):
+    """Cold start with a detector that cannot centre: the round ends in
+    align_fail with the code that TRACK left, the centring then holds, and
+    lock is held throughout. Returns the codes taken in lock less TRACK's."""
+    bench = await begin(dut, 100e6)
+    for name, value in knobs.items():
+        setattr(bench.plant, name, value)
+    await lock(bench, record)
+    trace = bench.trace
+    home = trace[first(trace, lambda s: s.inj_en == 1)].vref_code
+    bench.keep_trace = False
+    codes = {bench.last.vref_code}
+
+    def watch(b):
+        codes.add(b.last.vref_code)
+        return b.last.lock == 0 or int(b.dut.align_state.value) == ALIGN_HELD
+
+    lock_at = bench.k
+    ended = await bench.run(FAIL_LIMIT, until=watch)
+    walked = sorted(code - home for code in codes)
+    record.figures.update(track_code=home, walk_low=walked[0], walk_high=walked[-1],
+                          round_cycles=None if ended is None else bench.k - lock_at)
+    record.check(ended is not None and bench.last.lock == 1,
+                 f"lock {bench.last.lock}, round still walking after {bench.k - lock_at} cycles")
+
+    moved = await bench.run(HELD_CYCLES, until=lambda b: b.last.lock == 0 or b.last.vref_code != home)
+    align = await bench.read(ALIGN)
+    status = await bench.read(STATUS)
+    record.figures.update(align=align, status=status, vref_code=bench.last.vref_code,
+                          first_edge_ps=round(bench.last.first_edge * 1e12, 2))
+    record.check(moved is None, f"after the round: lock {bench.last.lock}, vref_code "
+                                f"{bench.last.vref_code}, TRACK left {home}")
+    record.check(align & ALIGN_FAIL and align >> 1 == ALIGN_HELD, f"ALIGN {align:#04x} after the round")
+    record.check(status & LOCK and not status & OTHER_FLAGS, f"STATUS {status:#04x} after the round")
+    return walked
+
+
+async def detector_stuck(dut, record, level):
+    walked = await align_fails(dut, record, align_stuck=level)
+    record.check(max(abs(walked[0]), abs(walked[-1])) <= TIE_SPAN,
+                 f"the walk reached {walked[0]} to {walked[-1]} codes from TRACK's")
+
+
+@case
+async def detector_stuck_high(dut, record):
+    """align_late stuck high: the walk stays within 3 codes, TRACK's code is restored, align_fail set, lock held (design review R50, R57). Every corner."""
+    await detector_stuck(dut, record, 1)
+
+
+@case
+async def detector_stuck_low(dut, record):
+    """align_late stuck low: the same checks (design review R50, R57). Every corner."""
+    await detector_stuck(dut, record, 0)
+
+
+@case
+async def offset_25ps_high(dut, record):
+    """+25 ps of single-state detector offset: align_fail with TRACK's code restored, lock held (design review R59). Every corner."""
+    await align_fails(dut, record, align_offset=FAR_OFFSET)
+
+
+@case
+async def offset_25ps_low(dut, record):
+    """-25 ps of single-state detector offset: the same checks (design review R59). Every corner."""
+    await align_fails(dut, record, align_offset=-FAR_OFFSET)
 
 
 # ------------------------------------------------------------------------------
@@ -1068,7 +1166,7 @@ async def monitor_sweep(dut, record):
 # Register map
 # ------------------------------------------------------------------------------
 VREF_WRITTEN = 0xC5             # both top bits and a fine bit
-RESET_VALUES = {CONTROL: 0x00, BAND: 32, VREF: MID_CODE, MONITOR_LO: 0, MONITOR_HI: 0}
+RESET_VALUES = {CONTROL: 0x00, BAND: 32, VREF: MID_CODE, MONITOR_LO: 0, MONITOR_HI: 0, ALIGN: 0}
 
 
 @case
@@ -1078,7 +1176,7 @@ async def registers(dut, record):
     bench = await begin(dut, 100e6)
     bench.poll = False
     values = {}
-    for addr in (CONTROL, BAND, VREF, STATUS, STATE, MONITOR_LO, MONITOR_HI):
+    for addr in (CONTROL, BAND, VREF, STATUS, STATE, MONITOR_LO, MONITOR_HI, ALIGN):
         values[addr] = await bench.read(addr)
     bench.poll = True
     record.figures["reset_values"] = values
@@ -1149,18 +1247,20 @@ async def registers(dut, record):
 # ------------------------------------------------------------------------------
 @case
 async def cold_start(dut, record):
-    """Reset release to lock at the reference and seed of the environment."""
+    """Reset release to lock at the reference of the environment, once for each of its seeds."""
     fref = float(os.environ.get("RAICLK_FREF", "100e6"))
-    seed = int(os.environ.get("RAICLK_SEED", "1"))
-    bench = await begin(dut, fref, seed=seed, trace=False)
-    cycles = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
-    locked = bench.k - bench.released
+    seeds = [int(seed) for seed in os.environ.get("RAICLK_SEEDS", "1").split(",")]
+    times, dropped = [], []
+    for seed in seeds:
+        bench = await begin(dut, fref, seed=seed, trace=False)
+        cycles = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+        locked = bench.k - bench.released
 
-    # A lock that falls within the first judged monitor window is no lock.
-    dropped = None
-    if cycles:
-        dropped = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0)
-    held = bool(cycles) and dropped is None
-    record.figures.update(seed=seed, lock_cycles=locked if cycles else None,
-                          lock_us=round(locked / fref * 1e6, 3) if held else None,
-                          dropped_after=dropped)
+        # A lock that falls within the first judged monitor window is no lock.
+        fell = None
+        if cycles:
+            fell = await bench.run(SETTLE_AFTER_LOCK, until=lambda b: b.last.lock == 0)
+        held = bool(cycles) and fell is None
+        times.append(round(locked / fref * 1e6, 3) if held else None)
+        dropped.append(fell)
+    record.figures.update(seeds=seeds, lock_us=times, dropped_after=dropped)

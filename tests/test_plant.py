@@ -280,14 +280,41 @@ def test_truncated_parameter_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Fitted corners
+# Design plants
 # ------------------------------------------------------------------------------
-FITTED = Path(__file__).resolve().parent.parent / "model" / "fitted"
+from bench.logic import DESIGN, SPREADS, write_plants  # noqa: E402
+from model.plant import design_params  # noqa: E402
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_fitted_loop_tracks_and_locks(corner):
-    loaded = parameters.load(FITTED / f"{corner}.json")
+def test_design_plant_holds_its_values():
+    """K_PD, beta at the stable zero, the hold range, the band step and the
+    band nearest 800 MHz come out of the plant as stated."""
+    plant = design_params(DESIGN)
+    loop, bands = plant["loop"], plant["bands"]
+    zero, beta = loop.zero
+    slow, fast = loop.injection.hold_pct(loop.ratio)
+    assert beta == pytest.approx(DESIGN["beta"], rel=0.01)
+    assert zero == pytest.approx(DESIGN["zero"], abs=1e-3)
+    assert slow == pytest.approx(fast) and slow == pytest.approx(100 * DESIGN["beta"] / (4 * np.pi * 8), rel=0.01)
+    assert loop.detector.output(0.1) == pytest.approx(0.03, rel=1e-6)
+    assert loop.detector.output(-0.1) == pytest.approx(-0.03, rel=1e-6)
+    assert bands[0] / bands[1] == pytest.approx(1 + DESIGN["top_step"])
+    assert bands[0] > bands[1] > bands[63]
+    assert abs(loop.ring.frequency / 800e6 - 1) < DESIGN["top_step"] / 2
+    assert loop.a == pytest.approx(0.05)
+    assert loop.dac[0] == DESIGN["v_lo"] and loop.dac[-1] == DESIGN["v_hi"] and len(loop.dac) == 256
+
+
+def test_design_plant_without_a_value_fails():
+    values = dict(DESIGN)
+    del values["beta"]
+    with pytest.raises(ValueError, match="beta"):
+        design_params(values)
+
+
+@pytest.mark.parametrize("name", list(SPREADS))
+def test_design_plant_tracks_and_locks(name, tmp_path):
+    loaded = parameters.load(write_plants(tmp_path)[name])
     plant = Plant(loaded, seed=2)
     band = loaded["loop"].ring.code
     run(plant, replace(HOLD, band=band), 64)
@@ -296,3 +323,12 @@ def test_fitted_loop_tracks_and_locks(corner):
     assert len({cycle.code for cycle in tail}) == 1
     assert rising(tail) == 256
     assert not any(cycle.ctrl_lo or cycle.ctrl_hi for cycle in tail)
+
+
+def test_stuck_detector_ignores_the_edge():
+    plant = Plant(synthetic(error=0.0), seed=3)
+    plant.align_stuck = 1
+    cycles = run(plant, INJECT, 8) + run(plant, replace(INJECT, align_chop=1), 8)
+    assert {cycle.align_late for cycle in cycles} == {1}
+    plant.align_stuck = 0
+    assert {cycle.align_late for cycle in run(plant, HOLD, 4)} == {0}
