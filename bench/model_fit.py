@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # model_fit.py  fitted edge-by-edge loop model at one corner
 # ------------------------------------------------------------------------------
+import math
 import resource
 import sys
 from pathlib import Path
@@ -112,9 +113,10 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     before = used.ru_utime + used.ru_stime
     try:
-        records, times = plant_cases(path, env["SIGNOFF_CORNER"], fref=fit.FREF, seeds=(1, 2, 3, 4))
+        records, cold = plant_cases(path, env["SIGNOFF_CORNER"], fref=fit.FREF, seeds=(1, 2, 3, 4))
     except RunError as error:
         raise SimulationError(f"logic cases: {error}") from None
+    times = [math.inf if value is None else float(value) for value in cold["figures"]["lock_us"]]
     failed = [record for record in records if record["status"] != "pass"]
     for record in records:
         figures = " ".join(f"{name}={value}" for name, value in record["figures"].items()
@@ -125,6 +127,9 @@ def main():
     print(f"logic_cases = {len(records)}")
     print(f"logic_failures = {len(failed)}")
     print(f"cold_start_us = {max(times):.6g}")
+    worst = times.index(max(times))
+    for state, cycles in cold["figures"]["state_cycles"][worst].items():
+        print(f"cold_{state.lower()}_cycles = {cycles}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_logic_s = {used.ru_utime + used.ru_stime - before:.1f}")
 

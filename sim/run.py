@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
-import math
 import os
 import resource
 import sys
@@ -237,7 +236,8 @@ def run_cases(cases, params, workers=2, folder=BUILD, environment=None):
 # ------------------------------------------------------------------------------
 def plant_cases(params_path, corner, fref=100e6, seeds=COLD_SEEDS, workers=2):
     """The plant cases and the cold start on one fit; returns the case records
-    and the lock time of each seed (inf where it did not lock and hold).
+    and the cold start's record, whose lock_us holds None for a seed that did
+    not lock and hold.
 
     Every call builds in its own folder, because the model bench may run at
     several corners at once. A simulation that cannot run raises RunError.
@@ -251,8 +251,7 @@ def plant_cases(params_path, corner, fref=100e6, seeds=COLD_SEEDS, workers=2):
     cold = [record for record in records if record["case"] == "cold_start"][0]
     if cold["status"] == "error" or len(cold["figures"].get("lock_us", [])) != len(seeds):
         raise RunError(f"cold start: {cold.get('reason') or 'no lock time for every seed'}")
-    times = [math.inf if value is None else float(value) for value in cold["figures"]["lock_us"]]
-    return [record for record in records if record["case"] != "cold_start"], times
+    return [record for record in records if record["case"] != "cold_start"], cold
 
 
 # ------------------------------------------------------------------------------

@@ -1250,11 +1250,19 @@ async def cold_start(dut, record):
     """Reset release to lock at the reference of the environment, once for each of its seeds."""
     fref = float(os.environ.get("RAICLK_FREF", "100e6"))
     seeds = [int(seed) for seed in os.environ.get("RAICLK_SEEDS", "1").split(",")]
-    times, dropped = [], []
+    times, dropped, spent = [], [], []
     for seed in seeds:
         bench = await begin(dut, fref, seed=seed, trace=False)
+        states = [0] * len(STATE_NAMES)
+
+        def count(b):
+            states[int(b.dut.state.value)] += 1
+
+        bench.hooks.append(count)
         cycles = await bench.run(START_LIMIT, until=lambda b: b.last.lock == 1)
+        bench.hooks.remove(count)
         locked = bench.k - bench.released
+        spent.append({STATE_NAMES[index]: value for index, value in enumerate(states) if value})
 
         # A lock that falls within the first judged monitor window is no lock.
         fell = None
@@ -1263,4 +1271,4 @@ async def cold_start(dut, record):
         held = bool(cycles) and fell is None
         times.append(round(locked / fref * 1e6, 3) if held else None)
         dropped.append(fell)
-    record.figures.update(seeds=seeds, lock_us=times, dropped_after=dropped)
+    record.figures.update(seeds=seeds, lock_us=times, dropped_after=dropped, state_cycles=spent)

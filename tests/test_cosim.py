@@ -223,3 +223,43 @@ def test_a_missing_figure_fails(tmp_path):
     results = measure.read_results(results_file(tmp_path / "results.json", cases))
     with pytest.raises(ResultError):
         measure.figure(results, "monitor_sweep", "monitor_clear_pct")
+
+
+# ------------------------------------------------------------------------------
+# Case groups and cocotb results
+# ------------------------------------------------------------------------------
+from sim import run  # noqa: E402
+
+
+def test_groups_share_the_weight_of_one_corner_between_workers():
+    order = [("centre_once", "tt"), ("drift", "tt"), ("steady", "tt"), ("slip", "tt"),
+             ("monitor_sweep", "tt")]
+    shared = run.groups(order, 2)
+    assert len(shared) == 2
+    assert sorted(case for items, _ in shared for case in items) == sorted(case for case, _ in order)
+    heavy = {items for items, _ in shared if "centre_once" in items}.pop()
+    assert "drift" not in heavy and "monitor_sweep" not in heavy
+
+
+def test_groups_give_each_corner_its_own_process():
+    order = [(case, corner) for case in ("slip", "beat") for corner in ("tt", "ss", "ff")]
+    shared = run.groups(order, 2)
+    assert sorted(corner for _, corner in shared) == ["ff", "ss", "tt"]
+    assert all(sorted(items) == ["beat", "slip"] for items, _ in shared)
+
+
+def test_failed_tests_read_from_the_results_file(tmp_path):
+    xml = tmp_path / "results.xml"
+    xml.write_text('<testsuites><testsuite tests="3" failures="1" errors="1">'
+                   '<testcase name="slip"/>'
+                   '<testcase name="beat"><failure message="no"/></testcase>'
+                   '<testcase name="drift"><error message="crash"/></testcase>'
+                   '</testsuite></testsuites>')
+    assert run.failed_tests(xml) == {"beat", "drift"}
+
+
+def test_truncated_results_file_fails(tmp_path):
+    xml = tmp_path / "results.xml"
+    xml.write_text('<testsuites><testsuite tests="1"><testcase name="slip"')
+    with pytest.raises(Exception):
+        run.failed_tests(xml)
