@@ -119,9 +119,9 @@ def main():
     times = [math.inf if value is None else float(value) for value in cold["figures"]["lock_us"]]
     failed = [record for record in records if record["status"] != "pass"]
     for record in records:
-        figures = " ".join(f"{name}={value}" for name, value in record["figures"].items()
-                           if not isinstance(value, (list, dict)))
-        print(f"logic {record['case']}: {record['status']} {figures}", file=sys.stderr)
+        shown = " ".join(f"{name}={value}" for name, value in record["figures"].items()
+                         if not isinstance(value, (list, dict)))
+        print(f"logic {record['case']}: {record['status']} {shown}", file=sys.stderr)
         if record["status"] != "pass":
             print(f"logic {record['case']}: {record['reason']}", file=sys.stderr)
     print(f"logic_cases = {len(records)}")

@@ -438,6 +438,9 @@ Addr Name        Bits
                  [7:4] lock-point code
 5    MONITOR_LO  last monitor count [7:0]
 6    MONITOR_HI  [3:0] last monitor count [11:8]
+7    ALIGN       [0] align_fail (the centring in lock found no turn within its
+                 bounds, restored the code that TRACK left and holds), [2:1]
+                 centring in lock (0 walking, 1 watching, 2 held)
 ==== =========== ===============================================================
 
 The logic bench (``make cosim``, signoff bench ``logic``) closes the logic

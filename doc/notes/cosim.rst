@@ -9,13 +9,26 @@ Co-simulation notes
 --------
 
 The control logic is simulated in Icarus through cocotb, with its loops closed
-around the cycle-by-cycle plant (``model/plant.py``) and the fitted loop of
-each corner (``model/fitted``). ``sim/harness.py`` drives refclk, div4, the
-lock-point taps and the comparators, and ``sim/test_ctrl.py`` holds the cases.
-``python3 -m sim.run`` builds ``rtl/files.f``, runs every case at tt, ss and
-ff in a vvp process of its own, two at a time, and writes a JSON of results.
-``make cosim`` does the same and prints the summary. The signoff bench
-``logic`` (``bench/logic.py``) runs it together with the reset test.
+around the cycle-by-cycle plant (``model/plant.py``). ``sim/harness.py`` drives
+refclk, div4, the lock-point taps and the comparators, and ``sim/test_ctrl.py``
+holds the cases. ``python3 -m sim.run`` builds ``rtl/files.f``, shares the
+cases of each plant among two vvp processes, runs the cases of a process one
+after another, and writes a JSON of results. ``make cosim`` runs every case
+this way on the design plants and prints the summary. A plant is never read
+from another bench's output. Two benches run the cases, each on plants of
+its own:
+
+- The signoff bench ``logic`` (``bench/logic.py``) runs the cases that test
+  the sequence rather than the plant on three plants built from the plan's
+  design values and spreads, which are stated in the bench, together with the
+  reset test. Its plant ``design`` holds the design values (K_PD 0.3 V/rad,
+  K_AMP F(0) 2.8, K_VCO 140 MHz/V, a = 0.05, beta 0.4 with the stable zero at
+  0.40 of a ring period, bands 3% apart at the top). ``design_slow`` and
+  ``design_fast`` take K_VCO to 120 and 170 MHz/V, beta to 0.3 and 0.55 and
+  the bands 10% slow and fast.
+- The model bench (``bench/model_fit.py``) runs the cases that rest on the
+  plant, and the cold start, on the loop it has just fitted at its own corner
+  (``sim.run.plant_cases``), and prints their failures as logic_failures.
 
 Time runs in steps of 1 ps. Each reference cycle goes as follows:
 
@@ -54,83 +67,101 @@ them. Every wait is bounded by a count of reference cycles.
 2 Cases
 -------
 
-Cases marked once run at tt only, because the plant is forced or plays no part.
-A check that fails is a failure. Anything else that stops a case (a parameter
-file that cannot be read, a simulator crash, no result) is an error, and
-``sim.run`` then exits non-zero.
+The column Runs gives where a case runs: ``every`` on the three design plants
+of the logic bench, ``design`` on its nominal plant alone, ``once`` on that
+plant because the plant is forced or plays no part, and ``fit`` in the model
+bench at each corner. A check that fails is a failure. Anything else that
+stops a case (a parameter file that cannot be read, a simulator crash, no
+result) is an error, and ``sim.run`` then exits non-zero.
 
-====================  =====  ==================================================================
-Case                  Runs   Passes when
-====================  =====  ==================================================================
-start_100mhz          3      lock within 2,000 cycles, the band is one the band model allows,
-                             ctrl_up changed sign in TRACK, no flag but lock, and lock and
-                             st_fail hold for 1,100 cycles
-start_62mhz           3      the same at 62.5 MHz
-range_30mhz           3      search_fail and FAIL, inj_en and lock never set
-range_180mhz          3      the same at 180 MHz
-residual              3      K_VCO at 5% and the error held at 1.5% from TRACK entry:
-                             track_fail and FAIL within 1,504 TRACK cycles, no inj_en
-ref_stop              3      refclk held low in LOCKED after the first judged monitor window:
-                             lock falls and st_fail rises within 36 div4 cycles of the last
-                             refclk edge. Once refclk is back: the lock pin stays low at
-                             every event of the first 64 cycles and at every edge after,
-                             STATUS shows lost and not lock, the state stays LOCKED, st_fail
-                             (pin and STATUS) is clear from 2,084 cycles on, and a start
-                             locks again with no flag but lock
-no_count              3      ring stopped in BIAS: no_count and FAIL, no inj_en
-slip                  3      half-period slip in LOCKED: lock low within 2 cycles of the
-                             first edge that samples the new taps, lost set, state stays
-                             LOCKED
-slip_before_lock      3      half-period slip on entry to LOCKED, before lock first rises:
-                             the taps move, lock never rises in 640 cycles, STATUS shows
-                             lost and not lock, and the state stays LOCKED
-slip_on_target        3      ring held 0.6% slow from the rise of inj_en, so that it slips
-                             under injection: at least 8 counts taken in LOCKED, every one
-                             127 to 129, the taps move at least 8 times, lock never rises
-                             in 2,000 cycles, STATUS shows lost, the state stays LOCKED
-div4_stop_track       3      ring stopped 100 cycles into TRACK: FAIL within 100 cycles
-                             with no_count, inj_en and lock never set
-div4_stop_inject      3      ring stopped after the first injected cycle: st_fail within 22
-                             cycles, lock never set, STATUS shows lost and st_fail but not
-                             no_count, and the state is LOCKED after 512 cycles
-div4_stop_locked      3      ring stopped 256 cycles after lock: lock falls and st_fail
-                             rises within 22 cycles, STATUS shows lost and st_fail but not
-                             no_count, and the state stays LOCKED
-beat                  3      after centring, FTL gain 0 and the error held at 0.3%: the code
-                             never holds for 64 cycles and inj_en never rises
-steady                3      once the centring has held vref_code for 6,144 cycles after
-                             lock (within 40,000 cycles), no step and no loss of lock in the
-                             next 10,000 cycles; the centring time after the lock flag is
-                             recorded
-centre_once           3      after the centring settles, the ring is shifted by 2.6 fine
-                             vref steps, first the way of the last step and then, after the
-                             next probe, back: each time the centring stops at the upper
-                             code of the pair across which the model's settled lock turns
-                             on the alignment detector, never more than one code past it
-                             and with at most one step back
-capture_up_high       3      ctrl_up offset +31.2 mV in each chop phase, and +2 mV left after
-                             the two are combined: lock within 2,000 cycles and held for
-                             1,100, no step of vref_code between inj_en and the lock flag,
-                             and the first edge after the pulse within 4 ps of the
-                             alignment detector's null once the centring has settled
-capture_up_low        3      the same with both offsets negative
-amp_offset_high       3      loop amplifier offset +10 mV: the same checks
-amp_offset_low        3      loop amplifier offset -10 mV: the same checks
-pdref_late            3      pdref 30 ps later against the injection path: the same checks
-pdref_early           3      pdref 30 ps earlier: the same checks
-detector_offset_high  3      alignment detector offset +5 ps with chop low and -5 ps with
-                             it high: the same checks, first edge within 3.5 ps
-detector_offset_low   3      the same with the offsets reversed
-drift                 3      after centring settles, the ring offset is ramped one fine vref
-                             step per 8,192 cycles: vref_code follows two codes each way,
-                             lock held
-monitor_points        3      forced errors of 0.4 to 1.5% of each sign, one monitor window
-                             each, in the order 0, 0.4, 0.6, 0.9, 1.1, 0.9, 0.6, 0.4, 1.5, 0:
-                             flagged from 1.1% and held down to 0.6%, clear at 0.4%
-monitor_sweep         once   monitor_set_pct at most 1.0 and monitor_clear_pct at least 0.5
-registers             once   reset values, band override, auto restart after a slip, lost
-                             cleared by its write, VREF written in FAIL, start from FAIL
-====================  =====  ==================================================================
+====================  ======  ==================================================================
+Case                  Runs    Passes when
+====================  ======  ==================================================================
+start_100mhz          every   lock within 2,000 cycles, the band is one the band model allows,
+                              ctrl_up changed sign in TRACK, no flag but lock, and lock and
+                              st_fail hold for 1,100 cycles
+start_62mhz           every   the same at 62.5 MHz
+range_30mhz           every   search_fail and FAIL, inj_en and lock never set
+range_180mhz          every   the same at 180 MHz
+residual              every   K_VCO at 5% and the error held at 1.5% from TRACK entry:
+                              track_fail and FAIL within 1,504 TRACK cycles, no inj_en
+ref_stop              every   refclk held low in LOCKED after the first judged monitor window:
+                              lock falls and st_fail rises within 36 div4 cycles of the last
+                              refclk edge. Once refclk is back: the lock pin stays low at
+                              every event of the first 64 cycles and at every edge after,
+                              STATUS shows lost and not lock, the state stays LOCKED, st_fail
+                              (pin and STATUS) is clear from 2,084 cycles on, and a start
+                              locks again with no flag but lock
+no_count              every   ring stopped in BIAS: no_count and FAIL, no inj_en
+slip                  every   half-period slip in LOCKED: lock low within 2 cycles of the
+                              first edge that samples the new taps, lost set, state stays
+                              LOCKED
+slip_before_lock      every   half-period slip on entry to LOCKED, before lock first rises:
+                              the taps move, lock never rises in 640 cycles, STATUS shows
+                              lost and not lock, and the state stays LOCKED
+slip_on_target        every   ring held 0.6% slow from the rise of inj_en, so that it slips
+                              under injection: at least 8 counts taken in LOCKED, every one
+                              127 to 129, the taps move at least 8 times, lock never rises
+                              in 2,000 cycles, STATUS shows lost, the state stays LOCKED
+div4_stop_track       every   ring stopped 100 cycles into TRACK: FAIL within 100 cycles
+                              with no_count, inj_en and lock never set
+div4_stop_inject      every   ring stopped after the first injected cycle: st_fail within 22
+                              cycles, lock never set, STATUS shows lost and st_fail but not
+                              no_count, and the state is LOCKED after 512 cycles
+div4_stop_locked      every   ring stopped 256 cycles after lock: lock falls and st_fail
+                              rises within 22 cycles, STATUS shows lost and st_fail but not
+                              no_count, and the state stays LOCKED
+beat                  every   after centring, FTL gain 0 and the error held at 0.3%: the code
+                              never holds for 64 cycles and inj_en never rises
+steady                fit     once the centring has held vref_code for 6,144 cycles after
+                              lock (within 40,000 cycles), no step and no loss of lock in the
+                              next 10,000 cycles; the centring time after the lock flag is
+                              recorded
+centre_once           design  after the centring settles, the ring is shifted by 2.6 fine
+                              vref steps, first the way of the last step and then, after the
+                              next probe, back: each time the centring stops at the upper
+                              code of the pair across which the model's settled lock turns
+                              on the alignment detector, never more than one code past it
+                              and with at most one step back
+capture_up_high       fit     ctrl_up offset +31.2 mV in each chop phase, and +2 mV left after
+                              the two are combined: lock within 2,000 cycles and held for
+                              1,100, no step of vref_code between inj_en and the lock flag,
+                              and the first edge after the pulse within 4 ps of the
+                              alignment detector's null once the centring has settled
+capture_up_low        fit     the same with both offsets negative
+amp_offset_high       fit     loop amplifier offset +10 mV: the same checks
+amp_offset_low        fit     loop amplifier offset -10 mV: the same checks
+pdref_late            fit     pdref 30 ps later against the injection path: the same checks
+pdref_early           fit     pdref 30 ps earlier: the same checks
+detector_offset_high  design  alignment detector offset +5 ps with chop low and -5 ps with
+                              it high: the same checks, first edge within 3.5 ps
+detector_offset_low   design  the same with the offsets reversed
+detector_stuck_high   fit     align_late stuck high from reset: after the lock flag the
+                              walk stays within 3 fine codes of TRACK's code, ends within
+                              40 holds with TRACK's code restored, ALIGN reads align_fail
+                              and held, the code then holds for 6,144 cycles, and lock is
+                              held with no other flag
+detector_stuck_low    fit     the same with align_late stuck low
+offset_6ps_high       fit     single-state detector offset +6 ps with chop low and -6 ps
+                              with it high: the checks of capture_up_high, without
+                              align_fail, first edge within 4 ps, settled within 80,000
+                              cycles
+offset_6ps_low        fit     the same with the offsets reversed
+offset_25ps_high      fit     single-state offset +25 ps: the checks of
+                              detector_stuck_high except the span of the walk
+offset_25ps_low       fit     the same with -25 ps
+cold_start            fit     seeds 1 to 4 at 100 MHz: lock time from reset release, the
+                              lock held for 1,100 cycles, and the cycles of each state
+drift                 design  after centring settles, the ring offset is ramped one fine vref
+                              step per 8,192 cycles: vref_code follows two codes each way,
+                              lock held
+monitor_points        design  forced errors of 0.4 to 1.5% of each sign, one monitor window
+                              each, in the order 0, 0.4, 0.6, 0.9, 1.1, 0.9, 0.6, 0.4, 1.5, 0:
+                              flagged from 1.1% and held down to 0.6%, clear at 0.4%
+monitor_sweep         once    monitor_set_pct at most 1.0 and monitor_clear_pct at least 0.5
+registers             once    reset values, band override, auto restart after a slip, lost
+                              cleared by its write, VREF written in FAIL, start from FAIL
+====================  ======  ==================================================================
 
 The out-of-range references are 30 and 180 MHz. Eight times 40 MHz (320 MHz)
 still lies inside the bands at ss, whose lowest band runs at 285 MHz, and eight

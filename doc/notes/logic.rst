@@ -98,20 +98,44 @@ for the detector and its synchroniser, and decides only once the lock flag is
 up, because the correction is large before it.
 
 The detector's offset in one chop state is a few picoseconds, so the centring
-combines the two states as TRACK does with ctrl_up. In a round with
-align_chop low, vref steps by one sign a hold, read by a simple majority of
-240 readings (a tie decides nothing), until the sign points back across the
-last step. The lower code of that pair is kept, and a round with align_chop
-high does the same from there. vref_code is then set to the code just above
-the mean of the two turns, because the detector's null sits 2.3 to 3.3 ps
-before the undisturbed first edge, so the later code keeps the first edge
-within a fine step after the null. The first round after the lock flag takes coarse steps
-until its first turn and fine steps back, so that what TRACK left costs few
-holds. The centring then watches, reading 128 cycles in each chop state per
-hold, and vref stays where it is. A new round starts only when one state reads
+reads both states in every hold and combines them, as TRACK does with ctrl_up.
+The first 128 cycles of the last 256 are read with align_chop low and the last
+128 with it high, and each state decides by a simple majority of its 120
+readings (an even count decides nothing). Where both states agree, vref steps
+that way. The two states disagree (a tie) between their own turns, and also at
+every code when the detector's raw output is stuck, because the chop then
+inverts one state's reading. A tie is therefore never taken as a turn. Each
+state's turn is the pair of adjacent codes across which its own reading
+changed, and once both turns are known vref_code is set to the code just above
+the mean of their lower codes. The first round after the lock flag takes
+coarse steps while both states agree in the direction of the last step, so
+that what TRACK left costs few holds, and fine steps from the first reading
+that does not.
+
+The walk is bounded, because nothing in one chop state tells a stuck output
+from a large offset. A tie carries on the way the walk was going (back, after a
+coarse step), and at the start of a round it follows the state read with
+align_chop low. Until both states have agreed at some code, a tie keeps vref
+within TIE_SPAN (3) fine codes of the code at which the round began, turning
+back once at the edge of that span, so a stuck output moves the code at most
+three fine codes from where TRACK left it. Three codes are the plan's
+single-state span of 6 ps at 2 to 3 ps a code. The code at which both states
+last agreed lies next to one state's turn, and from it a tie may cross two
+such spans and the two codes that hold the turns (2 TIE_SPAN + 2 codes). No
+step leaves ALIGN_REACH (16) fine codes of TRACK's code, and a round ends after
+at most 40 holds (ROUND_HOLDS). A round that meets any of these bounds without
+both turns restores the code that TRACK left, sets align_fail (register ALIGN)
+and holds the centring until the next start. The lock flag is left alone.
+TRACK leaves the correction within about 20 ps, so its residual plus the span
+stays inside the injection's fast hold range (Design review, R59).
+
+The centring then watches, reading 128 cycles in each chop state per hold,
+and vref stays where it is. A new round starts only when one state reads
 against the side of its own turn on which vref sits, with at least 90 of 120
 readings, or 65,536 cycles after the last mean, so a drift of the centre is
-followed and a steady lock takes no step. The lock flag does not
+followed and a steady lock takes no step. A later round starts from the
+code of the last mean and takes fine steps only, and the same bounds apply.
+The lock flag does not
 wait for the centring. Loss of lock applies from the first cycle of LOCKED,
 so a lock-point move before the first lock flag still sets lost. Every
 output to the analog core comes from a flop. lock and st_fail are gated by the
@@ -136,6 +160,8 @@ INJECT_CYCLES    32      REF_WATCHDOG     32
 TRACK_HOLD       64      DIV4_WATCHDOG    16
 COARSE_STEP      4       VREF_MID         128
 READINGS         120     MAJORITY         90
+HALF_READINGS    60      TIE_SPAN         3
+ALIGN_REACH      16      ROUND_HOLDS      40
 ================ ======= ================ =======
 
 2 Registers
@@ -156,7 +182,11 @@ Addr Name        Bits
                  [7:4] lock-point code
 5    MONITOR_LO  last monitor count [7:0]
 6    MONITOR_HI  [3:0] last monitor count [11:8]
+7    ALIGN       [0] align_fail, [2:1] centring in LOCKED (0 walking, 1
+                 watching, 2 held after align_fail)
 ==== =========== ===========================================================
+
+align_fail is cleared by a start and on every entry to LOCKED.
 
 3 Behaviour where a choice was made
 -----------------------------------
