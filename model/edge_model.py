@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 
 COARSE_STEP = 4
 TIE_SPAN    = 3
-ALIGN_REACH = 16
+ALIGN_REACH = 24
 ALIGN_HOLDS = 40
 TWO_PI = 2 * np.pi
 STAGES = 4

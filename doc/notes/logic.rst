@@ -122,7 +122,7 @@ three fine codes from where TRACK left it. Three codes are the plan's
 single-state span of 6 ps at 2 to 3 ps a code. The code at which both states
 last agreed lies next to one state's turn, and from it a tie may cross two
 such spans and the two codes that hold the turns (2 TIE_SPAN + 2 codes). No
-step leaves ALIGN_REACH (16) fine codes of TRACK's code, and a round ends after
+step leaves ALIGN_REACH (24) fine codes of TRACK's code, and a round ends after
 at most 40 holds (ROUND_HOLDS). A round that meets any of these bounds without
 both turns restores the code that TRACK left, sets align_fail (register ALIGN)
 and holds the centring until the next start. The lock flag is left alone.
@@ -161,7 +161,7 @@ TRACK_HOLD       64      DIV4_WATCHDOG    16
 COARSE_STEP      4       VREF_MID         128
 READINGS         120     MAJORITY         90
 HALF_READINGS    60      TIE_SPAN         3
-ALIGN_REACH      16      ROUND_HOLDS      40
+ALIGN_REACH      24      ROUND_HOLDS      40
 ================ ======= ================ =======
 
 2 Registers
@@ -272,3 +272,41 @@ flops on the refclk edge, 0.3 ns after it. It printed
 Note that a simulation must drive rst_n from high to low after time 0. The
 div4 domain has no clock edge before the ring runs, so its flops are reset
 only by the falling edge of rst_n.
+
+6 Failures met
+--------------
+
+The bounded walk in LOCKED (Design review, R50, R57 and R59) met the following
+failures on its way in, each found by a test of the model's mirror
+(``align_walk`` in ``model/edge_model.py``, ``tests/test_edge_model.py``) or a
+case of the co-simulation. Each is given with its cause and fix.
+
+A tie first counted its TIE_SPAN of three codes from the last code at which
+both states had agreed. That code lies next to one state's turn, so the walk
+from it must cross the whole span between the two turns, twice the
+single-state offset and the two codes that hold the turns. A span of six codes
+between the turns failed to centre. Fix: from an agreed code a tie may cross
+2 TIE_SPAN + 2 codes, while before any agreement it still keeps within
+TIE_SPAN of the start of the round, which is all that a stuck output can use.
+
+A round that began in a tie walked only toward the turn of the state read
+with align_chop low. Where TRACK left the code next to the other state's turn,
+that turn lay one code away and the first lay five away, so the round failed
+with a single-state offset of two and a half fine steps (synthetic loop,
+TRACK's code 2.4 steps off the null). Fix: at the edge of its span the tie
+turns back once, so the nearer turn is found first.
+
+The model bench's first run with the plant cases ended without a figure: the
+line that prints each case's figures reused the name of the function that
+gives the fit's figures, and Python raised UnboundLocalError before any figure
+was printed, which signoff reported as not measured at tt. Fix: the printed
+line has a name of its own.
+
+offset_6ps_high fails on the logic bench's slow design plant under ``make
+cosim``: there a fine code moves the first edge by only 1.2 ps (beta 0.3 and
+K_VCO 120 MHz/V), so a single-state offset of 6 ps puts each turn five codes
+from the null, beyond the three of TIE_SPAN, and the round ends in align_fail
+with the first edge 8.1 ps off. The case is run in the model bench on the fit
+of each corner, where a fine code is 2.0 to 2.2 ps at tt. It is listed here
+as a miss of the slow design plant, and the span was not widened, because a
+wider span lets a stuck output walk further beside the fast hold range.
