@@ -296,6 +296,15 @@ with a single-state offset of two and a half fine steps (synthetic loop,
 TRACK's code 2.4 steps off the null). Fix: at the edge of its span the tie
 turns back once, so the nearer turn is found first.
 
+amp_offset_low failed at ss in the model bench with the walk bounded to 16
+fine codes of TRACK's code (``signoff sim signoff/raiclk.toml model --corner
+ss``, commit 80e5a7d). With -10 mV of amplifier offset TRACK left the first
+edge 24.4 ps early, and a fine code there moves it by 1.4 to 1.9 ps, so the
+null lay just beyond 16 codes. The round ended in align_fail with TRACK's code,
+the first edge 24.4 ps off and the lock held. Fix: ALIGN_REACH is 24 codes,
+which a walk on agreeing readings only can use. TRACK's residual exceeds the
+plan's 20 ps in this case.
+
 The model bench's first run with the plant cases ended without a figure: the
 line that prints each case's figures reused the name of the function that
 gives the fit's figures, and Python raised UnboundLocalError before any figure
