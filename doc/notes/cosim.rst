@@ -249,75 +249,110 @@ counts 2,083 (tt) and holds st_fail until the next window clears it, 1,472 to
 5 Results
 ---------
 
-``python3 -m sim.run -j 5`` ran 74 cases on model/fitted with no failure
-(178 s, 872 s of CPU). The alignment detector of the plant reads the sign of
-the first-edge shift against a null at zero, and its chopped offset is zero
-unless a case sets it. The figures of the start cases at 100 MHz are listed
-below. A lock time runs from the release of rst_n to the lock flag, and the
-centring time runs from the lock flag to the last step of vref_code in the
-steady case, which the lock flag does not wait for.
+The alignment detector of the plant reads the sign of the first-edge shift
+against a null at zero, and its chopped offset is zero unless a case sets it.
+A lock time runs from the release of rst_n to the lock flag, and the centring
+time runs from the lock flag to the last step of vref_code, which the lock
+flag does not wait for.
 
-====== ========= ==== ========= ============== =============== ============= ==========
-Corner Lock (us) Band vref code TRACK (cycles) vctrl - vref    Centring      Steps
-                                               (fine steps)    after lock    after lock
-                                                               (us)
-====== ========= ==== ========= ============== =============== ============= ==========
-tt     17.42     14   142       555            0.99            81.2          4
-ss     15.48     8    130       360            0.39            81.2          4
-ff     16.12     21   118       425            0.87            101.7         5
-====== ========= ==== ========= ============== =============== ============= ==========
+The logic bench (``signoff sim signoff/raiclk.toml logic``, commit 4259cef)
+ran 49 cases on the design plants with no failure, in 29 s and 85 s of wall
+time for the two runs of ``sim.run`` and 195 s of CPU. It read
+monitor_set_pct 0.96, monitor_clear_pct 0.56, search_fail_reported 1 and
+unknown_outputs 0. Its start figures are listed below.
 
-The offset cases are listed below, with the ring's free-running error as
-inj_en rises, the first-edge shift once the centring has settled and the
-centring time after the lock flag. The chop takes up ctrl_up's 31.2 mV, so
-the error at injection stays within 0.02%. The amplifier offset and pdref's
-shift move the tracking loop's null away from the injection's stable zero,
-which ctrl_up cannot see, and the centring on the alignment detector takes
-them up in lock. On ctrl_up alone, in lock as in TRACK, 10 mV of amplifier
-offset had left 0.17 to 0.42% of free-running error (the same cases before
-the detector steered the centring).
+=========== ========= ==== ========= ============== ============ =========
+Plant       Lock (us) Band vref code TRACK (cycles) vctrl - vref Lock at
+            100 MHz                                 (fine steps) 62.5 MHz
+                                                                 (us)
+=========== ========= ==== ========= ============== ============ =========
+design      15.15     6    114       319            -0.50        25.90
+design_slow 15.14     2    107       327            -0.26        27.98
+design_fast 15.15     10   119       303            -0.60        23.07
+=========== ========= ==== ========= ============== ============ =========
 
-================ ======================= ======================= =======================
-Case             tt: error % at inj_en,  ss                      ff
-                 first edge ps, us
-================ ======================= ======================= =======================
-capture_up_high  -0.016, 1.09, 50        -0.014, -0.51, 91       -0.004, 0.27, 70
-capture_up_low   0.006, 1.09, 70         0.012, -0.51, 70        0.010, 0.27, 91
-amp_offset_high  0.005, 1.53, 70         -0.002, 0.78, 111       0.011, 1.55, 111
-amp_offset_low   -0.008, -1.25, 132      -0.009, -0.07, 152      -0.005, -0.89, 111
-pdref_late       -0.005, -0.27, 111      -0.007, -0.44, 152      -0.002, -0.75, 91
-pdref_early      0.002, 0.53, 50         -0.004, -0.57, 91       0.006, 1.40, 91
-================ ======================= ======================= =======================
+The figures of the cases of Design review, R34, in the same run are listed
+below. Times are in refclk cycles.
 
-At 62.5 MHz the lock came after 23.07, 24.19 and 24.21 us at tt, ss and ff.
-The figures of the cases of Design review, R34, are listed below. Times are in
-refclk cycles.
+================================== ======= =========== ===========
+Figure                             design  design_slow design_fast
+================================== ======= =========== ===========
+slip_on_target, counts in LOCKED   28      28          28
+slip_on_target, count range        127-129 127-129     127-129
+slip_on_target, tap changes        145     167         80
+div4_stop_track, to FAIL           55      56          55
+div4_stop_inject, to st_fail       19      19          18
+div4_stop_locked, to lock low      19      19          18
+ref_stop, st_fail clear after      1,563   1,564       1,563
+ref_stop, relock after a start     1,676   1,514       1,729
+================================== ======= =========== ===========
 
-================================== ======= ======= =======
-Figure                             tt      ss      ff
-================================== ======= ======= =======
-slip_on_target, counts in LOCKED   27      27      27
-slip_on_target, count range        127-129 127-129 127-129
-slip_on_target, tap changes        125     128     174
-div4_stop_track, to FAIL           56      55      56
-div4_stop_inject, to st_fail       19      18      18
-div4_stop_locked, to lock low      19      18      18
-ref_stop, st_fail clear after      1,336   1,530   1,466
-ref_stop, relock after a start     1,885   1,729   1,828
-================================== ======= ======= =======
+The plant cases of the model bench are listed below with the first-edge shift
+once the centring has settled (for a case that ends in align_fail, at TRACK's
+code) and the centring time after the lock flag. tt is the model bench
+(``signoff sim signoff/raiclk.toml model --corner tt``, commit 8275136). ss
+and ff are the model bench's fits of commit 80e5a7d (``signoff sim
+signoff/raiclk.toml model --corner ss`` and ``ff``, schematic) with the cases
+run again through ``sim.run.plant_cases`` at commit 08aaeff, after ALIGN_REACH
+was widened (Control logic notes, section 6). A case that fails stays in the
+list as a miss.
 
-The monitor sweep found monitor_set_pct 0.96 and monitor_clear_pct 0.56. The
-cold start of the model bench (``sim.run.cold_start``, seeds 1 to 4, 100 MHz,
-on the fit of the same run) was 18.88, 16.59 and 16.58 us worst at tt, ss and
-ff (``make model``, schematic).
+=================== =================== =================== ========================
+Case                tt: first edge ps,  ss                  ff
+                    centring us
+=================== =================== =================== ========================
+steady              held, 81            held, 102           held, 102
+capture_up_high     +1.24, 50           +1.16, 111          +0.27, 70
+capture_up_low      +1.24, 70           +1.16, 91           +0.27, 91
+amp_offset_high     +1.68, 70           +0.78, 111          +1.55, 111
+amp_offset_low      +0.83, 152          +1.63, 173          +0.88, 132
+pdref_late          +1.89, 132          +1.23, 173          +0.92, 111
+pdref_early         +0.61, 50           +1.09, 111          +1.40, 91
+detector_stuck_high align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
+detector_stuck_low  align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
+offset_6ps_high     +1.24, 193          -0.51, 234          align_fail, +0.27 (miss)
+offset_6ps_low      +1.24, 316          -0.51, 234          align_fail, +0.27 (miss)
+offset_25ps_high    align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
+offset_25ps_low     align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
+=================== =================== =================== ========================
+
+The stuck detector and the 25 ps offsets walk three fine codes each way from
+TRACK's code, end after 20,408 cycles (ten holds) in align_fail with TRACK's
+code and hold the lock. offset_6ps_high and offset_6ps_low fail at ff, where a
+fine code moves the first edge by 1.54 ps near TRACK's code, so each state's
+turn lies four codes from a TRACK code that sits on the null (0.27 ps), beyond
+the three codes of the tie span. At tt and ss the fine code is 1.3 to 2.2 ps
+and the cases pass.
+
+TRACK leaves the first edge at the distances below from its null, read from
+the model on the same fits (``centre`` from mid-scale, then the locked
+equilibrium at that code). The plan asks for about 20 ps, so that TRACK's
+residual and the span of a tie stay inside the fast hold range. The 10 mV
+amplifier offset of the cases, above the 5.5 to 6.4 mV (3 sigma) measured for
+the Gilbert cell and the amplifier, takes it to 24.6 ps at tt and 24.4 ps at
+ss.
+
+======================== ====== ====== ======
+Case                     tt     ss     ff
+======================== ====== ====== ======
+no offset                +3.1   -9.7   +0.3
+amplifier +10 mV         +24.6  +8.0   +22.8
+amplifier -10 mV         -16.1  -24.4  -14.8
+pdref 30 ps late         -7.8   -17.9  -8.5
+pdref 30 ps early        +15.5  -0.6   +11.8
+fast hold range (ps)     78.4   50.1   110.0
+======================== ====== ====== ======
+
+The cold start of the model bench is given in the control logic notes,
+section 5.
 
 6 The plant files
 -----------------
 
-model/fitted holds the model bench's fits at tt, ss and ff with the 8-bit
-DAC (``make model CORNER=...``, schematic), written by bench/model_fit.py
-with its command in the file. The fits before them were kept back for a
-while, because with the faster fit's files the centring stepped once after
-1,293 cycles of a steady lock at tt: it decided every 256 cycles inside the
-tracking loop's slow mode (Design review, R44). With the hold of 2,048 cycles
-in LOCKED every case passes on the new files.
+model/fitted once held the model bench's fits at tt, ss and ff, committed
+from an older tree, and the logic bench ran on them. A change of a cell then
+never reached the logic rows: with loopfilt_swap the model bench failed
+noise_bandwidth while the logic rows still passed on the old plants (Design
+review, R49). The files were removed. The logic bench builds its plants from
+the design values stated in it, the model bench runs the plant cases on its
+own fit, and a test that needs a plant builds one from stated values.

@@ -273,6 +273,33 @@ Note that a simulation must drive rst_n from high to low after time 0. The
 div4 domain has no clock edge before the ring runs, so its flops are reset
 only by the falling edge of rst_n.
 
+The cold start to the lock flag at 100 MHz is listed below by state for the
+worst of seeds 1 to 4 at each corner, in reference cycles, from the model
+bench's cold start on its own fit (model fitted to the schematic). tt is
+``signoff sim signoff/raiclk.toml model --corner tt`` at commit 8275136, ss
+and ff the same command at commit 80e5a7d. The LOCKED walk begins only after
+the lock flag, so it takes no part in these times.
+
+====================== ============ ============ ============ ===========
+State                  tt (seed 2)  ss (seed 4)  ff (seed 4)  Plan
+====================== ============ ============ ============ ===========
+BIAS                   65           65           65           64
+SEARCH                 1,016        1,017        1,016        950
+TRACK                  701          457          457          600
+INJECT                 32           32           32           32
+LOCKED to lock flag    74           88           88           64
+Total (us)             18.88        16.59        16.58        17.1
+====================== ============ ============ ============ ===========
+
+SEARCH takes seven counts of 128 cycles, each after 8 cycles of settling and
+about 10 cycles of window handshake, so it runs about 0.7 us over the plan.
+TRACK is what moves between seeds and corners: the seed sets the band search's
+last residual and the ring's phase at the release of ftl_hold, and TRACK ran
+327 to 701 cycles over the four seeds at tt against 287 to 457 at ss and 238
+to 457 at ff. Its slowest seed at tt holds the cold start 1.1 us inside the
+specification's 20 us. LOCKED waits for the first full 64-cycle count window
+and its handshake before the lock flag rises.
+
 6 Failures met
 --------------
 
