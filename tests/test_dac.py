@@ -2,14 +2,12 @@
 # test_dac.py  DAC code bits, ramp figures and correction per step
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import dac, params
+from model import dac
 
-ROOT  = Path(__file__).resolve().parent.parent
 STEP  = 2.75e-3
 RATIO = 8
 T0    = 1 / (RATIO * 100e6)
@@ -204,8 +202,11 @@ def test_correction_with_wrong_lengths_fails():
         dac.correction([], np.full(3, 2.5e-3), RATIO, T0)
 
 
-def test_fitted_loop_step_moves_the_error_as_the_model_notes_say():
-    loop = params.load(ROOT / "model" / "fitted" / "tt.json")["loop"]
+def test_design_loop_step_moves_the_error_as_the_model_notes_say():
+    from bench.logic import DESIGN
+    from model.plant import design_params
+
+    loop = design_params(DESIGN)["loop"]
     coarse = loop.dac[::len(loop.dac) // dac.COARSE]
     slopes = dac.error_slopes(loop, coarse)
     per_step = np.abs(slopes[np.isfinite(slopes)]) * np.diff(coarse).mean()

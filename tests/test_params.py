@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import json
 from dataclasses import fields
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -166,18 +165,17 @@ def test_band_code_out_of_range_fails(written):
 
 
 # ------------------------------------------------------------------------------
-# Fitted files
+# Design plants written by the logic bench
 # ------------------------------------------------------------------------------
-FITTED = Path(__file__).resolve().parent.parent / "model" / "fitted"
+@pytest.mark.parametrize("name", ["design", "design_slow", "design_fast"])
+def test_design_plant_file(name, tmp_path):
+    from bench.logic import DESIGN, write_plants
 
-
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_fitted_file_of_every_corner(corner):
-    loaded = params.load(FITTED / f"{corner}.json")
+    loaded = params.load(write_plants(tmp_path)[name])
     loop, bands = loaded["loop"], loaded["bands"]
-    assert loaded["generator"].endswith(f"corner {corner}")
+    assert loaded["generator"].endswith(f"design plant {name}")
     assert {0, 63, loop.ring.code} <= set(bands)
     assert all(np.diff([bands[code] for code in sorted(bands)]) < 0)
     assert bands[0] > loop.ratio * loop.fref > bands[63]
-    assert abs(loop.error(loop.ring.vctrl)) < 1e-3
+    assert abs(loop.error(loop.ring.vctrl)) < DESIGN["top_step"] / 2
     assert len(loop.dac) == 256 and np.all(np.diff(loop.dac) > 0)
