@@ -255,9 +255,11 @@ A lock time runs from the release of rst_n to the lock flag, and the centring
 time runs from the lock flag to the last step of vref_code, which the lock
 flag does not wait for.
 
-The logic bench (``signoff sim signoff/raiclk.toml logic``, commit 4259cef)
-ran 49 cases on the design plants with no failure, in 29 s and 85 s of wall
-time for the two runs of ``sim.run`` and 195 s of CPU. It read
+The logic bench (``signoff sim signoff/raiclk.toml logic``, commit b7290f9)
+ran 49 cases on the design plants with no failure, in 22 s and 73 s of wall
+time for its two runs of ``sim.run`` (42 cases on every plant, then 7 on the
+nominal one) and 161 s of CPU. A run of the same bench at commit 4259cef
+gave the same figures in 195 s of CPU. It read
 monitor_set_pct 0.96, monitor_clear_pct 0.56, search_fail_reported 1 and
 unknown_outputs 0. Its start figures are listed below.
 
