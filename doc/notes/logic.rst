@@ -251,10 +251,10 @@ reports no warning. The two waivers in the source carry their reasons.
 Synthesis with Yosys 0.69 (``read_slang -f rtl/files.f``, ``synth``,
 ``dfflibmap`` and ``abc`` on the tt_025C_1v80 library) maps the top level to
 1,391 cells and 14,205 um2, of which 8,094 um2 are its 323 flops. This is a
-check that the logic maps, not a flow, and it was run before the bounded
-walk in LOCKED and the ALIGN register were added, not since. The timing check below was run on the
-first version, before the fine centring of TRACK was added, and was not run
-again.
+check that the logic maps, not a flow, and it was run before the bounded walk
+in LOCKED and the ALIGN register were added, not since. The timing check below
+was run on the first version, before the fine centring of TRACK was added, and
+was not run again.
 
 A pre-layout timing check was run once outside the project, with OpenSTA on a
 netlist mapped to the ss_100C_1v60 library, ideal clocks, no wire load and
