@@ -9,13 +9,26 @@ Co-simulation notes
 --------
 
 The control logic is simulated in Icarus through cocotb, with its loops closed
-around the cycle-by-cycle plant (``model/plant.py``) and the fitted loop of
-each corner (``model/fitted``). ``sim/harness.py`` drives refclk, div4, the
-lock-point taps and the comparators, and ``sim/test_ctrl.py`` holds the cases.
-``python3 -m sim.run`` builds ``rtl/files.f``, runs every case at tt, ss and
-ff in a vvp process of its own, two at a time, and writes a JSON of results.
-``make cosim`` does the same and prints the summary. The signoff bench
-``logic`` (``bench/logic.py``) runs it together with the reset test.
+around the cycle-by-cycle plant (``model/plant.py``). ``sim/harness.py`` drives
+refclk, div4, the lock-point taps and the comparators, and ``sim/test_ctrl.py``
+holds the cases. ``python3 -m sim.run`` builds ``rtl/files.f``, shares the
+cases of each plant among two vvp processes, runs the cases of a process one
+after another, and writes a JSON of results. ``make cosim`` runs every case
+this way on the design plants and prints the summary. A plant is never read
+from another bench's output. Two benches run the cases, each on plants of
+its own:
+
+- The signoff bench ``logic`` (``bench/logic.py``) runs the cases that test
+  the sequence rather than the plant on three plants built from the plan's
+  design values and spreads, which are stated in the bench, together with the
+  reset test. Its plant ``design`` holds the design values (K_PD 0.3 V/rad,
+  K_AMP F(0) 2.8, K_VCO 140 MHz/V, a = 0.05, beta 0.4 with the stable zero at
+  0.40 of a ring period, bands 3% apart at the top). ``design_slow`` and
+  ``design_fast`` take K_VCO to 120 and 170 MHz/V, beta to 0.3 and 0.55 and
+  the bands 10% slow and fast.
+- The model bench (``bench/model_fit.py``) runs the cases that rest on the
+  plant, and the cold start, on the loop it has just fitted at its own corner
+  (``sim.run.plant_cases``), and prints their failures as logic_failures.
 
 Time runs in steps of 1 ps. Each reference cycle goes as follows:
 
@@ -54,83 +67,101 @@ them. Every wait is bounded by a count of reference cycles.
 2 Cases
 -------
 
-Cases marked once run at tt only, because the plant is forced or plays no part.
-A check that fails is a failure. Anything else that stops a case (a parameter
-file that cannot be read, a simulator crash, no result) is an error, and
-``sim.run`` then exits non-zero.
+The column Runs gives where a case runs: ``every`` on the three design plants
+of the logic bench, ``design`` on its nominal plant alone, ``once`` on that
+plant because the plant is forced or plays no part, and ``fit`` in the model
+bench at each corner. A check that fails is a failure. Anything else that
+stops a case (a parameter file that cannot be read, a simulator crash, no
+result) is an error, and ``sim.run`` then exits non-zero.
 
-====================  =====  ==================================================================
-Case                  Runs   Passes when
-====================  =====  ==================================================================
-start_100mhz          3      lock within 2,000 cycles, the band is one the band model allows,
-                             ctrl_up changed sign in TRACK, no flag but lock, and lock and
-                             st_fail hold for 1,100 cycles
-start_62mhz           3      the same at 62.5 MHz
-range_30mhz           3      search_fail and FAIL, inj_en and lock never set
-range_180mhz          3      the same at 180 MHz
-residual              3      K_VCO at 5% and the error held at 1.5% from TRACK entry:
-                             track_fail and FAIL within 1,504 TRACK cycles, no inj_en
-ref_stop              3      refclk held low in LOCKED after the first judged monitor window:
-                             lock falls and st_fail rises within 36 div4 cycles of the last
-                             refclk edge. Once refclk is back: the lock pin stays low at
-                             every event of the first 64 cycles and at every edge after,
-                             STATUS shows lost and not lock, the state stays LOCKED, st_fail
-                             (pin and STATUS) is clear from 2,084 cycles on, and a start
-                             locks again with no flag but lock
-no_count              3      ring stopped in BIAS: no_count and FAIL, no inj_en
-slip                  3      half-period slip in LOCKED: lock low within 2 cycles of the
-                             first edge that samples the new taps, lost set, state stays
-                             LOCKED
-slip_before_lock      3      half-period slip on entry to LOCKED, before lock first rises:
-                             the taps move, lock never rises in 640 cycles, STATUS shows
-                             lost and not lock, and the state stays LOCKED
-slip_on_target        3      ring held 0.6% slow from the rise of inj_en, so that it slips
-                             under injection: at least 8 counts taken in LOCKED, every one
-                             127 to 129, the taps move at least 8 times, lock never rises
-                             in 2,000 cycles, STATUS shows lost, the state stays LOCKED
-div4_stop_track       3      ring stopped 100 cycles into TRACK: FAIL within 100 cycles
-                             with no_count, inj_en and lock never set
-div4_stop_inject      3      ring stopped after the first injected cycle: st_fail within 22
-                             cycles, lock never set, STATUS shows lost and st_fail but not
-                             no_count, and the state is LOCKED after 512 cycles
-div4_stop_locked      3      ring stopped 256 cycles after lock: lock falls and st_fail
-                             rises within 22 cycles, STATUS shows lost and st_fail but not
-                             no_count, and the state stays LOCKED
-beat                  3      after centring, FTL gain 0 and the error held at 0.3%: the code
-                             never holds for 64 cycles and inj_en never rises
-steady                3      once the centring has held vref_code for 6,144 cycles after
-                             lock (within 40,000 cycles), no step and no loss of lock in the
-                             next 10,000 cycles; the centring time after the lock flag is
-                             recorded
-centre_once           3      after the centring settles, the ring is shifted by 2.6 fine
-                             vref steps, first the way of the last step and then, after the
-                             next probe, back: each time the centring stops at the upper
-                             code of the pair across which the model's settled lock turns
-                             on the alignment detector, never more than one code past it
-                             and with at most one step back
-capture_up_high       3      ctrl_up offset +31.2 mV in each chop phase, and +2 mV left after
-                             the two are combined: lock within 2,000 cycles and held for
-                             1,100, no step of vref_code between inj_en and the lock flag,
-                             and the first edge after the pulse within 4 ps of the
-                             alignment detector's null once the centring has settled
-capture_up_low        3      the same with both offsets negative
-amp_offset_high       3      loop amplifier offset +10 mV: the same checks
-amp_offset_low        3      loop amplifier offset -10 mV: the same checks
-pdref_late            3      pdref 30 ps later against the injection path: the same checks
-pdref_early           3      pdref 30 ps earlier: the same checks
-detector_offset_high  3      alignment detector offset +5 ps with chop low and -5 ps with
-                             it high: the same checks, first edge within 3.5 ps
-detector_offset_low   3      the same with the offsets reversed
-drift                 3      after centring settles, the ring offset is ramped one fine vref
-                             step per 8,192 cycles: vref_code follows two codes each way,
-                             lock held
-monitor_points        3      forced errors of 0.4 to 1.5% of each sign, one monitor window
-                             each, in the order 0, 0.4, 0.6, 0.9, 1.1, 0.9, 0.6, 0.4, 1.5, 0:
-                             flagged from 1.1% and held down to 0.6%, clear at 0.4%
-monitor_sweep         once   monitor_set_pct at most 1.0 and monitor_clear_pct at least 0.5
-registers             once   reset values, band override, auto restart after a slip, lost
-                             cleared by its write, VREF written in FAIL, start from FAIL
-====================  =====  ==================================================================
+====================  ======  ==================================================================
+Case                  Runs    Passes when
+====================  ======  ==================================================================
+start_100mhz          every   lock within 2,000 cycles, the band is one the band model allows,
+                              ctrl_up changed sign in TRACK, no flag but lock, and lock and
+                              st_fail hold for 1,100 cycles
+start_62mhz           every   the same at 62.5 MHz
+range_30mhz           every   search_fail and FAIL, inj_en and lock never set
+range_180mhz          every   the same at 180 MHz
+residual              every   K_VCO at 5% and the error held at 1.5% from TRACK entry:
+                              track_fail and FAIL within 1,504 TRACK cycles, no inj_en
+ref_stop              every   refclk held low in LOCKED after the first judged monitor window:
+                              lock falls and st_fail rises within 36 div4 cycles of the last
+                              refclk edge. Once refclk is back: the lock pin stays low at
+                              every event of the first 64 cycles and at every edge after,
+                              STATUS shows lost and not lock, the state stays LOCKED, st_fail
+                              (pin and STATUS) is clear from 2,084 cycles on, and a start
+                              locks again with no flag but lock
+no_count              every   ring stopped in BIAS: no_count and FAIL, no inj_en
+slip                  every   half-period slip in LOCKED: lock low within 2 cycles of the
+                              first edge that samples the new taps, lost set, state stays
+                              LOCKED
+slip_before_lock      every   half-period slip on entry to LOCKED, before lock first rises:
+                              the taps move, lock never rises in 640 cycles, STATUS shows
+                              lost and not lock, and the state stays LOCKED
+slip_on_target        every   ring held 0.6% slow from the rise of inj_en, so that it slips
+                              under injection: at least 8 counts taken in LOCKED, every one
+                              127 to 129, the taps move at least 8 times, lock never rises
+                              in 2,000 cycles, STATUS shows lost, the state stays LOCKED
+div4_stop_track       every   ring stopped 100 cycles into TRACK: FAIL within 100 cycles
+                              with no_count, inj_en and lock never set
+div4_stop_inject      every   ring stopped after the first injected cycle: st_fail within 22
+                              cycles, lock never set, STATUS shows lost and st_fail but not
+                              no_count, and the state is LOCKED after 512 cycles
+div4_stop_locked      every   ring stopped 256 cycles after lock: lock falls and st_fail
+                              rises within 22 cycles, STATUS shows lost and st_fail but not
+                              no_count, and the state stays LOCKED
+beat                  every   after centring, FTL gain 0 and the error held at 0.3%: the code
+                              never holds for 64 cycles and inj_en never rises
+steady                fit     once the centring has held vref_code for 6,144 cycles after
+                              lock (within 40,000 cycles), no step and no loss of lock in the
+                              next 10,000 cycles; the centring time after the lock flag is
+                              recorded
+centre_once           design  after the centring settles, the ring is shifted by 2.6 fine
+                              vref steps, first the way of the last step and then, after the
+                              next probe, back: each time the centring stops at the upper
+                              code of the pair across which the model's settled lock turns
+                              on the alignment detector, never more than one code past it
+                              and with at most one step back
+capture_up_high       fit     ctrl_up offset +31.2 mV in each chop phase, and +2 mV left after
+                              the two are combined: lock within 2,000 cycles and held for
+                              1,100, no step of vref_code between inj_en and the lock flag,
+                              and the first edge after the pulse within 4 ps of the
+                              alignment detector's null once the centring has settled
+capture_up_low        fit     the same with both offsets negative
+amp_offset_high       fit     loop amplifier offset +10 mV: the same checks
+amp_offset_low        fit     loop amplifier offset -10 mV: the same checks
+pdref_late            fit     pdref 30 ps later against the injection path: the same checks
+pdref_early           fit     pdref 30 ps earlier: the same checks
+detector_offset_high  design  alignment detector offset +5 ps with chop low and -5 ps with
+                              it high: the same checks, first edge within 3.5 ps
+detector_offset_low   design  the same with the offsets reversed
+detector_stuck_high   fit     align_late stuck high from reset: after the lock flag the
+                              walk stays within 3 fine codes of TRACK's code, ends within
+                              40 holds with TRACK's code restored, ALIGN reads align_fail
+                              and held, the code then holds for 6,144 cycles, and lock is
+                              held with no other flag
+detector_stuck_low    fit     the same with align_late stuck low
+offset_6ps_high       fit     single-state detector offset +6 ps with chop low and -6 ps
+                              with it high: the checks of capture_up_high, without
+                              align_fail, first edge within 4 ps, settled within 80,000
+                              cycles
+offset_6ps_low        fit     the same with the offsets reversed
+offset_25ps_high      fit     single-state offset +25 ps: the checks of
+                              detector_stuck_high except the span of the walk
+offset_25ps_low       fit     the same with -25 ps
+cold_start            fit     seeds 1 to 4 at 100 MHz: lock time from reset release, the
+                              lock held for 1,100 cycles, and the cycles of each state
+drift                 design  after centring settles, the ring offset is ramped one fine vref
+                              step per 8,192 cycles: vref_code follows two codes each way,
+                              lock held
+monitor_points        design  forced errors of 0.4 to 1.5% of each sign, one monitor window
+                              each, in the order 0, 0.4, 0.6, 0.9, 1.1, 0.9, 0.6, 0.4, 1.5, 0:
+                              flagged from 1.1% and held down to 0.6%, clear at 0.4%
+monitor_sweep         once    monitor_set_pct at most 1.0 and monitor_clear_pct at least 0.5
+registers             once    reset values, band override, auto restart after a slip, lost
+                              cleared by its write, VREF written in FAIL, start from FAIL
+====================  ======  ==================================================================
 
 The out-of-range references are 30 and 180 MHz. Eight times 40 MHz (320 MHz)
 still lies inside the bands at ss, whose lowest band runs at 285 MHz, and eight
@@ -218,75 +249,112 @@ counts 2,083 (tt) and holds st_fail until the next window clears it, 1,472 to
 5 Results
 ---------
 
-``python3 -m sim.run -j 5`` ran 74 cases on model/fitted with no failure
-(178 s, 872 s of CPU). The alignment detector of the plant reads the sign of
-the first-edge shift against a null at zero, and its chopped offset is zero
-unless a case sets it. The figures of the start cases at 100 MHz are listed
-below. A lock time runs from the release of rst_n to the lock flag, and the
-centring time runs from the lock flag to the last step of vref_code in the
-steady case, which the lock flag does not wait for.
+The alignment detector of the plant reads the sign of the first-edge shift
+against a null at zero, and its chopped offset is zero unless a case sets it.
+A lock time runs from the release of rst_n to the lock flag, and the centring
+time runs from the lock flag to the last step of vref_code, which the lock
+flag does not wait for.
 
-====== ========= ==== ========= ============== =============== ============= ==========
-Corner Lock (us) Band vref code TRACK (cycles) vctrl - vref    Centring      Steps
-                                               (fine steps)    after lock    after lock
-                                                               (us)
-====== ========= ==== ========= ============== =============== ============= ==========
-tt     17.42     14   142       555            0.99            81.2          4
-ss     15.48     8    130       360            0.39            81.2          4
-ff     16.12     21   118       425            0.87            101.7         5
-====== ========= ==== ========= ============== =============== ============= ==========
+The logic bench (``signoff sim signoff/raiclk.toml logic``, commit b7290f9)
+ran 49 cases on the design plants with no failure, in 22 s and 73 s of wall
+time for its two runs of ``sim.run`` (42 cases on every plant, then 7 on the
+nominal one) and 161 s of CPU. A run of the same bench at commit 4259cef
+gave the same figures in 195 s of CPU. It read
+monitor_set_pct 0.96, monitor_clear_pct 0.56, search_fail_reported 1 and
+unknown_outputs 0. Its start figures are listed below.
 
-The offset cases are listed below, with the ring's free-running error as
-inj_en rises, the first-edge shift once the centring has settled and the
-centring time after the lock flag. The chop takes up ctrl_up's 31.2 mV, so
-the error at injection stays within 0.02%. The amplifier offset and pdref's
-shift move the tracking loop's null away from the injection's stable zero,
-which ctrl_up cannot see, and the centring on the alignment detector takes
-them up in lock. On ctrl_up alone, in lock as in TRACK, 10 mV of amplifier
-offset had left 0.17 to 0.42% of free-running error (the same cases before
-the detector steered the centring).
+=========== ========= ==== ========= ============== ============ =========
+Plant       Lock (us) Band vref code TRACK (cycles) vctrl - vref Lock at
+            100 MHz                                 (fine steps) 62.5 MHz
+                                                                 (us)
+=========== ========= ==== ========= ============== ============ =========
+design      15.15     6    114       319            -0.50        25.90
+design_slow 15.14     2    107       327            -0.26        27.98
+design_fast 15.15     10   119       303            -0.60        23.07
+=========== ========= ==== ========= ============== ============ =========
 
-================ ======================= ======================= =======================
-Case             tt: error % at inj_en,  ss                      ff
-                 first edge ps, us
-================ ======================= ======================= =======================
-capture_up_high  -0.016, 1.09, 50        -0.014, -0.51, 91       -0.004, 0.27, 70
-capture_up_low   0.006, 1.09, 70         0.012, -0.51, 70        0.010, 0.27, 91
-amp_offset_high  0.005, 1.53, 70         -0.002, 0.78, 111       0.011, 1.55, 111
-amp_offset_low   -0.008, -1.25, 132      -0.009, -0.07, 152      -0.005, -0.89, 111
-pdref_late       -0.005, -0.27, 111      -0.007, -0.44, 152      -0.002, -0.75, 91
-pdref_early      0.002, 0.53, 50         -0.004, -0.57, 91       0.006, 1.40, 91
-================ ======================= ======================= =======================
+The figures of the cases of Design review, R34, in the same run are listed
+below. Times are in refclk cycles.
 
-At 62.5 MHz the lock came after 23.07, 24.19 and 24.21 us at tt, ss and ff.
-The figures of the cases of Design review, R34, are listed below. Times are in
-refclk cycles.
+================================== ======= =========== ===========
+Figure                             design  design_slow design_fast
+================================== ======= =========== ===========
+slip_on_target, counts in LOCKED   28      28          28
+slip_on_target, count range        127-129 127-129     127-129
+slip_on_target, tap changes        145     167         80
+div4_stop_track, to FAIL           55      56          55
+div4_stop_inject, to st_fail       19      19          18
+div4_stop_locked, to lock low      19      19          18
+ref_stop, st_fail clear after      1,563   1,564       1,563
+ref_stop, relock after a start     1,676   1,514       1,729
+================================== ======= =========== ===========
 
-================================== ======= ======= =======
-Figure                             tt      ss      ff
-================================== ======= ======= =======
-slip_on_target, counts in LOCKED   27      27      27
-slip_on_target, count range        127-129 127-129 127-129
-slip_on_target, tap changes        125     128     174
-div4_stop_track, to FAIL           56      55      56
-div4_stop_inject, to st_fail       19      18      18
-div4_stop_locked, to lock low      19      18      18
-ref_stop, st_fail clear after      1,336   1,530   1,466
-ref_stop, relock after a start     1,885   1,729   1,828
-================================== ======= ======= =======
+The plant cases of the model bench are listed below with the first-edge shift
+once the centring has settled (for a case that ends in align_fail, at TRACK's
+code) and the centring time after the lock flag. tt is the model bench
+(``signoff sim signoff/raiclk.toml model --corner tt``, commit 8275136). ss
+and ff are the model bench's fits of commit 80e5a7d (``signoff sim
+signoff/raiclk.toml model --corner ss`` and ``ff``, schematic) with the cases
+run again through ``sim.run.plant_cases`` at commit 08aaeff, after ALIGN_REACH
+was widened (Control logic notes, section 6). A case that fails stays in the
+list as a miss.
 
-The monitor sweep found monitor_set_pct 0.96 and monitor_clear_pct 0.56. The
-cold start of the model bench (``sim.run.cold_start``, seeds 1 to 4, 100 MHz,
-on the fit of the same run) was 18.88, 16.59 and 16.58 us worst at tt, ss and
-ff (``make model``, schematic).
+=================== =================== =================== ========================
+Case                tt: first edge ps,  ss                  ff
+                    centring us
+=================== =================== =================== ========================
+steady              held, 81            held, 102           held, 102
+capture_up_high     +1.24, 50           +1.16, 111          +0.27, 70
+capture_up_low      +1.24, 70           +1.16, 91           +0.27, 91
+amp_offset_high     +1.68, 70           +0.78, 111          +1.55, 111
+amp_offset_low      +0.83, 152          +1.63, 173          +0.88, 132
+pdref_late          +1.89, 132          +1.23, 173          +0.92, 111
+pdref_early         +0.61, 50           +1.09, 111          +1.40, 91
+detector_stuck_high align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
+detector_stuck_low  align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
+offset_6ps_high     +1.24, 193          -0.51, 234          align_fail, +0.27 (miss)
+offset_6ps_low      +1.24, 316          -0.51, 234          align_fail, +0.27 (miss)
+offset_25ps_high    align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
+offset_25ps_low     align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
+=================== =================== =================== ========================
+
+The stuck detector and the 25 ps offsets walk three fine codes each way from
+TRACK's code, end after 20,408 cycles (ten holds) in align_fail with TRACK's
+code and hold the lock. offset_6ps_high and offset_6ps_low fail at ff, where a
+fine code moves the first edge by 1.54 ps near TRACK's code, so each state's
+turn lies four codes from a TRACK code that sits on the null (0.27 ps), beyond
+the three codes of the tie span. At tt and ss the fine code is 1.3 to 2.2 ps
+and the cases pass.
+
+TRACK leaves the first edge at the distances below from its null, read from
+the model on the same fits (``centre`` from mid-scale, then the locked
+equilibrium at that code). The plan asks for about 20 ps, so that TRACK's
+residual and the span of a tie stay inside the fast hold range. The 10 mV
+amplifier offset of the cases, above the 5.5 to 6.4 mV (3 sigma) measured for
+the Gilbert cell and the amplifier, takes it to 24.6 ps at tt and 24.4 ps at
+ss.
+
+======================== ====== ====== ======
+Case                     tt     ss     ff
+======================== ====== ====== ======
+no offset                +3.1   -9.7   +0.3
+amplifier +10 mV         +24.6  +8.0   +22.8
+amplifier -10 mV         -16.1  -24.4  -14.8
+pdref 30 ps late         -7.8   -17.9  -8.5
+pdref 30 ps early        +15.5  -0.6   +11.8
+fast hold range (ps)     78.4   50.1   110.0
+======================== ====== ====== ======
+
+The cold start of the model bench is given in the control logic notes,
+section 5.
 
 6 The plant files
 -----------------
 
-model/fitted holds the model bench's fits at tt, ss and ff with the 8-bit
-DAC (``make model CORNER=...``, schematic), written by bench/model_fit.py
-with its command in the file. The fits before them were kept back for a
-while, because with the faster fit's files the centring stepped once after
-1,293 cycles of a steady lock at tt: it decided every 256 cycles inside the
-tracking loop's slow mode (Design review, R44). With the hold of 2,048 cycles
-in LOCKED every case passes on the new files.
+model/fitted once held the model bench's fits at tt, ss and ff, committed
+from an older tree, and the logic bench ran on them. A change of a cell then
+never reached the logic rows: with loopfilt_swap the model bench failed
+noise_bandwidth while the logic rows still passed on the old plants (Design
+review, R49). The files were removed. The logic bench builds its plants from
+the design values stated in it, the model bench runs the plant cases on its
+own fit, and a test that needs a plant builds one from stated values.

@@ -98,20 +98,44 @@ for the detector and its synchroniser, and decides only once the lock flag is
 up, because the correction is large before it.
 
 The detector's offset in one chop state is a few picoseconds, so the centring
-combines the two states as TRACK does with ctrl_up. In a round with
-align_chop low, vref steps by one sign a hold, read by a simple majority of
-240 readings (a tie decides nothing), until the sign points back across the
-last step. The lower code of that pair is kept, and a round with align_chop
-high does the same from there. vref_code is then set to the code just above
-the mean of the two turns, because the detector's null sits 2.3 to 3.3 ps
-before the undisturbed first edge, so the later code keeps the first edge
-within a fine step after the null. The first round after the lock flag takes coarse steps
-until its first turn and fine steps back, so that what TRACK left costs few
-holds. The centring then watches, reading 128 cycles in each chop state per
-hold, and vref stays where it is. A new round starts only when one state reads
+reads both states in every hold and combines them, as TRACK does with ctrl_up.
+The first 128 cycles of the last 256 are read with align_chop low and the last
+128 with it high, and each state decides by a simple majority of its 120
+readings (an even count decides nothing). Where both states agree, vref steps
+that way. The two states disagree (a tie) between their own turns, and also at
+every code when the detector's raw output is stuck, because the chop then
+inverts one state's reading. A tie is therefore never taken as a turn. Each
+state's turn is the pair of adjacent codes across which its own reading
+changed, and once both turns are known vref_code is set to the code just above
+the mean of their lower codes. The first round after the lock flag takes
+coarse steps while both states agree in the direction of the last step, so
+that what TRACK left costs few holds, and fine steps from the first reading
+that does not.
+
+The walk is bounded, because nothing in one chop state tells a stuck output
+from a large offset. A tie carries on the way the walk was going (back, after a
+coarse step), and at the start of a round it follows the state read with
+align_chop low. Until both states have agreed at some code, a tie keeps vref
+within TIE_SPAN (3) fine codes of the code at which the round began, turning
+back once at the edge of that span, so a stuck output moves the code at most
+three fine codes from where TRACK left it. Three codes are the plan's
+single-state span of 6 ps at 2 to 3 ps a code. The code at which both states
+last agreed lies next to one state's turn, and from it a tie may cross two
+such spans and the two codes that hold the turns (2 TIE_SPAN + 2 codes). No
+step leaves ALIGN_REACH (24) fine codes of TRACK's code, and a round ends after
+at most 40 holds (ROUND_HOLDS). A round that meets any of these bounds without
+both turns restores the code that TRACK left, sets align_fail (register ALIGN)
+and holds the centring until the next start. The lock flag is left alone.
+TRACK leaves the correction within about 20 ps, so its residual plus the span
+stays inside the injection's fast hold range (Design review, R59).
+
+The centring then watches, reading 128 cycles in each chop state per hold,
+and vref stays where it is. A new round starts only when one state reads
 against the side of its own turn on which vref sits, with at least 90 of 120
 readings, or 65,536 cycles after the last mean, so a drift of the centre is
-followed and a steady lock takes no step. The lock flag does not
+followed and a steady lock takes no step. A later round starts from the
+code of the last mean and takes fine steps only, and the same bounds apply.
+The lock flag does not
 wait for the centring. Loss of lock applies from the first cycle of LOCKED,
 so a lock-point move before the first lock flag still sets lost. Every
 output to the analog core comes from a flop. lock and st_fail are gated by the
@@ -136,6 +160,8 @@ INJECT_CYCLES    32      REF_WATCHDOG     32
 TRACK_HOLD       64      DIV4_WATCHDOG    16
 COARSE_STEP      4       VREF_MID         128
 READINGS         120     MAJORITY         90
+HALF_READINGS    60      TIE_SPAN         3
+ALIGN_REACH      24      ROUND_HOLDS      40
 ================ ======= ================ =======
 
 2 Registers
@@ -156,7 +182,11 @@ Addr Name        Bits
                  [7:4] lock-point code
 5    MONITOR_LO  last monitor count [7:0]
 6    MONITOR_HI  [3:0] last monitor count [11:8]
+7    ALIGN       [0] align_fail, [2:1] centring in LOCKED (0 walking, 1
+                 watching, 2 held after align_fail)
 ==== =========== ===========================================================
+
+align_fail is cleared by a start and on every entry to LOCKED.
 
 3 Behaviour where a choice was made
 -----------------------------------
@@ -221,9 +251,10 @@ reports no warning. The two waivers in the source carry their reasons.
 Synthesis with Yosys 0.69 (``read_slang -f rtl/files.f``, ``synth``,
 ``dfflibmap`` and ``abc`` on the tt_025C_1v80 library) maps the top level to
 1,391 cells and 14,205 um2, of which 8,094 um2 are its 323 flops. This is a
-check that the logic maps, not a flow. The timing check below was run on the
-first version, before the fine centring of TRACK was added, and was not run
-again.
+check that the logic maps, not a flow, and it was run before the bounded walk
+in LOCKED and the ALIGN register were added, not since. The timing check below
+was run on the first version, before the fine centring of TRACK was added, and
+was not run again.
 
 A pre-layout timing check was run once outside the project, with OpenSTA on a
 netlist mapped to the ss_100C_1v60 library, ideal clocks, no wire load and
@@ -242,3 +273,77 @@ flops on the refclk edge, 0.3 ns after it. It printed
 Note that a simulation must drive rst_n from high to low after time 0. The
 div4 domain has no clock edge before the ring runs, so its flops are reset
 only by the falling edge of rst_n.
+
+The cold start to the lock flag at 100 MHz is listed below by state for the
+worst of seeds 1 to 4 at each corner, in reference cycles, from the model
+bench's cold start on its own fit (model fitted to the schematic). tt is
+``signoff sim signoff/raiclk.toml model --corner tt`` at commit 8275136, ss
+and ff the same command at commit 80e5a7d. The LOCKED walk begins only after
+the lock flag, so it takes no part in these times.
+
+====================== ============ ============ ============ ===========
+State                  tt (seed 2)  ss (seed 4)  ff (seed 4)  Plan
+====================== ============ ============ ============ ===========
+BIAS                   65           65           65           64
+SEARCH                 1,016        1,017        1,016        950
+TRACK                  701          457          457          600
+INJECT                 32           32           32           32
+LOCKED to lock flag    74           88           88           64
+Total (us)             18.88        16.59        16.58        17.1
+====================== ============ ============ ============ ===========
+
+SEARCH takes seven counts of 128 cycles, each after 8 cycles of settling and
+about 10 cycles of window handshake, so it runs about 0.7 us over the plan.
+TRACK is what moves between seeds and corners: the seed sets the band search's
+last residual and the ring's phase at the release of ftl_hold, and TRACK ran
+327 to 701 cycles over the four seeds at tt against 287 to 457 at ss and 238
+to 457 at ff. Its slowest seed at tt holds the cold start 1.1 us inside the
+specification's 20 us. LOCKED waits for the first full 64-cycle count window
+and its handshake before the lock flag rises.
+
+6 Failures met
+--------------
+
+The bounded walk in LOCKED (Design review, R50, R57 and R59) met the following
+failures on its way in, each found by a test of the model's mirror
+(``align_walk`` in ``model/edge_model.py``, ``tests/test_edge_model.py``) or a
+case of the co-simulation. Each is given with its cause and fix.
+
+A tie first counted its TIE_SPAN of three codes from the last code at which
+both states had agreed. That code lies next to one state's turn, so the walk
+from it must cross the whole span between the two turns, twice the
+single-state offset and the two codes that hold the turns. A span of six codes
+between the turns failed to centre. Fix: from an agreed code a tie may cross
+2 TIE_SPAN + 2 codes, while before any agreement it still keeps within
+TIE_SPAN of the start of the round, which is all that a stuck output can use.
+
+A round that began in a tie walked only toward the turn of the state read
+with align_chop low. Where TRACK left the code next to the other state's turn,
+that turn lay one code away and the first lay five away, so the round failed
+with a single-state offset of two and a half fine steps (synthetic loop,
+TRACK's code 2.4 steps off the null). Fix: at the edge of its span the tie
+turns back once, so the nearer turn is found first.
+
+amp_offset_low failed at ss in the model bench with the walk bounded to 16
+fine codes of TRACK's code (``signoff sim signoff/raiclk.toml model --corner
+ss``, commit 80e5a7d). With -10 mV of amplifier offset TRACK left the first
+edge 24.4 ps early, and a fine code there moves it by 1.4 to 1.9 ps, so the
+null lay just beyond 16 codes. The round ended in align_fail with TRACK's code,
+the first edge 24.4 ps off and the lock held. Fix: ALIGN_REACH is 24 codes,
+which a walk on agreeing readings only can use. TRACK's residual exceeds the
+plan's 20 ps in this case.
+
+The model bench's first run with the plant cases ended without a figure: the
+line that prints each case's figures reused the name of the function that
+gives the fit's figures, and Python raised UnboundLocalError before any figure
+was printed, which signoff reported as not measured at tt. Fix: the printed
+line has a name of its own.
+
+offset_6ps_high fails on the logic bench's slow design plant under ``make
+cosim``: there a fine code moves the first edge by only 1.2 ps (beta 0.3 and
+K_VCO 120 MHz/V), so a single-state offset of 6 ps puts each turn five codes
+from the null, beyond the three of TIE_SPAN, and the round ends in align_fail
+with the first edge 8.1 ps off. The case is run in the model bench on the fit
+of each corner, where a fine code is 2.0 to 2.2 ps at tt. It is listed here
+as a miss of the slow design plant, and the span was not widened, because a
+wider span lets a stuck output walk further beside the fast hold range.
