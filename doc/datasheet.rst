@@ -157,6 +157,7 @@ lockcode_margin         at least 150          ps       not run  not run  not run
 correction              -6 to 6               ps       12.1     8.2      20.9     schematic
 first_edge              -4 to 4               ps       not run  not run  not run
 quad_edge               -3 to 3               deg      not run  not run  not run
+logic_on_fit            at most 0                      not run  not run  not run
 align_sign              at least 100          %        not run  not run  not run
 align_swept             at least 1                     not run  not run  not run
 align_inverts           at least 1                     not run  not run  not run
