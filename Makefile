@@ -110,7 +110,7 @@ lock500: netlist
 loop-behavioural:
 	PYTHONPATH=. $(PYTHON) -m model.loop_behavioural
 
-# control logic on the plant at tt, ss and ff
+# control logic on the plan's design plants
 cosim:
 	PYTHONPATH=. $(PYTHON) -m sim.run -j $(or $(JOBS),2)
 

@@ -48,7 +48,7 @@ run that is not built yet is listed in signoff/pending.
        schematic): 0.226 us at tt and 0.232 us at ss from 0 V, against the
        0.64 us BIAS state. The cold start of the model bench with the logic
        in cocotb, from 0 V on the capacitor: 16.6 us worst at tt, ss and ff
-       (model/fitted, four seeds), row cold_start.
+       (four seeds, each corner's own fit), row cold_start.
    * - R3
      - A binary search compared with 256 stops a whole top step from the
        target, beyond pull-in, and TRACK cannot fail.

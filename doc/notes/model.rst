@@ -459,9 +459,8 @@ value of the detector, amplifier, filter, ring and phase response, the DAC
 levels, the loop's scalars, and the measured mid-window frequency of every
 code that the band search ran, together with codes 0 and 63. Reading it back
 gives the same loop, bit for bit. A missing file, incomplete JSON, a missing
-key or a table of the wrong length is an error. model/fitted holds the files
-of the tt, ss and ff runs, whose "generator" field names the bench and the
-corner. The two end codes are the first deck of the band search, and a fit
+key or a table of the wrong length is an error. A file's "generator" field
+names the bench and the corner that wrote it, and no bench reads another's. The two end codes are the first deck of the band search, and a fit
 at a second rate takes them from the first.
 
 model/plant.py presents the analog core to the logic's co-simulation one

@@ -132,12 +132,14 @@ through a two-flop synchroniser. The loop run reads the least time by which
 every tap edge clears the flops' setup and hold (lockcode_margin), with setup
 and hold taken from the kit's Liberty.
 
-The control logic (rtl/) is closed around the model fitted at tt, ss and ff
-in Icarus through cocotb. The logic bench (`make cosim`) runs every case of
-the co-simulation notes at each corner on the plant files of model/fitted,
-among them a ring that slips under injection while its counts read 127 to
-129, div4 stopped in TRACK, INJECT and LOCKED, and refclk returning after a
-stop.
+The control logic (rtl/) is closed around the edge-by-edge model in Icarus
+through cocotb. The logic bench (`make cosim`) runs every case of the
+co-simulation notes on plants built from the plan's design values and
+spreads, among them a ring that slips under injection while its counts read
+127 to 129, div4 stopped in TRACK, INJECT and LOCKED, and refclk returning
+after a stop. The cases that depend on the plant (steady lock, capture,
+centring with offsets, a stuck or offset alignment detector, cold start) run
+again in the model bench on its own fit at each corner.
 
 The ring is drawn in Magic (layout/ring.tcl, `make layout`), and
 `signoff run signoff/ring.toml` checks its DRC and LVS and reads its highest
