@@ -613,3 +613,139 @@ correction are marked as not built yet.
        and keeps the code above their mean (logic bench cases
        detector_offset_high and detector_offset_low, model).
 
+
+6 Review of the centring and alignment landings
+===============================================
+
+The alignment detector in the core, the logic's centring in lock, the loop
+bench's preset and settling, the model's detector, the logic bench's inputs,
+the tests and the documents were read against each other, and a clean clone
+went through CI. The findings and the runs and tests that cover them are
+listed in the following table. A figure named below is printed by the run
+named, and its value at each corner is in the record of the last CI run
+(datasheet, section 4).
+
+.. list-table:: Review of the centring and alignment landings
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R48
+     - The loop bench took its vref code from the model, whose detector null
+       was a table of the detector bench's figures, so a detector with a
+       moved null, a reversed output or a stuck output passed the loop rows.
+     - Critical
+     - The model's detector nulls at zero spacing shift, and no bench figure
+       is typed into code. The loop bench places the code from the core's
+       own readings: the settling checks read the held capacitor difference
+       in both chop states, and the code moves once to the code nearest the
+       mean of the two states' turns.
+     - Loop bench at tt, ss and ff: vref_code_placed, align_move_codes and
+       align_turned (row align_turned), the residual at the placed code read
+       over the window (align_residual_ps). The reversed output is the
+       planted fault aligndet_reversed on the detector's short bench.
+   * - R49
+     - The logic bench ran on plant files committed from an older tree, so
+       no change of a cell reached the logic rows.
+     - Major
+     - The plant-dependent cases run in the model bench on its own fit at
+       each corner, and the no-corner logic bench runs on plants built from
+       the plan's design values and spreads, stated in the bench. The plant
+       files are gone.
+     - Model bench: logic_failures at every corner (row logic_on_fit) and
+       cold_start_us. Logic bench: failures on the design plants.
+   * - R50
+     - A stuck or blind detector walked vref to a rail with the lock flag
+       high.
+     - Major
+     - The walk in lock is bounded around TRACK's code, and a round without
+       a turn restores TRACK's code and sets align_fail (register ALIGN).
+     - Model bench cases detector_stuck_high and detector_stuck_low at tt,
+       ss and ff.
+   * - R51
+     - The comparator's single-state offset was 22 to 26 ps (3 sigma), so
+       each round walked far from the null.
+     - Major
+     - The comparator is resized for a smaller offset, and the detector's
+       short bench holds the single-state offset.
+     - Detector short bench (aligndet_cell): single-state and chopped offset
+       over 20 samples at tt, with rows of the project's own.
+   * - R52
+     - The detector was run at one band, one lock polarity and three
+       corners, and several devices carried no reason for their size.
+     - Minor
+     - A reason beside every device; the full detector bench at the 500 MHz
+       band and at slow_cold; the loop bench asserts the lock point.
+     - Detector notes (Alignment detector design notes) for the runs outside
+       CI; loop bench lock_polarity_ok (row lock_polarity).
+   * - R53
+     - The README, the datasheet, the notes and the pending list gave
+       different figures for the same rows, and rows left the pending list
+       on runs of an uncommitted tree.
+     - Major
+     - One committed record of each CI run's figures (doc/record), from
+       which ``make datasheet`` writes every results table of the datasheet
+       and the README. Notes name the commit of each run table.
+     - tests/test_datasheet.py regenerates both from the record and
+       compares.
+   * - R54
+     - A run that ngspice stopped early with exit 0 was measured as whole.
+     - Major
+     - The runner reads each transient's stop time from the deck and fails
+       a run or raw file that ends below 0.999 of it, whatever the exit code.
+     - tests/test_ngspice_stop.py, with a stand-in ngspice that exits 0
+       part-way.
+   * - R55
+     - CI did not lint the logic.
+     - Minor
+     - ``make test`` runs ``make lint``, and .ci/run checks for verilator.
+     - CI.
+   * - R56
+     - Walking the code on transistors took more CPU than CI has, 54 to 67
+       minutes a corner.
+     - Critical
+     - The detector is proven inside runs the bench makes anyway: chop
+       alternates every cycle, and the measured deck's pull-in and reference
+       step sweep the correction through the null from both sides. Two
+       settling checks replace four to six, with the zero-drift preset solved
+       from their two drifts.
+     - Loop bench cpu_s at every corner (README, section 3).
+   * - R57
+     - A turn rule other than the logic's let a dead detector pass, and at
+       tt the loop sat where the window could miss the pulse.
+     - Major
+     - The bench reads each chop state on its own, a tie never counts as a
+       turn, and the raw output must invert with chop on each side of the
+       null. The lock point is asserted on every reading.
+     - Loop bench align_raw_inverts, align_swept, align_tie and
+       lock_polarity_ok; model bench cases detector_stuck_high and
+       detector_stuck_low.
+   * - R58
+     - The bench's own tolerances were one fine step wide, so a turn between
+       adjacent codes lay within the preset's residual.
+     - Major
+     - The detector is read linearly in the same run: each reading's held
+       difference against the spacing shift measured across the same pulse.
+     - Loop bench align_gain_mv_ps, align_null_direct_ps and
+       align_null_swapped_ps (rows align_null_direct and align_null_swapped)
+       and align_sign_agree_pct (row align_sign).
+   * - R59
+     - No single bound passed a large offset and kept lock with a stuck
+       detector.
+     - Major
+     - A tie walks at most the single-state span, and the walk goes further
+       only where both chop states agree. A 25 ps single-state offset ends in
+       align_fail with TRACK's code restored.
+     - Model bench cases offset_6ps_high, offset_6ps_low, offset_25ps_high
+       and offset_25ps_low at tt, ss and ff.
+   * - R60
+     - 20 mV of 10 MHz ripple walks the ring about 31 ps a cycle at ss.
+     - Major
+     - The ripple rides after the step in the same deck, 20 reference cycles
+       of 20 mV at 10 MHz on vdd.
+     - Loop bench ripple_dj_pp_ps (stretch row ripple_jitter); the supply
+       gain that the row needs is in signoff/pending (ring_supply).
