@@ -117,14 +117,21 @@ Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
 
 The loop run fits the model to the blocks at its corner, reads the ring's
 error in the core from a free-running run and the correction per pulse from
-ten reference cycles started in lock, and corrects the model from them. It
-then runs 20-cycle checks from the corrected preset, each of which confirms
-the free-running error and reads the drift of the filter capacitor's node,
-and moves the presets of vctrl and the node until the DJ change still to
-come is within 3 ps (section 4). The measured deck then runs once from that
-preset with a 50 ps phase error, at a 6.25 ps maximum step, with nothing
-changed during the run, and after its window it moves the reference 60 ps
-earlier for the model's step response.
+ten reference cycles started in lock, and corrects the model from them. Two
+18-cycle settling checks at the model's vref code then read the drift of the
+filter capacitor's node, and the presets of vctrl and the node go where the
+line through the two drifts crosses zero (section 4). The alignment
+detector's chop alternates every reference cycle. Every reading of the three
+checks, held capacitor difference against the spacing shift measured across
+the same pulse, gives the detector's transfer and each chop state's null, and
+the code moves once, to the code nearest the mean of the two states' turns,
+with the presets of the model matched to the settled lock. The measured deck
+then runs once at that code from its preset with a 50 ps phase error, at a
+6.25 ps maximum step, with nothing changed during the run. After its window
+it moves the reference 60 ps earlier for the model's step response, and 31
+cycles later it puts 20 mV peak-to-peak of 10 MHz on vdd for 20 cycles. The
+pull-in and the step sweep the detector through its null from both sides,
+which checks every decision against the sign of the spacing shift.
 
 Four flops in the core capture the lock-point taps (div8, div4, div2, pol3)
 between two pol3 edges once a reference cycle, and the logic takes the code
@@ -268,12 +275,12 @@ caught by logic_bench).
 ## 4 Lock criterion
 
 The loop run (bench/loop.py) reads locked = 1 when all of the following hold.
-The window holds 20 whole reference cycles after 16 cycles of settling, and
+The window holds 20 whole reference cycles after 8 cycles of settling, and
 the stretch holds the 10 reference cycles just before it.
 
 | Condition | Rule |
 |---|---|
-| Preset confirmed | a check from the same preset read its free-running error within 0.02% of the plan and a DJ change still to come within 3 ps (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse while the 50 ps phase error is pulled in, are within 0.05% of the plan (start_error_pct) |
+| Preset confirmed | the second settling check read its free-running error within 0.02% of the plan (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse while the 50 ps phase error is pulled in, are within 0.05% of the plan (start_error_pct) |
 | No cycle slip | every reference cycle of the stretch and the window holds exactly 8 clk0 rising edges, and the mean TIE stays on one injection lock point (a move of a quarter output period is a half-period slip) |
 | Phase settled | the mean TIE of clk0 over the stretch is within 5 ps of the window's mean, and its trend across the stretch is under 5 ps |
 | vctrl settled | the mean vctrl over the stretch is within 5 mV of the window's mean, and its drift across the window is under 5 mV |
