@@ -372,3 +372,49 @@ a correction of 11.9, 8.2 and 20.9 ps, a first edge 9.7, 5.1 and 20.2 ps late,
 clk270 to clk0 at +3.2, +2.2 and +5.7 degrees, and a DJ of 11.5, 8.4 and
 19.7 ps. What is left is the distance between the model's equilibrium and
 the transistors', which only the detector in the core can take up.
+
+The detector proven in the loop run
+-----------------------------------
+
+The measured deck drives the detector's chop from a source that alternates
+every reference cycle, so that each reading of the core's detector carries
+its own chop state. Each reading is checked against the spacing shift that
+the clock edges show across the same pulse (clk270 rising to clk0 rising
+across the pulse, less the same spacing about five ring periods later),
+which is what the cell measures. The held capacitor difference against that
+shift gives the transfer and each chop state's null by one straight line a
+state with a common slope, and the decisions beyond 4 ps either side of zero
+give the sign agreement. The pull-in of the 50 ps start error and the 60 ps
+reference step sweep the shift through the null from both sides once the
+code sits near the null. The settling checks read the same figures, and the
+vref code moves once, to the code nearest the mean of the two states' turns.
+
+The following failures were met on the way. The runs named are
+``make loop CORNER=tt`` (schematic) at the commits given.
+
+* ``.options bypass=1`` saved 19% of a check's CPU time but moved the ring's
+  edges by up to 7.2 ns over ten cycles (doc/attempts, loop_cpu_time 1), so
+  it is not used.
+* The ten-cycle check was first started with the measured deck's 50 ps phase
+  error, so that its pull-in would sweep the detector. From the ring-corrected
+  preset the ring then held a spacing shift near -47 ps for the whole check,
+  which left nothing on the other side of the null (commit 83c8bfe, run
+  stopped after the check). The check now starts in lock, where the preset's
+  own transient sweeps the detector through the null.
+* The first placement moved the code from the first settling check, which
+  was still 13 mV of vctrl from its settled lock, and the move was bounded to
+  4 codes. The measured deck then sat 23.8 ps from the detector's null with a
+  DJ change of 10.2 ps still to come, so it read not locked (commit 2f7892e).
+  The code now moves once after both settling checks, by up to the logic's
+  reach of 24 codes.
+* With 14-cycle settling checks the drift of the filter node over the last
+  eight cycles still carried the preset's faster transient, and the two
+  checks put the settled vctrl 5 mV above the lock that four 20-cycle checks
+  reached at the same code (commit fd92ef7 against the run at 363c97d). The
+  settling checks are 18 cycles long.
+* 20 mV of 10 MHz ripple on vdd moved the lock phase by about 250 ps over 20
+  reference cycles at tt, and the ripple DJ read 535 ps with no slip (commit
+  2f7892e). The likely path is vctrl, which is referred to vss while the
+  ring's control device sits at vdd, so that the ripple reaches the ring at
+  K_VCO, about 0.22% of frequency, near the injection's hold range. The path
+  was not isolated.
