@@ -10,7 +10,7 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 
 COARSE_STEP = 4
-TIE_SPAN    = 3
+TIE_SPAN    = 5
 ALIGN_REACH = 24
 ALIGN_HOLDS = 40
 TWO_PI = 2 * np.pi

@@ -76,7 +76,7 @@ module raiclk_sequencer (
   localparam logic [7:0]  READINGS         = 8'd120;
   localparam logic [7:0]  MAJORITY         = 8'd90;
   localparam logic [7:0]  HALF_READINGS    = 8'd60;
-  localparam logic [9:0]  TIE_SPAN         = 10'd3;
+  localparam logic [9:0]  TIE_SPAN         = 10'd5;     // 6 ps at the least fine step, 1.2 ps
   localparam logic [9:0]  ALIGN_REACH      = 10'd24;
   localparam logic [5:0]  ROUND_HOLDS      = 6'd40;
   localparam logic [7:0]  VREF_MID         = 8'd128;

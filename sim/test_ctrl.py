@@ -836,7 +836,7 @@ async def offset_6ps_low(dut, record):
 # ------------------------------------------------------------------------------
 # Alignment rounds that must fail
 # ------------------------------------------------------------------------------
-TIE_SPAN     = 3                    # fine codes a tie walks from the start of a round
+TIE_SPAN     = 5                    # fine codes a tie walks from the start of a round
 FAIL_LIMIT   = 40 * HOLD_CYCLES     # the logic's bound on the holds of a round
 HELD_CYCLES  = 3 * HOLD_CYCLES
 
@@ -886,7 +886,7 @@ async def detector_stuck(dut, record, level):
 
 @case
 async def detector_stuck_high(dut, record):
-    """align_late stuck high: the walk stays within 3 codes, TRACK's code is restored, align_fail set, lock held (design review R50, R57). Every corner."""
+    """align_late stuck high: the walk stays within 5 codes, TRACK's code is restored, align_fail set, lock held (design review R50, R57). Every corner."""
     await detector_stuck(dut, record, 1)
 
 

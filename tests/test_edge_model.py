@@ -358,9 +358,9 @@ def test_alignment_walk_reads_each_state_turn():
 
 
 @pytest.mark.parametrize("stuck", [True, False])
-def test_stuck_detector_walks_three_codes_and_fails(stuck):
+def test_stuck_detector_walks_five_codes_and_fails(stuck):
     """A stuck raw output reads as a tie at every code (the chop inverts one
-    state): the walk never leaves three codes of TRACK's, then fails there."""
+    state): the walk never leaves five codes of TRACK's, then fails there."""
     loop = synthetic_loop()
     seen = []
 
@@ -369,16 +369,16 @@ def test_stuck_detector_walks_three_codes_and_fails(stuck):
         return (not stuck, stuck)
 
     assert loop.align_walk(120, read) == (120, True)
-    assert max(abs(code - 120) for code in seen) == 3
+    assert max(abs(code - 120) for code in seen) == 5
 
 
 def test_alignment_walk_crosses_a_tie_from_an_agreed_side():
     """Entering the span between the turns from one side, the walk may cross
-    seven codes of ties, and no more."""
+    eleven codes of ties, and no more."""
     loop = synthetic_loop()
-    assert loop.align_walk(104, lambda code: (code <= 110, code <= 117), coarse=False) == (114, False)
-    assert loop.align_walk(104, lambda code: (code <= 110, code <= 118), coarse=False) == (104, True)
-    assert loop.align_walk(104, lambda code: (code <= 117, code <= 110), coarse=False) == (114, False)
+    assert loop.align_walk(104, lambda code: (code <= 110, code <= 121), coarse=False) == (116, False)
+    assert loop.align_walk(104, lambda code: (code <= 110, code <= 122), coarse=False) == (104, True)
+    assert loop.align_walk(104, lambda code: (code <= 121, code <= 110), coarse=False) == (116, False)
 
 
 def test_alignment_walk_stays_within_its_reach():
@@ -392,6 +392,22 @@ def test_alignment_walk_stays_within_its_reach():
 
     assert loop.align_walk(100, read) == (100, True)
     assert max(seen) - 100 <= edge_model.ALIGN_REACH
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tie_from_the_start_reaches_five_codes(swap):
+    """Starting between the turns, a tie finds a turn five codes away on
+    either side, and fails where the nearer turn lies six codes away."""
+    loop = synthetic_loop()
+
+    def turns(high, low):
+        def read(code):
+            pair = (code <= high, code <= low)
+            return pair[::-1] if swap else pair
+        return read
+
+    assert loop.align_walk(120, turns(124, 115)) == (120, False)
+    assert loop.align_walk(120, turns(125, 114)) == (120, True)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
