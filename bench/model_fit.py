@@ -16,6 +16,7 @@ from model.ngspice import SimulationError, environment  # noqa: E402
 
 RESIDUAL   = 0.019
 PHASE_STEP = 50e-12
+AMP_OFFSET = 10e-3      # V, the loop amplifier offset of the logic cases
 
 
 def figures(result):
@@ -29,6 +30,12 @@ def figures(result):
     slips = sum(capture["lock_point"] != 0 or not capture["settled"] for capture in captures)
 
     errors = loop.phase_step(PHASE_STEP, prediction=prediction) * loop.t0
+
+    # a stuck detector's walk about TRACK's code, with and without the amplifier offset
+    reaches = []
+    for shift in (0.0, AMP_OFFSET, -AMP_OFFSET):
+        shifted = loop.with_amplifier_offset(shift)
+        reaches.append(shifted.tie_reach(shifted.centre(len(loop.dac) // 2).code))
     track = loop.equilibrium(prediction["track_code"], inject=True)
     settle = edge_model.settling_time(errors, loop.tref)
 
@@ -49,6 +56,8 @@ def figures(result):
         "dt_ps":             loop.dt * 1e12,
         "hold_slow_pct":     slow,
         "hold_fast_pct":     fast,
+        "hold_early_ps":     (loop.first_edge_offset - loop.injection.advances.max()) * 1e12,
+        "hold_late_ps":      (loop.first_edge_offset - loop.injection.advances.min()) * 1e12,
         "beta":              beta,
         "zero_t0":           zero,
         "null_t0":           loop.psi_null % 1.0,
@@ -71,6 +80,8 @@ def figures(result):
         "track_code":        prediction["track_code"],
         "track_first_edge_ps": loop.first_edge(track.psi) * 1e12,
         "first_edge_ps":     loop.first_edge(prediction["psi"]) * 1e12,
+        "stuck_early_ps":    min(early for early, _ in reaches) * 1e12,
+        "stuck_late_ps":     max(late for _, late in reaches) * 1e12,
         "vref_v":            prediction["vref"],
         "vctrl_v":           prediction["vctrl"],
         "node_v":            prediction["node"],

@@ -436,6 +436,29 @@ class Loop:
             raise ValueError(f"no equilibrium at vref code {code}")
         return self.align_up(state.psi, offset), self.align_up(state.psi, -offset)
 
+    def tie_reach(self, code, span=None):
+        """Earliest and latest first edge (s) of a walk on ties alone, span
+        fine codes down and up from code, as a stuck detector takes it. A
+        higher code makes the first edge later, so a walk that meets a code
+        with no lock, or with the lock at another lock point, reads -inf below
+        and +inf above."""
+        span = TIE_SPAN if span is None else span
+        here = self.equilibrium(code, inject=True)
+        if here is None:
+            raise ValueError(f"no equilibrium at vref code {code}")
+        point = self.lock_point(here.psi)
+        ends = []
+        for direction in (-1, 1):
+            edges = [self.first_edge(here.psi)]
+            for other in range(code + direction, code + direction * (span + 1), direction):
+                state = self.equilibrium(other, inject=True) if 0 <= other < len(self.dac) else None
+                if state is None or self.lock_point(state.psi) != point:
+                    edges.append(direction * np.inf)
+                    break
+                edges.append(self.first_edge(state.psi))
+            ends.append(min(edges) if direction < 0 else max(edges))
+        return tuple(ends)
+
     def align_centre(self, code, offset=0.0):
         """Equilibrium after the logic's first centring round in lock from
         TRACK's code; a round that fails leaves TRACK's code."""

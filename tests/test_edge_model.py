@@ -423,6 +423,30 @@ def test_alignment_single_state_offset_within_and_beyond_the_span(sign):
     assert failed and reached == start
 
 
+def test_tie_reach_spans_five_fine_codes_each_way():
+    loop = synthetic_loop(dt=10e-12).with_offset(0.0, 0.9)
+    start = loop.predict()["track_code"]
+    step = fine_step(loop, start)
+    here = loop.first_edge(loop.equilibrium(start, True).psi)
+    early, late = loop.tie_reach(start)
+    assert 4 * step < here - early < 6 * step
+    assert 4 * step < late - here < 6 * step
+    edges = [loop.first_edge(loop.equilibrium(code, True).psi) for code in (start - 1, start + 1)]
+    assert loop.tie_reach(start, 1) == tuple(edges)
+
+
+def test_tie_reach_beyond_the_lock_is_infinite():
+    """A weak pulse: the lock at a far code sits at another lock point or
+    nowhere, which reads as an infinite first edge on that side."""
+    loop = synthetic_loop(dt=10e-12, injection=sine_injection(peak=10e-12)).with_offset(0.0, 0.9)
+    start = loop.predict()["track_code"]
+    early, late = loop.tie_reach(start, 60)
+    assert early == -np.inf and 0 < late < 10e-12
+    assert loop.tie_reach(start, 80) == (-np.inf, np.inf)
+    with pytest.raises(ValueError):
+        synthetic_loop().with_offset(0.0, 0.9).tie_reach(0)
+
+
 def test_alignment_walk_outside_the_lock_fails():
     loop = synthetic_loop().with_offset(0.0, 0.9)
     with pytest.raises(ValueError):
