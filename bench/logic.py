@@ -51,10 +51,13 @@ SPREADS = {
 }
 
 # Cases on every design plant, and those on the nominal one alone. The cases
-# that rest on a fitted plant run in the model bench.
+# that rest on a fitted plant run in the model bench. The 6 ps single-state
+# offset and the stuck detector run here as well, because the slow plant has
+# the least fine step (1.2 ps), which sets the span of a tie.
 EVERY_PLANT = ("start_100mhz", "start_62mhz", "range_30mhz", "range_180mhz", "residual", "ref_stop",
                "no_count", "slip", "slip_before_lock", "slip_on_target", "div4_stop_track",
-               "div4_stop_inject", "div4_stop_locked", "beat")
+               "div4_stop_inject", "div4_stop_locked", "beat", "offset_6ps_high", "offset_6ps_low",
+               "detector_stuck_high", "detector_stuck_low")
 NOMINAL_ONLY = ("centre_once", "detector_offset_high", "detector_offset_low", "drift",
                 "monitor_points", "monitor_sweep", "registers")
 
