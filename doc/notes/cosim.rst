@@ -69,8 +69,9 @@ them. Every wait is bounded by a count of reference cycles.
 
 The column Runs gives where a case runs: ``every`` on the three design plants
 of the logic bench, ``design`` on its nominal plant alone, ``once`` on that
-plant because the plant is forced or plays no part, and ``fit`` in the model
-bench at each corner. A check that fails is a failure. Anything else that
+plant because the plant is forced or plays no part, ``fit`` in the model
+bench at each corner, and ``both`` on the three design plants and in the
+model bench. A check that fails is a failure. Anything else that
 stops a case (a parameter file that cannot be read, a simulator crash, no
 result) is an error, and ``sim.run`` then exits non-zero.
 
@@ -136,17 +137,17 @@ pdref_early           fit     pdref 30 ps earlier: the same checks
 detector_offset_high  design  alignment detector offset +5 ps with chop low and -5 ps with
                               it high: the same checks, first edge within 3.5 ps
 detector_offset_low   design  the same with the offsets reversed
-detector_stuck_high   fit     align_late stuck high from reset: after the lock flag the
-                              walk stays within 3 fine codes of TRACK's code, ends within
+detector_stuck_high   both    align_late stuck high from reset: after the lock flag the
+                              walk stays within 5 fine codes of TRACK's code, ends within
                               40 holds with TRACK's code restored, ALIGN reads align_fail
                               and held, the code then holds for 6,144 cycles, and lock is
                               held with no other flag
-detector_stuck_low    fit     the same with align_late stuck low
-offset_6ps_high       fit     single-state detector offset +6 ps with chop low and -6 ps
+detector_stuck_low    both    the same with align_late stuck low
+offset_6ps_high       both    single-state detector offset +6 ps with chop low and -6 ps
                               with it high: the checks of capture_up_high, without
                               align_fail, first edge within 4 ps, settled within 80,000
                               cycles
-offset_6ps_low        fit     the same with the offsets reversed
+offset_6ps_low        both    the same with the offsets reversed
 offset_25ps_high      fit     single-state offset +25 ps: the checks of
                               detector_stuck_high except the span of the walk
 offset_25ps_low       fit     the same with -25 ps
@@ -259,9 +260,12 @@ The logic bench (``signoff sim signoff/raiclk.toml logic``, commit b7290f9)
 ran 49 cases on the design plants with no failure, in 22 s and 73 s of wall
 time for its two runs of ``sim.run`` (42 cases on every plant, then 7 on the
 nominal one) and 161 s of CPU. A run of the same bench at commit 4259cef
-gave the same figures in 195 s of CPU. It read
-monitor_set_pct 0.96, monitor_clear_pct 0.56, search_fail_reported 1 and
-unknown_outputs 0. Its start figures are listed below.
+gave the same figures in 195 s of CPU. It read monitor_set_pct 0.96,
+monitor_clear_pct 0.56, search_fail_reported 1 and unknown_outputs 0. Its
+start figures are listed below. The bench at commit 36ba65f, which adds the
+6 ps single-state offsets and the stuck detector on every plant, ran 61 cases
+(54, then 7) with no failure in 127 s and 76 s of wall time and 335 s of CPU,
+and gave the same figures in both tables.
 
 =========== ========= ==== ========= ============== ============ =========
 Plant       Lock (us) Band vref code TRACK (cycles) vctrl - vref Lock at
@@ -289,20 +293,34 @@ ref_stop, st_fail clear after      1,563   1,564       1,563
 ref_stop, relock after a start     1,676   1,514       1,729
 ================================== ======= =========== ===========
 
+The cases of Design review, R59, on the design plants at commit 36ba65f are
+listed below, with the first-edge shift once the centring has settled and the
+centring time after the lock flag, or for the stuck detector the code that
+TRACK left and the walk about it.
+
+=================== ================ ================ ================
+Case                design           design_slow      design_fast
+=================== ================ ================ ================
+offset_6ps_high     -0.47 ps, 234 us +0.68 ps, 316 us -0.62 ps, 172 us
+offset_6ps_low      -0.47 ps, 234 us +0.68 ps, 316 us -0.62 ps, 172 us
+detector_stuck_high 114, -5 to +5    107, -5 to +5    119, -5 to +5
+detector_stuck_low  114, -5 to +5    107, -5 to +5    119, -5 to +5
+=================== ================ ================ ================
+
+Every stuck round ended in align_fail after 16 holds with TRACK's code
+restored and the lock held.
+
 The plant cases of the model bench are listed below with the first-edge shift
 once the centring has settled (for a case that ends in align_fail, at TRACK's
-code) and the centring time after the lock flag. tt is the model bench
-(``signoff sim signoff/raiclk.toml model --corner tt``, commit 8275136). ss
-and ff are the model bench's fits of commit 80e5a7d (``signoff sim
-signoff/raiclk.toml model --corner ss`` and ``ff``, schematic) with the cases
-run again through ``sim.run.plant_cases`` at commit 08aaeff, after ALIGN_REACH
-was widened (Control logic notes, section 6). A case that fails stays in the
-list as a miss.
+code) and the centring time after the lock flag. Each corner is the model bench
+(``signoff sim signoff/raiclk.toml model --corner tt``, and ``ss`` and ``ff``,
+schematic), tt at commit 8c6db23 and ss and ff at commit 36ba65f, which differ
+only in the logic bench. A case that fails stays in the list as a miss.
 
-=================== =================== =================== ========================
+=================== =================== =================== ===================
 Case                tt: first edge ps,  ss                  ff
                     centring us
-=================== =================== =================== ========================
+=================== =================== =================== ===================
 steady              held, 81            held, 102           held, 102
 capture_up_high     +1.24, 50           +1.16, 111          +0.27, 70
 capture_up_low      +1.24, 70           +1.16, 91           +0.27, 91
@@ -312,27 +330,23 @@ pdref_late          +1.89, 132          +1.23, 173          +0.92, 111
 pdref_early         +0.61, 50           +1.09, 111          +1.40, 91
 detector_stuck_high align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
 detector_stuck_low  align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
-offset_6ps_high     +1.24, 193          -0.51, 234          align_fail, +0.27 (miss)
-offset_6ps_low      +1.24, 316          -0.51, 234          align_fail, +0.27 (miss)
+offset_6ps_high     +1.24, 193          -0.51, 234          +0.27, 275
+offset_6ps_low      +1.24, 255          -0.51, 234          +0.27, 295
 offset_25ps_high    align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
 offset_25ps_low     align_fail, +3.21   align_fail, -9.75   align_fail, +0.27
-=================== =================== =================== ========================
+=================== =================== =================== ===================
 
-The stuck detector and the 25 ps offsets walk three fine codes each way from
-TRACK's code, end after 20,408 cycles (ten holds) in align_fail with TRACK's
-code and hold the lock. offset_6ps_high and offset_6ps_low fail at ff, where a
-fine code moves the first edge by 1.54 ps near TRACK's code, so each state's
-turn lies four codes from a TRACK code that sits on the null (0.27 ps), beyond
-the three codes of the tie span. At tt and ss the fine code is 1.3 to 2.2 ps
-and the cases pass.
+The stuck detector and the 25 ps offsets walk five fine codes each way from
+TRACK's code, end after 32,696 cycles (16 holds) in align_fail with TRACK's
+code and hold the lock. The 6 ps offsets take the longest rounds, 193 to 295
+us, because each reads one state's turn, crosses the codes between the two
+turns on ties and then reads the other state's turn.
 
 TRACK leaves the first edge at the distances below from its null, read from
 the model on the same fits (``centre`` from mid-scale, then the locked
-equilibrium at that code). The plan asks for about 20 ps, so that TRACK's
-residual and the span of a tie stay inside the fast hold range. The 10 mV
-amplifier offset of the cases, above the 5.5 to 6.4 mV (3 sigma) measured for
-the Gilbert cell and the amplifier, takes it to 24.6 ps at tt and 24.4 ps at
-ss.
+equilibrium at that code). The plan asks for about 20 ps. The 10 mV amplifier
+offset of the cases, above the 5.5 to 6.4 mV (3 sigma) measured for the
+Gilbert cell and the amplifier, takes it to 24.6 ps at tt and 24.4 ps at ss.
 
 ======================== ====== ====== ======
 Case                     tt     ss     ff
@@ -342,8 +356,31 @@ amplifier +10 mV         +24.6  +8.0   +22.8
 amplifier -10 mV         -16.1  -24.4  -14.8
 pdref 30 ps late         -7.8   -17.9  -8.5
 pdref 30 ps early        +15.5  -0.6   +11.8
-fast hold range (ps)     78.4   50.1   110.0
 ======================== ====== ====== ======
+
+A stuck detector walks the code five fine codes each way from TRACK's code,
+and TRACK's residual plus that walk must stay inside the injection's hold
+range on the side to which it goes. The model bench prints the earliest and
+the latest first edge of such a walk over the amplifier offsets of the cases
+(none, +10 and -10 mV, each from its own TRACK code) as stuck_early_ps and
+stuck_late_ps, and the hold range in the same terms as hold_early_ps (the
+slow side) and hold_late_ps (the fast side). The same runs read as follows.
+
+=========================== ====== ====== ======
+Figure (ps)                 tt     ss     ff
+=========================== ====== ====== ======
+hold_early_ps               -51.2  -47.3  -44.6
+stuck_early_ps              -25.1  -31.1  -22.5
+stuck_late_ps               +34.6  +16.8  +36.3
+hold_late_ps                +78.4  +50.1  +110.0
+=========================== ====== ====== ======
+
+The walk keeps at least 16 ps inside the fitted hold range at every corner.
+The closest is ss with -10 mV, where TRACK leaves -24.4 ps and five codes add
+6.7 ps. That is 1.1 ps beyond the plan's least hold range of 0.3% on each
+side (30 ps a pulse at 100 MHz), which this fit exceeds by 17 ps on that side.
+At tt the figures come from the fitted band, and the logic's band search
+chose another one, on which TRACK's code leaves +3.21 ps against +3.07 ps.
 
 The cold start of the model bench is given in the control logic notes,
 section 5.

@@ -113,21 +113,24 @@ that what TRACK left costs few holds, and fine steps from the first reading
 that does not.
 
 The walk is bounded, because nothing in one chop state tells a stuck output
-from a large offset. A tie carries on the way the walk was going (back, after a
-coarse step), and at the start of a round it follows the state read with
+from a large offset. A tie carries on the way the walk was going (back, after
+a coarse step), and at the start of a round it follows the state read with
 align_chop low. Until both states have agreed at some code, a tie keeps vref
-within TIE_SPAN (3) fine codes of the code at which the round began, turning
+within TIE_SPAN (5) fine codes of the code at which the round began, turning
 back once at the edge of that span, so a stuck output moves the code at most
-three fine codes from where TRACK left it. Three codes are the plan's
-single-state span of 6 ps at 2 to 3 ps a code. The code at which both states
-last agreed lies next to one state's turn, and from it a tie may cross two
-such spans and the two codes that hold the turns (2 TIE_SPAN + 2 codes). No
-step leaves ALIGN_REACH (24) fine codes of TRACK's code, and a round ends after
-at most 40 holds (ROUND_HOLDS). A round that meets any of these bounds without
-both turns restores the code that TRACK left, sets align_fail (register ALIGN)
-and holds the centring until the next start. The lock flag is left alone.
-TRACK leaves the correction within about 20 ps, so its residual plus the span
-stays inside the injection's fast hold range (Design review, R59).
+five fine codes from where TRACK left it. Five codes hold the plan's
+single-state span of 6 ps at 1.2 ps a code, the fine step of the slow design
+plant, and a fine code of the fits moves the first edge by 1.3 ps or more. The
+code at which both states last agreed lies next to one state's turn, and from
+it a tie may cross two such spans and the two codes that hold the turns
+(2 TIE_SPAN + 2 codes). No step leaves ALIGN_REACH (24) fine codes of TRACK's
+code, and a round ends after at most 40 holds (ROUND_HOLDS). A round that
+meets any of these bounds without both turns restores the code that TRACK
+left, sets align_fail (register ALIGN) and holds the centring until the next
+start. The lock flag is left alone. TRACK's residual plus the walk of a stuck
+output must stay inside the injection's hold range on the side to which the
+walk goes (Design review, R59). The co-simulation notes, section 5, give both
+for the fits.
 
 The centring then watches, reading 128 cycles in each chop state per hold,
 and vref stays where it is. A new round starts only when one state reads
@@ -160,7 +163,7 @@ INJECT_CYCLES    32      REF_WATCHDOG     32
 TRACK_HOLD       64      DIV4_WATCHDOG    16
 COARSE_STEP      4       VREF_MID         128
 READINGS         120     MAJORITY         90
-HALF_READINGS    60      TIE_SPAN         3
+HALF_READINGS    60      TIE_SPAN         5
 ALIGN_REACH      24      ROUND_HOLDS      40
 ================ ======= ================ =======
 
@@ -339,11 +342,16 @@ gives the fit's figures, and Python raised UnboundLocalError before any figure
 was printed, which signoff reported as not measured at tt. Fix: the printed
 line has a name of its own.
 
-offset_6ps_high fails on the logic bench's slow design plant under ``make
-cosim``: there a fine code moves the first edge by only 1.2 ps (beta 0.3 and
-K_VCO 120 MHz/V), so a single-state offset of 6 ps puts each turn five codes
-from the null, beyond the three of TIE_SPAN, and the round ends in align_fail
-with the first edge 8.1 ps off. The case is run in the model bench on the fit
-of each corner, where a fine code is 2.0 to 2.2 ps at tt. It is listed here
-as a miss of the slow design plant, and the span was not widened, because a
-wider span lets a stuck output walk further beside the fast hold range.
+offset_6ps_high and offset_6ps_low ended in align_fail at ff in the model
+bench and on the slow design plant (Single-state span of the alignment walk,
+attempt 1). A fine code moves the first edge by 1.54 ps at ff near TRACK's
+code, which sits on the null there, so a single-state offset of 6 ps put the
+turns four and five codes away, beyond the three codes that a tie then had.
+On the slow plant (1.2 ps a code) TRACK leaves the first edge 8.1 ps early,
+and the second turn lay 11 codes from the agreed code next to the first, beyond
+the 8 of 2 TIE_SPAN + 2. Fix: TIE_SPAN is 5 codes, which hold 6 ps at 1.2 ps a
+code and let a tie cross 12 codes from an agreed one (attempt 2). Four codes
+would hold 4.8 ps on the slow plant and let a tie cross 10. A stuck output now
+walks five codes each way, and with the cases' 10 mV of amplifier offset that
+walk stays at least 16 ps inside the hold range of each fit (Co-simulation
+notes, section 5).
