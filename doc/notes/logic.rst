@@ -282,7 +282,9 @@ worst of seeds 1 to 4 at each corner, in reference cycles, from the model
 bench's cold start on its own fit (model fitted to the schematic). tt is
 ``signoff sim signoff/raiclk.toml model --corner tt`` at commit 8275136, ss
 and ff the same command at commit 80e5a7d. The LOCKED walk begins only after
-the lock flag, so it takes no part in these times.
+the lock flag, so it takes no part in these times, and the same command at
+commit 8c6db23 (tt) and 36ba65f (ss and ff), with the wider tie span, gave
+the same figures.
 
 ====================== ============ ============ ============ ===========
 State                  tt (seed 2)  ss (seed 4)  ff (seed 4)  Plan
