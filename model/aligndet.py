@@ -1,9 +1,14 @@
 # ------------------------------------------------------------------------------
 # aligndet.py  first-edge, spacing and null of the alignment detector
 # ------------------------------------------------------------------------------
+from collections import namedtuple
+
 import numpy as np
 
 RATIO = 8
+
+Turn = namedtuple("Turn", "value clipped")
+Turn.__doc__ = "Shift at which the decisions turn, and whether it lies beyond the readings."
 
 
 def _series(values, name, minimum=1):
@@ -197,3 +202,46 @@ def decision(late, chop):
     if late not in (0, 1) or chop not in (0, 1):
         raise ValueError(f"late and chop must be 0 or 1, got {late!r} and {chop!r}")
     return int(late) ^ int(chop)
+
+
+# ------------------------------------------------------------------------------
+# transfer and turn on ideal clocks
+# ------------------------------------------------------------------------------
+def line_null(shifts, helds, minimum=2):
+    """Slope of a straight line through the held voltages against shift, and
+    the shift at which it crosses zero."""
+    shifts = _series(shifts, "shifts", minimum)
+    helds = _series(helds, "helds", minimum)
+    if helds.size != shifts.size:
+        raise ValueError(f"{shifts.size} shifts and {helds.size} held voltages")
+    if np.ptp(shifts) == 0:
+        raise ValueError("the shifts must not all be equal")
+    slope, offset = np.polyfit(shifts, helds, 1)
+    if not slope > 0:
+        raise ValueError(f"the held voltage must rise with the shift, slope {slope!r}")
+    return float(slope), float(-offset / slope)
+
+
+def turn(shifts, decisions):
+    """Shift at which the decisions turn from early (0) to late (1), midway
+    between the largest early shift and the smallest late one.
+
+    Where every decision is alike the turn lies beyond the readings, and the
+    outermost shift is returned with clipped set. Decisions that do not order
+    with shift (a late one below an early one) are refused.
+    """
+    shifts = _series(shifts, "shifts", 1)
+    decisions = np.asarray(decisions)
+    if decisions.shape != shifts.shape:
+        raise ValueError(f"{shifts.size} shifts and {decisions.size} decisions")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    early, late = shifts[decisions == 0], shifts[decisions == 1]
+    if late.size == 0:
+        return Turn(float(early.max()), True)
+    if early.size == 0:
+        return Turn(float(late.min()), True)
+    if early.max() >= late.min():
+        raise ValueError(f"a late decision at {late.min():.6g} lies below an early one "
+                         f"at {early.max():.6g}")
+    return Turn(float(0.5 * (early.max() + late.min())), False)
