@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # aligndet.py  spacing comparator on the injected ring
 # ------------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import aligndet, mismatch, prc, rawfile, ring_tune  # noqa: E402
+from model import aligndet, prc, rawfile, ring_tune  # noqa: E402
 from model.measure import crossings as level_crossings  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
@@ -22,6 +23,8 @@ FREF        = 100e6
 TREF        = 1 / FREF
 RATIO       = 8
 TARGET      = RATIO * FREF
+LOW_FREF    = 62.5e6
+LOW_BANDS   = {"tt": 39, "ss": 28, "ff": 58}     # bands the loop's search picks for 500 MHz
 ERRORS      = (-0.1, -0.05, -0.02, 0.02, 0.05, 0.1)    # free-running error, %
 BAND_HINTS  = {"tt": 14, "ss": 8, "ff": 22}          # ring bench's 800 MHz bands
 LEAD        = 200e-12
@@ -38,15 +41,6 @@ DECIDE_LEAD  = 30e-12    # held voltages read this long before q10 rises
 DECIDE_WINDOW = 5e-9     # q10 rises within this after the pulse that closes the reading
 READ_AFTER   = 0.8e-9    # late read this long after q10 rises
 CURRENT_FROM = 40e-9
-
-# seeded replay of the cell alone
-SEEDS        = range(1, 21)
-SHIFTS       = np.array([-2.0, 2.0]) * 1e-12   # nominal cell, for the gain
-SAMPLE_SHIFT = np.array([0.0])                 # each seeded sample
-REPLAY_EDGE  = 40e-12    # 10 to 90% edge of the outbuf outputs, about
-REPLAY_PULSE = 200e-12
-REPLAY_PHASE = 0.80      # pulse centre after clk0 rising, in periods
-REPLAY_LEAD  = 1         # reference cycles ahead of the first reading
 
 DETECTOR = "xdet vdddet 0 out_s2p out_s4p out_s2n out_s4n cappulse chop nbias late aligndet"
 NODES = ("s2p", "s2n", "inj", "cappulse", "out_s2p", "out_s4n", "late",
@@ -327,117 +321,25 @@ def supply_current(plot, start):
 
 
 # ------------------------------------------------------------------------------
-# seeded replay of the cell alone
-# ------------------------------------------------------------------------------
-def clock_points(rises, period, vdd, stop, edge=REPLAY_EDGE):
-    """A 50% clock rising at each time in rises, falling half a period later."""
-    ramp = edge / 0.8
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        fall = rise + period / 2
-        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd),
-                   (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
-    points.append((stop, 0.0))
-    return points
-
-
-def replay_plan(shifts):
-    """Replay readings, chop low then high over the shifts; the reading armed in
-    cycle n has its first clk0 edge after the next pulse moved by its shift."""
-    readings = [(shift, chop) for chop in (0, 1) for shift in shifts]
-    cycles = REPLAY_LEAD + len(readings) + 1
-    return readings, cycles
-
-
-def replay_deck(env, header, name, shifts):
-    vdd = env["vdd"]
-    period = TREF / RATIO
-    readings, cycles = replay_plan(shifts)
-    stop = cycles * TREF + 2 * period
-    moved = {REPLAY_LEAD + index + 1: shift for index, (shift, _) in enumerate(readings)}
-    chops = {REPLAY_LEAD + index: chop for index, (_, chop) in enumerate(readings)}
-
-    start = period
-    clocks = {"clk0": [], "clk90": [], "clk180": [], "clk270": []}
-    pulses = []
-    for cycle in range(cycles):
-        base = start + cycle * TREF
-        pulses.append(base + REPLAY_PHASE * period)
-        for index in range(RATIO):
-            for quarter, node in enumerate(clocks):
-                clocks[node].append(base + (index + quarter / 4) * period)
-        # the window across the pulse closes on the clk0 edge after the pulse
-        if cycle in moved:
-            clocks["clk0"][-RATIO + 1] += moved[cycle]
-    lines = [
-        f"* spacing comparator replay {name}",
-        f".include {header}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {prc.STDCELLS}",
-        f"vdd      vdd    0 {vdd}",
-        f"vddref   vddref 0 {vdd}",
-        f"ibias    vdd nbias {ring_tune.BIAS_UNITS * ring_tune.BIAS_UNIT_CURRENT:.6g}",
-        "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
-        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={ring_tune.BIAS_UNITS}"
-        f" m={ring_tune.BIAS_UNITS}",
-    ]
-    for node, rises in clocks.items():
-        lines.append(f"v{node} {node} 0 pwl({pwl(clock_points(rises, period, vdd, stop))})")
-    pulse_points = [(0.0, 0.0)]
-    for centre in pulses:
-        begin, end = centre - REPLAY_PULSE / 2, centre + REPLAY_PULSE / 2
-        pulse_points += [(begin - 20e-12, 0.0), (begin + 20e-12, vdd),
-                         (end - 20e-12, vdd), (end + 20e-12, 0.0)]
-    pulse_points.append((stop, 0.0))
-    lines.append(f"vcap cappulse 0 pwl({pwl(pulse_points)})")
-    changes = [(start + cycle * TREF - 0.5e-9, chop) for cycle, chop in chops.items()]
-    lines += control("chop", 0, changes, vdd, stop)
-    lines += [
-        DETECTOR.replace("vdddet", "vdd").replace("out_s2p", "clk0").replace("out_s4p", "clk90")
-        .replace("out_s2n", "clk180").replace("out_s4n", "clk270"),
-        "xload    late 0 0 vddref vddref late_load sky130_fd_sc_hd__inv_1",
-        ".options method=trap klu",
-        f".tran {LOOP_STEP:.4g} {stop:.9g} 0 {LOOP_STEP:.4g}",
-        ".control",
-        "save v(late) v(xdet.q10) v(xdet.capa) v(xdet.capb)",
-        "run",
-        "set filetype=binary",
-        f"write {name}.raw v(late) v(xdet.q10) v(xdet.capa) v(xdet.capb)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", readings, start
-
-
-def replay(env, folder, header, name, shifts):
-    """Held voltage of every replay reading, by chop state in order of shift,
-    and the decisions that disagree with the held sign."""
-    text, readings, start = replay_deck(env, header, name, shifts)
-    _, cpu = run(text, name, folder)
-    plot = rawfile.last(Path(folder) / f"{name}.raw")
-    decides = edges_of(plot, "xdet.q10", env["vdd"], "rise")
-    helds = {0: [], 1: []}
-    wrong = 0
-    for index, (shift, chop) in enumerate(readings):
-        closing = start + (REPLAY_LEAD + index + 1) * TREF
-        decide = near(decides, closing, DECIDE_WINDOW)
-        late = int(np.interp(decide + READ_AFTER, plot.time, plot["v(late)"]) > env["vdd"] / 2)
-        held_a = float(np.interp(decide - DECIDE_LEAD, plot.time, plot["v(xdet.capa)"]))
-        held_b = float(np.interp(decide - DECIDE_LEAD, plot.time, plot["v(xdet.capb)"]))
-        value = aligndet.held(held_a, held_b, chop)
-        helds[chop].append(value)
-        wrong += int(aligndet.decision(late, chop) != int(value > 0))
-    return {chop: np.array(values) for chop, values in helds.items()}, wrong, cpu
-
-
-# ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
 def label(error):
     return f"{error:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
 
 
+def rate(low):
+    """Set the reference rate and band hints of the run: 100 MHz, or 62.5 MHz
+    on the band used for 500 MHz."""
+    global FREF, TREF, TARGET, BAND_HINTS
+    if low:
+        FREF, BAND_HINTS = LOW_FREF, LOW_BANDS
+        TREF, TARGET = 1 / FREF, RATIO * FREF
+
+
 def main():
+    parser = argparse.ArgumentParser(prog="bench/aligndet.py")
+    parser.add_argument("--low", action="store_true", help="62.5 MHz reference, 500 MHz band")
+    rate(parser.parse_args().low)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd, corner = env["vdd"], env["SIGNOFF_CORNER"]
@@ -539,44 +441,12 @@ def main():
         cpu += spent
         print(f"load_{node}_ff = {load:.3f}")
 
-    # offset over seeded mismatch samples, on a replay of ideal clocks
-    if corner == "tt":
-        helds, wrong, spent = replay(env, folder, env["SIGNOFF_HEADER"], "replay", SHIFTS)
-        cpu += spent
-        nulls = [aligndet.null_or_line(SHIFTS, helds[chop])[0] for chop in (0, 1)]
-        gain = float(np.mean([np.polyfit(SHIFTS, helds[chop], 1)[0] for chop in (0, 1)]))
-        nominal = float(np.mean(nulls))
-        print(f"replay_null_ps = {nominal * 1e12:.3f}")
-        print(f"replay_held_mv_per_ps = {gain * 1e-9:.3f}")
-
-        # Each sample is read at zero shift only, its null taken through the
-        # nominal gain: the caps and the sink change it by about 1%.
-        text = Path(env["SIGNOFF_HEADER"]).read_text()
-        chopped, single, wrongs = [], [], wrong
-        for seed in SEEDS:
-            header = folder / f"header_seed{seed}.spice"
-            header.write_text(mismatch.sample_header(text, seed))
-            helds, wrong, spent = replay(env, folder, header, f"replay_seed{seed}", SAMPLE_SHIFT)
-            cpu += spent
-            wrongs += wrong
-            nulls = [float(SAMPLE_SHIFT[0] - helds[chop][0] / gain) for chop in (0, 1)]
-            chopped.append(float(np.mean(nulls)) - nominal)
-            single.append(nulls[0] - nominal)
-            print(f"offset_ps_seed{seed} = {chopped[-1] * 1e12:.3f} "
-                  f"{(nulls[0] - nominal) * 1e12:.3f} {(nulls[1] - nominal) * 1e12:.3f}")
-        print(f"mc_samples = {len(chopped)}")
-        print(f"offset_first_edge_ps = {3 * mismatch.sample_sigma(chopped) * 1e12:.3f}")
-        print(f"offset_worst_ps = {aligndet.worst(chopped) * 1e12:.3f}")
-        print(f"offset_unchopped_3sigma_ps = {3 * mismatch.sample_sigma(single) * 1e12:.3f}")
-        print(f"offset_unchopped_worst_ps = {aligndet.worst(single) * 1e12:.3f}")
-        print(f"replay_wrong_decisions = {wrongs}")
-
     print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, rawfile.RawFileError, mismatch.MismatchError, ValueError) as error:
+    except (SimulationError, rawfile.RawFileError, ValueError) as error:
         print(f"aligndet bench failed: {error}", file=sys.stderr)
         sys.exit(1)

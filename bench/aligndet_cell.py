@@ -28,7 +28,7 @@ PULSE_PHASE   = 0.80       # cappulse centre after clk0 rising, in periods
 LEAD          = 1          # reference cycles before the first reading
 DECIDE_LEAD   = 30e-12     # held voltages read this long before q10 rises
 DECIDE_WINDOW = 5e-9       # q10 rises within this after the closing clk0 edge
-READ_AFTER    = 0.8e-9     # late read this long after q10 rises
+READ_AFTER    = 2.5e-9     # late read this long after q10 rises, as the logic reads it later
 UPDATE_AT     = 5.0        # search update, in periods after the closing edge
 UPDATE_WIDTH  = 1.0        # periods
 
@@ -160,6 +160,9 @@ def deck(env, header, name, readings, period):
         "xdet     vdd 0 clk0 clk90 clk180 clk270 cappulse chop nbias late aligndet",
         "xload    late 0 0 vddref vddref late_load sky130_fd_sc_hd__inv_1",
         "",
+        "* both caps start full; the chain's first cycle is a lead-in",
+        f".ic v(xdet.capa)={vdd} v(xdet.capb)={vdd}",
+        "",
         ".options method=trap klu",
         f".tran {STEP:.4g} {stop:.9g} 0 {STEP:.4g}",
         ".control",
@@ -189,6 +192,8 @@ def simulate(env, folder, header, name, readings, period):
     whole(plot.time, stop, name)
     vdd = env["vdd"]
     decides = level_crossings(plot.time, plot["v(xdet.q10)"], vdd / 2, "rise")
+    changes = np.sort(np.concatenate([level_crossings(plot.time, plot["v(late)"], vdd / 2, sense)
+                                      for sense in ("rise", "fall")]))
     rows = []
     for (chop, mode, _), edge in zip(readings, closing):
         after = decides[(decides > edge) & (decides < edge + DECIDE_WINDOW)]
@@ -199,7 +204,9 @@ def simulate(env, folder, header, name, readings, period):
         capa = float(np.interp(decide - DECIDE_LEAD, plot.time, plot["v(xdet.capa)"]))
         capb = float(np.interp(decide - DECIDE_LEAD, plot.time, plot["v(xdet.capb)"]))
         late = int(np.interp(decide + READ_AFTER, plot.time, plot["v(late)"]) > vdd / 2)
+        moved = changes[(changes > decide) & (changes < decide + READ_AFTER)]
         rows.append({
+            "settle": float(moved[-1] - decide) if moved.size else 0.0,
             "chop": chop, "mode": mode,
             "shift": float(np.interp(edge, plot.time, plot["v(shift)"])) * 1e-12,
             "held": aligndet.held(capa, capb, chop),
@@ -212,7 +219,7 @@ def figures(rows):
     """Gain, held null and search turn of each chop state, and the fixed
     readings whose decision disagrees with the held sign. A chop state read at
     one shift only takes its null through the other state's gain."""
-    found = {"wrong": 0}
+    found = {"wrong": 0, "settle": max(row["settle"] for row in rows)}
     single = []
     for chop in (0, 1):
         group = [row for row in rows if row["chop"] == chop]
@@ -264,6 +271,7 @@ def main():
     print(f"nominal_single_state_ps = "
           f"{aligndet.worst([nominal[chop]['turn'].value for chop in (0, 1)]) * 1e12:.3f}")
     print(f"wrong_decisions = {nominal['wrong']}")
+    print(f"late_settle_ps = {nominal['settle'] * 1e12:.0f}")
 
     # seeded mismatch samples
     if corner == "tt":

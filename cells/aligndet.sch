@@ -168,43 +168,43 @@ L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {about 40 kohm: with Cfilt, 20 ns, so a kick of the pulse on nbias reaches both windows alike} 40 1440 0 0 0.15 0.15 {}
+T {about 40 kohm: with Cfilt about 19 ns, so a kick of the pulse on nbias reaches both windows alike} 40 1440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l78 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l79 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=Cfilt W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {gate capacitor, about 0.5 pF} 450 1540 0 0 0.15 0.15 {}
+T {gate capacitor: nbias, 0.78 to 0.83 V, holds it above threshold, where it reads 0.46 to 0.48 pF at tt, ss, ff and slow_cold} 450 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1470 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l82 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 420 1530 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Msink W=2 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-T {four bias units, 40 uA: about 1 mV a ps on a cap with its switch and latch input} 850 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Msink W=2 L=1 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
+T {twelve bias units, 120 uA: about 1.26 mV a ps on a cap with its switches and the wide input pair} 850 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l85 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l86 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mdump W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {dump: the sink never stops, so it starts every window settled} 1250 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mdump W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dump: the sink never stops, so it starts every window settled; as wide as Mwin, so tail sits alike in and out of a window} 1250 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l90 sig_type=std_logic lab=win}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l91 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=Mwin W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {the only switch that times a window, shared by both} 1650 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=Mwin W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {the only switch that times a window, shared by both; minimum length for a sharp edge, W = 3 for 120 uA} 1650 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=l93 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l94 sig_type=std_logic lab=win_b}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l95 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=Mpsum W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {sum back at vdd between windows, so both caps start alike} 2050 1540 0 0 0.15 0.15 {}
+T {sum back at vdd between windows, so both caps start alike; minimum size, since half a period restores the few fF of sum} 2050 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 1470 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l98 sig_type=std_logic lab=pre_b}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l99 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {hold caps: A and B, steered by static selects} 0 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=Msela W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {on a period before the window and off after it; its mismatch is chopped} 50 1840 0 0 0.15 0.15 {}
+T {on a period before the window and off after it, so its size sets only its drop; its mismatch is chopped} 50 1840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l101 sig_type=std_logic lab=capa}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l102 sig_type=std_logic lab=sela_b}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l103 sig_type=std_logic lab=sum}
@@ -216,93 +216,93 @@ C {devices/lab_pin.sym} 380 1800 0 0 {name=l106 sig_type=std_logic lab=selb_b}
 C {devices/lab_pin.sym} 420 1830 0 1 {name=l107 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1800 0 0 {name=Ca model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
-T {about 20 fF} 840 1760 0 0 0.15 0.15 {}
+T {about 20 fF: kT/C is 0.45 mV, about 0.4 ps a reading} 840 1760 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 1770 0 1 {name=l109 sig_type=std_logic lab=capa}
 C {devices/lab_pin.sym} 800 1830 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=Cb model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 T {same as Ca} 1240 1760 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 1770 0 1 {name=l111 sig_type=std_logic lab=capb}
 C {devices/lab_pin.sym} 1200 1830 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=Mrsta W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {reset to vdd through q11} 1650 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=Mrsta W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {reset to vdd through q11; W = 2 so that q11's one period restores the cap with the pair's gate on it, which a minimum switch left 20 to 40 mV short} 1650 1840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1770 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l114 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 1620 1830 0 1 {name=l115 sig_type=std_logic lab=capa}
 C {devices/lab_pin.sym} 1620 1800 0 1 {name=l116 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=Mrstb W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=Mrstb W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {same as Mrsta} 2050 1840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 1770 0 1 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l118 sig_type=std_logic lab=rst_b}
 C {devices/lab_pin.sym} 2020 1830 0 1 {name=l119 sig_type=std_logic lab=capb}
 C {devices/lab_pin.sym} 2020 1800 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {comparator: StrongARM latch on capa and capb, fired by q10} 0 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=Mtail W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail: no current between decisions} 50 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=Mtail W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail: no current between decisions; W = 8 for the wide pair's gain before the latch engages, and late settles inside q10's period} 50 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l121 sig_type=std_logic lab=tailc}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l122 sig_type=std_logic lab=q10}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=Mtpre W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {holds the pair off while the caps move, so its gate load on one cap does not depend on the other} 450 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=Mtpre W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {holds the pair off while the caps move, so its gate load on one cap does not depend on the other; W = 2 for the wide pair's sources} 450 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 2070 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l126 sig_type=std_logic lab=q10}
 C {devices/lab_pin.sym} 420 2130 0 1 {name=l127 sig_type=std_logic lab=tailc}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=Mina W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {L = 0.3 for matching; the offset is chopped} 850 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=Mina W=24 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {12 um2 for matching, about 1.5 mV sigma for the pair against 8.8 at W = 2, L = 0.3; the sink is doubled for its gate load} 850 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 2070 0 1 {name=l129 sig_type=std_logic lab=xl}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l130 sig_type=std_logic lab=capa}
 C {devices/lab_pin.sym} 820 2130 0 1 {name=l131 sig_type=std_logic lab=tailc}
 C {devices/lab_pin.sym} 820 2100 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=Minb W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=Minb W=24 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {same as Mina} 1250 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 2070 0 1 {name=l133 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l134 sig_type=std_logic lab=capb}
 C {devices/lab_pin.sym} 1220 2130 0 1 {name=l135 sig_type=std_logic lab=tailc}
 C {devices/lab_pin.sym} 1220 2100 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=Mnl W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {cross-coupled NMOS} 1650 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=Mnl W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cross-coupled NMOS; 1.2 um2 for matching, their offset reaching the input divided by the pair's gain; L = 0.5 was too slow} 1650 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 2070 0 1 {name=l137 sig_type=std_logic lab=outl}
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l138 sig_type=std_logic lab=outr}
 C {devices/lab_pin.sym} 1620 2130 0 1 {name=l139 sig_type=std_logic lab=xl}
 C {devices/lab_pin.sym} 1620 2100 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=Mnr W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=Mnr W=4 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {same as Mnl} 2050 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 2070 0 1 {name=l141 sig_type=std_logic lab=outr}
 C {devices/lab_pin.sym} 1980 2100 0 0 {name=l142 sig_type=std_logic lab=outl}
 C {devices/lab_pin.sym} 2020 2130 0 1 {name=l143 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 2020 2100 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mpl W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {cross-coupled PMOS} 50 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=Mpl W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled PMOS; L = 0.3 for matching, and they act last, so their offset counts least} 50 2440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l146 sig_type=std_logic lab=outr}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l147 sig_type=std_logic lab=outl}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=Mpr W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=Mpr W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {same as Mpl} 450 2440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 2370 0 1 {name=l149 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l150 sig_type=std_logic lab=outl}
 C {devices/lab_pin.sym} 420 2430 0 1 {name=l151 sig_type=std_logic lab=outr}
 C {devices/lab_pin.sym} 420 2400 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=Mrl W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {reset of outl while q10 is low} 850 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=Mrl W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {reset of outl while q10 is low; W = 1 for the larger latch} 850 2440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 2370 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l154 sig_type=std_logic lab=q10}
 C {devices/lab_pin.sym} 820 2430 0 1 {name=l155 sig_type=std_logic lab=outl}
 C {devices/lab_pin.sym} 820 2400 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=Mrr W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=Mrr W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {same as Mrl} 1250 2440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 2370 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l158 sig_type=std_logic lab=q10}
 C {devices/lab_pin.sym} 1220 2430 0 1 {name=l159 sig_type=std_logic lab=outr}
 C {devices/lab_pin.sym} 1220 2400 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=Mrxl W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {resets xl too, so no decision is left in the input pair} 1650 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=Mrxl W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {resets xl too, so no decision is left in the input pair; W = 2 for the wide pair's drains} 1650 2440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 2370 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 2400 0 0 {name=l162 sig_type=std_logic lab=q10}
 C {devices/lab_pin.sym} 1620 2430 0 1 {name=l163 sig_type=std_logic lab=xl}
 C {devices/lab_pin.sym} 1620 2400 0 1 {name=l164 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=Mrxr W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=Mrxr W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {same as Mrxl} 2050 2440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 2370 0 1 {name=l165 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 2400 0 0 {name=l166 sig_type=std_logic lab=q10}
@@ -318,12 +318,12 @@ T {same as xbufl} 360 2740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 360 2700 0 0 {name=l171 sig_type=std_logic lab=outr}
 C {devices/lab_pin.sym} 440 2700 0 1 {name=l172 sig_type=std_logic lab=outr_b}
 C {sky130_stdcells/nor2_1.sym} 800 2700 0 0 {name=xsetu VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {outr low sets late: cap A below cap B} 740 2760 0 0 0.15 0.15 {}
+T {outl low clears late} 740 2760 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 740 2680 0 0 {name=l173 sig_type=std_logic lab=outl_b}
 C {devices/lab_pin.sym} 740 2720 0 0 {name=l174 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 860 2700 0 1 {name=l175 sig_type=std_logic lab=late}
 C {sky130_stdcells/nor2_1.sym} 1200 2700 0 0 {name=xsetd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-T {outl low clears late} 1160 2740 0 0 0.15 0.15 {}
+T {outr low sets late: cap A below cap B} 1160 2740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1140 2680 0 0 {name=l176 sig_type=std_logic lab=outr_b}
 C {devices/lab_pin.sym} 1140 2720 0 0 {name=l177 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1260 2700 0 1 {name=l178 sig_type=std_logic lab=late_b}

@@ -26,7 +26,7 @@ def row(chop, mode, shift, gain, null, threshold=0.0):
     comparator turns at threshold."""
     held = gain * (shift - null)
     return {"chop": chop, "mode": mode, "shift": shift, "held": held,
-            "late": int(held > threshold)}
+            "late": int(held > threshold), "settle": 0.0}
 
 
 # ------------------------------------------------------------------------------
@@ -119,6 +119,16 @@ def test_figures_count_a_reversed_decision_and_take_a_lone_reading_through_the_o
     assert found[1]["null"] == pytest.approx(1.5 * PS, abs=1e-3 * PS)
     assert found[1]["turn"] is None
     assert found["wrong"] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_keep_the_slowest_decision_in_both_orders(order):
+    module = bench()
+    rows = [row(0, "fixed", shift * PS, 1.0e9, 0.0) for shift in (-4, 4)]
+    rows += [row(1, "fixed", shift * PS, 1.0e9, 0.0) for shift in (-4, 4)]
+    for index, settle in enumerate((450 * PS, 910 * PS, 0.0, 620 * PS)):
+        rows[index]["settle"] = settle
+    assert module.figures(rows[::order])["settle"] == pytest.approx(910 * PS)
 
 
 def test_figures_refuse_a_missing_chop_state():
