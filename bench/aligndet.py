@@ -44,7 +44,8 @@ CURRENT_FROM = 40e-9
 
 DETECTOR = "xdet vdddet 0 out_s2p out_s4p out_s2n out_s4n cappulse chop nbias late aligndet"
 NODES = ("s2p", "s2n", "inj", "cappulse", "out_s2p", "out_s4n", "late",
-         "xdet.capa", "xdet.capb", "xdet.q10", "xdet.chop_r")
+         "xdet.capa", "xdet.capb", "xdet.q10", "xdet.chop_r", "xdet.sela_b", "xdet.selb_b",
+         "xdet.pre_b")
 
 
 # ------------------------------------------------------------------------------
@@ -274,6 +275,22 @@ def read(plot, plan, vdd):
     return rows
 
 
+def precharge_clearance(plot, vdd):
+    """Least time from a select switch opening to the precharge of sum turning
+    on, and from the precharge turning off to a select switch closing."""
+    opened = np.sort(np.concatenate([edges_of(plot, f"xdet.{node}", vdd, "rise")
+                                     for node in ("sela_b", "selb_b")]))
+    closed = np.sort(np.concatenate([edges_of(plot, f"xdet.{node}", vdd, "fall")
+                                     for node in ("sela_b", "selb_b")]))
+    on = edges_of(plot, "xdet.pre_b", vdd, "fall")
+    off = edges_of(plot, "xdet.pre_b", vdd, "rise")
+    after_select = [on[on > moment][0] - moment for moment in opened if np.any(on > moment)]
+    before_select = [moment - off[off < moment][-1] for moment in closed if np.any(off < moment)]
+    if not after_select or not before_select:
+        raise SimulationError("no select edge with a precharge edge beside it")
+    return min(after_select), min(before_select)
+
+
 # ------------------------------------------------------------------------------
 # load and supply current
 # ------------------------------------------------------------------------------
@@ -433,6 +450,11 @@ def main():
     print(f"null_spacing_shift_ps = {null_spacing * 1e12:.3f}")
     print(f"first_edge_zero_correction_ps = "
           f"{aligndet.null_or_line(corrections, shifts)[0] * 1e12:.3f}")
+
+    # select release against the clk180 precharge
+    release, closing = precharge_clearance(plot, vdd)
+    print(f"select_to_precharge_ps = {release * 1e12:.1f}")
+    print(f"precharge_to_select_ps = {closing * 1e12:.1f}")
 
     # supply current and load
     print(f"supply_ua = {-supply_current(plot, CURRENT_FROM) * 1e6:.3f}")

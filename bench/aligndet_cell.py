@@ -275,7 +275,10 @@ def main():
 
     # seeded mismatch samples
     if corner == "tt":
-        text = Path(env["SIGNOFF_HEADER"]).read_text()
+        # signoff's header ends its seed line with a space, which the sample
+        # header's pattern does not take, so every line is stripped first
+        text = "".join(line.rstrip() + "\n"
+                       for line in Path(env["SIGNOFF_HEADER"]).read_text().splitlines())
 
         def sample(seed):
             header = folder / f"header_seed{seed}.spice"
