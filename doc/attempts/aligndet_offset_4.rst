@@ -15,8 +15,9 @@ own part (each search's turn less the sample's held null in chop low) is
 part changes sign with chop (the two states' held nulls cancel to 0.25 ps),
 so it belongs to the caps' ratio, which the wide pair's gate now shares.
 
-Run: ``bench/aligndet_cell.py`` at tt on the tree of 8e20052 with the sizes
-above (the netlist is that of be8e05c), schematic, seeds 1 to 20.
+Run: ``make bench BLOCK=aligndet_cell CORNER=tt`` at 6408e8c, schematic,
+seeds 1 to 20 (the same figures as the first run of these sizes on the tree
+of 8e20052).
 
 Result: missed 6 ps, and kept as the cell. The comparator's part scaled with
 the larger tail and latch (9.81 to 6.68 ps) while the caps' part grew with

@@ -17,17 +17,21 @@ window from clk270 rising to clk0 rising (a NOR of clk270_b, clk0 and the
 select) is a quarter period wide in an undisturbed period and carries the
 first-edge shift in the period of the pulse.
 
-A steady 40 uA sink, four units mirrored from nbias through a 20 ns filter,
+A steady 120 uA sink, twelve units mirrored from nbias through a 19 ns filter,
 runs into a dump switch to vdd except during a selected window, when one PMOS
 switch (Mwin) steers it to the node sum. Two select switches, static during a
 window, connect sum to cap A or cap B (20 fF MIM each, reset to vdd). Each cap
-therefore falls by the length of its own window, about 1 mV a picosecond, and
-the window is timed by the same switch for both caps. Because the sink never
-stops, it starts every window settled. sum is precharged to vdd while clk180
-is high two periods before each select, so both caps start from the same
-state, and the precharge's edges come from clk180 for both windows. A
+therefore falls by the length of its own window, about 1.26 mV a picosecond,
+and the window is timed by the same switch for both caps. Because the sink
+never stops, it starts every window settled. sum is precharged to vdd while
+clk180 is high two periods before each select, so both caps start from the
+same state, and the precharge's edges come from clk180 for both windows. A
 StrongARM latch then compares the two caps, and a NOR set-reset latch holds
-the decision on late.
+the decision on late. The latch's input pair is W=24, L=0.5 (12 um2) for
+matching, and its gate load on each cap is about as large as the rest of the
+cap, which is why the sink carries three times the 40 uA of the first cell
+(section 7). The cap resets are W=2, so that q11's one period brings a cap and
+that gate back to vdd.
 
 The windows are picked by a token chain of dfxtp_1 flops. cappulse, the
 always-enabled pulse copy of the core, sets a NOR latch (arm) at the pulse. The
@@ -105,7 +109,8 @@ q5      5 to 6 T0                    selects the window 5.75 to 6 T0
 q6      6 to 7 T0                    sum precharged 6.5 to 7 T0
 q8      8 to 9 T0                    selects the window 8.75 to 9 T0, across the
                                      next reference cycle's pulse
-q10     10 to 11 T0                  fires the comparator; late valid 0.6 ns later
+q10     10 to 11 T0                  fires the comparator; late settles within
+                                     1.25 ns (section 3.2)
 q11     11 to 12 T0                  resets both caps to vdd
 ======= ============================ ============================================
 
@@ -172,25 +177,52 @@ The null is where the mean held voltage of the two readings crosses zero,
 found between the two errors about the sign change, and it is given as
 first-edge shift, spacing shift and correction per pulse.
 
-The offset over mismatch is read at tt on the cell alone, driven by ideal
-clocks at 800 MHz (40 ps edges) and a 200 ps cappulse 0.8 T0 after clk0
-rising. The nominal cell is read with the clk0 edge that closes the window
-across the pulse moved by -2 and +2 ps, and its null in each chop state comes
-from a line through the held voltages. Each of twenty seeded samples is read
-once in each chop state with no shift, and its null is the held voltage over
-the nominal gain (the samples' own gains differ by about 1%, which moved one
-sample's figure by 0.08 ps). Every decision is checked against the held sign.
-The chopped offset is the mean of the two chop states' nulls less the nominal
-one, and the unchopped offset is that of chop low alone. The comparator's own
-offset cancels in the first and is seen only through the decision check in the
-second.
+The bench also reads the select release against the precharge of sum: the
+least time from a select switch opening to Mpsum turning on
+(select_to_precharge_ps), and from Mpsum turning off to the next select
+switch closing (precharge_to_select_ps). With ``--low`` it runs at a
+62.5 MHz reference on the band that the loop's search picks for 500 MHz.
+
+2.1 Cell bench
+~~~~~~~~~~~~~~
+
+``bench/aligndet_cell.py`` (``make bench BLOCK=aligndet_cell
+CORNER=<corner>``, and the aligndet_cell bench of the sign-off) reads the cell
+alone on ideal clocks at 800 MHz (40 ps edges, from one B-source waveform a
+quarter period apart) with a 200 ps cappulse 0.8 T0 after clk0 rising and
+nbias from eight bias units. A reading's spacing shift is a shift of the clk0
+edge that closes its window across the pulse. The first reference cycle of
+each run is a lead-in, and both caps start at vdd.
+
+Each reading gives the held voltage 30 ps before q10 rises and late 2.5 ns
+after it, as the logic reads it much later. The decision is searched
+in-circuit: after each reading a behavioural current steps a shift node by
+8, 4, 2, 1 and 0.5 ps against late, so five readings bracket the turn of
+the comparator's decisions to within 0.5 ps over +-15.5 ps. The turn lies
+midway between the largest shift decided early and the smallest decided late;
+decisions that do not order with shift stop the bench, and a search with all
+its decisions alike is reported as clipped.
+
+At every corner the nominal cell is read at -4 and +4 ps in each chop state
+and searched in each. Its gain and held null per chop state come from a line
+through all of its readings, and wrong_decisions counts the fixed readings
+that decide against their held sign. At tt, each of seeds 1 to 20 is
+searched in chop low and read once in chop high at zero shift. The chopped
+offset is the mean of the two states' held nulls less the nominal one (chop
+high through chop low's gain), and the single-state offset is the turn in
+chop low, comparator in. Both are given as 3 sigma over the 20 samples.
 
 3 Results
 ---------
 
-All figures are from the schematic, made by ``make bench BLOCK=aligndet
-CORNER=<corner>`` with the cell as drawn in section 1, and they are listed in
-the following table. Ranges run over the six free-running errors, and the
+3.1 Ring bench with the first cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of the following table are from the schematic, made by ``make
+bench BLOCK=aligndet CORNER=<corner>`` on the tree before 8e20052, with the
+first cell (input pair W=2, L=0.3, 40 uA sink, section 7). They have not been
+made again at tt, ss and ff with the present cell, whose held voltage a ps,
+supply current and late timing differ (sections 3.2 and 3.3). Ranges run over the six free-running errors, and the
 pulse phase is the pulse centre after the falling stage-2 crossing before it.
 
 ==================================== ================ ================ ================
@@ -229,28 +261,90 @@ much. The clock-to-select delay (q10 stands for all selects) leaves at
 least 420 ps before the clk270 edge that opens a window, at ss. The load excludes any route. The supply current is mostly the
 flop chain and clock inverters switching at 800 MHz, with the 40 uA sink.
 
-The offset over mismatch, from the replay at tt over seeds 1 to 20, is given
-in the following table.
+3.2 Cell bench
+~~~~~~~~~~~~~~
 
-================================================= =========
-Figure                                            tt
-================================================= =========
-Replay null of the nominal cell (ps)              -0.05
-Held voltage a ps in the replay (mV)              1.048
-offset_first_edge_ps, chopped, 3 sigma            0.89
-Worst chopped sample (ps)                         -0.93
-Chop low alone, switches and caps, 3 sigma (ps)   2.77
-Decisions against the held sign                   23 of 44
-================================================= =========
+The figures of the cell alone on ideal clocks, from the schematic of the
+present cell, are listed in the following table. The tt column is ``make
+bench BLOCK=aligndet_cell CORNER=tt`` at 6408e8c, and the ss and ff columns
+the same bench at be8e05c, whose cell bench differs only in how it reads the
+sample header.
 
-The chopped offset is 0.89 ps (3 sigma), small against the 4 ps target, and
-the worst sample left -0.93 ps. With chop low alone the switches and caps give
-2.77 ps (3 sigma, worst -2.14 ps), and the comparator adds its own offset on
-top: 23 of the 44 replay decisions went against the held sign, none of them
-the nominal cell's four. A single chop state therefore tells little
-within a few picoseconds of the null, and the two states must be combined by
-their mean. The CPU time at tt covers the tuning, both warm runs, the reading
-run, the load decks and the 21 replays (about 470 s of it).
+======================================= ========== ========== ==========
+Figure                                  tt         ss         ff
+======================================= ========== ========== ==========
+held_mv_per_ps                          1.257      1.276      1.291
+Null of the two chop states (ps)        0.073      -0.082     -0.079
+Turn in chop low, chop high (ps)        0.5, 0.5   -0.5, -0.5 -0.5, 0.5
+wrong_decisions (of 4)                  0          0          0
+late_settle_ps                          893        1221       923
+Mismatch samples                        20         none       none
+chopped_offset_ps (3 sigma)             0.250
+Worst chopped sample (ps)               0.305
+single_state_offset_ps (3 sigma)        8.079
+Worst single-state sample (ps)          -4.500
+CPU of the bench (s)                    830.5      66.8       71.7
+======================================= ========== ========== ==========
+
+The nominal turns lie within the search's 0.5 ps of the held null. late
+settles within 0.9 ns of q10 rising at tt and ff and within 1.22 ns at ss,
+against q10's one period of 1.25 ns, after which the latch is reset. The
+latest change comes from readings near zero held voltage, where the latch
+resolves slowly and either decision stands; this leaves little margin at ss
+and 800 MHz. The single-state offset misses the 6 ps of the plan (section 7).
+The tt run spent most of its CPU on the 20 samples, read three at a time, and
+its 13.8 CPU-minutes are above the 10 that were aimed at: a sample costs seven
+reference cycles, one of them the lead-in.
+
+3.3 The 500 MHz band and slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring bench was run with the present cell at two further points: at tt on
+the band that the loop's search picks for 500 MHz with a 62.5 MHz reference
+(``bench/aligndet.py --low`` in a run folder laid out as ``make bench``
+does, at be8e05c), and at slow_cold (ss, 1.71 V, -40 C, high passives) at
+800 MHz (``bench/aligndet.py`` in the same way, at 6408e8c). The figures are
+from the schematic and listed in the following table.
+
+==================================== ================ ================
+Figure                               tt, 500 MHz      slow_cold
+==================================== ================ ================
+Band, K_VCO (MHz/V)                  39, 82.4         4, 168.6
+Free-running, detector in (MHz)      500.022          800.028
+Free-running error (%)               -0.109 to 0.093  -0.126 to 0.073
+Pulse phase (T0)                     0.356 to 0.385   0.275 to 0.303
+Correction per pulse (ps)            -17.4 to 14.9    -12.6 to 7.3
+First-edge shift (ps)                -26.0 to 13.5    -26.6 to -3.9
+Spacing shift (ps)                   -22.6 to 13.6    -24.2 to -1.8
+quad_270_0 (degrees)                 -3.98 to 2.36    -6.81 to -0.55
+Held voltage a ps (mV)               0.681            2.740
+Null bracketed                       yes              no, by a line
+null_correction_ps                   2.06             8.57
+null_first_edge_ps                   -1.43            -2.46
+null_spacing_shift_ps                -0.08            -0.49
+select_to_precharge_ps               not read         259.9
+precharge_to_select_ps               not read         1730.2
+Supply current (uA)                  257.6            317.3
+CPU of the bench (s)                 886              820
+==================================== ================ ================
+
+At the 500 MHz band the null was bracketed and sits 0.08 ps of spacing shift
+from zero. Of its twelve kept decisions, one (chop high at +0.02%, held
+-0.15 mV) went against the held sign, inside the comparator's offset. At
+slow_cold every reading held a negative voltage over the six errors, so the
+null comes from a line through them, 1.3 ps of correction beyond the last
+error, and sits 0.49 ps of spacing shift from zero. The select switches open
+260 ps before the precharge of sum turns on at slow_cold, the least margin of
+the run, so the select release clears the clk180 precharge there. The 500 MHz
+run was started before the bench read that margin, where half a ring period
+is 1 ns against 625 ps at 800 MHz.
+
+The held voltage a ps moves far with the operating point: 0.68 at the 500 MHz
+band, 1.26 on the cell bench at tt and 2.74 at slow_cold. The held voltage
+sets no figure in picoseconds of the ring bench, and the cause has not been
+isolated. The wide pair's gate, whose capacitance on each cap depends on the
+cap's level, is one candidate, and the cell bench at slow_cold and at the
+500 MHz band would separate it from the ring's clocks.
 
 4 What is left after chop
 -------------------------
@@ -261,19 +355,21 @@ is left belongs to the order of the two windows, because the window across the
 pulse is always the second one, and to the ring itself.
 
 * The order offset of the cell. With the precharge of sum timed by clk180 for
-  both windows, the ideal-clock replay reads -0.05 ps at tt, and the chopped
-  mismatch spread is given in section 3.
+  both windows, the cell bench reads 0.07 ps at tt and -0.08 ps at ss and
+  ff, and the chopped mismatch spread is given in section 3.2.
 * The pulse's pull on clk270. The cell nulls the spacing across the pulse,
   which is what the quadrature row reads, and the first-edge shift at its
   null is -2.3 to -3.3 ps. A window opened by clk180 would read the first
   edge itself, but at ss the selects change only about 100 ps before a
   clk180 edge at 800 MHz.
 * The ring-side residual. The spacing shift at the null is -0.15 to -0.40 ps
-  against -0.05 ps in the replay. It comes from the ring's own clock
-  waveforms and from the pulse's disturbance of nbias, which the 20 ns filter
-  reduces, and the runs do not separate the two.
+  with the first cell against -0.05 ps on ideal clocks, and -0.08 ps (500 MHz
+  band) and -0.49 ps (slow_cold) with the present one. It comes from the
+  ring's own clock waveforms and from the pulse's disturbance of nbias, which
+  the 19 ns filter reduces, and the runs do not separate the two.
 * Noise. The runs hold no transient noise. kT/C of 20 fF is 0.45 mV, about
-  0.45 ps a reading, and the logic reads many readings in each chop state.
+  0.36 ps a reading at 1.26 mV a ps, and the logic reads many readings in
+  each chop state.
 
 The logic finds the code at which each chop state's reading turns and sets
 vref to their mean, as the chopped ctrl_up does before injection, so only the
@@ -317,9 +413,10 @@ The logic must meet the following rules.
 * The centring steps vref down while first_late is high (section 1.1), and it
   combines the two chop states by their mean.
 
-The cell draws about 0.23 mA from vdd at 800 MHz. It runs whenever the ring
-and cappulse run, so its output before injection means nothing and must be
-ignored.
+The cell draws 0.32 mA from vdd at slow_cold and 800 MHz and 0.26 mA at tt on
+the 500 MHz band (section 3.3), against 0.23 mA at tt for the first cell. It
+runs whenever the ring and cappulse run, so its output before injection means
+nothing and must be ignored.
 
 The core (spice/raiclk_core.spice) holds the cell as listed above, with its
 own chop input, align_chop, beside wincomp's chop, and the logic synchronises
@@ -345,7 +442,54 @@ sub-reference spurs of -47 to -68 dBc. The spacing comparator replaces the
 sampling instant by the ring's own edges, needs no gated cycle and loads the
 buffer outputs instead of the ring nodes.
 
-7 Design failures
+7 Comparator offset
+-------------------
+
+The first cell's comparator (input pair W=2, L=0.3, latch at W=1, L=0.15)
+was read at 363c97d on a draft of the cell bench (late read 0.8 ns after q10,
+the caps left to the initial solution) at tt over seeds 1 to 20: 12 of the 20 searches in
+chop low decided alike over the whole +-15.5 ps, so its single-state offset
+is at least 38.2 ps (3 sigma), against 6 ps. Its chopped offset read
+1.13 ps. Four attempts followed (doc/attempts, aligndet_offset 1 to 4), and
+the fourth is the cell of section 1.
+
+======================================= ========== ========== ========== ==========
+Figure at tt, 20 samples                first      attempt 2  attempt 3  attempt 4
+======================================= ========== ========== ========== ==========
+Input pair (um)                         2/0.3      24/0.5     24/0.5     24/0.5
+Sink (uA)                               40         80         80         120
+Transfer (mV a ps)                      1.053      1.040      1.054      1.257
+single_state_offset_ps (3 sigma)        >= 38.2    void       10.26      8.08
+chopped_offset_ps (3 sigma)             1.13       2.13       0.30       0.25
+======================================= ========== ========== ========== ==========
+
+The single-state offset is the sum of two parts, read apart from each
+sample's held null. The comparator's own part fell from 9.81 to 6.68 ps
+(3 sigma) with the wider tail and the larger cross-coupled NMOS. The held
+null of chop low alone, which changes sign with chop, grew from 4.67 to
+5.24 ps, because the wide pair's gate now makes up about half of each cap
+and its mismatch sets the caps' ratio. A latch with L = 0.5 was too slow to
+decide inside q10's period, and a larger pair adds to the caps' part. The
+cell therefore misses 6 ps at 8.08 ps. A preamplifier with a small input
+pair and its own chop, or larger MIM caps with more sink current, are the
+ways left. The stronger cap reset brought the chopped offset from 1.13 to
+0.25 ps, because a reading no longer starts from what the last one left.
+
+8 Lock polarity
+---------------
+
+At the ring's other lock point the pulse falls half a ring period later,
+after clk0 rising, where the clk270-to-clk0 window does not hold it and the
+arm latch is set beside the clk90 edge that samples it. A clk90-to-clk180
+window with arm taken on clk270 would serve that point. The cell holds all
+four clocks and cappulse, so it could pick the point itself, for example by
+taking arm on both clk90 and clk270 and running the windows of whichever flop
+saw it set first, with no new port. It was not built: the loop bench reads
+capa, capb, late and q10's timing for the present point, the choice itself
+would sit beside a clk edge at the lock point it rejects, and no run covers
+the other point.
+
+9 Design failures
 -----------------
 
 Output latch held its last decision
@@ -370,8 +514,8 @@ that the cap reset is not released on its select edge, left the figure
 unchanged. The precharge is now timed by clk180 two periods before each select
 (attempt 3), and the replay reads -0.05 ps.
 
-7 Failures on the way into the core
------------------------------------
+10 Failures on the way into the core
+------------------------------------
 
 The first LOCKED rule after the polarity change started a new round whenever
 both chop states read the same sign at the mean code. With the two turns on
@@ -392,3 +536,30 @@ configuration's cell list, from which signoff writes the netlist of the
 benches, did not hold aligndet (ngspice: unknown subckt xcore.xalign). The
 list now holds it for the library and for the loop, lock500 and loop_long
 benches.
+
+Bench start-up under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A draft of the cell bench set every flop of the token chain and the arm latch
+to zero at the start, to save its lead-in cycle. Under mismatch the chain's
+flops did not keep that state: q10 fired twice in the first reference cycle
+and both caps sat at 1.9 to 2.3 V when the first reading began. The bench now
+keeps a lead-in cycle and sets only the caps to vdd.
+
+Cap reset too weak for the wide pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the W=24 pair on minimum cap resets (W=0.42) the first reading of each
+sample decided late whatever its shift, 14 of 20 searches ended between -1
+and 0 ps, and the chopped offset rose from 1.13 to 2.13 ps. q11's one period
+left each cap 20 to 40 mV short of vdd, because the pair's gate doubled the
+capacitance behind the switch. The resets are now W=2 (attempt 3).
+
+Latch too slow at L = 0.5
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cross-coupled devices at L = 0.5 left late between the rails 0.8 ns after q10
+rose, and at ss the decisions did not order with shift. q10 is high for one
+ring period, after which the latch is reset, so a decision must be made in
+1.25 ns at 800 MHz. The cross-coupled devices stay at L = 0.3 (attempts 1
+and 4).
