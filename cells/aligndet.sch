@@ -184,8 +184,8 @@ C {devices/lab_pin.sym} 820 1470 0 1 {name=l85 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l86 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mdump W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {dump: the sink never stops, so it starts every window settled; as wide as Mwin, so tail sits alike in and out of a window} 1250 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=Mdump W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dump: the sink never stops, so it starts every window settled; W = 1 because the nor3_1 drives its gate, and at W = 3 the window was a runt at slow_cold} 1250 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l90 sig_type=std_logic lab=win}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l91 sig_type=std_logic lab=tail}
