@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l82 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 420 1530 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 1500 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Msink W=2 L=1 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
-T {twelve bias units, 120 uA: about 1.26 mV a ps on a cap with its switches and the wide input pair} 850 1540 0 0 0.15 0.15 {}
+T {twelve bias units, 120 uA: about 1 mV a ps at tt on a cap with its switches and the wide input pair, as the first cell had at 40 uA} 850 1540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l85 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l86 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l87 sig_type=std_logic lab=vss}

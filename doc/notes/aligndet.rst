@@ -21,7 +21,7 @@ A steady 120 uA sink, twelve units mirrored from nbias through a 19 ns filter,
 runs into a dump switch to vdd except during a selected window, when one PMOS
 switch (Mwin) steers it to the node sum. Two select switches, static during a
 window, connect sum to cap A or cap B (20 fF MIM each, reset to vdd). Each cap
-therefore falls by the length of its own window, about 1.26 mV a picosecond,
+therefore falls by the length of its own window, about 1.0 mV a picosecond,
 and the window is timed by the same switch for both caps. Because the sink
 never stops, it starts every window settled. sum is precharged to vdd while
 clk180 is high two periods before each select, so both caps start from the
@@ -30,7 +30,7 @@ StrongARM latch then compares the two caps, and a NOR set-reset latch holds
 the decision on late. The latch's input pair is W=24, L=0.5 (12 um2) for
 matching, and its gate load on each cap is about as large as the rest of the
 cap, which is why the sink carries three times the 40 uA of the first cell
-(section 7). The cap resets are W=2, so that q11's one period brings a cap and
+(section 7) for the same held voltage a ps. The cap resets are W=2, so that q11's one period brings a cap and
 that gate back to vdd.
 
 The windows are picked by a token chain of dfxtp_1 flops. cappulse, the
@@ -368,7 +368,7 @@ pulse is always the second one, and to the ring itself.
   ring's own clock waveforms and from the pulse's disturbance of nbias, which
   the 19 ns filter reduces, and the runs do not separate the two.
 * Noise. The runs hold no transient noise. kT/C of 20 fF is 0.45 mV, about
-  0.36 ps a reading at 1.26 mV a ps, and the logic reads many readings in
+  0.45 ps a reading at 1.0 mV a ps, and the logic reads many readings in
   each chop state.
 
 The logic finds the code at which each chop state's reading turns and sets
@@ -563,3 +563,16 @@ rose, and at ss the decisions did not order with shift. q10 is high for one
 ring period, after which the latch is reset, so a decision must be made in
 1.25 ns at 800 MHz. The cross-coupled devices stay at L = 0.3 (attempts 1
 and 4).
+
+Runt window at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the dump switch widened to W=3 beside the window switch, the ring bench
+at slow_cold (6408e8c) read 2.74 mV a ps, and the cell bench there 2.89,
+against 1.26 at tt, while each cap fell only 20 to 40 mV in a window instead
+of about 0.25 V. The dump's gate hangs on the window's nor3_1, whose rising
+edge through three series PMOS is slow at ss and -40 C, so the extra gate
+load left the window a runt whose height, not its width, carried the spacing.
+The pair's gate, 23 to 27 fF small-signal in its off state at every corner,
+was ruled out first. The dump is back at W=1, and the window switch, driven
+by an inverter, keeps W=3.
