@@ -266,35 +266,34 @@ flop chain and clock inverters switching at 800 MHz, with the 40 uA sink.
 
 The figures of the cell alone on ideal clocks, from the schematic of the
 present cell, are listed in the following table. The tt column is ``make
-bench BLOCK=aligndet_cell CORNER=tt`` at 6408e8c, and the ss and ff columns
-the same bench at be8e05c, whose cell bench differs only in how it reads the
-sample header.
+bench BLOCK=aligndet_cell CORNER=tt`` at ebd27bf, and the other columns the
+same bench at 145c77e, whose netlist is the same.
 
-======================================= ========== ========== ==========
-Figure                                  tt         ss         ff
-======================================= ========== ========== ==========
-held_mv_per_ps                          1.257      1.276      1.291
-Null of the two chop states (ps)        0.073      -0.082     -0.079
-Turn in chop low, chop high (ps)        0.5, 0.5   -0.5, -0.5 -0.5, 0.5
-wrong_decisions (of 4)                  0          0          0
-late_settle_ps                          893        1221       923
-Mismatch samples                        20         none       none
-chopped_offset_ps (3 sigma)             0.250
-Worst chopped sample (ps)               0.305
-single_state_offset_ps (3 sigma)        8.079
-Worst single-state sample (ps)          -4.500
-CPU of the bench (s)                    830.5      66.8       71.7
-======================================= ========== ========== ==========
+======================================= ========== ========== ========== ==========
+Figure                                  tt         ss         ff         slow_cold
+======================================= ========== ========== ========== ==========
+held_mv_per_ps                          1.007      0.980      1.099      0.845
+Null of the two chop states (ps)        0.032      -0.088     -0.235     0.182
+Turn in chop low, chop high (ps)        0.5, 0.5   -0.5, -0.5 -0.5, -0.5 0.5, 0.5
+wrong_decisions (of 4)                  0          0          0          0
+late_settle_ps                          1075       1274       762        768
+Mismatch samples                        20         none       none       none
+chopped_offset_ps (3 sigma)             0.312
+Worst chopped sample (ps)               0.294
+single_state_offset_ps (3 sigma)        11.569
+Worst single-state sample (ps)          -7.500
+CPU of the bench (s)                    748.3      64.7       72.9       64.5
+======================================= ========== ========== ========== ==========
 
-The nominal turns lie within the search's 0.5 ps of the held null. late
-settles within 0.9 ns of q10 rising at tt and ff and within 1.22 ns at ss,
-against q10's one period of 1.25 ns, after which the latch is reset. The
-latest change comes from readings near zero held voltage, where the latch
-resolves slowly and either decision stands; this leaves little margin at ss
-and 800 MHz. The single-state offset misses the 6 ps of the plan (section 7).
-The tt run spent most of its CPU on the 20 samples, read three at a time, and
-its 13.8 CPU-minutes are above the 10 that were aimed at: a sample costs seven
-reference cycles, one of them the lead-in.
+The nominal turns lie within the search's 0.5 ps of the held null, and no
+search was clipped. late settles within 1.08 ns of q10 rising at tt and
+within 1.27 ns at ss, where q10's one period of 1.25 ns ends and the latch is
+reset, so a decision at ss and 800 MHz is whatever the latch reached by then.
+That margin is gone at ss, and the 500 MHz band has 2 ns. The single-state
+offset misses the 6 ps of the plan (section 7). The tt run spent most of its
+CPU on the 20 samples, read three at a time, and its 12.5 CPU-minutes are
+above the 10 that were aimed at: a sample costs seven reference cycles, one of
+them the lead-in.
 
 3.3 The 500 MHz band and slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -450,30 +449,37 @@ was read at 363c97d on a draft of the cell bench (late read 0.8 ns after q10,
 the caps left to the initial solution) at tt over seeds 1 to 20: 12 of the 20 searches in
 chop low decided alike over the whole +-15.5 ps, so its single-state offset
 is at least 38.2 ps (3 sigma), against 6 ps. Its chopped offset read
-1.13 ps. Four attempts followed (doc/attempts, aligndet_offset 1 to 4), and
-the fourth is the cell of section 1.
+1.13 ps. Five attempts followed (doc/attempts, aligndet_offset 1 to 5), and
+the fifth is the cell of section 1.
 
-======================================= ========== ========== ========== ==========
-Figure at tt, 20 samples                first      attempt 2  attempt 3  attempt 4
-======================================= ========== ========== ========== ==========
-Input pair (um)                         2/0.3      24/0.5     24/0.5     24/0.5
-Sink (uA)                               40         80         80         120
-Transfer (mV a ps)                      1.053      1.040      1.054      1.257
-single_state_offset_ps (3 sigma)        >= 38.2    void       10.26      8.08
-chopped_offset_ps (3 sigma)             1.13       2.13       0.30       0.25
-======================================= ========== ========== ========== ==========
+======================================= ========== ========== ========== ========== ==========
+Figure at tt, 20 samples                first      attempt 2  attempt 3  attempt 4  attempt 5
+======================================= ========== ========== ========== ========== ==========
+Input pair (um)                         2/0.3      24/0.5     24/0.5     24/0.5     24/0.5
+Sink (uA)                               40         80         80         120        120
+Dump switch width (um)                  1          2          2          3          1
+Transfer (mV a ps)                      1.053      1.040      1.054      1.257      1.007
+single_state_offset_ps (3 sigma)        >= 38.2    void       10.26      8.08       11.57
+Comparator's own part (3 sigma, ps)                           9.81       6.68       7.58
+Held null, chop low (3 sigma, ps)                             4.67       5.24       10.12
+chopped_offset_ps (3 sigma)             1.13       2.13       0.30       0.25       0.31
+======================================= ========== ========== ========== ========== ==========
 
 The single-state offset is the sum of two parts, read apart from each
-sample's held null. The comparator's own part fell from 9.81 to 6.68 ps
-(3 sigma) with the wider tail and the larger cross-coupled NMOS. The held
-null of chop low alone, which changes sign with chop, grew from 4.67 to
-5.24 ps, because the wide pair's gate now makes up about half of each cap
-and its mismatch sets the caps' ratio. A latch with L = 0.5 was too slow to
-decide inside q10's period, and a larger pair adds to the caps' part. The
-cell therefore misses 6 ps at 8.08 ps. A preamplifier with a small input
-pair and its own chop, or larger MIM caps with more sink current, are the
-ways left. The stronger cap reset brought the chopped offset from 1.13 to
-0.25 ps, because a reading no longer starts from what the last one left.
+sample: the comparator's own part (each search's turn less the sample's held
+null in chop low) and the held null of chop low alone, which changes sign with
+chop. The comparator's part fell from 9.81 to 6.68 ps (3 sigma) with the
+wider tail and the larger cross-coupled NMOS of attempt 4. A latch with
+L = 0.5 was too slow to decide inside q10's period. The held null's part
+belongs to the caps' ratio, which the wide pair's gate now shares, and to the
+window's edges: it grew from 4.67 to 5.24 ps with the pair and doubled to
+10.12 ps when the dump switch went back to W=1 (attempt 5), which had to be
+done because at W=3 the window was a runt at slow_cold (section 9). The cell
+therefore misses 6 ps at 11.57 ps. A dump switch of W=3 with its own gate
+driver, a preamplifier with a small input pair, or larger MIM caps with more
+sink current are the ways left. The stronger cap reset brought the chopped
+offset from 1.13 to 0.25 to 0.31 ps, because a reading no longer starts from
+what the last one left.
 
 8 Lock polarity
 ---------------
