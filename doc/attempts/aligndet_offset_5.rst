@@ -9,7 +9,8 @@ Figure: transfer 1.007 mV a ps at tt. Over 20 seeded samples the
 single-state offset read 11.57 ps (3 sigma, worst -7.5 ps) and the chopped
 offset 0.31 ps (3 sigma). The comparator's own part is 7.58 ps (3 sigma),
 the held null of chop low alone 10.12 ps, which chop cancels. At slow_cold
-the nominal cell's caps again fall by a normal amount in a window.
+each cap of the nominal cell falls about 0.15 V in a window (0.32 V at tt),
+against 20 to 40 mV at W=3, and the transfer there is 0.845 mV a ps.
 
 Run: ``make bench BLOCK=aligndet_cell CORNER=tt`` at ebd27bf, schematic,
 seeds 1 to 20.
