@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # aligndet_cell.py  spacing comparator alone on ideal clocks
 # ------------------------------------------------------------------------------
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
