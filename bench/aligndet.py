@@ -39,7 +39,7 @@ STEP_AT      = 0.5e-9    # vctrl steps this long after a segment's first edge
 BIAS_SKIP    = 4.5e-9    # crossings from here after a pulse stand for the undisturbed ring
 DECIDE_LEAD  = 30e-12    # held voltages read this long before q10 rises
 DECIDE_WINDOW = 5e-9     # q10 rises within this after the pulse that closes the reading
-READ_AFTER   = 0.8e-9    # late read this long after q10 rises
+READ_AFTER   = 2.5e-9    # late read this long after q10 rises; the latch settles within 1.3 ns
 CURRENT_FROM = 40e-9
 
 DETECTOR = "xdet vdddet 0 out_s2p out_s4p out_s2n out_s4n cappulse chop nbias late aligndet"

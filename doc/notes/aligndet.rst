@@ -304,52 +304,54 @@ them the lead-in.
 3.3 The 500 MHz band and slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ring bench was run with the present cell at two further points: at tt on
-the band that the loop's search picks for 500 MHz with a 62.5 MHz reference
-(``bench/aligndet.py --low`` in a run folder laid out as ``make bench``
-does, at be8e05c), and at slow_cold (ss, 1.71 V, -40 C, high passives) at
-800 MHz (``bench/aligndet.py`` in the same way, at 6408e8c). The figures are
-from the schematic and listed in the following table.
+The ring bench was run with the present cell at two further points, both at
+145c77e: at tt on the band that the loop's search picks for 500 MHz with a
+62.5 MHz reference (``bench/aligndet.py --low`` in a run folder laid out as
+``make bench`` does), and at slow_cold (ss, 1.71 V, -40 C, high passives) at
+800 MHz (``bench/aligndet.py`` in the same way). The figures are from the
+schematic and listed in the following table.
 
 ==================================== ================ ================
 Figure                               tt, 500 MHz      slow_cold
 ==================================== ================ ================
 Band, K_VCO (MHz/V)                  39, 82.4         4, 168.6
-Free-running, detector in (MHz)      500.022          800.028
-Free-running error (%)               -0.109 to 0.093  -0.126 to 0.073
-Pulse phase (T0)                     0.356 to 0.385   0.275 to 0.303
-Correction per pulse (ps)            -17.4 to 14.9    -12.6 to 7.3
-First-edge shift (ps)                -26.0 to 13.5    -26.6 to -3.9
-Spacing shift (ps)                   -22.6 to 13.6    -24.2 to -1.8
-quad_270_0 (degrees)                 -3.98 to 2.36    -6.81 to -0.55
-Held voltage a ps (mV)               0.681            2.740
+Free-running, detector in (MHz)      500.019          799.995
+Free-running error (%)               -0.108 to 0.095  -0.122 to 0.076
+Pulse phase (T0)                     0.356 to 0.385   0.275 to 0.304
+Correction per pulse (ps)            -17.2 to 15.1    -12.2 to 7.6
+First-edge shift (ps)                -25.8 to 13.6    -26.1 to -3.5
+Spacing shift (ps)                   -22.4 to 13.8    -23.7 to -1.5
+quad_270_0 (degrees)                 -3.95 to 2.38    -6.67 to -0.45
+Held voltage a ps (mV)               0.554            0.828
 Null bracketed                       yes              no, by a line
-null_correction_ps                   2.06             8.57
-null_first_edge_ps                   -1.43            -2.46
-null_spacing_shift_ps                -0.08            -0.49
-select_to_precharge_ps               not read         259.9
-precharge_to_select_ps               not read         1730.2
-Supply current (uA)                  257.6            317.3
-CPU of the bench (s)                 886              820
+null_correction_ps                   2.14             8.67
+null_first_edge_ps                   -1.46            -2.23
+null_spacing_shift_ps                -0.10            -0.26
+select_to_precharge_ps               741.8            261.7
+precharge_to_select_ps               324.9            1730.1
+Supply current (uA)                  251.4            295.7
+CPU of the bench (s)                 855              784
 ==================================== ================ ================
 
-At the 500 MHz band the null was bracketed and sits 0.08 ps of spacing shift
-from zero. Of its twelve kept decisions, one (chop high at +0.02%, held
--0.15 mV) went against the held sign, inside the comparator's offset. At
-slow_cold every reading held a negative voltage over the six errors, so the
-null comes from a line through them, 1.3 ps of correction beyond the last
-error, and sits 0.49 ps of spacing shift from zero. The select switches open
-260 ps before the precharge of sum turns on at slow_cold, the least margin of
-the run, so the select release clears the clk180 precharge there. The 500 MHz
-run was started before the bench read that margin, where half a ring period
-is 1 ns against 625 ps at 800 MHz.
+At the 500 MHz band the null was bracketed and sits 0.10 ps of spacing shift
+from zero. At slow_cold every reading held a negative voltage, so the null
+comes from a line through the six errors, 1.1 ps of
+correction beyond the last one, and sits 0.26 ps of spacing shift from zero.
+The first-edge shift at the null is -1.5 and -2.2 ps, inside the 4 ps target.
 
-The held voltage a ps moves far with the operating point: 0.68 at the 500 MHz
-band, 1.26 on the cell bench at tt and 2.74 at slow_cold. The held voltage
-sets no figure in picoseconds of the ring bench, and the cause has not been
-isolated. The wide pair's gate, whose capacitance on each cap depends on the
-cap's level, is one candidate, and the cell bench at slow_cold and at the
-500 MHz band would separate it from the ring's clocks.
+A select switch opens at least 262 ps before the precharge of sum turns on at
+slow_cold, and 742 ps at the 500 MHz band, and the precharge turns off at
+least 325 ps before a select switch closes, so the select release clears the
+clk180 precharge at both points. The least time after a select opening is
+the 800 MHz one, where half a ring period is 625 ps.
+
+The ring bench still reads late 0.8 ns after q10 rises, earlier than the
+present cell settles (section 3.2), so its decisions do not check this cell.
+Two of twelve at the 500 MHz band (held 3.2 and -4.2 mV) and both at the last
+error at slow_cold (-1.1 mV) went against the held sign, and whether they
+are the state before the decision was not checked. The held voltages and
+nulls do not depend on it. The bench reads late 2.5 ns after q10 from the
+commit that follows these runs.
 
 4 What is left after chop
 -------------------------
