@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 380 1800 0 0 {name=l106 sig_type=std_logic lab=selb_b}
 C {devices/lab_pin.sym} 420 1830 0 1 {name=l107 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1800 0 0 {name=Ca model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
-T {about 20 fF: kT/C is 0.45 mV, about 0.4 ps a reading} 840 1760 0 0 0.15 0.15 {}
+T {about 20 fF: kT/C is 0.45 mV, about 0.45 ps a reading} 840 1760 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 1770 0 1 {name=l109 sig_type=std_logic lab=capa}
 C {devices/lab_pin.sym} 800 1830 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=Cb model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 2020 1830 0 1 {name=l119 sig_type=std_logic lab=capb}
 C {devices/lab_pin.sym} 2020 1800 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {comparator: StrongARM latch on capa and capb, fired by q10} 0 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=Mtail W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail: no current between decisions; W = 8 for the wide pair's gain before the latch engages, and late settles inside q10's period} 50 2140 0 0 0.15 0.15 {}
+T {tail: no current between decisions; W = 8 for the wide pair's gain before the latch engages} 50 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l121 sig_type=std_logic lab=tailc}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l122 sig_type=std_logic lab=q10}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l123 sig_type=std_logic lab=vss}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 380 2100 0 0 {name=l126 sig_type=std_logic lab=q10}
 C {devices/lab_pin.sym} 420 2130 0 1 {name=l127 sig_type=std_logic lab=tailc}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l128 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=Mina W=24 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {12 um2 for matching, about 1.5 mV sigma for the pair against 8.8 at W = 2, L = 0.3; the sink is doubled for its gate load} 850 2140 0 0 0.15 0.15 {}
+T {12 um2 for matching, about 1.5 mV sigma for the pair against 8.8 at W = 2, L = 0.3; the sink is three times the first cell's for its gate load} 850 2140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 2070 0 1 {name=l129 sig_type=std_logic lab=xl}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l130 sig_type=std_logic lab=capa}
 C {devices/lab_pin.sym} 820 2130 0 1 {name=l131 sig_type=std_logic lab=tailc}

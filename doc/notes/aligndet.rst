@@ -110,7 +110,7 @@ q6      6 to 7 T0                    sum precharged 6.5 to 7 T0
 q8      8 to 9 T0                    selects the window 8.75 to 9 T0, across the
                                      next reference cycle's pulse
 q10     10 to 11 T0                  fires the comparator; late settles within
-                                     1.25 ns (section 3.2)
+                                     1.3 ns (section 3.2)
 q11     11 to 12 T0                  resets both caps to vdd
 ======= ============================ ============================================
 
@@ -420,7 +420,7 @@ The logic must meet the following rules.
 * The centring steps vref down while first_late is high (section 1.1), and it
   combines the two chop states by their mean.
 
-The cell draws 0.32 mA from vdd at slow_cold and 800 MHz and 0.26 mA at tt on
+The cell draws 0.30 mA from vdd at slow_cold and 800 MHz and 0.25 mA at tt on
 the 500 MHz band (section 3.3), against 0.23 mA at tt for the first cell. It
 runs whenever the ring and cappulse run, so its output before injection means
 nothing and must be ignored.
