@@ -215,7 +215,7 @@ chop low, comparator in. Both are given as 3 sigma over the 20 samples.
 The planted fault aligndet_reversed (``tests/faults/aligndet_reversed.patch``)
 exchanges the gates of the comparator's input pair. Applied to a copy of
 b627f78 and run at ff, the bench read wrong_decisions 4 (of 4) and both
-searches clipped at +15 ps, with the held voltages unchanged, so the
+searches clipped at +15 ps, while the transfer moved by 3%, so the
 aligndet_decisions row fails.
 
 3 Results
