@@ -167,6 +167,10 @@ align_turned            at least 1                     not run  not run  not run
 lock_polarity           at least 1                     not run  not run  not run
 bank_monotonic          at least 0            fF       not run  not run  not run
 bank_weights            at most 20            %        not run  not run  not run
+aligndet_transfer       at least 0.65         mV/ps    not run  not run  not run
+aligndet_decisions      at most 0                      not run  not run  not run
+aligndet_single_state   at most 6 at tt       ps       not run
+aligndet_chopped        at most 2.3 at tt     ps       not run
 ======================= ===================== ======== ======== ======== ======== ========= ========
 
 The record also holds rows that the configuration no longer has: model_agreement_loop (ff 21.9 %).

@@ -257,7 +257,7 @@ def quadrature(streams, start, stop):
 # ------------------------------------------------------------------------------
 DECIDE_WINDOW = 5e-9      # q10 rises within this after the pulse that closes a reading
 DECIDE_LEAD   = 30e-12    # held voltages read this long before q10 rises
-READ_AFTER    = 0.8e-9    # late read this long after q10 rises
+READ_AFTER    = 2.5e-9    # late read this long after q10 rises, once the latch has settled
 CHOP_TAKEN    = 4.0       # the cell's chop flop read this many ring periods after arming
 
 
