@@ -56,7 +56,7 @@ FREE_AVERAGE = 20e-9
 CAPTURE_CYCLES = 6
 CHECK_CYCLES = 10
 SETTLE_CHECK_CYCLES = 18
-SETTLE_CHECKS = 2
+SETTLE_CHECKS = 3
 CHECK_SKIP = 2
 SETTLED_READINGS = 6
 PHASE_ERROR = 50e-12
@@ -715,20 +715,23 @@ def place(lock, model, plan, found, gain, nulls):
 
 
 def settle_checks(lock, model, plan, tau):
-    """Two settling checks at the model's code.
+    """Settling checks at the model's code, SETTLE_CHECKS at most.
 
     Each compares the free-running error of its first ten cycles with the
     plan's and reads the drift of the filter capacitor's node over its last
     eight. At the model's slow-mode time constant the first drift gives the
-    move of vctrl still to come, and the second check, from the moved preset,
-    gives the real ratio of the move to the estimate, so the settled preset
-    lies where the line through the two drifts crosses zero. The plan's error
-    moves with the presets along K_VCO, because the model's own equilibrium
-    sits several millivolts off the transistors'.
+    move of vctrl still to come, and each later check, from the moved preset,
+    gives the real ratio of the move to the estimate, so the preset moves to
+    where the line through the last two drifts crosses zero. The checks stop
+    once a check confirms its plan's error and leaves at most SETTLE_LIMIT_PS
+    of DJ change to come. The plan's error moves with the presets along
+    K_VCO, because the model's own equilibrium sits several millivolts off the
+    transistors'.
     """
     f0 = RATIO * lock.rate.fref
     kvco = model.loop.ring.kvco
-    rows, last, found, offset = [], None, None, None
+    rows, last, found = [], None, None
+    status = {"confirmed": 0, "settled": 0}
     for index in range(1, SETTLE_CHECKS + 1):
         name = f"settle{index}"
         found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
@@ -740,15 +743,20 @@ def settle_checks(lock, model, plan, tau):
             ratio = (plan["vctrl"] - last[0]) / (last[1] - estimate)
             move *= float(np.clip(ratio, 1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
         last = (plan["vctrl"], estimate)
+        change = settling.dj_change_ps(move, kvco, lock.rate.fref)
+        status = {"confirmed": int(offset <= START_ERROR_LIMIT),
+                  "settled": int(change <= SETTLE_LIMIT_PS)}
         lock.say(f"{name}_offset_pct", offset, ".4g")
-        lock.say(f"{name}_settle_ps", settling.dj_change_ps(estimate, kvco, lock.rate.fref), ".4g")
+        lock.say(f"{name}_settle_ps", change, ".4g")
         lock.say(f"{name}_move_mv", move * 1e3, ".4g")
         vctrl = plan["vctrl"] + move
         plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
                        "eps": found["eps"] + kvco * (vctrl - found["vctrl"]) / f0,
                        "handed": found["handed"]}
-    status = {"confirmed": int(offset <= START_ERROR_LIMIT), "rows": rows}
-    return plan, status, found
+        if status["confirmed"] and status["settled"]:
+            break
+    lock.say("settle_checks", index, "d")
+    return plan, status | {"rows": rows, "checks": index}, found
 
 
 def lock_in(env, runner, model=None):

@@ -169,7 +169,7 @@ bank_monotonic          at least 0            fF       not run  not run  not run
 bank_weights            at most 20            %        not run  not run  not run
 aligndet_transfer       at least 0.65         mV/ps    not run  not run  not run
 aligndet_decisions      at most 0                      not run  not run  not run
-aligndet_single_state   at most 6 at tt       ps       not run
+aligndet_single_state   at most 6 at tt       ps       not run                              pending
 aligndet_chopped        at most 2.3 at tt     ps       not run
 ======================= ===================== ======== ======== ======== ======== ========= ========
 

@@ -101,7 +101,7 @@ Record of the CI run of commit 42df8ab (date not recorded). Provisional record: 
 | bank_weights | at most 20 | % | not run | not run | not run |  |  |
 | aligndet_transfer | at least 0.65 | mV/ps | not run | not run | not run |  |  |
 | aligndet_decisions | at most 0 |  | not run | not run | not run |  |  |
-| aligndet_single_state | at most 6 at tt | ps | not run |  |  |  |  |
+| aligndet_single_state | at most 6 at tt | ps | not run |  |  |  | pending |
 | aligndet_chopped | at most 2.3 at tt | ps | not run |  |  |  |  |
 
 The record also holds rows that the configuration no longer has: model_agreement_loop (ff 21.9 %).
