@@ -458,16 +458,18 @@ with them swapped (chop high), and sets vref_code to the mean of the two
 turns, so the comparator's offset cancels. In LOCKED it steers on the
 alignment detector, which reads whether the first stage-2 edge after the
 pulse comes after its null. Once the lock flag is up it decides once every
-2,048 cycles, four slow time constants of the tracking loop, on the readings
-of the last 256 cycles. It walks to the turn of the detector's reading with
-its caps direct and again with them swapped, and sets vref_code to the code
-just above the mean of the two turns, so the detector's offset in one chop
-state cancels. The first walk takes coarse steps until it first turns. vref
-then holds until a reading points against the side of its own turn or 65,536
-cycles have passed. The lock flag does not wait for the centring. The
-centring times after the lock flag and the first-edge figures of the logic
-bench are given in the co-simulation notes (section 3 of the control logic's
-notes), from the model. The self-test monitor counts div4 over 1,024 cycles against 2,048 and,
+2,048 cycles, four slow time constants of the tracking loop. Each hold reads
+the detector with align_chop low and then high, 120 readings each, and each
+state decides by majority. Where both states agree, vref steps one fine code
+that way. Where they disagree the reading is a tie, which never counts as a
+turn. Until both states have agreed, a tie keeps vref within 5 fine codes of
+the code where the round began, so a stuck detector walks no further. No step
+goes more than 24 codes from the code that TRACK left, and a round ends after
+40 holds. A round that finds no turn restores TRACK's code, sets align_fail
+(register ALIGN) and holds. The lock flag does not wait for the centring.
+The centring times after the lock flag and the first-edge figures of the
+logic's cases are given in the co-simulation notes, section 5, from the
+model. The self-test monitor counts div4 over 1,024 cycles against 2,048 and,
 in LOCKED, sets st_fail from 20 counts off and clears it at 11 counts or fewer.
 A div4 watchdog clears lock and sets st_fail when refclk stops for 32 div4
 cycles, and a refclk watchdog does the same when div4 stops for 16 cycles.
@@ -494,9 +496,10 @@ Addr Name        Bits
 ==== =========== ===============================================================
 
 The logic bench (``make cosim``, signoff bench ``logic``) closes the logic
-around the model fitted at tt, ss and ff, in Icarus through cocotb. Its
-figures in the record are listed below, from the model fitted to the
-schematic. The lock-point code (div8, div4, div2, pol3) arrives captured once
+around the model in Icarus through cocotb, on plants built from the plan's
+design values and spreads. The cases that rest on a fitted plant run again in
+the model bench on its own fit at each corner. The logic bench's figures in
+the record are listed below. The lock-point code (div8, div4, div2, pol3) arrives captured once
 a reference cycle by four flops in the core and crosses into refclk through a
 two-flop synchroniser, and every case runs with that latency.
 
