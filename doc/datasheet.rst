@@ -116,64 +116,62 @@ record holds no figure for reads not run. A row with several mismatch samples
 gives the least and the greatest of them.
 
 .. datasheet.py table: rows_raiclk
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), limits from signoff/raiclk.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), limits from signoff/raiclk.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record: the account of the run gave the figures of the deterministic_jitter, spur, correction and model_agreement_loop rows and the stage times, and every other figure is printed as not run.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
-======================= ===================== ======== ======== ======== ======== ========= ========
-Row                     Limit                 Unit     tt       ss       ff       Netlist   Pending
-======================= ===================== ======== ======== ======== ======== ========= ========
-range_low               at most 500           MHz      not run  not run  not run
-range_high              at least 800          MHz      not run  not run  not run
-band_overlap            at least 30           %        not run  not run  not run
-quadrature              at most 4             deg      not run  not run  not run            pending
-quadrature_corners      at most 4             deg      not run  not run  not run            pending
-lock_typical            at least 1 at tt               not run
-lock                    at least 1                     not run  not run  not run
-spur                    at most -32           dBc      -39.7    -43.0    -35.0    schematic
-spur_stretch            at most -35 (stretch) dBc      not run  not run  not run
-deterministic_jitter    at most 25            ps       11.8     8.4      19.7     schematic
-spur_mismatch           at most -32           dBc      not run  not run  not run            pending
-jitter_mismatch         at most 25            ps       not run  not run  not run            pending
-ripple_jitter           at most 30 (stretch)  ps       not run  not run  not run
-power                   at most 12 at tt      mW       not run
-model_agreement         at most 20            %        not run  not run  not run
-noise_bandwidth         0.7 to 1.4            MHz      not run  not run  not run
-pull_in                 at least 3            %        not run  not run  not run
-random_jitter           at most 8             ps       not run  not run  not run            pending
-cold_start              at most 20            us       not run  not run  not run
-logic_bench             at most 0 at tt                not run
-reset_unknowns          at most 0 at tt                not run
-search_failure_reported at least 1 at tt               not run
-monitor_set             at most 1 at tt       %        not run
-monitor_clear           at least 0.5 at tt    %        not run
-setup_slack_slow        at least 0 at tt      ns       not run                              pending
-hold_slack_slow         at least 0 at tt      ns       not run                              pending
-setup_slack_fast        at least 0 at tt      ns       not run                              pending
-hold_slack_fast         at least 0 at tt      ns       not run                              pending
-route_violations        at most 0 at tt                not run                              pending
-antenna_violations      at most 0 at tt                not run                              pending
-lockcode_margin         at least 150          ps       not run  not run  not run
-correction              -6 to 6               ps       12.1     8.2      20.9     schematic
-first_edge              -4 to 4               ps       not run  not run  not run
-quad_edge               -3 to 3               deg      not run  not run  not run
-logic_on_fit            at most 0                      not run  not run  not run
-align_sign              at least 100          %        not run  not run  not run
-align_swept             at least 1                     not run  not run  not run
-align_inverts           at least 1                     not run  not run  not run
-align_null_direct       -4 to 4               ps       not run  not run  not run
-align_null_swapped      -4 to 4               ps       not run  not run  not run
-align_turned            at least 1                     not run  not run  not run
-lock_polarity           at least 1                     not run  not run  not run
-bank_monotonic          at least 0            fF       not run  not run  not run
-bank_weights            at most 20            %        not run  not run  not run
-aligndet_transfer       at least 0.65         mV/ps    not run  not run  not run
-aligndet_decisions      at most 0                      not run  not run  not run
-aligndet_single_state   at most 6 at tt       ps       not run                              pending
-aligndet_chopped        at most 2.3 at tt     ps       not run
-======================= ===================== ======== ======== ======== ======== ========= ========
-
-The record also holds rows that the configuration no longer has: model_agreement_loop (ff 21.9 %).
+======================= ===================== ======== ========= ========= ======== ========== ========
+Row                     Limit                 Unit     tt        ss        ff       Netlist    Pending
+======================= ===================== ======== ========= ========= ======== ========== ========
+range_low               at most 500           MHz      358.43    284.83    450.93   schematic
+range_high              at least 800          MHz      1220.73   1087.41   1355.36  schematic
+band_overlap            at least 30           %        71.67     53.39     81.53    schematic
+quadrature              at most 4             deg      not run   not run   not run             pending
+quadrature_corners      at most 4             deg      not run   not run   not run             pending
+lock_typical            at least 1 at tt               1.0                          schematic
+lock                    at least 1                     1.0       1.0       0.0      schematic  pending
+spur                    at most -32           dBc      -46.0366  -52.329   -47.455  schematic
+spur_stretch            at most -35 (stretch) dBc      -46.0366  -52.329   -47.455  schematic
+deterministic_jitter    at most 25            ps       6.64421   3.32001   4.14421  schematic
+spur_mismatch           at most -32           dBc      not run   not run   not run             pending
+jitter_mismatch         at most 25            ps       not run   not run   not run             pending
+ripple_jitter           at most 30 (stretch)  ps       747.94    479.049   933.278  schematic
+power                   at most 12 at tt      mW       5.51936                      schematic
+model_agreement         at most 20            %        2.05305   6.16642   3.99244  schematic
+noise_bandwidth         0.7 to 1.4            MHz      1.06733   0.897607  1.21863  schematic
+pull_in                 at least 3            %        4.99069   4.19866   5.69642  schematic
+random_jitter           at most 8             ps       not run   not run   not run             pending
+cold_start              at most 20            us       18.88     16.59     16.58    schematic
+logic_bench             at most 0 at tt                0.0                          configured
+reset_unknowns          at most 0 at tt                0.0                          configured
+search_failure_reported at least 1 at tt               1.0                          configured
+monitor_set             at most 1 at tt       %        0.96                         configured
+monitor_clear           at least 0.5 at tt    %        0.56                         configured
+setup_slack_slow        at least 0 at tt      ns       not run                                 pending
+hold_slack_slow         at least 0 at tt      ns       not run                                 pending
+setup_slack_fast        at least 0 at tt      ns       not run                                 pending
+hold_slack_fast         at least 0 at tt      ns       not run                                 pending
+route_violations        at most 0 at tt                not run                                 pending
+antenna_violations      at most 0 at tt                not run                                 pending
+lockcode_margin         at least 150          ps       235.681   199.279   244.569  schematic
+correction              -6 to 6               ps       -2.53677  -0.443418 4.97731  schematic
+first_edge              -4 to 4               ps       -6.92293  -3.25462  2.42702  schematic  pending
+quad_edge               -3 to 3               deg      -1.28132  0.43624   0.864411 schematic
+logic_on_fit            at most 0                      0.0       0.0       0.0      schematic
+align_sign              at least 100          %        100.0     100.0     100.0    schematic
+align_swept             at least 1                     0.0       0.0       1.0      schematic  pending
+align_inverts           at least 1                     0.0       0.0       1.0      schematic  pending
+align_null_direct       -4 to 4               ps       -0.456155 -0.594226 1.66773  schematic
+align_null_swapped      -4 to 4               ps       -0.4621   -0.607575 1.63533  schematic
+align_turned            at least 1                     0.0       1.0       1.0      schematic  pending
+lock_polarity           at least 1                     1.0       1.0       1.0      schematic
+bank_monotonic          at least 0            fF       2.083     2.727     1.525    schematic
+bank_weights            at most 20            %        10.46     9.22      13.46    schematic
+aligndet_transfer       at least 0.65         mV/ps    1.0068    0.9804    1.0992   schematic
+aligndet_decisions      at most 0                      0.0       0.0       0.0      schematic
+aligndet_single_state   at most 6 at tt       ps       11.569                       schematic  pending
+aligndet_chopped        at most 2.3 at tt     ps       0.312                        schematic
+======================= ===================== ======== ========= ========= ======== ========== ========
 
 .. datasheet.py end
 
@@ -181,15 +179,15 @@ The row of the drawn ring is listed in the following table. It is read on the
 extracted ring, with the output buffers from their schematic.
 
 .. datasheet.py table: rows_ring
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), limits from signoff/ring.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), limits from signoff/ring.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
-================ ============ ======== ======== ======== ======== ======== ========
-Row              Limit        Unit     tt       ss       ff       Netlist  Pending
-================ ============ ======== ======== ======== ======== ======== ========
-drawn_range_high at least 800 MHz      not run  not run  not run           pending
-================ ============ ======== ======== ======== ======== ======== ========
+================ ============ ======== ======== ======== ======== ========= ========
+Row              Limit        Unit     tt       ss       ff       Netlist   Pending
+================ ============ ======== ======== ======== ======== ========= ========
+drawn_range_high at least 800 MHz      701.1    635.27   745.87   schematic pending
+================ ============ ======== ======== ======== ======== ========= ========
 
 .. datasheet.py end
 
@@ -203,9 +201,9 @@ following table, and each ring figure carries 5 fF of estimated wire load on
 every ring node.
 
 .. datasheet.py table: block
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -216,39 +214,39 @@ Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
      - ff
      - Bench
    * - Lowest band, vctrl at v_lo (MHz)
-     - not run
-     - not run
-     - not run
+     - 358
+     - 285
+     - 451
      - ring
    * - Highest band, vctrl at v_hi (MHz)
-     - not run
-     - not run
-     - not run
+     - 701
+     - 635
+     - 746
      - ring
    * - Least overlap of adjacent bands (%)
-     - not run
-     - not run
-     - not run
+     - 71.7
+     - 53.4
+     - 81.5
      - ring
    * - Band and vctrl for 800 MHz
-     - not run
-     - not run
-     - not run
+     - 14, 0.946 V
+     - 8, 0.867 V
+     - 22, 0.982 V
      - ring
    * - K_VCO in the 800 MHz band, 6.25 ps step (MHz/V)
-     - not run
-     - not run
-     - not run
+     - 177
+     - 149
+     - 195
      - ring
    * - Supply gain at 800 MHz (MHz/V)
-     - not run
-     - not run
-     - not run
+     - 3.6
+     - 127
+     - -57.5
      - ring
    * - Local bias time constant (ns)
-     - not run
-     - not run
-     - not run
+     - 2.25
+     - 2.49
+     - 1.98
      - ring
    * - Injection hold slow and fast, 800 MHz (%)
      - not run
@@ -313,21 +311,21 @@ the blocks at each corner and gives the loop figures below, from the model
 fitted to the schematic.
 
 .. datasheet.py table: model
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab): model.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c): model.
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 =============== ======== ======== ======== ===========
 Figure          tt       ss       ff       Limit
 =============== ======== ======== ======== ===========
-bl_mhz          not run  not run  not run  0.7 to 1.4
-pull_in_pct     not run  not run  not run  3
-kdc (1/s)       not run  not run  not run
-band, vref code not run  not run  not run
-error_pct       not run  not run  not run
-dj_pp_ps        not run  not run  not run  25 or less
-spur_dbc        not run  not run  not run  -32 or less
-cpu_s           not run  not run  not run
+bl_mhz          1.067    0.898    1.219    0.7 to 1.4
+pull_in_pct     4.99     4.20     5.70     3
+kdc (1/s)       1.15e8   9.69e7   1.31e8
+band, vref code 13, 109  8, 137   21, 118
+error_pct       0.011    0.012    0.003
+dj_pp_ps        1.1      1.2      0.3      25 or less
+spur_dbc        -61.1    -60.7    -73.5    -32 or less
+cpu_s           269      262      326
 =============== ======== ======== ======== ===========
 
 .. datasheet.py end
@@ -340,36 +338,36 @@ own equilibrium. The lock500 figures are those of the ten-cycle check at a
 which runs outside CI because no row reads it.
 
 .. datasheet.py table: loop
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab): lock500, loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c): lock500, loop.
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 ========================== ======== ======== ======== ==========
 Figure                     tt       ss       ff       Limit
 ========================== ======== ======== ======== ==========
-locked                     not run  not run  not run  1 at tt, 1
-spur_dbc                   -39.7    -43.0    -35.0    -32
-dj_pp_ps                   11.8     8.4      19.7     25
-dj_model_ps                not run  not run  not run
-power_mw                   not run  not run  not run  12 at tt
-start_error_pct            not run  not run  not run  0.05
-dj_settle_ps               not run  not run  not run  3
-node_drift_mv_us           not run  not run  not run
-slow_tau_us                not run  not run  not run
+locked                     1        1        0        1 at tt, 1
+spur_dbc                   -46.0    -52.3    -47.5    -32
+dj_pp_ps                   6.6      3.3      4.1      25
+dj_model_ps                2.1      0.2      5.5
+power_mw                   5.52     5.00     6.12     12 at tt
+start_error_pct            0.008    0.025    0.052    0.05
+dj_settle_ps               0.57     0.91     1.21     3
+node_drift_mv_us           0.073    -0.093   -0.239
+slow_tau_us                3.59     5.29     2.12
 checks                     not run  not run  not run
-lockcode_margin_ps         not run  not run  not run  150
-correction_ps              12.1     8.2      20.9     -6 to 6
-first_edge_ps              not run  not run  not run  -4 to 4
-quad_edge_err_deg          not run  not run  not run  -3 to 3
-quad_270_0_deg             not run  not run  not run
-vctrl_kick_mv              not run  not run  not run
-phase_settle_ps            not run  not run  not run  5
-phase_hold_ps              not run  not run  not run  10
-vctrl_drift_mv             not run  not run  not run  5
+lockcode_margin_ps         236      199      245      150
+correction_ps              -2.5     -0.4     5.0      -6 to 6
+first_edge_ps              -6.9     -3.3     2.4      -4 to 4
+quad_edge_err_deg          -1.28    0.44     0.86     -3 to 3
+quad_270_0_deg             -1.28    -0.36    0.86
+vctrl_kick_mv              3.82     3.02     2.67
+phase_settle_ps            0.37     0.68     0.12     5
+phase_hold_ps              0.02     0.12     0.05     10
+vctrl_drift_mv             0.04     0.02     0.04     5
 band, vref code            not run  not run  not run
-ring_eps_pct               not run  not run  not run
-check_eps_pct              not run  not run  not run
-cpu_s                      not run  not run  not run
+ring_eps_pct               -2.14    -1.45    0.44
+check_eps_pct              -0.233   -0.190   -0.085
+cpu_s                      2433     2573     2881
 lock500_count_ok           not run  not run  not run  1
 lock500_clock_slips        not run  not run  not run  0
 lock500_divider_move_deg   not run  not run  not run
@@ -406,18 +404,18 @@ model fitted at the same corner, and doc/plots/step.png shows the two
 responses at tt.
 
 .. datasheet.py table: step
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab): loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c): loop.
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 ==================== ======== ======== ======== ========
 Figure               tt       ss       ff       Limit
 ==================== ======== ======== ======== ========
-model_err_pct        not run  not run  21.90    20
-vctrl_err_pct        not run  not run  not run
-vctrl_swing_mv       not run  not run  not run
-vctrl_swing_model_mv not run  not run  not run
-pre_step_delay_ps    not run  not run  not run
+model_err_pct        2.05     6.17     3.99     20
+vctrl_err_pct        124.9    194.6    124.6
+vctrl_swing_mv       0.310    0.217    0.422
+vctrl_swing_model_mv 0.425    0.422    0.580
+pre_step_delay_ps    0.01     0.01     0.01
 ==================== ======== ======== ======== ========
 
 .. datasheet.py end
@@ -510,18 +508,18 @@ clock stops. Both should be sampled on a clock and must not be used as a
 clock or as an asynchronous reset.
 
 .. datasheet.py table: logic
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab): logic.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c): logic.
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 ==================== ======== ========
 Figure               Value    Limit
 ==================== ======== ========
-failures             not run  0
-search_fail_reported not run  1
-monitor_set_pct      not run  1
-monitor_clear_pct    not run  0.5
-unknown_outputs      not run  0
+failures (61 cases)  0        0
+search_fail_reported 1        1
+monitor_set_pct      0.96     1
+monitor_clear_pct    0.56     0.5
+unknown_outputs      0        0
 ==================== ======== ========
 
 .. datasheet.py end

@@ -49,73 +49,71 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record: the account of the run gave the figures of the deterministic_jitter, spur, correction and model_agreement_loop rows and the stage times, and every other figure is printed as not run.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 500 | MHz | not run | not run | not run |  |  |
-| range_high | at least 800 | MHz | not run | not run | not run |  |  |
-| band_overlap | at least 30 | % | not run | not run | not run |  |  |
+| range_low | at most 500 | MHz | 358.43 | 284.83 | 450.93 | schematic |  |
+| range_high | at least 800 | MHz | 1220.73 | 1087.41 | 1355.36 | schematic |  |
+| band_overlap | at least 30 | % | 71.67 | 53.39 | 81.53 | schematic |  |
 | quadrature | at most 4 | deg | not run | not run | not run |  | pending |
 | quadrature_corners | at most 4 | deg | not run | not run | not run |  | pending |
-| lock_typical | at least 1 at tt |  | not run |  |  |  |  |
-| lock | at least 1 |  | not run | not run | not run |  |  |
-| spur | at most -32 | dBc | -39.7 | -43.0 | -35.0 | schematic |  |
-| spur_stretch | at most -35 (stretch) | dBc | not run | not run | not run |  |  |
-| deterministic_jitter | at most 25 | ps | 11.8 | 8.4 | 19.7 | schematic |  |
+| lock_typical | at least 1 at tt |  | 1.0 |  |  | schematic |  |
+| lock | at least 1 |  | 1.0 | 1.0 | 0.0 | schematic | pending |
+| spur | at most -32 | dBc | -46.0366 | -52.329 | -47.455 | schematic |  |
+| spur_stretch | at most -35 (stretch) | dBc | -46.0366 | -52.329 | -47.455 | schematic |  |
+| deterministic_jitter | at most 25 | ps | 6.64421 | 3.32001 | 4.14421 | schematic |  |
 | spur_mismatch | at most -32 | dBc | not run | not run | not run |  | pending |
 | jitter_mismatch | at most 25 | ps | not run | not run | not run |  | pending |
-| ripple_jitter | at most 30 (stretch) | ps | not run | not run | not run |  |  |
-| power | at most 12 at tt | mW | not run |  |  |  |  |
-| model_agreement | at most 20 | % | not run | not run | not run |  |  |
-| noise_bandwidth | 0.7 to 1.4 | MHz | not run | not run | not run |  |  |
-| pull_in | at least 3 | % | not run | not run | not run |  |  |
+| ripple_jitter | at most 30 (stretch) | ps | 747.94 | 479.049 | 933.278 | schematic |  |
+| power | at most 12 at tt | mW | 5.51936 |  |  | schematic |  |
+| model_agreement | at most 20 | % | 2.05305 | 6.16642 | 3.99244 | schematic |  |
+| noise_bandwidth | 0.7 to 1.4 | MHz | 1.06733 | 0.897607 | 1.21863 | schematic |  |
+| pull_in | at least 3 | % | 4.99069 | 4.19866 | 5.69642 | schematic |  |
 | random_jitter | at most 8 | ps | not run | not run | not run |  | pending |
-| cold_start | at most 20 | us | not run | not run | not run |  |  |
-| logic_bench | at most 0 at tt |  | not run |  |  |  |  |
-| reset_unknowns | at most 0 at tt |  | not run |  |  |  |  |
-| search_failure_reported | at least 1 at tt |  | not run |  |  |  |  |
-| monitor_set | at most 1 at tt | % | not run |  |  |  |  |
-| monitor_clear | at least 0.5 at tt | % | not run |  |  |  |  |
+| cold_start | at most 20 | us | 18.88 | 16.59 | 16.58 | schematic |  |
+| logic_bench | at most 0 at tt |  | 0.0 |  |  | configured |  |
+| reset_unknowns | at most 0 at tt |  | 0.0 |  |  | configured |  |
+| search_failure_reported | at least 1 at tt |  | 1.0 |  |  | configured |  |
+| monitor_set | at most 1 at tt | % | 0.96 |  |  | configured |  |
+| monitor_clear | at least 0.5 at tt | % | 0.56 |  |  | configured |  |
 | setup_slack_slow | at least 0 at tt | ns | not run |  |  |  | pending |
 | hold_slack_slow | at least 0 at tt | ns | not run |  |  |  | pending |
 | setup_slack_fast | at least 0 at tt | ns | not run |  |  |  | pending |
 | hold_slack_fast | at least 0 at tt | ns | not run |  |  |  | pending |
 | route_violations | at most 0 at tt |  | not run |  |  |  | pending |
 | antenna_violations | at most 0 at tt |  | not run |  |  |  | pending |
-| lockcode_margin | at least 150 | ps | not run | not run | not run |  |  |
-| correction | -6 to 6 | ps | 12.1 | 8.2 | 20.9 | schematic |  |
-| first_edge | -4 to 4 | ps | not run | not run | not run |  |  |
-| quad_edge | -3 to 3 | deg | not run | not run | not run |  |  |
-| logic_on_fit | at most 0 |  | not run | not run | not run |  |  |
-| align_sign | at least 100 | % | not run | not run | not run |  |  |
-| align_swept | at least 1 |  | not run | not run | not run |  |  |
-| align_inverts | at least 1 |  | not run | not run | not run |  |  |
-| align_null_direct | -4 to 4 | ps | not run | not run | not run |  |  |
-| align_null_swapped | -4 to 4 | ps | not run | not run | not run |  |  |
-| align_turned | at least 1 |  | not run | not run | not run |  |  |
-| lock_polarity | at least 1 |  | not run | not run | not run |  |  |
-| bank_monotonic | at least 0 | fF | not run | not run | not run |  |  |
-| bank_weights | at most 20 | % | not run | not run | not run |  |  |
-| aligndet_transfer | at least 0.65 | mV/ps | not run | not run | not run |  |  |
-| aligndet_decisions | at most 0 |  | not run | not run | not run |  |  |
-| aligndet_single_state | at most 6 at tt | ps | not run |  |  |  | pending |
-| aligndet_chopped | at most 2.3 at tt | ps | not run |  |  |  |  |
-
-The record also holds rows that the configuration no longer has: model_agreement_loop (ff 21.9 %).
+| lockcode_margin | at least 150 | ps | 235.681 | 199.279 | 244.569 | schematic |  |
+| correction | -6 to 6 | ps | -2.53677 | -0.443418 | 4.97731 | schematic |  |
+| first_edge | -4 to 4 | ps | -6.92293 | -3.25462 | 2.42702 | schematic | pending |
+| quad_edge | -3 to 3 | deg | -1.28132 | 0.43624 | 0.864411 | schematic |  |
+| logic_on_fit | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
+| align_sign | at least 100 | % | 100.0 | 100.0 | 100.0 | schematic |  |
+| align_swept | at least 1 |  | 0.0 | 0.0 | 1.0 | schematic | pending |
+| align_inverts | at least 1 |  | 0.0 | 0.0 | 1.0 | schematic | pending |
+| align_null_direct | -4 to 4 | ps | -0.456155 | -0.594226 | 1.66773 | schematic |  |
+| align_null_swapped | -4 to 4 | ps | -0.4621 | -0.607575 | 1.63533 | schematic |  |
+| align_turned | at least 1 |  | 0.0 | 1.0 | 1.0 | schematic | pending |
+| lock_polarity | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
+| bank_monotonic | at least 0 | fF | 2.083 | 2.727 | 1.525 | schematic |  |
+| bank_weights | at most 20 | % | 10.46 | 9.22 | 13.46 | schematic |  |
+| aligndet_transfer | at least 0.65 | mV/ps | 1.0068 | 0.9804 | 1.0992 | schematic |  |
+| aligndet_decisions | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
+| aligndet_single_state | at most 6 at tt | ps | 11.569 |  |  | schematic | pending |
+| aligndet_chopped | at most 2.3 at tt | ps | 0.312 |  |  | schematic |  |
 
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
-| drawn_range_high | at least 800 | MHz | not run | not run | not run |  | pending |
+| drawn_range_high | at least 800 | MHz | 701.1 | 635.27 | 745.87 | schematic | pending |
 
 <!-- datasheet.py end -->
 
@@ -198,31 +196,34 @@ The stages of the recorded CI run took the times in the following table.
 CI's own limit is 120 minutes, and the aim is 60.
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), stages.csv. -->
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 | Stage | Time (s) |
 |---|---|
-| system and Python packages, netlists and the ring's GDS | 30 |
-| pytest | 16 |
-| signoff raiclk.toml, spec check | 1979 |
-| signoff raiclk.toml, faults check | 248 |
-| signoff ring.toml | 47 |
-| whole run | 2321 |
+| packages | 19 |
+| pytest | 17 |
+| signoff raiclk.toml | 3477 |
+| signoff ring.toml | 45 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 42df8ab), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), each bench's cpu_s. -->
 
-Record of the CI run of commit 42df8ab (date not recorded). Provisional record.
+Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| loop | not run | not run | not run |
+| aligndet_cell | 816 | 72 | 75 |
+| band_bank | 4 | 4 | 5 |
+| logic | 345 | not run | not run |
+| loop | 2433 | 2573 | 2881 |
+| model | 269 | 262 | 326 |
+| ring | 23 | 22 | 40 |
 
 <!-- datasheet.py end -->
 
