@@ -193,7 +193,10 @@ its figures into doc/record with the commit and date of the run, and
 `make datasheet` writes the tables from them.
 
 The stages of the recorded CI run took the times in the following table.
-CI's own limit is 120 minutes, and the aim is 60.
+CI's own limit is 120 minutes, and the aim is 60. The recorded run's
+raiclk.toml stage ended in SIGNOFF FAIL on five rows that were then added to
+signoff/pending, so .ci/run stopped there and ring.toml was run alone in the
+same clone.
 
 <!-- datasheet.py table: stages -->
 <!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), stages.csv. -->
@@ -242,7 +245,7 @@ The make targets are listed in the following table.
 | `make step CORNER=tt` | the loop run, whose deck ends with the 60 ps reference step that the model is held to |
 | `make loop-long CORNER=tt` | the measured run carried on over three slow time constants, read in 20-cycle windows, outside CI |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
-| `make cosim` | the control logic in Icarus on the plant of each fitted corner, every co-simulation case, with a summary (JOBS=N runs N at once) |
+| `make cosim` | the control logic in Icarus on the plan's design plants, every co-simulation case, with a summary (JOBS=N runs N at once) |
 | `make lint` | Verilator lint of the control logic |
 | `make test` | Verilator lint, netlists, pytest, then `signoff run` on each configuration in signoff/ |
 | `make record` | doc/record from the CI run left in build/ (signoff's values tables, the bench logs and the stage times), naming HEAD's commit, which the tree must equal |
