@@ -30,7 +30,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loopcheck, lockcode, measure, rawfile, ring_tune, settling, stepcheck  # noqa: E402
+from model import aligndet, loopcheck, lockcode, measure, rawfile, ring_tune, settling, stepcheck  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
 
@@ -884,15 +884,7 @@ def alignment_figures(plot, vdd, rate, window_start, window_end):
 
 def detector_rows(plot, vdd, rate, stop=None):
     """The alignment detector's readings in the core, one a pulse, up to stop."""
-    stage2 = plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"]
-    times = []
-    senses = []
-    for sense, sign in (("rise", 1), ("fall", -1)):
-        found = measure.crossings(plot.time, stage2, 0.0, sense)
-        times.append(found)
-        senses.append(np.full(found.size, sign))
-    order = np.argsort(np.concatenate(times))
-    crossings = (np.concatenate(times)[order], np.concatenate(senses)[order])
+    crossings = aligndet.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"])
     waves = {"capa": plot["v(xcore.xalign.capa)"], "capb": plot["v(xcore.xalign.capb)"],
              "chop": plot["v(xcore.xalign.chop_r)"], "late": plot["v(align_late)"]}
     try:

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import numpy as np
 
-from model import measure, rawfile
+from model import aligndet, measure, rawfile
 
 OUTPUTS = ("clk0", "clk90", "clk180", "clk270")
 RATIO = 8
@@ -276,13 +276,11 @@ def detector_rows(t, waves, starts, decides, clk270, clk0, stage2, t0, vdd):
     the lock point the window is drawn for. A reading whose decision should
     lie inside the run but is missing fails.
     """
-    from model import aligndet
-
     t = measure._rising(t, "t", minimum=2)
     for name in ("capa", "capb", "chop", "late"):
         measure._waveform(t, waves[name], "t", name)
     starts = measure._rising(starts, "starts", minimum=2)
-    decides = measure._series(decides, "decides", minimum=0) if len(decides) else np.array([])
+    decides = np.asarray(decides, float)
     crossings, senses = stage2
     rows = []
     for armed, following in zip(starts[:-1], starts[1:]):
