@@ -17,5 +17,9 @@ capture 324 s, the ten-cycle check 180 s, the three settling checks 812 s
 and the measured deck 1241 s. The run before the change took 3249,
 3311 and 3950 s.
 
+The CI run of commit 474fabe, with the same figures to the printed digit,
+took 3305, 3403 and 3836 s on the same machine, so the CPU time of one
+chain moves by a third from run to run.
+
 Run: .ci/run in a fresh clone of commit 77ee84c with an empty HOME on 8
-cores (schematic), the record in doc/record.
+cores (schematic), and of commit 474fabe, whose figures doc/record holds.

@@ -49,9 +49,9 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 474fabe), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
+Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -107,9 +107,9 @@ Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 474fabe), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
+Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -193,40 +193,38 @@ its figures into doc/record with the commit and date of the run, and
 `make datasheet` writes the tables from them.
 
 The stages of the recorded CI run took the times in the following table.
-CI's own limit is 120 minutes, and the aim is 60. The recorded run's
-raiclk.toml stage ended in SIGNOFF FAIL on five rows that were then added to
-signoff/pending, so .ci/run stopped there and ring.toml was run alone in the
-same clone.
+CI's own limit is 120 minutes, and the aim is 60.
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 474fabe), stages.csv. -->
 
-Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
+Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
 
 | Stage | Time (s) |
 |---|---|
 | packages | 19 |
-| pytest | 17 |
-| signoff raiclk.toml | 3477 |
-| signoff ring.toml | 45 |
+| pytest | 19 |
+| signoff raiclk.toml | 4535 |
+| signoff ring.toml | 62 |
+| whole run | 4637 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 77ee84c), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 474fabe), each bench's cpu_s. -->
 
-Record of the CI run of commit 77ee84c (run on 2026-12-23 02:30 UTC).
+Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| aligndet_cell | 816 | 72 | 75 |
-| band_bank | 4 | 4 | 5 |
-| logic | 345 | not run | not run |
-| loop | 2433 | 2573 | 2881 |
-| model | 269 | 262 | 326 |
-| ring | 23 | 22 | 40 |
+| aligndet_cell | 854 | 70 | 76 |
+| band_bank | 4 | 4 | 6 |
+| logic | 333 | not run | not run |
+| loop | 3305 | 3403 | 3836 |
+| model | 273 | 256 | 319 |
+| ring | 29 | 27 | 55 |
 
 <!-- datasheet.py end -->
 
