@@ -56,13 +56,10 @@ FREE_AVERAGE = 20e-9
 CAPTURE_CYCLES = 6
 CHECK_CYCLES = 10
 SETTLE_CHECK_CYCLES = 18
-SETTLE_CHECKS = 2
+SETTLE_CHECKS = 3
 CHECK_SKIP = 2
 SETTLED_READINGS = 6
-# The measured deck starts with the reference 50 ps early of its lock, so that
-# the pull-in sweeps the detector from the late side and the step below from
-# the early side.
-PHASE_ERROR = -50e-12
+PHASE_ERROR = 50e-12
 SETTLE_CYCLES = 8
 STRETCH_CYCLES = 10
 WINDOW_CYCLES = 20
@@ -170,13 +167,10 @@ def source(start, rate):
 
 def chop_source(start, rate):
     """The detector's chop: low in the first reference cycle from start, then
-    alternating every cycle. start lies within a reference period of zero
-    either side."""
+    alternating every cycle."""
     tref = rate.tref
-    if not -tref < start < tref:
-        raise SimulationError(f"chop start {start:.4g} s is a reference period or more from zero")
     return (f"valign_chop align_chop 0 pulse(0 {{vdd}} "
-            f"{start + tref + CHOP_DELAY:.6g} {CHOP_EDGE:.6g} {CHOP_EDGE:.6g} "
+            f"{start % tref + tref + CHOP_DELAY:.6g} {CHOP_EDGE:.6g} {CHOP_EDGE:.6g} "
             f"{tref - CHOP_EDGE:.6g} {2 * tref:.6g})")
 
 

@@ -85,10 +85,12 @@ def sample_header(text, seed):
     """Corner header with device mismatch on and the given seed."""
     if ".param MC_MM_SWITCH=0" not in text:
         raise MismatchError("header has no MC_MM_SWITCH=0 line")
-    if not re.search(r"^\.option seed=\d+$", text, re.M):
+    # signoff's headers end the seed line with a space
+    seed_line = re.compile(r"^\.option seed=\d+[ \t]*$", re.M)
+    if not seed_line.search(text):
         raise MismatchError("header has no seed option")
     text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-    return re.sub(r"^\.option seed=\d+$", f".option seed={int(seed)}", text, flags=re.M)
+    return seed_line.sub(f".option seed={int(seed)}", text)
 
 
 def sample_sigma(values, minimum=MINIMUM_SAMPLES):

@@ -109,6 +109,12 @@ def test_sample_header_turns_mismatch_on_with_the_seed():
     assert ".option seed=1\n" not in text
 
 
+def test_sample_header_takes_a_seed_line_with_a_trailing_space():
+    text = mismatch.sample_header(HEADER.replace(".option seed=1\n", ".option seed=1 \n"), 23)
+    assert ".option seed=23\n" in text
+    assert ".option seed=1 " not in text
+
+
 def test_sample_header_without_the_switch_fails():
     with pytest.raises(mismatch.MismatchError, match="MC_MM_SWITCH"):
         mismatch.sample_header(HEADER.replace(".param MC_MM_SWITCH=0\n", ""), 3)
