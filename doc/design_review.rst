@@ -710,9 +710,10 @@ named, and its value at each corner is in the record of the last CI run
      - Critical
      - The detector is proven inside runs the bench makes anyway: chop
        alternates every cycle, and the measured deck's pull-in and reference
-       step sweep the correction through the null from both sides. Two
-       settling checks replace four to six, with the zero-drift preset solved
-       from their two drifts.
+       step sweep the correction through the null. Two or three settling
+       checks replace four to six, with the zero-drift preset solved from the
+       last two drifts. The sweep reaches the late side only at ff
+       (align_swept, pending).
      - Loop bench cpu_s at every corner (README, section 3).
    * - R57
      - A turn rule other than the logic's let a dead detector pass, and at

@@ -385,9 +385,9 @@ which is what the cell measures. The held capacitor difference against that
 shift gives the transfer and each chop state's null by one straight line a
 state with a common slope, and the decisions beyond 4 ps either side of zero
 give the sign agreement. The pull-in of the 50 ps start error and the 60 ps
-reference step sweep the shift through the null from both sides once the
-code sits near the null. The settling checks read the same figures, and the
-vref code moves once, to the code nearest the mean of the two states' turns.
+reference step were meant to sweep the shift through the null from both
+sides. The settling checks read the same figures, and the vref code moves
+once, to the code nearest the mean of the two states' turns.
 
 The following failures were met on the way. The runs named are
 ``make loop CORNER=tt`` (schematic) at the commits given.
@@ -412,6 +412,15 @@ The following failures were met on the way. The runs named are
   checks put the settled vctrl 5 mV above the lock that four 20-cycle checks
   reached at the same code (commit fd92ef7 against the run at 363c97d). The
   settling checks are 18 cycles long.
+* The pull-in and the step both put the spacing shift on the early side of
+  the null at tt and ss, down to -38.7 ps after the step at tt. A start with
+  the reference 50 ps early in place of late went down to -71.7 ps and came
+  back from the same side, so the sign of the phase error does not choose the
+  side (doc/attempts, align_swept 1). Only the supply ripple, which moves the
+  ring's free-running frequency, gave late readings (up to +52 ps at tt). Two
+  settling checks in place of three in the same runs left the preset at ff
+  unconfirmed and its measured deck off the detector's lock point
+  (doc/attempts, loop_cpu_time 3). Both changes were taken back.
 * 20 mV of 10 MHz ripple on vdd moved the lock phase by about 250 ps over 20
   reference cycles at tt, and the ripple DJ read 535 ps with no slip (commit
   2f7892e). The likely path is vctrl, which is referred to vss while the

@@ -49,9 +49,9 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 474fabe), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
+Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -107,9 +107,9 @@ Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 474fabe), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
+Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -119,21 +119,27 @@ Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
 
 The loop run fits the model to the blocks at its corner, reads the ring's
 error in the core from a free-running run and the correction per pulse from
-ten reference cycles started in lock, and corrects the model from them. Two
+ten reference cycles started in lock, and corrects the model from them.
 18-cycle settling checks at the model's vref code then read the drift of the
 filter capacitor's node, and the presets of vctrl and the node go where the
-line through the two drifts crosses zero (section 4). The alignment
-detector's chop alternates every reference cycle. Every reading of the three
-checks, held capacitor difference against the spacing shift measured across
-the same pulse, gives the detector's transfer and each chop state's null, and
+line through the last two drifts crosses zero (section 4). The checks stop
+once one confirms its plan and leaves at most 3 ps of DJ change to come, and
+at most three run (two at tt and three at ss and ff in the recorded CI run,
+schematic). The alignment detector's chop alternates every reference cycle.
+Every reading of these checks, held capacitor difference against the spacing
+shift measured across the same pulse, gives the detector's transfer and each
+chop state's null, and
 the code moves once, to the code nearest the mean of the two states' turns,
 with the presets of the model matched to the settled lock. The measured deck
 then runs once at that code from its preset with a 50 ps phase error, at a
 6.25 ps maximum step, with nothing changed during the run. After its window
 it moves the reference 60 ps earlier for the model's step response, and 31
-cycles later it puts 20 mV peak-to-peak of 10 MHz on vdd for 20 cycles. The
-pull-in and the step sweep the detector through its null from both sides,
-which checks every decision against the sign of the spacing shift.
+cycles later it puts 20 mV peak-to-peak of 10 MHz on vdd for 20 cycles. Every
+decision of the pull-in and the step is checked against the sign of the
+spacing shift. Both were meant to sweep the detector through its null from
+both sides, but at tt and ss both read the early side only (align_swept,
+pending), and a start from the other side of the lock read the early side as
+well (doc/attempts, align_swept 1).
 
 Four flops in the core capture the lock-point taps (div8, div4, div2, pol3)
 between two pol3 edges once a reference cycle, and the logic takes the code
@@ -196,35 +202,35 @@ The stages of the recorded CI run took the times in the following table.
 CI's own limit is 120 minutes, and the aim is 60.
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 474fabe), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), stages.csv. -->
 
-Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
+Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
 
 | Stage | Time (s) |
 |---|---|
-| packages | 19 |
+| packages | 22 |
 | pytest | 19 |
-| signoff raiclk.toml | 4535 |
-| signoff ring.toml | 62 |
-| whole run | 4637 |
+| signoff raiclk.toml | 4280 |
+| signoff ring.toml | 51 |
+| whole run | 4374 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 474fabe), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), each bench's cpu_s. -->
 
-Record of the CI run of commit 474fabe (run on 2026-12-23 03:50 UTC).
+Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| aligndet_cell | 854 | 70 | 76 |
-| band_bank | 4 | 4 | 6 |
-| logic | 333 | not run | not run |
-| loop | 3305 | 3403 | 3836 |
-| model | 273 | 256 | 319 |
-| ring | 29 | 27 | 55 |
+| aligndet_cell | 1169 | 100 | 117 |
+| band_bank | 6 | 5 | 6 |
+| logic | 409 | not run | not run |
+| loop | 3246 | 3370 | 3659 |
+| model | 344 | 319 | 416 |
+| ring | 26 | 25 | 44 |
 
 <!-- datasheet.py end -->
 
