@@ -116,9 +116,9 @@ record holds no figure for reads not run. A row with several mismatch samples
 gives the least and the greatest of them.
 
 .. datasheet.py table: rows_raiclk
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), limits from signoff/raiclk.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), limits from signoff/raiclk.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 ======================= ===================== ======== ========= ========= ======== ========== ========
 Row                     Limit                 Unit     tt        ss        ff       Netlist    Pending
@@ -179,9 +179,9 @@ The row of the drawn ring is listed in the following table. It is read on the
 extracted ring, with the output buffers from their schematic.
 
 .. datasheet.py table: rows_ring
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), limits from signoff/ring.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), limits from signoff/ring.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 ================ ============ ======== ======== ======== ======== ========= ========
 Row              Limit        Unit     tt       ss       ff       Netlist   Pending
@@ -201,9 +201,9 @@ following table, and each ring figure carries 5 fF of estimated wire load on
 every ring node.
 
 .. datasheet.py table: block
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -311,9 +311,9 @@ the blocks at each corner and gives the loop figures below, from the model
 fitted to the schematic.
 
 .. datasheet.py table: model
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c): model.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): model.
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 =============== ======== ======== ======== ===========
 Figure          tt       ss       ff       Limit
@@ -325,7 +325,7 @@ band, vref code 13, 109  8, 137   21, 118
 error_pct       0.011    0.012    0.003
 dj_pp_ps        1.1      1.2      0.3      25 or less
 spur_dbc        -61.1    -60.7    -73.5    -32 or less
-cpu_s           344      319      416
+cpu_s           257      240      305
 =============== ======== ======== ======== ===========
 
 .. datasheet.py end
@@ -338,9 +338,9 @@ own equilibrium. The lock500 figures are those of the ten-cycle check at a
 which runs outside CI because no row reads it.
 
 .. datasheet.py table: loop
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c): lock500, loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): lock500, loop.
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 ========================== ======== ======== ======== ==========
 Figure                     tt       ss       ff       Limit
@@ -367,7 +367,7 @@ vctrl_drift_mv             0.04     0.02     0.04     5
 band, vref code            not run  not run  not run
 ring_eps_pct               -2.14    -1.45    0.44
 check_eps_pct              -0.233   -0.190   -0.085
-cpu_s                      3246     3370     3659
+cpu_s                      2706     2760     3231
 lock500_count_ok           not run  not run  not run  1
 lock500_clock_slips        not run  not run  not run  0
 lock500_divider_move_deg   not run  not run  not run
@@ -404,9 +404,9 @@ model fitted at the same corner, and doc/plots/step.png shows the two
 responses at tt.
 
 .. datasheet.py table: step
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c): loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): loop.
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 ==================== ======== ======== ======== ========
 Figure               tt       ss       ff       Limit
@@ -508,9 +508,9 @@ clock stops. Both should be sampled on a clock and must not be used as a
 clock or as an asynchronous reset.
 
 .. datasheet.py table: logic
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c): logic.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): logic.
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 ==================== ======== ========
 Figure               Value    Limit

@@ -49,9 +49,9 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -107,9 +107,9 @@ Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -202,35 +202,35 @@ The stages of the recorded CI run took the times in the following table.
 CI's own limit is 120 minutes, and the aim is 60.
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), stages.csv. -->
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 | Stage | Time (s) |
 |---|---|
-| packages | 22 |
-| pytest | 19 |
-| signoff raiclk.toml | 4280 |
-| signoff ring.toml | 51 |
-| whole run | 4374 |
+| packages | 19 |
+| pytest | 17 |
+| signoff raiclk.toml | 3838 |
+| signoff ring.toml | 47 |
+| whole run | 3923 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 0dfd82c), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), each bench's cpu_s. -->
 
-Record of the CI run of commit 0dfd82c (run on 2026-12-23 08:03 UTC).
+Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| aligndet_cell | 1169 | 100 | 117 |
-| band_bank | 6 | 5 | 6 |
-| logic | 409 | not run | not run |
-| loop | 3246 | 3370 | 3659 |
-| model | 344 | 319 | 416 |
-| ring | 26 | 25 | 44 |
+| aligndet_cell | 758 | 64 | 68 |
+| band_bank | 4 | 4 | 5 |
+| logic | 318 | not run | not run |
+| loop | 2706 | 2760 | 3231 |
+| model | 257 | 240 | 305 |
+| ring | 23 | 21 | 41 |
 
 <!-- datasheet.py end -->
 
