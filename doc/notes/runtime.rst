@@ -68,6 +68,16 @@ temporary folder, so the benches of a sign-off run and of its planted faults
 share them. The ring bench at ss took 7.2 minutes alone with the slots, with
 the figures of the CI run (fmax 1087.41 MHz, overlap 53.39%).
 
+A bench's time-out counts from its start, so its wait for a slot counts as
+well. The bank bench, about 6 s of CPU, took 2.7 minutes in the CI run of
+commit 474fabe and 3.6 minutes in that of commit c985158, because a freed
+slot goes to whichever waiting deck looks first. In the CI run of commit
+c34f137 it passed its 5 minutes and was stopped, so bank_monotonic failed
+with and without its planted fault. The bank bench now has 30 minutes and
+the detector cell bench, whose 20 samples at tt took 12 minutes in the run
+of commit 474fabe, has 60. The slots still serve the waiting decks in no
+order, so a short bench can wait behind every deck that starts meanwhile.
+
 Model fit within 300 s
 ----------------------
 
