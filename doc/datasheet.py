@@ -19,6 +19,9 @@ and the plots in place of the record:
     build/bench/ring/tt         one make bench run
 
 A bench at a corner is read from the first folder in the list that holds it.
+The bench tables are the raiclk configuration's: the ring configuration runs
+its ring bench on the extracted ring, so its figures and its report folder
+(build/signoff/ring) never fill them, in either order of the record.
 Each table sits between the lines ".. datasheet.py table: NAME" and
 ".. datasheet.py end" (in the README, the same lines as HTML comments) and is
 written whole, with a comment that names its source. Nothing is written until
@@ -45,6 +48,9 @@ PLOTS = ROOT / "doc" / "plots"
 RECORD = ROOT / "doc" / "record"
 PENDING = ROOT / "signoff" / "pending"
 CONFIGS = {"raiclk": ROOT / "signoff" / "raiclk.toml", "ring": ROOT / "signoff" / "ring.toml"}
+# the bench tables read the benches of the product's configuration; the ring
+# configuration runs the ring bench on the extracted ring, under the same name
+PRODUCT = "raiclk"
 CORNERS = ("tt", "ss", "ff")
 NOT_RUN = "not run"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -312,7 +318,7 @@ class Record:
                 figure = record_number(value, path, number)
             except DatasheetError:
                 figure = value
-            self.found.setdefault((bench, where), {})[name] = figure
+            self.found.setdefault((config, bench, where), {})[name] = figure
 
         path = self.folder / "stages.csv"
         self.stages = [(stage, record_number(seconds, path, number))
@@ -334,7 +340,7 @@ class Record:
     # the same calls as Runs, for the bench tables
     def figures(self, bench, corner):
         self.used.setdefault(self.folder, set()).add(bench)
-        return self.folder / "figures.csv", self.found.get((bench, corner), {})
+        return self.folder / "figures.csv", self.found.get((PRODUCT, bench, corner), {})
 
     def folder_of(self, bench, corner):
         return self.folder
@@ -377,6 +383,8 @@ class Runs:
     def candidates(self, folder, bench, corner):
         names = FOLDER_NAMES.get(bench, (bench,))
         kind = self.kind(folder)
+        if kind == "signoff" and folder.name in CONFIGS and folder.name != PRODUCT:
+            return []
         if kind == "signoff":
             return [folder / "spec" / name / corner for name in names]
         if kind == "run":
@@ -564,12 +572,13 @@ def stage_block(record, style):
 def cpu_block(record, style):
     header = ["Bench", "tt (s)", "ss (s)", "ff (s)"]
     body = []
-    for bench in sorted({bench for bench, _ in record.found}):
+    for config, bench in sorted({(config, bench) for config, bench, _ in record.found},
+                                key=lambda pair: (pair[0] != PRODUCT, pair)):
         cells = []
         for corner in CORNERS:
-            value = record.found.get((bench, corner), {}).get("cpu_s")
+            value = record.found.get((config, bench, corner), {}).get("cpu_s")
             cells.append(NOT_RUN if value is None or isinstance(value, str) else format(value, ".0f"))
-        body.append([bench, *cells])
+        body.append([bench if config == PRODUCT else f"{bench} ({config} configuration)", *cells])
     if not body:
         body = [["every bench", NOT_RUN, NOT_RUN, NOT_RUN]]
     note = f"Written by doc/datasheet.py (make datasheet) from {record.describe()}, each bench's cpu_s."

@@ -219,9 +219,9 @@ Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
      - 451
      - ring
    * - Highest band, vctrl at v_hi (MHz)
-     - 701
-     - 635
-     - 746
+     - 1221
+     - 1087
+     - 1355
      - ring
    * - Least overlap of adjacent bands (%)
      - 71.7

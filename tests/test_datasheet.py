@@ -222,6 +222,47 @@ def test_stage_and_cpu_tables(setup):
     assert markdown_row(readme, "loop") == ["loop", "1713", "1507", "not run"]
 
 
+def list_row(text, label):
+    """The cells of a list-table row of the datasheet, by its label."""
+    lines = text.splitlines()
+    start = lines.index(f"   * - {label}")
+    cells = []
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line[len("     - "):])
+    return cells
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bench_tables_read_the_product_configuration(setup, reverse):
+    """The ring configuration's ring bench (the extracted ring) names the same figure."""
+    lines = [["raiclk", "ring", "tt", "fmax_mhz", "1220.73"], ["raiclk", "ring", "tt", "cpu_s", "323.2"],
+             ["ring", "ring", "tt", "fmax_mhz", "701.1"], ["ring", "ring", "tt", "cpu_s", "23.4"]]
+    write_csv(setup["record"] / "figures.csv",
+              [datasheet.FIGURES_HEADER, *(reversed(lines) if reverse else lines)])
+    sheet, readme = run(setup)
+    assert list_row(sheet, "Highest band, vctrl at v_hi (MHz)") == ["1221", "not run", "not run", "ring"]
+    assert markdown_row(readme, "ring") == ["ring", "323", "not run", "not run"]
+    assert markdown_row(readme, "ring (ring configuration)") == ["ring (ring configuration)", "23",
+                                                                 "not run", "not run"]
+    cpu = readme[readme.index("table: cpu"):]
+    assert cpu.index("| ring |") < cpu.index("| ring (ring configuration) |")
+
+
+def test_run_folders_skip_another_configurations_report(tmp_path):
+    """A signoff report folder of the ring configuration gives the bench tables nothing."""
+    for config, value in (("ring", 701.1), ("raiclk", 1220.73)):
+        place = tmp_path / config / "spec" / "ring" / "tt"
+        place.mkdir(parents=True)
+        (tmp_path / config / "report.json").write_text("{}")
+        (place / "command.log").write_text(f"fmax_mhz = {value}\n")
+    runs = datasheet.Runs([tmp_path / "ring", tmp_path / "raiclk"])
+    assert runs.figures("ring", "tt")[1]["fmax_mhz"] == 1220.73
+    with pytest.raises(DatasheetError, match="no run of bench ring"):
+        datasheet.Runs([tmp_path / "ring"]).figures("ring", "tt")
+
+
 def test_second_run_changes_nothing(setup):
     first = run(setup)
     assert run(setup) == first
@@ -269,8 +310,8 @@ def test_make_datasheet_without_record_fails(tmp_path):
 # ------------------------------------------------------------------------------
 def test_bench_tables_read_the_record():
     record = datasheet.Record(RECORD)
-    record.found = {("loop", "tt"): {"correction_ps": 12.14, "power_mw": 4.9},
-                    ("loop", "ss"): {"correction_ps": -8.25}}
+    record.found = {("raiclk", "loop", "tt"): {"correction_ps": 12.14, "power_mw": 4.9},
+                    ("raiclk", "loop", "ss"): {"correction_ps": -8.25}}
     configs = datasheet.configurations()
     loop = next(table for table in datasheet.TABLES if table.name == "loop")
     header, body = datasheet.values(loop, record, configs)
@@ -282,7 +323,7 @@ def test_bench_tables_read_the_record():
     logic = next(table for table in datasheet.TABLES if table.name == "logic")
     _, body = datasheet.values(logic, record, configs)
     assert body[0] == ["failures", "not run", "0"]
-    record.found[("logic", "tt")] = {"failures": 1.0, "cases": 53.0}
+    record.found[("raiclk", "logic", "tt")] = {"failures": 1.0, "cases": 53.0}
     _, body = datasheet.values(logic, record, configs)
     assert body[0] == ["failures (53 cases)", "1", "0"]
 

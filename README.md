@@ -230,7 +230,8 @@ Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 | logic | 318 | not run | not run |
 | loop | 2706 | 2760 | 3231 |
 | model | 257 | 240 | 305 |
-| ring | 23 | 21 | 41 |
+| ring | 323 | 292 | 518 |
+| ring (ring configuration) | 23 | 21 | 41 |
 
 <!-- datasheet.py end -->
 
