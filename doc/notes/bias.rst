@@ -453,7 +453,8 @@ Every block works at both crossings. The nbias current spreads from 7.2 to
 15.3 uA, within the 6.5 to 15.4 uA of the first two crossings, because the
 multiplier current goes as 1/(mu R^2) and these crossings move mobility and
 resistance apart. The supply current follows it, since the eight nbias units
-carry most of it. Code 0 of the DAC lies 3.9 mV below vlo at
+carry most of it. The ring, whose tails copy nbias, does not keep its range
+over that spread (ring notes, section Crossings). Code 0 of the DAC lies 3.9 mV below vlo at
 ss_low_passives, a little beyond its 3.5 mV at the corners, and the
 comparator sees the same vref, so centring is not affected. The ctrl_up
 offset misses its 2 mV as it does at the corners (see Open points).

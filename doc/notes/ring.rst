@@ -10,7 +10,8 @@ res_high_po of W=1.41, L=25 (about 5.7 kohm). The mirror gates are fed from
 nbias through a res_high_po of about 1 kohm (W=0.35, L=1.2), and the gate
 capacitance of the tail units is the only capacitance of this local filter.
 The bias cell drives nbias from eight unit diodes at 10 uA each, and the ring
-bench stands in for it with 80 uA into eight unit devices.
+bench stands in for it with 80 uA into eight unit devices, which matches the
+cell at tt, ss and ff but not over temperature (section Crossings).
 
 Each output pair carries a six-bit band bank with NMOS switches to vss, PMOS
 keepers and a 2 um fixed MIM capacitor per node. The b0 unit is 1.1 um, and
@@ -399,9 +400,10 @@ Crossings
 
 The ring bench was run once outside CI at the four crossings of the
 specification's ranges (``make bench BLOCK=ring CORNER=<crossing>``, each
-crossing in its own run, schematic). Every range row holds there, and the
-supply gain is highest at slow and cold. The results are listed in the
-following table.
+crossing in its own run, schematic), with its fixed 80 uA in place of the
+bias cell. With that stand-in every range row holds there, and the supply
+gain is highest at slow and cold. The results are listed in the following
+table.
 
 The commit of the run in the following table was not recorded.
 
@@ -419,9 +421,46 @@ Bias settling tau, ns          2.17       2.41          2.35             2.18
 Bench CPU time, s              531        653           590              967
 =============================  =========  ============  ===============  ================
 
-The lowest band at fast and hot with a low supply reaches 490 MHz, 10 MHz
-inside the range row. The supply gain of 258 MHz/V at slow and cold adds to
-the ring_supply item of the pending list.
+With the stand-in, the lowest band at fast and hot with a low supply reaches
+490 MHz, 10 MHz inside the range row. The supply gain of 258 MHz/V at slow
+and cold adds to the ring_supply item of the pending list.
+
+The stand-in hides the temperature coefficient of the bias cell. The beta
+multiplier's unit current is 9.85 to 10.46 uA at tt, ss and ff, where
+process and temperature offset each other, but about 6.3 uA at ss and -40 C
+and about 15 uA at ff and 125 C. The ring and bias bench
+(``bench/ring_bias.py``) drives the ring from the bias cell, loads it as the
+core does and holds vctrl at the cell's own vlo or vhi. Its figures at both
+ends of the temperature and supply ranges are listed in the following table
+(signoff sim of the ring_bias bench on commit 449a8c2, schematic). With the
+bias cell in place, band 0 reaches only 739 MHz at ss, -40 C and 1.71 V, and
+band 63 comes down only to 639 and 676 MHz at ff and 125 C, so the range rows
+fail there (range_high_bias and range_low_bias, pending). The ring's tail
+reference or its bank must absorb the spread of the unit current.
+
+.. list-table:: Band 0 at vhi and band 63 at vlo with the bias cell (MHz)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 1.71 V
+     - -40 C, 1.89 V
+     - 125 C, 1.71 V
+     - 125 C, 1.89 V
+   * - tt
+     - 957 and 267
+     - 1042 and 285
+     - 1330 and 425
+     - 1432 and 447
+   * - ss
+     - 739 and 164
+     - 812 and 179
+     - 1077 and 280
+     - 1160 and 296
+   * - ff
+     - 1286 and 438
+     - 1382 and 462
+     - 1616 and 639
+     - 1746 and 676
 
 Regulated supply tried
 ----------------------

@@ -99,6 +99,8 @@ Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 | lock_polarity | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
 | bank_monotonic | at least 0 | fF | 2.083 | 2.727 | 1.525 | schematic |  |
 | bank_weights | at most 20 | % | 10.46 | 9.22 | 13.46 | schematic |  |
+| range_high_bias | at least 800 | MHz | not run | not run | not run |  | pending |
+| range_low_bias | at most 500 | MHz | not run | not run | not run |  | pending |
 | aligndet_transfer | at least 0.65 | mV/ps | 1.0068 | 0.9804 | 1.0992 | schematic |  |
 | aligndet_decisions | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
 | aligndet_single_state | at most 6 at tt | ps | 11.569 |  |  | schematic | pending |
@@ -155,6 +157,14 @@ spreads, among them a ring that slips under injection while its counts read
 after a stop. The cases that depend on the plant (steady lock, capture,
 centring with offsets, a stuck or offset alignment detector, cold start) run
 again in the model bench on its own fit at each corner.
+
+The ring bench feeds the ring's tails from a fixed 80 uA into eight unit
+diodes, which matches the bias cell at tt, ss and ff. The ring and bias bench
+(bench/ring_bias.py) drives the ring from the bias cell itself at -40 and
+125 C and at 1.71 and 1.89 V. There the beta multiplier's unit current
+spreads from about 6.3 to 15 uA, and the range misses 800 MHz at ss and
+-40 C and 500 MHz at ff and 125 C (range_high_bias and range_low_bias,
+pending).
 
 The ring is drawn in Magic (layout/ring.tcl, `make layout`), and
 `signoff run signoff/ring.toml` checks its DRC and LVS and reads its highest
