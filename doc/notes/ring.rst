@@ -436,7 +436,10 @@ ends of the temperature and supply ranges are listed in the following table
 bias cell in place, band 0 reaches only 739 MHz at ss, -40 C and 1.71 V, and
 band 63 comes down only to 639 and 676 MHz at ff and 125 C, so the range rows
 fail there (range_high_bias and range_low_bias, pending). The ring's tail
-reference or its bank must absorb the spread of the unit current.
+reference or its bank must absorb the spread of the unit current. A larger
+bank alone met both rows but left the band overlap at ss at 29.3%, and a
+ring reference from a Vgs-over-R current met the top but missed the bottom
+at ff by up to 10% (doc/attempts, range_bias 1 and 2).
 
 .. list-table:: Band 0 at vhi and band 63 at vlo with the bias cell (MHz)
    :header-rows: 1
