@@ -569,6 +569,21 @@ def stage_block(record, style):
     return framed(note, record.line(), table, style)
 
 
+def corner_cpu(record, config, bench, corner):
+    """A bench's CPU seconds at a corner, summed over the runs of a row's at key.
+
+    signoff names each such run CORNER_temp_T_vdd_V, and a corner with a run
+    that printed no number has no total.
+    """
+    runs = [figures for (name, where_bench, where), figures in record.found.items()
+            if name == config and where_bench == bench
+            and (where == corner or where.startswith(f"{corner}_temp_") or where.startswith(f"{corner}_vdd_"))]
+    values = [figures.get("cpu_s") for figures in runs]
+    if not values or any(value is None or isinstance(value, str) for value in values):
+        return None
+    return sum(values)
+
+
 def cpu_block(record, style):
     header = ["Bench", "tt (s)", "ss (s)", "ff (s)"]
     body = []
@@ -576,8 +591,8 @@ def cpu_block(record, style):
                                 key=lambda pair: (pair[0] != PRODUCT, pair)):
         cells = []
         for corner in CORNERS:
-            value = record.found.get((config, bench, corner), {}).get("cpu_s")
-            cells.append(NOT_RUN if value is None or isinstance(value, str) else format(value, ".0f"))
+            value = corner_cpu(record, config, bench, corner)
+            cells.append(NOT_RUN if value is None else format(value, ".0f"))
         body.append([bench if config == PRODUCT else f"{bench} ({config} configuration)", *cells])
     if not body:
         body = [["every bench", NOT_RUN, NOT_RUN, NOT_RUN]]

@@ -116,64 +116,64 @@ record holds no figure for reads not run. A row with several mismatch samples
 gives the least and the greatest of them.
 
 .. datasheet.py table: rows_raiclk
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), limits from signoff/raiclk.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/raiclk.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
-======================= ===================== ======== ========= ========= ======== ========== ========
-Row                     Limit                 Unit     tt        ss        ff       Netlist    Pending
-======================= ===================== ======== ========= ========= ======== ========== ========
-range_low               at most 500           MHz      358.43    284.83    450.93   schematic
-range_high              at least 800          MHz      1220.73   1087.41   1355.36  schematic
-band_overlap            at least 30           %        71.67     53.39     81.53    schematic
-quadrature              at most 4             deg      not run   not run   not run             pending
-quadrature_corners      at most 4             deg      not run   not run   not run             pending
-lock_typical            at least 1 at tt               1.0                          schematic
-lock                    at least 1                     1.0       1.0       0.0      schematic  pending
-spur                    at most -32           dBc      -46.0366  -52.329   -47.455  schematic
-spur_stretch            at most -35 (stretch) dBc      -46.0366  -52.329   -47.455  schematic
-deterministic_jitter    at most 25            ps       6.64421   3.32001   4.14421  schematic
-spur_mismatch           at most -32           dBc      not run   not run   not run             pending
-jitter_mismatch         at most 25            ps       not run   not run   not run             pending
-ripple_jitter           at most 30 (stretch)  ps       747.94    479.049   933.278  schematic
-power                   at most 12 at tt      mW       5.51936                      schematic
-model_agreement         at most 20            %        2.05305   6.16642   3.99244  schematic
-noise_bandwidth         0.7 to 1.4            MHz      1.06733   0.897607  1.21863  schematic
-pull_in                 at least 3            %        4.99069   4.19866   5.69642  schematic
-random_jitter           at most 8             ps       not run   not run   not run             pending
-cold_start              at most 20            us       18.88     16.59     16.58    schematic
-logic_bench             at most 0 at tt                0.0                          configured
-reset_unknowns          at most 0 at tt                0.0                          configured
-search_failure_reported at least 1 at tt               1.0                          configured
-monitor_set             at most 1 at tt       %        0.96                         configured
-monitor_clear           at least 0.5 at tt    %        0.56                         configured
-setup_slack_slow        at least 0 at tt      ns       not run                                 pending
-hold_slack_slow         at least 0 at tt      ns       not run                                 pending
-setup_slack_fast        at least 0 at tt      ns       not run                                 pending
-hold_slack_fast         at least 0 at tt      ns       not run                                 pending
-route_violations        at most 0 at tt                not run                                 pending
-antenna_violations      at most 0 at tt                not run                                 pending
-lockcode_margin         at least 150          ps       235.681   199.279   244.569  schematic
-correction              -6 to 6               ps       -2.53677  -0.443418 4.97731  schematic
-first_edge              -4 to 4               ps       -6.92293  -3.25462  2.42702  schematic  pending
-quad_edge               -3 to 3               deg      -1.28132  0.43624   0.864411 schematic
-logic_on_fit            at most 0                      0.0       0.0       0.0      schematic
-align_sign              at least 100          %        100.0     100.0     100.0    schematic
-align_swept             at least 1                     0.0       0.0       1.0      schematic  pending
-align_inverts           at least 1                     0.0       0.0       1.0      schematic  pending
-align_null_direct       -4 to 4               ps       -0.456155 -0.594226 1.66773  schematic
-align_null_swapped      -4 to 4               ps       -0.4621   -0.607575 1.63533  schematic
-align_turned            at least 1                     0.0       1.0       1.0      schematic  pending
-lock_polarity           at least 1                     1.0       1.0       1.0      schematic
-bank_monotonic          at least 0            fF       2.083     2.727     1.525    schematic
-bank_weights            at most 20            %        10.46     9.22      13.46    schematic
-range_high_bias         at least 800          MHz      not run   not run   not run             pending
-range_low_bias          at most 500           MHz      not run   not run   not run             pending
-aligndet_transfer       at least 0.65         mV/ps    1.0068    0.9804    1.0992   schematic
-aligndet_decisions      at most 0                      0.0       0.0       0.0      schematic
-aligndet_single_state   at most 6 at tt       ps       11.569                       schematic  pending
-aligndet_chopped        at most 2.3 at tt     ps       0.312                        schematic
-======================= ===================== ======== ========= ========= ======== ========== ========
+======================= ===================== ======== ============================ ============================ ============================ ========== ========
+Row                     Limit                 Unit     tt                           ss                           ff                           Netlist    Pending
+======================= ===================== ======== ============================ ============================ ============================ ========== ========
+range_low               at most 500           MHz      358.43                       284.83                       450.93                       schematic
+range_high              at least 800          MHz      1220.73                      1087.41                      1355.36                      schematic
+band_overlap            at least 30           %        71.67                        53.39                        81.53                        schematic
+quadrature              at most 4             deg      not run                      not run                      not run                                 pending
+quadrature_corners      at most 4             deg      not run                      not run                      not run                                 pending
+lock_typical            at least 1 at tt               1.0                                                                                    schematic
+lock                    at least 1                     1.0                          1.0                          0.0                          schematic  pending
+spur                    at most -32           dBc      -46.0366                     -52.329                      -47.455                      schematic
+spur_stretch            at most -35 (stretch) dBc      -46.0366                     -52.329                      -47.455                      schematic
+deterministic_jitter    at most 25            ps       6.64421                      3.32001                      4.14421                      schematic
+spur_mismatch           at most -32           dBc      not run                      not run                      not run                                 pending
+jitter_mismatch         at most 25            ps       not run                      not run                      not run                                 pending
+ripple_jitter           at most 30 (stretch)  ps       747.94                       479.049                      933.278                      schematic
+power                   at most 12 at tt      mW       5.51936                                                                                schematic
+model_agreement         at most 20            %        2.05305                      6.16642                      3.99244                      schematic
+noise_bandwidth         0.7 to 1.4            MHz      1.06733                      0.897607                     1.21863                      schematic
+pull_in                 at least 3            %        4.99069                      4.19866                      5.69642                      schematic
+random_jitter           at most 8             ps       not run                      not run                      not run                                 pending
+cold_start              at most 20            us       18.88                        16.59                        16.58                        schematic
+logic_bench             at most 0 at tt                0.0                                                                                    configured
+reset_unknowns          at most 0 at tt                0.0                                                                                    configured
+search_failure_reported at least 1 at tt               1.0                                                                                    configured
+monitor_set             at most 1 at tt       %        0.96                                                                                   configured
+monitor_clear           at least 0.5 at tt    %        0.56                                                                                   configured
+setup_slack_slow        at least 0 at tt      ns       not run                                                                                           pending
+hold_slack_slow         at least 0 at tt      ns       not run                                                                                           pending
+setup_slack_fast        at least 0 at tt      ns       not run                                                                                           pending
+hold_slack_fast         at least 0 at tt      ns       not run                                                                                           pending
+route_violations        at most 0 at tt                not run                                                                                           pending
+antenna_violations      at most 0 at tt                not run                                                                                           pending
+lockcode_margin         at least 150          ps       235.681                      199.279                      244.569                      schematic
+correction              -6 to 6               ps       -2.53677                     -0.443418                    4.97731                      schematic
+first_edge              -4 to 4               ps       -6.92293                     -3.25462                     2.42702                      schematic  pending
+quad_edge               -3 to 3               deg      -1.28132                     0.43624                      0.864411                     schematic
+logic_on_fit            at most 0                      0.0                          0.0                          0.0                          schematic
+align_sign              at least 100          %        100.0                        100.0                        100.0                        schematic
+align_swept             at least 1                     0.0                          0.0                          1.0                          schematic  pending
+align_inverts           at least 1                     0.0                          0.0                          1.0                          schematic  pending
+align_null_direct       -4 to 4               ps       -0.456155                    -0.594226                    1.66773                      schematic
+align_null_swapped      -4 to 4               ps       -0.4621                      -0.607575                    1.63533                      schematic
+align_turned            at least 1                     0.0                          1.0                          1.0                          schematic  pending
+lock_polarity           at least 1                     1.0                          1.0                          1.0                          schematic
+bank_monotonic          at least 0            fF       2.083                        2.727                        1.525                        schematic
+bank_weights            at most 20            %        10.46                        9.22                         13.46                        schematic
+range_high_bias         at least 800          MHz      957.26 to 1431.9 (4 samples) 739.39 to 1160.3 (4 samples) 1285.5 to 1746 (4 samples)   schematic  pending
+range_low_bias          at most 500           MHz      266.65 to 447.45 (4 samples) 164.2 to 296.17 (4 samples)  438.39 to 676.39 (4 samples) schematic  pending
+aligndet_transfer       at least 0.65         mV/ps    1.0068                       0.9804                       1.0992                       schematic
+aligndet_decisions      at most 0                      0.0                          0.0                          0.0                          schematic
+aligndet_single_state   at most 6 at tt       ps       11.569                                                                                 schematic  pending
+aligndet_chopped        at most 2.3 at tt     ps       0.312                                                                                  schematic
+======================= ===================== ======== ============================ ============================ ============================ ========== ========
 
 .. datasheet.py end
 
@@ -181,9 +181,9 @@ The row of the drawn ring is listed in the following table. It is read on the
 extracted ring, with the output buffers from their schematic.
 
 .. datasheet.py table: rows_ring
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), limits from signoff/ring.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/ring.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 ================ ============ ======== ======== ======== ======== ========= ========
 Row              Limit        Unit     tt       ss       ff       Netlist   Pending
@@ -203,9 +203,9 @@ following table, and each ring figure carries 5 fF of estimated wire load on
 every ring node.
 
 .. datasheet.py table: block
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -313,9 +313,9 @@ the blocks at each corner and gives the loop figures below, from the model
 fitted to the schematic.
 
 .. datasheet.py table: model
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): model.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): model.
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 =============== ======== ======== ======== ===========
 Figure          tt       ss       ff       Limit
@@ -327,7 +327,7 @@ band, vref code 13, 109  8, 137   21, 118
 error_pct       0.011    0.012    0.003
 dj_pp_ps        1.1      1.2      0.3      25 or less
 spur_dbc        -61.1    -60.7    -73.5    -32 or less
-cpu_s           257      240      305
+cpu_s           355      316      403
 =============== ======== ======== ======== ===========
 
 .. datasheet.py end
@@ -340,9 +340,9 @@ own equilibrium. The lock500 figures are those of the ten-cycle check at a
 which runs outside CI because no row reads it.
 
 .. datasheet.py table: loop
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): lock500, loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): lock500, loop.
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 ========================== ======== ======== ======== ==========
 Figure                     tt       ss       ff       Limit
@@ -369,7 +369,7 @@ vctrl_drift_mv             0.04     0.02     0.04     5
 band, vref code            not run  not run  not run
 ring_eps_pct               -2.14    -1.45    0.44
 check_eps_pct              -0.233   -0.190   -0.085
-cpu_s                      2706     2760     3231
+cpu_s                      3621     3801     4228
 lock500_count_ok           not run  not run  not run  1
 lock500_clock_slips        not run  not run  not run  0
 lock500_divider_move_deg   not run  not run  not run
@@ -406,9 +406,9 @@ model fitted at the same corner, and doc/plots/step.png shows the two
 responses at tt.
 
 .. datasheet.py table: step
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): loop.
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 ==================== ======== ======== ======== ========
 Figure               tt       ss       ff       Limit
@@ -510,9 +510,9 @@ clock stops. Both should be sampled on a clock and must not be used as a
 clock or as an asynchronous reset.
 
 .. datasheet.py table: logic
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158): logic.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): logic.
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 ==================== ======== ========
 Figure               Value    Limit

@@ -263,6 +263,16 @@ def test_run_folders_skip_another_configurations_report(tmp_path):
         datasheet.Runs([tmp_path / "ring"]).figures("ring", "tt")
 
 
+def test_cpu_of_runs_at_temperatures_and_supplies_adds_up(setup):
+    lines = [["raiclk", "ring_bias", "tt_temp_-40_vdd_1.71", "cpu_s", "140.9"],
+             ["raiclk", "ring_bias", "tt_temp_125_vdd_1.89", "cpu_s", "191.5"],
+             ["raiclk", "ring_bias", "ss_temp_-40_vdd_1.71", "cpu_s", "165.7"],
+             ["raiclk", "ring_bias", "ss_temp_125_vdd_1.71", "fmax_mhz", "1077"]]
+    write_csv(setup["record"] / "figures.csv", [datasheet.FIGURES_HEADER, *lines])
+    _, readme = run(setup)
+    assert markdown_row(readme, "ring_bias") == ["ring_bias", "332", "not run", "not run"]
+
+
 def test_second_run_changes_nothing(setup):
     first = run(setup)
     assert run(setup) == first

@@ -49,9 +49,9 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -99,8 +99,8 @@ Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 | lock_polarity | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
 | bank_monotonic | at least 0 | fF | 2.083 | 2.727 | 1.525 | schematic |  |
 | bank_weights | at most 20 | % | 10.46 | 9.22 | 13.46 | schematic |  |
-| range_high_bias | at least 800 | MHz | not run | not run | not run |  | pending |
-| range_low_bias | at most 500 | MHz | not run | not run | not run |  | pending |
+| range_high_bias | at least 800 | MHz | 957.26 to 1431.9 (4 samples) | 739.39 to 1160.3 (4 samples) | 1285.5 to 1746 (4 samples) | schematic | pending |
+| range_low_bias | at most 500 | MHz | 266.65 to 447.45 (4 samples) | 164.2 to 296.17 (4 samples) | 438.39 to 676.39 (4 samples) | schematic | pending |
 | aligndet_transfer | at least 0.65 | mV/ps | 1.0068 | 0.9804 | 1.0992 | schematic |  |
 | aligndet_decisions | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
 | aligndet_single_state | at most 6 at tt | ps | 11.569 |  |  | schematic | pending |
@@ -109,9 +109,9 @@ Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -209,39 +209,43 @@ its figures into doc/record with the commit and date of the run, and
 `make datasheet` writes the tables from them.
 
 The stages of the recorded CI run took the times in the following table.
-CI's own limit is 120 minutes, and the aim is 60.
+CI's own limit is 120 minutes, and the aim is 60. For its last 67 minutes
+that run shared two of the eight cores with ring bench runs outside CI, so
+its stage and CPU times are longer than an unshared run's (3923 s in all for
+commit c985158, before the ring and bias bench was added).
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), stages.csv. -->
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 | Stage | Time (s) |
 |---|---|
-| packages | 19 |
-| pytest | 17 |
-| signoff raiclk.toml | 3838 |
-| signoff ring.toml | 47 |
-| whole run | 3923 |
+| packages | 27 |
+| pytest | 20 |
+| signoff raiclk.toml | 5099 |
+| signoff ring.toml | 51 |
+| whole run | 5199 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit c985158), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), each bench's cpu_s. -->
 
-Record of the CI run of commit c985158 (run on 2026-12-23 09:20 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| aligndet_cell | 758 | 64 | 68 |
-| band_bank | 4 | 4 | 5 |
-| logic | 318 | not run | not run |
-| loop | 2706 | 2760 | 3231 |
-| model | 257 | 240 | 305 |
-| ring | 323 | 292 | 518 |
-| ring (ring configuration) | 23 | 21 | 41 |
+| aligndet_cell | 991 | 100 | 113 |
+| band_bank | 5 | 6 | 7 |
+| logic | 393 | not run | not run |
+| loop | 3621 | 3801 | 4228 |
+| model | 355 | 316 | 403 |
+| ring | 431 | 379 | 658 |
+| ring_bias | 659 | 707 | 741 |
+| ring (ring configuration) | 25 | 24 | 44 |
 
 <!-- datasheet.py end -->
 
