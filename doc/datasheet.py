@@ -573,11 +573,11 @@ def corner_cpu(record, config, bench, corner):
     """A bench's CPU seconds at a corner, summed over the runs of a row's at key.
 
     signoff names each such run CORNER_temp_T_vdd_V, and a corner with a run
-    that printed no number has no total.
+    that printed no CPU figure has no total.
     """
     runs = [figures for (name, where_bench, where), figures in record.found.items()
             if name == config and where_bench == bench
-            and (where == corner or where.startswith(f"{corner}_temp_") or where.startswith(f"{corner}_vdd_"))]
+            and (where == corner or where.startswith(f"{corner}_"))]
     values = [figures.get("cpu_s") for figures in runs]
     if not values or any(value is None or isinstance(value, str) for value in values):
         return None
