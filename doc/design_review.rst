@@ -751,8 +751,8 @@ named, and its value at each corner is in the record of the last CI run
      - Loop bench ripple_dj_pp_ps (stretch row ripple_jitter); the supply
        gain that the row needs is in signoff/pending (ring_supply).
    * - R61
-     - The ring bench's fixed 80 uA hid the bias cell's unit current, 6.3 to
-       15 uA, so no band reaches 800 MHz at ss, -40 C or 500 MHz at ff,
+     - The ring bench's fixed 80 uA hid the bias cell's unit current, 6.5 to
+       15.4 uA, so no band reaches 800 MHz at ss, -40 C or 500 MHz at ff,
        125 C.
      - Critical
      - Open, pending.

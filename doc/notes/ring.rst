@@ -426,9 +426,10 @@ With the stand-in, the lowest band at fast and hot with a low supply reaches
 and cold adds to the ring_supply item of the pending list.
 
 The stand-in hides the temperature coefficient of the bias cell. The beta
-multiplier's unit current is 9.85 to 10.46 uA at tt, ss and ff, where
-process and temperature offset each other, but about 6.3 uA at ss and -40 C
-and about 15 uA at ff and 125 C. The ring and bias bench
+multiplier's unit current is 9.85 to 10.46 uA at tt, ss and ff (bias bench,
+table above), where process and temperature offset each other, but 6.5 uA at
+slow_cold and 15.4 uA at fast_hot_low (bias bench at the crossings, bias
+notes section 4, schematic). The ring and bias bench
 (``bench/ring_bias.py``) drives the ring from the bias cell, loads it as the
 core does and holds vctrl at the cell's own vlo or vhi. Its figures at both
 ends of the temperature and supply ranges are listed in the following table
@@ -439,7 +440,10 @@ fail there (range_high_bias and range_low_bias, pending). The ring's tail
 reference or its bank must absorb the spread of the unit current. A larger
 bank alone met both rows but left the band overlap at ss at 29.3%, and a
 ring reference from a Vgs-over-R current met the top but missed the bottom
-at ff by up to 10% (doc/attempts, range_bias 1 and 2).
+at ff by up to 10% (doc/attempts, range_bias 1 and 2). The bench was first built around the
+whole of raiclk_core, whose operating point did not converge (gmin and
+source stepping failed, and the transient operating point ran for over
+20 minutes), so it now holds the ring with the core's loads on its nets.
 
 .. list-table:: Band 0 at vhi and band 63 at vlo with the bias cell (MHz)
    :header-rows: 1

@@ -162,9 +162,10 @@ The ring bench feeds the ring's tails from a fixed 80 uA into eight unit
 diodes, which matches the bias cell at tt, ss and ff. The ring and bias bench
 (bench/ring_bias.py) drives the ring from the bias cell itself at -40 and
 125 C and at 1.71 and 1.89 V. There the beta multiplier's unit current
-spreads from about 6.3 to 15 uA, and the range misses 800 MHz at ss and
--40 C and 500 MHz at ff and 125 C (range_high_bias and range_low_bias,
-pending).
+spreads from 6.5 to 15.4 uA (bias bench at the crossings, schematic), and
+the range misses 800 MHz at ss and -40 C and 500 MHz at ff and 125 C
+(range_high_bias and range_low_bias in the CI run of commit f7f2aac,
+schematic, pending).
 
 The ring is drawn in Magic (layout/ring.tcl, `make layout`), and
 `signoff run signoff/ring.toml` checks its DRC and LVS and reads its highest
