@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # ring_bias.py  ring range with the bias cell, in the core as built
 # ------------------------------------------------------------------------------
-"""Top and bottom of the ring's range with nbias, vlo and vhi from the bias cell.
+"""Top and bottom of the ring's range with nring, vlo and vhi from the bias cell.
 
 The ring bench stands in a fixed 80 uA into eight unit diodes for the bias
 cell, which matches the cell at tt, ss and ff but not over temperature and
@@ -14,13 +14,14 @@ detector's pulse are held low by tie cells, as with inj_en low and no
 reference, and the band bits come from tie cells. vctrl is held at the bias
 cell's own vlo or vhi by an ideal follower, which stands in for the loop
 filter, so the window is the one that the window comparator enforces at this
-corner. The gate loads that wincomp and loopamp put on nbias are left out;
-the 120 tail gates of the ring dominate it. The whole core was tried first,
-and its operating point did not converge (gmin and source stepping failed).
+corner. The gate loads that wincomp and loopamp put on nbias are left out,
+and the ring's 120 tail gates sit on nring alone. The whole core was tried
+first, and its operating point did not converge (gmin and source stepping
+failed).
 
 Two runs are made: band 0 at vhi, which is the top of the range, and band 63
 at vlo, which is its bottom. Each starts from the operating point with the
-ring kicked, waits 80 ns while nbias follows the ring's load, and reads the
+ring kicked, waits 80 ns while nring follows the ring's load, and reads the
 frequency of s2p - s2n over whole periods in two consecutive windows. The
 second window is the figure, and the run fails when the two differ by more
 than 0.05%.
@@ -41,7 +42,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 LOAD     = 50e-15    # on each clock, as the loop bench loads them
-# nbias moves as the running ring loads the bias cell, with a time constant of
+# nring moves as the running ring loads the bias cell, with a time constant of
 # about 20 ns (slow_cold, band 0 at vhi: 745.5 MHz at 20 ns, 738.7 at 76 ns,
 # 738.1 from 150 ns to 600 ns), so the windows open after four of them
 SETTLE   = 80e-9
@@ -57,8 +58,8 @@ OUTPUTS = ("clk0", "clk90", "clk180", "clk270")
 LOADED = ("div4", "div2", "align_late")
 # raiclk_core's wire estimates on the nets in this deck
 WIRES = (("div8", "4f"), ("div8_b", "4f"), ("clk0", "6f"), ("clk90", "6f"), ("clk180", "6f"),
-         ("clk270", "6f"), ("nbias", "10f"), ("vctrl", "10f"), ("div2", "5f"), ("pol3", "5f"),
-         ("align_late", "3f"))
+         ("clk270", "6f"), ("nbias", "10f"), ("nring", "10f"), ("vctrl", "10f"), ("div2", "5f"),
+         ("pol3", "5f"), ("align_late", "3f"))
 
 
 def tie(name, level):
@@ -96,11 +97,11 @@ def deck(env, name, band, end, fastest, slowest):
     lines += [
         "",
         "* bias cell, and vctrl held at the window end that it makes",
-        "xbias vdd vss bias_en nbias ntail vlo vhi bias",
+        "xbias vdd vss bias_en nbias ntail vlo vhi nring bias",
         f"efollow vctrl 0 {end} 0 1",
         "",
         "* ring and output buffers, as raiclk_core connects them",
-        "xring vdd vss vctrl nbias inj band0 band1 band2 band3 band4 band5",
+        "xring vdd vss vctrl nring inj band0 band1 band2 band3 band4 band5",
         "+ s1p s1n s2p s2n s3p s3n s4p s4n ring",
         "xout0     vdd vss s2p s2n clk0      outbuf",
         "xout90    vdd vss s4p s4n clk90     outbuf",
@@ -133,7 +134,7 @@ def deck(env, name, band, end, fastest, slowest):
         ".control",
         "run",
         "set filetype=binary",
-        f"write {name}.raw v(s2p) v(s2n) v(vctrl) v(nbias) v(vlo) v(vhi)",
+        f"write {name}.raw v(s2p) v(s2n) v(vctrl) v(nring) v(vlo) v(vhi)",
         ".endc",
         ".end",
     ]
@@ -150,7 +151,7 @@ def point(env, name, band, end, fastest, slowest):
     late = plot.time >= start
     return {"frequency": value, "drift": drift, "cpu": cpu,
             "vctrl": float(plot["v(vctrl)"][late].mean()),
-            "nbias": float(plot["v(nbias)"][late].mean())}
+            "nring": float(plot["v(nring)"][late].mean())}
 
 
 def main():
@@ -165,7 +166,7 @@ def main():
         result = found[name]
         print(f"{name}_band = {band}")
         print(f"{name}_vctrl = {result['vctrl']:.4f}")
-        print(f"{name}_nbias = {result['nbias']:.4f}")
+        print(f"{name}_nring = {result['nring']:.4f}")
         print(f"{name}_drift_pct = {100 * result['drift']:.4f}")
     print(f"fmax_mhz = {found['top']['frequency'] / 1e6:.2f}")
     print(f"fmin_mhz = {found['bottom']['frequency'] / 1e6:.2f}")

@@ -83,7 +83,7 @@ vss    vss    0 0
 * bias cell for nbias and the window ladder
 ven    en_n   0 0
 xen    en_n   vss vss vddl vddl bias_en sky130_fd_sc_hd__inv_1
-xbias  vdd vss bias_en nbias ntail vlo vhi bias
+xbias  vdd vss bias_en nbias ntail vlo vhi nring bias
 
 * Gilbert outputs at their null: common mode behind the load resistance
 vcm    cm     0 {{vdd-{GILBERT_DROP}}}

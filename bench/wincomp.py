@@ -79,7 +79,7 @@ vss    vss    0 0
 * bias cell and DAC at code {code}
 ven    en_n   0 0
 xen    en_n vss vss vddl vddl bias_en sky130_fd_sc_hd__inv_1
-xbias  vddb vss bias_en nbias ntail vlo vhi bias
+xbias  vddb vss bias_en nbias ntail vlo vhi nring bias
 {codes}
 xdac   vddb vss vss vss c0 c1 c2 c3 c4 c5 vref vref_dac
 

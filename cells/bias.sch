@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias  beta-multiplier bias, tail reference and window ladder} 0 -260 0 0 0.4 0.4 {}
+T {bias  beta-multiplier bias, ring and tail references, window ladder} 0 -260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1
 W=1.41
 L=432.3
@@ -377,6 +377,207 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 600 0 0 {name=C2 model=cap_mim_m3_1 W=10 
 T {kick: the falling foot pulls pbias down at enable} 2350 640 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2300 570 0 1 {name=l85 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 2300 630 0 1 {name=l86 sig_type=std_logic lab=foot}
+T {ring tail reference: Vgs over R, self-biased, with one multiplier copy} 200 740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M17
+W=4
+L=1
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W=20 in five: weak inversion, so Vgs falls with temperature} 250 840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l87 sig_type=std_logic lab=vt_drain}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l88 sig_type=std_logic lab=vt_gate}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 800 0 0 {name=M18
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {lvt follower: keeps vt_drain low enough for M20 at ss and cold} 670 840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 640 770 0 1 {name=l91 sig_type=std_logic lab=pring}
+C {devices/lab_pin.sym} 600 800 0 0 {name=l92 sig_type=std_logic lab=vt_drain}
+C {devices/lab_pin.sym} 640 830 0 1 {name=l93 sig_type=std_logic lab=vt_gate}
+C {devices/lab_pin.sym} 640 800 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 800 0 0 {name=R7
+W=1.41
+L=265
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {Vgs of M17 over 61 kohm sets the reference current} 1090 840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1040 770 0 1 {name=l95 sig_type=std_logic lab=vt_gate}
+C {devices/lab_pin.sym} 1040 830 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 800 0 0 {name=M19
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {L=2: copies move less with vdd} 1510 840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1480 770 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1440 800 0 0 {name=l99 sig_type=std_logic lab=pring}
+C {devices/lab_pin.sym} 1480 830 0 1 {name=l100 sig_type=std_logic lab=pring}
+C {devices/lab_pin.sym} 1480 800 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 800 0 0 {name=M20
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {matches M19, feeds M17} 1930 840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1900 770 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1860 800 0 0 {name=l103 sig_type=std_logic lab=pring}
+C {devices/lab_pin.sym} 1900 830 0 1 {name=l104 sig_type=std_logic lab=vt_drain}
+C {devices/lab_pin.sym} 1900 800 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 800 0 0 {name=M21
+W=8
+L=2
+nf=1
+mult=7
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {seven copies of the Vgs current into nring} 2350 840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2320 770 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 800 0 0 {name=l107 sig_type=std_logic lab=pring}
+C {devices/lab_pin.sym} 2320 830 0 1 {name=l108 sig_type=std_logic lab=nring}
+C {devices/lab_pin.sym} 2320 800 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M22
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {one copy of M4: an eighth of nring from the multiplier} 250 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 970 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l111 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l112 sig_type=std_logic lab=nring}
+C {devices/lab_pin.sym} 220 1000 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1000 0 0 {name=M23
+W=2
+L=1
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {eight units, as nbias: stiff nring for the ring tails} 670 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 640 970 0 1 {name=l114 sig_type=std_logic lab=nring}
+C {devices/lab_pin.sym} 600 1000 0 0 {name=l115 sig_type=std_logic lab=nring}
+C {devices/lab_pin.sym} 640 1030 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 1000 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=M24
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {start-up from nbias: keeps the reference out of its zero state} 1090 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 970 0 1 {name=l118 sig_type=std_logic lab=pring}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l119 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1060 1030 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1000 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1000 0 0 {name=M25
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {turns M19 to M21 off when disabled} 1510 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1480 970 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1440 1000 0 0 {name=l123 sig_type=std_logic lab=bias_en}
+C {devices/lab_pin.sym} 1480 1030 0 1 {name=l124 sig_type=std_logic lab=pring}
+C {devices/lab_pin.sym} 1480 1000 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1000 0 0 {name=M26
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {pulls nring to vss when disabled} 1930 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1900 970 0 1 {name=l126 sig_type=std_logic lab=nring}
+C {devices/lab_pin.sym} 1860 1000 0 0 {name=l127 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 1900 1030 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1900 1000 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=bias_en}
@@ -384,3 +585,4 @@ C {devices/opin.sym} -200 -140 0 0 {name=p4 lab=nbias}
 C {devices/opin.sym} -200 -120 0 0 {name=p5 lab=ntail}
 C {devices/opin.sym} -200 -100 0 0 {name=p6 lab=vlo}
 C {devices/opin.sym} -200 -80 0 0 {name=p7 lab=vhi}
+C {devices/opin.sym} -200 -60 0 0 {name=p8 lab=nring}

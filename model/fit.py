@@ -84,7 +84,7 @@ def bias_and_dac(code):
     """Real bias cell and centring DAC at one code."""
     lines = [tie("bias_en", 1)]
     lines += [tie(name, level) for name, level in zip(dac.INPUTS, dac.bits(code))]
-    lines += ["xbias vdd vss bias_en nbias ntail vlo vhi bias",
+    lines += ["xbias vdd vss bias_en nbias ntail vlo vhi nring bias",
               f"xdac  vdd vss {' '.join(dac.INPUTS)} vref vref_dac",
               "cw_vref vref vss 5f", "cw_nbias nbias vss 10f", "cw_ntail ntail vss 3f"]
     return lines
@@ -383,7 +383,7 @@ def amplifier_deck(header, netlist, common, vdd, codes=AMP_CODES, nbias=None):
         lines += [f"vbit{bit} bit{bit}_n 0 0",
                   f"xbit{bit} bit{bit}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1"]
     if nbias is None:
-        lines += [tie("bias_en", 1), "xbias vdd vss bias_en nbias ntail vlo vhi bias"]
+        lines += [tie("bias_en", 1), "xbias vdd vss bias_en nbias ntail vlo vhi nring bias"]
     else:
         lines += [f"vnbias nbias 0 {nbias:.12g}"]
     lines += [

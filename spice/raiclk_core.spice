@@ -18,12 +18,12 @@ xpulse    vdd vss refclk inj_en inj                      pulsegen
 xpdref    vdd vss refclk pdref pdref_b                   pdref
 
 * bias and centring
-xbias     vdd vss bias_en nbias ntail vlo vhi            bias
+xbias     vdd vss bias_en nbias ntail vlo vhi nring      bias
 xdac      vdd vss fine0 fine1 code0 code1 code2 code3 code4 code5 vref  vref_dac
 xwin      vdd vss vctrl vlo vhi vref nbias ctrl_lo ctrl_hi ctrl_up chop  wincomp
 
 * ring and output buffers
-xring     vdd vss vctrl nbias inj band0 band1 band2 band3 band4 band5
+xring     vdd vss vctrl nring inj band0 band1 band2 band3 band4 band5
 +         s1p s1n s2p s2n s3p s3n s4p s4n                ring
 xout0     vdd vss s2p s2n clk0                           outbuf
 xout90    vdd vss s4p s4n clk90                          outbuf
@@ -93,6 +93,7 @@ cw_pdn     pd_n    vss 3f
 cw_vctrl   vctrl   vss 10f
 cw_vref    vref    vss 5f
 cw_nbias   nbias   vss 10f
+cw_nring   nring   vss 10f
 cw_ntail   ntail   vss 3f
 cw_div2    div2    vss 5f
 cw_pol3    pol3    vss 5f

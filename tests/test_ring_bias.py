@@ -14,25 +14,25 @@ import ring_bias  # noqa: E402
 from model.ngspice import SimulationError  # noqa: E402
 from model.rawfile import Plot, RawFileError  # noqa: E402
 
-NAMES = ["time", "v(s2p)", "v(s2n)", "v(vctrl)", "v(nbias)", "v(vlo)", "v(vhi)"]
+NAMES = ["time", "v(s2p)", "v(s2n)", "v(vctrl)", "v(nring)", "v(vlo)", "v(vhi)"]
 
 
 @pytest.fixture
 def env(tmp_path):
     """A run folder whose cell netlist holds no drawn ring."""
-    (tmp_path / "cells.spice").write_text(".subckt bias vdd vss bias_en nbias ntail vlo vhi\n.ends\n")
+    (tmp_path / "cells.spice").write_text(".subckt bias vdd vss bias_en nbias ntail vlo vhi nring\n.ends\n")
     return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
             "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
 
 
-def ring_plot(frequency, stop, vctrl=1.19, nbias=0.79, growth=0.0):
+def ring_plot(frequency, stop, vctrl=1.19, nring=0.79, growth=0.0):
     """s2p - s2n of a ring at frequency (1 + growth t / stop), 100 samples a cycle."""
     time = np.arange(0.0, stop, 1 / (100 * frequency))
     rate = frequency * (1 + growth * time / stop)
     phase = 2 * np.pi * np.cumsum(rate) * (time[1] - time[0])
     half = 0.5 * np.sin(phase)
     data = np.column_stack([time, 0.9 + half, 0.9 - half, np.full_like(time, vctrl),
-                            np.full_like(time, nbias), np.full_like(time, 0.52),
+                            np.full_like(time, nring), np.full_like(time, 0.52),
                             np.full_like(time, 1.19)])
     return Plot("Transient Analysis", NAMES, data)
 
@@ -54,7 +54,8 @@ def stop_of(slowest):
 def test_deck_holds_vctrl_at_the_bias_cells_window_end(env, name, band, end, fastest, slowest):
     text = ring_bias.deck(env, name, band, end, fastest, slowest)
     assert f"efollow vctrl 0 {end} 0 1" in text
-    assert "xbias vdd vss bias_en nbias ntail vlo vhi bias" in text
+    assert "xbias vdd vss bias_en nbias ntail vlo vhi nring bias" in text
+    assert "vctrl nring inj" in text
     assert "ibias" not in text
     for bit in range(6):
         high = f"xtie_band{bit} vss vss vdd vdd band{bit} band{bit}_unused"
