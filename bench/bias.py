@@ -11,6 +11,7 @@ from model import ngspice, rawfile
 
 NBIAS_LOADS = 24
 NTAIL_LOADS = 4
+RING_TAILS  = 120
 RAMP        = 100e-9
 DISABLE_AT  = 1.5e-6
 ENABLE_AT   = 2.5e-6
@@ -31,6 +32,7 @@ def common(env, supply, enable_low):
         loads.append(f"xln{index} drain nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1")
     for index in range(NTAIL_LOADS - 1):
         loads.append(f"xlt{index} drain ntail vss vss sky130_fd_pr__nfet_01v8 W=2 L=1")
+    loads.append(f"xlr drain nring vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m={RING_TAILS}")
     loads = "\n".join(loads)
     return f""".include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -48,13 +50,15 @@ vin    en_n   0 {enable_low}
 xdrv   en_n vss vss vddl vddl bias_en sky130_fd_sc_hd__inv_1
 
 * cell under test
-xbias  vdd vss bias_en nbias ntail vlo vhi bias
+xbias  vdd vss bias_en nbias ntail vlo vhi nring bias
 
 * unit devices: one of each measured, the rest as gate load
 vmn    drain  dn 0
 vmt    drain  dt 0
+vmr    drain  dr 0
 xun    dn nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
 xut    dt ntail vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
+xur    dr nring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1
 {loads}
 """
 
@@ -66,16 +70,18 @@ def static_deck(env):
 op
 let unit_nbias = i(vmn)
 let unit_ntail = i(vmt)
+let unit_nring = i(vmr)
 let ladder_lo = v(vlo)
 let ladder_hi = v(vhi)
 let supply = i(vcell)
-print unit_nbias unit_ntail ladder_lo ladder_hi supply
+print unit_nbias unit_ntail unit_nring ladder_lo ladder_hi supply
 alter vin dc={env['vdd']}
 op
 let disabled = i(vcell)
 let nbias_off = v(nbias)
 let ntail_off = v(ntail)
-print disabled nbias_off ntail_off
+let nring_off = v(nring)
+print disabled nbias_off ntail_off nring_off
 .endc
 .end
 """
@@ -91,7 +97,7 @@ def startup_deck(env):
 .control
 set filetype=binary
 tran 1n {STOP:.4e} 0 1n
-write bias_startup.raw v(vdd) v(bias_en) v(nbias) v(ntail) i(vmn) i(vmt) i(vcell)
+write bias_startup.raw v(vdd) v(bias_en) v(nbias) v(ntail) v(nring) i(vmn) i(vmt) i(vmr) i(vcell)
 .endc
 .end
 """
@@ -101,10 +107,11 @@ def state_deck(env):
     return f"""bias start-up from a wrong initial state
 {common(env, '{vdd}', 0)}
 .ic v(nbias)={{vdd}} v(ntail)={{vdd}} v(xbias.pbias)=0 v(xbias.drive)=0 v(vlo)=0 v(vhi)=0
++ v(nring)=0 v(xbias.pring)={{vdd}} v(xbias.vt_gate)=0
 .control
 set filetype=binary
 tran 1n 1u 0 1n
-write bias_state.raw v(nbias) v(ntail) i(vmn) i(vmt)
+write bias_state.raw v(nbias) v(ntail) v(nring) i(vmn) i(vmt) i(vmr)
 .endc
 .end
 """
@@ -157,17 +164,20 @@ def main():
     text, cpu = ngspice.run(static_deck(env), "bias_static", folder)
     total += cpu
     found = ngspice.figures(text)
-    current_n, current_t, vlo, vhi, supply = ngspice.require(
-        found, "unit_nbias", "unit_ntail", "ladder_lo", "ladder_hi", "supply")
+    current_n, current_t, current_r, vlo, vhi, supply = ngspice.require(
+        found, "unit_nbias", "unit_ntail", "unit_nring", "ladder_lo", "ladder_hi", "supply")
     results["i_nbias_ua"] = current_n * 1e6
     results["i_ntail_ua"] = current_t * 1e6
+    results["i_nring_ua"] = current_r * 1e6
     results["vlo"] = vlo
     results["vhi"] = vhi
     results["i_supply_ua"] = -supply * 1e6
-    disabled, nbias_off, ntail_off = ngspice.require(found, "disabled", "nbias_off", "ntail_off")
+    disabled, nbias_off, ntail_off, nring_off = ngspice.require(
+        found, "disabled", "nbias_off", "ntail_off", "nring_off")
     results["i_disabled_na"] = -disabled * 1e9
     results["nbias_disabled_mv"] = nbias_off * 1e3
     results["ntail_disabled_mv"] = ntail_off * 1e3
+    results["nring_disabled_mv"] = nring_off * 1e3
 
     # supply ramp, disable, enable
     _, cpu = ngspice.run(startup_deck(env), "bias_startup", folder)
@@ -177,15 +187,16 @@ def main():
     supply_up = crossing(time, plot["v(vdd)"], 0.9 * vdd, True)
     enabled = crossing(time, plot["v(bias_en)"], vdd / 2, True, after=ENABLE_AT - 10e-9)
     _, unit_n = pairs(time, plot["i(vmn)"])
+    _, unit_r = pairs(time, plot["i(vmr)"])
     time, unit_t = pairs(time, plot["i(vmt)"])
+    units = (unit_n, unit_t, unit_r)
     end_on = DISABLE_AT - 50e-9
-    ramp_done = max(settled(time, unit_n, value_at(time, unit_n, end_on), 0, end_on),
-                    settled(time, unit_t, value_at(time, unit_t, end_on), 0, end_on))
+    ramp_done = max(settled(time, unit, value_at(time, unit, end_on), 0, end_on) for unit in units)
     results["startup_ramp_ns"] = (ramp_done - supply_up) * 1e9
 
     end_on = STOP - 20e-9
-    enable_done = max(settled(time, unit_n, value_at(time, unit_n, end_on), enabled, end_on),
-                      settled(time, unit_t, value_at(time, unit_t, end_on), enabled, end_on))
+    enable_done = max(settled(time, unit, value_at(time, unit, end_on), enabled, end_on)
+                      for unit in units)
     results["startup_enable_ns"] = (enable_done - enabled) * 1e9
 
     # wrong initial state, enabled throughout
@@ -193,10 +204,11 @@ def main():
     total += cpu
     plot = rawfile.last(folder / "bias_state.raw")
     _, unit_n = pairs(plot.time, plot["i(vmn)"])
+    _, unit_r = pairs(plot.time, plot["i(vmr)"])
     time, unit_t = pairs(plot.time, plot["i(vmt)"])
     end_on = time[-1] - 20e-9
-    state_done = max(settled(time, unit_n, value_at(time, unit_n, end_on), 0, end_on),
-                     settled(time, unit_t, value_at(time, unit_t, end_on), 0, end_on))
+    state_done = max(settled(time, unit, value_at(time, unit, end_on), 0, end_on)
+                     for unit in (unit_n, unit_t, unit_r))
     results["startup_state_ns"] = state_done * 1e9
 
     for key, value in results.items():
