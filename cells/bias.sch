@@ -535,10 +535,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {start-up sink: two units from nbias, about 20 uA} 1090 1040 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1060 970 0 1 {name=l118 sig_type=std_logic lab=start}
+T {start-up into R7: on while vt_gate is low, off once R7 carries its current} 1090 1040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 970 0 1 {name=l118 sig_type=std_logic lab=pring}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l119 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1060 1030 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1030 0 1 {name=l120 sig_type=std_logic lab=vt_gate}
 C {devices/lab_pin.sym} 1060 1000 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 1000 0 0 {name=M25
 W=0.42
@@ -597,25 +597,6 @@ C {devices/lab_pin.sym} 2320 970 0 1 {name=l130 sig_type=std_logic lab=vt_drain}
 C {devices/lab_pin.sym} 2280 1000 0 0 {name=l131 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 2320 1030 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 1000 0 1 {name=l133 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=M28
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {start-up switch: on while vt_drain lies below pring, so only in the zero state} 670 1240 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 640 1170 0 1 {name=l134 sig_type=std_logic lab=pring}
-C {devices/lab_pin.sym} 600 1200 0 0 {name=l135 sig_type=std_logic lab=vt_drain}
-C {devices/lab_pin.sym} 640 1230 0 1 {name=l136 sig_type=std_logic lab=start}
-C {devices/lab_pin.sym} 640 1200 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 T {kick from the falling foot: enable took 476 ns at slow_cold without it} 250 1240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 200 1170 0 1 {name=l200 sig_type=std_logic lab=pring}
