@@ -11,8 +11,8 @@ typical by a 9.9 kohm res_high_po in the source of the wide device. The PMOS
 mirror uses pfet_01v8_lvt (W=4, L=1), which keeps the drain of the wide device
 near 1.05 V. nbias itself is defined by eight unit diodes fed by eight copies
 of the mirror output (80 uA), which keeps its voltage and divides its
-impedance by eight, so the ring's tail mirrors recover from their switching
-kick in about 2 ns (ring bench, settle_tau_ns).
+impedance by eight. nbias feeds the tails of the window comparator, the loop
+amplifier and the alignment detector.
 
 A res_high_po ladder of 36 units from vdd gives vhi at 25/36 and vlo at 11/36
 of vdd and draws 5.5 uA. Its foot returns to vss through an NMOS switch gated
@@ -37,8 +37,36 @@ foot adds a kick. The foot falls by vdd at enable and stays at vss while the
 supply ramps, and in both cases the capacitor pulls pbias down and turns the
 PMOS mirror on.
 
-The cell contains 16 transistors, six resistors and two capacitors. Its ports
-are listed in the following table.
+The ring tails take nring, a separate reference that falls with temperature.
+The multiplier current rises by about half from -40 to 125 C, and the ring at
+a fixed tail current is itself about 10% faster hot than cold, so a ring on
+nbias loses the top of its range at slow and cold and the bottom at fast and
+hot. nring is defined like nbias by eight unit diodes (M23), so its impedance
+stays low and the ring's tail mirrors recover from their switching kick in
+about 2 ns (ring bench, settle_tau_ns), as they did on nbias. The diodes are
+fed by seven copies (M21) of a threshold-referenced current and one copy
+(M22) of the multiplier current.
+
+The threshold reference forces the gate-source voltage of M17 (nfet_01v8,
+W=20, L=1, in weak inversion) across R7 (res_high_po, 61 kohm). The lvt
+follower M18 sets vt_gate from the drain of M17, and the pfet_01v8_lvt mirror
+M19 and M20 (W=8, L=2) returns the current of R7 to M17. vt_gate falls by
+about 0.7 mV/K, so the nring unit current falls from 10.4 to 8.8 uA between
+-40 and 125 C at tt while nbias rises from 7.5 to 11.5 uA. R7 sets the level,
+so the unit current is about 16% higher at ff (low resistors) and 11% lower
+at ss (high resistors) than at tt. The long mirror devices hold the supply
+dependence of nring to 0.8 uA/V at tt, against 2.7 uA/V for nbias.
+
+The reference has a zero-current state. M24 (two nbias units) conducts from
+pring into R7 while vt_gate is low and turns off once R7 carries the
+reference current, because its source then lies within a threshold of nbias.
+C3 (0.5 pF) from pring to the ladder foot pulls the mirror on at enable and
+during the supply ramp, as C2 does for pbias. When the cell is disabled, M25
+pulls pring to vdd, M26 pulls nring to vss and M27 holds the drain of M17 at
+vss.
+
+The cell contains 27 transistors, seven resistors and three capacitors. Its
+ports are listed in the following table.
 
 ======= ========= ===================================================================
 Port    Direction Description
@@ -46,8 +74,9 @@ Port    Direction Description
 vdd     supply    1.71 to 1.89 V
 vss     supply
 bias_en input     CMOS level, high enables the cell and supplies the start-up charge
-nbias   output    gate of a unit device sinking 10 uA, eight diodes, drives the ring tails
+nbias   output    gate of a unit device sinking 10 uA, eight diodes
 ntail   output    gate of a unit device sinking I_t = (11/36) vdd / R_t
+nring   output    gate of a unit device sinking 9.8 uA at tt, eight diodes, drives the ring tails
 vlo     output    11/36 vdd (0.55 V at 1.8 V), about 69 kohm source, gates only
 vhi     output    25/36 vdd (1.25 V at 1.8 V), about 69 kohm source, gates only
 ======= ========= ===================================================================
@@ -461,6 +490,27 @@ offset misses its 2 mV as it does at the corners (see Open points).
 
 5 Design failures
 -----------------
+
+Ring reference leaked when disabled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first threshold reference had no pull-down on the drain of M17.
+``make bench BLOCK=bias CORNER=tt`` gave 1.2 uA with bias_en low, because the
+leakage of M20 lifted that drain until M18 conducted from pring, which M25
+holds at vdd, through R7. M27 now holds the drain at vss, and the disabled
+current is 1.3 nA at tt.
+
+Ring reference started slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a start-up sink of W=0.42, L=8 from pring to vss, the same bench took
+414 ns to start after the supply ramp, because M19 to M21 present about
+1.2 pF at pring. A stronger sink, switched off by a PMOS whose gate was the
+drain of M17, started in 140 ns at tt, but with it the operating point of the
+ring_bias deck did not converge at ss, -40 C, 1.89 V, band 63 (gmin and
+source stepping failed, and the transient operating point ran for more than
+10 minutes). M24 now feeds R7 from nbias and turns itself off, and C3 adds
+the kick. At slow_cold, enable took 476 ns without C3 and 158 ns with it.
 
 Tail reference drew current when disabled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
