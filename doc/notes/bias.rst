@@ -488,6 +488,44 @@ ss_low_passives, a little beyond its 3.5 mV at the corners, and the
 comparator sees the same vref, so centring is not affected. The ctrl_up
 offset misses its 2 mV as it does at the corners (see Open points).
 
+The nring unit current was read from operating points of the cell with the
+unit device's drain at 0.5 V, on the schematic, at commit c340b36. The
+results are listed in the following table, with nbias for comparison.
+
+============== ============= ============= ============= =============
+Corner, temp   nring 1.71 V  nring 1.89 V  nbias 1.71 V  nbias 1.89 V
+============== ============= ============= ============= =============
+tt, -40 C      10.35         10.52         7.54          8.00
+tt, 27 C       9.74          9.88          9.36          9.85
+tt, 125 C      8.75          8.88          11.54         12.06
+ss, -40 C      9.22          9.37          6.26          6.68
+ss, 27 C       8.67          8.80          7.76          8.19
+ss, 125 C      7.76          7.87          9.50          9.94
+ff, -40 C      12.01         12.19         9.46          10.00
+ff, 27 C       11.32         11.48         11.83         12.42
+ff, 125 C      10.26         10.41         14.80         15.46
+============== ============= ============= ============= =============
+
+All currents are in uA. The ss rows use high and the ff rows low resistors
+and capacitors.
+
+The ring range with nring was measured by ``signoff sim signoff/raiclk.toml
+ring_bias`` at the same commit, on the schematic. The results are listed in
+the following table as fmax / fmin in MHz.
+
+====== ============= ============= ============= =============
+Corner -40 C, 1.71 V -40 C, 1.89 V 125 C, 1.71 V 125 C, 1.89 V
+====== ============= ============= ============= =============
+tt     1186 / 349    1262 / 365    1155 / 348    1201 / 353
+ss     964 / 235     1037 / 249    963 / 239     1005 / 244
+ff     1504 / 531    1582 / 548    1382 / 509    1436 / 516
+====== ============= ============= ============= =============
+
+The top of the range holds with at least 20% of margin. The bottom misses
+500 MHz at all four ff conditions, by up to 10%, because R7 is low there and
+the nring unit current lies about 17% above its tt value at the same
+temperature.
+
 5 Design failures
 -----------------
 
