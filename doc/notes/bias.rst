@@ -523,7 +523,7 @@ ff     1504 / 531    1582 / 548    1382 / 509    1436 / 516
 
 The top of the range holds with at least 20% of margin. The bottom misses
 500 MHz at all four ff conditions, by up to 10%, because R7 is low there and
-the nring unit current lies about 17% above its tt value at the same
+the nring unit current lies about 16% above its tt value at the same
 temperature.
 
 5 Design failures
