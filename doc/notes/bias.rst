@@ -650,3 +650,12 @@ levels.
 The comparator rows of the crossing table were made before vref carried the
 amplifier load and before the chop was added, and they were not repeated. The DAC rows come from the present
 DAC testbench with the amplifier load.
+
+The bottom of the ring range misses 500 MHz at ff with nring at 9.8 uA (see
+the ring_bias table of section 4). The ring bench stands in 80 uA for the
+eight nring diodes, which the cell matches at tt only. With R7 lengthened
+from 265 um to 315 um (8.4 uA at tt, 27 C, 1.8 V), the same ring_bias run
+met both rows at all 12 conditions, with a lowest fmax of 866.9 MHz (ss,
+-40 C, 1.71 V) and a highest fmin of 477.5 MHz (ff, -40 C, 1.89 V). That
+change would need the ring bench's stand-in lowered to 67 uA and its K_VCO,
+supply gain and power rows run again, so it has not been made.
