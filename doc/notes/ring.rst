@@ -9,9 +9,9 @@ one vctrl device (W=10, L=1) whose source returns to vss through a
 res_high_po of W=1.41, L=25 (about 5.7 kohm). The mirror gates are fed from
 nbias through a res_high_po of about 1 kohm (W=0.35, L=1.2), and the gate
 capacitance of the tail units is the only capacitance of this local filter.
-The bias cell drives nbias from eight unit diodes at 10 uA each, and the ring
-bench stands in for it with 80 uA into eight unit devices, which matches the
-cell at tt, ss and ff but not over temperature (section Crossings).
+In the core the ring's nbias port is driven by the bias cell's nring output,
+eight unit diodes at about 10 uA each at tt, and the ring bench stands in for
+it with 80 uA into eight unit devices.
 
 Each output pair carries a six-bit band bank with NMOS switches to vss, PMOS
 keepers and a 2 um fixed MIM capacitor per node. The b0 unit is 1.1 um, and
