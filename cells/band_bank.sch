@@ -19,10 +19,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=Cpf model=cap_mim_m3_1 W=2 L=
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l1 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 0 -270 0 1 {name=l2 sig_type=std_logic lab=vss}
 T {2 um: fixed floor, top step near 3%} 40 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cp0 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cp0 model=cap_mim_m3_1 W=1.265 L=1.265 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l3 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l4 sig_type=std_logic lab=xp0}
-T {1.1 um: one unit plus the off-switch junction loss} 40 -10 0 0 0.2 0.2 {}
+T {1.265 um: one unit plus the off-switch junction loss} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M1
 W=0.42
 L=0.15
@@ -61,10 +61,10 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l10 sig_type=std_logic lab=xp0}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l11 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {keeper: holds an off plate at its node} 70 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cp1 model=cap_mim_m3_1 W=1 L=1 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cp1 model=cap_mim_m3_1 W=1.15 L=1.15 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l13 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l14 sig_type=std_logic lab=xp1}
-T {1 um, MF=2: binary weight} 340 -10 0 0 0.2 0.2 {}
+T {1.15 um, MF=2: binary weight; units 32% larger so band 63 reaches 500 MHz at ff, 125 C with nring} 340 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M3
 W=0.5
 L=0.15
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 320 530 0 1 {name=l20 sig_type=std_logic lab=xp1}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l21 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l22 sig_type=std_logic lab=vdd}
 T {keeper} 370 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Cp2 model=cap_mim_m3_1 W=1 L=1 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Cp2 model=cap_mim_m3_1 W=1.15 L=1.15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l23 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l24 sig_type=std_logic lab=xp2}
 T {MF=4} 640 -10 0 0 0.2 0.2 {}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 620 530 0 1 {name=l30 sig_type=std_logic lab=xp2}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l31 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 620 500 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {keeper} 670 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cp3 model=cap_mim_m3_1 W=1 L=1 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=Cp3 model=cap_mim_m3_1 W=1.15 L=1.15 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l33 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l34 sig_type=std_logic lab=xp3}
 T {MF=8} 940 -10 0 0 0.2 0.2 {}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 920 530 0 1 {name=l40 sig_type=std_logic lab=xp3}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l41 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {keeper} 970 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cp4 model=cap_mim_m3_1 W=1 L=1 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cp4 model=cap_mim_m3_1 W=1.15 L=1.15 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l43 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l44 sig_type=std_logic lab=xp4}
 T {MF=16} 1240 -10 0 0 0.2 0.2 {}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1220 530 0 1 {name=l50 sig_type=std_logic lab=xp4}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l51 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {keeper} 1270 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Cp5 model=cap_mim_m3_1 W=1 L=1 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Cp5 model=cap_mim_m3_1 W=1.15 L=1.15 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l53 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l54 sig_type=std_logic lab=xp5}
 T {MF=32} 1540 -10 0 0 0.2 0.2 {}
@@ -275,10 +275,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=Cnf model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1800 -330 0 1 {name=l63 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 1800 -270 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {2 um: fixed floor, top step near 3%} 1840 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cn0 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cn0 model=cap_mim_m3_1 W=1.265 L=1.265 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l65 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l66 sig_type=std_logic lab=xn0}
-T {1.1 um: one unit plus the off-switch junction loss} 1840 -10 0 0 0.2 0.2 {}
+T {1.265 um: one unit plus the off-switch junction loss} 1840 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=M13
 W=0.42
 L=0.15
@@ -317,10 +317,10 @@ C {devices/lab_pin.sym} 1820 530 0 1 {name=l72 sig_type=std_logic lab=xn0}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l73 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1820 500 0 1 {name=l74 sig_type=std_logic lab=vdd}
 T {keeper: holds an off plate at its node} 1870 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cn1 model=cap_mim_m3_1 W=1 L=1 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cn1 model=cap_mim_m3_1 W=1.15 L=1.15 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l75 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l76 sig_type=std_logic lab=xn1}
-T {1 um, MF=2: binary weight} 2140 -10 0 0 0.2 0.2 {}
+T {1.15 um, MF=2: binary weight; units 32% larger so band 63 reaches 500 MHz at ff, 125 C with nring} 2140 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=M15
 W=0.5
 L=0.15
@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 2120 530 0 1 {name=l82 sig_type=std_logic lab=xn1}
 C {devices/lab_pin.sym} 2080 500 0 0 {name=l83 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 2120 500 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {keeper} 2170 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=Cn2 model=cap_mim_m3_1 W=1 L=1 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=Cn2 model=cap_mim_m3_1 W=1.15 L=1.15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l85 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l86 sig_type=std_logic lab=xn2}
 T {MF=4} 2440 -10 0 0 0.2 0.2 {}
@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} 2420 530 0 1 {name=l92 sig_type=std_logic lab=xn2}
 C {devices/lab_pin.sym} 2380 500 0 0 {name=l93 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 2420 500 0 1 {name=l94 sig_type=std_logic lab=vdd}
 T {keeper} 2470 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=Cn3 model=cap_mim_m3_1 W=1 L=1 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=Cn3 model=cap_mim_m3_1 W=1.15 L=1.15 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 -30 0 1 {name=l95 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 2700 30 0 1 {name=l96 sig_type=std_logic lab=xn3}
 T {MF=8} 2740 -10 0 0 0.2 0.2 {}
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 2720 530 0 1 {name=l102 sig_type=std_logic lab=xn3}
 C {devices/lab_pin.sym} 2680 500 0 0 {name=l103 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 2720 500 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {keeper} 2770 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=Cn4 model=cap_mim_m3_1 W=1 L=1 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=Cn4 model=cap_mim_m3_1 W=1.15 L=1.15 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -30 0 1 {name=l105 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 3000 30 0 1 {name=l106 sig_type=std_logic lab=xn4}
 T {MF=16} 3040 -10 0 0 0.2 0.2 {}
@@ -485,7 +485,7 @@ C {devices/lab_pin.sym} 3020 530 0 1 {name=l112 sig_type=std_logic lab=xn4}
 C {devices/lab_pin.sym} 2980 500 0 0 {name=l113 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 3020 500 0 1 {name=l114 sig_type=std_logic lab=vdd}
 T {keeper} 3070 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 0 0 0 {name=Cn5 model=cap_mim_m3_1 W=1 L=1 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 0 0 0 {name=Cn5 model=cap_mim_m3_1 W=1.15 L=1.15 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -30 0 1 {name=l115 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 3300 30 0 1 {name=l116 sig_type=std_logic lab=xn5}
 T {MF=32} 3340 -10 0 0 0.2 0.2 {}
