@@ -88,11 +88,7 @@ def deck(env, code, vctrl_points, edges, stop, step, controls, initial=None, nam
         f"vrefpath vddref  0  {vdd}",
         f"vdetect  vdddet  0  {vdd}",
         "",
-        "* nbias as the bias cell makes it",
-        f"ibias    vddbias nbias {ring_tune.BIAS_UNITS * ring_tune.BIAS_UNIT_CURRENT:.6g}",
-        "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
-        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={ring_tune.BIAS_UNITS}"
-        f" m={ring_tune.BIAS_UNITS}",
+        *ring_tune.bias_lines(),
         "",
         "* control and band bits through 1 kohm",
         f"vcontrol vctrl_src 0 pwl({pwl(vctrl_points)})",

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import aligndet, mismatch, prc, rawfile, ring_tune  # noqa: E402
+from model import aligndet, mismatch, prc, rawfile  # noqa: E402
 from model.measure import crossings as level_crossings  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP as STEP  # noqa: E402
@@ -35,6 +35,11 @@ FIXED  = (-4.0, 4.0)                          # nominal cell, ps
 STEPS  = (8.0, 4.0, 2.0, 1.0, 0.5)            # search after each reading, ps
 SEEDS  = range(1, 21)
 THREADS = 3
+
+# the detector's nbias as the bias cell makes it at tt, ss and ff:
+# 10 uA a unit into eight unit diodes
+BIAS_UNITS        = 8
+BIAS_UNIT_CURRENT = 10e-6
 
 NODES = ("late", "shift", "xdet.q10", "xdet.capa", "xdet.capb")
 
@@ -109,10 +114,9 @@ def deck(env, header, name, readings, period):
         "* supplies and nbias as the bias cell makes it",
         f"vdd      vdd    0 {vdd}",
         f"vddref   vddref 0 {vdd}",
-        f"ibias    vdd nbias {ring_tune.BIAS_UNITS * ring_tune.BIAS_UNIT_CURRENT:.6g}",
+        f"ibias    vdd nbias {BIAS_UNITS * BIAS_UNIT_CURRENT:.6g}",
         "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
-        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={ring_tune.BIAS_UNITS}"
-        f" m={ring_tune.BIAS_UNITS}",
+        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={BIAS_UNITS} m={BIAS_UNITS}",
         "",
         "* clocks: one waveform, a quarter period apart",
         f".param tp={period:.9g} tr={ramp:.6g} t0={start:.9g} vdd={vdd}",

@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 from model import rawfile
 from model.measure import crossings
 from model.ngspice import SimulationError, run
-from model.ring_tune import (BIAS_UNIT_CURRENT, BIAS_UNITS, LOOP_STEP, ring_include, ring_lines,
+from model.ring_tune import (LOOP_STEP, bias_lines, ring_include, ring_lines,
                              rising_crossings)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -115,10 +115,7 @@ def deck(header, netlist, code, vctrl, vdd, name, step, stop, edges, high_time,
         f"vbias    vddbias 0  {vdd}",
         f"vrefpath vddref  0  {vdd}",
         "",
-        "* nbias as the bias cell makes it",
-        f"ibias    vddbias nbias {BIAS_UNITS * BIAS_UNIT_CURRENT:.6g}",
-        "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
-        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={BIAS_UNITS} m={BIAS_UNITS}",
+        *bias_lines(),
         "",
         "* control and band bits through 1 kohm",
         f"vcontrol vctrl_src 0 {vctrl:.6f}",

@@ -58,9 +58,6 @@ TUNE_DELTA   = 0.05
 SUPPLY_DELTA = 0.02
 EDGE         = 50e-12
 
-# nbias as the bias cell makes it, 10 uA a unit into eight unit diodes
-BIAS_UNITS        = 8
-BIAS_UNIT_CURRENT = 10e-6
 
 
 def window_limits(vdd):
@@ -108,11 +105,25 @@ def ring_include(netlist):
     return f".include {RING}"
 
 
+def bias_lines(supply="vddbias"):
+    """The bias cell, enabled from its own supply, with the core's wire loads.
+
+    Its nring output drives the ring's tails, as in the core, so the ring's
+    unit current follows the cell over process, temperature and supply.
+    """
+    return [
+        "* bias cell, enabled: nring feeds the ring's tails, nbias the other blocks",
+        f"xbias    {supply} 0 {supply} nbias ntail vlo vhi nring bias",
+        "cw_nring nring 0 10f",
+        "cw_nbias nbias 0 10f",
+    ]
+
+
 def ring_lines():
     """The ring with an output buffer on every node, loaded as in the core."""
     lines = [
         "* ring",
-        "xring vdd 0 vctrl nbias inj b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n ring",
+        "xring vdd 0 vctrl nring inj b0 b1 b2 b3 b4 b5 s1p s1n s2p s2n s3p s3n s4p s4n ring",
         "",
         "* output buffers on every node, outputs of stages 2 and 4 loaded with 50 fF",
     ]
@@ -125,12 +136,10 @@ def ring_lines():
     return lines
 
 
-def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
-    """Ring run through the windows; supply is one level or one level a window."""
+def deck(header, netlist, windows, rows, vdd, name, saved, step):
+    """Ring run through the (code, vctrl) windows."""
     starts = [row[0] for row in rows]
     codes = [code for code, _ in windows]
-    levels = list(np.broadcast_to(vdd if supply is None else supply, (len(windows),)))
-    supply = f"pwl({_pwl(_steps(levels, starts))})"
     lines = [
         f"* ring run {name}",
         f".include {header}",
@@ -138,14 +147,11 @@ def deck(header, netlist, windows, rows, vdd, name, saved, step, supply=None):
         ring_include(netlist),
         "",
         "* supplies",
-        f"vsupply  vdd     0  {supply}",
-        f"vbuffer  vddbuf  0  {supply}",
-        f"vbias    vddbias 0  {supply}",
+        f"vsupply  vdd     0  {vdd}",
+        f"vbuffer  vddbuf  0  {vdd}",
+        f"vbias    vddbias 0  {vdd}",
         "",
-        "* nbias as the bias cell makes it",
-        f"ibias    vddbias nbias {BIAS_UNITS * BIAS_UNIT_CURRENT:.6g}",
-        "xunit    nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58"
-        f" pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={BIAS_UNITS} m={BIAS_UNITS}",
+        *bias_lines(),
         "",
         "* control and band bits through 1 kohm",
         f"vcontrol vctrl_src 0 pwl({_pwl(_steps([v for _, v in windows], starts))})",
@@ -267,10 +273,10 @@ def _read(folder, name):
 
 
 def sweep(header, netlist, folder, windows, vdd, name, step, periods=TABLE_PERIODS,
-          settle=SETTLE_TIME, saved="v(s2p) v(s2n)", supply=None, period=period_estimate):
+          settle=SETTLE_TIME, saved="v(s2p) v(s2n)", period=period_estimate):
     """Frequency, drift and ring current of every (code, vctrl) window."""
     rows = schedule(windows, periods, settle, period)
-    text = deck(header, netlist, windows, rows, vdd, name, saved, step, supply)
+    text = deck(header, netlist, windows, rows, vdd, name, saved, step)
     _, cpu = run(text, name, folder)
     plot = _read(folder, name)
     difference = plot["v(s2p)"] - plot["v(s2n)"]
@@ -283,10 +289,10 @@ def sweep(header, netlist, folder, windows, vdd, name, step, periods=TABLE_PERIO
 
 
 def settled_sweep(header, netlist, folder, windows, vdd, name, step, periods=TABLE_PERIODS,
-                  saved="v(s2p) v(s2n)", supply=None, period=period_estimate):
+                  saved="v(s2p) v(s2n)", period=period_estimate):
     """sweep, with every drifting point run again after a doubled wait."""
     results, cpu, plot, rows = sweep(header, netlist, folder, windows, vdd, name, step,
-                                     periods, SETTLE_TIME, saved, supply, period)
+                                     periods, SETTLE_TIME, saved, period)
     for result in results:
         result["extensions"] = 0
     for extension in range(1, EXTENSIONS + 1):
@@ -294,12 +300,9 @@ def settled_sweep(header, netlist, folder, windows, vdd, name, step, periods=TAB
                     if not settled(result["drift"])]
         if not drifting:
             break
-        levels = None if supply is None else \
-            [np.broadcast_to(supply, (len(windows),))[i] for i in drifting]
         again, spent, _, _ = sweep(header, netlist, folder, [windows[i] for i in drifting],
                                    vdd, f"{name}_again{extension}", step, periods,
-                                   SETTLE_TIME * 2 ** extension, "v(s2p) v(s2n)", levels,
-                                   period)
+                                   SETTLE_TIME * 2 ** extension, "v(s2p) v(s2n)", period)
         cpu += spent
         for index, result in zip(drifting, again):
             results[index] = result | {"extensions": extension}
@@ -621,14 +624,19 @@ def tune(header, netlist, folder, target=800e6, vdd=1.8, table=None, code=None):
         raise SimulationError(f"code {code} needs vctrl {vctrl_target:.3f} V for "
                               f"{target / 1e6:.1f} MHz, outside the window")
 
-    # tuned point 20 mV higher on both supplies, then at vdd with the whole
-    # ring state at the last time point
-    results, spent, plot, rows = settled_sweep(header, netlist, folder,
-                                               [(code, vctrl_target)] * 2, vdd, "ring_tuned",
-                                               LOOP_STEP, TUNE_PERIODS, saved="all",
-                                               supply=[vdd + SUPPLY_DELTA, vdd])
+    # Tuned point at vdd with the whole ring state at the last time point,
+    # and again 20 mV higher for the supply gain. They run apart, because
+    # the bias cell takes longer than the waits to settle after a supply step.
+    results, spent, plot, rows = settled_sweep(header, netlist, folder, [(code, vctrl_target)],
+                                               vdd, "ring_tuned", LOOP_STEP, TUNE_PERIODS,
+                                               saved="all")
     cpu += spent
-    raised, tuned = results
+    tuned = results[0]
+    results, spent, _, _ = settled_sweep(header, netlist, folder, [(code, vctrl_target)],
+                                         vdd + SUPPLY_DELTA, "ring_raised", LOOP_STEP,
+                                         TUNE_PERIODS)
+    cpu += spent
+    raised = results[0]
     if tuned["extensions"]:
         raise SimulationError("the tuned point needed a longer wait, so its state is not settled")
     crossings = rising_crossings(plot.time, plot["v(s2p)"] - plot["v(s2n)"])
@@ -636,7 +644,7 @@ def tune(header, netlist, folder, target=800e6, vdd=1.8, table=None, code=None):
     state_phase = (plot.time[-1] - crossings[-1]) / period
     kvdd = (raised["frequency"] - tuned["frequency"]) / SUPPLY_DELTA
 
-    _, begin, _, stop = rows[1]
+    _, begin, _, stop = rows[0]
     return {
         "code": code,
         "vctrl": vctrl_target,
