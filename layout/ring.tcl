@@ -95,42 +95,60 @@ proc finger {device x y width length {side top}} {
 # ------------------------------------------------------------------------------
 # One slice holds a stage, its band bank and its injection switch. The bank
 # halves are mirror images about the slice centre, with the band bits and
-# supplies running between them.
-set slice_width  52.3
-set centre       [expr {$slice_width / 2.0}]
-set bank_bottom  18.8
-
-# innermost stripe of the left half of the stage rows
-set inner        25.05
-
-# bank columns of the left half
-set array_edge   15.4
-set node_x       [expr {$array_edge - 2.16}]
-set pswitch_x    18.4
-set nswitch_x    20.0
-set junction_x   19.2
-set tap_x        21.2
-set strap_via_x  22.0
-
-# bank bus: vss, b0 to b5, vdd
-set bus_x {}
-for {set line 0} {$line < 8} {incr line} { lappend bus_x [expr {23.0 + 0.9 * $line}] }
-set vss_bus [lindex $bus_x 0]
-set vdd_bus [lindex $bus_x 7]
-
-# slice ports on its bottom edge
-set port_x [dict create inp 1.0 inn 2.0 outp 50.3 outn 51.3 vctrl 15.065 g 32.0 nbias 44.0]
+# supplies running between them. The slice is built outwards from its left
+# edge, so its width follows the bank's unit.
 
 # capacitor arrays from the bottom: name, unit size, columns, rows, switch width
 set arrays {
-    f 2.0 1 1 0
-    0 1.1 1 1 0.42
-    1 1.0 2 1 0.5
-    2 1.0 4 1 1
-    3 1.0 4 2 2
-    4 1.0 4 4 4
-    5 1.0 4 8 8
+    f 2.0   1 1 0
+    0 1.265 1 1 0.42
+    1 1.15  2 1 0.5
+    2 1.15  4 1 1
+    3 1.15  4 2 2
+    4 1.15  4 4 4
+    5 1.15  4 8 8
 }
+
+# The generator spaces the units of an array by 3.06 um along x, so the
+# top-plate columns take the pitch of the switched unit.
+foreach {name size columns lines switch} $arrays {
+    if {$name eq "5"} { set unit $size }
+}
+set column_pitch [expr {$unit + 3.06}]
+
+# bank columns of the left half, from the outer edge of its units
+set bank_margin  0.56
+set node_x       [expr {$bank_margin + $unit / 2.0 + 3 * $column_pitch}]
+set array_edge   [expr {$node_x + $unit / 2.0 + 1.66}]
+set pswitch_x    [expr {$array_edge + 3.0}]
+set nswitch_x    [expr {$array_edge + 4.6}]
+set junction_x   [expr {$array_edge + 3.8}]
+set tap_x        [expr {$array_edge + 5.8}]
+set strap_via_x  [expr {$array_edge + 6.6}]
+set bank_bottom  18.8
+
+set centre       [expr {$array_edge + 10.75}]
+set slice_width  [expr {2.0 * $centre}]
+
+# innermost stripe of the left half of the stage rows
+set inner        [expr {$centre - 1.1}]
+
+# bank bus: vss, b0 to b5, vdd
+set bus_x {}
+for {set line 0} {$line < 8} {incr line} { lappend bus_x [expr {$centre - 3.15 + 0.9 * $line}] }
+set vss_bus [lindex $bus_x 0]
+set vdd_bus [lindex $bus_x 7]
+
+# Slice ports on its bottom edge. The ring ports keep to the corners, so the
+# channel routes do not change with the slice width.
+set port_x [dict create \
+    inp   1.0 \
+    inn   2.0 \
+    outp  [expr {$slice_width - 2.0}] \
+    outn  [expr {$slice_width - 1.0}] \
+    vctrl [expr {$centre - 11.085}] \
+    g     [expr {$centre + 5.85}] \
+    nbias [expr {$centre + 17.85}]]
 
 # ------------------------------------------------------------------------------
 # Band bank, one half
@@ -143,7 +161,7 @@ set arrays {
 # the switch pair.
 proc bank_half {} {
     global arrays array_edge pswitch_x nswitch_x junction_x tap_x node_x
-    global strap_via_x bus_x vss_bus vdd_bus bank_bottom axis
+    global strap_via_x bus_x vss_bus vdd_bus bank_bottom axis column_pitch
 
     # The bus is shared by both halves, so its x must not be mirrored.
     set vss_line [X $vss_bus]
@@ -152,7 +170,7 @@ proc bank_half {} {
     # column centres, from the outside in
     set columns_x {}
     for {set column 0} {$column < 4} {incr column} {
-        lappend columns_x [expr {$node_x - (3 - $column) * 4.06}]
+        lappend columns_x [expr {$node_x - (3 - $column) * $column_pitch}]
     }
 
     set yc ""
@@ -343,17 +361,18 @@ proc stage {} {
     set ntap_y    16.8
 
     # vertical nets on metal 3
-    set inp_x       21.9
-    set outn_x      23.75
-    set outp_gate_x 25.3
+    set inp_x       [expr {$centre - 4.25}]
+    set outn_x      [expr {$centre - 2.4}]
+    set outp_gate_x [expr {$centre - 0.85}]
     set tail_x      $centre
-    set outn_gate_x 27.0
-    set outp_x      28.55
-    set inn_x       30.4
+    set outn_gate_x [expr {$centre + 0.85}]
+    set outp_x      [expr {$centre + 2.4}]
+    set inn_x       [expr {$centre + 4.25}]
     set r1_x        [dict get $port_x nbias]
     set r1_y        9.0
-    set m10_x       17.0
-    set switch_x    32.0
+    set m10_x       [expr {$centre - 9.15}]
+    set switch_x    [dict get $port_x g]
+    set tie_x       [expr {$centre - 15.65}]
 
     # port tracks on metal 2
     hwire metal2 0.5 [dict get $port_x inp] $inp_x
@@ -371,9 +390,9 @@ proc stage {} {
     via2 $outn_x 2.5
 
     # substrate tap strip
-    r psubdiff 10.2 [expr {$tap_y - 0.3}] 42.0 [expr {$tap_y + 0.3}]
-    r psubdiffcont 10.4 [expr {$tap_y - 0.085}] 41.8 [expr {$tap_y + 0.085}]
-    r locali 10.32 [expr {$tap_y - 0.165}] 41.88 [expr {$tap_y + 0.165}]
+    r psubdiff     [expr {$centre - 15.95}] [expr {$tap_y - 0.3}]   [expr {$centre + 15.85}] [expr {$tap_y + 0.3}]
+    r psubdiffcont [expr {$centre - 15.75}] [expr {$tap_y - 0.085}] [expr {$centre + 15.65}] [expr {$tap_y + 0.085}]
+    r locali       [expr {$centre - 15.83}] [expr {$tap_y - 0.165}] [expr {$centre + 15.73}] [expr {$tap_y + 0.165}]
 
     # tail degeneration resistor, lying along x
     place sky130_fd_pr__res_high_po_1p41 $centre $r2_y 90 {w 1.41 l 25 guard 0}
@@ -384,9 +403,9 @@ proc stage {} {
     vwire metal1 $r2_right $tap_y 6.9 0.3
     mcon $r2_right $tap_y
     via1 $r2_right 6.9
-    vwire metal1 10.5 $tap_y 6.9 0.3
-    mcon 10.5 $tap_y
-    via1 10.5 6.9
+    vwire metal1 $tie_x $tap_y 6.9 0.3
+    mcon $tie_x $tap_y
+    via1 $tie_x 6.9
 
     # tail source, 30 fingers
     place sky130_fd_pr__nfet_01v8 $centre [expr {$m9_y + 0.155}] "" {w 2 l 0.5 nf 30 guard 0 topc 1 botc 0}
@@ -394,7 +413,7 @@ proc stage {} {
         set x [expr {$centre + ($stripe - 15) * 0.79}]
         if {$stripe % 2 == 0} { via1s $x [expr {$m9_y - 0.5}] } else { via1s $x [expr {$m9_y + 0.5}] }
     }
-    hwire metal2 [expr {$m9_y - 0.5}] 10.5 $r2_right 0.42
+    hwire metal2 [expr {$m9_y - 0.5}] $tie_x $r2_right 0.42
     hwire metal2 [expr {$m9_y + 0.5}] [expr {$centre - 14 * 0.79}] [expr {$centre + 14 * 0.79}] 0.42
     r metal1 [expr {$centre - 11.85}] [expr {$m9_y + 1.16}] [expr {$r1_x + 0.125}] [expr {$m9_y + 1.39}]
     r metal1 [expr {$r1_x - 0.125}] [expr {$r1_y - 0.7}] [expr {$r1_x + 0.125}] [expr {$m9_y + 1.39}]
