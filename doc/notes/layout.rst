@@ -38,19 +38,29 @@ the gap under their array and run to their switch pair. The band bits and
 supplies run on metal 3 between the two halves and leave through the far
 edge of the slice.
 
+The switched units of b1 to b5 are 1.15 um square and the b0 unit 1.265 um.
+The kit's generator spaces the units of an array by 3.06 um along x, so the
+top-plate columns lie on a pitch of 4.21 um over the unit centres. The
+script takes this pitch, the bank's columns and the slice width from the
+unit size in its array table. The ring ports stay at the slice corners, so
+the channel routes do not change when the slice grows.
+
+The figures below are those of the extracted layout in
+``signoff run signoff/ring.toml -j 2`` on commit bef3978.
+
 .. list-table:: Layout figures
    :header-rows: 1
 
    * - Figure
      - Value
    * - Slice, um
-     - 51.6 x 79.7
+     - 52.8 x 82.3
    * - Ring, um
-     - 115.7 x 188.0
+     - 118.1 x 193.1
    * - Area (ring.area_um2), um2
-     - 21759
+     - 22816
    * - Wiring capacitance of all nets (ring.wiring_fF), fF
-     - 1482
+     - 1536
 
 Symmetry
 --------
@@ -86,7 +96,7 @@ following table.
 Within a stage the two sides are not equal. The input pair runs from the
 left corner to the gates of both halves, so inn carries 7.5 um more metal 2
 than inp, and outn carries 5.8 um more than outp on its way to the right
-corner. The eight ring nodes carry 66.6 to 69.2 fF of wiring capacitance.
+corner. The eight ring nodes carry 70.2 to 72.7 fF of wiring capacitance.
 
 Ports are labelled on metal in the top cell. vdd, vss and b0 to b5 are on
 the metal 3 strip along the left edge, vctrl, nbias and inj on the metal 3
@@ -96,12 +106,16 @@ route.
 DRC and LVS
 -----------
 
-``signoff run signoff/ring.toml --only drc,lvs,pex`` passed. The kit's
-KLayout deck and Magic's full rules found no error, and LVS matched 204
-devices and 19 ports to ``build/layout/ring_lvs.spice``, which ``make layout``
-writes from ``spice/ring.spice`` without its estimated wire loads. The output
-buffer on every node is a schematic-only cell of the ring bench and is not
-drawn.
+DRC, LVS and extraction passed in ``signoff run signoff/ring.toml -j 2`` on
+commit bef3978. The kit's KLayout deck and Magic's full rules found no error,
+and LVS matched 204 devices and 19 ports to ``build/layout/ring_lvs.spice``,
+which ``make layout`` writes from ``spice/ring.spice`` without its estimated
+wire loads. The output buffer on every node and the bias cell are
+schematic-only cells of the ring bench and are not drawn.
+
+The kit's generator centres every MIM plate on the 5 nm grid, so the 1.265 um
+b0 unit is drawn 1.27 um square and extracted as such. LVS accepts it because
+sizes need only agree within 1%.
 
 The following failures were met on the way.
 
@@ -128,7 +142,8 @@ The following table lists the capacitance on every ring node in
 the capacitance to the bottom plates of the node's own bank, which lies in
 parallel with the bank capacitors.
 
-The commit of the run in the following table was not recorded.
+The table is from ``build/extracted/ring.spice`` of the signoff run on
+commit bef3978.
 
 .. list-table:: Wiring capacitance per ring node, fF
    :header-rows: 1
@@ -142,126 +157,117 @@ The commit of the run in the following table was not recorded.
      - Other ring nodes
      - Rest
    * - s1p
-     - 67.4
-     - 30.2
-     - 15.4
+     - 70.9
+     - 33.1
+     - 15.9
      - 7.1
      - 5.7
      - 4.5
      - 4.5
    * - s1n
-     - 69.2
-     - 30.1
-     - 17.3
+     - 72.7
+     - 33.1
+     - 17.7
      - 6.9
      - 5.7
      - 5.3
      - 3.9
    * - s2p
-     - 66.6
-     - 30.1
-     - 16.6
+     - 70.2
+     - 33.1
+     - 17.1
      - 7.1
-     - 5.2
+     - 5.3
      - 3.7
      - 3.9
    * - s2n
-     - 68.9
-     - 30.2
-     - 17.2
+     - 72.5
+     - 33.1
+     - 17.7
      - 6.9
-     - 5.2
+     - 5.3
      - 6.0
      - 3.5
    * - s3p
-     - 67.8
-     - 30.2
-     - 16.4
+     - 71.4
+     - 33.1
+     - 16.8
      - 7.1
      - 5.7
      - 4.6
      - 3.9
    * - s3n
-     - 69.1
-     - 30.1
-     - 17.2
+     - 72.6
+     - 33.1
+     - 17.7
      - 6.9
      - 5.7
      - 5.2
      - 3.9
    * - s4p
-     - 68.5
-     - 30.1
-     - 16.9
+     - 72.0
+     - 33.1
+     - 17.4
      - 7.2
-     - 5.4
+     - 5.5
      - 4.9
      - 3.9
    * - s4n
-     - 68.0
-     - 30.2
-     - 16.5
+     - 71.5
+     - 33.1
+     - 17.0
      - 6.8
-     - 5.4
+     - 5.5
      - 4.8
      - 4.3
 
 Magic's extraction of the stage alone gave 15.0 fF on outp, of which 4.8 fF
 are to the PMOS well, 3.2 fF to outn, 2.6 fF to the substrate and 2.0 fF to
-the tail. The rest of the vss share is in the bank, mainly the metal 2 line
-that feeds the pfet sources (42 um) and the top-plate columns where they
+the tail. That figure is from a run on the drawing with 1.0 um units and was
+not repeated. The rest of the vss share is in the bank, mainly the metal 2 line
+that feeds the pfet sources (43 um) and the top-plate columns where they
 cross the gaps between arrays.
 
 Ring bench on the extraction
 ----------------------------
 
-``signoff sim signoff/ring.toml ring --corner tt`` ran the ring bench on
-``build/extracted/ring.spice`` with the schematic of the output buffer. The
-bench stopped with "no band holds 800.0 MHz" after its band table, so it
-printed no figure, and the row drawn_range_high reads as not measured. The
-lowest and highest frequency and the overlap below were computed from the
-bench's ``band_table.csv`` with the functions of ``model/ring_tune.py`` that
-the bench uses. ss and ff were not run. The schematic column is the tt
-column of the ring design notes (Results).
+``signoff run signoff/ring.toml -j 2`` on commit bef3978 ran the ring bench
+with ``--top`` on ``build/extracted/ring.spice``, with the output buffer and
+the bias cell, which drives the ring's tails, from their schematics. The
+highest band misses 800 MHz at tt and ss, so the row drawn_range_high fails
+and signoff reads the run as open. The schematic column is
+``signoff sim signoff/ring.toml ring --schematic`` at each corner, on
+``build/layout/ring_lvs.spice``, which carries no wiring at all.
 
-The commit of the run in the following table was not recorded.
-
-.. list-table:: Ring bench at tt
+.. list-table:: Highest frequency of the highest band (fmax_mhz), MHz
    :header-rows: 1
 
-   * - Figure
-     - Schematic
+   * - Corner
+     - Schematic, no wiring
      - Extracted
-   * - fmin_mhz
-     - 359
-     - 279.1
-   * - fmax_mhz
-     - 1223
-     - 701.1
-   * - overlap_pct
-     - 71.7
-     - 61.6
-   * - kvco_mhz_v
-     - 177
-     - not measured
-   * - band800
-     - 14
-     - none
-   * - vctrl800, V
-     - 0.939
-     - not measured
-   * - drawn_range_high (800 MHz or more)
-     - not applicable
-     - fails at 701.1 MHz
+     - drawn_range_high (800 MHz or more)
+   * - tt
+     - 1310.3
+     - 690.8
+     - fails
+   * - ss
+     - 1023.3
+     - 546.2
+     - fails
+   * - ff
+     - 1695.7
+     - 854.6
+     - met
 
 Highest band
 ------------
 
-The top band lies 43% below the schematic's, because the schematic
-carries 5 fF of estimated wire per node and the drawn ring carries 67 to
-69 fF. Probe runs of the bench's deck at code 0 and vctrl 1.25 V, with
+The extracted top band lies 47% below that of the ring without wiring at tt
+and ss and 50% below at ff, because every ring node carries 70 to 73 fF of
+drawn wiring. Probe runs of the bench's deck at code 0 and vctrl 1.25 V, with
 capacitors taken out of the extracted netlist, show where the frequency
-goes.
+goes. They were made on the drawing with 1.0 um units, before the bench took
+the tails from the bias cell, and were not repeated.
 
 The commit of the run in the following table was not recorded.
 
@@ -290,12 +296,13 @@ two nodes of a pair counts about twice, and the bottom-plate wiring loads
 the node through the keeper pfets at code 0. The capacitance to the bank's
 own bottom plates has little effect at code 0, where the keepers short it.
 
-The layout was drawn three times. A first drawing fed the top plates from a
-metal 4 spine with a bar above every array, and ran at 656 MHz at the point
-above. The top-plate columns through the arrays gave 665 MHz (663 MHz top
-band in a full bench run, 272 MHz lowest, 62.6% overlap). Folding the stage
-rows cut the drain diffusion and the well capacitance of the drains and gave
-the 703 MHz of the table. The 14% still missing at tt is about as much as the
-largest single part of the wiring costs, and ss needs more, since its top band
-is 11% below tt's on the schematic. The stage or the bank must therefore be
-sized again for the drawn load, which this layout does not do.
+The layout with 1.0 um units was drawn three times. A first drawing fed the
+top plates from a metal 4 spine with a bar above every array, and ran at
+656 MHz at the point above. The top-plate columns through the arrays gave
+665 MHz (663 MHz top band in a full bench run, 272 MHz lowest, 62.6%
+overlap). Folding the stage rows cut the drain diffusion and the well
+capacitance of the drains and gave the 703 MHz of the table.
+
+With the 1.15 um units and the tails from the bias cell, the top band at tt
+is 14% below 800 MHz and at ss 32% below. The stage or the bank must
+therefore be sized again for the drawn load, which this layout does not do.
