@@ -141,6 +141,7 @@ module raiclk_sequencer (
   logic        last_direction;
   logic        bracket;
   logic [8:0]  hold_run;
+  logic [8:0]  hold_needed;
   logic [7:0]  edge_direct;
   logic [7:0]  edge_swapped;
   logic [11:0] hold_timer;
@@ -271,6 +272,10 @@ module raiclk_sequencer (
   // output reads inverted. The code below a turn is the lower code of the
   // pair across which the sign changed.
   assign up        = ctrl_up ^ chop;
+
+  // Once a held step has been taken the FTL has pulled in, so further steps
+  // the same way need only the comparator's interval.
+  assign hold_needed = (bracket && up == last_direction) ? {5'd0, CENTRE_INTERVAL} : TRACK_HOLD;
   assign edge_code = last_direction ? vref_code - 8'd1 : vref_code;
   assign edge_sum  = {1'b0, edge_direct} + {1'b0, edge_code} + 9'd1;
   assign edge_mean = edge_sum[8:1];
@@ -547,14 +552,14 @@ module raiclk_sequencer (
                 end
               end
 
-              // coarse steps, each after the sign has held TRACK_HOLD cycles,
-              // until a held sign points back across the last step; the loop
-              // has pulled in by then
+              // coarse steps, the first after the sign has held TRACK_HOLD
+              // cycles, until a held sign points back across the last step;
+              // the loop has pulled in by then
               CENTRE_HELD: begin
                 if (ctrl_up != ctrl_up_last)     hold_run <= 9'd1;
                 else if (hold_run != TRACK_HOLD) hold_run <= hold_run + 9'd1;
 
-                if (hold_run >= TRACK_HOLD && ctrl_up == ctrl_up_last) begin
+                if (hold_run >= hold_needed && ctrl_up == ctrl_up_last) begin
                   if (bracket && up != last_direction) begin
                     centring     <= CENTRE_DIRECT;
                     centre_timer <= '0;

@@ -75,11 +75,12 @@ the parameters below. vref_code has 8 bits, a coarse step of the DAC's
 string in the upper six and a quarter of it in the lower two, and mid-scale is
 code 128. Centring in TRACK runs in four steps. A coarse step every 8 cycles
 follows ctrl_up until it turns. That turn can come while the FTL is still
-pulling in, so the bracket it leaves is dropped, and coarse steps are then
-taken only after ctrl_up has held one sign for 64 cycles (TRACK_HOLD), until a
-held sign points back across the last step. The FTL has pulled in by then, and
-ctrl_up answers a step of vref within a cycle because the FTL holds vctrl
-wherever vref is. Fine steps every 8 cycles then find the code at which
+pulling in, so the bracket it leaves is dropped. The next coarse step is
+taken only after ctrl_up has held one sign for 64 cycles (TRACK_HOLD). The FTL
+has pulled in by then, and ctrl_up answers a step of vref within a cycle
+because the FTL holds vctrl wherever vref is, so further coarse steps the
+same way follow every 8 cycles. A sign that points back across the last step
+must again hold for 64 cycles before it ends the coarse steps. Fine steps every 8 cycles then find the code at which
 ctrl_up turns. The comparator's inputs are then swapped (chop high), and coarse
 steps followed by fine steps back find the turn of the inverted reading. The
 comparator's offset and hysteresis move the two turns by equal amounts in
