@@ -4,10 +4,9 @@
 # ------------------------------------------------------------------------------
 """Top and bottom of the ring's range with nring, vlo and vhi from the bias cell.
 
-The ring bench stands in a fixed 80 uA into eight unit diodes for the bias
-cell, which matches the cell at tt, ss and ff but not over temperature and
-supply. This bench drives the ring from the bias cell with bias_en high and
-loads it as raiclk_core does: the eight output buffers, the divider and its
+The ring bench reads the ring at the three corners with its output buffers
+alone. This bench runs it at both ends of the temperature and supply ranges,
+driven from the bias cell with bias_en high and loaded as raiclk_core does: the eight output buffers, the divider and its
 three dummies, the div2 tap buffer, the alignment detector, the core's wire
 estimates on these nets and 50 fF on each clock. The injection input and the
 detector's pulse are held low by tie cells, as with inj_en low and no

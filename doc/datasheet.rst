@@ -167,8 +167,8 @@ align_turned            at least 1                     0.0                      
 lock_polarity           at least 1                     1.0                          1.0                          1.0                          schematic
 bank_monotonic          at least 0            fF       2.083                        2.727                        1.525                        schematic
 bank_weights            at most 20            %        10.46                        9.22                         13.46                        schematic
-range_high_bias         at least 800          MHz      957.26 to 1431.9 (4 samples) 739.39 to 1160.3 (4 samples) 1285.5 to 1746 (4 samples)   schematic  pending
-range_low_bias          at most 500           MHz      266.65 to 447.45 (4 samples) 164.2 to 296.17 (4 samples)  438.39 to 676.39 (4 samples) schematic  pending
+range_high_bias         at least 800          MHz      957.26 to 1431.9 (4 samples) 739.39 to 1160.3 (4 samples) 1285.5 to 1746 (4 samples)   schematic
+range_low_bias          at most 500           MHz      266.65 to 447.45 (4 samples) 164.2 to 296.17 (4 samples)  438.39 to 676.39 (4 samples) schematic
 aligndet_transfer       at least 0.65         mV/ps    1.0068                       0.9804                       1.0992                       schematic
 aligndet_decisions      at most 0                      0.0                          0.0                          0.0                          schematic
 aligndet_single_state   at most 6 at tt       ps       11.569                                                                                 schematic  pending

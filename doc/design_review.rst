@@ -751,9 +751,9 @@ named, and its value at each corner is in the record of the last CI run
      - Loop bench ripple_dj_pp_ps (stretch row ripple_jitter); the supply
        gain that the row needs is in signoff/pending (ring_supply).
    * - R61
-     - The ring bench's fixed 80 uA hid the bias cell's unit current, 6.5 to
-       15.4 uA, so no band reaches 800 MHz at ss, -40 C or 500 MHz at ff,
-       125 C.
+     - The ring bench's fixed 80 uA hid the bias cell's 6.5 to 15.4 uA, so
+       the range failed at ss, -40 C and ff, 125 C.
      - Critical
-     - Open, pending.
+     - Ring tails on nring, which falls with temperature, and bank units of
+       1.15 um.
      - Rows range_high_bias, range_low_bias.

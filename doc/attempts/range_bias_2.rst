@@ -19,8 +19,7 @@ highest bottom, but needs the ring's operating current at tt lowered by 16%,
 and the ring bench was not run with it.
 
 Run: ``signoff sim signoff/raiclk.toml ring_bias`` and ``make bench
-BLOCK=bias CORNER=tt|ss|ff`` at commit c340b36 of branch fix-bias, which was
-not merged, and the same ring_bias runs with R7 at 315 um on an uncommitted
-tree (schematic).
+BLOCK=bias CORNER=tt|ss|ff`` at commit c76642a, and the same ring_bias runs
+with R7 at 315 um on an uncommitted tree (schematic).
 
 Result: the top of the range met, the bottom missed at ff.

@@ -212,29 +212,33 @@ chop    input     CMOS level from a logic flop, high exchanges the ctrl_up input
 The figures below are from the schematic, with the kit's junction areas and no
 wire loads. They were produced by ``make bench BLOCK=bias``,
 ``make bench BLOCK=vref_dac`` and ``make bench BLOCK=wincomp`` at the corner
-named in each column. Start-up is counted until the nbias and ntail unit
-currents stay within 2% of their final values, from bias_en crossing vdd/2,
+named in each column. Start-up is counted until the nbias, ntail and nring
+unit currents stay within 2% of their final values, from bias_en crossing vdd/2,
 from vdd crossing 90% of a 100 ns ramp, and from a state with nbias and ntail
 at vdd and the pass gates and ladder at 0 V.
 
-The bias cell results are listed in the following table.
-
-The commit of the run in the following table was not recorded.
+The bias cell results in the following table were produced on commit
+7a1bd63.
 
 ==================================== ======= ======= =======
 Figure                               tt      ss      ff
 ==================================== ======= ======= =======
 nbias unit current (uA)              10.00   9.85    10.46
 ntail unit current (uA)              9.96    7.95    12.56
+nring unit current (uA)              10.21   8.04    12.73
 vlo (V)                              0.5510  0.5236  0.5783
 vhi (V)                              1.2504  1.1880  1.3128
-Supply current, enabled (uA)         48.8    43.0    56.8
-Supply current, disabled (nA)        0.8     27.7    0.07
-Start-up from bias_en (ns)           82      92      63
-Start-up after the supply ramp (ns)  61      71      48
-Start-up from the wrong state (ns)   85      117     63
-Bench CPU time (s)                   4.3     4.1     4.2
+Supply current, enabled (uA)         218.2   190.0   253.9
+Supply current, disabled (nA)        1.3     45.2    0.26
+Start-up from bias_en (ns)           81      110     62
+Start-up after the supply ramp (ns)  77      110     58
+Start-up from the wrong state (ns)   241     264     229
+Bench CPU time (s)                   2.7     3.0     3.9
 ==================================== ======= ======= =======
+
+The enabled supply current includes the 80 uA of each set of eight unit
+diodes, nbias and nring. From the wrong state, nbias and ntail settle in
+80 and 85 ns at tt and nring in 240 ns, well within the 640 ns BIAS state.
 
 The DAC results are listed in the following table. vref is loaded by the
 loop amplifier, whose inputs sit at the Gilbert output common mode behind the
@@ -482,14 +486,14 @@ Every block works at both crossings. The nbias current spreads from 7.2 to
 15.3 uA, within the 6.5 to 15.4 uA of the first two crossings, because the
 multiplier current goes as 1/(mu R^2) and these crossings move mobility and
 resistance apart. The supply current follows it, since the eight nbias units
-carry most of it. The ring, whose tails copy nbias, does not keep its range
-over that spread (ring notes, section Crossings). Code 0 of the DAC lies 3.9 mV below vlo at
+carry most of it. A ring whose tails copied nbias would not keep its range
+over that spread, so the ring's tails take nring (section 1). Code 0 of the DAC lies 3.9 mV below vlo at
 ss_low_passives, a little beyond its 3.5 mV at the corners, and the
 comparator sees the same vref, so centring is not affected. The ctrl_up
 offset misses its 2 mV as it does at the corners (see Open points).
 
 The nring unit current was read from operating points of the cell with the
-unit device's drain at 0.5 V, on the schematic, at commit c340b36. The
+unit device's drain at 0.5 V, on the schematic, at commit c76642a. The
 results are listed in the following table, with nbias for comparison.
 
 ============== ============= ============= ============= =============
@@ -509,22 +513,24 @@ ff, 125 C      10.26         10.41         14.80         15.46
 All currents are in uA. The ss rows use high and the ff rows low resistors
 and capacitors.
 
-The ring range with nring was measured by ``signoff sim signoff/raiclk.toml
-ring_bias`` at the same commit, on the schematic. The results are listed in
-the following table as fmax / fmin in MHz.
+The ring range with nring and the band bank's 1.15 um units was measured by
+``signoff sim signoff/raiclk.toml ring_bias`` on commit bd3c12b, on the
+schematic. The results are listed in the following table as fmax / fmin in
+MHz.
 
 ====== ============= ============= ============= =============
 Corner -40 C, 1.71 V -40 C, 1.89 V 125 C, 1.71 V 125 C, 1.89 V
 ====== ============= ============= ============= =============
-tt     1186 / 349    1262 / 365    1155 / 348    1201 / 353
-ss     964 / 235     1037 / 249    963 / 239     1005 / 244
-ff     1504 / 531    1582 / 548    1382 / 509    1436 / 516
+tt     1182 / 287    1258 / 302    1152 / 289    1198 / 294
+ss     961 / 192     1034 / 205    961 / 198     1003 / 202
+ff     1498 / 439    1577 / 455    1377 / 423    1431 / 430
 ====== ============= ============= ============= =============
 
-The top of the range holds with at least 20% of margin. The bottom misses
-500 MHz at all four ff conditions, by up to 10%, because R7 is low there and
-the nring unit current lies about 16% above its tt value at the same
-temperature.
+Both range rows hold at all twelve conditions, the top by at least 20% and
+the bottom by at least 9%. With nring alone and the earlier 1.0 um units,
+the bottom missed 500 MHz at all four ff conditions (doc/attempts,
+range_bias 2), because R7 is low there and the nring unit current lies about
+16% above its tt value at the same temperature.
 
 5 Design failures
 -----------------
@@ -650,12 +656,3 @@ levels.
 The comparator rows of the crossing table were made before vref carried the
 amplifier load and before the chop was added, and they were not repeated. The DAC rows come from the present
 DAC testbench with the amplifier load.
-
-The bottom of the ring range misses 500 MHz at ff with nring at 9.8 uA (see
-the ring_bias table of section 4). The ring bench stands in 80 uA for the
-eight nring diodes, which the cell matches at tt only. With R7 lengthened
-from 265 um to 315 um (8.4 uA at tt, 27 C, 1.8 V), the same ring_bias run
-met both rows at all 12 conditions, with a lowest fmax of 866.9 MHz (ss,
--40 C, 1.71 V) and a highest fmin of 477.5 MHz (ff, -40 C, 1.89 V). That
-change would need the ring bench's stand-in lowered to 67 uA and its K_VCO,
-supply gain and power rows run again, so it has not been made.

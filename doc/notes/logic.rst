@@ -280,35 +280,41 @@ only by the falling edge of rst_n.
 
 The cold start to the lock flag at 100 MHz is listed below by state for the
 worst of seeds 1 to 4 at each corner, in reference cycles, from the model
-bench's cold start on its own fit (model fitted to the schematic). tt is
-``signoff sim signoff/raiclk.toml model --corner tt`` at commit 8275136, ss
-and ff the same command at commit 80e5a7d. The LOCKED walk begins only after
-the lock flag, so it takes no part in these times, and the same command at
-commit 8c6db23 (tt) and 36ba65f (ss and ff), with the wider tie span, gave
-the same figures.
+bench's cold start on its own fit (model fitted to the schematic,
+``make bench BLOCK=model CORNER=<corner>`` on commit 7348064). The LOCKED walk
+begins only after the lock flag, so it takes no part in these times.
 
 ====================== ============ ============ ============ ===========
-State                  tt (seed 2)  ss (seed 4)  ff (seed 4)  Plan
+State                  tt (seed 1)  ss (seed 4)  ff (seed 1)  Plan
 ====================== ============ ============ ============ ===========
 BIAS                   65           65           65           64
-SEARCH                 1,016        1,017        1,016        950
-TRACK                  701          457          457          600
+SEARCH                 1,017        1,020        1,014        950
+TRACK                  421          557          340          600
 INJECT                 32           32           32           32
-LOCKED to lock flag    74           88           88           64
-Total (us)             18.88        16.59        16.58        17.1
+LOCKED to lock flag    74           74           74           64
+Total (us)             16.09        17.48        15.25        17.1
 ====================== ============ ============ ============ ===========
 
 SEARCH takes seven counts of 128 cycles, each after 8 cycles of settling and
 about 10 cycles of window handshake, so it runs about 0.7 us over the plan.
 TRACK is what moves between seeds and corners: the seed sets the band search's
 last residual and the ring's phase at the release of ftl_hold, and TRACK ran
-327 to 701 cycles over the four seeds at tt against 287 to 457 at ss and 238
-to 457 at ff. Its slowest seed at tt holds the cold start 1.1 us inside the
+301 to 421 cycles over the four seeds at tt against 447 to 557 at ss and 255
+to 340 at ff. At ss the 800 MHz band is band 3, where the band steps are
+largest. Its slowest seed holds the cold start 2.5 us inside the
 specification's 20 us. LOCKED waits for the first full 64-cycle count window
 and its handshake before the lock flag rises.
 
 6 Failures met
 --------------
+
+Held coarse steps in TRACK took 905 cycles at ss once the ring's tails moved
+to nring (``make bench BLOCK=model CORNER=ss`` on commit 7a1bd63). 800 MHz
+then lies in band 3, where the band steps are largest, and seed 4's first coarse turn came while the FTL was still pulling
+in. Every later coarse step waited for 64 cycles of held sign, nine of them,
+and the cold start took 20.96 us against 20. Fix: after the first held step,
+further steps the same way come every 8 cycles, which gives 557 cycles and
+17.48 us there.
 
 The bounded walk in LOCKED (Design review, R50, R57 and R59) met the following
 failures on its way in, each found by a test of the model's mirror

@@ -9,14 +9,14 @@ one vctrl device (W=10, L=1) whose source returns to vss through a
 res_high_po of W=1.41, L=25 (about 5.7 kohm). The mirror gates are fed from
 nbias through a res_high_po of about 1 kohm (W=0.35, L=1.2), and the gate
 capacitance of the tail units is the only capacitance of this local filter.
-In the core the ring's nbias port is driven by the bias cell's nring output,
-eight unit diodes at about 10 uA each at tt, and the ring bench stands in for
-it with 80 uA into eight unit devices.
+The ring's nbias port takes the bias cell's nring output, eight unit diodes
+at about 10 uA each at tt, and every bench that runs the ring drives it from
+the bias cell itself.
 
 Each output pair carries a six-bit band bank with NMOS switches to vss, PMOS
-keepers and a 2 um fixed MIM capacitor per node. The b0 unit is 1.1 um, and
-b1 to b5 use 1 um units. All figures below are from the schematic with 5 fF
-of estimated wire load per ring node and the output buffer cell on every
+keepers and a 2 um fixed MIM capacitor per node. The b0 unit is 1.265 um,
+and b1 to b5 use 1.15 um units. All figures below are from the schematic with
+5 fF of estimated wire load per ring node and the output buffer cell on every
 node.
 
 Device count
@@ -63,7 +63,9 @@ one fiftieth of the fastest period in its codes. The 800 MHz point, K_VCO and
 the supply gain are read at the loop's maximum step of 6.25 ps (step_ps).
 K_VCO is the slope, at the tuned vctrl, of a parabola through three settled
 points 50 mV apart, and kvdd_mhz_v is the frequency change between two
-settled runs at that vctrl with both supplies 20 mV apart. The time constant
+settled runs at that vctrl with every supply 20 mV apart. The two runs start
+from their own operating points, because nring takes longer than the bench's
+waits to settle after a supply step. The time constant
 of the local bias filter (settle_tau_ns) is fitted to the period-by-period
 frequency error from 4 ns after the start of a run, where the tail nodes
 leave their DC operating point. The bench fails when it is above 3.2 ns.
@@ -71,74 +73,27 @@ leave their DC operating point. The bench fails when it is above 3.2 ns.
 Results
 -------
 
-The results were produced by ``make bench BLOCK=ring CORNER=<corner>`` on
-the schematic.
+The results in the following table were produced by ``make bench BLOCK=ring
+CORNER=<corner>`` on commit 6cf136a (schematic).
 
-The commit of the run in the following table was not recorded.
-
-.. list-table:: Ring bench
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Lowest frequency, MHz
-     - 359
-     - 285
-     - 451
-   * - Highest frequency, MHz
-     - 1223
-     - 1090
-     - 1358
-   * - Least band overlap, %
-     - 71.7
-     - 53.6
-     - 81.5
-   * - Band span in the window, %
-     - 9.3 to 15.1
-     - 6.3 to 10.1
-     - 13.7 to 20.9
-   * - Top step, %
-     - 2.83
-     - 3.45
-     - 2.10
-   * - Frequency ratio, code 0 to 63
-     - 2.96
-     - 3.47
-     - 2.49
-   * - 800 MHz band
-     - 14
-     - 8
-     - 22
-   * - vctrl at 800 MHz, V
-     - 0.939
-     - 0.858
-     - 0.977
-   * - K_VCO at 800 MHz, MHz/V
-     - 177
-     - 149
-     - 195
-   * - Supply gain at 800 MHz, MHz/V
-     - 1.6
-     - 124
-     - -57
-   * - Ring power at 800 MHz, mW
-     - 2.67
-     - 2.39
-     - 2.87
-   * - Bias filter time constant, ns
-     - 2.19
-     - 2.52
-     - 1.98
-   * - Largest drift between windows, %
-     - 0.011
-     - 0.007
-     - 0.011
-   * - CPU time, s
-     - 441
-     - 369
-     - 719
+================================  ===========  ===========  ===========
+Figure                            tt           ss           ff
+================================  ===========  ===========  ===========
+Lowest frequency, MHz             298          197          455
+Highest frequency, MHz            1222         959          1575
+Least band overlap, %             68.4         63.9         73.6
+Band span in the window, %        9.1 to 15.0  9.4 to 14.3  9.6 to 16.4
+Top step, %                       3.81         4.62         2.96
+Frequency ratio, code 0 to 63     3.57         4.25         2.98
+800 MHz band                      11           3            25
+vctrl at 800 MHz, V               0.972        0.925        0.942
+K_VCO at 800 MHz, MHz/V           175          208          140
+Supply gain at 800 MHz, MHz/V     52           33           33
+Ring power at 800 MHz, mW         2.70         2.08         3.47
+Bias filter time constant, ns     2.23         2.81         1.80
+Largest drift between windows, %  0.011        0.011        0.007
+CPU time, s                       368          355          676
+================================  ===========  ===========  ===========
 
 The ring nodes are spaced by 45 degrees at every corner. No point needed a
 longer wait. The output buffer loads each ring node with about 2.3 fF (4.1 fC
@@ -173,27 +128,15 @@ The time constant measured by the ring bench is 2.0 to 2.5 ns over the three
 corners. A vctrl step across the window now leaves 0.3% or less in the
 second period after it (step_residual_pct).
 
-nbias from the bias cell
-------------------------
+Tail reference from the bias cell
+---------------------------------
 
-The eight nbias units of the bias cell draw 70 uA more than the single unit
-did and leave the nbias voltage and the start-up unchanged. The bias bench
-results with the eight units are listed in the following table. They were
-produced by ``make bench BLOCK=bias CORNER=<corner>`` on the schematic.
-
-The commit of the run in the following table was not recorded.
-
-==================================== ======= ======= =======
-Figure                               tt      ss      ff
-==================================== ======= ======= =======
-nbias unit current (uA)              10.00   9.85    10.46
-Supply current, enabled (uA)         117.8   111.3   128.6
-Supply current, disabled (nA)        1.2     39.2    0.2
-Start-up from bias_en (ns)           81      93      62
-Start-up after the supply ramp (ns)  61      72      48
-Start-up from the wrong state (ns)   86      117     63
-Bench CPU time (s)                   2.4     2.8     3.1
-==================================== ======= ======= =======
+The ring's tails take nring, a reference of the bias cell that falls with
+temperature, while the other blocks keep the beta multiplier's nbias (bias
+notes, section 1). nring is defined by eight unit diodes, so its impedance
+is an eighth of a single diode's and the tail mirrors recover from their
+kick as fast as they did on the bench's earlier 80 uA stand-in. Its unit
+current is 10.2, 8.0 and 12.7 uA at tt, ss and ff (bias notes, section 4).
 
 Control gain over corners
 -------------------------
@@ -245,6 +188,12 @@ W=10 was kept because it also holds the 50% overlap at ss. A gain that stays
 in the range needs a control path whose gain is set by a resistor at every
 corner rather than by a device near its threshold.
 
+The slopes above were read with the bench's fixed 80 uA in the tails. With
+nring, the tail current follows R7 (8.0 uA a unit at ss, 12.7 uA at ff), so
+the vctrl device carries a larger share of the tail at ss and a smaller one
+at ff. The ring bench now gives 175, 208 and 140 MHz/V at tt, ss and ff, so
+the plan's range is missed at tt and ss.
+
 Lowest band at ff
 -----------------
 
@@ -254,20 +203,23 @@ With the tail kept at 34 units, the lowest band at ff came to 501.6 MHz
 at ss was 1158 MHz against the 880 MHz that the plan asks for. The tail was
 cut to 30 units to move every band down by about 10%, and the degeneration
 resistor was lengthened from L=22 to L=25 so that the vctrl device keeps its
-share of the gain. The lowest band at ff is now 451 MHz and the highest band
-at ss 1090 MHz (ring bench).
+share of the gain. The lowest band at ff came to 451 MHz and the highest band
+at ss to 1090 MHz (ring bench, fixed 80 uA). With nring and the larger bank
+units they are 455 and 959 MHz (Results).
 
 Supply sensitivity
 ------------------
 
 The ring bench prints the frequency change per volt of supply at the
-800 MHz point (kvdd_mhz_v), from two settled runs 20 mV apart on the ring and
-buffer supplies with vctrl and nbias held. The plan asks for 100 MHz/V or
-less. The ring bench gives 1.6 MHz/V at tt, 124 MHz/V at ss and -57 MHz/V
-at ff, so ss misses the plan's figure. The sign changes between the corners,
-and its cause has not been separated. The PMOS pull-ups are not controlled,
-so the ring stage still needs control of both edges or a regulated supply
-before it is drawn.
+800 MHz point (kvdd_mhz_v), from two settled runs 20 mV apart on every
+supply with vctrl held, so the bias cell's own supply dependence is
+included. The plan asks for 100 MHz/V or less. The ring bench gives 52, 33
+and 33 MHz/V at tt, ss and ff, but 276 and 269 MHz/V at the two crossings
+with ss devices at 1.71 V (section Crossings). With the fixed 80 uA in the tails it gave
+1.6, 124 and -57 MHz/V, and the regulated supply below showed that a tail
+reference following vdd by 29 mV/V, as nbias does, adds 90 to 180 MHz/V.
+nring moves by 8%/V of vdd against 28%/V for nbias. The PMOS pull-ups are
+still not controlled.
 
 Common-mode latch
 -----------------
@@ -319,29 +271,28 @@ Each bit's switched capacitance is its code against code 0, and its error is
 taken against its binary weight in units of the slope of a straight line
 fitted to all codes. The bank_monotonic row needs every step between
 adjacent codes to be positive, and bank_weights allows a bit error of 20%.
-The bench gave the results in the following table (schematic).
-
-The commit of the run in the following table was not recorded.
+The bench gave the results in the following table (``make bench
+BLOCK=band_bank CORNER=<corner>`` on commit 6cf136a, schematic).
 
 ==================================== ========== ========== ==========
 Figure                               tt         ss         ff
 ==================================== ========== ========== ==========
-Code 0 (fF)                          24.57      28.26      21.28
-Code 63 (fF)                         177.39     229.24     133.99
-Bit 0 (fF)                           2.299      3.109      1.609
-Bit 1 (fF)                           4.382      5.836      3.134
-Bit 2 (fF)                           9.336      12.332     6.808
-Bit 3 (fF)                           19.229     25.304     14.150
-Bit 4 (fF)                           39.011     51.265     28.828
-Bit 5 (fF)                           78.564     103.136    58.183
-Fitted unit (fF)                     2.447      3.214      1.811
-Least step (fF)                      2.083      2.727      1.525
-Largest bit error (%)                -10.46     -9.22      -13.46
-Bench CPU time (s)                   4.1        4.8        4.7
+Code 0 (fF)                          24.79      28.46      21.50
+Code 63 (fF)                         223.39     283.20     172.03
+Bit 0 (fF)                           3.161      4.115      2.324
+Bit 1 (fF)                           5.819      7.485      4.326
+Bit 2 (fF)                           12.226     15.698     9.198
+Bit 3 (fF)                           25.020     32.087     18.932
+Bit 4 (fF)                           50.606     64.905     38.399
+Bit 5 (fF)                           101.767    130.450    77.346
+Fitted unit (fF)                     3.172      4.067      2.409
+Least step (fF)                      2.658      3.370      2.002
+Largest bit error (%)                -8.28      -7.98      -10.23
+Bench CPU time (s)                   4.7        5.0        5.0
 ==================================== ========== ========== ==========
 
 The largest error is that of bit 1 at every corner, and the least step is a
-bit 1 step. The off-state junctions of the bit 1 switch and keeper are about
+bit 0 step. The off-state junctions of the bit 1 switch and keeper are about
 as large as those of bit 0, but only the bit 0 capacitor is enlarged to make
 up for them. The error is largest at ff, where the MIM capacitance is lowest.
 
@@ -355,7 +306,8 @@ switches 32 units and bit 5 switches 16. Codes 0 and 63 keep their
 capacitance within about 1%, so the range rows do not see it. The fault is
 aimed at the bank_monotonic row of the band bank bench, which runs in
 seconds, and not at the ring bench (Design review, R29 and R40). On a
-patched copy (schematic) the band bank bench read a step from code 31 to 32
+patched copy of the bank with its earlier 1.0 um units (schematic) the band
+bank bench read a step from code 31 to 32
 of -78.9, -100.9 and -59.0 fF and a bit 4 error of 157, 153 and 160% at tt,
 ss and ff, so both bank rows fail.
 
@@ -398,52 +350,37 @@ CPU time).
 Crossings
 ---------
 
-The ring bench was run once outside CI at the four crossings of the
-specification's ranges (``make bench BLOCK=ring CORNER=<crossing>``, each
-crossing in its own run, schematic), with its fixed 80 uA in place of the
-bias cell. With that stand-in every range row holds there, and the supply
-gain is highest at slow and cold. The results are listed in the following
+The ring bench was run at the four crossings of the specification's ranges
+(``make bench BLOCK=ring CORNER=<crossing>``, each crossing in its own run,
+schematic), with the ring's tails on nring from the bias cell. slow_cold and
+fast_hot_low ran on commit 7a1bd63 and the other two on commit 7348064, which
+holds the same circuits and bench. Every range row holds there. The results are listed in the following
 table.
 
-The commit of the run in the following table was not recorded.
+==============================  =========  ============  ===============  ================
+Figure                          slow_cold  fast_hot_low  ss_low_passives  ff_high_passives
+==============================  =========  ============  ===============  ================
+Lowest frequency, MHz           192        423           385              227
+Highest frequency, MHz          959        1375          1208             1171
+Least band overlap, %           51.7       65.2          53.8             71.6
+800 MHz band                    3          21            16               7
+vctrl at 800 MHz, V             0.926      0.900         0.942            1.095
+K_VCO at 800 MHz, MHz/V         173        150           112              208
+Supply gain at 800 MHz, MHz/V   276        47            269              -6
+Bias settling tau, ns           2.26       2.39          2.28             2.05
+Bench CPU time, s               512        557           457              660
+==============================  =========  ============  ===============  ================
 
-=============================  =========  ============  ===============  ================
-Figure                         slow_cold  fast_hot_low  ss_low_passives  ff_high_passives
-=============================  =========  ============  ===============  ================
-Lowest frequency, MHz          245        490           432              298
-Highest frequency, MHz         992        1344          1159             1252
-Least band overlap, %          55.0       69.5          65.4             72.8
-800 MHz band                   5          25            17               11
-vctrl at 800 MHz, V            0.954      0.848         0.862            1.054
-K_VCO at 800 MHz, MHz/V        151        160           157              176
-Supply gain at 800 MHz, MHz/V  258        -21           134              -59
-Bias settling tau, ns          2.17       2.41          2.35             2.18
-Bench CPU time, s              531        653           590              967
-=============================  =========  ============  ===============  ================
+The supply gain is highest with ss devices at 1.71 V, which adds to the
+ring_supply item of the pending list.
 
-With the stand-in, the lowest band at fast and hot with a low supply reaches
-490 MHz, 10 MHz inside the range row. The supply gain of 258 MHz/V at slow
-and cold adds to the ring_supply item of the pending list.
-
-The stand-in hides the temperature coefficient of the bias cell. The beta
-multiplier's unit current is 9.85 to 10.46 uA at tt, ss and ff (bias bench,
-table above), where process and temperature offset each other, but 6.5 uA at
-slow_cold and 15.4 uA at fast_hot_low (bias bench at the crossings, bias
-notes section 4, schematic). The ring and bias bench
-(``bench/ring_bias.py``) drives the ring from the bias cell, loads it as the
-core does and holds vctrl at the cell's own vlo or vhi. Its figures at both
-ends of the temperature and supply ranges are listed in the following table
-(signoff sim of the ring_bias bench on commit 449a8c2, schematic). With the
-bias cell in place, band 0 reaches only 739 MHz at ss, -40 C and 1.71 V, and
-band 63 comes down only to 639 and 676 MHz at ff and 125 C, so the range rows
-fail there (range_high_bias and range_low_bias, pending). The ring's tail
-reference or its bank must absorb the spread of the unit current. A larger
-bank alone met both rows but left the band overlap at ss at 29.3%, and a
-ring reference from a Vgs-over-R current met the top but missed the bottom
-at ff by up to 10% (doc/attempts, range_bias 1 and 2). The bench was first built around the
-whole of raiclk_core, whose operating point did not converge (gmin and
-source stepping failed, and the transient operating point ran for over
-20 minutes), so it now holds the ring with the core's loads on its nets.
+The ring and bias bench (``bench/ring_bias.py``) loads the ring as the core
+does and holds vctrl at the cell's own vlo or vhi, at both ends of the
+temperature and supply ranges with each corner's process and passives. Its
+figures are listed in the following table (``signoff sim
+signoff/raiclk.toml ring_bias`` on commit bd3c12b, schematic). Band 0 at vhi
+stays at least 20% above 800 MHz and band 63 at vlo at least 9% below
+500 MHz (range_high_bias and range_low_bias).
 
 .. list-table:: Band 0 at vhi and band 63 at vlo with the bias cell (MHz)
    :header-rows: 1
@@ -454,20 +391,41 @@ source stepping failed, and the transient operating point ran for over
      - 125 C, 1.71 V
      - 125 C, 1.89 V
    * - tt
-     - 957 and 267
-     - 1042 and 285
-     - 1330 and 425
-     - 1432 and 447
+     - 1182 and 287
+     - 1258 and 302
+     - 1152 and 289
+     - 1198 and 294
    * - ss
-     - 739 and 164
-     - 812 and 179
-     - 1077 and 280
-     - 1160 and 296
+     - 961 and 192
+     - 1034 and 205
+     - 961 and 198
+     - 1003 and 202
    * - ff
-     - 1286 and 438
-     - 1382 and 462
-     - 1616 and 639
-     - 1746 and 676
+     - 1498 and 439
+     - 1577 and 455
+     - 1377 and 423
+     - 1431 and 430
+
+Unit current over temperature
+-----------------------------
+
+The ring bench first stood in a fixed 80 uA into eight unit diodes for the
+bias cell, and the ring's tails copied the beta multiplier's nbias. The
+stand-in matched the cell at tt, ss and ff, where process and temperature
+offset each other, but the multiplier gives 6.5 uA a unit at slow_cold and
+15.4 uA at fast_hot_low (bias notes, section 4). The first ring and bias
+bench runs (CI run of commit f7f2aac, schematic) read band 0 at 739 MHz at
+ss, -40 C, 1.71 V and band 63 at 639 and 676 MHz at ff, 125 C, so both
+range rows failed there, while the ring bench at the crossings had passed
+with its stand-in. A larger bank alone met both rows but left the band
+overlap at ss at 29.3%, and nring alone missed the bottom at ff by up to
+10% (doc/attempts, range_bias 1 and 2). Fix: the tails take nring, which
+falls with temperature, the bank's units grew to 1.15 um (range_bias 3),
+and every bench that runs the ring drives it from the bias cell. The ring and
+bias bench was first built around the whole of raiclk_core, whose operating
+point did not converge (gmin and source stepping failed, and the transient
+operating point ran for over 20 minutes), so it holds the ring with the
+core's loads on its nets.
 
 Regulated supply tried
 ----------------------
@@ -480,13 +438,14 @@ both the tails and the regulator's reference. On the lower supply K_VCO at
 the operating point fell to 99.5 MHz/V at ss, where the model's noise
 bandwidth (0.60 MHz) and pull-in (2.82%) fell below their rows, and the
 injection's stable zero moved 35 ps earlier at tt. The change was taken out
-(doc/attempts, ring_supply 1). A bias cell whose nbias does not follow vdd
-comes first, then the supply and the filter's attenuation together.
+(doc/attempts, ring_supply 1). The ring's tails have since moved to nring,
+whose supply dependence is about a third of nbias's.
 
 Open items
 ----------
 
-K_VCO at 800 MHz is above 170 MHz/V at tt and ff, and the supply gain at ss
-is above 100 MHz/V, as described above. The ff bench takes 719 s of CPU time
-against an aim of 600 s, most of it in the band table at steps of 13 to
-32 ps. The band banks keep the ring above its device budget.
+K_VCO at 800 MHz is above 170 MHz/V at tt and ss, and the supply gain with
+ss devices at 1.71 V is above 100 MHz/V, as described above. The ff
+bench takes 676 s of CPU time against an aim of 600 s, most of it in the band
+table at its shortest steps. The band banks keep the ring above its device
+budget.

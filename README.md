@@ -99,8 +99,8 @@ Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 | lock_polarity | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
 | bank_monotonic | at least 0 | fF | 2.083 | 2.727 | 1.525 | schematic |  |
 | bank_weights | at most 20 | % | 10.46 | 9.22 | 13.46 | schematic |  |
-| range_high_bias | at least 800 | MHz | 957.26 to 1431.9 (4 samples) | 739.39 to 1160.3 (4 samples) | 1285.5 to 1746 (4 samples) | schematic | pending |
-| range_low_bias | at most 500 | MHz | 266.65 to 447.45 (4 samples) | 164.2 to 296.17 (4 samples) | 438.39 to 676.39 (4 samples) | schematic | pending |
+| range_high_bias | at least 800 | MHz | 957.26 to 1431.9 (4 samples) | 739.39 to 1160.3 (4 samples) | 1285.5 to 1746 (4 samples) | schematic |  |
+| range_low_bias | at most 500 | MHz | 266.65 to 447.45 (4 samples) | 164.2 to 296.17 (4 samples) | 438.39 to 676.39 (4 samples) | schematic |  |
 | aligndet_transfer | at least 0.65 | mV/ps | 1.0068 | 0.9804 | 1.0992 | schematic |  |
 | aligndet_decisions | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
 | aligndet_single_state | at most 6 at tt | ps | 11.569 |  |  | schematic | pending |
@@ -158,14 +158,13 @@ after a stop. The cases that depend on the plant (steady lock, capture,
 centring with offsets, a stuck or offset alignment detector, cold start) run
 again in the model bench on its own fit at each corner.
 
-The ring bench feeds the ring's tails from a fixed 80 uA into eight unit
-diodes, which matches the bias cell at tt, ss and ff. The ring and bias bench
-(bench/ring_bias.py) drives the ring from the bias cell itself at -40 and
-125 C and at 1.71 and 1.89 V. There the beta multiplier's unit current
-spreads from 6.5 to 15.4 uA (bias bench at the crossings, schematic), and
-the range misses 800 MHz at ss and -40 C and 500 MHz at ff and 125 C
-(range_high_bias and range_low_bias in the CI run of commit f7f2aac,
-schematic, pending).
+The ring's tails take nring, a reference in the bias cell that falls with
+temperature, while the other blocks keep the beta multiplier's nbias, whose
+unit current spreads from 6.5 to 15.4 uA over temperature and supply (bias
+bench at the crossings, schematic). Every bench that runs the ring drives it
+from the bias cell. The ring and bias bench (bench/ring_bias.py) loads the
+ring as the core does and reads band 0 at vhi and band 63 at vlo at -40 and
+125 C and at 1.71 and 1.89 V, for range_high_bias and range_low_bias.
 
 The ring is drawn in Magic (layout/ring.tcl, `make layout`), and
 `signoff run signoff/ring.toml` checks its DRC and LVS and reads its highest
