@@ -85,8 +85,8 @@ that the spacing across the pulse is longer than the undisturbed one, so the
 first edge comes late. In the bench runs the first-edge shift rose with the
 correction per pulse at every corner (0.9 to 2 ps a ps), so first_late high
 means that the correction is too positive and the ring runs fast. K_VCO is
-positive here (178, 149 and 195 MHz/V at tt, ss and ff on the 800 MHz band),
-so the ring must run slower at a lower vctrl, and the centring must step vref
+positive at every corner (ring design notes, section Results), so the ring
+must run slower at a lower vctrl, and the centring must step vref
 down while first_late is high and up while it is low.
 
 1.2 Reading sequence

@@ -135,7 +135,9 @@ compared. With the sweep of this section at tt (band 13, 0.8587 V), it read
 ---------
 
 All figures are from the schematic of the reworked ring, at the loop step
-of 6.25 ps. The tt figures come from ``make bench BLOCK=prc CORNER=tt``,
+of 6.25 ps, with the ring's tails on the ring bench's earlier fixed 80 uA
+and the bank's earlier 1.0 um units. The model bench reads the hold ranges
+of the present ring at each corner (datasheet). The tt figures come from ``make bench BLOCK=prc CORNER=tt``,
 whose band table and tuning put the 800 MHz point at band 14 and 0.946 V
 and the 500 MHz point at band 40 and 0.957 V. The ss and ff
 figures come from ``prc.measure`` at the 800 MHz points of the ring bench
