@@ -108,15 +108,18 @@ cycle and so the injection lock point depend on the time step, so the
 injection links must run at the window's step. The loop bench now runs every
 transistor deck at 6.25 ps, and its presets come from the fitted model.
 
-The ring runs about 1% slower in the core than on its bench
------------------------------------------------------------
+The ring runs slower in the core than on its bench
+--------------------------------------------------
 
 At tt, band 13 and vctrl 0.842 V, the ring in the whole core ran 1.1% slower
 with the filter held and injection off than the model fitted to the ring
 bench predicts (bench/loop.py, run ``ring``). On the ring bench the same point
-agrees with the model within 0.01%. The cause has not been isolated; the ring
-bench feeds nbias from an ideal 80 uA and loads only the buffer outputs of
-stages 2 and 4. The loop bench therefore measures the ring in the core,
+agrees with the model within 0.01%. The ring bench then fed the ring's tails
+from an ideal 80 uA, and it loads only the buffer outputs of stages 2 and 4.
+With the tails on the bias cell's nring in both, the core's ring reads
+-1.44, -0.39 and -0.86% from the model at tt, ss and ff (``make bench
+BLOCK=loop`` on commit 7a1bd63, ring_eps_pct), so the rest of the cause is
+not isolated. The loop bench therefore measures the ring in the core,
 free-running at the model's preset, and shifts the model's ring by the error
 it reads before any preset is taken from it.
 
@@ -296,10 +299,11 @@ presets of vctrl and the node then move by that amount, and from the second
 move on the last two checks scale it by the ratio they show. Every check
 hands the amplifier, DAC and detector state at its end to the next preset.
 The measured run starts only once a check is within 0.02% of the plan and
-the DJ change still to come is within 3 ps. Its window is judged the same
-way from the node's own drift, and reads locked 0 above 3 ps.
+the DJ change still to come is within 1.5 ps, or after the third check. Its
+window is judged the same way from the node's own drift, and reads locked 0
+above 3 ps.
 
-Four readings failed on the way, each at a run of all three corners.
+Five readings failed on the way.
 
 * vctrl's drift over a ten-cycle check read 11 to 16 mV/us where the slow
   mode drifts about 1 mV/us, because vctrl also carries each pulse's kick
@@ -314,6 +318,11 @@ Four readings failed on the way, each at a run of all three corners.
   detector follows it at beta a cycle. The measured run at ss read 5.9 ps of
   DJ still to come after a ten-cycle check had read 0.5 ps. The settling
   checks now run 20 cycles.
+* With the ring's tails on nring, K_VCO at ss rose from 148 to 215 MHz/V,
+  so a millivolt of vctrl still to come costs more DJ. The second check at ss
+  read 1.9 ps still to come and stopped the checks at the then 3 ps, and the
+  measured window read 4.1 ps (``make bench BLOCK=loop CORNER=ss`` on commit
+  7a1bd63). The checks now stop at 1.5 ps.
 * The amplifier output against the node, divided by (R1 + R2) C, read the
   node's drift 2.3 times low at tt (0.2 against 0.46 mV/us in the window),
   because the pulse's coupling into vctrl adds a charge of its own each
