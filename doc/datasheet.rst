@@ -155,7 +155,7 @@ route_violations        at most 0 at tt                not run                  
 antenna_violations      at most 0 at tt                not run                                                                                           pending
 lockcode_margin         at least 150          ps       235.681                      199.279                      244.569                      schematic
 correction              -6 to 6               ps       -2.53677                     -0.443418                    4.97731                      schematic
-first_edge              -4 to 4               ps       -6.92293                     -3.25462                     2.42702                      schematic  pending
+first_edge              -4 to 4               ps       -6.92293                     -3.25462                     2.42702                      schematic
 quad_edge               -3 to 3               deg      -1.28132                     0.43624                      0.864411                     schematic
 logic_on_fit            at most 0                      0.0                          0.0                          0.0                          schematic
 align_sign              at least 100          %        100.0                        100.0                        100.0                        schematic
@@ -163,7 +163,7 @@ align_swept             at least 1                     0.0                      
 align_inverts           at least 1                     0.0                          0.0                          1.0                          schematic  pending
 align_null_direct       -4 to 4               ps       -0.456155                    -0.594226                    1.66773                      schematic
 align_null_swapped      -4 to 4               ps       -0.4621                      -0.607575                    1.63533                      schematic
-align_turned            at least 1                     0.0                          1.0                          1.0                          schematic  pending
+align_turned            at least 1                     0.0                          1.0                          1.0                          schematic
 lock_polarity           at least 1                     1.0                          1.0                          1.0                          schematic
 bank_monotonic          at least 0            fF       2.083                        2.727                        1.525                        schematic
 bank_weights            at most 20            %        10.46                        9.22                         13.46                        schematic

@@ -322,7 +322,10 @@ Five readings failed on the way.
   so a millivolt of vctrl still to come costs more DJ. The second check at ss
   read 1.9 ps still to come and stopped the checks at the then 3 ps, and the
   measured window read 4.1 ps (``make bench BLOCK=loop CORNER=ss`` on commit
-  7a1bd63). The checks now stop at 1.5 ps.
+  7a1bd63). The checks now stop at 1.5 ps, and at ss the third check read
+  0.09 ps, but the window still read 4.04 ps (CI run of commit c5453db), so
+  the drift lies in the measured window itself. Lock at ss stays open
+  (doc/attempts, lock 1).
 * The amplifier output against the node, divided by (R1 + R2) C, read the
   node's drift 2.3 times low at tt (0.2 against 0.46 mV/us in the window),
   because the pulse's coupling into vctrl adds a charge of its own each
