@@ -9,6 +9,9 @@ that run (figures.csv), the time of each CI stage (stages.csv) and the commit
 and date of the run (run.toml). `make record` writes it from build/ after
 .ci/run, and `make datasheet` writes every results table from it, with the
 limits read from the configurations and the pending rows from signoff/pending.
+Where the circuit has changed since the recorded run, a sentence under the key
+circuit in run.toml says how, and stands above every table until the next
+record replaces it.
 A figure that the record does not hold is printed as "not run".
 
 While working, run folders given on the command line fill the bench tables
@@ -300,6 +303,8 @@ class Record:
         for key in ("commit", "date", "source"):
             if not str(self.run.get(key, "")).strip():
                 raise DatasheetError(f"{run}: no {key}")
+        if "circuit" in self.run and not str(self.run["circuit"]).strip():
+            raise DatasheetError(f"{run}: circuit is empty")
 
         self.values, self.netlists = {}, {}
         for config in configs or CONFIGS:
@@ -329,12 +334,15 @@ class Record:
         return f"the record in doc/record (CI run of commit {self.run['commit']})"
 
     def line(self, whole=False):
-        """The visible sentence above each table that names the run."""
+        """The visible sentences above each table that name the run and, where
+        the record's circuit is not the current one, say how it differs."""
         date = self.run["date"]
         when = "date not recorded" if date == "not recorded" else f"run on {date}"
         text = f"Record of the CI run of commit {self.run['commit']} ({when})."
         if self.run.get("provisional"):
             text += f" {self.run['provisional']}" if whole else " Provisional record."
+        if "circuit" in self.run:
+            text += f" {self.run['circuit'].strip()}"
         return text
 
     # the same calls as Runs, for the bench tables

@@ -118,7 +118,7 @@ gives the least and the greatest of them.
 .. datasheet.py table: rows_raiclk
 .. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/raiclk.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 ======================= ===================== ======== ============================ ============================ ============================ ========== ========
 Row                     Limit                 Unit     tt                           ss                           ff                           Netlist    Pending
@@ -183,7 +183,7 @@ extracted ring, with the output buffers from their schematic.
 .. datasheet.py table: rows_ring
 .. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/ring.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 ================ ============ ======== ======== ======== ======== ========= ========
 Row              Limit        Unit     tt       ss       ff       Netlist   Pending
@@ -205,7 +205,7 @@ every ring node.
 .. datasheet.py table: block
 .. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -315,7 +315,7 @@ fitted to the schematic.
 .. datasheet.py table: model
 .. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): model.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 =============== ======== ======== ======== ===========
 Figure          tt       ss       ff       Limit
@@ -342,7 +342,7 @@ which runs outside CI because no row reads it.
 .. datasheet.py table: loop
 .. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): lock500, loop.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 ========================== ======== ======== ======== ==========
 Figure                     tt       ss       ff       Limit
@@ -408,7 +408,7 @@ responses at tt.
 .. datasheet.py table: step
 .. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): loop.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 ==================== ======== ======== ======== ========
 Figure               tt       ss       ff       Limit
@@ -512,7 +512,7 @@ clock or as an asynchronous reset.
 .. datasheet.py table: logic
 .. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): logic.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 ==================== ======== ========
 Figure               Value    Limit

@@ -273,6 +273,22 @@ def test_cpu_of_runs_at_temperatures_and_supplies_adds_up(setup):
     assert markdown_row(readme, "ring_bias") == ["ring_bias", "332", "not run", "not run"]
 
 
+def test_circuit_sentence_stands_above_every_table(setup):
+    (setup["record"] / "run.toml").write_text(
+        'commit = "abc1234"\ndate = "2026-12-20 10:00 UTC"\nsource = "a test run"\n'
+        'circuit = "This record predates the wider bank."\n')
+    sheet, readme = run(setup)
+    tables = len(datasheet.TABLES) + len(setup["configs"])
+    assert sheet.count("This record predates the wider bank.") == tables
+    assert readme.count("This record predates the wider bank.") == len(setup["configs"]) + 2
+    assert sheet.count("Record of the CI run of commit abc1234") == tables
+
+
+def test_record_without_circuit_sentence_has_none(setup):
+    sheet, readme = run(setup)
+    assert "predates" not in sheet + readme
+
+
 def test_second_run_changes_nothing(setup):
     first = run(setup)
     assert run(setup) == first
@@ -284,6 +300,8 @@ def test_second_run_changes_nothing(setup):
 @pytest.mark.parametrize("damage, message", [
     (lambda record: (record / "run.toml").unlink(), "no run.toml"),
     (lambda record: (record / "run.toml").write_text('commit = "abc1234"\nsource = "x"\n'), "no date"),
+    (lambda record: (record / "run.toml").write_text('commit = "abc1234"\ndate = "d"\nsource = "x"\n'
+                                                      'circuit = " "\n'), "circuit is empty"),
     (lambda record: (record / "ring.csv").unlink(), "holds no ring.csv"),
     (lambda record: (record / "stages.csv").unlink(), "holds no stages.csv"),
     (lambda record: (record / "raiclk.csv").write_text("row,value\nrange_low,1\n"), "first line"),

@@ -51,7 +51,7 @@ the other figures that the benches printed in that run.
 <!-- datasheet.py table: rows_raiclk -->
 <!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
 <!-- datasheet.py table: rows_ring -->
 <!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -217,7 +217,7 @@ commit c985158, before the ring and bias bench was added).
 <!-- datasheet.py table: stages -->
 <!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), stages.csv. -->
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 | Stage | Time (s) |
 |---|---|
@@ -234,7 +234,7 @@ The CPU time of each bench in the same run is listed below.
 <!-- datasheet.py table: cpu -->
 <!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), each bench's cpu_s. -->
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC).
+Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
