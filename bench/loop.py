@@ -71,7 +71,6 @@ FILTER_NODE = "xcore.xfilt.x"
 START_ERROR_LIMIT = 0.02
 START_RUN_LIMIT = 0.05
 SETTLE_LIMIT_PS = 3.0
-SETTLE_STOP_PS = 1.5
 
 # The reference moves 60 ps earlier after the window. The step stands well
 # above the sawtooth (15 to 23 ps), and a step earlier lowers the retard asked
@@ -724,9 +723,8 @@ def settle_checks(lock, model, plan, tau):
     move of vctrl still to come, and each later check, from the moved preset,
     gives the real ratio of the move to the estimate, so the preset moves to
     where the line through the last two drifts crosses zero. The checks stop
-    once a check confirms its plan's error and leaves at most SETTLE_STOP_PS
-    of DJ change to come, half the final deck's SETTLE_LIMIT_PS, because a
-    check's estimate of that change has read 2.2 ps below the final deck's. The plan's error moves with the presets along
+    once a check confirms its plan's error and leaves at most SETTLE_LIMIT_PS
+    of DJ change to come. The plan's error moves with the presets along
     K_VCO, because the model's own equilibrium sits several millivolts off the
     transistors'.
     """
@@ -747,7 +745,7 @@ def settle_checks(lock, model, plan, tau):
         last = (plan["vctrl"], estimate)
         change = settling.dj_change_ps(move, kvco, lock.rate.fref)
         status = {"confirmed": int(offset <= START_ERROR_LIMIT),
-                  "settled": int(change <= SETTLE_STOP_PS)}
+                  "settled": int(change <= SETTLE_LIMIT_PS)}
         lock.say(f"{name}_offset_pct", offset, ".4g")
         lock.say(f"{name}_settle_ps", change, ".4g")
         lock.say(f"{name}_move_mv", move * 1e3, ".4g")

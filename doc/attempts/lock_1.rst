@@ -13,4 +13,5 @@ locked with 0.85 ps.
 Run: CI run of commit c5453db, and ``make bench BLOCK=loop CORNER=ss`` on
 commit 7a1bd63 before the change (schematic).
 
-Result: lock at ss missed; the drift lies in the measured window.
+Result: lock at ss missed; the drift lies in the measured window. The
+change was taken back, because it only added a third check at tt and ss.

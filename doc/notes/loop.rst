@@ -299,7 +299,7 @@ presets of vctrl and the node then move by that amount, and from the second
 move on the last two checks scale it by the ratio they show. Every check
 hands the amplifier, DAC and detector state at its end to the next preset.
 The measured run starts only once a check is within 0.02% of the plan and
-the DJ change still to come is within 1.5 ps, or after the third check. Its
+the DJ change still to come is within 3 ps, or after the third check. Its
 window is judged the same way from the node's own drift, and reads locked 0
 above 3 ps.
 
@@ -322,10 +322,11 @@ Five readings failed on the way.
   so a millivolt of vctrl still to come costs more DJ. The second check at ss
   read 1.9 ps still to come and stopped the checks at the then 3 ps, and the
   measured window read 4.1 ps (``make bench BLOCK=loop CORNER=ss`` on commit
-  7a1bd63). The checks now stop at 1.5 ps, and at ss the third check read
-  0.09 ps, but the window still read 4.04 ps (CI run of commit c5453db), so
-  the drift lies in the measured window itself. Lock at ss stays open
-  (doc/attempts, lock 1).
+  7a1bd63). With the checks stopped at 1.5 ps instead, the third check at
+  ss read 0.09 ps and the window still read 4.04 ps (CI run of commit
+  c5453db), so the stop was not the cause and went back to 3 ps; the drift
+  lies in the measured window itself. Lock at ss stays open (doc/attempts,
+  lock 1).
 * The amplifier output against the node, divided by (R1 + R2) C, read the
   node's drift 2.3 times low at tt (0.2 against 0.46 mV/us in the window),
   because the pulse's coupling into vctrl adds a charge of its own each
