@@ -637,7 +637,8 @@ def converge(lock, model, plan):
     checks, whose pull-in sweeps the detector across the pulse, gives the
     detector's transfer and each chop state's null against the spacing shift
     of the same pulse. The code then moves once, to the code nearest the mean
-    of the two states' turns, with the matched model's presets there.
+    of the two states' turns, with the matched model's presets there, which a
+    settling check at that code moves by its drift.
     """
     tau = model.loop.slow_mode(model.prediction["state"])
     lock.say("slow_tau_us", tau * 1e6, ".4g")
@@ -666,7 +667,10 @@ def converge(lock, model, plan):
         # point solves them again.
         handed = {node: value for node, value in plan["handed"].items()
                   if not node.startswith(SOLVED)}
+        settled = plan["vctrl"]
         plan = model.at(placed["code"]) | {"handed": handed}
+        plan = placed_check(lock, model, plan, tau, status["ratio"],
+                            abs(plan["vctrl"] - settled))
     lock.say("vctrl_final_v", plan["vctrl"])
     lock.say("start_confirmed", status["confirmed"], "d")
     return plan, status | {"placed": placed}, tau
@@ -732,16 +736,17 @@ def settle_checks(lock, model, plan, tau):
     kvco = model.loop.ring.kvco
     rows, last, found = [], None, None
     status = {"confirmed": 0, "settled": 0}
+    ratio = 1.0
     for index in range(1, SETTLE_CHECKS + 1):
         name = f"settle{index}"
         found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
         rows += found["rows"]
         offset = 100 * abs(found["eps"] - plan["eps"])
         estimate = settling.remaining(found["drift"], tau)
-        move = estimate
         if last is not None and last[1] != estimate:
-            ratio = (plan["vctrl"] - last[0]) / (last[1] - estimate)
-            move *= float(np.clip(ratio, 1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
+            ratio = float(np.clip((plan["vctrl"] - last[0]) / (last[1] - estimate),
+                                  1 / MOVE_RATIO_MAX, MOVE_RATIO_MAX))
+        move = estimate * ratio
         last = (plan["vctrl"], estimate)
         change = settling.dj_change_ps(move, kvco, lock.rate.fref)
         status = {"confirmed": int(offset <= START_ERROR_LIMIT),
@@ -756,7 +761,40 @@ def settle_checks(lock, model, plan, tau):
         if status["confirmed"] and status["settled"]:
             break
     lock.say("settle_checks", index, "d")
-    return plan, status | {"rows": rows, "checks": index}, found
+    lock.say("settle_ratio", ratio, ".4g")
+    return plan, status | {"rows": rows, "checks": index, "ratio": ratio}, found
+
+
+def placed_check(lock, model, plan, tau, ratio, change):
+    """A settling check at the placed code, from the matched model's presets.
+
+    The model's change of vctrl over a move of the code is only as good as
+    its loop gain there, and at ss a move of ten codes left the measured
+    window 1.5 mV from its lock (4 ps of DJ still to come). The check's node
+    drift, scaled by the ratio of real move to estimate that the checks at
+    the model's code showed, moves the presets, and the check hands its
+    amplifier, DAC and detector state, now at the placed code, to the
+    measured deck. A move larger than the model's whole change over the
+    code move means that the check left the lock it started from, as at ff,
+    where its detector read 122 mV; the model's presets then stand.
+    """
+    f0 = RATIO * lock.rate.fref
+    kvco = model.loop.ring.kvco
+    found = lock.check(plan, "placed", SETTLE_CHECK_CYCLES, read=False)
+    offset = 100 * abs(found["eps"] - plan["eps"])
+    move = settling.remaining(found["drift"], tau) * ratio
+    used = int(abs(move) <= change)
+    lock.say("placed_offset_pct", offset, ".4g")
+    lock.say("placed_settle_ps", settling.dj_change_ps(move, kvco, lock.rate.fref), ".4g")
+    lock.say("placed_move_mv", move * 1e3, ".4g")
+    lock.say("placed_model_change_mv", change * 1e3, ".4g")
+    lock.say("placed_used", used, "d")
+    if not used:
+        return plan
+    vctrl = plan["vctrl"] + move
+    return plan | {"vctrl": vctrl, "node": plan["node"] + move,
+                   "eps": found["eps"] + kvco * (vctrl - found["vctrl"]) / f0,
+                   "handed": found["handed"]}
 
 
 def lock_in(env, runner, model=None):

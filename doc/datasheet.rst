@@ -155,7 +155,7 @@ route_violations        at most 0 at tt                not run                  
 antenna_violations      at most 0 at tt                not run                                                                                           pending
 lockcode_margin         at least 150          ps       235.681                      199.279                      244.569                      schematic
 correction              -6 to 6               ps       -2.53677                     -0.443418                    4.97731                      schematic
-first_edge              -4 to 4               ps       -6.92293                     -3.25462                     2.42702                      schematic
+first_edge              -4 to 4               ps       -6.92293                     -3.25462                     2.42702                      schematic  pending
 quad_edge               -3 to 3               deg      -1.28132                     0.43624                      0.864411                     schematic
 logic_on_fit            at most 0                      0.0                          0.0                          0.0                          schematic
 align_sign              at least 100          %        100.0                        100.0                        100.0                        schematic

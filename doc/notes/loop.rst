@@ -299,11 +299,15 @@ presets of vctrl and the node then move by that amount, and from the second
 move on the last two checks scale it by the ratio they show. Every check
 hands the amplifier, DAC and detector state at its end to the next preset.
 The measured run starts only once a check is within 0.02% of the plan and
-the DJ change still to come is within 3 ps, or after the third check. Its
-window is judged the same way from the node's own drift, and reads locked 0
-above 3 ps.
+the DJ change still to come is within 3 ps, or after the third check. Where
+the alignment detector's readings then move the code, one more check at the
+placed code starts from the matched model's presets there and moves them by
+its own drift, scaled by the ratio that the checks at the model's code
+showed, unless that move is larger than the model's whole change of vctrl
+over the code move. The measured window is judged the same way from the
+node's own drift, and reads locked 0 above 3 ps.
 
-Five readings failed on the way.
+Six readings failed on the way.
 
 * vctrl's drift over a ten-cycle check read 11 to 16 mV/us where the slow
   mode drifts about 1 mV/us, because vctrl also carries each pulse's kick
@@ -325,8 +329,20 @@ Five readings failed on the way.
   7a1bd63). With the checks stopped at 1.5 ps instead, the third check at
   ss read 0.09 ps and the window still read 4.04 ps (CI run of commit
   c5453db), so the stop was not the cause and went back to 3 ps; the drift
-  lies in the measured window itself. Lock at ss stays open (doc/attempts,
-  lock 1).
+  lies in the measured window itself (doc/attempts, lock 1).
+* The drift at ss came from the move of the code. The detector's readings
+  moved the code from 158 to 148, and the measured deck started from the
+  model's presets there, 8.3 mV below the settled vctrl at 158, where the
+  window read a further -1.54 mV (4.14 ps still to come). With the code held
+  at 158 the window read -0.84 mV, and with no start error -1.57 mV (``python3
+  -m model.benchrun loop ss`` on commit 91737f5 and on two copies changed
+  for the trial, schematic). The check at the placed code now moves the
+  presets by -0.67 mV, and the window reads -0.90 mV, 2.41 ps still to come
+  (doc/attempts, lock 2). At ff the same check, after a move of eleven
+  codes, read its detector at 122 mV and a node drift of 42 mV/us, and would
+  have moved the presets by 142.5 mV where the model's change over the move
+  is about 15 mV; the check had left the lock it started from. A move larger
+  than the model's change now leaves the model's presets in place.
 * The amplifier output against the node, divided by (R1 + R2) C, read the
   node's drift 2.3 times low at tt (0.2 against 0.46 mV/us in the window),
   because the pulse's coupling into vctrl adds a charge of its own each
