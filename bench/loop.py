@@ -636,9 +636,9 @@ def converge(lock, model, plan):
     the model is matched to that settled lock. Every reading of the three
     checks, whose pull-in sweeps the detector across the pulse, gives the
     detector's transfer and each chop state's null against the spacing shift
-    of the same pulse. The code then moves once, to the code nearest the mean
-    of the two states' turns, with the matched model's presets there, which a
-    settling check at that code moves by its drift.
+    of the same pulse. The code then moves to the code nearest the mean of
+    the two states' turns, with the matched model's presets there, which the
+    checks at the placed code settle and may move once more.
     """
     tau = model.loop.slow_mode(model.prediction["state"])
     lock.say("slow_tau_us", tau * 1e6, ".4g")
@@ -663,26 +663,18 @@ def converge(lock, model, plan):
     model.match(code, plan["eps"], plan["vctrl"])
     placed = place(lock, model, plan, second, gain, nulls)
     if placed["code"] != code:
-        # The DAC and the amplifier belong to the old code, so the operating
-        # point solves them again.
-        handed = {node: value for node, value in plan["handed"].items()
-                  if not node.startswith(SOLVED)}
-        settled = plan["vctrl"]
-        plan = model.at(placed["code"]) | {"handed": handed}
-        plan = placed_check(lock, model, plan, tau, status["ratio"],
-                            abs(plan["vctrl"] - settled))
+        plan, placed = placed_checks(lock, model, plan, placed, tau, status["ratio"])
     lock.say("vctrl_final_v", plan["vctrl"])
     lock.say("start_confirmed", status["confirmed"], "d")
     return plan, status | {"placed": placed}, tau
 
 
-def place(lock, model, plan, found, gain, nulls):
+def place(lock, model, plan, found, gain, nulls, prefix=""):
     """The code nearest the mean of the two chop states' turns.
 
-    The second settling check's last readings, carried to the settled lock
-    along K_VCO, give the spacing shift at the model's code, and the matched
-    model's free-running error at the codes either side gives its change a
-    code.
+    A check's last readings, carried to the settled lock along K_VCO, give
+    the spacing shift at the plan's code, and the matched model's
+    free-running error at the codes either side gives its change a code.
     """
     rows = found["rows"][-SETTLED_READINGS:]
     polarity = int(all(row["rising"] for row in rows))
@@ -705,15 +697,15 @@ def place(lock, model, plan, found, gain, nulls):
         # On the other lock point the window misses the pulse, and its
         # readings place nothing.
         placed = code
-    lock.say("align_polarity_ok", polarity, "d")
-    lock.say("align_model_direct_late_pct", shares[0], ".4g")
-    lock.say("align_model_swapped_late_pct", shares[1], ".4g")
-    lock.say("align_shift_model_ps", shift * 1e12, ".4g")
-    lock.say("align_shift_per_code_ps", per_code * 1e12, ".4g")
-    lock.say("align_turn_direct_code", turns[0], ".5g")
-    lock.say("align_turn_swapped_code", turns[1], ".5g")
-    lock.say("vref_code_placed", placed, "d")
-    lock.say("align_move_codes", placed - code, "d")
+    lock.say(f"{prefix}align_polarity_ok", polarity, "d")
+    lock.say(f"{prefix}align_model_direct_late_pct", shares[0], ".4g")
+    lock.say(f"{prefix}align_model_swapped_late_pct", shares[1], ".4g")
+    lock.say(f"{prefix}align_shift_model_ps", shift * 1e12, ".4g")
+    lock.say(f"{prefix}align_shift_per_code_ps", per_code * 1e12, ".4g")
+    lock.say(f"{prefix}align_turn_direct_code", turns[0], ".5g")
+    lock.say(f"{prefix}align_turn_swapped_code", turns[1], ".5g")
+    lock.say(f"{prefix}vref_code_placed", placed, "d")
+    lock.say(f"{prefix}align_move_codes", placed - code, "d")
     return {"gain": gain, "nulls": nulls, "per_code": per_code, "code": placed,
             "from": code, "shares": shares, "turns": turns}
 
@@ -751,13 +743,8 @@ def settle_checks(lock, model, plan, tau):
         change = settling.dj_change_ps(move, kvco, lock.rate.fref)
         status = {"confirmed": int(offset <= START_ERROR_LIMIT),
                   "settled": int(change <= SETTLE_LIMIT_PS)}
-        lock.say(f"{name}_offset_pct", offset, ".4g")
-        lock.say(f"{name}_settle_ps", change, ".4g")
-        lock.say(f"{name}_move_mv", move * 1e3, ".4g")
-        vctrl = plan["vctrl"] + move
-        plan = plan | {"vctrl": vctrl, "node": plan["node"] + move,
-                       "eps": found["eps"] + kvco * (vctrl - found["vctrl"]) / f0,
-                       "handed": found["handed"]}
+        report(lock, name, offset, move, kvco)
+        plan = moved(plan, found, move, kvco, f0)
         if status["confirmed"] and status["settled"]:
             break
     lock.say("settle_checks", index, "d")
@@ -765,32 +752,78 @@ def settle_checks(lock, model, plan, tau):
     return plan, status | {"rows": rows, "checks": index, "ratio": ratio}, found
 
 
-def placed_check(lock, model, plan, tau, ratio, change):
-    """A settling check at the placed code, from the matched model's presets.
+def placed_checks(lock, model, plan, placed, tau, ratio):
+    """Settling checks at the placed code, from the matched model's presets.
 
     The model's change of vctrl over a move of the code is only as good as
     its loop gain there, and at ss a move of ten codes left the measured
-    window 1.5 mV from its lock (4 ps of DJ still to come). The check's node
-    drift, scaled by the ratio of real move to estimate that the checks at
-    the model's code showed, moves the presets, and the check hands its
-    amplifier, DAC and detector state, now at the placed code, to the
-    measured deck. A move larger than the model's whole change over the
-    code move means that the check left the lock it started from, as at ff,
-    where its detector read 122 mV; the model's presets then stand.
+    window 1.5 mV from its lock (4 ps of DJ still to come). The first check's
+    node drift, scaled by the ratio of real move to estimate that the checks
+    at the model's code showed, moves the presets. Its readings, taken near
+    the detector's null, place the code again, and at ss they put the turn a
+    code above the first placement's. Where they move the code, a second
+    check runs there from the first one's settled presets moved by the
+    model's change between the two codes. The last check hands its
+    amplifier, DAC and detector state to the measured deck.
+    """
+    settled = plan["vctrl"]
+    stripped = unsolved(plan["handed"])
+    plan = model.at(placed["code"]) | {"handed": stripped}
+    plan, found = placed_check(lock, model, plan, tau, ratio, abs(plan["vctrl"] - settled),
+                               "placed")
+    if found is None:
+        return plan, placed
+    again = place(lock, model, plan, found, placed["gain"], placed["nulls"], "second_")
+    if again["code"] == placed["code"]:
+        return plan, placed
+    change = model.at(again["code"])["vctrl"] - model.at(placed["code"])["vctrl"]
+    kvco = model.loop.ring.kvco
+    plan = model.at(again["code"]) | {
+        "vctrl": plan["vctrl"] + change, "node": plan["node"] + change,
+        "eps": plan["eps"] + kvco * change / (RATIO * lock.rate.fref),
+        "handed": unsolved(plan["handed"])}
+    plan, found = placed_check(lock, model, plan, tau, ratio, abs(plan["vctrl"] - settled),
+                               "replaced")
+    return plan, again | {"from": placed["from"]}
+
+
+def placed_check(lock, model, plan, tau, ratio, change, name):
+    """One settling check at a placed code, and the plan moved by its drift.
+
+    A move larger than the model's whole change of vctrl from the settled
+    lock at the model's code means that the check left the lock it started
+    from, as at ff, where its detector read 122 mV; the plan then stands and
+    no check is returned.
     """
     f0 = RATIO * lock.rate.fref
     kvco = model.loop.ring.kvco
-    found = lock.check(plan, "placed", SETTLE_CHECK_CYCLES, read=False)
+    found = lock.check(plan, name, SETTLE_CHECK_CYCLES)
     offset = 100 * abs(found["eps"] - plan["eps"])
     move = settling.remaining(found["drift"], tau) * ratio
     used = int(abs(move) <= change)
-    lock.say("placed_offset_pct", offset, ".4g")
-    lock.say("placed_settle_ps", settling.dj_change_ps(move, kvco, lock.rate.fref), ".4g")
-    lock.say("placed_move_mv", move * 1e3, ".4g")
-    lock.say("placed_model_change_mv", change * 1e3, ".4g")
-    lock.say("placed_used", used, "d")
+    report(lock, name, offset, move, kvco)
+    lock.say(f"{name}_model_change_mv", change * 1e3, ".4g")
+    lock.say(f"{name}_used", used, "d")
     if not used:
-        return plan
+        return plan, None
+    return moved(plan, found, move, kvco, f0), found
+
+
+def unsolved(handed):
+    """The handed state less the DAC and the amplifier, which belong to the
+    old code, so that the operating point solves them again."""
+    return {node: value for node, value in handed.items() if not node.startswith(SOLVED)}
+
+
+def report(lock, name, offset, move, kvco):
+    lock.say(f"{name}_offset_pct", offset, ".4g")
+    lock.say(f"{name}_settle_ps", settling.dj_change_ps(move, kvco, lock.rate.fref), ".4g")
+    lock.say(f"{name}_move_mv", move * 1e3, ".4g")
+
+
+def moved(plan, found, move, kvco, f0):
+    """The plan with vctrl and the filter node moved by move, its error
+    carried from the check's along K_VCO, and the check's state handed on."""
     vctrl = plan["vctrl"] + move
     return plan | {"vctrl": vctrl, "node": plan["node"] + move,
                    "eps": found["eps"] + kvco * (vctrl - found["vctrl"]) / f0,

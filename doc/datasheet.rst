@@ -116,32 +116,32 @@ record holds no figure for reads not run. A row with several mismatch samples
 gives the least and the greatest of them.
 
 .. datasheet.py table: rows_raiclk
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/raiclk.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), limits from signoff/raiclk.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 ======================= ===================== ======== ============================ ============================ ============================ ========== ========
 Row                     Limit                 Unit     tt                           ss                           ff                           Netlist    Pending
 ======================= ===================== ======== ============================ ============================ ============================ ========== ========
-range_low               at most 500           MHz      358.43                       284.83                       450.93                       schematic
-range_high              at least 800          MHz      1220.73                      1087.41                      1355.36                      schematic
-band_overlap            at least 30           %        71.67                        53.39                        81.53                        schematic
+range_low               at most 500           MHz      297.92                       197.31                       454.53                       schematic
+range_high              at least 800          MHz      1222.33                      958.59                       1575.36                      schematic
+band_overlap            at least 30           %        68.4                         63.85                        73.55                        schematic
 quadrature              at most 4             deg      not run                      not run                      not run                                 pending
 quadrature_corners      at most 4             deg      not run                      not run                      not run                                 pending
 lock_typical            at least 1 at tt               1.0                                                                                    schematic
 lock                    at least 1                     1.0                          1.0                          0.0                          schematic  pending
-spur                    at most -32           dBc      -46.0366                     -52.329                      -47.455                      schematic
-spur_stretch            at most -35 (stretch) dBc      -46.0366                     -52.329                      -47.455                      schematic
-deterministic_jitter    at most 25            ps       6.64421                      3.32001                      4.14421                      schematic
+spur                    at most -32           dBc      -51.7865                     -48.2872                     -53.6442                     schematic
+spur_stretch            at most -35 (stretch) dBc      -51.7865                     -48.2872                     -53.6442                     schematic
+deterministic_jitter    at most 25            ps       3.33579                      5.1904                       2.47269                      schematic
 spur_mismatch           at most -32           dBc      not run                      not run                      not run                                 pending
 jitter_mismatch         at most 25            ps       not run                      not run                      not run                                 pending
-ripple_jitter           at most 30 (stretch)  ps       747.94                       479.049                      933.278                      schematic
-power                   at most 12 at tt      mW       5.51936                                                                                schematic
-model_agreement         at most 20            %        2.05305                      6.16642                      3.99244                      schematic
-noise_bandwidth         0.7 to 1.4            MHz      1.06733                      0.897607                     1.21863                      schematic
-pull_in                 at least 3            %        4.99069                      4.19866                      5.69642                      schematic
+ripple_jitter           at most 30 (stretch)  ps       739.826                      813.261                      556.486                      schematic
+power                   at most 12 at tt      mW       5.69679                                                                                schematic
+model_agreement         at most 20            %        2.94099                      3.17138                      2.97986                      schematic
+noise_bandwidth         0.7 to 1.4            MHz      1.05622                      1.30042                      0.895058                     schematic
+pull_in                 at least 3            %        4.93873                      6.08287                      4.18389                      schematic
 random_jitter           at most 8             ps       not run                      not run                      not run                                 pending
-cold_start              at most 20            us       18.88                        16.59                        16.58                        schematic
+cold_start              at most 20            us       16.09                        17.48                        15.25                        schematic
 logic_bench             at most 0 at tt                0.0                                                                                    configured
 reset_unknowns          at most 0 at tt                0.0                                                                                    configured
 search_failure_reported at least 1 at tt               1.0                                                                                    configured
@@ -153,22 +153,22 @@ setup_slack_fast        at least 0 at tt      ns       not run                  
 hold_slack_fast         at least 0 at tt      ns       not run                                                                                           pending
 route_violations        at most 0 at tt                not run                                                                                           pending
 antenna_violations      at most 0 at tt                not run                                                                                           pending
-lockcode_margin         at least 150          ps       235.681                      199.279                      244.569                      schematic
-correction              -6 to 6               ps       -2.53677                     -0.443418                    4.97731                      schematic
-first_edge              -4 to 4               ps       -6.92293                     -3.25462                     2.42702                      schematic  pending
-quad_edge               -3 to 3               deg      -1.28132                     0.43624                      0.864411                     schematic
+lockcode_margin         at least 150          ps       230.77                       193.414                      241.448                      schematic
+correction              -6 to 6               ps       1.88897                      -1.39992                     1.52236                      schematic
+first_edge              -4 to 4               ps       -1.11812                     -5.21902                     -0.733898                    schematic
+quad_edge               -3 to 3               deg      0.365499                     -0.673129                    -0.22823                     schematic
 logic_on_fit            at most 0                      0.0                          0.0                          0.0                          schematic
 align_sign              at least 100          %        100.0                        100.0                        100.0                        schematic
-align_swept             at least 1                     0.0                          0.0                          1.0                          schematic  pending
-align_inverts           at least 1                     0.0                          0.0                          1.0                          schematic  pending
-align_null_direct       -4 to 4               ps       -0.456155                    -0.594226                    1.66773                      schematic
-align_null_swapped      -4 to 4               ps       -0.4621                      -0.607575                    1.63533                      schematic
-align_turned            at least 1                     0.0                          1.0                          1.0                          schematic
+align_swept             at least 1                     1.0                          0.0                          0.0                          schematic  pending
+align_inverts           at least 1                     1.0                          0.0                          0.0                          schematic  pending
+align_null_direct       -4 to 4               ps       1.99698                      -0.664721                    -0.16942                     schematic
+align_null_swapped      -4 to 4               ps       1.96749                      -0.671773                    -0.201377                    schematic
+align_turned            at least 1                     1.0                          1.0                          1.0                          schematic
 lock_polarity           at least 1                     1.0                          1.0                          1.0                          schematic
-bank_monotonic          at least 0            fF       2.083                        2.727                        1.525                        schematic
-bank_weights            at most 20            %        10.46                        9.22                         13.46                        schematic
-range_high_bias         at least 800          MHz      957.26 to 1431.9 (4 samples) 739.39 to 1160.3 (4 samples) 1285.5 to 1746 (4 samples)   schematic
-range_low_bias          at most 500           MHz      266.65 to 447.45 (4 samples) 164.2 to 296.17 (4 samples)  438.39 to 676.39 (4 samples) schematic
+bank_monotonic          at least 0            fF       2.658                        3.37                         2.002                        schematic
+bank_weights            at most 20            %        8.28                         7.98                         10.23                        schematic
+range_high_bias         at least 800          MHz      1151.8 to 1258.1 (4 samples) 960.55 to 1034.1 (4 samples) 1377.2 to 1576.8 (4 samples) schematic
+range_low_bias          at most 500           MHz      287.4 to 301.69 (4 samples)  192.37 to 204.53 (4 samples) 423.19 to 454.87 (4 samples) schematic
 aligndet_transfer       at least 0.65         mV/ps    1.0068                       0.9804                       1.0992                       schematic
 aligndet_decisions      at most 0                      0.0                          0.0                          0.0                          schematic
 aligndet_single_state   at most 6 at tt       ps       11.569                                                                                 schematic  pending
@@ -181,14 +181,14 @@ The row of the drawn ring is listed in the following table. It is read on the
 extracted ring, with the output buffers from their schematic.
 
 .. datasheet.py table: rows_ring
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/ring.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), limits from signoff/ring.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 ================ ============ ======== ======== ======== ======== ========= ========
 Row              Limit        Unit     tt       ss       ff       Netlist   Pending
 ================ ============ ======== ======== ======== ======== ========= ========
-drawn_range_high at least 800 MHz      701.1    635.27   745.87   schematic pending
+drawn_range_high at least 800 MHz      690.78   546.2    854.57   schematic pending
 ================ ============ ======== ======== ======== ======== ========= ========
 
 .. datasheet.py end
@@ -203,9 +203,9 @@ following table, and each ring figure carries 5 fF of estimated wire load on
 every ring node.
 
 .. datasheet.py table: block
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -216,39 +216,39 @@ Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This recor
      - ff
      - Bench
    * - Lowest band, vctrl at v_lo (MHz)
-     - 358
-     - 285
-     - 451
+     - 298
+     - 197
+     - 455
      - ring
    * - Highest band, vctrl at v_hi (MHz)
-     - 1221
-     - 1087
-     - 1355
+     - 1222
+     - 959
+     - 1575
      - ring
    * - Least overlap of adjacent bands (%)
-     - 71.7
-     - 53.4
-     - 81.5
+     - 68.4
+     - 63.9
+     - 73.5
      - ring
    * - Band and vctrl for 800 MHz
-     - 14, 0.946 V
-     - 8, 0.867 V
-     - 22, 0.982 V
+     - 11, 0.972 V
+     - 3, 0.925 V
+     - 25, 0.942 V
      - ring
    * - K_VCO in the 800 MHz band, 6.25 ps step (MHz/V)
-     - 177
-     - 149
-     - 195
+     - 175
+     - 208
+     - 140
      - ring
    * - Supply gain at 800 MHz (MHz/V)
-     - 3.6
-     - 127
-     - -57.5
+     - 52.1
+     - 33.4
+     - 33.1
      - ring
    * - Local bias time constant (ns)
-     - 2.25
-     - 2.49
-     - 1.98
+     - 2.23
+     - 2.81
+     - 1.80
      - ring
    * - Injection hold slow and fast, 800 MHz (%)
      - not run
@@ -313,21 +313,21 @@ the blocks at each corner and gives the loop figures below, from the model
 fitted to the schematic.
 
 .. datasheet.py table: model
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): model.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): model.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 =============== ======== ======== ======== ===========
 Figure          tt       ss       ff       Limit
 =============== ======== ======== ======== ===========
-bl_mhz          1.067    0.898    1.219    0.7 to 1.4
-pull_in_pct     4.99     4.20     5.70     3
-kdc (1/s)       1.15e8   9.69e7   1.31e8
-band, vref code 13, 109  8, 137   21, 118
-error_pct       0.011    0.012    0.003
-dj_pp_ps        1.1      1.2      0.3      25 or less
-spur_dbc        -61.1    -60.7    -73.5    -32 or less
-cpu_s           355      316      403
+bl_mhz          1.056    1.300    0.895    0.7 to 1.4
+pull_in_pct     4.94     6.08     4.18     3
+kdc (1/s)       1.14e8   1.40e8   9.65e7
+band, vref code 10, 102  3, 158   25, 126
+error_pct       0.017    0.013    0.015
+dj_pp_ps        1.7      1.3      1.5      25 or less
+spur_dbc        -57.1    -59.6    -58.1    -32 or less
+cpu_s           310      303      391
 =============== ======== ======== ======== ===========
 
 .. datasheet.py end
@@ -340,36 +340,36 @@ own equilibrium. The lock500 figures are those of the ten-cycle check at a
 which runs outside CI because no row reads it.
 
 .. datasheet.py table: loop
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): lock500, loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): lock500, loop.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 ========================== ======== ======== ======== ==========
 Figure                     tt       ss       ff       Limit
 ========================== ======== ======== ======== ==========
 locked                     1        1        0        1 at tt, 1
-spur_dbc                   -46.0    -52.3    -47.5    -32
-dj_pp_ps                   6.6      3.3      4.1      25
-dj_model_ps                2.1      0.2      5.5
-power_mw                   5.52     5.00     6.12     12 at tt
-start_error_pct            0.008    0.025    0.052    0.05
-dj_settle_ps               0.57     0.91     1.21     3
-node_drift_mv_us           0.073    -0.093   -0.239
-slow_tau_us                3.59     5.29     2.12
-checks                     not run  not run  not run
-lockcode_margin_ps         236      199      245      150
-correction_ps              -2.5     -0.4     5.0      -6 to 6
-first_edge_ps              -6.9     -3.3     2.4      -4 to 4
-quad_edge_err_deg          -1.28    0.44     0.86     -3 to 3
-quad_270_0_deg             -1.28    -0.36    0.86
-vctrl_kick_mv              3.82     3.02     2.67
-phase_settle_ps            0.37     0.68     0.12     5
-phase_hold_ps              0.02     0.12     0.05     10
-vctrl_drift_mv             0.04     0.02     0.04     5
-band, vref code            not run  not run  not run
-ring_eps_pct               -2.14    -1.45    0.44
-check_eps_pct              -0.233   -0.190   -0.085
-cpu_s                      3621     3801     4228
+spur_dbc                   -51.8    -48.3    -53.6    -32
+dj_pp_ps                   3.3      5.2      2.5      25
+dj_model_ps                4.7      1.3      1.3
+power_mw                   5.70     4.83     6.95     12 at tt
+start_error_pct            0.007    0.002    0.049    0.05
+dj_settle_ps               0.34     2.41     3.13     3
+node_drift_mv_us           0.044    -0.198   -0.533
+slow_tau_us                3.55     4.52     3.35
+settle_checks              2        2        3
+lockcode_margin_ps         231      193      241      150
+correction_ps              1.9      -1.4     1.5      -6 to 6
+first_edge_ps              -1.1     -5.2     -0.7     -4 to 4
+quad_edge_err_deg          0.37     -0.67    -0.23    -3 to 3
+quad_270_0_deg             0.37     -0.67    0.17
+vctrl_kick_mv              2.99     2.87     4.28
+phase_settle_ps            0.25     0.13     0.46     5
+phase_hold_ps              0.03     0.11     0.12     10
+vctrl_drift_mv             0.03     0.05     0.09     5
+band, vref code            10, 96   3, 148   25, 116
+ring_eps_pct               -1.44    -0.39    -0.86
+check_eps_pct              -0.050   0.022    0.049
+cpu_s                      3387     3121     3908
 lock500_count_ok           not run  not run  not run  1
 lock500_clock_slips        not run  not run  not run  0
 lock500_divider_move_deg   not run  not run  not run
@@ -406,18 +406,18 @@ model fitted at the same corner, and doc/plots/step.png shows the two
 responses at tt.
 
 .. datasheet.py table: step
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): loop.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 ==================== ======== ======== ======== ========
 Figure               tt       ss       ff       Limit
 ==================== ======== ======== ======== ========
-model_err_pct        2.05     6.17     3.99     20
-vctrl_err_pct        124.9    194.6    124.6
-vctrl_swing_mv       0.310    0.217    0.422
-vctrl_swing_model_mv 0.425    0.422    0.580
-pre_step_delay_ps    0.01     0.01     0.01
+model_err_pct        2.94     3.17     2.98     20
+vctrl_err_pct        140.2    191.0    142.0
+vctrl_swing_mv       0.288    0.221    0.326
+vctrl_swing_model_mv 0.428    0.421    0.496
+pre_step_delay_ps    0.01     0.02     0.03
 ==================== ======== ======== ======== ========
 
 .. datasheet.py end
@@ -510,9 +510,9 @@ clock stops. Both should be sampled on a clock and must not be used as a
 clock or as an asynchronous reset.
 
 .. datasheet.py table: logic
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac): logic.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): logic.
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 ==================== ======== ========
 Figure               Value    Limit

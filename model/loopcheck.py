@@ -391,11 +391,12 @@ def placed_code(code, nulls, shift, per_code, bound, codes):
     shift is the spacing shift across the pulse in the settled lock at code
     and per_code its change a code (s), so each state turns where the shift
     meets its null. The move is bounded to bound codes and the DAC's range.
-    Returns the placed code and the two turns (fractional codes)."""
+    Of two codes equally near the mean the upper one is taken, as the logic
+    takes it. Returns the placed code and the two turns (fractional codes)."""
     if not (np.isfinite(per_code) and per_code != 0):
         raise ValueError(f"shift per code {per_code!r} must be finite and non-zero")
     turns = tuple(code + (null - shift) / per_code for null in nulls)
-    move = int(np.clip(np.round(np.mean(turns) - code), -bound, bound))
+    move = int(np.clip(np.floor(np.mean(turns) - code + 0.5), -bound, bound))
     return int(np.clip(code + move, 0, codes - 1)), turns
 
 

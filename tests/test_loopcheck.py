@@ -549,6 +549,15 @@ def test_placed_code_known_and_bounded():
         loopcheck.placed_code(100, (0.0, 0.0), shift=0.0, per_code=0.0, bound=4, codes=256)
 
 
+def test_placed_code_takes_the_upper_code_on_a_tie():
+    # both turns at 88.5 and at 89.5: 89 and 90, never the even code below
+    for shift, expected in ((23e-12, 89), (21e-12, 90)):
+        code, turns = loopcheck.placed_code(100, (0.0, 0.0), shift=shift, per_code=2e-12,
+                                            bound=24, codes=256)
+        assert turns == pytest.approx((100 - shift / 2e-12,) * 2)
+        assert code == expected
+
+
 def test_detector_rows_missing_decision_or_short_run_fails():
     t, waves, starts, decides, clk270, clk0, stage2 = detector_run(SWEEP, CHOPS)
     with pytest.raises(ValueError, match="no decision"):

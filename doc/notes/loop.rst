@@ -289,7 +289,7 @@ several millivolts off the transistors', mostly because its Gilbert deck
 reads pdref's duty 1.3% off.
 
 The fix is a set of checks between the first correction and the measured
-run. Each runs 20 reference cycles from the preset, compares its free-running
+run. Each runs 18 reference cycles from the preset, compares its free-running
 error over cycles 2 to 8 with the plan's, and reads the drift of the filter
 capacitor's node over its last eight cycles, once the ring's phase, the
 detector and the loaded vref have settled. The node carries the slow mode
@@ -304,10 +304,13 @@ the alignment detector's readings then move the code, one more check at the
 placed code starts from the matched model's presets there and moves them by
 its own drift, scaled by the ratio that the checks at the model's code
 showed, unless that move is larger than the model's whole change of vctrl
-over the code move. The measured window is judged the same way from the
-node's own drift, and reads locked 0 above 3 ps.
+over the code move. Its readings, taken near the detector's null, place the
+code again. Where they move it, a second check runs at the new code from the
+first one's presets, moved by the model's change between the two codes. The
+measured window is judged the same way from the node's own drift, and reads
+locked 0 above 3 ps.
 
-Six readings failed on the way.
+Seven readings failed on the way.
 
 * vctrl's drift over a ten-cycle check read 11 to 16 mV/us where the slow
   mode drifts about 1 mV/us, because vctrl also carries each pulse's kick
@@ -321,7 +324,7 @@ Six readings failed on the way.
   because the ring's lock phase moves with each preset's error and the
   detector follows it at beta a cycle. The measured run at ss read 5.9 ps of
   DJ still to come after a ten-cycle check had read 0.5 ps. The settling
-  checks now run 20 cycles.
+  checks were lengthened to 20 cycles, and later set to 18 (below).
 * With the ring's tails on nring, K_VCO at ss rose from 148 to 215 MHz/V,
   so a millivolt of vctrl still to come costs more DJ. The second check at ss
   read 1.9 ps still to come and stopped the checks at the then 3 ps, and the
@@ -343,6 +346,24 @@ Six readings failed on the way.
   have moved the presets by 142.5 mV where the model's change over the move
   is about 15 mV; the check had left the lock it started from. A move larger
   than the model's change now leaves the model's presets in place.
+* The code placed from the checks at the model's code was a code low at ss.
+  The turns, carried ten codes along the model, read 147.5, and the window
+  at 148 sat 1.69 ps early of the detector's null with a first edge of
+  -5.22 ps. A second check at 148 settled it further and moved the first
+  edge to -5.49 ps (doc/attempts, first_edge 1). The readings of the check
+  at the placed code put the turns at 148.6, and at 149 the window reads
+  0.96 ps late of the null and a first edge of -2.58 ps (first_edge 3). The
+  runs were bench/loop.py on the decks of the CI run of commit f5ef049, with
+  only the changed decks run again (schematic).
+
+At ff the ten-cycle check from the capture and the check at the placed code
+both start near vctrl 0.944 V with the amplifier solved from the operating
+point. Both slide to a ring phase of 0.50 T0, with the detector at 122 mV,
+where the settling checks sit at 0.80 to 0.84 T0. The measured deck from the
+same presets, with its 50 ps start error, locks at 0.947 V. So at ff a sag
+of vctrl of a few millivolts in the first cycles moves the ring off its lock
+phase. Starting the check with vref at its settled level for the placed
+code did not change this (the same runs).
 * The amplifier output against the node, divided by (R1 + R2) C, read the
   node's drift 2.3 times low at tt (0.2 against 0.46 mV/us in the window),
   because the pulse's coupling into vctrl adds a charge of its own each

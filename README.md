@@ -49,31 +49,31 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 500 | MHz | 358.43 | 284.83 | 450.93 | schematic |  |
-| range_high | at least 800 | MHz | 1220.73 | 1087.41 | 1355.36 | schematic |  |
-| band_overlap | at least 30 | % | 71.67 | 53.39 | 81.53 | schematic |  |
+| range_low | at most 500 | MHz | 297.92 | 197.31 | 454.53 | schematic |  |
+| range_high | at least 800 | MHz | 1222.33 | 958.59 | 1575.36 | schematic |  |
+| band_overlap | at least 30 | % | 68.4 | 63.85 | 73.55 | schematic |  |
 | quadrature | at most 4 | deg | not run | not run | not run |  | pending |
 | quadrature_corners | at most 4 | deg | not run | not run | not run |  | pending |
 | lock_typical | at least 1 at tt |  | 1.0 |  |  | schematic |  |
 | lock | at least 1 |  | 1.0 | 1.0 | 0.0 | schematic | pending |
-| spur | at most -32 | dBc | -46.0366 | -52.329 | -47.455 | schematic |  |
-| spur_stretch | at most -35 (stretch) | dBc | -46.0366 | -52.329 | -47.455 | schematic |  |
-| deterministic_jitter | at most 25 | ps | 6.64421 | 3.32001 | 4.14421 | schematic |  |
+| spur | at most -32 | dBc | -51.7865 | -48.2872 | -53.6442 | schematic |  |
+| spur_stretch | at most -35 (stretch) | dBc | -51.7865 | -48.2872 | -53.6442 | schematic |  |
+| deterministic_jitter | at most 25 | ps | 3.33579 | 5.1904 | 2.47269 | schematic |  |
 | spur_mismatch | at most -32 | dBc | not run | not run | not run |  | pending |
 | jitter_mismatch | at most 25 | ps | not run | not run | not run |  | pending |
-| ripple_jitter | at most 30 (stretch) | ps | 747.94 | 479.049 | 933.278 | schematic |  |
-| power | at most 12 at tt | mW | 5.51936 |  |  | schematic |  |
-| model_agreement | at most 20 | % | 2.05305 | 6.16642 | 3.99244 | schematic |  |
-| noise_bandwidth | 0.7 to 1.4 | MHz | 1.06733 | 0.897607 | 1.21863 | schematic |  |
-| pull_in | at least 3 | % | 4.99069 | 4.19866 | 5.69642 | schematic |  |
+| ripple_jitter | at most 30 (stretch) | ps | 739.826 | 813.261 | 556.486 | schematic |  |
+| power | at most 12 at tt | mW | 5.69679 |  |  | schematic |  |
+| model_agreement | at most 20 | % | 2.94099 | 3.17138 | 2.97986 | schematic |  |
+| noise_bandwidth | 0.7 to 1.4 | MHz | 1.05622 | 1.30042 | 0.895058 | schematic |  |
+| pull_in | at least 3 | % | 4.93873 | 6.08287 | 4.18389 | schematic |  |
 | random_jitter | at most 8 | ps | not run | not run | not run |  | pending |
-| cold_start | at most 20 | us | 18.88 | 16.59 | 16.58 | schematic |  |
+| cold_start | at most 20 | us | 16.09 | 17.48 | 15.25 | schematic |  |
 | logic_bench | at most 0 at tt |  | 0.0 |  |  | configured |  |
 | reset_unknowns | at most 0 at tt |  | 0.0 |  |  | configured |  |
 | search_failure_reported | at least 1 at tt |  | 1.0 |  |  | configured |  |
@@ -85,22 +85,22 @@ Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This recor
 | hold_slack_fast | at least 0 at tt | ns | not run |  |  |  | pending |
 | route_violations | at most 0 at tt |  | not run |  |  |  | pending |
 | antenna_violations | at most 0 at tt |  | not run |  |  |  | pending |
-| lockcode_margin | at least 150 | ps | 235.681 | 199.279 | 244.569 | schematic |  |
-| correction | -6 to 6 | ps | -2.53677 | -0.443418 | 4.97731 | schematic |  |
-| first_edge | -4 to 4 | ps | -6.92293 | -3.25462 | 2.42702 | schematic | pending |
-| quad_edge | -3 to 3 | deg | -1.28132 | 0.43624 | 0.864411 | schematic |  |
+| lockcode_margin | at least 150 | ps | 230.77 | 193.414 | 241.448 | schematic |  |
+| correction | -6 to 6 | ps | 1.88897 | -1.39992 | 1.52236 | schematic |  |
+| first_edge | -4 to 4 | ps | -1.11812 | -5.21902 | -0.733898 | schematic |  |
+| quad_edge | -3 to 3 | deg | 0.365499 | -0.673129 | -0.22823 | schematic |  |
 | logic_on_fit | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
 | align_sign | at least 100 | % | 100.0 | 100.0 | 100.0 | schematic |  |
-| align_swept | at least 1 |  | 0.0 | 0.0 | 1.0 | schematic | pending |
-| align_inverts | at least 1 |  | 0.0 | 0.0 | 1.0 | schematic | pending |
-| align_null_direct | -4 to 4 | ps | -0.456155 | -0.594226 | 1.66773 | schematic |  |
-| align_null_swapped | -4 to 4 | ps | -0.4621 | -0.607575 | 1.63533 | schematic |  |
-| align_turned | at least 1 |  | 0.0 | 1.0 | 1.0 | schematic |  |
+| align_swept | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic | pending |
+| align_inverts | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic | pending |
+| align_null_direct | -4 to 4 | ps | 1.99698 | -0.664721 | -0.16942 | schematic |  |
+| align_null_swapped | -4 to 4 | ps | 1.96749 | -0.671773 | -0.201377 | schematic |  |
+| align_turned | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
 | lock_polarity | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
-| bank_monotonic | at least 0 | fF | 2.083 | 2.727 | 1.525 | schematic |  |
-| bank_weights | at most 20 | % | 10.46 | 9.22 | 13.46 | schematic |  |
-| range_high_bias | at least 800 | MHz | 957.26 to 1431.9 (4 samples) | 739.39 to 1160.3 (4 samples) | 1285.5 to 1746 (4 samples) | schematic |  |
-| range_low_bias | at most 500 | MHz | 266.65 to 447.45 (4 samples) | 164.2 to 296.17 (4 samples) | 438.39 to 676.39 (4 samples) | schematic |  |
+| bank_monotonic | at least 0 | fF | 2.658 | 3.37 | 2.002 | schematic |  |
+| bank_weights | at most 20 | % | 8.28 | 7.98 | 10.23 | schematic |  |
+| range_high_bias | at least 800 | MHz | 1151.8 to 1258.1 (4 samples) | 960.55 to 1034.1 (4 samples) | 1377.2 to 1576.8 (4 samples) | schematic |  |
+| range_low_bias | at most 500 | MHz | 287.4 to 301.69 (4 samples) | 192.37 to 204.53 (4 samples) | 423.19 to 454.87 (4 samples) | schematic |  |
 | aligndet_transfer | at least 0.65 | mV/ps | 1.0068 | 0.9804 | 1.0992 | schematic |  |
 | aligndet_decisions | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
 | aligndet_single_state | at most 6 at tt | ps | 11.569 |  |  | schematic | pending |
@@ -109,13 +109,13 @@ Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This recor
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
-| drawn_range_high | at least 800 | MHz | 701.1 | 635.27 | 745.87 | schematic | pending |
+| drawn_range_high | at least 800 | MHz | 690.78 | 546.2 | 854.57 | schematic | pending |
 
 <!-- datasheet.py end -->
 
@@ -126,14 +126,16 @@ ten reference cycles started in lock, and corrects the model from them.
 filter capacitor's node, and the presets of vctrl and the node go where the
 line through the last two drifts crosses zero (section 4). The checks stop
 once one confirms its plan and leaves at most 3 ps of DJ change to come, and
-at most three run (two at tt and three at ss and ff in the recorded CI run,
+at most three run (two at tt and ss and three at ff in the recorded CI run,
 schematic). The alignment detector's chop alternates every reference cycle.
 Every reading of these checks, held capacitor difference against the spacing
 shift measured across the same pulse, gives the detector's transfer and each
-chop state's null, and
-the code moves once, to the code nearest the mean of the two states' turns,
-with the presets of the model matched to the settled lock. The measured deck
-then runs once at that code from its preset with a 50 ps phase error, at a
+chop state's null, and the code moves to the code nearest the mean of the two
+states' turns, with the presets of the model matched to the settled lock. A
+settling check at the placed code moves those presets by its drift, and its
+own readings, taken near the null, place the code again. Where they move it,
+a second check runs at the new code. The measured deck then runs once at
+that code from its preset with a 50 ps phase error, at a
 6.25 ps maximum step, with nothing changed during the run. After its window
 it moves the reference 60 ps earlier for the model's step response, and 31
 cycles later it puts 20 mV peak-to-peak of 10 MHz on vdd for 20 cycles. Every
@@ -209,43 +211,42 @@ its figures into doc/record with the commit and date of the run, and
 `make datasheet` writes the tables from them.
 
 The stages of the recorded CI run took the times in the following table.
-CI's own limit is 120 minutes, and the aim is 60. For its last 67 minutes
-that run shared two of the eight cores with ring bench runs outside CI, so
-its stage and CPU times are longer than an unshared run's (3923 s in all for
-commit c985158, before the ring and bias bench was added).
+CI's own limit is 120 minutes, and the aim is 60. That run had the eight
+cores to itself. The loop bench's chain at ff sets the length of the
+raiclk.toml stage.
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), stages.csv. -->
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 | Stage | Time (s) |
 |---|---|
-| packages | 27 |
-| pytest | 20 |
-| signoff raiclk.toml | 5099 |
-| signoff ring.toml | 51 |
-| whole run | 5199 |
+| packages | 25 |
+| pytest | 22 |
+| signoff raiclk.toml | 4596 |
+| signoff ring.toml | 49 |
+| whole run | 4694 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f7f2aac), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), each bench's cpu_s. -->
 
-Record of the CI run of commit f7f2aac (run on 2026-12-23 23:29 UTC). This record predates the move of the ring's tails to the bias cell's nring and the band bank's 1.15 um units, so its ring, range, loop and cold-start figures are those of the earlier circuit, and the Ring design notes (Results) and Bias, centring DAC and window comparator (4 Results) give the current ring figures.
+Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| aligndet_cell | 991 | 100 | 113 |
-| band_bank | 5 | 6 | 7 |
-| logic | 393 | not run | not run |
-| loop | 3621 | 3801 | 4228 |
-| model | 355 | 316 | 403 |
-| ring | 431 | 379 | 658 |
-| ring_bias | 659 | 707 | 741 |
-| ring (ring configuration) | 25 | 24 | 44 |
+| aligndet_cell | 838 | 68 | 77 |
+| band_bank | 5 | 5 | 6 |
+| logic | 375 | not run | not run |
+| loop | 3387 | 3121 | 3908 |
+| model | 310 | 303 | 391 |
+| ring | 457 | 393 | 694 |
+| ring_bias | 513 | 435 | 487 |
+| ring (ring configuration) | 26 | 22 | 43 |
 
 <!-- datasheet.py end -->
 
