@@ -767,8 +767,7 @@ def placed_checks(lock, model, plan, placed, tau, ratio):
     amplifier, DAC and detector state to the measured deck.
     """
     settled = plan["vctrl"]
-    stripped = unsolved(plan["handed"])
-    plan = model.at(placed["code"]) | {"handed": stripped}
+    plan = model.at(placed["code"]) | {"handed": unsolved(plan["handed"])}
     plan, found = placed_check(lock, model, plan, tau, ratio, abs(plan["vctrl"] - settled),
                                "placed")
     if found is None:
@@ -782,8 +781,8 @@ def placed_checks(lock, model, plan, placed, tau, ratio):
         "vctrl": plan["vctrl"] + change, "node": plan["node"] + change,
         "eps": plan["eps"] + kvco * change / (RATIO * lock.rate.fref),
         "handed": unsolved(plan["handed"])}
-    plan, found = placed_check(lock, model, plan, tau, ratio, abs(plan["vctrl"] - settled),
-                               "replaced")
+    plan, _ = placed_check(lock, model, plan, tau, ratio, abs(plan["vctrl"] - settled),
+                           "replaced")
     return plan, again | {"from": placed["from"]}
 
 

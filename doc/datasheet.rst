@@ -116,9 +116,9 @@ record holds no figure for reads not run. A row with several mismatch samples
 gives the least and the greatest of them.
 
 .. datasheet.py table: rows_raiclk
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), limits from signoff/raiclk.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), limits from signoff/raiclk.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 ======================= ===================== ======== ============================ ============================ ============================ ========== ========
 Row                     Limit                 Unit     tt                           ss                           ff                           Netlist    Pending
@@ -130,14 +130,14 @@ quadrature              at most 4             deg      not run                  
 quadrature_corners      at most 4             deg      not run                      not run                      not run                                 pending
 lock_typical            at least 1 at tt               1.0                                                                                    schematic
 lock                    at least 1                     1.0                          1.0                          0.0                          schematic  pending
-spur                    at most -32           dBc      -51.7865                     -48.2872                     -53.6442                     schematic
-spur_stretch            at most -35 (stretch) dBc      -51.7865                     -48.2872                     -53.6442                     schematic
-deterministic_jitter    at most 25            ps       3.33579                      5.1904                       2.47269                      schematic
+spur                    at most -32           dBc      -48.353                      -50.5209                     -53.6442                     schematic
+spur_stretch            at most -35 (stretch) dBc      -48.353                      -50.5209                     -53.6442                     schematic
+deterministic_jitter    at most 25            ps       4.21294                      3.72478                      2.47269                      schematic
 spur_mismatch           at most -32           dBc      not run                      not run                      not run                                 pending
 jitter_mismatch         at most 25            ps       not run                      not run                      not run                                 pending
-ripple_jitter           at most 30 (stretch)  ps       739.826                      813.261                      556.486                      schematic
-power                   at most 12 at tt      mW       5.69679                                                                                schematic
-model_agreement         at most 20            %        2.94099                      3.17138                      2.97986                      schematic
+ripple_jitter           at most 30 (stretch)  ps       724.811                      799.508                      556.486                      schematic
+power                   at most 12 at tt      mW       5.71082                                                                                schematic
+model_agreement         at most 20            %        2.57107                      2.93488                      2.97986                      schematic
 noise_bandwidth         0.7 to 1.4            MHz      1.05622                      1.30042                      0.895058                     schematic
 pull_in                 at least 3            %        4.93873                      6.08287                      4.18389                      schematic
 random_jitter           at most 8             ps       not run                      not run                      not run                                 pending
@@ -153,16 +153,16 @@ setup_slack_fast        at least 0 at tt      ns       not run                  
 hold_slack_fast         at least 0 at tt      ns       not run                                                                                           pending
 route_violations        at most 0 at tt                not run                                                                                           pending
 antenna_violations      at most 0 at tt                not run                                                                                           pending
-lockcode_margin         at least 150          ps       230.77                       193.414                      241.448                      schematic
-correction              -6 to 6               ps       1.88897                      -1.39992                     1.52236                      schematic
-first_edge              -4 to 4               ps       -1.11812                     -5.21902                     -0.733898                    schematic
-quad_edge               -3 to 3               deg      0.365499                     -0.673129                    -0.22823                     schematic
+lockcode_margin         at least 150          ps       228.697                      198.831                      241.448                      schematic
+correction              -6 to 6               ps       4.4018                       1.19712                      1.52236                      schematic
+first_edge              -4 to 4               ps       1.68864                      -2.58295                     -0.733898                    schematic
+quad_edge               -3 to 3               deg      0.788637                     0.631323                     -0.22823                     schematic
 logic_on_fit            at most 0                      0.0                          0.0                          0.0                          schematic
 align_sign              at least 100          %        100.0                        100.0                        100.0                        schematic
 align_swept             at least 1                     1.0                          0.0                          0.0                          schematic  pending
 align_inverts           at least 1                     1.0                          0.0                          0.0                          schematic  pending
-align_null_direct       -4 to 4               ps       1.99698                      -0.664721                    -0.16942                     schematic
-align_null_swapped      -4 to 4               ps       1.96749                      -0.671773                    -0.201377                    schematic
+align_null_direct       -4 to 4               ps       2.12269                      -0.569797                    -0.16942                     schematic
+align_null_swapped      -4 to 4               ps       2.10052                      -0.574819                    -0.201377                    schematic
 align_turned            at least 1                     1.0                          1.0                          1.0                          schematic
 lock_polarity           at least 1                     1.0                          1.0                          1.0                          schematic
 bank_monotonic          at least 0            fF       2.658                        3.37                         2.002                        schematic
@@ -181,9 +181,9 @@ The row of the drawn ring is listed in the following table. It is read on the
 extracted ring, with the output buffers from their schematic.
 
 .. datasheet.py table: rows_ring
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), limits from signoff/ring.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), limits from signoff/ring.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 ================ ============ ======== ======== ======== ======== ========= ========
 Row              Limit        Unit     tt       ss       ff       Netlist   Pending
@@ -203,9 +203,9 @@ following table, and each ring figure carries 5 fF of estimated wire load on
 every ring node.
 
 .. datasheet.py table: block
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -313,9 +313,9 @@ the blocks at each corner and gives the loop figures below, from the model
 fitted to the schematic.
 
 .. datasheet.py table: model
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): model.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): model.
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 =============== ======== ======== ======== ===========
 Figure          tt       ss       ff       Limit
@@ -327,7 +327,7 @@ band, vref code 10, 102  3, 158   25, 126
 error_pct       0.017    0.013    0.015
 dj_pp_ps        1.7      1.3      1.5      25 or less
 spur_dbc        -57.1    -59.6    -58.1    -32 or less
-cpu_s           310      303      391
+cpu_s           402      404      477
 =============== ======== ======== ======== ===========
 
 .. datasheet.py end
@@ -340,36 +340,36 @@ own equilibrium. The lock500 figures are those of the ten-cycle check at a
 which runs outside CI because no row reads it.
 
 .. datasheet.py table: loop
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): lock500, loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): lock500, loop.
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 ========================== ======== ======== ======== ==========
 Figure                     tt       ss       ff       Limit
 ========================== ======== ======== ======== ==========
 locked                     1        1        0        1 at tt, 1
-spur_dbc                   -51.8    -48.3    -53.6    -32
-dj_pp_ps                   3.3      5.2      2.5      25
-dj_model_ps                4.7      1.3      1.3
-power_mw                   5.70     4.83     6.95     12 at tt
-start_error_pct            0.007    0.002    0.049    0.05
-dj_settle_ps               0.34     2.41     3.13     3
-node_drift_mv_us           0.044    -0.198   -0.533
+spur_dbc                   -48.4    -50.5    -53.6    -32
+dj_pp_ps                   4.2      3.7      2.5      25
+dj_model_ps                6.8      3.5      1.3
+power_mw                   5.71     4.84     6.95     12 at tt
+start_error_pct            0.006    0.001    0.049    0.05
+dj_settle_ps               0.17     2.82     3.13     3
+node_drift_mv_us           0.023    -0.232   -0.533
 slow_tau_us                3.55     4.52     3.35
 settle_checks              2        2        3
-lockcode_margin_ps         231      193      241      150
-correction_ps              1.9      -1.4     1.5      -6 to 6
-first_edge_ps              -1.1     -5.2     -0.7     -4 to 4
-quad_edge_err_deg          0.37     -0.67    -0.23    -3 to 3
-quad_270_0_deg             0.37     -0.67    0.17
-vctrl_kick_mv              2.99     2.87     4.28
-phase_settle_ps            0.25     0.13     0.46     5
-phase_hold_ps              0.03     0.11     0.12     10
+lockcode_margin_ps         229      199      241      150
+correction_ps              4.4      1.2      1.5      -6 to 6
+first_edge_ps              1.7      -2.6     -0.7     -4 to 4
+quad_edge_err_deg          0.79     0.63     -0.23    -3 to 3
+quad_270_0_deg             0.79     0.30     0.17
+vctrl_kick_mv              2.88     2.83     4.28
+phase_settle_ps            0.29     0.20     0.46     5
+phase_hold_ps              0.06     0.12     0.12     10
 vctrl_drift_mv             0.03     0.05     0.09     5
-band, vref code            10, 96   3, 148   25, 116
+band, vref code            10, 97   3, 149   25, 116
 ring_eps_pct               -1.44    -0.39    -0.86
 check_eps_pct              -0.050   0.022    0.049
-cpu_s                      3387     3121     3908
+cpu_s                      4229     4073     4771
 lock500_count_ok           not run  not run  not run  1
 lock500_clock_slips        not run  not run  not run  0
 lock500_divider_move_deg   not run  not run  not run
@@ -406,18 +406,18 @@ model fitted at the same corner, and doc/plots/step.png shows the two
 responses at tt.
 
 .. datasheet.py table: step
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): loop.
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 ==================== ======== ======== ======== ========
 Figure               tt       ss       ff       Limit
 ==================== ======== ======== ======== ========
-model_err_pct        2.94     3.17     2.98     20
-vctrl_err_pct        140.2    191.0    142.0
-vctrl_swing_mv       0.288    0.221    0.326
-vctrl_swing_model_mv 0.428    0.421    0.496
-pre_step_delay_ps    0.01     0.02     0.03
+model_err_pct        2.57     2.93     2.98     20
+vctrl_err_pct        141.8    201.5    142.0
+vctrl_swing_mv       0.278    0.206    0.326
+vctrl_swing_model_mv 0.419    0.408    0.496
+pre_step_delay_ps    0.03     0.03     0.03
 ==================== ======== ======== ======== ========
 
 .. datasheet.py end
@@ -510,9 +510,9 @@ clock stops. Both should be sampled on a clock and must not be used as a
 clock or as an asynchronous reset.
 
 .. datasheet.py table: logic
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049): logic.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): logic.
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 ==================== ======== ========
 Figure               Value    Limit

@@ -15,6 +15,6 @@ check at the placed code there leaves its lock and places nothing.
 
 Run: bench/loop.py with the change, at tt, ss and ff, on the decks of the
 CI run of commit f5ef049, with only the decks that the change touched run
-again (schematic).
+again (schematic). The CI run of commit 088471a read the same figures.
 
 Result: first_edge met at every corner.

@@ -49,9 +49,9 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -62,14 +62,14 @@ Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 | quadrature_corners | at most 4 | deg | not run | not run | not run |  | pending |
 | lock_typical | at least 1 at tt |  | 1.0 |  |  | schematic |  |
 | lock | at least 1 |  | 1.0 | 1.0 | 0.0 | schematic | pending |
-| spur | at most -32 | dBc | -51.7865 | -48.2872 | -53.6442 | schematic |  |
-| spur_stretch | at most -35 (stretch) | dBc | -51.7865 | -48.2872 | -53.6442 | schematic |  |
-| deterministic_jitter | at most 25 | ps | 3.33579 | 5.1904 | 2.47269 | schematic |  |
+| spur | at most -32 | dBc | -48.353 | -50.5209 | -53.6442 | schematic |  |
+| spur_stretch | at most -35 (stretch) | dBc | -48.353 | -50.5209 | -53.6442 | schematic |  |
+| deterministic_jitter | at most 25 | ps | 4.21294 | 3.72478 | 2.47269 | schematic |  |
 | spur_mismatch | at most -32 | dBc | not run | not run | not run |  | pending |
 | jitter_mismatch | at most 25 | ps | not run | not run | not run |  | pending |
-| ripple_jitter | at most 30 (stretch) | ps | 739.826 | 813.261 | 556.486 | schematic |  |
-| power | at most 12 at tt | mW | 5.69679 |  |  | schematic |  |
-| model_agreement | at most 20 | % | 2.94099 | 3.17138 | 2.97986 | schematic |  |
+| ripple_jitter | at most 30 (stretch) | ps | 724.811 | 799.508 | 556.486 | schematic |  |
+| power | at most 12 at tt | mW | 5.71082 |  |  | schematic |  |
+| model_agreement | at most 20 | % | 2.57107 | 2.93488 | 2.97986 | schematic |  |
 | noise_bandwidth | 0.7 to 1.4 | MHz | 1.05622 | 1.30042 | 0.895058 | schematic |  |
 | pull_in | at least 3 | % | 4.93873 | 6.08287 | 4.18389 | schematic |  |
 | random_jitter | at most 8 | ps | not run | not run | not run |  | pending |
@@ -85,16 +85,16 @@ Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 | hold_slack_fast | at least 0 at tt | ns | not run |  |  |  | pending |
 | route_violations | at most 0 at tt |  | not run |  |  |  | pending |
 | antenna_violations | at most 0 at tt |  | not run |  |  |  | pending |
-| lockcode_margin | at least 150 | ps | 230.77 | 193.414 | 241.448 | schematic |  |
-| correction | -6 to 6 | ps | 1.88897 | -1.39992 | 1.52236 | schematic |  |
-| first_edge | -4 to 4 | ps | -1.11812 | -5.21902 | -0.733898 | schematic |  |
-| quad_edge | -3 to 3 | deg | 0.365499 | -0.673129 | -0.22823 | schematic |  |
+| lockcode_margin | at least 150 | ps | 228.697 | 198.831 | 241.448 | schematic |  |
+| correction | -6 to 6 | ps | 4.4018 | 1.19712 | 1.52236 | schematic |  |
+| first_edge | -4 to 4 | ps | 1.68864 | -2.58295 | -0.733898 | schematic |  |
+| quad_edge | -3 to 3 | deg | 0.788637 | 0.631323 | -0.22823 | schematic |  |
 | logic_on_fit | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
 | align_sign | at least 100 | % | 100.0 | 100.0 | 100.0 | schematic |  |
 | align_swept | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic | pending |
 | align_inverts | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic | pending |
-| align_null_direct | -4 to 4 | ps | 1.99698 | -0.664721 | -0.16942 | schematic |  |
-| align_null_swapped | -4 to 4 | ps | 1.96749 | -0.671773 | -0.201377 | schematic |  |
+| align_null_direct | -4 to 4 | ps | 2.12269 | -0.569797 | -0.16942 | schematic |  |
+| align_null_swapped | -4 to 4 | ps | 2.10052 | -0.574819 | -0.201377 | schematic |  |
 | align_turned | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
 | lock_polarity | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
 | bank_monotonic | at least 0 | fF | 2.658 | 3.37 | 2.002 | schematic |  |
@@ -109,9 +109,9 @@ Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -211,42 +211,44 @@ its figures into doc/record with the commit and date of the run, and
 `make datasheet` writes the tables from them.
 
 The stages of the recorded CI run took the times in the following table.
-CI's own limit is 120 minutes, and the aim is 60. That run had the eight
-cores to itself. The loop bench's chain at ff sets the length of the
-raiclk.toml stage.
+CI's own limit is 120 minutes, and the aim is 60. The loop bench's chain at
+ff sets the length of the raiclk.toml stage. For about 50 minutes of that
+chain a loop bench outside CI shared one of the eight cores, and every
+bench took 20 to 40% more CPU than in the run of commit f5ef049 on an
+otherwise idle machine, which took 4694 s in all.
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), stages.csv. -->
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 | Stage | Time (s) |
 |---|---|
-| packages | 25 |
-| pytest | 22 |
-| signoff raiclk.toml | 4596 |
-| signoff ring.toml | 49 |
-| whole run | 4694 |
+| packages | 28 |
+| pytest | 21 |
+| signoff raiclk.toml | 5569 |
+| signoff ring.toml | 61 |
+| whole run | 5682 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit f5ef049), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), each bench's cpu_s. -->
 
-Record of the CI run of commit f5ef049 (run on 2026-12-24 12:56 UTC).
+Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| aligndet_cell | 838 | 68 | 77 |
-| band_bank | 5 | 5 | 6 |
-| logic | 375 | not run | not run |
-| loop | 3387 | 3121 | 3908 |
-| model | 310 | 303 | 391 |
-| ring | 457 | 393 | 694 |
-| ring_bias | 513 | 435 | 487 |
-| ring (ring configuration) | 26 | 22 | 43 |
+| aligndet_cell | 995 | 87 | 108 |
+| band_bank | 7 | 7 | 6 |
+| logic | 456 | not run | not run |
+| loop | 4229 | 4073 | 4771 |
+| model | 402 | 404 | 477 |
+| ring | 555 | 458 | 880 |
+| ring_bias | 635 | 530 | 523 |
+| ring (ring configuration) | 36 | 29 | 52 |
 
 <!-- datasheet.py end -->
 
