@@ -211,51 +211,13 @@ hundredths of a percent.
 Results at tt, ss and ff
 ------------------------
 
-The figures below come from ``make loop CORNER=tt``, ``make loop CORNER=ss``
-and ``make loop CORNER=ff`` on the schematic, each run whole from its fit,
-with the lock criterion of the raiclk README (section 4, Lock criterion). The tt run gave the same
-100 MHz figures as before the 62.5 MHz check was added.
-
-==========================  =========  =========  =========  ============
-Figure                      tt         ss         ff         Limit
-==========================  =========  =========  =========  ============
-locked                      1          1          1          1
-spur_dbc                    -28.9      -49.3      -39.0      -32 or less
-dj_pp_ps                    39.8       5.0        14.1       25 or less
-dj_model_ps                 41.4       1.3        12.5
-power_mw                    4.81       4.35       5.33
-start_error_pct             0.006      0.014      0.001      0.05
-vctrl_kick_mv               4.03       3.03       2.37
-phase_settle_ps             0.51       0.52       1.16       5
-phase_hold_ps               0.34       0.31       0.70       10
-vctrl_drift_mv              0.22       0.20       0.63       5
-ring_eps_pct                -1.10      -2.05      1.46
-check_eps_pct               0.184      -0.124     0.083
-band, vref code             13, 34     8, 40      21, 22
-lock500_count_ok            1          1          1          1
-lock500_eps_pct             0.0067     -0.263     -0.062
-lock500_preset_eps_pct      0.226      0.0089     -0.0031
-lock500_sign_ok             1          0          1          1
-lock500_ring_eps_pct        -1.04      -1.42      1.89
-lock500 band, vref code     39, 32     28, 44     58, 20
-cpu_s                       2587       3071       2972
-==========================  =========  =========  =========  ============
-
-The ring in the core runs slow against the model at tt and ss and fast at
-ff (ring_eps_pct), at both bands, and the correction from the free-running
-run takes either sign. At ss and ff the loop locked with no change beyond
-the corner list. The spur and the DJ meet their limits at ss and ff, where
-the FTL null sits closer to the stable zero than at tt, and miss at tt for
-the reason given in the README. The 62.5 MHz check kept div8 in step at
-every corner (the largest div8 move was 4.6 degrees at ff). Its correction
-had the sign of the preset's error at tt and ff and the wrong sign at ss
-(lock500_sign_ok = 0), for the reason given in the next section.
-
-These runs were made with pdref's pad load copies at W=4.85. With the copies
-at W=6.5, which moves the FTL null onto the injection's stable zero at tt,
-the loop run of CI gives the figures of the datasheet (section 4, Closed
-loop): DJ 15.2, 23.2 and 14.0 ps and spurs of -37.8, -34.2 and -41.4 dBc at
-tt, ss and ff, and lock500_sign_ok = 1 at every corner.
+The loop run's figures at tt, ss and ff are those of the datasheet (section
+5, Bench figures), written from the recorded CI run (commit 088471a,
+schematic). In that run tt and ss lock with a first edge of 1.69 and
+-2.58 ps, and ff reads not locked because its preset is not confirmed (the
+lock row of the pending list). The ring in the core runs slow against the
+model at every corner (ring_eps_pct -1.44, -0.39 and -0.86%), and the loop
+bench corrects the model from that run.
 
 The 62.5 MHz check read the wrong sign at ss
 --------------------------------------------

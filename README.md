@@ -141,7 +141,7 @@ it moves the reference 60 ps earlier for the model's step response, and 31
 cycles later it puts 20 mV peak-to-peak of 10 MHz on vdd for 20 cycles. Every
 decision of the pull-in and the step is checked against the sign of the
 spacing shift. Both were meant to sweep the detector through its null from
-both sides, but at tt and ss both read the early side only (align_swept,
+both sides, but at ss and ff both read the early side only (align_swept,
 pending), and a start from the other side of the lock read the early side as
 well (doc/attempts, align_swept 1).
 
