@@ -7,14 +7,17 @@ Run by signoff as the loop bench and by `make loop CORNER=...`. The fitted
 model predicts the equilibrium. A capture run puts the ring on an injection
 lock point and the divider in its running state, and the preset is built from
 it so that div8 sits where the model puts it. Ten reference cycles from that
-preset read the ring's free-running error, which corrects the model. Checks
-of 20 cycles then confirm the corrected preset, read the drift of the filter
-capacitor's node, and move the presets of vctrl and the node to where that
-drift at the model's slow-mode time constant would take them, until the DJ
-change still to come is within 3 ps. The measured run then starts once from that preset with
-a phase error and runs to its end at the loop's step with nothing changed:
-the window gives lock, DJ, spur and power, and a reference step after the
-window gives the response that the model is held to.
+preset read the ring's free-running error, which corrects the model. Two
+settling checks of 18 cycles at most then confirm the corrected preset, read
+the drift of the filter capacitor's node, and move the presets of vctrl and
+the node to where that drift at the model's slow-mode time constant would
+take them, until the DJ change still to come is within 3 ps. The alignment
+detector's readings in these checks place the vref code, and a check at the
+placed code settles the presets there. The measured run then starts once
+from that preset with a phase error and runs to its end at the loop's step
+with nothing changed: the window gives lock, DJ, spur and power, and a
+reference step after the window gives the response that the model is held
+to.
 
 With --low it is the lock500 bench instead: the same lock, up to the
 ten-cycle check, put on the core at a 62.5 MHz reference from a fit at the
@@ -56,7 +59,7 @@ FREE_AVERAGE = 20e-9
 CAPTURE_CYCLES = 6
 CHECK_CYCLES = 10
 SETTLE_CHECK_CYCLES = 18
-SETTLE_CHECKS = 3
+SETTLE_CHECKS = 2
 CHECK_SKIP = 2
 SETTLED_READINGS = 6
 PHASE_ERROR = 50e-12
@@ -637,8 +640,9 @@ def converge(lock, model, plan):
     checks, whose pull-in sweeps the detector across the pulse, gives the
     detector's transfer and each chop state's null against the spacing shift
     of the same pulse. The code then moves to the code nearest the mean of
-    the two states' turns, with the matched model's presets there, which the
-    checks at the placed code settle and may move once more.
+    the two states' turns, with the matched model's presets there, which a
+    check at the placed code settles, and whose readings may move the code
+    once more.
     """
     tau = model.loop.slow_mode(model.prediction["state"])
     lock.say("slow_tau_us", tau * 1e6, ".4g")
@@ -761,10 +765,13 @@ def placed_checks(lock, model, plan, placed, tau, ratio):
     node drift, scaled by the ratio of real move to estimate that the checks
     at the model's code showed, moves the presets. Its readings, taken near
     the detector's null, place the code again, and at ss they put the turn a
-    code above the first placement's. Where they move the code, a second
-    check runs there from the first one's settled presets moved by the
-    model's change between the two codes. The last check hands its
-    amplifier, DAC and detector state to the measured deck.
+    code above the first placement's. Where they move the code, the measured
+    deck runs there from the check's settled presets moved by the model's
+    change between the two codes; a check there moved them by 0.03 and
+    0.13 mV at tt and ss (CI run of commit 088471a, schematic), 0.07 and
+    0.35 ps of DJ still to come, so none runs. The check hands its detector
+    state to the measured deck, and the amplifier and DAC state where the
+    code stays.
     """
     settled = plan["vctrl"]
     plan = model.at(placed["code"]) | {"handed": unsolved(plan["handed"])}
@@ -775,14 +782,17 @@ def placed_checks(lock, model, plan, placed, tau, ratio):
     again = place(lock, model, plan, found, placed["gain"], placed["nulls"], "second_")
     if again["code"] == placed["code"]:
         return plan, placed
-    change = model.at(again["code"])["vctrl"] - model.at(placed["code"])["vctrl"]
+    # the model's equilibrium at the new code is solved last, so that the
+    # step response of the measured deck is compared at that code
+    before = model.at(placed["code"])
+    after = model.at(again["code"])
+    change = after["vctrl"] - before["vctrl"]
     kvco = model.loop.ring.kvco
-    plan = model.at(again["code"]) | {
+    plan = after | {
         "vctrl": plan["vctrl"] + change, "node": plan["node"] + change,
         "eps": plan["eps"] + kvco * change / (RATIO * lock.rate.fref),
         "handed": unsolved(plan["handed"])}
-    plan, _ = placed_check(lock, model, plan, tau, ratio, abs(plan["vctrl"] - settled),
-                           "replaced")
+    lock.say("second_model_change_mv", change * 1e3, ".4g")
     return plan, again | {"from": placed["from"]}
 
 

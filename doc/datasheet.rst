@@ -116,9 +116,9 @@ record holds no figure for reads not run. A row with several mismatch samples
 gives the least and the greatest of them.
 
 .. datasheet.py table: rows_raiclk
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), limits from signoff/raiclk.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), limits from signoff/raiclk.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 ======================= ===================== ======== ============================ ============================ ============================ ========== ========
 Row                     Limit                 Unit     tt                           ss                           ff                           Netlist    Pending
@@ -181,9 +181,9 @@ The row of the drawn ring is listed in the following table. It is read on the
 extracted ring, with the output buffers from their schematic.
 
 .. datasheet.py table: rows_ring
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), limits from signoff/ring.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), limits from signoff/ring.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 ================ ============ ======== ======== ======== ======== ========= ========
 Row              Limit        Unit     tt       ss       ff       Netlist   Pending
@@ -203,9 +203,9 @@ following table, and each ring figure carries 5 fF of estimated wire load on
 every ring node.
 
 .. datasheet.py table: block
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -313,9 +313,9 @@ the blocks at each corner and gives the loop figures below, from the model
 fitted to the schematic.
 
 .. datasheet.py table: model
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): model.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): model.
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 =============== ======== ======== ======== ===========
 Figure          tt       ss       ff       Limit
@@ -327,7 +327,7 @@ band, vref code 10, 102  3, 158   25, 126
 error_pct       0.017    0.013    0.015
 dj_pp_ps        1.7      1.3      1.5      25 or less
 spur_dbc        -57.1    -59.6    -58.1    -32 or less
-cpu_s           402      404      477
+cpu_s           338      335      448
 =============== ======== ======== ======== ===========
 
 .. datasheet.py end
@@ -340,9 +340,9 @@ own equilibrium. The lock500 figures are those of the ten-cycle check at a
 which runs outside CI because no row reads it.
 
 .. datasheet.py table: loop
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): lock500, loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): lock500, loop.
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 ========================== ======== ======== ======== ==========
 Figure                     tt       ss       ff       Limit
@@ -369,7 +369,7 @@ vctrl_drift_mv             0.03     0.05     0.09     5
 band, vref code            10, 97   3, 149   25, 116
 ring_eps_pct               -1.44    -0.39    -0.86
 check_eps_pct              -0.050   0.022    0.049
-cpu_s                      4229     4073     4771
+cpu_s                      5030     4923     5351
 lock500_count_ok           not run  not run  not run  1
 lock500_clock_slips        not run  not run  not run  0
 lock500_divider_move_deg   not run  not run  not run
@@ -386,10 +386,10 @@ lock500 cpu_s              not run  not run  not run
 ring_eps_pct is the ring's error in the core, free-running at the model's
 preset, against the ring bench's tuning. check_eps_pct is the free-running
 error read from the correction per pulse of the first ten-cycle check, from
-which the model is corrected. checks counts that check and the 20-cycle
-settling checks after it, dj_settle_ps is the DJ change that the filter
-node's drift over the window implies at the model's slow-mode time constant
-(slow_tau_us), and lockcode_margin_ps the least time by which every
+which the model is corrected. settle_checks counts the 18-cycle settling
+checks after it at the model's code, dj_settle_ps is the DJ change that the
+filter node's drift over the window implies at the model's slow-mode time
+constant (slow_tau_us), and lockcode_margin_ps the least time by which every
 lock-point tap edge clears the capture flops' setup and hold.
 correction_ps is the mean correction of each pulse over the window,
 first_edge_ps the shift of the first stage-2 crossing after the pulse against
@@ -406,9 +406,9 @@ model fitted at the same corner, and doc/plots/step.png shows the two
 responses at tt.
 
 .. datasheet.py table: step
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): loop.
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 ==================== ======== ======== ======== ========
 Figure               tt       ss       ff       Limit
@@ -510,9 +510,9 @@ clock stops. Both should be sampled on a clock and must not be used as a
 clock or as an asynchronous reset.
 
 .. datasheet.py table: logic
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a): logic.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): logic.
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 ==================== ======== ========
 Figure               Value    Limit

@@ -212,7 +212,7 @@ Results at tt, ss and ff
 ------------------------
 
 The loop run's figures at tt, ss and ff are those of the datasheet (section
-5, Bench figures), written from the recorded CI run (commit 088471a,
+5, Bench figures), written from the recorded CI run (commit bef6689,
 schematic). In that run tt and ss lock with a first edge of 1.69 and
 -2.58 ps, and ff reads not locked because its preset is not confirmed (the
 lock row of the pending list). The ring in the core runs slow against the
@@ -250,25 +250,28 @@ and was still rising (Design review, R47). The model's equilibrium sits
 several millivolts off the transistors', mostly because its Gilbert deck
 reads pdref's duty 1.3% off.
 
-The fix is a set of checks between the first correction and the measured
-run. Each runs 18 reference cycles from the preset, compares its free-running
-error over cycles 2 to 8 with the plan's, and reads the drift of the filter
+The fix is a set of checks between the first correction and the measured run.
+Each runs 18 reference cycles from the preset, compares its free-running error
+over cycles 2 to 8 with the plan's, and reads the drift of the filter
 capacitor's node over its last eight cycles, once the ring's phase, the
 detector and the loaded vref have settled. The node carries the slow mode
 alone, so at the model's slow-mode time constant (the largest eigenvalue of
 the cycle map, model/edge_model.py) its drift is the move still to come. The
 presets of vctrl and the node then move by that amount, and from the second
-move on the last two checks scale it by the ratio they show. Every check
-hands the amplifier, DAC and detector state at its end to the next preset.
-The measured run starts only once a check is within 0.02% of the plan and
-the DJ change still to come is within 3 ps, or after the third check. Where
-the alignment detector's readings then move the code, one more check at the
-placed code starts from the matched model's presets there and moves them by
-its own drift, scaled by the ratio that the checks at the model's code
-showed, unless that move is larger than the model's whole change of vctrl
-over the code move. Its readings, taken near the detector's null, place the
-code again. Where they move it, a second check runs at the new code from the
-first one's presets, moved by the model's change between the two codes. The
+move on the last two checks scale it by the ratio they show. Every check hands
+the amplifier, DAC and detector state at its end to the next preset. The
+measured run starts only once a check is within 0.02% of the plan and the DJ
+change still to come is within 3 ps, or after the second check. A third check
+at ff left the preset unconfirmed all the same (0.036% from its plan against
+0.048% after two) and took 416 s of the 5351 s chain there, which sets the
+length of CI's run (CI run of commit bef6689; doc/attempts, loop_cpu_time 5).
+Where the alignment detector's readings then move the code, one more check at
+the placed code starts from the matched model's presets there and moves them
+by its own drift, scaled by the ratio that the checks at the model's code
+showed, unless that move is larger than the model's whole change of vctrl over
+the code move. Its readings, taken near the detector's null, place the code
+again. Where they move it, the measured deck runs at the new code from that
+check's presets, moved by the model's change between the two codes. The
 measured window is judged the same way from the node's own drift, and reads
 locked 0 above 3 ps.
 
@@ -301,19 +304,19 @@ Seven readings failed on the way.
   window read a further -1.54 mV (4.14 ps still to come). With the code held
   at 158 the window read -0.84 mV, and with no start error -1.57 mV (``python3
   -m model.benchrun loop ss`` on commit 91737f5 and on two copies changed
-  for the trial, schematic). The check at the placed code now moves the
-  presets by -0.67 mV, and the window reads -0.90 mV, 2.41 ps still to come
+  for the trial, schematic). A check at the placed code moved the
+  presets by -0.67 mV, and the window read -0.90 mV, 2.41 ps still to come
   (doc/attempts, lock 2). At ff the same check, after a move of eleven
   codes, read its detector at 122 mV and a node drift of 42 mV/us, and would
   have moved the presets by 142.5 mV where the model's change over the move
   is about 15 mV; the check had left the lock it started from. A move larger
-  than the model's change now leaves the model's presets in place.
+  than the model's change leaves the model's presets in place.
 * The code placed from the checks at the model's code was a code low at ss.
   The turns, carried ten codes along the model, read 147.5, and the window
   at 148 sat 1.69 ps early of the detector's null with a first edge of
   -5.22 ps. A second check at 148 settled it further and moved the first
   edge to -5.49 ps (doc/attempts, first_edge 1). The readings of the check
-  at the placed code put the turns at 148.6, and at 149 the window reads
+  at the placed code put the turns at 148.6, and at 149 the window read
   0.96 ps late of the null and a first edge of -2.58 ps (first_edge 3). The
   runs were bench/loop.py on the decks of the CI run of commit f5ef049, with
   only the changed decks run again (schematic).
@@ -417,8 +420,8 @@ The following failures were met on the way. The runs named are
   was still 13 mV of vctrl from its settled lock, and the move was bounded to
   4 codes. The measured deck then sat 23.8 ps from the detector's null with a
   DJ change of 10.2 ps still to come, so it read not locked (commit 2f7892e).
-  The code now moves once after both settling checks, by up to the logic's
-  reach of 24 codes.
+  The code now moves after the settling checks at the model's code, by up
+  to the logic's reach of 24 codes.
 * With 14-cycle settling checks the drift of the filter node over the last
   eight cycles still carried the preset's faster transient, and the two
   checks put the settled vctrl 5 mV above the lock that four 20-cycle checks

@@ -49,9 +49,9 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -109,9 +109,9 @@ Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -126,20 +126,19 @@ ten reference cycles started in lock, and corrects the model from them.
 filter capacitor's node, and the presets of vctrl and the node go where the
 line through the last two drifts crosses zero (section 4). The checks stop
 once one confirms its plan and leaves at most 3 ps of DJ change to come, and
-at most three run (two at tt and ss and three at ff in the recorded CI run,
-schematic). The alignment detector's chop alternates every reference cycle.
-Every reading of these checks, held capacitor difference against the spacing
-shift measured across the same pulse, gives the detector's transfer and each
-chop state's null, and the code moves to the code nearest the mean of the two
-states' turns, with the presets of the model matched to the settled lock. A
-settling check at the placed code moves those presets by its drift, and its
-own readings, taken near the null, place the code again. Where they move it,
-a second check runs at the new code. The measured deck then runs once at
-that code from its preset with a 50 ps phase error, at a
-6.25 ps maximum step, with nothing changed during the run. After its window
-it moves the reference 60 ps earlier for the model's step response, and 31
-cycles later it puts 20 mV peak-to-peak of 10 MHz on vdd for 20 cycles. Every
-decision of the pull-in and the step is checked against the sign of the
+at most two run. The alignment detector's chop alternates every reference
+cycle. Every reading of these checks, held capacitor difference against the
+spacing shift measured across the same pulse, gives the detector's transfer
+and each chop state's null, and the code moves to the code nearest the mean of
+the two states' turns, with the presets of the model matched to the settled
+lock. A settling check at the placed code moves those presets by its drift,
+and its own readings, taken near the null, place the code again. Where they
+move it, the presets move by the model's change between the two codes. The
+measured deck then runs once at that code from its preset with a 50 ps phase
+error, at a 6.25 ps maximum step, with nothing changed during the run. After
+its window it moves the reference 60 ps earlier for the model's step response,
+and 31 cycles later it puts 20 mV peak-to-peak of 10 MHz on vdd for 20 cycles.
+Every decision of the pull-in and the step is checked against the sign of the
 spacing shift. Both were meant to sweep the detector through its null from
 both sides, but at ss and ff both read the early side only (align_swept,
 pending), and a start from the other side of the lock read the early side as
@@ -212,43 +211,46 @@ its figures into doc/record with the commit and date of the run, and
 
 The stages of the recorded CI run took the times in the following table.
 CI's own limit is 120 minutes, and the aim is 60. The loop bench's chain at
-ff sets the length of the raiclk.toml stage. For about 50 minutes of that
-chain a loop bench outside CI shared one of the eight cores, and every
-bench took 20 to 40% more CPU than in the run of commit f5ef049 on an
-otherwise idle machine, which took 4694 s in all.
+ff sets the length of the raiclk.toml stage: in the recorded run it took
+5351 s of CPU and ended 98 minutes after its start, 12 minutes inside the
+bench's limit of 110. For about 50 minutes of that chain, loop bench runs
+outside CI took up to five of the eight cores. The benches and the faults check's reruns took
+about 427 minutes of CPU in all, against the plan's 200, so on a machine
+with two cores the run cannot end inside CI's 120 minutes (ci_time,
+pending).
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), stages.csv. -->
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 | Stage | Time (s) |
 |---|---|
 | packages | 28 |
 | pytest | 21 |
-| signoff raiclk.toml | 5569 |
-| signoff ring.toml | 61 |
-| whole run | 5682 |
+| signoff raiclk.toml | 6464 |
+| signoff ring.toml | 73 |
+| whole run | 6588 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 088471a), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), each bench's cpu_s. -->
 
-Record of the CI run of commit 088471a (run on 2026-12-24 17:07 UTC).
+Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| aligndet_cell | 995 | 87 | 108 |
-| band_bank | 7 | 7 | 6 |
-| logic | 456 | not run | not run |
-| loop | 4229 | 4073 | 4771 |
-| model | 402 | 404 | 477 |
-| ring | 555 | 458 | 880 |
-| ring_bias | 635 | 530 | 523 |
-| ring (ring configuration) | 36 | 29 | 52 |
+| aligndet_cell | 968 | 84 | 80 |
+| band_bank | 6 | 5 | 5 |
+| logic | 371 | not run | not run |
+| loop | 5030 | 4923 | 5351 |
+| model | 338 | 335 | 448 |
+| ring | 454 | 398 | 741 |
+| ring_bias | 602 | 653 | 784 |
+| ring (ring configuration) | 41 | 31 | 64 |
 
 <!-- datasheet.py end -->
 
@@ -310,7 +312,7 @@ the stretch holds the 10 reference cycles just before it.
 
 | Condition | Rule |
 |---|---|
-| Preset confirmed | the second settling check read its free-running error within 0.02% of the plan (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse while the 50 ps phase error is pulled in, are within 0.05% of the plan (start_error_pct) |
+| Preset confirmed | the last settling check at the model's code read its free-running error within 0.02% of the plan (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse while the 50 ps phase error is pulled in, are within 0.05% of the plan (start_error_pct) |
 | No cycle slip | every reference cycle of the stretch and the window holds exactly 8 clk0 rising edges, and the mean TIE stays on one injection lock point (a move of a quarter output period is a half-period slip) |
 | Phase settled | the mean TIE of clk0 over the stretch is within 5 ps of the window's mean, and its trend across the stretch is under 5 ps |
 | vctrl settled | the mean vctrl over the stretch is within 5 mV of the window's mean, and its drift across the window is under 5 mV |
