@@ -13,7 +13,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlist gds layout bench crossings model step loop loop-long lock500 loop-behavioural cosim lint test datasheet record clean
+.PHONY: all netlist gds layout bench crossings model step loop loop-transistor loop-long lock500 loop-behavioural cosim lint test datasheet record clean
 
 # kit, checked before any rule runs
 KIT_FREE := clean lint cosim datasheet record
@@ -63,7 +63,7 @@ build/layout/ring_lvs.spice: spice/ring.spice build/cells/ring_stage.spice build
 # because Python is missing or crashed stops make as well.
 CROSSINGS ?= slow_cold fast_hot_low ss_low_passives ff_high_passives
 
-ifneq ($(filter bench crossings model step loop loop-long lock500,$(MAKECMDGOALS)),)
+ifneq ($(filter bench crossings model step loop loop-transistor loop-long lock500,$(MAKECMDGOALS)),)
 NAMES := $(shell PYTHONPATH=. $(PYTHON) -m model.benchrun --check \
   $(if $(filter bench crossings,$(MAKECMDGOALS)),--block '$(BLOCK)') \
   $(if $(filter crossings,$(MAKECMDGOALS)),--corner '$(CROSSINGS)') \
@@ -94,9 +94,13 @@ model: netlist
 # The reference step rides at the end of the loop deck.
 step: loop
 
-# whole loop on transistors
+# the settling run and the transistor cycles that stand for the whole loop
 loop: netlist
 	PYTHONPATH=. $(PYTHON) -m model.benchrun loop $(CORNER)
+
+# the whole loop on transistors with its measured run, outside CI
+loop-transistor: netlist
+	PYTHONPATH=. $(PYTHON) -m model.benchrun loop_transistor $(CORNER)
 
 # the loop run carried on over three slow time constants, outside CI
 loop-long: netlist

@@ -1,23 +1,35 @@
 # ------------------------------------------------------------------------------
 # loop.py  closed loop on transistors at one corner
 # ------------------------------------------------------------------------------
-"""Whole raiclk core on transistors, started from the model's equilibrium.
+"""The raiclk loop at one corner, started from the model's equilibrium.
 
-Run by signoff as the loop bench and by `make loop CORNER=...`. The fitted
-model predicts the equilibrium. A capture run puts the ring on an injection
-lock point and the divider in its running state, and the preset is built from
-it so that div8 sits where the model puts it. Ten reference cycles from that
-preset read the ring's free-running error, which corrects the model. Two
-settling checks of 18 cycles at most then confirm the corrected preset, read
-the drift of the filter capacitor's node, and move the presets of vctrl and
-the node to where that drift at the model's slow-mode time constant would
-take them, until the DJ change still to come is within 3 ps. The alignment
-detector's readings in these checks place the vref code, and a check at the
-placed code settles the presets there. The measured run then starts once
-from that preset with a phase error and runs to its end at the loop's step
-with nothing changed: the window gives lock, DJ, spur and power, and a
-reference step after the window gives the response that the model is held
-to.
+Run by signoff as the loop bench and by `make loop CORNER=...`. The whole
+core on transistors costs about 45 s of CPU a reference cycle, so the two
+runs that the specification puts in place of the whole loop past 30 minutes
+a corner stand for it. The fitted model predicts the equilibrium. On
+transistors, a free-running ring run corrects the model's ring, a capture
+run puts the ring on an injection lock point and the divider in its running
+state, and ten reference cycles started in lock from the model's preset read
+the free-running error, which corrects the model again, and the alignment
+detector's readings, which place the vref code. On the settling core
+(spice/raiclk_settling.spice: the fitted model's ring and dividers around the
+transistor reference path, detector, amplifier, filter and DAC), settling
+checks of 18 cycles read the drift of the filter capacitor's node and move
+the presets of vctrl and the node to where that drift at the model's
+slow-mode time constant would take them, until the DJ change still to come
+is within 3 ps. Ten transistor cycles at the placed code, started in lock
+from the settled presets, give the settling core's ring their free-running
+error and may place the code again; after settling checks at the final code,
+ten more transistor cycles there give the count, the correction's sign, the
+first edge, the quadrature, the capture margin and the power. The settling
+run then starts once from the settled preset with a phase error and runs to
+its end at the loop's step with nothing changed: the window gives lock, DJ
+and spur, a reference step after the window gives the response that the
+model is held to, and supply ripple after the step the ripple's DJ.
+
+With --transistor it is the whole loop on transistors: the ten-cycle check,
+settling checks and a check at the placed code on the transistor core, and
+one measured run there with the window, step and ripple.
 
 With --low it is the lock500 bench instead: the same lock, up to the
 ten-cycle check, put on the core at a 62.5 MHz reference from a fit at the
@@ -33,7 +45,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import aligndet, loopcheck, lockcode, measure, rawfile, ring_tune, settling, stepcheck  # noqa: E402
+from model import (aligndet, loopcheck, lockcode, measure, rawfile, ring_tune, settling,  # noqa: E402
+                   settling_run, stepcheck)
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
 
@@ -189,16 +202,39 @@ def preset_lines(initial):
     return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
+class Core:
+    """The core that a loop deck instantiates, with what it saves and the
+    parameters of its instance."""
+
+    def __init__(self, name, includes, probes, title, params=None, lines=()):
+        self.name, self.includes, self.probes, self.title = name, includes, probes, title
+        self.params = dict(params or {})
+        self.lines = list(lines)
+
+    def instance(self):
+        words = " ".join(f"{key}={value:.9g}" for key, value in self.params.items())
+        return f"+ {self.name}" + (f" {words}" if words else "")
+
+
+def transistor_core(env):
+    """The whole core on transistors."""
+    return Core("raiclk_core",
+                [ring_tune.ring_include(env["SIGNOFF_NETLIST"]),
+                 f".include {ROOT / 'spice' / 'div8.spice'}",
+                 f".include {ROOT / 'spice' / 'raiclk_core.spice'}"],
+                PROBES, "closed loop on transistors")
+
+
 def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot=False,
-         record=0.0, extra=(), ripple=None):
+         record=0.0, extra=(), ripple=None, core=None):
+    core = core or transistor_core(env)
     lines = [
-        f"raiclk closed loop on transistors at {rate.fref / 1e6:g} MHz",
+        f"raiclk {core.title} at {rate.fref / 1e6:g} MHz",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {STDCELLS}",
-        ring_tune.ring_include(env["SIGNOFF_NETLIST"]),
-        f".include {ROOT / 'spice' / 'div8.spice'}",
-        f".include {ROOT / 'spice' / 'raiclk_core.spice'}",
+        *core.includes,
+        *core.lines,
         "",
         "* supply",
         supply(ripple),
@@ -221,7 +257,8 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
         "xcore vdd vss ref_in band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5",
         "+ bias_en ftl_hold inj_en clk0 clk90 clk180 clk270 div4 refclk",
         "+ ctrl_lo ctrl_hi ctrl_up vctrl amp_out pdref div8 div2 pol3",
-        "+ tap_div8 tap_div4 tap_div2 tap_pol3 fine0 fine1 chop align_chop align_late raiclk_core",
+        "+ tap_div8 tap_div4 tap_div2 tap_pol3 fine0 fine1 chop align_chop align_late",
+        core.instance(),
         "",
         "* loads",
     ]
@@ -232,8 +269,8 @@ def deck(env, rate, band, code, initial, start, stop, hold=0, inject=1, snapshot
 
     # A snapshot run keeps every node over its last stretch, from which the
     # next preset is taken.
-    probes = " ".join(f"v({node})" for node in (*PROBES, *(node for node in extra
-                                                          if node not in PROBES)))
+    probes = " ".join(f"v({node})" for node in (*core.probes, *(node for node in extra
+                                                               if node not in core.probes)))
     lines += [
         "",
         ".options method=trap klu",
@@ -459,7 +496,7 @@ class Plan:
         lag = self.loop.detector.null + self.loop.lag(found["psi"])
         output = float(self.loop.detector.output(self.loop.lag(found["psi"])))
         return {"band": found["band"], "code": found["code"], "vctrl": found["vctrl"],
-                "node": found["node"], "detector_deg": np.degrees(lag) % 360,
+                "node": found["node"], "psi": found["psi"], "detector_deg": np.degrees(lag) % 360,
                 "detector_v": output, "eps": found["error"], "dj": found["dj"]}
 
     def correct(self, error, vctrl):
@@ -560,6 +597,11 @@ class Lock:
         self.say("placement_error_deg", error, ".4g")
         return plan
 
+    def deck(self, plan, start, stop, **options):
+        """A deck of the core from the plan's preset."""
+        return deck(self.env, self.rate, plan["band"], plan["code"], self.preset(start, plan),
+                    start, stop, extra=self.handed_nodes, **options)
+
     def kicked(self, plan):
         return reference_state(self.reference, START, self.rate) | {
             "vctrl": plan["vctrl"], "xcore.xfilt.x": plan["vctrl"],
@@ -592,9 +634,7 @@ class Lock:
         end."""
         start = self.flip * self.rate.t0 / 2
         end = start + cycles * self.rate.tref
-        folder = self.run(name, deck(self.env, self.rate, plan["band"], plan["code"],
-                                     self.preset(start, plan), start, end + self.rate.t0,
-                                     extra=self.handed_nodes))
+        folder = self.run(name, self.deck(plan, start, end + self.rate.t0))
         plot = rawfile.last(folder / "loop.raw")
         handed = {node: value for node, value in snapshot(folder / "loop.raw", end).items()
                   if node.startswith(HANDED_ON)}
@@ -627,6 +667,89 @@ class Lock:
         self.say(f"{name}_detector_deg", detector_angle(plot, self.vdd, plot.time[-1]
                                                         - 3 * self.rate.tref, self.rate), ".5g")
         return found
+
+
+SETTLING_PROBES = ["refclk", "pdref", "div8", "vctrl", "amp_out", "xcore.vref", "xcore.xfilt.x",
+                   "xcore.inj", "xcore.s2p", "xcore.s2n", *loopcheck.OUTPUTS, "div4",
+                   "xcore.pd_p", "xcore.pd_n", "xcore.phi"]
+PHASE_NODES = ("xcore.phi", "xcore.xosc.hs", "xcore.xosc.hc")
+
+
+class SettlingLock(Lock):
+    """The lock of a transistor Lock carried by the settling core: the
+    behavioural ring and dividers of the fitted model around the transistor
+    reference path, detector, amplifier, filter and DAC.
+
+    Its timing comes from the transistor lock's reference and capture runs.
+    A preset starts the ring with its pulse centre at the plan's ring phase
+    and div8 on the ring cycle and half-cycle whose lag at the detector lies
+    nearest the plan's. The detector, amplifier and DAC states are handed on
+    between its runs as in the transistor lock.
+    """
+
+    def __init__(self, lock):
+        super().__init__(lock.env, lock.runner, lock.model, lock.rate, prefix="settling_")
+        self.reference, self.capture, self.capture_end = \
+            lock.reference, lock.capture, lock.capture_end
+        self.handed_nodes, self.flip, self.counts = lock.handed_nodes, 0, 0
+        self.fnom = RATIO * self.rate.fref
+        reference = rawfile.last(self.reference)
+        pulse, pdref, width = settling_run.source_delays(
+            reference.time, reference["v(inj)"], reference["v(pdref)"], self.vdd, 0.0,
+            self.rate.tref)
+        plot = rawfile.last(self.capture / "loop.raw")
+        since = self.capture_end - 2.2 * self.rate.tref
+        ring = measure.crossings(plot.time, plot["v(xcore.s2p)"] - plot["v(xcore.s2n)"], 0.0,
+                                 "rise")
+        ring = ring[ring > since]
+        clk0 = edges(plot, "clk0", self.vdd)
+        div8 = edges(plot, "div8", self.vdd)
+        self.timing = settling_run.Timing(
+            pulse=pulse, pdref=pdref, width=width,
+            buffer=settling_run.modulo_delay(clk0[clk0 > since], ring, self.rate.t0),
+            divider=settling_run.modulo_delay(div8[div8 > since], ring, self.rate.t0))
+        self.common = 0.5 * sum(snapshot(self.capture / "state.raw", self.capture_end)[node]
+                                for node in ("xcore.pd_p", "xcore.pd_n"))
+        for name in ("pulse", "pdref", "width", "buffer", "divider"):
+            self.say(f"{name}_ps", getattr(self.timing, name) * 1e12, ".5g")
+
+    def core(self, plan):
+        count, half, error = settling_run.divider_state(plan["psi"], plan["detector_deg"],
+                                                        self.timing, self.fnom)
+        self.half, self.angle_error = half, error
+        ring = self.model.loop.ring
+        return Core("raiclk_settling",
+                    [f".include {ROOT / 'spice' / 'osc_model.spice'}",
+                     f".include {ROOT / 'spice' / 'raiclk_settling.spice'}"],
+                    SETTLING_PROBES, "settling run, behavioural ring and dividers",
+                    params=settling_run.osc_parameters(ring, self.fnom, self.timing, count),
+                    lines=settling_run.advance_function(self.model.loop.injection.phases,
+                                                        self.model.loop.injection.advances))
+
+    def preset(self, start, plan, error=0.0):
+        """The reference path at start, the loop's nodes from the plan, and the
+        ring's phase put where the plan has it for a reference error earlier
+        than start."""
+        state = reference_state(self.reference, start, self.rate)
+        if "handed" in plan:
+            state |= plan["handed"]
+        else:
+            state |= {"xcore.pd_p": self.common + plan["detector_v"] / 2,
+                      "xcore.pd_n": self.common - plan["detector_v"] / 2}
+        state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"]}
+        phase = settling_run.phase_preset(plan["psi"] + self.half, start - error, self.timing,
+                                          self.fnom, self.rate.tref)
+        state |= dict(zip(PHASE_NODES, (phase["phi"], phase["hs"], phase["hc"])))
+        return state
+
+    def deck(self, plan, start, stop, error=0.0, **options):
+        core = self.core(plan)
+        return deck(self.env, self.rate, plan["band"], plan["code"],
+                    self.preset(start, plan, error), start, stop, extra=self.handed_nodes,
+                    core=core, **options)
+
+    def check(self, plan, name="check", cycles=CHECK_CYCLES, read=False):
+        return super().check(plan, name, cycles, read=False)
 
 
 def converge(lock, model, plan):
@@ -848,6 +971,145 @@ def lock_in(env, runner, model=None):
     return model, lock, plan, status, tau
 
 
+def substitute(env, runner, model):
+    """The settling run and the transistor cycles that serve in place of the
+    whole loop on transistors, and their figures.
+
+    On transistors: the reference path, the free-running ring, the capture,
+    and the ten-cycle check at the model's code, which corrects the model's
+    ring and whose detector readings place the vref code. On the settling
+    core: settling checks at the model's code, which move the presets to the
+    tracking loop's equilibrium there, to which the model is matched, and
+    again at each placed code. On transistors again: ten cycles at the placed
+    code, started in lock from the settled presets, whose free-running error
+    the settling core's ring then takes and whose readings may place the code
+    once more; the settling checks run at the final code, and ten more
+    transistor cycles there. The
+    transistor run at the final code gives the count, the correction's sign,
+    the first edge, the quadrature, the capture margin and the power; the
+    settling run from the settled presets at that code, with its phase error,
+    window, step and ripple, gives the lock, jitter, spur, step response and
+    ripple figures.
+    """
+    rate = Rate(FREF)
+    lock = Lock(env, runner, model, rate)
+    plan = lock.settle()
+    tau = model.loop.slow_mode(model.prediction["state"])
+    lock.say("slow_tau_us", tau * 1e6, ".4g")
+
+    # ten cycles on transistors at the model's code
+    found = lock.check(plan)
+    plan = model.correct(found["eps"], found["vctrl"]) | {"handed": found["handed"]}
+    rows = found["rows"]
+    try:
+        gain, nulls = loopcheck.detector_fit(rows)
+    except ValueError as error:
+        raise SimulationError(f"the check's detector readings: {error}") from error
+    lock.say("align_check_gain_mv_ps", gain * 1e-9, ".4g")
+    lock.say("align_check_null_direct_ps", nulls[0] * 1e12, ".4g")
+    lock.say("align_check_null_swapped_ps", nulls[1] * 1e12, ".4g")
+
+    # settled at the model's code on the settling core, and the code placed
+    settled = SettlingLock(lock)
+    plan, status, _ = settle_checks(settled, model, plan, tau)
+    code = plan["code"]
+    model.match(code, plan["eps"], plan["vctrl"])
+    placed = place(lock, model, plan, found, gain, nulls)
+    if placed["code"] != code:
+        plan, status = settle_at(settled, model, plan, placed["code"], tau)
+
+    # Ten cycles on transistors at the placed code. The settling core's ring
+    # takes their free-running error, so that its settled presets are the
+    # transistor loop's, and their readings may place the code again; the
+    # settling checks then run at the final code and ten more transistor
+    # cycles follow there.
+    found = lock.check(plan, "placed")
+    rows += found["rows"]
+    model.loop = model.loop.with_offset(found["eps"], found["vctrl"])
+    again = place(lock, model, plan, found, gain, nulls, "second_")
+    plan, status = settle_at(settled, model, plan | {"handed": found["handed"]}, again["code"],
+                             tau)
+    found = lock.check(plan, "final_check")
+    rows += found["rows"]
+    if again["code"] != placed["code"]:
+        placed = again | {"from": placed["from"]}
+    figures = transistor_figures(found, model, plan, rate, env, rows, placed)
+
+    # settling run from the settled presets with the phase error
+    figures |= settling_figures(settled, model, plan, tau, status)
+    figures["locked"] = int(figures["settling_locked"] and figures["count_ok"]
+                            and figures["correction_sign_ok"])
+    return figures
+
+
+def settle_at(settled, model, plan, code, tau):
+    """Settling checks on the settling core at a placed code, from the matched
+    model's equilibrium there with the detector state handed on."""
+    moved = model.at(code) | {"handed": unsolved(plan["handed"])}
+    moved, status, _ = settle_checks(settled, model, moved, tau)
+    return moved, status
+
+
+def transistor_figures(found, model, plan, rate, env, rows, placed):
+    """Figures of the transistor cycles at the final code, after the first
+    CHECK_SKIP, and of the detector over every transistor run."""
+    vdd = env["vdd"]
+    plot = found["plot"]
+    start, end = found["span"]
+    pulses = pulse_centres(plot, vdd)
+    start = pulses[pulses >= start][0] - rate.t0
+    figures = alignment_figures(plot, vdd, rate, start, end - rate.t0)
+    figures |= lockcode_figures(plot, vdd, env["SIGNOFF_CORNER"], start, end - rate.tref)
+    figures["power_mw"] = measure.power_mw(plot.time, plot["i(vvdd)"], vdd, start,
+                                           end - rate.t0)
+    figures["count_ok"] = int(found["step"]["in_step"])
+    figures["transistor_eps_pct"] = 100 * found["eps"]
+    figures["correction_sign_ok"] = int(np.sign(figures["correction_ps"])
+                                        == np.sign(found["eps"]) != 0)
+    window_rows = [row for row in found["rows"] if start <= row["pulse"] <= end]
+    figures |= detector_figures(rows, window_rows, placed)
+    return figures
+
+
+def settling_figures(settled, model, plan, tau, status):
+    """The settling run: from the settled presets with the phase error, the
+    window, the reference step after it and the supply ripple after the step,
+    in one run with nothing changed in between."""
+    rate, vdd = settled.rate, settled.vdd
+    start = PHASE_ERROR
+    window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * rate.tref - rate.t0
+    window_end = window_start + WINDOW_CYCLES * rate.tref
+    step_time = start + (SETTLE_CYCLES + STRETCH_CYCLES + WINDOW_CYCLES + 0.5) * rate.tref
+    ripple_start = step_time + (STEP_AFTER + 0.5) * rate.tref - rate.t0
+    ripple_end = ripple_start + RIPPLE_CYCLES * rate.tref
+    stop = ripple_end + rate.t0
+    text = settled.deck(plan, start, stop, error=PHASE_ERROR, ripple=ripple_start)
+    final = settled.run("run", stepped(text, start, rate, stop, step_time))
+    figures, _ = loopcheck.analyse(final / "loop.raw", window_start, window_end, vdd)
+    plot = rawfile.last(final / "loop.raw")
+    first, _, _, _ = free_error(plot, vdd, START_CYCLES, model.loop.injection, rate)
+    start_error = 100 * abs(first.mean() - plan["eps"])
+    figures = {name: value for name, value in figures.items() if name != "locked"} | {
+        "settling_locked": figures["locked"],
+        "start_error_pct": start_error,
+        "vctrl_kick_mv": 1e3 * loopcheck.kick(plot.time, plot["v(vctrl)"],
+                                              edges(plot, "refclk", vdd), window_start,
+                                              window_end),
+        "dj_model_ps": plan["dj"] * 1e12,
+        "settle_checks": status["checks"],
+        "start_confirmed": status["confirmed"],
+    }
+    figures |= settle_figures(plot, vdd, model, rate, tau, window_start, window_end)
+    figures |= step_figures(plot, vdd, model, rate, step_time, settled.runner.folder)
+    ripple, _ = loopcheck.analyse(final / "loop.raw", ripple_start, ripple_end, vdd)
+    figures["ripple_dj_pp_ps"] = ripple["dj_pp_ps"]
+    figures["ripple_slips"] = ripple["slips"]
+    if (start_error > START_RUN_LIMIT or not status["confirmed"]
+            or figures["dj_settle_ps"] > SETTLE_LIMIT_PS):
+        figures["settling_locked"] = 0
+    return figures
+
+
 def fitted(env, runner):
     """The model fitted at 100 MHz."""
     model = Plan(env, runner.folder / "fit")
@@ -1066,19 +1328,27 @@ def long_run(env, runner, model):
 
 def main():
     options = sys.argv[1:]
-    if options not in ([], ["--low"], ["--long"]):
-        raise SystemExit(f"usage: loop.py [--low | --long], not {' '.join(options)}")
+    if options not in ([], ["--transistor"], ["--low"], ["--long"]):
+        raise SystemExit(f"usage: loop.py [--transistor | --low | --long], not {' '.join(options)}")
     env = environment()
-    vdd = env["vdd"]
     if env["SIGNOFF_CORNER"] not in CORNERS:
         raise SimulationError(f"the loop run is brought up at {', '.join(CORNERS)} only, "
                               f"not at {env['SIGNOFF_CORNER']}")
     runner = Runner(env)
     model = fitted(env, runner)
-    if options:
+    if options in (["--low"], ["--long"]):
         found = (low_rate if options == ["--low"] else long_run)(env, runner, model)
-        loopcheck.print_figures(found | {"cpu_s": runner.cpu})
-        return 0
+    elif options == ["--transistor"]:
+        found = transistor_run(env, runner, model)
+    else:
+        found = substitute(env, runner, model)
+    loopcheck.print_figures(found | {"cpu_s": runner.cpu})
+    return 0
+
+
+def transistor_run(env, runner, model):
+    """The whole loop on transistors: the settled lock and one measured run."""
+    vdd = env["vdd"]
     model, lock, plan, status, tau = lock_in(env, runner, model)
     rate = lock.rate
     placed = status["placed"]
@@ -1119,8 +1389,7 @@ def main():
     if (start_error > START_RUN_LIMIT or not status["confirmed"]
             or figures["dj_settle_ps"] > SETTLE_LIMIT_PS):
         figures["locked"] = 0
-    loopcheck.print_figures(figures | {"cpu_s": runner.cpu})
-    return 0
+    return figures
 
 
 if __name__ == "__main__":

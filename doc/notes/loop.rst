@@ -442,3 +442,31 @@ The following failures were met on the way. The runs named are
   ring's control device sits at vdd, so that the ripple reaches the ring at
   K_VCO, about 0.22% of frequency, near the injection's hold range. The path
   was not isolated.
+
+The whole loop on transistors outgrew CI
+----------------------------------------
+
+The whole core costs about 30 ms of CPU a time point on the machines that
+CI now runs on (3.8 Newton iterations a point, most of it device
+evaluation), about 45 s a reference cycle at the loop's 6.25 ps step against
+the plan's 16 s. At tt the loop bench's chain up to its measured deck (fit,
+reference, ring, capture, the ten-cycle check, two settling checks and the
+check at the placed code) took 4443 s of CPU and 70 minutes there, with the
+89-cycle measured deck still to run (``signoff sim signoff/raiclk.toml loop
+--corner tt`` on commit 5801789, schematic), so no run of .ci/run could end
+inside CI's 120 minutes. The specification puts two runs in place of the whole loop where
+it takes over 30 minutes a corner, and the loop bench now runs those: the
+settling run with the fitted model's ring and dividers around the transistor
+loop, and transistor cycles started in lock. Tolerances, solver and
+integration method were tried first on a ten-nanosecond stretch of the
+core: a relative tolerance of 2e-3, looser absolute tolerances, gear
+integration and a larger truncation tolerance each changed the time by 3% or
+less, and the default sparse solver took 1.6 times as long as KLU.
+
+The behavioural ring's phase is held as its departure from 8 fref, in ring
+cycles, on a capacitor, and sine and cosine trackers hold the phase at the
+start of each injection pulse. With 1 F capacitors and currents in cycles a
+second, the matrix mixed admittances near 3e11 S with the transistors' and
+Newton took 23 iterations a time point with 449 of 2403 points rejected,
+then stopped with the time step too small at a divider output. Scaled to
+1 pF and 1 pA a cycle a second, the same deck takes 2.9 iterations a point.

@@ -119,30 +119,43 @@ Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 
 <!-- datasheet.py end -->
 
-The loop run fits the model to the blocks at its corner, reads the ring's
-error in the core from a free-running run and the correction per pulse from
-ten reference cycles started in lock, and corrects the model from them.
-18-cycle settling checks at the model's vref code then read the drift of the
-filter capacitor's node, and the presets of vctrl and the node go where the
-line through the last two drifts crosses zero (section 4). The checks stop
-once one confirms its plan and leaves at most 3 ps of DJ change to come, and
-at most two run. The alignment detector's chop alternates every reference
-cycle. Every reading of these checks, held capacitor difference against the
-spacing shift measured across the same pulse, gives the detector's transfer
-and each chop state's null, and the code moves to the code nearest the mean of
-the two states' turns, with the presets of the model matched to the settled
-lock. A settling check at the placed code moves those presets by its drift,
-and its own readings, taken near the null, place the code again. Where they
-move it, the presets move by the model's change between the two codes. The
-measured deck then runs once at that code from its preset with a 50 ps phase
-error, at a 6.25 ps maximum step, with nothing changed during the run. After
-its window it moves the reference 60 ps earlier for the model's step response,
-and 31 cycles later it puts 20 mV peak-to-peak of 10 MHz on vdd for 20 cycles.
-Every decision of the pull-in and the step is checked against the sign of the
-spacing shift. Both were meant to sweep the detector through its null from
-both sides, but at ss and ff both read the early side only (align_swept,
-pending), and a start from the other side of the lock read the early side as
-well (doc/attempts, align_swept 1).
+The whole loop on transistors takes about 75 minutes of CPU a corner (Closed-loop
+design notes, section The whole loop on transistors outgrew CI), so the loop bench runs the
+two runs that the specification puts in its place past 30 minutes. The
+settling run closes the loop around the transistor reference buffer, pulse
+generator, pdref, bias, DAC, window comparator, Gilbert cell, amplifier and
+filter with the ring and dividers of the model fitted at the same corner
+(spice/osc_model.spice in spice/raiclk_settling.spice): the ring's phase runs
+at the fitted rate against vctrl and vdd, and each injection pulse advances
+it by the phase response measured on the transistor ring at the phase of the
+pulse centre. The transistor cycles are the whole core started in lock.
+
+The loop bench fits the model to the blocks at its corner, reads the ring's
+error in the core from a free-running run on transistors and the correction
+per pulse from ten reference cycles started in lock, and corrects the model
+from them. 18-cycle settling checks on the settling core at the model's vref
+code then read the drift of the filter capacitor's node, and the presets of
+vctrl and the node go where the line through the last two drifts crosses zero
+(section 4). The checks stop once one confirms its plan and leaves at most
+3 ps of DJ change to come, and at most two run. The alignment detector's chop
+alternates every reference cycle. Every reading of the transistor cycles, held
+capacitor difference against the spacing shift measured across the same
+pulse, gives the detector's transfer and each chop state's null, and the code
+moves to the code nearest the mean of the two states' turns, with the presets
+of the model matched to the settled lock and settled again there. Ten cycles
+on transistors at the placed code, started in lock from those presets, place
+the code again; where they move it, the settling checks run there and ten
+more transistor cycles follow. The last transistor cycles give the count, the
+correction's sign, the first edge, the quadrature, the capture margin and the
+power. The settling run then starts once at the final code from its settled
+preset with a 50 ps phase error, at a 6.25 ps maximum step, with nothing
+changed during the run. After its window it moves the reference 60 ps earlier
+for the model's step response, and 31 cycles later it puts 20 mV peak-to-peak
+of 10 MHz on vdd for 20 cycles. Every decision of the transistor cycles is
+checked against the sign of the spacing shift. Their pull-in was meant to
+sweep the detector through its null from both sides (align_swept, pending).
+`make loop-transistor` runs the whole loop on transistors with its measured
+deck, outside CI.
 
 Four flops in the core capture the lock-point taps (div8, div4, div2, pol3)
 between two pol3 edges once a reference cycle, and the logic takes the code
@@ -181,8 +194,8 @@ for the logic, Verilator for `make lint` and the sign-off command `signoff`.
 `signoff` is the project's sign-off tool and is not part of this repository.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 
-On a fresh machine, the main job (the closed loop on transistors at the
-typical corner) runs with:
+On a fresh machine, the main job (the closed loop at the typical corner: the
+settling run and the transistor cycles in lock) runs with:
 
 ```
 python3 -m pip install -r requirements.txt && make loop CORNER=tt
@@ -263,10 +276,11 @@ The make targets are listed in the following table.
 | `make layout` | the same, then the extracted ring in build/extracted/ring.spice |
 | `make bench BLOCK=ring CORNER=ss` | one block bench at one corner (bench/BLOCK.py, bench/BLOCK.spice or a bench of signoff/raiclk.toml); BLOCK is required |
 | `make crossings BLOCK=refbuf` | one block bench at the four crossings of the specification's ranges, one after another, outside CI |
-| `make loop CORNER=tt` | the whole loop on transistors at one corner |
+| `make loop CORNER=tt` | the loop bench at one corner: the settling run with the behavioural ring and dividers, and the transistor cycles in lock |
+| `make loop-transistor CORNER=tt` | the whole loop on transistors with its measured deck at one corner, outside CI |
 | `make lock500 CORNER=ss` | the ten-cycle lock check at a 62.5 MHz reference at one corner, outside CI |
 | `make model CORNER=ff` | the edge-by-edge model fitted to the blocks at one corner |
-| `make step CORNER=tt` | the loop run, whose deck ends with the 60 ps reference step that the model is held to |
+| `make step CORNER=tt` | the loop bench, whose settling run ends with the 60 ps reference step that the model is held to |
 | `make loop-long CORNER=tt` | the measured run carried on over three slow time constants, read in 20-cycle windows, outside CI |
 | `make loop-behavioural` | the same loop on behavioural blocks at tt |
 | `make cosim` | the control logic in Icarus on the plan's design plants, every co-simulation case, with a summary (JOBS=N runs N at once) |
@@ -306,13 +320,20 @@ caught by logic_bench).
 
 ## 4 Lock criterion
 
-The loop run (bench/loop.py) reads locked = 1 when all of the following hold.
-The window holds 20 whole reference cycles after 8 cycles of settling, and
-the stretch holds the 10 reference cycles just before it.
+The loop bench (bench/loop.py) reads locked = 1 when the transistor cycles
+at the final code show the right count (every whole reference cycle holds 8
+clk0 rising edges and one div8 edge, with no half-period slip: count_ok) and
+a correction of the right sign (the mean correction per pulse, read from the
+clk0 periods between pulses, has the sign of the free-running error that the
+phase response gives at the pulses' ring phase: correction_sign_ok), and the
+settling run meets all of the following (settling_locked). Its window holds
+20 whole reference cycles after 8 cycles of settling, and the stretch holds
+the 10 reference cycles just before it. The whole loop on transistors
+(`make loop-transistor`) is judged by the same rules on its measured deck.
 
 | Condition | Rule |
 |---|---|
-| Preset confirmed | the last settling check at the model's code read its free-running error within 0.02% of the plan (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse while the 50 ps phase error is pulled in, are within 0.05% of the plan (start_error_pct) |
+| Preset confirmed | the last settling check at the final code read its free-running error within 0.02% of the plan (start_confirmed), and the run's own cycles 2 to 8, read from the correction per pulse while the 50 ps phase error is pulled in, are within 0.05% of the plan (start_error_pct) |
 | No cycle slip | every reference cycle of the stretch and the window holds exactly 8 clk0 rising edges, and the mean TIE stays on one injection lock point (a move of a quarter output period is a half-period slip) |
 | Phase settled | the mean TIE of clk0 over the stretch is within 5 ps of the window's mean, and its trend across the stretch is under 5 ps |
 | vctrl settled | the mean vctrl over the stretch is within 5 mV of the window's mean, and its drift across the window is under 5 mV |
@@ -327,9 +348,10 @@ rising and falling edges of clk0, clk90, clk180 and clk270) against the
 reference grid of Tref/8, with each stream's mean removed. spur_dbc is the
 reference spur from the fref component of the same TIE sequences (narrow-band
 phase modulation), the worst stream. power_mw is the mean power of the vdd
-source over the window, vctrl_kick_mv the largest excursion of vctrl from its
-cycle mean in the window, and dj_model_ps the model's prediction. The run
-prints its CPU time as cpu_s.
+source over the transistor cycles after the first two, vctrl_kick_mv the
+largest excursion of vctrl from its cycle mean in the settling run's window,
+and dj_model_ps the model's prediction. The bench prints its CPU time as
+cpu_s.
 
 ## 5 Documents
 
