@@ -47,6 +47,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import (aligndet, loopcheck, lockcode, measure, rawfile, ring_tune, settling,  # noqa: E402
                    settling_run, stepcheck)
+from model import ngspice  # noqa: E402
 from model.ngspice import SimulationError, environment, run  # noqa: E402
 from model.ring_tune import LOOP_STEP  # noqa: E402
 
@@ -984,12 +985,11 @@ def substitute(env, runner, model):
     code, started in lock from the settled presets, whose free-running error
     the settling core's ring then takes and whose readings may place the code
     once more; the settling checks run at the final code, and ten more
-    transistor cycles there. The
-    transistor run at the final code gives the count, the correction's sign,
-    the first edge, the quadrature, the capture margin and the power; the
-    settling run from the settled presets at that code, with its phase error,
-    window, step and ripple, gives the lock, jitter, spur, step response and
-    ripple figures.
+    transistor cycles there. Those give the count, the correction's sign, the
+    first edge, the quadrature, the capture margin and the power; the settling
+    run from the settled presets at that code, with its phase error, window,
+    step and ripple, gives the lock, jitter, spur, step response and ripple
+    figures.
     """
     rate = Rate(FREF)
     lock = Lock(env, runner, model, rate)
@@ -1331,6 +1331,7 @@ def main():
     if options not in ([], ["--transistor"], ["--low"], ["--long"]):
         raise SystemExit(f"usage: loop.py [--transistor | --low | --long], not {' '.join(options)}")
     env = environment()
+    os.environ[ngspice.POOL_VARIABLE] = ngspice.LEAD_POOL
     if env["SIGNOFF_CORNER"] not in CORNERS:
         raise SimulationError(f"the loop run is brought up at {', '.join(CORNERS)} only, "
                               f"not at {env['SIGNOFF_CORNER']}")

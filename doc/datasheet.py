@@ -175,7 +175,7 @@ TABLES = [
             ("lock500_band_code", "d"), ("lock500_vref_code", "d")),
         Row("lock500 cpu_s", "lock500", ("cpu_s", ".0f")),
     ]),
-    Table("step", "Reference step at the end of the loop deck", rows=[
+    Table("step", "Reference step at the end of the settling run", rows=[
         Row("model_err_pct", "loop", ("model_err_pct", ".2f")),
         Row("vctrl_err_pct", "loop", ("vctrl_err_pct", ".1f")),
         Row("vctrl_swing_mv", "loop", ("vctrl_swing_mv", ".3f")),
@@ -655,7 +655,7 @@ def plots(runs, out):
 
     drawing.tuning({corner: runs.folder("ring", corner) for corner in CORNERS}, out)
     drawing.response({corner: runs.folder("prc", corner) for corner in CORNERS}, out)
-    drawing.lock(runs.folder("loop", "tt") / "final", out)
+    drawing.lock(runs.folder("loop", "tt") / "settling_run", out)
     drawing.step(runs.folder("loop", "tt") / "step_response.csv", out)
 
 

@@ -332,12 +332,24 @@ cpu_s           338      335      448
 
 .. datasheet.py end
 
-The loop run (``make loop CORNER=...``) gives the figures below on the
-schematic, by the lock criterion of the README, section 4. Its measured deck
-starts from a preset that settling checks have moved onto the transistors'
-own equilibrium. The lock500 figures are those of the ten-cycle check at a
-62.5 MHz reference, from the lock500 bench (``make lock500 CORNER=...``),
-which runs outside CI because no row reads it.
+The loop bench (``make loop CORNER=...``) gives the figures below on the
+schematic, by the lock criterion of the README, section 4. The whole loop on
+transistors takes about 75 minutes of CPU a corner, so the two runs that the
+specification puts in its place stand for it: the settling run, with the
+fitted model's ring and dividers around the transistor reference path,
+detector, amplifier, filter and DAC, and transistor cycles of the whole core
+started in lock. lock, spur_dbc, dj_pp_ps, start_error_pct, dj_settle_ps,
+node_drift_mv_us, settle_checks, vctrl_kick_mv, phase_settle_ps,
+phase_hold_ps, vctrl_drift_mv and the step figures come from the settling
+run, whose preset settling checks on the same core have moved onto its own
+equilibrium; locked also needs the count and the correction's sign of the
+transistor cycles at the final code, which give power_mw,
+lockcode_margin_ps, correction_ps, first_edge_ps and the quadrature figures.
+A record made before the settling run took the loop bench's place holds the
+whole loop on transistors instead, and says so. The lock500 figures are those
+of the ten-cycle check at a 62.5 MHz reference, from the lock500 bench
+(``make lock500 CORNER=...``), which runs outside CI because no row reads
+it.
 
 .. datasheet.py table: loop
 .. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): lock500, loop.
@@ -385,25 +397,27 @@ lock500 cpu_s              not run  not run  not run
 
 ring_eps_pct is the ring's error in the core, free-running at the model's
 preset, against the ring bench's tuning. check_eps_pct is the free-running
-error read from the correction per pulse of the first ten-cycle check, from
-which the model is corrected. settle_checks counts the 18-cycle settling
-checks after it at the model's code, dj_settle_ps is the DJ change that the
-filter node's drift over the window implies at the model's slow-mode time
-constant (slow_tau_us), and lockcode_margin_ps the least time by which every
-lock-point tap edge clears the capture flops' setup and hold.
-correction_ps is the mean correction of each pulse over the window,
-first_edge_ps the shift of the first stage-2 crossing after the pulse against
+error read from the correction per pulse of the first ten-cycle check on
+transistors, from which the model is corrected. settle_checks counts the
+18-cycle settling checks at the final code, dj_settle_ps is the DJ change
+that the filter node's drift over the window implies at the model's
+slow-mode time constant (slow_tau_us), and lockcode_margin_ps the least time
+by which every lock-point tap edge clears the capture flops' setup and hold.
+correction_ps is the mean correction of each pulse over the transistor
+cycles after the first two, first_edge_ps the shift of the first stage-2
+crossing after the pulse against
 the undisturbed ring, and quad_edge_err_deg the worst of the four adjacent
 spacings of clk0 to clk270 against a quarter of the mean period. The spacing
 across the pulse (clk270 to clk0) carries the correction. The long run
-(``make loop-long CORNER=tt``) carries the measured deck on over three slow
-time constants outside CI, so the record does not hold it.
+(``make loop-long CORNER=tt``) carries the whole transistor loop's measured
+deck on over three slow time constants outside CI, so the record does not
+hold it.
 
-The loop run's deck moves every reference edge 60 ps earlier half a cycle
+The settling run moves every reference edge 60 ps earlier half a cycle
 after its window, and the ring's delay over the next 32 cycles is compared
 with the model's. The figures below come from the schematic against the
-model fitted at the same corner, and doc/plots/step.png shows the two
-responses at tt.
+model fitted at the same corner. doc/plots/step.png shows the two responses
+at tt from the whole loop on transistors, in the runs of commit 828fa84.
 
 .. datasheet.py table: step
 .. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): loop.

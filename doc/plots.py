@@ -79,11 +79,12 @@ def lock(folder, out=OUT):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot(times * 1e9, errors * 1e12, ".", markersize=1.5)
     top.set_ylabel("clk0 TIE (ps)")
-    top.set_title("Loop run at tt, measured run, schematic (locked)", fontsize=10)
+    top.set_title("Loop bench at tt, settling run (fitted ring and dividers), schematic",
+                  fontsize=10)
     top.grid(alpha=0.3)
     bottom.plot(t * 1e9, plot["v(vctrl)"] * 1e3, linewidth=0.6, label="vctrl")
     bottom.set_ylabel("vctrl (mV)")
-    bottom.set_xlabel("time in the measured run (ns)")
+    bottom.set_xlabel("time in the settling run (ns)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "lock.png")
@@ -97,14 +98,14 @@ def step(path, out=OUT):
     cycle = table[:, 0]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
-    top.plot(cycle, table[:, 1], "o", markersize=3, label="transistors")
+    top.plot(cycle, table[:, 1], "o", markersize=3, label="settling run")
     top.plot(cycle, table[:, 2], "-", linewidth=1.0, label="model")
     top.set_ylabel("ring delay (ps)")
-    top.set_title("Reference 60 ps earlier, make loop CORNER=tt, schematic and fitted model",
+    top.set_title("Reference 60 ps earlier, make loop CORNER=tt, settling run and model",
                   fontsize=10)
     top.legend(fontsize=7)
     top.grid(alpha=0.3)
-    bottom.plot(cycle, table[:, 3], "o", markersize=3, label="transistors")
+    bottom.plot(cycle, table[:, 3], "o", markersize=3, label="settling run")
     bottom.plot(cycle, table[:, 4], "-", linewidth=1.0, label="model")
     bottom.set_ylabel("vctrl change (mV)")
     bottom.set_xlabel("reference cycles after the step")

@@ -49,6 +49,24 @@ SLOTS     = Path(tempfile.gettempdir()) / f"raiclk-ngspice-{os.getuid()}"
 CORES     = len(os.sched_getaffinity(0))
 WAIT      = 0.2
 
+# The loop bench's chain of decks is the longest of signoff's run, and every
+# other bench ends long before it. A process with RAICLK_NGSPICE_POOL=lead
+# (the loop bench sets it) takes its slots from a pool of its own, two a loop
+# corner for the fit's two threads, and its decks run at the usual niceness;
+# every other deck waits for one of the machine's slots and runs at a
+# niceness of 10, so that it takes only the cores that the loop leaves.
+POOL_VARIABLE = "RAICLK_NGSPICE_POOL"
+LEAD_POOL     = "lead"
+LEAD_SLOTS    = 6
+BEHIND        = 10
+
+
+def pool():
+    """Slot folder, slot count and niceness of this process's decks."""
+    if os.environ.get(POOL_VARIABLE) == LEAD_POOL:
+        return SLOTS.with_name(SLOTS.name + "-lead"), LEAD_SLOTS, 0
+    return SLOTS, CORES, BEHIND
+
 
 def holders(folder, count):
     """What the held slots name: the process and deck written by each holder."""
@@ -65,16 +83,17 @@ def holders(folder, count):
 
 @contextmanager
 def slot(folder=None, count=None, deck=None):
-    """One of the machine's ngspice slots, one a core, held while a deck runs.
+    """One of the ngspice slots of this process's pool (one a core, or the
+    loop bench's own), held while a deck runs.
 
     signoff runs the benches side by side and some benches run decks in
     threads, so without a limit more decks than cores share the machine, and
     together they run about a third slower than one a core. A run that has to
     wait says so once on standard error, with the processes that hold the slots.
     """
-    folder = Path(folder or SLOTS)
+    folder = Path(folder or pool()[0])
     folder.mkdir(parents=True, exist_ok=True)
-    count = count or CORES
+    count = count or pool()[1]
     waiting = False
     while True:
         for index in range(count):
@@ -338,9 +357,11 @@ def run(deck_text, name, folder, timeout=3600):
         process.kill()
 
     errors = folder / f"{name}.stderr"
+    niceness = pool()[2]
+    command = ["nice", "-n", str(niceness)] if niceness else []
     with slot(deck=deck), open(log, "w") as output, open(errors, "w") as error_output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                   stderr=error_output)
+        process = subprocess.Popen([*command, "ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=output, stderr=error_output)
         timer = threading.Timer(timeout, stop)
         timer.start()
         try:

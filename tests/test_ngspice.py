@@ -142,3 +142,46 @@ def test_slot_is_freed_after_a_failed_run(tmp_path, monkeypatch):
         ngspice.run(RC.replace("at=1n", "at=9n"), "rc", tmp_path)
     with open(tmp_path / "slots" / "slot0", "a") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+
+
+def test_loop_decks_take_their_own_pool_and_the_others_run_behind(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(ngspice, "CORES", 3)
+    monkeypatch.delenv(ngspice.POOL_VARIABLE, raising=False)
+    assert ngspice.pool() == (tmp_path / "slots", 3, 10)
+    monkeypatch.setenv(ngspice.POOL_VARIABLE, ngspice.LEAD_POOL)
+    assert ngspice.pool() == (tmp_path / "slots-lead", ngspice.LEAD_SLOTS, 0)
+    monkeypatch.setenv(ngspice.POOL_VARIABLE, "other")
+    assert ngspice.pool()[0] == tmp_path / "slots"
+
+
+def test_a_held_machine_slot_does_not_stop_a_loop_deck(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(ngspice, "CORES", 1)
+    monkeypatch.delenv(ngspice.POOL_VARIABLE, raising=False)
+    with ngspice.slot():
+        monkeypatch.setenv(ngspice.POOL_VARIABLE, ngspice.LEAD_POOL)
+        found = {}
+        thread = threading.Thread(target=lambda: found.update(
+            result=ngspice.run(RC, "rc", tmp_path / "lead")))
+        thread.start()
+        thread.join(60)
+        assert "result" in found
+
+
+def test_decks_behind_the_loop_run_at_a_niceness_of_ten(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "SLOTS", tmp_path / "slots")
+    monkeypatch.delenv(ngspice.POOL_VARIABLE, raising=False)
+    started = []
+    real = ngspice.subprocess.Popen
+
+    def record(argv, **options):
+        started.append(list(argv))
+        return real(argv, **options)
+
+    monkeypatch.setattr(ngspice.subprocess, "Popen", record)
+    ngspice.run(RC, "rc", tmp_path / "behind")
+    monkeypatch.setenv(ngspice.POOL_VARIABLE, ngspice.LEAD_POOL)
+    ngspice.run(RC, "rc", tmp_path / "lead")
+    assert started[0][:4] == ["nice", "-n", "10", "ngspice"]
+    assert started[1][0] == "ngspice"
