@@ -89,6 +89,7 @@ START_ERROR_LIMIT = 0.02
 START_RUN_LIMIT = 0.05
 SETTLE_LIMIT_PS = 3.0
 
+
 # The reference moves 60 ps earlier after the window. The step stands well
 # above the sawtooth (15 to 23 ps), and a step earlier lowers the retard asked
 # of the pulse, which keeps the pulse inside its hold range where the ring
@@ -779,13 +780,7 @@ def converge(lock, model, plan):
     lock.say("node_preset_v", plan["node"])
     plan, status, second = settle_checks(lock, model, plan, tau)
     rows = found["rows"] + status["rows"]
-    try:
-        gain, nulls = loopcheck.detector_fit(rows)
-    except ValueError as error:
-        raise SimulationError(f"the checks' detector readings: {error}") from error
-    lock.say("align_check_gain_mv_ps", gain * 1e-9, ".4g")
-    lock.say("align_check_null_direct_ps", nulls[0] * 1e12, ".4g")
-    lock.say("align_check_null_swapped_ps", nulls[1] * 1e12, ".4g")
+    gain, nulls = detector_transfer(lock, rows, "checks'")
 
     code = plan["code"]
     model.match(code, plan["eps"], plan["vctrl"])
@@ -795,6 +790,18 @@ def converge(lock, model, plan):
     lock.say("vctrl_final_v", plan["vctrl"])
     lock.say("start_confirmed", status["confirmed"], "d")
     return plan, status | {"placed": placed}, tau
+
+
+def detector_transfer(lock, rows, whose):
+    """The detector's transfer and each chop state's null from readings."""
+    try:
+        gain, nulls = loopcheck.detector_fit(rows)
+    except ValueError as error:
+        raise SimulationError(f"the {whose} detector readings: {error}") from error
+    lock.say("align_check_gain_mv_ps", gain * 1e-9, ".4g")
+    lock.say("align_check_null_direct_ps", nulls[0] * 1e12, ".4g")
+    lock.say("align_check_null_swapped_ps", nulls[1] * 1e12, ".4g")
+    return gain, nulls
 
 
 def place(lock, model, plan, found, gain, nulls, prefix=""):
@@ -1001,13 +1008,7 @@ def substitute(env, runner, model):
     found = lock.check(plan)
     plan = model.correct(found["eps"], found["vctrl"]) | {"handed": found["handed"]}
     rows = found["rows"]
-    try:
-        gain, nulls = loopcheck.detector_fit(rows)
-    except ValueError as error:
-        raise SimulationError(f"the check's detector readings: {error}") from error
-    lock.say("align_check_gain_mv_ps", gain * 1e-9, ".4g")
-    lock.say("align_check_null_direct_ps", nulls[0] * 1e12, ".4g")
-    lock.say("align_check_null_swapped_ps", nulls[1] * 1e12, ".4g")
+    gain, nulls = detector_transfer(lock, rows, "check's")
 
     # settled at the model's code on the settling core, and the code placed
     settled = SettlingLock(lock)
@@ -1025,6 +1026,7 @@ def substitute(env, runner, model):
     # cycles follow there.
     found = lock.check(plan, "placed")
     rows += found["rows"]
+    lock.say("placed_offset_pct", 100 * abs(found["eps"] - plan["eps"]), ".4g")
     model.loop = model.loop.with_offset(found["eps"], found["vctrl"])
     again = place(lock, model, plan, found, gain, nulls, "second_")
     plan, status = settle_at(settled, model, plan | {"handed": found["handed"]}, again["code"],
@@ -1062,12 +1064,43 @@ def transistor_figures(found, model, plan, rate, env, rows, placed):
     figures |= lockcode_figures(plot, vdd, env["SIGNOFF_CORNER"], start, end - rate.tref)
     figures["power_mw"] = measure.power_mw(plot.time, plot["i(vvdd)"], vdd, start,
                                            end - rate.t0)
-    figures["count_ok"] = int(found["step"]["in_step"])
+    # The count starts one output period after the first cycle read, so that
+    # no counted cycle begins before the run's first clock edges.
+    ref = edges(plot, "refclk", vdd)
+    step = loopcheck.in_step(ref[ref >= start + rate.t0], edges(plot, "clk0", vdd),
+                             edges(plot, "div8", vdd), RATIO)
+    figures["count_ok"] = int(step["in_step"])
+    figures["count_cycles"] = step["cycles"]
+    figures["clock_slips"] = step["clock_slips"]
+    figures["divider_slips"] = step["divider_slips"]
     figures["transistor_eps_pct"] = 100 * found["eps"]
     figures["correction_sign_ok"] = int(np.sign(figures["correction_ps"])
                                         == np.sign(found["eps"]) != 0)
     window_rows = [row for row in found["rows"] if start <= row["pulse"] <= end]
     figures |= detector_figures(rows, window_rows, placed)
+    return figures
+
+
+def measured_times(start, rate):
+    """Window, reference step, ripple and stop of a measured run whose
+    reference starts at start."""
+    window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * rate.tref - rate.t0
+    window_end = window_start + WINDOW_CYCLES * rate.tref
+    step_time = start + (SETTLE_CYCLES + STRETCH_CYCLES + WINDOW_CYCLES + 0.5) * rate.tref
+    ripple_start = step_time + (STEP_AFTER + 0.5) * rate.tref - rate.t0
+    ripple_end = ripple_start + RIPPLE_CYCLES * rate.tref
+    return window_start, window_end, step_time, ripple_start, ripple_end, ripple_end + rate.t0
+
+
+def ripple_and_start(figures, final, vdd, ripple_start, ripple_end, start_error, status, key):
+    """The ripple's DJ and slips, and the lock figure key cleared where the
+    start was off its plan or unconfirmed or the window still drifts."""
+    ripple, _ = loopcheck.analyse(final / "loop.raw", ripple_start, ripple_end, vdd)
+    figures["ripple_dj_pp_ps"] = ripple["dj_pp_ps"]
+    figures["ripple_slips"] = ripple["slips"]
+    if (start_error > START_RUN_LIMIT or not status["confirmed"]
+            or figures["dj_settle_ps"] > SETTLE_LIMIT_PS):
+        figures[key] = 0
     return figures
 
 
@@ -1077,12 +1110,8 @@ def settling_figures(settled, model, plan, tau, status):
     in one run with nothing changed in between."""
     rate, vdd = settled.rate, settled.vdd
     start = PHASE_ERROR
-    window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * rate.tref - rate.t0
-    window_end = window_start + WINDOW_CYCLES * rate.tref
-    step_time = start + (SETTLE_CYCLES + STRETCH_CYCLES + WINDOW_CYCLES + 0.5) * rate.tref
-    ripple_start = step_time + (STEP_AFTER + 0.5) * rate.tref - rate.t0
-    ripple_end = ripple_start + RIPPLE_CYCLES * rate.tref
-    stop = ripple_end + rate.t0
+    window_start, window_end, step_time, ripple_start, ripple_end, stop = \
+        measured_times(start, rate)
     text = settled.deck(plan, start, stop, error=PHASE_ERROR, ripple=ripple_start)
     final = settled.run("run", stepped(text, start, rate, stop, step_time))
     figures, _ = loopcheck.analyse(final / "loop.raw", window_start, window_end, vdd)
@@ -1101,13 +1130,8 @@ def settling_figures(settled, model, plan, tau, status):
     }
     figures |= settle_figures(plot, vdd, model, rate, tau, window_start, window_end)
     figures |= step_figures(plot, vdd, model, rate, step_time, settled.runner.folder)
-    ripple, _ = loopcheck.analyse(final / "loop.raw", ripple_start, ripple_end, vdd)
-    figures["ripple_dj_pp_ps"] = ripple["dj_pp_ps"]
-    figures["ripple_slips"] = ripple["slips"]
-    if (start_error > START_RUN_LIMIT or not status["confirmed"]
-            or figures["dj_settle_ps"] > SETTLE_LIMIT_PS):
-        figures["settling_locked"] = 0
-    return figures
+    return ripple_and_start(figures, final, vdd, ripple_start, ripple_end, start_error, status,
+                            "settling_locked")
 
 
 def fitted(env, runner):
@@ -1357,12 +1381,8 @@ def transistor_run(env, runner, model):
     # measured run: one deck from the settled preset with a phase error, the
     # reference step after the window and the supply ripple after the step
     start = lock.flip * rate.t0 / 2 + PHASE_ERROR
-    window_start = start + (SETTLE_CYCLES + STRETCH_CYCLES) * rate.tref - rate.t0
-    window_end = window_start + WINDOW_CYCLES * rate.tref
-    step_time = start + (SETTLE_CYCLES + STRETCH_CYCLES + WINDOW_CYCLES + 0.5) * rate.tref
-    ripple_start = step_time + (STEP_AFTER + 0.5) * rate.tref - rate.t0
-    ripple_end = ripple_start + RIPPLE_CYCLES * rate.tref
-    stop = ripple_end + rate.t0
+    window_start, window_end, step_time, ripple_start, ripple_end, stop = \
+        measured_times(start, rate)
     text = deck(env, rate, plan["band"], plan["code"], lock.preset(start, plan), start, stop,
                 ripple=ripple_start)
     final = runner.run("final", stepped(text, start, rate, stop, step_time))
@@ -1383,14 +1403,9 @@ def transistor_run(env, runner, model):
     rows = detector_rows(plot, vdd, rate, stop=ripple_start)[READ_SKIP:]
     window_rows = [row for row in rows if window_start <= row["pulse"] <= window_end]
     figures |= detector_figures(rows, window_rows, placed)
-    ripple, _ = loopcheck.analyse(final / "loop.raw", ripple_start, ripple_end, vdd)
-    figures["ripple_dj_pp_ps"] = ripple["dj_pp_ps"]
-    figures["ripple_slips"] = ripple["slips"]
     figures["start_confirmed"] = status["confirmed"]
-    if (start_error > START_RUN_LIMIT or not status["confirmed"]
-            or figures["dj_settle_ps"] > SETTLE_LIMIT_PS):
-        figures["locked"] = 0
-    return figures
+    return ripple_and_start(figures, final, vdd, ripple_start, ripple_end, start_error, status,
+                            "locked")
 
 
 if __name__ == "__main__":

@@ -159,8 +159,8 @@ first_edge              -4 to 4               ps       1.68864                  
 quad_edge               -3 to 3               deg      0.788637                     0.631323                     -0.22823                     schematic
 logic_on_fit            at most 0                      0.0                          0.0                          0.0                          schematic
 align_sign              at least 100          %        100.0                        100.0                        100.0                        schematic
-align_swept             at least 1                     1.0                          0.0                          0.0                          schematic  pending
-align_inverts           at least 1                     1.0                          0.0                          0.0                          schematic  pending
+align_swept             at least 1                     1.0                          0.0                          0.0                          schematic
+align_inverts           at least 1                     1.0                          0.0                          0.0                          schematic
 align_null_direct       -4 to 4               ps       2.12269                      -0.569797                    -0.16942                     schematic
 align_null_swapped      -4 to 4               ps       2.10052                      -0.574819                    -0.201377                    schematic
 align_turned            at least 1                     1.0                          1.0                          1.0                          schematic
@@ -404,7 +404,8 @@ that the filter node's drift over the window implies at the model's
 slow-mode time constant (slow_tau_us), and lockcode_margin_ps the least time
 by which every lock-point tap edge clears the capture flops' setup and hold.
 correction_ps is the mean correction of each pulse over the transistor
-cycles after the first two, first_edge_ps the shift of the first stage-2
+cycles at the final code from their fourth pulse on, first_edge_ps the
+shift of the first stage-2
 crossing after the pulse against
 the undisturbed ring, and quad_edge_err_deg the worst of the four adjacent
 spacings of clk0 to clk270 against a quarter of the mean period. The spacing

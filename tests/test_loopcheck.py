@@ -290,6 +290,20 @@ def test_in_step_small_move_holds():
     assert found["divider_move"] == pytest.approx(LOW_TOUT / 10, rel=1e-6)
 
 
+def test_in_step_counts_from_one_output_period_into_the_clock():
+    # A clock that lags its reference edge by most of an output period puts
+    # the first cycle's bound before the edge, ahead of a run's first clock
+    # edge, and that cycle reads one edge short; counted from one output
+    # period into the run, as the loop bench counts, no cycle does.
+    ref, clk, div = stepped(lag=LOW_TOUT * 0.95)
+    clk = clk[clk >= ref[0]]
+    assert loopcheck.in_step(ref, clk, div)["clock_slips"] == 1
+    later = ref[ref >= ref[0] + LOW_TOUT]
+    found = loopcheck.in_step(later, clk, div)
+    assert found["in_step"] == 1
+    assert found["cycles"] == 9
+
+
 def test_in_step_divider_at_the_wrong_rate():
     ref, clk, _ = stepped()
     found = loopcheck.in_step(ref, clk, clk[::4] + 0.12e-9)

@@ -454,8 +454,9 @@ reference, ring, capture, the ten-cycle check, two settling checks and the
 check at the placed code) took 4443 s of CPU and 70 minutes there, with the
 89-cycle measured deck still to run (``signoff sim signoff/raiclk.toml loop
 --corner tt`` on commit 5801789, schematic), so no run of .ci/run could end
-inside CI's 120 minutes. The specification puts two runs in place of the whole loop where
-it takes over 30 minutes a corner, and the loop bench now runs those: the
+inside CI's 120 minutes. The specification puts two runs in place of the
+whole loop where it takes over 30 minutes a corner, and the loop bench now
+runs those: the
 settling run with the fitted model's ring and dividers around the transistor
 loop, and transistor cycles started in lock. Tolerances, solver and
 integration method were tried first on a ten-nanosecond stretch of the
@@ -470,3 +471,63 @@ second, the matrix mixed admittances near 3e11 S with the transistors' and
 Newton took 23 iterations a time point with 449 of 2403 points rejected,
 then stopped with the time step too small at a divider output. Scaled to
 1 pF and 1 pA a cycle a second, the same deck takes 2.9 iterations a point.
+
+The first settling run at tt locked, but the detector's code read 2.26 ps
+from its turn against 2.21 ps a code (align_turned 0, where the whole loop
+on transistors had read 1). Its last transistor cycles started from the
+settling core's presets, and the transistor ring there ran 0.04% faster than
+the settling core's ring at the same vctrl (0.083 against 0.045%), so those
+cycles were still drifting. The settling core's ring now takes the
+free-running error of the ten transistor cycles at the placed code before the
+settling checks run at the final code, and ten more transistor cycles follow
+there in every run (bench/loop.py at tt, on the reference, ring, capture and
+ten-cycle check decks of the run above; schematic).
+
+In the first CI run of the settling run, every bench started at once, and
+the three loop fits took 25 to 35 minutes where one alone takes about 10,
+while their decks waited for the machine's ngspice slots behind the block
+benches. The block benches had all ended 44 minutes into the run, and the
+loop chains ran on alone (CI run of commit 5caed4a). The loop bench's decks
+now take slots from a pool of their own and the other decks run at a
+niceness of 10 (model/ngspice.py).
+
+The CI run of commit 5caed4a read at tt and ss:
+
+=========================== ========== ==========
+Figure                      tt         ss
+=========================== ========== ==========
+settling run: DJ (ps)       6.57       4.00
+settling run: spur (dBc)    -44.3      -48.8
+settling run: dj_settle_ps  0.63       0.57
+settling run: model_err_pct 2.58       2.78
+transistors: first edge     1.59 ps    -2.94 ps
+transistors: correction     3.97 ps    2.09 ps
+transistors: quadrature     1.28 deg   -1.23 deg
+final vref code             100        154
+=========================== ========== ==========
+
+align_swept and align_raw_inverts read 1 at every corner, because the pull-in
+of the three transistor runs sweeps the detector through its null from both
+sides. ss read locked 0 with every condition of the settling run met: the
+count of its transistor cycles read 7 clock edges in the first reference
+cycle, whose bound the mean clock phase put 1.2 ns before the reference edge,
+ahead of the run's first clock edge. The count now starts one output period
+after the fourth pulse, and read 7 whole cycles with no slip on that run's
+decks at tt and ss.
+
+At ff the ten-cycle check from the capture slid to a ring phase of 0.50 T0
+with its detector at 122 mV, as in the whole loop on transistors, and the
+model was corrected from its error (0.049%). The settling checks at the
+model's code settled, but the ten transistor cycles at the placed code read
+0.28% against the settled plan's 0.12% while drifting 8.3 mV/us. The
+settling core's ring took that error, and the settling checks at the next
+code lost their lock (detector 222 mV, 0.57% and then 4.9%), so every figure
+after them was read off the lock: DJ 228 ps, correction 94 ps, quadrature
+-18.7 degrees, capture margin -30 ps. With the ring left as it was, the
+settling checks at that code lost their lock the same way (detector 224 mV,
+0.53% and then 4.8%; bench/loop.py at ff on that run's decks, the changed
+ones run again, schematic), so the taken error is not the cause. Both start
+from the model's equilibrium one code above the settled lock, where the first
+check read vctrl 0.98 V against 0.955 V settled one code below. Not fixed:
+at ff the loop bench as it stands reads lock, correction, quadrature, capture
+margin, spur, DJ, model agreement, polarity and turn off their limits.

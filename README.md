@@ -91,8 +91,8 @@ Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 | quad_edge | -3 to 3 | deg | 0.788637 | 0.631323 | -0.22823 | schematic |  |
 | logic_on_fit | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
 | align_sign | at least 100 | % | 100.0 | 100.0 | 100.0 | schematic |  |
-| align_swept | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic | pending |
-| align_inverts | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic | pending |
+| align_swept | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic |  |
+| align_inverts | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic |  |
 | align_null_direct | -4 to 4 | ps | 2.12269 | -0.569797 | -0.16942 | schematic |  |
 | align_null_swapped | -4 to 4 | ps | 2.10052 | -0.574819 | -0.201377 | schematic |  |
 | align_turned | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
@@ -152,8 +152,9 @@ preset with a 50 ps phase error, at a 6.25 ps maximum step, with nothing
 changed during the run. After its window it moves the reference 60 ps earlier
 for the model's step response, and 31 cycles later it puts 20 mV peak-to-peak
 of 10 MHz on vdd for 20 cycles. Every decision of the transistor cycles is
-checked against the sign of the spacing shift. Their pull-in was meant to
-sweep the detector through its null from both sides (align_swept, pending).
+checked against the sign of the spacing shift. Their pull-in sweeps the
+detector through its null from both sides: align_swept and align_inverts read
+1 at every corner in the CI run of commit 5caed4a (schematic).
 `make loop-transistor` runs the whole loop on transistors with its measured
 deck, outside CI.
 
@@ -223,14 +224,19 @@ its figures into doc/record with the commit and date of the run, and
 `make datasheet` writes the tables from them.
 
 The stages of the recorded CI run took the times in the following table.
-CI's own limit is 120 minutes, and the aim is 60. The loop bench's chain at
-ff sets the length of the raiclk.toml stage: in the recorded run it took
-5351 s of CPU and ended 98 minutes after its start, 12 minutes inside the
-bench's limit of 110. For about 50 minutes of that chain, loop bench runs
-outside CI took up to five of the eight cores. The benches and the faults check's reruns took
-about 427 minutes of CPU in all, against the plan's 200, so on a machine
-with two cores the run cannot end inside CI's 120 minutes (ci_time,
-pending).
+CI's own limit is 120 minutes, and the aim is 60. The recorded run is that of
+commit bef6689, with the whole loop on transistors as the loop bench, on a
+machine that ran ngspice about 1.8 times as fast as the ones that CI now runs
+on; there the loop bench's chain at ff took 5351 s of CPU and ended 98
+minutes after its start. On the present machines that chain cannot end
+inside CI's 120 minutes, and the loop bench runs the settling run and the
+transistor cycles in lock instead (section 2). In the CI run of commit
+5caed4a, the first with them, raiclk.toml took 6485 s on 8 cores: the spec
+check 5324 s, with the three loop chains ending last, and the faults check
+1160 s. That spec check failed at ss and ff (Closed-loop design notes,
+section The whole loop on transistors outgrew CI). Its benches and the faults check's reruns took about 543 minutes of
+CPU in all, against the plan's 200, so on a machine with two cores the run
+cannot end inside CI's 120 minutes (ci_time, pending).
 
 <!-- datasheet.py table: stages -->
 <!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), stages.csv. -->
@@ -321,8 +327,9 @@ caught by logic_bench).
 ## 4 Lock criterion
 
 The loop bench (bench/loop.py) reads locked = 1 when the transistor cycles
-at the final code show the right count (every whole reference cycle holds 8
-clk0 rising edges and one div8 edge, with no half-period slip: count_ok) and
+at the final code show the right count (every whole reference cycle from
+their fourth pulse on holds 8 clk0 rising edges and one div8 edge, with no
+half-period slip: count_ok) and
 a correction of the right sign (the mean correction per pulse, read from the
 clk0 periods between pulses, has the sign of the free-running error that the
 phase response gives at the pulses' ring phase: correction_sign_ok), and the
@@ -348,7 +355,8 @@ rising and falling edges of clk0, clk90, clk180 and clk270) against the
 reference grid of Tref/8, with each stream's mean removed. spur_dbc is the
 reference spur from the fref component of the same TIE sequences (narrow-band
 phase modulation), the worst stream. power_mw is the mean power of the vdd
-source over the transistor cycles after the first two, vctrl_kick_mv the
+source over the transistor cycles at the final code from their fourth pulse
+on, vctrl_kick_mv the
 largest excursion of vctrl from its cycle mean in the settling run's window,
 and dj_model_ps the model's prediction. The bench prints its CPU time as
 cpu_s.
