@@ -528,6 +528,11 @@ settling checks at that code lost their lock the same way (detector 224 mV,
 0.53% and then 4.8%; bench/loop.py at ff on that run's decks, the changed
 ones run again, schematic), so the taken error is not the cause. Both start
 from the model's equilibrium one code above the settled lock, where the first
-check read vctrl 0.98 V against 0.955 V settled one code below. Not fixed:
+check read vctrl 0.98 V against 0.955 V settled one code below. The model's
+equilibria at codes 125 to 130 there lie at 0.951 to 0.957 V with a
+free-running error of 0.14 to 0.25%, near the fast hold range (bench/loop.py
+at ff on that run's decks, stopped before those checks, model), because the
+model was corrected from the check that slid; the whole loop on transistors
+locked near 0.947 V. Not fixed:
 at ff the loop bench as it stands reads lock, correction, quadrature, capture
 margin, spur, DJ, model agreement, polarity and turn off their limits.
