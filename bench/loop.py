@@ -715,10 +715,8 @@ class SettlingLock(Lock):
         for name in ("pulse", "pdref", "width", "buffer", "divider"):
             self.say(f"{name}_ps", getattr(self.timing, name) * 1e12, ".5g")
 
-    def core(self, plan):
-        count, half, error = settling_run.divider_state(plan["psi"], plan["detector_deg"],
-                                                        self.timing, self.fnom)
-        self.half, self.angle_error = half, error
+    def core(self, plan, count):
+        """The settling core with div8 on ring cycle count of eight."""
         ring = self.model.loop.ring
         return Core("raiclk_settling",
                     [f".include {ROOT / 'spice' / 'osc_model.spice'}",
@@ -728,10 +726,10 @@ class SettlingLock(Lock):
                     lines=settling_run.advance_function(self.model.loop.injection.phases,
                                                         self.model.loop.injection.advances))
 
-    def preset(self, start, plan, error=0.0):
+    def preset(self, start, plan, error=0.0, half=0.0):
         """The reference path at start, the loop's nodes from the plan, and the
-        ring's phase put where the plan has it for a reference error earlier
-        than start."""
+        ring's phase put where the plan has it, half a cycle on where half is
+        0.5, for a reference error earlier than start."""
         state = reference_state(self.reference, start, self.rate)
         if "handed" in plan:
             state |= plan["handed"]
@@ -739,16 +737,19 @@ class SettlingLock(Lock):
             state |= {"xcore.pd_p": self.common + plan["detector_v"] / 2,
                       "xcore.pd_n": self.common - plan["detector_v"] / 2}
         state |= {"vctrl": plan["vctrl"], "xcore.xfilt.x": plan["node"]}
-        phase = settling_run.phase_preset(plan["psi"] + self.half, start - error, self.timing,
+        phase = settling_run.phase_preset(plan["psi"] + half, start - error, self.timing,
                                           self.fnom, self.rate.tref)
         state |= dict(zip(PHASE_NODES, (phase["phi"], phase["hs"], phase["hc"])))
         return state
 
     def deck(self, plan, start, stop, error=0.0, **options):
-        core = self.core(plan)
+        """A deck of the settling core from the plan's preset, with the divider
+        state whose lag at the detector lies nearest the plan's."""
+        count, half, _ = settling_run.divider_state(plan["psi"], plan["detector_deg"],
+                                                    self.timing, self.fnom)
         return deck(self.env, self.rate, plan["band"], plan["code"],
-                    self.preset(start, plan, error), start, stop, extra=self.handed_nodes,
-                    core=core, **options)
+                    self.preset(start, plan, error, half), start, stop,
+                    extra=self.handed_nodes, core=self.core(plan, count), **options)
 
     def check(self, plan, name="check", cycles=CHECK_CYCLES, read=False):
         return super().check(plan, name, cycles, read=False)

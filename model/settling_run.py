@@ -40,6 +40,14 @@ class Timing:
     divider: float
 
 
+def folded_mean(times, period):
+    """Mean of times folded into one period, taken round the circle so that
+    values on both sides of the period's end average to the end, not its
+    middle."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(times, float) / period)))
+    return float(angle / (2 * np.pi) * period % period)
+
+
 def modulo_delay(later, earlier, period):
     """Mean delay of each later edge after the latest earlier edge before it,
     folded into one period; later edges before the first earlier one are
@@ -49,10 +57,7 @@ def modulo_delay(later, earlier, period):
     if not later.size or not earlier.size:
         raise ValueError("no edge pair to read a delay from")
     index = np.searchsorted(earlier, later, side="right") - 1
-    delays = (later - earlier[index]) % period
-    # a delay that folds across the period's end would average wrongly
-    centre = np.angle(np.mean(np.exp(2j * np.pi * delays / period))) / (2 * np.pi) * period
-    return float(centre % period)
+    return folded_mean(later - earlier[index], period)
 
 
 def source_delays(time, inj, pdref, vdd, start, tref):
@@ -71,9 +76,8 @@ def source_delays(time, inj, pdref, vdd, start, tref):
     edges = measure.crossings(time, pdref, vdd / 2, "rise")
     if edges.size < 1:
         raise ValueError("no pdref edge to read")
-    fold = lambda times: float(np.angle(np.mean(np.exp(2j * np.pi * (times - start) / tref)))
-                               / (2 * np.pi) * tref % tref)
-    return fold(centres), fold(edges), float(np.mean(widths))
+    return (folded_mean(centres - start, tref), folded_mean(edges - start, tref),
+            float(np.mean(widths)))
 
 
 def advance_function(phases, advances, period=0.5, tiles=TILES):

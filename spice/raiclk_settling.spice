@@ -14,7 +14,8 @@
 * devices with their degeneration and the four tail mirrors with their
 * resistors load vctrl and nring, their drains held at a tail level of
 * 0.45 V, and an injection switch between two 30 fF nodes loads inj, as in
-* the reference run.
+* the reference run, whose nodes here are held near the rails through 20k so
+* that the operating point has a path to them.
 
 .subckt raiclk_settling vdd vss ref_in
 + band0 band1 band2 band3 band4 band5 code0 code1 code2 code3 code4 code5
