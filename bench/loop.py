@@ -593,11 +593,28 @@ class Lock:
                                    if node.startswith(HANDED_ON))
         angle = detector_angle(plot, self.vdd, record, self.rate)
         self.counts, self.flip, error = placement(angle, plan["detector_deg"])
+        # The divider states lie 22.5 degrees apart at the detector, so the
+        # capture's lock point can sit up to a quarter ring period from the
+        # plan's. A reference moved later by what is left brings both the
+        # detector's lag and the pulse's ring phase to the plan's (aligned).
+        # The ten-cycle check starts at the capture's own lock point, whose
+        # pull-in sweeps the detector through its null.
+        self.remainder = error / 360 * self.rate.tref
+        self.shift = 0.0
         self.say("capture_detector_deg", angle, ".5g")
         self.say("placement_counts", self.counts, "d")
         self.say("placement_flip", self.flip, "d")
         self.say("placement_error_deg", error, ".4g")
         return plan
+
+    def start(self):
+        """The first reference edge of a run from the placed preset."""
+        return self.flip * self.rate.t0 / 2 + self.shift
+
+    def aligned(self):
+        """Later runs with the reference moved by the placement's remainder."""
+        self.shift = self.remainder
+        self.say("aligned_shift_ps", self.shift * 1e12, ".4g")
 
     def deck(self, plan, start, stop, **options):
         """A deck of the core from the plan's preset."""
@@ -634,7 +651,7 @@ class Lock:
         over the first ten, the filter node's drift over the last eight, the
         detector's readings, and the state handed to the next preset at the
         end."""
-        start = self.flip * self.rate.t0 / 2
+        start = self.start()
         end = start + cycles * self.rate.tref
         folder = self.run(name, self.deck(plan, start, end + self.rate.t0))
         plot = rawfile.last(folder / "loop.raw")
@@ -693,7 +710,7 @@ class SettlingLock(Lock):
         super().__init__(lock.env, lock.runner, lock.model, lock.rate, prefix="settling_")
         self.reference, self.capture, self.capture_end = \
             lock.reference, lock.capture, lock.capture_end
-        self.handed_nodes, self.flip, self.counts = lock.handed_nodes, 0, 0
+        self.handed_nodes, self.flip, self.counts, self.shift = lock.handed_nodes, 0, 0, 0.0
         self.fnom = RATIO * self.rate.fref
         reference = rawfile.last(self.reference)
         pulse, pdref, width = settling_run.source_delays(
@@ -813,7 +830,7 @@ def place(lock, model, plan, found, gain, nulls, prefix=""):
     free-running error at the codes either side gives its change a code.
     """
     rows = found["rows"][-SETTLED_READINGS:]
-    polarity = int(all(row["rising"] for row in rows))
+    polarity = in_polarity(found)
     shares, _ = loopcheck.state_readings(rows)
     loop = model.loop
     f0 = RATIO * lock.rate.fref
@@ -844,6 +861,16 @@ def place(lock, model, plan, found, gain, nulls, prefix=""):
     lock.say(f"{prefix}align_move_codes", placed - code, "d")
     return {"gain": gain, "nulls": nulls, "per_code": per_code, "code": placed,
             "from": code, "shares": shares, "turns": turns}
+
+
+def in_polarity(found):
+    """Whether a check's last readings lie on the lock point for which the
+    detector's window is drawn, the first stage-2 crossing after each pulse
+    rising."""
+    rows = found["rows"][-SETTLED_READINGS:]
+    if len(rows) < SETTLED_READINGS:
+        raise SimulationError(f"{len(rows)} detector readings, fewer than {SETTLED_READINGS}")
+    return int(all(row["rising"] for row in rows))
 
 
 def settle_checks(lock, model, plan, tau):
@@ -989,15 +1016,17 @@ def substitute(env, runner, model):
     ring and whose detector readings place the vref code. On the settling
     core: settling checks at the model's code, which move the presets to the
     tracking loop's equilibrium there, to which the model is matched, and
-    again at each placed code. On transistors again: ten cycles at the placed
-    code, started in lock from the settled presets, whose free-running error
-    the settling core's ring then takes and whose readings may place the code
-    once more; the settling checks run at the final code, and ten more
-    transistor cycles there. Those give the count, the correction's sign, the
-    first edge, the quadrature, the capture margin and the power; the settling
-    run from the settled presets at that code, with its phase error, window,
-    step and ripple, gives the lock, jitter, spur, step response and ripple
-    figures.
+    again at each placed code. Where the ten-cycle check left its lock point,
+    18 transistor cycles from the settled presets at the model's code take
+    its place in correcting the ring and placing the code. On transistors
+    again: ten cycles at the placed code, started in lock from the settled
+    presets, whose free-running error the settling core's ring then takes and
+    whose readings may place the code once more; the settling checks run at
+    the final code, and ten more transistor cycles there. Those give the
+    count, the correction's sign, the first edge, the quadrature, the capture
+    margin and the power; the settling run from the settled presets at that
+    code, with its phase error, window, step and ripple, gives the lock,
+    jitter, spur, step response and ripple figures.
     """
     rate = Rate(FREF)
     lock = Lock(env, runner, model, rate)
@@ -1009,34 +1038,55 @@ def substitute(env, runner, model):
     found = lock.check(plan)
     plan = model.correct(found["eps"], found["vctrl"]) | {"handed": found["handed"]}
     rows = found["rows"]
-    gain, nulls = detector_transfer(lock, rows, "check's")
 
-    # settled at the model's code on the settling core, and the code placed
+    # Settled at the model's code on the settling core, and the code placed.
+    # Where the check left the lock point it started on, its last readings
+    # place nothing, and every later transistor run starts with the pulse at
+    # the plan's ring phase: at ff the capture's lock point is 10.5 degrees
+    # from the plan's at the detector, the check starts at a ring phase of
+    # 0.665 T0 against the plan's 0.88, and near a free-running error of zero
+    # a run from there slides to the other lock point of the ring's period.
+    # Transistor cycles from the settled presets then read again, as many as
+    # a settling check has, because their first readings still swing from
+    # the preset to the lock, and the settling core's ring takes their
+    # free-running error.
     settled = SettlingLock(lock)
     plan, status, _ = settle_checks(settled, model, plan, tau)
     code = plan["code"]
     model.match(code, plan["eps"], plan["vctrl"])
+    held = []
+    if not in_polarity(found):
+        lock.aligned()
+        found = lock.check(plan, "settled", SETTLE_CHECK_CYCLES)
+        rows += found["rows"]
+        held += found["rows"]
+        model.loop = model.loop.with_offset(found["eps"], found["vctrl"])
+    gain, nulls = detector_transfer(lock, rows, "checks'")
     placed = place(lock, model, plan, found, gain, nulls)
     if placed["code"] != code:
         plan, status = settle_at(settled, model, plan, placed["code"], tau)
 
-    # Ten cycles on transistors at the placed code. The settling core's ring
+    # Ten cycles on transistors at the placed code, which are the settled
+    # check's where that ran and the code stayed. The settling core's ring
     # takes their free-running error, so that its settled presets are the
     # transistor loop's, and their readings may place the code again; the
     # settling checks then run at the final code and ten more transistor
     # cycles follow there.
-    found = lock.check(plan, "placed")
-    rows += found["rows"]
-    lock.say("placed_offset_pct", 100 * abs(found["eps"] - plan["eps"]), ".4g")
-    model.loop = model.loop.with_offset(found["eps"], found["vctrl"])
+    if not held or placed["code"] != code:
+        found = lock.check(plan, "placed")
+        rows += found["rows"]
+        held += found["rows"]
+        lock.say("placed_offset_pct", 100 * abs(found["eps"] - plan["eps"]), ".4g")
+        model.loop = model.loop.with_offset(found["eps"], found["vctrl"])
     again = place(lock, model, plan, found, gain, nulls, "second_")
     plan, status = settle_at(settled, model, plan | {"handed": found["handed"]}, again["code"],
                              tau)
     found = lock.check(plan, "final_check")
     rows += found["rows"]
+    held += found["rows"]
     if again["code"] != placed["code"]:
         placed = again | {"from": placed["from"]}
-    figures = transistor_figures(found, model, plan, rate, env, rows, placed)
+    figures = transistor_figures(found, model, plan, rate, env, rows, placed, held)
 
     # settling run from the settled presets with the phase error
     figures |= settling_figures(settled, model, plan, tau, status)
@@ -1053,9 +1103,11 @@ def settle_at(settled, model, plan, code, tau):
     return moved, status
 
 
-def transistor_figures(found, model, plan, rate, env, rows, placed):
+def transistor_figures(found, model, plan, rate, env, rows, placed, held):
     """Figures of the transistor cycles at the final code, after the first
-    CHECK_SKIP, and of the detector over every transistor run."""
+    CHECK_SKIP, and of the detector over every transistor run; the lock
+    point is judged over held, the readings of the runs started from
+    settled presets."""
     vdd = env["vdd"]
     plot = found["plot"]
     start, end = found["span"]
@@ -1078,7 +1130,7 @@ def transistor_figures(found, model, plan, rate, env, rows, placed):
     figures["correction_sign_ok"] = int(np.sign(figures["correction_ps"])
                                         == np.sign(found["eps"]) != 0)
     window_rows = [row for row in found["rows"] if start <= row["pulse"] <= end]
-    figures |= detector_figures(rows, window_rows, placed)
+    figures |= detector_figures(rows, window_rows, placed, lock_rows=held)
     return figures
 
 
@@ -1264,9 +1316,11 @@ def detector_rows(plot, vdd, rate, stop=None):
     return [row for row in rows if stop is None or row["pulse"] < stop]
 
 
-def detector_figures(rows, window_rows, placed):
-    """The detector proven on the measured deck's pull-in and step, and the
+def detector_figures(rows, window_rows, placed, lock_rows=None):
+    """The detector proven on the readings of a pull-in and step, the lock
+    point judged over lock_rows (all of rows where none are given), and the
     placed code read over the window."""
+    lock_rows = rows if lock_rows is None else lock_rows
     try:
         figures = loopcheck.detector_proof(rows, SIGN_BAND)
         shares, held = loopcheck.state_readings(window_rows)
@@ -1275,7 +1329,7 @@ def detector_figures(rows, window_rows, placed):
     residual = float(np.mean(held)) / (figures["align_gain_mv_ps"] * 1e9)
     before = placed["shares"]
     return figures | {
-        "lock_polarity_ok":       int(all(row["rising"] for row in rows)),
+        "lock_polarity_ok":       int(bool(lock_rows) and all(row["rising"] for row in lock_rows)),
         "vref_code_model":        placed["from"],
         "vref_code_placed":       placed["code"],
         "align_move_codes":       placed["code"] - placed["from"],
@@ -1318,7 +1372,7 @@ def long_run(env, runner, model):
     vdd = env["vdd"]
     model, lock, plan, status, tau = lock_in(env, runner, model)
     rate = lock.rate
-    start = lock.flip * rate.t0 / 2 + PHASE_ERROR
+    start = lock.start() + PHASE_ERROR
     first = SETTLE_CYCLES + STRETCH_CYCLES
     cycles = first + int(np.ceil(LONG_TAUS * tau / rate.tref)) + WINDOW_CYCLES
     stop = start + cycles * rate.tref + rate.t0
@@ -1381,7 +1435,7 @@ def transistor_run(env, runner, model):
 
     # measured run: one deck from the settled preset with a phase error, the
     # reference step after the window and the supply ripple after the step
-    start = lock.flip * rate.t0 / 2 + PHASE_ERROR
+    start = lock.start() + PHASE_ERROR
     window_start, window_end, step_time, ripple_start, ripple_end, stop = \
         measured_times(start, rate)
     text = deck(env, rate, plan["band"], plan["code"], lock.preset(start, plan), start, stop,

@@ -345,6 +345,8 @@ run, whose preset settling checks on the same core have moved onto its own
 equilibrium; locked also needs the count and the correction's sign of the
 transistor cycles at the final code, which give power_mw,
 lockcode_margin_ps, correction_ps, first_edge_ps and the quadrature figures.
+lock_polarity_ok reads every detector reading of the transistor runs started
+from settled presets.
 A record made before the settling run took the loop bench's place holds the
 whole loop on transistors instead, and says so. The lock500 figures are those
 of the ten-cycle check at a 62.5 MHz reference, from the lock500 bench

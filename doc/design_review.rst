@@ -721,7 +721,8 @@ named, and its value at each corner is in the record of the last CI run
      - Major
      - The bench reads each chop state on its own, a tie never counts as a
        turn, and the raw output must invert with chop on each side of the
-       null. The lock point is asserted on every reading.
+       null. The lock point is asserted on every reading of the transistor
+       runs started from settled presets.
      - Loop bench align_raw_inverts, align_swept, align_tie and
        lock_polarity_ok; model bench cases detector_stuck_high and
        detector_stuck_low.

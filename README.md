@@ -142,7 +142,13 @@ alternates every reference cycle. Every reading of the transistor cycles, held
 capacitor difference against the spacing shift measured across the same
 pulse, gives the detector's transfer and each chop state's null, and the code
 moves to the code nearest the mean of the two states' turns, with the presets
-of the model matched to the settled lock and settled again there. Ten cycles
+of the model matched to the settled lock and settled again there. Where the
+ten-cycle check leaves its lock point, its readings place nothing: every
+later transistor run starts with the reference moved by the part of the
+detector's lag that the divider's sixteen states leave, so that the pulse
+starts at the plan's ring phase, and 18 transistor cycles from the settled
+presets at the model's code correct the ring and place the code in its
+place. Ten cycles
 on transistors at the placed code, started in lock from those presets, place
 the code again; where they move it, the settling checks run there and ten
 more transistor cycles follow. The last transistor cycles give the count, the
@@ -152,7 +158,8 @@ preset with a 50 ps phase error, at a 6.25 ps maximum step, with nothing
 changed during the run. After its window it moves the reference 60 ps earlier
 for the model's step response, and 31 cycles later it puts 20 mV peak-to-peak
 of 10 MHz on vdd for 20 cycles. Every decision of the transistor cycles is
-checked against the sign of the spacing shift. Their pull-in sweeps the
+checked against the sign of the spacing shift, and the lock point on every
+reading of the transistor runs started from settled presets. Their pull-in sweeps the
 detector through its null from both sides: align_swept and align_inverts read
 1 at every corner in the CI run of commit 5caed4a (schematic).
 `make loop-transistor` runs the whole loop on transistors with its measured
