@@ -155,7 +155,7 @@ route_violations        at most 0 at tt                not run                  
 antenna_violations      at most 0 at tt                not run                                                                                           pending
 lockcode_margin         at least 150          ps       228.697                      198.831                      241.448                      schematic
 correction              -6 to 6               ps       4.4018                       1.19712                      1.52236                      schematic
-first_edge              -4 to 4               ps       1.68864                      -2.58295                     -0.733898                    schematic
+first_edge              -4 to 4               ps       1.68864                      -2.58295                     -0.733898                    schematic  pending
 quad_edge               -3 to 3               deg      0.788637                     0.631323                     -0.22823                     schematic
 logic_on_fit            at most 0                      0.0                          0.0                          0.0                          schematic
 align_sign              at least 100          %        100.0                        100.0                        100.0                        schematic
@@ -163,7 +163,7 @@ align_swept             at least 1                     1.0                      
 align_inverts           at least 1                     1.0                          0.0                          0.0                          schematic
 align_null_direct       -4 to 4               ps       2.12269                      -0.569797                    -0.16942                     schematic
 align_null_swapped      -4 to 4               ps       2.10052                      -0.574819                    -0.201377                    schematic
-align_turned            at least 1                     1.0                          1.0                          1.0                          schematic
+align_turned            at least 1                     1.0                          1.0                          1.0                          schematic  pending
 lock_polarity           at least 1                     1.0                          1.0                          1.0                          schematic
 bank_monotonic          at least 0            fF       2.658                        3.37                         2.002                        schematic
 bank_weights            at most 20            %        8.28                         7.98                         10.23                        schematic

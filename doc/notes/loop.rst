@@ -516,23 +516,40 @@ after the fourth pulse, and read 7 whole cycles with no slip on that run's
 decks at tt and ss.
 
 At ff the ten-cycle check from the capture slid to a ring phase of 0.50 T0
-with its detector at 122 mV, as in the whole loop on transistors, and the
-model was corrected from its error (0.049%). The settling checks at the
-model's code settled, but the ten transistor cycles at the placed code read
-0.28% against the settled plan's 0.12% while drifting 8.3 mV/us. The
-settling core's ring took that error, and the settling checks at the next
-code lost their lock (detector 222 mV, 0.57% and then 4.9%), so every figure
-after them was read off the lock: DJ 228 ps, correction 94 ps, quadrature
--18.7 degrees, capture margin -30 ps. With the ring left as it was, the
-settling checks at that code lost their lock the same way (detector 224 mV,
-0.53% and then 4.8%; bench/loop.py at ff on that run's decks, the changed
-ones run again, schematic), so the taken error is not the cause. Both start
-from the model's equilibrium one code above the settled lock, where the first
-check read vctrl 0.98 V against 0.955 V settled one code below. The model's
-equilibria at codes 125 to 130 there lie at 0.951 to 0.957 V with a
-free-running error of 0.14 to 0.25%, near the fast hold range (bench/loop.py
-at ff on that run's decks, stopped before those checks, model), because the
-model was corrected from the check that slid; the whole loop on transistors
-locked near 0.947 V. Not fixed:
-at ff the loop bench as it stands reads lock, correction, quadrature, capture
-margin, spur, DJ, model agreement, polarity and turn off their limits.
+with its detector at 122 mV, as in the whole loop on transistors. The
+capture's lock point lies where the divider's sixteen states leave it, up to
+11.25 degrees from the plan's at the detector: -4.9, +4.6 and +10.5 degrees
+at tt, ss and ff. At ff the check's first pulse fell at a ring phase of
+0.665 T0 against the plan's 0.88 (0.885 at tt), and near a free-running error
+of zero the ring fell from there to the other lock point of its period, about
+0.39 T0, where the detector's window misses the pulse. Its last readings
+placed nothing, the code stayed at 127, where the transistor lock sits at a
+free-running error of 0.28%, and the settling checks at the next code lost
+their lock (detector 222 mV). Every transistor run at code 117 from the
+capture's phase slid the same way (0.665 to 0.391 T0 in ten cycles, detector
+123 mV), while one at code 127 and 0.28% was pulled up to 0.88 T0
+(bench/loop.py at ff on the decks of the CI run of commit 5caed4a, the
+changed ones run again, schematic).
+
+Where the ten-cycle check leaves its lock point, the later transistor runs
+now start with the reference moved by the placement's remainder (291 ps at
+ff), so that the pulse's ring phase and the detector's lag start at the
+plan's, and 18 transistor cycles from the settled presets at the model's
+code stand in for the check: at ff they settled at 0.219% and 0.896 T0 with
+the node drifting 0.16 mV/us, and their last readings placed the code at
+116, ten below, as the whole loop on transistors had (bench/loop.py at ff,
+the same decks). The move is not made at every corner: with it at tt, ss and
+ff (the same decks), the ss and ff pull-ins no longer swept the detector
+through its null (align_swept 0), and at the final code the transistor
+cycles' correction and free-running error were too small to agree in sign
+(ss -1.05 ps against +0.031%, ff -1.69 ps against +0.019%).
+
+At ff the loop bench then reads, on the same decks: the settling run at code
+117 locked with 0.94 ps of DJ and a spur of -61.7 dBc, and the last
+transistor cycles held their lock point with a capture margin of 244 ps and
+a quadrature error of -1.9 degrees. Three rows stay missed there (pending):
+the transistor cycles' correction (-4.31 ps) and free-running error
+(+0.0004%) do not agree in sign, so locked reads 0, and the first edge reads
+-7.66 ps with the code 5.86 ps from the turn (align_turned 0). The ten
+transistor cycles at 116 that placed 117 started from the settling core's
+presets, and their first readings still swing toward the lock.
