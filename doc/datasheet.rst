@@ -116,9 +116,9 @@ record holds no figure for reads not run. A row with several mismatch samples
 gives the least and the greatest of them.
 
 .. datasheet.py table: rows_raiclk
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), limits from signoff/raiclk.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854), limits from signoff/raiclk.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 ======================= ===================== ======== ============================ ============================ ============================ ========== ========
 Row                     Limit                 Unit     tt                           ss                           ff                           Netlist    Pending
@@ -130,14 +130,14 @@ quadrature              at most 4             deg      not run                  
 quadrature_corners      at most 4             deg      not run                      not run                      not run                                 pending
 lock_typical            at least 1 at tt               1.0                                                                                    schematic
 lock                    at least 1                     1.0                          1.0                          0.0                          schematic  pending
-spur                    at most -32           dBc      -48.353                      -50.5209                     -53.6442                     schematic
-spur_stretch            at most -35 (stretch) dBc      -48.353                      -50.5209                     -53.6442                     schematic
-deterministic_jitter    at most 25            ps       4.21294                      3.72478                      2.47269                      schematic
+spur                    at most -32           dBc      -44.2984                     -48.7538                     -61.6633                     schematic
+spur_stretch            at most -35 (stretch) dBc      -44.2984                     -48.7538                     -61.6633                     schematic
+deterministic_jitter    at most 25            ps       6.56905                      3.99841                      0.937818                     schematic
 spur_mismatch           at most -32           dBc      not run                      not run                      not run                                 pending
 jitter_mismatch         at most 25            ps       not run                      not run                      not run                                 pending
-ripple_jitter           at most 30 (stretch)  ps       724.811                      799.508                      556.486                      schematic
-power                   at most 12 at tt      mW       5.71082                                                                                schematic
-model_agreement         at most 20            %        2.57107                      2.93488                      2.97986                      schematic
+ripple_jitter           at most 30 (stretch)  ps       21.0798                      16.5577                      22.9966                      schematic
+power                   at most 12 at tt      mW       5.70684                                                                                schematic
+model_agreement         at most 20            %        2.58086                      2.78324                      2.6214                       schematic
 noise_bandwidth         0.7 to 1.4            MHz      1.05622                      1.30042                      0.895058                     schematic
 pull_in                 at least 3            %        4.93873                      6.08287                      4.18389                      schematic
 random_jitter           at most 8             ps       not run                      not run                      not run                                 pending
@@ -153,17 +153,17 @@ setup_slack_fast        at least 0 at tt      ns       not run                  
 hold_slack_fast         at least 0 at tt      ns       not run                                                                                           pending
 route_violations        at most 0 at tt                not run                                                                                           pending
 antenna_violations      at most 0 at tt                not run                                                                                           pending
-lockcode_margin         at least 150          ps       228.697                      198.831                      241.448                      schematic
-correction              -6 to 6               ps       4.4018                       1.19712                      1.52236                      schematic
-first_edge              -4 to 4               ps       1.68864                      -2.58295                     -0.733898                    schematic  pending
-quad_edge               -3 to 3               deg      0.788637                     0.631323                     -0.22823                     schematic
+lockcode_margin         at least 150          ps       227.468                      189.396                      244.441                      schematic
+correction              -6 to 6               ps       3.97281                      2.09102                      -4.30916                     schematic
+first_edge              -4 to 4               ps       1.58974                      -2.93616                     -7.6555                      schematic  pending
+quad_edge               -3 to 3               deg      1.27582                      -1.23091                     -1.90263                     schematic
 logic_on_fit            at most 0                      0.0                          0.0                          0.0                          schematic
 align_sign              at least 100          %        100.0                        100.0                        100.0                        schematic
-align_swept             at least 1                     1.0                          0.0                          0.0                          schematic
-align_inverts           at least 1                     1.0                          0.0                          0.0                          schematic
-align_null_direct       -4 to 4               ps       2.12269                      -0.569797                    -0.16942                     schematic
-align_null_swapped      -4 to 4               ps       2.10052                      -0.574819                    -0.201377                    schematic
-align_turned            at least 1                     1.0                          1.0                          1.0                          schematic  pending
+align_swept             at least 1                     1.0                          1.0                          1.0                          schematic
+align_inverts           at least 1                     1.0                          1.0                          1.0                          schematic
+align_null_direct       -4 to 4               ps       2.15688                      -0.572371                    -0.0966523                   schematic
+align_null_swapped      -4 to 4               ps       2.16451                      -0.579007                    -0.0912474                   schematic
+align_turned            at least 1                     1.0                          1.0                          0.0                          schematic  pending
 lock_polarity           at least 1                     1.0                          1.0                          1.0                          schematic
 bank_monotonic          at least 0            fF       2.658                        3.37                         2.002                        schematic
 bank_weights            at most 20            %        8.28                         7.98                         10.23                        schematic
@@ -181,9 +181,9 @@ The row of the drawn ring is listed in the following table. It is read on the
 extracted ring, with the output buffers from their schematic.
 
 .. datasheet.py table: rows_ring
-.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), limits from signoff/ring.toml, pending rows from signoff/pending.
+.. Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854), limits from signoff/ring.toml, pending rows from signoff/pending.
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 ================ ============ ======== ======== ======== ======== ========= ========
 Row              Limit        Unit     tt       ss       ff       Netlist   Pending
@@ -203,9 +203,9 @@ following table, and each ring figure carries 5 fF of estimated wire load on
 every ring node.
 
 .. datasheet.py table: block
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854): bias, div8, gilbert, loopamp, pdref, prc, precharge, ring, vref_dac.
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 .. list-table:: Block figures
    :header-rows: 1
@@ -313,9 +313,9 @@ the blocks at each corner and gives the loop figures below, from the model
 fitted to the schematic.
 
 .. datasheet.py table: model
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): model.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854): model.
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 =============== ======== ======== ======== ===========
 Figure          tt       ss       ff       Limit
@@ -327,7 +327,7 @@ band, vref code 10, 102  3, 158   25, 126
 error_pct       0.017    0.013    0.015
 dj_pp_ps        1.7      1.3      1.5      25 or less
 spur_dbc        -57.1    -59.6    -58.1    -32 or less
-cpu_s           338      335      448
+cpu_s           1024     916      1211
 =============== ======== ======== ======== ===========
 
 .. datasheet.py end
@@ -354,36 +354,36 @@ of the ten-cycle check at a 62.5 MHz reference, from the lock500 bench
 it.
 
 .. datasheet.py table: loop
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): lock500, loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854): lock500, loop.
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 ========================== ======== ======== ======== ==========
 Figure                     tt       ss       ff       Limit
 ========================== ======== ======== ======== ==========
 locked                     1        1        0        1 at tt, 1
-spur_dbc                   -48.4    -50.5    -53.6    -32
-dj_pp_ps                   4.2      3.7      2.5      25
-dj_model_ps                6.8      3.5      1.3
-power_mw                   5.71     4.84     6.95     12 at tt
-start_error_pct            0.006    0.001    0.049    0.05
-dj_settle_ps               0.17     2.82     3.13     3
-node_drift_mv_us           0.023    -0.232   -0.533
+spur_dbc                   -44.3    -48.8    -61.7    -32
+dj_pp_ps                   6.6      4.0      0.9      25
+dj_model_ps                5.5      2.7      1.3
+power_mw                   5.71     4.85     6.96     12 at tt
+start_error_pct            0.006    0.004    0.008    0.05
+dj_settle_ps               0.63     0.57     0.09     3
+node_drift_mv_us           0.083    0.047    -0.015
 slow_tau_us                3.55     4.52     3.35
-settle_checks              2        2        3
-lockcode_margin_ps         229      199      241      150
-correction_ps              4.4      1.2      1.5      -6 to 6
-first_edge_ps              1.7      -2.6     -0.7     -4 to 4
-quad_edge_err_deg          0.79     0.63     -0.23    -3 to 3
-quad_270_0_deg             0.79     0.30     0.17
-vctrl_kick_mv              2.88     2.83     4.28
-phase_settle_ps            0.29     0.20     0.46     5
-phase_hold_ps              0.06     0.12     0.12     10
-vctrl_drift_mv             0.03     0.05     0.09     5
-band, vref code            10, 97   3, 149   25, 116
+settle_checks              2        1        2
+lockcode_margin_ps         227      189      244      150
+correction_ps              4.0      2.1      -4.3     -6 to 6
+first_edge_ps              1.6      -2.9     -7.7     -4 to 4
+quad_edge_err_deg          1.28     -1.23    -1.90    -3 to 3
+quad_270_0_deg             1.28     -1.23    -1.90
+vctrl_kick_mv              0.00     0.00     0.00
+phase_settle_ps            0.37     0.49     0.00     5
+phase_hold_ps              0.06     0.06     0.03     10
+vctrl_drift_mv             0.03     0.01     0.01     5
+band, vref code            10, 100  3, 154   25, 117
 ring_eps_pct               -1.44    -0.39    -0.86
 check_eps_pct              -0.050   0.022    0.049
-cpu_s                      5030     4923     5351
+cpu_s                      4355     4158     5582
 lock500_count_ok           not run  not run  not run  1
 lock500_clock_slips        not run  not run  not run  0
 lock500_divider_move_deg   not run  not run  not run
@@ -423,18 +423,18 @@ model fitted at the same corner. doc/plots/step.png shows the two responses
 at tt from the whole loop on transistors, in the runs of commit 828fa84.
 
 .. datasheet.py table: step
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): loop.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854): loop.
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 ==================== ======== ======== ======== ========
 Figure               tt       ss       ff       Limit
 ==================== ======== ======== ======== ========
-model_err_pct        2.57     2.93     2.98     20
-vctrl_err_pct        141.8    201.5    142.0
-vctrl_swing_mv       0.278    0.206    0.326
-vctrl_swing_model_mv 0.419    0.408    0.496
-pre_step_delay_ps    0.03     0.03     0.03
+model_err_pct        2.58     2.78     2.62     20
+vctrl_err_pct        119.9    154.8    101.1
+vctrl_swing_mv       0.330    0.263    0.442
+vctrl_swing_model_mv 0.425    0.412    0.514
+pre_step_delay_ps    0.02     0.01     0.01
 ==================== ======== ======== ======== ========
 
 .. datasheet.py end
@@ -527,9 +527,9 @@ clock stops. Both should be sampled on a clock and must not be used as a
 clock or as an asynchronous reset.
 
 .. datasheet.py table: logic
-.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689): logic.
+.. Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854): logic.
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 ==================== ======== ========
 Figure               Value    Limit

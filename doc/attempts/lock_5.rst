@@ -16,7 +16,7 @@ their first edge read -7.66 ps with the code 5.86 ps from the turn
 
 Run: bench/loop.py of commit 80af854 at ff, on the fit, reference, ring,
 capture and ten-cycle check decks of the CI run of commit 5caed4a, the rest
-run again (schematic).
+run again (schematic); the CI run of commit 80af854 read the same figures.
 
 Result: lock at ff missed, and first_edge and align_turned missed at ff,
 where the whole loop on transistors had met them. Adopted, because it holds

@@ -544,9 +544,10 @@ through its null (align_swept 0), and at the final code the transistor
 cycles' correction and free-running error were too small to agree in sign
 (ss -1.05 ps against +0.031%, ff -1.69 ps against +0.019%).
 
-At ff the loop bench then reads, on the same decks: the settling run at code
-117 locked with 0.94 ps of DJ and a spur of -61.7 dBc, and the last
-transistor cycles held their lock point with a capture margin of 244 ps and
+At ff the loop bench then read, in the CI run of commit 80af854
+(schematic), as on the same decks before it: the settling run at code 117
+locked with 0.94 ps of DJ and a spur of -61.7 dBc, and the last transistor
+cycles held their lock point with a capture margin of 244 ps and
 a quadrature error of -1.9 degrees. Three rows stay missed there (pending):
 the transistor cycles' correction (-4.31 ps) and free-running error
 (+0.0004%) do not agree in sign, so locked reads 0, and the first edge reads

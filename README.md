@@ -49,9 +49,9 @@ the ring row from the extracted ring. The datasheet gives the same rows with
 the other figures that the benches printed in that run.
 
 <!-- datasheet.py table: rows_raiclk -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854), limits from signoff/raiclk.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -62,14 +62,14 @@ Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 | quadrature_corners | at most 4 | deg | not run | not run | not run |  | pending |
 | lock_typical | at least 1 at tt |  | 1.0 |  |  | schematic |  |
 | lock | at least 1 |  | 1.0 | 1.0 | 0.0 | schematic | pending |
-| spur | at most -32 | dBc | -48.353 | -50.5209 | -53.6442 | schematic |  |
-| spur_stretch | at most -35 (stretch) | dBc | -48.353 | -50.5209 | -53.6442 | schematic |  |
-| deterministic_jitter | at most 25 | ps | 4.21294 | 3.72478 | 2.47269 | schematic |  |
+| spur | at most -32 | dBc | -44.2984 | -48.7538 | -61.6633 | schematic |  |
+| spur_stretch | at most -35 (stretch) | dBc | -44.2984 | -48.7538 | -61.6633 | schematic |  |
+| deterministic_jitter | at most 25 | ps | 6.56905 | 3.99841 | 0.937818 | schematic |  |
 | spur_mismatch | at most -32 | dBc | not run | not run | not run |  | pending |
 | jitter_mismatch | at most 25 | ps | not run | not run | not run |  | pending |
-| ripple_jitter | at most 30 (stretch) | ps | 724.811 | 799.508 | 556.486 | schematic |  |
-| power | at most 12 at tt | mW | 5.71082 |  |  | schematic |  |
-| model_agreement | at most 20 | % | 2.57107 | 2.93488 | 2.97986 | schematic |  |
+| ripple_jitter | at most 30 (stretch) | ps | 21.0798 | 16.5577 | 22.9966 | schematic |  |
+| power | at most 12 at tt | mW | 5.70684 |  |  | schematic |  |
+| model_agreement | at most 20 | % | 2.58086 | 2.78324 | 2.6214 | schematic |  |
 | noise_bandwidth | 0.7 to 1.4 | MHz | 1.05622 | 1.30042 | 0.895058 | schematic |  |
 | pull_in | at least 3 | % | 4.93873 | 6.08287 | 4.18389 | schematic |  |
 | random_jitter | at most 8 | ps | not run | not run | not run |  | pending |
@@ -85,17 +85,17 @@ Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 | hold_slack_fast | at least 0 at tt | ns | not run |  |  |  | pending |
 | route_violations | at most 0 at tt |  | not run |  |  |  | pending |
 | antenna_violations | at most 0 at tt |  | not run |  |  |  | pending |
-| lockcode_margin | at least 150 | ps | 228.697 | 198.831 | 241.448 | schematic |  |
-| correction | -6 to 6 | ps | 4.4018 | 1.19712 | 1.52236 | schematic |  |
-| first_edge | -4 to 4 | ps | 1.68864 | -2.58295 | -0.733898 | schematic | pending |
-| quad_edge | -3 to 3 | deg | 0.788637 | 0.631323 | -0.22823 | schematic |  |
+| lockcode_margin | at least 150 | ps | 227.468 | 189.396 | 244.441 | schematic |  |
+| correction | -6 to 6 | ps | 3.97281 | 2.09102 | -4.30916 | schematic |  |
+| first_edge | -4 to 4 | ps | 1.58974 | -2.93616 | -7.6555 | schematic | pending |
+| quad_edge | -3 to 3 | deg | 1.27582 | -1.23091 | -1.90263 | schematic |  |
 | logic_on_fit | at most 0 |  | 0.0 | 0.0 | 0.0 | schematic |  |
 | align_sign | at least 100 | % | 100.0 | 100.0 | 100.0 | schematic |  |
-| align_swept | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic |  |
-| align_inverts | at least 1 |  | 1.0 | 0.0 | 0.0 | schematic |  |
-| align_null_direct | -4 to 4 | ps | 2.12269 | -0.569797 | -0.16942 | schematic |  |
-| align_null_swapped | -4 to 4 | ps | 2.10052 | -0.574819 | -0.201377 | schematic |  |
-| align_turned | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic | pending |
+| align_swept | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
+| align_inverts | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
+| align_null_direct | -4 to 4 | ps | 2.15688 | -0.572371 | -0.0966523 | schematic |  |
+| align_null_swapped | -4 to 4 | ps | 2.16451 | -0.579007 | -0.0912474 | schematic |  |
+| align_turned | at least 1 |  | 1.0 | 1.0 | 0.0 | schematic | pending |
 | lock_polarity | at least 1 |  | 1.0 | 1.0 | 1.0 | schematic |  |
 | bank_monotonic | at least 0 | fF | 2.658 | 3.37 | 2.002 | schematic |  |
 | bank_weights | at most 20 | % | 8.28 | 7.98 | 10.23 | schematic |  |
@@ -109,9 +109,9 @@ Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
 <!-- datasheet.py end -->
 
 <!-- datasheet.py table: rows_ring -->
-<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), limits from signoff/ring.toml, pending rows from signoff/pending. -->
+<!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 | Row | Limit | Unit | tt | ss | ff | Netlist | Pending |
 |---|---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ of 10 MHz on vdd for 20 cycles. Every decision of the transistor cycles is
 checked against the sign of the spacing shift, and the lock point on every
 reading of the transistor runs started from settled presets. Their pull-in sweeps the
 detector through its null from both sides: align_swept and align_inverts read
-1 at every corner in the CI run of commit 5caed4a (schematic).
+1 at every corner in the CI run of commit 80af854 (schematic).
 `make loop-transistor` runs the whole loop on transistors with its measured
 deck, outside CI.
 
@@ -232,51 +232,49 @@ its figures into doc/record with the commit and date of the run, and
 
 The stages of the recorded CI run took the times in the following table.
 CI's own limit is 120 minutes, and the aim is 60. The recorded run is that of
-commit bef6689, with the whole loop on transistors as the loop bench, on a
-machine that ran ngspice about 1.8 times as fast as the ones that CI now runs
-on; there the loop bench's chain at ff took 5351 s of CPU and ended 98
-minutes after its start. On the present machines that chain cannot end
-inside CI's 120 minutes, and the loop bench runs the settling run and the
-transistor cycles in lock instead (section 2). In the CI run of commit
-5caed4a, the first with them, raiclk.toml took 6485 s on 8 cores: the spec
-check 5324 s, with the three loop chains ending last, and the faults check
-1160 s. That spec check failed at ss and ff (Closed-loop design notes,
-section The whole loop on transistors outgrew CI). Its benches and the faults check's reruns took about 543 minutes of
-CPU in all, against the plan's 200, so on a machine with two cores the run
-cannot end inside CI's 120 minutes (ci_time, pending).
+commit 80af854 on 8 cores, on a machine where the whole core costs about 45 s
+of CPU a reference cycle at the loop's step. raiclk.toml took 6442 s: the spec
+check 5441 s, with the loop chain at ff ending last, and the faults check
+1000 s. The run exited 2 after 6545 s, because first_edge and align_turned
+missed at ff; both are pending since (Closed-loop design notes, section The
+whole loop on transistors outgrew CI). ring.toml, which .ci/run does not
+reach after a failure, was run in the same clone after it. Probe runs of the
+loop bench outside CI took two of the cores for the first 60 minutes of the
+run. Its benches took about 503 minutes of CPU in the spec check, against
+the plan's 200, so on a machine with two cores the run cannot end inside
+CI's 120 minutes (ci_time, pending).
 
 <!-- datasheet.py table: stages -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), stages.csv. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854), stages.csv. -->
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 | Stage | Time (s) |
 |---|---|
-| packages | 28 |
-| pytest | 21 |
-| signoff raiclk.toml | 6464 |
-| signoff ring.toml | 73 |
-| whole run | 6588 |
+| packages | 58 |
+| pytest | 45 |
+| signoff raiclk.toml | 6442 |
+| signoff ring.toml | 142 |
 
 <!-- datasheet.py end -->
 
 The CPU time of each bench in the same run is listed below.
 
 <!-- datasheet.py table: cpu -->
-<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit bef6689), each bench's cpu_s. -->
+<!-- Written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854), each bench's cpu_s. -->
 
-Record of the CI run of commit bef6689 (run on 2026-12-25 20:31 UTC).
+Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| aligndet_cell | 968 | 84 | 80 |
-| band_bank | 6 | 5 | 5 |
-| logic | 371 | not run | not run |
-| loop | 5030 | 4923 | 5351 |
-| model | 338 | 335 | 448 |
-| ring | 454 | 398 | 741 |
-| ring_bias | 602 | 653 | 784 |
-| ring (ring configuration) | 41 | 31 | 64 |
+| aligndet_cell | 2462 | 252 | 262 |
+| band_bank | 10 | 10 | 9 |
+| logic | 871 | not run | not run |
+| loop | 4355 | 4158 | 5582 |
+| model | 1024 | 916 | 1211 |
+| ring | 1245 | 1155 | 2098 |
+| ring_bias | 1539 | 1441 | 1599 |
+| ring (ring configuration) | 89 | 67 | 131 |
 
 <!-- datasheet.py end -->
 
