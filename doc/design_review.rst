@@ -485,13 +485,13 @@ their rows stand in signoff/pending.
      - A start error of 0.05% passed, but 84% of it remained after the
        window.
      - Major
-     - A second ten-cycle check confirms the corrected preset within 0.02%
-       before the measured run, whose first cycles must also lie within
-       0.02%.
-     - start_error_pct and start_confirmed of the loop bench (the last checks
-       read 0.009, 0.004 and 0.006% from the plan, the measured runs 0.005,
-       0.009 and 0.003%), and the loop deck's CPU time (final_cpu_s 689,
-       636 and 769 s in the CI run of commit 359cf1d).
+     - A settling check confirms the corrected preset within 0.02% before
+       the measured run, whose first cycles must also lie within 0.05%; the
+       settling run on the settling core is now the measured run.
+     - start_error_pct and start_confirmed of the loop bench: the settling
+       runs start 0.0063, 0.0044 and 0.0080% from their plans at tt, ss and
+       ff, every preset confirmed, in 696, 690 and 591 s of CPU
+       (settling_run_cpu_s, CI run of commit 80af854, schematic).
    * - R40
      - The specification needs one circuit fault on a row of the model.
      - Major
@@ -709,12 +709,13 @@ named, and its value at each corner is in the record of the last CI run
        minutes a corner.
      - Critical
      - The detector is proven inside runs the bench makes anyway: chop
-       alternates every cycle, and the measured deck's pull-in and reference
-       step sweep the correction through the null. Two or three settling
-       checks replace four to six, with the zero-drift preset solved from the
-       last two drifts. The sweep reaches the late side only at ff
-       (align_swept, pending).
-     - Loop bench cpu_s at every corner (README, section 3).
+       alternates every cycle, and the pull-in of the transistor cycles
+       sweeps the correction through the null. At most two settling checks
+       a code, on the settling core, replace four to six, with the
+       zero-drift preset solved from the last two drifts.
+     - Loop bench cpu_s at every corner (README, section 3): 4355, 4158 and
+       5582 s at tt, ss and ff, against 2700 s (loop_cpu_time, pending), and
+       align_swept 1 at every corner (CI run of commit 80af854, schematic).
    * - R57
      - A turn rule other than the logic's let a dead detector pass, and at
        tt the loop sat where the window could miss the pulse.
