@@ -177,6 +177,12 @@ aligndet_chopped        at most 2.3 at tt     ps       0.312                    
 
 .. datasheet.py end
 
+ripple_jitter is read on the settling run, whose fitted ring follows vdd only
+at the ring bench's supply gain, so it leaves out the core's supply path. The
+whole loop on transistors fails the stretch row under the same ripple, at 725,
+800 and 556 ps with three slipped cycles at tt, ss and ff (CI run of commit
+bef6689, schematic).
+
 The row of the drawn ring is listed in the following table. It is read on the
 extracted ring, with the output buffers from their schematic.
 
@@ -338,15 +344,15 @@ transistors takes about 75 minutes of CPU a corner, so the two runs that the
 specification puts in its place stand for it: the settling run, with the
 fitted model's ring and dividers around the transistor reference path,
 detector, amplifier, filter and DAC, and transistor cycles of the whole core
-started in lock. lock, spur_dbc, dj_pp_ps, start_error_pct, dj_settle_ps,
-node_drift_mv_us, settle_checks, vctrl_kick_mv, phase_settle_ps,
-phase_hold_ps, vctrl_drift_mv and the step figures come from the settling
-run, whose preset settling checks on the same core have moved onto its own
+started in lock. lock, spur_dbc, dj_pp_ps, ripple_dj_pp_ps, start_error_pct,
+dj_settle_ps, node_drift_mv_us, settle_checks, vctrl_kick_mv, phase_settle_ps,
+phase_hold_ps, vctrl_drift_mv and the step figures come from the settling run,
+whose preset settling checks on the same core have moved onto its own
 equilibrium; locked also needs the count and the correction's sign of the
-transistor cycles at the final code, which give power_mw,
-lockcode_margin_ps, correction_ps, first_edge_ps and the quadrature figures.
-lock_polarity_ok reads every detector reading of the transistor runs started
-from settled presets.
+transistor cycles at the final code, which give power_mw, lockcode_margin_ps,
+correction_ps, first_edge_ps and the quadrature figures. lock_polarity_ok
+reads every detector reading of the transistor runs started from settled
+presets.
 A record made before the settling run took the loop bench's place holds the
 whole loop on transistors instead, and says so. The lock500 figures are those
 of the ten-cycle check at a 62.5 MHz reference, from the lock500 bench

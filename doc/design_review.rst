@@ -750,8 +750,11 @@ named, and its value at each corner is in the record of the last CI run
      - Major
      - The ripple rides after the step in the same deck, 20 reference cycles
        of 20 mV at 10 MHz on vdd.
-     - Loop bench ripple_dj_pp_ps (stretch row ripple_jitter); the supply
-       gain that the row needs is in signoff/pending (ring_supply).
+     - Loop bench ripple_dj_pp_ps (stretch row ripple_jitter), read on the
+       settling run's fitted ring, which leaves out the core's supply path;
+       the whole loop on transistors slips three cycles (CI run of commit
+       bef6689). The supply gain that the row needs is in signoff/pending
+       (ring_supply).
    * - R61
      - The ring bench's fixed 80 uA hid the bias cell's 6.5 to 15.4 uA, so
        the range failed at ss, -40 C and ff, 125 C.

@@ -108,6 +108,12 @@ Record of the CI run of commit 80af854 (run on 2026-12-26 08:35 UTC).
 
 <!-- datasheet.py end -->
 
+ripple_jitter is read on the settling run, whose fitted ring follows vdd only
+at the ring bench's supply gain, so it leaves out the core's supply path. The
+whole loop on transistors fails the stretch row under the same ripple, at 725,
+800 and 556 ps with three slipped cycles at tt, ss and ff (CI run of commit
+bef6689, schematic).
+
 <!-- datasheet.py table: rows_ring -->
 <!-- Rows written by doc/datasheet.py (make datasheet) from the record in doc/record (CI run of commit 80af854), limits from signoff/ring.toml, pending rows from signoff/pending. -->
 
